@@ -1,0 +1,45 @@
+CORNER ?= tt
+MODE ?= inject
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop loop-behavioural ring test pytest signoff isf jitter layout datasheet
+
+all: test
+
+# TRANSISTOR LOOP
+loop:
+ifeq ($(MODE),inject)
+	signoff sim signoff/siclo.toml loop --corner $(CORNER)
+else
+	@echo "make loop MODE=$(MODE): only MODE=inject is built; the fallback bench is on signoff/pending" >&2
+	@exit 1
+endif
+
+# The same bench with every block behavioural, or BLOCKS=ring,vtoi for a few
+BLOCKS ?= all
+loop-behavioural:
+	LOOP_BEHAVIOURAL=$(BLOCKS) signoff sim signoff/siclo.toml loop --corner $(CORNER)
+
+ring:
+	signoff sim signoff/siclo.toml ring --corner $(CORNER)
+
+# CI
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in *"SIGNOFF PASS"*|*"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+# NOT BUILT YET
+isf jitter layout datasheet:
+	@echo "make $@ is not built yet; it stands on signoff/pending" >&2
+	@exit 1

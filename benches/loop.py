@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""Injected SICLO loop on transistors at 800 MHz, from presets measured at this corner.
+
+Run by the sign-off tool as a command bench. It prints figures as `name = number`.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from siclo import measure, ngspice, presets
+from siclo.measure import MeasurementError
+from siclo.presets import CalibrationError
+from siclo.waveform import WaveformError
+
+BLOCKS = ["bias", "pulsegen", "pfd", "cp_int", "drift", "cp_prop", "vtoi", "ring", "outbuf", "div2", "divn"]
+
+KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16"]
+F_REFERENCE = 50e6
+T_REFERENCE = 1 / F_REFERENCE
+RATIO = 16
+F_TARGET = RATIO * F_REFERENCE
+STEPS_PER_CYCLE = 50
+PUMP_CODE = 3                  # reset value of every pump register (0x33)
+START_ERROR = 150e-12          # fb late by this much at the first comparison
+SETTLE_TOLERANCE = 10e-12
+TAIL_CYCLES = 20
+TRIM_CODES = 16
+FIT_CYCLES = 12
+
+
+# DECKS
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, ring_is_transistors):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.ring_is_transistors = ring_is_transistors
+        self.runs = 0
+        self.points = 0
+
+    def deck(self, name, codes, vi, stop, outputs, reference_delay=None, probes=()):
+        pins = {
+            "band": (codes["band"], 3), "trim": (codes["trim"], 4),
+            "icp_i": (PUMP_CODE, 3), "icp_p": (PUMP_CODE, 3), "ratio": (2, 2),
+        }
+        tied = []
+        for pin, (value, width) in pins.items():
+            tied += [(f"{pin}{bit}", (value >> bit) & 1) for bit in range(width)]
+        tied += [("inj_en", codes["inj_en"]), ("cp_en", codes["cp_en"]),
+                 ("cpi_hold", 0), ("vi_rst", 0), ("drift_rst", 1)]
+        order = ["band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
+                 "icp_i0", "icp_i1", "icp_i2", "icp_p0", "icp_p1", "icp_p2", "ratio0", "ratio1",
+                 "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst"]
+        level = dict(tied)
+        core_pins = " ".join("one" if level[pin] else "zero" for pin in order)
+
+        if reference_delay is None:
+            reference = f"vref ref_source 0 dc 0"
+        else:
+            reference = (f"vref ref_source 0 pulse(0 {self.vdd} {reference_delay:.6e} 100p 100p "
+                         f"{T_REFERENCE / 2 - 100e-12:.6e} {T_REFERENCE:.6e})")
+
+        ring_start = ""
+        if self.ring_is_transistors:
+            # A running ring's phases: stage k sits at sin(-k 45 deg), so no start-up wait
+            levels = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
+            ring_start = " ".join(
+                f"v(xcore.p{k})={self.vdd * levels[k]:.3f} v(xcore.n{k})={self.vdd * (1 - levels[k]):.3f}"
+                for k in range(4))
+            ring_start = f".ic {ring_start}"
+
+        saved = " ".join(outputs)
+        tmax = 1 / (F_TARGET * STEPS_PER_CYCLE)
+        return f"""* siclo loop: {name}
+.include {self.header}
+.include {self.netlist}
+.include {ROOT / 'circuits' / 'siclo_core.spice'}
+
+vsupply vdd 0 {self.vdd}
+{reference}
+rref ref_source ref 50
+xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
+
+xcore vdd 0 ref {core_pins} clk0 clk90 fb drift siclo_core
+xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
+xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
+cwire0 clk0 0 100f
+cwire90 clk90 0 100f
+
+.ic v(xcore.vi)={vi:.6f}
+{ring_start}
+.options method=trap
+.tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+run
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
+    def run(self, name, codes, vi, stop, outputs, reference_delay=None):
+        deck = self.deck(name, codes, vi, stop, outputs, reference_delay)
+        waves = ngspice.run(deck, name, self.folder, outputs, stop)
+        self.runs += 1
+        self.points += len(waves["time"])
+        return waves
+
+
+# PRESETS
+
+def edges(waves, node, vdd, edge="rise"):
+    return measure.crossings(waves["time"], waves[node], vdd / 2, edge)
+
+
+def free_frequency(bench, band, vi, name):
+    """Ring frequency at a fixed vi, injection and pumps off."""
+    stop = 40e-9
+    codes = {"band": band, "trim": 8, "inj_en": 0, "cp_en": 0}
+    waves = bench.run(name, codes, vi, stop, ["v(clk0)", "v(xcore.vmid)"])
+    rising = edges(waves, "v(clk0)", bench.vdd)
+    frequency = measure.frequency(rising[rising > 10e-9])
+    return frequency, waves["v(xcore.vmid)"][-1]
+
+
+def choose_band(bench):
+    """Band whose frequency at vi = vmid is nearest the target, as band search keeps."""
+    _, vmid = free_frequency(bench, 3, 0.9, "vmid")
+    found = {}
+    band = 3
+    while band not in found:
+        found[band], _ = free_frequency(bench, band, vmid, f"band{band}")
+        if found[band] < F_TARGET and band < 7:
+            band += 1
+        elif found[band] > F_TARGET and band > 0:
+            band -= 1
+    nearest = min(found, key=lambda b: abs(found[b] - F_TARGET))
+    return nearest, vmid, found
+
+
+def tune_vi(bench, band, vmid):
+    """vi for the target frequency in a band, by the secant method to 0.2 mV."""
+    points = []
+    vi = vmid
+    kv = 0.5 * F_TARGET
+    for attempt in range(6):
+        frequency, _ = free_frequency(bench, band, vi, f"tune{attempt}")
+        points.append((vi, frequency))
+        if len(points) >= 2:
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            if abs(v1 - v0) > 1e-6:
+                kv = (f1 - f0) / (v1 - v0)
+        step = (F_TARGET - frequency) / kv
+        if len(points) >= 2 and abs(step) < 0.2e-3:
+            return vi + step, kv, points
+        vi += step
+    raise CalibrationError(f"vi did not converge on {F_TARGET / 1e6:.0f} MHz: {points}")
+
+
+def first_feedback_edge(bench, codes, vi):
+    waves = bench.run(f"start_t{codes['trim']}_e{codes['inj_en']}{codes['cp_en']}", codes, vi, 25e-9, ["v(fb)"])
+    rising = edges(waves, "v(fb)", bench.vdd)
+    if rising.size == 0:
+        raise CalibrationError("no fb edge in the first 25 ns")
+    return rising[0]
+
+
+def trim_delays(bench, band, vi):
+    """Reference to pulse centre for every code, and reference to ref_pfd."""
+    centres = []
+    replica = []
+    outputs = ["v(ref_source)", "v(xcore.inj)", "v(xcore.ref_pfd)"]
+    for code in range(TRIM_CODES):
+        codes = {"band": band, "trim": code, "inj_en": 1, "cp_en": 0}
+        waves = bench.run(f"trim{code}", codes, vi, 3 * T_REFERENCE, outputs, reference_delay=5e-9)
+        source = edges(waves, "v(ref_source)", bench.vdd)[1]
+        rise = edges(waves, "v(xcore.inj)", bench.vdd, "rise")
+        fall = edges(waves, "v(xcore.inj)", bench.vdd, "fall")
+        rise = rise[rise > source][0]
+        fall = fall[fall > rise][0]
+        centres.append(0.5 * (rise + fall) - source)
+        pfd = edges(waves, "v(xcore.ref_pfd)", bench.vdd)
+        replica.append(pfd[pfd > source][0] - source)
+    return np.array(centres), float(np.mean(replica)), np.ptp(replica)
+
+
+def settled_error(bench, band, code, vi, reference_delay):
+    """Pump-off injected run at one code: beta and the error the pulses settle to."""
+    codes = {"band": band, "trim": code, "inj_en": 1, "cp_en": 0}
+    stop = reference_delay + (FIT_CYCLES + 1) * T_REFERENCE
+    waves = bench.run(f"inject{code}", codes, vi, stop, ["v(xcore.ref_pfd)", "v(fb)"], reference_delay)
+    errors = measure.phase_errors(edges(waves, "v(xcore.ref_pfd)", bench.vdd),
+                                  edges(waves, "v(fb)", bench.vdd), T_REFERENCE)
+    return presets.fit_injection(errors)
+
+
+# MAIN RUN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default=os.environ.get("LOOP_BEHAVIOURAL", ""),
+                        help="blocks taken from benches/behavioural: all, or a comma list")
+    parser.add_argument("--vi-offset", type=float, default=float(os.environ.get("LOOP_VI_OFFSET", "0")),
+                        help="volts added to the vi preset")
+    parser.add_argument("--trim-offset", type=int, default=int(os.environ.get("LOOP_TRIM_OFFSET", "0")),
+                        help="codes added to the calibrated trim code")
+    parser.add_argument("--cycles", type=int, default=60, help="reference cycles of the main run")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    leaf_netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not header or not leaf_netlist or vdd <= 0:
+        raise SystemExit("loop: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+
+    swapped = BLOCKS if arguments.behavioural == "all" else [
+        name for name in arguments.behavioural.split(",") if name]
+    unknown = set(swapped) - set(BLOCKS)
+    if unknown:
+        raise SystemExit(f"loop: unknown blocks {sorted(unknown)}")
+    replacements = {name: (ROOT / "benches" / "behavioural" / f"{name}.spice").read_text() for name in swapped}
+    netlist = folder / "blocks.spice"
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not kit.is_file():
+        raise SystemExit(f"loop: the kit's cell netlist is missing ({kit})")
+    netlist.write_text(ngspice.compose_netlist(Path(leaf_netlist).read_text(), replacements,
+                                               kit.read_text(), KIT_CELLS))
+
+    bench = Bench(folder, header, netlist, vdd, ring_is_transistors="ring" not in swapped)
+
+    # Band and vi for 800 MHz
+    band, vmid, band_frequencies = choose_band(bench)
+    vi_target, kv, tuning = tune_vi(bench, band, vmid)
+
+    # Trim delays and the aligning code
+    centres, replica_delay, replica_spread = trim_delays(bench, band, vi_target)
+    steps = np.diff(centres)
+
+    codes = {"band": band, "trim": 8, "inj_en": 0, "cp_en": 0}
+    first_fb = first_feedback_edge(bench, codes, vi_target)
+    aligned_delay = first_fb - replica_delay - 50e-12
+    if aligned_delay < 1e-9:
+        aligned_delay += T_REFERENCE
+
+    # Start each pump-off run 100 ps away from where the pulse would pin the ring
+    beta8, settled8 = settled_error(bench, band, 8, vi_target, aligned_delay + 100e-12)
+    estimates = settled8 + (centres - centres[8])
+    measured = {8: settled8}
+    betas = {8: beta8}
+    crossing = np.interp(0.0, estimates, np.arange(TRIM_CODES)) if np.all(steps > 0) else 8.0
+    for code in {int(np.floor(crossing)), int(np.ceil(crossing))}:
+        code = min(max(code, 0), TRIM_CODES - 1)
+        if code not in measured:
+            betas[code], measured[code] = settled_error(bench, band, code, vi_target, aligned_delay + 100e-12)
+
+    def drift(code):
+        return (measured[code] if code in measured else estimates[code]) > 0.0
+
+    trim = presets.calibrated_code(drift)
+    if trim not in measured:
+        betas[trim], measured[trim] = settled_error(bench, band, trim, vi_target, aligned_delay + 100e-12)
+    trim = min(max(trim + arguments.trim_offset, 0), TRIM_CODES - 1)
+    beta = betas.get(trim, beta8)
+    settled = measured.get(trim, estimates[trim])
+    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled, F_TARGET, T_REFERENCE)
+    vi_start = vi_preset + arguments.vi_offset
+
+    # Injected loop from the presets, fb late by START_ERROR at the first comparison
+    codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
+    first_fb = first_feedback_edge(bench, codes, vi_start)
+    reference_delay = first_fb - replica_delay - 50e-12 - START_ERROR
+    if reference_delay < 1e-9:
+        raise CalibrationError(f"first fb edge at {first_fb * 1e9:.2f} ns leaves no room for the reference")
+    stop = reference_delay + arguments.cycles * T_REFERENCE + 2e-9
+    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
+    waves = bench.run("loop", codes, vi_start, stop, outputs, reference_delay)
+
+    reference = edges(waves, "v(xcore.ref_pfd)", vdd)
+    reference = reference[reference < stop - T_REFERENCE / 2]
+    errors = measure.phase_errors(reference, edges(waves, "v(fb)", vdd), T_REFERENCE)
+    np.savetxt(folder / "phase_errors.txt", errors * 1e12, fmt="%.3f", header="phase error per reference cycle, ps")
+
+    window_end = reference[-1]
+    window_start = window_end - 16 * T_REFERENCE
+    lock_error = measure.lock_error_ps(errors, TAIL_CYCLES)
+    drift_ps = measure.residual_drift_ps(errors, 16)
+    clk0 = edges(waves, "v(clk0)", vdd)
+    spur = measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE)
+    power = measure.power_mw(waves["time"], waves["i(vsupply)"], vdd, window_start, window_end)
+
+    try:
+        settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
+        settled_run = settle + TAIL_CYCLES <= len(errors)
+    except MeasurementError:
+        settle, settled_run = None, False
+
+    # FIGURES
+    print(f"band = {band}")
+    print(f"trim_code = {trim}")
+    print(f"beta = {beta:.3f}")
+    print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
+    print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
+    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    print(f"vi_target_v = {vi_target:.4f}")
+    print(f"vi_preset_v = {vi_preset:.4f}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"lock_error_ps = {lock_error:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"residual_drift_ps = {drift_ps:.3f}")
+    if settle is not None:
+        print(f"settle_cycle = {settle}")
+    if not settled_run:
+        print("note: the phase error had not settled within "
+              f"{SETTLE_TOLERANCE * 1e12:.0f} ps {TAIL_CYCLES} cycles before the end of the run")
+    print(f"time_points = {bench.points}")
+    print(f"simulations = {bench.runs}")
+    for name, frequency in sorted(band_frequencies.items()):
+        print(f"note: band {name} at vmid runs at {frequency / 1e6:.1f} MHz")
+    print(f"note: ref_pfd replica delay {replica_delay * 1e12:.1f} ps, settled errors "
+          + ", ".join(f"code {c}: {e * 1e12:.1f} ps" for c, e in sorted(measured.items())))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, WaveformError, MeasurementError, CalibrationError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

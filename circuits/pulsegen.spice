@@ -1,0 +1,187 @@
+.subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn inj ref_pfd
+
+* BIAS TERMINATION
+xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long diode, about 0.65 V at 10 uA
+
+* REFERENCE BUFFER
+xpref1 refa ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnref1 refa ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small input gate for the 50 Ohm line
+xpref2 refb refa vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 2x nmos
+xnref2 refb refa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fanout 2, drives both trim stages and the reset
+
+* DELAY TRIM
+* A unit switched off while tn is high keeps its charge, and the next falling
+* edge pulls its bottom plate below ground, so the first pulse after a code
+* change can be up to 70 ps off. Codes must be held for a reference cycle.
+xpdrv tn refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xndrv tn refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sets the trim step with the unit load
+xc1 tn sw1 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 0
+xs1 sw1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch, 2x minimum to keep its rc under 10 ps
+xc2 tn sw2 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 1
+xs2 sw2 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc3 tn sw3 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 1
+xs3 sw3 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc4 tn sw4 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xs4 sw4 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc5 tn sw5 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xs5 sw5 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc6 tn sw6 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xs6 sw6 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc7 tn sw7 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xs7 sw7 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc8 tn sw8 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs8 sw8 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc9 tn sw9 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs9 sw9 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc10 tn sw10 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs10 sw10 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc11 tn sw11 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs11 sw11 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc12 tn sw12 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs12 sw12 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc13 tn sw13 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs13 sw13 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc14 tn sw14 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs14 sw14 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xc15 tn sw15 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xs15 sw15 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xpres td tn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnres td tn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+ctn tn vss 3f  $ wire estimate
+
+* PULSE FORMER
+* The pulse ends when a ramp made by a mirror of ibn reaches the threshold
+* of xpthr, so its width follows ibn and the ramp capacitor rather than the
+* gate delays.
+xlead1 td vss vss vdd vdd leada sky130_fd_sc_hd__inv_1
+xlead2 leada vss vss vdd vdd lead sky130_fd_sc_hd__inv_1
+xpre ramp td vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharges the ramp while ref is low
+xstart ramp td tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starts the ramp on the rising edge
+xmir1 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 copies of the diode, 40 uA
+xmir2 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
+xmir3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
+xmir4 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55  $ sets the width with the mirror current
+xpthr trail ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
+xnthr trail ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, threshold near vdd/2
+xtrail trail vss vss vdd vdd trailb sky130_fd_sc_hd__inv_1
+xgate lead trailb inj_en vss vss vdd vdd pulseb sky130_fd_sc_hd__nand3_1
+xpinj inj pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x nmos
+xninj inj pulseb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives 15 fF of switch gate and 20 fF of wire
+cramp ramp vss 2f  $ wire estimate
+clead lead vss 1f  $ wire estimate
+cpulseb pulseb vss 2f  $ wire estimate
+
+* REPLICA TRIM AT CODE 8
+xpdrvr tnr refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as the pulse path
+xndrvr tnr refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the pulse path
+xcr1 tnr swr1 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr1 swr1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr2 tnr swr2 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr2 swr2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr3 tnr swr3 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr3 swr3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr4 tnr swr4 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr4 swr4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr5 tnr swr5 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr5 swr5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr6 tnr swr6 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr6 swr6 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr7 tnr swr7 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xsr7 swr7 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr8 tnr swr8 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr8 swr8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr9 tnr swr9 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr9 swr9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr10 tnr swr10 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr10 swr10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr11 tnr swr11 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr11 swr11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr12 tnr swr12 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr12 swr12 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr13 tnr swr13 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr13 swr13 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr14 tnr swr14 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr14 swr14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xcr15 tnr swr15 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xsr15 swr15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
+xpresr tdr tnr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnresr tdr tnr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+ctnr tnr vss 3f  $ wire estimate
+
+* REPLICA OF THE PULSE CENTRE
+* The same ramp at twice the current ends at half the pulse width. The ramp
+* starts after a copy of the lead inverters, which places the edge near the
+* centre of the real pulse rather than half a lead delay early.
+xleadr1 tdr vss vss vdd vdd leadra sky130_fd_sc_hd__inv_1
+xleadr2 leadra vss vss vdd vdd startr sky130_fd_sc_hd__inv_1
+xprer rampr startr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre
+xstartr rampr startr tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
+xmirr1 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 copies, twice the pulse ramp current
+xmirr2 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr3 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr4 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr5 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr6 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr7 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr8 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xcrampr rampr vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xpthrr leadr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
+xnthrr leadr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
+crampr rampr vss 2f  $ wire estimate
+xgater leadr vdd vdd vss vss vdd vdd pulsebr sky130_fd_sc_hd__nand3_1
+xpinjr injr pulsebr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the inj driver
+xninjr injr pulsebr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the inj driver
+xcinjr injr vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2  $ 35 fF, the load that inj sees
+
+* OUTBUF COPY
+xpcmp injrb injr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xncmp injrb injr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ with xccmp gives an edge about as slow as injr
+xccmp injrb vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ 20 fF, slows injrb to match injr
+* outbuf copy
+xon1 ox injr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xon2 oy injrb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xop1 oy oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xop2 ox oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xon3 oa ox vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop3 oa ox vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xon4 ob oa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xop4 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xon5 ock ob vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+xop5 ock ob vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+cox ox vss 1f  $ wire estimate
+coy oy vss 1f  $ wire estimate
+coa oa vss 1f  $ wire estimate
+cob ob vss 2f  $ wire estimate
+cock ock vss 10f  $ wire estimate, as the divider clock
+
+* TSPC COPY
+* y never discharges here, so qb falls on every rising ock like the
+* divider's rising output edge, and xtq recharges qb while ock is low.
+xt1 tna tqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as div2
+xt2 tx ock tna vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as div2
+xt3 tx tqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as div2
+xt4 ty ock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as div2
+xt5 ty vss tnb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as div2
+xt6 tnb ock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as div2
+xt7 tqb ty vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as div2
+xt8 tqb ock tnc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as div2
+xt9 tnc ty vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as div2
+xtq tqb ock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restores qb
+xt10 tout tqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as div2
+xt11 tout tqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as div2
+ctx tx vss 1f  $ wire estimate
+cty ty vss 1f  $ wire estimate
+ctqb tqb vss 2f  $ wire estimate
+ctout tout vss 10f  $ wire estimate, as the divider's clock spine
+
+* RETIMING COPY
+* The flip-flop is cleared while ref is low, so ref_pfd rises once per
+* reference cycle. This needs ref high for at least 3 ns after its rising edge.
+xtie vss vss vdd vdd high tielow sky130_fd_sc_hd__conb_1
+xclr1 refb vss vss vdd vdd clra sky130_fd_sc_hd__inv_1
+xclr2 clra vss vss vdd vdd clrb sky130_fd_sc_hd__inv_1
+xretime tout high clrb vss vss vdd vdd rq sky130_fd_sc_hd__dfrtp_1
+xout rq vss vss vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
+crq rq vss 1f  $ wire estimate
+.ends

@@ -1,0 +1,72 @@
+import re
+import subprocess
+from pathlib import Path
+
+from siclo.waveform import read_wrdata
+
+
+class SimulationError(Exception):
+    pass
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small", re.IGNORECASE)
+
+
+def subcircuits(text):
+    """Split a netlist into its .subckt blocks, keyed by lower-case name."""
+    blocks = {}
+    name = None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            lines = [line]
+        elif name is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                blocks[name] = "\n".join(lines)
+                name = None
+    if name is not None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    return blocks
+
+
+def compose_netlist(leaf_text, replacements, kit_text="", kit_cells=()):
+    """Leaf netlist with some subcircuits swapped (name to text) and kit cells added."""
+    blocks = subcircuits(leaf_text)
+    for name, text in replacements.items():
+        blocks[name] = text.strip()
+    if kit_cells:
+        kit = subcircuits(kit_text)
+        for name in kit_cells:
+            if name not in blocks:
+                if name not in kit:
+                    raise SimulationError(f"kit cell {name} is not in the kit's netlist")
+                blocks[name] = kit[name]
+    return "\n\n".join(blocks.values()) + "\n"
+
+
+def run(deck, name, folder, outputs, stop):
+    """Run one batch deck and return its waveforms, checked to reach the stop time."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    data_path = folder / f"{name}.txt"
+    deck_path.write_text(deck)
+    if data_path.exists():
+        data_path.unlink()
+
+    result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                            cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    errors = [line.strip() for line in (log + result.stdout).splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:5]) or f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
+
+    waves = read_wrdata(data_path, outputs)
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves
