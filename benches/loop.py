@@ -5,6 +5,7 @@ Run by the sign-off tool as a command bench. It prints figures as `name = number
 """
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,28 +14,113 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import measure, ngspice, presets
+from siclo import measure, ngspice, presets, registers
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
 from siclo.waveform import WaveformError
 
 BLOCKS = ["bias", "pulsegen", "pfd", "cp_int", "drift", "cp_prop", "vtoi", "ring", "outbuf", "div2", "divn"]
 
-KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16"]
+KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
 F_REFERENCE = 50e6
 T_REFERENCE = 1 / F_REFERENCE
 RATIO = 16
 F_TARGET = RATIO * F_REFERENCE
 STEPS_PER_CYCLE = 50
-PUMP_CODE = 3                  # reset value of every pump register (0x33)
+TMAX = 1 / (F_TARGET * STEPS_PER_CYCLE)
+ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at every corner
+RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
 SETTLE_TOLERANCE = 10e-12
 TAIL_CYCLES = 20
 TRIM_CODES = 16
-FIT_CYCLES = 12
+FIT_CYCLES = 10
 
 
 # DECKS
+
+CODE_PINS = ["band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
+             "icp_i0", "icp_i1", "icp_i2", "icp_p0", "icp_p1", "icp_p2", "ratio0", "ratio1",
+             "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst"]
+
+CORE = """xcore vdd 0 ref {band0} {band1} {band2} {trim0} {trim1} {trim2} {trim3}
++ {icp_i0} {icp_i1} {icp_i2} {icp_p0} {icp_p1} {icp_p2} {ratio0} {ratio1}
++ {inj_en} {cp_en} {cpi_hold} {vi_rst} {drift_rst} clk0 clk90 fb drift siclo_core
+.ic v(xcore.vi)={vi:.6f}
+xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
+xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
+cwire0 clk0 0 100f
+cwire90 clk90 0 100f
+"""
+
+# Ring, V-to-I and buffers with their core loads, for free-running frequency
+OSCILLATOR = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+vvi vi 0 {vi:.6f}
+xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi
+xring vdd 0 vbp {band0} {band1} {band2} zero p0 n0 p1 n1 p2 n2 p3 n3 ring
+xbuf0 vdd 0 p0 n0 clk0 outbuf
+xbuf1 vdd 0 p1 n1 clk1 outbuf
+xbuf2 vdd 0 p2 n2 clk90 outbuf
+xbuf3 vdd 0 p3 n3 spare outbuf
+xdiv2 vdd 0 clk1 half div2
+cw_vbp vbp 0 20f
+cw_clk1 clk1 0 10f
+cw_half half 0 10f
+xload_ibn_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
+xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
+cwire0 clk0 0 100f
+cwire90 clk90 0 100f
+"""
+
+# Pulse generator with its loads; the ring's mirror is off, so its switch is a quiet load
+PULSE = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+xpulsegen vdd 0 ref {trim0} {trim1} {trim2} {trim3} {inj_en} ibn_pg inj ref_pfd pulsegen
+xring vdd 0 vdd zero zero zero inj p0 n0 p1 n1 p2 n2 p3 n3 ring
+xpfd vdd 0 ref_pfd zero up upb dn dnb pfd
+xdrift vdd 0 vmid vmid one ref_pfd drift drift
+cw_inj inj 0 20f
+cw_ref_pfd ref_pfd 0 20f
+xload_ibn_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+
+# PFD, integral pump and drift sensor on their own, with fb late by {skew} at the PFD
+SENSOR = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+vref_edge ref_edge 0 pulse(0 {{vdd}} 5n 100p 100p 9.9n 20n)
+vfb_edge fb_edge 0 pulse(0 {{vdd}} {fb_delay:.6e} 100p 100p 9.9n 20n)
+xref_buffer ref_edge 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
+xfb_buffer fb_edge 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+vclock drift_clk 0 pulse({{vdd}} 0 5n 100p 100p 9.9n 20n)
+vreset reset 0 pwl(0 {{vdd}} 24n {{vdd}} 24.1n 0)
+xpfd vdd 0 ref_pfd fb up upb dn dnb pfd
+xcp_int vdd 0 up upb dn dnb {icp_i0} {icp_i1} {icp_i2} one one {cpi_hold} zero vmid ibn_cpi vi sense cp_int
+xdrift vdd 0 sense vmid reset drift_clk drift drift
+cw_ref_pfd ref_pfd 0 20f
+cw_fb fb 0 20f
+cw_vi vi 0 10f
+cw_sense sense 0 5f
+xload_ibn_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xload_ibn_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ic v(vi)={vi:.6f}
+"""
+
+
+def code_levels(codes):
+    fields = {"band": (codes.get("band", 0), 3), "trim": (codes.get("trim", 8), 4),
+              "icp_i": (ICP_I, 3), "icp_p": (ICP_P, 3), "ratio": (RATIO_CODE, 2)}
+    levels = {}
+    for field, (value, width) in fields.items():
+        for bit in range(width):
+            levels[f"{field}{bit}"] = (value >> bit) & 1
+    levels.update(inj_en=codes.get("inj_en", 0), cp_en=codes.get("cp_en", 0),
+                  cpi_hold=codes.get("cpi_hold", 0), vi_rst=0, drift_rst=1)
+    return {pin: "one" if levels[pin] else "zero" for pin in CODE_PINS}
+
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd, ring_is_transistors):
@@ -46,39 +132,22 @@ class Bench:
         self.runs = 0
         self.points = 0
 
-    def deck(self, name, codes, vi, stop, outputs, reference_delay=None, probes=()):
-        pins = {
-            "band": (codes["band"], 3), "trim": (codes["trim"], 4),
-            "icp_i": (PUMP_CODE, 3), "icp_p": (PUMP_CODE, 3), "ratio": (2, 2),
-        }
-        tied = []
-        for pin, (value, width) in pins.items():
-            tied += [(f"{pin}{bit}", (value >> bit) & 1) for bit in range(width)]
-        tied += [("inj_en", codes["inj_en"]), ("cp_en", codes["cp_en"]),
-                 ("cpi_hold", 0), ("vi_rst", 0), ("drift_rst", 1)]
-        order = ["band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
-                 "icp_i0", "icp_i1", "icp_i2", "icp_p0", "icp_p1", "icp_p2", "ratio0", "ratio1",
-                 "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst"]
-        level = dict(tied)
-        core_pins = " ".join("one" if level[pin] else "zero" for pin in order)
-
+    def deck(self, name, body, codes, vi, stop, outputs, reference_delay, ring_prefix, tmax):
         if reference_delay is None:
-            reference = f"vref ref_source 0 dc 0"
+            reference = "vref ref_source 0 dc 0"
         else:
             reference = (f"vref ref_source 0 pulse(0 {self.vdd} {reference_delay:.6e} 100p 100p "
                          f"{T_REFERENCE / 2 - 100e-12:.6e} {T_REFERENCE:.6e})")
 
         ring_start = ""
-        if self.ring_is_transistors:
-            # A running ring's phases: stage k sits at sin(-k 45 deg), so no start-up wait
-            levels = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
-            ring_start = " ".join(
-                f"v(xcore.p{k})={self.vdd * levels[k]:.3f} v(xcore.n{k})={self.vdd * (1 - levels[k]):.3f}"
+        if self.ring_is_transistors and ring_prefix is not None:
+            # A running ring's phases, stage k at sin(-k 45 deg), so that it needs no start-up
+            share = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
+            ring_start = ".ic " + " ".join(
+                f"v({ring_prefix}p{k})={self.vdd * share[k]:.3f} v({ring_prefix}n{k})={self.vdd * (1 - share[k]):.3f}"
                 for k in range(4))
-            ring_start = f".ic {ring_start}"
 
-        saved = " ".join(outputs)
-        tmax = 1 / (F_TARGET * STEPS_PER_CYCLE)
+        circuit = body.format(vi=vi, fb_delay=5e-9 + codes.get("skew", 0.0), **code_levels(codes))
         return f"""* siclo loop: {name}
 .include {self.header}
 .include {self.netlist}
@@ -89,13 +158,7 @@ vsupply vdd 0 {self.vdd}
 rref ref_source ref 50
 xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
 
-xcore vdd 0 ref {core_pins} clk0 clk90 fb drift siclo_core
-xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
-xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
-cwire0 clk0 0 100f
-cwire90 clk90 0 100f
-
-.ic v(xcore.vi)={vi:.6f}
+{circuit}
 {ring_start}
 .options method=trap
 .tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}
@@ -105,13 +168,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 run
-wrdata {name}.txt {saved}
+wrdata {name}.txt {" ".join(outputs)}
 .endc
 .end
 """
 
-    def run(self, name, codes, vi, stop, outputs, reference_delay=None):
-        deck = self.deck(name, codes, vi, stop, outputs, reference_delay)
+    def run(self, name, codes, vi, stop, outputs, reference_delay=None, body=CORE):
+        prefix = {CORE: "xcore.", OSCILLATOR: "", PULSE: None, SENSOR: None}[body]
+        # No ring runs in the sensor deck, so its step only needs to follow the pump pulses
+        tmax = 4 * TMAX if body is SENSOR else TMAX
+        deck = self.deck(name, body, codes, vi, stop, outputs, reference_delay, prefix, tmax)
         waves = ngspice.run(deck, name, self.folder, outputs, stop)
         self.runs += 1
         self.points += len(waves["time"])
@@ -128,10 +194,10 @@ def free_frequency(bench, band, vi, name):
     """Ring frequency at a fixed vi, injection and pumps off."""
     stop = 40e-9
     codes = {"band": band, "trim": 8, "inj_en": 0, "cp_en": 0}
-    waves = bench.run(name, codes, vi, stop, ["v(clk0)", "v(xcore.vmid)"])
+    waves = bench.run(name, codes, vi, stop, ["v(clk0)", "v(vmid)"], body=OSCILLATOR)
     rising = edges(waves, "v(clk0)", bench.vdd)
     frequency = measure.frequency(rising[rising > 10e-9])
-    return frequency, waves["v(xcore.vmid)"][-1]
+    return frequency, waves["v(vmid)"][-1]
 
 
 def choose_band(bench):
@@ -180,17 +246,17 @@ def trim_delays(bench, band, vi):
     """Reference to pulse centre for every code, and reference to ref_pfd."""
     centres = []
     replica = []
-    outputs = ["v(ref_source)", "v(xcore.inj)", "v(xcore.ref_pfd)"]
+    outputs = ["v(ref_source)", "v(inj)", "v(ref_pfd)"]
     for code in range(TRIM_CODES):
         codes = {"band": band, "trim": code, "inj_en": 1, "cp_en": 0}
-        waves = bench.run(f"trim{code}", codes, vi, 3 * T_REFERENCE, outputs, reference_delay=5e-9)
+        waves = bench.run(f"trim{code}", codes, vi, 2 * T_REFERENCE, outputs, reference_delay=5e-9, body=PULSE)
         source = edges(waves, "v(ref_source)", bench.vdd)[1]
-        rise = edges(waves, "v(xcore.inj)", bench.vdd, "rise")
-        fall = edges(waves, "v(xcore.inj)", bench.vdd, "fall")
+        rise = edges(waves, "v(inj)", bench.vdd, "rise")
+        fall = edges(waves, "v(inj)", bench.vdd, "fall")
         rise = rise[rise > source][0]
         fall = fall[fall > rise][0]
         centres.append(0.5 * (rise + fall) - source)
-        pfd = edges(waves, "v(xcore.ref_pfd)", bench.vdd)
+        pfd = edges(waves, "v(ref_pfd)", bench.vdd)
         replica.append(pfd[pfd > source][0] - source)
     return np.array(centres), float(np.mean(replica)), np.ptp(replica)
 
@@ -203,6 +269,45 @@ def settled_error(bench, band, code, vi, reference_delay):
     errors = measure.phase_errors(edges(waves, "v(xcore.ref_pfd)", bench.vdd),
                                   edges(waves, "v(fb)", bench.vdd), T_REFERENCE)
     return presets.fit_injection(errors)
+
+
+def sensor_decision(bench, skew, vmid):
+    """The comparator's reading after a 16-cycle window with fb late by skew."""
+    codes = {"inj_en": 1, "cp_en": 1, "cpi_hold": 1, "skew": skew}
+    # reset released at 24 ns, window of 16 reference cycles, read at the falling edge after it
+    stop = 24e-9 + 16 * T_REFERENCE + 8e-9
+    waves = bench.run(f"sensor{skew * 1e12:+.1f}", codes, vmid, stop, ["v(drift)", "v(sense)"], body=SENSOR)
+    return waves["v(drift)"][-1] > bench.vdd / 2
+
+
+def pump_charge(bench, skew, vmid):
+    """Change of vi over 8 cycles with fb late by skew, which is proportional to the pump's net charge."""
+    codes = {"inj_en": 1, "cp_en": 1, "cpi_hold": 0, "skew": skew}
+    stop = 5e-9 + 8 * T_REFERENCE + 4e-9
+    waves = bench.run(f"pump{skew * 1e12:+.1f}", codes, vmid, stop, ["v(vi)"], body=SENSOR)
+    settled = waves["time"] > 3e-9
+    return waves["v(vi)"][-1] - waves["v(vi)"][settled][0]
+
+
+def sensor_zeros(bench, vmid):
+    """Skews at which the comparator flips and at which the integral pump's net charge is zero."""
+    low, high = -150e-12, 150e-12
+    if sensor_decision(bench, low, vmid) or not sensor_decision(bench, high, vmid):
+        raise CalibrationError("the drift sensor does not flip between -150 and +150 ps")
+    while high - low > 2e-12:
+        middle = 0.5 * (low + high)
+        if sensor_decision(bench, middle, vmid):
+            high = middle
+        else:
+            low = middle
+    sensor = 0.5 * (low + high)
+
+    skews = np.array([-60e-12, 0.0, 60e-12])
+    charges = np.array([pump_charge(bench, skew, vmid) for skew in skews])
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise CalibrationError("the integral pump's charge does not rise with fb lateness")
+    return sensor, -intercept / slope
 
 
 # MAIN RUN
@@ -245,6 +350,9 @@ def main():
     band, vmid, band_frequencies = choose_band(bench)
     vi_target, kv, tuning = tune_vi(bench, band, vmid)
 
+    # Zeros of the drift sensor and of the integral pump
+    sensor_zero, pump_zero = sensor_zeros(bench, vmid)
+
     # Trim delays and the aligning code
     centres, replica_delay, replica_spread = trim_delays(bench, band, vi_target)
     steps = np.diff(centres)
@@ -260,14 +368,14 @@ def main():
     estimates = settled8 + (centres - centres[8])
     measured = {8: settled8}
     betas = {8: beta8}
-    crossing = np.interp(0.0, estimates, np.arange(TRIM_CODES)) if np.all(steps > 0) else 8.0
+    crossing = np.interp(sensor_zero, estimates, np.arange(TRIM_CODES)) if np.all(steps > 0) else 8.0
     for code in {int(np.floor(crossing)), int(np.ceil(crossing))}:
         code = min(max(code, 0), TRIM_CODES - 1)
         if code not in measured:
             betas[code], measured[code] = settled_error(bench, band, code, vi_target, aligned_delay + 100e-12)
 
     def drift(code):
-        return (measured[code] if code in measured else estimates[code]) > 0.0
+        return (measured[code] if code in measured else estimates[code]) > sensor_zero
 
     trim = presets.calibrated_code(drift)
     if trim not in measured:
@@ -275,7 +383,7 @@ def main():
     trim = min(max(trim + arguments.trim_offset, 0), TRIM_CODES - 1)
     beta = betas.get(trim, beta8)
     settled = measured.get(trim, estimates[trim])
-    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled, F_TARGET, T_REFERENCE)
+    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled, F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
 
     # Injected loop from the presets, fb late by START_ERROR at the first comparison
@@ -286,7 +394,10 @@ def main():
         raise CalibrationError(f"first fb edge at {first_fb * 1e9:.2f} ns leaves no room for the reference")
     stop = reference_delay + arguments.cycles * T_REFERENCE + 2e-9
     outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     waves = bench.run("loop", codes, vi_start, stop, outputs, reference_delay)
+    loop_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    loop_points = len(waves["time"])
 
     reference = edges(waves, "v(xcore.ref_pfd)", vdd)
     reference = reference[reference < stop - T_REFERENCE / 2]
@@ -313,6 +424,9 @@ def main():
     print(f"beta = {beta:.3f}")
     print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
     print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
+    print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
+    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
+    print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
     print(f"vi_target_v = {vi_target:.4f}")
     print(f"vi_preset_v = {vi_preset:.4f}")
@@ -326,8 +440,11 @@ def main():
     if not settled_run:
         print("note: the phase error had not settled within "
               f"{SETTLE_TOLERANCE * 1e12:.0f} ps {TAIL_CYCLES} cycles before the end of the run")
-    print(f"time_points = {bench.points}")
     print(f"simulations = {bench.runs}")
+    print(f"time_points = {bench.points}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"loop_run_points = {loop_points}")
+    print(f"loop_run_ms_per_point = {1e3 * loop_seconds / loop_points:.2f}")
     for name, frequency in sorted(band_frequencies.items()):
         print(f"note: band {name} at vmid runs at {frequency / 1e6:.1f} MHz")
     print(f"note: ref_pfd replica delay {replica_delay * 1e12:.1f} ps, settled errors "

@@ -31,10 +31,10 @@ XMcross_ns latch_s latch_h stack_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 XMcross_nh latch_h latch_s stack_h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
 XMcross_ps latch_s latch_h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 XMcross_ph latch_h latch_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
-XMpre_ls latch_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
-XMpre_lh latch_h clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
-XMpre_ss stack_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
-XMpre_sh stack_h clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XMcharge_ls latch_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XMcharge_lh latch_h clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XMcharge_ss stack_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XMcharge_sh stack_h clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 Ctail tail vss 2f $ wire estimate
 Cstack_s stack_s vss 1f $ wire estimate
 Cstack_h stack_h vss 1f $ wire estimate
@@ -44,8 +44,8 @@ Clatch_h latch_h vss 2f $ wire estimate
 * SR LATCH AND OUTPUT
 Xbuffer_s latch_s vss vss vdd vdd set sky130_fd_sc_hd__inv_1 $ keeps the latch load independent of the stored state
 Xbuffer_h latch_h vss vss vdd vdd clear sky130_fd_sc_hd__inv_1 $ keeps the latch load independent of the stored state
-Xset clear driftb vss vss vdd vdd drift_int sky130_fd_sc_hd__nor2_1
-Xclear set drift_int vss vss vdd vdd driftb sky130_fd_sc_hd__nor2_1
+Xlatch_q clear driftb vss vss vdd vdd drift_int sky130_fd_sc_hd__nor2_1
+Xlatch_qb set drift_int vss vss vdd vdd driftb sky130_fd_sc_hd__nor2_1
 Xout driftb vss vss vdd vdd drift sky130_fd_sc_hd__inv_1
 Xbalance drift_int vss vss vdd vdd balance sky130_fd_sc_hd__inv_1 $ loads drift_int like driftb
 Cset set vss 1f $ wire estimate

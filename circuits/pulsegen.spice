@@ -2,6 +2,9 @@
 
 * BIAS TERMINATION
 xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long diode, about 0.65 V at 10 uA
+* Without this capacitor the replica ramp kicks the mirror gates through their
+* overlap capacitance and the pulse width moves by 70 ps over the trim codes.
+xcbias ibn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 
 * REFERENCE BUFFER
 xpref1 refa ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
@@ -10,43 +13,49 @@ xpref2 refb refa vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 xnref2 refb refa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fanout 2, drives both trim stages and the reset
 
 * DELAY TRIM
+* Two more inverters after the trim keep the edge at td sharp at every code,
+* because the ramp start and the lead path sense td at different thresholds.
 * A unit switched off while tn is high keeps its charge, and the next falling
 * edge pulls its bottom plate below ground, so the first pulse after a code
 * change can be up to 70 ps off. Codes must be held for a reference cycle.
 xpdrv tn refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
 xndrv tn refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sets the trim step with the unit load
-xc1 tn sw1 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 0
+xc1 tn sw1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 0
 xs1 sw1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch, 2x minimum to keep its rc under 10 ps
-xc2 tn sw2 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 1
+xc2 tn sw2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 1
 xs2 sw2 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc3 tn sw3 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 1
+xc3 tn sw3 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 1
 xs3 sw3 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc4 tn sw4 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xc4 tn sw4 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 2
 xs4 sw4 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc5 tn sw5 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xc5 tn sw5 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 2
 xs5 sw5 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc6 tn sw6 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xc6 tn sw6 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 2
 xs6 sw6 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc7 tn sw7 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 2
+xc7 tn sw7 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 2
 xs7 sw7 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc8 tn sw8 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc8 tn sw8 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs8 sw8 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc9 tn sw9 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc9 tn sw9 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs9 sw9 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc10 tn sw10 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc10 tn sw10 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs10 sw10 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc11 tn sw11 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc11 tn sw11 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs11 sw11 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc12 tn sw12 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc12 tn sw12 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs12 sw12 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc13 tn sw13 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc13 tn sw13 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs13 sw13 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc14 tn sw14 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc14 tn sw14 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs14 sw14 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xc15 tn sw15 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ unit load, bit 3
+xc15 tn sw15 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ unit load, bit 3
 xs15 sw15 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xpres td tn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
-xnres td tn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+xpres edge tn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnres edge tn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+xpsha edgeb edge vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnsha edgeb edge vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sharpens the edge before the pulse former
+xpshb td edgeb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnshb td edgeb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xnsha
 ctn tn vss 3f  $ wire estimate
 
 * PULSE FORMER
@@ -61,7 +70,7 @@ xmir1 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xmir2 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
 xmir3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
 xmir4 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55  $ sets the width with the mirror current
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96  $ sets the width with the mirror current
 xpthr trail ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
 xnthr trail ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, threshold near vdd/2
 xtrail trail vss vss vdd vdd trailb sky130_fd_sc_hd__inv_1
@@ -75,38 +84,42 @@ cpulseb pulseb vss 2f  $ wire estimate
 * REPLICA TRIM AT CODE 8
 xpdrvr tnr refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as the pulse path
 xndrvr tnr refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the pulse path
-xcr1 tnr swr1 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr1 tnr swr1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr1 swr1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr2 tnr swr2 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr2 tnr swr2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr2 swr2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr3 tnr swr3 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr3 tnr swr3 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr3 swr3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr4 tnr swr4 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr4 tnr swr4 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr4 swr4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr5 tnr swr5 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr5 tnr swr5 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr5 swr5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr6 tnr swr6 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr6 tnr swr6 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr6 swr6 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr7 tnr swr7 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ off, loads as in the pulse path
+xcr7 tnr swr7 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ off, loads as in the pulse path
 xsr7 swr7 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr8 tnr swr8 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr8 tnr swr8 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr8 swr8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr9 tnr swr9 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr9 tnr swr9 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr9 swr9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr10 tnr swr10 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr10 tnr swr10 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr10 swr10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr11 tnr swr11 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr11 tnr swr11 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr11 swr11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr12 tnr swr12 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr12 tnr swr12 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr12 swr12 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr13 tnr swr13 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr13 tnr swr13 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr13 swr13 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr14 tnr swr14 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr14 tnr swr14 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr14 swr14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xcr15 tnr swr15 sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65  $ code 8 load
+xcr15 tnr swr15 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85  $ code 8 load
 xsr15 swr15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xs1
-xpresr tdr tnr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
-xnresr tdr tnr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+xpresr edger tnr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnresr edger tnr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ restores the slow tn edge
+xpshar edgebr edger vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnshar edgebr edger vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sharpens the edge before the pulse former
+xpshbr tdr edgebr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
+xnshbr tdr edgebr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xnsha
 ctnr tnr vss 3f  $ wire estimate
 
 * REPLICA OF THE PULSE CENTRE
@@ -125,7 +138,7 @@ xmirr5 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmirr6 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr7 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr8 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xcrampr rampr vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xcrampr rampr vss sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xpthrr leadr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
 xnthrr leadr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
 crampr rampr vss 2f  $ wire estimate

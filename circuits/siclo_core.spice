@@ -10,7 +10,10 @@ xpulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn_pg inj ref_pfd pulsegen
 xpfd vdd vss ref_pfd fb up upb dn dnb pfd
 xcp_int vdd vss up upb dn dnb icp_i0 icp_i1 icp_i2 cp_en inj_en cpi_hold vi_rst vmid ibn_cpi vi sense cp_int
 xcp_prop vdd vss up upb dn dnb icp_p0 icp_p1 icp_p2 cp_en vmid ibn_cpp vp cp_prop
-xdrift vdd vss sense vmid drift_rst ref_pfd drift drift
+xdrift vdd vss sense vmid drift_rst drift_clk drift drift
+
+* The comparator decides on the reference's falling edge, half a cycle away from the pump pulses
+xdrift_clk ref vss vss vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 
 * OSCILLATOR
 xvtoi vdd vss vi vp vmid ibn_vtoi vbp vtoi
@@ -39,4 +42,5 @@ cw_vmid vmid vss 30f     $ wire estimate, vmid runs to four blocks
 cw_clk1 clk1 vss 10f     $ wire estimate, buffer to divider
 cw_half half vss 10f     $ wire estimate
 cw_sense sense vss 5f    $ wire estimate
+cw_drift_clk drift_clk vss 10f $ wire estimate
 .ends siclo_core

@@ -9,7 +9,9 @@ class SimulationError(Exception):
     pass
 
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small", re.IGNORECASE)
+# ngspice drops a malformed instance line with only a warning, so that is an error here
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|not a valid .* line|unknown subckt",
+                        re.IGNORECASE)
 
 
 def subcircuits(text):

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and hand calculation, and nothing was simulated at that stage. A second review of the plan added four cases (R1 to R4). This table keeps each finding with its fix and the test or run that covers it now. "Not run yet" means that no run of the project covers the finding so far.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - blocks spur and trim range
+     - The pulse went on stage 0 while the divider was clocked from stage 1, so at the middle code it landed an eighth of a period late, and the replica stopped at the pulse's leading edge. At ff and 600 MHz the aligning code fell outside the trim.
+     - The pulse is injected on stage 1, which also clocks the divider. The replica adds half the pulse width and the divider path.
+     - Loop bench at tt prints the code that calibration reaches (trim_code), which must lie within 8 ± 4. The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
+   * - DR2
+     - blocks spur
+     - An early/late kit flip-flop put the calibration zero 70 to 130 ps away from the integral pump's zero at ss.
+     - No flip-flop. The integral pump's charge goes to a sense capacitor while cpi_hold is set, and a clocked comparator reads its sign.
+     - SENSOR_RUN
+   * - DR3
+     - blocks spur
+     - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
+     - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
+     - Loop bench prints beta, trim_step_max_ps and trim_step_min_ps at its corner, and spur_dbc at the calibrated code. The ss run with the trim one step off (make loop CORNER=ss with LOOP_TRIM_OFFSET=1) is not run yet.
+   * - DR4
+     - blocks injected mode
+     - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.
+     - drift = 1 lowers the code and drift = 0 raises it.
+     - The loop bench's calibration walk follows this rule (tests/test_presets.py). The logic bench cases at codes 5 and 11 and the planted logic fault are not built yet.
+   * - DR5
+     - blocks lock and lock time
+     - The three-trial band search kept one end of the bracket by a threshold. At 1.71 V the chosen band could not reach 600 MHz and the retry chose it again.
+     - A fourth trial, bands about 1.12× apart, and a band step on fallback time-out.
+     - Not run yet (logic and model).
+   * - DR6
+     - degrades spur
+     - Fallback lock from counts alone left vi 4 to 6 mV off when it was frozen, and calibration cancelled that drift with the trim.
+     - 48 cycles of fallback settling before calibration (lengthened to 128 by R2 below).
+     - Not run yet (model sequence and logic bench).
+   * - DR7
+     - blocks lock row definition
+     - The injected integral path corrects slowly, so a short run measured its vi preset.
+     - cp_int pumps four times harder while inj_en is set, vi is preset to the equilibrium within 1 mV, and the loop bench prints its residual drift and settling cycle.
+     - Loop bench at every corner prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV off (LOOP_VI_OFFSET=0.01) is not run yet.
+   * - DR8
+     - blocks fallback bandwidth
+     - With f_c at 1.5 MHz the closed-loop bandwidth sat at 2.4 MHz, and wide pump steps could not hold bandwidth and phase margin at every corner.
+     - f_c near 1.3 MHz, f_z near 0.3 MHz, K_V set by the V-to-I's gm, pump steps of at most 15 %.
+     - Pump codes step by 1/7 or less by construction (cp_int, cp_prop). The model rows are not run yet.
+   * - DR9
+     - blocks range and power
+     - The band plan ignored the extracted ring, which can run at 0.45 to 0.8 of its bare schematic.
+     - Layout target of at least 0.7, re-centring from the extracted ring, power carried at 2.0/k mA.
+     - Not run yet (no layout).
+   * - DR10
+     - blocks band overlap or range at ss
+     - An NMOS-input V-to-I can't follow vi down to 0.5 V at 1.71 V and 105 °C.
+     - The control window is what the pumps and the V-to-I both follow, at least 0.5 V wide at ss, vmid at its centre.
+     - Ring bench prints K_V of every band at both ends of the window at tt, ss and ff.
+   * - DR11
+     - cosmetic
+     - The lock-time table missed the ninth calibration window.
+     - 688 cycles (13.8 µs).
+     - Not run yet (model lock_time).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - blocks lock detection
+     - A ring 1 % slow at the end of vi's range reads windows of 32, 32, 31, so no single window is off by two, status.lock stays set on a wrong clock, and the fallback time-out never steps the band.
+     - The logic accumulates the count error across windows after lock. A total of two is a loss of lock, and a second one steps the band in the error's direction.
+     - Not built yet (logic). Held as pending row review-r1.
+   * - R2
+     - blocks spur at ss
+     - At ss with K_V −10 %, I_I −15 % and C_I +10 %, vi is frozen 2.24 µs after a 9 % band-search error with 34 ps a cycle of drift left, which calibration then trims in.
+     - Fallback settle lengthened from 48 to 128 cycles, and the model's RTL run checks the calibrated code against the aligning delay at every corner from the worst band-search error.
+     - Not built yet (logic and model). Held as pending row review-r2.
+   * - R3
+     - blocks lock over temperature
+     - A band chosen cold has 2 to 3 % of tuning left, and the ring's frequency at fixed current moves several percent up to 105 °C, so vi can leave the window and lock is lost in service.
+     - Budget this drift, compensate the bias current for it, and add a ring figure for a band chosen at one temperature and supply extreme and run at the other.
+     - Not built yet. Held as pending row review-r3.
+   * - R4
+     - misstates bandwidth, margin and jitter
+     - Pump codes picked per corner by the benches are codes the chip can't pick, because every pump register resets to 0x33.
+     - Benches read the pump codes from the register reset table.
+     - The loop bench uses code 3 for both pumps, the reset value, at every corner. The model and fallback benches are not built yet.

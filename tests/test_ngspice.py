@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import pytest
+
+from siclo.ngspice import SimulationError, compose_netlist, run, subcircuits
+
+CASES = Path(__file__).parent / "cases"
+LEAF = (CASES / "leaf_cells.spice").read_text()
+
+# NETLISTS
+
+
+def test_subcircuits_are_split_by_name():
+    blocks = subcircuits(LEAF)
+    assert list(blocks) == ["ring", "div2"]
+    assert blocks["div2"].splitlines()[-1] == ".ends div2"
+    assert "pfet" in blocks["ring"] and "pfet" not in blocks["div2"]
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(SimulationError, match="ring has no .ends"):
+        subcircuits(".subckt ring a b\nr1 a b 1k\n")
+
+
+def test_compose_swaps_one_block_and_keeps_the_other():
+    swapped = compose_netlist(LEAF, {"ring": ".subckt ring vdd vss vbp out\nrb out vss 1k\n.ends ring"})
+    blocks = subcircuits(swapped)
+    assert "rb out vss 1k" in blocks["ring"] and "pfet" not in blocks["ring"]
+    assert blocks["div2"] == subcircuits(LEAF)["div2"]
+
+
+def test_compose_adds_missing_kit_cells_once():
+    kit = ".subckt tie vgnd vpwr hi lo\nr0 vgnd lo 1\n.ends\n.subckt spare a\n.ends\n"
+    composed = compose_netlist(LEAF + kit.replace("r0", "r9"), {}, kit, ["tie"])
+    assert composed.count(".subckt tie") == 1 and "r9" in composed
+    composed = compose_netlist(LEAF, {}, kit, ["tie"])
+    assert "r0 vgnd lo 1" in composed and "spare" not in composed
+    with pytest.raises(SimulationError, match="kit cell missing_cell"):
+        compose_netlist(LEAF, {}, kit, ["missing_cell"])
+
+
+# RUNS
+
+RC_DECK = """* rc step
+v1 in 0 pulse(0 1 1n 10p 10p 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p {stop}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+run
+wrdata {name}.txt v(out)
+.endc
+.end
+"""
+
+
+def test_run_returns_the_waveform(tmp_path):
+    waves = run(RC_DECK.format(stop="4n", name="rc"), "rc", tmp_path, ["v(out)"], 4e-9)
+    assert waves["time"][-1] == pytest.approx(4e-9)
+    assert waves["v(out)"][-1] == pytest.approx(1 - 2.718281828 ** -3, abs=2e-3)
+
+
+def test_run_fails_on_a_deck_error(tmp_path):
+    deck = RC_DECK.format(stop="4n", name="bad").replace("r1 in out 1k", "r1 in out")
+    with pytest.raises(SimulationError, match="bad: ngspice failed"):
+        run(deck, "bad", tmp_path, ["v(out)"], 4e-9)
+
+
+def test_run_fails_on_an_unknown_subcircuit(tmp_path):
+    deck = RC_DECK.format(stop="4n", name="missing").replace("c1 out 0 1p", "c1 out 0 1p\nx1 out 0 nosuch")
+    with pytest.raises(SimulationError, match="missing: ngspice failed"):
+        run(deck, "missing", tmp_path, ["v(out)"], 4e-9)
+
+
+def test_run_fails_when_the_record_stops_short(tmp_path):
+    with pytest.raises(SimulationError, match="stopped at"):
+        run(RC_DECK.format(stop="2n", name="short"), "short", tmp_path, ["v(out)"], 4e-9)
