@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Injected SICLO loop on transistors at 800 MHz, from presets measured at this corner.
 
-Run by the sign-off tool as a command bench. It prints figures as `name = number`.
+Run by the sign-off tool as a command bench, with every block in its cell list. It
+prints its figures as `name = number` lines.
 """
 import argparse
 import os
@@ -20,8 +21,9 @@ from siclo.presets import CalibrationError
 from siclo.waveform import WaveformError
 
 BLOCKS = ["bias", "pulsegen", "pfd", "cp_int", "drift", "cp_prop", "vtoi", "ring", "outbuf", "div2", "divn"]
+KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_2",
+             "sky130_fd_sc_hd__buf_2"]
 
-KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
 F_REFERENCE = 50e6
 T_REFERENCE = 1 / F_REFERENCE
 RATIO = 16
@@ -31,82 +33,82 @@ TMAX = 1 / (F_TARGET * STEPS_PER_CYCLE)
 ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at every corner
 RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
+FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
+FIT_CYCLES = 8
 SETTLE_TOLERANCE = 10e-12
 TAIL_CYCLES = 20
+LOOP_CYCLES = 32
 TRIM_CODES = 16
-FIT_CYCLES = 10
+SOURCE_RISE = 100e-12          # reference edge, 50 % point is half of it after the pulse delay
 
-
-# DECKS
+# CIRCUITS
 
 CODE_PINS = ["band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
              "icp_i0", "icp_i1", "icp_i2", "icp_p0", "icp_p1", "icp_p2", "ratio0", "ratio1",
              "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst"]
 
-CORE = """xcore vdd 0 ref {band0} {band1} {band2} {trim0} {trim1} {trim2} {trim3}
-+ {icp_i0} {icp_i1} {icp_i2} {icp_p0} {icp_p1} {icp_p2} {ratio0} {ratio1}
-+ {inj_en} {cp_en} {cpi_hold} {vi_rst} {drift_rst} clk0 clk90 fb drift siclo_core
-.ic v(xcore.vi)={vi:.6f}
-xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
+LOADS = """xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
 xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
 cwire0 clk0 0 100f
 cwire90 clk90 0 100f
 """
 
-# Ring, V-to-I and buffers with their core loads, for free-running frequency
+CORE = """xcore vdd 0 ref band0 band1 band2 trim0 trim1 trim2 trim3
++ icp_i0 icp_i1 icp_i2 icp_p0 icp_p1 icp_p2 ratio0 ratio1
++ inj_en cp_en cpi_hold vi_rst drift_rst clk0 clk90 fb drift siclo_core
+""" + LOADS
+
+# Ring with its V-to-I, buffers, divider load and proportional pump (off, so vp sits at its rest)
 OSCILLATOR = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-vvi vi 0 {vi:.6f}
-xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi
-xring vdd 0 vbp {band0} {band1} {band2} zero p0 n0 p1 n1 p2 n2 p3 n3 ring
+evi vi vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
+xcp_prop vdd 0 zero one zero one icp_p0 icp_p1 icp_p2 cp_en vmid ibn_cpp vp cp_prop
+xvtoi vdd 0 vi vp vmid ibn_vtoi vbp vtoi
+xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clk1 outbuf
 xbuf2 vdd 0 p2 n2 clk90 outbuf
 xbuf3 vdd 0 p3 n3 spare outbuf
 xdiv2 vdd 0 clk1 half div2
 cw_vbp vbp 0 20f
+cw_vp vp 0 10f
 cw_clk1 clk1 0 10f
 cw_half half 0 10f
-xload_ibn_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload0 clk0 0 0 vdd vdd load0 sky130_fd_sc_hd__clkbuf_16
-xload90 clk90 0 0 vdd vdd load90 sky130_fd_sc_hd__clkbuf_16
-cwire0 clk0 0 100f
-cwire90 clk90 0 100f
-"""
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+""" + LOADS
 
 # Pulse generator with its loads; the ring's mirror is off, so its switch is a quiet load
 PULSE = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-xpulsegen vdd 0 ref {trim0} {trim1} {trim2} {trim3} {inj_en} ibn_pg inj ref_pfd pulsegen
+xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg inj ref_pfd pulsegen
 xring vdd 0 vdd zero zero zero inj p0 n0 p1 n1 p2 n2 p3 n3 ring
 xpfd vdd 0 ref_pfd zero up upb dn dnb pfd
 xdrift vdd 0 vmid vmid one ref_pfd drift drift
 cw_inj inj 0 20f
 cw_ref_pfd ref_pfd 0 20f
-xload_ibn_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
 
-# PFD, integral pump and drift sensor on their own, with fb late by {skew} at the PFD
+# PFD, integral pump and drift sensor, with fb late by the skew at the PFD inputs
 SENSOR = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-vref_edge ref_edge 0 pulse(0 {{vdd}} 5n 100p 100p 9.9n 20n)
-vfb_edge fb_edge 0 pulse(0 {{vdd}} {fb_delay:.6e} 100p 100p 9.9n 20n)
+vref_edge ref_edge 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vfb_edge fb_edge 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xref_buffer ref_edge 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
 xfb_buffer fb_edge 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
-vclock drift_clk 0 pulse({{vdd}} 0 5n 100p 100p 9.9n 20n)
-vreset reset 0 pwl(0 {{vdd}} 24n {{vdd}} 24.1n 0)
+vclock drift_clk 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
+vreset sensor_reset 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
 xpfd vdd 0 ref_pfd fb up upb dn dnb pfd
-xcp_int vdd 0 up upb dn dnb {icp_i0} {icp_i1} {icp_i2} one one {cpi_hold} zero vmid ibn_cpi vi sense cp_int
-xdrift vdd 0 sense vmid reset drift_clk drift drift
+xcp_int vdd 0 up upb dn dnb icp_i0 icp_i1 icp_i2 one one cpi_hold zero vmid ibn_cpi vi sense cp_int
+xdrift vdd 0 sense vmid sensor_reset drift_clk drift drift
 cw_ref_pfd ref_pfd 0 20f
 cw_fb fb 0 20f
 cw_vi vi 0 10f
 cw_sense sense 0 5f
-xload_ibn_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xload_ibn_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-.ic v(vi)={vi:.6f}
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
 
 
@@ -119,198 +121,255 @@ def code_levels(codes):
             levels[f"{field}{bit}"] = (value >> bit) & 1
     levels.update(inj_en=codes.get("inj_en", 0), cp_en=codes.get("cp_en", 0),
                   cpi_hold=codes.get("cpi_hold", 0), vi_rst=0, drift_rst=1)
-    return {pin: "one" if levels[pin] else "zero" for pin in CODE_PINS}
+    return levels
+
+
+# SESSIONS
+
+class Step:
+    """One transient of a session: source changes, the run, and what it writes."""
+
+    def __init__(self, stem, stop, outputs, codes=None, changes=(), after=()):
+        self.stem = stem
+        self.stop = stop
+        self.outputs = outputs
+        self.codes = codes or {}
+        self.changes = list(changes)
+        self.after = list(after)
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, ring_is_transistors):
+    def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
-        self.ring_is_transistors = ring_is_transistors
         self.runs = 0
         self.points = 0
 
-    def deck(self, name, body, codes, vi, stop, outputs, reference_delay, ring_prefix, tmax):
-        if reference_delay is None:
-            reference = "vref ref_source 0 dc 0"
+    def reference(self, delay):
+        return (f"0 {self.vdd} {delay:.6e} {SOURCE_RISE:.3e} {SOURCE_RISE:.3e} "
+                f"{T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e}")
+
+    def session(self, name, body, steps, ic="", tmax=TMAX, tied=None, reference_delay=1.0, options=""):
+        """Run every step in one ngspice process, so that the netlist is expanded once."""
+        lines = [f"* siclo loop: {name}",
+                 f".include {self.header}", f".include {self.netlist}",
+                 f".include {ROOT / 'circuits' / 'siclo_core.spice'}", "",
+                 f"vsupply vdd 0 {self.vdd}",
+                 f"vref ref_source 0 pulse({self.reference(reference_delay)})",
+                 "rref ref_source ref 50",
+                 "xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1"]
+        if tied is not None:
+            # Static codes from the kit's tie cells, as the logic would hold them
+            level = code_levels(tied)
+            lines += [f"vtie_{pin} {pin} {'one' if level[pin] else 'zero'} dc 0" for pin in CODE_PINS]
         else:
-            reference = (f"vref ref_source 0 pulse(0 {self.vdd} {reference_delay:.6e} 100p 100p "
-                         f"{T_REFERENCE / 2 - 100e-12:.6e} {T_REFERENCE:.6e})")
+            first = code_levels(steps[0].codes)
+            lines += [f"vcode_{pin} {pin} 0 dc {self.vdd * first[pin]}" for pin in CODE_PINS]
+        lines += ["", body.replace("{vdd}", f"{self.vdd}"), ic, f".options method=trap {options}", "",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 
-        ring_start = ""
-        if self.ring_is_transistors and ring_prefix is not None:
-            # A running ring's phases, stage k at sin(-k 45 deg), so that it needs no start-up
-            share = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
-            ring_start = ".ic " + " ".join(
-                f"v({ring_prefix}p{k})={self.vdd * share[k]:.3f} v({ring_prefix}n{k})={self.vdd * (1 - share[k]):.3f}"
-                for k in range(4))
+        current = code_levels(steps[0].codes) if tied is None else None
+        for step in steps:
+            if tied is None:
+                wanted = code_levels(step.codes)
+                lines += [f"alter vcode_{pin} dc = {self.vdd * wanted[pin]}"
+                          for pin in CODE_PINS if wanted[pin] != current[pin]]
+                current = wanted
+            lines += step.changes
+            lines += [f"tran {tmax:.4e} {step.stop:.6e} 0 {tmax:.4e}",
+                      f"wrdata {step.stem}.txt {' '.join(step.outputs)}"]
+            lines += step.after
+        lines += [".endc", ".end", ""]
 
-        circuit = body.format(vi=vi, fb_delay=5e-9 + codes.get("skew", 0.0), **code_levels(codes))
-        return f"""* siclo loop: {name}
-.include {self.header}
-.include {self.netlist}
-.include {ROOT / 'circuits' / 'siclo_core.spice'}
-
-vsupply vdd 0 {self.vdd}
-{reference}
-rref ref_source ref 50
-xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
-
-{circuit}
-{ring_start}
-.options method=trap
-.tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-run
-wrdata {name}.txt {" ".join(outputs)}
-.endc
-.end
-"""
-
-    def run(self, name, codes, vi, stop, outputs, reference_delay=None, body=CORE):
-        prefix = {CORE: "xcore.", OSCILLATOR: "", PULSE: None, SENSOR: None}[body]
-        # No ring runs in the sensor deck, so its step only needs to follow the pump pulses
-        tmax = 4 * TMAX if body is SENSOR else TMAX
-        deck = self.deck(name, body, codes, vi, stop, outputs, reference_delay, prefix, tmax)
-        waves = ngspice.run(deck, name, self.folder, outputs, stop)
-        self.runs += 1
-        self.points += len(waves["time"])
+        records = {step.stem: (step.outputs, step.stop) for step in steps}
+        waves = ngspice.run("\n".join(lines), name, self.folder, records)
+        self.runs += len(steps)
+        self.points += sum(len(wave["time"]) for wave in waves.values())
         return waves
 
 
-# PRESETS
+def ring_start(prefix, vdd):
+    # A running ring's phases, stage k at sin(-k 45 deg), so that it needs no start-up
+    share = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
+    return ".ic " + " ".join(f"v({prefix}p{k})={vdd * share[k]:.3f} v({prefix}n{k})={vdd * (1 - share[k]):.3f}"
+                             for k in range(4))
+
 
 def edges(waves, node, vdd, edge="rise"):
     return measure.crossings(waves["time"], waves[node], vdd / 2, edge)
 
 
-def free_frequency(bench, band, vi, name):
-    """Ring frequency at a fixed vi, injection and pumps off."""
-    stop = 40e-9
-    codes = {"band": band, "trim": 8, "inj_en": 0, "cp_en": 0}
-    waves = bench.run(name, codes, vi, stop, ["v(clk0)", "v(vmid)"], body=OSCILLATOR)
-    rising = edges(waves, "v(clk0)", bench.vdd)
-    frequency = measure.frequency(rising[rising > 10e-9])
-    return frequency, waves["v(vmid)"][-1]
+# PRESETS
+
+def frequencies(bench, name, codes, offsets, stop=30e-9):
+    """Free-running frequency at vi = vmid + each offset, injection and pumps off, and vmid."""
+    steps = [Step(f"{name}{index}", stop, ["v(clk0)", "v(vmid)"], codes_for,
+                  [f"alter vvi_offset dc = {offset:.6f}"])
+             for index, (codes_for, offset) in enumerate(zip(codes, offsets))]
+    waves = bench.session(name, OSCILLATOR, steps, ring_start("", bench.vdd))
+    found = []
+    for step in steps:
+        rising = edges(waves[step.stem], "v(clk0)", bench.vdd)
+        found.append(measure.frequency(rising[rising > 10e-9]))
+    return np.array(found), waves[steps[0].stem]["v(vmid)"][-1]
 
 
 def choose_band(bench):
     """Band whose frequency at vi = vmid is nearest the target, as band search keeps."""
-    _, vmid = free_frequency(bench, 3, 0.9, "vmid")
     found = {}
-    band = 3
-    while band not in found:
-        found[band], _ = free_frequency(bench, band, vmid, f"band{band}")
-        if found[band] < F_TARGET and band < 7:
-            band += 1
-        elif found[band] > F_TARGET and band > 0:
-            band -= 1
-    nearest = min(found, key=lambda b: abs(found[b] - F_TARGET))
+    tried = [2, 3, 4, 5]
+    while tried:
+        values, vmid = frequencies(bench, f"bands{tried[0]}", [{"band": band} for band in tried], [0.0] * len(tried))
+        found.update(zip(tried, values))
+        nearest = min(found, key=lambda band: abs(found[band] - F_TARGET))
+        tried = [band for band in (nearest - 1, nearest + 1) if 0 <= band <= 7 and band not in found]
     return nearest, vmid, found
 
 
-def tune_vi(bench, band, vmid):
-    """vi for the target frequency in a band, by the secant method to 0.2 mV."""
-    points = []
-    vi = vmid
-    kv = 0.5 * F_TARGET
-    for attempt in range(6):
-        frequency, _ = free_frequency(bench, band, vi, f"tune{attempt}")
-        points.append((vi, frequency))
-        if len(points) >= 2:
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            if abs(v1 - v0) > 1e-6:
-                kv = (f1 - f0) / (v1 - v0)
-        step = (F_TARGET - frequency) / kv
-        if len(points) >= 2 and abs(step) < 0.2e-3:
-            return vi + step, kv, points
-        vi += step
-    raise CalibrationError(f"vi did not converge on {F_TARGET / 1e6:.0f} MHz: {points}")
+def tune_vi(bench, band, frequency_at_vmid):
+    """Offset of vi from vmid for the target frequency in the oscillator deck, and K_V there."""
+    guess = (F_TARGET - frequency_at_vmid) / (0.5 * F_TARGET)
+    offsets = np.array([0.0, guess - 0.01, guess + 0.01])
+    found, _ = frequencies(bench, "tune", [{"band": band}] * 2, offsets[1:])
+    found = np.concatenate([[frequency_at_vmid], found])
+    curve = np.polyfit(offsets, found, 2)
+    roots = np.roots(curve - np.array([0, 0, F_TARGET]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise CalibrationError(f"no vi gives {F_TARGET / 1e6:.0f} MHz in band {band}")
+    offset = roots[np.argmin(abs(roots - guess))]
+    return offset, np.polyval(np.polyder(curve), offset)
 
 
-def first_feedback_edge(bench, codes, vi):
-    waves = bench.run(f"start_t{codes['trim']}_e{codes['inj_en']}{codes['cp_en']}", codes, vi, 25e-9, ["v(fb)"])
-    rising = edges(waves, "v(fb)", bench.vdd)
-    if rising.size == 0:
-        raise CalibrationError("no fb edge in the first 25 ns")
-    return rising[0]
+def free_drift(bench, band, vi, replica):
+    """The whole core with injection and pumps off: fb's drift against ref_pfd a cycle, and the
+    delay from the stage-1 crossing to fb."""
+    cycles = 6
+    stop = 25e-9 + cycles * T_REFERENCE + 2e-9
+    codes = {"band": band, "trim": 8}
+    pulse = f"[ 0 {bench.vdd} $&reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    steps = [first_edge_steps("free", codes, 0.0, replica, bench.vdd),
+             Step("free", stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes,
+                  [f"alter @vref[pulse] = {pulse}"])]
+    waves = bench.session("free", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd))
+    wave = waves["free"]
+    # The first cycle still carries the ring's start from its initial condition
+    errors = injected_errors(wave, bench.vdd, stop)[1:]
+    drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+    feedback = edges(wave, "v(fb)", bench.vdd)
+    delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
+    return drift, float(np.median(delays)), edges(waves["free_start"], "v(fb)", bench.vdd)[0]
 
 
-def trim_delays(bench, band, vi):
+def trim_delays(bench):
     """Reference to pulse centre for every code, and reference to ref_pfd."""
-    centres = []
-    replica = []
-    outputs = ["v(ref_source)", "v(inj)", "v(ref_pfd)"]
-    for code in range(TRIM_CODES):
-        codes = {"band": band, "trim": code, "inj_en": 1, "cp_en": 0}
-        waves = bench.run(f"trim{code}", codes, vi, 2 * T_REFERENCE, outputs, reference_delay=5e-9, body=PULSE)
-        source = edges(waves, "v(ref_source)", bench.vdd)[1]
-        rise = edges(waves, "v(inj)", bench.vdd, "rise")
-        fall = edges(waves, "v(inj)", bench.vdd, "fall")
+    delay = 5e-9
+    steps = [Step(f"trim{code}", delay + T_REFERENCE + 4e-9, ["v(ref_source)", "v(inj)", "v(ref_pfd)"],
+                  {"trim": code, "inj_en": 1}) for code in range(TRIM_CODES)]
+    # No ring runs here, so the step only has to follow the pulse edges
+    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=4 * TMAX)
+    centres, widths, replica = [], [], []
+    for step in steps:
+        wave = waves[step.stem]
+        source = edges(wave, "v(ref_source)", bench.vdd)[1]       # second edge, after the code has settled
+        rise = edges(wave, "v(inj)", bench.vdd, "rise")
+        fall = edges(wave, "v(inj)", bench.vdd, "fall")
         rise = rise[rise > source][0]
         fall = fall[fall > rise][0]
         centres.append(0.5 * (rise + fall) - source)
-        pfd = edges(waves, "v(ref_pfd)", bench.vdd)
+        widths.append(fall - rise)
+        pfd = edges(wave, "v(ref_pfd)", bench.vdd)
         replica.append(pfd[pfd > source][0] - source)
-    return np.array(centres), float(np.mean(replica)), np.ptp(replica)
+    return np.array(centres), np.array(widths), float(np.mean(replica))
 
 
-def settled_error(bench, band, code, vi, reference_delay):
-    """Pump-off injected run at one code: beta and the error the pulses settle to."""
-    codes = {"band": band, "trim": code, "inj_en": 1, "cp_en": 0}
-    stop = reference_delay + (FIT_CYCLES + 1) * T_REFERENCE
-    waves = bench.run(f"inject{code}", codes, vi, stop, ["v(xcore.ref_pfd)", "v(fb)"], reference_delay)
-    errors = measure.phase_errors(edges(waves, "v(xcore.ref_pfd)", bench.vdd),
-                                  edges(waves, "v(fb)", bench.vdd), T_REFERENCE)
-    return presets.fit_injection(errors)
-
-
-def sensor_decision(bench, skew, vmid):
-    """The comparator's reading after a 16-cycle window with fb late by skew."""
-    codes = {"inj_en": 1, "cp_en": 1, "cpi_hold": 1, "skew": skew}
-    # reset released at 24 ns, window of 16 reference cycles, read at the falling edge after it
-    stop = 24e-9 + 16 * T_REFERENCE + 8e-9
-    waves = bench.run(f"sensor{skew * 1e12:+.1f}", codes, vmid, stop, ["v(drift)", "v(sense)"], body=SENSOR)
-    return waves["v(drift)"][-1] > bench.vdd / 2
-
-
-def pump_charge(bench, skew, vmid):
-    """Change of vi over 8 cycles with fb late by skew, which is proportional to the pump's net charge."""
-    codes = {"inj_en": 1, "cp_en": 1, "cpi_hold": 0, "skew": skew}
-    stop = 5e-9 + 8 * T_REFERENCE + 4e-9
-    waves = bench.run(f"pump{skew * 1e12:+.1f}", codes, vmid, stop, ["v(vi)"], body=SENSOR)
-    settled = waves["time"] > 3e-9
-    return waves["v(vi)"][-1] - waves["v(vi)"][settled][0]
+def sensor_runs(bench, name, skews, vmid, hold):
+    window = 24e-9 + 16 * T_REFERENCE + 8e-9    # reset released at 24 ns, read after 16 cycles
+    steps = []
+    for index, skew in enumerate(skews):
+        pulse = f"[ 0 {bench.vdd} {5e-9 + skew:.6e} 100p 100p 9.9n 20n ]"
+        steps.append(Step(f"{name}{index}", window, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
+                          {"inj_en": 1, "cp_en": 1, "cpi_hold": hold},
+                          [f"alter @vfb_edge[pulse] = {pulse}"]))
+    # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
+    waves = bench.session(name, SENSOR, steps, f".ic v(vi)={vmid:.6f}", tmax=4 * TMAX, options="reltol=1e-4")
+    return [waves[step.stem] for step in steps]
 
 
 def sensor_zeros(bench, vmid):
-    """Skews at which the comparator flips and at which the integral pump's net charge is zero."""
-    low, high = -150e-12, 150e-12
-    if sensor_decision(bench, low, vmid) or not sensor_decision(bench, high, vmid):
-        raise CalibrationError("the drift sensor does not flip between -150 and +150 ps")
-    while high - low > 2e-12:
-        middle = 0.5 * (low + high)
-        if sensor_decision(bench, middle, vmid):
-            high = middle
-        else:
-            low = middle
-    sensor = 0.5 * (low + high)
-
-    skews = np.array([-60e-12, 0.0, 60e-12])
-    charges = np.array([pump_charge(bench, skew, vmid) for skew in skews])
-    slope, intercept = np.polyfit(skews, charges, 1)
-    if slope <= 0:
+    """fb lateness at which the integral pump's net charge is zero, and at which the comparator's reading flips."""
+    skews = np.array([-40e-12, 40e-12])
+    waves = sensor_runs(bench, "pump", skews, vmid, 0)
+    moves = np.array([wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves])
+    if moves[1] <= moves[0]:
         raise CalibrationError("the integral pump's charge does not rise with fb lateness")
-    return sensor, -intercept / slope
+    pump = skews[0] - moves[0] * (skews[1] - skews[0]) / (moves[1] - moves[0])
+
+    offsets = np.array([-6e-12, -2e-12, 2e-12, 6e-12])
+    for attempt in range(2):
+        tried = pump + offsets
+        readings = np.array([wave["v(drift)"][-1] > bench.vdd / 2
+                             for wave in sensor_runs(bench, f"sense{attempt}", tried, vmid, 1)])
+        if readings[0] or not readings[-1]:
+            if attempt == 0:
+                offsets = np.array([10e-12, 20e-12, 40e-12, 80e-12]) * (1 if not readings[-1] else -1)
+                offsets.sort()
+                continue
+            raise CalibrationError(f"drift readings {readings.astype(int)} at {np.round(tried * 1e12, 1)} ps "
+                                   "do not flip")
+        first = np.flatnonzero(readings)[0]
+        return 0.5 * (tried[first - 1] + tried[first]), pump
+    raise CalibrationError("drift readings do not flip")
+
+
+def injected_errors(waves, vdd, stop):
+    reference = edges(waves, "v(xcore.ref_pfd)", vdd)
+    feedback = edges(waves, "v(fb)", vdd)
+    reference = reference[reference < stop - T_REFERENCE / 2]
+    if feedback.size == 0 or reference.size == 0 or feedback[0] < reference[0] - T_REFERENCE / 2:
+        raise CalibrationError("an fb edge came before the first reference edge")
+    return measure.phase_errors(reference, feedback, T_REFERENCE)
+
+
+def first_edge_steps(stem, codes, offset, replica, vdd):
+    """A run with the reference held off to find the first fb edge, then the reference placed
+    so that fb is late by offset at the first comparison."""
+    place = [f"meas tran first_fb when v(fb)={vdd / 2:.4f} rise=1",
+             f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
+             "print reference_delay"]
+    return Step(f"{stem}_start", 25e-9, ["v(fb)"], codes, after=place)
+
+
+def settled_errors(bench, band, codes_to_run, vi, first_fb, replica):
+    """Pump-off injected runs: beta and the error that the pulses settle to, for each code.
+    Each starts with fb FIT_OFFSET early, timed from the free run's first fb edge."""
+    stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
+    delay = first_fb - replica - SOURCE_RISE / 2 + FIT_OFFSET
+    steps = [Step(f"inject{code}", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})
+             for code in codes_to_run]
+    waves = bench.session("inject", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd),
+                          reference_delay=delay)
+    return {code: presets.fit_injection(injected_errors(waves[f"inject{code}"], bench.vdd, stop)[1:])
+            for code in codes_to_run}
 
 
 # MAIN RUN
+
+def loop_run(bench, codes, vi, replica, cycles):
+    stop = 25e-9 + cycles * T_REFERENCE + 2e-9
+    outputs = ["v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
+    pulse = f"[ 0 {bench.vdd} $&reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    steps = [first_edge_steps("loop", codes, START_ERROR, replica, bench.vdd),
+             Step("loop", stop, outputs, codes, [f"alter @vref[pulse] = {pulse}"])]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    waves = bench.session("loop", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd),
+                          tied=codes)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return waves["loop"], stop, seconds
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -320,7 +379,6 @@ def main():
                         help="volts added to the vi preset")
     parser.add_argument("--trim-offset", type=int, default=int(os.environ.get("LOOP_TRIM_OFFSET", "0")),
                         help="codes added to the calibrated trim code")
-    parser.add_argument("--cycles", type=int, default=60, help="reference cycles of the main run")
     arguments = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
@@ -337,118 +395,109 @@ def main():
     if unknown:
         raise SystemExit(f"loop: unknown blocks {sorted(unknown)}")
     replacements = {name: (ROOT / "benches" / "behavioural" / f"{name}.spice").read_text() for name in swapped}
-    netlist = folder / "blocks.spice"
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not kit.is_file():
         raise SystemExit(f"loop: the kit's cell netlist is missing ({kit})")
+    netlist = folder / "blocks.spice"
     netlist.write_text(ngspice.compose_netlist(Path(leaf_netlist).read_text(), replacements,
                                                kit.read_text(), KIT_CELLS))
+    bench = Bench(folder, header, netlist, vdd)
 
-    bench = Bench(folder, header, netlist, vdd, ring_is_transistors="ring" not in swapped)
-
-    # Band and vi for 800 MHz
+    # Band, and vi for 800 MHz in the oscillator deck
     band, vmid, band_frequencies = choose_band(bench)
-    vi_target, kv, tuning = tune_vi(bench, band, vmid)
+    offset, kv = tune_vi(bench, band, band_frequencies[band])
 
-    # Zeros of the drift sensor and of the integral pump
-    sensor_zero, pump_zero = sensor_zeros(bench, vmid)
-
-    # Trim delays and the aligning code
-    centres, replica_delay, replica_spread = trim_delays(bench, band, vi_target)
+    # Trim delays and the replica
+    centres, widths, replica = trim_delays(bench)
     steps = np.diff(centres)
 
-    codes = {"band": band, "trim": 8, "inj_en": 0, "cp_en": 0}
-    first_fb = first_feedback_edge(bench, codes, vi_target)
-    aligned_delay = first_fb - replica_delay - 50e-12
-    if aligned_delay < 1e-9:
-        aligned_delay += T_REFERENCE
+    # The whole core free-running: correct vi for its own drift, as fallback lock would
+    drift_free, divider_delay, first_fb = free_drift(bench, band, vmid + offset, replica)
+    frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
+    vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
 
-    # Start each pump-off run 100 ps away from where the pulse would pin the ring
-    beta8, settled8 = settled_error(bench, band, 8, vi_target, aligned_delay + 100e-12)
-    estimates = settled8 + (centres - centres[8])
-    measured = {8: settled8}
-    betas = {8: beta8}
-    crossing = np.interp(sensor_zero, estimates, np.arange(TRIM_CODES)) if np.all(steps > 0) else 8.0
-    for code in {int(np.floor(crossing)), int(np.ceil(crossing))}:
-        code = min(max(code, 0), TRIM_CODES - 1)
-        if code not in measured:
-            betas[code], measured[code] = settled_error(bench, band, code, vi_target, aligned_delay + 100e-12)
+    # Zeros of the integral pump and of the drift sensor
+    sensor_zero, pump_zero = sensor_zeros(bench, vmid)
 
-    def drift(code):
-        return (measured[code] if code in measured else estimates[code]) > sensor_zero
+    # The code that calibration reaches: the pulse centre on the stage-1 crossing when fb
+    # meets ref_pfd, then pump-off runs on either side of it
+    aligned = replica - divider_delay + sensor_zero
+    crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else 8.0
+    nearby = sorted({min(max(int(np.floor(crossing)), 0), TRIM_CODES - 1),
+                     min(max(int(np.ceil(crossing)), 0), TRIM_CODES - 1)})
+    measured = settled_errors(bench, band, nearby, vi_target, first_fb, replica)
 
-    trim = presets.calibrated_code(drift)
-    if trim not in measured:
-        betas[trim], measured[trim] = settled_error(bench, band, trim, vi_target, aligned_delay + 100e-12)
-    trim = min(max(trim + arguments.trim_offset, 0), TRIM_CODES - 1)
-    beta = betas.get(trim, beta8)
-    settled = measured.get(trim, estimates[trim])
-    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled, F_TARGET, T_REFERENCE, pump_zero)
+    def settled_error(code):
+        if code in measured:
+            return measured[code][1]
+        anchor = min(measured, key=lambda known: abs(known - code))
+        return measured[anchor][1] + centres[code] - centres[anchor]
+
+    calibrated = presets.calibrated_code(lambda code: settled_error(code) > sensor_zero)
+    trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
+    beta = measured[min(measured, key=lambda code: abs(code - trim))][0]
+    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled_error(trim), F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
 
     # Injected loop from the presets, fb late by START_ERROR at the first comparison
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
-    first_fb = first_feedback_edge(bench, codes, vi_start)
-    reference_delay = first_fb - replica_delay - 50e-12 - START_ERROR
-    if reference_delay < 1e-9:
-        raise CalibrationError(f"first fb edge at {first_fb * 1e9:.2f} ns leaves no room for the reference")
-    stop = reference_delay + arguments.cycles * T_REFERENCE + 2e-9
-    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = bench.run("loop", codes, vi_start, stop, outputs, reference_delay)
-    loop_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    loop_points = len(waves["time"])
-
-    reference = edges(waves, "v(xcore.ref_pfd)", vdd)
-    reference = reference[reference < stop - T_REFERENCE / 2]
-    errors = measure.phase_errors(reference, edges(waves, "v(fb)", vdd), T_REFERENCE)
+    cycles = LOOP_CYCLES
+    while True:
+        waves, stop, seconds = loop_run(bench, codes, vi_start, replica, cycles)
+        errors = injected_errors(waves, vdd, stop)
+        try:
+            settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
+        except MeasurementError:
+            settle = None
+        settled_run = settle is not None and settle + TAIL_CYCLES <= len(errors)
+        if settled_run or cycles > LOOP_CYCLES:
+            break
+        cycles *= 2
     np.savetxt(folder / "phase_errors.txt", errors * 1e12, fmt="%.3f", header="phase error per reference cycle, ps")
 
-    window_end = reference[-1]
+    reference = edges(waves, "v(xcore.ref_pfd)", vdd)
+    window_end = reference[reference < stop - T_REFERENCE / 2][-1]
     window_start = window_end - 16 * T_REFERENCE
-    lock_error = measure.lock_error_ps(errors, TAIL_CYCLES)
-    drift_ps = measure.residual_drift_ps(errors, 16)
     clk0 = edges(waves, "v(clk0)", vdd)
-    spur = measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE)
-    power = measure.power_mw(waves["time"], waves["i(vsupply)"], vdd, window_start, window_end)
-
-    try:
-        settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
-        settled_run = settle + TAIL_CYCLES <= len(errors)
-    except MeasurementError:
-        settle, settled_run = None, False
 
     # FIGURES
     print(f"band = {band}")
     print(f"trim_code = {trim}")
+    print(f"calibrated_code = {calibrated}")
     print(f"beta = {beta:.3f}")
     print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
     print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
+    print(f"pulse_width_ps = {widths.mean() * 1e12:.1f}")
     print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    print(f"free_drift_ps = {drift_free * 1e12:.2f}")
+    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"replica_delay_ps = {replica * 1e12:.1f}")
+    print(f"vmid_v = {vmid:.4f}")
     print(f"vi_target_v = {vi_target:.4f}")
     print(f"vi_preset_v = {vi_preset:.4f}")
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"lock_error_ps = {lock_error:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"residual_drift_ps = {drift_ps:.3f}")
+    print(f"start_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"lock_error_ps = {measure.lock_error_ps(errors, TAIL_CYCLES):.2f}")
+    print(f"spur_dbc = {measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE):.2f}")
+    print(f"power_mw = {measure.power_mw(waves['time'], waves['i(vsupply)'], vdd, window_start, window_end):.3f}")
+    print(f"residual_drift_ps = {measure.residual_drift_ps(errors, 16):.3f}")
     if settle is not None:
         print(f"settle_cycle = {settle}")
     if not settled_run:
-        print("note: the phase error had not settled within "
-              f"{SETTLE_TOLERANCE * 1e12:.0f} ps {TAIL_CYCLES} cycles before the end of the run")
+        print(f"note: the phase error had not stayed within {SETTLE_TOLERANCE * 1e12:.0f} ps "
+              f"for the last {TAIL_CYCLES} of {len(errors)} cycles")
+    print(f"loop_cycles = {len(errors)}")
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    print(f"loop_run_points = {loop_points}")
-    print(f"loop_run_ms_per_point = {1e3 * loop_seconds / loop_points:.2f}")
-    for name, frequency in sorted(band_frequencies.items()):
-        print(f"note: band {name} at vmid runs at {frequency / 1e6:.1f} MHz")
-    print(f"note: ref_pfd replica delay {replica_delay * 1e12:.1f} ps, settled errors "
-          + ", ".join(f"code {c}: {e * 1e12:.1f} ps" for c, e in sorted(measured.items())))
+    print(f"loop_run_points = {len(waves['time'])}")
+    print(f"loop_run_ms_per_point = {1e3 * seconds / len(waves['time']):.2f}")
+    print("note: band frequencies at vmid, MHz: "
+          + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
+    print("note: settled errors at the PFD, ps: "
+          + ", ".join(f"code {code} {value[1] * 1e12:.1f}" for code, value in sorted(measured.items())))
 
 
 if __name__ == "__main__":

@@ -9,13 +9,15 @@ vband2 band2 0 pulse(0 {vdd} 250n 200p 200p 240n 480n)
 
 * CONTROL VOLTAGE
 * Each band gets 60 ns: vi sits 24 ns at -0.25 V from vmid while the band settles, then
-* 12 ns each at -0.20, +0.20 and +0.25 V. vi is driven from ground at the operating point's vmid,
+* 10 ns at -0.20 V, 16 ns at +0.20 V and 10 ns at +0.25 V. Only the last 7 ns of each are
+* measured. The 0.4 V step gets the longest of the three waits because vbp settles with a
+* time constant of about 4 ns at ss. vi is driven from ground at the operating point's vmid,
 * because a source floating on vmid would push the gate charge of each step into it.
 .param vmid_op=1.08
 vbottom vi1 0 {vmid_op-0.25}
 vstep1 vi2 vi1 pulse(0 0.05 34n 200p 200p 35.8n 60n)
-vspan vi3 vi2 pulse(0 0.40 46n 200p 200p 23.8n 60n)
-vstep2 vi vi3 pulse(0 0.05 58n 200p 200p 11.8n 60n)
+vspan vi3 vi2 pulse(0 0.40 44n 200p 200p 25.8n 60n)
+vstep2 vi vi3 pulse(0 0.05 60n 200p 200p 9.8n 60n)
 
 * CORE
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
@@ -58,12 +60,15 @@ let db = d[1,n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 let freq = vector(32) * 0
+compose ends values 24n 34n 50n 60n
 let segment = 0
 while segment < 32
-  let tb = 10n + 60n * floor(segment / 4) + 24n + 12n * (segment - 4 * floor(segment / 4))
+  let band = floor(segment / 4)
+  let tb = 10n + 60n * band + ends[segment - 4 * band]
   let ta = tb - 7n
   let rising = (da le 0) * (db gt 0) * (t1 gt ta) * (t1 le tb)
-  let count = mean(rising) * length(rising)
+  * Round the count, because mean times length can land just below a whole number.
+  let count = floor(mean(rising) * length(rising) + 0.5)
   if count < 2
     echo error: ring stopped or too slow in segment $&segment
     quit 1

@@ -49,15 +49,18 @@ def compose_netlist(leaf_text, replacements, kit_text="", kit_cells=()):
     return "\n\n".join(blocks.values()) + "\n"
 
 
-def run(deck, name, folder, outputs, stop):
-    """Run one batch deck and return its waveforms, checked to reach the stop time."""
+def run(deck, name, folder, records):
+    """Run one batch deck and return the waveforms that it wrote.
+
+    records maps each wrdata file's stem to (vector names, stop time); every file
+    must exist and reach its stop time.
+    """
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    data_path = folder / f"{name}.txt"
     deck_path.write_text(deck)
-    if data_path.exists():
-        data_path.unlink()
+    for stem in records:
+        (folder / f"{stem}.txt").unlink(missing_ok=True)
 
     result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
                             cwd=folder, stdin=subprocess.DEVNULL,
@@ -68,7 +71,9 @@ def run(deck, name, folder, outputs, stop):
         detail = "; ".join(errors[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed: {detail} (see {log_path})")
 
-    waves = read_wrdata(data_path, outputs)
-    if waves["time"][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"{name}: stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    waves = {}
+    for stem, (outputs, stop) in records.items():
+        waves[stem] = read_wrdata(folder / f"{stem}.txt", outputs)
+        if waves[stem]["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: {stem} stopped at {waves[stem]['time'][-1]:.4g} s of {stop:.4g} s")
     return waves

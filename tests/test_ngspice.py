@@ -58,7 +58,7 @@ wrdata {name}.txt v(out)
 
 
 def test_run_returns_the_waveform(tmp_path):
-    waves = run(RC_DECK.format(stop="4n", name="rc"), "rc", tmp_path, ["v(out)"], 4e-9)
+    waves = run(RC_DECK.format(stop="4n", name="rc"), "rc", tmp_path, {"rc": (["v(out)"], 4e-9)})["rc"]
     assert waves["time"][-1] == pytest.approx(4e-9)
     assert waves["v(out)"][-1] == pytest.approx(1 - 2.718281828 ** -3, abs=2e-3)
 
@@ -66,15 +66,21 @@ def test_run_returns_the_waveform(tmp_path):
 def test_run_fails_on_a_deck_error(tmp_path):
     deck = RC_DECK.format(stop="4n", name="bad").replace("r1 in out 1k", "r1 in out")
     with pytest.raises(SimulationError, match="bad: ngspice failed"):
-        run(deck, "bad", tmp_path, ["v(out)"], 4e-9)
+        run(deck, "bad", tmp_path, {"bad": (["v(out)"], 4e-9)})
 
 
 def test_run_fails_on_an_unknown_subcircuit(tmp_path):
     deck = RC_DECK.format(stop="4n", name="missing").replace("c1 out 0 1p", "c1 out 0 1p\nx1 out 0 nosuch")
     with pytest.raises(SimulationError, match="missing: ngspice failed"):
-        run(deck, "missing", tmp_path, ["v(out)"], 4e-9)
+        run(deck, "missing", tmp_path, {"missing": (["v(out)"], 4e-9)})
 
 
 def test_run_fails_when_the_record_stops_short(tmp_path):
     with pytest.raises(SimulationError, match="stopped at"):
-        run(RC_DECK.format(stop="2n", name="short"), "short", tmp_path, ["v(out)"], 4e-9)
+        run(RC_DECK.format(stop="2n", name="short"), "short", tmp_path, {"short": (["v(out)"], 4e-9)})
+
+
+def test_run_fails_when_one_of_several_records_is_missing(tmp_path):
+    deck = RC_DECK.format(stop="4n", name="first")
+    with pytest.raises(Exception, match="second"):
+        run(deck, "pair", tmp_path, {"first": (["v(out)"], 4e-9), "second": (["v(out)"], 4e-9)})

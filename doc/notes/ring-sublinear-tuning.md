@@ -4,4 +4,4 @@ With a fixed current into vr, the ring frequency follows roughly I^0.6, not I. v
 
 We widened both the steps and the window. The mirror now has a base of 5 units plus 2, 4 and 8 units (5 to 19, 3.8 to 1), and the vtoi degeneration was cut to 8.6 kOhm for gm/I_0 = 0.87 per volt. The ring bench then gives 334 to 923 MHz at ss and 545 to 1483 MHz at ff, with at least 6% overlap.
 
-K_V is still not flat across the window. I_v = I_0 + gm (vi - vmid) loses relative gain towards the top of the window, and the ring compresses it further. In band 0 at tt, K_V is about 0.72 f_out per volt at the bottom and 0.28 f_out per volt at the top. The loop model must take K_V from the ring bench at both ends, not 0.5 f_out per volt.
+K_V is still not flat across the window. I_v = I_0 + gm (vi - vmid) loses relative gain towards the top of the window, and the ring compresses it further. In band 0 at tt, K_V is about 0.73 f_out per volt at the bottom and 0.40 f_out per volt at the top. The loop model must take K_V from the ring bench at both ends, not 0.5 f_out per volt.
