@@ -34,7 +34,7 @@ ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at ev
 RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
-FIT_CYCLES = 8
+FIT_CYCLES = 6
 SETTLE_TOLERANCE = 10e-12
 TAIL_CYCLES = 20
 LOOP_CYCLES = 32
@@ -139,7 +139,8 @@ class Step:
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, pfd_is_transistors=True):
+        self.pfd_is_transistors = pfd_is_transistors
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
@@ -190,11 +191,13 @@ class Bench:
         return waves
 
 
-def ring_start(prefix, vdd):
-    # A running ring's phases, stage k at sin(-k 45 deg), so that it needs no start-up
-    share = {0: 0.55, 1: 0.15, 2: 0.0, 3: 0.15}
-    return ".ic " + " ".join(f"v({prefix}p{k})={vdd * share[k]:.3f} v({prefix}n{k})={vdd * (1 - share[k]):.3f}"
-                             for k in range(4))
+def ring_start(prefix, vdd, rotation=0):
+    """A running ring's phases, stage k at sin(angle - k 45 deg), so that it needs no start-up."""
+    angle = rotation * np.pi / 4
+    shares = [0.5 + 0.5 * np.sin(angle - k * np.pi / 4) for k in range(4)]
+    shares[rotation % 4] += 0.05     # off the zero crossing, so it starts one way
+    return ".ic " + " ".join(f"v({prefix}p{k})={vdd * share:.3f} v({prefix}n{k})={vdd * (1 - share):.3f}"
+                             for k, share in enumerate(shares))
 
 
 def edges(waves, node, vdd, edge="rise"):
@@ -246,14 +249,11 @@ def tune_vi(bench, band, frequency_at_vmid):
 def free_drift(bench, band, vi, replica):
     """The whole core with injection and pumps off: fb's drift against ref_pfd a cycle, and the
     delay from the stage-1 crossing to fb."""
-    cycles = 6
+    cycles = 5
     stop = 25e-9 + cycles * T_REFERENCE + 2e-9
     codes = {"band": band, "trim": 8}
-    pulse = f"[ 0 {bench.vdd} $&reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
-    steps = [first_edge_steps("free", codes, 0.0, replica, bench.vdd),
-             Step("free", stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes,
-                  [f"alter @vref[pulse] = {pulse}"])]
-    waves = bench.session("free", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd))
+    steps = [Step("free", stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes)]
+    waves = core_session(bench, "free", codes, 0.0, replica, steps, vi)
     wave = waves["free"]
     # The first cycle still carries the ring's start from its initial condition
     errors = injected_errors(wave, bench.vdd, stop)[1:]
@@ -261,7 +261,7 @@ def free_drift(bench, band, vi, replica):
     crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
     feedback = edges(wave, "v(fb)", bench.vdd)
     delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
-    return drift, float(np.median(delays)), edges(waves["free_start"], "v(fb)", bench.vdd)[0]
+    return drift, float(np.median(delays))
 
 
 def trim_delays(bench):
@@ -334,24 +334,52 @@ def injected_errors(waves, vdd, stop):
     return measure.phase_errors(reference, feedback, T_REFERENCE)
 
 
-def first_edge_steps(stem, codes, offset, replica, vdd):
+EARLY = "first fb edge too early"
+
+
+def first_edge_step(codes, offset, replica, vdd):
     """A run with the reference held off to find the first fb edge, then the reference placed
-    so that fb is late by offset at the first comparison."""
-    place = [f"meas tran first_fb when v(fb)={vdd / 2:.4f} rise=1",
+    so that fb is late by offset at the first comparison. A failed measure keeps the -1."""
+    place = ["let first_fb = -1",
+             f"meas tran first_fb when v(fb)={vdd / 2:.4f} rise=1",
              f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
-             "print reference_delay"]
-    return Step(f"{stem}_start", 25e-9, ["v(fb)"], codes, after=place)
+             "print first_fb reference_delay",
+             "set reference_delay = $&reference_delay",
+             "if reference_delay < 1e-9",
+             f"  echo error: {EARLY}",
+             "  quit 3",
+             "end"]
+    return Step("start", 30e-9, ["v(fb)"], codes, after=place)
 
 
-def settled_errors(bench, band, codes_to_run, vi, first_fb, replica):
+def core_session(bench, name, start_codes, offset, replica, steps, vi, tied=None):
+    """A session of the whole core whose runs start with the reference placed against the first
+    fb edge. The dividers power up in whatever state the operating point gives, so when their
+    first edge comes too early the ring starts from the next phase instead."""
+    # A variable, unlike a vector, outlives the plot of the run that set it
+    pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    for step in steps:
+        step.changes.insert(0, f"alter @vref[pulse] = {pulse}")
+    for rotation in range(8):
+        # The PFD starts with both flip-flops cleared
+        clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
+        ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
+        try:
+            return bench.session(name, CORE, [first_edge_step(start_codes, offset, replica, bench.vdd)] + steps,
+                                 ic, tied=tied)
+        except ngspice.SimulationError as error:
+            if EARLY not in str(error):
+                raise
+    raise CalibrationError("the first fb edge came too early from every starting phase of the ring")
+
+
+def settled_errors(bench, band, codes_to_run, vi, replica):
     """Pump-off injected runs: beta and the error that the pulses settle to, for each code.
-    Each starts with fb FIT_OFFSET early, timed from the free run's first fb edge."""
+    Each starts with fb FIT_OFFSET early."""
     stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
-    delay = first_fb - replica - SOURCE_RISE / 2 + FIT_OFFSET
     steps = [Step(f"inject{code}", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})
              for code in codes_to_run]
-    waves = bench.session("inject", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd),
-                          reference_delay=delay)
+    waves = core_session(bench, "inject", steps[0].codes, -FIT_OFFSET, replica, steps, vi)
     return {code: presets.fit_injection(injected_errors(waves[f"inject{code}"], bench.vdd, stop)[1:])
             for code in codes_to_run}
 
@@ -361,12 +389,9 @@ def settled_errors(bench, band, codes_to_run, vi, first_fb, replica):
 def loop_run(bench, codes, vi, replica, cycles):
     stop = 25e-9 + cycles * T_REFERENCE + 2e-9
     outputs = ["v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
-    pulse = f"[ 0 {bench.vdd} $&reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
-    steps = [first_edge_steps("loop", codes, START_ERROR, replica, bench.vdd),
-             Step("loop", stop, outputs, codes, [f"alter @vref[pulse] = {pulse}"])]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = bench.session("loop", CORE, steps, f".ic v(xcore.vi)={vi:.6f}\n" + ring_start("xcore.", bench.vdd),
-                          tied=codes)
+    waves = core_session(bench, "loop", codes, START_ERROR, replica, [Step("loop", stop, outputs, codes)], vi,
+                         tied=codes)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return waves["loop"], stop, seconds
 
@@ -401,7 +426,7 @@ def main():
     netlist = folder / "blocks.spice"
     netlist.write_text(ngspice.compose_netlist(Path(leaf_netlist).read_text(), replacements,
                                                kit.read_text(), KIT_CELLS))
-    bench = Bench(folder, header, netlist, vdd)
+    bench = Bench(folder, header, netlist, vdd, pfd_is_transistors="pfd" not in swapped)
 
     # Band, and vi for 800 MHz in the oscillator deck
     band, vmid, band_frequencies = choose_band(bench)
@@ -412,20 +437,20 @@ def main():
     steps = np.diff(centres)
 
     # The whole core free-running: correct vi for its own drift, as fallback lock would
-    drift_free, divider_delay, first_fb = free_drift(bench, band, vmid + offset, replica)
+    drift_free, divider_delay = free_drift(bench, band, vmid + offset, replica)
     frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
     vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
 
     # Zeros of the integral pump and of the drift sensor
     sensor_zero, pump_zero = sensor_zeros(bench, vmid)
 
-    # The code that calibration reaches: the pulse centre on the stage-1 crossing when fb
-    # meets ref_pfd, then pump-off runs on either side of it
+    # The code that calibration reaches: predicted with the pulse centre on the stage-1 crossing
+    # when fb meets ref_pfd, then a pump-off run at the nearest code; the codes around it follow
+    # from the trim delays
     aligned = replica - divider_delay + sensor_zero
     crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else 8.0
-    nearby = sorted({min(max(int(np.floor(crossing)), 0), TRIM_CODES - 1),
-                     min(max(int(np.ceil(crossing)), 0), TRIM_CODES - 1)})
-    measured = settled_errors(bench, band, nearby, vi_target, first_fb, replica)
+    nearest_code = min(max(int(round(crossing)), 0), TRIM_CODES - 1)
+    measured = settled_errors(bench, band, [nearest_code], vi_target, replica)
 
     def settled_error(code):
         if code in measured:
@@ -471,6 +496,7 @@ def main():
     print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
+    print(f"predicted_code = {crossing:.2f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
     print(f"free_drift_ps = {drift_free * 1e12:.2f}")
     print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")

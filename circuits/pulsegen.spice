@@ -1,7 +1,7 @@
 .subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn inj ref_pfd
 
 * BIAS TERMINATION
-xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long diode, about 0.65 V at 10 uA
+xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long diode, about 0.89 V at 10 uA
 * Without this capacitor the replica ramp kicks the mirror gates through their
 * overlap capacitance and the pulse width moves by 70 ps over the trim codes.
 xcbias ibn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
@@ -60,24 +60,37 @@ ctn tn vss 3f  $ wire estimate
 
 * PULSE FORMER
 * The pulse ends when a ramp made by a mirror of ibn reaches the threshold
-* of xpthr, so its width follows ibn and the ramp capacitor rather than the
-* gate delays.
-xlead1 td vss vss vdd vdd leada sky130_fd_sc_hd__inv_1
-xlead2 leada vss vss vdd vdd lead sky130_fd_sc_hd__inv_1
+* of xpthr, so its width follows ibn and the ramp capacitor.
+* The ramp capacitor is a gate rather than MIM. ibn follows the poly resistor,
+* and a MIM ramp made the width follow poly times MIM, which spreads far more
+* over corners than poly times gate oxide.
+* Six inverters hold back the leading edge. Their delay grows at ss along with
+* the ramp time, which takes out most of the ss to ff spread that ibn leaves.
+* xidle carries the mirror current between pulses and lets go only after
+* xstart has taken it. The tail then never falls, so the ramp starts without a
+* charge-sharing step that would change with the trimmed edge's shape.
+xlead1 td vss vss vdd vdd lead1 sky130_fd_sc_hd__inv_1
+xlead2 lead1 vss vss vdd vdd lead2 sky130_fd_sc_hd__inv_1
+xlead3 lead2 vss vss vdd vdd lead3 sky130_fd_sc_hd__inv_1
+xlead4 lead3 vss vss vdd vdd lead4 sky130_fd_sc_hd__inv_1
+xlead5 lead4 vss vss vdd vdd lead5 sky130_fd_sc_hd__inv_1
+xlead6 lead5 vss vss vdd vdd lead sky130_fd_sc_hd__inv_1
 xpre ramp td vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharges the ramp while ref is low
-xstart ramp td tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starts the ramp on the rising edge
+xstart ramp td tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ steers the mirror onto the ramp on the rising edge
+xidle vdd lead1 tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
 xmir1 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 copies of the diode, 40 uA
 xmir2 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
 xmir3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
 xmir4 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96  $ sets the width with the mirror current
+xcramp vss ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 fF, sets the width with the mirror current
 xpthr trail ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
 xnthr trail ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, threshold near vdd/2
 xtrail trail vss vss vdd vdd trailb sky130_fd_sc_hd__inv_1
-xgate lead trailb inj_en vss vss vdd vdd pulseb sky130_fd_sc_hd__nand3_1
+xgate lead trailb inj_en vss vss vdd vdd pulseb sky130_fd_sc_hd__nand3_2  $ a nand3_1 left a runt pulse at ss
 xpinj inj pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x nmos
 xninj inj pulseb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives 15 fF of switch gate and 20 fF of wire
 cramp ramp vss 2f  $ wire estimate
+ctail tail vss 1f  $ wire estimate
 clead lead vss 1f  $ wire estimate
 cpulseb pulseb vss 2f  $ wire estimate
 
@@ -123,13 +136,13 @@ xnshbr tdr edgebr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 ctnr tnr vss 3f  $ wire estimate
 
 * REPLICA OF THE PULSE CENTRE
-* The same ramp at twice the current ends at half the pulse width. The ramp
-* starts after a copy of the lead inverters, which places the edge near the
-* centre of the real pulse rather than half a lead delay early.
-xleadr1 tdr vss vss vdd vdd leadra sky130_fd_sc_hd__inv_1
-xleadr2 leadra vss vss vdd vdd startr sky130_fd_sc_hd__inv_1
-xprer rampr startr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre
-xstartr rampr startr tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
+* The same ramp at twice the current ends at half the pulse width. The real
+* centre lags the ramp midpoint by half the lead chain and trailing gates,
+* which two inverters after the replica threshold stand in for.
+xleadr1 tdr vss vss vdd vdd leadr1 sky130_fd_sc_hd__inv_1
+xprer rampr tdr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre
+xstartr rampr tdr tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
+xidler vdd leadr1 tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xidle
 xmirr1 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 copies, twice the pulse ramp current
 xmirr2 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr3 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
@@ -138,11 +151,14 @@ xmirr5 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmirr6 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr7 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr8 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xcrampr rampr vss sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xpthrr leadr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
-xnthrr leadr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
+xcrampr vss rampr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xcramp
+xpthrr tripr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
+xnthrr tripr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
+xdelayr1 tripr vss vss vdd vdd delayr sky130_fd_sc_hd__inv_1
+xdelayr2 delayr vss vss vdd vdd leadr sky130_fd_sc_hd__inv_1
 crampr rampr vss 2f  $ wire estimate
-xgater leadr vdd vdd vss vss vdd vdd pulsebr sky130_fd_sc_hd__nand3_1
+ctailr tailr vss 1f  $ wire estimate
+xgater leadr vdd vdd vss vss vdd vdd pulsebr sky130_fd_sc_hd__nand3_2  $ as xgate
 xpinjr injr pulsebr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the inj driver
 xninjr injr pulsebr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the inj driver
 xcinjr injr vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2  $ 35 fF, the load that inj sees

@@ -2,7 +2,7 @@
 """Makes the plots in doc/ from the logs of the ring and loop benches.
 
     python3 doc/plots.py tuning RING_LOG_TT RING_LOG_SS RING_LOG_FF
-    python3 doc/plots.py lock LOOP_FOLDER CAPTION
+    python3 doc/plots.py lock LOOP_FOLDER VDD CAPTION
 """
 import re
 import sys
@@ -53,9 +53,8 @@ def tuning(logs):
     figure.savefig(HERE / "tuning.png")
 
 
-def lock(folder, caption):
+def lock(folder, vdd, caption):
     folder = Path(folder)
-    vdd = figures(folder / "vdd.txt")["vdd"] if (folder / "vdd.txt").exists() else 1.8
     waves = read_wrdata(folder / "loop.txt", ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.vi)"])
     reference = crossings(waves["time"], waves["v(xcore.ref_pfd)"], vdd / 2, "rise")
     reference = reference[reference < waves["time"][-1] - 10e-9]
@@ -77,7 +76,7 @@ def lock(folder, caption):
 if __name__ == "__main__":
     if len(sys.argv) == 5 and sys.argv[1] == "tuning":
         tuning(dict(zip(["tt", "ss", "ff"], sys.argv[2:])))
-    elif len(sys.argv) == 4 and sys.argv[1] == "lock":
-        lock(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 5 and sys.argv[1] == "lock":
+        lock(sys.argv[2], float(sys.argv[3]), sys.argv[4])
     else:
         raise SystemExit(__doc__)
