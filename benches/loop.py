@@ -269,8 +269,7 @@ def trim_delays(bench):
     delay = 5e-9
     steps = [Step(f"trim{code}", delay + T_REFERENCE + 4e-9, ["v(ref_source)", "v(inj)", "v(ref_pfd)"],
                   {"trim": code, "inj_en": 1}) for code in range(TRIM_CODES)]
-    # No ring runs here, so the step only has to follow the pulse edges
-    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=4 * TMAX)
+    waves = bench.session("trim", PULSE, steps, reference_delay=delay)
     centres, widths, replica = [], [], []
     for step in steps:
         wave = waves[step.stem]
