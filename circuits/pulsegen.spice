@@ -204,13 +204,25 @@ cty ty vss 1f  $ wire estimate
 ctqb tqb vss 2f  $ wire estimate
 ctout tout vss 10f  $ wire estimate, as the divider's clock spine
 
+* RING EDGE ALLOWANCE
+* The ring drives the real outbuf with a slow 0 to 1 V swing centred near the
+* input pair threshold. This copy is driven rail to rail and is about 170 ps
+* faster at tt, so a loaded inverter pair puts most of that back.
+xpslow tslow tout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
+xnslow tslow tout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, slow into xcslow
+xcslow vss tslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 fF, sets the added delay
+xpclk tclk tslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
+xnclk tclk tslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives one clock pin
+ctslow tslow vss 1f  $ wire estimate
+ctclk tclk vss 1f  $ wire estimate
+
 * RETIMING COPY
 * The flip-flop is cleared while ref is low, so ref_pfd rises once per
 * reference cycle. This needs ref high for at least 3 ns after its rising edge.
 xtie vss vss vdd vdd high tielow sky130_fd_sc_hd__conb_1
 xclr1 refb vss vss vdd vdd clra sky130_fd_sc_hd__inv_1
 xclr2 clra vss vss vdd vdd clrb sky130_fd_sc_hd__inv_1
-xretime tout high clrb vss vss vdd vdd rq sky130_fd_sc_hd__dfrtp_1
+xretime tclk high clrb vss vss vdd vdd rq sky130_fd_sc_hd__dfrtp_1
 xout rq vss vss vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
 crq rq vss 1f  $ wire estimate
 .ends
