@@ -269,7 +269,7 @@ def trim_delays(bench):
     delay = 5e-9
     steps = [Step(f"trim{code}", delay + T_REFERENCE + 4e-9, ["v(ref_source)", "v(inj)", "v(ref_pfd)"],
                   {"trim": code, "inj_en": 1}) for code in range(TRIM_CODES)]
-    waves = bench.session("trim", PULSE, steps, reference_delay=delay)
+    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=2 * TMAX)
     centres, widths, replica = [], [], []
     for step in steps:
         wave = waves[step.stem]
@@ -465,18 +465,13 @@ def main():
 
     # Injected loop from the presets, fb late by START_ERROR at the first comparison
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
-    cycles = LOOP_CYCLES
-    while True:
-        waves, stop, seconds = loop_run(bench, codes, vi_start, replica, cycles)
-        errors = injected_errors(waves, vdd, stop)
-        try:
-            settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
-        except MeasurementError:
-            settle = None
-        settled_run = settle is not None and settle + TAIL_CYCLES <= len(errors)
-        if settled_run or cycles > LOOP_CYCLES:
-            break
-        cycles *= 2
+    waves, stop, seconds = loop_run(bench, codes, vi_start, replica, LOOP_CYCLES)
+    errors = injected_errors(waves, vdd, stop)
+    try:
+        settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
+    except MeasurementError:
+        settle = None
+    settled_run = settle is not None and settle + TAIL_CYCLES <= len(errors)
     np.savetxt(folder / "phase_errors.txt", errors * 1e12, fmt="%.3f", header="phase error per reference cycle, ps")
 
     reference = edges(waves, "v(xcore.ref_pfd)", vdd)

@@ -19,17 +19,17 @@ Findings of the first review
      - blocks spur and trim range
      - The pulse went on stage 0 while the divider was clocked from stage 1, so at the middle code it landed an eighth of a period late, and the replica stopped at the pulse's leading edge. At ff and 600 MHz the aligning code fell outside the trim.
      - The pulse is injected on stage 1, which also clocks the divider. The replica adds half the pulse width and the divider path.
-     - Loop bench at tt prints the code that calibration reaches (trim_code), which must lie within 8 ± 4. The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
+     - Loop bench at tt (commit 5aa0c02) reaches code 5, within 8 ± 4. At ff the walk runs out of trim, because the replica's buffer is driven rail to rail while the ring drives the real one with a small, slow swing (doc/attempts on injected lock at ff). The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
    * - DR2
      - blocks spur
      - An early/late kit flip-flop put the calibration zero 70 to 130 ps away from the integral pump's zero at ss.
      - No flip-flop. The integral pump's charge goes to a sense capacitor while cpi_hold is set, and a clocked comparator reads its sign.
-     - SENSOR_RUN
+     - Loop bench at tt (commit 5aa0c02): the comparator flips with fb 38.9 ps late and the integral pump's net charge is zero at 42.9 ps, so the sensor's zero is 4.0 ps from the pump's (sensor_offset_ps, resolution 2 ps). The pulse bench that prints this at every corner is not built yet.
    * - DR3
      - blocks spur
      - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
      - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
-     - Loop bench prints beta, trim_step_max_ps and trim_step_min_ps at its corner, and spur_dbc at the calibrated code. The ss run with the trim one step off (make loop CORNER=ss with LOOP_TRIM_OFFSET=1) is not run yet.
+     - Loop bench at tt (commit 5aa0c02): beta 0.30 from the pump-off injected run at code 8, trim steps 16.1 to 24.3 ps read at a 25 ps time step (the plan asks 40 ps at most at ss and 10 ps at least at ff). spur_dbc is printed at the calibrated code. The ss run with the trim one step off (LOOP_TRIM_OFFSET=1 make loop CORNER=ss) is not run yet.
    * - DR4
      - blocks injected mode
      - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.

@@ -47,7 +47,7 @@ def tuning(logs):
         axis.axhline(target, color="grey", linewidth=0.5, linestyle=":")
     axis.set_xlabel("vi - vmid (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("Bands 0 to 7 across the control window (schematic, ring bench)", fontsize=9)
+    axis.set_title("Bands 0 to 7 between the ends of the control window (schematic, ring bench)", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(HERE / "tuning.png")

@@ -41,7 +41,31 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with junction areas and wire estimates. No block is drawn yet, and the model and the logic are not built, so their rows stand on `signoff/pending`.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 425.8 | 335.0 | 543.6 | A |
+| Highest frequency, band 7 at the window top (MHz) | at least 800 | 1166.0 | 922.1 | 1481.6 | A |
+| Least overlap of adjacent bands (%) | at least 5 | 6.58 | 7.15 | 6.08 | A |
+| Injected lock error, last 20 cycles (ps) | at most 25 | TT_LOCK | SS_LOCK | not measured, calibration runs out of trim | B |
+| Reference spur at 800 MHz (dBc) | at most −30 | TT_SPUR | SS_SPUR | not measured | B |
+| Power at 800 MHz, injected (mW) | at most 12 (tt) | TT_POWER | SS_POWER | not measured | B |
+
+Runs:
+- A: `make ring CORNER=tt` (and ss, ff), ring bench, schematic, commit b5435d2.
+- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner, schematic, commit 5aa0c02.
+
+The loop bench at tt also measured the quantities that the presets rest on:
+
+LOOP_DETAILS
+
+The tuning plot (`doc/tuning.png`) and the lock transient (`doc/lock_transient.png`) are made by `doc/plots.py` from the logs of runs A and B.
+
+![tuning](doc/tuning.png)
+
+![lock transient](doc/lock_transient.png)
+
 
 ## Commands
 
