@@ -35,9 +35,10 @@ RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
 FIT_CYCLES = 6
-SETTLE_TOLERANCE = 10e-12
+SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
+DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
 TAIL_CYCLES = 20
-LOOP_CYCLES = 32
+LOOP_CYCLES = 48
 TRIM_CODES = 16
 SOURCE_RISE = 100e-12          # reference edge, 50 % point is half of it after the pulse delay
 
@@ -467,11 +468,14 @@ def main():
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
     waves, stop, seconds = loop_run(bench, codes, vi_start, replica, LOOP_CYCLES)
     errors = injected_errors(waves, vdd, stop)
+    final_error = float(np.mean(errors[-16:]))
     try:
-        settle = measure.settling_cycle(errors, SETTLE_TOLERANCE)
+        settle = measure.settling_cycle(errors - final_error, SETTLE_TOLERANCE)
     except MeasurementError:
         settle = None
-    settled_run = settle is not None and settle + TAIL_CYCLES <= len(errors)
+    drift_ps = measure.residual_drift_ps(errors, 16)
+    settled_run = (settle is not None and settle + TAIL_CYCLES <= len(errors)
+                   and abs(drift_ps) <= DRIFT_LIMIT * 1e12)
     np.savetxt(folder / "phase_errors.txt", errors * 1e12, fmt="%.3f", header="phase error per reference cycle, ps")
 
     reference = edges(waves, "v(xcore.ref_pfd)", vdd)
@@ -502,12 +506,14 @@ def main():
     print(f"lock_error_ps = {measure.lock_error_ps(errors, TAIL_CYCLES):.2f}")
     print(f"spur_dbc = {measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE):.2f}")
     print(f"power_mw = {measure.power_mw(waves['time'], waves['i(vsupply)'], vdd, window_start, window_end):.3f}")
-    print(f"residual_drift_ps = {measure.residual_drift_ps(errors, 16):.3f}")
+    print(f"final_error_ps = {final_error * 1e12:.2f}")
+    print(f"residual_drift_ps = {drift_ps:.3f}")
     if settle is not None:
         print(f"settle_cycle = {settle}")
     if not settled_run:
-        print(f"note: the phase error had not stayed within {SETTLE_TOLERANCE * 1e12:.0f} ps "
-              f"for the last {TAIL_CYCLES} of {len(errors)} cycles")
+        print(f"note: unsettled run, so lock_error_ps is not the loop's final figure: the error must stay within "
+              f"{SETTLE_TOLERANCE * 1e12:.0f} ps of its final value for the last {TAIL_CYCLES} of {len(errors)} cycles "
+              f"and drift by at most {DRIFT_LIMIT * 1e12:.1f} ps a cycle")
     print(f"loop_cycles = {len(errors)}")
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")

@@ -48,17 +48,29 @@ All figures are from the schematic with junction areas and wire estimates. No bl
 | Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 425.8 | 335.0 | 543.6 | A |
 | Highest frequency, band 7 at the window top (MHz) | at least 800 | 1166.0 | 922.1 | 1481.6 | A |
 | Least overlap of adjacent bands (%) | at least 5 | 6.58 | 7.15 | 6.08 | A |
-| Injected lock error, last 20 cycles (ps) | at most 25 | TT_LOCK | SS_LOCK | not measured, calibration runs out of trim | B |
-| Reference spur at 800 MHz (dBc) | at most −30 | TT_SPUR | SS_SPUR | not measured | B |
-| Power at 800 MHz, injected (mW) | at most 12 (tt) | TT_POWER | SS_POWER | not measured | B |
+| Injected lock error, last 20 cycles (ps) | at most 25 | 23.7 | 29.9, still creeping | not measured, calibration runs out of trim | B |
+| Reference spur at 800 MHz (dBc) | at most −30 | −60.5 | −45.9 | not measured | B |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.77 | 5.95 | not measured | B |
 
 Runs:
 - A: `make ring CORNER=tt` (and ss, ff), ring bench, schematic, commit b5435d2.
-- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner, schematic, commit 5aa0c02.
+- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner with the sign-off tool's corner header, schematic, 64 reference cycles, commit 5aa0c02. The bench now runs 48 cycles and also reports a run as unsettled when the error still drifts.
 
 The loop bench at tt also measured the quantities that the presets rest on:
 
-LOOP_DETAILS
+| Quantity | tt | ss |
+|---|---|---|
+| Band, calibrated trim code | 3, 5 | 6, 10 |
+| Injection strength beta | 0.30 | 0.14 |
+| Trim steps (ps) | 16.1 to 24.3 | 30.7 to 39.2 |
+| Pulse width (ps) | 255 | 266 |
+| Drift sensor zero, integral pump zero (ps, fb late) | 38.9, 42.9 | 50.0, 46.0 |
+| K_V at the preset (MHz/V) | 384 | 358 |
+| vi preset, vmid (V) | 1.1110, 1.0787 | 1.0642, 1.0248 |
+| Phase error at the first comparison (ps) | 114 | 93 |
+| Final error, residual drift (ps, ps a cycle) | 22.9, 0.012 | 27.3, 0.186 |
+
+The loop settles at tt within eight cycles, to a steady error of 23 ps rather than zero, because the integral path rests at the PFD and pump's own zero. At ss it creeps on toward that zero (see `doc/attempts`). At ff the replica of the divider path is about 160 ps short, so calibration runs out of trim. Each preset and its cause is written up in `doc/notes`.
 
 The tuning plot (`doc/tuning.png`) and the lock transient (`doc/lock_transient.png`) are made by `doc/plots.py` from the logs of runs A and B.
 
