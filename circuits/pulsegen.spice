@@ -14,7 +14,7 @@ xnref2 refb refa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 
 * DELAY TRIM
 * Two more inverters after the trim keep the edge at td sharp at every code,
-* because the ramp start and the lead path sense td at different thresholds.
+* because the ramp start and the leading-edge path sense td at different thresholds.
 * A unit switched off while tn is high keeps its charge, and the next falling
 * edge pulls its bottom plate below ground, so the first pulse after a code
 * change can be up to 70 ps off. Codes must be held for a reference cycle.
@@ -137,7 +137,7 @@ ctnr tnr vss 3f  $ wire estimate
 
 * REPLICA OF THE PULSE CENTRE
 * The same ramp at twice the current ends at half the pulse width. The real
-* centre lags the ramp midpoint by half the lead chain and trailing gates,
+* centre lags the ramp midpoint by half the leading-edge chain and trailing gates,
 * which two inverters after the replica threshold stand in for.
 xleadr1 tdr vss vss vdd vdd leadr1 sky130_fd_sc_hd__inv_1
 xprer rampr tdr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre

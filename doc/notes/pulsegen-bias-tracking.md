@@ -11,7 +11,7 @@ We changed the pulse former as follows:
 - xidle carries the mirror current between pulses and is turned off by the first lead inverter, after xstart has turned on. Without it the ramp dropped by charge sharing with the discharged tail. Driven from edgeb, xidle let the tail dip before xstart turned on, by an amount that followed the trimmed edge, and the width moved by 17 ps over the codes at tt.
 - The output gate is a nand3_2, because a nand3_1 left a runt pulse at ss.
 
-The replica ramp now starts at tdr, and two inverters after its threshold stand in for half of the lead chain and trailing gates.
+The replica ramp now starts at tdr, and two inverters after its threshold stand in for half of the leading-edge chain and trailing gates.
 
 ## Results
 
