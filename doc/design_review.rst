@@ -19,7 +19,7 @@ Findings of the first review
      - blocks spur and trim range
      - The pulse went on stage 0 while the divider was clocked from stage 1, so at the middle code it landed an eighth of a period late, and the replica stopped at the pulse's leading edge. At ff and 600 MHz the aligning code fell outside the trim.
      - The pulse is injected on stage 1, which also clocks the divider. The replica adds half the pulse width and the divider path.
-     - Loop bench at tt (commit 5aa0c02) reaches code 5, within 8 ± 4. At ff the walk runs out of trim, because the replica's buffer is driven rail to rail while the ring drives the real one with a small, slow swing (doc/attempts on injected lock at ff). The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
+     - Loop bench at tt reaches code 5 (commit 5aa0c02) and code 6 (sign-off run of commit ad1f4d9), both within 8 ± 4. At ff the walk runs out of trim, because the replica's buffer is driven rail to rail while the ring drives the real one with a small, slow swing (doc/attempts on injected lock at ff). The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
    * - DR2
      - blocks spur
      - An early/late kit flip-flop put the calibration zero 70 to 130 ps away from the integral pump's zero at ss.

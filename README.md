@@ -48,13 +48,14 @@ All figures are from the schematic with junction areas and wire estimates. No bl
 | Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 425.8 | 335.0 | 543.6 | A |
 | Highest frequency, band 7 at the window top (MHz) | at least 800 | 1166.0 | 922.1 | 1481.6 | A |
 | Least overlap of adjacent bands (%) | at least 5 | 6.58 | 7.15 | 6.08 | A |
-| Injected lock error, last 20 cycles (ps) | at most 25 | 23.7 | 29.9, still creeping | not measured, calibration runs out of trim | B |
-| Reference spur at 800 MHz (dBc) | at most −30 | −60.5 | −45.9 | not measured | B |
-| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.77 | 5.95 | not measured | B |
+| Injected lock error, last 20 cycles (ps) | at most 25 | 23.7 in run B, 27.9 in run C | 29.9, still creeping (see below) | not measured, calibration runs out of trim | B |
+| Reference spur at 800 MHz (dBc) | at most −30 | −60.5 in B, −41.2 in C | −45.9 | not measured | B |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.77 in B, 5.78 in C | 5.95 | not measured | B |
 
 Runs:
 - A: `make ring CORNER=tt` (and ss, ff), ring bench, schematic, commit b5435d2.
-- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner with the sign-off tool's corner header, schematic, 64 reference cycles, commit 5aa0c02. The bench now runs 48 cycles and also reports a run as unsettled when the error still drifts.
+- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner with the sign-off tool's corner header, schematic, 64 reference cycles, commit 5aa0c02.
+- C: `make test` (`signoff run signoff/siclo.toml`), schematic, commit ad1f4d9. The loop bench then ran 48 cycles, read the trim delays at a 50 ps step, and reported a run as unsettled when the error still drifted. At tt it calibrated to code 6 instead of 5 and settled at 26.8 ps, so lock_typical is not met and stands on `signoff/pending` (`doc/attempts`).
 
 The loop bench at tt also measured the quantities that the presets rest on:
 
@@ -69,6 +70,8 @@ The loop bench at tt also measured the quantities that the presets rest on:
 | vi preset, vmid (V) | 1.1110, 1.0787 | 1.0642, 1.0248 |
 | Phase error at the first comparison (ps) | 114 | 93 |
 | Final error, residual drift (ps, ps a cycle) | 22.9, 0.012 | 27.3, 0.186 |
+
+In the sign-off run of commit ad1f4d9 the ss presets failed instead: the pump-off injected run slipped the dividers by six ring periods, so calibration ran out of trim and the ss loop was not run (`doc/attempts`).
 
 The loop settles at tt within eight cycles, to a steady error of 23 ps rather than zero, because the integral path rests at the PFD and pump's own zero. At ss it creeps on toward that zero (see `doc/attempts`). At ff the replica of the divider path is about 160 ps short, so calibration runs out of trim. Each preset and its cause is written up in `doc/notes`.
 
