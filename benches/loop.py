@@ -30,17 +30,27 @@ RATIO = 16
 F_TARGET = RATIO * F_REFERENCE
 STEPS_PER_CYCLE = 50
 TMAX = 1 / (F_TARGET * STEPS_PER_CYCLE)
+# The whole core needs a finer step than the ring's frequency does, because the pulse, PFD and
+# divider edges set the loop's charge and timing. At 25 ps the injection pulse came out 5 ps
+# narrow and fb 10 to 20 ps a cycle off a 5 ps run, at 10 ps within 1.5 ps.
+CORE_TMAX = 10e-12
 ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at every corner
 RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
 FIT_CYCLES = 6
+FREE_CYCLES = 4
+MIDDLE_CODE = 8
 SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
 DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
 TAIL_CYCLES = 20
 LOOP_CYCLES = 48
 TRIM_CODES = 16
 SOURCE_RISE = 100e-12          # reference edge, 50 % point is half of it after the pulse delay
+
+# At ngspice's default tolerances a 50 ps step misplaced pulse edges by up to 57 ps. These
+# options keep edge times within 1 ps of a 5 ps step run, at about twice the default cost.
+EDGE_OPTIONS = "reltol=1e-4 trtol=1"
 
 # CIRCUITS
 
@@ -111,6 +121,13 @@ xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
+
+
+def cpu_seconds():
+    """CPU time of this script and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def code_levels(codes):
@@ -247,30 +264,12 @@ def tune_vi(bench, band, frequency_at_vmid):
     return offset, np.polyval(np.polyder(curve), offset)
 
 
-def free_drift(bench, band, vi, replica):
-    """The whole core with injection and pumps off: fb's drift against ref_pfd a cycle, and the
-    delay from the stage-1 crossing to fb."""
-    cycles = 5
-    stop = 25e-9 + cycles * T_REFERENCE + 2e-9
-    codes = {"band": band, "trim": 8}
-    steps = [Step("free", stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes)]
-    waves = core_session(bench, "free", codes, 0.0, replica, steps, vi)
-    wave = waves["free"]
-    # The first cycle still carries the ring's start from its initial condition
-    errors = injected_errors(wave, bench.vdd, stop)[1:]
-    drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
-    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
-    feedback = edges(wave, "v(fb)", bench.vdd)
-    delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
-    return drift, float(np.median(delays))
-
-
 def trim_delays(bench):
     """Reference to pulse centre for every code, and reference to ref_pfd."""
     delay = 5e-9
     steps = [Step(f"trim{code}", delay + T_REFERENCE + 4e-9, ["v(ref_source)", "v(inj)", "v(ref_pfd)"],
                   {"trim": code, "inj_en": 1}) for code in range(TRIM_CODES)]
-    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=2 * TMAX)
+    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=2 * TMAX, options=EDGE_OPTIONS)
     centres, widths, replica = [], [], []
     for step in steps:
         wave = waves[step.stem]
@@ -295,7 +294,7 @@ def sensor_runs(bench, name, skews, vmid, hold):
                           {"inj_en": 1, "cp_en": 1, "cpi_hold": hold},
                           [f"alter @vfb_edge[pulse] = {pulse}"]))
     # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
-    waves = bench.session(name, SENSOR, steps, f".ic v(vi)={vmid:.6f}", tmax=4 * TMAX, options="reltol=1e-4")
+    waves = bench.session(name, SENSOR, steps, f".ic v(vi)={vmid:.6f}", tmax=4 * TMAX, options=EDGE_OPTIONS)
     return [waves[step.stem] for step in steps]
 
 
@@ -337,9 +336,10 @@ def injected_errors(waves, vdd, stop):
 EARLY = "first fb edge too early"
 
 
-def first_edge_step(codes, offset, replica, vdd):
+def first_edge_step(stem, codes, offset, replica, bench):
     """A run with the reference held off to find the first fb edge, then the reference placed
     so that fb is late by offset at the first comparison. A failed measure keeps the -1."""
+    vdd = bench.vdd
     place = ["let first_fb = -1",
              f"meas tran first_fb when v(fb)={vdd / 2:.4f} rise=1",
              f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
@@ -349,39 +349,60 @@ def first_edge_step(codes, offset, replica, vdd):
              f"  echo error: {EARLY}",
              "  quit 3",
              "end"]
-    return Step("start", 30e-9, ["v(fb)"], codes, after=place)
+    held_off = f"alter @vref[pulse] = [ {bench.reference(1.0)} ]"
+    return Step(stem, 30e-9, ["v(fb)"], codes, changes=[held_off], after=place)
 
 
-def core_session(bench, name, start_codes, offset, replica, steps, vi, tied=None):
+def core_session(bench, name, offset, replica, steps, vi, tied=None):
     """A session of the whole core whose runs start with the reference placed against the first
-    fb edge. The dividers power up in whatever state the operating point gives, so when their
-    first edge comes too early the ring starts from the next phase instead."""
+    fb edge. The dividers power up in whatever state the operating point gives, which changes
+    with the codes, so every change of codes gets its own search for the first edge. When that
+    edge comes too early the ring starts from the next phase instead."""
     # A variable, unlike a vector, outlives the plot of the run that set it
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    runs = []
     for step in steps:
+        if not runs or step.codes != runs[-1].codes:
+            runs.append(first_edge_step(f"start{len(runs)}", step.codes, offset, replica, bench))
         step.changes.insert(0, f"alter @vref[pulse] = {pulse}")
+        runs.append(step)
     for rotation in range(8):
         # The PFD starts with both flip-flops cleared
         clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
         ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
         try:
-            return bench.session(name, CORE, [first_edge_step(start_codes, offset, replica, bench.vdd)] + steps,
-                                 ic, tied=tied)
+            return bench.session(name, CORE, runs, ic, tmax=CORE_TMAX, tied=tied)
         except ngspice.SimulationError as error:
             if EARLY not in str(error):
                 raise
     raise CalibrationError("the first fb edge came too early from every starting phase of the ring")
 
 
-def settled_errors(bench, band, codes_to_run, vi, replica):
-    """Pump-off injected runs: beta and the error that the pulses settle to, for each code.
-    Each starts with fb FIT_OFFSET early."""
-    stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
-    steps = [Step(f"inject{code}", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})
-             for code in codes_to_run]
-    waves = core_session(bench, "inject", steps[0].codes, -FIT_OFFSET, replica, steps, vi)
-    return {code: presets.fit_injection(injected_errors(waves[f"inject{code}"], bench.vdd, stop)[1:])
-            for code in codes_to_run}
+def core_presets(bench, band, vi, replica):
+    """The whole core at one vi, first free-running with injection and pumps off, then injected
+    at the middle code with the pumps off, both started with fb FIT_OFFSET early.
+
+    Returns fb's free drift against ref_pfd a cycle, the delay from the stage-1 crossing to fb,
+    and beta with the error that the pulses settle to once the free drift is taken out.
+    """
+    free_stop = 25e-9 + (FREE_CYCLES + 1) * T_REFERENCE + 2e-9
+    inject_stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
+    codes = {"band": band, "trim": MIDDLE_CODE}
+    steps = [Step("free", free_stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes),
+             Step("inject", inject_stop, ["v(xcore.ref_pfd)", "v(fb)"], dict(codes, inj_en=1))]
+    waves = core_session(bench, "core", -FIT_OFFSET, replica, steps, vi)
+
+    # The first cycle still carries the ring's start from its initial condition
+    free = waves["free"]
+    errors = injected_errors(free, bench.vdd, free_stop)[1:]
+    drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    crossings = measure.crossings(free["time"], free["v(xcore.p1)"] - free["v(xcore.n1)"], 0.0, "rise")
+    feedback = edges(free, "v(fb)", bench.vdd)
+    delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
+
+    # e[n+1] = (1 - beta) e[n] + beta e_settled + drift, so the fit's settled error carries drift / beta
+    beta, settled = presets.fit_injection(injected_errors(waves["inject"], bench.vdd, inject_stop)[1:])
+    return drift, float(np.median(delays)), beta, settled - drift / beta
 
 
 # MAIN RUN
@@ -390,7 +411,7 @@ def loop_run(bench, codes, vi, replica, cycles):
     stop = 25e-9 + cycles * T_REFERENCE + 2e-9
     outputs = ["v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)", "i(vsupply)"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    waves = core_session(bench, "loop", codes, START_ERROR, replica, [Step("loop", stop, outputs, codes)], vi,
+    waves = core_session(bench, "loop", START_ERROR, replica, [Step("loop", stop, outputs, codes)], vi,
                          tied=codes)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return waves["loop"], stop, seconds
@@ -429,44 +450,42 @@ def main():
     bench = Bench(folder, header, netlist, vdd, pfd_is_transistors="pfd" not in swapped)
 
     # Band, and vi for 800 MHz in the oscillator deck
+    marks = {"start": cpu_seconds()}
     band, vmid, band_frequencies = choose_band(bench)
     offset, kv = tune_vi(bench, band, band_frequencies[band])
+    marks["oscillator"] = cpu_seconds()
 
     # Trim delays and the replica
     centres, widths, replica = trim_delays(bench)
     steps = np.diff(centres)
-
-    # The whole core free-running: correct vi for its own drift, as fallback lock would
-    drift_free, divider_delay = free_drift(bench, band, vmid + offset, replica)
-    frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
-    vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
+    marks["trim"] = cpu_seconds()
 
     # Zeros of the integral pump and of the drift sensor
     sensor_zero, pump_zero = sensor_zeros(bench, vmid)
+    marks["sensor"] = cpu_seconds()
 
-    # The code that calibration reaches: predicted with the pulse centre on the stage-1 crossing
-    # when fb meets ref_pfd, then a pump-off run at the nearest code; the codes around it follow
-    # from the trim delays
-    aligned = replica - divider_delay + sensor_zero
-    crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else 8.0
-    nearest_code = min(max(int(round(crossing)), 0), TRIM_CODES - 1)
-    measured = settled_errors(bench, band, [nearest_code], vi_target, replica)
+    # The whole core: its own drift, which corrects vi as fallback lock would, and beta with the
+    # settled error at the middle code. The settled error moves with the pulse centre, so the
+    # trim delays give it at every other code.
+    drift_free, divider_delay, beta, settled_middle = core_presets(bench, band, vmid + offset, replica)
+    frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
+    vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
+    marks["core"] = cpu_seconds()
 
     def settled_error(code):
-        if code in measured:
-            return measured[code][1]
-        anchor = min(measured, key=lambda known: abs(known - code))
-        return measured[anchor][1] + centres[code] - centres[anchor]
+        return settled_middle + centres[code] - centres[MIDDLE_CODE]
 
+    aligned = replica - divider_delay + sensor_zero
+    crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else float("nan")
     calibrated = presets.calibrated_code(lambda code: settled_error(code) > sensor_zero)
     trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
-    beta = measured[min(measured, key=lambda code: abs(code - trim))][0]
     vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled_error(trim), F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
 
     # Injected loop from the presets, fb late by START_ERROR at the first comparison
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
     waves, stop, seconds = loop_run(bench, codes, vi_start, replica, LOOP_CYCLES)
+    marks["loop"] = cpu_seconds()
     errors = injected_errors(waves, vdd, stop)
     final_error = float(np.mean(errors[-16:]))
     try:
@@ -517,13 +536,15 @@ def main():
     print(f"loop_cycles = {len(errors)}")
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    stages = list(marks)
+    for before, after in zip(stages, stages[1:]):
+        print(f"cpu_{after}_minutes = {(marks[after] - marks[before]) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     print(f"loop_run_points = {len(waves['time'])}")
     print(f"loop_run_ms_per_point = {1e3 * seconds / len(waves['time']):.2f}")
     print("note: band frequencies at vmid, MHz: "
           + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
-    print("note: settled errors at the PFD, ps: "
-          + ", ".join(f"code {code} {value[1] * 1e12:.1f}" for code, value in sorted(measured.items())))
+    print(f"settled_error_middle_ps = {settled_middle * 1e12:.1f}")
 
 
 if __name__ == "__main__":

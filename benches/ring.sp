@@ -109,5 +109,6 @@ let f_max_mhz = freq[31]
 echo f_min_mhz = $&f_min_mhz
 echo f_max_mhz = $&f_max_mhz
 echo overlap_min_pct = $&overlap_min_pct
+rusage
 .endc
 .end

@@ -122,8 +122,8 @@ XMoff_n gate_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Cgate_n gate_n vss 3f $ wire estimate
 
 * STEERING SWITCHES
-XMup_out node_up upb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, passes 35 uA near the top of the window
-XMup_dump node_up up dump vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the output switch
+XMup_out node_up upb out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, because its channel charge is a fixed offset that does not scale with the code
+XMup_dump node_up up dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the output switch
 XMdn_out node_dn dn out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, passes 35 uA near the top of the window
 XMdn_dump node_dn dnb dump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the output switch
 Cnode_up node_up vss 2f $ wire estimate

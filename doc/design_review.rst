@@ -103,3 +103,71 @@ Cases of the second review
      - Pump codes picked per corner by the benches are codes the chip can't pick, because every pump register resets to 0x33.
      - Benches read the pump codes from the register reset table.
      - The loop bench uses code 3 for both pumps, the reset value, at every corner. The model and fallback benches are not built yet.
+
+Findings on the first transistor loop and the revised plan
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - blocks lock
+     - The PFD and integral pump rested with fb 43 ps late at tt and 46 ps at ss, so the injected loop settled 23 to 28 ps from equal edges.
+     - The PFD drives each switch pair from a make-before-break latch with identical halves, and the up switches are small regular PMOS devices, so no switch drain floats and the fixed channel charge is small. The replica amplifier for the dn current is not built yet.
+     - Pump bench at tt, ss and ff (row pump_zero, vi at vmid, codes 3 and boost on): L1_RESULT. The row pump_zero_window (both window ends, codes 0, 3 and 7, boost on and off) is not met and stands on the pending list.
+   * - L2
+     - blocks calibration at ff
+     - The replica's copy of outbuf was driven rail to rail and ran 160 ps short at ff.
+     - The replica's outbuf copy is to be driven by a scaled ring stage on a buffered copy of the ring's virtual supply.
+     - Not built yet. The pulse bench is not built yet.
+   * - L3
+     - degrades spur and jitter
+     - β was 0.30 at tt and 0.14 at ss.
+     - The switch must conduct more at ss without passing 0.35 at ff.
+     - Not mended yet. The loop bench prints β at its corner (L3_RESULT).
+   * - L4
+     - blocks lock
+     - A pulse 160 ps from its crossing collapsed stage 1's swing and fb slipped by six ring periods.
+     - The divider must count correctly wherever the pulse lands.
+     - Not mended yet, and the pulse bench's sweep is not built yet.
+   * - L5
+     - blocks CI
+     - The loop bench took 32 CPU minutes at tt, 12 of them for presets.
+     - The core presets share one ngspice start (free run and pump-off run at the middle code), and every bench prints its CPU minutes.
+     - L5_RESULT
+   * - L6
+     - blocks lock and spur figures
+     - Edge times read at a 25 or 50 ps step moved the calibrated code between runs and misplaced ref_pfd by 4.7 ps for a cycle.
+     - The trim and sensor decks use reltol=1e-4 and trtol=1, and the whole core runs at a 10 ps step (design note on edge tolerances).
+     - L6_RESULT
+   * - DR12
+     - blocks calibration at ff
+     - A replica stage on its own band-mirror copy charges its supply to within 0.2 V of vdd and swings rail to rail again.
+     - The replica stage is powered from the ring's virtual supply through a unity-gain buffer.
+     - Not built yet.
+   * - DR13
+     - blocks lock over supply and temperature
+     - The bias set its current by vmid = 0.6 vdd across a poly resistor, so band 3 moved by −19 % from −40 to 105 °C and −9 % from 1.89 to 1.71 V.
+     - A new bias whose V-to-I current moves by less than 0.5 % over supply, with a temperature coefficient that cancels the ring's drift.
+     - Not built yet. Held with R3 as pending row review-r3.
+   * - DR14
+     - blocks CI
+     - The injected run's slow mode (about 21 cycles a time constant at tt) makes a settled-plus-20 run about 70 cycles long.
+     - The boost is to be chosen with the model so that the slow mode stays within 10 cycles at every corner.
+     - The loop bench prints its settling cycle and CPU minutes. The model is not built yet.
+   * - DR15
+     - blocks trim cover at ff
+     - ±100 ps of replica mismatch needs code 16 at ff.
+     - Four codes either way at every corner.
+     - Not run yet (pulse bench).
+   * - DR16
+     - blocks fallback bandwidth at ff
+     - K_V is 17 to 37 % higher where band search leaves fallback locked 0.18 V below vmid.
+     - The proportional input's gm is to follow I_v.
+     - Not built yet (V-to-I, model).

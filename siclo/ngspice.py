@@ -9,6 +9,9 @@ class SimulationError(Exception):
     pass
 
 
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.MULTILINE)
+
+
 # ngspice drops a malformed instance line with only a warning, so that is an error here
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|not a valid .* line|unknown subckt",
                         re.IGNORECASE)
@@ -77,3 +80,17 @@ def run(deck, name, folder, records):
         if waves[stem]["time"][-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{name}: {stem} stopped at {waves[stem]['time'][-1]:.4g} s of {stop:.4g} s")
     return waves
+
+
+def elapsed_minutes(log_text):
+    """Minutes since ngspice started, from the last plain `rusage` report in its log."""
+    found = ELAPSED.findall(log_text)
+    if not found:
+        raise SimulationError("the log has no 'Total elapsed time' line, so the deck ran no rusage")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"the elapsed time '{found[-1]}' is not a number") from None
+    if not seconds >= 0:
+        raise SimulationError(f"the elapsed time {seconds} s is negative")
+    return seconds / 60

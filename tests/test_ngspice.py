@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from siclo.ngspice import SimulationError, compose_netlist, run, subcircuits
+from siclo.ngspice import SimulationError, compose_netlist, elapsed_minutes, run, subcircuits
 
 CASES = Path(__file__).parent / "cases"
 LEAF = (CASES / "leaf_cells.spice").read_text()
@@ -84,3 +84,30 @@ def test_run_fails_when_one_of_several_records_is_missing(tmp_path):
     deck = RC_DECK.format(stop="4n", name="first")
     with pytest.raises(Exception, match="second"):
         run(deck, "pair", tmp_path, {"first": (["v(out)"], 4e-9), "second": (["v(out)"], 4e-9)})
+
+
+# RUN TIME
+
+def test_elapsed_minutes_takes_the_last_report():
+    text = (CASES / "rusage_log.txt").read_text()
+    assert elapsed_minutes(text) == pytest.approx(90.6 / 60, abs=1e-9)
+
+
+def test_elapsed_minutes_is_not_the_analysis_time():
+    text = "Total analysis time (seconds) = 30\nTotal elapsed time (seconds) = 60.0\n"
+    assert elapsed_minutes(text) == pytest.approx(1.0)
+
+
+def test_elapsed_minutes_fails_without_a_report():
+    text = (CASES / "rusage_log.txt").read_text().replace("Total elapsed time", "Total elapsed")
+    with pytest.raises(SimulationError, match="no 'Total elapsed time' line"):
+        elapsed_minutes(text)
+    with pytest.raises(SimulationError, match="no 'Total elapsed time' line"):
+        elapsed_minutes("")
+
+
+def test_elapsed_minutes_fails_on_a_garbled_number():
+    with pytest.raises(SimulationError, match="not a number"):
+        elapsed_minutes("Total elapsed time (seconds) = 1.2.3\n")
+    with pytest.raises(SimulationError, match="negative"):
+        elapsed_minutes("Total elapsed time (seconds) = -4\n")

@@ -1,0 +1,163 @@
+pump zero of the PFD with the integral and proportional pumps
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vone one 0 {vdd}
+vzero zero 0 0
+xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CODES
+vicp0 icp_i0 0 {vdd}
+vicp1 icp_i1 0 {vdd}
+vicp2 icp_i2 0 0
+vinj inj_en 0 {vdd}
+vicpp0 icp_p0 0 {vdd}
+vicpp1 icp_p1 0 {vdd}
+vicpp2 icp_p2 0 0
+
+* EDGES
+vref_edge ref_edge 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+vfb_edge fb_edge 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+xref_buffer ref_edge 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
+xfb_buffer fb_edge 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+
+* BLOCKS
+xpfd vdd 0 ref_pfd fb up upb dn dnb pfd
+xcp_int vdd 0 up upb dn dnb icp_i0 icp_i1 icp_i2 one inj_en zero zero vmid ibn_cpi vi sense cp_int
+xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one vmid ibn_cpp vp cp_prop
+
+* The pump outputs sit on sources, which take the net charge of each cycle. The transient starts
+* from the idle operating point, which the pumps also reach at the end of every cycle, so the
+* first cycle is measured.
+vvi vi 0 {0.6 * vdd}
+vvp vp 0 {0.6 * vdd}
+
+* WIRES
+cw_ref_pfd ref_pfd 0 20f
+cw_fb fb 0 20f
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+cw_vmid vmid 0 30f
+cw_sense sense 0 5f
+
+.options method=trap reltol=1e-4
+
+.control
+set num_threads=1
+op
+set supply = "$&v(vdd)"
+set vmid_text = "$&v(vmid)"
+set bottom_text = "$&v(xcp_prop.bottom)"
+echo vmid_v = $vmid_text
+destroy all
+setplot const
+
+* CASES
+* Columns: vi at vmid (0), at the bottom (1) or top (2) of the window, integral code, boost.
+compose places values 0 0 1 2 1 2 1 2 1 2
+compose codes values 3 3 0 0 7 7 0 0 7 7
+compose boosts values 1 0 1 1 1 1 0 0 0 0
+compose skews values -30p 30p
+let cases = length(codes)
+let offsets = 0.25 * ((places eq 2) - (places eq 1))
+let zeros = vector(cases) * 0
+let prop_zeros = vector(cases) * 0
+let charge = vector(2) * 0
+let prop_charge = vector(2) * 0
+let overlaps = vector(2) * 0
+let overlap_ps = 0
+let tstart = 0
+let tstop = 20n
+
+let case = 0
+while case < cases
+  let vi_level = $vmid_text + offsets[case]
+  alter @vvi[dc] = $&vi_level
+  alter @vvp[dc] = $bottom_text
+  let code = codes[case]
+  let bit = $supply * (code - 2 * floor(code / 2))
+  alter @vicp0[dc] = $&bit
+  let bit = $supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter @vicp1[dc] = $&bit
+  let bit = $supply * floor(code / 4)
+  alter @vicp2[dc] = $&bit
+  let bit = $supply * boosts[case]
+  alter @vinj[dc] = $&bit
+
+  let run = 0
+  while run < 2
+    let start = 2n + skews[run]
+    alter @vfb_edge[pulse] = [ 0 $supply $&start 100p 100p 9.9n 20n ]
+    * A 5 ps maximum step moves the zero by less than 1 ps from this 50 ps one.
+    tran 5p 20n 0 50p
+    set tran_plot = $curplot
+    let n = length(time)
+    let ended = time[n-1]
+    let dt = time[1,n-1] - time[0,n-2]
+    let inside = (time[0,n-2] ge tstart) * (time[1,n-1] le tstop)
+    let ii = 0.5 * (i(vvi)[1,n-1] + i(vvi)[0,n-2])
+    let ip = 0.5 * (i(vvp)[1,n-1] + i(vvp)[0,n-2])
+    let q = mean(ii * dt * inside) * (n - 1)
+
+    * The vmid buffer's offset drives a steady current through R_P, which is no pump charge.
+    let quiet = (time[0,n-2] ge tstop - 5n) * inside
+    let ip_quiet = mean(ip * dt * quiet) / mean(dt * quiet)
+    let qp = mean((ip - ip_quiet) * dt * inside) * (n - 1)
+
+    let both = (v(xpfd.qup) gt $supply / 2) * (v(xpfd.qdn) gt $supply / 2)
+    let both_mid = 0.5 * (both[1,n-1] + both[0,n-2])
+    let overlap = mean(both_mid * dt * inside) * (n - 1)
+    set q_text = "$&q"
+    set qp_text = "$&qp"
+    set overlap_text = "$&overlap"
+    set ended_text = "$&ended"
+    setplot const
+    destroy $tran_plot
+    if $ended_text < tstop - 1p
+      echo error: transient stopped early in case $&case
+      quit 1
+    end
+    let charge[run] = $q_text
+    let overlaps[run] = $overlap_text
+    let prop_charge[run] = $qp_text
+    let run = run + 1
+  end
+
+  if charge[1] le charge[0]
+    echo error: integral pump charge does not rise with fb lateness in case $&case
+    quit 1
+  end
+  if prop_charge[1] le prop_charge[0]
+    echo error: proportional pump charge does not rise with fb lateness in case $&case
+    quit 1
+  end
+  let zeros[case] = skews[0] - charge[0] * (skews[1] - skews[0]) / (charge[1] - charge[0])
+  let prop_zeros[case] = skews[0] - prop_charge[0] * (skews[1] - skews[0]) / (prop_charge[1] - prop_charge[0])
+  if case eq 0
+    let overlap_ps = 0.5 * (overlaps[0] + overlaps[1]) * 1e12
+  end
+  let zero_ps = zeros[case] * 1e12
+  let prop_ps = prop_zeros[case] * 1e12
+  let q0 = charge[0] * 1e15
+  let q1 = charge[1] * 1e15
+  let boost = boosts[case]
+  echo case $&case: vi $&vi_level code $&code boost $&boost zero $&zero_ps ps prop $&prop_ps ps charge $&q0 $&q1 fC
+  let case = case + 1
+end
+
+* FIGURES
+let pump_zero_ps = zeros[0] * 1e12
+let prop_zero_ps = prop_zeros[0] * 1e12
+let pump_zero_abs_ps = vecmax(abs(zeros)) * 1e12
+echo pump_zero_ps = $&pump_zero_ps
+echo pump_zero_abs_ps = $&pump_zero_abs_ps
+echo prop_zero_ps = $&prop_zero_ps
+echo overlap_ps = $&overlap_ps
+
+rusage
+.endc
+.end
