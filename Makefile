@@ -3,7 +3,7 @@ MODE ?= inject
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-behavioural ring test pytest signoff isf jitter layout datasheet
+.PHONY: all loop loop-behavioural ring pump test pytest signoff isf jitter layout datasheet
 
 all: test
 
@@ -23,6 +23,9 @@ loop-behavioural:
 
 ring:
 	signoff sim signoff/siclo.toml ring --corner $(CORNER)
+
+pump:
+	signoff sim signoff/siclo.toml pump --corner $(CORNER)
 
 # CI
 test: pytest signoff

@@ -39,8 +39,7 @@ RATIO_CODE = registers.ratio_code()
 START_ERROR = 150e-12          # fb late by this much at the first comparison
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
 FIT_CYCLES = 6
-FREE_CYCLES = 4
-MIDDLE_CODE = 8
+FREE_CYCLES = 5
 SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
 DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
 TAIL_CYCLES = 20
@@ -378,31 +377,30 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None):
     raise CalibrationError("the first fb edge came too early from every starting phase of the ring")
 
 
-def core_presets(bench, band, vi, replica):
-    """The whole core at one vi, first free-running with injection and pumps off, then injected
-    at the middle code with the pumps off, both started with fb FIT_OFFSET early.
-
-    Returns fb's free drift against ref_pfd a cycle, the delay from the stage-1 crossing to fb,
-    and beta with the error that the pulses settle to once the free drift is taken out.
-    """
-    free_stop = 25e-9 + (FREE_CYCLES + 1) * T_REFERENCE + 2e-9
-    inject_stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
-    codes = {"band": band, "trim": MIDDLE_CODE}
-    steps = [Step("free", free_stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes),
-             Step("inject", inject_stop, ["v(xcore.ref_pfd)", "v(fb)"], dict(codes, inj_en=1))]
-    waves = core_session(bench, "core", -FIT_OFFSET, replica, steps, vi)
+def free_drift(bench, band, vi, replica):
+    """The whole core with injection and pumps off: fb's drift against ref_pfd a cycle, and the
+    delay from the stage-1 crossing to fb."""
+    stop = 25e-9 + FREE_CYCLES * T_REFERENCE + 2e-9
+    codes = {"band": band, "trim": 8}
+    steps = [Step("free", stop, ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"], codes)]
+    wave = core_session(bench, "free", 0.0, replica, steps, vi)["free"]
 
     # The first cycle still carries the ring's start from its initial condition
-    free = waves["free"]
-    errors = injected_errors(free, bench.vdd, free_stop)[1:]
+    errors = injected_errors(wave, bench.vdd, stop)[1:]
     drift = np.polyfit(np.arange(errors.size), errors, 1)[0]
-    crossings = measure.crossings(free["time"], free["v(xcore.p1)"] - free["v(xcore.n1)"], 0.0, "rise")
-    feedback = edges(free, "v(fb)", bench.vdd)
+    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+    feedback = edges(wave, "v(fb)", bench.vdd)
     delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
+    return drift, float(np.median(delays))
 
-    # e[n+1] = (1 - beta) e[n] + beta e_settled + drift, so the fit's settled error carries drift / beta
-    beta, settled = presets.fit_injection(injected_errors(waves["inject"], bench.vdd, inject_stop)[1:])
-    return drift, float(np.median(delays)), beta, settled - drift / beta
+
+def settled_error(bench, band, code, vi, replica):
+    """A pump-off injected run at one code, at the vi that cancels the free drift: beta and the
+    error that the pulses settle to. It starts with fb FIT_OFFSET early."""
+    stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
+    steps = [Step("inject", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})]
+    wave = core_session(bench, "inject", -FIT_OFFSET, replica, steps, vi)["inject"]
+    return presets.fit_injection(injected_errors(wave, bench.vdd, stop)[1:])
 
 
 # MAIN RUN
@@ -464,22 +462,26 @@ def main():
     sensor_zero, pump_zero = sensor_zeros(bench, vmid)
     marks["sensor"] = cpu_seconds()
 
-    # The whole core: its own drift, which corrects vi as fallback lock would, and beta with the
-    # settled error at the middle code. The settled error moves with the pulse centre, so the
-    # trim delays give it at every other code.
-    drift_free, divider_delay, beta, settled_middle = core_presets(bench, band, vmid + offset, replica)
+    # The whole core free-running: correct vi for its own drift, as fallback lock would
+    drift_free, divider_delay = free_drift(bench, band, vmid + offset, replica)
     frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
     vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
+
+    # The code that calibration reaches: predicted with the pulse centre on the stage-1 crossing
+    # when fb meets ref_pfd, then a pump-off run at the nearest code. The settled error moves with
+    # the pulse centre, so the trim delays give it at the codes around.
+    aligned = replica - divider_delay + sensor_zero
+    crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else 8.0
+    nearest_code = min(max(int(round(crossing)), 0), TRIM_CODES - 1)
+    beta, settled_nearest = settled_error(bench, band, nearest_code, vi_target, replica)
     marks["core"] = cpu_seconds()
 
-    def settled_error(code):
-        return settled_middle + centres[code] - centres[MIDDLE_CODE]
+    def settled_at(code):
+        return settled_nearest + centres[code] - centres[nearest_code]
 
-    aligned = replica - divider_delay + sensor_zero
-    crossing = float(np.interp(aligned, centres, np.arange(TRIM_CODES))) if np.all(steps > 0) else float("nan")
-    calibrated = presets.calibrated_code(lambda code: settled_error(code) > sensor_zero)
+    calibrated = presets.calibrated_code(lambda code: settled_at(code) > sensor_zero)
     trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
-    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled_error(trim), F_TARGET, T_REFERENCE, pump_zero)
+    vi_preset = presets.equilibrium_vi(vi_target, kv, beta, settled_at(trim), F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
 
     # Injected loop from the presets, fb late by START_ERROR at the first comparison
@@ -544,7 +546,8 @@ def main():
     print(f"loop_run_ms_per_point = {1e3 * seconds / len(waves['time']):.2f}")
     print("note: band frequencies at vmid, MHz: "
           + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
-    print(f"settled_error_middle_ps = {settled_middle * 1e12:.1f}")
+    print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
+    print(f"settled_code = {nearest_code}")
 
 
 if __name__ == "__main__":
