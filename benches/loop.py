@@ -43,7 +43,7 @@ FREE_CYCLES = 5
 SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
 DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
 TAIL_CYCLES = 20
-LOOP_CYCLES = 48
+LOOP_CYCLES = 32
 TRIM_CODES = 16
 SOURCE_RISE = 100e-12          # reference edge, 50 % point is half of it after the pulse delay
 
