@@ -333,30 +333,55 @@ def injected_errors(waves, vdd, stop):
 
 
 EARLY = "first fb edge too early"
+NOT_IN_CYCLE = "dividers not in their counting cycle"
+# The dividers power up in whatever state the operating point gives and enter their counting
+# cycle within a few clocks, so the count that follows the first fb edge can be short: at ss the
+# first two edges came 7.6 ns apart. The held-off run lasts until the second edge and counts the
+# clk0 edges between the two, which the pumps' pull on the ring can't change. divn counts div2's
+# periods, so a wrong count is off by two ring periods or more, and one either way is the margin.
+HELD_OFF = 50e-9
 
 
 def first_edge_step(stem, codes, offset, replica, bench):
-    """A run with the reference held off to find the first fb edge, then the reference placed
-    so that fb is late by offset at the first comparison. A failed measure keeps the -1."""
-    vdd = bench.vdd
+    """A run with the reference held off to find the first fb edge and check that the dividers
+    count RATIO ring periods, within one, to the next one, then the reference placed so that fb
+    is late by offset at the first comparison. A failed measure keeps the -1."""
+    level = f"{bench.vdd / 2:.4f}"
     place = ["let first_fb = -1",
-             f"meas tran first_fb when v(fb)={vdd / 2:.4f} rise=1",
+             "let next_fb = -1",
+             f"meas tran first_fb when v(fb)={level} rise=1",
+             f"meas tran next_fb when v(fb)={level} rise=2",
+             "if next_fb < 0",
+             f"  echo error: no second fb edge within {HELD_OFF * 1e9:.0f} ns",
+             "  quit 3",
+             "end",
+             "set first_time = $&first_fb",
+             "let short = -1",
+             "let long = -1",
+             f"meas tran short when v(clk0)={level} rise={RATIO - 1} td=$first_time",
+             f"meas tran long when v(clk0)={level} rise={RATIO + 1} td=$first_time",
+             "print first_fb next_fb short long",
+             "if short < 0 or long < 0 or next_fb < short or next_fb > long",
+             f"  echo error: {NOT_IN_CYCLE}",
+             "  quit 3",
+             "end",
              f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
-             "print first_fb reference_delay",
+             "print reference_delay",
              "set reference_delay = $&reference_delay",
              "if reference_delay < 1e-9",
              f"  echo error: {EARLY}",
              "  quit 3",
              "end"]
     held_off = f"alter @vref[pulse] = [ {bench.reference(1.0)} ]"
-    return Step(stem, 30e-9, ["v(fb)"], codes, changes=[held_off], after=place)
+    return Step(stem, HELD_OFF, ["v(fb)", "v(clk0)"], codes, changes=[held_off], after=place)
 
 
 def core_session(bench, name, offset, replica, steps, vi, tied=None):
     """A session of the whole core whose runs start with the reference placed against the first
     fb edge. The dividers power up in whatever state the operating point gives, which changes
     with the codes, so every change of codes gets its own search for the first edge. When that
-    edge comes too early the ring starts from the next phase instead."""
+    edge comes too early, or the dividers are not yet in their counting cycle, the ring starts
+    from the next phase instead."""
     # A variable, unlike a vector, outlives the plot of the run that set it
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
     runs = []
@@ -372,9 +397,10 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None):
         try:
             return bench.session(name, CORE, runs, ic, tmax=CORE_TMAX, tied=tied)
         except ngspice.SimulationError as error:
-            if EARLY not in str(error):
+            if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
                 raise
-    raise CalibrationError("the first fb edge came too early from every starting phase of the ring")
+    raise CalibrationError("the first fb edge came too early, or the dividers were not in their "
+                           "counting cycle, from every starting phase of the ring")
 
 
 def free_drift(bench, band, vi, replica):
