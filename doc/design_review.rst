@@ -19,17 +19,17 @@ Findings of the first review
      - blocks spur and trim range
      - The pulse went on stage 0 while the divider was clocked from stage 1, so at the middle code it landed an eighth of a period late, and the replica stopped at the pulse's leading edge. At ff and 600 MHz the aligning code fell outside the trim.
      - The pulse is injected on stage 1, which also clocks the divider. The replica adds half the pulse width and the divider path.
-     - Loop bench at tt reaches code 5 (commit 5aa0c02) and code 6 (sign-off run of commit ad1f4d9), both within 8 ± 4. At ff the walk runs out of trim, because the replica's buffer is driven rail to rail while the ring drives the real one with a small, slow swing (doc/attempts on injected lock at ff). The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
+     - Loop bench at tt reaches code 4 and at ss code 11, both within 8 ± 4 (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98; earlier runs reached 5 and 6 at tt). At ff the walk runs out of trim, because the replica's buffer is driven rail to rail while the ring drives the real one with a small, slow swing (doc/attempts on injected lock at ff). The pulse bench with trim_margin_ps at every corner and ratio is not built yet.
    * - DR2
      - blocks spur
      - An early/late kit flip-flop put the calibration zero 70 to 130 ps away from the integral pump's zero at ss.
      - No flip-flop. The integral pump's charge goes to a sense capacitor while cpi_hold is set, and a clocked comparator reads its sign.
-     - Loop bench at tt (commit 5aa0c02): the comparator flips with fb 38.9 ps late and the integral pump's net charge is zero at 42.9 ps, so the sensor's zero is 4.0 ps from the pump's (sensor_offset_ps, resolution 2 ps). The pulse bench that prints this at every corner is not built yet.
+     - Loop bench at tt (`signoff sim signoff/siclo.toml loop --corner tt`, commit ad28c98): the comparator flips with fb 10.5 ps late and the integral pump's net charge is zero at 6.5 ps in the same deck, so the sensor's zero is 4.0 ps from the pump's (sensor_offset_ps, resolution 2 ps); at ss 13.1 and 9.1 ps, also 4.0 ps apart. The pulse bench that prints this at every corner is not built yet.
    * - DR3
      - blocks spur
      - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
      - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
-     - Loop bench at tt (commit 5aa0c02): beta 0.30 from the pump-off injected run at code 8, trim steps 16.1 to 24.3 ps read at a 25 ps time step (the plan asks 40 ps at most at ss and 10 ps at least at ff). spur_dbc is printed at the calibrated code. The ss run with the trim one step off (LOOP_TRIM_OFFSET=1 make loop CORNER=ss) is not run yet.
+     - Loop bench (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98): beta 0.282 at tt and 0.233 at ss from the pump-off injected run at the nearest code, against 0.25 to 0.35; trim steps 20.8 to 23.4 ps at tt and 33.5 to 37.0 ps at ss, against 40 ps at most at ss and 10 ps at least at ff. At ff beta read 0.28 (commit c99f4c1) and no trim steps are printed, since the bench stops in calibration. spur_dbc is printed at the calibrated code. The ss run with the trim one step off (LOOP_TRIM_OFFSET=1 make loop CORNER=ss) is not run yet.
    * - DR4
      - blocks injected mode
      - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.
@@ -49,7 +49,7 @@ Findings of the first review
      - blocks lock row definition
      - The injected integral path corrects slowly, so a short run measured its vi preset.
      - cp_int pumps four times harder while inj_en is set, vi is preset to the equilibrium within 1 mV, and the loop bench prints its residual drift and settling cycle.
-     - Loop bench at every corner prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV off (LOOP_VI_OFFSET=0.01) is not run yet.
+     - Loop bench at every corner prints residual_drift_ps and settle_cycle: 0.238 ps a cycle and cycle 7 at tt, 0.217 ps a cycle and cycle 7 at ss, with vi preset to the equilibrium (1.1090 V at tt, 1.0605 V at ss) and the boost on (commit ad28c98). Both runs are marked unsettled, because their tails still drift by more than 0.1 ps a cycle toward zero. The recorded tt run started 10 mV off (LOOP_VI_OFFSET=0.01) is not run yet.
    * - DR8
      - blocks fallback bandwidth
      - With f_c at 1.5 MHz the closed-loop bandwidth sat at 2.4 MHz, and wide pump steps could not hold bandwidth and phase margin at every corner.
@@ -120,7 +120,7 @@ Findings on the first transistor loop and the revised plan
      - blocks lock
      - The PFD and integral pump rested with fb 43 ps late at tt and 46 ps at ss, so the injected loop settled 23 to 28 ps from equal edges.
      - The PFD drives each switch pair from a make-before-break latch with identical halves, and the up switches are small regular PMOS devices, so no switch drain floats and the fixed channel charge is small. The replica amplifier for the dn current is not built yet.
-     - Pump bench at tt, ss and ff (row pump_zero, vi at vmid, codes 3 and boost on): L1_RESULT. The row pump_zero_window (both window ends, codes 0, 3 and 7, boost on and off) is not met and stands on the pending list.
+     - Pump bench at tt, ss and ff (row pump_zero, vi at vmid, codes 3 and boost on): pump_zero_ps 1.82 at tt, 3.87 at ss and 1.26 at ff, all within ±10 ps (`signoff sim signoff/siclo.toml pump --corner tt`, and ss, ff, commit c99f4c1). Across the window the worst reads 34.7 ps at tt, 70.8 ps at ss and 20.9 ps at ff. The row pump_zero_window (both window ends, codes 0, 3 and 7, boost on and off) is not met and stands on the pending list.
    * - L2
      - blocks calibration at ff
      - The replica's copy of outbuf was driven rail to rail and ran 160 ps short at ff.
@@ -130,22 +130,22 @@ Findings on the first transistor loop and the revised plan
      - degrades spur and jitter
      - β was 0.30 at tt and 0.14 at ss.
      - The switch must conduct more at ss without passing 0.35 at ff.
-     - Not mended yet. The loop bench prints β at its corner (L3_RESULT).
+     - Not mended yet. The loop bench prints β at its corner: 0.282 at tt and 0.233 at ss (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98), 0.28 at ff (commit c99f4c1). ss is below 0.25.
    * - L4
      - blocks lock
      - A pulse 160 ps from its crossing collapsed stage 1's swing and fb slipped by six ring periods.
      - The divider must count correctly wherever the pulse lands.
-     - Not mended yet, and the pulse bench's sweep is not built yet.
+     - Not mended yet, and the pulse bench's sweep is not built yet. A second way to lose counts was found in the bench: the dividers' first count after power-up can be short with no pulse at all, which stopped the ss loop run of commit 750b2ea. The loop bench now checks that count before it places the reference (design note on the dividers' first count), and the slips above may have had this cause instead.
    * - L5
      - blocks CI
      - The loop bench took 32 CPU minutes at tt, 12 of them for presets.
-     - The core presets share one ngspice start (free run and pump-off run at the middle code), and every bench prints its CPU minutes.
-     - L5_RESULT
+     - The oscillator, trim and sensor measurements run on decks of their own; the core's free run and pump-off run are sessions of their own, each with a search for the first fb edge; every bench prints its CPU minutes.
+     - Not met. The loop bench took 33.4 CPU minutes at tt and 33.5 at ss (commit ad28c98, three corners side by side on 8 cores): presets 13.3 and 13.8, the injected loop run 20.0 and 19.7, at 17.8 and 17.5 ms of CPU a time point of the whole core (67,100 points). The same tt run at commit 750b2ea took 21.3 minutes at 10.1 ms a point, so the cost of a point moves with the machine's load. At ff the bench stops in calibration after about 12 minutes. It is over the 24 minutes a corner; it comes down with the trim and sensor measurements moved to the pulse bench, the boost chosen with the model so that the slow mode stays within 10 cycles, and the specification's two-run form if the loop run stays long (corners issue).
    * - L6
      - blocks lock and spur figures
      - Edge times read at a 25 or 50 ps step moved the calibrated code between runs and misplaced ref_pfd by 4.7 ps for a cycle.
      - The trim and sensor decks use reltol=1e-4 and trtol=1, and the whole core runs at a 10 ps step (design note on edge tolerances).
-     - L6_RESULT
+     - Not met. At tt the trim steps now read 20.8 to 23.4 ps and the calibrated code was 4 in each run of commits 750b2ea and ad28c98. The tt loop deck of commit 750b2ea run by hand at a 5 ps step read lock_error_ps 10.6 against 6.1 at 10 ps, and the per-cycle errors differed by about 5 ps mid-tail (−10.7 against −6.1 ps at cycle 11) and by 2.2 ps at the end, so edge times at 10 ps are not accurate to 1 ps. Both steps meet 25 ps. A finer step, or an edge measure that does not rest on the time step, is left to the corners issue.
    * - DR12
      - blocks calibration at ff
      - A replica stage on its own band-mirror copy charges its supply to within 0.2 V of vdd and swings rail to rail again.

@@ -68,6 +68,7 @@ def lock(folder, vdd, caption):
     top.set_title(caption, fontsize=9)
     bottom.plot(waves["time"] / 20e-9, waves["v(xcore.vi)"] * 1e3)
     bottom.set_ylabel("vi (mV)")
+    bottom.ticklabel_format(axis="y", useOffset=False)
     bottom.set_xlabel("reference cycle")
     figure.tight_layout()
     figure.savefig(HERE / "lock_transient.png")

@@ -48,34 +48,35 @@ All figures are from the schematic with junction areas and wire estimates. No bl
 | Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 425.8 | 335.0 | 543.6 | A |
 | Highest frequency, band 7 at the window top (MHz) | at least 800 | 1166.0 | 922.1 | 1481.6 | A |
 | Least overlap of adjacent bands (%) | at least 5 | 6.58 | 7.15 | 6.08 | A |
-| Injected lock error, last 20 cycles (ps) | at most 25 | 23.7 in run B, 27.9 in run C | 29.9, still creeping (see below) | not measured, calibration runs out of trim | B |
-| Reference spur at 800 MHz (dBc) | at most −30 | −60.5 in B, −41.2 in C | −45.9 | not measured | B |
-| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.77 in B, 5.78 in C | 5.95 | not measured | B |
+| Integral pump's zero, vi at vmid (ps, fb late) | within ±10 | 1.82 | 3.87 | 1.26 | B |
+| Injected lock error, last 20 cycles (ps) | at most 25 | 6.09 | 1.94 | not measured, calibration runs out of trim | C |
+| Reference spur at 800 MHz (dBc) | at most −30 | −45.74 | −39.63 | not measured | C |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.779 | 5.966 | not measured | C |
 
 Runs:
 - A: `make ring CORNER=tt` (and ss, ff), ring bench, schematic, commit b5435d2.
-- B: the loop bench (`benches/loop.py`, which `make loop CORNER=tt` runs) at each corner with the sign-off tool's corner header, schematic, 64 reference cycles, commit 5aa0c02.
-- C: `make test` (`signoff run signoff/siclo.toml`), schematic, commit ad1f4d9. The loop bench then ran 48 cycles, read the trim delays at a 50 ps step, and reported a run as unsettled when the error still drifted. At tt it calibrated to code 6 instead of 5 and settled at 26.8 ps, so lock_typical is not met and stands on `signoff/pending` (`doc/attempts`).
+- B: `make pump CORNER=tt` (`signoff sim signoff/siclo.toml pump --corner tt`, and ss, ff), pump bench, schematic, commit c99f4c1. Across the control window the pump's zero reaches 34.7, 70.8 and 20.9 ps at tt, ss and ff, so the row pump_zero_window stands on `signoff/pending`.
+- C: `signoff sim signoff/siclo.toml loop --corner tt` (and ss, ff), the loop bench that `make loop` runs, schematic, 32 reference cycles, commit ad28c98. At ff the calibration walk runs out of trim, because the replica of the divider path is short, so the bench stops before its injected loop run (`doc/attempts`).
 
-The loop bench at tt also measured the quantities that the presets rest on:
+The loop bench also measured the quantities that the presets rest on (run C):
 
 | Quantity | tt | ss |
 |---|---|---|
-| Band, calibrated trim code | 3, 5 | 6, 10 |
-| Injection strength beta | 0.30 | 0.14 |
-| Trim steps (ps) | 16.1 to 24.3 | 30.7 to 39.2 |
-| Pulse width (ps) | 255 | 266 |
-| Drift sensor zero, integral pump zero (ps, fb late) | 38.9, 42.9 | 50.0, 46.0 |
-| K_V at the preset (MHz/V) | 384 | 358 |
-| vi preset, vmid (V) | 1.1110, 1.0787 | 1.0642, 1.0248 |
-| Phase error at the first comparison (ps) | 114 | 93 |
-| Final error, residual drift (ps, ps a cycle) | 22.9, 0.012 | 27.3, 0.186 |
+| Band, calibrated trim code | 3, 4 | 6, 11 |
+| Injection strength beta | 0.282 | 0.233 |
+| Trim steps (ps) | 20.8 to 23.4 | 33.5 to 37.0 |
+| Pulse width (ps) | 268.9 | 275.4 |
+| Drift sensor zero, integral pump zero in the sensor deck (ps, fb late) | 10.5, 6.5 | 13.1, 9.1 |
+| K_V at the preset (MHz/V) | 383.9 | 357.7 |
+| vi preset, vmid (V) | 1.1090, 1.0787 | 1.0605, 1.0248 |
+| Phase error at the first comparison (ps) | 112.1 | 87.1 |
+| Final error, residual drift (ps, ps a cycle) | −3.28, 0.238 | 0.42, 0.217 |
+| Settling cycle | 7 | 7 |
+| CPU minutes: presets, injected loop run, whole bench | 13.3, 20.0, 33.4 | 13.8, 19.7, 33.5 |
 
-In the sign-off run of commit ad1f4d9 the ss presets failed instead: the pump-off injected run slipped the dividers by six ring periods, so calibration ran out of trim and the ss loop was not run (`doc/attempts`).
+The loop settles within seven cycles at both corners. Its tail then relaxes toward zero by about 0.2 ps a cycle, so the bench marks both runs unsettled (its judgement asks at most 0.1 ps a cycle), while the error keeps shrinking: at tt it peaks at −6.1 ps at cycle 11 and reads −1.6 ps at cycle 32. The same tt deck at a 5 ps time step read 10.6 ps, so the edge times at the bench's 10 ps step are not yet accurate to 1 ps (design review table, finding L6). Beta at ss is below the 0.25 that the review asks. The bench takes over 30 CPU minutes a corner, above the plan's 24; the design review table (finding L5) says how that comes down. Each failure met on the way is written up in `doc/notes`, and each attempt at a missed row in `doc/attempts`.
 
-The loop settles at tt within eight cycles, to a steady error of 23 ps rather than zero, because the integral path rests at the PFD and pump's own zero. At ss it creeps on toward that zero (see `doc/attempts`). At ff the replica of the divider path is about 160 ps short, so calibration runs out of trim. Each preset and its cause is written up in `doc/notes`.
-
-The tuning plot (`doc/tuning.png`) and the lock transient (`doc/lock_transient.png`) are made by `doc/plots.py` from the logs of runs A and B.
+The tuning plot (`doc/tuning.png`) comes from the logs of run A, and the lock transient (`doc/lock_transient.png`) from the tt loop of run C; `doc/plots.py` makes both.
 
 ![tuning](doc/tuning.png)
 
@@ -91,7 +92,7 @@ make loop                      # injected loop on transistors, 800 MHz, typical 
 make test                      # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make loop CORNER=ss` runs the same bench at the slow corner. `make ring CORNER=ff` runs the ring bench, and `make loop-behavioural` runs the loop bench with every block behavioural (`BLOCKS=ring,vtoi` swaps only those), which is how the loop deck was first closed. `LOOP_VI_OFFSET=0.01` and `LOOP_TRIM_OFFSET=1` start the loop off its presets.
+`make loop CORNER=ss` runs the same bench at the slow corner. `make ring CORNER=ff` runs the ring bench, `make pump CORNER=tt` the pump bench, and `make loop-behavioural` runs the loop bench with every block behavioural (`BLOCKS=ring,vtoi` swaps only those), which is how the loop deck was first closed. `LOOP_VI_OFFSET=0.01` and `LOOP_TRIM_OFFSET=1` start the loop off its presets.
 
 ## Layout of the repository
 

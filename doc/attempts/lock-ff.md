@@ -6,7 +6,10 @@ The rows lock and reference_spur at ff need the injected loop, which the loop be
 |---|---|---|---|
 | 1 | first-cut pulsegen, replica of outbuf driven rail to rail | replica 256 ps shorter than pulse centre plus divider path at ff, about 18 codes of 14 ps; walk ended at code 0 | `benches/loop.py` at ff, commit b5435d2 |
 | 2 | replica lengthened by an inverter pair with a gate load (133 ps at tt, 99 ps at ff) | still about 157 ps short at ff; the pump-off run at code 8 slipped by six ring periods and beta could not be fitted | `benches/loop.py` at ff, commit 5aa0c02 |
+| 3 | balanced PFD and pumps, edge times at a 10 ps step in the core and tight tolerances in the trim deck, replica unchanged | replica 1313.6 ps against a divider delay of 800.4 ps, so the aligned pulse centre (513 ps) lies 42 ps before code 0 (555 ps); the pump-off run at code 0 settled with fb 107 ps late (beta 0.28), and the walk ended at code 0 | `signoff sim signoff/siclo.toml loop --corner ff`, commit c99f4c1 |
 
-The cause is measured. Driven by the ring's own node waveforms, the real outbuf takes 391, 382 and 402 ps from the stage-1 crossing to its output at tt, ss and ff, because the ring's swing follows its virtual supply. The replica's copy of outbuf is driven rail to rail and takes 218, 285 and 168 ps, so the replica runs fast at ff and slow at ss, and a fixed delay can't centre both. A replica whose buffer delay is set by a bias current into a gate capacitor, as the pulse width now is, or a replica fed from a copy of the ring's bias, is the next attempt.
+The cause is measured. Driven by the ring's own node waveforms, the real outbuf takes 391, 382 and 402 ps from the stage-1 crossing to its output at tt, ss and ff, because the ring's swing follows its virtual supply. The replica's copy of outbuf is driven rail to rail and takes 218, 285 and 168 ps, so the replica runs fast at ff and slow at ss, and a fixed delay can't centre both. Attempt 3 changed nothing in the replica, and the accurate edge times confirm the gap. The fix planned for the replica is a copy of outbuf driven by a scaled ring stage on a buffered copy of the ring's virtual supply, so that its delay follows the ring's swing.
 
-In attempt 2 the pump-off injected run at code 8 did not settle at all. After the first pulse the fb edge moved by 7.47 ns, six ring periods, and the fit of beta failed. The pulse at code 8 lands about 160 ps from the stage-1 crossing at ff, and shorting p1 and n1 there produced an extra edge at the stage-1 buffer, which the dividers counted. A pulse far from its crossing can therefore move fb by whole ring periods, which the pulse bench must check once it exists.
+In attempt 2 the pump-off injected run at code 8 did not settle at all. After the first pulse the fb edge moved by 7.47 ns, six ring periods, and the fit of beta failed. The pulse at code 8 lands about 160 ps from the stage-1 crossing at ff, and the slip was read then as an extra edge at the stage-1 buffer from shorting p1 and n1 there, which the dividers counted. The pulse bench must check, once it exists, that a pulse anywhere in a ring period adds or removes no divider count. Whether that slip came from the pulse or from the dividers' first count after power-up, which can be short with no pulse at all (design note on the dividers' first count), is not settled, because that run did not record the fb edges before the first pulse.
+
+The loop bench of commits 750b2ea and ad28c98 (`signoff sim signoff/siclo.toml loop --corner ff`) ended the same way as attempt 3: the drift read the same from code 8 to code 0. These runs changed nothing aimed at ff and are not counted as attempts.

@@ -1,11 +1,15 @@
-# Injected lock at ss: the error creeps toward the pump's zero
+# Injected lock at ss: met once the PFD was balanced and the bench checked the dividers' start
 
-At ss the calibrated code is 10 and beta is 0.14, half its value at tt. The phase error fell from 93 ps to 13 ps in eight cycles and then rose slowly, to 29.9 ps after 64 cycles, while vi fell by 1 mV. The integral pump's own zero sits with fb 46 ps late at ss, so the integral path keeps moving vi until the error reaches it, and with beta this low the pulses hold the ring back only weakly.
+In attempt 1 the calibrated code at ss was 10 and beta 0.14, half its value at tt. The phase error fell from 93 ps to 13 ps in eight cycles and then rose slowly, to 29.9 ps after 64 cycles, while vi fell by 1 mV. The integral pump's own zero sat with fb 46 ps late at ss, so the integral path kept moving vi until the error reached it, and with beta that low the pulses held the ring back only weakly.
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | first-cut blocks, calibrated code 10 | lock_error_ps 29.9, final error 27.3 ps, residual drift 0.19 ps a cycle, spur −45.9 dBc | `benches/loop.py` at ss, 64 cycles, commit 5aa0c02 |
+| 2 | balanced PFD and pumps, edge times at a 10 ps step (as attempt 3 at tt) | presets ran (band 6, calibrated code 11, vi preset 1.0605 V), then the injected loop run stopped at its second reference cycle with the nearest fb edge 11.1 ns away: the dividers' first count after power-up was short, and the bench had placed the reference against its first fb edge (design note on the dividers' first count) | `signoff sim signoff/siclo.toml loop --corner ss`, 32 cycles, commit 750b2ea |
+| 3 | the bench checks that the dividers count a full cycle after the first fb edge, and otherwise starts the ring from its next phase | lock_error_ps 1.94, final error 0.42 ps, residual drift 0.217 ps a cycle, settled from cycle 7, spur −39.63 dBc, 5.966 mW, beta 0.233, calibrated code 11 | `signoff sim signoff/siclo.toml loop --corner ss`, commit ad28c98 |
 
-Both causes sit in the blocks. The PFD and integral pump together have a 43 to 46 ps zero, while the pump alone, driven by ideal up and dn pulses in its design bench, has its zero 33 ps the other way at tt, so the PFD's up and dn paths must be balanced. Beta at ss must come up to at least 0.25 with the switch sized for the pulse that pulsegen now gives.
+After attempt 1 both causes sat in the blocks. The PFD and integral pump together have a 43 to 46 ps zero, while the pump alone, driven by ideal up and dn pulses in its design bench, has its zero 33 ps the other way at tt, so the PFD's up and dn paths must be balanced. Beta at ss must come up to at least 0.25 with the switch sized for the pulse that pulsegen now gives.
 
-The sign-off run of commit ad1f4d9 gave no ss figures at all. Its pump-off injected run at code 13 started with fb 73 ps early, and after the first pulse fb was 7.53 ns late, six ring periods, so the settled error read 7.6 ns and the calibration walk ran down to code 0. This is the divider slip described in the notes (a pulse far from its crossing), met here at ss, and it depends on where the first pulse lands.
+The sign-off run of commit ad1f4d9 gave no ss figures at all. Its pump-off injected run at code 13 started with fb 73 ps early, and after the first pulse fb was 7.53 ns late, six ring periods, so the settled error read 7.6 ns and the calibration walk ran down to code 0. It was read then as the divider slip of a pulse far from its crossing. Since the dividers' first count after power-up can be short with no pulse at all (design note on the dividers' first count), and that run did not record the fb edges before the first pulse, which of the two caused it is not settled.
+
+Attempt 3 meets the row. Beta at ss is 0.233, below the 0.25 that the review asks (design review L3), and stays open there.

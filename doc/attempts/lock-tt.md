@@ -1,10 +1,13 @@
-# Injected lock at tt: the loop settles short of the pump's zero
+# Injected lock at tt: met once the PFD and pumps were balanced
 
-The row lock_typical holds the largest phase error over the last 20 reference cycles of the injected loop at tt to 25 ps. The loop settles within about ten cycles, but not at zero. The integral path rests where the PFD and integral pump deliver no net charge, which is with fb 43 ps late at tt, and the pulses and the proportional path hold the loop 15 to 20 ps short of that point. The margin to 25 ps is then a few ps, and it moves with the calibrated code.
+The row lock_typical holds the largest phase error over the last 20 reference cycles of the injected loop at tt to 25 ps. In attempts 1 and 2 the loop settled within about ten cycles, but not at zero. The integral path rested where the PFD and integral pump deliver no net charge, which was with fb 43 ps late at tt, and the pulses and the proportional path held the loop 15 to 20 ps short of that point. The margin to 25 ps was then a few ps, and it moved with the calibrated code.
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | first-cut blocks, replica lengthened, calibrated code 5, trim delays read at a 25 ps step | lock_error_ps 23.7, final error 22.9 ps, residual drift 0.01 ps a cycle, spur −60.5 dBc, 5.77 mW | `benches/loop.py` at tt, 64 cycles, commit 5aa0c02 |
 | 2 | the same circuits, trim delays read at a 50 ps step, which moved the calibrated code to 6 | lock_error_ps 27.9, final error 26.8 ps, residual drift −0.17 ps a cycle, spur −41.2 dBc, 5.78 mW | `signoff run signoff/siclo.toml` (make test), 48 cycles, commit ad1f4d9 |
+| 3 | PFD driving each pump switch pair make-before-break with identical halves, small regular PMOS up switches (pump's zero 1.8 ps at tt in the pump bench); edge times at a 10 ps step in the whole core and tight tolerances in the trim and sensor decks; calibrated code 4 | lock_error_ps 6.09, final error −3.28 ps, residual drift 0.238 ps a cycle, settled from cycle 7, spur −45.74 dBc, 5.779 mW, beta 0.282 | `signoff sim signoff/siclo.toml loop --corner tt`, 32 cycles, commits 750b2ea and ad28c98 (the same figures) |
 
 Attempt 1 met the row and attempt 2 did not, with no circuit changed between them, so the row is not met in a way that holds. The fix is in the PFD: its up and dn paths must be balanced so that the pump's zero moves to within a few ps of equal edges (a bench of the pump alone, driven by ideal pulses, puts its zero 33 ps the other way at tt). The pulse bench should read the trim delays at a 10 ps step.
+
+Attempt 3 meets the row. The error peaks at −6.1 ps at cycle 11 and then relaxes toward zero, −1.6 ps at cycle 32, so the bench's note that the run is unsettled (drift above 0.1 ps a cycle) marks a tail that is still shrinking, and the largest error of the last 20 cycles is the one at their start. A hand run of the same tt loop deck at a 5 ps step read 10.6 ps (design review L6): both steps meet 25 ps, but the edge times at 10 ps are not yet accurate to 1 ps.

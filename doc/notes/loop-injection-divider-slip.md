@@ -1,6 +1,6 @@
-# A pulse far from its crossing slips the divider
+# A pulse far from its crossing may slip the divider
 
-In the loop bench at ff (commit 5aa0c02) the pump-off injected run at code 8 started with fb 84 ps early, and one reference cycle later fb was 7.47 ns late, six ring periods. The pulse landed about 160 ps from the stage-1 crossing, because the replica is short at ff. Shorting p1 and n1 that far from a crossing gave the stage-1 buffer an extra edge, and the dividers counted it.
+In the loop bench at ff (commit 5aa0c02) the pump-off injected run at code 8 started with fb 84 ps early, and one reference cycle later fb was 7.47 ns late, six ring periods. The pulse landed about 160 ps from the stage-1 crossing, because the replica is short at ff. The slip was read as an extra edge at the stage-1 buffer from shorting p1 and n1 that far from a crossing, counted by the dividers.
 
 Nothing is fixed yet. The replica must stay within the trim range at every corner (see the attempts on injected lock at ff), and the pulse bench must check, at the ends of the trim range, that a pulse never adds or removes a divider count.
 
