@@ -502,6 +502,27 @@ def main():
     beta, settled_nearest = settled_error(bench, band, nearest_code, vi_target, replica)
     marks["core"] = cpu_seconds()
 
+    # The presets' figures, printed before calibration so that a run which stops there keeps them
+    print(f"band = {band}")
+    print(f"beta = {beta:.3f}")
+    print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
+    print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
+    print(f"pulse_width_ps = {widths.mean() * 1e12:.1f}")
+    print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
+    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
+    print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
+    print(f"predicted_code = {crossing:.2f}")
+    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    print(f"free_drift_ps = {drift_free * 1e12:.2f}")
+    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
+    print(f"replica_delay_ps = {replica * 1e12:.1f}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"vi_target_v = {vi_target:.4f}")
+    print("note: band frequencies at vmid, MHz: "
+          + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
+    print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
+    print(f"settled_code = {nearest_code}")
+
     def settled_at(code):
         return settled_nearest + centres[code] - centres[nearest_code]
 
@@ -530,24 +551,9 @@ def main():
     window_start = window_end - 16 * T_REFERENCE
     clk0 = edges(waves, "v(clk0)", vdd)
 
-    # FIGURES
-    print(f"band = {band}")
+    # FIGURES OF THE LOOP RUN
     print(f"trim_code = {trim}")
     print(f"calibrated_code = {calibrated}")
-    print(f"beta = {beta:.3f}")
-    print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
-    print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
-    print(f"pulse_width_ps = {widths.mean() * 1e12:.1f}")
-    print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
-    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
-    print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
-    print(f"predicted_code = {crossing:.2f}")
-    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
-    print(f"free_drift_ps = {drift_free * 1e12:.2f}")
-    print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
-    print(f"replica_delay_ps = {replica * 1e12:.1f}")
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"vi_target_v = {vi_target:.4f}")
     print(f"vi_preset_v = {vi_preset:.4f}")
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
     print(f"lock_error_ps = {measure.lock_error_ps(errors, TAIL_CYCLES):.2f}")
@@ -570,15 +576,12 @@ def main():
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
     print(f"loop_run_points = {len(waves['time'])}")
     print(f"loop_run_ms_per_point = {1e3 * seconds / len(waves['time']):.2f}")
-    print("note: band frequencies at vmid, MHz: "
-          + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
-    print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
-    print(f"settled_code = {nearest_code}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, WaveformError, MeasurementError, CalibrationError) as error:
+        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
