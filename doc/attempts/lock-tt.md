@@ -10,4 +10,4 @@ The row lock_typical holds the largest phase error over the last 20 reference cy
 
 Attempt 1 met the row and attempt 2 did not, with no circuit changed between them, so the row is not met in a way that holds. The fix is in the PFD: its up and dn paths must be balanced so that the pump's zero moves to within a few ps of equal edges (a bench of the pump alone, driven by ideal pulses, puts its zero 33 ps the other way at tt). The pulse bench should read the trim delays at a 10 ps step.
 
-Attempt 3 meets the row. The error peaks at −6.1 ps at cycle 11 and then relaxes toward zero, −1.6 ps at cycle 32, so the bench's note that the run is unsettled (drift above 0.1 ps a cycle) marks a tail that is still shrinking, and the largest error of the last 20 cycles is the one at their start. A hand run of the same tt loop deck at a 5 ps step read 10.6 ps (design review L6): both steps meet 25 ps, but the edge times at 10 ps are not yet accurate to 1 ps.
+Attempt 3 meets the row. The error peaks at −6.1 ps at cycle 11 and then relaxes toward zero, −1.6 ps at cycle 32, so the bench's note that the run is unsettled (drift above 0.1 ps a cycle) marks a tail that is still shrinking, and the largest error of the last 20 cycles is the one at their start. The tt loop deck of commit 750b2ea, run by hand with ngspice at a 5 ps step, read 10.6 ps (design review L6): both steps meet 25 ps, but the edge times at 10 ps are not yet accurate to 1 ps.
