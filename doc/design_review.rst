@@ -29,7 +29,7 @@ Findings of the first review
      - blocks spur
      - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
      - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
-     - Loop bench (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98): beta 0.282 at tt and 0.233 at ss from the pump-off injected run at the nearest code, against 0.25 to 0.35; trim steps 20.8 to 23.4 ps at tt and 33.5 to 37.0 ps at ss, against 40 ps at most at ss and 10 ps at least at ff. At ff beta read 0.28 (commit c99f4c1) and no trim steps are printed, since the bench stops in calibration. spur_dbc is printed at the calibrated code. The ss run with the trim one step off (LOOP_TRIM_OFFSET=1 make loop CORNER=ss) is not run yet.
+     - Loop bench (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98): beta 0.282 at tt and 0.233 at ss from the pump-off injected run at the nearest code, against 0.25 to 0.35; trim steps 20.8 to 23.4 ps at tt and 33.5 to 37.0 ps at ss, against 40 ps at most at ss and 10 ps at least at ff. At ff, where the bench stops in calibration after printing its presets' figures, beta reads 0.277 and the trim steps 12.8 to 14.6 ps (`signoff run signoff/siclo.toml` in CI, commit 20e91de). spur_dbc is printed at the calibrated code. The ss run with the trim one step off (LOOP_TRIM_OFFSET=1 make loop CORNER=ss) is not run yet.
    * - DR4
      - blocks injected mode
      - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.
@@ -130,7 +130,7 @@ Findings on the first transistor loop and the revised plan
      - degrades spur and jitter
      - β was 0.30 at tt and 0.14 at ss.
      - The switch must conduct more at ss without passing 0.35 at ff.
-     - Not mended yet. The loop bench prints β at its corner: 0.282 at tt and 0.233 at ss (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98), 0.28 at ff (commit c99f4c1). ss is below 0.25.
+     - Not mended yet. The loop bench prints β at its corner: 0.282 at tt and 0.233 at ss (`signoff sim signoff/siclo.toml loop --corner tt`, and ss, commit ad28c98), 0.277 at ff (`signoff run signoff/siclo.toml` in CI, commit 20e91de). ss is below 0.25.
    * - L4
      - blocks lock
      - A pulse 160 ps from its crossing collapsed stage 1's swing and fb slipped by six ring periods.

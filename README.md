@@ -74,6 +74,8 @@ The loop bench also measured the quantities that the presets rest on (run C):
 | Settling cycle | 7 | 7 |
 | CPU minutes: presets, injected loop run, whole bench | 13.3, 20.0, 33.4 | 13.8, 19.7, 33.5 |
 
+At ff the bench stops in calibration after printing the presets' figures: band 1, beta 0.277, trim steps 12.8 to 14.6 ps, pulse width 238.5 ps, and a replica of 1313.6 ps against a divider delay of 800.4 ps, which puts the aligned pulse before code 0 (`make test`, that is `signoff run signoff/siclo.toml`, in CI at commit 20e91de).
+
 The loop settles within seven cycles at both corners. Its tail then relaxes toward zero by about 0.2 ps a cycle, so the bench marks both runs unsettled (its judgement asks at most 0.1 ps a cycle), while the error keeps shrinking: at tt it peaks at −6.1 ps at cycle 11 and reads −1.6 ps at cycle 32. The tt loop deck of commit 750b2ea, run by hand with ngspice at a 5 ps time step, read 10.6 ps, so the edge times at the bench's 10 ps step are not yet accurate to 1 ps (design review table, finding L6). Beta at ss is below the 0.25 that the review asks. The bench takes over 30 CPU minutes a corner, above the plan's 24; the design review table (finding L5) says how that comes down. Each failure met on the way is written up in `doc/notes`, and each attempt at a missed row in `doc/attempts`.
 
 The tuning plot (`doc/tuning.png`) comes from the logs of run A, and the lock transient (`doc/lock_transient.png`) from the tt loop of run C; `doc/plots.py` makes both.
