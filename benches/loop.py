@@ -74,7 +74,7 @@ evi vi vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 xcp_prop vdd 0 zero one zero one icp_p0 icp_p1 icp_p2 cp_en vmid ibn_cpp vp cp_prop
 xvtoi vdd 0 vi vp vmid ibn_vtoi vbp vtoi
-xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 ring
+xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clk1 outbuf
 xbuf2 vdd 0 p2 n2 clk90 outbuf
@@ -90,8 +90,8 @@ xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 
 # Pulse generator with its loads; the ring's mirror is off, so its switch is a quiet load
 PULSE = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg inj ref_pfd pulsegen
-xring vdd 0 vdd zero zero zero inj p0 n0 p1 n1 p2 n2 p3 n3 ring
+xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulsegen
+xring vdd 0 vdd zero zero zero inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xpfd vdd 0 ref_pfd zero up upb dn dnb pfd
 xdrift vdd 0 vmid vmid one ref_pfd drift drift
 cw_inj inj 0 20f

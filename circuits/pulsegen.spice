@@ -1,4 +1,4 @@
-.subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn inj ref_pfd
+.subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn vr inj ref_pfd
 
 * BIAS TERMINATION
 xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long diode, about 0.89 V at 10 uA

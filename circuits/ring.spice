@@ -1,4 +1,4 @@
-.subckt ring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3
+.subckt ring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr
 
 * BAND MIRROR
 xpbase vr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=132.5 l=0.5 ad=38.425 as=38.425 pd=265.58 ps=265.58 $ 5 units of 26.5 um, always on

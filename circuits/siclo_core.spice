@@ -4,7 +4,7 @@
 
 * BIAS AND REFERENCE PATHS
 xbias vdd vss ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-xpulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn_pg inj ref_pfd pulsegen
+xpulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulsegen
 
 * PHASE DETECTOR, PUMPS AND DRIFT SENSOR
 xpfd vdd vss ref_pfd fb up upb dn dnb pfd
@@ -17,7 +17,7 @@ xdrift_clk ref vss vss vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 
 * OSCILLATOR
 xvtoi vdd vss vi vp vmid ibn_vtoi vbp vtoi
-xring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 ring
+xring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd vss p0 n0 clk0 outbuf
 xbuf1 vdd vss p1 n1 clk1 outbuf
 xbuf2 vdd vss p2 n2 clk90 outbuf

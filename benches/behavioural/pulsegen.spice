@@ -1,4 +1,4 @@
-.subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn inj ref_pfd
+.subckt pulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn vr inj ref_pfd
 .param first_ns = 0.6 step_ns = 0.025 width_ns = 0.25 divider_ns = 0.24
 
 * TIMING RAMP, 1 V/NS FROM THE REFERENCE EDGE

@@ -1,4 +1,4 @@
-.subckt ring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3
+.subckt ring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr
 .param unit_ghz = 0.0889 pull = 1.43 settle = 2 gain = 3
 
 * FREQUENCY IN GHZ
