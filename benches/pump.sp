@@ -13,6 +13,8 @@ vicp0 icp_i0 0 {vdd}
 vicp1 icp_i1 0 {vdd}
 vicp2 icp_i2 0 0
 vinj inj_en 0 {vdd}
+vhold cpi_hold 0 0
+vdrift_rst drift_rst 0 pulse({vdd} 0 1n 100p 100p 100n 200n)
 vicpp0 icp_p0 0 {vdd}
 vicpp1 icp_p1 0 {vdd}
 vicpp2 icp_p2 0 0
@@ -25,7 +27,11 @@ xfb_buffer fb_edge 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 
 * BLOCKS
 xpfd vdd 0 ref_pfd fb up upb dn dnb pfd
-xcp_int vdd 0 up upb dn dnb icp_i0 icp_i1 icp_i2 one inj_en zero zero vmid ibn_cpi vi sense cp_int
+xcp_int vdd 0 up upb dn dnb icp_i0 icp_i1 icp_i2 one inj_en cpi_hold zero vmid ibn_cpi vi sense cp_int
+xdrift vdd 0 sense vmid drift_rst drift_clk drift drift
+* The comparator clock is taken before the ref_pfd buffer, because the inverter on ref_pfd
+* would delay up and move every zero by about 20 ps.
+xdrift_clk ref_edge 0 0 vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one vmid ibn_cpp vp cp_prop
 
 * The pump outputs sit on sources, which take the net charge of each cycle. The transient starts
@@ -43,6 +49,7 @@ cw_dn dn 0 10f
 cw_dnb dnb 0 10f
 cw_vmid vmid 0 30f
 cw_sense sense 0 5f
+cw_drift_clk drift_clk 0 10f
 
 .options method=trap reltol=1e-4
 
@@ -92,7 +99,7 @@ while case < cases
   while run < 2
     let start = 2n + skews[run]
     alter @vfb_edge[pulse] = [ 0 $supply $&start 100p 100p 9.9n 20n ]
-    * A 5 ps maximum step moves the zero by less than 1 ps from this 50 ps one.
+    * A 5 ps maximum step reads the zeros up to 2 ps closer to 0 than this 50 ps one.
     tran 5p 20n 0 50p
     set tran_plot = $curplot
     let n = length(time)
@@ -139,6 +146,7 @@ while case < cases
   let prop_zeros[case] = skews[0] - prop_charge[0] * (skews[1] - skews[0]) / (prop_charge[1] - prop_charge[0])
   if case eq 0
     let overlap_ps = 0.5 * (overlaps[0] + overlaps[1]) * 1e12
+    let prop_level = prop_charge[0] - skews[0] * (prop_charge[1] - prop_charge[0]) / (skews[1] - skews[0])
   end
   let zero_ps = zeros[case] * 1e12
   let prop_ps = prop_zeros[case] * 1e12
@@ -149,6 +157,53 @@ while case < cases
   let case = case + 1
 end
 
+* DRIFT SENSOR
+* With cpi_hold set the pump charges the drift block's sense capacitor. Two cycles take in both
+* comparator clock edges. The sensor's zero is the skew at which sense ends level with the held
+* reference, so the comparator's own offset is left out.
+alter @vhold[dc] = $supply
+alter @vvi[dc] = $vmid_text
+let code = codes[0]
+let bit = $supply * (code - 2 * floor(code / 2))
+alter @vicp0[dc] = $&bit
+let bit = $supply * (floor(code / 2) - 2 * floor(code / 4))
+alter @vicp1[dc] = $&bit
+let bit = $supply * floor(code / 4)
+alter @vicp2[dc] = $&bit
+let bit = $supply * boosts[0]
+alter @vinj[dc] = $&bit
+let sensed = vector(2) * 0
+let run = 0
+while run < 2
+  let start = 2n + skews[run]
+  alter @vfb_edge[pulse] = [ 0 $supply $&start 100p 100p 9.9n 20n ]
+  tran 5p 40n 0 50p
+  set tran_plot = $curplot
+  let n = length(time)
+  let ended = time[n-1]
+  set ended_text = "$&ended"
+  let difference = v(sense) - v(xdrift.hold)
+  let before = mean(time le 1.9n) * n - 1
+  let moved = difference[n-1] - difference[before]
+  set moved_text = "$&moved"
+  setplot const
+  destroy $tran_plot
+  if $ended_text < 40n - 1p
+    echo error: transient stopped early in the sensor run
+    quit 1
+  end
+  let sensed[run] = $moved_text
+  let run = run + 1
+end
+if sensed[1] le sensed[0]
+  echo error: sense does not rise with fb lateness
+  quit 1
+end
+let sensor_zero = skews[0] - sensed[0] * (skews[1] - skews[0]) / (sensed[1] - sensed[0])
+let s0 = sensed[0] * 1e3
+let s1 = sensed[1] * 1e3
+echo sensor: sense moved $&s0 $&s1 mV over two cycles
+
 * FIGURES
 let pump_zero_ps = zeros[0] * 1e12
 let prop_zero_ps = prop_zeros[0] * 1e12
@@ -157,6 +212,13 @@ echo pump_zero_ps = $&pump_zero_ps
 echo pump_zero_abs_ps = $&pump_zero_abs_ps
 echo prop_zero_ps = $&prop_zero_ps
 echo overlap_ps = $&overlap_ps
+* vp's net step each cycle at equal edges, taken on C_P = 0.6 pF
+let vp_step_mv = prop_level / 0.6p * 1e3
+echo vp_step_mv = $&vp_step_mv
+let sensor_zero_ps = sensor_zero * 1e12
+let sensor_offset_ps = sensor_zero_ps - pump_zero_ps
+echo sensor_zero_ps = $&sensor_zero_ps
+echo sensor_offset_ps = $&sensor_offset_ps
 
 rusage
 .endc

@@ -8,12 +8,14 @@ We replaced the PFD's output drivers. Each switch pair is now driven from a cros
 
 The remaining offset was a fixed charge of about 0.27 fC toward up that did not scale with the pump current. Swapping the up switches of cp_int for 1 um regular PMOS devices moved the boost-off zero from -44 to -2.5 ps, so the channel charge of the 4 um low-threshold PMOS switches was the cause. Both pumps now use 1 um switches for up. The pulse stays proportional at small skews: at tt the charge steps by 0.106 and 0.108 fC from -5 to 0 and from 0 to +5 ps.
 
-| Run | Zero, vmid, code 3, boost | Largest zero | Case | cp_prop zero | Overlap |
-|---|---|---|---|---|---|
-| `signoff sim signoff/siclo.toml pump --corner tt` | 1.8 ps | 34.7 ps | vmid + 0.25 V, code 0, no boost | -3.5 ps | 293 ps |
-| `signoff sim signoff/siclo.toml pump --corner ss` | 3.9 ps | 70.8 ps | vmid + 0.25 V, code 7, boost | -3.3 ps | 435 ps |
-| `signoff sim signoff/siclo.toml pump --corner ff` | 1.3 ps | 20.9 ps | vmid - 0.25 V, code 0, no boost | -3.2 ps | 211 ps |
+With that PFD, the top of the window was still off by up to 71 ps (ss, code 7 with the boost). There the one-stage dump buffer sat several mV below out, and the dn current was up to 8.6% above the up current. cp_int now sets its dn current with a replica branch at the output voltage and has a two-stage dump buffer, 1 um regular NMOS dn switches and half-width cascodes (see the notes on the dump buffer offset, on the dn current set at the output voltage, and on the dn switch charge and cascode junctions). The PFD was not changed. The pump testbench now gives the following figures (working tree on top of 0fe5a1a).
 
-The cases at vmid and at the bottom of the window with code 0 or 3 are within 10 ps at every corner. The top of the window is not. There dump sits below out (24 mV at tt, code 7 with the boost, 5 mV at code 0 without it), and every transfer of a current source between dump and out recharges node_up and node_dn, about 30 fF together, by that difference. The offset comes from the dump buffer, which must carry the static up and dn mismatch (33.7 against 34.8 uA at 1.33 V, code 7 with the boost) and has a systematic offset of a few mV. A wider buffer with longer loads lost its input stage's headroom at the top of the window and was dropped. A replica branch with an amplifier that sets the dn current at the output voltage, and a buffer with less systematic offset, are still needed.
+| Run | Zero, vmid, code 3, boost | Largest zero | Case | cp_prop zero | Overlap | Sensor offset |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/siclo.toml pump --corner tt` | -4.9 ps | 6.3 ps | vmid + 0.25 V, code 7, boost | -5.3 ps | 299 ps | 1.3 ps |
+| `signoff sim signoff/siclo.toml pump --corner ss` | -4.3 ps | 7.0 ps | vmid - 0.25 V, code 0, no boost | -3.6 ps | 424 ps | 4.5 ps |
+| `signoff sim signoff/siclo.toml pump --corner ff` | -4.3 ps | 4.5 ps | vmid + 0.25 V, code 7, boost | -5.9 ps | 211 ps | 1.8 ps |
 
-The charges rest on a 50 ps maximum step. At tt, code 3 with the boost, the zero read -4.4, -5.2 and -4.8 ps at 5, 20 and 50 ps steps (scratch copies of the pump testbench). The first cycle after the operating point differs from the second by at most 0.003 fC.
+Every zero lies between -7 and 0 ps. The sensor offset is the drift sensor's zero minus the pump's zero, with cpi_hold set and the comparator's own offset left out. The proportional pump's net charge at equal edges moves vp by 0.20, 0.10 and 0.28 mV a cycle at tt, ss and ff.
+
+The charges rest on a 50 ps maximum step. With the first cp_int at tt, code 3 with the boost, the zero read -4.4, -5.2 and -4.8 ps at 5, 20 and 50 ps steps (scratch copies of the pump testbench). With the present cp_int at tt, a 5 ps step reads -3.2 ps at vmid with code 3 and the boost, -4.5 ps at vmid + 0.25 V with code 7 and the boost, and -3.3 ps at vmid - 0.25 V with code 0 and no boost, against -4.9, -6.5 and -4.7 ps at 50 ps (a scratch copy of the pump testbench with those three cases, before the 2 fF wire estimate on db_o was added). The sensor offset reads -0.2 ps at 5 ps. The first cycle after the operating point differs from the second by at most 0.003 fC. With the present cp_int the difference is 0.01 fC (0.3 ps) at vmid + 0.25 V with code 7 and the boost at tt, and the charge of cycles 2 to 9 stays within 0.002 fC of 0.155 fC.
