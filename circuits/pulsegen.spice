@@ -136,14 +136,14 @@ xnshbr tdr edgebr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 ctnr tnr vss 3f  $ wire estimate
 
 * REPLICA OF THE PULSE CENTRE
-* The same ramp at twice the current ends at half the pulse width. The real
-* centre lags the ramp midpoint by half the leading-edge chain and trailing gates,
-* which two inverters after the replica threshold stand in for.
+* The same ramp at four times the current ends at a quarter of the pulse width.
+* Two inverters after its threshold drive the stage copy directly, so the copy's
+* crossing falls about where the pulse centre does.
 xleadr1 tdr vss vss vdd vdd leadr1 sky130_fd_sc_hd__inv_1
 xprer rampr tdr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre
 xstartr rampr tdr tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
 xidler vdd leadr1 tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xidle
-xmirr1 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 copies, twice the pulse ramp current
+xmirr1 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 copies, four times the pulse ramp current
 xmirr2 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr3 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr4 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
@@ -151,6 +151,14 @@ xmirr5 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmirr6 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr7 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xmirr8 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr9 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr10 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr11 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr12 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr13 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr14 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr15 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr16 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
 xcrampr vss rampr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xcramp
 xpthrr tripr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
 xnthrr tripr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
@@ -158,26 +166,57 @@ xdelayr1 tripr vss vss vdd vdd delayr sky130_fd_sc_hd__inv_1
 xdelayr2 delayr vss vss vdd vdd leadr sky130_fd_sc_hd__inv_1
 crampr rampr vss 2f  $ wire estimate
 ctailr tailr vss 1f  $ wire estimate
-xgater leadr vdd vdd vss vss vdd vdd pulsebr sky130_fd_sc_hd__nand3_2  $ as xgate
-xpinjr injr pulsebr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the inj driver
-xninjr injr pulsebr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the inj driver
-xcinjr injr vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2  $ 35 fF, the load that inj sees
+* SUPPLY COPY
+* A follower holds vrr at the ring's own vr, so the stage copy swings as far as
+* the ring does over process, temperature, band and vi. A copy fed from its own
+* mirror would switch only twice a reference cycle and charge towards vdd.
+xbt1 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 copies of the diode, 80 uA tail, settles vrr within 10 ns
+xbt2 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt3 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt4 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt5 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt6 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt7 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt8 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbin bx vr btail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for gm, long for matching
+xbfb vrr vrr btail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xbin
+xbpd bx bx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, keeps bx near vr at 1.71 V so xbin stays saturated
+xbpo vrr bx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xbpd
+xcvrr vrr vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pF, carries the stage copy's edge charge
+cbx bx vss 2f  $ wire estimate
+cvrr_wire vrr vss 5f  $ wire estimate
+
+* RING STAGE COPY
+* A sixteenth of a ring stage at the ring's lengths, with a sixteenth of the next
+* stage's gates as its load. rp and rn stand in for p1 and n1. delayr leads leadr
+* by one inverter, so rp starts rising just before rn falls.
+xrnp rp delayr vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ ring's xnm1p over 16
+xrpp rp delayr vrr vrr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ring's xpm1p over 16
+xrnn rn leadr vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xrnp
+xrpn rn leadr vrr vrr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xrpp
+xrlnp rp rn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch, nearest size to a sixteenth
+xrlpp rp rn vrr vrr sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ latch, a sixteenth
+xrlnn rn rp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xrlnp
+xrlpn rn rp vrr vrr sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as xrlpp
+xrsw rp vss rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off, the switch's drains over 16
+xrgnp vss rp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ next stage's gate over 16
+xrgpp vrr rp vrr vrr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ next stage's gate over 16
+xrgnn vss rn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xrgnp
+xrgpn vrr rn vrr vrr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xrgpp
+crp rp vss 0.3f  $ ring node wire over 16
+crn rn vss 0.3f  $ ring node wire over 16
 
 * OUTBUF COPY
-xpcmp injrb injr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nmos
-xncmp injrb injr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ with xccmp gives an edge about as slow as injr
-xccmp injrb vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ 20 fF, slows injrb to match injr
-* outbuf copy
-xon1 ox injr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xon2 oy injrb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xop1 oy oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xop2 ox oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xon3 oa ox vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xop3 oa ox vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xon4 ob oa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xop4 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xon5 ock ob vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
-xop5 ock ob vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+xon1 ox rp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as outbuf
+xon2 oy rn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as outbuf
+xop1 oy oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as outbuf
+xop2 ox oy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as outbuf
+xon3 oa ox vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as outbuf
+xop3 oa ox vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as outbuf
+xon4 ob oa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as outbuf
+xop4 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ as outbuf
+xon5 ock ob vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14  $ as outbuf
+xop5 ock ob vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7  $ as outbuf
 cox ox vss 1f  $ wire estimate
 coy oy vss 1f  $ wire estimate
 coa oa vss 1f  $ wire estimate
@@ -204,10 +243,9 @@ cty ty vss 1f  $ wire estimate
 ctqb tqb vss 2f  $ wire estimate
 ctout tout vss 10f  $ wire estimate, as the divider's clock spine
 
-* RING EDGE ALLOWANCE
-* The ring drives the real outbuf with a slow 0 to 1 V swing centred near the
-* input pair threshold. This copy is driven rail to rail and is about 170 ps
-* faster at tt, so a loaded inverter pair puts most of that back.
+* ALIGNMENT ALLOWANCE
+* Without this pair the replica ran 125 to 170 ps short of the aligning delay at
+* tt, ss and ff alike. It adds about 133, 186 and 99 ps there.
 xpslow tslow tout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
 xnslow tslow tout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, slow into xcslow
 xcslow vss tslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 fF, sets the added delay

@@ -1,0 +1,192 @@
+import numpy as np
+
+from siclo.measure import MeasurementError, crossings
+
+
+def _samples(values, name, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} must be a one-dimensional array, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} contains NaN or inf")
+    if values.size < least:
+        raise MeasurementError(f"{name} needs at least {least} values, got {values.size}")
+    return values
+
+
+def _increasing(values, name):
+    if np.any(np.diff(values) <= 0):
+        index = int(np.flatnonzero(np.diff(values) <= 0)[0]) + 1
+        raise MeasurementError(f"{name} do not increase at index {index}")
+
+
+# TRIM
+
+def trim_steps(centres):
+    """Delay added by each code step, from the pulse centre at every code."""
+    centres = _samples(centres, "pulse centres", 2)
+    return np.diff(centres)
+
+
+def aligning_code(centres, delay):
+    """Fractional trim code whose pulse centre equals delay, and the margin to the nearer end of
+    the trim range (negative outside it). Outside the range the code is extended by the end step."""
+    centres = _samples(centres, "pulse centres", 2)
+    if not np.isfinite(delay):
+        raise MeasurementError("the aligning delay is not a number")
+    _increasing(centres, "pulse centres")
+    last = centres.size - 1
+    if delay < centres[0]:
+        code = (delay - centres[0]) / (centres[1] - centres[0])
+    elif delay > centres[-1]:
+        code = last + (delay - centres[-1]) / (centres[-1] - centres[-2])
+    else:
+        code = float(np.interp(delay, centres, np.arange(centres.size)))
+    margin = min(delay - centres[0], centres[-1] - delay)
+    return float(code), float(margin)
+
+
+def worst_code_distance(codes, middle=8.0):
+    """The code farthest from the middle of the trim range, with its signed distance."""
+    codes = _samples(codes, "aligning codes")
+    index = int(np.argmax(np.abs(codes - middle)))
+    return float(codes[index] - middle)
+
+
+def worst_margin(margins):
+    return float(np.min(_samples(margins, "trim margins")))
+
+
+# EDGES
+
+def edge_pairs(first, second):
+    """For every edge of first, the delay to the next edge of second (edges with none after are dropped)."""
+    first = _samples(first, "first edges")
+    second = _samples(second, "second edges")
+    _increasing(second, "second edges")
+    later = np.searchsorted(second, first, side="right")
+    keep = later < second.size
+    if not np.any(keep):
+        raise MeasurementError("no edge of the second signal follows an edge of the first")
+    return second[later[keep]] - first[keep]
+
+
+def divider_delay(ring_crossings, feedback_edges, clock_edges):
+    """Delay from the stage-1 crossing that clocks the divider to fb.
+
+    The crossing is the last one before the stage-1 buffer's edge that comes last before fb, so
+    a divider path longer than a ring period is still read against its own crossing."""
+    ring = _samples(ring_crossings, "ring crossings", 2)
+    feedback = _samples(feedback_edges, "fb edges")
+    clock = _samples(clock_edges, "clock edges")
+    _increasing(ring, "ring crossings")
+    _increasing(clock, "clock edges")
+    delays = []
+    for edge in feedback:
+        before = clock[clock < edge - 150e-12]
+        if before.size == 0:
+            continue
+        crossing = ring[ring < before[-1]]
+        if crossing.size:
+            delays.append(edge - crossing[-1])
+    if not delays:
+        raise MeasurementError("no fb edge follows a ring crossing and a buffer edge")
+    return float(np.median(delays))
+
+
+# INJECTION
+
+def ring_phase(ring_crossings, pulses, period, settle):
+    """Position of each pulse on the ring and the phase step it causes.
+
+    ring_crossings are the rising crossings of stage 1, pulses the pulse centres. The crossings
+    from settle after one pulse to the next pulse lie on a line of slope period. A pulse's
+    position is its distance from the nearest crossing of the line before it, and its step is
+    how far the line after it has moved (positive later). Both lie within half a period."""
+    ring = _samples(ring_crossings, "ring crossings", 4)
+    pulses = _samples(pulses, "pulse centres", 1)
+    _increasing(ring, "ring crossings")
+    _increasing(pulses, "pulse centres")
+    if not period > 0 or not settle >= 0:
+        raise MeasurementError(f"period {period} and settle {settle} must be positive")
+
+    def offset(start, end):
+        inside = ring[(ring > start) & (ring < end)]
+        if inside.size < 2:
+            raise MeasurementError(f"fewer than two ring crossings between {start * 1e9:.3f} and "
+                                   f"{end * 1e9:.3f} ns")
+        turns = np.round((inside - inside[0]) / period)
+        return float(np.mean(inside - turns * period))
+
+    def wrap(value):
+        return (value + period / 2) % period - period / 2
+
+    bounds = np.concatenate([[ring[0] - 1e-15], pulses, [ring[-1] + 1e-15]])
+    positions, steps = [], []
+    for index, pulse in enumerate(pulses):
+        before = offset(bounds[index] + (settle if index else 0.0), pulse - period / 4)
+        after = offset(pulse + settle, bounds[index + 2])
+        positions.append(wrap(pulse - before))
+        steps.append(wrap(after - before))
+    return np.array(positions), np.array(steps)
+
+
+def neutral_point(positions, steps, period, reach=None):
+    """The pulse position nearest the crossing that leaves the ring's phase unchanged, and beta there.
+
+    A pulse pulls the crossing towards itself, so near a stable neutral point x0 a pulse at x moves
+    the ring by beta (x - x0) and the step rises through zero. A straight line through the pulses
+    within reach of that point gives both. Where the step falls through zero the ring is pushed
+    away, and that point is never the aligned one."""
+    positions = _samples(positions, "pulse positions", 3)
+    steps = _samples(steps, "phase steps", 3)
+    if positions.size != steps.size:
+        raise MeasurementError(f"{positions.size} positions and {steps.size} phase steps")
+    reach = period / 8 if reach is None else reach
+    order = np.argsort(positions)
+    x, y = positions[order], steps[order]
+    rising = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
+    if rising.size == 0:
+        raise MeasurementError("the phase step never rises through zero over the pulse positions")
+    zeros = x[rising] - y[rising] * (x[rising + 1] - x[rising]) / (y[rising + 1] - y[rising])
+    guess = zeros[np.argmin(np.abs(zeros))]
+
+    near = np.abs(positions - guess) <= reach
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError(f"only {np.count_nonzero(near)} pulses within {reach * 1e12:.0f} ps "
+                               f"of the neutral point near {guess * 1e12:.0f} ps, at least 3 needed")
+    if np.ptp(positions[near]) < period / 32:
+        raise MeasurementError("the pulses near the neutral point are too close together to fit")
+    slope, intercept = np.polyfit(positions[near], steps[near], 1)
+    beta = slope
+    if not 0.0 < beta < 1.0:
+        raise MeasurementError(f"fitted beta {beta:.3f} is outside 0 to 1")
+    return float(-intercept / beta), float(beta)
+
+
+def coverage(positions, period):
+    """Largest gap between pulse positions around one ring period, as a fraction of it."""
+    positions = _samples(positions, "pulse positions", 2)
+    ordered = np.sort(positions % period)
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + period]]))
+    return float(gaps.max() / period)
+
+
+# DIVIDER
+
+def divider_slips(feedback_edges, ring_edges, ratio):
+    """fb periods that do not hold exactly ratio ring periods."""
+    feedback = _samples(feedback_edges, "fb edges", 2)
+    ring = _samples(ring_edges, "ring edges", 2)
+    _increasing(feedback, "fb edges")
+    _increasing(ring, "ring edges")
+    if ratio < 1:
+        raise MeasurementError(f"ratio must be positive, got {ratio}")
+    if ring[0] > feedback[0] or ring[-1] < feedback[-1]:
+        raise MeasurementError("the ring edges do not span the fb edges")
+    counts = np.diff(np.searchsorted(ring, feedback))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def rising_differential(time, positive, negative):
+    return crossings(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0, "rise")

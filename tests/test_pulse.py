@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from siclo import pulse
+from siclo.measure import MeasurementError
+
+PS = 1e-12
+PERIOD = 1250 * PS
+
+
+# TRIM
+
+def test_trim_steps_known_answer():
+    centres = 600 * PS + 20 * PS * np.arange(16)
+    steps = pulse.trim_steps(centres)
+    assert steps.size == 15
+    assert np.allclose(steps, 20 * PS)
+
+
+def test_trim_steps_keep_a_falling_step():
+    centres = np.array([0, 20, 15, 40]) * PS
+    assert pulse.trim_steps(centres).min() == pytest.approx(-5 * PS)
+
+
+def test_aligning_code_inside_the_range():
+    centres = 600 * PS + 20 * PS * np.arange(16)
+    code, margin = pulse.aligning_code(centres, 765 * PS)
+    assert code == pytest.approx(8.25)
+    assert margin == pytest.approx(135 * PS)
+
+
+def test_aligning_code_below_and_above_the_range():
+    centres = 600 * PS + 20 * PS * np.arange(16)
+    code, margin = pulse.aligning_code(centres, 560 * PS)
+    assert code == pytest.approx(-2.0)
+    assert margin == pytest.approx(-40 * PS)
+    code, margin = pulse.aligning_code(centres, 940 * PS)
+    assert code == pytest.approx(17.0)
+    assert margin == pytest.approx(-40 * PS)
+
+
+def test_aligning_code_needs_rising_delays():
+    centres = 600 * PS + 20 * PS * np.arange(16)
+    centres[5] = centres[4]
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code(centres, 700 * PS)
+
+
+def test_aligning_code_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code([600 * PS, np.nan, 640 * PS], 620 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code([600 * PS], 620 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code([600 * PS, 620 * PS], float("nan"))
+
+
+def test_worst_code_distance_in_both_orders():
+    assert pulse.worst_code_distance([7.0, 11.5]) == pytest.approx(3.5)
+    assert pulse.worst_code_distance([11.5, 7.0]) == pytest.approx(3.5)
+    assert pulse.worst_code_distance([9.0, 3.0]) == pytest.approx(-5.0)
+    assert pulse.worst_code_distance([3.0, 9.0]) == pytest.approx(-5.0)
+
+
+def test_worst_margin_in_both_orders():
+    assert pulse.worst_margin([40 * PS, -10 * PS]) == pytest.approx(-10 * PS)
+    assert pulse.worst_margin([-10 * PS, 40 * PS]) == pytest.approx(-10 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.worst_margin([])
+
+
+# EDGES
+
+def test_edge_pairs_known_answer():
+    first = np.array([1.0, 21.0]) * 1e-9
+    second = np.array([2.7, 22.5]) * 1e-9
+    assert np.allclose(pulse.edge_pairs(first, second), [1.7e-9, 1.5e-9])
+
+
+def test_edge_pairs_swapped_edges_fail():
+    first = np.array([2.7, 22.5]) * 1e-9
+    second = np.array([1.0, 21.0]) * 1e-9
+    delays = pulse.edge_pairs(first, second)
+    assert delays.size == 1 and delays[0] == pytest.approx(18.3e-9)
+    with pytest.raises(MeasurementError):
+        pulse.edge_pairs([30e-9], second)
+
+
+def test_divider_delay_longer_than_a_ring_period():
+    ring = np.arange(40) * PERIOD
+    clock = ring + 400 * PS
+    feedback = np.array([ring[16] + 1400 * PS, ring[32] + 1400 * PS])
+    # The last crossing before fb is a later one (150 ps before it); the clocking one is read
+    # through the buffer edge.
+    assert pulse.divider_delay(ring, feedback, clock) == pytest.approx(1400 * PS)
+    assert pulse.divider_delay(ring, feedback - 700 * PS, clock) == pytest.approx(700 * PS)
+
+
+def test_divider_delay_without_edges_fails():
+    ring = np.arange(10) * PERIOD
+    with pytest.raises(MeasurementError):
+        pulse.divider_delay(ring, [0.1e-12], ring + 400 * PS)
+
+
+# INJECTION
+
+def pulsed_ring(beta, neutral, positions, period=PERIOD, spacing=8):
+    """Crossings of a ring whose phase each pulse moves by beta (x - neutral), towards the pulse."""
+    pulses = []
+    crossings = []
+    phase = 0.0
+    pending = list(positions)
+    for index in range(spacing * (len(positions) + 1)):
+        crossing = index * period + phase
+        if pending and index % spacing == spacing // 2:
+            position = pending.pop(0)
+            pulses.append(crossing + position)
+            phase += beta * (position - neutral)
+            if position < 0:
+                crossing = index * period + phase
+        crossings.append(crossing)
+    crossings = np.array(crossings)
+    # crossings during and just after a pulse are disturbed; move them off the line
+    for pulse_time in pulses:
+        near = (crossings > pulse_time) & (crossings < pulse_time + 1.5 * period)
+        crossings[near] += 100 * PS
+    return crossings, np.array(pulses)
+
+
+def test_ring_phase_known_answer():
+    positions = np.array([-100, 0, 120]) * PS
+    crossings, pulses = pulsed_ring(0.3, 10 * PS, positions)
+    found, steps = pulse.ring_phase(crossings, pulses, PERIOD, 2 * PERIOD)
+    assert np.allclose(found, positions, atol=1e-15)
+    assert np.allclose(steps, 0.3 * (positions - 10 * PS), atol=1e-15)
+
+
+def test_ring_phase_sign_of_a_late_pulse():
+    crossings, pulses = pulsed_ring(0.3, 0.0, [200 * PS])
+    _, steps = pulse.ring_phase(crossings, pulses, PERIOD, 2 * PERIOD)
+    assert steps[0] == pytest.approx(60 * PS)
+
+
+def test_ring_phase_needs_crossings_between_pulses():
+    crossings, pulses = pulsed_ring(0.3, 0.0, [0.0, 50 * PS], spacing=2)
+    with pytest.raises(MeasurementError):
+        pulse.ring_phase(crossings, pulses, PERIOD, 2 * PERIOD)
+
+
+def test_neutral_point_known_answer():
+    positions = np.linspace(-150, 150, 7) * PS
+    steps = 0.28 * (positions - 12 * PS)
+    neutral, beta = pulse.neutral_point(positions, steps, PERIOD)
+    assert beta == pytest.approx(0.28)
+    assert neutral == pytest.approx(12 * PS)
+
+
+def test_neutral_point_ignores_far_pulses():
+    positions = np.array([-120, -40, 40, 120, 400, -500, 600]) * PS
+    steps = 0.3 * positions
+    # a falling zero near 500 ps, where the ring is pushed away, must not be taken
+    steps[4:] = [30 * PS, -40 * PS, -30 * PS]
+    neutral, beta = pulse.neutral_point(positions, steps, PERIOD)
+    assert beta == pytest.approx(0.3)
+    assert neutral == pytest.approx(0.0, abs=1e-15)
+
+
+def test_neutral_point_fails_without_near_pulses_or_with_a_sign_error():
+    with pytest.raises(MeasurementError):
+        pulse.neutral_point(np.array([300, 400, -400]) * PS, np.zeros(3), PERIOD)
+    positions = np.linspace(-150, 150, 7) * PS
+    with pytest.raises(MeasurementError):
+        pulse.neutral_point(positions, -0.3 * positions, PERIOD)
+
+
+def test_coverage():
+    assert pulse.coverage(np.arange(16) * PERIOD / 16, PERIOD) == pytest.approx(1 / 16)
+    assert pulse.coverage(np.array([0, 0.1, 0.2]) * PERIOD, PERIOD) == pytest.approx(0.8)
+
+
+# DIVIDER
+
+def test_divider_slips_none():
+    ring = np.arange(100) * PERIOD + 3 * PS
+    feedback = ring[[2, 18, 34, 50, 66]] + 900 * PS
+    slips, counts = pulse.divider_slips(feedback, ring, 16)
+    assert slips == 0
+    assert list(counts) == [16] * 4
+
+
+def test_divider_slips_an_added_edge_and_a_lost_one():
+    ring = np.arange(100) * PERIOD
+    feedback = ring[[2, 17, 34, 51, 67]] + 900 * PS
+    slips, counts = pulse.divider_slips(feedback, ring, 16)
+    assert list(counts) == [15, 17, 17, 16]
+    assert slips == 3
+
+
+def test_divider_slips_garbled_input():
+    ring = np.arange(40) * PERIOD
+    with pytest.raises(MeasurementError):
+        pulse.divider_slips([ring[5]], ring, 16)
+    with pytest.raises(MeasurementError):
+        pulse.divider_slips([ring[5], ring[45 - 40] + 60 * PERIOD], ring, 16)
+    with pytest.raises(MeasurementError):
+        pulse.divider_slips([ring[20], ring[4]], ring, 16)
