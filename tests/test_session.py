@@ -1,0 +1,348 @@
+import numpy as np
+import pytest
+
+from siclo import session
+from siclo.measure import MeasurementError
+from siclo.presets import CalibrationError
+from siclo.session import Bench, Step
+
+VDD = 1.8
+EDGE = 50e-12
+
+
+def levels(time, rises, falls, start_high=False):
+    """A logic waveform with straight 50 ps edges whose midpoints are at the given times."""
+    points = [(0.0, VDD if start_high else 0.0)]
+    for moment, high in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        before, after = (0.0, VDD) if high else (VDD, 0.0)
+        points += [(moment - EDGE / 2, before), (moment + EDGE / 2, after)]
+    corners, values = zip(*points)
+    return np.interp(time, corners, values)
+
+
+def grid(stop, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+# CODES AND DECKS
+
+
+def test_code_levels_spread_each_field_over_its_pins():
+    levels_of = session.code_levels({"band": 5, "trim": 10, "inj_en": 1})
+    assert [levels_of[f"band{bit}"] for bit in range(3)] == [1, 0, 1]
+    assert [levels_of[f"trim{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert levels_of["inj_en"] == 1 and levels_of["cp_en"] == 0 and levels_of["drift_rst"] == 1
+    assert set(levels_of) == set(session.CODE_PINS)
+
+
+def test_code_levels_default_to_the_middle_trim_code():
+    levels_of = session.code_levels({})
+    assert [levels_of[f"trim{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(ValueError, match="trim code 16"):
+        session.code_levels({"trim": 16})
+    with pytest.raises(ValueError, match="band code -1"):
+        session.code_levels({"band": -1})
+
+
+def deck_lines(bench, steps, **settings):
+    return bench.deck("test", "r1 a 0 1k", steps, **settings).splitlines()
+
+
+def test_deck_alters_only_the_pins_that_change(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    steps = [Step("first", 10e-9, ["v(a)"], {"trim": 8}), Step("second", 10e-9, ["v(a)"], {"trim": 9})]
+    lines = deck_lines(bench, steps)
+    assert "vcode_trim3 trim3 0 dc 1.8" in lines and "vcode_trim0 trim0 0 dc 0.0" in lines
+    alters = [line for line in lines if line.startswith("alter vcode")]
+    assert alters == ["alter vcode_trim0 dc = 1.8"]
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran")]
+    assert len(runs) == 2 and runs[0] < lines.index(alters[0]) < runs[1]
+    assert lines[runs[0]] == "tran 2.5000e-11 1.000000e-08 0 2.5000e-11"
+    assert "wrdata second.txt v(a)" in lines
+
+
+def test_tied_codes_come_from_the_tie_cell(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    codes = {"band": 1, "inj_en": 1}
+    lines = deck_lines(bench, [Step("run", 10e-9, ["v(a)"], codes)], tied=codes)
+    assert "vtie_band0 band0 one dc 0" in lines and "vtie_band1 band1 zero dc 0" in lines
+    assert not any(line.startswith(("vcode", "alter vcode")) for line in lines)
+    with pytest.raises(ValueError, match="other than the tied"):
+        deck_lines(bench, [Step("run", 10e-9, ["v(a)"], {"band": 2})], tied=codes)
+
+
+def test_step_scale_halves_every_step(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD, step_scale=0.5)
+    lines = deck_lines(bench, [Step("run", 10e-9, ["v(a)"])], tmax=10e-12)
+    assert "tran 5.0000e-12 1.000000e-08 0 5.0000e-12" in lines
+
+
+def test_session_without_steps_or_supply_fails(tmp_path):
+    with pytest.raises(ValueError, match="no steps"):
+        Bench(tmp_path, "h", "n", VDD).deck("empty", "", [])
+    with pytest.raises(ValueError, match="positive"):
+        Bench(tmp_path, "h", "n", 0.0)
+
+
+def test_ring_start_puts_the_stages_45_degrees_apart():
+    line = session.ring_start("xcore.", VDD)
+    values = dict(item.split("=") for item in line[4:].split())
+    assert float(values["v(xcore.p0)"]) == pytest.approx(VDD * 0.55, abs=1e-3)     # nudged off the crossing
+    assert float(values["v(xcore.p2)"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(values["v(xcore.n2)"]) == pytest.approx(VDD, abs=1e-3)
+
+
+# PULSE TIMING
+
+
+def trim_wave(pulse_rise, pulse_fall, extra_rises=(), extra_falls=()):
+    time = grid(30e-9)
+    return {"time": time,
+            "v(ref_source)": levels(time, [5e-9, 25e-9], [15e-9]),
+            "v(inj)": levels(time, [*extra_rises, pulse_rise], [*extra_falls, pulse_fall])}
+
+
+def test_pulse_timing_reads_the_second_reference_cycle():
+    wave = trim_wave(25.75e-9, 26.02e-9, extra_rises=[5.7e-9], extra_falls=[5.9e-9])
+    centre, width = session.pulse_timing(wave, VDD)
+    assert centre == pytest.approx(885e-12, abs=0.2e-12)
+    assert width == pytest.approx(270e-12, abs=0.2e-12)
+
+
+def test_pulse_timing_keeps_centre_and_width_apart():
+    narrow = session.pulse_timing(trim_wave(25.8e-9, 25.9e-9), VDD)
+    wide = session.pulse_timing(trim_wave(25.7e-9, 26.0e-9), VDD)
+    assert narrow[0] == pytest.approx(wide[0], abs=0.2e-12)
+    assert wide[1] == pytest.approx(3 * narrow[1], rel=1e-3)
+
+
+def test_pulse_timing_without_a_pulse_fails():
+    wave = trim_wave(25.75e-9, 26.02e-9)
+    wave["v(inj)"] = np.zeros_like(wave["time"])
+    with pytest.raises(CalibrationError, match="no injection pulse"):
+        session.pulse_timing(wave, VDD)
+    wave = trim_wave(25.75e-9, 26.02e-9)
+    wave["v(ref_source)"] = levels(wave["time"], [5e-9], [15e-9])
+    with pytest.raises(CalibrationError, match="fewer than two"):
+        session.pulse_timing(wave, VDD)
+
+
+def replica_wave(delays):
+    time = grid(110e-9, 2e-12)
+    source = 1.05e-9 + np.arange(5) * session.T_REFERENCE
+    pfd = [edge + delay for edge, delay in zip(source, delays) if delay is not None]
+    return {"time": time, "v(ref_source)": levels(time, source, source + 10e-9),
+            "v(ref_pfd)": levels(time, pfd, [edge + 10e-9 for edge in pfd])}
+
+
+def test_replica_delay_skips_the_settling_edges():
+    wave = replica_wave([2.5e-9, 1.72e-9, 1.74e-9, 1.72e-9, 1.74e-9])
+    assert session.replica_delay(wave, VDD) == pytest.approx(1.73e-9, abs=0.1e-12)
+
+
+def test_replica_delay_fails_when_ref_pfd_stops():
+    wave = replica_wave([1.7e-9, 1.7e-9, None, None, 1.7e-9])
+    with pytest.raises(CalibrationError, match="followed 2 of 4"):
+        session.replica_delay(wave, VDD)
+    wave["v(ref_pfd)"] = np.zeros_like(wave["time"])
+    with pytest.raises(CalibrationError, match="no reference or ref_pfd"):
+        session.replica_delay(wave, VDD)
+
+
+# PUMP AND SENSOR ZEROS
+
+
+def test_pump_zero_interpolates_between_the_runs():
+    assert session.pump_zero([-40e-12, 40e-12], [-30e-3, 10e-3]) == pytest.approx(20e-12, abs=1e-18)
+    assert session.pump_zero([-40e-12, 40e-12], [-10e-3, 30e-3]) == pytest.approx(-20e-12, abs=1e-18)
+
+
+def test_pump_zero_refuses_a_falling_charge_or_swapped_skews():
+    with pytest.raises(CalibrationError, match="does not rise"):
+        session.pump_zero([-40e-12, 40e-12], [10e-3, -30e-3])
+    with pytest.raises(CalibrationError, match="not in order"):
+        session.pump_zero([40e-12, -40e-12], [10e-3, -30e-3])
+
+
+def test_sensor_flip_takes_the_midpoint_of_the_first_change():
+    tried = np.array([-6, -2, 2, 6]) * 1e-12
+    assert session.sensor_flip(tried, [0, 0, 1, 1]) == pytest.approx(0.0, abs=1e-18)
+    assert session.sensor_flip(tried, [0, 1, 1, 1]) == pytest.approx(-4e-12)
+    assert session.sensor_flip(tried, [0, 0, 0, 1]) == pytest.approx(4e-12)
+
+
+def test_sensor_flip_without_a_bracket_is_none():
+    tried = np.array([-6, -2, 2, 6]) * 1e-12
+    assert session.sensor_flip(tried, [1, 1, 1, 1]) is None
+    assert session.sensor_flip(tried, [0, 0, 0, 0]) is None
+    assert session.sensor_flip(tried, [1, 1, 0, 0]) is None
+
+
+def test_sensor_flip_refuses_garbled_input():
+    with pytest.raises(CalibrationError, match="3 skews and 4 readings"):
+        session.sensor_flip([1e-12, 2e-12, 3e-12], [0, 0, 1, 1])
+    with pytest.raises(CalibrationError, match="do not increase"):
+        session.sensor_flip([2e-12, 1e-12], [0, 1])
+
+
+# WHOLE CORE
+
+
+def core_wave(drift, delay, cycles=6, start=25e-9, offset=0.0):
+    time = grid(start + (cycles + 0.5) * session.T_REFERENCE, 2e-12)
+    reference = start + np.arange(cycles) * session.T_REFERENCE
+    feedback = reference + offset + drift * np.arange(cycles)
+    crossings = np.concatenate([feedback - delay, feedback - delay + 1.25e-9])
+    difference = levels(time, crossings, crossings + 0.625e-9) - VDD / 2
+    return {"time": time,
+            "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
+            "v(fb)": levels(time, feedback, feedback + 10e-9),
+            "v(xcore.p1)": difference, "v(xcore.n1)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("drift", [-4e-12, 9e-12])
+def test_drift_and_delay_known_answer(drift):
+    measured, delay = session.drift_and_delay(core_wave(drift, 800e-12, offset=30e-12), VDD)
+    assert measured == pytest.approx(drift, abs=0.05e-12)
+    assert delay == pytest.approx(800e-12, abs=0.5e-12)
+
+
+def test_drift_ignores_a_short_first_count_and_refuses_a_later_one():
+    time = grid(150e-9, 2e-12)
+    feedback = [9e-9, 16.6e-9, 36.6e-9, 56.6e-9, 76.6e-9, 96.6e-9]
+    wave = {"time": time, "v(fb)": levels(time, feedback, [edge + 3e-9 for edge in feedback]),
+            "v(xcore.p1)": levels(time, [edge - 0.8e-9 for edge in feedback], [edge - 0.2e-9 for edge in feedback]),
+            "v(xcore.n1)": np.full_like(time, VDD / 2)}
+    drift, delay = session.drift_and_delay(wave, VDD)
+    assert drift == pytest.approx(0.0, abs=0.05e-12)
+    assert delay == pytest.approx(800e-12, abs=0.5e-12)
+    feedback[3] -= 2.5e-9
+    wave["v(fb)"] = levels(time, feedback, [edge + 3e-9 for edge in feedback])
+    with pytest.raises(CalibrationError, match="did not count"):
+        session.drift_and_delay(wave, VDD)
+
+
+def test_injected_errors_give_fb_minus_ref_pfd():
+    stop = 25e-9 + 6 * session.T_REFERENCE
+    errors = session.injected_errors(core_wave(0.0, 800e-12, offset=-70e-12), VDD, stop)
+    assert errors == pytest.approx(np.full(6, -70e-12), abs=0.05e-12)
+
+
+def test_fb_before_the_first_reference_fails():
+    wave = core_wave(0.0, 800e-12)
+    time = wave["time"]
+    wave["v(fb)"] = levels(time, [5e-9, 25e-9, 45e-9], [15e-9, 35e-9, 55e-9])
+    with pytest.raises(CalibrationError, match="before the first reference"):
+        session.injected_errors(wave, VDD, 140e-9)
+
+
+def test_tuning_parabola_root_and_slope():
+    offsets = np.array([0.0, 0.05, 0.07])
+    found = 780e6 + 400e6 * offsets + 200e6 * offsets ** 2
+    offset, slope = session.vi_for_target(offsets, found, 0.05)
+    assert 780e6 + 400e6 * offset + 200e6 * offset ** 2 == pytest.approx(800e6, rel=1e-9)
+    assert slope == pytest.approx(400e6 + 400e6 * offset, rel=1e-6)
+    with pytest.raises(CalibrationError, match="no vi gives"):
+        session.vi_for_target(offsets, 700e6 - 1e9 * offsets ** 2, 0.05)
+
+
+# COMPARISON WITH THE MODEL
+
+
+def test_step_error_known_answer():
+    transistor = np.array([150, 90, 40, 10, 2, 0]) * 1e-12
+    model = np.array([150, 96, 40, 10, 2, 0]) * 1e-12
+    assert session.step_error_pct(transistor, model) == pytest.approx(4.0)
+
+
+def test_step_error_takes_the_largest_difference_in_either_order():
+    transistor = np.array([-100, -50, -20, -5]) * 1e-12
+    first = np.array([-100, -42, -20, -8]) * 1e-12
+    second = np.array([-100, -53, -12, -5]) * 1e-12
+    assert session.step_error_pct(transistor, first) == pytest.approx(8.0)
+    assert session.step_error_pct(transistor, second) == pytest.approx(8.0)
+    assert session.step_error_pct(first, transistor) == pytest.approx(8.0)
+
+
+def test_step_error_scales_with_the_start_error_and_sees_sign():
+    model = np.array([150, 90, 40]) * 1e-12
+    assert session.step_error_pct(model * 2, model * 2 + 6e-12) == pytest.approx(2.0)
+    assert session.step_error_pct(model, -model) == pytest.approx(200.0)
+
+
+def test_step_error_refuses_empty_flat_or_broken_records():
+    with pytest.raises(MeasurementError, match="start error is zero"):
+        session.step_error_pct([0.0, 1e-12], [0.0, 1e-12])
+    with pytest.raises(MeasurementError, match="NaN"):
+        session.step_error_pct([1e-12, np.nan], [1e-12, 0.0])
+    with pytest.raises(MeasurementError, match="non-empty"):
+        session.step_error_pct([], [1e-12])
+
+
+def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
+    parameters = session.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 0.9, 2e-12,
+                                          beta=0.28, trim_step=30e-12, aligning_code=4.3, sensor_offset=3e-12)
+    frequencies = parameters.band_frequencies
+    assert frequencies[5] == pytest.approx(0.99 * 820e6)
+    assert frequencies[7] == pytest.approx(0.99 * 930e6 * 1.12)
+    assert frequencies[0] == pytest.approx(0.99 * 760e6 / 1.12 ** 4)
+    assert parameters.kv_vi == (360e6, 360e6) and parameters.beta == 0.28 and parameters.pump_zero == 2e-12
+    with pytest.raises(CalibrationError, match="nearest band is 6"):
+        session.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 0.9, 2e-12)
+    with pytest.raises(CalibrationError, match="band 3 has no"):
+        session.model_parameters(3, {5: 800e6}, 1.0, 360e6, 0.9, 2e-12)
+
+
+def test_model_comparison_starts_at_the_second_comparison():
+    from siclo import model
+
+    parameters = model.LoopParameters()
+    followed = model.step_response(parameters, "fallback", 120e-12, 12)
+    errors = np.concatenate([[150e-12], followed])
+    modelled, step_error = session.model_comparison(parameters, "fallback", errors)
+    assert modelled == pytest.approx(followed, abs=1e-18)
+    assert step_error == pytest.approx(0.0, abs=1e-9)
+    errors[4] += 12e-12
+    assert session.model_comparison(parameters, "fallback", errors)[1] == pytest.approx(10.0)
+    with pytest.raises(MeasurementError, match="too few"):
+        session.model_comparison(parameters, "fallback", errors[:2])
+
+
+def loop_wave(errors, current=-3e-3):
+    cycles = len(errors)
+    stop = 25e-9 + cycles * session.T_REFERENCE + 2e-9
+    time = grid(stop, 5e-12)
+    reference = 25e-9 + np.arange(cycles) * session.T_REFERENCE
+    feedback = reference + np.asarray(errors)
+    clock = 1e-9 + np.arange(int((stop - 2e-9) * session.F_TARGET)) / session.F_TARGET
+    return {"time": time,
+            "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
+            "v(fb)": levels(time, feedback, feedback + 10e-9),
+            "v(clk0)": levels(time, clock, clock + 0.5 / session.F_TARGET),
+            "i(vsupply)": np.full_like(time, current)}, stop
+
+
+def test_loop_figures_of_a_decaying_error():
+    errors = 120e-12 * 0.5 ** np.arange(30) - 3e-12
+    waves, stop = loop_wave(errors)
+    figures = session.loop_figures(waves, stop, VDD)
+    assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
+    assert figures["lock_error_ps"] == pytest.approx(3.0, abs=0.1)
+    assert figures["final_error"] == pytest.approx(-3e-12, abs=0.1e-12)
+    assert figures["settle_cycle"] == 5
+    assert figures["settled"]
+    assert figures["power_mw"] == pytest.approx(5.4, rel=1e-6)
+    assert figures["spur_dbc"] < -80
+
+
+def test_loop_figures_report_a_creeping_loop():
+    errors = 5e-12 + 0.3e-12 * np.arange(30)
+    waves, stop = loop_wave(errors, current=-6e-3)
+    figures = session.loop_figures(waves, stop, VDD)
+    assert figures["residual_drift_ps"] == pytest.approx(0.3, abs=0.01)
+    assert not figures["settled"]
+    assert figures["lock_error_ps"] == pytest.approx(13.7, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(10.8, rel=1e-6)

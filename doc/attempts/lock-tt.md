@@ -11,3 +11,5 @@ The row lock_typical holds the largest phase error over the last 20 reference cy
 Attempt 1 met the row and attempt 2 did not, with no circuit changed between them, so the row is not met in a way that holds. The fix is in the PFD: its up and dn paths must be balanced so that the pump's zero moves to within a few ps of equal edges (a bench of the pump alone, driven by ideal pulses, puts its zero 33 ps the other way at tt). The pulse bench should read the trim delays at a 10 ps step.
 
 Attempt 3 meets the row. The error peaks at −6.1 ps at cycle 11 and then relaxes toward zero, −1.6 ps at cycle 32, so the bench's note that the run is unsettled (drift above 0.1 ps a cycle) marks a tail that is still shrinking, and the largest error of the last 20 cycles is the one at their start. The tt loop deck of commit 750b2ea, run by hand with ngspice at a 5 ps step, read 10.6 ps (design review L6): both steps meet 25 ps, but the edge times at 10 ps are not yet accurate to 1 ps.
+
+The 5 ps hand run kept the presets of the 10 ps bench, and the whole core's frequency error changes with the step, so it started about 2 mV off its equilibrium. Rerun whole at half the step, the bench moved lock_error_ps by 0.28 ps (design note on loop figures at half the time step). With the later circuits (cp_int's pump zero at −2.6 ps, the replica driven from the ring's virtual supply) the tt loop calibrated to code 6 and read lock_error_ps 13.02, final error −9.56 ps, residual drift 0.274 ps a cycle, spur −60.98 dBc, 5.986 mW (`signoff sim signoff/siclo.toml loop --corner tt --out build/E/run-tt-2`, working tree on top of 0fe5a1a).
