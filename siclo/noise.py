@@ -1,0 +1,193 @@
+import os
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from siclo import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BAND = (10e3, 25e6)
+CONVENTION = "single-sideband L(f), sigma_t = sqrt(2 * integral of L df) / (2 pi f_out)"
+
+
+class NoiseError(Exception):
+    pass
+
+
+def checked_spectrum(frequencies, density, band=None):
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != density.shape or frequencies.size < 2:
+        raise NoiseError("a spectrum needs matching one-dimensional frequency and density arrays")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
+        raise NoiseError("the spectrum holds a value that is not finite")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError("frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise NoiseError("densities must be positive")
+    if band is not None:
+        low, high = band
+        if not 0 < low < high:
+            raise NoiseError(f"band {low} to {high} Hz is not a band")
+        if low < frequencies[0] * (1 - 1e-9) or high > frequencies[-1] * (1 + 1e-9):
+            raise NoiseError(f"the spectrum ({frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz) "
+                             f"does not cover {low:.3g} to {high:.3g} Hz")
+    return frequencies, density
+
+
+def integrate(frequencies, density, band):
+    """Integral of a density over a band, taking it as a power law between points."""
+    frequencies, density = checked_spectrum(frequencies, density, band)
+    low, high = band
+    log_f, log_d = np.log(frequencies), np.log(density)
+    inside = (frequencies > low) & (frequencies < high)
+    points = np.concatenate([[low], frequencies[inside], [high]])
+    values = np.exp(np.interp(np.log(points), log_f, log_d))
+
+    total = 0.0
+    for f1, f2, d1, d2 in zip(points[:-1], points[1:], values[:-1], values[1:]):
+        slope = np.log(d2 / d1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += d1 * f1 * np.log(f2 / f1)
+        else:
+            total += d1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def phase_rms(frequencies, ssb, band=BAND):
+    """rms phase in radians from a single-sideband L(f) in 1/Hz."""
+    return np.sqrt(2 * integrate(frequencies, ssb, band))
+
+
+def jitter_rms(frequencies, ssb, f_out, band=BAND):
+    if not f_out > 0:
+        raise NoiseError(f"carrier {f_out} Hz must be positive")
+    return phase_rms(frequencies, ssb, band) / (2 * np.pi * f_out)
+
+
+def divided(ssb, division):
+    """L(f) after an ideal divider, which moves every edge by exactly its input's time."""
+    if division < 1:
+        raise NoiseError(f"division {division} must be at least 1")
+    return np.asarray(ssb, dtype=float) / division ** 2
+
+
+def accumulated_jitter(frequencies, ssb, f_out, periods):
+    """rms of the time taken by the given number of carrier periods, s.
+
+    sigma^2(tau) = 8 / w0^2 * integral of L(f) sin^2(pi f tau) df, with L single-sideband.
+    """
+    frequencies, ssb = checked_spectrum(frequencies, ssb)
+    tau = np.asarray(periods, dtype=float)[..., None] / f_out
+    log_f = np.log(frequencies)
+    integrand = ssb * np.sin(np.pi * frequencies * tau) ** 2 * frequencies
+    variance = 8 / (2 * np.pi * f_out) ** 2 * np.trapezoid(integrand, log_f, axis=-1)
+    return np.sqrt(variance)
+
+
+def decibels(ssb):
+    return 10 * np.log10(ssb)
+
+
+# LOOP SHAPING
+
+def transfers(parameters, mode, frequencies, end=0):
+    """Transfers at the reference rate to the output's timing from: the free-running ring's
+    timing (ring), the pulse's timing (pulse) and ref_pfd's timing (reference)."""
+    matrix = model.cycle_matrix(parameters, mode, end)
+    keep = 1 - (parameters.beta if mode == "inject" else 0.0)
+    pumps = matrix[:, 0] - np.array([keep, 0.0, 0.0])
+    inputs = {"ring": np.array([keep, 0.0, 0.0]),
+              "pulse": np.array([1 - keep, 0.0, 0.0]),
+              "reference": -pumps}
+    z = np.exp(2j * np.pi * np.asarray(frequencies) * parameters.t_reference)
+    found = {name: np.empty(z.size, dtype=complex) for name in inputs}
+    identity = np.eye(3)
+    for index, point in enumerate(z):
+        inverse = np.linalg.inv(point * identity - matrix)
+        for name, column in inputs.items():
+            found[name][index] = (inverse @ column)[0]
+    found["ring"] *= 1 - 1 / z      # the ring's input is its timing's change over a cycle
+    return found
+
+
+def control_to_timing(parameters, frequencies, density_v, gain_hz_per_v):
+    """Timing density of the free-running ring (s^2/Hz) from a control voltage's density (V^2/Hz)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    return gain_hz_per_v ** 2 * np.asarray(density_v) / ((2 * np.pi * frequencies) ** 2 * parameters.f_target ** 2)
+
+
+def ssb_to_timing(ssb, f_out):
+    return 2 * np.asarray(ssb) / (2 * np.pi * f_out) ** 2
+
+
+def timing_to_ssb(timing, f_out):
+    return (2 * np.pi * f_out) ** 2 * np.asarray(timing) / 2
+
+
+def output_noise(parameters, mode, frequencies, sources, end=0):
+    """Output L(f) of each source. sources maps a name to (input, timing density in s^2/Hz),
+    the input being ring, pulse or reference."""
+    shaping = transfers(parameters, mode, frequencies, end)
+    found = {}
+    for name, (entry, timing) in sources.items():
+        if entry not in shaping:
+            raise NoiseError(f"source {name} enters at {entry!r}, not ring, pulse or reference")
+        found[name] = timing_to_ssb(abs(shaping[entry]) ** 2 * np.asarray(timing), parameters.f_target)
+    return found
+
+
+# CORNERS AND SPECTRA
+
+def corner_header(name, folder, limits=ROOT / "signoff" / "siclo.limits.toml"):
+    """Kit header of one of the project's corners, for runs made outside the sign-off tool."""
+    corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+    if name not in corners:
+        raise NoiseError(f"corner {name!r} is not one of {sorted(corners)}")
+    corner = corners[name]
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
+    if not (kit / "sky130.lib.spice").is_file():
+        raise NoiseError(f"the kit's models are missing ({kit})")
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rescap = {"nom": "typical"}
+    process = corner["process"]
+    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {kit}/continuous/parameters_fet_{process}.spice",
+             f".include {kit}/continuous/parameters_res_{res}.spice",
+             f".include {kit}/continuous/parameters_cap_{cap}.spice"]
+    lines += [f".include {kit}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    pair = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{pair}.spice", f".include {kit}/rescap/{pair}__lin.spice",
+              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines))
+    return path, float(corner["vdd"])
+
+
+def read_spectrum(path, name):
+    """Frequency and one vector from a wrdata file of a .noise run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot be read ({error})") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise NoiseError(f"{path}: holds no spectrum")
+    header = [word.lower() for word in rows[0]]
+    if header[0] != "frequency" or name.lower() not in header:
+        raise NoiseError(f"{path}: header {' '.join(rows[0])} lacks frequency or {name}")
+    column = header.index(name.lower())
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise NoiseError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise NoiseError(f"{path}: rows do not match the header")
+    frequencies, values = checked_spectrum(data[:, 0], data[:, column])
+    return frequencies, values

@@ -1,0 +1,72 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from siclo import noise
+from siclo.model import LoopParameters
+
+PLAN = LoopParameters()
+
+
+def test_loop_suppresses_the_ring_inside_its_bandwidth():
+    frequencies = np.array([10e3, 100e3, 20e6])
+    fallback = abs(noise.transfers(PLAN, "fallback", frequencies)["ring"])
+    injected = abs(noise.transfers(PLAN, "inject", frequencies)["ring"])
+    assert fallback[0] < 0.01 and fallback[2] > 0.9
+    assert np.all(injected < fallback)
+
+
+def test_pulse_removes_beta_at_high_offsets():
+    # Pumps off: e[k+1] = (1 - beta) e[k] + beta p gives beta / (2 - beta) at half the reference
+    # and 1 at DC
+    quiet = replace(PLAN, i_int=1e-18, i_prop=1e-18)
+    shaped = abs(noise.transfers(quiet, "inject", [25e6, 1e3])["pulse"])
+    assert shaped[0] == pytest.approx(0.3 / 1.7, rel=1e-6)
+    assert shaped[1] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_control_noise_becomes_ring_timing():
+    # 1 uV/rtHz at 400 MHz/V is 400 Hz/rtHz, so L(1 MHz) = 400^2 / (2 * 1e12)
+    timing = noise.control_to_timing(PLAN, [1e6], [1e-12], 400e6)
+    ssb = noise.timing_to_ssb(timing, PLAN.f_target)
+    assert ssb[0] == pytest.approx(400.0 ** 2 / 2e12, rel=1e-9)
+
+
+def test_unknown_source_entry_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.output_noise(PLAN, "inject", [1e6], {"ring": ("vco", [1e-30])})
+
+
+def test_spectrum_file(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n1e5 1e-9\n")
+    frequencies, values = noise.read_spectrum(path, "onoise_spectrum")
+    assert list(frequencies) == [1e3, 1e4, 1e5] and values[0] == 2e-9
+
+
+@pytest.mark.parametrize("text", ["", "time onoise_spectrum\n1 2\n2 3\n3 4\n",
+                                  "frequency onoise_spectrum\n1e3 2e-9\n1e4 x\n1e5 1e-9\n",
+                                  "frequency onoise_spectrum\n1e3 2e-9\n1e4\n1e5 1e-9\n"])
+def test_garbled_spectrum_file_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(path, "onoise_spectrum")
+
+
+def test_missing_spectrum_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(tmp_path / "missing.txt", "onoise_spectrum")
+
+
+def test_corner_header(tmp_path, monkeypatch):
+    path, vdd = noise.corner_header("ss", tmp_path)
+    text = path.read_text()
+    assert vdd == 1.71 and ".temp 105" in text
+    assert "parameters_fet_ss.spice" in text and "res_high__cap_high.spice" in text
+    with pytest.raises(noise.NoiseError):
+        noise.corner_header("sf", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(noise.NoiseError):
+        noise.corner_header("tt", tmp_path)

@@ -1,0 +1,15 @@
+# fallback_bandwidth
+
+## First model run
+Nothing was changed in the circuits. The model bench measured K_V on vi and vp at both ends of the window, R_P I_P, R_P and the integral pump current at each corner, and took the worst bandwidth over N = 12, 14 and 16 and both window ends.
+
+| Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) |
+|---|---|---|
+| tt | 2.954 | 1.977 to 2.954 |
+| ss | 5.195 | 1.460 to 5.195 |
+| ff | 3.926 | 2.637 to 3.926 |
+
+The row is met at tt and missed at ss and ff, in both cases at the low end of the window, where K_V is highest (see doc/notes/model-kv-window-end.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
+
+## Second run at tt
+The V-to-I in the working tree changed between the two runs; the model and the pumps did not. K_V rose by about 10% at both ends of the window (548 and 380 MHz/V on vi at N 16, against 498 and 344), and the worst bandwidth at tt went from 2.954 MHz to 3.473 MHz (N 14, low end), so the row is now missed at tt too. The phase margin is 66.4 degrees. Run: `signoff sim signoff/siclo.toml model --corner tt`, working tree on top of 0fe5a1a.
