@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from siclo import logic_run, registers
+from siclo.logic_run import Case, LogicRunError
+from siclo.model import load_parameters
+
+CASES = ROOT / "tests" / "cases" / "logic"
+RATIOS = {0: 12, 1: 14, 2: 16}
+SEQUENCE_LIMIT = 768           # cycles from reset release to injected lock
+WINDOW = 32
+LOSS_WINDOWS = 7               # a 1 % error sums to two counts in 6.25 windows
+FROZEN_VI_MOTION = 0.1e-3     # V in 16 cycles, about 1 ps a cycle of drift at 800 MHz
+EDGE_BAND = 3
+EDGE_SEEDS = range(1, 7)
+CTRL_RUN_INJECT = 0x03
+RECAL = 0x10
+MANUAL = 0x20
+STATUS_RESET = 0x40            # band 4, nothing locked
+
+# REGISTERS
+REGISTER_RESET = {0: registers.CTRL_RESET, 1: registers.MANUAL_RESET, 10: STATUS_RESET, 11: 0x08}
+REGISTER_RESET.update({address: registers.PUMP_RESET for address in range(2, 10)})
+
+
+class BenchError(Exception):
+    pass
+
+
+# TRACE MEASUREMENTS
+
+def first(trace, test, after=None):
+    """First entry at or after cycle `after` that passes `test`, or None."""
+    for entry in trace:
+        if (after is None or entry["cycle"] >= after) and test(entry):
+            return entry
+    return None
+
+
+def injected_lock(entry):
+    return entry["lock"] and entry["injected"]
+
+
+def lock_cycle(trace, after=0):
+    entry = first(trace, injected_lock, after)
+    return None if entry is None else entry["cycle"]
+
+
+def trial_counts(trace):
+    """(band, count) of each band-search trial, from the edges the logic saw.
+
+    A trial is a run of 36 successive vi_rst cycles on one band after reset release. Its window
+    counts the edges of its cycles 2 to 33, because the synchroniser delays the count by two cycles.
+    """
+    counts = []
+    searching = [entry for entry in trace if entry["cycle"] >= 0 and entry["vi_rst"] and not entry["cp_en"]]
+    runs, current = [], []
+    for entry in searching:
+        if current and (entry["band"] != current[-1]["band"] or entry["cycle"] != current[-1]["cycle"] + 1):
+            runs.append(current)
+            current = []
+        current.append(entry)
+    if current:
+        runs.append(current)
+    for run in runs:
+        if len(run) == 36:
+            counts.append((run[0]["band"], sum(entry["seen"] for entry in run[2:34])))
+    return counts
+
+
+def near_bands(parameters, resolution=1 / WINDOW):
+    """Bands that band search may keep: the nearest to the target and any within one count of it."""
+    target = parameters.f_target
+    errors = [abs(frequency / target - 1) for frequency in parameters.band_frequencies]
+    best = min(errors)
+    return {band for band, error in enumerate(errors) if error <= best + resolution}
+
+
+def lost_lock_cycles(trace, after):
+    """Cycles after `after` at which status.lock fell."""
+    falls, previous = [], None
+    for entry in trace:
+        if entry["cycle"] > after and previous is not None and previous["lock"] and not entry["lock"]:
+            falls.append(entry["cycle"])
+        previous = entry
+    return falls
+
+
+def within_code(trim, code):
+    return abs(trim - code) <= 1
+
+
+# CASES
+
+@dataclass
+class Check:
+    case: Case
+    judge: object                  # judge(trace) -> list of misses
+
+
+def with_ratio(parameters, ratio_code):
+    return replace(parameters, ratio=RATIOS[ratio_code])
+
+
+def judge_cold(parameters, extra=None):
+    def judge(trace):
+        misses = []
+        locked = lock_cycle(trace)
+        if locked is None:
+            return ["never reached injected lock"]
+        if locked > SEQUENCE_LIMIT:
+            misses.append(f"injected lock at cycle {locked}, limit {SEQUENCE_LIMIT}")
+        entry = first(trace, lambda entry: entry["cycle"] == locked)
+        if entry["band"] not in near_bands(parameters):
+            misses.append(f"band {entry['band']}, expected one of {sorted(near_bands(parameters))}")
+        if not within_code(entry["trim"], parameters.aligning_code + parameters.sensor_offset / parameters.trim_step):
+            misses.append(f"trim {entry['trim']} for an aligning code of {parameters.aligning_code}")
+        if lost_lock_cycles(trace, 0):
+            misses.append(f"lock fell at cycles {lost_lock_cycles(trace, 0)}")
+        if extra:
+            misses += extra(trace)
+        return misses
+    return judge
+
+
+def cold_cases(tt):
+    checks = []
+    for code, ratio in RATIOS.items():
+        parameters = with_ratio(tt, code)
+        checks.append(Check(Case(f"cold_start_n{ratio}", parameters, code, cycles=1000), judge_cold(parameters)))
+    for code in (5.0, 11.0):
+        parameters = replace(tt, aligning_code=code)
+        checks.append(Check(Case(f"aligning_code_{code:.0f}", parameters, cycles=1000), judge_cold(parameters)))
+    parameters = replace(tt, sensor_offset=10e-12)
+    checks.append(Check(Case("sensor_offset_10ps", parameters, cycles=1000), judge_cold(parameters)))
+    return checks
+
+
+def cal_fail_case(tt):
+    parameters = replace(tt, aligning_code=19.0)
+
+    def judge(trace):
+        failed = first(trace, lambda entry: entry["cal_fail"])
+        if failed is None:
+            return ["cal_fail never set"]
+        misses = []
+        tail = [entry for entry in trace if entry["cycle"] > failed["cycle"] + 2]
+        if not tail:
+            return ["run ended at the failure"]
+        if any(entry["inj_en"] or entry["injected"] for entry in tail):
+            misses.append("injection on after cal_fail")
+        if not all(entry["lock"] and entry["cp_en"] and entry["cal_fail"] for entry in tail):
+            misses.append("loop not held in fallback lock after cal_fail")
+        return misses
+    return Check(Case("calibration_fails", parameters, cycles=1200), judge)
+
+
+def frequency_step_case(tt, step, name, at=700):
+    def judge(trace):
+        falls = lost_lock_cycles(trace, at)
+        if not falls:
+            return [f"no loss of lock after a {step:+.0%} step"]
+        relock = lock_cycle(trace, falls[0])
+        if relock is None:
+            return ["no injected lock after the loss of lock"]
+        misses = []
+        if not first(trace, lambda entry: entry["cpi_hold"], falls[0]):
+            misses.append("no recalibration after the loss of lock")
+        injecting = first(trace, lambda entry: entry["inj_en"], falls[0])
+        if injecting["cycle"] < first(trace, lambda entry: entry["lock"], falls[0])["cycle"]:
+            misses.append("injection back on before fallback lock")
+        return misses
+    return Check(Case(name, tt, cycles=2400, events=((at, "step_frequency", step),)), judge)
+
+
+def ring_off_case(tt, at=700, fraction=0.01):
+    def judge(trace):
+        start = lock_cycle(trace)
+        if start is None or start >= at:
+            return [f"not in injected lock before cycle {at}"]
+        falls = lost_lock_cycles(trace, at)
+        limit = at + (LOSS_WINDOWS + 1) * WINDOW
+        if not falls or falls[0] > limit:
+            return [f"lock held until cycle {falls[0] if falls else trace[-1]['cycle']}, limit {limit}"]
+        return []
+    return Check(Case("ring_1pct_off", tt, cycles=at + 400, events=((at, "count_offset", fraction),)), judge)
+
+
+def second_loss_case(tt):
+    events = ((700, "count_offset", 0.03), (780, "count_offset", 0.0),
+              (1500, "count_offset", 0.03), (1580, "count_offset", 0.0))
+
+    def judge(trace):
+        falls = lost_lock_cycles(trace, 700)
+        if len(falls) < 2:
+            return [f"{len(falls)} losses of lock, expected two"]
+        before = first(trace, lambda entry: entry["cycle"] == falls[1] - 1)["band"]
+        after = first(trace, lambda entry: entry["cycle"] == falls[1] + 2)["band"]
+        if after != before - 1:
+            return [f"band {before} -> {after} after a second fast loss of lock, expected {before - 1}"]
+        return []
+    return Check(Case("second_loss_steps_band", tt, cycles=2000, events=events), judge)
+
+
+def band_edge_cases(tt):
+    target = tt.f_target
+    scale = target / (1.005 * tt.band_frequencies[EDGE_BAND])
+    parameters = replace(tt, band_frequencies=tuple(frequency * scale for frequency in tt.band_frequencies))
+    return [Case(f"band_edge_seed{seed}", parameters, cycles=900, seed=seed) for seed in EDGE_SEEDS]
+
+
+def judge_band_edge(traces):
+    """Cases band_edge_count_31 and band_edge_count_32: the band's trial at each count phase."""
+    phases = {31: [], 32: []}
+    for name, trace in traces.items():
+        counts = [count for band, count in trial_counts(trace) if band == EDGE_BAND]
+        if not counts:
+            raise BenchError(f"{name}: band {EDGE_BAND} was never tried")
+        phases.setdefault(counts[0], []).append(name)
+    results = {}
+    for phase in (31, 32):
+        names = phases[phase]
+        if not names:
+            results[f"band_edge_count_{phase}"] = [f"no seed gave a count of {phase}"]
+            continue
+        misses = []
+        for name in names:
+            trace = traces[name]
+            locked = lock_cycle(trace)
+            entry = first(trace, lambda entry: entry["cycle"] == locked) if locked is not None else None
+            if entry is None:
+                misses.append(f"{name}: no injected lock")
+            elif entry["band"] != EDGE_BAND:
+                misses.append(f"{name}: band {entry['band']}, expected {EDGE_BAND}")
+        results[f"band_edge_count_{phase}"] = misses
+    other = [count for count in phases if count not in (31, 32) and phases[count]]
+    if other:
+        results["band_edge_count_31"].append(f"counts {other} for a band 0.5 % below the target")
+    return results
+
+
+def frozen_vi_motion(trace, cycles=16):
+    """vi's change over the cycles before calibration first freezes it, V."""
+    frozen = first(trace, lambda entry: entry["cpi_hold"], 0)
+    if frozen is None:
+        raise BenchError("calibration never started")
+    earlier = first(trace, lambda entry: entry["cycle"] == frozen["cycle"] - cycles)
+    if earlier is None:
+        raise BenchError(f"no trace {cycles} cycles before calibration")
+    return frozen["vi"] - earlier["vi"]
+
+
+def unsettled_case(ss):
+    # Target half way between bands 6 and 7, so that vi has the longest way to go from vmid
+    middle = (ss.band_frequencies[6] * ss.band_frequencies[7]) ** 0.5
+    parameters = replace(ss, band_frequencies=tuple(f * ss.f_target / middle for f in ss.band_frequencies))
+
+    def settled(trace):
+        motion = frozen_vi_motion(trace)
+        if abs(motion) > FROZEN_VI_MOTION:
+            return [f"vi moved {motion * 1e3:.2f} mV in the 16 cycles before calibration froze it"]
+        return []
+    return Check(Case("unsettled_vi_ss", parameters, cycles=1000), judge_cold(parameters, settled))
+
+
+def ratio_change_case(tt, at=700):
+    parameters = with_ratio(tt, 0)
+
+    def judge(trace):
+        if lock_cycle(trace) is None or lock_cycle(trace) >= at:
+            return [f"not in injected lock before cycle {at}"]
+        misses = []
+        restart = first(trace, lambda entry: entry["vi_rst"], at)
+        if restart is None or restart["cycle"] > at + 3:
+            misses.append("the ratio write did not restart the sequence")
+        if first(trace, lambda entry: entry["ratio"] == 0, at) is None:
+            misses.append("ratio output did not change")
+        relock = lock_cycle(trace, restart["cycle"]) if restart is not None else None
+        if relock is None or relock - at > SEQUENCE_LIMIT + 2:
+            misses.append(f"injected lock at N = 12 at cycle {relock}")
+        else:
+            entry = first(trace, lambda entry: entry["cycle"] == relock)
+            if entry["band"] not in near_bands(parameters):
+                misses.append(f"band {entry['band']} at N = 12, expected one of {sorted(near_bands(parameters))}")
+        return misses
+    events = ((at, "write", (0, CTRL_RUN_INJECT)),)
+    return Check(Case("ratio_change", tt, cycles=at + 900, events=events), judge)
+
+
+def reset_case(tt, at=430, held=3):
+    def judge(trace):
+        release = at + held
+        entry = first(trace, lambda entry: entry["cycle"] == release)
+        misses = []
+        if entry is None or entry["lock"] or not entry["vi_rst"] or entry["band"] != 4 or entry["trim"] != 8:
+            misses.append("outputs not at their reset values after the reset")
+        relock = lock_cycle(trace, release)
+        if relock is None or relock - release > SEQUENCE_LIMIT:
+            misses.append(f"injected lock after the reset at cycle {relock}")
+        return misses
+    return Check(Case("reset_mid_sequence", tt, cycles=at + held + 900, events=((at, "reset", held),)), judge)
+
+
+def recal_case(tt, at=700):
+    def judge(trace):
+        if lock_cycle(trace) is None or lock_cycle(trace) >= at:
+            return [f"not in injected lock before cycle {at}"]
+        misses = []
+        dropped = first(trace, lambda entry: not entry["injected"], at)
+        if dropped is None or dropped["cycle"] > at + 3:
+            misses.append("ctrl.recal did not drop injection")
+        if first(trace, lambda entry: entry["cpi_hold"], at) is None:
+            misses.append("no calibration after ctrl.recal")
+        if lock_cycle(trace, at + 3) is None:
+            misses.append("no injected lock after ctrl.recal")
+        if lost_lock_cycles(trace, 0):
+            misses.append("lock fell during recalibration")
+        return misses
+    events = ((at, "write", (0, registers.CTRL_RESET | RECAL)),)
+    return Check(Case("recalibrate", tt, cycles=at + 600, events=events), judge)
+
+
+def manual_case(tt, at=100, leave=400):
+    def judge(trace):
+        misses = []
+        held = [entry for entry in trace if at + 3 <= entry["cycle"] < leave]
+        if not held or not all(entry["band"] == 2 and entry["trim"] == 5 and entry["inj_en"] and entry["cp_en"]
+                               and not entry["vi_rst"] for entry in held):
+            misses.append("manual band 2, trim 5, injected not held")
+        restart = first(trace, lambda entry: entry["vi_rst"], leave)
+        if restart is None or restart["cycle"] > leave + 3:
+            misses.append("leaving manual mode did not restart the sequence")
+        return misses
+    events = ((at - 1, "write", (1, 0x52)), (at, "write", (0, registers.CTRL_RESET | MANUAL)),
+              (leave, "write", (0, registers.CTRL_RESET)))
+    return Check(Case("manual_mode", tt, cycles=leave + 100, events=events), judge)
+
+
+def judge_registers(reset):
+    misses = []
+    for address, value in REGISTER_RESET.items():
+        read = reset["registers"].get(str(address), reset["registers"].get(address))
+        if read != value:
+            misses.append(f"register {address} reads {read}, reset value {value:#04x}")
+    return misses
+
+
+# RUN
+
+def build_checks():
+    tt = load_parameters(CASES / "plant_tt.json")
+    ss = load_parameters(CASES / "plant_ss.json")
+    checks = cold_cases(tt)
+    checks += [cal_fail_case(tt), frequency_step_case(tt, 0.30, "frequency_step"),
+               frequency_step_case(tt, -0.20, "frequency_step_down"), ring_off_case(tt), second_loss_case(tt),
+               unsettled_case(ss), ratio_change_case(tt), reset_case(tt), recal_case(tt), manual_case(tt)]
+    return checks, band_edge_cases(tt)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="siclo_ctrl in Icarus, its loop closed by the cycle-level plant")
+    parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases")
+    parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
+    options = parser.parse_args(arguments)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+
+    checks, edge_runs = build_checks()
+    if options.only:
+        wanted = set(options.only.split(","))
+        unknown = wanted - {check.case.name for check in checks} - {"band_edge"}
+        if unknown:
+            print(f"logic: no case named {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 2
+        checks = [check for check in checks if check.case.name in wanted]
+        edge_runs = [case for case in edge_runs if "band_edge" in wanted]
+    cases = [check.case for check in checks] + edge_runs
+    try:
+        outcome = logic_run.run_cases(cases, folder / "logic", reset_test=True)
+    except LogicRunError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    results = {}
+    for check in checks:
+        results[check.case.name] = check.judge(outcome["cases"][check.case.name])
+    if edge_runs:
+        results.update(judge_band_edge({case.name: outcome["cases"][case.name] for case in edge_runs}))
+    reset = outcome["reset"]
+    results["register_reset"] = judge_registers(reset)
+
+    for name, misses in results.items():
+        print(f"case {name}: {'pass' if not misses else 'FAIL, ' + '; '.join(misses)}")
+    failing = [name for name, misses in results.items() if misses]
+    if failing:
+        print(f"failing cases: {', '.join(failing)}")
+    if reset["unknown_outputs"]:
+        print(f"unknown after reset: {', '.join(reset['unknown_outputs'])}")
+    print(f"cases = {len(results)}")
+    print(f"failures = {len(failing)}")
+    print(f"unknown_outputs = {len(reset['unknown_outputs'])}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    return 1 if options.check and failing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from siclo import logic_run
+from siclo.logic_run import LogicRunError, check_events, decode_outputs, sequence_result, status_bits
+from siclo.model import load_parameters
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def vector(rdata=0, band=0, trim=0, icp_i=0, icp_p=0, ratio=0, inj_en=0, cp_en=0, cpi_hold=0, vi_rst=0, drift_rst=0):
+    return (f"{rdata:08b}{band:03b}{trim:04b}{icp_i:03b}{icp_p:03b}{ratio:02b}"
+            f"{inj_en}{cp_en}{cpi_hold}{vi_rst}{drift_rst}")
+
+
+# DECODING
+
+def test_decode_outputs_reads_every_field_in_place():
+    fields = decode_outputs(vector(rdata=0x4B, band=6, trim=9, icp_i=3, icp_p=5, ratio=1, inj_en=1, vi_rst=1))
+    assert fields == {"rdata": 0x4B, "band": 6, "trim": 9, "icp_i": 3, "icp_p": 5, "ratio": 1,
+                      "inj_en": 1, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1, "drift_rst": 0}
+
+
+def test_decode_outputs_marks_unknown_fields_only():
+    bits = list(vector(band=3, trim=12))
+    bits[9] = "x"             # a band bit
+    bits[-1] = "z"            # drift_rst
+    fields = decode_outputs("".join(bits))
+    assert fields["band"] is None and fields["drift_rst"] is None
+    assert fields["trim"] == 12
+    assert logic_run.unknown_fields(fields) == ["band", "drift_rst"]
+
+
+def test_decode_outputs_refuses_a_wrong_width():
+    with pytest.raises(LogicRunError, match="27 bits"):
+        decode_outputs(vector()[1:])
+
+
+def test_status_bits():
+    assert status_bits(0x5B) == {"lock": True, "injected": True, "cal_fail": False, "lol_seen": True,
+                                 "status_band": 5}
+    assert status_bits(0x24) == {"lock": False, "injected": False, "cal_fail": True, "lol_seen": False,
+                                 "status_band": 2}
+
+
+# EVENTS
+
+def test_check_events_sorts_and_refuses_bad_events():
+    events = check_events([(50, "write", (0, 0x1B)), (10, "step_frequency", 0.02)])
+    assert events == [[10, "step_frequency", 0.02], [50, "write", [0, 0x1B]]]
+    with pytest.raises(LogicRunError, match="action"):
+        check_events([(10, "kick", 1)])
+    with pytest.raises(LogicRunError, match="whole number"):
+        check_events([(-3, "reset", 2)])
+    with pytest.raises(LogicRunError, match="not \\(cycle"):
+        check_events([(10, "reset")])
+
+
+# RESULTS
+
+def entry(cycle, lock=False, injected=False, cal_fail=False, lol_seen=False, band=3, trim=8):
+    return {"cycle": cycle, "lock": lock, "injected": injected, "cal_fail": cal_fail, "lol_seen": lol_seen,
+            "band": band, "trim": trim}
+
+
+def test_sequence_result_takes_the_first_lock_and_the_recalibration():
+    trace = [entry(-1), entry(0), entry(10, lock=True), entry(20, lock=True, injected=True, trim=7),
+             entry(30, lol_seen=True), entry(45, lock=True, lol_seen=True),
+             entry(60, lock=True, injected=True, lol_seen=True, trim=9)]
+    result = sequence_result(trace)
+    assert (result.lock_cycle, result.band, result.trim, result.cal_fail) == (20, 3, 7, False)
+    assert result.recalibration_cycles == 30
+    assert sequence_result(trace, after=25).lock_cycle == 60
+
+
+def test_sequence_result_accepts_cal_fail_in_fallback_lock():
+    trace = [entry(0), entry(5, cal_fail=True), entry(9, lock=True, cal_fail=True)]
+    result = sequence_result(trace)
+    assert result.lock_cycle == 9 and result.cal_fail and result.recalibration_cycles is None
+
+
+def test_sequence_result_refuses_a_run_that_never_locked():
+    with pytest.raises(LogicRunError, match="never locked"):
+        sequence_result([entry(0), entry(1, lock=True)])
+
+
+# ICARUS RUNS
+
+@pytest.fixture(scope="module")
+def tt():
+    return load_parameters(CASES / "plant_tt.json")
+
+
+def test_run_sequence_locks_on_the_aligning_code(tt, tmp_path):
+    parameters = replace(tt, aligning_code=6.0)
+    result = logic_run.run_sequence(parameters, 2, tmp_path / "first", max_cycles=1200)
+    assert 400 < result.lock_cycle <= 768
+    assert abs(result.trim - 6) <= 1
+    assert not result.cal_fail
+    again = logic_run.run_sequence(parameters, 2, tmp_path / "again", max_cycles=1200)
+    assert (again.lock_cycle, again.band, again.trim) == (result.lock_cycle, result.band, result.trim)
+
+
+def test_run_sequence_raises_when_the_cycles_run_out(tt, tmp_path):
+    with pytest.raises(LogicRunError, match="no lock within 200 cycles"):
+        logic_run.run_sequence(tt, 2, tmp_path, max_cycles=200)
