@@ -3,7 +3,7 @@ MODE ?= inject
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-behavioural ring pump test pytest signoff isf jitter layout datasheet
+.PHONY: all logic loop loop-behavioural ring pump test pytest signoff isf jitter layout datasheet
 
 all: test
 
@@ -11,8 +11,10 @@ all: test
 loop:
 ifeq ($(MODE),inject)
 	signoff sim signoff/siclo.toml loop --corner $(CORNER)
+else ifeq ($(MODE),fallback)
+	signoff sim signoff/siclo.toml fallback --corner $(CORNER)
 else
-	@echo "make loop MODE=$(MODE): only MODE=inject is built; the fallback bench is on signoff/pending" >&2
+	@echo "make loop MODE=$(MODE): MODE is inject or fallback" >&2
 	@exit 1
 endif
 
@@ -26,6 +28,9 @@ ring:
 
 pump:
 	signoff sim signoff/siclo.toml pump --corner $(CORNER)
+
+logic:
+	signoff sim signoff/siclo.toml logic --corner tt
 
 # CI
 test: pytest signoff
@@ -42,7 +47,14 @@ signoff:
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
+# PHASE NOISE ESTIMATES
+isf:
+	$(PYTHON) benches/isf.py --corner $(CORNER) --out build/isf/$(CORNER)
+
+jitter:
+	$(PYTHON) benches/jitter.py --corner $(CORNER) --mode $(MODE) --out build/jitter/$(CORNER) --plot doc/phase_noise.png
+
 # NOT BUILT YET
-isf jitter layout datasheet:
+layout datasheet:
 	@echo "make $@ is not built yet; it stands on signoff/pending" >&2
 	@exit 1
