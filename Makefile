@@ -3,7 +3,7 @@ MODE ?= inject
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic loop loop-behavioural ring pump test pytest signoff isf jitter layout datasheet
+.PHONY: all logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter layout datasheet
 
 all: test
 
@@ -26,11 +26,20 @@ loop-behavioural:
 ring:
 	signoff sim signoff/siclo.toml ring --corner $(CORNER)
 
+quad:
+	signoff sim signoff/siclo.toml quad --corner $(CORNER)
+
 pump:
 	signoff sim signoff/siclo.toml pump --corner $(CORNER)
 
 logic:
 	signoff sim signoff/siclo.toml logic --corner tt
+
+pulse:
+	signoff sim signoff/siclo.toml pulse --corner $(CORNER)
+
+model:
+	signoff sim signoff/siclo.toml model --corner $(CORNER)
 
 # CI
 test: pytest signoff

@@ -1,0 +1,15 @@
+# quadrature_mismatch
+
+## First mismatch run
+Nothing was changed in the circuits. The quad bench ran the 25 fixed-seed samples at tt with the ring held in the band nearest 800 MHz and vi set for 800 MHz in each sample. The bench prints the same spacing measured at the ring's nodes (stage 0 and stage 2, where each pair of nodes is equal) beside the one at clk0 and clk90.
+
+| Where | Nominal tt | Mismatch, 25 samples |
+|---|---|---|
+| clk0 to clk90 (quad_error_deg) | 0.41 deg | 2.13 to 28.46 deg, 21 samples above 4 deg |
+| stage 0 to stage 2 (ring_error_deg) | 0.02 deg | 0.06 to 0.54 deg |
+
+The ring keeps its quadrature under mismatch, so the error is added by the output buffers. The rising and falling spacings move in opposite directions (118.5 and 72.2 deg in sample 3), which shows that mostly the buffers' duty cycle is disturbed and only a little of their mean delay. The input pair and mirror of outbuf (0.84 and 1.26 um wide, 0.15 um long) are the likely source, but which device dominates has not been simulated yet.
+
+The same 25 seeds drawn with the ss and ff models give 1.85 to 17.07 deg (ss) and 3.49 to 44.87 deg (ff) at the clocks, against at most 0.43 and 0.65 deg at the ring's nodes. The row itself is judged at tt only. Halving the time step moved the worst tt sample from 28.46 to 28.64 deg.
+
+Runs: `signoff sim signoff/siclo.toml quad --corner CORNER -j 1` for tt, ss and ff, working tree on top of f26f47e with the V-to-I as it stood at 21:25 UTC.
