@@ -85,6 +85,7 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Power at 800 MHz, injected (mW) | at most 12 at tt | 5.986 | 6.177 | 5.975 | loop |
 | Transistor loop against the model after a phase step (%) | at most 20 | 7.0 | 8.8 | 9.3 | loop |
 | Fallback loop against the model after a phase step (%) | at most 20 | 8.2 | 13.0 | 16.3 | fallback |
+| Quadrature spacing error, no mismatch (°), run of df69f67 | at most 4 | 0.407 | 0.527 | 0.217 | quad |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 19, 0 | | | logic |
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench).
@@ -105,7 +106,7 @@ CPU minutes by bench and corner in the same run:
 | fallback | 22.39 | 22.12 | 21.74 |
 | logic | 0.20 | | |
 
-The benches took 207.9 CPU minutes and the three faults (the ring bench, the model bench and two logic cases, rerun at every corner where they have corners) about 17 more, so the whole run is over its 200 CPU minutes. The loop and fallback benches are over their shares of 24 and 14 minutes a corner and the pulse bench over its 6 (pending row cpu-shares). The run took 44 minutes of wall time on 8 cores. The quad bench was added after this run. Run one corner at a time on a working tree whose V-to-I differed from this commit's, it read quad_error_deg 0.405, 0.526 and 0.220 at tt, ss and ff in 0.14 to 0.22 CPU minutes, and its 25 mismatch samples at tt read up to 28.5 degrees in about 3.8 CPU minutes in all (`make quad CORNER=tt`).
+The benches took 207.9 CPU minutes and the three faults (the ring bench, the model bench and two logic cases, rerun at every corner where they have corners) about 17 more, so the whole run is over its 200 CPU minutes. The loop and fallback benches are over their shares of 24 and 14 minutes a corner and the pulse bench over its 6 (pending row cpu-shares). The run took 44 minutes of wall time on 8 cores. The quad bench was added after this run. In the CI run of commit df69f67, on the same circuits, it read quad_error_deg 0.407, 0.527 and 0.217 at tt, ss and ff in 0.15 to 0.28 CPU minutes a corner, and its 25 mismatch samples at tt read 1.87 to 28.77 degrees (22 above 4) in 5.3 CPU minutes in all. The ring's own stage 0 to stage 2 spacing stays within 0.52 degrees in those samples (ring_error_deg), so the output buffers cause the error (pending row quadrature_mismatch). That run gave the same loop, pulse and model figures as the table, its benches took 222 CPU minutes with other runs on the machine, and it ended in SIGNOFF OPEN after 48 minutes.
 
 ![tuning](doc/tuning.png)
 

@@ -13,3 +13,14 @@ The row is met at tt and missed at ss and ff, in both cases at the low end of th
 
 ## Second run at tt
 The V-to-I in the working tree changed between the two runs; the model and the pumps did not. K_V rose by about 10% at both ends of the window (548 and 380 MHz/V on vi at N 16, against 498 and 344), and the worst bandwidth at tt went from 2.954 MHz to 3.473 MHz (N 14, low end), so the row is now missed at tt too. The phase margin is 66.4 degrees. Run: `signoff sim signoff/siclo.toml model --corner tt`, working tree on top of 0fe5a1a.
+
+## vp gain from a copy of I_v
+The vp input of the V-to-I is now a weak-inversion pair whose tail is a copy of I_v, so K_V on vp follows the ring current across the window (see the note "vtoi: K_V on vp did not follow the ring current"). The pumps were not changed.
+
+| Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |
+|---|---|---|---|
+| tt | 2.067 | 1.798 to 2.067 | 59.3 |
+| ss | 4.514 | 1.239 to 4.514 | 60.0 |
+| ff | 2.770 | 2.397 to 2.770 | 58.9 |
+
+The row is met at tt and ff. At ss it is missed at one point only, N 16, band 4, low end of the window, where the model's 15 ns gain segment ends before vbp has settled from the preceding 0.5 V step of vi. A private copy of the model bench with 40 ns segments gives 1.335 to 1.428 MHz and 55.8 degrees at ss. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.

@@ -10,3 +10,6 @@ Nothing was changed in the circuits. The inputs and convention are those of the 
 | ff | 43.5 |
 
 The V-to-I path's noise dominates (see doc/notes/model-bias-noise.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
+
+## Filtered tail gate in the V-to-I
+The V-to-I's tail gates now take the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and the vp input's gain follows I_v (see the note "vtoi: bias noise reached the ring through the tail gates"). The worst fallback estimates are 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff, so the row is met at tt and ff. At ss the worst point carries a gain inflated by vbp settling, and with 40 ns gain segments the estimate is still 15.57 ps. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.

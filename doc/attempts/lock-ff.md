@@ -13,3 +13,6 @@ The cause is measured. Driven by the ring's own node waveforms, the real outbuf 
 In attempt 2 the pump-off injected run at code 8 did not settle at all. After the first pulse the fb edge moved by 7.47 ns, six ring periods, and the fit of beta failed. The pulse at code 8 lands about 160 ps from the stage-1 crossing at ff, and the slip was read then as an extra edge at the stage-1 buffer from shorting p1 and n1 there, which the dividers counted. The pulse bench must check, once it exists, that a pulse anywhere in a ring period adds or removes no divider count. Whether that slip came from the pulse or from the dividers' first count after power-up, which can be short with no pulse at all (design note on the dividers' first count), is not settled, because that run did not record the fb edges before the first pulse.
 
 The loop bench of commits 750b2ea and ad28c98 (`signoff sim signoff/siclo.toml loop --corner ff`) ended the same way as attempt 3: the drift read the same from code 8 to code 0. These runs changed nothing aimed at ff and are not counted as attempts.
+
+## Met after the replica change
+With the replica's buffer copy driven by a ring stage on a follower of vr (design note on the replica ring stage), calibration reaches its code at ff and the loop locks. In the CI run of commit f26f47e (`make test`) the loop bench at ff read lock_error_ps 12.14, spur −47.32 dBc and 5.975 mW, with beta 0.388 from its pump-off fit and calibrated code 7.
