@@ -1,18 +1,29 @@
+SHELL := /bin/bash
 CORNER ?= tt
 MODE ?= inject
+OPTIONS ?=
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter layout datasheet
+.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter layout datasheet
 
 all: test
 
+# PYTHON PACKAGES, installed once
+SETUP := build/.requirements
+setup: $(SETUP)
+$(SETUP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # TRANSISTOR LOOP
-loop:
+# OPTIONS reach the bench's command line, for example OPTIONS="--vi-offset 0.01 --trim-offset 1"
+loop: $(SETUP)
 ifeq ($(MODE),inject)
-	signoff sim signoff/siclo.toml loop --corner $(CORNER)
+	signoff sim signoff/siclo.toml loop --corner $(CORNER) -D loop_options="$(OPTIONS)"
 else ifeq ($(MODE),fallback)
-	signoff sim signoff/siclo.toml fallback --corner $(CORNER)
+	signoff sim signoff/siclo.toml fallback --corner $(CORNER) -D fallback_options="$(OPTIONS)"
 else
 	@echo "make loop MODE=$(MODE): MODE is inject or fallback" >&2
 	@exit 1
@@ -20,47 +31,49 @@ endif
 
 # The same bench with every block behavioural, or BLOCKS=ring,vtoi for a few
 BLOCKS ?= all
-loop-behavioural:
-	LOOP_BEHAVIOURAL=$(BLOCKS) signoff sim signoff/siclo.toml loop --corner $(CORNER)
+loop-behavioural: $(SETUP)
+	signoff sim signoff/siclo.toml loop --corner $(CORNER) -D loop_options="--behavioural $(BLOCKS) $(OPTIONS)"
 
-ring:
+ring: $(SETUP)
 	signoff sim signoff/siclo.toml ring --corner $(CORNER)
 
-quad:
+quad: $(SETUP)
 	signoff sim signoff/siclo.toml quad --corner $(CORNER)
 
-pump:
+pump: $(SETUP)
 	signoff sim signoff/siclo.toml pump --corner $(CORNER)
 
-logic:
+logic: $(SETUP)
 	signoff sim signoff/siclo.toml logic --corner tt
 
-pulse:
-	signoff sim signoff/siclo.toml pulse --corner $(CORNER)
+pulse: $(SETUP)
+	signoff sim signoff/siclo.toml pulse --corner $(CORNER) -D pulse_options="$(OPTIONS)"
 
-model:
+model: $(SETUP)
 	signoff sim signoff/siclo.toml model --corner $(CORNER)
 
 # CI
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Each configuration's output is shown as it runs and kept in build/signoff-NAME.log
+signoff: $(SETUP)
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee $$log; code=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in *"SIGNOFF PASS"*|*"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
 # PHASE NOISE ESTIMATES
-isf:
+isf: $(SETUP)
 	$(PYTHON) benches/isf.py --corner $(CORNER) --out build/isf/$(CORNER)
 
-jitter:
+jitter: $(SETUP)
 	$(PYTHON) benches/jitter.py --corner $(CORNER) --mode $(MODE) --out build/jitter/$(CORNER) --plot doc/phase_noise.png
 
 # NOT BUILT YET
