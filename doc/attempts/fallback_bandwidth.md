@@ -14,7 +14,9 @@ The row is met at tt and missed at ss and ff, in both cases at the low end of th
 ## Second run at tt
 The V-to-I in the working tree changed between the two runs; the model and the pumps did not. K_V rose by about 10% at both ends of the window (548 and 380 MHz/V on vi at N 16, against 498 and 344), and the worst bandwidth at tt went from 2.954 MHz to 3.473 MHz (N 14, low end), so the row is now missed at tt too. The phase margin is 66.4 degrees. Run: `signoff sim signoff/siclo.toml model --corner tt`, working tree on top of 0fe5a1a.
 
-## vp gain from a copy of I_v
+## vp gain from a copy of I_v (withdrawn)
+This change was withdrawn and is not in the tree. The loop bench read 16.0 ps at tt but 30.5 ps at ss with it, and that bench could not then tell a settled error from the undershoot while the start error was removed, so the change could not be judged and was held back. Its diff is kept in the design note on the V-to-I's gain on vp. The tree's own figures, from the CI run of commit f26f47e, which has the fixed-tail V-to-I: 3.473, 5.599 and 4.763 MHz at tt, ss and ff (model bench).
+
 The vp input of the V-to-I is now a weak-inversion pair whose tail is a copy of I_v, so K_V on vp follows the ring current across the window (see the note "vtoi: K_V on vp did not follow the ring current"). The pumps were not changed.
 
 | Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |

@@ -11,5 +11,7 @@ Nothing was changed in the circuits. The inputs and convention are those of the 
 
 The V-to-I path's noise dominates (see doc/notes/model-bias-noise.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
 
-## Filtered tail gate in the V-to-I
+## Filtered tail gate in the V-to-I (withdrawn)
+This change was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record. The tree's own figures, from the CI run of commit f26f47e, which has the fixed-tail V-to-I: 47.6, 64.8 and 38.1 ps at tt, ss and ff (model bench, estimate).
+
 The V-to-I's tail gates now take the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and the vp input's gain follows I_v (see the note "vtoi: bias noise reached the ring through the tail gates"). The worst fallback estimates are 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff, so the row is met at tt and ff. At ss the worst point carries a gain inflated by vbp settling, and with 40 ns gain segments the estimate is still 15.57 ps. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.

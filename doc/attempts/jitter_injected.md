@@ -13,5 +13,7 @@ The V-to-I path's noise dominates (see doc/notes/model-bias-noise.md). Runs: `si
 
 By source at tt, N 16 and the low end of the window, `make jitter MODE=inject CORNER=tt` gives 0.56 ps from the ring, 23.4 ps from bias, V-to-I and band mirror and 2.1 ps from R_P and the proportional pump (23.5 ps in all). doc/phase_noise.png is that run's plot.
 
-## Filtered tail gate in the V-to-I
+## Filtered tail gate in the V-to-I (withdrawn)
+This change was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record. The tree's own figures, from the CI run of commit f26f47e, which has the fixed-tail V-to-I: 22.6, 34.1 and 20.0 ps at tt, ss and ff (model bench, estimate).
+
 The V-to-I's tail gates are filtered near 4 kHz and the vp gain follows I_v (see the note "vtoi: bias noise reached the ring through the tail gates"). The worst injected estimates are 6.24 ps at tt, 10.32 ps at ss and 5.72 ps at ff, so the 9 ps row is met at tt and ff and the 7 ps stretch row as well. At ss the worst point is N 16, band 4, low end, where the model's gain segment ends before vbp has settled. With 40 ns gain segments the ss estimate is 6.43 ps. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.

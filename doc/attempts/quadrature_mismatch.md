@@ -12,4 +12,4 @@ The ring keeps its quadrature under mismatch, so the error is added by the outpu
 
 The same 25 seeds drawn with the ss and ff models give 1.85 to 17.07 deg (ss) and 3.49 to 44.87 deg (ff) at the clocks, against at most 0.43 and 0.65 deg at the ring's nodes. The row itself is judged at tt only. Halving the time step moved the worst tt sample from 28.46 to 28.64 deg.
 
-Runs: `signoff sim signoff/siclo.toml quad --corner CORNER -j 1` for tt, ss and ff, working tree on top of f26f47e with the V-to-I as it stood at 21:25 UTC.
+Runs: `signoff sim signoff/siclo.toml quad --corner CORNER -j 1` for tt, ss and ff, working tree on top of f26f47e with the V-to-I as it stood at 21:25 UTC. The CI run of commit df69f67, on the circuits of the tree, read quad_error_deg 1.87 to 28.77 deg over the same 25 samples at tt, 22 of them above 4 deg.

@@ -1,5 +1,7 @@
 # vtoi: K_V on vp did not follow the ring current
 
+This change was withdrawn and is not in the tree. The loop bench of the time read 16.0 ps at tt and 30.5 ps at ss with it, figures that we now know were the undershoot while the start error was removed rather than a settled error, so it could not be judged and was held back. The figures below are those of the withdrawn candidate. The tree's V-to-I still has the fixed-tail vp pair and no tail-gate filter (CI run of commit f26f47e: fallback bandwidth 3.47, 5.60 and 4.76 MHz, jitter estimates 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff).
+
 The V-to-I set the gm of both inputs with a poly degeneration resistor, so gm stayed fixed while I_v moved by about ±40% across the window. K_V on vp, as a fraction of f_out, was therefore highest at the bottom of the window. In the last runs before this change, the ring bench read 0.687 and 0.420 f_out per volt at the low and high ends at tt, and 0.966 and 0.507 at ff. The model's fallback bandwidth reached 3.47, 5.20 and 3.93 MHz at tt, ss and ff, against 3.0 MHz.
 
 The vp input is now an undegenerated lvt pair in weak inversion. Its tail is a copy of I_v, taken by a small PMOS on vbp (0.097 of the vbp diode) and an NMOS mirror. In weak inversion the pair's gm is proportional to its tail current, so the relative change of I_v per volt of vp no longer depends on where vi sits. The copy closes a positive loop of gain about 0.05 through vbp, which is harmless. A fixed sink of about 41 uA on the filtered tail gate replaces the share of I_0 that the old vp pair carried, so the band plan and the vi gain stay as they were.
