@@ -310,7 +310,7 @@ def plot(record, path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"))
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
     arguments = parser.parse_args()
     folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "isf" / arguments.corner)
