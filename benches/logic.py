@@ -18,9 +18,12 @@ RATIOS = {0: 12, 1: 14, 2: 16}
 SEQUENCE_LIMIT = 768           # cycles from reset release to injected lock
 WINDOW = 32
 LOSS_WINDOWS = 7               # a 1 % error sums to two counts in 6.25 windows
+LOSS_COUNTS = 2
 FROZEN_VI_MOTION = 0.1e-3     # V in 16 cycles, about 1 ps a cycle of drift at 800 MHz
 EDGE_BAND = 3
 EDGE_SEEDS = range(1, 7)
+FB_EDGE_SEEDS = range(1, 7)
+INJECTION_OFF_CYCLES = 2       # from the write to inj_en low: register, then sequencer
 CTRL_RUN_INJECT = 0x03
 RECAL = 0x10
 MANUAL = 0x20
@@ -106,6 +109,20 @@ class Check:
     judge: object                  # judge(trace) -> list of misses
 
 
+@dataclass
+class SeededCheck:
+    name: str
+    cases: list
+    judge: object                  # judge(trace) -> list of misses, for every seed
+
+
+def judge_seeds(check, traces):
+    misses = []
+    for case in check.cases:
+        misses += [f"seed {case.seed}: {miss}" for miss in check.judge(traces[case.name])]
+    return misses
+
+
 def with_ratio(parameters, ratio_code):
     return replace(parameters, ratio=RATIOS[ratio_code])
 
@@ -144,11 +161,17 @@ def cold_cases(tt):
     return checks
 
 
-def cal_fail_case(tt):
-    parameters = replace(tt, aligning_code=19.0)
+def last_calibration_code(trace, before):
+    """Trim code of the last calibration cycle before cycle `before`."""
+    sensing = [entry for entry in trace if entry["cpi_hold"] and entry["cycle"] < before]
+    if not sensing:
+        raise BenchError(f"no calibration before cycle {before}")
+    return sensing[-1]["trim"]
 
+
+def judge_cal_fail(end_code):
     def judge(trace):
-        failed = first(trace, lambda entry: entry["cal_fail"])
+        failed = first(trace, lambda entry: entry["cal_fail"], 0)
         if failed is None:
             return ["cal_fail never set"]
         misses = []
@@ -159,8 +182,21 @@ def cal_fail_case(tt):
             misses.append("injection on after cal_fail")
         if not all(entry["lock"] and entry["cp_en"] and entry["cal_fail"] for entry in tail):
             misses.append("loop not held in fallback lock after cal_fail")
+        code = last_calibration_code(trace, failed["cycle"])
+        if code != end_code:
+            misses.append(f"calibration gave up at code {code}, expected {end_code}")
+        start = first(trace, lambda entry: entry["cpi_hold"])
+        bands = {entry["band"] for entry in trace if entry["cycle"] >= start["cycle"]}
+        if bands != {start["band"]}:
+            misses.append(f"band moved from {start['band']} to {sorted(bands - {start['band']})} after calibration began")
         return misses
-    return Check(Case("calibration_fails", parameters, cycles=1200), judge)
+    return judge
+
+
+def cal_fail_cases(tt):
+    # Aligning codes past either end, so that drift never changes and the walk runs to the end
+    return [Check(Case("calibration_fails", replace(tt, aligning_code=19.0), cycles=1200), judge_cal_fail(15)),
+            Check(Case("calibration_fails_low", replace(tt, aligning_code=-3.0), cycles=1200), judge_cal_fail(0))]
 
 
 def frequency_step_case(tt, step, name, at=700):
@@ -181,33 +217,59 @@ def frequency_step_case(tt, step, name, at=700):
     return Check(Case(name, tt, cycles=2400, events=((at, "step_frequency", step),)), judge)
 
 
-def ring_off_case(tt, at=700, fraction=0.01):
+def judge_ring_off(at, fraction):
     def judge(trace):
         start = lock_cycle(trace)
         if start is None or start >= at:
             return [f"not in injected lock before cycle {at}"]
         falls = lost_lock_cycles(trace, at)
+        # A loop locked on the count boundary can already hold one count of the sum, so the
+        # earliest loss comes after one count of offset (fb gives one edge a cycle in lock)
+        earliest = at + round((LOSS_COUNTS - 1) / abs(fraction))
         limit = at + (LOSS_WINDOWS + 1) * WINDOW
         if not falls or falls[0] > limit:
             return [f"lock held until cycle {falls[0] if falls else trace[-1]['cycle']}, limit {limit}"]
+        if falls[0] < earliest:
+            return [f"lock lost at cycle {falls[0]}, before two counts of error at cycle {earliest}"]
         return []
-    return Check(Case("ring_1pct_off", tt, cycles=at + 400, events=((at, "count_offset", fraction),)), judge)
+    return judge
 
 
-def second_loss_case(tt):
-    events = ((700, "count_offset", 0.03), (780, "count_offset", 0.0),
-              (1500, "count_offset", 0.03), (1580, "count_offset", 0.0))
+def ring_off_cases(tt, at=700):
+    return [Check(Case(name, tt, cycles=at + 400, events=((at, "count_offset", fraction),)), judge_ring_off(at, fraction))
+            for name, fraction in (("ring_1pct_off", 0.01), ("ring_1pct_slow", -0.01))]
 
+
+def band_around(trace, cycle):
+    """Bands just before and just after `cycle`."""
+    before = first(trace, lambda entry: entry["cycle"] == cycle - 1)
+    after = first(trace, lambda entry: entry["cycle"] == cycle + 2)
+    if before is None or after is None:
+        raise BenchError(f"no trace around cycle {cycle}")
+    return before["band"], after["band"]
+
+
+def judge_second_loss(step, at):
     def judge(trace):
-        falls = lost_lock_cycles(trace, 700)
+        falls = lost_lock_cycles(trace, at)
         if len(falls) < 2:
             return [f"{len(falls)} losses of lock, expected two"]
-        before = first(trace, lambda entry: entry["cycle"] == falls[1] - 1)["band"]
-        after = first(trace, lambda entry: entry["cycle"] == falls[1] + 2)["band"]
-        if after != before - 1:
-            return [f"band {before} -> {after} after a second fast loss of lock, expected {before - 1}"]
+        before, after = band_around(trace, falls[1])
+        if after != before + step:
+            return [f"band {before} -> {after} after the second loss of lock, expected {before + step}"]
         return []
-    return Check(Case("second_loss_steps_band", tt, cycles=2000, events=events), judge)
+    return judge
+
+
+def second_loss_cases(tt, first_at=700, second_at=1500, length=80, fraction=0.03):
+    """Two losses of lock from a 3 % count error held for 80 cycles, each direction first."""
+    checks = []
+    for name, signs, step in (("second_loss_steps_band", (1, 1), -1), ("second_slow_loss_steps_band_up", (-1, -1), 1),
+                              ("fast_then_slow_loss", (1, -1), 0), ("slow_then_fast_loss", (-1, 1), 0)):
+        events = ((first_at, "count_offset", signs[0] * fraction), (first_at + length, "count_offset", 0.0),
+                  (second_at, "count_offset", signs[1] * fraction), (second_at + length, "count_offset", 0.0))
+        checks.append(Check(Case(name, tt, cycles=2000, events=events), judge_second_loss(step, first_at)))
+    return checks
 
 
 def band_edge_cases(tt):
@@ -245,6 +307,69 @@ def judge_band_edge(traces):
     if other:
         results["band_edge_count_31"].append(f"counts {other} for a band 0.5 % below the target")
     return results
+
+
+def fb_edge_check(tt, mode, name):
+    """Cold starts at every ratio with a cycle's first fb edge on the given clock edge."""
+    checks = []
+    for code, ratio in RATIOS.items():
+        parameters = with_ratio(tt, code)
+        cases = [Case(f"{name}_n{ratio}_seed{seed}", parameters, code, cycles=1000, seed=seed, fb_edge=mode)
+                 for seed in FB_EDGE_SEEDS]
+        checks.append(SeededCheck(f"{name}_n{ratio}", cases, judge_cold(parameters)))
+    return checks
+
+
+def in_fallback_settle(entry):
+    return entry["lock"] and entry["cp_en"] and not (entry["inj_en"] or entry["cpi_hold"] or entry["vi_rst"])
+
+
+def in_calibration(entry):
+    return entry["cpi_hold"] and entry["inj_en"]
+
+
+def in_inject_lock(entry):
+    return entry["inj_en"] and not entry["cpi_hold"] and not entry["injected"]
+
+
+def in_injected(entry):
+    return entry["injected"]
+
+
+def judge_inject_cleared(at, state, label):
+    def judge(trace):
+        written = first(trace, lambda entry: entry["cycle"] == at)
+        if written is None or not state(written):
+            return [f"the write at cycle {at} did not land in {label}"]
+        calibrated = first(trace, lambda entry: entry["cpi_hold"], 0)
+        if label == "fallback settle" and calibrated is not None and calibrated["cycle"] < at:
+            return [f"calibration ran before cycle {at}"]
+        misses = []
+        tail = [entry for entry in trace if entry["cycle"] >= at + INJECTION_OFF_CYCLES]
+        if not tail:
+            return ["run ended at the write"]
+        injecting = [entry["cycle"] for entry in tail if entry["inj_en"] or entry["injected"]]
+        if injecting:
+            misses.append(f"injection on at {len(injecting)} cycles from cycle {injecting[0]}, "
+                          f"ctrl.inject cleared at cycle {at}")
+        if not all(entry["lock"] and entry["cp_en"] and not entry["cpi_hold"] for entry in tail):
+            misses.append("loop not held in fallback lock")
+        return misses
+    return judge
+
+
+def inject_cleared_cases(tt):
+    # Writes placed by the cold start at N = 16, seed 1: fallback settle from cycle 320, calibration
+    # from 448, injected lock from 496, injected from 560. Each judge checks that its write landed.
+    off = registers.CTRL_RESET & ~0x02
+    checks = []
+    for name, at, state, label in (("inject_cleared_settle", 380, in_fallback_settle, "fallback settle"),
+                                   ("inject_cleared_calibration", 460, in_calibration, "calibration"),
+                                   ("inject_cleared_inject_lock", 520, in_inject_lock, "injected lock"),
+                                   ("inject_cleared_injected", 700, in_injected, "injected mode")):
+        case = Case(name, tt, cycles=at + 600, events=((at, "write", (0, off)),))
+        checks.append(Check(case, judge_inject_cleared(at, state, label)))
+    return checks
 
 
 def frozen_vi_motion(trace, cycles=16):
@@ -359,10 +484,20 @@ def build_checks():
     tt = load_parameters(CASES / "plant_tt.json")
     ss = load_parameters(CASES / "plant_ss.json")
     checks = cold_cases(tt)
-    checks += [cal_fail_case(tt), frequency_step_case(tt, 0.30, "frequency_step"),
-               frequency_step_case(tt, -0.20, "frequency_step_down"), ring_off_case(tt), second_loss_case(tt),
-               unsettled_case(ss), ratio_change_case(tt), reset_case(tt), recal_case(tt), manual_case(tt)]
+    checks += cal_fail_cases(tt)
+    checks += [frequency_step_case(tt, 0.30, "frequency_step"), frequency_step_case(tt, -0.20, "frequency_step_down")]
+    checks += ring_off_cases(tt) + second_loss_cases(tt) + inject_cleared_cases(tt)
+    checks += [unsettled_case(ss), ratio_change_case(tt), reset_case(tt), recal_case(tt), manual_case(tt)]
+    checks += fb_edge_check(tt, "reference", "fb_on_reference_edge")
     return checks, band_edge_cases(tt)
+
+
+def check_name(check):
+    return check.name if isinstance(check, SeededCheck) else check.case.name
+
+
+def check_cases(check):
+    return check.cases if isinstance(check, SeededCheck) else [check.case]
 
 
 def cpu_minutes():
@@ -381,13 +516,13 @@ def main(arguments=None):
     checks, edge_runs = build_checks()
     if options.only:
         wanted = set(options.only.split(","))
-        unknown = wanted - {check.case.name for check in checks} - {"band_edge"}
+        unknown = wanted - {check_name(check) for check in checks} - {"band_edge"}
         if unknown:
             print(f"logic: no case named {', '.join(sorted(unknown))}", file=sys.stderr)
             return 2
-        checks = [check for check in checks if check.case.name in wanted]
+        checks = [check for check in checks if check_name(check) in wanted]
         edge_runs = [case for case in edge_runs if "band_edge" in wanted]
-    cases = [check.case for check in checks] + edge_runs
+    cases = [case for check in checks for case in check_cases(check)] + edge_runs
     try:
         outcome = logic_run.run_cases(cases, folder / "logic", reset_test=True)
     except LogicRunError as error:
@@ -395,10 +530,17 @@ def main(arguments=None):
         return 1
 
     results = {}
-    for check in checks:
-        results[check.case.name] = check.judge(outcome["cases"][check.case.name])
-    if edge_runs:
-        results.update(judge_band_edge({case.name: outcome["cases"][case.name] for case in edge_runs}))
+    try:
+        for check in checks:
+            if isinstance(check, SeededCheck):
+                results[check.name] = judge_seeds(check, outcome["cases"])
+            else:
+                results[check.case.name] = check.judge(outcome["cases"][check.case.name])
+        if edge_runs:
+            results.update(judge_band_edge({case.name: outcome["cases"][case.name] for case in edge_runs}))
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
     reset = outcome["reset"]
     results["register_reset"] = judge_registers(reset)
 

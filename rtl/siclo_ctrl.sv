@@ -91,16 +91,18 @@ module siclo_ctrl (
   end
 
   // SYNCHRONISER
+  // In lock fb's edge sits within a nanosecond of the rising reference edge, so the first flop
+  // samples on the falling edge, half a period away, and the count stays exact there.
   logic [7:0] gray_meta, gray_sync, count_now;
 
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) gray_meta <= '0;
+    else        gray_meta <= fb_gray;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= fb_gray;
-      gray_sync <= gray_meta;
-    end
+    if (!rst_n) gray_sync <= '0;
+    else        gray_sync <= gray_meta;
   end
 
   always_comb begin
@@ -215,6 +217,11 @@ module siclo_ctrl (
         end else begin
           next = FALLBACK_LOCK;
         end
+      end else if (!ctrl_inject && (state == FALLBACK_SETTLE || state == CAL_WAIT || state == CAL_SENSE
+                                    || state == INJECT_LOCK || state == INJECTED)) begin
+        // Injection off, fallback lock kept
+        status_injected <= 1'b0;
+        next = FALLBACK_HELD;
       end else begin
         case (state)
           IDLE: next = SETTLE;
@@ -323,10 +330,9 @@ module siclo_ctrl (
             end
 
           INJECTED:
-            if (ctrl_recal || !ctrl_inject) begin
+            if (ctrl_recal) begin
               status_injected <= 1'b0;
-              if (ctrl_inject) next = FALLBACK_SETTLE;
-              else             next = FALLBACK_HELD;
+              next = FALLBACK_SETTLE;
             end
 
           FALLBACK_HELD:

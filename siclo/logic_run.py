@@ -14,6 +14,7 @@ RESET_CYCLES = 2
 STATUS_ADDRESS = 10
 CTRL_RUN_INJECT = 0x03
 ACTIONS = ("step_frequency", "count_offset", "write", "reset")
+FB_MODES = {"clear": 0, "sampling": 1, "reference": 2}
 
 # Every output in one vector, so that a cycle costs one read
 OUTPUT_FIELDS = [                 # name, width, from the top bit down
@@ -22,14 +23,19 @@ OUTPUT_FIELDS = [                 # name, width, from the top bit down
 ]
 OUTPUT_WIDTH = sum(width for _, width in OUTPUT_FIELDS)
 
-# fb gets its edges for a cycle from 2 to 18 ns after the reference edge, so that every edge
-# of a cycle reaches the counter before the next reference edge samples it.
+# A cycle's fb edges come after the falling reference edge and end before the next rising one,
+# so that the first synchroniser flop sees them all at the next falling edge. In mode "sampling"
+# the first of them rises on that falling edge, and in mode "reference" on the next rising edge,
+# 10 ps before or after it as the plant decides (fb_new set: before, so the sampler sees the
+# new count). The other edges of the cycle follow it.
 HARNESS = """`timescale 1ns/1ps
 module siclo_ctrl_harness;
   reg        clk = 1'b0, rst_n = 1'b0, fb = 1'b0, drift = 1'b0, we = 1'b0;
   reg  [3:0] addr = 4'd10;
   reg  [7:0] wdata = 8'd0;
   reg  [7:0] fb_edges = 8'd0;
+  reg  [1:0] fb_mode = 2'd0;             // 0 clear, 1 sampling, 2 reference
+  reg        fb_new = 1'b0;
   wire [7:0] rdata;
   wire [2:0] band, icp_i, icp_p;
   wire [3:0] trim;
@@ -37,7 +43,7 @@ module siclo_ctrl_harness;
   wire       inj_en, cp_en, cpi_hold, vi_rst, drift_rst;
   wire [27:0] outputs = {rdata, band, trim, icp_i, icp_p, ratio, inj_en, cp_en, cpi_hold, vi_rst, drift_rst};
   real       gap;
-  integer    edge_index;
+  integer    edge_index, edge_total;
 
   siclo_ctrl dut (.clk(clk), .rst_n(rst_n), .fb(fb), .drift(drift), .addr(addr), .wdata(wdata),
                   .we(we), .rdata(rdata), .band(band), .trim(trim), .icp_i(icp_i), .icp_p(icp_p),
@@ -46,15 +52,33 @@ module siclo_ctrl_harness;
 
   always #10 clk = ~clk;
 
-  always @(posedge clk) begin
-    #2;
-    if (fb_edges > 0) begin
-      gap = 8.0 / fb_edges;
-      for (edge_index = 0; edge_index < fb_edges; edge_index = edge_index + 1) begin
-        fb = 1'b1;
-        #(gap) fb = 1'b0;
-        #(gap);
+  task burst(input real span);
+    begin
+      edge_total = fb_edges;
+      if (edge_total > 0) begin
+        gap = span / (2 * edge_total);
+        for (edge_index = 0; edge_index < edge_total; edge_index = edge_index + 1) begin
+          fb = 1'b1;
+          #(gap) fb = 1'b0;
+          #(gap);
+        end
       end
+    end
+  endtask
+
+  always @(posedge clk) begin
+    if (fb_mode == 2'd0) begin
+      #11 burst(8.0);
+    end else if (fb_mode == 2'd1) begin
+      if (fb_new) #9.99; else #10.01;
+      burst(9.4);
+    end
+  end
+
+  always @(negedge clk) begin
+    if (fb_mode == 2'd2) begin
+      if (fb_new) #9.99; else #10.01;
+      burst(9.4);
     end
   end
 endmodule
@@ -75,6 +99,7 @@ class Case:
     stop_at_lock: bool = False        # stop at the first lock after the last event
     reset_cycles: int = RESET_CYCLES
     seed: int = 1
+    fb_edge: str = "clear"            # where a cycle's first fb edge lands, one of FB_MODES
 
 
 @dataclass
@@ -130,6 +155,15 @@ def check_events(events):
     return sorted(checked, key=lambda event: event[0])
 
 
+def offset_edges(edges, fraction, carried):
+    """fb edges that the logic sees when the ring runs `fraction` off, and the part of an edge
+    carried to the next cycle. The carry goes toward zero either way, so that a slow ring loses
+    its first edge only after 1 / fraction edges, as a fast one gains it."""
+    carried += edges * fraction
+    extra = math.trunc(round(carried, 9))
+    return max(0, edges + extra), carried - extra
+
+
 def locked(entry):
     """Injected lock, or fallback lock after a failed calibration."""
     return entry["lock"] and (entry["injected"] or entry["cal_fail"])
@@ -174,6 +208,9 @@ def run_cases(cases, folder, reset_test=False):
     from siclo.model import save_parameters
 
     folder = Path(folder).resolve()
+    for case in cases:
+        if case.fb_edge not in FB_MODES:
+            raise LogicRunError(f"{case.name}: fb_edge {case.fb_edge!r} is not one of {', '.join(FB_MODES)}")
     runner = build(folder)
     described = []
     for index, case in enumerate(cases):
@@ -182,7 +219,7 @@ def run_cases(cases, folder, reset_test=False):
         described.append({"name": case.name, "parameters": str(path), "ratio_code": case.ratio_code,
                           "cycles": case.cycles, "events": check_events(case.events),
                           "stop_at_lock": case.stop_at_lock, "reset_cycles": case.reset_cycles,
-                          "seed": case.seed})
+                          "seed": case.seed, "fb_mode": FB_MODES[case.fb_edge]})
     request, results = folder / "cases.json", folder / "results.json"
     request.write_text(json.dumps(described))
     if results.exists():
@@ -287,9 +324,14 @@ def _cocotb_tests():
         count_offset, offset_fraction = 0.0, 0.0
         drift = 0
         trace = []
+        dut.fb_mode.value = case["fb_mode"]
+        dut.fb_edges.value = 0
         dut.rst_n.value = 0
         dut.we.value = 0
         dut.addr.value = STATUS_ADDRESS
+        # One cycle in reset before the first read, so that no case starts from the outputs that
+        # the one before it left
+        await next_cycle()
         for cycle in range(-case["reset_cycles"], case["cycles"]):
             if cycle == 0:
                 dut.rst_n.value = 1
@@ -322,15 +364,14 @@ def _cocotb_tests():
                                        fields["drift_rst"], fields["icp_i"], fields["icp_p"])
             seen = edges
             if offset_fraction:
-                count_offset += edges * offset_fraction
-                extra = math.floor(count_offset)
-                count_offset -= extra
-                seen = max(0, edges + extra)
+                seen, count_offset = offset_edges(edges, offset_fraction, count_offset)
             if seen > 255:
                 raise LogicRunError(f"{case['name']}: {seen} fb edges in one cycle")
+            new = plant.resolves_new() if case["fb_mode"] else False
             dut.fb_edges.value = seen
+            dut.fb_new.value = int(new)
             dut.drift.value = drift
-            entry = {"cycle": cycle, "edges": edges, "seen": seen, "drift": drift,
+            entry = {"cycle": cycle, "edges": edges, "seen": seen, "fb_new": new, "drift": drift,
                      "rst_n": int(dut.rst_n.value), "vi": plant.vi, "phase_error": plant.phase_error,
                      "f_out": plant.f_out}
             entry.update(fields)

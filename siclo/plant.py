@@ -3,6 +3,13 @@ import numpy as np
 from siclo import model
 from siclo.model import Controls, LoopState, ModelError
 
+METASTABLE_NEW = 0.5           # chance that a flop sampling fb's edge resolves to the new count
+
+
+def resolves_new(generator, chance=METASTABLE_NEW):
+    """Whether a first synchroniser flop that samples on fb's edge resolves to the new count."""
+    return bool(generator.random() < chance)
+
 
 class Plant:
     def __init__(self, parameters, seed=1):
@@ -13,6 +20,7 @@ class Plant:
         self.state.count = 0.0
         self.controls = Controls()
         self.cycles = 0
+        self.generator = generator
 
     def cycle(self, band, trim, ratio_code, inj_en, cp_en, cpi_hold, vi_rst, drift_rst, icp_i, icp_p):
         """One reference cycle with these controls held through it: the fb edges counted
@@ -28,6 +36,9 @@ class Plant:
         edges = model.advance(self.parameters, self.controls, self.state)
         self.cycles += 1
         return edges, int(self.state.sense > 0)
+
+    def resolves_new(self):
+        return resolves_new(self.generator)
 
     def step_frequency(self, fraction):
         self.state.step = (1 + self.state.step) * (1 + fraction) - 1
