@@ -159,9 +159,13 @@ def offset_edges(edges, fraction, carried):
     """fb edges that the logic sees when the ring runs `fraction` off, and the part of an edge
     carried to the next cycle. The carry goes toward zero either way, so that a slow ring loses
     its first edge only after 1 / fraction edges, as a fast one gains it."""
+    if isinstance(edges, bool) or not isinstance(edges, int) or edges < 0:
+        raise LogicRunError(f"fb edges {edges!r} is not a whole number from 0")
+    if not math.isfinite(fraction) or not math.isfinite(carried):
+        raise LogicRunError(f"count offset {fraction!r} with {carried!r} carried is not finite")
     carried += edges * fraction
-    extra = math.trunc(round(carried, 9))
-    return max(0, edges + extra), carried - extra
+    extra = max(math.trunc(round(carried, 9)), -edges)
+    return edges + extra, carried - extra
 
 
 def locked(entry):

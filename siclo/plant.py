@@ -8,6 +8,8 @@ METASTABLE_NEW = 0.5           # chance that a flop sampling fb's edge resolves 
 
 def resolves_new(generator, chance=METASTABLE_NEW):
     """Whether a first synchroniser flop that samples on fb's edge resolves to the new count."""
+    if not 0 <= chance <= 1:
+        raise ModelError(f"chance {chance} is not 0 to 1")
     return bool(generator.random() < chance)
 
 

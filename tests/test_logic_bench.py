@@ -128,3 +128,175 @@ def test_frozen_vi_motion_reads_the_sixteen_cycles_before_cpi_hold():
         logic.frozen_vi_motion([{"cycle": 0, "cpi_hold": False, "vi": 1.0}])
     with pytest.raises(logic.BenchError, match="no trace"):
         logic.frozen_vi_motion(trace[30:])
+
+
+# LOSS OF LOCK
+
+def lock_trace(cycles, falls=(), band=3, steps=None):
+    """Injected lock from cycle 100, lock falling for 10 cycles at each of `falls`, and the band
+    moving by steps[k] two cycles after fall k."""
+    steps = steps or [0] * len(falls)
+    trace = []
+    for cycle in range(cycles):
+        down = any(fall <= cycle < fall + 10 for fall in falls)
+        current = band + sum(step for fall, step in zip(falls, steps) if cycle >= fall + 2)
+        trace.append(cycle_entry(cycle, band=current, lock=cycle >= 100 and not down,
+                                 injected=cycle >= 100 and not down))
+    return trace
+
+
+def test_judge_ring_off_needs_the_loss_between_one_count_and_the_window_limit():
+    judge = logic.judge_ring_off(700, -0.01)
+    limit = 700 + (logic.LOSS_WINDOWS + 1) * logic.WINDOW
+    assert judge(lock_trace(1100, falls=[912])) == []
+    assert judge(lock_trace(1100, falls=[limit])) == []
+    assert "limit 956" in judge(lock_trace(1100, falls=[limit + 1]))[0]
+    assert "held until cycle 1099" in judge(lock_trace(1100))[0]
+    assert "before two counts" in judge(lock_trace(1100, falls=[799]))[0]
+    assert judge(lock_trace(1100, falls=[800])) == []
+
+
+def test_judge_ring_off_scales_with_the_offset():
+    # At 3 % one count takes 33 cycles, so a loss at cycle 740 is not early
+    assert logic.judge_ring_off(700, 0.03)(lock_trace(1100, falls=[740])) == []
+    assert logic.judge_ring_off(700, 0.01)(lock_trace(1100, falls=[740])) != []
+
+
+def test_judge_ring_off_needs_injected_lock_first():
+    late = [dict(entry, lock=entry["cycle"] >= 800, injected=entry["cycle"] >= 800) for entry in lock_trace(1100)]
+    assert "not in injected lock" in logic.judge_ring_off(700, 0.01)(late)[0]
+
+
+@pytest.mark.parametrize("step", [1, -1, 0])
+def test_judge_second_loss_wants_its_own_step(step):
+    judge = logic.judge_second_loss(step, 700)
+    for moved in (1, -1, 0):
+        misses = judge(lock_trace(2000, falls=[784, 1568], steps=[0, moved]))
+        if moved == step:
+            assert misses == []
+        else:
+            assert misses == [f"band 3 -> {3 + moved} after the second loss of lock, expected {3 + step}"]
+
+
+def test_judge_second_loss_ignores_a_step_at_the_first_loss_and_needs_two():
+    judge = logic.judge_second_loss(1, 700)
+    assert judge(lock_trace(2000, falls=[784, 1568], steps=[-1, 1])) == []
+    assert judge(lock_trace(2000, falls=[784], steps=[1])) == ["1 losses of lock, expected two"]
+    assert judge(lock_trace(2000, falls=[600, 1568], steps=[0, 1])) == ["1 losses of lock, expected two"]
+
+
+def test_band_around_refuses_a_gap():
+    trace = lock_trace(50)
+    with pytest.raises(logic.BenchError, match="cycle 49"):
+        logic.band_around(trace, 49)
+
+
+# CALIBRATION FAILURE
+
+def cal_fail_trace(codes, band=3, moved_band=None, inject_after=False):
+    """Fallback lock from cycle 0, one calibration step of 24 cycles at each code, then cal_fail."""
+    trace, cycle = [], 0
+    for code in codes:
+        for _ in range(24):
+            trace.append(dict(cycle_entry(cycle, band=band, vi_rst=0, cp_en=1, lock=True), trim=code, cpi_hold=1,
+                              inj_en=1, cal_fail=False))
+            cycle += 1
+    for k in range(40):
+        trace.append(dict(cycle_entry(cycle, band=band if moved_band is None or k < 20 else moved_band, vi_rst=0,
+                                      cp_en=1, lock=True), trim=8, cpi_hold=0, inj_en=inject_after, cal_fail=True))
+        cycle += 1
+    return trace
+
+
+def test_judge_cal_fail_reads_the_last_code_either_way():
+    up, down = list(range(8, 16)), list(range(8, -1, -1))
+    assert logic.judge_cal_fail(15)(cal_fail_trace(up)) == []
+    assert logic.judge_cal_fail(0)(cal_fail_trace(down)) == []
+    assert logic.judge_cal_fail(15)(cal_fail_trace(up[:-1])) == ["calibration gave up at code 14, expected 15"]
+    assert logic.judge_cal_fail(0)(cal_fail_trace(down[:-1])) == ["calibration gave up at code 1, expected 0"]
+    assert logic.judge_cal_fail(0)(cal_fail_trace(up)) == ["calibration gave up at code 15, expected 0"]
+
+
+def test_judge_cal_fail_sees_a_band_move_and_injection():
+    codes = list(range(8, 16))
+    assert logic.judge_cal_fail(15)(cal_fail_trace(codes, moved_band=4)) == [
+        "band moved from 3 to [4] after calibration began"]
+    assert logic.judge_cal_fail(15)(cal_fail_trace(codes, inject_after=True))[0] == "injection on after cal_fail"
+
+
+def test_judge_cal_fail_needs_a_failure():
+    trace = [dict(entry, cal_fail=False) for entry in cal_fail_trace([8, 9])]
+    assert logic.judge_cal_fail(15)(trace) == ["cal_fail never set"]
+
+
+def test_last_calibration_code_refuses_a_run_without_calibration():
+    trace = cal_fail_trace([8, 9, 10])
+    assert logic.last_calibration_code(trace, 60) == 10
+    assert logic.last_calibration_code(trace, 30) == 9
+    with pytest.raises(logic.BenchError, match="no calibration"):
+        logic.last_calibration_code(trace, 0)
+
+
+# CLEARED INJECTION
+
+def sequence_trace(cleared=None, off_after=None, end=900):
+    """Fallback lock from 320, settle, calibration at 448, injected lock at 496, injected at 560.
+    With `cleared`, injection stops `off_after` cycles after that cycle and the loop stays in fallback."""
+    trace = []
+    for cycle in range(end):
+        entry = cycle_entry(cycle, band=3, vi_rst=0, cp_en=1, lock=cycle >= 320)
+        entry.update(cpi_hold=448 <= cycle < 496, inj_en=cycle >= 448, injected=cycle >= 560)
+        if cleared is not None and off_after is not None and cycle >= cleared + off_after:
+            entry.update(cpi_hold=False, inj_en=False, injected=False)
+        trace.append(entry)
+    return trace
+
+
+@pytest.mark.parametrize("at, state, label", [(380, logic.in_fallback_settle, "fallback settle"),
+                                              (460, logic.in_calibration, "calibration"),
+                                              (520, logic.in_inject_lock, "injected lock"),
+                                              (700, logic.in_injected, "injected mode")])
+def test_judge_inject_cleared_in_each_state(at, state, label):
+    judge = logic.judge_inject_cleared(at, state, label)
+    assert judge(sequence_trace(at, logic.INJECTION_OFF_CYCLES)) == []
+    assert "injection on" in judge(sequence_trace())[0]
+    if label != "fallback settle":
+        late = judge(sequence_trace(at, logic.INJECTION_OFF_CYCLES + 1))
+        assert late and late[0].startswith(f"injection on at 1 cycles from cycle {at + logic.INJECTION_OFF_CYCLES}")
+
+
+def test_judge_inject_cleared_checks_where_the_write_landed():
+    trace = sequence_trace(600, 2)
+    assert logic.judge_inject_cleared(600, logic.in_calibration, "calibration")(trace) == [
+        "the write at cycle 600 did not land in calibration"]
+    assert logic.judge_inject_cleared(500, logic.in_fallback_settle, "fallback settle")(trace) == [
+        "the write at cycle 500 did not land in fallback settle"]
+    assert logic.judge_inject_cleared(380, logic.in_injected, "injected mode")(trace) == [
+        "the write at cycle 380 did not land in injected mode"]
+
+
+def test_judge_inject_cleared_needs_fallback_lock_held():
+    trace = sequence_trace(700, 2)
+    for entry in trace[800:]:
+        entry["lock"] = False
+    assert logic.judge_inject_cleared(700, logic.in_injected, "injected mode")(trace) == ["loop not held in fallback lock"]
+
+
+# SEEDED CASES
+
+def test_judge_seeds_names_each_failing_seed():
+    cases = [logic.Case(f"run_seed{seed}", None, seed=seed) for seed in (1, 2, 3)]
+    check = logic.SeededCheck("run", cases, lambda trace: trace)
+    traces = {"run_seed1": [], "run_seed2": ["never reached injected lock"], "run_seed3": ["band 2", "trim 5"]}
+    assert logic.judge_seeds(check, traces) == ["seed 2: never reached injected lock", "seed 3: band 2", "seed 3: trim 5"]
+    with pytest.raises(KeyError):
+        logic.judge_seeds(check, {"run_seed1": []})
+
+
+def test_fb_edge_check_runs_every_ratio_and_seed():
+    checks = logic.fb_edge_check(LoopParameters(), "reference", "fb_on_reference_edge")
+    assert [check.name for check in checks] == ["fb_on_reference_edge_n12", "fb_on_reference_edge_n14",
+                                                "fb_on_reference_edge_n16"]
+    for check, (code, ratio) in zip(checks, logic.RATIOS.items()):
+        assert [case.seed for case in check.cases] == list(logic.FB_EDGE_SEEDS)
+        assert {(case.ratio_code, case.parameters.ratio, case.fb_edge) for case in check.cases} == {(code, ratio, "reference")}

@@ -106,3 +106,50 @@ def test_run_sequence_locks_on_the_aligning_code(tt, tmp_path):
 def test_run_sequence_raises_when_the_cycles_run_out(tt, tmp_path):
     with pytest.raises(LogicRunError, match="no lock within 200 cycles"):
         logic_run.run_sequence(tt, 2, tmp_path, max_cycles=200)
+
+
+# COUNT OFFSET
+
+def run_offset(fraction, edges):
+    seen, carried = [], 0.0
+    for count in edges:
+        shown, carried = logic_run.offset_edges(count, fraction, carried)
+        seen.append(shown)
+    return seen
+
+
+@pytest.mark.parametrize("fraction, change", [(0.01, 1), (-0.01, -1)])
+def test_offset_edges_moves_one_edge_per_hundred_either_way(fraction, change):
+    seen = run_offset(fraction, [1] * 300)
+    moved = [cycle for cycle, count in enumerate(seen) if count != 1]
+    assert moved == [99, 199, 299]
+    assert all(seen[cycle] == 1 + change for cycle in moved)
+
+
+def test_offset_edges_scales_with_the_fraction():
+    assert sum(run_offset(-0.03, [1] * 100)) == 97
+    assert sum(run_offset(0.03, [2] * 100)) == 206
+
+
+def test_offset_edges_never_goes_below_zero_and_carries_what_it_owes():
+    carried, seen = 0.0, []
+    for _ in range(4):
+        shown, carried = logic_run.offset_edges(1, -1.5, carried)
+        seen.append(shown)
+    assert seen == [0, 0, 0, 0]
+    assert carried == pytest.approx(-2.0)
+    assert logic_run.offset_edges(0, -0.5, -0.75) == (0, -0.75)
+
+
+@pytest.mark.parametrize("edges, fraction, carried", [(-1, 0.01, 0.0), (1.5, 0.01, 0.0), (None, 0.01, 0.0),
+                                                      (1, float("nan"), 0.0), (1, 0.01, float("inf"))])
+def test_offset_edges_refuses_bad_input(edges, fraction, carried):
+    with pytest.raises(LogicRunError):
+        logic_run.offset_edges(edges, fraction, carried)
+
+
+def test_run_cases_refuses_an_unknown_fb_edge(tmp_path):
+    case = logic_run.Case("bad", load_parameters(CASES / "plant_tt.json"), fb_edge="falling")
+    with pytest.raises(LogicRunError, match="fb_edge 'falling'"):
+        logic_run.run_cases([case], tmp_path)
+    assert not (tmp_path / "sim_build").exists()

@@ -1,9 +1,10 @@
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from siclo.model import LoopParameters, ModelError
-from siclo.plant import Plant
+from siclo.plant import Plant, resolves_new
 
 PLAN = LoopParameters()
 RESET = dict(icp_i=3, icp_p=3)
@@ -118,3 +119,36 @@ def test_pulse_near_the_edge_counts_each_fb_edge_once():
     run(plant, 300, cp_en=1)
     edges = sum(edge for edge, _ in run(plant, 300, trim=9, inj_en=1, cp_en=1))
     assert edges == 300
+
+
+# METASTABLE SAMPLES
+
+def test_samples_resolve_either_way_at_even_odds():
+    plant = Plant(PLAN, seed=3)
+    draws = [plant.resolves_new() for _ in range(4000)]
+    assert set(draws) == {True, False}
+    assert 0.47 < sum(draws) / len(draws) < 0.53
+    # Runs of the same side are as long as a fair coin's, not alternating
+    changes = sum(a != b for a, b in zip(draws, draws[1:])) / (len(draws) - 1)
+    assert 0.47 < changes < 0.53
+
+
+def test_samples_repeat_with_the_seed_only():
+    def draws(seed):
+        plant = Plant(PLAN, seed=seed)
+        return [plant.resolves_new() for _ in range(64)]
+    assert draws(5) == draws(5)
+    assert draws(5) != draws(6)
+
+
+@pytest.mark.parametrize("chance, low, high", [(0.25, 0.22, 0.28), (0.75, 0.72, 0.78), (0.0, 0.0, 0.0), (1.0, 1.0, 1.0)])
+def test_sample_chance_is_the_share_of_new_counts(chance, low, high):
+    generator = np.random.default_rng(7)
+    share = sum(resolves_new(generator, chance) for _ in range(4000)) / 4000
+    assert low <= share <= high
+
+
+@pytest.mark.parametrize("chance", [-0.1, 1.5, float("nan")])
+def test_sample_chance_outside_zero_to_one_fails(chance):
+    with pytest.raises(ModelError):
+        resolves_new(np.random.default_rng(1), chance)
