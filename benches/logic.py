@@ -309,13 +309,13 @@ def judge_band_edge(traces):
     return results
 
 
-def fb_edge_check(tt, mode, name):
+def fb_edge_check(tt, mode, name, seeds=FB_EDGE_SEEDS):
     """Cold starts at every ratio with a cycle's first fb edge on the given clock edge."""
     checks = []
     for code, ratio in RATIOS.items():
         parameters = with_ratio(tt, code)
         cases = [Case(f"{name}_n{ratio}_seed{seed}", parameters, code, cycles=1000, seed=seed, fb_edge=mode)
-                 for seed in FB_EDGE_SEEDS]
+                 for seed in seeds]
         checks.append(SeededCheck(f"{name}_n{ratio}", cases, judge_cold(parameters)))
     return checks
 
@@ -510,10 +510,21 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="siclo_ctrl in Icarus, its loop closed by the cycle-level plant")
     parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases")
     parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
+    parser.add_argument("--fb-edge", choices=sorted(logic_run.FB_MODES),
+                        help="run only cold starts at every ratio with fb in this place, one for each seed")
+    parser.add_argument("--seeds", type=int, default=len(FB_EDGE_SEEDS), help="seeds from 1 for --fb-edge")
     options = parser.parse_args(arguments)
+    if options.fb_edge and options.only:
+        parser.error("--fb-edge and --only do not go together")
+    if options.seeds < 1:
+        parser.error("--seeds must be at least 1")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
 
     checks, edge_runs = build_checks()
+    if options.fb_edge:
+        tt = load_parameters(CASES / "plant_tt.json")
+        checks = fb_edge_check(tt, options.fb_edge, f"fb_{options.fb_edge}", range(1, options.seeds + 1))
+        edge_runs = []
     if options.only:
         wanted = set(options.only.split(","))
         unknown = wanted - {check_name(check) for check in checks} - {"band_edge"}
