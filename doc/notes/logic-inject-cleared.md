@@ -1,0 +1,5 @@
+# Clearing ctrl.inject outside injected mode
+
+The sequencer read ctrl.inject only at the end of fallback lock and in injected mode. Cleared during fallback settle, calibration or the injected-lock count, it was ignored until the loop reached injected mode, so injection ran on through calibration and the lock count. With that RTL the bench's cleared-inject cases saw injection on for 113, 99 and 39 cycles after writes during fallback settle, calibration and the injected-lock count (doc note on the bench's mutations).
+
+A cleared ctrl.inject now sends every one of these states to the held fallback state, and status.injected falls with it. inj_en is low two cycles after the write (one for the register, one for the sequencer), and the loop stays in fallback lock until ctrl.inject is set again or ctrl.recal is written. A loss of lock still takes precedence and relocks in fallback, which then holds because ctrl.inject is clear.
