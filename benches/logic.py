@@ -185,7 +185,7 @@ def judge_cal_fail(end_code):
         code = last_calibration_code(trace, failed["cycle"])
         if code != end_code:
             misses.append(f"calibration gave up at code {code}, expected {end_code}")
-        start = first(trace, lambda entry: entry["cpi_hold"])
+        start = first(trace, lambda entry: entry["cpi_hold"], 0)
         bands = {entry["band"] for entry in trace if entry["cycle"] >= start["cycle"]}
         if bands != {start["band"]}:
             misses.append(f"band moved from {start['band']} to {sorted(bands - {start['band']})} after calibration began")
@@ -230,7 +230,7 @@ def judge_ring_off(at, fraction):
         if not falls or falls[0] > limit:
             return [f"lock held until cycle {falls[0] if falls else trace[-1]['cycle']}, limit {limit}"]
         if falls[0] < earliest:
-            return [f"lock lost at cycle {falls[0]}, before two counts of error at cycle {earliest}"]
+            return [f"lock lost at cycle {falls[0]}, before one count of offset had built up at cycle {earliest}"]
         return []
     return judge
 
@@ -488,6 +488,8 @@ def build_checks():
     checks += [frequency_step_case(tt, 0.30, "frequency_step"), frequency_step_case(tt, -0.20, "frequency_step_down")]
     checks += ring_off_cases(tt) + second_loss_cases(tt) + inject_cleared_cases(tt)
     checks += [unsettled_case(ss), ratio_change_case(tt), reset_case(tt), recal_case(tt), manual_case(tt)]
+    # fb where it sits in lock. Held on the falling edge instead, every window would read one
+    # count off at random, which the exact-count lock tests can't tell from a slip.
     checks += fb_edge_check(tt, "reference", "fb_on_reference_edge")
     return checks, band_edge_cases(tt)
 

@@ -152,7 +152,7 @@ def test_judge_ring_off_needs_the_loss_between_one_count_and_the_window_limit():
     assert judge(lock_trace(1100, falls=[limit])) == []
     assert "limit 956" in judge(lock_trace(1100, falls=[limit + 1]))[0]
     assert "held until cycle 1099" in judge(lock_trace(1100))[0]
-    assert "before two counts" in judge(lock_trace(1100, falls=[799]))[0]
+    assert "before one count of offset" in judge(lock_trace(1100, falls=[799]))[0]
     assert judge(lock_trace(1100, falls=[800])) == []
 
 
@@ -300,3 +300,11 @@ def test_fb_edge_check_runs_every_ratio_and_seed():
     for check, (code, ratio) in zip(checks, logic.RATIOS.items()):
         assert [case.seed for case in check.cases] == list(logic.FB_EDGE_SEEDS)
         assert {(case.ratio_code, case.parameters.ratio, case.fb_edge) for case in check.cases} == {(code, ratio, "reference")}
+
+
+@pytest.mark.parametrize("arguments", [["--fb-edge", "falling"], ["--fb-edge", "sampling", "--only", "ratio_change"],
+                                       ["--fb-edge", "sampling", "--seeds", "0"]])
+def test_main_refuses_bad_fb_edge_options(arguments):
+    with pytest.raises(SystemExit) as raised:
+        logic.main(arguments)
+    assert raised.value.code == 2
