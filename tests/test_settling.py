@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from siclo import settling
+from siclo.measure import MeasurementError
+from siclo.presets import CalibrationError
+from siclo.session import F_TARGET, T_REFERENCE
+
+
+def make_fit(**changes):
+    values = dict(band=3, vi_free=1.10, f_free=790e6, kv_vi=400e6, kv_vp=250e6, beta=0.28, settled_error=70e-12,
+                  trim_fit=6, divider_delay=890e-12, vr=1.25)
+    values.update(changes)
+    return settling.Fit(**values)
+
+
+# PARAMETER WRITING
+
+def test_write_parameters_replaces_every_value():
+    text = ".subckt a x\n.param pull=4.0 neutral=0.0\n.param  delay=800p\nR1 x 0 {delay}\n.ends a\n"
+    written = settling.write_parameters(text, {"pull": 1.25, "neutral": -0.5, "delay": 7.5e-10})
+    assert ".param pull=1.25 neutral=-0.5" in written
+    assert ".param  delay=7.5e-10" in written
+    assert "R1 x 0 {delay}" in written
+
+
+def test_write_parameters_refuses_missing_unknown_and_bad_values():
+    text = ".subckt a x\n.param pull=4.0 neutral=0.0\n.ends a\n"
+    with pytest.raises(ValueError, match="neutral has no value"):
+        settling.write_parameters(text, {"pull": 1.0})
+    with pytest.raises(ValueError, match="no .param line holds"):
+        settling.write_parameters(text, {"pull": 1.0, "neutral": 0.0, "gain": 3.0})
+    with pytest.raises(ValueError, match="is nan"):
+        settling.write_parameters(text, {"pull": math.nan, "neutral": 0.0})
+    with pytest.raises(ValueError, match="unreadable"):
+        settling.write_parameters(".param\n", {})
+
+
+def test_every_fitted_block_takes_the_first_parameters():
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    for block in settling.FITTED:
+        text = (settling.BEHAVIOURAL / f"fitted_{block}.spice").read_text()
+        written = settling.write_parameters(text, parameters[block])
+        assert f".subckt {block} " in written
+
+
+# FIT ARITHMETIC
+
+def test_vi_target_moves_vi_by_the_frequency_shortfall():
+    assert settling.vi_target(make_fit()) == pytest.approx(1.10 + 10e6 / 400e6)
+    assert settling.vi_target(make_fit(f_free=805e6)) == pytest.approx(1.10 - 5e6 / 400e6)
+
+
+def test_first_parameters_carry_the_fit():
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    assert parameters["vtoi"] == {"f_zero": 0.79, "kv_vi": 0.4, "kv_vp": 0.25, "vi_free": 1.10}
+    assert parameters["ring"]["vr_level"] == 1.25
+    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.25) == pytest.approx(0.28)
+
+
+def test_first_parameters_refuse_a_broken_fit():
+    with pytest.raises(CalibrationError, match="beta"):
+        settling.first_parameters(make_fit(beta=1.2), 1.8)
+    with pytest.raises(CalibrationError, match="positive"):
+        settling.first_parameters(make_fit(kv_vi=-1e6), 1.8)
+    with pytest.raises(CalibrationError, match="vr"):
+        settling.first_parameters(make_fit(vr=2.0), 1.8)
+
+
+def test_free_run_correction_signs():
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
+
+    # the deck at 795 MHz where the whole core ran at 790 MHz: fb drifts early, f_zero must fall
+    fast = settling.corrected(parameters, fit, T_REFERENCE * (F_TARGET / 795e6 - 1), 900e-12)
+    slow = settling.corrected(parameters, fit, T_REFERENCE * (F_TARGET / 787e6 - 1), 880e-12)
+    assert fast["vtoi"]["f_zero"] - parameters["vtoi"]["f_zero"] == pytest.approx(-5e-3, rel=1e-6)
+    assert slow["vtoi"]["f_zero"] - parameters["vtoi"]["f_zero"] == pytest.approx(3e-3, rel=1e-6)
+    assert fast["divn"]["delay"] == pytest.approx(parameters["divn"]["delay"] - 10e-12)
+    assert slow["divn"]["delay"] == pytest.approx(parameters["divn"]["delay"] + 10e-12)
+    assert parameters["divn"]["delay"] == pytest.approx(850e-12)    # the source is left as it was
+    with pytest.raises(CalibrationError, match="divider line"):
+        settling.corrected(parameters, fit, 0.0, 2e-9)
+
+
+def test_injection_correction_first_round_moves_the_neutral_angle_half_way():
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = parameters["ring"]["pull"]
+    early = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 20e-12)])
+    late = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 100e-12)])
+    radians = 2 * math.pi * F_TARGET * 1e-12
+    assert early["ring"]["neutral"] == pytest.approx(-25 * radians)
+    assert late["ring"]["neutral"] == pytest.approx(15 * radians)
+    assert early["ring"]["pull"] == late["ring"]["pull"] == pull     # beta read far from the target
+    assert parameters["ring"]["neutral"] == 0.0
+
+
+def test_injection_correction_scales_pull_near_the_target():
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = parameters["ring"]["pull"]
+    weak = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.14, 75e-12)])
+    strong = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.56, 65e-12)])
+    assert weak["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.86))
+    assert strong["ring"]["pull"] < pull < weak["ring"]["pull"]
+    with pytest.raises(CalibrationError, match="outside"):
+        settling.injection_corrected(parameters, fit, [(pull, 0.0, 1.0, 70e-12)])
+
+
+def test_injection_correction_takes_the_secant_of_two_rounds():
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = parameters["ring"]["pull"]
+    # settled error -5 ps at neutral 0 and 85 ps at -0.2: 70 ps lies at -0.1667
+    rounds = [(pull, 0.0, 0.22, -5e-12), (pull, -0.2, 0.18, 85e-12)]
+    assert settling.injection_corrected(parameters, fit, rounds)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
+    swapped = [(pull, -0.2, 0.18, 85e-12), (pull, 0.0, 0.22, -5e-12)]
+    assert settling.injection_corrected(parameters, fit, swapped)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
+
+
+def test_fit_within_its_tolerances():
+    fit = make_fit()
+    assert settling.fit_within(fit, 0.29, 71.5e-12)
+    assert not settling.fit_within(fit, 0.31, 70e-12)
+    assert not settling.fit_within(fit, 0.25, 70e-12)
+    assert not settling.fit_within(fit, 0.28, 72.5e-12)
+    assert not settling.fit_within(fit, 0.28, 67.5e-12)
+
+
+# SETTLED JUDGEMENT
+
+def decaying(start, final, factor, cycles):
+    return final + (start - final) * factor ** np.arange(cycles)
+
+
+def test_judged_reads_a_settled_record():
+    errors = decaying(150e-12, 3e-12, 0.7, 60)
+    figures = settling.judged(errors)
+    assert figures["settled"]
+    assert figures["final_error"] == pytest.approx(3e-12, abs=1e-15)
+    assert figures["lock_error_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["settle_cycle"] == 10     # 147 * 0.7^10 = 4.15 ps, the first within 5 ps
+    assert abs(figures["residual_drift_ps"]) < 1e-3
+
+
+def test_judged_sees_a_slow_tail_and_its_sign():
+    down = settling.judged(decaying(20e-12, 0.0, 0.97, 60))
+    up = settling.judged(decaying(-20e-12, 0.0, 0.97, 60))
+    assert not down["settled"] and not up["settled"]
+    assert down["residual_drift_ps"] < -0.1 < 0.1 < up["residual_drift_ps"]
+    assert down["lock_error_ps"] == pytest.approx(20 * 0.97 ** 40, rel=1e-6)
+
+
+def test_settled_needs_twenty_cycles_after_settling():
+    errors = np.zeros(40)
+    assert settling.settled(errors, 20, 0.0)
+    assert not settling.settled(errors, 21, 0.0)
+    assert not settling.settled(errors, None, 0.0)
+    assert not settling.settled(errors, 0, 0.11)
+    assert not settling.settled(errors, 0, -0.11)
+    with pytest.raises(MeasurementError):
+        settling.settled(errors, 0, math.nan)
+
+
+def test_judged_refuses_short_and_garbled_records():
+    with pytest.raises(MeasurementError):
+        settling.judged(np.zeros(12))
+    garbled = np.zeros(40)
+    garbled[30] = np.nan
+    with pytest.raises(MeasurementError):
+        settling.judged(garbled)
+
+
+def test_joined_counts_the_shared_comparison_once():
+    first = np.array([150e-12, 80e-12, 40e-12])
+    later = np.array([40e-12, 20e-12, 10e-12])
+    assert settling.joined(first, later) == pytest.approx([150e-12, 80e-12, 40e-12, 20e-12, 10e-12])
+    with pytest.raises(MeasurementError):
+        settling.joined(first, [40e-12])
+    with pytest.raises(MeasurementError):
+        settling.joined([], later)
