@@ -20,7 +20,9 @@ NEAR_TARGET = 10e-12         # settled error near enough its target to correct b
 FIRST_CYCLES = 60              # the slow mode settles within about 60 cycles
 MORE_CYCLES = 15               # each continuation when the first run has not settled
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
-TMAX = CORE_TMAX
+# The fitted blocks follow a step of 40 ps, but the stage-1 pull then missed the edges of the
+# pulse: at 40 ps the same parameters read beta 0.093 where 20 ps read 0.271.
+TMAX = 2 * CORE_TMAX
 
 # The whole core without its clk0 and clk90 buffers, which the fitted outbufs drive as ideal sources
 BODY = CORE.replace(session.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
@@ -104,19 +106,22 @@ def injection_corrected(parameters, fit, rounds):
     """Pull and neutral angle for the next pump-off run, from the rounds so far as (pull, neutral,
     beta, settled error).
 
-    The 5-cycle fit extrapolates over a response that is far from linear 100 ps from the neutral
-    point, so the settled error moved about twice as far as the neutral angle predicts. Once two
-    rounds differ in their neutral angle, the next one therefore comes from their secant, and before
-    that from half the predicted step. The pull is scaled by log(1 - beta) only when the settled error
+    A neutral angle later by one radian puts the crossing, and so fb, earlier by a radian of the
+    target period. The 5-cycle fit extrapolates over a response that is far from linear 100 ps from
+    the neutral point, so once two rounds differ in their neutral angle the next one comes from their
+    secant. A secant more than four times off that slope, or of the other sign, is taken as the
+    step's own scatter and not used. The pull is scaled by log(1 - beta) only when the settled error
     is near its target, because beta read far from it is low."""
     pull, neutral, beta, settled_error = rounds[-1]
     if not 0 < beta < 1:
         raise CalibrationError(f"beta {beta} is outside 0 to 1")
     new = {block: dict(values) for block, values in parameters.items()}
     miss = fit.settled_error - settled_error
-    slope = -2 / (2 * math.pi * F_TARGET)     # seconds of settled error a radian
-    if len(rounds) >= 2 and rounds[-2][1] != neutral and rounds[-2][3] != settled_error:
-        slope = (settled_error - rounds[-2][3]) / (neutral - rounds[-2][1])
+    slope = -1 / (2 * math.pi * F_TARGET)     # seconds of settled error a radian
+    if len(rounds) >= 2 and rounds[-2][1] != neutral:
+        secant = (settled_error - rounds[-2][3]) / (neutral - rounds[-2][1])
+        if 0.25 <= secant / slope <= 4:
+            slope = secant
     new["ring"]["neutral"] = neutral + miss / slope
     if abs(miss) <= NEAR_TARGET:
         new["ring"]["pull"] = pull * math.log(1 - fit.beta) / math.log(1 - beta)

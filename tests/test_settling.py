@@ -85,15 +85,15 @@ def test_free_run_correction_signs():
         settling.corrected(parameters, fit, 0.0, 2e-9)
 
 
-def test_injection_correction_first_round_moves_the_neutral_angle_half_way():
+def test_injection_correction_first_round_moves_the_neutral_angle():
     fit = make_fit()
     parameters = settling.first_parameters(fit, 1.8)
     pull = parameters["ring"]["pull"]
     early = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 20e-12)])
     late = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 100e-12)])
     radians = 2 * math.pi * F_TARGET * 1e-12
-    assert early["ring"]["neutral"] == pytest.approx(-25 * radians)
-    assert late["ring"]["neutral"] == pytest.approx(15 * radians)
+    assert early["ring"]["neutral"] == pytest.approx(-50 * radians)
+    assert late["ring"]["neutral"] == pytest.approx(30 * radians)
     assert early["ring"]["pull"] == late["ring"]["pull"] == pull     # beta read far from the target
     assert parameters["ring"]["neutral"] == 0.0
 
@@ -119,6 +119,18 @@ def test_injection_correction_takes_the_secant_of_two_rounds():
     assert settling.injection_corrected(parameters, fit, rounds)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
     swapped = [(pull, -0.2, 0.18, 85e-12), (pull, 0.0, 0.22, -5e-12)]
     assert settling.injection_corrected(parameters, fit, swapped)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
+
+
+def test_injection_correction_drops_a_secant_of_the_wrong_sign_or_size():
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = parameters["ring"]["pull"]
+    radians = 2 * math.pi * F_TARGET * 1e-12
+    wrong_sign = [(pull, 0.0, 0.27, 60e-12), (pull, -0.02, 0.27, 59e-12)]
+    too_flat = [(pull, 0.0, 0.27, 60e-12), (pull, -0.02, 0.27, 60.2e-12)]
+    for rounds in (wrong_sign, too_flat):
+        expected = rounds[-1][1] - (70e-12 - rounds[-1][3]) / 1e-12 * radians
+        assert settling.injection_corrected(parameters, fit, rounds)["ring"]["neutral"] == pytest.approx(expected)
 
 
 def test_fit_within_its_tolerances():

@@ -32,7 +32,11 @@ Bs16 s16 vss V = 2*v(c8)*v(s8)
 * The pulse turns the stage phase toward the stage-1 crossing shifted by the neutral angle, at a
 * rate of pull/2 sin(2 (phi - phi_neutral)), so that a pulse of width w removes 1 - exp(-pull w)
 * of a small error.
-Bon on vss V = 0.5*(1 + tanh((v(inj, vss) - inj_level)/0.05))
+* The switch's turn-on passes through a 10 ps lag on a large capacitor, whose charge error
+* forces short steps on the pulse edges, because the ring state's own charge is too small to.
+Bswitch switch vss V = 0.5*(1 + tanh((v(inj, vss) - inj_level)/0.05))
+Rlag switch on 1
+Clag on vss 10p
 Bturn turn vss V = 0.5*pull*v(on)*((v(c16)*v(c16) - v(s16)*v(s16))*cos(2*neutral) + 2*v(c16)*v(s16)*sin(2*neutral))
 
 * STAGE OUTPUTS, 45 DEGREES APART

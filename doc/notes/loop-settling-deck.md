@@ -1,0 +1,24 @@
+# Fitted settling deck of the loop bench
+
+The settling run (siclo/settling.py) runs the loop on the whole core's netlist with the ring, V-to-I, outbufs, div2 and divn swapped for behavioural blocks fitted at the corner (benches/behavioural/fitted_*.spice). Bias, pulsegen, PFD, both pumps and the drift sensor stay on transistors, and so does the reference path. The codes come from tie cells and the reference is placed against the first fb edge of a held-off run, as in the whole core.
+
+## What is fitted from what
+
+| Block | Model | Fitted from |
+|---|---|---|
+| vtoi | vbp carries the ring frequency, f_zero + K_vi (vi − vi_free) + K_vp (vp − vmid), with the input pair's gate load | the whole core's free-run frequency at vi_free, both gains of the oscillator deck, then f_zero corrected by the deck's own free run |
+| ring | quadrature state at 1/16 of the ring frequency, stage phase 16 times its angle, stage-1 pull during the pulse, vr held at the whole core's level | beta and settled error of the whole core's pump-off injected run, vr of its free run |
+| outbuf | stateless soft comparator | none |
+| div2, divn | fb from a window one ring period wide on the ring's state, then a lossless line | divider delay of the whole core's free run, corrected by the deck's own free run |
+
+The V-to-I is swapped as well, because the ring's frequency is fitted on vi and vp directly. A transistor V-to-I in front of a behavioural ring would count its gain twice, and with an unloaded vbp its output would sit at a rail. Its input capacitance and the load on its bias line are kept.
+
+The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(φ − φ_n)), so that both crossings of stage 1 attract as they do with the switch between p1 and n1. The pull and the neutral angle are corrected in rounds until the deck's own pump-off injected run, at the same code and from the same 100 ps early start as the whole core's, gives beta within 0.02 and the settled error within 2 ps. A neutral angle later by one radian should put fb earlier by a radian of the target period. The 5-cycle fit extrapolates over a response that is far from linear 100 ps away from the neutral point, so from the second round on we take the neutral angle from the secant of the last two rounds, unless that secant is of the wrong sign or more than four times off. The pull is corrected only once the settled error is within 10 ps of its target, because beta read farther away comes out low.
+
+## Why the blocks look as they do
+
+- The first deck kept the ring's state at 800 MHz and counted ring periods with XSPICE flip-flops. Trapezoidal integration slows an 800 MHz oscillator by 0.02 % at a 10 ps step (4 ps a reference cycle), and the bridges place edges only to a time step. The state now turns at 50 MHz, so that error is 256 times smaller, and fb takes its edge from the state.
+- divn reads the ring's state through global nodes (ring_c1, ring_s1, ring_c16, ring_s16), so the fitted ring, div2 and divn must always be swapped together.
+- Sharp outbuf edges on ideal sources set the step: with 4 ps edges on four clocks the deck took 150 time points a nanosecond and cost about as much as the whole core. Soft stateless clocks cut that to 27 points a nanosecond at a 40 ps step.
+- At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. The switch's turn-on now passes through a 10 ps lag on a 10 pF capacitor, whose charge error forces short steps on the pulse edges, and the deck runs at 20 ps.
+- Frequency and delay hardly depend on the step: the deck's free run read 45.87, 45.64 and 45.55 ps a cycle of drift and 852.9, 852.7 and 853.3 ps of divider delay at 40, 20 and 10 ps.
