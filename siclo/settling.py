@@ -20,9 +20,10 @@ NEAR_TARGET = 10e-12         # settled error near enough its target to correct b
 FIRST_CYCLES = 60              # the slow mode settles within about 60 cycles
 MORE_CYCLES = 15               # each continuation when the first run has not settled
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
-# The fitted blocks follow a step of 40 ps, but the stage-1 pull then missed the edges of the
-# pulse: at 40 ps the same parameters read beta 0.093 where 20 ps read 0.271.
-TMAX = 2 * CORE_TMAX
+# The fitted blocks alone would hold their timing at 40 ps, but the transistor pulse generator
+# does not: from the same parameters the pump-off injected run read beta 0.291 and a settled
+# error of 39.4 ps at 20 ps against 0.243 and 55.1 ps at 10 ps. The deck keeps the core's step.
+TMAX = CORE_TMAX
 
 # The whole core without its clk0 and clk90 buffers, which the fitted outbufs drive as ideal sources
 BODY = CORE.replace(session.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
