@@ -21,5 +21,18 @@ The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(
 - divn reads the ring's state through global nodes (ring_c1, ring_s1, ring_c16, ring_s16), so the fitted ring, div2 and divn must always be swapped together.
 - Sharp outbuf edges on ideal sources set the step: with 4 ps edges on four clocks the deck took 150 time points a nanosecond and cost about as much as the whole core. Soft stateless clocks cut that to 27 points a nanosecond at a 40 ps step.
 - At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. The switch's turn-on now passes through a 10 ps lag on a 10 pF capacitor, whose charge error forces short steps on the pulse edges. That did not save the 40 ps step (beta 0.145 and a settled error of 119 ps from the parameters that gave 0.282 and 33 ps at 20 ps before the lag).
-- The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. The deck therefore runs at the whole core's 10 ps step.
+- The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. A tighter charge tolerance (chgtol 1e-16) at 20 ps, which refines the step on every transistor edge, read 0.270 and 42.0 ps from the same parameters, still 13 ps from the 10 ps run. The deck therefore runs at the whole core's 10 ps step.
 - Frequency and delay hardly depend on the step: the deck's free run read 45.87, 45.64 and 45.55 ps a cycle of drift and 852.9, 852.7 and 853.3 ps of divider delay at 40, 20 and 10 ps.
+
+## Cost
+
+We compared the two decks at the 10 ps step with injection and pumps off, from the same start, by the difference between 15 ns and 35 ns runs (ngspice `rusage all`), so that netlist expansion and the start are left out. Both ran on the same machine in the same hour, which ran the whole core about three times slower than the 26 s a reference cycle of the architecture's CPU table.
+
+| Deck | Expansion (s) | Time points a ns | CPU a time point (ms) | CPU a reference cycle (s) |
+|---|---|---|---|---|
+| whole core | 42 to 45 | 101 | 42.7 | 86.0 |
+| fitted settling deck | 17 to 18 | 101 | 22.5 | 45.4 |
+
+The fitted deck is therefore only 1.9 times cheaper a reference cycle, not the five times that the CPU table assumes. Its 609 transistors (pulsegen 207, cp_int 147, PFD 100, cp_prop 86, drift 38, bias 27, and the drift clock's inverter) cost 22 ms a time point, and the step stays at 10 ps for the pulse generator's sake, so 60 cycles take about 14 minutes in the table's units against the 4 minutes budgeted. A coarser step needs a pulse generator that holds its timing at 20 to 40 ps, or the pulse generator fitted as well.
+
+The fit itself costs one free run (127 ns) and two to four pump-off injected runs (50 ns search and 145 ns each), about 8 to 20 minutes at the machine speed above.
