@@ -23,6 +23,7 @@ The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(
 - At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. The switch's turn-on now passes through a 10 ps lag on a 10 pF capacitor, whose charge error forces short steps on the pulse edges. That did not save the 40 ps step (beta 0.145 and a settled error of 119 ps from the parameters that gave 0.282 and 33 ps at 20 ps before the lag).
 - The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. A tighter charge tolerance (chgtol 1e-16) at 20 ps, which refines the step on every transistor edge, read 0.270 and 42.0 ps from the same parameters, still 13 ps from the 10 ps run. The deck therefore runs at the whole core's 10 ps step.
 - Frequency and delay hardly depend on the step: the deck's free run read 45.87, 45.64 and 45.55 ps a cycle of drift and 852.9, 852.7 and 853.3 ps of divider delay at 40, 20 and 10 ps.
+- At half the step (5 ps) the pump-off injected run of the fitted tt deck read beta 0.268 and a settled error of 40.7 ps against 0.263 and 41.7 ps at 10 ps, and its cycles moved by at most 1.4 ps (the first comparison) and 1.1 ps after it. That run was the deck of the last fit round rerun by hand with ngspice at tmax 5 ps.
 
 ## Cost
 
