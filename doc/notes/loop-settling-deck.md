@@ -37,3 +37,21 @@ We compared the two decks at the 10 ps step with injection and pumps off, from t
 The fitted deck is therefore only 1.9 times cheaper a reference cycle, not the five times that the CPU table assumes. Its 609 transistors (pulsegen 207, cp_int 147, PFD 100, cp_prop 86, drift 38, bias 27, and the drift clock's inverter) cost 22 ms a time point, and the step stays at 10 ps for the pulse generator's sake, so 60 cycles take about 14 minutes in the table's units against the 4 minutes budgeted. A coarser step needs a pulse generator that holds its timing at 20 to 40 ps, or the pulse generator fitted as well.
 
 The fit itself costs one free run (127 ns) and two to four pump-off injected runs (50 ns search and 145 ns each), about 8 to 20 minutes at the machine speed above.
+
+## Settling run at tt
+
+The presets came from the loop bench's own functions at tt (band 3, vi_free 1.1045 V, f_free 801.29 MHz, K_V 427.8 MHz/V on vi and 426.1 MHz/V on vp, beta 0.270 and settled error 40.7 ps at code 8, divider delay 893.3 ps, vr 0.9587 V, replica 1760.7 ps, calibrated code 6, vi preset 1.1014 V), read by a script outside the tree that then called `settling_run` with a 150 ps start error and at most 40 cycles, at the 10 ps step, on the working tree of commit b67130f. The fit started from pull 1.628 and neutral −0.135 rad, taken from earlier trial rounds, and met its tolerances in the third round.
+
+| Figure | Value |
+|---|---|
+| fit rounds (pull, neutral rad, beta, settled error ps) | 1.628, −0.135, 0.243, 55.1; 1.628, −0.063, 0.260, 36.2; 1.701, −0.080, 0.263, 41.7 |
+| first comparison | 77.4 ps (the first pulse and pump cycle took 73 ps of the 150 ps before fb arrived) |
+| lock_error_ps | 26.51 |
+| residual_drift_ps | 0.371 |
+| settle_cycle | 22 (within 5 ps of the mean of the last 16 cycles) |
+| final error | 24.1 ps, still rising |
+| settled | no, after 40 cycles |
+| vi and vp at the end | 1.10060 V and 1.07118 V |
+| CPU | 16.5 min of fit, 30.8 min of run (46.2 s a reference cycle, 22.1 ms a time point over 83485 points) |
+
+The run is not settled, so 26.5 ps is not the loop's figure. The error fell to 6.8 ps at cycle 8 and then rose by 0.4 to 1 ps a cycle. vi rose by 0.36 mV while fb was 60 to 90 ps late and then fell steadily, 0.83 mV below the preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore comes to rest with fb well over 26 ps late in this deck, where the sensor deck puts the pump's zero at −2.6 ps. We have not found out whether the whole core does the same (its 32-cycle runs also drifted by 0.3 to 0.6 ps a cycle at their end) or whether the fitted deck moves the pump's zero, for instance through fb's edge or the vp ripple seen by the fitted ring. That must be settled before the settling run's figures are used. ss and ff were not run.
