@@ -40,12 +40,12 @@ The fit itself costs one free run (127 ns) and two to four pump-off injected run
 
 ## Settling run at tt
 
-The presets came from the loop bench's own functions at tt (band 3, vi_free 1.1045 V, f_free 801.29 MHz, K_V 427.8 MHz/V on vi and 426.1 MHz/V on vp, beta 0.270 and settled error 40.7 ps at code 8, divider delay 893.3 ps, vr 0.9587 V, replica 1760.7 ps, calibrated code 6, vi preset 1.1014 V), read by a script outside the tree that then called `settling_run` with a 150 ps start error and at most 40 cycles, at the 10 ps step, on the working tree of commit b67130f. The fit started from pull 1.628 and neutral −0.135 rad, taken from earlier trial rounds, and met its tolerances in the third round.
+The presets came from the loop bench's own functions at tt (band 3, vi_free 1.1045 V, f_free 801.29 MHz, K_V 427.8 MHz/V on vi and 426.1 MHz/V on vp, beta 0.270 and settled error 40.7 ps at code 8, divider delay 893.3 ps, vr 0.9587 V, replica 1760.7 ps, calibrated code 6, vi preset 1.1014 V), read by a script outside the tree that then called `settling_run` with a 150 ps start error and at most 40 cycles, at the 10 ps step (commit f818c8e at a step scale of 0.5, which is the deck of commit b67130f). The fit started from pull 1.628 and neutral −0.135 rad, taken from earlier trial rounds, and met its tolerances in the third round.
 
 | Figure | Value |
 |---|---|
 | fit rounds (pull, neutral rad, beta, settled error ps) | 1.628, −0.135, 0.243, 55.1; 1.628, −0.063, 0.260, 36.2; 1.701, −0.080, 0.263, 41.7 |
-| first comparison | 77.4 ps (the first pulse and pump cycle took 73 ps of the 150 ps before fb arrived) |
+| first comparison | 77.4 ps against the 150 ps placed by the held-off search |
 | lock_error_ps | 26.51 |
 | residual_drift_ps | 0.371 |
 | settle_cycle | 22 (within 5 ps of the mean of the last 16 cycles) |
