@@ -94,23 +94,26 @@ def decibels(ssb):
 # LOOP SHAPING
 
 def transfers(parameters, mode, frequencies, end=0):
-    """Transfers at the reference rate to the output's timing from: the free-running ring's
-    timing (ring), the pulse's timing (pulse) and ref_pfd's timing (reference)."""
+    """Transfers to the output's timing from: the free-running ring's timing (ring), the pulse's
+    timing (pulse) and ref_pfd's timing (reference).
+
+    The loop acts once a reference cycle, but every output edge counts. The edge j ring periods
+    after a comparison carries that comparison's error plus what the free ring has run since, so
+    ring noise reaches it through H + exp(j w j T_out) - 1, and ring is the rms of that over the
+    N edges of the cycle. The others hold from one comparison to the next."""
     matrix = model.cycle_matrix(parameters, mode, end)
     keep = 1 - (parameters.beta if mode == "inject" else 0.0)
     pumps = matrix[:, 0] - np.array([keep, 0.0, 0.0])
-    inputs = {"ring": np.array([keep, 0.0, 0.0]),
-              "pulse": np.array([1 - keep, 0.0, 0.0]),
-              "reference": -pumps}
-    z = np.exp(2j * np.pi * np.asarray(frequencies) * parameters.t_reference)
-    found = {name: np.empty(z.size, dtype=complex) for name in inputs}
-    identity = np.eye(3)
-    for index, point in enumerate(z):
-        inverse = np.linalg.inv(point * identity - matrix)
-        for name, column in inputs.items():
-            found[name][index] = (inverse @ column)[0]
-    found["ring"] *= 1 - 1 / z      # the ring's input is its timing's change over a cycle
-    return found
+    inputs = np.stack([np.array([keep, 0.0, 0.0]), np.array([1 - keep, 0.0, 0.0]), -pumps], axis=1)
+    frequencies = np.asarray(frequencies, dtype=float)
+    omega = 2 * np.pi * frequencies
+    z = np.exp(1j * omega * parameters.t_reference)
+    solved = np.linalg.solve(z[:, None, None] * np.eye(3) - matrix, np.broadcast_to(inputs, (z.size, 3, 3)))
+    comparison = solved[:, 0, 0] * (z - 1)     # the ring's input is its timing's change over the cycle ahead
+    edges = np.arange(parameters.ratio) / parameters.f_target
+    every = comparison[:, None] + np.exp(1j * omega[:, None] * edges) - 1
+    return {"ring": np.sqrt(np.mean(abs(every) ** 2, axis=1)), "ring_comparison": comparison,
+            "pulse": solved[:, 0, 1], "reference": solved[:, 0, 2]}
 
 
 def control_to_timing(parameters, frequencies, density_v, gain_hz_per_v):

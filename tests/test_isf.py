@@ -24,6 +24,15 @@ def test_lower_edge_at_100_khz_gives_1422_8_fs():
     assert noise.jitter_rms(FREQUENCIES, EXAMPLE_C, CARRIER, (100e3, 100e6)) == pytest.approx(1422.8e-15, abs=0.2e-15)
 
 
+def test_ssb_to_timing_keeps_the_factor_2():
+    # sigma_t^2 is the integral of 2 L / (2 pi f_out)^2, so Example C's timing density gives 447.9 fs
+    # over 1 to 100 MHz and would give 316.7 fs without the 2
+    timing = noise.ssb_to_timing(EXAMPLE_C, CARRIER)
+    sigma = np.sqrt(noise.integrate(FREQUENCIES, timing, (1e6, 100e6)))
+    assert sigma == pytest.approx(447.9e-15, abs=0.1e-15)
+    assert np.allclose(noise.timing_to_ssb(timing, CARRIER), EXAMPLE_C, rtol=1e-12, atol=0)
+
+
 def test_ideal_divide_by_2_keeps_time_and_halves_phase():
     # Common Mistakes Showroom, item 11: 22.5 fs at 5 GHz stays 22.5 fs at 2.5 GHz
     ssb = EXAMPLE_C * (22.5 / 447.9) ** 2
@@ -67,7 +76,7 @@ def test_white_noise_level_of_eq_21():
     # L = Gamma_rms^2 i^2 / (2 q_max^2 w^2): Gamma = sin gives Gamma_rms^2 = 1/2
     phases = np.arange(64) * 2 * np.pi / 64
     ssb = isf.ring_phase_noise([1e6], phases, np.sin(phases), 2e-13, np.full(64, 4e-24), np.zeros(64))
-    assert ssb[0] == pytest.approx(0.5 * 4e-24 / (2 * 4e-26 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert ssb[0] == pytest.approx(0.5 * 4e-24 / (2 * 4e-26 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def lc_crossings(theta, omega, count=6):
@@ -121,7 +130,7 @@ def test_white_fm_period_jitter_known_answer():
     frequencies = np.logspace(0, 13, 6001)
     h, carrier = 100.0, 1e9
     found = noise.accumulated_jitter(frequencies, h / frequencies ** 2, carrier, [1])[0]
-    assert found == pytest.approx(np.sqrt(h / carrier) / carrier, rel=0.01)
+    assert found == pytest.approx(np.sqrt(h / carrier) / carrier, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("frequencies, density", [

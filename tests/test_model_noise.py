@@ -70,3 +70,32 @@ def test_corner_header(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(noise.NoiseError):
         noise.corner_header("tt", tmp_path)
+
+
+def edge_level_jitter(beta, ratio, sigma, cycles=60000, seed=7):
+    """rms timing error over every edge of a ring with white FM, corrected by a pulse alone."""
+    rng = np.random.default_rng(seed)
+    steps = rng.normal(0.0, sigma, (cycles, ratio))
+    last = 0.0
+    squares = 0.0
+    for row in steps:
+        # The pulse lands on the cycle's first edge and removes beta of the error there
+        first = (1 - beta) * (last + row[0])
+        walk = first + np.cumsum(row[1:])
+        squares += first ** 2 + np.sum(walk ** 2)
+        last = walk[-1]
+    return np.sqrt(squares / (cycles * ratio))
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.4])
+def test_injected_jitter_counts_every_edge(beta):
+    # White FM of sigma per ring period is a one-sided timing density sigma^2 f_out / (2 pi^2 f^2)
+    quiet = replace(PLAN, i_int=1e-18, i_prop=1e-18, beta=beta)
+    sigma = 100e-15
+    f_out = quiet.f_target
+    frequencies = np.logspace(3, np.log10(20 * f_out), 60000)
+    timing = sigma ** 2 * f_out / (2 * np.pi ** 2 * frequencies ** 2)
+    shaped = noise.output_noise(quiet, "inject", frequencies, {"ring": ("ring", timing)})["ring"]
+    found = noise.jitter_rms(frequencies, shaped, f_out, (frequencies[0], frequencies[-1]))
+    expected = edge_level_jitter(beta, quiet.ratio, sigma)
+    assert found == pytest.approx(expected, rel=0.04, abs=0)
