@@ -16,6 +16,7 @@ from siclo.isf import IsfError
 from siclo.measure import MeasurementError
 from siclo.model import ModelError
 from siclo.noise import NoiseError
+from siclo.presets import CalibrationError
 from siclo.waveform import WaveformError
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -67,28 +68,29 @@ def main():
 
     bands = bench.isf_bench.band_frequencies(corner)
     wanted = sorted({int(np.argmin(abs(bands - ratio * bench.F_REFERENCE))) for ratio in bench.RATIOS})
-    band_gains, vmid = bench.gains(corner, wanted)
+    band_gains, vmid, _ = bench.gains(corner, wanted)
     pumps_found = bench.pumps(corner)
+    measured = bench.injection(corner, bands, band_gains)
     top = int(np.argmin(abs(bands - 800e6)))
     inputs = bench.noise_inputs(corner, top, vmid, bands[top])
+    middle = pumps_found[bench.PUMP_OFFSETS.index(0.0)]
+    ends = (pumps_found[bench.PUMP_OFFSETS.index(-bench.WINDOW)], pumps_found[bench.PUMP_OFFSETS.index(bench.WINDOW)])
 
     print(f"Random jitter estimate, {arguments.mode} mode, corner {arguments.corner}, "
-          f"band {noise.BAND[0] / 1e3:.0f} kHz to {noise.BAND[1] / 1e6:.0f} MHz")
+          f"band {noise.BAND[0] / 1e3:.0f} kHz to {noise.BAND[1] / 1e6:.0f} MHz, every output edge")
     print(f"Convention: {noise.CONVENTION}")
     print("These are estimates from the ring's ISF and .noise densities shaped by the loop model; "
           "ngspice has no periodic noise analysis.")
-    print(f"ISF of p1: DC {inputs['gamma_dc']:.4f}, rms {inputs['gamma_rms']:.4f}; beta {bench.BETA} "
-          "(low end of its range); pulse and replica paths not included")
+    print(f"ISF of p1: DC {inputs['gamma_dc']:.4f}, rms {inputs['gamma_rms']:.4f}; beta {measured['beta']:.3f} "
+          "measured at this corner; pulse and replica paths not included")
     print("| N | window end | source | jitter (ps rms) |")
     print("|---|---|---|---|")
     worst = 0.0
     for ratio in bench.RATIOS:
-        parameters, band = bench.parameters_for(ratio, bands, band_gains, pumps_found, vmid)
-        ring_timing = noise.ssb_to_timing(inputs["ring_ssb"], inputs["f_ring"])
+        parameters, band = bench.parameters_for(ratio, bands, band_gains, middle, vmid, measured)
         for end, side in ((0, "low"), (1, "high")):
-            vtoi_timing = noise.control_to_timing(parameters, bench.NOISE_GRID, inputs["vtoi"], parameters.kv_vi[end])
-            prop_timing = noise.control_to_timing(parameters, bench.NOISE_GRID, inputs["prop"], parameters.kv_vp[end])
-            total, each, shaped = bench.jitter(parameters, arguments.mode, end, ring_timing, vtoi_timing, prop_timing)
+            local = bench.at_end(parameters, ends[end])
+            total, each, shaped = bench.estimates(local, arguments.mode, end, inputs)
             for name, value in each.items():
                 print(f"| {ratio} | {side} | {name} | {value * 1e12:.3f} |")
             print(f"| {ratio} | {side} | total | {total * 1e12:.3f} |")
@@ -104,6 +106,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, WaveformError, MeasurementError, IsfError, NoiseError, ModelError) as error:
+    except (ngspice.SimulationError, WaveformError, MeasurementError, IsfError, NoiseError, ModelError,
+            CalibrationError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         sys.exit(1)

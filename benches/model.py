@@ -11,84 +11,104 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import isf, measure, model, ngspice, noise, registers
+from siclo import isf, measure, model, ngspice, noise, pulse, registers, session
 from siclo.isf import IsfError
 from siclo.measure import MeasurementError
 from siclo.model import LoopParameters, ModelError
 from siclo.noise import NoiseError
+from siclo.presets import CalibrationError
 from siclo.waveform import WaveformError
 
 _spec = importlib.util.spec_from_file_location("isf_bench", ROOT / "benches" / "isf.py")
 isf_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(isf_bench)
+_spec = importlib.util.spec_from_file_location("pulse_bench", ROOT / "benches" / "pulse.py")
+pulse_bench_module = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pulse_bench_module)
 
 F_REFERENCE = 50e6
 RATIOS = (12, 14, 16)
 WINDOW = 0.25               # half width of the control window, V
 GAIN_STEP = 0.05
-SEGMENT = 15e-9
-MEASURED = 7e-9             # the end of each segment that is measured
+GAIN_STOP = 14e-9
+MEASURED = 8e-9             # the end of each point's run that is read
 ICP_I, ICP_P = registers.pump_codes()
 TEST_CURRENT = 10e-6
-# The pulse bench measures beta; the model takes the low end of the range that it must hold,
-# where the pulse removes the least of the ring's noise.
-BETA = 0.25
-ALIGNING_CODES = (4.5, 11.5)
+PUMP_OFFSETS = (-WINDOW, 0.0, WINDOW)
+SWEEP_PULSES = 9            # enough to find the neutral point that the small steps then walk through
+TRIM_CODES = (0, 4, 8, 12, 15)   # the pulse bench reads every code; its steps differ by about 10 %
 NOISE_GRID = np.logspace(np.log10(noise.BAND[0]), np.log10(noise.BAND[1]), 200)
 
 
 # GAINS
 
-def gain_segments():
-    """(vi offset, vp offset) of each segment for one band."""
-    return [(-WINDOW, 0.0), (-WINDOW + GAIN_STEP, 0.0), (WINDOW - GAIN_STEP, 0.0), (WINDOW, 0.0),
-            (-WINDOW, GAIN_STEP), (WINDOW, GAIN_STEP)]
+def gain_points():
+    """(vi offset, vp offset) of each point for one band."""
+    return [(-WINDOW, 0.0), (-WINDOW + GAIN_STEP, 0.0), (-WINDOW, GAIN_STEP),
+            (WINDOW - GAIN_STEP, 0.0), (WINDOW, 0.0), (WINDOW, GAIN_STEP)]
 
 
-def pwl(levels, segment=SEGMENT):
-    points = ["0 0"]
-    for index, level in enumerate(levels):
-        start = index * segment
-        points += [f"{start + 200e-12:.6e} {level:.6f}", f"{start + segment:.6e} {level:.6f}"]
-    return f"pwl({' '.join(points)})"
+def settling(time, values, rising, start, stop):
+    """Frequency from start to stop, the change of frequency from its first half to its second as a
+    fraction of it, and the change of vbp's mean between the same halves."""
+    def window(begin, end):
+        inside = (time >= begin) & (time <= end)
+        mean = np.trapezoid(values[inside], time[inside]) / np.ptp(time[inside])
+        return measure.frequency(rising[(rising > begin) & (rising < end)]), float(mean)
+    middle = 0.5 * (start + stop)
+    whole, _ = window(start, stop)
+    first, vbp_first = window(start, middle)
+    second, vbp_second = window(middle, stop)
+    return whole, (second - first) / whole, vbp_second - vbp_first
 
 
 def gains(corner, bands):
-    """K_V on vi and on vp at both ends of the window, in each of the given bands."""
-    segments = gain_segments()
-    plan = [(band, offsets) for band in bands for offsets in segments]
-    vi_levels = [offsets[0] for _, offsets in plan]
-    vp_levels = [offsets[1] for _, offsets in plan]
-    codes = [[corner.vdd * (band >> bit & 1) for band, _ in plan] for bit in range(3)]
+    """K_V on vi and on vp at both ends of the window, in each of the given bands, and the largest
+    change of frequency and of vbp between the two halves of any point's read window.
+
+    Every point is a transient of its own from its own operating point, so that vbp and the
+    V-to-I's filtered gates start settled. Read after a step of vi instead, the frequency still
+    moved by 300 to 1000 ppm 20 ns after a 0.5 V step at tt, and at ss a gain read 8 ns after the
+    step moved the phase margin by 4 degrees."""
+    points = [(band, offsets) for band in bands for offsets in gain_points()]
     body = isf_bench.RING.replace("xvtoi vdd 0 vmid vmid vmid ibn_vtoi vbp vtoi",
                                   "xvtoi vdd 0 vi vp vmid ibn_vtoi vbp vtoi")
     # vi and vp are driven from ground at the operating point's vmid, so that no source floats on vmid
     body += "\n".join([".param vmid_op=0.9",
-                       "vvi vi_base 0 dc {vmid_op}", f"vvi_step vi vi_base {pwl(vi_levels)}",
-                       "vvp vp_base 0 dc {vmid_op}", f"vvp_step vp vp_base {pwl(vp_levels)}"]
-                      + [f"vband{bit} band{bit} 0 {pwl(codes[bit])}" for bit in range(3)])
+                       "vvi vi_base 0 dc {vmid_op}", "vvi_step vi vi_base dc 0",
+                       "vvp vp_base 0 dc {vmid_op}", "vvp_step vp vp_base dc 0"]
+                      + [f"vband{bit} band{bit} 0 dc 0" for bit in range(3)])
     body += "\n" + isf_bench.ring_start(corner.vdd)
-    stop = len(plan) * SEGMENT
+    outputs = ["v(p1)", "v(n1)", "v(vbp)"]
     control = ["op", "let vmid_op = v(vmid)", "echo result vmid $&vmid_op", "alterparam vmid_op = $&vmid_op",
-               "reset", f"tran 10p {stop:.4e} 0 10p", "wrdata gains.txt v(p1) v(n1)"]
-    waves = ngspice.run(corner.deck("gains", body, control), "gains", corner.folder,
-                        {"gains": (["v(p1)", "v(n1)"], stop)})["gains"]
-    rising = measure.crossings(waves["time"], waves["v(p1)"] - waves["v(n1)"], 0.0, "rise")
-    frequencies = []
-    for index in range(len(plan)):
-        end = (index + 1) * SEGMENT
-        frequencies.append(measure.frequency(rising[(rising > end - MEASURED) & (rising < end)]))
+               "reset"]
+    records = {}
+    for index, (band, (vi_offset, vp_offset)) in enumerate(points):
+        control += [f"alter vvi_step dc = {vi_offset}", f"alter vvp_step dc = {vp_offset}"]
+        control += [f"alter vband{bit} dc = {corner.vdd * (band >> bit & 1)}" for bit in range(3)]
+        control += [f"tran 10p {GAIN_STOP:.4e} 0 10p", f"wrdata gains{index}.txt {' '.join(outputs)}"]
+        records[f"gains{index}"] = (outputs, GAIN_STOP)
+    waves = ngspice.run(corner.deck("gains", body, control), "gains", corner.folder, records)
+    frequencies, drift, vbp_drift = [], [], []
+    for index in range(len(points)):
+        wave = waves[f"gains{index}"]
+        rising = measure.crossings(wave["time"], wave["v(p1)"] - wave["v(n1)"], 0.0, "rise")
+        whole, change, vbp_change = settling(wave["time"], wave["v(vbp)"], rising, GAIN_STOP - MEASURED, GAIN_STOP)
+        frequencies.append(whole)
+        drift.append(abs(change))
+        vbp_drift.append(abs(vbp_change))
     vmid = log_results(corner.folder / "gains.log")["vmid"]
 
     found = {}
+    size = len(gain_points())
     for position, band in enumerate(bands):
-        f = frequencies[position * len(segments):(position + 1) * len(segments)]
-        found[band] = {"kv_vi": ((f[1] - f[0]) / GAIN_STEP, (f[3] - f[2]) / GAIN_STEP),
-                       "kv_vp": ((f[4] - f[0]) / GAIN_STEP, (f[5] - f[3]) / GAIN_STEP),
-                       "f_low": f[0], "f_high": f[3]}
+        f = frequencies[position * size:(position + 1) * size]
+        found[band] = {"kv_vi": ((f[1] - f[0]) / GAIN_STEP, (f[4] - f[3]) / GAIN_STEP),
+                       "kv_vp": ((f[2] - f[0]) / GAIN_STEP, (f[5] - f[4]) / GAIN_STEP),
+                       "f_low": f[0], "f_high": f[4]}
         if min(found[band]["kv_vi"] + found[band]["kv_vp"]) <= 0:
             raise ModelError(f"band {band}: the ring does not speed up with vi and vp ({f})")
-    return found, vmid
+    return found, vmid, {"frequency": max(drift), "vbp": max(vbp_drift)}
 
 
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
@@ -120,7 +140,8 @@ vcp_en cp_en 0 dc {vdd}
 vinj_en inj_en 0 dc 0
 xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
 xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en vmid ibn_cpp vp cp_prop
-evi vi_held 0 vmid 0 1
+evi vi_held vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
 vmeasure vi_held vi dc 0
 csense sense 0 0.25p
 itest 0 vp dc 0
@@ -134,44 +155,62 @@ def code_pins(code):
 
 
 def pumps(corner):
-    """Integral pump current with boost off and on, R_P I_P and R_P, at the reset codes."""
+    """Integral pump current with boost off and on, R_P I_P and R_P, at the reset codes, with vi held
+    at each of PUMP_OFFSETS from vmid."""
     vdd = corner.vdd
     body = PUMPS.replace("{icp_i}", code_pins(ICP_I)).replace("{icp_p}", code_pins(ICP_P))
     states = {"up": {"vup": vdd, "vupb": 0, "vdn": 0, "vdnb": vdd},
               "dn": {"vup": 0, "vupb": vdd, "vdn": vdd, "vdnb": 0}}
+    rest = {"vup": 0, "vupb": vdd, "vdn": 0, "vdnb": vdd}
     control = []
-    for name, levels in states.items():
-        for boost in (0, 1):
-            control += [f"alter {source} dc = {level}" for source, level in levels.items()]
-            control += [f"alter vinj_en dc = {vdd * boost}", "op",
-                        "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
-                        f"echo result {name}{boost}_i $&current", f"echo result {name}{boost}_vp $&prop"]
-    control += [f"alter {source} dc = {level}" for source, level in
-                {"vup": 0, "vupb": vdd, "vdn": 0, "vdnb": vdd}.items()]
-    control += ["op", "let rest = v(vp) - v(vmid)", "echo result rest_vp $&rest",
-                f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
-                "echo result test_vp $&tested"]
+    for point, offset in enumerate(PUMP_OFFSETS):
+        control += [f"alter vvi_offset dc = {offset}", f"alter itest dc = 0"]
+        for name, levels in states.items():
+            for boost in (0, 1):
+                control += [f"alter {source} dc = {level}" for source, level in levels.items()]
+                control += [f"alter vinj_en dc = {vdd * boost}", "op",
+                            "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
+                            f"echo result {name}{boost}_i_{point} $&current",
+                            f"echo result {name}{boost}_vp_{point} $&prop"]
+        control += [f"alter {source} dc = {level}" for source, level in rest.items()]
+        control += ["alter vinj_en dc = 0", "op", "let rest = v(vp) - v(vmid)", f"echo result rest_vp_{point} $&rest",
+                    f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
+                    f"echo result test_vp_{point} $&tested"]
     ngspice.run(corner.deck("pumps", body, control), "pumps", corner.folder, {})
     found = log_results(corner.folder / "pumps.log")
-    needed = [f"{state}{boost}_{kind}" for state in states for boost in (0, 1) for kind in ("i", "vp")]
-    missing = [name for name in needed + ["rest_vp", "test_vp"] if name not in found]
-    if missing:
-        raise ModelError(f"pumps: no result for {missing}")
 
-    # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
-    i_int = 0.5 * (-found["up0_i"] + found["dn0_i"])
-    boosted = 0.5 * (-found["up1_i"] + found["dn1_i"])
-    r_p = (found["test_vp"] - found["rest_vp"]) / TEST_CURRENT
-    rp_ip = 0.5 * (found["up0_vp"] - found["dn0_vp"])
-    if i_int <= 0 or boosted <= 0 or r_p <= 0 or rp_ip <= 0:
-        raise ModelError(f"pumps: wrong sign or no current ({found})")
-    return {"i_int": i_int, "boost": boosted / i_int, "r_p": r_p, "rp_ip": rp_ip, "i_prop": rp_ip / r_p}
+    measured = []
+    for point, offset in enumerate(PUMP_OFFSETS):
+        needed = [f"{state}{boost}_{kind}_{point}" for state in states for boost in (0, 1) for kind in ("i", "vp")]
+        missing = [name for name in needed + [f"rest_vp_{point}", f"test_vp_{point}"] if name not in found]
+        if missing:
+            raise ModelError(f"pumps: no result for {missing}")
+        value = {name: found[f"{name}_{point}"] for name in ("up0_i", "dn0_i", "up1_i", "dn1_i", "up0_vp", "dn0_vp",
+                                                              "rest_vp", "test_vp")}
+        # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
+        i_int = 0.5 * (-value["up0_i"] + value["dn0_i"])
+        boosted = 0.5 * (-value["up1_i"] + value["dn1_i"])
+        r_p = (value["test_vp"] - value["rest_vp"]) / TEST_CURRENT
+        rp_ip = 0.5 * (value["up0_vp"] - value["dn0_vp"])
+        if i_int <= 0 or boosted <= 0 or r_p <= 0 or rp_ip <= 0:
+            raise ModelError(f"pumps at vi {offset:+.2f} V: wrong sign or no current ({value})")
+        measured.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p, "rp_ip": rp_ip,
+                         "i_prop": rp_ip / r_p})
+    return measured
 
 
 # CONTROL NOISE
 
+MIRROR = re.compile(r"^onoise[._]m\.xring\.x(pbase|punit\d|npass\d|ppass\d|poff\d)\.m[a-z0-9_]+$")
+
+
 def control_noise(corner, band, vmid):
-    """Input-referred noise of bias, V-to-I and band mirror at vi, and the proportional filter's noise at vp."""
+    """Input-referred noise at vi of bias and V-to-I, and of the band mirror's own devices, and the
+    proportional filter's noise at vp.
+
+    The mirror's drain noise and the V-to-I's output both reach the ring as current into vr, through
+    the same impedance, so the mirror's devices' share of the noise at vr, divided by the gain from vi
+    to vr, is their noise referred to vi whatever the ring's load at its operating point."""
     ring = isf_bench.RING.replace("xvtoi vdd 0 vmid vmid vmid ibn_vtoi vbp vtoi",
                                   "xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi")
     ring = "\n".join(line for line in ring.splitlines() if not line.startswith("xcpp "))
@@ -179,32 +218,98 @@ def control_noise(corner, band, vmid):
         f"vin vi 0 dc {vmid:.6f} ac 1",
         f"xcp_prop vdd 0 zero one zero one {code_pins(ICP_P)} one vmid ibn_cpp vp cp_prop"])
     control = ["noise v(vbp) vin dec 10 1e3 1e8", "setplot noise1", "wrdata vtoi_noise.txt inoise_spectrum",
-               "noise v(vp) vin dec 10 1e3 1e8", "setplot noise3", "wrdata prop_noise.txt onoise_spectrum"]
+               "noise v(vp) vin dec 10 1e3 1e8", "setplot noise3", "wrdata prop_noise.txt onoise_spectrum",
+               "noise v(vr) vin dec 10 1e3 1e8 1", "setplot noise5", "wrdata mirror_noise.txt all"]
     ngspice.run(corner.deck("control noise", body, control), "control_noise", corner.folder, {})
     frequencies, vtoi = noise.read_spectrum(corner.folder / "vtoi_noise.txt", "inoise_spectrum")
     check, prop = noise.read_spectrum(corner.folder / "prop_noise.txt", "onoise_spectrum")
     if not np.allclose(frequencies, check):
         raise NoiseError("the two control-noise runs have different frequencies")
-    return frequencies, vtoi ** 2, prop ** 2
+    mirror_frequencies, columns = noise.read_columns(corner.folder / "mirror_noise.txt")
+    if not np.allclose(frequencies, mirror_frequencies):
+        raise NoiseError("the mirror's noise run has other frequencies than the control-noise runs")
+    devices = sorted(name for name in columns if MIRROR.match(name))
+    if not any(".xring.xpbase." in name for name in devices):
+        raise NoiseError("the mirror's noise run names no device of the band mirror")
+    mirror = noise.referred(columns, devices)
+    return frequencies, vtoi ** 2, prop ** 2, mirror, devices
+
+
+# INJECTION
+
+def pulse_bench(corner):
+    """A bench of every block for the pulse bench's decks, on this corner's header."""
+    leaf_path = os.environ.get("SIGNOFF_NETLIST")
+    if leaf_path:
+        leaf = Path(leaf_path).read_text()
+    else:
+        leaf = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in session.BLOCKS)
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not kit.is_file():
+        raise ModelError(f"the kit's cell netlist is missing ({kit})")
+    netlist = corner.folder / "blocks.spice"
+    netlist.write_text(ngspice.compose_netlist(leaf, {}, kit.read_text(), session.KIT_CELLS))
+    core = corner.folder / "siclo_core.spice"
+    core.write_text((ROOT / "circuits" / "siclo_core.spice").read_text())
+    return session.Bench(corner.folder, corner.header, netlist, corner.vdd, core=core)
+
+
+def operating_point(ratio, bands, band_gains):
+    """Band that band search keeps for a ratio, and the vi offset that runs it at N f_ref."""
+    target = ratio * F_REFERENCE
+    band = int(np.argmin(abs(bands - target)))
+    measured = band_gains[band]
+    curve = pulse.tuning_curve([-WINDOW, 0.0, WINDOW], [measured["f_low"], bands[band], measured["f_high"]])
+    offset = pulse.offset_for(curve, bands[band], target, pulse_bench_module.REACH)
+    if offset is None:
+        raise ModelError(f"band {band} does not reach {target / 1e6:.0f} MHz within the pumps' swing")
+    return band, offset
+
+
+def injection(corner, bands, band_gains):
+    """beta and the neutral point from the pulse bench's sweep at 800 MHz, and the aligning code of
+    each ratio with the ring at N f_ref in the band that band search keeps, as the pulse bench
+    measures them."""
+    bench = pulse_bench(corner)
+    centres, _ = pulse_bench_module.trim_centres(bench, TRIM_CODES)
+    chosen = []
+    for ratio in RATIOS:
+        band, offset = operating_point(ratio, bands, band_gains)
+        chosen.append((ratio, band, offset, offset))
+    sweep_band, sweep_offset = chosen[RATIOS.index(16)][1:3]
+    sweep, rows = pulse_bench_module.alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse",
+                                               sweep_pulses=SWEEP_PULSES, codes=TRIM_CODES)
+    step = (centres[-1] - centres[0]) / (TRIM_CODES[-1] - TRIM_CODES[0])
+    return {"beta": sweep["beta"], "neutral": sweep["neutral"], "sweep": sweep, "sweep_band": sweep_band,
+            "sweep_offset": sweep_offset, "rows": rows, "trim_step": float(step)}
 
 
 # MODEL
 
-def parameters_for(ratio, bands, band_gains, pumps_found, vmid):
+def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured):
+    """Loop parameters of a ratio with the pumps measured at vmid, and the ratio's band."""
     target = ratio * F_REFERENCE
     band = int(np.argmin(abs(bands - target)))
-    measured = band_gains[band]
+    gains_found = band_gains[band]
     scale = target / bands[band]       # gains are carried as at the target, the band's own fraction kept
+    code = next(row["code"] for row in measured["rows"] if row["ratio"] == ratio)
     return LoopParameters(
         f_reference=F_REFERENCE, ratio=ratio, band_frequencies=tuple(bands),
-        kv_vi=tuple(k * scale for k in measured["kv_vi"]), kv_vp=tuple(k * scale for k in measured["kv_vp"]),
+        kv_vi=tuple(k * scale for k in gains_found["kv_vi"]), kv_vp=tuple(k * scale for k in gains_found["kv_vp"]),
         vmid=vmid, window=WINDOW, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
-        i_prop=pumps_found["i_prop"], r_p=pumps_found["r_p"], beta=BETA), band
+        i_prop=pumps_found["i_prop"], r_p=pumps_found["r_p"], beta=measured["beta"],
+        trim_step=measured["trim_step"], aligning_code=code), band
 
 
-def jitter(parameters, mode, end, ring_timing, vtoi_timing, prop_timing):
-    sources = {"ring": ("ring", ring_timing), "bias, V-to-I and band mirror": ("ring", vtoi_timing),
-               "R_P and proportional pump": ("ring", prop_timing)}
+def at_end(parameters, pumps_found):
+    """The parameters with the pump currents measured at one end of the window."""
+    return replace(parameters, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
+                   i_prop=pumps_found["i_prop"], r_p=pumps_found["r_p"])
+
+
+def jitter(parameters, mode, end, ring_timing, vtoi_timing, mirror_timing, prop_timing):
+    sources = {"ring": ("ring", ring_timing), "band mirror": ("ring", mirror_timing),
+               "bias and V-to-I": ("ring", vtoi_timing), "R_P and proportional pump": ("ring", prop_timing)}
     shaped = noise.output_noise(parameters, mode, NOISE_GRID, sources, end)
     total = sum(shaped.values())
     each = {name: noise.jitter_rms(NOISE_GRID, ssb, parameters.f_target) for name, ssb in shaped.items()}
@@ -220,31 +325,42 @@ def noise_inputs(corner, band, vmid, frequency):
                                     np.interp(phases, bias_phases, white, period=2 * np.pi),
                                     np.interp(phases, bias_phases, flicker, period=2 * np.pi),
                                     nodes=len(isf_bench.RING_NODES))
-    control_frequencies, vtoi, prop = control_noise(corner, band, vmid)
+    control_frequencies, vtoi, prop, mirror, devices = control_noise(corner, band, vmid)
     log_grid = np.log(NOISE_GRID)
-    vtoi = np.exp(np.interp(log_grid, np.log(control_frequencies), np.log(vtoi)))
-    prop = np.exp(np.interp(log_grid, np.log(control_frequencies), np.log(prop)))
+
+    def on_grid(density):
+        return np.exp(np.interp(log_grid, np.log(control_frequencies), np.log(density)))
+
     gamma_dc, gamma_rms = isf.terms(phases, curve)
-    return {"ring_ssb": ring_ssb, "f_ring": 1 / period, "vtoi": vtoi, "prop": prop,
+    return {"ring_ssb": ring_ssb, "f_ring": 1 / period, "vtoi": on_grid(vtoi), "prop": on_grid(prop),
+            "mirror": on_grid(mirror), "mirror_devices": devices,
             "gamma_dc": gamma_dc, "gamma_rms": gamma_rms, "q_max": q_max}
 
 
+def estimates(parameters, mode, end, inputs):
+    """Jitter estimate of one ratio, mode and window end, and each source's share."""
+    ring_timing = noise.ssb_to_timing(inputs["ring_ssb"], inputs["f_ring"])
+    gain_vi, gain_vp = parameters.kv_vi[end], parameters.kv_vp[end]
+    vtoi_timing = noise.control_to_timing(parameters, NOISE_GRID, inputs["vtoi"], gain_vi)
+    mirror_timing = noise.control_to_timing(parameters, NOISE_GRID, inputs["mirror"], gain_vi)
+    prop_timing = noise.control_to_timing(parameters, NOISE_GRID, inputs["prop"], gain_vp)
+    return jitter(parameters, mode, end, ring_timing, vtoi_timing, mirror_timing, prop_timing)
+
+
 def lock_times(parameters_list, folder):
-    """Reference cycles from reset to injected lock in the logic's own sequence, worst over the
-    aligning codes that the trim must allow (8 - 4 and 8 + 4), and any recalibration's length."""
+    """Reference cycles from reset to injected lock in the logic's own sequence, each ratio at its
+    own aligning code at this corner, and any recalibration's length."""
     from siclo import logic_run
 
     cycles, recalibrations = [], []
     for parameters in parameters_list:
-        for aligning in ALIGNING_CODES:
-            trial = replace(parameters, aligning_code=aligning)
-            name = f"sequence_{parameters.ratio}_{aligning:.1f}"
-            result = logic_run.run_sequence(trial, {12: 0, 14: 1, 16: 2}[parameters.ratio], Path(folder) / name)
-            if result.cal_fail:
-                raise ModelError(f"N {parameters.ratio}, aligning code {aligning}: calibration failed")
-            cycles.append(result.lock_cycle)
-            if result.recalibration_cycles is not None:
-                recalibrations.append(result.recalibration_cycles)
+        name = f"sequence_{parameters.ratio}_{parameters.aligning_code:.2f}"
+        result = logic_run.run_sequence(parameters, {12: 0, 14: 1, 16: 2}[parameters.ratio], Path(folder) / name)
+        if result.cal_fail:
+            raise ModelError(f"N {parameters.ratio}, aligning code {parameters.aligning_code:.2f}: calibration failed")
+        cycles.append(result.lock_cycle)
+        if result.recalibration_cycles is not None:
+            recalibrations.append(result.recalibration_cycles)
     return cycles, recalibrations
 
 
@@ -252,52 +368,76 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
     corner = isf_bench.Corner(os.environ.get("SIGNOFF_CORNER", "tt"), folder,
                               isf_bench.BLOCKS + ["cp_int", "cp_prop"])
+    marks = {"start": isf_bench.cpu_minutes()}
 
     # Blocks at this corner
     bands = isf_bench.band_frequencies(corner)
     wanted = sorted({int(np.argmin(abs(bands - ratio * F_REFERENCE))) for ratio in RATIOS})
-    band_gains, vmid = gains(corner, wanted)
+    band_gains, vmid, settled = gains(corner, wanted)
     pumps_found = pumps(corner)
+    marks["gains"] = isf_bench.cpu_minutes()
+    measured = injection(corner, bands, band_gains)
+    marks["injection"] = isf_bench.cpu_minutes()
     top = int(np.argmin(abs(bands - 800e6)))
     inputs = noise_inputs(corner, top, vmid, bands[top])
+    marks["noise"] = isf_bench.cpu_minutes()
 
+    middle = pumps_found[PUMP_OFFSETS.index(0.0)]
+    ends = (pumps_found[PUMP_OFFSETS.index(-WINDOW)], pumps_found[PUMP_OFFSETS.index(WINDOW)])
     print(f"vmid_v = {vmid:.4f}")
-    print(f"i_int_ua = {pumps_found['i_int'] * 1e6:.3f}")
-    print(f"boost = {pumps_found['boost']:.3f}")
-    print(f"rp_ip_v = {pumps_found['rp_ip']:.4f}")
-    print(f"r_p_kohm = {pumps_found['r_p'] / 1e3:.3f}")
-    print(f"i_prop_ua = {pumps_found['i_prop'] * 1e6:.3f}")
+    print(f"i_int_ua = {middle['i_int'] * 1e6:.3f}")
+    print(f"boost = {middle['boost']:.3f}")
+    print(f"rp_ip_v = {middle['rp_ip']:.4f}")
+    print(f"r_p_kohm = {middle['r_p'] / 1e3:.3f}")
+    print(f"i_prop_ua = {middle['i_prop'] * 1e6:.3f}")
+    for side, found in zip(("low", "high"), ends):
+        print(f"i_int_{side}_ua = {found['i_int'] * 1e6:.3f}")
+        print(f"boost_{side} = {found['boost']:.3f}")
+        print(f"rp_ip_{side}_v = {found['rp_ip']:.4f}")
+    print(f"beta = {measured['beta']:.3f}")
+    print(f"neutral_offset_ps = {measured['neutral'] * 1e12:.1f}")
     print(f"gamma_dc = {inputs['gamma_dc']:.4f}")
     print(f"gamma_rms = {inputs['gamma_rms']:.4f}")
     print("note: band frequencies at vmid, MHz: " + ", ".join(f"{f / 1e6:.1f}" for f in bands))
-    print(f"note: beta is taken as {BETA}, the low end of its held range, since the pulse bench measures it; "
-          "the pulse, reference buffer and replica paths and the integral pump's own noise are not in the "
+    print(f"note: each gain point is a run of its own from its operating point, read over its last "
+          f"{MEASURED * 1e9:.0f} ns; from the first half of that window to the second the frequency moved by at "
+          f"most {settled['frequency'] * 1e6:.0f} ppm and vbp's mean by at most {settled['vbp'] * 1e3:.3f} mV")
+    print(pulse_bench_module.sweep_note(measured["sweep"], measured["sweep_band"], measured["sweep_offset"])
+          + f"; the mean trim step is {measured['trim_step'] * 1e12:.2f} ps")
+    for row in measured["rows"]:
+        print(pulse_bench_module.alignment_note(row).replace("window low end, ", "").replace("window high end, ", ""))
+    print(f"note: the band mirror's {len(inputs['mirror_devices'])} devices are counted as their own source, "
+          "referred to vi through the noise they leave at vr")
+    print("note: the pulse, reference buffer and replica paths and the integral pump's own noise are not in the "
           "jitter estimates, and the ring's ISF and noise from the band nearest 800 MHz serve every ratio")
 
-    # Model at each ratio and window end
+    # Model at each ratio and window end, each end on its own pump currents
     bandwidths, margins, injected, fallback, slow = [], [], [], [], []
+    everything, by_end = [], ([], [])
     for ratio in RATIOS:
-        parameters, band = parameters_for(ratio, bands, band_gains, pumps_found, vmid)
-        ring_timing = noise.ssb_to_timing(inputs["ring_ssb"], inputs["f_ring"])
+        parameters, band = parameters_for(ratio, bands, band_gains, middle, vmid, measured)
+        everything.append(parameters)
         for end, side in ((0, "low"), (1, "high")):
-            figures = model.fallback_figures(parameters)[end]
-            vtoi_timing = noise.control_to_timing(parameters, NOISE_GRID, inputs["vtoi"], parameters.kv_vi[end])
-            prop_timing = noise.control_to_timing(parameters, NOISE_GRID, inputs["prop"], parameters.kv_vp[end])
-            total_inject, _, _ = jitter(parameters, "inject", end, ring_timing, vtoi_timing, prop_timing)
-            total_fallback, _, _ = jitter(parameters, "fallback", end, ring_timing, vtoi_timing, prop_timing)
-            tau = model.slow_time_constant(parameters, "inject", end)
+            local = at_end(parameters, ends[end])
+            by_end[end].append(local)
+            figures = model.fallback_figures(local)[end]
+            total_inject, each_inject, _ = estimates(local, "inject", end, inputs)
+            total_fallback, _, _ = estimates(local, "fallback", end, inputs)
+            tau = model.slow_time_constant(local, "inject", end)
             bandwidths.append(figures["bandwidth"] / 1e6)
             margins.append(figures["phase_margin"])
             injected.append(total_inject * 1e12)
             fallback.append(total_fallback * 1e12)
             slow.append(tau)
-            print(f"note: N {ratio}, band {band}, window {side} end: K_V {parameters.kv_vi[end] / 1e6:.0f} MHz/V "
-                  f"on vi and {parameters.kv_vp[end] / 1e6:.0f} on vp, bandwidth {bandwidths[-1]:.3f} MHz, "
-                  f"phase margin {margins[-1]:.1f} deg, jitter estimate {injected[-1]:.2f} ps injected and "
-                  f"{fallback[-1]:.2f} ps fallback, slow mode {tau:.1f} cycles")
+            shares = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in each_inject.items())
+            print(f"note: N {ratio}, band {band}, window {side} end: K_V {local.kv_vi[end] / 1e6:.0f} MHz/V "
+                  f"on vi and {local.kv_vp[end] / 1e6:.0f} on vp, I_I {local.i_int * 1e6:.2f} uA, boost "
+                  f"{local.boost:.2f}, R_P I_P {local.r_p * local.i_prop:.4f} V, bandwidth {bandwidths[-1]:.3f} MHz, "
+                  f"phase margin {margins[-1]:.1f} deg, jitter estimate {injected[-1]:.2f} ps injected "
+                  f"({shares}) and {fallback[-1]:.2f} ps fallback, slow mode {tau:.1f} cycles")
 
-    needed, stable = model.boost_range([parameters_for(ratio, bands, band_gains, pumps_found, vmid)[0]
-                                        for ratio in RATIOS])
+    needed_low, stable_low = model.boost_range(by_end[0], ends=(0,))
+    needed_high, stable_high = model.boost_range(by_end[1], ends=(1,))
     print(f"fallback_bw_mhz = {model.worst_inside(bandwidths, 1.2, 3.0):.3f}")
     print(f"fallback_bw_min_mhz = {min(bandwidths):.3f}")
     print(f"fallback_bw_max_mhz = {max(bandwidths):.3f}")
@@ -305,11 +445,10 @@ def main():
     print(f"jitter_inject_ps = {model.worst_high(injected):.3f}")
     print(f"jitter_fallback_ps = {model.worst_high(fallback):.3f}")
     print(f"slow_mode_cycles = {model.worst_high(slow):.2f}")
-    print(f"boost_needed = {needed:.2f}")
-    print(f"boost_stable_max = {stable:.1f}")
+    print(f"boost_needed = {max(needed_low, needed_high):.2f}")
+    print(f"boost_stable_max = {min(stable_low, stable_high):.1f}")
     print(f"note: jitter is an estimate from the ISF and .noise, band {noise.BAND[0] / 1e3:.0f} kHz to "
-          f"{noise.BAND[1] / 1e6:.0f} MHz, {noise.CONVENTION}")
-    everything = [parameters_for(ratio, bands, band_gains, pumps_found, vmid)[0] for ratio in RATIOS]
+          f"{noise.BAND[1] / 1e6:.0f} MHz, every output edge of the reference cycle, {noise.CONVENTION}")
     try:
         cycles, recalibrations = lock_times(everything, folder)
     except Exception as error:
@@ -322,13 +461,18 @@ def main():
             print(f"recalibration_us = {model.worst_high(recalibrations) / F_REFERENCE * 1e6:.2f}")
         else:
             print("note: no recalibration's length, since the sequence run stops at its first lock")
+    marks["end"] = isf_bench.cpu_minutes()
+    stages = list(marks)
+    for before, after in zip(stages, stages[1:]):
+        print(f"cpu_{after}_minutes = {marks[after] - marks[before]:.2f}")
     print(f"cpu_minutes = {isf_bench.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, WaveformError, MeasurementError, IsfError, NoiseError, ModelError) as error:
+    except (ngspice.SimulationError, WaveformError, MeasurementError, IsfError, NoiseError, ModelError,
+            CalibrationError) as error:
         print(f"cpu_minutes = {isf_bench.cpu_minutes():.2f}")
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ from siclo.waveform import WaveformError
 F_REFERENCE = 50e6
 RATIOS = (12, 14, 16)
 WINDOW = 0.25                  # half width of the control window, V
+REACH = 1.6 * WINDOW           # vi stops here, where the pumps run out of headroom
 MIDDLE_CODE = 8.0
 SOURCE_RISE = session.SOURCE_RISE
 
@@ -78,40 +78,40 @@ def reference_pulse(vdd, delay, period):
 
 # TRIM
 
-def trim_schedule(vdd):
-    """PWL sources that step the code once per reference cycle while ref is high, so that no unit
-    is switched while tn is high."""
+def trim_schedule(vdd, codes):
+    """PWL sources that step through the codes once per reference cycle while ref is high, so that
+    no unit is switched while tn is high. The warm cycles run at the first code."""
     delay = 5e-9
     sources = []
     for bit in range(4):
-        points = [(0.0, 0.0)]
-        for code in range(1, session.TRIM_CODES):
+        points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
+        for index, code in enumerate(codes[1:], start=1):
             level = vdd * ((code >> bit) & 1)
-            at = delay + (TRIM_WARM + code - 1) * TRIM_PERIOD + 2.5e-9
+            at = delay + (TRIM_WARM + index - 1) * TRIM_PERIOD + 2.5e-9
             points += [(at, points[-1][1]), (at + 50e-12, level)]
         sources.append(f"vtrim{bit} t{bit} 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")")
-    stop = delay + (TRIM_WARM + session.TRIM_CODES) * TRIM_PERIOD
+    stop = delay + (TRIM_WARM + len(codes)) * TRIM_PERIOD
     return "\n".join(sources), delay, stop
 
 
-def trim_centres(bench):
-    """Reference to pulse centre and pulse width for every code."""
-    sources, delay, stop = trim_schedule(bench.vdd)
+def trim_centres(bench, codes=tuple(range(session.TRIM_CODES))):
+    """Reference to pulse centre and pulse width for each code."""
+    sources, delay, stop = trim_schedule(bench.vdd, list(codes))
     step = Step("trim", stop, ["v(ref_source)", "v(inj)"], {},
                 [f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, TRIM_PERIOD)}"])
     wave = bench.session("trim", TRIM + sources, [step], tmax=2 * session.TMAX,
                          options=session.EDGE_OPTIONS)["trim"]
-    return trim_timing(wave, bench.vdd)
+    return trim_timing(wave, bench.vdd, len(codes))
 
 
-def trim_timing(wave, vdd):
+def trim_timing(wave, vdd, count=session.TRIM_CODES):
     source = edges(wave, "v(ref_source)", vdd)
     rise = edges(wave, "v(inj)", vdd, "rise")
     fall = edges(wave, "v(inj)", vdd, "fall")
-    if source.size < TRIM_WARM + session.TRIM_CODES:
+    if source.size < TRIM_WARM + count:
         raise CalibrationError(f"the trim run has {source.size} reference edges")
     centres, widths = [], []
-    for edge in source[TRIM_WARM:TRIM_WARM + session.TRIM_CODES]:
+    for edge in source[TRIM_WARM:TRIM_WARM + count]:
         start = rise[(rise > edge) & (rise < edge + TRIM_PERIOD / 2)]
         if start.size != 1:
             raise CalibrationError(f"{start.size} injection pulses after the reference edge at {edge * 1e9:.2f} ns")
@@ -125,32 +125,39 @@ def trim_timing(wave, vdd):
 
 # RING
 
+CURVE_BAND = 4                 # the band whose tuning curve stands for every band's
+
+
 def band_frequencies(bench):
-    """Free-running frequency of every band at vi = vmid, and vmid."""
-    found, vmid = session.frequencies(bench, "bands", [{"band": band} for band in range(8)], [0.0] * 8,
-                                      stop=20e-9)
-    return found, vmid
+    """Free-running frequency of every band at vi = vmid, the tuning curve of one band over the
+    control window, and vmid."""
+    codes = [{"band": band} for band in range(8)] + [{"band": CURVE_BAND}] * 2
+    found, vmid = session.frequencies(bench, "bands", codes, [0.0] * 8 + [-WINDOW, WINDOW], stop=20e-9)
+    curve = pulse.tuning_curve([-WINDOW, 0.0, WINDOW], [found[8], found[CURVE_BAND], found[9]])
+    return found[:8], curve, vmid
 
 
-def conditions(found):
-    """Band and vi offset of each ratio at both ends of the control window: the band nearest the
-    ratio's output at vmid, as band search keeps."""
+def conditions(found, curve):
+    """Band and vi offset of each ratio at both ends of the control window: the band that runs N
+    times the reference with vi nearest that end, and that vi. In lock the ring runs at N f_ref,
+    so a window end is the band that puts the target there, not the window's edge in any band."""
     chosen = []
     for ratio in RATIOS:
-        band = int(np.argmin(np.abs(found - ratio * F_REFERENCE)))
-        chosen += [(ratio, band, -WINDOW), (ratio, band, WINDOW)]
+        for end in (-WINDOW, WINDOW):
+            band, offset = pulse.band_at_end(found, curve, ratio * F_REFERENCE, end, REACH)
+            chosen.append((ratio, band, offset, end))
     return chosen
 
 
 OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
 
 
-def ring_steps(bench, chosen, frequencies, sweep_band, sweep_offset):
+def ring_steps(bench, chosen, sweep_band, sweep_offset, sweep_frequency, sweep_pulses=SWEEP_PULSES):
     steps = []
-    for index, (ratio, band, offset) in enumerate(chosen):
+    for index, (ratio, band, offset, _) in enumerate(chosen):
         # Long enough for a rising fb edge after the dividers' first count, taken as two counts of
-        # 12 at the window's low end, where the ring runs about 20 % slower
-        slowest = (1.2 if offset < 0 else 1.0) / frequencies[band]
+        # 12 with the ring at 600 MHz
+        slowest = 1.05 / (ratio * F_REFERENCE)
         stop = max(FREE_STOP, 10e-9 + 24 * slowest)
         steps.append(Step(f"free{index}", stop, OUTPUTS, {"band": band, "trim": 8},
                           [f"alter vvi_offset dc = {offset:.6f}",
@@ -158,10 +165,10 @@ def ring_steps(bench, chosen, frequencies, sweep_band, sweep_offset):
     # Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
     # period in turn. Two strides come back within T/8, more than two pulses can pull, so the
     # ring never locks to them as it did with 5/16 (three strides within T/16).
-    period = 1 / frequencies[sweep_band]
+    period = 1 / sweep_frequency
     cycles = max(1, round(SWEEP_SPACING / period))
     spacing = (cycles + 7 / 16) * period
-    stop = SWEEP_START + SWEEP_PULSES * spacing + 3e-9
+    stop = SWEEP_START + sweep_pulses * spacing + 3e-9
     steps.append(Step("sweep", stop, OUTPUTS, {"band": sweep_band, "trim": 8, "inj_en": 1},
                       [f"alter vvi_offset dc = {sweep_offset:.6f}",
                        f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"]))
@@ -182,31 +189,172 @@ def path_delays(wave, vdd):
     return float(replica[-1]), divider, 1 / measure.frequency(steady)
 
 
-def sweep_figures(wave, vdd, ratio=12):
-    """Pulse positions and phase steps, the ring's period, beta and the neutral position, and the
-    fb periods that did not hold ratio ring periods."""
+def pulse_steps(wave, vdd, start):
+    """Positions and phase steps of the pulses of a run whose first reference edge is at start, the
+    ring's period before them, and the clean crossings that period comes from."""
     crossings = ring_crossings(wave)
     rise = edges(wave, "v(inj)", vdd, "rise")
     fall = edges(wave, "v(inj)", vdd, "fall")
-    rise = rise[rise > SWEEP_START]
-    fall = np.array([fall[fall > start][0] for start in rise if np.any(fall > start)])
+    rise = rise[rise > start]
+    fall = np.array([fall[fall > edge][0] for edge in rise if np.any(fall > edge)])
     centres = 0.5 * (rise[:fall.size] + fall)
-    clean = crossings[(crossings > 5e-9) & (crossings < SWEEP_START)]
+    clean = crossings[(crossings > 5e-9) & (crossings < start)]
     period = 1 / measure.frequency(clean)
     centres = centres[centres < crossings[-1] - (SETTLE_PERIODS + 2) * period]
     positions, steps = pulse.ring_phase(crossings[crossings > 5e-9], centres, period, SETTLE_PERIODS * period)
-    neutral, beta = pulse.neutral_point(positions, steps, period)
+    return positions, steps, period, clean
+
+
+def sweep_figures(wave, vdd, ratio=12):
+    """Pulse positions and phase steps of the sweep, the ring's period and clean crossings before it,
+    and the fb periods that did not hold ratio ring periods."""
+    positions, steps, period, clean = pulse_steps(wave, vdd, SWEEP_START)
 
     # The dividers' first count after power-up can be short, so counting starts at the second fb edge
     feedback = edges(wave, "v(fb)", vdd)[1:]
     clk0 = edges(wave, "v(clk0)", vdd)
     slips, counts = pulse.divider_slips(feedback, clk0, ratio)
-    return positions, steps, period, neutral, beta, slips, counts
+    return positions, steps, period, clean, slips, counts
+
+
+# FINE SWEEP
+
+FINE_PULSES = 12
+FINE_START = 12e-9
+
+
+def fine_step(bench, band, offset, clean, period, neutral, centre):
+    """A run whose pulses walk through the neutral point in small steps.
+
+    The run starts as the sweep did, so the ring's crossings before its first pulse follow the
+    sweep's clean crossings. The first pulse lands 1.5 T/32 before the sweep's neutral point and
+    each next one 0.2 T/32 later against the free ring, less the step that the pulse before it
+    caused. Near the neutral point a pulse moves the ring by about beta times its offset, so the
+    offsets settle towards 0.2 T/32 / beta. Walks of a sine and of a clipped line with beta 0.1 to
+    0.4, started up to 30 ps off at 800 MHz, put at least two pulses within T/32 on each side."""
+    reach = period / 32
+    cycles = int(np.ceil(SWEEP_SPACING / period))
+    spacing = cycles * period + 0.2 * reach
+    index = np.arange(clean.size)
+    slope, intercept = np.polyfit(index, clean, 1)
+    turn = int(np.ceil((FINE_START - intercept) / slope))
+    first = intercept + turn * slope + neutral - 1.5 * reach
+    delay = first - centre - SOURCE_RISE / 2
+    stop = delay + FINE_PULSES * spacing + 6e-9
+    step = Step("fine", stop, OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
+                [f"alter vvi_offset dc = {offset:.6f}",
+                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, spacing)}"])
+    return step, delay
+
+
+def sweep_point(found, curve, target=16 * F_REFERENCE):
+    """Band nearest the target at vmid, as band search keeps, and the vi that runs it there."""
+    band = int(np.argmin(np.abs(found - target)))
+    offset = pulse.offset_for(curve, found[band], target, REACH)
+    if offset is None:
+        raise MeasurementError(f"band {band} does not reach {target / 1e6:.0f} MHz within {REACH:.2f} V")
+    return band, offset
+
+
+def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", sweep_pulses=SWEEP_PULSES,
+              codes=tuple(range(session.TRIM_CODES))):
+    """The ring at each chosen condition and the pulse swept at 800 MHz, then walked through the
+    neutral point in small steps: the neutral point and beta, and the aligning code and trim margin
+    of each condition."""
+    steps = ring_steps(bench, chosen, sweep_band, sweep_offset, 16 * F_REFERENCE, sweep_pulses)
+    waves = bench.session(name, RING, steps, ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)
+    positions, phase_steps, period, clean, slips, counts = sweep_figures(waves["sweep"], bench.vdd)
+    guess = pulse.rising_zero(positions, phase_steps)
+
+    fine, start = fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centres[list(codes).index(8)])
+    wave = bench.session(f"{name}_fine", RING, [fine], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["fine"]
+    fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
+    neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
+                                        np.concatenate([phase_steps, fine_steps]), period)
+    sweep = {"positions": positions, "steps": phase_steps, "period": period, "neutral": neutral, "beta": beta,
+             "slips": slips, "counts": counts, "guess": guess, "fine_positions": fine_positions,
+             "fine_steps": fine_steps}
+
+    rows = []
+    for index, (ratio, band, offset, end) in enumerate(chosen):
+        replica, divider, ring_period = path_delays(waves[f"free{index}"], bench.vdd)
+        aligned = replica - divider + neutral
+        code, margin = pulse.aligning_code(centres, aligned, codes)
+        rows.append({"ratio": ratio, "band": band, "offset": offset, "end": end, "ring": 1 / ring_period,
+                     "replica": replica, "divider": divider, "aligned": aligned, "code": code, "margin": margin})
+    return sweep, rows
+
+
+def sweep_note(sweep, band, offset):
+    fine = ", ".join(f"{x * 1e12:+.1f}/{y * 1e12:+.1f}" for x, y in zip(sweep["fine_positions"], sweep["fine_steps"]))
+    return (f"note: the sweep ran band {band} at vi {offset:+.3f} V, {1e-6 / sweep['period']:.1f} MHz; its rising "
+            f"zero at {sweep['guess'] * 1e12:.1f} ps led the small steps (position/phase step, ps: {fine}); the neutral "
+            f"point {sweep['neutral'] * 1e12:.1f} ps from the stage-1 crossing serves every ratio and window end, and beta "
+            f"is the slope within T/32 of it")
+
+
+def alignment_note(row):
+    side = "low" if row["end"] < 0 else "high"
+    return (f"note: ratio {row['ratio']}, window {side} end, band {row['band']}, vi {row['offset']:+.3f} V: "
+            f"ring {row['ring'] / 1e6:.1f} MHz for {row['ratio'] * F_REFERENCE / 1e6:.0f}, replica "
+            f"{row['replica'] * 1e12:.1f} ps, divider {row['divider'] * 1e12:.1f} ps, aligning delay "
+            f"{row['aligned'] * 1e12:.1f} ps, code {row['code']:.2f}, margin {row['margin'] * 1e12:.1f} ps")
+
+
+# SENSOR
+
+PUMP_CYCLES = 8                # the integral pump's charge is read over 8 cycles; it is the same each cycle
+SENSE_CYCLES = 16              # the sensor reads over calibration's own 16 cycles
+SENSE_STEPS = (2e-12, 6e-12, 10e-12, 20e-12, 40e-12, 80e-12)
+
+
+def sensor_runs(bench, name, skews, vmid, hold, cycles):
+    window = 24e-9 + cycles * session.T_REFERENCE + 8e-9    # reset released at 24 ns
+    steps = []
+    for index, skew in enumerate(skews):
+        edge = f"[ 0 {bench.vdd} {5e-9 + skew:.6e} 100p 100p 9.9n 20n ]"
+        steps.append(Step(f"{name}{index}", window, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
+                          {"inj_en": 1, "cp_en": 1, "cpi_hold": hold}, [f"alter @vfb_edge[pulse] = {edge}"]))
+    # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
+    waves = bench.session(name, session.SENSOR, steps, ic=f".ic v(vi)={vmid:.6f}", tmax=4 * session.TMAX,
+                          options=session.EDGE_OPTIONS)
+    return [waves[step.stem] for step in steps]
+
+
+def sensor_zeros(bench, vmid):
+    """fb lateness at which the drift comparator's reading flips after 16 cycles, and at which the
+    integral pump's net charge is zero.
+
+    The readings are taken at 2 ps either side of the pump's zero first and then one skew at a time
+    outwards, on the side that has not yet flipped, so that the flip comes from two or three runs
+    instead of the four or eight of a fixed set of skews."""
+    skews = np.array([-40e-12, 40e-12])
+    waves = sensor_runs(bench, "pump", skews, vmid, 0, PUMP_CYCLES)
+    moves = [wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves]
+    pump = session.pump_zero(skews, moves)
+
+    readings = {}
+    batch = [-SENSE_STEPS[0], SENSE_STEPS[0]]
+    for attempt in range(len(SENSE_STEPS) + 1):
+        tried = pump + np.array(batch)
+        found = sensor_runs(bench, f"sense{attempt}", tried, vmid, 1, SENSE_CYCLES)
+        readings.update(zip(batch, (wave["v(drift)"][-1] > bench.vdd / 2 for wave in found)))
+        offsets = sorted(readings)
+        flip = session.sensor_flip(pump + np.array(offsets), [readings[offset] for offset in offsets])
+        if flip is not None:
+            return flip, pump
+        late = readings[offsets[0]]         # every reading 1 means the flip lies earlier
+        farther = [step for step in SENSE_STEPS if step > max(abs(offset) for offset in offsets)]
+        if not farther:
+            break
+        batch = [-farther[0] if late else farther[0]]
+    shown = " ".join(f"{int(readings[offset])}@{offset * 1e12:+.0f}" for offset in sorted(readings))
+    raise CalibrationError(f"drift readings {shown} ps about the pump's zero do not flip")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--step-scale", type=float, default=float(os.environ.get("PULSE_STEP_SCALE", "1")),
+    parser.add_argument("--step-scale", type=float, default=1.0,
                         help="factor on every maximum time step (0.5 for the half-step check)")
     parser.add_argument("--no-sensor", action="store_true", help="skip the pump and sensor zeros")
     arguments = parser.parse_args()
@@ -218,31 +366,24 @@ def main():
     steps = pulse.trim_steps(centres)
     marks["trim"] = cpu_seconds()
 
-    # Bands, then the ring at each ratio and window end, and the pulse swept at 800 MHz
-    found, vmid = band_frequencies(bench)
-    chosen = conditions(found)
-    nominal = int(np.argmin(np.abs(found - 16 * F_REFERENCE)))
-    ring_session = ring_steps(bench, chosen, found, nominal, 0.0)
-    waves = bench.session("ring", RING, ring_session, ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)
+    # Bands, then the ring at N f_ref at each ratio and window end, and the pulse swept at 800 MHz
+    found, curve, vmid = band_frequencies(bench)
+    chosen = conditions(found, curve)
+    sweep_band, sweep_offset = sweep_point(found, curve)
+    sweep, rows = alignment(bench, centres, chosen, sweep_band, sweep_offset)
+    positions, period, neutral, beta = sweep["positions"], sweep["period"], sweep["neutral"], sweep["beta"]
     marks["ring"] = cpu_seconds()
 
-    positions, phase_steps, period, neutral, beta, slips, counts = sweep_figures(waves["sweep"], bench.vdd)
-    codes, margins = [], []
-    print(f"note: the neutral pulse position {neutral * 1e12:.1f} ps from the stage-1 crossing is taken "
-          "from the sweep at 800 MHz for every ratio and window end")
-    for index, (ratio, band, offset) in enumerate(chosen):
-        replica, divider, ring_period = path_delays(waves[f"free{index}"], bench.vdd)
-        aligned = replica - divider + neutral
-        code, margin = pulse.aligning_code(centres, aligned)
-        codes.append(code)
-        margins.append(margin)
-        print(f"note: ratio {ratio} band {band} vi {offset:+.2f} V: ring {1e-6 / ring_period:.1f} MHz, "
-              f"replica {replica * 1e12:.1f} ps, divider {divider * 1e12:.1f} ps, aligning delay "
-              f"{aligned * 1e12:.1f} ps, code {code:.2f}, margin {margin * 1e12:.1f} ps")
+    print("note: band frequencies at vmid, MHz: " + ", ".join(f"{f / 1e6:.1f}" for f in found))
+    print(sweep_note(sweep, sweep_band, sweep_offset))
+    for row in rows:
+        print(alignment_note(row))
+    codes = [row["code"] for row in rows]
+    margins = [row["margin"] for row in rows]
 
     # Zeros of the integral pump and of the drift sensor
     if not arguments.no_sensor:
-        sensor_zero, pump_zero = session.sensor_zeros(bench, vmid)
+        sensor_zero, pump_zero = sensor_zeros(bench, vmid)
         marks["sensor"] = cpu_seconds()
 
     # FIGURES
@@ -256,10 +397,10 @@ def main():
     print(f"neutral_offset_ps = {neutral * 1e12:.1f}")
     print(f"pulse_width_ps = {widths.mean() * 1e12:.1f}")
     print(f"pulse_width_spread_ps = {np.ptp(widths) * 1e12:.1f}")
-    print(f"divider_slips = {slips}")
+    print(f"divider_slips = {sweep['slips']}")
     print(f"sweep_pulses = {positions.size}")
     print(f"sweep_gap_pct = {100 * pulse.coverage(positions, period):.1f}")
-    print("note: fb periods in ring periods during the sweep: " + " ".join(str(count) for count in counts))
+    print("note: fb periods in ring periods during the sweep: " + " ".join(str(count) for count in sweep["counts"]))
     if not arguments.no_sensor:
         print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
         print(f"pump_zero_abs_ps = {abs(pump_zero) * 1e12:.1f}")

@@ -215,10 +215,12 @@ def slow_time_constant(parameters, mode="inject", end=0, boost=None):
     return np.inf if pole >= 1 else -1 / np.log(pole)
 
 
-def boost_range(parameters_list, cycles=10.0, largest_beta=0.35):
+def boost_range(parameters_list, cycles=10.0, largest_beta=0.35, ends=(0, 1)):
+    """Boost that brings the injected slow mode within cycles, worst over the parameters and window
+    ends, and the largest boost still stable at the largest beta."""
     needed, stable = [], []
     for parameters in parameters_list:
-        for end in (0, 1):
+        for end in ends:
             def excess(boost):
                 return slow_time_constant(parameters, "inject", end, boost) - cycles
             if excess(1.0) <= 0:

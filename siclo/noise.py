@@ -194,3 +194,44 @@ def read_spectrum(path, name):
         raise NoiseError(f"{path}: rows do not match the header")
     frequencies, values = checked_spectrum(data[:, 0], data[:, column])
     return frequencies, values
+
+
+def read_columns(path):
+    """Frequency and every named column of a wrdata file of a .noise run with its contributions.
+    A contribution can be zero, so columns need only be finite and not negative."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot be read ({error})") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise NoiseError(f"{path}: holds no spectrum")
+    header = [word.lower() for word in rows[0]]
+    if header[0] != "frequency":
+        raise NoiseError(f"{path}: the first column is {rows[0][0]}, not frequency")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise NoiseError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise NoiseError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)) or np.any(data < 0):
+        raise NoiseError(f"{path}: holds a value that is negative or not finite")
+    frequencies = data[:, 0]
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError(f"{path}: frequencies must be positive and rising")
+    return frequencies, {name: data[:, index] for index, name in enumerate(header) if index}
+
+
+def referred(columns, names):
+    """Summed density (V^2/Hz) of the named contributions, referred to the run's input by the ratio
+    of its input to its output noise."""
+    if not names:
+        raise NoiseError("no contribution is named")
+    missing = [name for name in list(names) + ["inoise_spectrum", "onoise_spectrum"] if name not in columns]
+    if missing:
+        raise NoiseError(f"the noise run has no column {missing}")
+    output = columns["onoise_spectrum"]
+    if np.any(output <= 0):
+        raise NoiseError("the total output noise is zero at some frequency")
+    return sum(columns[name] ** 2 for name in names) * (columns["inoise_spectrum"] / output) ** 2

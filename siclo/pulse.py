@@ -28,20 +28,24 @@ def trim_steps(centres):
     return np.diff(centres)
 
 
-def aligning_code(centres, delay):
+def aligning_code(centres, delay, codes=None):
     """Fractional trim code whose pulse centre equals delay, and the margin to the nearer end of
-    the trim range (negative outside it). Outside the range the code is extended by the end step."""
+    the trim range (negative outside it). centres are those of codes (every code from 0 when not
+    given), and outside their range the code is extended by the end step."""
     centres = _samples(centres, "pulse centres", 2)
+    codes = np.arange(centres.size, dtype=float) if codes is None else _samples(codes, "trim codes", 2)
+    if codes.size != centres.size:
+        raise MeasurementError(f"{codes.size} codes and {centres.size} pulse centres")
     if not np.isfinite(delay):
         raise MeasurementError("the aligning delay is not a number")
+    _increasing(codes, "trim codes")
     _increasing(centres, "pulse centres")
-    last = centres.size - 1
     if delay < centres[0]:
-        code = (delay - centres[0]) / (centres[1] - centres[0])
+        code = codes[0] + (delay - centres[0]) * (codes[1] - codes[0]) / (centres[1] - centres[0])
     elif delay > centres[-1]:
-        code = last + (delay - centres[-1]) / (centres[-1] - centres[-2])
+        code = codes[-1] + (delay - centres[-1]) * (codes[-1] - codes[-2]) / (centres[-1] - centres[-2])
     else:
-        code = float(np.interp(delay, centres, np.arange(centres.size)))
+        code = float(np.interp(delay, centres, codes))
     margin = min(delay - centres[0], centres[-1] - delay)
     return float(code), float(margin)
 
@@ -55,6 +59,52 @@ def worst_code_distance(codes, middle=8.0):
 
 def worst_margin(margins):
     return float(np.min(_samples(margins, "trim margins")))
+
+
+# OPERATING POINTS
+
+def tuning_curve(offsets, frequencies):
+    """Quadratic of the ring's frequency, as a fraction of its value at offset 0, against vi - vmid,
+    through three measured points of one band."""
+    offsets = _samples(offsets, "vi offsets", 3)
+    frequencies = _samples(frequencies, "frequencies", 3)
+    if offsets.size != 3 or frequencies.size != 3:
+        raise MeasurementError("the tuning curve needs exactly three points")
+    _increasing(offsets, "vi offsets")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"frequencies {frequencies} do not rise with vi")
+    middle = float(np.interp(0.0, offsets, frequencies))
+    return np.polyfit(offsets, frequencies / middle, 2)
+
+
+def offset_for(curve, frequency_at_vmid, target, reach):
+    """vi - vmid that runs a band of the given frequency at vmid on target, or None beyond reach."""
+    roots = np.roots(np.asarray(curve, dtype=float) - np.array([0.0, 0.0, target / frequency_at_vmid]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[np.abs(roots) <= reach]
+    if roots.size == 0:
+        return None
+    return float(roots[np.argmin(np.abs(roots))])
+
+
+def band_at_end(band_frequencies, curve, target, end, reach):
+    """The band whose vi for target lies nearest the given end of the control window, and that vi.
+    That is the fastest band holding the target inside the window for the low end and the slowest
+    for the high end. A band that needs vi beyond the window's end is taken only when no band holds
+    the target inside it, since the loop would not stay there."""
+    bands = _samples(band_frequencies, "band frequencies", 2)
+    if not target > 0 or not np.isfinite(end) or not reach >= abs(end) > 0:
+        raise MeasurementError(f"target {target}, end {end} and reach {reach} are not usable")
+    found = {}
+    for band, frequency in enumerate(bands):
+        offset = offset_for(curve, frequency, target, reach)
+        if offset is not None:
+            found[band] = offset
+    if not found:
+        raise MeasurementError(f"no band reaches {target / 1e6:.1f} MHz within {reach:.2f} V of vmid")
+    inside = {band: offset for band, offset in found.items() if abs(offset) <= abs(end)} or found
+    band = min(inside, key=lambda key: abs(inside[key] - end))
+    return band, inside[band]
 
 
 # EDGES
@@ -131,37 +181,48 @@ def ring_phase(ring_crossings, pulses, period, settle):
     return np.array(positions), np.array(steps)
 
 
-def neutral_point(positions, steps, period, reach=None):
-    """The pulse position nearest the crossing that leaves the ring's phase unchanged, and beta there.
-
-    A pulse pulls the crossing towards itself, so near a stable neutral point x0 a pulse at x moves
-    the ring by beta (x - x0) and the step rises through zero. A straight line through the pulses
-    within reach of that point gives both. Where the step falls through zero the ring is pushed
-    away, and that point is never the aligned one."""
-    positions = _samples(positions, "pulse positions", 3)
-    steps = _samples(steps, "phase steps", 3)
+def rising_zero(positions, steps):
+    """Position where the phase step rises through zero, nearest the crossing, interpolated between
+    the two pulses either side of it."""
+    positions = _samples(positions, "pulse positions", 2)
+    steps = _samples(steps, "phase steps", 2)
     if positions.size != steps.size:
         raise MeasurementError(f"{positions.size} positions and {steps.size} phase steps")
-    reach = period / 8 if reach is None else reach
     order = np.argsort(positions)
     x, y = positions[order], steps[order]
     rising = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
     if rising.size == 0:
         raise MeasurementError("the phase step never rises through zero over the pulse positions")
     zeros = x[rising] - y[rising] * (x[rising + 1] - x[rising]) / (y[rising + 1] - y[rising])
-    guess = zeros[np.argmin(np.abs(zeros))]
+    return float(zeros[np.argmin(np.abs(zeros))])
 
+
+def neutral_point(positions, steps, period, reach=None):
+    """The pulse position that leaves the ring's phase unchanged, and beta, the slope of the step
+    against the position there.
+
+    A pulse pulls the crossing towards itself, so the step rises through zero at a stable neutral
+    point. beta is the slope of a line through the pulses within reach (T/32 unless given) either
+    side of that zero, at least two on each side. The step bends sharply near the zero, so a line
+    over a wider reach reads a lower slope than the one the locked ring sees. Where the step falls
+    through zero the ring is pushed away, and that point is never the aligned one."""
+    positions = _samples(positions, "pulse positions", 4)
+    steps = _samples(steps, "phase steps", 4)
+    if positions.size != steps.size:
+        raise MeasurementError(f"{positions.size} positions and {steps.size} phase steps")
+    reach = period / 32 if reach is None else reach
+    guess = rising_zero(positions, steps)
     near = np.abs(positions - guess) <= reach
-    if np.count_nonzero(near) < 3:
-        raise MeasurementError(f"only {np.count_nonzero(near)} pulses within {reach * 1e12:.0f} ps "
-                               f"of the neutral point near {guess * 1e12:.0f} ps, at least 3 needed")
-    if np.ptp(positions[near]) < period / 32:
-        raise MeasurementError("the pulses near the neutral point are too close together to fit")
+    before = np.count_nonzero(near & (positions < guess))
+    after = np.count_nonzero(near & (positions > guess))
+    if min(before, after) < 2:
+        raise MeasurementError(f"{before} pulses before and {after} after the neutral point near "
+                               f"{guess * 1e12:.1f} ps within {reach * 1e12:.1f} ps, at least 2 needed on each side")
     slope, intercept = np.polyfit(positions[near], steps[near], 1)
-    beta = slope
+    beta = float(slope)
     if not 0.0 < beta < 1.0:
-        raise MeasurementError(f"fitted beta {beta:.3f} is outside 0 to 1")
-    return float(-intercept / beta), float(beta)
+        raise MeasurementError(f"beta {beta:.3f} at the neutral point is outside 0 to 1")
+    return float(-intercept / beta), beta
 
 
 def coverage(positions, period):

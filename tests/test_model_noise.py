@@ -99,3 +99,44 @@ def test_injected_jitter_counts_every_edge(beta):
     found = noise.jitter_rms(frequencies, shaped, f_out, (frequencies[0], frequencies[-1]))
     expected = edge_level_jitter(beta, quiet.ratio, sigma)
     assert found == pytest.approx(expected, rel=0.04, abs=0)
+
+
+CONTRIBUTIONS = """ frequency frequency inoise_spectrum onoise.m.x1.m1 onoise.m.x1.m1.1overf onoise.m.x2.m2 onoise_spectrum
+ 1e3 1e3 2e-6 3e-6 0 4e-6 5e-6
+ 1e4 1e4 1e-6 1.5e-6 0 2e-6 2.5e-6
+ 1e5 1e5 1e-6 1.5e-6 0 2e-6 2.5e-6
+"""
+
+
+def test_contributions_referred_to_the_input(tmp_path):
+    # Gain 2.5 from input to output: 3 uV of 5 at the output is 1.2 uV at the input, 1.6 with the other
+    path = tmp_path / "noise.txt"
+    path.write_text(CONTRIBUTIONS)
+    frequencies, columns = noise.read_columns(path)
+    assert list(frequencies) == [1e3, 1e4, 1e5]
+    assert columns["onoise.m.x1.m1.1overf"][0] == 0
+    one = noise.referred(columns, ["onoise.m.x1.m1"])
+    both = noise.referred(columns, ["onoise.m.x1.m1", "onoise.m.x2.m2"])
+    assert np.allclose(one, [1.2e-6 ** 2, 0.6e-6 ** 2, 0.6e-6 ** 2], rtol=1e-12, atol=0)
+    assert np.allclose(both, [2e-6 ** 2, 1e-6 ** 2, 1e-6 ** 2], rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("text", ["", "time a\n1 2\n2 3\n3 4\n",
+                                  CONTRIBUTIONS.replace("1.5e-6 0", "-1.5e-6 0", 1),
+                                  CONTRIBUTIONS.replace("2.5e-6\n", "x\n", 1),
+                                  CONTRIBUTIONS.replace("1e4 1e4", "1e2 1e2")])
+def test_garbled_contributions_fail(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(path)
+
+
+def test_missing_contribution_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(CONTRIBUTIONS)
+    _, columns = noise.read_columns(path)
+    with pytest.raises(noise.NoiseError):
+        noise.referred(columns, ["onoise.m.x3.m3"])
+    with pytest.raises(noise.NoiseError):
+        noise.referred(columns, [])

@@ -148,15 +148,15 @@ def test_ring_phase_needs_crossings_between_pulses():
 
 
 def test_neutral_point_known_answer():
-    positions = np.linspace(-150, 150, 7) * PS
+    positions = np.linspace(-30, 30, 7) * PS + 12 * PS
     steps = 0.28 * (positions - 12 * PS)
     neutral, beta = pulse.neutral_point(positions, steps, PERIOD)
-    assert beta == pytest.approx(0.28)
-    assert neutral == pytest.approx(12 * PS)
+    assert beta == pytest.approx(0.28, rel=1e-9)
+    assert neutral == pytest.approx(12 * PS, rel=1e-9)
 
 
 def test_neutral_point_ignores_far_pulses():
-    positions = np.array([-120, -40, 40, 120, 400, -500, 600]) * PS
+    positions = np.array([-30, -10, 10, 30, 400, -500, 600]) * PS
     steps = 0.3 * positions
     # a falling zero near 500 ps, where the ring is pushed away, must not be taken
     steps[4:] = [30 * PS, -40 * PS, -30 * PS]
@@ -165,12 +165,53 @@ def test_neutral_point_ignores_far_pulses():
     assert neutral == pytest.approx(0.0, abs=1e-15)
 
 
+def sine_response(beta, neutral, positions):
+    """Phase step of a ring pulled by beta T / 2 pi sin(2 pi (x - x0) / T), slope beta at x0."""
+    return beta * PERIOD / (2 * np.pi) * np.sin(2 * np.pi * (positions - neutral) / PERIOD)
+
+
+def bent_response(beta, neutral, positions):
+    """A step that rises at slope beta within 40 ps of x0 and stays flat beyond, as the ring's
+    nearly does."""
+    return beta * np.clip(positions - neutral, -40 * PS, 40 * PS)
+
+
+@pytest.mark.parametrize("beta", [0.17, 0.3])
+def test_beta_is_the_slope_at_the_neutral_point(beta):
+    # A coarse sweep every sixteenth of the period and small offsets either side of the neutral
+    # point. A line over the pulses within T/8 reads 6 % low on the sine.
+    coarse = (np.arange(17) - 8) * PERIOD / 16 + 7 * PS
+    fine = 20 * PS + np.array([-35, -22, -9, 4, 16, 29, 37]) * PS
+    positions = np.concatenate([coarse, fine])
+    neutral, found = pulse.neutral_point(positions, sine_response(beta, 20 * PS, positions), PERIOD)
+    assert found == pytest.approx(beta, rel=0.01)
+    assert neutral == pytest.approx(20 * PS, abs=0.2 * PS)
+
+
+def test_beta_on_a_bent_response_is_taken_near_its_zero():
+    # A line over the pulses within T/8 reads about 0.1 here
+    coarse = (np.arange(17) - 8) * PERIOD / 16 + 7 * PS
+    fine = -40 * PS + np.array([-30, -16, -5, 6, 15, 28]) * PS
+    positions = np.concatenate([coarse, fine])
+    neutral, found = pulse.neutral_point(positions, bent_response(0.25, -40 * PS, positions), PERIOD)
+    assert found == pytest.approx(0.25, rel=1e-6)
+    assert neutral == pytest.approx(-40 * PS, abs=0.01 * PS)
+
+
 def test_neutral_point_fails_without_near_pulses_or_with_a_sign_error():
     with pytest.raises(MeasurementError):
-        pulse.neutral_point(np.array([300, 400, -400]) * PS, np.zeros(3), PERIOD)
-    positions = np.linspace(-150, 150, 7) * PS
+        pulse.neutral_point(np.array([300, 400, -400, -300]) * PS, np.zeros(4), PERIOD)
+    positions = np.linspace(-30, 30, 7) * PS
     with pytest.raises(MeasurementError):
         pulse.neutral_point(positions, -0.3 * positions, PERIOD)
+    one_sided = np.array([-8, 10, 20, 30, 35, 38]) * PS
+    with pytest.raises(MeasurementError):
+        pulse.neutral_point(one_sided, 0.3 * one_sided, PERIOD)
+    coarse_only = (np.arange(17) - 8) * PERIOD / 16
+    with pytest.raises(MeasurementError):
+        pulse.neutral_point(coarse_only, sine_response(0.3, 0.0, coarse_only), PERIOD)
+    with pytest.raises(MeasurementError):
+        pulse.neutral_point(positions, 0.3 * positions + np.array([0, 0, 0, np.nan, 0, 0, 0]), PERIOD)
 
 
 def test_coverage():
@@ -204,3 +245,67 @@ def test_divider_slips_garbled_input():
         pulse.divider_slips([ring[5], ring[45 - 40] + 60 * PERIOD], ring, 16)
     with pytest.raises(MeasurementError):
         pulse.divider_slips([ring[20], ring[4]], ring, 16)
+
+
+# OPERATING POINTS
+
+BANDS = 500e6 * 1.12 ** np.arange(8)
+CURVE = np.array([-0.4, 0.5, 1.0])       # f / f(vmid) = 1 + 0.5 v - 0.4 v^2
+
+
+def test_tuning_curve_known_answer():
+    offsets = np.array([-0.25, 0.0, 0.25])
+    curve = pulse.tuning_curve(offsets, 700e6 * np.polyval(CURVE, offsets))
+    assert np.allclose(curve, CURVE, rtol=1e-9, atol=0)
+
+
+def test_tuning_curve_garbled_input():
+    with pytest.raises(MeasurementError):
+        pulse.tuning_curve([-0.25, 0.0], [600e6, 700e6])
+    with pytest.raises(MeasurementError):
+        pulse.tuning_curve([-0.25, 0.0, 0.25], [700e6, 650e6, 800e6])
+    with pytest.raises(MeasurementError):
+        pulse.tuning_curve([0.25, 0.0, -0.25], [600e6, 700e6, 800e6])
+    with pytest.raises(MeasurementError):
+        pulse.tuning_curve([-0.25, 0.0, 0.25], [600e6, np.nan, 800e6])
+
+
+def test_band_at_each_end_of_the_window():
+    target = 800e6
+    low_band, low = pulse.band_at_end(BANDS, CURVE, target, -0.25, 0.4)
+    high_band, high = pulse.band_at_end(BANDS, CURVE, target, 0.25, 0.4)
+    # band 4 runs 787 MHz at vmid and band 5 881 MHz, so band 5 holds 800 MHz nearer the bottom.
+    # Band 6 would need vi 0.305 V below vmid, outside the window.
+    assert (low_band, high_band) == (5, 4)
+    assert BANDS[5] * np.polyval(CURVE, low) == pytest.approx(target, rel=1e-9)
+    assert BANDS[4] * np.polyval(CURVE, high) == pytest.approx(target, rel=1e-9)
+    assert -0.25 < low < -0.15 and 0.0 < high < 0.1
+    # the same bands whichever order they are listed in
+    band, offset = pulse.band_at_end(BANDS[::-1], CURVE, target, -0.25, 0.4)
+    assert band == 7 - 5 and offset == pytest.approx(low)
+
+
+def test_band_beyond_the_window_only_when_none_is_inside():
+    band, offset = pulse.band_at_end(BANDS[[0, 6]], CURVE, 800e6, -0.25, 0.4)
+    assert band == 1 and offset == pytest.approx(-0.305, abs=0.001)
+
+
+def test_band_at_end_fails_when_no_band_reaches():
+    with pytest.raises(MeasurementError):
+        pulse.band_at_end(BANDS, CURVE, 2e9, -0.25, 0.4)
+    with pytest.raises(MeasurementError):
+        pulse.band_at_end(BANDS, CURVE, float("nan"), -0.25, 0.4)
+
+
+def test_aligning_code_from_some_codes():
+    codes = np.array([0, 4, 8, 12, 15])
+    centres = 600 * PS + 20 * PS * codes
+    code, margin = pulse.aligning_code(centres, 765 * PS, codes)
+    assert code == pytest.approx(8.25)
+    assert margin == pytest.approx(135 * PS)
+    code, _ = pulse.aligning_code(centres, 940 * PS, codes)
+    assert code == pytest.approx(17.0)
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code(centres, 765 * PS, codes[::-1])
+    with pytest.raises(MeasurementError):
+        pulse.aligning_code(centres, 765 * PS, codes[:4])
