@@ -49,17 +49,22 @@ def gain_points():
 
 
 def settling(time, values, rising, start, stop):
-    """Frequency from start to stop, the change of frequency from its first half to its second as a
-    fraction of it, and the change of vbp's mean between the same halves."""
-    def window(begin, end):
-        inside = (time >= begin) & (time <= end)
-        mean = np.trapezoid(values[inside], time[inside]) / np.ptp(time[inside])
-        return measure.frequency(rising[(rising > begin) & (rising < end)]), float(mean)
+    """Frequency from start to stop, the change of the mean period's frequency from the periods
+    that end in its first half to those that end in its second, as a fraction of it, and the change
+    of vbp's mean between the same halves."""
+    whole = measure.frequency(rising[(rising > start) & (rising < stop)])
     middle = 0.5 * (start + stop)
-    whole, _ = window(start, stop)
-    first, vbp_first = window(start, middle)
-    second, vbp_second = window(middle, stop)
-    return whole, (second - first) / whole, vbp_second - vbp_first
+    inside = rising[(rising > start) & (rising < stop)]
+    periods, ends = np.diff(inside), inside[1:]
+    early, late = periods[ends <= middle], periods[ends > middle]
+    if early.size == 0 or late.size == 0:
+        raise ModelError(f"no whole ring period ends in one half of the read window at {start * 1e9:.1f} ns")
+
+    def mean_of(begin, end):
+        kept = (time >= begin) & (time <= end)
+        return np.trapezoid(values[kept], time[kept]) / np.ptp(time[kept])
+    change = (1 / late.mean() - 1 / early.mean()) / whole
+    return whole, change, float(mean_of(middle, stop) - mean_of(start, middle))
 
 
 def gains(corner, bands):
