@@ -152,7 +152,7 @@ def conditions(found, curve):
 OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
 
 
-def ring_steps(bench, chosen, sweep_band, sweep_offset, sweep_frequency, sweep_pulses=SWEEP_PULSES):
+def free_steps(bench, chosen):
     steps = []
     for index, (ratio, band, offset, _) in enumerate(chosen):
         # Long enough for a rising fb edge after the dividers' first count, taken as two counts of
@@ -162,17 +162,21 @@ def ring_steps(bench, chosen, sweep_band, sweep_offset, sweep_frequency, sweep_p
         steps.append(Step(f"free{index}", stop, OUTPUTS, {"band": band, "trim": 8},
                           [f"alter vvi_offset dc = {offset:.6f}",
                            f"alter @vref[pulse] = {reference_pulse(bench.vdd, 5e-9, TRIM_PERIOD)}"]))
-    # Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
-    # period in turn. Two strides come back within T/8, more than two pulses can pull, so the
-    # ring never locks to them as it did with 5/16 (three strides within T/16).
-    period = 1 / sweep_frequency
+    return steps
+
+
+def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES):
+    """Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
+    period in turn. Two strides come back within T/8, more than two pulses can pull, so the ring
+    never locks to them as it did with 5/16 (three strides within T/16). The period must be the
+    ring's own in this deck: at ff a period taken 0.75 % long made two strides come back within
+    T/23, and the ring locked to the pulses."""
     cycles = max(1, round(SWEEP_SPACING / period))
     spacing = (cycles + 7 / 16) * period
-    stop = SWEEP_START + sweep_pulses * spacing + 3e-9
-    steps.append(Step("sweep", stop, OUTPUTS, {"band": sweep_band, "trim": 8, "inj_en": 1},
-                      [f"alter vvi_offset dc = {sweep_offset:.6f}",
-                       f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"]))
-    return steps
+    stop = SWEEP_START + pulses * spacing + 3e-9
+    return Step("sweep", stop, OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
+                [f"alter vvi_offset dc = {offset:.6f}",
+                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"])
 
 
 def ring_crossings(wave):
@@ -258,12 +262,19 @@ def sweep_point(found, curve, target=16 * F_REFERENCE):
 
 def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", sweep_pulses=SWEEP_PULSES,
               codes=tuple(range(session.TRIM_CODES))):
-    """The ring at each chosen condition and the pulse swept at 800 MHz, then walked through the
-    neutral point in small steps: the neutral point and beta, and the aligning code and trim margin
-    of each condition."""
-    steps = ring_steps(bench, chosen, sweep_band, sweep_offset, 16 * F_REFERENCE, sweep_pulses)
-    waves = bench.session(name, RING, steps, ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)
-    positions, phase_steps, period, clean, slips, counts = sweep_figures(waves["sweep"], bench.vdd)
+    """The ring at each chosen condition, then the pulse swept at 800 MHz at the ring's own period
+    there, then walked through the neutral point in small steps: the neutral point and beta, and the
+    aligning code and trim margin of each condition."""
+    points = [(band, offset) for _, band, offset, _ in chosen]
+    own = (sweep_band, sweep_offset) not in points
+    runs = chosen + ([(16, sweep_band, sweep_offset, sweep_offset)] if own else [])
+    waves = bench.session(name, RING, free_steps(bench, runs), ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)
+    index = len(chosen) if own else points.index((sweep_band, sweep_offset))
+    sweep_period = path_delays(waves[f"free{index}"], bench.vdd)[2]
+
+    step = sweep_step(bench, sweep_band, sweep_offset, sweep_period, sweep_pulses)
+    wave = bench.session(f"{name}_sweep", RING, [step], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["sweep"]
+    positions, phase_steps, period, clean, slips, counts = sweep_figures(wave, bench.vdd)
     guess = pulse.rising_zero(positions, phase_steps)
 
     fine, start = fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centres[list(codes).index(8)])
