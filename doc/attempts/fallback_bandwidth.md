@@ -24,3 +24,14 @@ The vp input of the V-to-I is now a weak-inversion pair whose tail is a copy of 
 | ff | 2.770 | 2.397 to 2.770 | 58.9 |
 
 The row is met at tt and ff. At ss it is missed at one point only, N 16, band 4, low end of the window, where the model's 15 ns gain segment ends before vbp has settled from the preceding 0.5 V step of vi. A private copy of the model bench with 40 ns segments gives 1.335 to 1.428 MHz and 55.8 degrees at ss. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.
+
+## 2026-12-23: gains settled at their own operating points
+No circuit was changed. The model bench now reads each gain from a transient of its own that starts at its operating point (note "Model bench: gains read before the V-to-I had settled"), and takes the pump currents measured with vi at each end of the window for that end.
+
+| Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |
+|---|---|---|---|
+| tt | 3.161 | 2.168 to 3.161 | 67.46 |
+| ss | 2.290 | 1.625 to 2.290 | 68.93 |
+| ff | 4.637 | 2.892 to 4.637 | 64.91 |
+
+The settled gains bring ss inside the row. ff is missed at N 12, low end (K_V 478 and 515 MHz/V, 0.80 and 0.86 f_out per volt), and tt at N 12, low end of the window (K_V 377 MHz/V on vi and 394 on vp, 0.63 and 0.66 f_out per volt), with the V-to-I of this branch. Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.

@@ -1,0 +1,12 @@
+# aligning_code
+
+## 2026-12-23: aligning delay at N f_ref
+No circuit was changed. The pulse bench now takes the aligning delay with the ring at N times the reference, in the band that puts the target nearest each end of the control window (note "Pulse bench: aligning delay taken away from N f_ref"), and beta and the neutral point come from the slope at the neutral point.
+
+| Corner | Aligning code, worst | Distance from 8 | Codes over ratios and ends | Trim margin (ps) |
+|---|---|---|---|---|
+| tt | 7.31 | 0.69 | 7.31 to 8.13 | 147.2 |
+| ss | 9.30 | 1.30 | 8.56 to 9.30 | 195.3 |
+| ff | FF_CODE | FF_DIST | FF_CODES | FF_MARGIN |
+
+The 6.48 codes at ff came from the ring at 443 MHz for a 600 MHz output. Runs: `signoff sim signoff/siclo.toml pulse --corner CORNER --out build/pulse-CORNER`, commit f1286b5 at tt, the same code on top of 0958ea1 at ss, and commit 0aff12d at ff.
