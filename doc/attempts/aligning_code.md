@@ -9,4 +9,4 @@ No circuit was changed. The pulse bench now takes the aligning delay with the ri
 | ss | 9.30 | 1.30 | 8.56 to 9.30 | 195.3 |
 | ff | 5.83 | 2.17 | 5.83 to 6.61 | 82.3 |
 
-The 6.48 codes at ff came from the ring at 443 MHz for a 600 MHz output; with the ring at N f_ref the row is met at every corner. The ff figures are read from the bench's printed alignment notes, because its sensor stage had not ended at the time of writing. Runs: `signoff sim signoff/siclo.toml pulse --corner CORNER --out build/pulse-CORNER`, commit f1286b5 at tt, the same code on top of 0958ea1 at ss, and commit 0aff12d at ff.
+The 6.48 codes at ff came from the ring at 443 MHz for a 600 MHz output; with the ring at N f_ref the row is met at every corner. Runs: `signoff sim signoff/siclo.toml pulse --corner CORNER --out build/pulse-CORNER`, commit f1286b5 at tt, the same code on top of 0958ea1 at ss, and commit 0aff12d at ff.

@@ -19,4 +19,4 @@ No circuit was changed. beta is now the slope of a line through the pulses withi
 | ss | 0.180 | -8.5 |
 | ff | 0.292 | -20.5 |
 
-The row is still missed at tt and ss. The ff figure was computed with the bench's own functions from its sweep and walk waveforms, because its sensor stage had not ended at the time of writing. The model bench's shorter version of the same measurement read 0.221 at tt and 0.184 at ss. Runs: `signoff sim signoff/siclo.toml pulse --corner CORNER --out build/pulse-CORNER`, commit f1286b5 at tt, the same code on top of 0958ea1 at ss, and commit 0aff12d at ff.
+The row is still missed at tt and ss. The model bench's shorter version of the same measurement read 0.221 at tt and 0.184 at ss. Runs: `signoff sim signoff/siclo.toml pulse --corner CORNER --out build/pulse-CORNER`, commit f1286b5 at tt, the same code on top of 0958ea1 at ss, and commit 0aff12d at ff.

@@ -16,7 +16,7 @@ Both benches now measure more at each corner: the pulse bench reads two more ban
 
 Runs: `signoff sim signoff/siclo.toml pulse --corner tt --out build/pulse-tt` (commit f1286b5) and `signoff sim signoff/siclo.toml model --corner tt --out build/model-tt` (commit bf8fd5b), on a machine shared with other runs.
 
-At ss the pulse bench took 27.49 minutes (trim 2.90, ring 19.21, sensor 5.37) and the model bench 22.10 (5.74, 10.72, 5.35 and 0.27); at ff the model bench took 25.34 (2.45, 11.12, 11.26 and 0.49). Runs: the same commands with `--corner ss` and `--corner ff`, working trees on top of 0958ea1 and 392ed29 with the same bench code.
+At ss the pulse bench took 27.49 minutes (trim 2.90, ring 19.21, sensor 5.37) and the model bench 22.10 (5.74, 10.72, 5.35 and 0.27); at ff the pulse bench took 36.50 (3.58, 28.35 and 4.56, commit 0aff12d) and the model bench 25.34 (2.45, 11.12, 11.26 and 0.49). Runs: the same commands with `--corner ss` and `--corner ff`, working trees on top of 0958ea1 and 392ed29 with the same bench code.
 
 Neither bench meets its share (6 and 5 minutes a corner). The same machine took about 2 minutes for the trim run and 16.5 minutes for the ring session of the bench before these changes, about three times what the CI run of 5549c5a took for the whole bench, so the figures here are not comparable with the table of shares. The ring deck with pulsegen and the dividers costs about 2.5 s of CPU a nanosecond here, and the alignment's 330 ns is most of the model bench's time. The model bench's time-out in the sign-off configuration was raised from 10 to 40 minutes so that it can finish on this machine.
 
