@@ -94,23 +94,26 @@ def decibels(ssb):
 # LOOP SHAPING
 
 def transfers(parameters, mode, frequencies, end=0):
-    """Transfers at the reference rate to the output's timing from: the free-running ring's
-    timing (ring), the pulse's timing (pulse) and ref_pfd's timing (reference)."""
+    """Transfers to the output's timing from: the free-running ring's timing (ring), the pulse's
+    timing (pulse) and ref_pfd's timing (reference).
+
+    The loop acts once a reference cycle, but every output edge counts. The edge j ring periods
+    after a comparison carries that comparison's error plus what the free ring has run since, so
+    ring noise reaches it through H + exp(j w j T_out) - 1, and ring is the rms of that over the
+    N edges of the cycle. The others hold from one comparison to the next."""
     matrix = model.cycle_matrix(parameters, mode, end)
     keep = 1 - (parameters.beta if mode == "inject" else 0.0)
     pumps = matrix[:, 0] - np.array([keep, 0.0, 0.0])
-    inputs = {"ring": np.array([keep, 0.0, 0.0]),
-              "pulse": np.array([1 - keep, 0.0, 0.0]),
-              "reference": -pumps}
-    z = np.exp(2j * np.pi * np.asarray(frequencies) * parameters.t_reference)
-    found = {name: np.empty(z.size, dtype=complex) for name in inputs}
-    identity = np.eye(3)
-    for index, point in enumerate(z):
-        inverse = np.linalg.inv(point * identity - matrix)
-        for name, column in inputs.items():
-            found[name][index] = (inverse @ column)[0]
-    found["ring"] *= 1 - 1 / z      # the ring's input is its timing's change over a cycle
-    return found
+    inputs = np.stack([np.array([keep, 0.0, 0.0]), np.array([1 - keep, 0.0, 0.0]), -pumps], axis=1)
+    frequencies = np.asarray(frequencies, dtype=float)
+    omega = 2 * np.pi * frequencies
+    z = np.exp(1j * omega * parameters.t_reference)
+    solved = np.linalg.solve(z[:, None, None] * np.eye(3) - matrix, np.broadcast_to(inputs, (z.size, 3, 3)))
+    comparison = solved[:, 0, 0] * (z - 1)     # the ring's input is its timing's change over the cycle ahead
+    edges = np.arange(parameters.ratio) / parameters.f_target
+    every = comparison[:, None] + np.exp(1j * omega[:, None] * edges) - 1
+    return {"ring": np.sqrt(np.mean(abs(every) ** 2, axis=1)), "ring_comparison": comparison,
+            "pulse": solved[:, 0, 1], "reference": solved[:, 0, 2]}
 
 
 def control_to_timing(parameters, frequencies, density_v, gain_hz_per_v):
@@ -191,3 +194,44 @@ def read_spectrum(path, name):
         raise NoiseError(f"{path}: rows do not match the header")
     frequencies, values = checked_spectrum(data[:, 0], data[:, column])
     return frequencies, values
+
+
+def read_columns(path):
+    """Frequency and every named column of a wrdata file of a .noise run with its contributions.
+    A contribution can be zero, so columns need only be finite and not negative."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot be read ({error})") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise NoiseError(f"{path}: holds no spectrum")
+    header = [word.lower() for word in rows[0]]
+    if header[0] != "frequency":
+        raise NoiseError(f"{path}: the first column is {rows[0][0]}, not frequency")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise NoiseError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise NoiseError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)) or np.any(data < 0):
+        raise NoiseError(f"{path}: holds a value that is negative or not finite")
+    frequencies = data[:, 0]
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError(f"{path}: frequencies must be positive and rising")
+    return frequencies, {name: data[:, index] for index, name in enumerate(header) if index}
+
+
+def referred(columns, names):
+    """Summed density (V^2/Hz) of the named contributions, referred to the run's input by the ratio
+    of its input to its output noise."""
+    if not names:
+        raise NoiseError("no contribution is named")
+    missing = [name for name in list(names) + ["inoise_spectrum", "onoise_spectrum"] if name not in columns]
+    if missing:
+        raise NoiseError(f"the noise run has no column {missing}")
+    output = columns["onoise_spectrum"]
+    if np.any(output <= 0):
+        raise NoiseError("the total output noise is zero at some frequency")
+    return sum(columns[name] ** 2 for name in names) * (columns["inoise_spectrum"] / output) ** 2
