@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,94 +8,82 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import model, ngspice, session
-from siclo.measure import MeasurementError
-from siclo.presets import CalibrationError
-from siclo.session import F_TARGET, T_REFERENCE
-from siclo.waveform import WaveformError
+from siclo import session
+from siclo.session import F_TARGET
 
-START_ERROR = 150e-12          # fb late by this much at the first comparison
-LOOP_CYCLES = 30
+WINDOW = 0.25
 MIDDLE_CODE = 8
+STEP_CYCLES = 20               # compared cycles from the step on
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default=os.environ.get("LOOP_BEHAVIOURAL", ""),
-                        help="blocks taken from benches/behavioural: all, or a comma list")
-    parser.add_argument("--step-scale", type=float, default=float(os.environ.get("LOOP_STEP_SCALE", "1")),
-                        help="factor on every maximum time step")
+    parser.add_argument("--behavioural", default="", help="blocks taken from benches/behavioural: all, or a comma list")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on every maximum time step")
     arguments = parser.parse_args()
     bench = session.open_bench("fallback", arguments.behavioural, arguments.step_scale)
-    vdd = bench.vdd
-
-    # Band, and vi for 800 MHz in the oscillator deck
     marks = {"start": session.cpu_seconds()}
+
+    # PRESETS
     band, vmid, band_frequencies = session.choose_band(bench)
-    offset, kv = session.tune_vi(bench, band, band_frequencies[band])
+    offset, kv_vi, kv_vp = session.tune_vi(bench, band, band_frequencies[band])
     marks["oscillator"] = session.cpu_seconds()
 
-    # The integral pump's zero
+    pump_figures, c_i, c_p = session.pumps(bench, [-WINDOW, offset, WINDOW])
+    loop_filter = session.operating_pumps(pump_figures, offset, c_i, c_p)
     pump_zero = session.integral_zero(bench, vmid)
-    marks["pump"] = session.cpu_seconds()
+    marks["pumps"] = session.cpu_seconds()
 
-    # The whole core free-running: correct vi for its own drift, and read the replica
-    drift_free, _, replica = session.free_drift(bench, band, vmid + offset)
-    frequency_free = F_TARGET / (1 + drift_free / T_REFERENCE)
-    vi_target = vmid + offset + (F_TARGET - frequency_free) / kv
-    marks["core"] = session.cpu_seconds()
+    free = session.free_drift(bench, band, vmid + offset)
+    vi_target = session.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
+    marks["free_run"] = session.cpu_seconds()
 
+    print("note: the figures below come from the presets (oscillator, pump and sensor decks and the "
+          "whole-core free run)")
     print(f"band = {band}")
-    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
-    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
-    print(f"free_drift_ps = {drift_free * 1e12:.2f}")
-    print(f"replica_delay_ps = {replica * 1e12:.1f}")
     print(f"vmid_v = {vmid:.4f}")
+    print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
+    print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
+    session.print_pumps(pump_figures, c_i, c_p, vmid)
+    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
+    print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
+    print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")
     print(f"vi_target_v = {vi_target:.4f}")
 
-    # Fallback loop from the presets, fb late by START_ERROR at the first comparison
+    # TRANSISTOR RUN
+    # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero
+    cycles = session.UNMOVED_CYCLES + STEP_CYCLES
     codes = {"band": band, "trim": MIDDLE_CODE, "inj_en": 0, "cp_en": 1}
-    waves, stop, seconds = session.closed_loop(bench, codes, vi_target, replica, LOOP_CYCLES, START_ERROR)
-    marks["loop"] = session.cpu_seconds()
-    figures = session.loop_figures(waves, stop, vdd)
+    wave, seconds = session.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["replica"],
+                                           pump_zero, cycles)
+    marks["transistor"] = session.cpu_seconds()
+    figures = session.transistor_figures(wave, bench.vdd, cycles)
     errors = figures["errors"]
-
-    # FIGURES OF THE LOOP RUN
-    print(f"start_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
+    np.savetxt(bench.folder / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
+               header="phase error per reference cycle of the fallback transistor run, ps")
+    print("note: the figures below come from the transistor run in fallback (every block on transistors, "
+          f"{session.UNMOVED_CYCLES} unmoved cycles, then the reference {session.STEP * 1e12:.0f} ps late); "
+          f"lock_error_ps, spur_dbc and power_mw cover its last {session.TAIL} cycles")
+    print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {figures['transistor_error_ps']:.2f}")
+    print(f"count_errors = {figures['count_errors']}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"final_error_ps = {figures['final_error'] * 1e12:.2f}")
-    print(f"residual_drift_ps = {figures['residual_drift_ps']:.3f}")
-    if figures["settle_cycle"] is not None:
-        print(f"settle_cycle = {figures['settle_cycle']}")
-    if not figures["settled"]:
-        print(session.unsettled_note(len(errors)))
-    print(f"loop_cycles = {len(errors)}")
+    print(f"transistor_final_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
-    # The model from the same presets and start error
-    parameters = session.model_parameters(band, band_frequencies, frequency_free / F_TARGET, kv, vmid, pump_zero)
-    modelled, step_error = session.model_comparison(parameters, "fallback", errors)
-    compared = np.column_stack([errors[session.MODEL_START:], modelled]) * 1e12
-    np.savetxt(bench.folder / "step_response.txt", compared, fmt="%.3f",
-               header=f"phase error per reference cycle from cycle {session.MODEL_START}, transistors and model, ps")
-    print(f"step_error_pct = {step_error:.1f}")
+    print("note: the figure below compares the model with the transistor run from the step on")
+    parameters = session.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
+                                          vmid, pump_zero, loop_filter)
+    start = session.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
+    session.report_comparison(bench, parameters, "fallback", errors, start)
+
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
-    stages = list(marks)
-    for before, after in zip(stages, stages[1:]):
-        print(f"cpu_{after}_minutes = {(marks[after] - marks[before]) / 60:.2f}")
-    print(f"cpu_minutes = {session.cpu_seconds() / 60:.2f}")
-    print(f"loop_run_ms_per_point = {1e3 * seconds / len(waves['time']):.2f}")
+    session.report_cpu(marks, {"presets": ["oscillator", "pumps"]})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, WaveformError, MeasurementError, CalibrationError,
-            model.ModelError) as error:
-        print(f"cpu_minutes = {session.cpu_seconds() / 60:.2f}")
-        print(f"fallback: {error}", file=sys.stderr)
-        sys.exit(1)
+    session.bench_main("fallback", main)

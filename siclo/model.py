@@ -347,10 +347,14 @@ def advance(parameters, controls, state, boost=None):
 
 # EQUILIBRIUM AND STEP RESPONSE
 
-def start_state(parameters, controls, error, vi):
+def rest_residual(parameters, controls):
     tau = parameters.r_p * parameters.c_p
     decay = np.exp(-parameters.t_reference / tau)
-    rest = decay * parameters.i_prop * controls.scale_prop * parameters.pump_zero / parameters.c_p / (1 - decay)
+    return decay * parameters.i_prop * controls.scale_prop * parameters.pump_zero / parameters.c_p / (1 - decay)
+
+
+def start_state(parameters, controls, error, vi, residual=None):
+    rest = rest_residual(parameters, controls) if residual is None else residual
     state = LoopState(vi=vi, residual=rest)
     f_fb = ring_frequency(parameters, controls, vi, rest) / controls.ratio
     state.theta = -error * f_fb
@@ -400,6 +404,28 @@ def step_response(parameters, mode, start_error, cycles, vi_offset=0.0, trim=Non
     for k in range(cycles):
         advance(parameters, controls, state)
         errors[k] = state.error
+    return errors
+
+
+def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, trim=None):
+    """Phase errors from the comparison where the reference moves step late on. The loop is placed
+    where it would have read error at that comparison with the reference unmoved, vi_offset from the
+    model's own equilibrium and with vp's residual, and the step is then taken out of the ring's lead."""
+    if cycles < 1:
+        raise ModelError(f"{cycles} cycles asked for")
+    values = np.array([error, vi_offset, residual, step], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"the start state {values} is not finite")
+    controls = step_controls(parameters, mode, trim)
+    vi = equilibrium_vi(parameters, controls) + vi_offset
+    state = start_state(parameters, controls, error, vi, residual)
+    state.theta += step * ring_frequency(parameters, controls, vi, residual) / controls.ratio
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        advance(parameters, controls, state)
+        errors[k] = state.error
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the model's phase error is not finite")
     return errors
 
 

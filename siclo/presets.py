@@ -52,3 +52,34 @@ def equilibrium_vi(vi_target, kv_hz_per_volt, beta, settled_error, f_target, t_r
     delta = beta * (pump_zero - settled_error) / (1.0 - beta)
     frequency = f_target / (1.0 + delta / t_reference)
     return vi_target + (frequency - f_target) / kv_hz_per_volt
+
+
+def drift_from_codes(settled, zero):
+    """drift(code) for calibrated_code from the settled errors at a run of neighbouring codes. The
+    settled error rises with the code, so a code outside the run takes the reading of the nearer
+    end when that end already lies on the code's side of the zero. Any other code can't be judged."""
+    codes = sorted(settled)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)):
+        raise CalibrationError(f"the trim codes {codes} are not a run of neighbours")
+    values = np.array([settled[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise CalibrationError(f"the settled errors {np.round(values * 1e12, 1)} ps do not rise with the code")
+
+    def drift(code):
+        if code in settled:
+            return bool(settled[code] > zero)
+        if code < codes[0] and settled[codes[0]] <= zero:
+            return False
+        if code > codes[-1] and settled[codes[-1]] > zero:
+            return True
+        raise CalibrationError(f"code {code} lies outside the measured codes {codes[0]} to {codes[-1]} "
+                               "on the side where the zero is not bracketed")
+    return drift
+
+
+def codes_around(predicted, lowest=0, highest=15, reach=1):
+    """The measured codes for a predicted crossing: the nearest code and reach either side."""
+    if not np.isfinite(predicted):
+        raise CalibrationError(f"the predicted code {predicted} is not finite")
+    nearest = min(max(int(round(predicted)), lowest), highest)
+    return list(range(max(nearest - reach, lowest), min(nearest + reach, highest) + 1))

@@ -1,5 +1,7 @@
 import os
+import re
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +29,8 @@ ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at ev
 RATIO_CODE = registers.ratio_code()
 TRIM_CODES = 16
 SOURCE_RISE = 100e-12          # reference edge, 50 % point is half of it after the pulse delay
+STEP = 50e-12                  # the transistor run's phase step of the reference
+UNMOVED_CYCLES = 2
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
 FIT_CYCLES = 5
 FREE_CYCLES = 5
@@ -66,6 +70,7 @@ xbuf3 vdd 0 p3 n3 spare outbuf
 xdiv2 vdd 0 clk1 half div2
 cw_vbp vbp 0 20f
 cw_vp vp 0 10f
+ivp_test 0 vp dc 0
 cw_clk1 clk1 0 10f
 cw_half half 0 10f
 xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -91,7 +96,7 @@ vref_edge ref_edge 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vfb_edge fb_edge 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xref_buffer ref_edge 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2
 xfb_buffer fb_edge 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
-vclock drift_clk 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
+xdrift_clk ref_edge 0 0 vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 vreset sensor_reset 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
 xpfd vdd 0 ref_pfd fb up upb dn dnb pfd
 xcp_int vdd 0 up upb dn dnb icp_i0 icp_i1 icp_i2 one one cpi_hold zero vmid ibn_cpi vi sense cp_int
@@ -100,10 +105,22 @@ cw_ref_pfd ref_pfd 0 20f
 cw_fb fb 0 20f
 cw_vi vi 0 10f
 cw_sense sense 0 5f
+cw_drift_clk drift_clk 0 10f
 xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
+
+
+def step_pulse(vdd, start, step=STEP, rise=SOURCE_RISE):
+    """Pulse fields of a source in series with the reference that moves its rising or falling
+    edges from start on by step, start being where the first edge to move begins. The difference between two equal ramps step apart is a trapezoid
+    of vdd step / rise, so the sum keeps straight edges of the reference's own rise time. start
+    is a number or a control variable ($name)."""
+    if not 0 < step <= rise:
+        raise ValueError(f"a reference step of {step:.3g} s must be positive and at most the rise time {rise:.3g} s")
+    start = start if isinstance(start, str) else f"{start:.6e}"
+    return (f"0 {vdd * step / rise:.6g} {start} {step:.4e} {step:.4e} {rise - step:.4e} {T_REFERENCE:.6e}")
 
 
 def cpu_seconds():
@@ -145,9 +162,10 @@ def ring_start(prefix, vdd, rotation=0):
 class Step:
     """One transient of a session: source changes, the run, and what it writes."""
 
-    def __init__(self, stem, stop, outputs, codes=None, changes=(), after=()):
+    def __init__(self, stem, stop, outputs, codes=None, changes=(), after=(), stop_text=None):
         self.stem = stem
         self.stop = stop
+        self.stop_text = stop_text or f"{stop:.6e}"   # a control variable when the run's end is set in ngspice
         self.outputs = outputs
         self.codes = codes or {}
         self.changes = list(changes)
@@ -177,7 +195,7 @@ class Bench:
         return (f"0 {self.vdd} {delay:.6e} {SOURCE_RISE:.3e} {SOURCE_RISE:.3e} "
                 f"{T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e}")
 
-    def deck(self, name, body, steps, ic="", tmax=TMAX, tied=None, reference_delay=1.0, options=""):
+    def deck(self, name, body, steps, ic="", tmax=TMAX, tied=None, reference_delay=1.0, options="", stepped=False):
         """Deck text that runs every step in one ngspice process, so that the netlist is expanded once.
 
         tied holds codes taken from the kit's tie cells for the whole session; otherwise each
@@ -187,10 +205,16 @@ class Bench:
         tmax *= self.step_scale
         lines = [f"* siclo loop: {name}",
                  f".include {self.header}", f".include {self.netlist}", f".include {self.core}", "",
-                 f"vsupply vdd 0 {self.vdd}",
-                 f"vref ref_source 0 pulse({self.reference(reference_delay)})",
-                 "rref ref_source ref 50",
-                 "xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1"]
+                 f"vsupply vdd 0 {self.vdd}"]
+        if stepped:
+            # Two more sources in series move chosen reference edges later, held off until altered
+            lines += [f"vref ref_base 0 pulse({self.reference(reference_delay)})",
+                      f"vstep_rise ref_base ref_rise pulse({step_pulse(self.vdd, 1.0)})",
+                      f"vstep_fall ref_source ref_rise pulse({step_pulse(self.vdd, 1.0)})"]
+        else:
+            lines.append(f"vref ref_source 0 pulse({self.reference(reference_delay)})")
+        lines += ["rref ref_source ref 50",
+                  "xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1"]
         if tied is not None:
             level = code_levels(tied)
             lines += [f"vtie_{pin} {pin} {'one' if level[pin] else 'zero'} dc 0" for pin in CODE_PINS]
@@ -210,11 +234,18 @@ class Bench:
             elif code_levels(step.codes) != code_levels(tied):
                 raise ValueError(f"step {step.stem} asks for codes other than the tied ones")
             lines += step.changes
-            lines += [f"tran {tmax:.4e} {step.stop:.6e} 0 {tmax:.4e}",
+            lines += [f"tran {tmax:.4e} {step.stop_text} 0 {tmax:.4e}",
                       f"wrdata {step.stem}.txt {' '.join(step.outputs)}"]
             lines += step.after
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+    def control_deck(self, name, body, control):
+        """Deck text for one ngspice process that runs the given control lines, such as op or ac."""
+        lines = [f"* siclo loop: {name}", f".include {self.header}", f".include {self.netlist}", "",
+                 f"vsupply vdd 0 {self.vdd}", "xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1",
+                 body.replace("{vdd}", f"{self.vdd}"), "", ".control", "set num_threads=1"]
+        return "\n".join(lines + control + [".endc", ".end", ""])
 
     def session(self, name, body, steps, **settings):
         deck = self.deck(name, body, steps, **settings)
@@ -310,7 +341,7 @@ def first_edge_step(stem, codes, offset, replica, bench):
     return Step(stem, HELD_OFF, ["v(fb)", "v(clk0)"], codes, changes=[held_off], after=place)
 
 
-def core_session(bench, name, offset, replica, steps, vi, tied=None):
+def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False):
     """A session of the whole core whose runs start with the reference placed against the first
     fb edge. The dividers power up in whatever state the operating point gives, which changes
     with the codes, so every change of codes gets its own search for the first edge. When that
@@ -327,9 +358,9 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None):
     for rotation in range(8):
         # The PFD starts with both flip-flops cleared
         clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
-        ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
+        ic = f".ic v(xcore.vi)={vi:.6f}{extra_ic}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
         try:
-            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied)
+            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped)
         except ngspice.SimulationError as error:
             if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
                 raise
@@ -386,19 +417,120 @@ def unsettled_note(cycles):
             f"and drift by at most {DRIFT_LIMIT * 1e12:.1f} ps a cycle")
 
 
+# TRANSISTOR RUN
+
+TAIL = 8                       # reference cycles at the transistor run's end that the figures take
+
+
+def transistor_step(bench, codes, cycles, unmoved=UNMOVED_CYCLES, step=STEP):
+    """The run from the placed reference: unmoved reference cycles, then every later edge step late.
+    The run ends a little after the reference edge that follows the last compared one."""
+    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(clk0)", "v(xcore.vi)", "v(xcore.vp)",
+               "v(xcore.vmid)", "i(vsupply)"]
+    changes = [f"let step_start = $reference_delay + {unmoved * T_REFERENCE:.6e}",
+               f"let fall_start = step_start + {T_REFERENCE / 2:.6e}",
+               f"let stop_time = $reference_delay + {cycles * T_REFERENCE + 3e-9:.6e}",
+               "set step_start = $&step_start", "set fall_start = $&fall_start", "set stop_time = $&stop_time",
+               f"alter @vstep_rise[pulse] = [ {step_pulse(bench.vdd, '$step_start', step)} ]",
+               f"alter @vstep_fall[pulse] = [ {step_pulse(bench.vdd, '$fall_start', step)} ]"]
+    return Step("transistor", cycles * T_REFERENCE + 3e-9, outputs, codes, changes=changes, stop_text="$stop_time")
+
+
+def transistor_run(bench, codes, vi, vp, replica, start_error, cycles=16):
+    """Every block on transistors from a given state: vi and vp by .ic, and the reference placed so
+    that fb meets ref_pfd start_error late at the first comparison."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    waves = core_session(bench, "transistor", start_error, replica, [transistor_step(bench, codes, cycles)], vi,
+                         tied=codes, extra_ic=f" v(xcore.vp)={vp:.6f}", stepped=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return waves["transistor"], seconds
+
+
+def check_step(source_edges, unmoved=UNMOVED_CYCLES, step=STEP, tolerance=1e-12):
+    """The reference's rising edges must come a period apart, except the first moved one, which
+    comes a period and the step after the one before."""
+    source = np.asarray(source_edges, dtype=float)
+    if source.ndim != 1 or source.size < unmoved + 2:
+        raise measure.MeasurementError(f"{source.size} reference edges are too few to see the step")
+    wanted = np.full(source.size - 1, T_REFERENCE)
+    wanted[unmoved - 1] += step
+    miss = np.flatnonzero(abs(np.diff(source) - wanted) > tolerance)
+    if miss.size:
+        raise measure.MeasurementError(f"reference period {miss[0]} is {np.diff(source)[miss[0]] * 1e9:.4f} ns, "
+                                       f"expected {wanted[miss[0]] * 1e9:.4f} ns")
+
+
+def count_errors(feedback_edges, clock_edges, ratio=RATIO):
+    """fb periods that do not hold ratio clock periods. Each fb edge is taken back to the clock edge
+    that made it, by the mean lag over the run, and clock edges are counted between points half a
+    clock period before those, so that an edge never sits on a boundary."""
+    feedback = np.asarray(feedback_edges, dtype=float)
+    clock = np.asarray(clock_edges, dtype=float)
+    if feedback.ndim != 1 or clock.ndim != 1 or feedback.size < 2 or clock.size < 2:
+        raise measure.MeasurementError(f"{feedback.size} fb and {clock.size} clock edges are too few to count")
+    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(clock) <= 0):
+        raise measure.MeasurementError("fb or clock edges do not increase")
+    period = float(np.median(np.diff(clock)))
+    earlier = np.searchsorted(clock, feedback) - 1
+    if earlier[0] < 0:
+        raise measure.MeasurementError("an fb edge comes before the first clock edge")
+    angle = 2 * np.pi * (feedback - clock[earlier]) / period
+    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    bounds = feedback - lag - period / 2
+    if bounds[0] < clock[0] - period or bounds[-1] > clock[-1]:
+        raise measure.MeasurementError("the clock record does not cover every fb period")
+    counts = np.diff(np.searchsorted(clock, bounds, side="right"))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def state_before(wave, reference, feedback, index):
+    """vi, vp and vmid just before the comparison at reference edge index, before either PFD input
+    has moved."""
+    nearest = feedback[np.argmin(abs(feedback - reference[index]))]
+    moment = min(reference[index], nearest) - 50e-12
+    return {name: float(np.interp(moment, wave["time"], wave[f"v(xcore.{name})"])) for name in ("vi", "vp", "vmid")}
+
+
+def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
+    """Phase errors of the first cycles comparisons, and the figures over the last TAIL of them."""
+    check_step(edges(wave, "v(ref_source)", vdd), unmoved, step)
+    errors = injected_errors(wave, vdd, wave["time"][-1])
+    if errors.size < cycles:
+        raise measure.MeasurementError(f"the transistor run compared {errors.size} cycles, not {cycles}")
+    errors = errors[:cycles]
+    reference = edges(wave, "v(xcore.ref_pfd)", vdd)
+    feedback = edges(wave, "v(fb)", vdd)
+    clk0 = edges(wave, "v(clk0)", vdd)
+    window_start, window_end = reference[cycles - TAIL], reference[cycles - 1] + T_REFERENCE
+    wrong, counts = count_errors(feedback[feedback < window_end], clk0)
+    return {"errors": errors,
+            "transistor_error_ps": measure.lock_error_ps(errors, TAIL),
+            "count_errors": wrong, "counts": counts,
+            "spur_dbc": measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE, TAIL),
+            "power_mw": measure.power_mw(wave["time"], wave["i(vsupply)"], vdd, window_start, window_end),
+            "state": state_before(wave, reference, feedback, unmoved)}
+
+
 # PRESETS
 
-def frequencies(bench, name, codes, offsets, stop=30e-9):
-    """Free-running frequency at vi = vmid + each offset, injection and pumps off, and vmid."""
-    steps = [Step(f"{name}{index}", stop, ["v(clk0)", "v(vmid)"], codes_for,
-                  [f"alter vvi_offset dc = {offset:.6f}"])
-             for index, (codes_for, offset) in enumerate(zip(codes, offsets))]
+def frequencies(bench, name, codes, offsets, stop=30e-9, vp_currents=None, with_vp=False):
+    """Free-running frequency at vi = vmid + each offset, injection and pumps off, and vmid. A
+    current into vp for each run moves vp, and with_vp also returns vp's mean in each run."""
+    vp_currents = [0.0] * len(offsets) if vp_currents is None else vp_currents
+    steps = [Step(f"{name}{index}", stop, ["v(clk0)", "v(vmid)", "v(vp)"], codes_for,
+                  [f"alter vvi_offset dc = {offset:.6f}", f"alter ivp_test dc = {current:.4e}"])
+             for index, (codes_for, offset, current) in enumerate(zip(codes, offsets, vp_currents))]
     waves = bench.session(name, OSCILLATOR, steps, ic=ring_start("", bench.vdd))
-    found = []
+    found, vp = [], []
     for step in steps:
-        rising = edges(waves[step.stem], "v(clk0)", bench.vdd)
+        wave = waves[step.stem]
+        rising = edges(wave, "v(clk0)", bench.vdd)
         found.append(measure.frequency(rising[rising > 10e-9]))
-    return np.array(found), waves[steps[0].stem]["v(vmid)"][-1]
+        vp.append(float(np.mean(wave["v(vp)"][wave["time"] > 10e-9])))
+    vmid = waves[steps[0].stem]["v(vmid)"][-1]
+    if with_vp:
+        return np.array(found), vmid, np.array(vp)
+    return np.array(found), vmid
 
 
 def choose_band(bench):
@@ -413,13 +545,31 @@ def choose_band(bench):
     return nearest, vmid, found
 
 
+VP_TEST = 3e-6                 # into vp, about 50 mV across R_P
+
+
 def tune_vi(bench, band, frequency_at_vmid):
-    """Offset of vi from vmid for the target frequency in the oscillator deck, and K_V there."""
+    """Offset of vi from vmid for the target frequency in the oscillator deck, and K_V on vi and
+    on vp there. vp's gain is read from a test current into vp at the first guess of the offset."""
     guess = (F_TARGET - frequency_at_vmid) / (0.5 * F_TARGET)
-    offsets = np.array([0.0, guess - 0.01, guess + 0.01])
-    found, _ = frequencies(bench, "tune", [{"band": band}] * 2, offsets[1:])
-    found = np.concatenate([[frequency_at_vmid], found])
-    return vi_for_target(offsets, found, guess)
+    offsets = np.array([guess - 0.01, guess + 0.01, guess, guess])
+    found, _, vp = frequencies(bench, "tune", [{"band": band}] * 4, offsets, vp_currents=[0, 0, 0, VP_TEST],
+                               with_vp=True)
+    offset, kv_vi = vi_for_target(np.concatenate([[0.0], offsets[:3]]),
+                                  np.concatenate([[frequency_at_vmid], found[:3]]), guess)
+    return offset, kv_vi, vp_gain(found[2:], vp[2:])
+
+
+def vp_gain(found, vp):
+    """K_V on vp from two runs at the same vi, the second with vp moved by the test current."""
+    (before, after), (vp_before, vp_after) = found, vp
+    moved = vp_after - vp_before
+    if not 5e-3 < moved < 0.3:
+        raise CalibrationError(f"the test current moved vp by {moved * 1e3:.1f} mV, not 5 to 300 mV")
+    gain = (after - before) / moved
+    if gain <= 0:
+        raise CalibrationError(f"the ring does not speed up with vp ({gain / 1e6:.1f} MHz/V)")
+    return gain
 
 
 def vi_for_target(offsets, found, guess):
@@ -527,6 +677,133 @@ def sensor_zeros(bench, vmid):
     raise CalibrationError(f"drift readings {readings.astype(int)} at {np.round(tried * 1e12, 1)} ps do not flip")
 
 
+# PUMPS AND LOOP FILTER
+
+PUMPS = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+vup up 0 dc 0
+vupb upb 0 dc {vdd}
+vdn dn 0 dc 0
+vdnb dnb 0 dc {vdd}
+vcp_en cp_en 0 dc {vdd}
+vinj_en inj_en 0 dc 0
+xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en vmid ibn_cpp vp cp_prop
+evi vi_held vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
+vmeasure vi_held vi dc 0
+csense sense 0 0.25p
+itest 0 vp dc 0
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "rest": (0, 0)}
+TEST_CURRENT = 10e-6
+MEASURE_FREQUENCY = 1e6
+RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def log_results(text):
+    found = {}
+    for name, value in RESULT.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CalibrationError(f"result {name} is '{value}', not a number") from None
+    return found
+
+
+def capacitors(netlist, cell, first, second):
+    """Instance lines of the capacitors between two nodes of one subcircuit, kit devices or plain
+    elements, with their nodes left for the caller."""
+    blocks = ngspice.subcircuits(netlist)
+    if cell not in blocks:
+        raise CalibrationError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for line in blocks[cell].splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() not in "xc" or set(map(str.lower, words[1:3])) != {first, second}:
+            continue
+        if words[0][0].lower() == "c" or "cap" in words[3].lower():
+            found.append((words[0][0].lower(), " ".join(words[3:])))
+    if not found:
+        raise CalibrationError(f"{cell} has no capacitor between {first} and {second}")
+    return found
+
+
+def capacitor_deck(netlist, name, cell, first, second):
+    """The capacitors between two nodes of a cell, copied onto a node of their own that an AC source
+    drives, so that the kit's model gives their value."""
+    lines = [f"v{name}_measure {name}_node 0 dc 0 ac 1"]
+    for index, (kind, rest) in enumerate(capacitors(netlist, cell, first, second)):
+        lines.append(f"{kind}{name}{index} {name}_node 0 {rest}")
+    return "\n".join(lines) + "\n"
+
+
+def pump_control(vdd, offsets):
+    control = []
+    for index, offset in enumerate(offsets):
+        control.append(f"alter vvi_offset dc = {offset:.6f}")
+        for state, (up, dn) in PUMP_STATES.items():
+            for boost in (0, 1):
+                levels = {"vup": up, "vupb": 1 - up, "vdn": dn, "vdnb": 1 - dn, "vinj_en": boost}
+                control += [f"alter {source} dc = {vdd * level}" for source, level in levels.items()]
+                control += ["op", "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
+                            f"echo result {state}{boost}_{index}_i $&current",
+                            f"echo result {state}{boost}_{index}_vp $&prop"]
+        control += [f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
+                    f"echo result test_{index}_vp $&tested", "alter itest dc = 0"]
+    control += [f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}"]
+    for name in ("c_i", "c_p"):
+        control += [f"let {name} = abs(imag(i(v{name}_measure))) / (2 * pi * {MEASURE_FREQUENCY})",
+                    f"echo result {name} $&{name}"]
+    return control
+
+
+def pump_figures(found, offsets):
+    """Integral pump current with and without boost, the proportional pump's R_P I_P, R_P and I_P,
+    and vp's rest against vmid, at every vi offset, and C_I and C_P."""
+    figures = []
+    for index, offset in enumerate(offsets):
+        needed = [f"{state}{boost}_{index}_{kind}" for state in PUMP_STATES for boost in (0, 1)
+                  for kind in ("i", "vp")] + [f"test_{index}_vp"]
+        missing = [name for name in needed if name not in found]
+        if missing:
+            raise CalibrationError(f"no pump result for {missing}")
+
+        def current(name):
+            return found[f"{name}_{index}_i"]
+
+        # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
+        i_int = 0.5 * (current("dn0") - current("up0"))
+        boosted = 0.5 * (current("dn1") - current("up1"))
+        rest = found[f"rest0_{index}_vp"]
+        r_p = (found[f"test_{index}_vp"] - rest) / TEST_CURRENT
+        rp_ip = 0.5 * (found[f"up0_{index}_vp"] - found[f"dn0_{index}_vp"])
+        if min(i_int, boosted, r_p, rp_ip) <= 0:
+            raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V give a wrong sign or no current: "
+                                   f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V")
+        figures.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p,
+                        "rp_ip": rp_ip, "i_prop": rp_ip / r_p, "vp_rest": rest})
+    for name in ("c_i", "c_p"):
+        if not found.get(name, 0) > 0:
+            raise CalibrationError(f"no positive {name} was measured")
+    return figures, found["c_i"], found["c_p"]
+
+
+def pumps(bench, offsets):
+    """The pumps at the reset codes with vi held at vmid plus each offset, and the loop filter's
+    capacitors from the kit's model."""
+    netlist = Path(bench.netlist).read_text()
+    icp_i, icp_p = (" ".join("one" if code >> bit & 1 else "zero" for bit in range(3)) for code in (ICP_I, ICP_P))
+    body = (PUMPS.replace("{icp_i}", icp_i).replace("{icp_p}", icp_p)
+            + capacitor_deck(netlist, "c_i", "cp_int", "vi", "vss")
+            + capacitor_deck(netlist, "c_p", "cp_prop", "vp", "bottom"))
+    ngspice.run(bench.control_deck("pumps", body, pump_control(bench.vdd, offsets)), "pumps", bench.folder, {})
+    found = log_results((bench.folder / "pumps.log").read_text(errors="replace"))
+    bench.runs += 1
+    return pump_figures(found, offsets)
+
+
 REPLICA_SETTLE = 20e-9         # the replica's follower settles from the operating point
 
 
@@ -568,11 +845,12 @@ def drift_and_delay(wave, vdd):
 
 
 def free_drift(bench, band, vi):
-    """The whole core with injection and pumps off: fb's drift against the reference a cycle, the
-    delay from the stage-1 crossing to fb, and the replica's delay. The reference runs, so that its
-    paths load the bias as they do in the loop, but nothing is placed against it."""
+    """The whole core with injection and pumps off at the given vi: fb's drift against the reference
+    a cycle, the delay from the stage-1 crossing to fb, the replica's delay and the ring's virtual
+    supply. The reference runs, so that its paths load the bias as they do in the loop, but nothing
+    is placed against it."""
     stop = 25e-9 + FREE_CYCLES * T_REFERENCE + 2e-9
-    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)"]
+    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)", "v(xcore.vr)"]
     step = Step("free", stop, outputs, {"band": band, "trim": 8})
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
@@ -580,7 +858,25 @@ def free_drift(bench, band, vi):
     drift, divider = drift_and_delay(wave, bench.vdd)
     replica = replica_delay({"time": wave["time"], "v(ref_source)": wave["v(ref_source)"],
                              "v(ref_pfd)": wave["v(xcore.ref_pfd)"]}, bench.vdd)
-    return drift, divider, replica
+    return {"drift": drift, "divider_delay": divider, "replica": replica, "vi": vi,
+            "frequency": F_TARGET / (1 + drift / T_REFERENCE),
+            "vr": float(np.mean(wave["v(xcore.vr)"][wave["time"] > REPLICA_SETTLE]))}
+
+
+def corrected_vi(settled_vi, core_vi, fitted_vi):
+    """The settling run's vi moved by the difference between the vi that cancels the whole core's
+    free drift and the vi that cancels the fitted ring's."""
+    values = np.array([settled_vi, core_vi, fitted_vi], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise CalibrationError(f"vi values {values} are not all finite")
+    return float(settled_vi + core_vi - fitted_vi)
+
+
+def drift_cancelling_vi(vi, frequency, kv):
+    """vi that brings a ring running at frequency when at vi onto the target, at gain kv."""
+    if not kv > 0 or not frequency > 0:
+        raise CalibrationError(f"frequency {frequency:.4g} Hz and K_V {kv:.4g} Hz/V must be positive")
+    return float(vi + (F_TARGET - frequency) / kv)
 
 
 def settled_error(bench, band, code, vi, replica):
@@ -594,22 +890,21 @@ def settled_error(bench, band, code, vi, replica):
 
 # COMPARISON WITH THE MODEL
 
-# At tt the transistor loop lost about 44 ps against the model between its first and second
-# comparisons and then followed it within 4 % of the start error. The model holds no start-up
-# state of the dividers, PFD or pumps, so both records start at the second comparison.
-MODEL_START = 1
-
-
-def model_comparison(parameters, mode, errors, vi_offset=0.0, trim=None):
-    """The model's phase errors from the transistor loop's error at MODEL_START on, and the step error."""
+def model_step(parameters, mode, errors, state, step=STEP, unmoved=UNMOVED_CYCLES, trim=None):
+    """The model from the comparison where the reference moves, started from the transistor run's
+    state there: the error before the step (the last unmoved comparison), vi less the run's own
+    starting vi, which is its equilibrium, and vp's residual. Returns the transistor's errors from
+    that comparison on, the model's, and the step error."""
     from siclo import model
 
     errors = np.asarray(errors, dtype=float)
-    if errors.size < MODEL_START + 2:
-        raise measure.MeasurementError(f"{errors.size} cycles are too few for a comparison with the model")
-    measured = errors[MODEL_START:]
-    modelled = model.step_response(parameters, mode, measured[0], measured.size, vi_offset, trim)
-    return modelled, step_error_pct(measured, modelled)
+    if errors.ndim != 1 or errors.size < unmoved + 2 or unmoved < 1:
+        raise measure.MeasurementError(f"{errors.size} cycles are too few for a comparison from cycle {unmoved}")
+    measured = errors[unmoved:]
+    modelled = model.step_from_state(parameters, mode, errors[unmoved - 1], state["vi_offset"], state["residual"],
+                                     step, measured.size, trim)
+    return measured, modelled, step_error_pct(measured, modelled)
+
 
 def step_error_pct(transistor, model):
     """100 max |e_transistor(k) - e_model(k)| / |e(0)| over the cycles both records hold, with e(0)
@@ -626,13 +921,22 @@ def step_error_pct(transistor, model):
     return float(100 * np.max(np.abs(transistor[:cycles] - model[:cycles])) / abs(transistor[0]))
 
 
-def model_parameters(band, band_frequencies, core_scale, kv, vmid, pump_zero, **injection):
+def model_start(state, vi_start, vp_rest):
+    """The model's start from the transistor run's state before the step: vi against the run's
+    starting vi, which is its equilibrium, and vp's residual against vmid and vp's own rest."""
+    values = np.array([state["vi"], state["vp"], state["vmid"], vi_start, vp_rest], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"the start state {values} is not finite")
+    return {"vi_offset": float(state["vi"] - vi_start), "residual": float(state["vp"] - state["vmid"] - vp_rest)}
+
+
+def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pump_zero, loop, **injection):
     """LoopParameters from this bench's presets. band_frequencies holds the oscillator deck's
     frequency at vmid for every band it ran, and core_scale turns them into the whole core's.
-    Bands that did not run are placed 1.12 times apart from the nearest one that did. K_V is the
-    slope at the preset on both inputs and at both ends of the window. The pump currents and
-    loop filter keep the model's design values, since no preset measures them, and so do beta,
-    the trim and the sensor when injection takes no part (injection holds them by name)."""
+    Bands that did not run are placed 1.12 times apart from the nearest one that did. K_V on each
+    input is its slope at the operating point, taken at both ends of the window. loop holds the
+    pump currents at the operating point (i_int, boost, i_prop), R_P, C_P and C_I as measured.
+    beta, the trim and the sensor are passed by name when injection takes part."""
     from siclo import model
 
     if band not in band_frequencies:
@@ -643,7 +947,79 @@ def model_parameters(band, band_frequencies, core_scale, kv, vmid, pump_zero, **
         nearest = min(measured, key=lambda key: abs(key - other))
         frequencies.append(measured[nearest] * 1.12 ** (other - nearest))
     parameters = model.LoopParameters(f_reference=F_REFERENCE, ratio=RATIO, band_frequencies=tuple(frequencies),
-                                      kv_vi=(kv, kv), kv_vp=(kv, kv), vmid=vmid, pump_zero=pump_zero, **injection)
+                                      kv_vi=(kv_vi, kv_vi), kv_vp=(kv_vp, kv_vp), vmid=vmid, pump_zero=pump_zero,
+                                      i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
+                                      r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
     if model.nearest_band(parameters) != band:
         raise CalibrationError(f"the model's nearest band is {model.nearest_band(parameters)}, the bench's {band}")
     return parameters
+
+
+def operating_pumps(figures, offset, c_i, c_p):
+    """The pump figures at the operating point's vi offset, with the loop filter's capacitors."""
+    found = [figure for figure in figures if abs(figure["offset"] - offset) < 1e-9]
+    if len(found) != 1:
+        raise CalibrationError(f"no pump figures at the vi offset {offset:+.4f} V")
+    return dict(found[0], c_i=c_i, c_p=c_p)
+
+
+# REPORT
+
+def print_pumps(figures, c_i, c_p, vmid):
+    for figure in figures:
+        place = f"{figure['offset']:+.3f}".replace("+", "p").replace("-", "m").replace(".", "")
+        print(f"note: pumps at vi = vmid {figure['offset']:+.3f} V: I_I {figure['i_int'] * 1e6:.3f} uA, "
+              f"boost {figure['boost']:.3f}, R_P I_P {figure['rp_ip']:.4f} V, R_P {figure['r_p'] / 1e3:.2f} kOhm")
+        print(f"i_int_{place}_ua = {figure['i_int'] * 1e6:.3f}")
+        print(f"i_int_boosted_{place}_ua = {figure['i_int'] * figure['boost'] * 1e6:.3f}")
+        print(f"rp_ip_{place}_v = {figure['rp_ip']:.4f}")
+    print(f"c_i_pf = {c_i * 1e12:.3f}")
+    print(f"c_p_pf = {c_p * 1e12:.3f}")
+
+
+def report_comparison(bench, parameters, mode, errors, state, trim=None):
+    """Prints step_error_pct and writes the step response, or prints why the figure is missing.
+    Returns whether it was printed."""
+    from siclo import model
+
+    try:
+        measured, modelled, step_error = model_step(parameters, mode, errors, state, trim=trim)
+    except (model.ModelError, measure.MeasurementError) as error:
+        print(f"note: no step_error_pct, because the model could not follow the transistor run: {error}")
+        return False
+    cycles = np.arange(UNMOVED_CYCLES, UNMOVED_CYCLES + measured.size)
+    np.savetxt(bench.folder / "step_response.txt", np.column_stack([cycles, measured * 1e12, modelled * 1e12]),
+               fmt=["%d", "%.3f", "%.3f"],
+               header="reference cycle, phase error of the transistor run and of the model, ps")
+    print(f"step_error_pct = {step_error:.1f}")
+    print(f"model_slow_mode_cycles = {model.slow_time_constant(parameters, mode):.1f}")
+    return True
+
+
+def report_cpu(marks, groups=None):
+    """CPU minutes of every step between marks, of groups of steps, and in all."""
+    stages = list(marks)
+    spent = {after: (marks[after] - marks[before]) / 60 for before, after in zip(stages, stages[1:])}
+    for stage, minutes in spent.items():
+        print(f"cpu_{stage}_minutes = {minutes:.2f}")
+    for group, members in (groups or {}).items():
+        print(f"cpu_{group}_minutes = {sum(spent[member] for member in members):.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+def bench_main(name, main):
+    """Runs a bench's main, and on a failed simulation or measurement prints the CPU spent and exits
+    non-zero. main returns a message when the bench must fail after printing its figures."""
+    from siclo import model
+    from siclo.waveform import WaveformError
+
+    try:
+        failure = main()
+    except (ngspice.SimulationError, WaveformError, measure.MeasurementError, CalibrationError,
+            model.ModelError) as error:
+        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    if failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(2)

@@ -282,33 +282,89 @@ def test_step_error_refuses_empty_flat_or_broken_records():
         session.step_error_pct([], [1e-12])
 
 
+LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
+
+
 def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
-    parameters = session.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 0.9, 2e-12,
+    parameters = session.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 250e6, 0.9, 2e-12, LOOP,
                                           beta=0.28, trim_step=30e-12, aligning_code=4.3, sensor_offset=3e-12)
     frequencies = parameters.band_frequencies
     assert frequencies[5] == pytest.approx(0.99 * 820e6)
     assert frequencies[7] == pytest.approx(0.99 * 930e6 * 1.12)
     assert frequencies[0] == pytest.approx(0.99 * 760e6 / 1.12 ** 4)
-    assert parameters.kv_vi == (360e6, 360e6) and parameters.beta == 0.28 and parameters.pump_zero == 2e-12
+    assert parameters.kv_vi == (360e6, 360e6) and parameters.kv_vp == (250e6, 250e6)
+    assert parameters.beta == 0.28 and parameters.pump_zero == 2e-12
+    assert (parameters.i_int, parameters.boost, parameters.i_prop) == (6.3e-6, 3.9, 20.4e-6)
+    assert (parameters.r_p, parameters.c_p, parameters.c_i) == (19.1e3, 0.6e-12, 9.9e-12)
     with pytest.raises(CalibrationError, match="nearest band is 6"):
-        session.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 0.9, 2e-12)
+        session.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
     with pytest.raises(CalibrationError, match="band 3 has no"):
-        session.model_parameters(3, {5: 800e6}, 1.0, 360e6, 0.9, 2e-12)
+        session.model_parameters(3, {5: 800e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
 
 
-def test_model_comparison_starts_at_the_second_comparison():
+def fallback_parameters():
+    return session.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
+
+
+def test_model_step_starts_at_the_step_from_the_state_before_it():
     from siclo import model
 
-    parameters = model.LoopParameters()
-    followed = model.step_response(parameters, "fallback", 120e-12, 12)
-    errors = np.concatenate([[150e-12], followed])
-    modelled, step_error = session.model_comparison(parameters, "fallback", errors)
+    parameters = fallback_parameters()
+    start = {"vi_offset": 0.004, "residual": 0.01}
+    followed = model.step_from_state(parameters, "fallback", 3e-12, 0.004, 0.01, 50e-12, 12)
+    errors = np.concatenate([[9e-12, 3e-12], followed])
+    measured, modelled, step_error = session.model_step(parameters, "fallback", errors, start)
+    assert measured == pytest.approx(followed, abs=1e-18)
     assert modelled == pytest.approx(followed, abs=1e-18)
     assert step_error == pytest.approx(0.0, abs=1e-9)
-    errors[4] += 12e-12
-    assert session.model_comparison(parameters, "fallback", errors)[1] == pytest.approx(10.0)
+
+    # The first error after the step is about -47 ps; the model does not restart from it
+    assert errors[2] < 0
+    errors[2] += 0.2 * abs(errors[2])
+    _, again, step_error = session.model_step(parameters, "fallback", errors, start)
+    assert again == pytest.approx(followed, abs=1e-18)
+    assert step_error == pytest.approx(100 * 0.2 / 0.8)
     with pytest.raises(MeasurementError, match="too few"):
-        session.model_comparison(parameters, "fallback", errors[:2])
+        session.model_step(parameters, "fallback", errors[:3], start)
+
+
+def test_model_step_reads_the_error_before_the_step_not_the_first():
+    from siclo import model
+
+    parameters = fallback_parameters()
+    start = {"vi_offset": 0.0, "residual": 0.0}
+    followed = model.step_from_state(parameters, "fallback", 3e-12, 0.0, 0.0, 50e-12, 6)
+    moved = np.concatenate([[40e-12, 3e-12], followed])
+    assert session.model_step(parameters, "fallback", moved, start)[2] == pytest.approx(0.0, abs=1e-9)
+    swapped = np.concatenate([[3e-12, 40e-12], followed])
+    assert session.model_step(parameters, "fallback", swapped, start)[2] > 10
+
+
+def test_model_start_takes_vi_and_vp_from_their_rests():
+    start = session.model_start({"vi": 0.962, "vp": 0.931, "vmid": 0.9}, 0.95, 0.006)
+    assert start["vi_offset"] == pytest.approx(0.012, abs=1e-12)
+    assert start["residual"] == pytest.approx(0.025, abs=1e-12)
+    below = session.model_start({"vi": 0.938, "vp": 0.88, "vmid": 0.9}, 0.95, -0.004)
+    assert below["vi_offset"] == pytest.approx(-0.012, abs=1e-12)
+    assert below["residual"] == pytest.approx(-0.016, abs=1e-12)
+    with pytest.raises(MeasurementError, match="not finite"):
+        session.model_start({"vi": np.nan, "vp": 0.9, "vmid": 0.9}, 0.95, 0.0)
+    with pytest.raises(KeyError):
+        session.model_start({"vi": 0.9, "vp": 0.9}, 0.95, 0.0)
+
+
+def test_corrected_vi_moves_the_settled_vi_by_the_difference():
+    assert session.corrected_vi(0.90, 0.95, 0.93) == pytest.approx(0.92, abs=1e-12)
+    assert session.corrected_vi(0.90, 0.93, 0.95) == pytest.approx(0.88, abs=1e-12)
+    with pytest.raises(CalibrationError, match="finite"):
+        session.corrected_vi(0.9, np.inf, 0.9)
+
+
+def test_drift_cancelling_vi():
+    assert session.drift_cancelling_vi(0.95, 790e6, 400e6) == pytest.approx(0.975, abs=1e-12)
+    assert session.drift_cancelling_vi(0.95, 820e6, 400e6) == pytest.approx(0.90, abs=1e-12)
+    with pytest.raises(CalibrationError, match="positive"):
+        session.drift_cancelling_vi(0.95, 790e6, -400e6)
 
 
 def loop_wave(errors, current=-3e-3):

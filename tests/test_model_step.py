@@ -1,0 +1,52 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from siclo import model
+from siclo.model import LoopParameters, ModelError
+
+PLAN = LoopParameters(pump_zero=2e-12)
+
+
+def rest(parameters, mode):
+    return model.rest_residual(parameters, model.step_controls(parameters, mode))
+
+
+@pytest.mark.parametrize("mode", ["fallback", "inject"])
+def test_without_a_step_the_settled_state_stays(mode):
+    errors = model.step_from_state(PLAN, mode, 2e-12, 0.0, rest(PLAN, mode), 0.0, 12)
+    assert errors == pytest.approx(np.full(12, 2e-12), abs=0.05e-12)
+
+
+def test_fallback_reads_the_whole_step_at_the_first_comparison():
+    late = model.step_from_state(PLAN, "fallback", 2e-12, 0.0, rest(PLAN, "fallback"), 50e-12, 3)
+    assert late[0] == pytest.approx(-48e-12, abs=0.01e-12)
+    early = model.step_from_state(PLAN, "fallback", 2e-12, 0.0, rest(PLAN, "fallback"), -20e-12, 3)
+    assert early[0] == pytest.approx(22e-12, abs=0.01e-12)
+    assert late[1] > late[0] and early[1] < early[0]
+
+
+def test_the_pulse_takes_part_of_the_step_at_the_first_comparison():
+    errors = model.step_from_state(PLAN, "inject", 2e-12, 0.0, rest(PLAN, "inject"), 50e-12, 3)
+    removed = (errors[0] - (2e-12 - 50e-12)) / 50e-12
+    assert removed == pytest.approx(PLAN.beta, abs=0.03)
+    stronger = model.step_from_state(replace(PLAN, beta=0.6), "inject", 2e-12, 0.0, 0.0, 50e-12, 1)
+    assert stronger[0] > errors[0]
+
+
+def test_vi_above_equilibrium_and_a_positive_residual_pull_fb_early():
+    settled = model.step_from_state(PLAN, "fallback", 2e-12, 0.0, rest(PLAN, "fallback"), 50e-12, 4)
+    fast = model.step_from_state(PLAN, "fallback", 2e-12, 0.002, rest(PLAN, "fallback"), 50e-12, 4)
+    pushed = model.step_from_state(PLAN, "fallback", 2e-12, 0.0, 0.02, 50e-12, 4)
+    assert fast[0] == pytest.approx(settled[0], abs=1e-15)
+    assert np.all(fast[1:] < settled[1:]) and np.all(pushed[1:] < settled[1:])
+
+
+def test_a_broken_start_fails():
+    with pytest.raises(ModelError, match="not finite"):
+        model.step_from_state(PLAN, "inject", np.nan, 0.0, 0.0, 50e-12, 4)
+    with pytest.raises(ModelError, match="cycles"):
+        model.step_from_state(PLAN, "inject", 0.0, 0.0, 0.0, 50e-12, 0)
+    with pytest.raises(ModelError, match="not inject or fallback"):
+        model.step_from_state(PLAN, "locked", 0.0, 0.0, 0.0, 50e-12, 4)

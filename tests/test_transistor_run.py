@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from siclo import session
+from siclo.measure import MeasurementError
+from siclo.presets import CalibrationError
+from siclo.session import Bench, Step, T_REFERENCE
+
+VDD = 1.8
+RING = T_REFERENCE / 16
+
+
+def pulse(time, fields):
+    """ngspice's pulse source on a time grid, for the fields of one pulse() line."""
+    low, high, delay, rise, fall, width, period = (float(word) for word in fields.split())
+    local = np.where(time < delay, -1.0, (time - delay) % period)
+    value = np.full_like(time, low)
+    rising = (local >= 0) & (local < rise)
+    value[rising] = low + (high - low) * local[rising] / rise
+    value[(local >= rise) & (local < rise + width)] = high
+    falling = (local >= rise + width) & (local < rise + width + fall)
+    value[falling] = high - (high - low) * (local[falling] - rise - width) / fall
+    return value
+
+
+# REFERENCE STEP
+
+
+@pytest.mark.parametrize("step", [50e-12, 20e-12])
+def test_step_sources_move_every_edge_from_the_third_on(step):
+    bench = Bench("unused", "h", "n", VDD)
+    time = np.arange(0.0, 100e-9, 1e-12)
+    delay = 3e-9
+    base = pulse(time, bench.reference(delay))
+    start = delay + 2 * T_REFERENCE
+    summed = (base - pulse(time, session.step_pulse(VDD, start, step))
+              + pulse(time, session.step_pulse(VDD, start + T_REFERENCE / 2, step)))
+    shifted = pulse(time, bench.reference(delay + step))
+    moved = time > start
+    assert summed[~moved] == pytest.approx(base[~moved], abs=1e-9)
+    assert summed[moved] == pytest.approx(shifted[moved], abs=1e-9)
+    rising = session.edges({"time": time, "v": summed}, "v", VDD)
+    assert np.diff(rising) == pytest.approx([T_REFERENCE, T_REFERENCE + step, T_REFERENCE, T_REFERENCE], abs=0.01e-12)
+
+
+def test_step_longer_than_the_edge_or_not_late_fails():
+    with pytest.raises(ValueError, match="at most the rise"):
+        session.step_pulse(VDD, 1.0, 150e-12)
+    with pytest.raises(ValueError, match="positive"):
+        session.step_pulse(VDD, 1.0, -50e-12)
+
+
+def test_stepped_deck_puts_the_step_sources_in_series(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    lines = bench.deck("test", "r1 a 0 1k", [Step("run", 10e-9, ["v(a)"], stop_text="$stop_time")],
+                       stepped=True).splitlines()
+    assert any(line.startswith("vref ref_base 0 pulse(") for line in lines)
+    assert any(line.startswith("vstep_rise ref_base ref_rise pulse(0 0.9 1.000000e+00 ") for line in lines)
+    assert any(line.startswith("vstep_fall ref_source ref_rise pulse(") for line in lines)
+    assert "rref ref_source ref 50" in lines
+    assert "tran 2.5000e-11 $stop_time 0 2.5000e-11" in lines
+    plain = bench.deck("test", "r1 a 0 1k", [Step("run", 10e-9, ["v(a)"])]).splitlines()
+    assert not any(line.startswith("vstep") for line in plain)
+
+
+def test_transistor_step_places_the_step_and_the_end_from_the_reference(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    step = session.transistor_step(bench, {"band": 3}, 16)
+    assert step.stop == pytest.approx(16 * T_REFERENCE + 3e-9)
+    assert step.changes[0] == "let step_start = $reference_delay + 4.000000e-08"
+    assert "let stop_time = $reference_delay + 3.230000e-07" in step.changes
+    assert step.changes[-2].startswith("alter @vstep_rise[pulse] = [ 0 0.9 $step_start 5.0000e-11 5.0000e-11 5.0000e-11")
+    assert step.changes[-1].startswith("alter @vstep_fall[pulse] = [ 0 0.9 $fall_start ")
+
+
+def test_check_step_wants_the_step_at_the_third_edge_only():
+    edges = 5e-9 + np.arange(6) * T_REFERENCE
+    edges[2:] += 50e-12
+    session.check_step(edges)
+    with pytest.raises(MeasurementError, match="period 1 is"):
+        session.check_step(edges - np.where(np.arange(6) >= 2, 100e-12, 0))
+    unmoved = 5e-9 + np.arange(6) * T_REFERENCE
+    with pytest.raises(MeasurementError, match="period 1 is"):
+        session.check_step(unmoved)
+    early = unmoved.copy()
+    early[1:] += 50e-12
+    with pytest.raises(MeasurementError, match="period 0 is"):
+        session.check_step(early)
+    with pytest.raises(MeasurementError, match="too few"):
+        session.check_step(edges[:3])
+
+
+# COUNT
+
+
+def clock_and_feedback(lag=0.4e-9, periods=16, slips=(), jitter=0.0):
+    clock = 0.3e-9 + np.arange(16 * (periods + 2)) * RING
+    made = 16 * np.arange(1, periods + 1)
+    for index, change in slips:
+        made[index:] += change
+    rng = np.random.default_rng(1)
+    return clock[made] + lag + jitter * rng.uniform(-1, 1, made.size), clock
+
+
+@pytest.mark.parametrize("lag", [0.4e-9, 1e-12, RING - 1e-12])
+def test_count_of_a_correct_divider_is_zero(lag):
+    feedback, clock = clock_and_feedback(lag, jitter=2e-12)
+    wrong, counts = session.count_errors(feedback, clock)
+    assert wrong == 0 and np.all(counts == 16) and counts.size == 15
+
+
+@pytest.mark.parametrize("change, seen", [(1, 17), (-1, 15), (2, 18)])
+def test_count_sees_a_period_gained_or_lost(change, seen):
+    feedback, clock = clock_and_feedback(slips=[(6, change)])
+    wrong, counts = session.count_errors(feedback, clock)
+    assert wrong == 1 and counts[5] == seen
+
+
+def test_count_sees_two_slips_both_ways():
+    feedback, clock = clock_and_feedback(slips=[(3, 2), (9, -2)])
+    wrong, counts = session.count_errors(feedback, clock)
+    assert wrong == 2 and counts[2] == 18 and counts[8] == 14
+
+
+def test_count_of_a_broken_record_fails():
+    feedback, clock = clock_and_feedback()
+    with pytest.raises(MeasurementError, match="too few"):
+        session.count_errors(feedback[:1], clock)
+    with pytest.raises(MeasurementError, match="do not increase"):
+        session.count_errors(feedback[::-1], clock)
+    with pytest.raises(MeasurementError, match="before the first clock"):
+        session.count_errors(feedback, clock[clock > feedback[0]])
+    with pytest.raises(MeasurementError, match="does not cover"):
+        session.count_errors(feedback, clock[clock < feedback[-1] - 3 * RING])
+
+
+# FIGURES OF THE TRANSISTOR RUN
+
+
+def levels(time, rises, falls):
+    edge = 50e-12
+    points = [(0.0, 0.0)]
+    for moment, high in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        before, after = (0.0, VDD) if high else (VDD, 0.0)
+        points += [(moment - edge / 2, before), (moment + edge / 2, after)]
+    corners, values = zip(*points)
+    return np.interp(time, corners, values)
+
+
+def run_wave(errors, current=-3e-3, step=50e-12, vi=0.95):
+    cycles = len(errors)
+    start = 20e-9
+    stop = start + cycles * T_REFERENCE + 3e-9
+    time = np.arange(0.0, stop, 5e-12)
+    moved = np.where(np.arange(cycles + 1) >= 2, step, 0.0)
+    source = start - 0.7e-9 + np.arange(cycles + 1) * T_REFERENCE + moved
+    reference = source + 0.7e-9
+    feedback = reference[:cycles] + np.asarray(errors)
+    clock = np.concatenate([feedback[0] - 0.4e-9 - RING * np.arange(16, 0, -1)]
+                           + [edge - 0.4e-9 + np.arange(16) * (next_edge - edge) / 16
+                              for edge, next_edge in zip(feedback, np.append(feedback[1:], feedback[-1] + T_REFERENCE))])
+    return {"time": time,
+            "v(ref_source)": levels(time, source, source + 10e-9),
+            "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
+            "v(fb)": levels(time, feedback, feedback + 10e-9),
+            "v(clk0)": levels(time, clock, clock + RING / 2),
+            "v(xcore.vi)": np.full_like(time, vi), "v(xcore.vp)": np.full_like(time, 0.91),
+            "v(xcore.vmid)": np.full_like(time, 0.9),
+            "i(vsupply)": np.full_like(time, current)}
+
+
+def test_transistor_figures_take_the_last_eight_of_sixteen():
+    errors = np.full(16, 4e-12)
+    errors[2:] -= 45e-12 * 0.6 ** np.arange(14)
+    errors[7] = -30e-12             # outside the window
+    errors[9] = 11e-12
+    figures = session.transistor_figures(run_wave(errors), VDD, 16)
+    assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
+    assert figures["transistor_error_ps"] == pytest.approx(11.0, abs=0.1)
+    assert figures["count_errors"] == 0
+    assert figures["power_mw"] == pytest.approx(5.4, rel=1e-6)
+    assert figures["state"]["vi"] == pytest.approx(0.95) and figures["state"]["vp"] == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize("first, second", [(-14e-12, 9e-12), (9e-12, -14e-12)])
+def test_transistor_error_takes_the_larger_either_way(first, second):
+    errors = np.full(16, 1e-12)
+    errors[10], errors[13] = first, second
+    figures = session.transistor_figures(run_wave(errors), VDD, 16)
+    assert figures["transistor_error_ps"] == pytest.approx(14.0, abs=0.1)
+
+
+def test_transistor_figures_of_a_short_or_unstepped_run_fail():
+    errors = np.full(12, 1e-12)
+    with pytest.raises(MeasurementError, match="compared 12 cycles, not 16"):
+        session.transistor_figures(run_wave(errors), VDD, 16)
+    with pytest.raises(MeasurementError, match="period 1 is"):
+        session.transistor_figures(run_wave(np.full(16, 1e-12), step=20e-12), VDD, 16)
