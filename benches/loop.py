@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,12 +13,10 @@ from siclo import presets, session
 from siclo.presets import CalibrationError
 from siclo.session import F_TARGET, T_REFERENCE, TRIM_CODES
 
-try:
-    from siclo import settling
-except ModuleNotFoundError as missing:
-    if missing.name != "siclo.settling":
-        raise
+if importlib.util.find_spec("siclo.settling") is None:
     settling = None
+else:
+    from siclo import settling
 
 START_ERROR = 150e-12          # fb late by this much at the settling run's first comparison
 WINDOW = 0.25
