@@ -44,7 +44,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
-    session.print_pumps(pump_figures, c_i, c_p, vmid)
+    session.print_pumps(pump_figures, c_i, c_p)
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")

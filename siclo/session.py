@@ -965,14 +965,16 @@ def operating_pumps(figures, offset, c_i, c_p):
 
 # REPORT
 
-def print_pumps(figures, c_i, c_p, vmid):
-    for figure in figures:
-        place = f"{figure['offset']:+.3f}".replace("+", "p").replace("-", "m").replace(".", "")
-        print(f"note: pumps at vi = vmid {figure['offset']:+.3f} V: I_I {figure['i_int'] * 1e6:.3f} uA, "
-              f"boost {figure['boost']:.3f}, R_P I_P {figure['rp_ip']:.4f} V, R_P {figure['r_p'] / 1e3:.2f} kOhm")
+def print_pumps(figures, c_i, c_p, places=("low", "operating", "high")):
+    """The pump figures at each vi of the window, named by place."""
+    if len(places) != len(figures):
+        raise CalibrationError(f"{len(figures)} pump figures for the places {places}")
+    for place, figure in zip(places, figures):
+        print(f"note: pumps at vi = vmid {figure['offset']:+.4f} V ({place})")
         print(f"i_int_{place}_ua = {figure['i_int'] * 1e6:.3f}")
         print(f"i_int_boosted_{place}_ua = {figure['i_int'] * figure['boost'] * 1e6:.3f}")
         print(f"rp_ip_{place}_v = {figure['rp_ip']:.4f}")
+        print(f"r_p_{place}_kohm = {figure['r_p'] / 1e3:.2f}")
     print(f"c_i_pf = {c_i * 1e12:.3f}")
     print(f"c_p_pf = {c_p * 1e12:.3f}")
 

@@ -138,3 +138,14 @@ def test_codes_that_are_not_neighbours_or_do_not_rise_fail():
         presets.drift_from_codes({4: 1e-12, 5: -1e-12}, 0.0)
     with pytest.raises(CalibrationError, match="neighbours"):
         presets.drift_from_codes({}, 0.0)
+
+
+def test_print_pumps_names_each_place(capsys):
+    offsets = [-0.25, 0.03, 0.25]
+    figures, c_i, c_p = session.pump_figures(pump_results(offsets), offsets)
+    session.print_pumps(figures, c_i, c_p)
+    printed = capsys.readouterr().out
+    assert "i_int_operating_ua = 6.200" in printed and "i_int_boosted_high_ua = 24.180" in printed
+    assert "r_p_low_kohm = 19.00" in printed and "c_i_pf = 9.900" in printed
+    with pytest.raises(CalibrationError, match="places"):
+        session.print_pumps(figures[:2], c_i, c_p)
