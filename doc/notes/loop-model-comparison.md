@@ -10,3 +10,7 @@ With both records started at the first comparison, the tt loop of build/E/run-tt
 | `signoff sim signoff/siclo.toml fallback --corner tt --out build/E/run-fb-tt-2` | fallback | 8.2 | 13.94 | −63.04 | 5.849 | |
 
 Both runs used the working tree on top of 0fe5a1a at about 19:50 UTC, with bias, vtoi, cp_int and pulsegen under change. Neither run settles by the bench's rule (residual drift 0.274 and −0.301 ps a cycle against 0.1). The injected loop's slow mode is 19.9 cycles in the model at the boost of 4, and the model puts the boost for 10 cycles at about 7.4 at tt and 6.2 at ss. The fallback loop overshoots to −14 ps at cycle 23 and is still returning toward the pump's zero (−2.6 ps) when its 30 cycles end, in the model as on transistors.
+
+## Withdrawn
+
+The start at the second comparison from the transistor's own error, on design values of the pump currents, boost, R_P and C_I and with K_V on vp taken equal to K_V on vi, is withdrawn. The benches now start the model at the comparison where the transistor run's reference moves, from that run's state, on the corner's measured values (design note on the transistor run with a reference step).
