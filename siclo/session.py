@@ -1015,6 +1015,8 @@ def bench_main(name, main):
     from siclo import model
     from siclo.waveform import WaveformError
 
+    # Line by line, so that a run stopped by the sign-off tool's time-out keeps the figures printed so far
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         failure = main()
     except (ngspice.SimulationError, WaveformError, measure.MeasurementError, CalibrationError,
