@@ -196,3 +196,23 @@ def test_transistor_figures_of_a_short_or_unstepped_run_fail():
         session.transistor_figures(run_wave(errors), VDD, 16)
     with pytest.raises(MeasurementError, match="period 1 is"):
         session.transistor_figures(run_wave(np.full(16, 1e-12), step=20e-12), VDD, 16)
+
+
+# EXIT
+
+
+def test_bench_main_exits_non_zero_on_a_failed_measure_or_a_message(capsys):
+    def broken():
+        raise MeasurementError("no edges")
+
+    with pytest.raises(SystemExit) as stopped:
+        session.bench_main("loop", broken)
+    assert stopped.value.code == 1
+    captured = capsys.readouterr()
+    assert "cpu_minutes = " in captured.out and "loop: no edges" in captured.err
+
+    with pytest.raises(SystemExit) as stopped:
+        session.bench_main("loop", lambda: "the settling run is not built")
+    assert stopped.value.code == 2
+    assert "loop: the settling run is not built" in capsys.readouterr().err
+    assert session.bench_main("loop", lambda: None) is None
