@@ -1,0 +1,16 @@
+# model_agreement
+
+The row holds the model to 20 % of the first error after a 50 ps phase step of the reference, over the transistor run, with the model started at that comparison from the run's own state on the corner's measured parameters (design note on the transistor run with a reference step).
+
+## First runs of the transistor run from the presets
+
+The settling run was not built, so the transistor run started from the presets: vi at the equilibrium of the presets, vp at its rest and fb placed at the pump's zero. Nothing in the circuits was changed.
+
+| Corner | step_error_pct | Error before the step | Error at the end | transistor_error_ps | count_errors | spur_dbc | power_mw | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 | 10.3 ps | −2.0 ps | 2.81 | 0 | −53.41 | 5.985 | `signoff sim signoff/siclo.toml loop --corner tt --out build/loop-tt`, commit 51753ad |
+| ss | 66.0 | 18.3 ps | 12.2 ps | 13.39 | 0 | −40.65 | 6.174 | see below |
+
+The row is met at tt and missed at ss. At tt the model follows the transistor run within 0.6 ps from the step on. At ss the transistor error rises through zero to 13.4 ps by cycle 11 and then falls by about 0.4 ps a cycle, while the model settles near the pump's zero (−2.3 ps) within 0.6 ps. The error before the step was already 20 ps above the pump's zero, so the run did not start at its equilibrium: the vi preset comes from the pump-off run's settled error and the presets' K_V, not from the loop's own rest. A start from the settling run's final state is the intended fix, and the row stays open until that run exists.
+
+The ss loop bench (`signoff sim signoff/siclo.toml loop --corner ss --out build/loop-ss`, commit 51753ad) printed its presets and was stopped at the start of its transistor run, because it would have passed the bench's 90-minute limit on this machine. Its transistor run and comparison were then repeated by a scratch script outside the repository from those printed presets (rounded as printed, vi to 0.1 mV), with the pumps measured again for vp's rest, at commit cfe934e with the sign-off tool's ss header and netlist. It cost 20.2 CPU minutes. The ff loop bench was stopped during its free run to free a core for the fallback bench and has no figures.
