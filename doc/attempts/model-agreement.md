@@ -13,4 +13,4 @@ The settling run was not built, so the transistor run started from the presets: 
 
 The row is met at tt and missed at ss. At tt the model follows the transistor run within 0.6 ps from the step on. At ss the transistor error rises through zero to 13.4 ps by cycle 11 and then falls by about 0.4 ps a cycle, while the model settles near the pump's zero (−2.3 ps) within 0.6 ps. The error before the step was already 20 ps above the pump's zero, so the run did not start at its equilibrium: the vi preset comes from the pump-off run's settled error and the presets' K_V, not from the loop's own rest. A start from the settling run's final state is the intended fix, and the row stays open until that run exists.
 
-The ss loop bench (`signoff sim signoff/siclo.toml loop --corner ss --out build/loop-ss`, commit 51753ad) printed its presets and was stopped at the start of its transistor run, because it would have passed the bench's 90-minute limit on this machine. Its transistor run and comparison were then repeated by a scratch script outside the repository from those printed presets (rounded as printed, vi to 0.1 mV), with the pumps measured again for vp's rest, at commit cfe934e with the sign-off tool's ss header and netlist. It cost 20.2 CPU minutes. The ff loop bench was stopped during its free run to free a core for the fallback bench and has no figures.
+The ss loop bench (`signoff sim signoff/siclo.toml loop --corner ss --out build/loop-ss`, commit 51753ad) printed its presets and was stopped at the start of its transistor run, because it would have passed the bench's 90-minute limit on this machine. Its transistor run and comparison were then repeated by a scratch script outside the repository from those printed presets (rounded as printed, vi to 0.1 mV), with the pumps measured again for vp's rest, at commit cfe934e with the sign-off tool's ss header and netlist. It cost 20.2 CPU minutes. That script ran ngspice without the sign-off tool's start-up file (SPICE_USERINIT_DIR, which sets ngbehavior=hsa for the kit), and the same oscillator deck at ss then ran 0.2 to 0.45 MHz slower in every band than under the tool. At K_V of 319 MHz/V that is about 1 mV of vi, or about 7 ps a cycle of drift at the preset, of the size of the error left before the step, so the ss figures do not yet judge the model. The ff loop bench was stopped during its free run to free a core for the fallback bench and has no figures.

@@ -32,4 +32,4 @@ The loop and fallback benches were rebuilt around a transistor run from a given 
 | transistor run, 16 or 22 reference cycles and the 50 ns search for the first fb edge | 28.99 | 27.15 |
 | Total | 80.83 | 45.27 |
 
-The loop run is `signoff sim signoff/siclo.toml loop --corner tt --out build/loop-tt` at commit 51753ad. The fallback run is `python3 benches/fallback.py` at tt, commit 94de490, started by hand with the sign-off tool's tt header and netlist, so that the bench's 60-minute limit could not stop it on a loaded machine (it took 48 minutes of wall time). Neither bench meets its share (23 and 13 minutes). Measuring the trim delays at eight codes instead of sixteen saved well under a minute. The sensor's zero (6 to 10 runs of 352 ns on the PFD, pump and sensor deck) and the pump-off injected run on the whole core now cost more than the transistor run itself, and the free run costs four times its share. At 5 s a nanosecond the shares of the CPU table can only be met with fewer nanoseconds of whole core: a shorter free run (two fb periods after the divider's first count), the pump-off fit folded into the transistor run's held-off search, and the sensor's zero read from fewer, shorter windows.
+The loop run is `signoff sim signoff/siclo.toml loop --corner tt --out build/loop-tt` at commit 51753ad. The fallback run is `python3 benches/fallback.py` at tt, commit 94de490, started by hand with the sign-off tool's tt header and netlist, so that the bench's 60-minute limit could not stop it on a loaded machine (it took 48 minutes of wall time). It ran without the tool's ngspice start-up file (ngbehavior=hsa), which at tt moved the free drift by 0.01 ps a cycle and left band, gains, pump zero and replica delay as the loop bench printed them. Neither bench meets its share (23 and 13 minutes). Measuring the trim delays at eight codes instead of sixteen saved well under a minute. The sensor's zero (6 to 10 runs of 352 ns on the PFD, pump and sensor deck) and the pump-off injected run on the whole core now cost more than the transistor run itself, and the free run costs four times its share. At 5 s a nanosecond the shares of the CPU table can only be met with fewer nanoseconds of whole core: a shorter free run (two fb periods after the divider's first count), the pump-off fit folded into the transistor run's held-off search, and the sensor's zero read from fewer, shorter windows.
