@@ -14,3 +14,17 @@ The settling run was not built, so the transistor run started from the presets: 
 The row is met at tt and missed at ss. At tt the model follows the transistor run within 0.6 ps from the step on. At ss the transistor error rises through zero to 13.4 ps by cycle 11 and then falls by about 0.4 ps a cycle, while the model settles near the pump's zero (−2.3 ps) within 0.6 ps. The error before the step was already 20 ps above the pump's zero, so the run did not start at its equilibrium: the vi preset comes from the pump-off run's settled error and the presets' K_V, not from the loop's own rest. A start from the settling run's final state is the intended fix, and the row stays open until that run exists.
 
 The ss loop bench (`signoff sim signoff/siclo.toml loop --corner ss --out build/loop-ss`, commit 51753ad) printed its presets and was stopped at the start of its transistor run, because it would have passed the bench's 90-minute limit on this machine. Its transistor run and comparison were then repeated by a scratch script outside the repository from those printed presets (rounded as printed, vi to 0.1 mV), with the pumps measured again for vp's rest, at commit cfe934e with the sign-off tool's ss header and netlist. It cost 20.2 CPU minutes. That script ran ngspice without the sign-off tool's start-up file (SPICE_USERINIT_DIR, which sets ngbehavior=hsa for the kit), and the same oscillator deck at ss then ran 0.2 to 0.45 MHz slower in every band than under the tool. At K_V of 319 MHz/V that is about 1 mV of vi, or about 7 ps a cycle of drift at the preset, of the size of the error left before the step, so the ss figures do not yet judge the model. The ff loop bench was stopped during its free run to free a core for the fallback bench and has no figures.
+
+## The ss transistor run again, under the tool's start-up file
+
+The same scratch script was run again with SPICE_USERINIT_DIR pointing at the start-up file of the ss loop bench, so that the transistor run saw the same ngspice settings as the presets. It read step_error_pct 10.4, transistor_error_ps 5.48, count_errors 0, spur_dbc −42.28 and power_mw 6.176, with the error settling to −1.8 ps (29.1 CPU minutes, commit cfe934e). The row is then met at ss too, and the 66 % of the first try came from the mismatch of settings, not from the model.
+
+# model_agreement_fallback
+
+| Corner | step_error_pct | lock_error_ps | count_errors | spur_dbc | power_mw | CPU minutes | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 19.7 | 8.93 | 0 | −71.29 | 5.849 | 45.27 | `python3 benches/fallback.py`, commit 94de490 |
+| ff | 12.7 | 6.14 | 0 | −66.99 | 5.804 | 48.92 | `python3 benches/fallback.py`, commit cceae5f |
+| ss | none | 11.98 | 0 | −70.85 | 6.091 | 43.96 | `python3 benches/fallback.py`, commit cceae5f |
+
+All three were started by hand with the sign-off tool's header and netlist of the corner but without its ngspice start-up file. The row is met at tt (just) and ff. At tt the transistor loop settles near 8.9 ps and the model near 2.8 ps, so the miss grows toward the end of the 20 cycles. At ss the bench stopped before the comparison: bands 4 and 5 lie 29.4 and 29.4 MHz from the target at vmid, the bench kept band 5 and the model, on the oscillator deck's frequencies scaled by the free run, found band 4 nearer. The model must take the bench's band rather than judge it again, and the row stays open at ss.
