@@ -76,7 +76,7 @@ def main():
     parameters = session.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
                                           vmid, pump_zero, loop_filter)
     start = session.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
-    session.report_comparison(bench, parameters, "fallback", errors, start)
+    session.report_comparison(bench, parameters, "fallback", errors, start, band=band)
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -9,19 +8,16 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import presets, session
+from siclo import presets, session, settling
 from siclo.presets import CalibrationError
 from siclo.session import F_TARGET, T_REFERENCE, TRIM_CODES
 
-if importlib.util.find_spec("siclo.settling") is None:
-    settling = None
-else:
-    from siclo import settling
 
 START_ERROR = 150e-12          # fb late by this much at the settling run's first comparison
 WINDOW = 0.25
 COARSE_CODES = [4, 8, 12]
 TRANSISTOR_CYCLES = 16
+SETTLING_CYCLES = 60
 
 
 def trim_centres(bench, crossing_of):
@@ -117,32 +113,26 @@ def main():
 
     # SETTLING RUN
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
-    failure = None
-    if settling is None:
-        failure = "the settling run is not built (siclo.settling is missing), so the lock rows have no figure"
-        print(f"note: {failure}. The transistor run starts from the presets instead, with fb at the pump's zero.")
-        vi_transistor, vp_transistor, start_error = vi_preset, vmid + loop_filter["vp_rest"], pump_zero
-    else:
-        fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp,
-                           beta=beta, settled_error=settled[trim], trim_fit=centres,
-                           divider_delay=free["divider_delay"], vr=free["vr"])
-        settle = settling.settling_run(bench, fit, codes, vi_start, free["replica"], START_ERROR)
-        marks["settling"] = session.cpu_seconds()
-        print("note: the figures below come from the settling run (ring, outbufs and dividers behavioural, "
-              "fitted at this corner, every other block on transistors)")
-        print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
-        print(f"residual_drift_ps = {settle['residual_drift_ps']:.3f}")
-        if settle["settle_cycle"] is not None:
-            print(f"settle_cycle = {settle['settle_cycle']}")
-        if not settle["settled"]:
-            print(session.unsettled_note(len(settle["errors"])))
-        print(f"settling_cycles = {len(settle['errors'])}")
-        print(f"settling_final_error_ps = {settle['final_error'] * 1e12:.2f}")
-        np.savetxt(bench.folder / "settling_errors.txt", np.asarray(settle["errors"]) * 1e12, fmt="%.3f",
-                   header="phase error per reference cycle of the settling run, ps")
-        fitted_vi = session.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
-        vi_transistor = session.corrected_vi(settle["vi"], vi_target, fitted_vi)
-        vp_transistor, start_error = settle["vp"], settle["final_error"]
+    fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp,
+                       beta=beta, settled_error=settled_nearest, trim_fit=nearest_code,
+                       divider_delay=free["divider_delay"], vr=free["vr"])
+    settle = settling.settling_run(bench, fit, codes, vi_start, free["replica"], START_ERROR, SETTLING_CYCLES)
+    marks["settling"] = session.cpu_seconds()
+    print("note: the figures below come from the settling run (ring, outbufs and dividers behavioural, "
+          "fitted at this corner, every other block on transistors)")
+    print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
+    print(f"residual_drift_ps = {settle['residual_drift_ps']:.3f}")
+    if settle["settle_cycle"] is not None:
+        print(f"settle_cycle = {settle['settle_cycle']}")
+    if not settle["settled"]:
+        print(session.unsettled_note(len(settle["errors"])))
+    print(f"settling_cycles = {len(settle['errors'])}")
+    print(f"settling_final_error_ps = {settle['final_error'] * 1e12:.2f}")
+    np.savetxt(bench.folder / "settling_errors.txt", np.asarray(settle["errors"]) * 1e12, fmt="%.3f",
+               header="phase error per reference cycle of the settling run, ps")
+    fitted_vi = session.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
+    vi_transistor = session.corrected_vi(settle["vi"], vi_target, fitted_vi)
+    vp_transistor, start_error = settle["vp"], settle["final_error"]
 
     # TRANSISTOR RUN
     wave, seconds = session.transistor_run(bench, codes, vi_transistor, vp_transistor, free["replica"], start_error,
@@ -170,7 +160,7 @@ def main():
                                           aligning_code=nearest_code - settled_nearest / steps.mean(),
                                           sensor_offset=sensor_zero - pump_zero)
     start = session.model_start(figures["state"], vi_transistor, loop_filter["vp_rest"])
-    session.report_comparison(bench, parameters, "inject", errors, start, trim)
+    session.report_comparison(bench, parameters, "inject", errors, start, trim, band=band)
     print(f"model_aligning_code = {parameters.aligning_code:.2f}")
 
     print(f"simulations = {bench.runs}")
@@ -178,7 +168,6 @@ def main():
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
     session.report_cpu(marks, {"presets": ["oscillator", "pumps", "injection"]})
-    return failure
 
 
 if __name__ == "__main__":

@@ -388,11 +388,13 @@ def equilibrium_vi(parameters, controls, boost=None):
     return brentq(miss, low, high, xtol=1e-9)
 
 
-def step_controls(parameters, mode, trim=None):
+def step_controls(parameters, mode, trim=None, band=None):
     if mode not in ("inject", "fallback"):
         raise ModelError(f"mode {mode!r} is not inject or fallback")
+    if band is not None and not 0 <= band < BANDS:
+        raise ModelError(f"band {band} is not 0 to {BANDS - 1}")
     icp_i, icp_p = registers.pump_codes()
-    return Controls(band=nearest_band(parameters), ratio=parameters.ratio,
+    return Controls(band=nearest_band(parameters) if band is None else band, ratio=parameters.ratio,
                     trim=parameters.aligning_code if trim is None else trim,
                     inj_en=mode == "inject", cp_en=True,
                     scale_int=pump_scale(icp_i), scale_prop=pump_scale(icp_p))
@@ -409,7 +411,7 @@ def step_response(parameters, mode, start_error, cycles, vi_offset=0.0, trim=Non
     return errors
 
 
-def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, trim=None):
+def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, trim=None, band=None):
     """Phase errors from the comparison where the reference moves step late on. The loop is placed
     where it would have read error at that comparison with the reference unmoved, vi_offset from the
     model's own equilibrium and with vp's residual, and the step is then taken out of the ring's lead."""
@@ -418,7 +420,7 @@ def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, 
     values = np.array([error, vi_offset, residual, step], dtype=float)
     if not np.all(np.isfinite(values)):
         raise ModelError(f"the start state {values} is not finite")
-    controls = step_controls(parameters, mode, trim)
+    controls = step_controls(parameters, mode, trim, band)
     vi = equilibrium_vi(parameters, controls) + vi_offset
     state = start_state(parameters, controls, error, vi, residual)
     state.theta += step * ring_frequency(parameters, controls, vi, residual) / controls.ratio

@@ -890,7 +890,7 @@ def settled_error(bench, band, code, vi, replica):
 
 # COMPARISON WITH THE MODEL
 
-def model_step(parameters, mode, errors, state, step=STEP, unmoved=UNMOVED_CYCLES, trim=None):
+def model_step(parameters, mode, errors, state, step=STEP, unmoved=UNMOVED_CYCLES, trim=None, band=None):
     """The model from the comparison where the reference moves, started from the transistor run's
     state there: the error before the step (the last unmoved comparison), vi less the run's own
     starting vi, which is its equilibrium, and vp's residual. Returns the transistor's errors from
@@ -902,7 +902,7 @@ def model_step(parameters, mode, errors, state, step=STEP, unmoved=UNMOVED_CYCLE
         raise measure.MeasurementError(f"{errors.size} cycles are too few for a comparison from cycle {unmoved}")
     measured = errors[unmoved:]
     modelled = model.step_from_state(parameters, mode, errors[unmoved - 1], state["vi_offset"], state["residual"],
-                                     step, measured.size, trim)
+                                     step, measured.size, trim, band)
     return measured, modelled, step_error_pct(measured, modelled)
 
 
@@ -950,8 +950,12 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
                                       kv_vi=(kv_vi, kv_vi), kv_vp=(kv_vp, kv_vp), vmid=vmid, pump_zero=pump_zero,
                                       i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
                                       r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
-    if model.nearest_band(parameters) != band:
-        raise CalibrationError(f"the model's nearest band is {model.nearest_band(parameters)}, the bench's {band}")
+    # Two bands can lie equally near the target (bands 4 and 5 at ss, 29.4 MHz either side), so the
+    # bench's own band is accepted when it is as near as the model's choice, and the model runs in it
+    nearest = model.nearest_band(parameters)
+    distance = [abs(frequency - parameters.f_target) for frequency in parameters.band_frequencies]
+    if distance[band] > distance[nearest] + 1e-3 * parameters.f_target:
+        raise CalibrationError(f"the model's nearest band is {nearest}, the bench's {band}")
     return parameters
 
 
@@ -979,13 +983,13 @@ def print_pumps(figures, c_i, c_p, places=("low", "operating", "high")):
     print(f"c_p_pf = {c_p * 1e12:.3f}")
 
 
-def report_comparison(bench, parameters, mode, errors, state, trim=None):
+def report_comparison(bench, parameters, mode, errors, state, trim=None, band=None):
     """Prints step_error_pct and writes the step response, or prints why the figure is missing.
     Returns whether it was printed."""
     from siclo import model
 
     try:
-        measured, modelled, step_error = model_step(parameters, mode, errors, state, trim=trim)
+        measured, modelled, step_error = model_step(parameters, mode, errors, state, trim=trim, band=band)
     except (model.ModelError, measure.MeasurementError) as error:
         print(f"note: no step_error_pct, because the model could not follow the transistor run: {error}")
         return False

@@ -50,3 +50,15 @@ def test_a_broken_start_fails():
         model.step_from_state(PLAN, "inject", 0.0, 0.0, 0.0, 50e-12, 0)
     with pytest.raises(ModelError, match="not inject or fallback"):
         model.step_from_state(PLAN, "locked", 0.0, 0.0, 0.0, 50e-12, 4)
+
+
+def test_the_model_runs_in_the_band_it_is_given():
+    tied = replace(PLAN, band_frequencies=tuple(800e6 * 1.12 ** (band - 4.5) for band in range(8)))
+    assert model.step_controls(tied, "fallback", band=5).band == 5
+    assert model.step_controls(tied, "fallback", band=4).band == 4
+    assert model.step_controls(tied, "fallback").band == model.nearest_band(tied)
+    in_four = model.step_from_state(tied, "fallback", 0.0, 0.0, 0.0, 50e-12, 4, band=4)
+    in_five = model.step_from_state(tied, "fallback", 0.0, 0.0, 0.0, 50e-12, 4, band=5)
+    assert np.all(np.isfinite(in_four)) and np.all(np.isfinite(in_five))
+    with pytest.raises(ModelError):
+        model.step_controls(tied, "fallback", band=8)

@@ -402,3 +402,13 @@ def test_loop_figures_report_a_creeping_loop():
     assert not figures["settled"]
     assert figures["lock_error_ps"] == pytest.approx(13.7, abs=0.1)
     assert figures["power_mw"] == pytest.approx(10.8, rel=1e-6)
+
+
+def test_model_parameters_take_the_bench_band_when_two_are_equally_near():
+    loop = {"i_int": 6e-6, "boost": 4.0, "i_prop": 20e-6, "r_p": 16e3, "c_p": 0.6e-12, "c_i": 10e-12}
+    frequencies = {4: 770.6e6, 5: 829.4e6}
+    for band in (4, 5):
+        parameters = session.model_parameters(band, frequencies, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
+        assert parameters.band_frequencies[band] == pytest.approx(frequencies[band])
+    with pytest.raises(session.CalibrationError):
+        session.model_parameters(6, {4: 770.6e6, 5: 829.4e6, 6: 929e6}, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
