@@ -13,3 +13,13 @@ Attempt 1 met the row and attempt 2 did not, with no circuit changed between the
 Attempt 3 meets the row. The error peaks at −6.1 ps at cycle 11 and then relaxes toward zero, −1.6 ps at cycle 32, so the bench's note that the run is unsettled (drift above 0.1 ps a cycle) marks a tail that is still shrinking, and the largest error of the last 20 cycles is the one at their start. The tt loop deck of commit 750b2ea, run by hand with ngspice at a 5 ps step, read 10.6 ps (design review L6): both steps meet 25 ps, but the edge times at 10 ps are not yet accurate to 1 ps.
 
 The 5 ps hand run kept the presets of the 10 ps bench, and the whole core's frequency error changes with the step, so it started about 2 mV off its equilibrium. Rerun whole at half the step, the bench moved lock_error_ps by 0.28 ps (design note on loop figures at half the time step). With the later circuits (cp_int's pump zero at −2.6 ps, the replica driven from the ring's virtual supply) the tt loop calibrated to code 6 and read lock_error_ps 13.02, final error −9.56 ps, residual drift 0.274 ps a cycle, spur −60.98 dBc, 5.986 mW (`signoff sim signoff/siclo.toml loop --corner tt --out build/E/run-tt-2`, working tree on top of 0fe5a1a).
+
+## The two-run form
+
+The 32-cycle whole-core figures above count the undershoot while the 150 ps start error is removed, not a settled error, so the row is now judged on the settling run: the ring, outbufs and dividers behavioural and fitted at the corner, every other block on transistors (design note on the fitted settling deck).
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 4 | settling run from the tt presets (band 3, calibrated code 6, vi preset 1.1014 V), fit met in its third round (beta 0.263, settled error 41.7 ps against 0.270 and 40.7 ps in the whole core), 40 cycles at the whole core's 10 ps step | lock_error_ps 26.51, residual drift 0.371 ps a cycle, settle cycle 22, final error 24.1 ps and still rising, so the run is unsettled and the row missed | `siclo/settling.py` called from a script outside the repository on the presets of `signoff sim signoff/siclo.toml loop --corner tt`, commit b67130f |
+
+In attempt 4 vi fell steadily, 0.83 mV below its preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore rests in this deck with fb more than 26 ps late, while the sensor deck puts the pump's zero at −2.6 ps. Whether the whole core rests at the same place, or the fitted blocks move it, is the next thing to find out. The loop bench now runs the settling run for 60 cycles, but at this machine's speed the bench does not finish within its limit, so CI gives no figure yet.
