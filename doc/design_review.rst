@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and hand calculation, and nothing was simulated at that stage. A second review of the plan added four cases (R1 to R4). This table keeps each finding with its fix and the test or run that covers it now. "Not run yet" means that no run of the project covers the finding so far. Figures of a CI run come from `make test` (`signoff run signoff/siclo.toml`) on a clean clone.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and hand calculation, and nothing was simulated at that stage. A second review of the plan added four cases (R1 to R4), and reviews of the first transistor loop, of the revised plan and of the loop at three corners added the rest. These tables keep each finding with its fix and the test or run that covers it now. "Not run yet" means that no run of the project covers the finding so far. Figures of a CI run come from `make test` (`signoff run signoff/siclo.toml`) on a clean clone.
 
 Findings of the first review
 ----------------------------
@@ -171,3 +171,129 @@ Findings on the first transistor loop and the revised plan
      - K_V is 17 to 37 % higher where band search leaves fallback locked 0.18 V below vmid.
      - Not built. The V-to-I's proportional tails are still fixed copies of the bias current.
      - Ring bench K_V on vp at both window ends: 0.97 and 0.51 of f_out a volt at ff. Model bench bandwidth over 3.0 MHz (pending rows fallback_bandwidth and review-dr16).
+
+Findings on the loop at three corners
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - blocks jitter rows
+     - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
+     - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
+     - Not built and not run yet: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model`, working tree of this change).
+   * - C2
+     - blocks the lock rows
+     - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
+     - The two-run form: a settling run on fitted behavioural ring, outbufs and dividers until settled plus 20 cycles, then 16 transistor cycles from the settled state with a 50 ps reference step.
+     - Loop bench: the settling run (siclo/settling.py) and the transistor run (design notes on the fitted settling deck and on the transistor run with a reference step). At tt the settling run read lock_error_ps 26.51 after 40 cycles and was still moving (0.371 ps a cycle), and the transistor run from the presets read 2.81 ps, no count error (hand runs, doc/attempts, lock at tt and model agreement). The bench costs about 130 CPU minutes a corner on this machine, so CI gives no figure yet, and every lock row stands on the pending list.
+   * - C3
+     - blocks model_agreement
+     - The model restarted at the second comparison from the transistor's own error, on design values and with K_V on vp equal to K_V on vi.
+     - The model starts at the comparison where the reference moves, from the same state, on this corner's measured pump currents, boost, R_P, C_I and both gains.
+     - Loop and fallback step_error_pct, with the model started at the step from the run's own state: 2.4 % at tt and 10.4 % at ss (loop), 19.7 % at tt and 12.7 % at ff (fallback), in hand runs from the presets (doc/attempts, model agreement). Not yet a CI figure, since the loop bench does not finish within its limit (pending rows model_agreement and model_agreement_fallback).
+   * - C4
+     - blocks fallback bandwidth
+     - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
+     - A weak-inversion vp pair on a copy of I_v and cp_prop's current from the V-to-I core (circuit repair), and gains read after vbp has settled.
+     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window (at most 151 ppm and 0.033 mV), with pump currents at both window ends. Bandwidth 3.161, 2.290 and 4.637 MHz at tt, ss and ff, phase margin 67.5, 68.9 and 64.9° (`make model`, working tree of this change). The circuit repair is not built, so fallback_bandwidth stays pending.
+   * - C5
+     - blocks injection_strength_low
+     - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
+     - One β definition (the slope at the neutral point). The pulse width following a replica switch unit is a circuit repair.
+     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.215, 0.180 and 0.292 at tt, ss and ff in the pulse bench, and the loop's pump-off fit read 0.270 at tt (working tree of this change). The crossing runs are not made yet, and injection_strength_low stays pending.
+   * - C6
+     - blocks quadrature_mismatch
+     - outbuf has no tail and a minimum pair near threshold, so 25 mismatch samples reached 28.8°.
+     - A tailed low-threshold PMOS pair (circuit repair).
+     - Not built and not run yet: a circuit repair. quadrature_mismatch stays pending.
+   * - C7
+     - blocks the slow mode and CI
+     - The boost ran in the cascoded pump, which lacks headroom at ss at the window's top, and the slow mode stayed at 20.5, 29 and 14.6 cycles.
+     - A separate boost branch, and cp_prop cut to a quarter in injected lock (circuit repair). The model on measured pump currents.
+     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). At that boost the slow mode is 18.4, 22.3 and 17.8 cycles, and the model asks for 6.2 to 7.0 (`make model`, working tree of this change). The boost branch is a circuit repair, not built (pending row review-dr14).
+   * - C8
+     - degrades the injected jitter estimate
+     - The injected transfer took only the edge after each pulse, used β = 0.25, left out the band mirror's noise, and two absolute tests could not fail.
+     - Every output edge counted, β measured at the corner, the mirror's noise counted, tests with no absolute tolerance.
+     - The injected transfer is the rms over every output edge of the reference cycle, checked against an edge-level sum of a white-FM ring written apart from the model at beta 0.2 and 0.4 (tests/test_model_noise.py). The model bench measures beta at the corner and counts the band mirror's 13 devices through a .noise run at vr. The ISF tests compare with abs=0 and a new test catches a missing factor 2 in the SSB-to-timing conversion. Each new test was run once against its mutation.
+   * - C9
+     - blocks recovery from a frequency step
+     - After a 30 % frequency step the count held exact with vi clipped, calibration failed and the band never moved.
+     - vimon and the band step from it (circuit repair).
+     - Not built yet. The logic bench keeps frequency_step as a listed miss (row logic_bench pending).
+   * - C10
+     - degrades lock detection
+     - fb's edge sits within a nanosecond of the reference edge in lock, where the first synchroniser flop sampled the Gray count.
+     - The first flop samples on the falling reference edge, and the bench gains a mode that puts fb on that edge.
+     - Logic bench cases fb_on_reference_edge_n12, _n14 and _n16 put fb's first edge 10 ps from the rising reference edge, where it sits in lock, with the side drawn at p = 0.5 from seeds 1 to 6, and every run reaches injected lock on a near band (`make logic`, commit 39c7d4d). With the first flop moved back to the rising edge, seed 2 fails at every ratio. The bench's mode that holds fb on the falling edge (`benches/logic.py --fb-edge sampling --seeds 12`) fails 11 of 36 cold starts, as the old design did with fb on the rising edge, so no case must pass there (design note on the synchroniser edge).
+   * - C11
+     - degrades control
+     - Writing ctrl.inject = 0 during fallback settle left injection on for 141 cycles.
+     - Clearing ctrl.inject drops injection in every state.
+     - Logic bench cases inject_cleared_settle, inject_cleared_calibration, inject_cleared_inject_lock and inject_cleared_injected: inj_en falls two cycles after the write and stays low (commit 39c7d4d). With ctrl.inject honoured only in injected mode, the first three fail.
+   * - C12
+     - degrades the logic bench
+     - Only the fast direction of loss of lock was tested, so four mutations passed the bench.
+     - Cases for the slow direction and an asserting calibration_fails, each run once against its mutation.
+     - Logic bench cases ring_1pct_slow, second_slow_loss_steps_band_up, fast_then_slow_loss, slow_then_fast_loss, calibration_fails (last code 15, band unchanged) and calibration_fails_low (last code 0). Each was run once against its mutation on a scratch copy, and each mutation made its case fail (design note on the logic bench's mutations).
+   * - C13
+     - sign-off gap
+     - The locked ring row extracted_range_high had no configuration and stood on no pending row.
+     - A pending row names it until signoff/ring.toml exists.
+     - signoff/pending row ring:spec:extracted_range_high.
+   * - C14
+     - misstates figures
+     - Records called a withdrawn V-to-I change in place, options reached signed-off runs from the environment, the R_P fault's header claimed 3 kΩ, and the sensor deck clocked drift from an ideal source.
+     - Withdrawn sections marked, options from the command line only, the header corrected, drift clocked through its inverter, one β definition.
+     - The attempt records and the two V-to-I design notes say the candidate was withdrawn, beside the tree's CI figures. The benches read no option from the environment, and signoff/siclo.toml passes none ([vars] left empty). The R_P fault's header gives the 19.7 Ω of an operating point at tt. The sensor deck takes drift_clk from a kit inverter. β has the one definition of C5.
+   * - C15
+     - misstates aligning_code
+     - At ff the aligning code was read with the ring free-running at 443 MHz in band 0, a frequency the loop never runs at for 600 MHz.
+     - The aligning delay is taken with the ring at N times the reference, in the band that puts the target at each window end.
+     - Pulse bench: each ratio and window end runs the ring at N times 50 MHz in the band whose vi for it lies nearest that end inside the window. The aligning code lies 0.69, 1.30 and 2.17 codes from 8 at tt, ss and ff, and the row aligning_code is met (working tree of this change, design note on the aligning delay at N f_ref).
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR17
+     - blocks lock_transistor and model_agreement
+     - The transistor run started at a vi where the whole core drifts 15 to 30 ps a cycle, and the model started on a disturbed comparison.
+     - A whole-core free run at the transistor run's step sets the starting vi and the fitted ring's frequency, and the model starts at the step.
+     - Loop bench: a whole-core free run at the transistor run's 10 ps step gives the drift-cancelling vi (free drift −32.1 ps a cycle at tt) and the fitted ring's frequency. The transistor run has two unmoved cycles and then the reference 50 ps late, and the model starts at that comparison. The CPU figures are printed by step (design note on the loop's CPU). Hand-run figures only, as for C2 and C3.
+   * - DR18
+     - blocks fallback_phase_margin at ff
+     - With cp_prop on the V-to-I core and cp_int on the poly branch the zero moves 2.1 times over process.
+     - Both pumps from the V-to-I core (circuit repair).
+     - Not built and not run yet: a circuit repair.
+   * - DR19
+     - misstates power after layout
+     - The layout budget scaled the ring current as 2.0/k.
+     - The power is carried under the I^0.6 law from measured currents.
+     - Not run yet: the ring is not drawn (power row with the extracted ring).
+   * - DR20
+     - degrades spur and trim at ss
+     - Cutting cp_prop's current on the edge that freezes vi leaves 14 to 18 ps a cycle of drift.
+     - The cut waits for injected lock (circuit repair).
+     - Not built and not run yet: a circuit repair. cp_prop's current is not cut in this tree.
+   * - DR21
+     - degrades service
+     - vimon at vmid ± 0.2 V would hop bands while injected, and the fallback after cal_fail was not watched.
+     - vhi and vlo at the window's edges, every fallback state watched (circuit repair).
+     - Not built and not run yet: a circuit repair.
