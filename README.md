@@ -61,52 +61,59 @@ Every bench and the model use the pump reset value 0x33 at every corner and rati
 
 ## Results
 
-Every figure below is from the schematic with junction areas and wire estimates, or from the model with parameters measured on it. No block is drawn yet. The figures come from one CI run, `make test` (pytest, then `signoff run signoff/siclo.toml`) on a clean clone of commit f26f47e, unless a row says otherwise. Rows still missed stand on `signoff/pending`, each with its reason.
+Every figure below is from the schematic with junction areas and wire estimates, or from the model with parameters measured on it. No block is drawn yet. Each row names its run. The circuits have not changed since commit f26f47e, so the ring and pump rows come from the CI run of that commit and the quad row from the CI run of df69f67 (`make test` on a clean clone). The pulse, model, loop and fallback benches were rebuilt in this change and were run one bench at one corner (`make pulse CORNER=tt` and so on, on the commits named in the design notes). Rows still missed stand on `signoff/pending`, each with its reason.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 418.9 | 390.6 | 442.5 | ring |
-| Highest frequency, band 7 at the window top (MHz) | at least 800 | 1184.4 | 1024.3 | 1363.7 | ring |
-| Least overlap of adjacent bands (%) | at least 5 | 10.93 | 6.12 | 17.90 | ring |
-| Window margin, band chosen at one temperature and supply extreme and run at the other (mV) | at least 0 | 79.9 | 79.2 | 59.2 | ring |
-| Integral pump's zero over the window, codes and boost (ps) | within ±10 | 6.31 | 6.98 | 4.49 | pump |
-| Trim step, largest and smallest (ps) | at most 80, at least 10 | 22.96, 21.08 | 36.63, 34.00 | 14.36, 13.01 | pulse |
-| Trim margin, worst ratio and window end (ps) | at least 0 | 144.8 | 204.1 | 6.8 | pulse |
-| Aligning code's distance from 8 | at most 4 | 1.58 | 1.04 | 6.48 | pulse |
-| Injection strength beta (pulse sweep) | 0.25 to 0.35 | 0.169 | 0.172 | 0.284 | pulse |
-| Divider slips over 17 pulse positions | 0 | 0 | 0 | 0 | pulse |
-| Fallback bandwidth, worst ratio and window end (MHz) | 1.2 to 3.0 | 3.473 | 5.599 | 4.763 | model |
-| Fallback phase margin (°) | at least 55 | 66.38 | 60.22 | 64.34 | model |
-| Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 22.6 | 34.1 | 20.0 | model |
-| Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 47.6 | 64.8 | 38.1 | model |
-| Lock from reset, RTL sequence against the model (µs) | at most 20 | 12.00 | 12.64 | 11.36 | model |
-| Injected lock error, last 20 cycles, 800 MHz (ps) | at most 25 | 12.87 | 22.71 | 12.14 | loop |
-| Reference spur at 800 MHz, injected (dBc) | at most −30 | −61.89 | −45.24 | −47.32 | loop |
-| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.986 | 6.177 | 5.975 | loop |
-| Transistor loop against the model after a phase step (%) | at most 20 | 7.0 | 8.8 | 9.3 | loop |
-| Fallback loop against the model after a phase step (%) | at most 20 | 8.2 | 13.0 | 16.3 | fallback |
-| Quadrature spacing error, no mismatch (°), run of df69f67 | at most 4 | 0.407 | 0.527 | 0.217 | quad |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 19, 0 | | | logic |
+| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 418.9 | 390.6 | 442.5 | ring, CI of f26f47e |
+| Highest frequency, band 7 at the window top (MHz) | at least 800 | 1184.4 | 1024.3 | 1363.7 | ring, CI of f26f47e |
+| Least overlap of adjacent bands (%) | at least 5 | 10.93 | 6.12 | 17.90 | ring, CI of f26f47e |
+| Window margin, band chosen at one temperature and supply extreme and run at the other (mV) | at least 0 | 79.9 | 79.2 | 59.2 | ring, CI of f26f47e |
+| Integral pump's zero over the window, codes and boost (ps) | within ±10 | 6.31 | 6.98 | 4.49 | pump, CI of f26f47e |
+| Trim step, largest and smallest (ps) | at most 80, at least 10 | 22.96, 21.08 | 36.63, 34.00 | 14.36, 13.01 | pulse, commits f1286b5, 0958ea1, 0aff12d |
+| Trim margin, worst ratio and window end (ps) | at least 0 | 147.2 | 195.3 | 82.3 | pulse, the same runs |
+| Aligning code's distance from 8, ring at N times the reference | at most 4 | 0.69 | 1.30 | 2.17 | pulse, the same runs |
+| Injection strength beta, slope at the neutral point | 0.25 to 0.35 | 0.215 | 0.180 | 0.292 | pulse, the same runs |
+| Divider slips over 17 pulse positions | 0 | 0 | 0 | 0 | pulse, the same runs |
+| Fallback bandwidth, worst ratio and window end (MHz) | 1.2 to 3.0 | 3.161 | 2.290 | 4.637 | model, commits bf8fd5b, 0958ea1, 392ed29 |
+| Fallback phase margin (°) | at least 55 | 67.46 | 68.93 | 64.91 | model, the same runs |
+| Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 27.6 | 32.3 | 23.0 | model, the same runs |
+| Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 48.9 | 59.2 | 41.6 | model, the same runs |
+| Lock from reset, RTL sequence against the model (µs) | at most 20 | 10.56 | 11.20 | 10.40 | model, the same runs |
+| Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 26.51, unsettled after 40 cycles | not run | not run | loop, settling run, commit b67130f |
+| Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.371 | not run | not run | loop, settling run, the same run |
+| Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.81 | 5.48 | not run | loop, transistor run from the presets, commits 51753ad (tt) and cfe934e (ss) |
+| Transistor run, fb periods without 16 ring periods | 0 | 0 | 0 | not run | loop, the same runs |
+| Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.41 | −42.28 | not run | loop, the same runs |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | not run | loop, the same runs |
+| Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.4 | 10.4 | not run | loop, the same runs |
+| Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | not judged | 12.7 | fallback, commit 94de490 |
+| Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of df69f67 |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, commit 39c7d4d |
 
-The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench).
+The loop rows come from runs outside CI. The ss transistor run and every fallback run were started by hand with the sign-off tool's header and netlist for the corner, and the ss and ff loop benches were stopped before they ended, because on this machine the loop bench needs about 130 CPU minutes a corner (design note on the loop's CPU). The transistor runs started from the presets rather than a settled state. At ss the fallback comparison stopped because the model chose a different band from two equally near the target, which is mended but not rerun. Every loop row stands on the pending list with these figures.
 
-Jitter figures are estimates. ngspice has no periodic noise analysis, so the model combines the ring's ISF from charge kicks in a transient with .noise densities of each block at its operating point. Each estimate uses single-sideband L(f) and σ_t = √(2∫L df) / (2π f_out) over 10 kHz to 25 MHz. The new bias core and the V-to-I dominate them, and `doc/phase_noise.png` shows the estimate by source (`make jitter MODE=inject CORNER=tt`, on the working tree of commit 0c77ab4).
+The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
 
-The model bench also prints the injected loop's slow mode: 20.5, 29.0 and 14.6 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10. A stronger boost did not fit the single pump path's headroom at ss (doc/attempts, slow mode).
+Jitter figures are estimates. ngspice has no periodic noise analysis, so the model combines the ring's ISF from charge kicks in a transient with .noise densities of each block at its operating point. Each estimate uses single-sideband L(f) and σ_t = √(2∫L df) / (2π f_out) over 10 kHz to 25 MHz, counts every output edge of the reference cycle, and takes beta as measured at the corner. At the worst injected point (N 12, window bottom) the bias and V-to-I give 27.5, 32.1 and 22.8 ps at tt, ss and ff, the band mirror 0.9, 1.3 and 0.8 ps, R_P and the proportional pump 3.0, 3.4 and 2.6 ps, and the ring 0.7 ps (the model runs above). `doc/phase_noise.png` is an older split (`make jitter MODE=inject CORNER=tt`, working tree of commit 0c77ab4) and has not been made again.
 
-CPU minutes by bench and corner in the same run:
+The model bench also prints the injected loop's slow mode: 18.4, 22.3 and 17.8 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10. The model asks for a boost of 6.2 to 7.0 (doc/attempts, slow mode).
+
+CPU minutes by bench and corner. The ring and pump rows are from the CI run of f26f47e and the quad row from that of df69f67. The rest were measured in this change on a machine that ran the whole core about three times slower than that CI run (42.7 against about 13 ms a time point) and the ring bench 1.75 times slower (3.66 against 2.09 minutes at tt), so they can't be compared directly:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | ring | 2.09 | 1.88 | 2.17 |
 | pump | 1.01 | 1.02 | 1.39 |
-| pulse | 8.86 | 8.72 | 9.59 |
-| model | 3.72 | 3.48 | 4.07 |
-| loop | 30.79 | 30.92 | 31.74 |
-| fallback | 22.39 | 22.12 | 21.74 |
-| logic | 0.20 | | |
+| quad | 0.16, and 5.3 for the 25 mismatch samples | 0.15 | 0.28 |
+| pulse | 38.28 | 27.49 | 36.50 |
+| model | 29.78 | 22.10 | 25.34 |
+| loop, presets and transistor run | 80.83 | not finished | not finished |
+| loop, settling run fit and 40 cycles | 47.3 | not run | not run |
+| fallback | 45.27 | 43.96 | 48.92 |
+| logic | 1.73 | | |
 
-The benches took 207.9 CPU minutes and the three faults (the ring bench, the model bench and two logic cases, rerun at every corner where they have corners) about 17 more, so the whole run is over its 200 CPU minutes. The loop and fallback benches are over their shares of 24 and 14 minutes a corner and the pulse bench over its 6 (pending row cpu-shares). The run took 44 minutes of wall time on 8 cores. The quad bench was added after this run. In the CI run of commit df69f67, on the same circuits, it read quad_error_deg 0.407, 0.527 and 0.217 at tt, ss and ff in 0.15 to 0.28 CPU minutes a corner, and its 25 mismatch samples at tt read 1.87 to 28.77 degrees (22 above 4) in 5.3 CPU minutes in all. The ring's own stage 0 to stage 2 spacing stays within 0.52 degrees in those samples (ring_error_deg), so the output buffers cause the error (pending row quadrature_mismatch). That run gave the same loop, pulse and model figures as the table, its benches took 222 CPU minutes with other runs on the machine, and it ended in SIGNOFF OPEN after 48 minutes.
+The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck turned out only 1.9 times cheaper a reference cycle than the whole core, because its 609 transistors stay and the pulse generator needs the 10 ps step (design note on the fitted settling deck).
 
 ![tuning](doc/tuning.png)
 
@@ -114,7 +121,7 @@ The benches took 207.9 CPU minutes and the three faults (the ring bench, the mod
 
 ![phase noise](doc/phase_noise.png)
 
-The injected runs settle within 6 to 11 cycles, but their tails still drift by 0.28, 0.55 and 0.29 ps a cycle, so the loop bench marks each run unsettled and its lock_error_ps is not yet the loop's final figure (pending row loop-unsettled). The tuning plot comes from the ring bench at commit b5435d2 and the lock transient from the tt loop at commit ad28c98, both before the new bias; `doc/plots.py` makes them.
+The tuning plot comes from the ring bench at commit b5435d2 and the lock transient from the tt loop at commit ad28c98, both before the new bias and before the two-run form; `doc/plots.py` makes them.
 
 ## Commands
 
@@ -129,7 +136,9 @@ make jitter MODE=inject CORNER=tt # phase-noise estimate by source, doc/phase_no
 make test                         # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make loop-behavioural` runs the loop bench with every block behavioural (`BLOCKS=ring,vtoi` swaps only those). `LOOP_VI_OFFSET=0.01`, `LOOP_TRIM_OFFSET=1` and `LOOP_STEP_SCALE=0.5` start the loop off its presets or run it at half the time step.
+Bench options go on the bench's command line, never in the environment. `OPTIONS` passes them through make, for example `make loop CORNER=ss OPTIONS="--trim-offset 1"`, `OPTIONS="--vi-offset 0.01"` or `OPTIONS="--step-scale 0.5"` to start the loop off its presets or run it at half the time step. `make loop-behavioural` runs the loop bench with every block behavioural (`BLOCKS=ring,vtoi` swaps only those). A signed-off run passes no option.
+
+`make loop` and `make test` install the packages of `requirements.txt` once on a fresh machine, and `make test` shows pytest's progress and then each configuration's sign-off output as it runs.
 
 ## Layout of the repository
 
