@@ -2,7 +2,7 @@
 
 A hand run of the tt loop deck of commit 750b2ea at a 5 ps step read lock_error_ps 10.6 against 6.1 at the bench's 10 ps. That run changed the step of the loop deck alone and kept the presets measured at 10 ps. The whole core's ring frequency carries an integration error that depends on the step, and the bench takes it out by measuring the free drift at the loop's own step and correcting vi for it. At 5 ps the free drift read −8.6 ps a cycle against −30.1 ps at 10 ps, so a 5 ps loop started from the 10 ps vi preset ran about 21 ps a cycle off its equilibrium (about 2 mV of vi). With β near 0.28 the pulses alone would hold such a drift about 50 ps away, and the slow integral path was still removing it over the last 20 cycles. The edge times were not at fault.
 
-The bench now takes a step scale (`--step-scale`, or `LOOP_STEP_SCALE` in the environment) that multiplies every maximum time step, presets and loop alike, so that a half-step check reruns the whole bench. We ran both at tt from the same circuits (commit 0fe5a1a with the loop bench moved onto siclo/session.py, before the free-run and replica changes of the same day):
+The bench takes a step scale (`--step-scale`) that multiplies every maximum time step, presets and loop alike, so that a half-step check reruns the whole bench. At the time of these runs it could also come from `LOOP_STEP_SCALE` in the environment. That route has since been removed, so that no environment variable reaches a signed-off run, and `make loop OPTIONS="--step-scale 0.5"` passes it instead. We ran both at tt from the same circuits (commit 0fe5a1a with the loop bench moved onto siclo/session.py, before the free-run and replica changes of the same day):
 
     signoff sim signoff/siclo.toml loop --corner tt --out build/E/run-tt-1
     LOOP_STEP_SCALE=0.5 signoff sim signoff/siclo.toml loop --corner tt --out build/E/run-tt-half

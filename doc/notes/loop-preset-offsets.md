@@ -1,6 +1,6 @@
 # Loop runs started off their presets
 
-We ran the loop bench twice with a preset moved on purpose, from the working tree on top of 0fe5a1a at about 20:20 UTC (bias, vtoi, cp_int and pulsegen under change). The bench takes the offsets from `LOOP_VI_OFFSET` (volts added to the vi preset) and `LOOP_TRIM_OFFSET` (codes added to the calibrated code).
+We ran the loop bench twice with a preset moved on purpose, from the working tree on top of 0fe5a1a at about 20:20 UTC (bias, vtoi, cp_int and pulsegen under change). The bench then took the offsets from `LOOP_VI_OFFSET` (volts added to the vi preset) and `LOOP_TRIM_OFFSET` (codes added to the calibrated code). They are now the command-line options `--vi-offset` and `--trim-offset`, passed by `make loop OPTIONS=...`, and no environment variable reaches the bench.
 
 | Run | Corner | Start | lock_error_ps | spur_dbc | power_mw | residual_drift_ps | step_error_pct | CPU min |
 |---|---|---|---|---|---|---|---|---|
