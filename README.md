@@ -91,7 +91,7 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of df69f67 |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, commit 39c7d4d |
 
-The loop rows come from runs outside CI. The ss transistor run and every fallback run were started by hand with the sign-off tool's header and netlist for the corner, and the ss and ff loop benches were stopped before they ended, because on this machine the loop bench needs about 130 CPU minutes a corner (design note on the loop's CPU). The transistor runs started from the presets rather than a settled state. At ss the fallback comparison stopped because the model chose a different band from two equally near the target, which is mended but not rerun. Every loop row stands on the pending list with these figures.
+The loop rows come from runs outside CI. The ss transistor run and every fallback run were started by hand with the sign-off tool's header and netlist for the corner, and the ss and ff loop benches were stopped before they ended, because on this machine the loop bench needs about 130 CPU minutes a corner (design note on the loop's CPU). In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, so CI gives no loop or fallback figure until their cost comes down. The transistor runs started from the presets rather than a settled state. At ss the fallback comparison stopped because the model chose a different band from two equally near the target, which is mended but not rerun. Every loop row stands on the pending list with these figures.
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
 
