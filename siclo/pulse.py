@@ -236,16 +236,27 @@ def coverage(positions, period):
 # DIVIDER
 
 def divider_slips(feedback_edges, ring_edges, ratio):
-    """fb periods that do not hold exactly ratio ring periods."""
+    """fb periods that do not hold exactly ratio ring periods, and the count of each period.
+
+    In lock an fb edge can sit within a picosecond of a ring edge, so ring edges are counted
+    between points half a ring period before each fb edge's own ring edge, found by the mean lag
+    of fb over the record (a circular mean, so a lag near a whole period is not split)."""
     feedback = _samples(feedback_edges, "fb edges", 2)
     ring = _samples(ring_edges, "ring edges", 2)
     _increasing(feedback, "fb edges")
     _increasing(ring, "ring edges")
     if ratio < 1:
         raise MeasurementError(f"ratio must be positive, got {ratio}")
-    if ring[0] > feedback[0] or ring[-1] < feedback[-1]:
+    period = float(np.median(np.diff(ring)))
+    earlier = np.searchsorted(ring, feedback) - 1
+    if earlier[0] < 0:
+        raise MeasurementError("an fb edge comes before the first ring edge")
+    angle = 2 * np.pi * (feedback - ring[earlier]) / period
+    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
+    bounds = feedback - lag - period / 2
+    if bounds[0] < ring[0] - period or bounds[-1] > ring[-1]:
         raise MeasurementError("the ring edges do not span the fb edges")
-    counts = np.diff(np.searchsorted(ring, feedback))
+    counts = np.diff(np.searchsorted(ring, bounds, side="right"))
     return int(np.count_nonzero(counts != ratio)), counts
 
 

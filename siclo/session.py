@@ -461,26 +461,10 @@ def check_step(source_edges, unmoved=UNMOVED_CYCLES, step=STEP, tolerance=1e-12)
 
 
 def count_errors(feedback_edges, clock_edges, ratio=RATIO):
-    """fb periods that do not hold ratio clock periods. Each fb edge is taken back to the clock edge
-    that made it, by the mean lag over the run, and clock edges are counted between points half a
-    clock period before those, so that an edge never sits on a boundary."""
-    feedback = np.asarray(feedback_edges, dtype=float)
-    clock = np.asarray(clock_edges, dtype=float)
-    if feedback.ndim != 1 or clock.ndim != 1 or feedback.size < 2 or clock.size < 2:
-        raise measure.MeasurementError(f"{feedback.size} fb and {clock.size} clock edges are too few to count")
-    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(clock) <= 0):
-        raise measure.MeasurementError("fb or clock edges do not increase")
-    period = float(np.median(np.diff(clock)))
-    earlier = np.searchsorted(clock, feedback) - 1
-    if earlier[0] < 0:
-        raise measure.MeasurementError("an fb edge comes before the first clock edge")
-    angle = 2 * np.pi * (feedback - clock[earlier]) / period
-    lag = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
-    bounds = feedback - lag - period / 2
-    if bounds[0] < clock[0] - period or bounds[-1] > clock[-1]:
-        raise measure.MeasurementError("the clock record does not cover every fb period")
-    counts = np.diff(np.searchsorted(clock, bounds, side="right"))
-    return int(np.count_nonzero(counts != ratio)), counts
+    """fb periods that do not hold ratio clock periods, counted as the pulse bench counts them."""
+    from siclo import pulse
+
+    return pulse.divider_slips(feedback_edges, clock_edges, ratio)
 
 
 def state_before(wave, reference, feedback, index):

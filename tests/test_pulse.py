@@ -237,6 +237,20 @@ def test_divider_slips_an_added_edge_and_a_lost_one():
     assert slips == 3
 
 
+def test_divider_slips_fb_on_a_ring_edge():
+    # fb 1 ps either side of a ring edge, as in lock: each period still holds 16
+    ring = np.arange(100) * PERIOD + 3 * PS
+    feedback = ring[[2, 18, 34, 50, 66]] + np.array([1, -1, 1, -1, 1]) * PS
+    slips, counts = pulse.divider_slips(feedback, ring, 16)
+    assert slips == 0
+    assert list(counts) == [16] * 4
+    moved = feedback.copy()
+    moved[2] += PERIOD
+    slips, counts = pulse.divider_slips(moved, ring, 16)
+    assert list(counts) == [16, 17, 15, 16]
+    assert slips == 2
+
+
 def test_divider_slips_garbled_input():
     ring = np.arange(40) * PERIOD
     with pytest.raises(MeasurementError):

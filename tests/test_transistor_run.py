@@ -124,13 +124,13 @@ def test_count_sees_two_slips_both_ways():
 
 def test_count_of_a_broken_record_fails():
     feedback, clock = clock_and_feedback()
-    with pytest.raises(MeasurementError, match="too few"):
+    with pytest.raises(MeasurementError, match="at least 2"):
         session.count_errors(feedback[:1], clock)
     with pytest.raises(MeasurementError, match="do not increase"):
         session.count_errors(feedback[::-1], clock)
-    with pytest.raises(MeasurementError, match="before the first clock"):
+    with pytest.raises(MeasurementError, match="before the first ring edge"):
         session.count_errors(feedback, clock[clock > feedback[0]])
-    with pytest.raises(MeasurementError, match="does not cover"):
+    with pytest.raises(MeasurementError, match="do not span"):
         session.count_errors(feedback, clock[clock < feedback[-1] - 3 * RING])
 
 
