@@ -188,7 +188,7 @@ Findings on the loop at three corners
      - blocks jitter rows
      - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
      - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
-     - Not built and not run yet: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model`, working tree of this change).
+     - Not built and not run yet: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29).
    * - C2
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
@@ -203,12 +203,12 @@ Findings on the loop at three corners
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
      - A weak-inversion vp pair on a copy of I_v and cp_prop's current from the V-to-I core (circuit repair), and gains read after vbp has settled.
-     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window (at most 151 ppm and 0.033 mV), with pump currents at both window ends. Bandwidth 3.161, 2.290 and 4.637 MHz at tt, ss and ff, phase margin 67.5, 68.9 and 64.9° (`make model`, working tree of this change). The circuit repair is not built, so fallback_bandwidth stays pending.
+     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window (at most 151 ppm and 0.033 mV), with pump currents at both window ends. Bandwidth 3.161, 2.290 and 4.637 MHz at tt, ss and ff, phase margin 67.5, 68.9 and 64.9° (CI run of commit e70fcc2). The circuit repair is not built, so fallback_bandwidth stays pending.
    * - C5
      - blocks injection_strength_low
      - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
      - One β definition (the slope at the neutral point). The pulse width following a replica switch unit is a circuit repair.
-     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.215, 0.180 and 0.292 at tt, ss and ff in the pulse bench, and the loop's pump-off fit read 0.270 at tt (working tree of this change). The crossing runs are not made yet, and injection_strength_low stays pending.
+     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.197, 0.183 and 0.292 at tt, ss and ff in the pulse bench (CI run of commit e70fcc2), and the loop's pump-off fit read 0.270 at tt (commit 51753ad). The crossing runs are not made yet, and injection_strength_low stays pending.
    * - C6
      - blocks quadrature_mismatch
      - outbuf has no tail and a minimum pair near threshold, so 25 mismatch samples reached 28.8°.
@@ -218,7 +218,7 @@ Findings on the loop at three corners
      - blocks the slow mode and CI
      - The boost ran in the cascoded pump, which lacks headroom at ss at the window's top, and the slow mode stayed at 20.5, 29 and 14.6 cycles.
      - A separate boost branch, and cp_prop cut to a quarter in injected lock (circuit repair). The model on measured pump currents.
-     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). At that boost the slow mode is 18.4, 22.3 and 17.8 cycles, and the model asks for 6.2 to 7.0 (`make model`, working tree of this change). The boost branch is a circuit repair, not built (pending row review-dr14).
+     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). At that boost the slow mode is 18.4, 22.3 and 17.8 cycles, and the model asks for 6.2 to 7.0 (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29). The boost branch is a circuit repair, not built (pending row review-dr14).
    * - C8
      - degrades the injected jitter estimate
      - The injected transfer took only the edge after each pulse, used β = 0.25, left out the band mirror's noise, and two absolute tests could not fail.
@@ -258,7 +258,7 @@ Findings on the loop at three corners
      - misstates aligning_code
      - At ff the aligning code was read with the ring free-running at 443 MHz in band 0, a frequency the loop never runs at for 600 MHz.
      - The aligning delay is taken with the ring at N times the reference, in the band that puts the target at each window end.
-     - Pulse bench: each ratio and window end runs the ring at N times 50 MHz in the band whose vi for it lies nearest that end inside the window. The aligning code lies 0.69, 1.30 and 2.17 codes from 8 at tt, ss and ff, and the row aligning_code is met (working tree of this change, design note on the aligning delay at N f_ref).
+     - Pulse bench: each ratio and window end runs the ring at N times 50 MHz in the band whose vi for it lies nearest that end inside the window. The aligning code lies 0.78, 1.30 and 2.17 codes from 8 at tt, ss and ff, and the row aligning_code is met (CI run of commit e70fcc2, design note on the aligning delay at N f_ref).
 
 Findings on the revised plan
 ----------------------------

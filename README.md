@@ -61,25 +61,25 @@ Every bench and the model use the pump reset value 0x33 at every corner and rati
 
 ## Results
 
-Every figure below is from the schematic with junction areas and wire estimates, or from the model with parameters measured on it. No block is drawn yet. Each row names its run. The circuits have not changed since commit f26f47e, so the ring and pump rows come from the CI run of that commit and the quad row from the CI run of df69f67 (`make test` on a clean clone). The pulse, model, loop and fallback benches were rebuilt in this change and were run one bench at one corner (`make pulse CORNER=tt` and so on, on the commits named in the design notes). Rows still missed stand on `signoff/pending`, each with its reason.
+Every figure below is from the schematic with junction areas and wire estimates, or from the model with parameters measured on it. No block is drawn yet. Each row names its run. "CI of e70fcc2" is `.ci/run` (pytest, then `signoff run signoff/siclo.toml`) on a clean clone of commit e70fcc2, with an empty HOME. Rows still missed stand on `signoff/pending`, each with its reason.
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 418.9 | 390.6 | 442.5 | ring, CI of f26f47e |
-| Highest frequency, band 7 at the window top (MHz) | at least 800 | 1184.4 | 1024.3 | 1363.7 | ring, CI of f26f47e |
-| Least overlap of adjacent bands (%) | at least 5 | 10.93 | 6.12 | 17.90 | ring, CI of f26f47e |
-| Window margin, band chosen at one temperature and supply extreme and run at the other (mV) | at least 0 | 79.9 | 79.2 | 59.2 | ring, CI of f26f47e |
-| Integral pump's zero over the window, codes and boost (ps) | within ±10 | 6.31 | 6.98 | 4.49 | pump, CI of f26f47e |
-| Trim step, largest and smallest (ps) | at most 80, at least 10 | 22.96, 21.08 | 36.63, 34.00 | 14.36, 13.01 | pulse, commits f1286b5, 0958ea1, 0aff12d |
-| Trim margin, worst ratio and window end (ps) | at least 0 | 147.2 | 195.3 | 82.3 | pulse, the same runs |
-| Aligning code's distance from 8, ring at N times the reference | at most 4 | 0.69 | 1.30 | 2.17 | pulse, the same runs |
-| Injection strength beta, slope at the neutral point | 0.25 to 0.35 | 0.215 | 0.180 | 0.292 | pulse, the same runs |
-| Divider slips over 17 pulse positions | 0 | 0 | 0 | 0 | pulse, the same runs |
-| Fallback bandwidth, worst ratio and window end (MHz) | 1.2 to 3.0 | 3.161 | 2.290 | 4.637 | model, commits bf8fd5b, 0958ea1, 392ed29 |
-| Fallback phase margin (°) | at least 55 | 67.46 | 68.93 | 64.91 | model, the same runs |
-| Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 27.6 | 32.3 | 23.0 | model, the same runs |
-| Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 48.9 | 59.2 | 41.6 | model, the same runs |
-| Lock from reset, RTL sequence against the model (µs) | at most 20 | 10.56 | 11.20 | 10.40 | model, the same runs |
+| Lowest frequency, band 0 at the window bottom (MHz) | at most 600 | 418.9 | 390.6 | 442.5 | ring, CI of e70fcc2 |
+| Highest frequency, band 7 at the window top (MHz) | at least 800 | 1184.4 | 1024.3 | 1363.7 | ring, CI of e70fcc2 |
+| Least overlap of adjacent bands (%) | at least 5 | 10.93 | 6.12 | 17.90 | ring, CI of e70fcc2 |
+| Window margin, band chosen at one temperature and supply extreme and run at the other (mV) | at least 0 | 79.9 | 79.2 | 59.2 | ring, CI of e70fcc2 |
+| Integral pump's zero over the window, codes and boost (ps) | within ±10 | 6.31 | 6.98 | 4.49 | pump, CI of e70fcc2 |
+| Trim step, largest and smallest (ps) | at most 80, at least 10 | 22.96, 21.08 | 36.63, 34.00 | 14.36, 13.01 | pulse, CI of e70fcc2 |
+| Trim margin, worst ratio and window end (ps) | at least 0 | 149.0 | 195.3 | 82.3 | pulse, CI of e70fcc2 |
+| Aligning code's distance from 8, ring at N times the reference | at most 4 | 0.78 | 1.30 | 2.17 | pulse, CI of e70fcc2 |
+| Injection strength beta, slope at the neutral point | 0.25 to 0.35 | 0.197 | 0.183 | 0.292 | pulse, CI of e70fcc2 |
+| Divider slips over 17 pulse positions | 0 | 0 | 0 | 0 | pulse, count of the next commit on the sweeps of the CI of e70fcc2 (see below) |
+| Fallback bandwidth, worst ratio and window end (MHz) | 1.2 to 3.0 | 3.161 | 2.290 | 4.637 | model, CI of e70fcc2 |
+| Fallback phase margin (°) | at least 55 | 67.46 | 68.93 | 64.91 | model, CI of e70fcc2 |
+| Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 27.7 | 32.4 | 22.9 | model, CI of e70fcc2 |
+| Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 48.9 | 59.2 | 41.6 | model, CI of e70fcc2 |
+| Lock from reset, RTL sequence against the model (µs) | at most 20 | 10.56 | 11.20 | 10.40 | model, CI of e70fcc2 |
 | Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 26.51, unsettled after 40 cycles | not run | not run | loop, settling run, commit b67130f |
 | Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.371 | not run | not run | loop, settling run, the same run |
 | Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.81 | 5.48 | not run | loop, transistor run from the presets, commits 51753ad (tt) and cfe934e (ss) |
@@ -88,30 +88,32 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | not run | loop, the same runs |
 | Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.4 | 10.4 | not run | loop, the same runs |
 | Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | not judged | 12.7 | fallback, commit 94de490 |
-| Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of df69f67 |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, commit 39c7d4d |
+| Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of e70fcc2 |
+| Quadrature spacing error, 25 mismatch samples at tt (°) | at most 4 | 28.77 worst, 22 above 4 | | | quad, CI of e70fcc2 |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, CI of e70fcc2 |
+
+The CI run of e70fcc2 ended in SIGNOFF FAIL on one row, divider_slips at tt, which read 2. The record shows no slip: every fb period of that sweep is twelve ring periods long, and the two miscounted periods (11 and 13) add up to 24. The count read clk0 edges between fb edges that sat within 1 to 3 ps of a clk0 edge. The next commit counts from boundaries half a ring period away from fb's own edge, which reads 0 at every corner from the same saved sweeps (design note on the divider count).
 
 The loop rows come from runs outside CI. The ss transistor run and every fallback run were started by hand with the sign-off tool's header and netlist for the corner, and the ss and ff loop benches were stopped before they ended, because on this machine the loop bench needs about 130 CPU minutes a corner (design note on the loop's CPU). In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, so CI gives no loop or fallback figure until their cost comes down. The transistor runs started from the presets rather than a settled state. At ss the fallback comparison stopped because the model chose a different band from two equally near the target, which is mended but not rerun. Every loop row stands on the pending list with these figures.
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
 
-Jitter figures are estimates. ngspice has no periodic noise analysis, so the model combines the ring's ISF from charge kicks in a transient with .noise densities of each block at its operating point. Each estimate uses single-sideband L(f) and σ_t = √(2∫L df) / (2π f_out) over 10 kHz to 25 MHz, counts every output edge of the reference cycle, and takes beta as measured at the corner. At the worst injected point (N 12, window bottom) the bias and V-to-I give 27.5, 32.1 and 22.8 ps at tt, ss and ff, the band mirror 0.9, 1.3 and 0.8 ps, R_P and the proportional pump 3.0, 3.4 and 2.6 ps, and the ring 0.7 ps (the model runs above). `doc/phase_noise.png` is an older split (`make jitter MODE=inject CORNER=tt`, working tree of commit 0c77ab4) and has not been made again.
+Jitter figures are estimates. ngspice has no periodic noise analysis, so the model combines the ring's ISF from charge kicks in a transient with .noise densities of each block at its operating point. Each estimate uses single-sideband L(f) and σ_t = √(2∫L df) / (2π f_out) over 10 kHz to 25 MHz, counts every output edge of the reference cycle, and takes beta as measured at the corner. At the worst injected point (N 12, window bottom) the bias and V-to-I give 27.5, 32.1 and 22.8 ps at tt, ss and ff, the band mirror 0.9, 1.3 and 0.8 ps, R_P and the proportional pump 3.0, 3.4 and 2.6 ps, and the ring 0.7 ps (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29). `doc/phase_noise.png` is an older split (`make jitter MODE=inject CORNER=tt`, working tree of commit 0c77ab4) and has not been made again.
 
-The model bench also prints the injected loop's slow mode: 18.4, 22.3 and 17.8 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10. The model asks for a boost of 6.2 to 7.0 (doc/attempts, slow mode).
+The model bench also prints the injected loop's slow mode: 18.3, 22.1 and 17.9 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10, and the boost that would bring it to 10 cycles, 6.2, 7.0 and 6.3 (CI of e70fcc2; doc/attempts, slow mode).
 
-CPU minutes by bench and corner. The ring and pump rows are from the CI run of f26f47e and the quad row from that of df69f67. The rest were measured in this change on a machine that ran the whole core about three times slower than that CI run (42.7 against about 13 ms a time point) and the ring bench 1.75 times slower (3.66 against 2.09 minutes at tt), so they can't be compared directly:
+CPU minutes by bench and corner in the CI run of e70fcc2, on a machine that ran the ring bench 2.1 to 2.6 times slower than the CI run of f26f47e (4.47 to 5.34 against 1.88 to 2.17 minutes). In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, before their figures, so their own runs outside CI are given beside:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.09 | 1.88 | 2.17 |
-| pump | 1.01 | 1.02 | 1.39 |
-| quad | 0.16, and 5.3 for the 25 mismatch samples | 0.15 | 0.28 |
-| pulse | 38.28 | 27.49 | 36.50 |
-| model | 29.78 | 22.10 | 25.34 |
-| loop, presets and transistor run | 80.83 | not finished | not finished |
-| loop, settling run fit and 40 cycles | 47.3 | not run | not run |
-| fallback | 45.27 | 43.96 | 48.92 |
-| logic | 1.73 | | |
+| ring | 5.34 | 4.94 | 4.47 |
+| pump | 2.87 | 2.90 | 3.13 |
+| quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 |
+| pulse | 24.11 | 24.30 | 25.04 |
+| model | 18.44 | 17.42 | 21.78 |
+| loop | stopped at 24 in the pump-off injected run of its presets; 80.8 for presets and transistor run and 47.3 for the settling fit and 40 cycles in runs outside CI | stopped at 24 | stopped at 24 |
+| fallback | stopped at 24 in its transistor run; 45.3 outside CI | stopped at 24; 44.0 outside CI | stopped at 24; 48.9 outside CI |
+| logic | 1.40 | | |
 
 The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck turned out only 1.9 times cheaper a reference cycle than the whole core, because its 609 transistors stay and the pulse generator needs the 10 ps step (design note on the fitted settling deck).
 
