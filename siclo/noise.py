@@ -173,32 +173,8 @@ def corner_header(name, folder, limits=ROOT / "signoff" / "siclo.limits.toml"):
     return path, float(corner["vdd"])
 
 
-def read_spectrum(path, name):
-    """Frequency and one vector from a wrdata file of a .noise run."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot be read ({error})") from None
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise NoiseError(f"{path}: holds no spectrum")
-    header = [word.lower() for word in rows[0]]
-    if header[0] != "frequency" or name.lower() not in header:
-        raise NoiseError(f"{path}: header {' '.join(rows[0])} lacks frequency or {name}")
-    column = header.index(name.lower())
-    try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError:
-        raise NoiseError(f"{path}: a row is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise NoiseError(f"{path}: rows do not match the header")
-    frequencies, values = checked_spectrum(data[:, 0], data[:, column])
-    return frequencies, values
-
-
-def read_columns(path):
-    """Frequency and every named column of a wrdata file of a .noise run with its contributions.
-    A contribution can be zero, so columns need only be finite and not negative."""
+def read_table(path):
+    """Header, in lower case, and rows of a wrdata file of a .noise run, whose first column is frequency."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -215,6 +191,22 @@ def read_columns(path):
         raise NoiseError(f"{path}: a row is not numbers") from None
     if data.ndim != 2 or data.shape[1] != len(header):
         raise NoiseError(f"{path}: rows do not match the header")
+    return header, data
+
+
+def read_spectrum(path, name):
+    """Frequency and one vector from a wrdata file of a .noise run."""
+    header, data = read_table(path)
+    if name.lower() not in header:
+        raise NoiseError(f"{path}: header {' '.join(header)} lacks {name}")
+    frequencies, values = checked_spectrum(data[:, 0], data[:, header.index(name.lower())])
+    return frequencies, values
+
+
+def read_columns(path):
+    """Frequency and every named column of a wrdata file of a .noise run with its contributions.
+    A contribution can be zero, so columns need only be finite and not negative."""
+    header, data = read_table(path)
     if not np.all(np.isfinite(data)) or np.any(data < 0):
         raise NoiseError(f"{path}: holds a value that is negative or not finite")
     frequencies = data[:, 0]
