@@ -46,6 +46,25 @@ def test_every_fitted_block_takes_the_first_parameters():
         assert f".subckt {block} " in written
 
 
+
+def driver_of(text, net):
+    """The kit cell whose output pin (the last node before its name) is the net."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 2 and words[-2] == net:
+            return words[-1]
+    return None
+
+
+def test_fitted_divider_drives_fb_through_the_divider_cell():
+    # The PFD's zero moves with fb's edge, so the fitted divider keeps the transistor one's output cell
+    transistor = (settling.session.ROOT / "circuits" / "divn.spice").read_text()
+    fitted = (settling.BEHAVIOURAL / "fitted_divn.spice").read_text()
+    assert driver_of(transistor, "fb") == "sky130_fd_sc_hd__buf_2"
+    assert driver_of(fitted, "fb") == driver_of(transistor, "fb")
+    assert not any(line.split()[1] == "fb" for line in fitted.splitlines() if line[:1].upper() == "B")
+
+
 # FIT ARITHMETIC
 
 def test_vi_target_moves_vi_by_the_frequency_shortfall():

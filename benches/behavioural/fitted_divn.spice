@@ -10,6 +10,9 @@ Bsend send vss V = 2*v(vdd, vss)*v(window)*v(high)
 Rsend send near 50
 Tline near vss far vss z0=50 td={delay}
 Rfar far vss 50
-Bout fb vss V = 0.5*v(vdd, vss)*(1 + tanh((v(far) - 0.5*v(vdd, vss))/0.15))
+* fb leaves through the kit buffer of the transistor divider. Driven straight from a source, its
+* sharper edge moved the integral pump's zero by 34 ps in the sensor deck.
+Bout fbq vss V = 0.5*v(vdd, vss)*(1 + tanh((v(far) - 0.5*v(vdd, vss))/0.15))
+xout fbq vss vss vdd vdd fb sky130_fd_sc_hd__buf_2
 Cclk clk vss 2f
 .ends divn
