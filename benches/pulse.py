@@ -25,7 +25,12 @@ SOURCE_RISE = session.SOURCE_RISE
 # least 3 ns, which the replica's retiming flip-flop needs.
 TRIM_PERIOD = 8e-9
 TRIM_WARM = 3                  # reference edges at code 0 before the codes are stepped
-FREE_STOP = 30e-9
+FREE_DELAY = 1e-9              # first reference edge of a free run
+FREE_EDGES = 3                 # reference edges of a free run; the replica is read at the last
+SUPPLY_STOP = 5e-9
+SUPPLY_SETTLE = 2e-9
+SUPPLY_SPREAD = 10e-3          # free runs whose vr lie within this share a session
+REPLICA_SETTLED = 1e-12        # the last two replica delays of a free run agree within this
 SWEEP_SPACING = 6.4e-9
 SWEEP_PULSES = 17
 SWEEP_START = 10e-9
@@ -69,6 +74,47 @@ cload90 clk90 0 130f
 xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
+
+# RING for the walk, with divn's clock pins and spine as a capacitor. The counter does not reach
+# the ring, whose frequency stays within 1 ppm of the whole deck's, and it costs half the deck's time.
+WALK = RING.replace("xdivn vdd 0 half zero zero fb divn\n", "cw_divn_clk half 0 20f\n").replace("cw_fb fb 0 30f\n", "")
+
+# RING without pulsegen and divn, for the ring's virtual supply only
+SUPPLY = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+evi vi vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
+xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi
+xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 vr ring
+xbuf0 vdd 0 p0 n0 clk0 outbuf
+xbuf1 vdd 0 p1 n1 clk1 outbuf
+xbuf2 vdd 0 p2 n2 clk90 outbuf
+xbuf3 vdd 0 p3 n3 spare outbuf
+xdiv2 vdd 0 clk1 half div2
+cw_vbp vbp 0 20f
+cw_clk1 clk1 0 10f
+cw_half half 0 30f
+cload0 clk0 0 130f
+cload90 clk90 0 130f
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+
+# divn's state q1 to q5 and its retiming flop: three clocks from the rising edge of fb
+DIVIDER_STATE = (("xq1", "q1", 1), ("xq2", "q2", 1), ("xq3", "q3", 0), ("xq4", "q4", 0), ("xq5", "q5", 0),
+                 ("xretime", "fbq", 0))
+
+
+def divider_preset(vdd):
+    """Initial conditions on divn's flip-flops (their slave latch and output) that put the counter
+    three clocks before fb rises, so that a free run sees fb within about six ring periods instead
+    of the two counts that the power-up state needs."""
+    levels = []
+    for cell, output, bit in DIVIDER_STATE:
+        high = vdd * bit
+        levels += [f"v(xdivn.{cell}.a_891_413#)={high:.3f}", f"v(xdivn.{cell}.a_1059_315#)={vdd - high:.3f}",
+                   f"v(xdivn.{output})={high:.3f}"]
+    return ".ic " + " ".join(levels)
 
 
 def reference_pulse(vdd, delay, period):
@@ -152,17 +198,42 @@ def conditions(found, curve):
 OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
 
 
-def free_steps(bench, chosen):
-    steps = []
-    for index, (ratio, band, offset, _) in enumerate(chosen):
-        # Long enough for a rising fb edge after the dividers' first count, taken as two counts of
-        # 12 with the ring at 600 MHz
-        slowest = 1.05 / (ratio * F_REFERENCE)
-        stop = max(FREE_STOP, 10e-9 + 24 * slowest)
-        steps.append(Step(f"free{index}", stop, OUTPUTS, {"band": band, "trim": 8},
-                          [f"alter vvi_offset dc = {offset:.6f}",
-                           f"alter @vref[pulse] = {reference_pulse(bench.vdd, 5e-9, TRIM_PERIOD)}"]))
-    return steps
+WALK_OUTPUTS = [name for name in OUTPUTS if name != "v(fb)"]
+
+
+def ring_supplies(bench, name, points):
+    """Mean of the ring's virtual supply vr at each band and vi offset."""
+    steps = [Step(f"supply{index}", SUPPLY_STOP, ["v(vr)"], {"band": band}, [f"alter vvi_offset dc = {offset:.6f}"])
+             for index, (band, offset) in enumerate(points)]
+    waves = bench.session(name, SUPPLY, steps, ic=session.ring_start("", bench.vdd))
+    return [pulse.mean_level(waves[step.stem]["time"], waves[step.stem]["v(vr)"], SUPPLY_SETTLE) for step in steps]
+
+
+def free_delays(bench, name, points):
+    """Replica delay, divider delay and ring period at each band and vi offset, from free runs.
+
+    The replica's copy of the ring stage runs from a follower of vr with 3 pF on its output,
+    which starts at the operating point of a ring that is not yet running and took over 30 ns to
+    settle. Its output therefore starts at vr as a short run of the ring alone reads it, and runs
+    whose vr lie close share a session, since the initial conditions hold for a whole session.
+    divn starts three clocks before fb rises."""
+    supplies = ring_supplies(bench, f"{name}_supplies", points)
+    found = {}
+    for group in pulse.supply_groups(supplies, SUPPLY_SPREAD):
+        level = float(np.mean([supplies[index] for index in group]))
+        steps = []
+        for index in group:
+            band, offset = points[index]
+            steps.append(Step(f"free{index}", FREE_DELAY + (FREE_EDGES - 1) * TRIM_PERIOD + 4.5e-9, OUTPUTS,
+                              {"band": band, "trim": 8},
+                              [f"alter vvi_offset dc = {offset:.6f}",
+                               f"alter @vref[pulse] = {reference_pulse(bench.vdd, FREE_DELAY, TRIM_PERIOD)}"]))
+        ic = "\n".join([session.ring_start("", bench.vdd), divider_preset(bench.vdd),
+                        f".ic v(xpulsegen.vrr)={level:.4f}"])
+        waves = bench.session(f"{name}{len(found)}", RING, steps, ic=ic, tmax=RING_TMAX)
+        for index, step in zip(group, steps):
+            found[points[index]] = path_delays(waves[step.stem], bench.vdd)
+    return found
 
 
 def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES):
@@ -187,10 +258,14 @@ def path_delays(wave, vdd):
     """Replica delay at the last reference edge, divider delay, and the ring's period."""
     source = edges(wave, "v(ref_source)", vdd)
     replica = pulse.edge_pairs(source, edges(wave, "v(ref_pfd)", vdd))
+    if source.size != FREE_EDGES or replica.size != FREE_EDGES:
+        raise MeasurementError(f"a free run has {source.size} reference edges and {replica.size} replica "
+                               f"edges after them, not {FREE_EDGES}")
     crossings = ring_crossings(wave)
+    running = crossings[crossings > 2e-9]
+    divider = pulse.divider_delay(running, edges(wave, "v(fb)", vdd), edges(wave, "v(clk1)", vdd))
     steady = crossings[crossings > 8e-9]
-    divider = pulse.divider_delay(steady, edges(wave, "v(fb)", vdd), edges(wave, "v(clk1)", vdd))
-    return float(replica[-1]), divider, 1 / measure.frequency(steady)
+    return pulse.settled_delay(replica, REPLICA_SETTLED), divider, 1 / measure.frequency(steady)
 
 
 def pulse_steps(wave, vdd, start):
@@ -245,7 +320,7 @@ def fine_step(bench, band, offset, clean, period, neutral, centre):
     first = intercept + turn * slope + neutral - 1.5 * reach
     delay = first - centre - SOURCE_RISE / 2
     stop = delay + FINE_PULSES * spacing + 6e-9
-    step = Step("fine", stop, OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
+    step = Step("fine", stop, WALK_OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
                 [f"alter vvi_offset dc = {offset:.6f}",
                  f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, spacing)}"])
     return step, delay
@@ -265,12 +340,9 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", swe
     """The ring at each chosen condition, then the pulse swept at 800 MHz at the ring's own period
     there, then walked through the neutral point in small steps: the neutral point and beta, and the
     aligning code and trim margin of each condition."""
-    points = [(band, offset) for _, band, offset, _ in chosen]
-    own = (sweep_band, sweep_offset) not in points
-    runs = chosen + ([(16, sweep_band, sweep_offset, sweep_offset)] if own else [])
-    waves = bench.session(name, RING, free_steps(bench, runs), ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)
-    index = len(chosen) if own else points.index((sweep_band, sweep_offset))
-    sweep_period = path_delays(waves[f"free{index}"], bench.vdd)[2]
+    points = list(dict.fromkeys([(band, offset) for _, band, offset, _ in chosen] + [(sweep_band, sweep_offset)]))
+    delays = free_delays(bench, name, points)
+    sweep_period = delays[(sweep_band, sweep_offset)][2]
 
     step = sweep_step(bench, sweep_band, sweep_offset, sweep_period, sweep_pulses)
     wave = bench.session(f"{name}_sweep", RING, [step], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["sweep"]
@@ -278,7 +350,7 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", swe
     guess = pulse.rising_zero(positions, phase_steps)
 
     fine, start = fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centres[list(codes).index(8)])
-    wave = bench.session(f"{name}_fine", RING, [fine], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["fine"]
+    wave = bench.session(f"{name}_fine", WALK, [fine], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["fine"]
     fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
     neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
                                         np.concatenate([phase_steps, fine_steps]), period)
@@ -287,8 +359,8 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", swe
              "fine_steps": fine_steps}
 
     rows = []
-    for index, (ratio, band, offset, end) in enumerate(chosen):
-        replica, divider, ring_period = path_delays(waves[f"free{index}"], bench.vdd)
+    for ratio, band, offset, end in chosen:
+        replica, divider, ring_period = delays[(band, offset)]
         aligned = replica - divider + neutral
         code, margin = pulse.aligning_code(centres, aligned, codes)
         rows.append({"ratio": ratio, "band": band, "offset": offset, "end": end, "ring": 1 / ring_period,
@@ -314,7 +386,7 @@ def alignment_note(row):
 
 # SENSOR
 
-PUMP_CYCLES = 8                # the integral pump's charge is read over 8 cycles; it is the same each cycle
+PUMP_CYCLES = 2                # the integral pump's charge is the same each cycle
 SENSE_CYCLES = 16              # the sensor reads over calibration's own 16 cycles
 SENSE_STEPS = (2e-12, 6e-12, 10e-12, 20e-12, 40e-12, 80e-12)
 

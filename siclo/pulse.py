@@ -144,6 +144,48 @@ def divider_delay(ring_crossings, feedback_edges, clock_edges):
     return float(np.median(delays))
 
 
+# FREE RUNS
+
+def mean_level(time, values, start):
+    """Time average of a waveform from start to its end, its points taken as a piecewise line."""
+    time = _samples(time, "times", 2)
+    values = _samples(values, "values", 2)
+    if time.size != values.size:
+        raise MeasurementError(f"{time.size} times and {values.size} values")
+    _increasing(time, "times")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start * 1e9:.3f} ns lies outside the record, "
+                               f"{time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
+    inside = time > start
+    t = np.concatenate([[start], time[inside]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def supply_groups(levels, spread):
+    """Indices of the levels in groups, each no wider than spread, taken in rising order."""
+    levels = _samples(levels, "supply levels")
+    if not spread > 0:
+        raise MeasurementError(f"spread {spread} must be positive")
+    groups = []
+    for index in np.argsort(levels, kind="stable"):
+        if groups and levels[index] - levels[groups[-1][0]] <= spread:
+            groups[-1].append(int(index))
+        else:
+            groups.append([int(index)])
+    return groups
+
+
+def settled_delay(delays, tolerance):
+    """The last of a run's replica delays, once the last two agree within tolerance. The first
+    delay follows the operating point and is never taken."""
+    delays = _samples(delays, "replica delays", 3)
+    if abs(delays[-1] - delays[-2]) > tolerance:
+        raise MeasurementError(f"the replica delay still moves: {delays[-2] * 1e12:.2f} ps, then "
+                               f"{delays[-1] * 1e12:.2f} ps")
+    return float(delays[-1])
+
+
 # INJECTION
 
 def ring_phase(ring_crossings, pulses, period, settle):

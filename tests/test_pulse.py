@@ -323,3 +323,73 @@ def test_aligning_code_from_some_codes():
         pulse.aligning_code(centres, 765 * PS, codes[::-1])
     with pytest.raises(MeasurementError):
         pulse.aligning_code(centres, 765 * PS, codes[:4])
+
+
+# FREE RUNS
+
+NS = 1e-9
+
+
+def test_mean_level_of_a_ramp_from_a_start_between_samples():
+    time = np.array([0.0, 1.0, 4.0, 10.0]) * NS
+    values = time / (10 * NS)
+    assert pulse.mean_level(time, values, 2 * NS) == pytest.approx(0.6, rel=1e-12)
+    assert pulse.mean_level(time, 1 - values, 2 * NS) == pytest.approx(0.4, rel=1e-12)
+
+
+def test_mean_level_weights_by_time_not_by_sample():
+    # dense samples at 0.9 V for 1 ns, sparse ones at 1.0 V for 3 ns
+    time = np.concatenate([np.linspace(0, 1, 101), [1.0 + 1e-6, 4.0]]) * NS
+    values = np.where(time <= 1 * NS, 0.9, 1.0)
+    assert pulse.mean_level(time, values, 0.0) == pytest.approx(0.975, abs=1e-5)
+
+
+def test_mean_level_garbled_input():
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    with pytest.raises(MeasurementError):
+        pulse.mean_level(time, [0.9, 0.9, 0.9], 2 * NS)
+    with pytest.raises(MeasurementError):
+        pulse.mean_level(time, [0.9, 0.9], 0.0)
+    with pytest.raises(MeasurementError):
+        pulse.mean_level(time, [0.9, np.nan, 0.9], 0.0)
+    with pytest.raises(MeasurementError):
+        pulse.mean_level(time[::-1], [0.9, 0.9, 0.9], 0.5 * NS)
+
+
+def test_supply_groups_join_close_levels_in_either_order():
+    levels = [0.960, 0.900, 0.905, 0.965]
+    assert pulse.supply_groups(levels, 0.01) == [[1, 2], [0, 3]]
+    assert pulse.supply_groups(levels[::-1], 0.01) == [[2, 1], [3, 0]]
+    assert pulse.supply_groups(levels, 0.004) == [[1], [2], [0], [3]]
+
+
+def test_supply_groups_are_no_wider_than_the_spread():
+    # each level is 6 mV above the one before, so a chain must not join the third to the first
+    assert pulse.supply_groups([0.900, 0.906, 0.912], 0.01) == [[0, 1], [2]]
+
+
+def test_supply_groups_garbled_input():
+    with pytest.raises(MeasurementError):
+        pulse.supply_groups([], 0.01)
+    with pytest.raises(MeasurementError):
+        pulse.supply_groups([0.9, np.nan], 0.01)
+    with pytest.raises(MeasurementError):
+        pulse.supply_groups([0.9, 0.95], 0.0)
+
+
+def test_settled_delay_takes_the_last_once_settled():
+    delays = np.array([1844.05, 1798.41, 1798.58]) * PS
+    assert pulse.settled_delay(delays, 1 * PS) == pytest.approx(1798.58 * PS, abs=1e-16)
+    swapped = np.array([1844.05, 1798.58, 1798.41]) * PS
+    assert pulse.settled_delay(swapped, 1 * PS) == pytest.approx(1798.41 * PS, abs=1e-16)
+
+
+def test_settled_delay_refuses_a_moving_or_short_record():
+    with pytest.raises(MeasurementError):
+        pulse.settled_delay(np.array([1763.1, 1775.8, 1793.4]) * PS, 1 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.settled_delay(np.array([1793.4, 1775.8, 1763.1]) * PS, 1 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.settled_delay(np.array([1798.4, 1798.6]) * PS, 1 * PS)
+    with pytest.raises(MeasurementError):
+        pulse.settled_delay(np.array([1844.0, np.nan, 1798.6]) * PS, 1 * PS)
