@@ -172,15 +172,26 @@ def trim_timing(wave, vdd, count=session.TRIM_CODES):
 # RING
 
 CURVE_BAND = 4                 # the band whose tuning curve stands for every band's
+# vp and the bias settle from the operating point over the first few ns. A count from 6 ns to 16 ns
+# read every band within 80 ppm of one from 10 ns to 20 ns at tt.
+BAND_STOP = 16e-9
+BAND_SETTLE = 6e-9
 
 
 def band_frequencies(bench):
     """Free-running frequency of every band at vi = vmid, the tuning curve of one band over the
-    control window, and vmid."""
+    control window, and vmid, from the oscillator deck."""
     codes = [{"band": band} for band in range(8)] + [{"band": CURVE_BAND}] * 2
-    found, vmid = session.frequencies(bench, "bands", codes, [0.0] * 8 + [-WINDOW, WINDOW], stop=20e-9)
+    offsets = [0.0] * 8 + [-WINDOW, WINDOW]
+    steps = [Step(f"bands{index}", BAND_STOP, ["v(clk0)", "v(vmid)"], codes_for, [f"alter vvi_offset dc = {offset:.6f}"])
+             for index, (codes_for, offset) in enumerate(zip(codes, offsets))]
+    waves = bench.session("bands", session.OSCILLATOR, steps, ic=session.ring_start("", bench.vdd))
+    found = []
+    for step in steps:
+        rising = edges(waves[step.stem], "v(clk0)", bench.vdd)
+        found.append(measure.frequency(rising[rising > BAND_SETTLE]))
     curve = pulse.tuning_curve([-WINDOW, 0.0, WINDOW], [found[8], found[CURVE_BAND], found[9]])
-    return found[:8], curve, vmid
+    return np.array(found[:8]), curve, waves["bands0"]["v(vmid)"][-1]
 
 
 def conditions(found, curve):
