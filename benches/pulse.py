@@ -26,11 +26,13 @@ SOURCE_RISE = session.SOURCE_RISE
 TRIM_PERIOD = 8e-9
 TRIM_WARM = 3                  # reference edges at code 0 before the codes are stepped
 FREE_DELAY = 1e-9              # first reference edge of a free run
-FREE_EDGES = 3                 # reference edges of a free run; the replica is read at the last
+FREE_EDGES = 4                 # reference edges of a free run; the replica is read at the last
 SUPPLY_STOP = 5e-9
 SUPPLY_SETTLE = 2e-9
 SUPPLY_SPREAD = 10e-3          # free runs whose vr lie within this share a session
-REPLICA_SETTLED = 1e-12        # the last two replica delays of a free run agree within this
+# The last two replica delays of a free run must agree within this. The delay still moved by a third
+# of its last step each 8 ns at ss, so the last one then lies within 0.7 ps of its final value.
+REPLICA_SETTLED = 1.5e-12
 SWEEP_SPACING = 6.4e-9
 SWEEP_PULSES = 17
 SWEEP_START = 10e-9
@@ -227,7 +229,9 @@ def free_delays(bench, name, points):
     which starts at the operating point of a ring that is not yet running and took over 30 ns to
     settle. Its output therefore starts at vr as a short run of the ring alone reads it, and runs
     whose vr lie close share a session, since the initial conditions hold for a whole session.
-    divn starts three clocks before fb rises."""
+    The first reference edge still follows the operating point and the delay then settles over a
+    few more (at ss it moved by 3.2, 1.1 and 0.3 ps from edge to edge), so it is read at the last
+    of four. divn starts three clocks before fb rises."""
     supplies = ring_supplies(bench, f"{name}_supplies", points)
     found = {}
     for group in pulse.supply_groups(supplies, SUPPLY_SPREAD):

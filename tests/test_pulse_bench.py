@@ -57,7 +57,7 @@ def test_divider_preset_is_three_clocks_before_fb_rises_and_in_the_counting_cycl
 
 # FREE RUNS
 
-def free_run(replicas, fb_edges, period=1.25 * NS, stop=21.5 * NS, step=2 * PS):
+def free_run(replicas, fb_edges, period=1.25 * NS, stop=29.5 * NS, step=2 * PS):
     """Waves of a free run: the reference from FREE_DELAY every TRIM_PERIOD, ref_pfd each replica
     delay after it, a ring crossing at every whole period from 0.3 ns, clk1 200 ps after each
     crossing and fb rising at the given times."""
@@ -80,7 +80,7 @@ def free_run(replicas, fb_edges, period=1.25 * NS, stop=21.5 * NS, step=2 * PS):
 
 
 def test_path_delays_known_answer():
-    wave = free_run([1844 * PS, 1798.4 * PS, 1798.6 * PS], [0.3 * NS + 5 * 1.25 * NS + 920 * PS])
+    wave = free_run([1844 * PS, 1797.1 * PS, 1798.4 * PS, 1798.6 * PS], [0.3 * NS + 5 * 1.25 * NS + 920 * PS])
     replica, divider, period = bench.path_delays(wave, VDD)
     assert replica == pytest.approx(1798.6 * PS, abs=3 * PS)
     assert divider == pytest.approx(920 * PS, abs=3 * PS)
@@ -89,9 +89,9 @@ def test_path_delays_known_answer():
 
 def test_path_delays_refuse_an_unsettled_replica_or_a_missing_edge():
     with pytest.raises(MeasurementError):
-        bench.path_delays(free_run([1763 * PS, 1776 * PS, 1793 * PS], [7.45 * NS]), VDD)
+        bench.path_delays(free_run([1763 * PS, 1776 * PS, 1793 * PS, 1796 * PS], [7.45 * NS]), VDD)
     # the last replica edge falls after the run's end
     with pytest.raises(MeasurementError):
-        bench.path_delays(free_run([1844 * PS, 1798.4 * PS, 5 * NS], [7.45 * NS]), VDD)
+        bench.path_delays(free_run([1844 * PS, 1797.1 * PS, 1798.4 * PS, 5 * NS], [7.45 * NS]), VDD)
     with pytest.raises(MeasurementError):
-        bench.path_delays(free_run([1844 * PS, 1798.4 * PS, 1798.6 * PS], []), VDD)
+        bench.path_delays(free_run([1844 * PS, 1797.1 * PS, 1798.4 * PS, 1798.6 * PS], []), VDD)
