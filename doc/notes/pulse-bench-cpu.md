@@ -46,6 +46,8 @@ Runs:
 - Before: `signoff sim signoff/siclo.toml pulse --corner tt --out build/base-tt`, commit a577827.
 - After: `signoff sim signoff/siclo.toml pulse --corner tt --out build/fin2-tt`, and the same with `--corner ss --out build/fin2-ss` and `--corner ff --out build/fin2-ff`, commit cd7d8a1.
 
+The model bench's injection stage calls the same alignment with three conditions, a 9-pulse sweep and five trim codes. A direct call of it at tt with the conditions of the tt run above, outside the model bench, took 5.65 CPU minutes for the vr runs, three free-run sessions, the sweep and the walk.
+
 An intermediate run with three reference edges (commit 6117e9a, `--out build/fin-tt`) took 14.68 minutes at tt.
 
 ## Figures
