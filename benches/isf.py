@@ -17,7 +17,7 @@ from siclo.noise import NoiseError
 from siclo.waveform import WaveformError
 
 BLOCKS = ["bias", "vtoi", "ring", "outbuf"]
-KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_16"]
+KIT_CELLS = ["sky130_fd_sc_hd__conb_1"]
 F_TARGET = 800e6
 KICKS = 32
 KICK_SPACING = 6            # ring periods from one kick to the next
@@ -32,6 +32,8 @@ RING_NODES = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 # kick of a few fC moves them.
 KICK_OPTIONS = "reltol=1e-4 trtol=1"
 
+# The clock loads are the input capacitance of clkbuf_16 in the kit's Liberty data, 7.4 fF at every
+# corner. Two clkbuf_16 cells whose outputs drive nothing were 80 of the deck's 260 devices.
 RING = """vsupply vdd 0 {vdd}
 xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
@@ -41,8 +43,8 @@ xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clkdiv outbuf
 xbuf2 vdd 0 p2 n2 clk90 outbuf
 xbuf3 vdd 0 p3 n3 dummy outbuf
-xload0 clk0 0 0 vdd vdd clk0_buf sky130_fd_sc_hd__clkbuf_16
-xload90 clk90 0 0 vdd vdd clk90_buf sky130_fd_sc_hd__clkbuf_16
+cload0 clk0 0 7.4f
+cload90 clk90 0 7.4f
 cwire0 clk0 0 100f
 cwire90 clk90 0 100f
 cdiv clkdiv 0 10f
@@ -77,8 +79,7 @@ class Corner:
         if not kit.is_file():
             raise SystemExit(f"isf: the kit's cell netlist is missing ({kit})")
         self.netlist = self.folder / "isf_blocks.spice"
-        self.netlist.write_text(ngspice.compose_netlist(leaf, {}, kit.read_text(),
-                                                        KIT_CELLS + ["sky130_fd_sc_hd__conb_1"]))
+        self.netlist.write_text(ngspice.compose_netlist(leaf, {}, kit.read_text(), KIT_CELLS))
 
     def deck(self, title, body, control, options=""):
         return "\n".join([f"* siclo isf: {title}", f".include {self.header}", f".include {self.netlist}", "",
