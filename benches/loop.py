@@ -71,11 +71,24 @@ def main():
     centres, predicted = trim_centres(bench, crossing_of)
     nearest_code = min(max(int(round(predicted)), 0), TRIM_CODES - 1)
     beta, settled_nearest = session.settled_error(bench, band, nearest_code, vi_target, free["replica"])
-    settled = {code: settled_nearest + centre - centres[nearest_code] for code, centre in centres.items()}
-    calibrated = presets.calibrated_code(presets.drift_from_codes(settled, sensor_zero))
+
+    # Calibration can walk past the codes around the prediction, and so can a trim offset
+    def settled_at(centres):
+        return {code: settled_nearest + centre - centres[nearest_code] for code, centre in centres.items()}
+
+    while True:
+        try:
+            calibrated = presets.calibrated_code(presets.drift_from_codes(settled_at(centres), sensor_zero))
+            break
+        except presets.UnmeasuredCode as missing:
+            more = presets.codes_to_reach(centres, missing.code)
+            centres.update(zip(more, session.trim_delays(bench, more)[0]))
     trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
-    if trim not in settled:
-        raise CalibrationError(f"trim code {trim} lies outside the measured codes {sorted(settled)}")
+    if trim not in centres:
+        more = presets.codes_to_reach(centres, trim)
+        centres.update(zip(more, session.trim_delays(bench, more)[0]))
+    centres = dict(sorted(centres.items()))
+    settled = settled_at(centres)
     vi_preset = presets.equilibrium_vi(vi_target, kv_vi, beta, settled[trim], F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
     steps = np.diff([centres[code] for code in sorted(centres)])

@@ -5,6 +5,14 @@ class CalibrationError(Exception):
     pass
 
 
+class UnmeasuredCode(CalibrationError):
+    """The calibration walk reached a code whose drift the measured codes can't give."""
+
+    def __init__(self, code, message):
+        super().__init__(message)
+        self.code = code
+
+
 def fit_injection(errors):
     """Injection strength and settled phase error from a pump-off injected run.
 
@@ -72,9 +80,16 @@ def drift_from_codes(settled, zero):
             return False
         if code > codes[-1] and settled[codes[-1]] > zero:
             return True
-        raise CalibrationError(f"code {code} lies outside the measured codes {codes[0]} to {codes[-1]} "
-                               "on the side where the zero is not bracketed")
+        raise UnmeasuredCode(code, f"code {code} lies outside the measured codes {codes[0]} to {codes[-1]} "
+                                   "on the side where the zero is not bracketed")
     return drift
+
+
+def codes_to_reach(measured, code):
+    """The codes that extend a run of neighbours to take in code."""
+    if code < min(measured):
+        return list(range(code, min(measured)))
+    return list(range(max(measured) + 1, code + 1))
 
 
 def codes_around(predicted, lowest=0, highest=15, reach=1):

@@ -131,6 +131,33 @@ def test_a_code_on_the_unbracketed_side_fails():
         drift(8)
 
 
+def test_the_unmeasured_code_is_named():
+    drift = presets.drift_from_codes(settled_errors([5, 6, 7, 8, 9], 3.5), 0.0)
+    with pytest.raises(presets.UnmeasuredCode, match="code 4 lies outside") as missing:
+        presets.calibrated_code(drift)
+    assert missing.value.code == 4
+
+
+def test_codes_to_reach_either_side():
+    assert presets.codes_to_reach([5, 6, 7], 3) == [3, 4]
+    assert presets.codes_to_reach([5, 6, 7], 9) == [8, 9]
+    assert presets.codes_to_reach([5, 6, 7], 8) == [8]
+    assert presets.codes_to_reach([5, 6, 7], 6) == []
+
+
+def test_a_walk_past_the_measured_codes_ends_once_they_are_extended():
+    every = settled_errors(range(16), 3.5)
+    measured = {code: every[code] for code in [5, 6, 7, 8, 9]}
+    while True:
+        try:
+            stop = presets.calibrated_code(presets.drift_from_codes(measured, 0.0))
+            break
+        except presets.UnmeasuredCode as missing:
+            measured.update((code, every[code]) for code in presets.codes_to_reach(measured, missing.code))
+    assert stop == 3
+    assert sorted(measured) == list(range(3, 10))
+
+
 def test_codes_that_are_not_neighbours_or_do_not_rise_fail():
     with pytest.raises(CalibrationError, match="neighbours"):
         presets.drift_from_codes({4: -1e-12, 6: 1e-12}, 0.0)
