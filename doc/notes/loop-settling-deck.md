@@ -9,7 +9,7 @@ The settling run (siclo/settling.py) runs the loop on the whole core's netlist w
 | vtoi | vbp carries the ring frequency, f_zero + K_vi (vi − vi_free) + K_vp (vp − vmid), with the input pair's gate load | the whole core's free-run frequency at vi_free, both gains of the oscillator deck, then f_zero corrected by the deck's own free run |
 | ring | quadrature state at 1/16 of the ring frequency, stage phase 16 times its angle, stage-1 pull during the pulse, vr held at the whole core's level | beta and settled error of the whole core's pump-off injected run, vr of its free run |
 | outbuf | stateless soft comparator | none |
-| div2, divn | fb from a window one ring period wide on the ring's state, then a lossless line | divider delay of the whole core's free run, corrected by the deck's own free run |
+| div2, divn | fb from a window one ring period wide on the ring's state, a lossless line, then the kit buffer of the transistor divn | divider delay of the whole core's free run, corrected by the deck's own free run |
 
 The V-to-I is swapped as well, because the ring's frequency is fitted on vi and vp directly. A transistor V-to-I in front of a behavioural ring would count its gain twice, and with an unloaded vbp its output would sit at a rail. Its input capacitance and the load on its bias line are kept.
 
@@ -55,3 +55,5 @@ The presets came from the loop bench's own functions at tt (band 3, vi_free 1.10
 | CPU | 16.5 min of fit, 30.8 min of run (46.2 s a reference cycle, 22.1 ms a time point over 83485 points) |
 
 The run is not settled, so 26.5 ps is not the loop's figure. The error fell to 6.8 ps at cycle 8 and then rose by 0.4 to 1 ps a cycle. vi rose by 0.36 mV while fb was 60 to 90 ps late and then fell steadily, 0.83 mV below the preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore comes to rest with fb well over 26 ps late in this deck, where the sensor deck puts the pump's zero at −2.6 ps. We have not found out whether the whole core does the same (its 32-cycle runs also drifted by 0.3 to 0.6 ps a cycle at their end) or whether the fitted deck moves the pump's zero, for instance through fb's edge or the vp ripple seen by the fitted ring. That must be settled before the settling run's figures are used. ss and ff were not run.
+
+The cause was the fitted divider's output. It drove fb from a behavioural source, whose sharper edge moved the integral pump's zero to +31.6 ps. Driven through the transistor divider's kit buffer, the same run settles at −3.9 ps (design note on the fitted divider's fb drive).
