@@ -21,5 +21,6 @@ The 32-cycle whole-core figures above count the undershoot while the 150 ps star
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 4 | settling run from the tt presets (band 3, calibrated code 6, vi preset 1.1014 V), fit met in its third round (beta 0.263, settled error 41.7 ps against 0.270 and 40.7 ps in the whole core), 40 cycles at the whole core's 10 ps step | lock_error_ps 26.51, residual drift 0.371 ps a cycle, settle cycle 22, final error 24.1 ps and still rising, so the run is unsettled and the row missed | `siclo/settling.py` called from a script outside the repository on the presets of `signoff sim signoff/siclo.toml loop --corner tt`, commit b67130f |
+| 5 | the fitted divn drives fb through the transistor divider's kit buffer; the same presets, 60 cycles, fit met in its fifth round (beta 0.285, settled error 39.3 ps) | lock_error_ps 4.93, residual drift 0.067 ps a cycle, settle cycle 22, final error −3.9 ps, settled, so the row is met | the same script on the working tree of commit 163975c |
 
-In attempt 4 vi fell steadily, 0.83 mV below its preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore rests in this deck with fb more than 26 ps late, while the sensor deck puts the pump's zero at −2.6 ps. Whether the whole core rests at the same place, or the fitted blocks move it, is the next thing to find out. The loop bench now runs the settling run for 60 cycles, but at this machine's speed the bench does not finish within its limit, so CI gives no figure yet.
+In attempt 4 vi fell steadily, 0.83 mV below its preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore rests in this deck with fb more than 26 ps late, while the sensor deck puts the pump's zero at −2.6 ps. The fitted blocks moved it: the fitted divn drove fb from a behavioural source, and the PFD responds to that sharper edge 34 ps earlier than to the kit buffer's (design note on the fitted divider's fb drive). Attempt 5 drives fb through the same buffer as the transistor divider and settles near the pump's zero. The loop bench runs the settling run for 60 cycles, but at this machine's speed the bench does not finish within its limit, so CI gives no figure yet.
