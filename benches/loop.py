@@ -17,7 +17,7 @@ START_ERROR = 150e-12          # fb late by this much at the settling run's firs
 WINDOW = 0.25
 COARSE_CODES = [4, 8, 12]
 TRANSISTOR_CYCLES = 16
-SETTLING_CYCLES = 60
+SETTLING_CYCLES = 90          # 60 cycles, then 15 more at a time until settled (ss read 0.135 ps a cycle at 60)
 
 
 def trim_centres(bench, crossing_of):
