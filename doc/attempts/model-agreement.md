@@ -28,3 +28,15 @@ The same scratch script was run again with SPICE_USERINIT_DIR pointing at the st
 | ss | none | 11.98 | 0 | −70.85 | 6.091 | 43.96 | `python3 benches/fallback.py`, commit cceae5f |
 
 All three were started by hand with the sign-off tool's header and netlist of the corner but without its ngspice start-up file. The row is met at tt (just) and ff. At tt the transistor loop settles near 8.9 ps and the model near 2.8 ps, so the miss grows toward the end of the 20 cycles. At ss the bench stopped before the comparison: bands 4 and 5 lie 29.4 and 29.4 MHz from the target at vmid, the bench kept band 5 and the model, on the oscillator deck's frequencies scaled by the free run, found band 4 nearer. The model must take the bench's band rather than judge it again, and the row stays open at ss.
+
+## The fallback bench under the sign-off tool
+
+The model now takes the bench's band when that band is as near the target as its own choice. The fallback bench was run again at every corner under the tool (`signoff sim signoff/siclo.toml fallback --corner C`, commit a577827, in a scratch copy of the configuration whose fallback time-out was raised so that the bench could finish).
+
+| Corner | step_error_pct | lock_error_ps | count_errors | spur_dbc | power_mw | model slow mode (cycles) | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 19.7 | 8.99 | 0 | −71.25 | 5.849 | 25.3 | 37.91 |
+| ss | 35.7 | 15.29 | 0 | −70.45 | 6.072 | 34.2 | 41.09 |
+| ff | 10.5 | 5.64 | 0 | −67.51 | 5.800 | 17.9 | 41.61 |
+
+The row is met at tt and ff and missed at ss. At ss the transistor error rises through zero after the step and is still rising at 15.3 ps after 20 cycles, while the model returns toward the pump's zero. Each run's first comparison read 32 to 57 ps early where the bench placed fb at the pump's zero, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run). The loop removes most of that in its first unmoved cycle, but the run is not at rest when the reference steps, and its slow mode (the model's 34 cycles at ss) is excited by more than the step. No circuit or bench change has been tried against this miss yet.
