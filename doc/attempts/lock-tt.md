@@ -24,3 +24,10 @@ The 32-cycle whole-core figures above count the undershoot while the 150 ps star
 | 5 | the fitted divn drives fb through the transistor divider's kit buffer; the same presets, 60 cycles, fit met in its fifth round (beta 0.285, settled error 39.3 ps) | lock_error_ps 4.93, residual drift 0.067 ps a cycle, settle cycle 22, final error −3.9 ps, settled, so the row is met | the same script on the working tree of commit 163975c |
 
 In attempt 4 vi fell steadily, 0.83 mV below its preset by cycle 40, while fb was 7 to 26 ps late. The integral path therefore rests in this deck with fb more than 26 ps late, while the sensor deck puts the pump's zero at −2.6 ps. The fitted blocks moved it: the fitted divn drove fb from a behavioural source, and the PFD responds to that sharper edge 34 ps earlier than to the kit buffer's (design note on the fitted divider's fb drive). Attempt 5 drives fb through the same buffer as the transistor divider and settles near the pump's zero. The loop bench runs the settling run for 60 cycles, but at this machine's speed the bench does not finish within its limit, so CI gives no figure yet.
+
+The loop bench itself then read the same at tt: lock_error_ps 4.92, residual drift 0.067 ps a cycle, settle cycle 22, final error −3.90 ps (`signoff sim signoff/siclo.toml loop --corner tt`, commit a577827 with the fitted divider of commit 163975c, in a scratch copy of the configuration whose loop time-out was raised so that the bench could finish).
+
+## Settling run started 10 mV off its vi preset (design review DR7)
+
+The same script as attempt 5 started the settling run with vi 10 mV above its preset, from the fitted parameters of attempt 5 (the fit met them in its first round). The ring then runs about 4.3 MHz fast, and the pulses hold fb early while the integral path brings vi back. The error reached −234 ps at cycle 8 and returned through −67.8 ps at cycle 21 and −24.7 ps at cycle 40 to −10.7 ps at cycle 60, still moving by 0.67 ps a cycle. The run is unsettled after 60 cycles (lock_error_ps 24.74 over the last 20, residual drift 0.669). A 10 mV error in the vi preset therefore costs more than 60 cycles at tt, at the rate of the slow mode, which the model bench puts at 18.3 cycles.
+
