@@ -49,7 +49,7 @@ Findings of the first review
      - blocks lock row definition
      - The injected integral path corrects slowly, so a short run measured its vi preset.
      - cp_int pumps four times harder while inj_en is set, vi is preset to the equilibrium within 1 mV, and the loop bench prints its residual drift and settling cycle.
-     - The loop bench presets vi to the model's equilibrium and prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV high (`LOOP_VI_OFFSET=0.01 make loop`, a development run on the working tree before commit da57275) reported itself unsettled, with 3.9 ps a cycle of drift and lock_error_ps 180.4, as the review expects at a boost that leaves a slow mode of about 20 cycles (finding DR14).
+     - The loop bench presets vi to the model's equilibrium and prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV high (`LOOP_VI_OFFSET=0.01 make loop`, a development run on the working tree before commit da57275) reported itself unsettled, with 3.9 ps a cycle of drift and lock_error_ps 180.4, as the review expects at a boost that leaves a slow mode of about 20 cycles (finding DR14). On the two-run form, the tt settling run started 10 mV above its preset reached −234 ps at cycle 8 and was still moving at −10.7 ps and 0.67 ps a cycle after 60 cycles (doc/attempts, lock at tt).
    * - DR8
      - blocks fallback bandwidth
      - With f_c at 1.5 MHz the closed-loop bandwidth sat at 2.4 MHz, and wide pump steps could not hold bandwidth and phase margin at every corner.
@@ -193,12 +193,12 @@ Findings on the loop at three corners
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
      - The two-run form: a settling run on fitted behavioural ring, outbufs and dividers until settled plus 20 cycles, then 16 transistor cycles from the settled state with a 50 ps reference step.
-     - Loop bench: the settling run (siclo/settling.py) and the transistor run (design notes on the fitted settling deck and on the transistor run with a reference step). At tt the settling run read lock_error_ps 26.51 after 40 cycles and was still moving (0.371 ps a cycle), and the transistor run from the presets read 2.81 ps, no count error (hand runs, doc/attempts, lock at tt and model agreement). The bench costs about 130 CPU minutes a corner on this machine, so CI gives no figure yet, and every lock row stands on the pending list.
+     - Loop bench: the settling run (siclo/settling.py) and the transistor run (design notes on the fitted settling deck and on the transistor run with a reference step). With the fitted divider driving fb through the kit buffer (design note on the fitted divider's fb drive) the settling run read lock_error_ps 4.92 at tt (settled, 0.067 ps a cycle) and 7.17 at ss (0.135 ps a cycle after 60 cycles), and the transistor run from the settled state 2.79 and 6.01 ps with no count error (hand runs of the loop bench, doc/attempts, lock at tt and ss). ff did not finish. The bench costs about 110 CPU minutes a corner on this machine, so CI gives no figure yet, and every lock row stands on the pending list.
    * - C3
      - blocks model_agreement
      - The model restarted at the second comparison from the transistor's own error, on design values and with K_V on vp equal to K_V on vi.
      - The model starts at the comparison where the reference moves, from the same state, on this corner's measured pump currents, boost, R_P, C_I and both gains.
-     - Loop and fallback step_error_pct, with the model started at the step from the run's own state: 2.4 % at tt and 10.4 % at ss (loop), 19.7 % at tt and 12.7 % at ff (fallback), in hand runs from the presets (doc/attempts, model agreement). Not yet a CI figure, since the loop bench does not finish within its limit (pending rows model_agreement and model_agreement_fallback).
+     - Loop and fallback step_error_pct, with the model started at the step from the run's own state: 2.4 % at tt and 10.4 % at ss (loop), 19.7 % at tt and 12.7 % at ff (fallback), in hand runs from the presets, then 2.9 % at tt and 12.0 % at ss (loop, from the settled state) and 19.7, 35.7 and 10.5 % at tt, ss and ff (fallback) in hand runs of the benches of commit a577827 (doc/attempts, model agreement). Not yet a CI figure, since neither bench finishes within its limit (pending rows model_agreement and model_agreement_fallback).
    * - C4
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
@@ -276,7 +276,7 @@ Findings on the revised plan
      - blocks lock_transistor and model_agreement
      - The transistor run started at a vi where the whole core drifts 15 to 30 ps a cycle, and the model started on a disturbed comparison.
      - A whole-core free run at the transistor run's step sets the starting vi and the fitted ring's frequency, and the model starts at the step.
-     - Loop bench: a whole-core free run at the transistor run's 10 ps step gives the drift-cancelling vi (free drift −32.1 ps a cycle at tt) and the fitted ring's frequency. The transistor run has two unmoved cycles and then the reference 50 ps late, and the model starts at that comparison. The CPU figures are printed by step (design note on the loop's CPU). Hand-run figures only, as for C2 and C3.
+     - Loop bench: a whole-core free run at the transistor run's 10 ps step gives the drift-cancelling vi (free drift −32.1 ps a cycle at tt) and the fitted ring's frequency. The transistor run has two unmoved cycles and then the reference 50 ps late, and the model starts at that comparison. The CPU figures are printed by step (design note on the loop's CPU). Hand-run figures only, as for C2 and C3. The transistor run's first comparison still reads 20 to 50 ps off its placed error, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run).
    * - DR18
      - blocks fallback_phase_margin at ff
      - With cp_prop on the V-to-I core and cp_int on the poly branch the zero moves 2.1 times over process.

@@ -80,21 +80,26 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 27.7 | 32.4 | 22.9 | model, CI of e70fcc2 |
 | Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 48.9 | 59.2 | 41.6 | model, CI of e70fcc2 |
 | Lock from reset, RTL sequence against the model (µs) | at most 20 | 10.56 | 11.20 | 10.40 | model, CI of e70fcc2 |
-| Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 26.51, unsettled after 40 cycles | not run | not run | loop, settling run, commit b67130f |
-| Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.371 | not run | not run | loop, settling run, the same run |
-| Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.81 | 5.48 | not run | loop, transistor run from the presets, commits 51753ad (tt) and cfe934e (ss) |
-| Transistor run, fb periods without 16 ring periods | 0 | 0 | 0 | not run | loop, the same runs |
-| Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.41 | −42.28 | not run | loop, the same runs |
-| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | not run | loop, the same runs |
-| Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.4 | 10.4 | not run | loop, the same runs |
-| Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | not judged | 12.7 | fallback, commit 94de490 |
+| Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 4.92 | 7.17 | not finished | loop, settling run, hand runs of commit a577827 with the fitted divider of 163975c (see below) |
+| Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.067 | 0.135, unsettled after 60 cycles | not finished | loop, settling run, the same runs |
+| Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.79 | 6.01 | not finished | loop, transistor run from the settled state, the same runs |
+| Transistor run, fb periods without 16 ring periods | 0 | 0 | 0 | not finished | loop, the same runs |
+| Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.05 | −42.34 | not finished | loop, the same runs |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | not finished | loop, the same runs |
+| Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.9 | 12.0 | not finished | loop, the same runs |
+| Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | 35.7 | 10.5 | fallback, hand runs of commit a577827 (see below) |
 | Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of e70fcc2 |
 | Quadrature spacing error, 25 mismatch samples at tt (°) | at most 4 | 28.77 worst, 22 above 4 | | | quad, CI of e70fcc2 |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, CI of e70fcc2 |
 
 The CI run of e70fcc2 ended in SIGNOFF FAIL on one row, divider_slips at tt, which read 2. The record shows no slip: every fb period of that sweep is twelve ring periods long, and the two miscounted periods (11 and 13) add up to 24. The count read clk0 edges between fb edges that sat within 1 to 3 ps of a clk0 edge. The next commit counts from boundaries half a ring period away from fb's own edge, which reads 0 at every corner from the same saved sweeps (design note on the divider count).
 
-The loop rows come from runs outside CI. The ss transistor run and every fallback run were started by hand with the sign-off tool's header and netlist for the corner, and the ss and ff loop benches were stopped before they ended, because on this machine the loop bench needs about 130 CPU minutes a corner (design note on the loop's CPU). In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, so CI gives no loop or fallback figure until their cost comes down. The transistor runs started from the presets rather than a settled state. At ss the fallback comparison stopped because the model chose a different band from two equally near the target, which is mended but not rerun. Every loop row stands on the pending list with these figures.
+The loop and fallback rows come from runs outside CI. Each is `signoff sim signoff/siclo.toml loop --corner C` (or `fallback`) on commit a577827, in a scratch copy of the configuration whose time-out for that bench was raised so that it could finish, and the loop runs carry the fitted divider of commit 163975c. In CI both benches stop at the plan's cap of 24 minutes a bench, so CI gives no loop or fallback figure until their cost comes down, and every loop row stands on the pending list with these figures.
+
+- The settling runs at tt and ss settle near the pump's zero (−3.9 and −5.3 ps) since the fitted divider drives fb through the kit buffer of the transistor divider. Its behavioural output had moved the pump's zero by 34 ps (design note on the fitted divider's fb drive).
+- At ss the slow tail still moved by 0.135 ps a cycle after 60 cycles. The bench now continues an unsettled run 15 cycles at a time up to 90.
+- The transistor runs start from the settled state. Their first comparison still reads 20 to 50 ps off the settled error, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run).
+- The ff loop bench had not finished when this was written.
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
 
@@ -102,20 +107,20 @@ Jitter figures are estimates. ngspice has no periodic noise analysis, so the mod
 
 The model bench also prints the injected loop's slow mode: 18.3, 22.1 and 17.9 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10, and the boost that would bring it to 10 cycles, 6.2, 7.0 and 6.3 (CI of e70fcc2; doc/attempts, slow mode).
 
-CPU minutes by bench and corner in the CI run of e70fcc2, on a machine that ran the ring bench 2.1 to 2.6 times slower than the CI run of f26f47e (4.47 to 5.34 against 1.88 to 2.17 minutes). In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, before their figures, so their own runs outside CI are given beside:
+CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; the pulse and model benches have since been cut, and their figures here are single-bench runs of the later commits on the same machine while it ran seven other simulations. In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, before their figures, so their runs outside CI are given:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| ring | 5.34 | 4.94 | 4.47 |
-| pump | 2.87 | 2.90 | 3.13 |
-| quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 |
-| pulse | 24.11 | 24.30 | 25.04 |
-| model | 18.44 | 17.42 | 21.78 |
-| loop | stopped at 24 in the pump-off injected run of its presets; 80.8 for presets and transistor run and 47.3 for the settling fit and 40 cycles in runs outside CI | stopped at 24 | stopped at 24 |
-| fallback | stopped at 24 in its transistor run; 45.3 outside CI | stopped at 24; 44.0 outside CI | stopped at 24; 48.9 outside CI |
-| logic | 1.40 | | |
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| ring | 5.34 | 4.94 | 4.47 | CI of e70fcc2 |
+| pump | 2.87 | 2.90 | 3.13 | CI of e70fcc2 |
+| quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 | CI of e70fcc2 |
+| pulse | 16.74 | 17.06 | 14.96 | `signoff sim`, commit cd7d8a1 (24.1 to 25.0 in the CI of e70fcc2) |
+| model | 10.33 | 13.10 | 14.38 | `signoff sim`, commit ca9c471 at tt and f7305f3 at ss and ff, before the pulse bench's cut reached its alignment (17.4 to 21.8 in the CI of e70fcc2) |
+| loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3 | 108.7: 24.1, 61.1 and 17.4 | not finished | hand runs of a577827 with the fitted divider of 163975c |
+| fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6 | 41.1 | 41.6 | hand runs of a577827 |
+| logic | 1.40 | | | CI of e70fcc2 |
 
-The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck turned out only 1.9 times cheaper a reference cycle than the whole core, because its 609 transistors stay and the pulse generator needs the 10 ps step (design note on the fitted settling deck).
+The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck is only about twice as cheap a reference cycle as the whole core, because its 609 transistors stay and the pulse generator needs the 10 ps step (design note on the fitted settling deck). Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
 
 ![tuning](doc/tuning.png)
 
