@@ -80,13 +80,13 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Injected jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 9 | 27.7 | 32.4 | 22.9 | model, CI of e70fcc2 |
 | Fallback jitter, 10 kHz to 25 MHz, estimate (ps rms) | at most 14 | 48.9 | 59.2 | 41.6 | model, CI of e70fcc2 |
 | Lock from reset, RTL sequence against the model (µs) | at most 20 | 10.56 | 11.20 | 10.40 | model, CI of e70fcc2 |
-| Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 4.92 | 7.17 | not finished | loop, settling run, hand runs of commit a577827 with the fitted divider of 163975c (see below) |
-| Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.067 | 0.135, unsettled after 60 cycles | not finished | loop, settling run, the same runs |
-| Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.79 | 6.01 | not finished | loop, transistor run from the settled state, the same runs |
-| Transistor run, fb periods without 16 ring periods | 0 | 0 | 0 | not finished | loop, the same runs |
-| Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.05 | −42.34 | not finished | loop, the same runs |
-| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | not finished | loop, the same runs |
-| Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.9 | 12.0 | not finished | loop, the same runs |
+| Injected lock error, last 20 cycles of the settling run (ps) | at most 25 | 4.92 | 7.17 | 3.25 | loop, settling run, hand runs of commit a577827 with the fitted divider of 163975c (see below) |
+| Drift of the settling run, last 16 cycles (ps a cycle) | at most 0.1 | 0.067 | 0.135, unsettled after 60 cycles | 0.021 | loop, settling run, the same runs |
+| Transistor run, largest error over its last 8 cycles (ps) | at most 25 | 2.79 | 6.01 | 4.63 | loop, transistor run from the settled state, the same runs |
+| Transistor run, fb periods without 16 ring periods | 0 | 0 | 0 | 0 | loop, the same runs |
+| Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.05 | −42.34 | −43.83 | loop, the same runs |
+| Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | 5.975 | loop, the same runs |
+| Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.9 | 12.0 | 14.2 | loop, the same runs |
 | Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | 35.7 | 10.5 | fallback, hand runs of commit a577827 (see below) |
 | Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of e70fcc2 |
 | Quadrature spacing error, 25 mismatch samples at tt (°) | at most 4 | 28.77 worst, 22 above 4 | | | quad, CI of e70fcc2 |
@@ -96,10 +96,10 @@ The CI run of e70fcc2 ended in SIGNOFF FAIL on one row, divider_slips at tt, whi
 
 The loop and fallback rows come from runs outside CI. Each is `signoff sim signoff/siclo.toml loop --corner C` (or `fallback`) on commit a577827, in a scratch copy of the configuration whose time-out for that bench was raised so that it could finish, and the loop runs carry the fitted divider of commit 163975c. In CI both benches stop at the plan's cap of 24 minutes a bench, so CI gives no loop or fallback figure until their cost comes down, and every loop row stands on the pending list with these figures.
 
-- The settling runs at tt and ss settle near the pump's zero (−3.9 and −5.3 ps) since the fitted divider drives fb through the kit buffer of the transistor divider. Its behavioural output had moved the pump's zero by 34 ps (design note on the fitted divider's fb drive).
+- The settling runs settle near the pump's zero (−3.9, −5.3 and −2.9 ps at tt, ss and ff) since the fitted divider drives fb through the kit buffer of the transistor divider. Its behavioural output had moved the pump's zero by 34 ps (design note on the fitted divider's fb drive).
 - At ss the slow tail still moved by 0.135 ps a cycle after 60 cycles. The bench now continues an unsettled run 15 cycles at a time up to 90.
 - The transistor runs start from the settled state. Their first comparison still reads 20 to 50 ps off the settled error, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run).
-- The ff loop bench had not finished when this was written.
+- At ff calibration reached code 3, past the codes around the prediction (6.58), so the bench now measures the trim delay of every code that the walk reaches (design note on the calibration walk past the predicted trim codes).
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
 
@@ -116,7 +116,7 @@ CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; th
 | quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 | CI of e70fcc2 |
 | pulse | 16.74 | 17.06 | 14.96 | `signoff sim`, commit cd7d8a1 (24.1 to 25.0 in the CI of e70fcc2) |
 | model | 10.33 | 13.10 | 14.38 | `signoff sim`, commit ca9c471 at tt and f7305f3 at ss and ff, before the pulse bench's cut reached its alignment (17.4 to 21.8 in the CI of e70fcc2) |
-| loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3 | 108.7: 24.1, 61.1 and 17.4 | not finished | hand runs of a577827 with the fitted divider of 163975c |
+| loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3 | 108.7: 24.1, 61.1 and 17.4 | 112.6: 24.1, 54.1 and 26.7 | hand runs of a577827 with the fitted divider of 163975c |
 | fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6 | 41.1 | 41.6 | hand runs of a577827 |
 | logic | 1.40 | | | CI of e70fcc2 |
 

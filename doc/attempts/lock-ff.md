@@ -16,3 +16,18 @@ The loop bench of commits 750b2ea and ad28c98 (`signoff sim signoff/siclo.toml l
 
 ## Met after the replica change
 With the replica's buffer copy driven by a ring stage on a follower of vr (design note on the replica ring stage), calibration reaches its code at ff and the loop locks. In the CI run of commit f26f47e (`make test`) the loop bench at ff read lock_error_ps 12.14, spur −47.32 dBc and 5.975 mW, with beta 0.388 from its pump-off fit and calibrated code 7.
+
+## The two-run form at ff
+The loop bench in its two-run form ran at ff by hand (`signoff sim signoff/siclo.toml loop --corner ff`, commit a577827 with the fitted divider of 163975c, in a scratch copy of the configuration whose loop time-out was raised to 300 minutes). It met every lock row at ff. Calibration reached code 3, three codes below the predicted 6.58, so the first try of this run stopped when the walk left the measured codes; the bench now measures every code that the walk reaches.
+
+| Figure | Value |
+|---|---|
+| beta, settled error at code 7 (whole-core pump-off run) | 0.388, 42.8 ps |
+| calibrated code, vi preset | 3, 1.1593 V |
+| fit rounds (pull, neutral rad, beta, settled error ps) | 1.967, 0, 0.310, 16.5; 1.967, −0.132, 0.295, 45.7; 2.766, −0.120, 0.415, 39.4; 2.534, −0.127, 0.380, 41.9 |
+| lock_error_ps, residual drift, settle cycle | 3.25 ps, 0.021 ps a cycle, 17 |
+| settling run's final error | −2.87 ps after 60 cycles |
+| transistor run: start error, transistor_error_ps, count errors | 4.92 ps, 4.63 ps, 0 |
+| spur, power | −43.83 dBc, 5.975 mW |
+| step_error_pct | 14.2 |
+| CPU | 112.6 minutes (presets 24.1, settling fit and run 54.1, transistor run 26.7) |
