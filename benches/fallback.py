@@ -65,6 +65,8 @@ def main():
           f"{session.UNMOVED_CYCLES} unmoved cycles, then the reference {session.STEP * 1e12:.0f} ps late); "
           f"lock_error_ps, spur_dbc and power_mw cover its last {session.TAIL} cycles")
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
+    delays = figures["replica_delays"]
+    print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-session.TAIL:])) * 1e12:.2f}")
     print(f"lock_error_ps = {figures['transistor_error_ps']:.2f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")

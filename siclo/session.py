@@ -34,6 +34,13 @@ UNMOVED_CYCLES = 2
 FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
 FIT_CYCLES = 5
 FREE_CYCLES = 5
+# The replica's unused trim units float on their switches' junctions, and the first reference
+# edge after power-up pumps them below ground, so that edge reaches ref_pfd 45 to 70 ps late. A
+# transistor run therefore starts with one short reference pulse, which falls before the
+# retiming flip-flop is clocked and so never reaches ref_pfd or the PFD.
+PRIME_START = 0.3e-9
+PRIME_WIDTH = 0.8e-9           # flat top; the unit loads need the full swing of tn
+PRIME_END = PRIME_START + PRIME_WIDTH + 2 * SOURCE_RISE
 
 # At ngspice's default tolerances a 50 ps step misplaced pulse edges by up to 57 ps. These
 # options keep edge times within 1 ps of a 5 ps step run, at about twice the default cost.
@@ -123,6 +130,13 @@ def step_pulse(vdd, start, step=STEP, rise=SOURCE_RISE):
     return (f"0 {vdd * step / rise:.6g} {start} {step:.4e} {step:.4e} {rise - step:.4e} {T_REFERENCE:.6e}")
 
 
+def prime_pulse(vdd, start=PRIME_START, width=PRIME_WIDTH, rise=SOURCE_RISE):
+    """Pulse fields of the single short pulse that a transistor run's reference starts with."""
+    if start < 0 or width <= 0:
+        raise ValueError(f"a prime pulse at {start:.3g} s of width {width:.3g} s can't be built")
+    return f"0 {vdd} {start:.4e} {rise:.4e} {rise:.4e} {width:.4e} 1"
+
+
 def cpu_seconds():
     """CPU time of this process and of every ngspice run it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -195,7 +209,8 @@ class Bench:
         return (f"0 {self.vdd} {delay:.6e} {SOURCE_RISE:.3e} {SOURCE_RISE:.3e} "
                 f"{T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e}")
 
-    def deck(self, name, body, steps, ic="", tmax=TMAX, tied=None, reference_delay=1.0, options="", stepped=False):
+    def deck(self, name, body, steps, ic="", tmax=TMAX, tied=None, reference_delay=1.0, options="", stepped=False,
+             primed=False):
         """Deck text that runs every step in one ngspice process, so that the netlist is expanded once.
 
         tied holds codes taken from the kit's tie cells for the whole session; otherwise each
@@ -206,13 +221,17 @@ class Bench:
         lines = [f"* siclo loop: {name}",
                  f".include {self.header}", f".include {self.netlist}", f".include {self.core}", "",
                  f"vsupply vdd 0 {self.vdd}"]
+        ground = "0"
+        if primed:
+            ground = "ref_prime"
+            lines.append(f"vprime ref_prime 0 pulse({prime_pulse(self.vdd)})")
         if stepped:
             # Two more sources in series move chosen reference edges later, held off until altered
-            lines += [f"vref ref_base 0 pulse({self.reference(reference_delay)})",
+            lines += [f"vref ref_base {ground} pulse({self.reference(reference_delay)})",
                       f"vstep_rise ref_base ref_rise pulse({step_pulse(self.vdd, 1.0)})",
                       f"vstep_fall ref_source ref_rise pulse({step_pulse(self.vdd, 1.0)})"]
         else:
-            lines.append(f"vref ref_source 0 pulse({self.reference(reference_delay)})")
+            lines.append(f"vref ref_source {ground} pulse({self.reference(reference_delay)})")
         lines += ["rref ref_source ref 50",
                   "xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1"]
         if tied is not None:
@@ -341,7 +360,7 @@ def first_edge_step(stem, codes, offset, replica, bench):
     return Step(stem, HELD_OFF, ["v(fb)", "v(clk0)"], codes, changes=[held_off], after=place)
 
 
-def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False):
+def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False, primed=False):
     """A session of the whole core whose runs start with the reference placed against the first
     fb edge. The dividers power up in whatever state the operating point gives, which changes
     with the codes, so every change of codes gets its own search for the first edge. When that
@@ -360,7 +379,7 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
         clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
         ic = f".ic v(xcore.vi)={vi:.6f}{extra_ic}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
         try:
-            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped)
+            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
         except ngspice.SimulationError as error:
             if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
                 raise
@@ -441,7 +460,7 @@ def transistor_run(bench, codes, vi, vp, replica, start_error, cycles=16):
     that fb meets ref_pfd start_error late at the first comparison."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     waves = core_session(bench, "transistor", start_error, replica, [transistor_step(bench, codes, cycles)], vi,
-                         tied=codes, extra_ic=f" v(xcore.vp)={vp:.6f}", stepped=True)
+                         tied=codes, extra_ic=f" v(xcore.vp)={vp:.6f}", stepped=True, primed=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return waves["transistor"], seconds
 
@@ -475,14 +494,38 @@ def state_before(wave, reference, feedback, index):
     return {name: float(np.interp(moment, wave["time"], wave[f"v(xcore.{name})"])) for name in ("vi", "vp", "vmid")}
 
 
+def replica_delays(source_edges, pfd_edges):
+    """Delay from every rising edge of the reference source to the ref_pfd edge that follows it.
+    Every ref_pfd edge must answer a source edge within half a reference period."""
+    source = np.asarray(source_edges, dtype=float)
+    pfd = np.asarray(pfd_edges, dtype=float)
+    if source.ndim != 1 or pfd.ndim != 1 or source.size == 0 or pfd.size == 0:
+        raise measure.MeasurementError(f"{source.size} reference and {pfd.size} ref_pfd edges give no replica delay")
+    if pfd[0] < source[0]:
+        raise measure.MeasurementError(f"a ref_pfd edge at {pfd[0] * 1e9:.3f} ns came before the first reference edge")
+    answered = pfd[pfd < source[-1] + T_REFERENCE / 2]
+    if answered.size != source.size:
+        raise measure.MeasurementError(f"{answered.size} ref_pfd edges for {source.size} reference edges")
+    delays = answered - source
+    if np.any(delays <= 0) or np.any(delays >= T_REFERENCE / 2):
+        raise measure.MeasurementError("a ref_pfd edge does not follow its reference edge within half a period")
+    return delays
+
+
 def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
-    """Phase errors of the first cycles comparisons, and the figures over the last TAIL of them."""
-    check_step(edges(wave, "v(ref_source)", vdd), unmoved, step)
+    """Phase errors of the first cycles comparisons, the figures over the last TAIL of them, and
+    the replica's delay at every placed reference edge. The prime pulse's edge is left out, and a
+    ref_pfd edge that answers it fails the run."""
+    source = edges(wave, "v(ref_source)", vdd)
+    source = source[source > PRIME_END]
+    check_step(source, unmoved, step)
+    reference = edges(wave, "v(xcore.ref_pfd)", vdd)
+    placed = source[:cycles]
+    delays = replica_delays(placed, reference[reference < placed[-1] + T_REFERENCE / 2])
     errors = injected_errors(wave, vdd, wave["time"][-1])
     if errors.size < cycles:
         raise measure.MeasurementError(f"the transistor run compared {errors.size} cycles, not {cycles}")
     errors = errors[:cycles]
-    reference = edges(wave, "v(xcore.ref_pfd)", vdd)
     feedback = edges(wave, "v(fb)", vdd)
     clk0 = edges(wave, "v(clk0)", vdd)
     window_start, window_end = reference[cycles - TAIL], reference[cycles - 1] + T_REFERENCE
@@ -492,7 +535,8 @@ def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
             "count_errors": wrong, "counts": counts,
             "spur_dbc": measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE, TAIL),
             "power_mw": measure.power_mw(wave["time"], wave["i(vsupply)"], vdd, window_start, window_end),
-            "state": state_before(wave, reference, feedback, unmoved)}
+            "state": state_before(wave, reference, feedback, unmoved),
+            "replica_delays": delays}
 
 
 # PRESETS

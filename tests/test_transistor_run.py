@@ -63,6 +63,33 @@ def test_stepped_deck_puts_the_step_sources_in_series(tmp_path):
     assert not any(line.startswith("vstep") for line in plain)
 
 
+def test_primed_deck_puts_one_short_pulse_under_the_reference(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    steps = [Step("run", 10e-9, ["v(a)"])]
+    stepped = bench.deck("test", "r1 a 0 1k", steps, stepped=True, primed=True).splitlines()
+    assert "vprime ref_prime 0 pulse(0 1.8 3.0000e-10 1.0000e-10 1.0000e-10 8.0000e-10 1)" in stepped
+    assert any(line.startswith("vref ref_base ref_prime pulse(") for line in stepped)
+    plain = bench.deck("test", "r1 a 0 1k", steps, primed=True).splitlines()
+    assert any(line.startswith("vref ref_source ref_prime pulse(") for line in plain)
+    unprimed = bench.deck("test", "r1 a 0 1k", steps).splitlines()
+    assert not any(line.startswith("vprime") for line in unprimed)
+    assert any(line.startswith("vref ref_source 0 pulse(") for line in unprimed)
+
+
+def test_prime_pulse_is_one_pulse_ending_before_prime_end():
+    time = np.arange(0.0, 60e-9, 1e-12)
+    wave = {"time": time, "v": pulse(time, session.prime_pulse(VDD))}
+    rising = session.edges(wave, "v", VDD)
+    falling = session.edges(wave, "v", VDD, "fall")
+    assert rising == pytest.approx([0.35e-9], abs=1e-15)
+    assert falling == pytest.approx([1.25e-9], abs=1e-15)
+    assert falling[0] < session.PRIME_END < 2e-9
+    with pytest.raises(ValueError, match="can't be built"):
+        session.prime_pulse(VDD, width=0.0)
+    with pytest.raises(ValueError, match="can't be built"):
+        session.prime_pulse(VDD, start=-1e-9)
+
+
 def test_transistor_step_places_the_step_and_the_end_from_the_reference(tmp_path):
     bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
     step = session.transistor_step(bench, {"band": 3}, 16)
@@ -147,7 +174,7 @@ def levels(time, rises, falls):
     return np.interp(time, corners, values)
 
 
-def run_wave(errors, current=-3e-3, step=50e-12, vi=0.95):
+def run_wave(errors, current=-3e-3, step=50e-12, vi=0.95, first_replica=0.7e-9, prime=None):
     cycles = len(errors)
     start = 20e-9
     stop = start + cycles * T_REFERENCE + 3e-9
@@ -155,12 +182,19 @@ def run_wave(errors, current=-3e-3, step=50e-12, vi=0.95):
     moved = np.where(np.arange(cycles + 1) >= 2, step, 0.0)
     source = start - 0.7e-9 + np.arange(cycles + 1) * T_REFERENCE + moved
     reference = source + 0.7e-9
+    reference[0] = source[0] + first_replica
     feedback = reference[:cycles] + np.asarray(errors)
     clock = np.concatenate([feedback[0] - 0.4e-9 - RING * np.arange(16, 0, -1)]
                            + [edge - 0.4e-9 + np.arange(16) * (next_edge - edge) / 16
                               for edge, next_edge in zip(feedback, np.append(feedback[1:], feedback[-1] + T_REFERENCE))])
+    source_rises, source_falls = source, source + 10e-9
+    if prime is not None:
+        source_rises = np.insert(source, 0, session.PRIME_START + 50e-12)
+        source_falls = np.insert(source_falls, 0, session.PRIME_END - 50e-12)
+        if prime == "answered":
+            reference = np.insert(reference, 0, session.PRIME_START + 1.8e-9)
     return {"time": time,
-            "v(ref_source)": levels(time, source, source + 10e-9),
+            "v(ref_source)": levels(time, source_rises, source_falls),
             "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
             "v(fb)": levels(time, feedback, feedback + 10e-9),
             "v(clk0)": levels(time, clock, clock + RING / 2),
@@ -190,12 +224,54 @@ def test_transistor_error_takes_the_larger_either_way(first, second):
     assert figures["transistor_error_ps"] == pytest.approx(14.0, abs=0.1)
 
 
+def test_transistor_figures_skip_the_prime_pulse_and_read_the_first_replica_delay():
+    errors = np.full(16, 2e-12)
+    errors[0] = -45e-12
+    figures = session.transistor_figures(run_wave(errors, first_replica=0.745e-9, prime="quiet"), VDD, 16)
+    assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
+    assert figures["replica_delays"].size == 16
+    assert figures["replica_delays"][0] * 1e12 == pytest.approx(745.0, abs=0.1)
+    assert figures["replica_delays"][1:] * 1e12 == pytest.approx(np.full(15, 700.0), abs=0.1)
+
+
+def test_transistor_figures_fail_when_the_prime_pulse_reaches_ref_pfd():
+    with pytest.raises(MeasurementError, match="before the first reference edge"):
+        session.transistor_figures(run_wave(np.full(16, 1e-12), prime="answered"), VDD, 16)
+
+
 def test_transistor_figures_of_a_short_or_unstepped_run_fail():
     errors = np.full(12, 1e-12)
     with pytest.raises(MeasurementError, match="compared 12 cycles, not 16"):
         session.transistor_figures(run_wave(errors), VDD, 16)
     with pytest.raises(MeasurementError, match="period 1 is"):
         session.transistor_figures(run_wave(np.full(16, 1e-12), step=20e-12), VDD, 16)
+
+
+# REPLICA DELAY
+
+
+def test_replica_delays_are_read_edge_by_edge():
+    source = 5e-9 + np.arange(4) * T_REFERENCE
+    delays = np.array([1801e-12, 1754e-12, 1753.5e-12, 1753e-12])
+    found = session.replica_delays(source, source + delays)
+    assert found * 1e12 == pytest.approx(delays * 1e12, abs=1e-6)
+    later = delays[::-1]
+    assert session.replica_delays(source, source + later) * 1e12 == pytest.approx(later * 1e12, abs=1e-6)
+
+
+def test_replica_delays_of_a_missing_or_stray_edge_fail():
+    source = 5e-9 + np.arange(4) * T_REFERENCE
+    pfd = source + 1.75e-9
+    with pytest.raises(MeasurementError, match="3 ref_pfd edges for 4"):
+        session.replica_delays(source, np.delete(pfd, 2))
+    with pytest.raises(MeasurementError, match="before the first reference edge"):
+        session.replica_delays(source, np.concatenate([[2e-9], pfd]))
+    with pytest.raises(MeasurementError, match="5 ref_pfd edges for 4"):
+        session.replica_delays(source, np.sort(np.append(pfd, pfd[1] + 1e-9)))
+    with pytest.raises(MeasurementError, match="give no replica delay"):
+        session.replica_delays(source, [])
+    with pytest.raises(MeasurementError, match="give no replica delay"):
+        session.replica_delays([], pfd)
 
 
 # EXIT
