@@ -365,7 +365,8 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
     fb edge. The dividers power up in whatever state the operating point gives, which changes
     with the codes, so every change of codes gets its own search for the first edge. When that
     edge comes too early, or the dividers are not yet in their counting cycle, the ring starts
-    from the next phase instead."""
+    from the next phase instead. A primed session has the prime pulse in its search and its runs
+    alike, so the search still finds the edge that the runs meet."""
     # A variable, unlike a vector, outlives the plot of the run that set it
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
     runs = []

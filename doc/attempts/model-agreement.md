@@ -40,3 +40,21 @@ The model now takes the bench's band when that band is as near the target as its
 | ff | 10.5 | 5.64 | 0 | −67.51 | 5.800 | 17.9 | 41.61 |
 
 The row is met at tt and ff and missed at ss. At ss the transistor error rises through zero after the step and is still rising at 15.3 ps after 20 cycles, while the model returns toward the pump's zero. Each run's first comparison read 32 to 57 ps early where the bench placed fb at the pump's zero, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run). The loop removes most of that in its first unmoved cycle, but the run is not at rest when the reference steps, and its slow mode (the model's 34 cycles at ss) is excited by more than the step. No circuit or bench change has been tried against this miss yet.
+
+## A primed replica at the start of the transistor run
+
+The transistor run now starts with one short reference pulse that sets the replica's floating trim units before the search, without reaching ref_pfd or the pumps (design note on the first reference edge of a transistor run). Nothing else changed. The fallback bench was run at tt and ss (`signoff sim <scratch copy of signoff/siclo.toml with the fallback time-out raised to 300 minutes> fallback --corner tt --out build/fb-tt`, and `--corner ss --out build/fb-ss`, commit 2de2574).
+
+| Corner | step_error_pct | transistor_start_error_ps | first_replica_excess_ps | lock_error_ps | count_errors | spur_dbc | power_mw | CPU minutes (presets, free run, transistor run) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.1 | 1.10 | −5.03 | 8.92 | 0 | −71.45 | 5.849 | 46.32 (5.20, 7.89, 33.20) |
+| ss | 30.6 | −1.94 | −0.99 | 15.00 | 0 | −70.64 | 6.072 | 48.38 (5.04, 8.15, 35.17) |
+
+The phase errors of the 22 compared cycles, in ps, with the reference 50 ps late from cycle 2 on:
+
+| Corner | Cycles 0 to 10 | Cycles 11 to 21 |
+|---|---|---|
+| tt | 1.10, −4.15, −51.71, −40.27, −28.94, −19.78, −12.70, −7.07, −3.03, 0.26, 2.75 | 4.49, 5.75, 6.70, 7.45, 8.02, 8.43, 8.71, 8.87, 8.92, 8.90, 8.81 |
+| ss | −1.94, −1.73, −49.18, −40.76, −31.51, −23.23, −16.16, −10.26, −5.41, −1.35, 2.01 | 4.73, 7.02, 8.97, 10.51, 11.70, 12.65, 13.39, 13.99, 14.45, 14.77, 15.00 |
+
+The row is met at tt and still missed at ss, where it fell from 35.7 % to 30.6 %. The kick of about 45 ps at the first comparison is gone, and at ss the two unmoved cycles read within 0.6 ps of the pump's zero. What is left of the miss comes from where the loop rests. The transistor run settles toward 8.9 ps at tt and past 15 ps at ss, while the model, whose rest is the pump's zero of the sensor deck (−2.6 and −2.3 ps), ends at 2.9 and 1.6 ps. The transistor run therefore leaves the model behind from the first cycles after the step, and the difference peaks in mid-record, at 8.8 ps in cycle 7 at tt and 15.0 ps in cycle 13 at ss, against first errors after the step of 51.7 and 49.2 ps. The fallback loop's own rest in the whole core is the next thing to measure. Both benches were run at the same time as other jobs on the machine, so their CPU minutes are above the 37.9 and 41.1 of the runs of commit a577827, although the prime adds no simulated time.
