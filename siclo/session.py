@@ -41,6 +41,7 @@ FREE_CYCLES = 5
 PRIME_START = 0.3e-9
 PRIME_WIDTH = 0.8e-9           # flat top; the unit loads need the full swing of tn
 PRIME_END = PRIME_START + PRIME_WIDTH + 2 * SOURCE_RISE
+PRIME_CLEARANCE = 2e-9         # before the first placed edge, for vrr to recover from the prime
 
 # At ngspice's default tolerances a 50 ps step misplaced pulse edges by up to 57 ps. These
 # options keep edge times within 1 ps of a 5 ps step run, at about twice the default cost.
@@ -326,10 +327,11 @@ NOT_IN_CYCLE = "dividers not in their counting cycle"
 HELD_OFF = 50e-9
 
 
-def first_edge_step(stem, codes, offset, replica, bench):
+def first_edge_step(stem, codes, offset, replica, bench, earliest=1e-9):
     """A run with the reference held off to find the first fb edge and check that the dividers
     count RATIO ring periods, within one, to the next one, then the reference placed so that fb
-    is late by offset at the first comparison. A failed measure keeps the -1."""
+    is late by offset at the first comparison, and no earlier than earliest. A failed measure
+    keeps the -1."""
     level = f"{bench.vdd / 2:.4f}"
     place = ["let first_fb = -1",
              "let next_fb = -1",
@@ -352,7 +354,7 @@ def first_edge_step(stem, codes, offset, replica, bench):
              f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
              "print reference_delay",
              "set reference_delay = $&reference_delay",
-             "if reference_delay < 1e-9",
+             f"if reference_delay < {earliest:.4e}",
              f"  echo error: {EARLY}",
              "  quit 3",
              "end"]
@@ -372,7 +374,8 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
     runs = []
     for step in steps:
         if not runs or step.codes != runs[-1].codes:
-            runs.append(first_edge_step(f"start{len(runs)}", step.codes, offset, replica, bench))
+            earliest = PRIME_END + PRIME_CLEARANCE if primed else 1e-9
+            runs.append(first_edge_step(f"start{len(runs)}", step.codes, offset, replica, bench, earliest))
         step.changes.insert(0, f"alter @vref[pulse] = {pulse}")
         runs.append(step)
     for rotation in range(8):

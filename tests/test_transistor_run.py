@@ -90,6 +90,15 @@ def test_prime_pulse_is_one_pulse_ending_before_prime_end():
         session.prime_pulse(VDD, start=-1e-9)
 
 
+def test_first_edge_search_places_no_earlier_than_asked(tmp_path):
+    bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
+    plain = session.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench)
+    assert "if reference_delay < 1.0000e-09" in plain.after
+    late = session.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench, earliest=3.3e-9)
+    assert "if reference_delay < 3.3000e-09" in late.after
+    assert "let reference_delay = first_fb - 1.810000e-09 - -2.000000e-12" in late.after
+
+
 def test_transistor_step_places_the_step_and_the_end_from_the_reference(tmp_path):
     bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
     step = session.transistor_step(bench, {"band": 3}, 16)

@@ -19,7 +19,7 @@ The first edge is 47 ps late, which matches the 45 ps at tt, and the 70 ps at ss
 
 Every transistor run now starts with a single short pulse on the reference (vprime, in series under vref). It rises at 0.3 ns, stays high for 0.8 ns and has the reference's own 100 ps edges. The pulse is present in the held-off search and in the run, so both see the same history and the first fb edge found by the search is still the one that the run meets. The reference falls again before the replica clocks its retiming flip-flop, which is cleared while the reference is low, so ref_pfd does not rise and the PFD and pumps see nothing of it. In fallback inj_en is low, so no injection pulse is formed either. In the injected loop bench the prime makes one pulse near the start in both the search and the run, which moves the ring's phase in both alike. The change adds no nanoseconds of whole core.
 
-The width matters. A 0.4 ns pulse left the plates at 0.76 V and the next edge 2.2 ps late after 40 ns, because tnr did not swing fully. With 0.8 ns the plates reach 1.05 V at tt and 1.18 V at ff, and the first placed edge is within 0.1 ps (tt) and 0.7 ps (ff) of the second after 40 ns. At ff, where the replica is shortest (1.41 ns), ref_pfd still did not rise. Placed 8 ns after the prime, the first edge was 4.2 and 3.6 ps late at tt and ff, because vrr, the follower output that supplies the stage copy, was still 2.6 and 1.8 mV low after the prime in that deck. These two runs used the same scratch deck at a 4 ps step.
+The width matters. A 0.4 ns pulse left the plates at 0.76 V and the next edge 2.2 ps late after 40 ns, because tnr did not swing fully. With 0.8 ns the plates reach 1.05 V at tt and 1.18 V at ff, and the first placed edge is within 0.1 ps (tt) and 0.7 ps (ff) of the second after 40 ns. At ff, where the replica is shortest (1.41 ns), ref_pfd still did not rise. Placed 8 ns after the prime, the first edge was 4.2 and 3.6 ps late at tt and ff, because vrr, the follower output that supplies the stage copy, was still 2.6 and 1.8 mV low after the prime in that deck. These two runs used the same scratch deck at a 4 ps step. A primed search therefore places the reference no earlier than 2 ns after the prime has ended (3.3 ns from the start), and starts the ring from its next phase otherwise, as it does for an early first fb edge. The runs below placed it about 19 ns from the start, and this guard came after them.
 
 The transistor figures now ignore the prime's source edge, read the replica delay at every placed edge, and fail when a ref_pfd edge comes before the first placed reference edge, which would mean that the prime reached the PFD. The fallback bench prints first_replica_excess_ps, the first placed delay less the mean of the last eight.
 
