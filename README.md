@@ -87,7 +87,7 @@ Every figure below is from the schematic with junction areas and wire estimates,
 | Reference spur at 800 MHz, injected (dBc) | at most −30 | −53.05 | −42.34 | −43.83 | loop, the same runs |
 | Power at 800 MHz, injected (mW) | at most 12 at tt | 5.985 | 6.176 | 5.975 | loop, the same runs |
 | Transistor loop against the model after a 50 ps step (%) | at most 20 | 2.9 | 12.0 | 14.2 | loop, the same runs |
-| Fallback loop against the model after a 50 ps step (%) | at most 20 | 19.7 | 35.7 | 10.5 | fallback, hand runs of commit a577827 (see below) |
+| Fallback loop against the model after a 50 ps step (%) | at most 20 | 17.1 | 35.7 before the primed start, 30.6 after | 10.5 | fallback, hand runs of commit 2de2574 at tt and ss and a577827 at ff (see below) |
 | Quadrature spacing error, no mismatch (°) | at most 4 | 0.407 | 0.527 | 0.217 | quad, CI of e70fcc2 |
 | Quadrature spacing error, 25 mismatch samples at tt (°) | at most 4 | 28.77 worst, 22 above 4 | | | quad, CI of e70fcc2 |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1, 31, 0 | | | logic, CI of e70fcc2 |
@@ -98,7 +98,7 @@ The loop and fallback rows come from runs outside CI. Each is `signoff sim signo
 
 - The settling runs settle near the pump's zero (−3.9, −5.3 and −2.9 ps at tt, ss and ff) since the fitted divider drives fb through the kit buffer of the transistor divider. Its behavioural output had moved the pump's zero by 34 ps (design note on the fitted divider's fb drive).
 - At ss the slow tail still moved by 0.135 ps a cycle after 60 cycles. The bench now continues an unsettled run 15 cycles at a time up to 90.
-- The transistor runs start from the settled state. Their first comparison still reads 20 to 50 ps off the settled error, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run).
+- The transistor runs start from the settled state. In these loop runs the first comparison still read 20 to 50 ps off the settled error, because the replica's first edge after the held-off search came late. Every transistor run now starts with a short pulse on the reference that primes the replica, and the fallback runs at tt and ss of commit 2de2574 then start within 3.7 ps of the pump's zero (design note on the first reference edge of a transistor run). The loop bench has not been rerun with it.
 - At ff calibration reached code 3, past the codes around the prediction (6.58), so the bench now measures the trim delay of every code that the walk reaches (design note on the calibration walk past the predicted trim codes).
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.

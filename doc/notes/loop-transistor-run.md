@@ -11,6 +11,7 @@ ngspice can alter a pulse source between runs but not its period from one edge o
 | vref | pulse, 100 ps edges | the placed reference, as in every other core session |
 | vstep_rise | trapezoid of vdd/2, 50 ps ramps and 50 ps flat, once a period, subtracted | moves each rising edge 50 ps later |
 | vstep_fall | the same trapezoid half a period later, added | moves each falling edge 50 ps later |
+| vprime | one 0.8 ns pulse at 0.3 ns, before the search | primes the replica's trim node, and falls before ref_pfd can rise (design note on the first reference edge of a transistor run) |
 
 Two equal ramps 50 ps apart differ by exactly such a trapezoid, so the sum keeps straight 100 ps edges and still reaches the core through the 50 Ω of rref. Both step sources start at the held-off run's reference delay plus two periods, which the control block works out from the same variable that places vref. The run's end is set the same way, three nanoseconds after the reference edge that follows the sixteenth comparison. The bench reads the reference source's rising edges back and fails unless the second period is 50 ps long and every other is one reference period, within 1 ps.
 
