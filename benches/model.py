@@ -38,6 +38,19 @@ PUMP_OFFSETS = (-WINDOW, 0.0, WINDOW)
 SWEEP_PULSES = 9            # enough to find the neutral point that the small steps then walk through
 TRIM_CODES = (0, 4, 8, 12, 15)   # the pulse bench reads every code; its steps differ by about 10 %
 NOISE_GRID = np.logspace(np.log10(noise.BAND[0]), np.log10(noise.BAND[1]), 200)
+STEP_MARKS = {}             # CPU minutes of this process and its runs at the end of each step
+
+
+def mark(step):
+    STEP_MARKS[step] = isf_bench.cpu_minutes()
+
+
+def step_minutes(marks):
+    """CPU minutes of each step from the marks at the ends of the steps, the first being the start."""
+    names, values = list(marks), np.array(list(marks.values()), dtype=float)
+    if len(names) < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) < 0):
+        raise ModelError(f"the CPU marks {marks} do not rise from a start")
+    return dict(zip(names[1:], np.diff(values)))
 
 
 # GAINS
@@ -278,6 +291,7 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse"):
     the sweep runs without divn as the walk does. divn was a third of the sweep's time."""
     points = list(dict.fromkeys([(band, offset) for _, band, offset, _ in chosen] + [(sweep_band, sweep_offset)]))
     delays = pulse_bench_module.free_delays(bench, name, points)
+    mark("free runs")
     sweep_period = delays[(sweep_band, sweep_offset)][2]
 
     step = pulse_bench_module.sweep_step(bench, sweep_band, sweep_offset, sweep_period, SWEEP_PULSES)
@@ -285,6 +299,7 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse"):
     ic = session.ring_start("", bench.vdd)
     wave = bench.session(f"{name}_sweep", pulse_bench_module.WALK, [step], ic=ic,
                          tmax=pulse_bench_module.RING_TMAX)["sweep"]
+    mark("sweep")
     positions, phase_steps, period, clean = pulse_bench_module.pulse_steps(wave, bench.vdd,
                                                                            pulse_bench_module.SWEEP_START)
     guess = pulse.rising_zero(positions, phase_steps)
@@ -293,6 +308,7 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse"):
     fine, start = pulse_bench_module.fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centre)
     wave = bench.session(f"{name}_fine", pulse_bench_module.WALK, [fine], ic=ic,
                          tmax=pulse_bench_module.RING_TMAX)["fine"]
+    mark("walk")
     fine_positions, fine_steps, _, _ = pulse_bench_module.pulse_steps(wave, bench.vdd, start)
     neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
                                         np.concatenate([phase_steps, fine_steps]), period)
@@ -315,6 +331,7 @@ def injection(corner, bands, band_gains):
     measures them."""
     bench = pulse_bench(corner)
     centres, _ = pulse_bench_module.trim_centres(bench, TRIM_CODES)
+    mark("trim")
     chosen = []
     for ratio in RATIOS:
         band, offset = operating_point(ratio, bands, band_gains)
@@ -360,7 +377,9 @@ def jitter(parameters, mode, end, ring_timing, vtoi_timing, mirror_timing, prop_
 
 def noise_inputs(corner, band, vmid, frequency):
     phases, curve, q_max, capacitance, swing, period, bias = isf_bench.measure_isf(corner, band, frequency)
+    mark("kicks")
     noise_frequencies, density = isf_bench.ring_noise(corner, band, bias)
+    mark("ring noise")
     white, flicker = isf_bench.split_density(noise_frequencies, density)
     bias_phases = np.arange(isf_bench.BIAS_POINTS) * 2 * np.pi / isf_bench.BIAS_POINTS
     ring_ssb = isf.ring_phase_noise(NOISE_GRID, phases, curve, q_max,
@@ -368,6 +387,7 @@ def noise_inputs(corner, band, vmid, frequency):
                                     np.interp(phases, bias_phases, flicker, period=2 * np.pi),
                                     nodes=len(isf_bench.RING_NODES))
     control_frequencies, vtoi, prop, mirror, devices = control_noise(corner, band, vmid)
+    mark("control noise")
     log_grid = np.log(NOISE_GRID)
 
     def on_grid(density):
@@ -411,12 +431,16 @@ def main():
     corner = isf_bench.Corner(os.environ.get("SIGNOFF_CORNER", "tt"), folder,
                               isf_bench.BLOCKS + ["cp_int", "cp_prop"])
     marks = {"start": isf_bench.cpu_minutes()}
+    mark("start")
 
     # Blocks at this corner
     bands = isf_bench.band_frequencies(corner)
+    mark("bands")
     wanted = sorted({int(np.argmin(abs(bands - ratio * F_REFERENCE))) for ratio in RATIOS})
     band_gains, vmid, settled = gains(corner, wanted)
+    mark("gains")
     pumps_found = pumps(corner)
+    mark("pumps")
     marks["gains"] = isf_bench.cpu_minutes()
     measured = injection(corner, bands, band_gains)
     marks["injection"] = isf_bench.cpu_minutes()
@@ -504,6 +528,9 @@ def main():
         else:
             print("note: no recalibration's length, since the sequence run stops at its first lock")
     marks["end"] = isf_bench.cpu_minutes()
+    mark("model and lock sequence")
+    print("note: CPU minutes by step: " + ", ".join(f"{step} {minutes:.2f}"
+                                                   for step, minutes in step_minutes(STEP_MARKS).items()))
     stages = list(marks)
     for before, after in zip(stages, stages[1:]):
         print(f"cpu_{after}_minutes = {marks[after] - marks[before]:.2f}")
