@@ -284,47 +284,6 @@ def operating_point(ratio, bands, band_gains):
     return band, offset
 
 
-def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse"):
-    """The pulse bench's alignment with its sweep on the walk's deck.
-
-    The pulse bench reads the divider's slips in the sweep, which this bench does not print, so
-    the sweep runs without divn as the walk does. divn was a third of the sweep's time."""
-    points = list(dict.fromkeys([(band, offset) for _, band, offset, _ in chosen] + [(sweep_band, sweep_offset)]))
-    delays = pulse_bench_module.free_delays(bench, name, points)
-    mark("free runs")
-    sweep_period = delays[(sweep_band, sweep_offset)][2]
-
-    step = pulse_bench_module.sweep_step(bench, sweep_band, sweep_offset, sweep_period, SWEEP_PULSES)
-    step.outputs = pulse_bench_module.WALK_OUTPUTS
-    ic = session.ring_start("", bench.vdd)
-    wave = bench.session(f"{name}_sweep", pulse_bench_module.WALK, [step], ic=ic,
-                         tmax=pulse_bench_module.RING_TMAX)["sweep"]
-    mark("sweep")
-    positions, phase_steps, period, clean = pulse_bench_module.pulse_steps(wave, bench.vdd,
-                                                                           pulse_bench_module.SWEEP_START)
-    guess = pulse.rising_zero(positions, phase_steps)
-
-    centre = centres[list(TRIM_CODES).index(8)]
-    fine, start = pulse_bench_module.fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centre)
-    wave = bench.session(f"{name}_fine", pulse_bench_module.WALK, [fine], ic=ic,
-                         tmax=pulse_bench_module.RING_TMAX)["fine"]
-    mark("walk")
-    fine_positions, fine_steps, _, _ = pulse_bench_module.pulse_steps(wave, bench.vdd, start)
-    neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
-                                        np.concatenate([phase_steps, fine_steps]), period)
-    sweep = {"positions": positions, "steps": phase_steps, "period": period, "neutral": neutral, "beta": beta,
-             "guess": guess, "fine_positions": fine_positions, "fine_steps": fine_steps}
-
-    rows = []
-    for ratio, band, offset, end in chosen:
-        replica, divider, ring_period = delays[(band, offset)]
-        aligned = replica - divider + neutral
-        code, margin = pulse.aligning_code(centres, aligned, TRIM_CODES)
-        rows.append({"ratio": ratio, "band": band, "offset": offset, "end": end, "ring": 1 / ring_period,
-                     "replica": replica, "divider": divider, "aligned": aligned, "code": code, "margin": margin})
-    return sweep, rows
-
-
 def injection(corner, bands, band_gains):
     """beta and the neutral point from the pulse bench's sweep at 800 MHz, and the aligning code of
     each ratio with the ring at N f_ref in the band that band search keeps, as the pulse bench
@@ -337,7 +296,9 @@ def injection(corner, bands, band_gains):
         band, offset = operating_point(ratio, bands, band_gains)
         chosen.append((ratio, band, offset, offset))
     sweep_band, sweep_offset = chosen[RATIOS.index(16)][1:3]
-    sweep, rows = alignment(bench, centres, chosen, sweep_band, sweep_offset)
+    sweep, rows = pulse_bench_module.alignment(bench, centres, chosen, sweep_band, sweep_offset, name="pulse",
+                                               sweep_pulses=SWEEP_PULSES, codes=TRIM_CODES)
+    mark("alignment")
     step = (centres[-1] - centres[0]) / (TRIM_CODES[-1] - TRIM_CODES[0])
     return {"beta": sweep["beta"], "neutral": sweep["neutral"], "sweep": sweep, "sweep_band": sweep_band,
             "sweep_offset": sweep_offset, "rows": rows, "trim_step": float(step)}
