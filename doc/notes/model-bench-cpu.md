@@ -59,3 +59,37 @@ The kicks are placed at a spacing of 6 1/32 periods of the band frequency that t
 ## Runs
 
 Before: `signoff sim signoff/siclo.toml model --corner CORNER --out build/base-CORNER` on a clean export of commit a577827, for tt, ss and ff. After: the same command on a clean export of commit f7305f3. 
+
+## CPU by deck
+
+The bench prints its CPU minutes by step in a note. The table gives the seconds from deck to log of each ngspice process in the tt run on commit a3b708b, a quiet machine, where the sum came within 2 % of the bench's printed 8.24 minutes.
+
+| Deck | Owner | Simulated | Seconds |
+|---|---|---|---|
+| bands | this bench | 160 ns | 31 |
+| gains | this bench | 18 runs of 14 ns | 44 |
+| pumps | this bench | 18 operating points | 7 |
+| trim | pulse bench | 69 ns | 29 |
+| ring supplies | pulse bench | 3 runs of 5 ns | 3 |
+| free runs | pulse bench | 3 sessions of 29.5 ns | 105 |
+| sweep | pulse bench | 74 ns | 81 |
+| walk | pulse bench | 108 ns | 71 |
+| kicks | this bench | 257 ns | 110 |
+| ring noise | this bench | 16 operating points | 3 |
+| control noise | this bench | 3 noise runs | 2 |
+
+The pulse bench's decks take 289 s, more than the bench's whole share of 5 minutes, and this bench's own decks take 197 s. Each start of ngspice costs about 3 s before the first operating point, because the corner's models are read and bound to the devices, so the 13 starts are about 40 s. Every operating point of the ring decks goes through dynamic gmin stepping, about 0.4 s each.
+
+We found no cut in this bench's own decks that leaves its figures as they are:
+
+- The kicks cannot be fewer, since 16 kicks moved gamma_dc by 2 % in the last round.
+- The kicks cannot come closer. A kick's step is read from crossings 3.6 periods before it and 2 to 4.6 periods after it, so 6 periods is the smallest whole spacing that keeps the next kick's early crossings out of the 2 periods in which the ring settles.
+- The 15 ns before the first kick and the bands run set the phases at which the ISF is sampled, and a shift of 0.08 of a period moved gamma_dc and gamma_rms by about 2 %.
+- The gain runs cannot be shorter, as the attempts record shows.
+- The noise decks cost their starts and operating points, not their frequency points.
+
+The sweep on the walk's deck was the one change that saved time (a third of the sweep), but it moved the neutral point and beta at ss, so it was withdrawn. Divn cannot be left out of the sweep without a change in the figures.
+
+## The sweep's tenth pulse
+
+The sweep's reference source runs on after its ninth pulse, so a tenth pulse lands 3 ns before the run ends. It is not read, because it lies within four ring periods of the last crossing. The ninth pulse's step is read from every crossing up to the end of the run, however, and two of them come after the tenth pulse. Read from the stored sweeps of the baseline with the crossings cut a quarter period before the tenth pulse, the ninth pulse's step is -16.9 ps instead of -23.3 ps at tt and 15.6 ps instead of 22.8 ps at ss. At tt that pulse brackets the rising zero, which then moves from -20.4 to -34.3 ps, so the walk starts elsewhere. It lies outside T/32 of the neutral point, so beta's fit does not use it. This is a matter for the pulse bench's sweep, and nothing was changed here.
