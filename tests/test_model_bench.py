@@ -47,3 +47,17 @@ def test_settling_needs_a_period_in_each_half():
     time = np.linspace(0, 14 * NS, 1401)
     with pytest.raises(ModelError):
         bench.settling(time, np.full(time.size, 0.9), rising, 6 * NS, 14 * NS)
+
+
+# CPU BY STEP
+
+def test_step_minutes_are_the_differences_of_the_marks():
+    marks = {"start": 0.25, "bands": 0.75, "gains": 2.0, "pumps": 2.0}
+    assert bench.step_minutes(marks) == pytest.approx({"bands": 0.5, "gains": 1.25, "pumps": 0.0})
+
+
+@pytest.mark.parametrize("marks", [{}, {"start": 1.0}, {"start": 1.0, "bands": 0.5},
+                                   {"start": 0.0, "bands": float("nan")}])
+def test_step_minutes_need_rising_marks(marks):
+    with pytest.raises(ModelError):
+        bench.step_minutes(marks)
