@@ -6,7 +6,7 @@ import numpy as np
 
 from siclo import measure, ngspice, presets, session
 from siclo.presets import CalibrationError
-from siclo.session import CORE, CORE_TMAX, F_TARGET, T_REFERENCE, Step
+from siclo.session import CORE, F_REFERENCE, F_TARGET, T_REFERENCE, Step
 
 FITTED = ["ring", "vtoi", "outbuf", "div2", "divn"]
 BEHAVIOURAL = session.ROOT / "benches" / "behavioural"
@@ -15,15 +15,29 @@ BEHAVIOURAL = session.ROOT / "benches" / "behavioural"
 BETA_TOLERANCE = 0.02
 ERROR_TOLERANCE = 2e-12
 FIT_ROUNDS = 6
-NEAR_TARGET = 10e-12         # settled error near enough its target to correct beta
+# At tt the pump-off rounds gave beta = 1 - exp(-pull w) with w 0.17 to 0.19 ns, well short of
+# the 0.27 ns pulse, because the switch turns on and off through its lag and threshold.
+PULSE_WEIGHT = 0.18              # ns
+PULL_MOVED = 0.02                # relative change of pull between rounds that a secant may use
 
 FIRST_CYCLES = 60              # the slow mode settles within about 60 cycles
 MORE_CYCLES = 15               # each continuation when the first run has not settled
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
-# The fitted blocks alone would hold their timing at 40 ps, but the transistor pulse generator
-# does not: from the same parameters the pump-off injected run read beta 0.291 and a settled
-# error of 39.4 ps at 20 ps against 0.243 and 55.1 ps at 10 ps. The deck keeps the core's step.
-TMAX = CORE_TMAX
+# STEP CONTROL
+# The transistor pulse generator, PFD, pumps and fb's buffer need the core's 10 ps step around
+# each rising reference edge and each fb edge, and nothing else in the deck does. A governor
+# node, connected to no block, carries a fast sine only in windows around those edges, so that
+# ngspice's truncation-error control takes short steps there and TMAX elsewhere. Breakpoints
+# would do it worse, because ngspice cuts the step to a tenth and falls back to first order at
+# each one.
+TMAX = 50e-12
+OPTIONS = ""
+GOVERNOR_FREQUENCY = 14e9        # steps of 9 to 10 ps at ngspice's default tolerances
+GOVERNOR_LEAD = 0.5e-9           # reference window opens this far before the reference edge
+GOVERNOR_WIDTH = 4e-9
+GOVERNOR_RAMP = 0.2e-9
+FB_MARGIN = 0.5e-9               # fb window from this before the stage-1 crossing to this after fb
+FB_LAG = 0.2e-9                  # the kit buffer and the window's edge, beyond the divider line
 
 # The whole core without its clk0 and clk90 buffers, which the fitted outbufs drive as ideal sources
 BODY = CORE.replace(session.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
@@ -83,7 +97,7 @@ def first_parameters(fit, vdd):
         raise CalibrationError(f"beta {fit.beta} is outside 0 to 1")
     if fit.f_free <= 0 or fit.kv_vi <= 0 or fit.divider_delay <= 0 or not 0 < fit.vr <= vdd:
         raise CalibrationError("the fit needs a positive frequency, K_V on vi, divider delay and a vr within vdd")
-    return {"ring": {"pull": -math.log(1 - fit.beta) / 0.25, "neutral": 0.0, "vr_level": fit.vr,
+    return {"ring": {"pull": -math.log(1 - fit.beta) / PULSE_WEIGHT, "neutral": 0.0, "vr_level": fit.vr,
                      "inj_level": vdd / 2, "gain": 3, "settle": 2},
             "vtoi": {"f_zero": fit.f_free / 1e9, "kv_vi": fit.kv_vi / 1e9, "kv_vp": fit.kv_vp / 1e9,
                      "vi_free": fit.vi_free},
@@ -105,27 +119,41 @@ def corrected(parameters, fit, drift, delay):
 
 def injection_corrected(parameters, fit, rounds):
     """Pull and neutral angle for the next pump-off run, from the rounds so far as (pull, neutral,
-    beta, settled error).
+    beta, settled error), both corrected at once.
 
-    A neutral angle later by one radian puts the crossing, and so fb, earlier by a radian of the
-    target period. The 5-cycle fit extrapolates over a response that is far from linear 100 ps from
-    the neutral point, so once two rounds differ in their neutral angle the next one comes from their
-    secant. A secant more than four times off that slope, or of the other sign, is taken as the
-    step's own scatter and not used. The pull is scaled by log(1 - beta) only when the settled error
-    is near its target, because beta read far from it is low."""
+    The pull follows log(1 - beta), through the origin after one round and along the secant of the
+    last two once their pulls differ. A neutral angle later by one radian puts the crossing, and so
+    fb, earlier by a radian of the target period. A stronger pull moves the settled error as well
+    (about -14 ps a unit at tt), so when the last two rounds differ in pull that coupling is read
+    from them and taken off the neutral angle's correction. When they differ in the neutral angle
+    only, its slope comes from their secant instead, because the 5-cycle fit extrapolates over a
+    response that is far from linear 100 ps from the neutral point. A secant more than four times
+    off the expected one, or of the other sign, is taken as the step's own scatter and not used."""
     pull, neutral, beta, settled_error = rounds[-1]
     if not 0 < beta < 1:
         raise CalibrationError(f"beta {beta} is outside 0 to 1")
     new = {block: dict(values) for block, values in parameters.items()}
-    miss = fit.settled_error - settled_error
     slope = -1 / (2 * math.pi * F_TARGET)     # seconds of settled error a radian
-    if len(rounds) >= 2 and rounds[-2][1] != neutral:
-        secant = (settled_error - rounds[-2][3]) / (neutral - rounds[-2][1])
-        if 0.25 <= secant / slope <= 4:
-            slope = secant
+    decay = math.log(1 - beta) / pull         # log(1 - beta) a unit of pull
+    coupling = 0.0                            # seconds of settled error a unit of pull
+    if len(rounds) >= 2:
+        last_pull, last_neutral, last_beta, last_error = rounds[-2]
+        if abs(pull - last_pull) > PULL_MOVED * pull:
+            secant = (math.log(1 - beta) - math.log(1 - last_beta)) / (pull - last_pull)
+            if 0.25 <= secant / decay <= 4:
+                decay = secant
+            coupling = (settled_error - last_error - slope * (neutral - last_neutral)) / (pull - last_pull)
+        elif last_neutral != neutral:
+            secant = (settled_error - last_error) / (neutral - last_neutral)
+            if 0.25 <= secant / slope <= 4:
+                slope = secant
+
+    next_pull = pull + (math.log(1 - fit.beta) - math.log(1 - beta)) / decay
+    if next_pull <= 0:
+        raise CalibrationError(f"the fit asks for a pull of {next_pull:.3f}")
+    miss = fit.settled_error - settled_error - coupling * (next_pull - pull)
+    new["ring"]["pull"] = next_pull
     new["ring"]["neutral"] = neutral + miss / slope
-    if abs(miss) <= NEAR_TARGET:
-        new["ring"]["pull"] = pull * math.log(1 - fit.beta) / math.log(1 - beta)
     return new
 
 
@@ -136,9 +164,37 @@ def fitted_bench(bench, parameters, name):
     replacements = {block: write_parameters((BEHAVIOURAL / f"fitted_{block}.spice").read_text(), parameters[block])
                     for block in FITTED}
     netlist = bench.folder / f"{name}.spice"
-    netlist.write_text(ngspice.compose_netlist(bench.netlist.read_text(), replacements))
+    netlist.write_text(ngspice.compose_netlist(bench.netlist.read_text(), replacements) + "\n"
+                       + governor(parameters, bench.step_scale))
     return session.Bench(bench.folder, bench.header, netlist, bench.vdd, pfd_is_transistors=bench.pfd_is_transistors,
                          core=bench.core, step_scale=bench.step_scale)
+
+
+def governor(parameters, step_scale):
+    """Deck lines of the step governor. Its reference window stays closed until the run places it,
+    and its fb window follows the fitted ring's state, so that the held-off search is governed too."""
+    omega = 2 * math.pi * GOVERNOR_FREQUENCY / step_scale
+    # The divider line's input edge is governed as well, because the line delays the samples of it
+    lag = parameters["divn"]["delay"] + FB_LAG
+    centre = math.pi / 64 + 2 * math.pi * F_REFERENCE * lag / 2
+    half = 2 * math.pi * F_REFERENCE * (lag / 2 + FB_MARGIN)
+    fb_window = (f"0.5*(1 + tanh(100*(v(ring_c1)*{math.cos(centre):.6f} + v(ring_s1)*{math.sin(centre):.6f} "
+                 f"- {math.cos(half):.6f})))")
+    # Two phases, because one sine alone lets a long step through near its zeros
+    return (f"vgovern_window govern_window 0 pulse(0 1 1 {GOVERNOR_RAMP:.3e} {GOVERNOR_RAMP:.3e} "
+            f"{GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e})\n"
+            f"bgovern_sin govern_sin 0 V = (v(govern_window) + {fb_window})*sin({omega:.6e}*time)\n"
+            f"bgovern_cos govern_cos 0 V = (v(govern_window) + {fb_window})*cos({omega:.6e}*time)\n"
+            "cgovern_sin govern_sin 0 1p\n"
+            "cgovern_cos govern_cos 0 1p\n")
+
+
+def governor_placed():
+    """Control lines that open the governor's window around the reference edges placed by the search."""
+    return [f"let governor_delay = reference_delay - {GOVERNOR_LEAD - session.SOURCE_RISE / 2:.6e}",
+            "set governor_delay = $&governor_delay",
+            f"alter @vgovern_window[pulse] = [ 0 1 $governor_delay {GOVERNOR_RAMP:.3e} {GOVERNOR_RAMP:.3e} "
+            f"{GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]"]
 
 
 def ring_ic(angle):
@@ -151,13 +207,13 @@ def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs):
     whole core's held-off search. A start that fails the search is retried a quarter turn on."""
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - session.SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
     search = session.first_edge_step("start", codes, offset, replica, bench)
-    run = Step(name, stop, outputs, codes, changes=[f"alter @vref[pulse] = {pulse}"])
+    run = Step(name, stop, outputs, codes, changes=[f"alter @vref[pulse] = {pulse}"] + governor_placed())
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     held = f" v(xcore.vp)={vp:.6f}" if vp is not None else ""
     for turn in range(4):
         ic = f".ic v(xcore.vi)={vi:.6f}{held}{clear} {ring_ic(START_ANGLE + turn * math.pi / 2)}"
         try:
-            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes)[name]
+            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes, options=OPTIONS)[name]
         except ngspice.SimulationError as error:
             if session.EARLY not in str(error) and session.NOT_IN_CYCLE not in str(error):
                 raise
@@ -171,7 +227,7 @@ def free_run(bench, fit):
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE)}"
     step = Step("fitfree", stop, outputs, {"band": fit.band, "trim": 8})
-    wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
+    wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9, options=OPTIONS)["fitfree"]
     return session.drift_and_delay(wave, bench.vdd)
 
 

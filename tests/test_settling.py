@@ -76,7 +76,7 @@ def test_first_parameters_carry_the_fit():
     parameters = settling.first_parameters(make_fit(), 1.8)
     assert parameters["vtoi"] == {"f_zero": 0.79, "kv_vi": 0.4, "kv_vp": 0.25, "vi_free": 1.10}
     assert parameters["ring"]["vr_level"] == 1.25
-    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.25) == pytest.approx(0.28)
+    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.18) == pytest.approx(0.28)
 
 
 def test_first_parameters_refuse_a_broken_fit():
@@ -113,20 +113,59 @@ def test_injection_correction_first_round_moves_the_neutral_angle():
     radians = 2 * math.pi * F_TARGET * 1e-12
     assert early["ring"]["neutral"] == pytest.approx(-50 * radians)
     assert late["ring"]["neutral"] == pytest.approx(30 * radians)
-    assert early["ring"]["pull"] == late["ring"]["pull"] == pull     # beta read far from the target
+    assert early["ring"]["pull"] == late["ring"]["pull"] == pytest.approx(pull * math.log(0.72) / math.log(0.78))
     assert parameters["ring"]["neutral"] == 0.0
 
 
-def test_injection_correction_scales_pull_near_the_target():
+def test_injection_correction_scales_pull_in_the_first_round():
     fit = make_fit()
     parameters = settling.first_parameters(fit, 1.8)
     pull = parameters["ring"]["pull"]
     weak = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.14, 75e-12)])
     strong = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.56, 65e-12)])
     assert weak["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.86))
-    assert strong["ring"]["pull"] < pull < weak["ring"]["pull"]
+    assert strong["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.44))
     with pytest.raises(CalibrationError, match="outside"):
         settling.injection_corrected(parameters, fit, [(pull, 0.0, 1.0, 70e-12)])
+
+
+def coupled_round(pull, neutral):
+    """A ring whose log(1 - beta) falls by 0.25 a unit of pull from 0.1, and whose settled error
+    falls by 15 ps a unit of pull and by a radian of the target period a radian of neutral angle."""
+    beta = 1 - math.exp(0.1 - 0.25 * pull)
+    error = 20e-12 - 15e-12 * pull - neutral / (2 * math.pi * F_TARGET)
+    return pull, neutral, beta, error
+
+
+def test_injection_correction_reaches_a_coupled_target_from_two_rounds():
+    fit = make_fit(beta=0.28, settled_error=70e-12)
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = 0.1 / 0.25 - math.log(0.72) / 0.25
+    neutral = (20e-12 - 15e-12 * pull - 70e-12) * 2 * math.pi * F_TARGET
+    rounds = [coupled_round(1.2, 0.0), coupled_round(1.8, -0.05)]
+    for order in (rounds, rounds[::-1]):
+        found = settling.injection_corrected(parameters, fit, order)
+        assert found["ring"]["pull"] == pytest.approx(pull, rel=1e-9)
+        assert found["ring"]["neutral"] == pytest.approx(neutral, rel=1e-9)
+    # without the coupling the neutral angle would miss by 15 ps a unit of the pull's move
+    uncoupled = neutral + 15e-12 * (pull - 1.8) * 2 * math.pi * F_TARGET
+    assert abs(uncoupled - neutral) > 0.005
+
+
+def test_injection_correction_drops_a_pull_secant_of_the_wrong_sign():
+    fit = make_fit(beta=0.28)
+    parameters = settling.first_parameters(fit, 1.8)
+    rounds = [(1.2, 0.0, 0.25, 60e-12), (1.8, 0.0, 0.20, 60e-12)]
+    found = settling.injection_corrected(parameters, fit, rounds)
+    assert found["ring"]["pull"] == pytest.approx(1.8 * math.log(0.72) / math.log(0.80))
+
+
+def test_injection_correction_refuses_a_pull_below_zero():
+    fit = make_fit(beta=0.10)
+    parameters = settling.first_parameters(fit, 1.8)
+    rounds = [(1.0, 0.0, 0.445, 70e-12), (2.0, 0.0, 0.50, 70e-12)]     # a flat secant
+    with pytest.raises(CalibrationError, match="pull"):
+        settling.injection_corrected(parameters, fit, rounds)
 
 
 def test_injection_correction_takes_the_secant_of_two_rounds():
