@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -63,6 +64,60 @@ def test_fitted_divider_drives_fb_through_the_divider_cell():
     assert driver_of(transistor, "fb") == "sky130_fd_sc_hd__buf_2"
     assert driver_of(fitted, "fb") == driver_of(transistor, "fb")
     assert not any(line.split()[1] == "fb" for line in fitted.splitlines() if line[:1].upper() == "B")
+
+
+# STEP GOVERNOR
+
+def fb_window(text, angle):
+    """The governor's fb window from its deck lines, at a state angle of the fitted ring."""
+    match = re.search(r"tanh\(([\d.]+)\*\(v\(ring_c1\)\*([-\d.]+) \+ v\(ring_s1\)\*([-\d.]+) - ([-\d.]+)\)\)\)", text)
+    gain, cosine, sine, threshold = (float(value) for value in match.groups())
+    return 0.5 * (1 + math.tanh(gain * (math.cos(angle) * cosine + math.sin(angle) * sine - threshold)))
+
+
+def test_governor_window_spans_the_divider_from_crossing_to_fb():
+    parameters = settling.first_parameters(make_fit(divider_delay=900e-12), 1.8)
+    text = settling.governor(parameters, 1.0)
+    turn = 2 * math.pi / T_REFERENCE              # state angle a second
+    crossing = math.pi / 64
+    fb = crossing + turn * (parameters["divn"]["delay"] + settling.FB_LAG)
+    for angle in (crossing - 0.3e-9 * turn, crossing, fb, fb + 0.3e-9 * turn):
+        assert fb_window(text, angle) > 0.9
+    for angle in (crossing - 0.8e-9 * turn, fb + 0.8e-9 * turn, crossing + math.pi, crossing - math.pi / 2):
+        assert fb_window(text, angle) < 0.01
+
+
+def test_governor_is_isolated_and_scales_with_the_step():
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    text = settling.governor(parameters, 1.0)
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        assert words[0][0].lower() in "vbc"
+        nodes.update(words[1:3])
+    assert nodes == {"govern_window", "govern_sin", "govern_cos", "0"}
+    omega = 2 * math.pi * settling.GOVERNOR_FREQUENCY
+    assert f"sin({omega:.6e}*time)" in text and f"cos({omega:.6e}*time)" in text
+    assert f"sin({2 * omega:.6e}*time)" in settling.governor(parameters, 0.5)
+    # the reference window is closed until the run places it
+    assert "pulse(0 1 1 " in text
+
+
+def test_governor_placed_opens_before_the_reference_edge():
+    lines = settling.governor_placed()
+    lead = settling.GOVERNOR_LEAD - settling.session.SOURCE_RISE / 2
+    assert lines[0] == f"let governor_delay = reference_delay - {lead:.6e}"
+    assert lines[-1].startswith("alter @vgovern_window[pulse] = [ 0 1 $governor_delay ")
+    assert f"{settling.GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]" in lines[-1]
+
+
+def test_fitted_deck_carries_the_governor(tmp_path):
+    netlist = tmp_path / "blocks.spice"
+    netlist.write_text(".subckt ring a\n.ends ring\n")
+    bench = settling.session.Bench(tmp_path, tmp_path / "header.spice", netlist, 1.8)
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    deck = settling.fitted_bench(bench, parameters, "deck")
+    assert deck.netlist.read_text().rstrip().endswith(settling.governor(parameters, 1.0).rstrip())
 
 
 # FIT ARITHMETIC
