@@ -31,8 +31,7 @@ START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
 # would do it worse, because ngspice cuts the step to a tenth and falls back to first order at
 # each one.
 TMAX = 50e-12
-OPTIONS = ""
-GOVERNOR_FREQUENCY = 14e9        # steps of 9 to 10 ps at ngspice's default tolerances
+GOVERNOR_FREQUENCY = 14e9        # steps of 9 to 11 ps at ngspice's default tolerances
 GOVERNOR_LEAD = 0.5e-9           # reference window opens this far before the reference edge
 GOVERNOR_WIDTH = 4e-9
 GOVERNOR_RAMP = 0.2e-9
@@ -213,7 +212,7 @@ def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs):
     for turn in range(4):
         ic = f".ic v(xcore.vi)={vi:.6f}{held}{clear} {ring_ic(START_ANGLE + turn * math.pi / 2)}"
         try:
-            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes, options=OPTIONS)[name]
+            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes)[name]
         except ngspice.SimulationError as error:
             if session.EARLY not in str(error) and session.NOT_IN_CYCLE not in str(error):
                 raise
@@ -227,7 +226,7 @@ def free_run(bench, fit):
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE)}"
     step = Step("fitfree", stop, outputs, {"band": fit.band, "trim": 8})
-    wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9, options=OPTIONS)["fitfree"]
+    wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
     return session.drift_and_delay(wave, bench.vdd)
 
 
@@ -319,8 +318,9 @@ def settling_run(bench, fit, codes, vi_start, replica, start_error, most_cycles=
     fb late by start_error at the first comparison, until settled plus TAIL_CYCLES or most_cycles.
 
     A run that has not settled is continued by a new session from its vi and vp, placed at its
-    last error, because ngspice can't extend a transient. The restart loses the pumps' internal
-    state and the ring's amplitude, so the record shows a short disturbance at each join."""
+    last error. ngspice could resume the transient in the same session, but the judgement is made
+    here and not in its control script. The restart loses the pumps' internal state and the ring's
+    amplitude, so the record shows a short disturbance at each join."""
     if most_cycles < session.TAIL_CYCLES + 16:
         raise ValueError(f"most_cycles {most_cycles} is too few for the settled judgement")
     before = session.cpu_seconds()

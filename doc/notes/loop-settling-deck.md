@@ -13,7 +13,12 @@ The settling run (siclo/settling.py) runs the loop on the whole core's netlist w
 
 The V-to-I is swapped as well, because the ring's frequency is fitted on vi and vp directly. A transistor V-to-I in front of a behavioural ring would count its gain twice, and with an unloaded vbp its output would sit at a rail. Its input capacitance and the load on its bias line are kept.
 
-The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(φ − φ_n)), so that both crossings of stage 1 attract as they do with the switch between p1 and n1. The pull and the neutral angle are corrected in rounds until the deck's own pump-off injected run, at the same code and from the same 100 ps early start as the whole core's, gives beta within 0.02 and the settled error within 2 ps. A neutral angle later by one radian should put fb earlier by a radian of the target period. The 5-cycle fit extrapolates over a response that is far from linear 100 ps away from the neutral point, so from the second round on we take the neutral angle from the secant of the last two rounds, unless that secant is of the wrong sign or more than four times off. The pull is corrected only once the settled error is within 10 ps of its target, because beta read farther away comes out low.
+The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(φ − φ_n)), so that both crossings of stage 1 attract as they do with the switch between p1 and n1. The pull and the neutral angle are corrected in rounds until the deck's own pump-off injected run, at the same code and from the same 100 ps early start as the whole core's, gives beta within 0.02 and the settled error within 2 ps. Both are corrected in every round.
+
+- The pull follows log(1 − beta), through the origin after the first round and along the secant of the last two rounds once their pulls differ by more than 2 %.
+- A neutral angle later by one radian should put fb earlier by a radian of the target period. A stronger pull moves the settled error too (about −14 ps a unit of pull at tt), so when the last two rounds differ in pull, that coupling is read from them and taken off the neutral angle's correction.
+- When they differ in the neutral angle only, its slope comes from their secant, because the 5-cycle fit extrapolates over a response that is far from linear 100 ps away from the neutral point. A secant of the wrong sign or more than four times off is not used.
+- The first pull assumes that the pulse acts for 0.18 ns. The tt rounds gave 0.17 to 0.19 ns, and the 0.25 ns used before put the first beta at 0.19 against 0.27.
 
 ## Why the blocks look as they do
 
@@ -21,22 +26,53 @@ The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(
 - divn reads the ring's state through global nodes (ring_c1, ring_s1, ring_c16, ring_s16), so the fitted ring, div2 and divn must always be swapped together.
 - Sharp outbuf edges on ideal sources set the step: with 4 ps edges on four clocks the deck took 150 time points a nanosecond and cost about as much as the whole core. Soft stateless clocks cut that to 27 points a nanosecond at a 40 ps step.
 - At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. The switch's turn-on now passes through a 10 ps lag on a 10 pF capacitor, whose charge error forces short steps on the pulse edges. That did not save the 40 ps step (beta 0.145 and a settled error of 119 ps from the parameters that gave 0.282 and 33 ps at 20 ps before the lag).
-- The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. A tighter charge tolerance (chgtol 1e-16) at 20 ps, which refines the step on every transistor edge, read 0.270 and 42.0 ps from the same parameters, still 13 ps from the 10 ps run. The deck therefore runs at the whole core's 10 ps step.
+- The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. A tighter charge tolerance (chgtol 1e-16) at 20 ps, which refines the step on every transistor edge, read 0.270 and 42.0 ps from the same parameters, still 13 ps from the 10 ps run. The deck therefore keeps the whole core's 10 ps step wherever the transistor blocks switch (see Time step).
 - Frequency and delay hardly depend on the step: the deck's free run read 45.87, 45.64 and 45.55 ps a cycle of drift and 852.9, 852.7 and 853.3 ps of divider delay at 40, 20 and 10 ps.
 - At half the step (5 ps) the pump-off injected run of the fitted tt deck read beta 0.268 and a settled error of 40.7 ps against 0.263 and 41.7 ps at 10 ps, and its cycles moved by at most 1.4 ps (the first comparison) and 1.1 ps after it. That run was the deck of the last fit round rerun by hand with ngspice at tmax 5 ps.
 
+## Time step
+
+The deck runs at a 50 ps maximum step and is held near 10 ps only where the transistor blocks switch. A step governor does this. It is a pair of nodes connected to no block, each a behavioural source of a 14 GHz sine or cosine times a window, loaded by 1 pF. Inside a window ngspice's truncation-error control (default tolerances) holds every step at 9 to 11 ps, and outside the windows nothing limits it below 50 ps. There are two windows:
+
+- The reference window opens 0.5 ns before each rising reference edge and stays open for 4 ns, which covers the pulse, the replica, the PFD and both pumps. It is a pulse source, held off during the first-edge search and moved with the reference after it.
+- The fb window is read from the fitted ring's state. It opens 0.5 ns before the stage-1 crossing that starts fb and closes 0.5 ns after fb, so it also governs the held-off search and the free run.
+
+What we met on the way:
+
+- One sine alone let 50 ps steps through near its zeros, and the pump-off injected run read beta 0.275 and a settled error of 42.8 ps. Two phases in quadrature closed those gaps.
+- An ungoverned search read the first fb edge 18 ps late. The start moved with it and the settled error came out 6 ps high. A fb window of ±1 ns about fb still left the divider line's input edge coarse, because the lossless line delays the samples it is given, and the error was 2.6 ps high. The window now opens before the crossing.
+- Tight tolerances (reltol 1e-4, trtol 1) at a 50 ps maximum step and without the governor gave no saving (101 points a ns), because the soft 800 MHz clocks on their wire capacitors then hold the step near 10 ps.
+- The trapezoidal error of the ring's state, (ωh)²/12 of its frequency, grows to about 0.4 ps a reference cycle at 50 ps. The free run corrects f_zero for it. A longer step outside the windows would leave more of it to that correction, and the windows already hold most of the points.
+
+From the same parameters, those of the last fit round of the 10 ps settling run with fb through the kit buffer (design note on the fitted divider's fb drive), the governed deck read:
+
+| Run | 10 ps deck | Governed deck |
+|---|---|---|
+| free run, drift a cycle and divider delay | 45.59 ps, 989.6 ps | 46.05 ps, 989.8 ps |
+| pump-off injected run, beta and settled error | 0.285, 39.3 ps | 0.284, 40.6 ps |
+| settling run, 60 cycles: lock_error_ps | 4.93 | 5.08 |
+| final error | −3.91 ps | −3.96 ps |
+| settle_cycle | 22 | 20 |
+| residual_drift_ps | 0.067 | 0.063 |
+
+The governed runs were made by a script outside the repository on the tool's tt header and netlist, with the presets of the tt settling run below, on the working tree of commit d323a3d. Both free runs start from the first parameters.
+
 ## Cost
 
-We compared the two decks at the 10 ps step with injection and pumps off, from the same start, by the difference between 15 ns and 35 ns runs (ngspice `rusage all`), so that netlist expansion and the start are left out. Both ran on the same machine in the same hour, which ran the whole core about three times slower than the 26 s a reference cycle of the architecture's CPU table.
+At the 10 ps step, with injection and pumps off and the start and expansion left out (difference of 15 ns and 35 ns runs, ngspice `rusage all`), the fitted deck cost 22.5 ms a time point against 42.7 ms for the whole core, and 17 to 18 s of netlist expansion against 42 to 45 s. Its 609 transistors (pulsegen 207, cp_int 147, PFD 100, cp_prop 86, drift 38, bias 27, and the drift clock's inverter) set that cost, so the time step is what is left to cut.
 
-| Deck | Expansion (s) | Time points a ns | CPU a time point (ms) | CPU a reference cycle (s) |
-|---|---|---|---|---|
-| whole core | 42 to 45 | 101 | 42.7 | 86.0 |
-| fitted settling deck | 17 to 18 | 101 | 22.5 | 45.4 |
+The 10 ps deck runs at 101 time points a ns throughout. The governed deck takes 43 in the injected and settling runs, 33 in the free run and in the held-off search. CPU a time point is about the same in both decks (21 to 23 ms on the loaded machine of these runs, 12 ms on the quieter one of the 10 ps settling run), so we compare time points. The 10 ps figures are those of that run.
 
-The fitted deck is therefore only 1.9 times cheaper a reference cycle, not the five times that the CPU table assumes. Its 609 transistors (pulsegen 207, cp_int 147, PFD 100, cp_prop 86, drift 38, bias 27, and the drift clock's inverter) cost 22 ms a time point, and the step stays at 10 ps for the pulse generator's sake, so 60 cycles take about 14 minutes in the table's units against the 4 minutes budgeted. A coarser step needs a pulse generator that holds its timing at 20 to 40 ps, or the pulse generator fitted as well.
+| Part at tt | 10 ps deck (points) | Governed deck (points) |
+|---|---|---|
+| free run, 127 ns | 12807 | 4212 |
+| pump-off injected run, 50 ns search and 145 ns | 19649 | 7886 |
+| fit rounds | 5 | 3 |
+| whole fit | 111052 | 27870 |
+| settling run, 60 cycles and the search | 128820 | 54446 |
+| settling step | 239872 | 82316 |
 
-The fit itself costs one free run (127 ns) and two to four pump-off injected runs (50 ns search and 145 ns each), about 8 to 20 minutes at the machine speed above.
+The settling step therefore takes about a third of its former CPU, about 23 of its 67 minutes at the speed of the loop bench's tt run. On the loaded machine the governed fit took 13.3 minutes and the settling run 20.0 minutes. The fewer rounds come from the joint correction of pull and neutral angle and its better first pull. The settling run still takes 60 cycles at tt, because its record first meets the settled criterion at 55 (residual drift 0.116 ps a cycle at 50). ngspice can extend a run in batch mode without a restart (`stop when`, then `delete all` and `resume`), but the judgement would then have to be made in the control script, and at tt it would save no cycles.
 
 ## Settling run at tt
 
