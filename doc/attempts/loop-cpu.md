@@ -16,8 +16,9 @@ The 10 ps deck read beta 0.285 and a settled error of 39.3 ps, a drift of 45.59 
 | reference window from 0.3 ns before the edge, 2.8 ns long | 0.275, 43.5 ps | 36.3 | no, settled error 4.2 ps high |
 | the kept deck, settling run of 60 cycles | lock_error_ps 5.08, final error −3.96 ps, settle_cycle 20, residual drift 0.063 ps a cycle | 42.6 | yes |
 | first pull for a pulse acting 0.18 ns instead of 0.25 ns, pull and neutral angle corrected together in every round | fit met in 3 rounds instead of 5: (pull, neutral, beta, settled error) 1.747, 0, 0.280, 22.7 ps; 1.674, −0.091, 0.259, 43.5 ps; 1.712, −0.084, 0.266, 41.4 ps | | yes |
+| both together, `settling_run` at tt from the first parameters | fit in 3 rounds, lock_error_ps 5.13, final error −4.08 ps, settle_cycle 21, residual drift 0.073 ps a cycle, settled at 60 cycles; 10.1 CPU minutes of fit and 15.8 of run | 43.0 (run) | yes |
 | settling run ended once settled plus 20 cycles, judged at 40 and then every 10 | the governed tt record first meets the criterion at 55 cycles, so it would still run 60 | | not built |
 
-The governed deck takes 82316 time points for the whole settling step at tt against 239872 for the 10 ps deck (fit 27870 against 111052, settling run 54446 against 128820). At equal CPU a point that is about 23 of the 67 minutes. On the loaded machine of these runs (21 to 23 ms a point) the fit took 13.3 CPU minutes and the settling run 20.0.
+The governed deck takes 82316 time points for the whole settling step at tt against 239872 for the 10 ps deck (fit 27870 against 111052, settling run 54446 against 128820). At equal CPU a point that is about 23 of the 67 minutes. The whole settling step took 26.0 CPU minutes on the loaded machine of these runs (18 to 23 ms a point) against 49.5 for the 10 ps deck's hand run on a quieter one.
 
-Runs. Every run was made by a script outside the repository on the tool's tt header and netlist and the tt presets of the design note on the fitted settling deck, at a fixed parameter set (pull 1.8187, neutral −0.0801 rad, f_zero 0.80441 GHz, divider line 757.0 ps, the last fit round of the 10 ps run) except for the fit itself, which started from the first parameters. The trial decks were working trees on top of a3b708b, the kept deck and the fit the working tree of commit d323a3d. The 10 ps figures are those of the settling run in the design note on the fitted divider's fb drive.
+Runs. Every run was made by a script outside the repository on the tool's tt header and netlist and the tt presets of the design note on the fitted settling deck, at a fixed parameter set (pull 1.8187, neutral −0.0801 rad, f_zero 0.80441 GHz, divider line 757.0 ps, the last fit round of the 10 ps run) except for the fit itself, which started from the first parameters. The trial decks were working trees on top of a3b708b, the kept deck and the fit the working tree of commit d323a3d, and the `settling_run` call that of commit 83d907e. The 10 ps figures are those of the settling run in the design note on the fitted divider's fb drive.

@@ -72,7 +72,7 @@ The 10 ps deck runs at 101 time points a ns throughout. The governed deck takes 
 | settling run, 60 cycles and the search | 128820 | 54446 |
 | settling step | 239872 | 82316 |
 
-The settling step therefore takes about a third of its former CPU, about 23 of its 67 minutes at the speed of the loop bench's tt run. On the loaded machine the governed fit took 13.3 minutes and the settling run 20.0 minutes. The fewer rounds come from the joint correction of pull and neutral angle and its better first pull. The settling run still takes 60 cycles at tt, because its record first meets the settled criterion at 55 (residual drift 0.116 ps a cycle at 50). ngspice can extend a run in batch mode without a restart (`stop when`, then `delete all` and `resume`), but the judgement would then have to be made in the control script, and at tt it would save no cycles.
+The settling step therefore takes about a third of its former CPU, about 23 of its 67 minutes at the speed of the loop bench's tt run. `settling_run` itself, called at tt by the same script with the presets below on the working tree of commit 83d907e, fitted in three rounds and settled: lock_error_ps 5.13, final error −4.08 ps, settle_cycle 21, residual drift 0.073 ps a cycle after 60 cycles. It took 10.1 CPU minutes of fit and 15.8 of run (18.0 ms a time point), against 24.4 and 25.2 for the 10 ps deck on a quieter machine. The fewer rounds come from the joint correction of pull and neutral angle and its better first pull. The settling run still takes 60 cycles at tt, because its record first meets the settled criterion at 55 (residual drift 0.116 ps a cycle at 50). ngspice can extend a run in batch mode without a restart (`stop when`, then `delete all` and `resume`), but the judgement would then have to be made in the control script, and at tt it would save no cycles.
 
 ## Settling run at tt
 
