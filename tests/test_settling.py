@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -65,6 +66,60 @@ def test_fitted_divider_drives_fb_through_the_divider_cell():
     assert not any(line.split()[1] == "fb" for line in fitted.splitlines() if line[:1].upper() == "B")
 
 
+# STEP GOVERNOR
+
+def fb_window(text, angle):
+    """The governor's fb window from its deck lines, at a state angle of the fitted ring."""
+    match = re.search(r"tanh\(([\d.]+)\*\(v\(ring_c1\)\*([-\d.]+) \+ v\(ring_s1\)\*([-\d.]+) - ([-\d.]+)\)\)\)", text)
+    gain, cosine, sine, threshold = (float(value) for value in match.groups())
+    return 0.5 * (1 + math.tanh(gain * (math.cos(angle) * cosine + math.sin(angle) * sine - threshold)))
+
+
+def test_governor_window_spans_the_divider_from_crossing_to_fb():
+    parameters = settling.first_parameters(make_fit(divider_delay=900e-12), 1.8)
+    text = settling.governor(parameters, 1.0)
+    turn = 2 * math.pi / T_REFERENCE              # state angle a second
+    crossing = math.pi / 64
+    fb = crossing + turn * (parameters["divn"]["delay"] + settling.FB_LAG)
+    for angle in (crossing - 0.3e-9 * turn, crossing, fb, fb + 0.3e-9 * turn):
+        assert fb_window(text, angle) > 0.9
+    for angle in (crossing - 0.8e-9 * turn, fb + 0.8e-9 * turn, crossing + math.pi, crossing - math.pi / 2):
+        assert fb_window(text, angle) < 0.01
+
+
+def test_governor_is_isolated_and_scales_with_the_step():
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    text = settling.governor(parameters, 1.0)
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        assert words[0][0].lower() in "vbc"
+        nodes.update(words[1:3])
+    assert nodes == {"govern_window", "govern_sin", "govern_cos", "0"}
+    omega = 2 * math.pi * settling.GOVERNOR_FREQUENCY
+    assert f"sin({omega:.6e}*time)" in text and f"cos({omega:.6e}*time)" in text
+    assert f"sin({2 * omega:.6e}*time)" in settling.governor(parameters, 0.5)
+    # the reference window is closed until the run places it
+    assert "pulse(0 1 1 " in text
+
+
+def test_governor_placed_opens_before_the_reference_edge():
+    lines = settling.governor_placed()
+    lead = settling.GOVERNOR_LEAD - settling.session.SOURCE_RISE / 2
+    assert lines[0] == f"let governor_delay = reference_delay - {lead:.6e}"
+    assert lines[-1].startswith("alter @vgovern_window[pulse] = [ 0 1 $governor_delay ")
+    assert f"{settling.GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]" in lines[-1]
+
+
+def test_fitted_deck_carries_the_governor(tmp_path):
+    netlist = tmp_path / "blocks.spice"
+    netlist.write_text(".subckt ring a\n.ends ring\n")
+    bench = settling.session.Bench(tmp_path, tmp_path / "header.spice", netlist, 1.8)
+    parameters = settling.first_parameters(make_fit(), 1.8)
+    deck = settling.fitted_bench(bench, parameters, "deck")
+    assert deck.netlist.read_text().rstrip().endswith(settling.governor(parameters, 1.0).rstrip())
+
+
 # FIT ARITHMETIC
 
 def test_vi_target_moves_vi_by_the_frequency_shortfall():
@@ -76,7 +131,7 @@ def test_first_parameters_carry_the_fit():
     parameters = settling.first_parameters(make_fit(), 1.8)
     assert parameters["vtoi"] == {"f_zero": 0.79, "kv_vi": 0.4, "kv_vp": 0.25, "vi_free": 1.10}
     assert parameters["ring"]["vr_level"] == 1.25
-    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.25) == pytest.approx(0.28)
+    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.18) == pytest.approx(0.28)
 
 
 def test_first_parameters_refuse_a_broken_fit():
@@ -113,20 +168,59 @@ def test_injection_correction_first_round_moves_the_neutral_angle():
     radians = 2 * math.pi * F_TARGET * 1e-12
     assert early["ring"]["neutral"] == pytest.approx(-50 * radians)
     assert late["ring"]["neutral"] == pytest.approx(30 * radians)
-    assert early["ring"]["pull"] == late["ring"]["pull"] == pull     # beta read far from the target
+    assert early["ring"]["pull"] == late["ring"]["pull"] == pytest.approx(pull * math.log(0.72) / math.log(0.78))
     assert parameters["ring"]["neutral"] == 0.0
 
 
-def test_injection_correction_scales_pull_near_the_target():
+def test_injection_correction_scales_pull_in_the_first_round():
     fit = make_fit()
     parameters = settling.first_parameters(fit, 1.8)
     pull = parameters["ring"]["pull"]
     weak = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.14, 75e-12)])
     strong = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.56, 65e-12)])
     assert weak["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.86))
-    assert strong["ring"]["pull"] < pull < weak["ring"]["pull"]
+    assert strong["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.44))
     with pytest.raises(CalibrationError, match="outside"):
         settling.injection_corrected(parameters, fit, [(pull, 0.0, 1.0, 70e-12)])
+
+
+def coupled_round(pull, neutral):
+    """A ring whose log(1 - beta) falls by 0.25 a unit of pull from 0.1, and whose settled error
+    falls by 15 ps a unit of pull and by a radian of the target period a radian of neutral angle."""
+    beta = 1 - math.exp(0.1 - 0.25 * pull)
+    error = 20e-12 - 15e-12 * pull - neutral / (2 * math.pi * F_TARGET)
+    return pull, neutral, beta, error
+
+
+def test_injection_correction_reaches_a_coupled_target_from_two_rounds():
+    fit = make_fit(beta=0.28, settled_error=70e-12)
+    parameters = settling.first_parameters(fit, 1.8)
+    pull = 0.1 / 0.25 - math.log(0.72) / 0.25
+    neutral = (20e-12 - 15e-12 * pull - 70e-12) * 2 * math.pi * F_TARGET
+    rounds = [coupled_round(1.2, 0.0), coupled_round(1.8, -0.05)]
+    for order in (rounds, rounds[::-1]):
+        found = settling.injection_corrected(parameters, fit, order)
+        assert found["ring"]["pull"] == pytest.approx(pull, rel=1e-9)
+        assert found["ring"]["neutral"] == pytest.approx(neutral, rel=1e-9)
+    # without the coupling the neutral angle would miss by 15 ps a unit of the pull's move
+    uncoupled = neutral + 15e-12 * (pull - 1.8) * 2 * math.pi * F_TARGET
+    assert abs(uncoupled - neutral) > 0.005
+
+
+def test_injection_correction_drops_a_pull_secant_of_the_wrong_sign():
+    fit = make_fit(beta=0.28)
+    parameters = settling.first_parameters(fit, 1.8)
+    rounds = [(1.2, 0.0, 0.25, 60e-12), (1.8, 0.0, 0.20, 60e-12)]
+    found = settling.injection_corrected(parameters, fit, rounds)
+    assert found["ring"]["pull"] == pytest.approx(1.8 * math.log(0.72) / math.log(0.80))
+
+
+def test_injection_correction_refuses_a_pull_below_zero():
+    fit = make_fit(beta=0.10)
+    parameters = settling.first_parameters(fit, 1.8)
+    rounds = [(1.0, 0.0, 0.445, 70e-12), (2.0, 0.0, 0.50, 70e-12)]     # a flat secant
+    with pytest.raises(CalibrationError, match="pull"):
+        settling.injection_corrected(parameters, fit, rounds)
 
 
 def test_injection_correction_takes_the_secant_of_two_rounds():
