@@ -120,7 +120,7 @@ CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; th
 | fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6 | 41.1 | 41.6 | hand runs of a577827 |
 | logic | 1.40 | | | CI of e70fcc2 |
 
-The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck is only about twice as cheap a reference cycle as the whole core, because its 609 transistors stay and the pulse generator needs the 10 ps step (design note on the fitted settling deck). Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
+The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). With presets of about 23 minutes and a transistor run of about 18, the loop bench still needs about 65 minutes a corner against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
 
 ![tuning](doc/tuning.png)
 
