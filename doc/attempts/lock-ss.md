@@ -24,3 +24,54 @@ The rows are now judged on the settling run (design note on the fitted settling 
 
 The tail at ss is the injected loop's slow mode, which the model bench puts at 22.1 cycles at ss with the boost of 3.9 in cp_int (doc/attempts, slow mode). Sixty cycles leave it moving by 0.135 ps a cycle. The bench now continues an unsettled run 15 cycles at a time up to 90, and the circuit repair of the boost is the fix for the mode itself.
 
+
+## Recorded runs from the ss presets
+
+Both records start from the presets of attempt 4 (band 4, calibrated code 7, vi preset 1.1082 V, replica delay 2256.6 ps) with fb 150 ps late at the first comparison. They were run by a script outside the repository that calls the bench's own functions with the sign-off tool's ss header, netlist and ngspice start-up file, on the working tree of commit a3b708b, whose circuits and benches are those of attempt 4. Cycle 0 is the first comparison.
+
+### Settling run beside the whole core
+
+The whole core ran on transistors for 64 reference cycles from the same codes and vi (`session.closed_loop` and `session.loop_figures`, 65 comparisons). It cost 72.4 CPU minutes on a loaded machine.
+
+| Cycle | Settling run, code 7 (ps) | Whole core, code 7 (ps) | Difference (ps) | Settling run, code 8 (ps) |
+|---|---|---|---|---|
+| 0 | 56.3 | 76.3 | 20.1 | 58.0 |
+| 4 | 35.3 | 50.9 | 15.6 | 28.1 |
+| 8 | −8.3 | −7.6 | 0.6 | −9.6 |
+| 12 | −16.7 | −21.5 | −4.8 | −16.0 |
+| 16 | −16.5 | −22.4 | −6.0 | −15.4 |
+| 20 | −14.7 | −20.5 | −5.8 | −13.5 |
+| 24 | −12.7 | −18.2 | −5.5 | −11.6 |
+| 28 | −10.8 | −16.0 | −5.2 | −10.0 |
+| 32 | −9.3 | −14.0 | −4.7 | −8.7 |
+| 36 | −8.1 | −12.2 | −4.1 | −7.8 |
+| 40 | −7.2 | −10.7 | −3.5 | −7.0 |
+| 44 | −6.4 | −9.4 | −3.0 | −6.2 |
+| 48 | −5.8 | −8.3 | −2.6 | −5.6 |
+| 52 | −5.2 | −7.4 | −2.2 | −5.0 |
+| 56 | −4.7 | −6.7 | −2.0 | −4.5 |
+| 59 | −4.4 | −6.2 | −1.8 | −4.2 |
+| 63 | | −5.6 | | |
+
+| Run | lock_error_ps | Residual drift (ps a cycle) | Settle cycle | Final error (ps) | Settled |
+|---|---|---|---|---|---|
+| settling run, code 7, 60 cycles (attempt 4) | 7.17 | 0.135 | 30 | −5.31 | no |
+| whole core, code 7, 65 comparisons | 9.14 | 0.171 | 38 | −6.67 | no |
+| whole core, code 7, its first 60 comparisons | 10.68 | 0.216 | 35 | −7.64 | no |
+
+The whole core also read spur −42.84 dBc and 6.176 mW over its last 16 cycles.
+
+Both runs follow the same course. The first pulses remove the start error within eight cycles, the error undershoots to its lowest value at cycle 13 to 15, and the slow mode then brings it back toward the pump's zero. The whole core undershoots about 6 ps further, and the gap closes from 6.0 ps at cycle 16 to 1.8 ps at cycle 59, so both records approach the same final error. The whole core's first error is 20 ps larger because its held-off search places the reference against the transistor divider's first edge, while the settling run places it against the fitted divider's. The fitted blocks therefore settle where the transistors do to within about 2 ps at cycle 59, and their slow tail is somewhat faster. Over the same 60 cycles the settling run reads lock_error_ps 3.5 ps lower than the whole core, so a settling-run figure at ss carries that much optimism until the tail has run out.
+
+### Settling run with the trim one code late (design review DR3)
+
+The settling run was repeated at code 8, one code above the calibrated code 7. The pulse centre moves 35.0 ps later, so the settled error of the pump-off run moves from −26.0 ps to 9.0 ps, and the vi preset was recomputed for code 8 with `presets.equilibrium_vi`, as the bench does for its trim offset, which gave 1.1091 V. The fitted deck is the one that attempt 4's fit met in its fourth round, because the fit runs at code 9 whatever the loop's code, and the same presets reproduced its free run and first round exactly. The first 60 cycles cost 39.6 CPU minutes.
+
+| Cycles | lock_error_ps | Residual drift (ps a cycle) | Settle cycle | Final error (ps) | Settled |
+|---|---|---|---|---|---|
+| 60 | 6.95 | 0.133 | 28 | −5.13 | no |
+| 74 (one continuation) | 10.37 | −0.454 | 63 | 0.89 | no |
+
+Over 60 cycles the code 8 run differs from the code 7 run by at most 8.1 ps while the start error is removed and by at most 1.3 ps from cycle 8 on, and it ends at −4.2 ps against −4.4 ps. The integral path pulls the error to the pump's zero whichever code is set, and one code moves the figures by less than the slow tail does. No transistor run was made at code 8, so this record has no spur figure.
+
+The continuation restarts from the last vi and vp, placed at the last error, and its first comparison read 10.4 ps after −4.2 ps. The restart loses the pumps' internal state and the ring's amplitude, and the 14.6 ps step at the join then decays over about eight cycles. The 74-cycle figures are therefore those of the join, not of the loop.
