@@ -29,7 +29,7 @@ Findings of the first review
      - blocks spur
      - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
      - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
-     - Pulse bench trim steps 21.1 to 23.0 ps at tt, 34.0 to 36.6 at ss and 13.0 to 14.4 at ff (rows trim_step and trim_monotonic, CI run of commit f26f47e). The loop bench starts from the code that its calibration walk reaches. The recorded ss run with the trim one code late (`LOOP_TRIM_OFFSET=1 make loop CORNER=ss`, a development run on the working tree before commit da57275) read lock_error_ps 16.8 and spur −59.5 dBc, with beta 0.161. On the two-run form, the ss settling run at code 8, one code above the calibrated code 7, with its vi preset recomputed for code 8, read lock_error_ps 6.95 after 60 cycles against 7.17 at code 7, final error −5.13 ps against −5.31 ps, unsettled at 0.133 ps a cycle. Its continuation to 74 cycles is dominated by the 14.6 ps step at the join. No transistor run was made at code 8, so the record has no spur figure (doc/attempts, lock at ss).
+     - Pulse bench trim steps 21.1 to 23.0 ps at tt, 34.0 to 36.6 at ss and 13.0 to 14.4 at ff (rows trim_step and trim_monotonic, CI run of commit f26f47e). The loop bench starts from the code that its calibration walk reaches. The recorded ss run with the trim one code late (`LOOP_TRIM_OFFSET=1 make loop CORNER=ss`, a development run on the working tree before commit da57275) read lock_error_ps 16.8 and spur −59.5 dBc, with beta 0.161. On the two-run form, the ss settling run at code 8, one code above the calibrated code 7, with its vi preset recomputed for code 8, read lock_error_ps 6.95 after 60 cycles against 7.17 at code 7, final error −5.13 ps against −5.31 ps, unsettled at 0.133 ps a cycle. Its continuations to 90 cycles are dominated by a step of 14 to 15 ps at each join (12.12 ps after 90 cycles). No transistor run was made at code 8, so the record has no spur figure (doc/attempts, lock at ss).
    * - DR4
      - blocks injected mode
      - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.

@@ -61,17 +61,19 @@ The whole core ran on transistors for 64 reference cycles from the same codes an
 
 The whole core also read spur −42.84 dBc and 6.176 mW over its last 16 cycles.
 
-Both runs follow the same course. The first pulses remove the start error within eight cycles, the error undershoots to its lowest value at cycle 13 to 15, and the slow mode then brings it back toward the pump's zero. The whole core undershoots about 6 ps further, and the gap closes from 6.0 ps at cycle 16 to 1.8 ps at cycle 59, so both records approach the same final error. The whole core's first error is 20 ps larger because its held-off search places the reference against the transistor divider's first edge, while the settling run places it against the fitted divider's. The fitted blocks therefore settle where the transistors do to within about 2 ps at cycle 59, and their slow tail is somewhat faster. Over the same 60 cycles the settling run reads lock_error_ps 3.5 ps lower than the whole core, so a settling-run figure at ss carries that much optimism until the tail has run out.
+Both runs follow the same course. The first pulses remove the start error within eight cycles, the error undershoots to its lowest value at cycle 13 to 15, and the slow mode then brings it back toward the pump's zero. The whole core undershoots about 6 ps further, and the gap closes from 6.0 ps at cycle 16 to 1.8 ps at cycle 59, so both records approach the same final error. The fitted blocks therefore settle where the transistors do to within about 2 ps at cycle 59, with an undershoot about 6 ps smaller. Over the same 60 cycles the settling run reads lock_error_ps 3.5 ps lower than the whole core, so a settling-run figure at ss carries that much optimism until the tail has run out. The two runs read their first errors 20 ps apart, although the same held-off search places both 150 ps late, and that difference was not looked into.
 
 ### Settling run with the trim one code late (design review DR3)
 
-The settling run was repeated at code 8, one code above the calibrated code 7. The pulse centre moves 35.0 ps later, so the settled error of the pump-off run moves from −26.0 ps to 9.0 ps, and the vi preset was recomputed for code 8 with `presets.equilibrium_vi`, as the bench does for its trim offset, which gave 1.1091 V. The fitted deck is the one that attempt 4's fit met in its fourth round, because the fit runs at code 9 whatever the loop's code, and the same presets reproduced its free run and first round exactly. The first 60 cycles cost 39.6 CPU minutes.
+The settling run was repeated at code 8, one code above the calibrated code 7. The pulse centre moves 35.0 ps later, so the settled error of the pump-off run moves from −26.0 ps to 9.0 ps, and the vi preset was recomputed for code 8 with `presets.equilibrium_vi`, as the bench does for its trim offset, which gave 1.1091 V. The fitted deck is the one that attempt 4's fit met in its fourth round, because the fit runs at code 9 whatever the loop's code, and the same presets reproduced its free run and first round exactly. The run went on as the bench does, 15 cycles at a time up to 90, and cost 59.6 CPU minutes, 39.6 of them for the first 60 cycles.
 
 | Cycles | lock_error_ps | Residual drift (ps a cycle) | Settle cycle | Final error (ps) | Settled |
 |---|---|---|---|---|---|
 | 60 | 6.95 | 0.133 | 28 | −5.13 | no |
 | 74 (one continuation) | 10.37 | −0.454 | 63 | 0.89 | no |
+| 88 (two continuations) | 11.61 | −0.521 | 77 | 1.90 | no |
+| 90 (three continuations) | 12.12 | −0.341 | none | 3.72 | no |
 
 Over 60 cycles the code 8 run differs from the code 7 run by at most 8.1 ps while the start error is removed and by at most 1.3 ps from cycle 8 on, and it ends at −4.2 ps against −4.4 ps. The integral path pulls the error to the pump's zero whichever code is set, and one code moves the figures by less than the slow tail does. No transistor run was made at code 8, so this record has no spur figure.
 
-The continuation restarts from the last vi and vp, placed at the last error, and its first comparison read 10.4 ps after −4.2 ps. The restart loses the pumps' internal state and the ring's amplitude, and the 14.6 ps step at the join then decays over about eight cycles. The 74-cycle figures are therefore those of the join, not of the loop.
+Each continuation restarts from the last vi and vp, placed at the last error, and its first comparison jumped by 14 to 15 ps (−4.2 ps to 10.4 ps at cycle 60, −2.6 ps to 11.6 ps at cycle 74, −2.0 ps to 12.1 ps at cycle 88). The restart loses the pumps' internal state and the ring's amplitude, and each step then decays over about eight cycles to an error 0.6 to 1.6 ps above the one before the join. The figures after 60 cycles are therefore those of the joins, not of the loop, and the bench's continued settling run can't show settling at ss until a continuation starts from the state it left.
