@@ -124,6 +124,21 @@ def reference_pulse(vdd, delay, period):
             f"{period / 2 - SOURCE_RISE:.6e} {period:.6e} ]")
 
 
+# CPU of each step of the bench, by the sessions it ran
+STEP_SECONDS = {}
+
+
+def timed_session(bench, step, name, body, steps, **settings):
+    before = cpu_seconds()
+    waves = bench.session(name, body, steps, **settings)
+    STEP_SECONDS[step] = STEP_SECONDS.get(step, 0.0) + cpu_seconds() - before
+    return waves
+
+
+def step_note():
+    return "note: CPU minutes by step: " + ", ".join(f"{step} {seconds / 60:.2f}" for step, seconds in STEP_SECONDS.items())
+
+
 # TRIM
 
 def trim_schedule(vdd, codes):
@@ -147,7 +162,7 @@ def trim_centres(bench, codes=tuple(range(session.TRIM_CODES))):
     sources, delay, stop = trim_schedule(bench.vdd, list(codes))
     step = Step("trim", stop, ["v(ref_source)", "v(inj)"], {},
                 [f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, TRIM_PERIOD)}"])
-    wave = bench.session("trim", TRIM + sources, [step], tmax=2 * session.TMAX,
+    wave = timed_session(bench, "trim", "trim", TRIM + sources, [step], tmax=2 * session.TMAX,
                          options=session.EDGE_OPTIONS)["trim"]
     return trim_timing(wave, bench.vdd, len(codes))
 
@@ -187,7 +202,7 @@ def band_frequencies(bench):
     offsets = [0.0] * 8 + [-WINDOW, WINDOW]
     steps = [Step(f"bands{index}", BAND_STOP, ["v(clk0)", "v(vmid)"], codes_for, [f"alter vvi_offset dc = {offset:.6f}"])
              for index, (codes_for, offset) in enumerate(zip(codes, offsets))]
-    waves = bench.session("bands", session.OSCILLATOR, steps, ic=session.ring_start("", bench.vdd))
+    waves = timed_session(bench, "bands", "bands", session.OSCILLATOR, steps, ic=session.ring_start("", bench.vdd))
     found = []
     for step in steps:
         rising = edges(waves[step.stem], "v(clk0)", bench.vdd)
@@ -218,7 +233,7 @@ def ring_supplies(bench, name, points):
     """Mean of the ring's virtual supply vr at each band and vi offset."""
     steps = [Step(f"supply{index}", SUPPLY_STOP, ["v(vr)"], {"band": band}, [f"alter vvi_offset dc = {offset:.6f}"])
              for index, (band, offset) in enumerate(points)]
-    waves = bench.session(name, SUPPLY, steps, ic=session.ring_start("", bench.vdd))
+    waves = timed_session(bench, "supplies", name, SUPPLY, steps, ic=session.ring_start("", bench.vdd))
     return [pulse.mean_level(waves[step.stem]["time"], waves[step.stem]["v(vr)"], SUPPLY_SETTLE) for step in steps]
 
 
@@ -245,7 +260,7 @@ def free_delays(bench, name, points):
                                f"alter @vref[pulse] = {reference_pulse(bench.vdd, FREE_DELAY, TRIM_PERIOD)}"]))
         ic = "\n".join([session.ring_start("", bench.vdd), divider_preset(bench.vdd),
                         f".ic v(xpulsegen.vrr)={level:.4f}"])
-        waves = bench.session(f"{name}{len(found)}", RING, steps, ic=ic, tmax=RING_TMAX)
+        waves = timed_session(bench, "free", f"{name}{len(found)}", RING, steps, ic=ic, tmax=RING_TMAX)
         for index, step in zip(group, steps):
             found[points[index]] = path_delays(waves[step.stem], bench.vdd)
     return found
@@ -360,12 +375,14 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", swe
     sweep_period = delays[(sweep_band, sweep_offset)][2]
 
     step = sweep_step(bench, sweep_band, sweep_offset, sweep_period, sweep_pulses)
-    wave = bench.session(f"{name}_sweep", RING, [step], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["sweep"]
+    wave = timed_session(bench, "sweep", f"{name}_sweep", RING, [step], ic=session.ring_start("", bench.vdd),
+                         tmax=RING_TMAX)["sweep"]
     positions, phase_steps, period, clean, slips, counts = sweep_figures(wave, bench.vdd)
     guess = pulse.rising_zero(positions, phase_steps)
 
     fine, start = fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centres[list(codes).index(8)])
-    wave = bench.session(f"{name}_fine", WALK, [fine], ic=session.ring_start("", bench.vdd), tmax=RING_TMAX)["fine"]
+    wave = timed_session(bench, "walk", f"{name}_fine", WALK, [fine], ic=session.ring_start("", bench.vdd),
+                         tmax=RING_TMAX)["fine"]
     fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
     neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
                                         np.concatenate([phase_steps, fine_steps]), period)
@@ -404,50 +421,53 @@ def alignment_note(row):
 PUMP_CYCLES = 2                # the integral pump's charge is the same each cycle
 SENSE_CYCLES = 16              # the sensor reads over calibration's own 16 cycles
 SENSE_STEPS = (2e-12, 6e-12, 10e-12, 20e-12, 40e-12, 80e-12)
+RESET_RELEASE = 24e-9
+# The comparator decides on the reference's falling edge at 15 ns in each cycle, the first after
+# the reset's release at 35 ns, and its latch then holds the reading. A sense run ends 2 ns after
+# the 16th decision instead of running on to the next reference edge.
+SENSE_STOP = 15e-9 + SENSE_CYCLES * session.T_REFERENCE + 2e-9
 
 
-def sensor_runs(bench, name, skews, vmid, hold, cycles):
-    window = 24e-9 + cycles * session.T_REFERENCE + 8e-9    # reset released at 24 ns
+def sensor_runs(bench, name, skews, vmid, hold, stop):
     steps = []
     for index, skew in enumerate(skews):
         edge = f"[ 0 {bench.vdd} {5e-9 + skew:.6e} 100p 100p 9.9n 20n ]"
-        steps.append(Step(f"{name}{index}", window, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
+        steps.append(Step(f"{name}{index}", stop, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
                           {"inj_en": 1, "cp_en": 1, "cpi_hold": hold}, [f"alter @vfb_edge[pulse] = {edge}"]))
     # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
-    waves = bench.session(name, session.SENSOR, steps, ic=f".ic v(vi)={vmid:.6f}", tmax=4 * session.TMAX,
-                          options=session.EDGE_OPTIONS)
+    waves = timed_session(bench, "sense" if hold else "pump", name, session.SENSOR, steps,
+                          ic=f".ic v(vi)={vmid:.6f}", tmax=4 * session.TMAX, options=session.EDGE_OPTIONS)
     return [waves[step.stem] for step in steps]
+
+
+def drift_reading(wave, vdd):
+    level = wave["v(drift)"][-1]
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise CalibrationError(f"the drift output ends at {level:.3f} V, between the rails")
+    return bool(level > vdd / 2)
 
 
 def sensor_zeros(bench, vmid):
     """fb lateness at which the drift comparator's reading flips after 16 cycles, and at which the
     integral pump's net charge is zero.
 
-    The readings are taken at 2 ps either side of the pump's zero first and then one skew at a time
-    outwards, on the side that has not yet flipped, so that the flip comes from two or three runs
-    instead of the four or eight of a fixed set of skews."""
+    The readings are taken one skew at a time, first 2 ps late of the pump's zero and then outwards
+    on the side that has not yet flipped. The sensor's zero lay 4 ps late of the pump's at tt and ss,
+    so this finds it in two runs where a first pair at 2 ps either side needed three."""
     skews = np.array([-40e-12, 40e-12])
-    waves = sensor_runs(bench, "pump", skews, vmid, 0, PUMP_CYCLES)
+    stop = RESET_RELEASE + PUMP_CYCLES * session.T_REFERENCE + 8e-9
+    waves = sensor_runs(bench, "pump", skews, vmid, 0, stop)
     moves = [wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves]
     pump = session.pump_zero(skews, moves)
 
     readings = {}
-    batch = [-SENSE_STEPS[0], SENSE_STEPS[0]]
-    for attempt in range(len(SENSE_STEPS) + 1):
-        tried = pump + np.array(batch)
-        found = sensor_runs(bench, f"sense{attempt}", tried, vmid, 1, SENSE_CYCLES)
-        readings.update(zip(batch, (wave["v(drift)"][-1] > bench.vdd / 2 for wave in found)))
-        offsets = sorted(readings)
-        flip = session.sensor_flip(pump + np.array(offsets), [readings[offset] for offset in offsets])
+    for attempt in range(2 * len(SENSE_STEPS)):
+        offset, flip = pulse.sensor_search(readings, SENSE_STEPS)
         if flip is not None:
-            return flip, pump
-        late = readings[offsets[0]]         # every reading 1 means the flip lies earlier
-        farther = [step for step in SENSE_STEPS if step > max(abs(offset) for offset in offsets)]
-        if not farther:
-            break
-        batch = [-farther[0] if late else farther[0]]
-    shown = " ".join(f"{int(readings[offset])}@{offset * 1e12:+.0f}" for offset in sorted(readings))
-    raise CalibrationError(f"drift readings {shown} ps about the pump's zero do not flip")
+            return pump + flip, pump
+        wave, = sensor_runs(bench, f"sense{attempt}", [pump + offset], vmid, 1, SENSE_STOP)
+        readings[offset] = drift_reading(wave, bench.vdd)
+    raise CalibrationError("the sensor search did not end")
 
 
 def main():
@@ -509,6 +529,7 @@ def main():
     stages = list(marks)
     for before, after in zip(stages, stages[1:]):
         print(f"cpu_{after}_minutes = {(marks[after] - marks[before]) / 60:.2f}")
+    print(step_note())
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
@@ -516,6 +537,7 @@ if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, WaveformError, MeasurementError, CalibrationError) as error:
+        print(step_note())
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         print(f"pulse: {error}", file=sys.stderr)
         sys.exit(1)

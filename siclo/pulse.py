@@ -304,3 +304,40 @@ def divider_slips(feedback_edges, ring_edges, ratio):
 
 def rising_differential(time, positive, negative):
     return crossings(time, np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float), 0.0, "rise")
+
+
+# SENSOR
+
+def sensor_search(readings, steps):
+    """Next skew offset to read, or the flip once found, from the drift readings so far.
+
+    Skews lie on a grid of offsets about the pump's zero, steps either side. The first reading is
+    at the first late step, and each next one is a grid point farther out on the side that has not
+    yet flipped. The flip is the midpoint of the two neighbouring grid points that read 0 and 1.
+    readings maps each tried offset to its reading. Returns (offset, None) or (None, flip)."""
+    steps = _samples(steps, "sensor steps", 1)
+    if np.any(steps <= 0):
+        raise MeasurementError("sensor steps must be positive")
+    _increasing(steps, "sensor steps")
+    grid = np.concatenate([-steps[::-1], steps])
+    if not readings:
+        return float(steps[0]), None
+
+    tried = sorted(readings)
+    places = []
+    for offset in tried:
+        match = np.flatnonzero(np.abs(grid - offset) < 1e-15)
+        places.append(int(match[0]) if match.size else -1)
+    if -1 in places or np.any(np.diff(places) != 1):
+        raise MeasurementError("the sensor's skews are not neighbouring points of its grid")
+    levels = [bool(readings[offset]) for offset in tried]
+    if np.any(np.diff(np.array(levels, dtype=int)) < 0):
+        raise MeasurementError("the drift readings fall as fb grows later")
+    if not levels[0] and levels[-1]:
+        first = levels.index(True)
+        return None, float(0.5 * (tried[first - 1] + tried[first]))
+    farther = places[-1] + 1 if not levels[-1] else places[0] - 1
+    if not 0 <= farther < grid.size:
+        shown = " ".join(f"{int(level)}@{offset * 1e12:+.0f}" for offset, level in zip(tried, levels))
+        raise MeasurementError(f"drift readings {shown} ps about the pump's zero do not flip")
+    return float(grid[farther]), None

@@ -393,3 +393,60 @@ def test_settled_delay_refuses_a_moving_or_short_record():
         pulse.settled_delay(np.array([1798.4, 1798.6]) * PS, 1 * PS)
     with pytest.raises(MeasurementError):
         pulse.settled_delay(np.array([1844.0, np.nan, 1798.6]) * PS, 1 * PS)
+
+
+# SENSOR
+
+STEPS = (2 * PS, 6 * PS, 10 * PS, 20 * PS, 40 * PS, 80 * PS)
+
+
+def walk_sensor(flip, steps=STEPS):
+    readings = {}
+    while True:
+        offset, found = pulse.sensor_search(readings, steps)
+        if found is not None:
+            return found, sorted(readings)
+        readings[offset] = offset > flip
+
+
+@pytest.mark.parametrize("flip, expected, tried", [
+    (4 * PS, 4 * PS, [2, 6]),
+    (0.5 * PS, 0.0, [-2, 2]),
+    (-4 * PS, -4 * PS, [-6, -2, 2]),
+    (15 * PS, 15 * PS, [2, 6, 10, 20]),
+    (-70 * PS, -60 * PS, [-80, -40, -20, -10, -6, -2, 2]),
+])
+def test_sensor_search_known_answers(flip, expected, tried):
+    found, offsets = walk_sensor(flip)
+    assert found == pytest.approx(expected, abs=1e-18)
+    assert np.allclose(np.array(offsets) / PS, tried)
+
+
+@pytest.mark.parametrize("flip", np.array([-30, -8, -3, -1, 1, 3, 5, 8, 12, 50]) * PS)
+def test_sensor_search_finds_the_flip_a_pair_about_the_zero_finds(flip):
+    grid = sorted([-step for step in STEPS] + list(STEPS))
+    readings = [offset > flip for offset in grid]
+    first = readings.index(True)
+    assert walk_sensor(flip)[0] == pytest.approx(0.5 * (grid[first - 1] + grid[first]), abs=1e-18)
+
+
+def test_sensor_search_fails_without_a_flip_in_the_grid():
+    with pytest.raises(MeasurementError):
+        walk_sensor(200 * PS)
+    with pytest.raises(MeasurementError):
+        walk_sensor(-200 * PS)
+
+
+def test_sensor_search_garbled_input():
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({3 * PS: False}, STEPS)
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({2 * PS: False, 10 * PS: True}, STEPS)
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({-2 * PS: True, 2 * PS: False}, STEPS)
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({}, (6 * PS, 2 * PS))
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({}, (-2 * PS, 6 * PS))
+    with pytest.raises(MeasurementError):
+        pulse.sensor_search({}, (2 * PS, float("nan")))

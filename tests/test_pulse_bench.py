@@ -95,3 +95,21 @@ def test_path_delays_refuse_an_unsettled_replica_or_a_missing_edge():
         bench.path_delays(free_run([1844 * PS, 1797.1 * PS, 1798.4 * PS, 5 * NS], [7.45 * NS]), VDD)
     with pytest.raises(MeasurementError):
         bench.path_delays(free_run([1844 * PS, 1797.1 * PS, 1798.4 * PS, 1798.6 * PS], []), VDD)
+
+
+# SENSOR
+
+def test_sense_run_ends_after_the_sixteenth_decision_and_before_the_next_edge():
+    decisions = 15 * NS + 20 * NS * np.arange(40)
+    after_reset = decisions[decisions > bench.RESET_RELEASE]
+    last = after_reset[bench.SENSE_CYCLES - 1]
+    assert last == pytest.approx(335 * NS)
+    assert last + 1 * NS < bench.SENSE_STOP < 345 * NS
+
+
+def test_drift_reading_at_both_rails_and_between():
+    time = np.linspace(0, 10 * NS, 11)
+    assert bench.drift_reading({"time": time, "v(drift)": np.full(11, VDD)}, VDD) is True
+    assert bench.drift_reading({"time": time, "v(drift)": np.zeros(11)}, VDD) is False
+    with pytest.raises(bench.CalibrationError):
+        bench.drift_reading({"time": time, "v(drift)": np.full(11, 0.9)}, VDD)
