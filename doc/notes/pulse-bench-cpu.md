@@ -69,7 +69,69 @@ An intermediate run with three reference edges (commit 6117e9a, `--out build/fin
 
 The ss and ff columns of the CI run hold the figures that the README lists. The divider slips there are from the count of the next commit on that run's sweeps. At tt the trim margin and aligning code move by 1.2 ps and 0.04 codes. This is because the replica now reads 0.8 to 1.3 ps longer and nearer its settled value, while the divider delays agree within 0.2 ps. The sweep's pulses moved by at most 1.4 ps, because the sweep's spacing now comes from the period between 8 ns and 29.5 ns of the shorter free run (1242.742 ps against 1242.733 ps). The walk's pulses agree within 0.1 ps.
 
-## What is left
+## Second round
+
+We first timed every step of the bench, which now prints a note of its CPU by step (trim, bands, supplies, free, sweep, walk, pump, sense). Two changes came out of it, both in the sensor stage, and every figure at tt and ss reads as before.
+
+- **Sensor readings.** The drift readings were taken at 2 ps either side of the pump's zero first and then one skew at a time outwards. They are now taken one at a time from the start, 2 ps late first, then one grid point farther out on the side that has not yet flipped, until two neighbouring grid points read 0 and 1. The sensor's zero lay 4 ps late of the pump's at tt and ss, so the early reading at 2 ps was never needed, and the flip now comes from two runs instead of three. Where the flip lies between the first two points (ff in the earlier runs) both searches take two runs. Readings that fall as fb grows later, or skews off the grid, stop the bench.
+- **Sense window.** The comparator decides on the reference's falling edge and its latch then holds the reading. The runs went on for 17 ns past the 16th decision after the reset, to 352 ns, and now end 2 ns after it, at 337 ns. In the earlier tt run the drift output did not move after 16.3 ns in any of its three runs. The bench now stops when the drift output ends between 10 % and 90 % of the supply.
+
+The sense runs went from 26661 to 17114 time points at tt, and the bench from 88458 to 78911.
+
+### CPU by step at tt
+
+The machine was shared with other jobs, at a load of about 2 to 5 on 8 cores for the first run and 7 to 8 for the second, so the unchanged steps took 1.58 times as long in the second. The first run printed only its three stages, and its split is wall time from the session files. The last column scales the second run by 1.58, and the sense step, which ran last at the highest load, by the ratio of its time points instead.
+
+| Step | Before (min) | After (min) | After, at the first run's load (min) |
+|---|---|---|---|
+| trim, 16 codes | 1.25 | 2.12 | 1.34 |
+| bands, 10 runs | 0.85 | 1.21 | 0.76 |
+| supplies | 0.07 | 0.09 | 0.06 |
+| free runs, 5 runs in 3 sessions | 2.78 | 4.50 | 2.84 |
+| sweep, 17 pulses | 2.38 | 3.75 | 2.37 |
+| walk, 12 pulses | 1.12 | 1.81 | 1.14 |
+| pump zero, 2 runs | 0.45 | 0.62 | 0.39 |
+| sense zero | 2.70 (3 runs of 352 ns, 2 sessions) | 3.38 (2 runs of 337 ns, 2 sessions) | 1.73 |
+| cpu_minutes | 11.63 | 17.48 | about 10.6 |
+
+At ss the bench took 22.09 minutes at a load of about 8 (trim 1.99, bands 1.33, supplies 0.21, free 7.27, sweep 4.89, walk 1.99, pump 0.76, sense 3.63), with two sense runs where the search from a pair would have made three.
+
+Runs:
+- Before: `signoff sim signoff/siclo.toml pulse --corner tt --out build/base-tt`, commit a3b708b.
+- After: `signoff sim signoff/siclo.toml pulse --corner tt --out build/sense-tt`, working tree committed unchanged as fe0536e, and `--corner ss --out build/sense-ss` at fe0536e.
+
+### Figures
+
+| Figure | tt before | tt after | ss, cd7d8a1 | ss after |
+|---|---|---|---|---|
+| trim_step_max_ps | 22.96 | 22.96 | 36.63 | 36.63 |
+| trim_step_min_ps | 21.08 | 21.08 | 34 | 34.00 |
+| trim_margin_ps | 147.8 | 147.8 | 193.9 | 193.9 |
+| aligning_code | 7.26 | 7.26 | 9.34 | 9.34 |
+| aligning_code_distance | 0.74 | 0.74 | 1.34 | 1.34 |
+| beta | 0.196 | 0.196 | 0.183 | 0.183 |
+| neutral_offset_ps | −18.3 | −18.3 | −8.5 | −8.5 |
+| pulse_width_ps | 267.5 | 267.5 | 274 | 274.0 |
+| pulse_width_spread_ps | 5.5 | 5.5 | | 6.3 |
+| divider_slips | 0 | 0 | 0 | 0 |
+| sweep_gap_pct | 13.6 | 13.6 | 10.5 | 10.5 |
+| pump_zero_ps | −2.5 | −2.5 | −2.3 | −2.3 |
+| sensor_zero_ps | 1.5 | 1.5 | 1.7 | 1.7 |
+
+Every note line of the tt runs (band frequencies, the sweep and walk pulses, and each ratio's replica, divider, code and margin) is the same in both. The bench code has not changed between cd7d8a1 and a3b708b, so the ss column of the first round stands for main.
+
+### Where the rest goes
+
+Short probes of the tt decks on this machine put the cost of 5 ns of ring at 7.6 s for the ring deck, 3.8 s for the walk deck (no divn) and 4.3 s for the supply deck with divn (no pulsegen). Each ngspice session of the ring deck spends about 5 s reading the circuit, and each transient about 1.5 s on its operating point. The starts are therefore under a minute of the bench, and the free sessions can't be merged, because each holds its own initial condition on vrr.
+
+- Splitting a free run into a walk-deck run for the replica and period and a divider run costs 1.06 times the present run for the same length. It only saves if the divider run stops at the first fb edge, and the divider delay then moves by up to 0.35 ps (918.8 against the 919.0 ps median at the ratio-16 low end), which shows in the aligning code and margin.
+- The free runs and the sweep are limited by the 10 ps step over their whole length, and every nanosecond of them feeds a figure (the replica's fourth edge, the second fb edge at 28.1 ns for ratio 12, the period from 8 ns to the end).
+- All but one of the walk's pulses lie within T/32 of the neutral point, so a shorter walk changes beta.
+- Two pump runs and two sense runs are the least that bracket the two zeros.
+
+The bench therefore stays at about 10.6 minutes at tt on a lightly loaded machine. The share of 6 minutes can't be met without measuring less, for example the divider from one fb edge or fewer sweep pulses.
+
+## What was left after the first round
 
 The bench is still about three times its share. What remains is the cost of the measurement itself:
 
