@@ -71,7 +71,7 @@ The ss and ff columns of the CI run hold the figures that the README lists. The 
 
 ## Second round
 
-We first timed every step of the bench, which now prints a note of its CPU by step (trim, bands, supplies, free, sweep, walk, pump, sense). Two changes came out of it, both in the sensor stage, and every figure at tt and ss reads as before.
+We first timed every step of the bench, which now prints a note of its CPU by step (trim, bands, supplies, free, sweep, walk, pump, sense). Two changes came out of it, both in the sensor stage, and every figure at tt, ss and ff reads as before.
 
 - **Sensor readings.** The drift readings were taken at 2 ps either side of the pump's zero first and then one skew at a time outwards. They are now taken one at a time from the start, 2 ps late first, then one grid point farther out on the side that has not yet flipped, until two neighbouring grid points read 0 and 1. The sensor's zero lay 4 ps late of the pump's at tt and ss, so the early reading at 2 ps was never needed, and the flip now comes from two runs instead of three. Where the flip lies between the first two points (ff in the earlier runs) both searches take two runs. Readings that fall as fb grows later, or skews off the grid, stop the bench.
 - **Sense window.** The comparator decides on the reference's falling edge and its latch then holds the reading. The runs went on for 17 ns past the 16th decision after the reset, to 352 ns, and now end 2 ns after it, at 337 ns. In the earlier tt run the drift output did not move after 16.3 ns in any of its three runs. The bench now stops when the drift output ends between 10 % and 90 % of the supply.
@@ -96,29 +96,31 @@ The machine was shared with other jobs, at a load of about 2 to 5 on 8 cores for
 
 At ss the bench took 22.09 minutes at a load of about 8 (trim 1.99, bands 1.33, supplies 0.21, free 7.27, sweep 4.89, walk 1.99, pump 0.76, sense 3.63), with two sense runs where the search from a pair would have made three.
 
+At ff it took 12.53 minutes (trim 1.37, bands 1.33, supplies 0.11, free 3.74, sweep 2.61, walk 1.27, pump 0.43, sense 1.65). The flip lay between 2 ps early and 2 ps late of the pump's zero, so both searches take two runs there, and the sense runs are 15 ns shorter.
+
 Runs:
 - Before: `signoff sim signoff/siclo.toml pulse --corner tt --out build/base-tt`, commit a3b708b.
-- After: `signoff sim signoff/siclo.toml pulse --corner tt --out build/sense-tt`, working tree committed unchanged as fe0536e, and `--corner ss --out build/sense-ss` at fe0536e.
+- After: `signoff sim signoff/siclo.toml pulse --corner tt --out build/sense-tt`, working tree committed unchanged as fe0536e, and `--corner ss --out build/sense-ss` and `--corner ff --out build/sense-ff` at fe0536e.
 
 ### Figures
 
-| Figure | tt before | tt after | ss, cd7d8a1 | ss after |
-|---|---|---|---|---|
-| trim_step_max_ps | 22.96 | 22.96 | 36.63 | 36.63 |
-| trim_step_min_ps | 21.08 | 21.08 | 34 | 34.00 |
-| trim_margin_ps | 147.8 | 147.8 | 193.9 | 193.9 |
-| aligning_code | 7.26 | 7.26 | 9.34 | 9.34 |
-| aligning_code_distance | 0.74 | 0.74 | 1.34 | 1.34 |
-| beta | 0.196 | 0.196 | 0.183 | 0.183 |
-| neutral_offset_ps | −18.3 | −18.3 | −8.5 | −8.5 |
-| pulse_width_ps | 267.5 | 267.5 | 274 | 274.0 |
-| pulse_width_spread_ps | 5.5 | 5.5 | | 6.3 |
-| divider_slips | 0 | 0 | 0 | 0 |
-| sweep_gap_pct | 13.6 | 13.6 | 10.5 | 10.5 |
-| pump_zero_ps | −2.5 | −2.5 | −2.3 | −2.3 |
-| sensor_zero_ps | 1.5 | 1.5 | 1.7 | 1.7 |
+| Figure | tt before | tt after | ss, cd7d8a1 | ss after | ff, cd7d8a1 | ff after |
+|---|---|---|---|---|---|---|
+| trim_step_max_ps | 22.96 | 22.96 | 36.63 | 36.63 | 14.36 | 14.36 |
+| trim_step_min_ps | 21.08 | 21.08 | 34 | 34.00 | 13.01 | 13.01 |
+| trim_margin_ps | 147.8 | 147.8 | 193.9 | 193.9 | 82.6 | 82.6 |
+| aligning_code | 7.26 | 7.26 | 9.34 | 9.34 | 5.86 | 5.86 |
+| aligning_code_distance | 0.74 | 0.74 | 1.34 | 1.34 | 2.14 | 2.14 |
+| beta | 0.196 | 0.196 | 0.183 | 0.183 | 0.291 | 0.291 |
+| neutral_offset_ps | −18.3 | −18.3 | −8.5 | −8.5 | −20.5 | −20.5 |
+| pulse_width_ps | 267.5 | 267.5 | 274 | 274.0 | 237.4 | 237.4 |
+| pulse_width_spread_ps | 5.5 | 5.5 | | 6.3 |  | 5.3 |
+| divider_slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| sweep_gap_pct | 13.6 | 13.6 | 10.5 | 10.5 | 16.8 | 16.8 |
+| pump_zero_ps | −2.5 | −2.5 | −2.3 | −2.3 | −2.7 | −2.7 |
+| sensor_zero_ps | 1.5 | 1.5 | 1.7 | 1.7 | −2.7 | −2.7 |
 
-Every note line of the tt runs (band frequencies, the sweep and walk pulses, and each ratio's replica, divider, code and margin) is the same in both. The bench code has not changed between cd7d8a1 and a3b708b, so the ss column of the first round stands for main.
+Every note line of the tt runs (band frequencies, the sweep and walk pulses, and each ratio's replica, divider, code and margin) is the same in both. The bench code has not changed between cd7d8a1 and a3b708b, so the ss and ff columns of the first round stand for main.
 
 ### Where the rest goes
 
