@@ -114,10 +114,10 @@ CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; th
 | ring | 5.34 | 4.94 | 4.47 | CI of e70fcc2 |
 | pump | 2.87 | 2.90 | 3.13 | CI of e70fcc2 |
 | quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 | CI of e70fcc2 |
-| pulse | 16.74 | 17.06 | 14.96 | `signoff sim`, commit cd7d8a1 (24.1 to 25.0 in the CI of e70fcc2) |
-| model | 10.33 | 13.10 | 14.38 | `signoff sim`, commit ca9c471 at tt and f7305f3 at ss and ff, before the pulse bench's cut reached its alignment (17.4 to 21.8 in the CI of e70fcc2) |
+| pulse | 17.48, about 10.6 at the load of the run before it (11.63) | 22.09 | 12.53 | `signoff sim`, commit fe0536e, on a machine running seven other simulations; CPU by step in the design note on the pulse bench's CPU |
+| model | 8.24 | 13.75 | 14.38 | `signoff sim`, commit a3b708b at tt on a quiet machine and at ss on a loaded one, f7305f3 at ff; CPU by step in the design note on the model bench's CPU |
 | loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3 | 108.7: 24.1, 61.1 and 17.4 | 112.6: 24.1, 54.1 and 26.7 | hand runs of a577827 with the fitted divider of 163975c |
-| fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6 | 41.1 | 41.6 | hand runs of a577827 |
+| fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6; 46.3 primed | 41.1; 48.4 primed | 41.6 | hand runs of a577827, and of 2de2574 with the primed replica on a loaded machine |
 | logic | 1.40 | | | CI of e70fcc2 |
 
 The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). With presets of about 23 minutes and a transistor run of about 18, the loop bench still needs about 65 minutes a corner against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
