@@ -98,7 +98,7 @@ The loop and fallback rows come from runs outside CI. Each is `signoff sim signo
 
 - The settling runs settle near the pump's zero (−3.9, −5.3 and −2.9 ps at tt, ss and ff) since the fitted divider drives fb through the kit buffer of the transistor divider. Its behavioural output had moved the pump's zero by 34 ps (design note on the fitted divider's fb drive).
 - At ss the slow tail still moved by 0.135 ps a cycle after 60 cycles. The bench now continues an unsettled run 15 cycles at a time up to 90.
-- The transistor runs start from the settled state. In these loop runs the first comparison still read 20 to 50 ps off the settled error, because the replica's first edge after the held-off search came late. Every transistor run now starts with a short pulse on the reference that primes the replica, and the fallback runs at tt and ss of commit 2de2574 then start within 3.7 ps of the pump's zero (design note on the first reference edge of a transistor run). The loop bench has not been rerun with it.
+- The transistor runs start from the settled state. In these loop runs the first comparison still read 20 to 50 ps off the settled error, because the replica's first edge after the held-off search came late. Every transistor run now starts with a short pulse on the reference that primes the replica, and the fallback runs at tt and ss of commit 2de2574 then start within 3.7 ps of the pump's zero (design note on the first reference edge of a transistor run). The loop bench was rerun at tt with the prime and the governed settling deck (commit 1359b6d, its time-out raised in a scratch copy of the configuration) and met every loop row at tt: lock_error_ps 5.13, drift 0.074 ps a cycle, transistor_error_ps 2.76, no count errors, −53.02 dBc, 5.985 mW and step_error_pct 18.1, in 54.2 CPU minutes. In injected mode its first comparison read 42.6 ps off, and the second 0.5 ps off (doc/attempts, model agreement).
 - At ff calibration reached code 3, past the codes around the prediction (6.58), so the bench now measures the trim delay of every code that the walk reaches (design note on the calibration walk past the predicted trim codes).
 
 The logic bench's one failing case is frequency_step, a 30 % step after injected lock. The fallback loop then holds the count with vi at its limit, calibration runs to code 15 and ends in cal_fail, so the band never steps. It stays in the bench as a listed miss (doc/attempts, logic bench) until the vi monitor is built.
@@ -116,11 +116,11 @@ CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; th
 | quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 | CI of e70fcc2 |
 | pulse | 17.48, about 10.6 at the load of the run before it (11.63) | 22.09 | 12.53 | `signoff sim`, commit fe0536e, on a machine running seven other simulations; CPU by step in the design note on the pulse bench's CPU |
 | model | 8.24 | 13.75 | 14.38 | `signoff sim`, commit a3b708b at tt on a quiet machine and at ss on a loaded one, f7305f3 at ff; CPU by step in the design note on the model bench's CPU |
-| loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3 | 108.7: 24.1, 61.1 and 17.4 | 112.6: 24.1, 54.1 and 26.7 | hand runs of a577827 with the fitted divider of 163975c |
+| loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3; 54.2 at 1359b6d: 14.6, 21.2 and 13.0 | 108.7: 24.1, 61.1 and 17.4 | 112.6: 24.1, 54.1 and 26.7 | hand runs of a577827 with the fitted divider of 163975c, and of 1359b6d at tt |
 | fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6; 46.3 primed | 41.1; 48.4 primed | 41.6 | hand runs of a577827, and of 2de2574 with the primed replica on a loaded machine |
 | logic | 1.40 | | | CI of e70fcc2 |
 
-The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). With presets of about 23 minutes and a transistor run of about 18, the loop bench still needs about 65 minutes a corner against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
+The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). The whole loop bench at tt then took 54.2 CPU minutes against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
 
 ![tuning](doc/tuning.png)
 

@@ -58,3 +58,14 @@ The phase errors of the 22 compared cycles, in ps, with the reference 50 ps late
 | ss | −1.94, −1.73, −49.18, −40.76, −31.51, −23.23, −16.16, −10.26, −5.41, −1.35, 2.01 | 4.73, 7.02, 8.97, 10.51, 11.70, 12.65, 13.39, 13.99, 14.45, 14.77, 15.00 |
 
 The row is met at tt and still missed at ss, where it fell from 35.7 % to 30.6 %. The kick of about 45 ps at the first comparison is gone, and at ss the two unmoved cycles read within 0.6 ps of the pump's zero. What is left of the miss comes from where the loop rests. The transistor run settles toward 8.9 ps at tt and past 15 ps at ss, while the model, whose rest is the pump's zero of the sensor deck (−2.6 and −2.3 ps), ends at 2.9 and 1.6 ps. The transistor run therefore leaves the model behind from the first cycles after the step, and the difference peaks in mid-record, at 8.8 ps in cycle 7 at tt and 15.0 ps in cycle 13 at ss, against first errors after the step of 51.7 and 49.2 ps. The fallback loop's own rest in the whole core is the next thing to measure. Both benches were run at the same time as other jobs on the machine, so their CPU minutes are above the 37.9 and 41.1 of the runs of commit a577827, although the prime adds no simulated time.
+
+## The loop bench with the governed settling deck and the primed start
+
+The loop bench was run at tt with both changes of this round, the fitted settling deck's windowed time step and the primed transistor run (`signoff sim <scratch copy of signoff/siclo.toml with the loop time-out raised to 300 minutes> loop --corner tt --out build/loop-tt`, commit 1359b6d). The settling run read lock_error_ps 5.13, a drift of 0.074 ps a cycle and a final error of −4.06 ps, and the transistor run 2.76 ps, no count errors, −53.02 dBc and 5.985 mW. step_error_pct rose from 2.9 to 18.1, still within its limit of 20.
+
+| Run | Cycles 0 to 7 of the transistor run (ps) | step_error_pct |
+|---|---|---|
+| commit a577827, no prime | 21.34, 9.88, −25.93, −17.46, −11.09, −7.30, −4.90, −3.54 | 2.9 |
+| commit 1359b6d, primed | 38.51, −3.53, −34.05, −22.22, −13.77, −8.46, −5.43, −3.74 | 18.1 |
+
+Both runs were placed at the settling run's final error (−3.90 and −4.06 ps). With the prime the second comparison lands 0.5 ps from it, where before it was still 14 ps off, but in injected mode the first comparison now reads 42.6 ps off instead of 25.2. In the fallback runs the prime put the first comparison within 3.7 ps of its target. The cause of the injected first comparison is not measured. The prime reaches the pulse generator with inj_en set, so it also fires an injection pulse before the search, which the fallback runs never see. The model starts at the step from the run's own vi, vp and error, and it now tracks the run less well after the larger kick. This run is not counted as an attempt at the row, which stays met at tt.
