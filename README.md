@@ -107,20 +107,20 @@ Jitter figures are estimates. ngspice has no periodic noise analysis, so the mod
 
 The model bench also prints the injected loop's slow mode: 18.3, 22.1 and 17.9 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, against 10, and the boost that would bring it to 10 cycles, 6.2, 7.0 and 6.3 (CI of e70fcc2; doc/attempts, slow mode).
 
-CPU minutes by bench and corner. The CI run of e70fcc2 is the last whole run; the pulse and model benches have since been cut, and their figures here are single-bench runs of the later commits on the same machine while it ran seven other simulations. In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, before their figures, so their runs outside CI are given:
+CPU minutes by bench and corner. "CI of c86d82a" is `.ci/run` on a clean clone of commit c86d82a, with eight simulations at a time on 8 cores, which took 72.6 minutes of wall time. The pulse and model benches also show single-bench runs. In CI the loop and fallback benches stop at the plan's cap of 24 minutes a bench, before their figures, so their runs outside CI are given:
 
 | Bench | tt | ss | ff | Run |
 |---|---|---|---|---|
-| ring | 5.34 | 4.94 | 4.47 | CI of e70fcc2 |
-| pump | 2.87 | 2.90 | 3.13 | CI of e70fcc2 |
-| quad | 0.35, and 11.2 for the 25 mismatch samples | 0.34 | 0.54 | CI of e70fcc2 |
-| pulse | 17.48, about 10.6 at the load of the run before it (11.63) | 22.09 | 12.53 | `signoff sim`, commit fe0536e, on a machine running seven other simulations; CPU by step in the design note on the pulse bench's CPU |
-| model | 8.24 | 13.75 | 14.38 | `signoff sim`, commit a3b708b at tt on a quiet machine and at ss on a loaded one, f7305f3 at ff; CPU by step in the design note on the model bench's CPU |
+| ring | 5.61 | 4.82 | 5.16 | CI of c86d82a |
+| pump | 3.39 | 3.96 | 4.09 | CI of c86d82a |
+| quad | 0.48, and 11.15 for the 25 mismatch samples | 0.33 | 0.89 | CI of c86d82a |
+| pulse | 18.94 in CI; 17.48 alone, about 10.6 at the load of the run before it (11.63) | 19.78 in CI; 22.09 alone | 22.00 in CI; 12.53 alone | `signoff sim`, commit fe0536e, on a machine running seven other simulations; CPU by step in the design note on the pulse bench's CPU |
+| model | 15.16 in CI; 8.24 alone | 13.88 in CI; 13.75 alone | 14.39 in CI; 14.38 alone | CI of c86d82a, and `signoff sim`, commit a3b708b at tt on a quiet machine and at ss on a loaded one, f7305f3 at ff; CPU by step in the design note on the model bench's CPU |
 | loop | 114.2: presets 22.8, settling fit and run 67.1, transistor run 18.3; 54.2 at 1359b6d: 14.6, 21.2 and 13.0 | 108.7: 24.1, 61.1 and 17.4 | 112.6: 24.1, 54.1 and 26.7 | hand runs of a577827 with the fitted divider of 163975c, and of 1359b6d at tt |
 | fallback | 37.9: presets 4.1, free run 6.2, transistor run 27.6; 46.3 primed | 41.1; 48.4 primed | 41.6 | hand runs of a577827, and of 2de2574 with the primed replica on a loaded machine |
-| logic | 1.40 | | | CI of e70fcc2 |
+| logic | 1.21 | | | CI of c86d82a |
 
-The whole run is therefore well over its 200 CPU minutes (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). The whole loop bench at tt then took 54.2 CPU minutes against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
+The whole CI run of c86d82a took about 342 CPU minutes against 200: 145 in the benches that finished, 144 in the six loop and fallback runs stopped at their time-outs, and 53 in the faults (pending row cpu-shares). The fitted settling deck keeps its 609 transistors, and the pulse generator needs a 10 ps step around its edges. The deck now takes that step only in windows around each reference and fb edge and 50 ps elsewhere, which cuts its time points to about a third. At tt the settling step (fit and 60-cycle run) then took 26.0 CPU minutes on a loaded machine, against 67.1 in the hand run above, and read lock_error_ps 5.13, a drift of 0.073 ps a cycle and a final error of −4.08 ps (`settling_run` from the tt presets, commit 83d907e; design note on the fitted settling deck). The whole loop bench at tt then took 54.2 CPU minutes against its share of 23. Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
 
 ![tuning](doc/tuning.png)
 
