@@ -320,7 +320,8 @@ def settling_run(bench, fit, codes, vi_start, replica, start_error, most_cycles=
     A run that has not settled is continued by a new session from its vi and vp, placed at its
     last error. ngspice could resume the transient in the same session, but the judgement is made
     here and not in its control script. The restart loses the pumps' internal state and the ring's
-    amplitude, so the record shows a short disturbance at each join."""
+    amplitude, and at ss each join stepped the error by 14 to 15 ps, which took about eight cycles
+    to decay, so the judgement after a join reads the joins as much as the loop."""
     if most_cycles < session.TAIL_CYCLES + 16:
         raise ValueError(f"most_cycles {most_cycles} is too few for the settled judgement")
     before = session.cpu_seconds()
