@@ -8,8 +8,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import session
-from siclo.session import F_TARGET
+from siclo import comparison, core, decks, preset_runs, transistor
+from siclo.decks import F_TARGET
 
 WINDOW = 0.25
 MIDDLE_CODE = 8
@@ -21,22 +21,22 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks taken from benches/behavioural: all, or a comma list")
     parser.add_argument("--step-scale", type=float, default=1.0, help="factor on every maximum time step")
     arguments = parser.parse_args()
-    bench = session.open_bench("fallback", arguments.behavioural, arguments.step_scale)
-    marks = {"start": session.cpu_seconds()}
+    bench = decks.open_bench("fallback", arguments.behavioural, arguments.step_scale)
+    marks = {"start": decks.cpu_seconds()}
 
     # PRESETS
-    band, vmid, band_frequencies = session.choose_band(bench)
-    offset, kv_vi, kv_vp = session.tune_vi(bench, band, band_frequencies[band])
-    marks["oscillator"] = session.cpu_seconds()
+    band, vmid, band_frequencies = preset_runs.choose_band(bench)
+    offset, kv_vi, kv_vp = preset_runs.tune_vi(bench, band, band_frequencies[band])
+    marks["oscillator"] = decks.cpu_seconds()
 
-    pump_figures, c_i, c_p = session.pumps(bench, [-WINDOW, offset, WINDOW])
-    loop_filter = session.operating_pumps(pump_figures, offset, c_i, c_p)
-    pump_zero = session.integral_zero(bench, vmid)
-    marks["pumps"] = session.cpu_seconds()
+    pump_figures, c_i, c_p = preset_runs.pumps(bench, [-WINDOW, offset, WINDOW])
+    loop_filter = preset_runs.operating_pumps(pump_figures, offset, c_i, c_p)
+    pump_zero = preset_runs.integral_zero(bench, vmid)
+    marks["pumps"] = decks.cpu_seconds()
 
-    free = session.free_drift(bench, band, vmid + offset)
-    vi_target = session.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
-    marks["free_run"] = session.cpu_seconds()
+    free = core.free_drift(bench, band, vmid + offset)
+    vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
+    marks["free_run"] = decks.cpu_seconds()
 
     print("note: the figures below come from the presets (oscillator, pump and sensor decks and the "
           "whole-core free run)")
@@ -44,7 +44,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
-    session.print_pumps(pump_figures, c_i, c_p)
+    preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")
@@ -52,21 +52,21 @@ def main():
 
     # TRANSISTOR RUN
     # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero
-    cycles = session.UNMOVED_CYCLES + STEP_CYCLES
+    cycles = transistor.UNMOVED_CYCLES + STEP_CYCLES
     codes = {"band": band, "trim": MIDDLE_CODE, "inj_en": 0, "cp_en": 1}
-    wave, seconds = session.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["replica"],
+    wave, seconds = transistor.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["replica"],
                                            pump_zero, cycles)
-    marks["transistor"] = session.cpu_seconds()
-    figures = session.transistor_figures(wave, bench.vdd, cycles)
+    marks["transistor"] = decks.cpu_seconds()
+    figures = transistor.transistor_figures(wave, bench.vdd, cycles)
     errors = figures["errors"]
     np.savetxt(bench.folder / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
                header="phase error per reference cycle of the fallback transistor run, ps")
     print("note: the figures below come from the transistor run in fallback (every block on transistors, "
-          f"{session.UNMOVED_CYCLES} unmoved cycles, then the reference {session.STEP * 1e12:.0f} ps late); "
-          f"lock_error_ps, spur_dbc and power_mw cover its last {session.TAIL} cycles")
+          f"{transistor.UNMOVED_CYCLES} unmoved cycles, then the reference {decks.STEP * 1e12:.0f} ps late); "
+          f"lock_error_ps, spur_dbc and power_mw cover its last {transistor.TAIL} cycles")
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
     delays = figures["replica_delays"]
-    print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-session.TAIL:])) * 1e12:.2f}")
+    print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-transistor.TAIL:])) * 1e12:.2f}")
     print(f"lock_error_ps = {figures['transistor_error_ps']:.2f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
@@ -75,17 +75,17 @@ def main():
     print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
     print("note: the figure below compares the model with the transistor run from the step on")
-    parameters = session.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
+    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
                                           vmid, pump_zero, loop_filter)
-    start = session.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
-    session.report_comparison(bench, parameters, "fallback", errors, start, band=band)
+    start = comparison.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
+    comparison.report_comparison(bench, parameters, "fallback", errors, start, band=band)
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
-    session.report_cpu(marks, {"presets": ["oscillator", "pumps"]})
+    decks.report_cpu(marks, {"presets": ["oscillator", "pumps"]})
 
 
 if __name__ == "__main__":
-    session.bench_main("fallback", main)
+    decks.bench_main("fallback", main)

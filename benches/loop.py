@@ -8,9 +8,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import presets, session, settling
+from siclo import comparison, core, decks, preset_runs, presets, settling, transistor
+from siclo.decks import F_TARGET, TRIM_CODES, T_REFERENCE
 from siclo.presets import CalibrationError
-from siclo.session import F_TARGET, T_REFERENCE, TRIM_CODES
 
 
 START_ERROR = 150e-12          # fb late by this much at the settling run's first comparison
@@ -22,12 +22,12 @@ SETTLING_CYCLES = 90          # 60 cycles, then 15 more at a time until settled 
 
 def trim_centres(bench, crossing_of):
     """Pulse centres at three spread codes, then at the codes around the crossing that they predict."""
-    centres = dict(zip(COARSE_CODES, session.trim_delays(bench, COARSE_CODES)[0]))
+    centres = dict(zip(COARSE_CODES, preset_runs.trim_delays(bench, COARSE_CODES)[0]))
     predicted = crossing_of(centres)
     wanted = presets.codes_around(predicted, reach=2)
     more = [code for code in wanted if code not in centres]
     if more:
-        centres.update(zip(more, session.trim_delays(bench, more)[0]))
+        centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
     return {code: centres[code] for code in wanted}, predicted
 
 
@@ -38,23 +38,23 @@ def main():
     parser.add_argument("--trim-offset", type=int, default=0, help="codes added to the calibrated trim code")
     parser.add_argument("--step-scale", type=float, default=1.0, help="factor on every maximum time step")
     arguments = parser.parse_args()
-    bench = session.open_bench("loop", arguments.behavioural, arguments.step_scale)
-    marks = {"start": session.cpu_seconds()}
+    bench = decks.open_bench("loop", arguments.behavioural, arguments.step_scale)
+    marks = {"start": decks.cpu_seconds()}
 
     # PRESETS
-    band, vmid, band_frequencies = session.choose_band(bench)
-    offset, kv_vi, kv_vp = session.tune_vi(bench, band, band_frequencies[band])
-    marks["oscillator"] = session.cpu_seconds()
+    band, vmid, band_frequencies = preset_runs.choose_band(bench)
+    offset, kv_vi, kv_vp = preset_runs.tune_vi(bench, band, band_frequencies[band])
+    marks["oscillator"] = decks.cpu_seconds()
 
-    pump_figures, c_i, c_p = session.pumps(bench, [-WINDOW, offset, WINDOW])
-    loop_filter = session.operating_pumps(pump_figures, offset, c_i, c_p)
-    sensor_zero, pump_zero = session.sensor_zeros(bench, vmid)
-    marks["pumps"] = session.cpu_seconds()
+    pump_figures, c_i, c_p = preset_runs.pumps(bench, [-WINDOW, offset, WINDOW])
+    loop_filter = preset_runs.operating_pumps(pump_figures, offset, c_i, c_p)
+    sensor_zero, pump_zero = preset_runs.sensor_zeros(bench, vmid)
+    marks["pumps"] = decks.cpu_seconds()
 
     # The whole core free-running at the transistor run's step: the vi that cancels its drift
-    free = session.free_drift(bench, band, vmid + offset)
-    vi_target = session.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
-    marks["free_run"] = session.cpu_seconds()
+    free = core.free_drift(bench, band, vmid + offset)
+    vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
+    marks["free_run"] = decks.cpu_seconds()
 
     # The code that calibration reaches: predicted with the pulse centre on the stage-1 crossing
     # when fb meets ref_pfd, then a pump-off run at the nearest code. The settled error moves with
@@ -70,7 +70,7 @@ def main():
 
     centres, predicted = trim_centres(bench, crossing_of)
     nearest_code = min(max(int(round(predicted)), 0), TRIM_CODES - 1)
-    beta, settled_nearest = session.settled_error(bench, band, nearest_code, vi_target, free["replica"])
+    beta, settled_nearest = core.settled_error(bench, band, nearest_code, vi_target, free["replica"])
 
     # Calibration can walk past the codes around the prediction, and so can a trim offset
     def settled_at(centres):
@@ -82,17 +82,17 @@ def main():
             break
         except presets.UnmeasuredCode as missing:
             more = presets.codes_to_reach(centres, missing.code)
-            centres.update(zip(more, session.trim_delays(bench, more)[0]))
+            centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
     trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
     if trim not in centres:
         more = presets.codes_to_reach(centres, trim)
-        centres.update(zip(more, session.trim_delays(bench, more)[0]))
+        centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
     centres = dict(sorted(centres.items()))
     settled = settled_at(centres)
     vi_preset = presets.equilibrium_vi(vi_target, kv_vi, beta, settled[trim], F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
     steps = np.diff([centres[code] for code in sorted(centres)])
-    marks["injection"] = session.cpu_seconds()
+    marks["injection"] = decks.cpu_seconds()
 
     print("note: the figures below come from the presets (oscillator, pump, sensor and pulse decks, "
           "the whole-core free run and the pump-off injected run)")
@@ -102,7 +102,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
-    session.print_pumps(pump_figures, c_i, c_p)
+    preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
@@ -130,7 +130,7 @@ def main():
                        beta=beta, settled_error=settled_nearest, trim_fit=nearest_code,
                        divider_delay=free["divider_delay"], vr=free["vr"])
     settle = settling.settling_run(bench, fit, codes, vi_start, free["replica"], START_ERROR, SETTLING_CYCLES)
-    marks["settling"] = session.cpu_seconds()
+    marks["settling"] = decks.cpu_seconds()
     print("note: the figures below come from the settling run (ring, outbufs and dividers behavioural, "
           "fitted at this corner, every other block on transistors)")
     print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
@@ -138,25 +138,25 @@ def main():
     if settle["settle_cycle"] is not None:
         print(f"settle_cycle = {settle['settle_cycle']}")
     if not settle["settled"]:
-        print(session.unsettled_note(len(settle["errors"])))
+        print(settling.unsettled_note(len(settle["errors"])))
     print(f"settling_cycles = {len(settle['errors'])}")
     print(f"settling_final_error_ps = {settle['final_error'] * 1e12:.2f}")
     np.savetxt(bench.folder / "settling_errors.txt", np.asarray(settle["errors"]) * 1e12, fmt="%.3f",
                header="phase error per reference cycle of the settling run, ps")
-    fitted_vi = session.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
-    vi_transistor = session.corrected_vi(settle["vi"], vi_target, fitted_vi)
+    fitted_vi = core.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
+    vi_transistor = core.corrected_vi(settle["vi"], vi_target, fitted_vi)
     vp_transistor, start_error = settle["vp"], settle["final_error"]
 
     # TRANSISTOR RUN
-    wave, seconds = session.transistor_run(bench, codes, vi_transistor, vp_transistor, free["replica"], start_error,
+    wave, seconds = transistor.transistor_run(bench, codes, vi_transistor, vp_transistor, free["replica"], start_error,
                                            TRANSISTOR_CYCLES)
-    marks["transistor"] = session.cpu_seconds()
-    figures = session.transistor_figures(wave, bench.vdd, TRANSISTOR_CYCLES)
+    marks["transistor"] = decks.cpu_seconds()
+    figures = transistor.transistor_figures(wave, bench.vdd, TRANSISTOR_CYCLES)
     errors = figures["errors"]
     np.savetxt(bench.folder / "transistor_errors.txt", errors * 1e12, fmt="%.3f",
                header="phase error per reference cycle of the transistor run, ps")
     print("note: the figures below come from the transistor run (every block on transistors, "
-          f"{session.UNMOVED_CYCLES} unmoved cycles, then the reference {session.STEP * 1e12:.0f} ps late)")
+          f"{transistor.UNMOVED_CYCLES} unmoved cycles, then the reference {decks.STEP * 1e12:.0f} ps late)")
     print(f"transistor_start_vi_v = {vi_transistor:.4f}")
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"transistor_error_ps = {figures['transistor_error_ps']:.2f}")
@@ -168,20 +168,20 @@ def main():
 
     print("note: the figure below compares the model with the transistor run from the step on")
     # The oscillator deck runs at the target at vmid + offset, where the free run ran
-    parameters = session.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
+    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
                                           vmid, pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
                                           aligning_code=nearest_code - settled_nearest / steps.mean(),
                                           sensor_offset=sensor_zero - pump_zero)
-    start = session.model_start(figures["state"], vi_transistor, loop_filter["vp_rest"])
-    session.report_comparison(bench, parameters, "inject", errors, start, trim, band=band)
+    start = comparison.model_start(figures["state"], vi_transistor, loop_filter["vp_rest"])
+    comparison.report_comparison(bench, parameters, "inject", errors, start, trim, band=band)
     print(f"model_aligning_code = {parameters.aligning_code:.2f}")
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
-    session.report_cpu(marks, {"presets": ["oscillator", "pumps", "injection"]})
+    decks.report_cpu(marks, {"presets": ["oscillator", "pumps", "injection"]})
 
 
 if __name__ == "__main__":
-    session.bench_main("loop", main)
+    decks.bench_main("loop", main)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import isf, measure, model, ngspice, noise, pulse, registers, session
+from siclo import decks, isf, measure, model, ngspice, noise, pulse, registers
 from siclo.isf import IsfError
 from siclo.measure import MeasurementError
 from siclo.model import LoopParameters, ModelError
@@ -261,15 +261,15 @@ def pulse_bench(corner):
     if leaf_path:
         leaf = Path(leaf_path).read_text()
     else:
-        leaf = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in session.BLOCKS)
+        leaf = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in decks.BLOCKS)
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not kit.is_file():
         raise ModelError(f"the kit's cell netlist is missing ({kit})")
     netlist = corner.folder / "blocks.spice"
-    netlist.write_text(ngspice.compose_netlist(leaf, {}, kit.read_text(), session.KIT_CELLS))
+    netlist.write_text(ngspice.compose_netlist(leaf, {}, kit.read_text(), decks.KIT_CELLS))
     core = corner.folder / "siclo_core.spice"
     core.write_text((ROOT / "circuits" / "siclo_core.spice").read_text())
-    return session.Bench(corner.folder, corner.header, netlist, corner.vdd, core=core)
+    return decks.Bench(corner.folder, corner.header, netlist, corner.vdd, core=core)
 
 
 def operating_point(ratio, bands, band_gains):

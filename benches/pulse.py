@@ -8,10 +8,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import measure, ngspice, pulse, session
+from siclo import decks, measure, ngspice, preset_runs, pulse
+from siclo.decks import Step, cpu_seconds, edges
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
-from siclo.session import Step, cpu_seconds, edges
 from siclo.waveform import WaveformError
 
 F_REFERENCE = 50e6
@@ -19,7 +19,7 @@ RATIOS = (12, 14, 16)
 WINDOW = 0.25                  # half width of the control window, V
 REACH = 1.6 * WINDOW           # vi stops here, where the pumps run out of headroom
 MIDDLE_CODE = 8.0
-SOURCE_RISE = session.SOURCE_RISE
+SOURCE_RISE = decks.SOURCE_RISE
 
 # The bench's own reference is faster than 50 MHz to save time points. ref stays high for at
 # least 3 ns, which the replica's retiming flip-flop needs.
@@ -157,17 +157,17 @@ def trim_schedule(vdd, codes):
     return "\n".join(sources), delay, stop
 
 
-def trim_centres(bench, codes=tuple(range(session.TRIM_CODES))):
+def trim_centres(bench, codes=tuple(range(decks.TRIM_CODES))):
     """Reference to pulse centre and pulse width for each code."""
     sources, delay, stop = trim_schedule(bench.vdd, list(codes))
     step = Step("trim", stop, ["v(ref_source)", "v(inj)"], {},
                 [f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, TRIM_PERIOD)}"])
-    wave = timed_session(bench, "trim", "trim", TRIM + sources, [step], tmax=2 * session.TMAX,
-                         options=session.EDGE_OPTIONS)["trim"]
+    wave = timed_session(bench, "trim", "trim", TRIM + sources, [step], tmax=2 * decks.TMAX,
+                         options=decks.EDGE_OPTIONS)["trim"]
     return trim_timing(wave, bench.vdd, len(codes))
 
 
-def trim_timing(wave, vdd, count=session.TRIM_CODES):
+def trim_timing(wave, vdd, count=decks.TRIM_CODES):
     source = edges(wave, "v(ref_source)", vdd)
     rise = edges(wave, "v(inj)", vdd, "rise")
     fall = edges(wave, "v(inj)", vdd, "fall")
@@ -202,7 +202,7 @@ def band_frequencies(bench):
     offsets = [0.0] * 8 + [-WINDOW, WINDOW]
     steps = [Step(f"bands{index}", BAND_STOP, ["v(clk0)", "v(vmid)"], codes_for, [f"alter vvi_offset dc = {offset:.6f}"])
              for index, (codes_for, offset) in enumerate(zip(codes, offsets))]
-    waves = timed_session(bench, "bands", "bands", session.OSCILLATOR, steps, ic=session.ring_start("", bench.vdd))
+    waves = timed_session(bench, "bands", "bands", decks.OSCILLATOR, steps, ic=decks.ring_start("", bench.vdd))
     found = []
     for step in steps:
         rising = edges(waves[step.stem], "v(clk0)", bench.vdd)
@@ -233,7 +233,7 @@ def ring_supplies(bench, name, points):
     """Mean of the ring's virtual supply vr at each band and vi offset."""
     steps = [Step(f"supply{index}", SUPPLY_STOP, ["v(vr)"], {"band": band}, [f"alter vvi_offset dc = {offset:.6f}"])
              for index, (band, offset) in enumerate(points)]
-    waves = timed_session(bench, "supplies", name, SUPPLY, steps, ic=session.ring_start("", bench.vdd))
+    waves = timed_session(bench, "supplies", name, SUPPLY, steps, ic=decks.ring_start("", bench.vdd))
     return [pulse.mean_level(waves[step.stem]["time"], waves[step.stem]["v(vr)"], SUPPLY_SETTLE) for step in steps]
 
 
@@ -258,7 +258,7 @@ def free_delays(bench, name, points):
                               {"band": band, "trim": 8},
                               [f"alter vvi_offset dc = {offset:.6f}",
                                f"alter @vref[pulse] = {reference_pulse(bench.vdd, FREE_DELAY, TRIM_PERIOD)}"]))
-        ic = "\n".join([session.ring_start("", bench.vdd), divider_preset(bench.vdd),
+        ic = "\n".join([decks.ring_start("", bench.vdd), divider_preset(bench.vdd),
                         f".ic v(xpulsegen.vrr)={level:.4f}"])
         waves = timed_session(bench, "free", f"{name}{len(found)}", RING, steps, ic=ic, tmax=RING_TMAX)
         for index, step in zip(group, steps):
@@ -366,7 +366,7 @@ def sweep_point(found, curve, target=16 * F_REFERENCE):
 
 
 def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", sweep_pulses=SWEEP_PULSES,
-              codes=tuple(range(session.TRIM_CODES))):
+              codes=tuple(range(decks.TRIM_CODES))):
     """The ring at each chosen condition, then the pulse swept at 800 MHz at the ring's own period
     there, then walked through the neutral point in small steps: the neutral point and beta, and the
     aligning code and trim margin of each condition."""
@@ -375,13 +375,13 @@ def alignment(bench, centres, chosen, sweep_band, sweep_offset, name="ring", swe
     sweep_period = delays[(sweep_band, sweep_offset)][2]
 
     step = sweep_step(bench, sweep_band, sweep_offset, sweep_period, sweep_pulses)
-    wave = timed_session(bench, "sweep", f"{name}_sweep", RING, [step], ic=session.ring_start("", bench.vdd),
+    wave = timed_session(bench, "sweep", f"{name}_sweep", RING, [step], ic=decks.ring_start("", bench.vdd),
                          tmax=RING_TMAX)["sweep"]
     positions, phase_steps, period, clean, slips, counts = sweep_figures(wave, bench.vdd)
     guess = pulse.rising_zero(positions, phase_steps)
 
     fine, start = fine_step(bench, sweep_band, sweep_offset, clean, period, guess, centres[list(codes).index(8)])
-    wave = timed_session(bench, "walk", f"{name}_fine", WALK, [fine], ic=session.ring_start("", bench.vdd),
+    wave = timed_session(bench, "walk", f"{name}_fine", WALK, [fine], ic=decks.ring_start("", bench.vdd),
                          tmax=RING_TMAX)["fine"]
     fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
     neutral, beta = pulse.neutral_point(np.concatenate([positions, fine_positions]),
@@ -425,7 +425,7 @@ RESET_RELEASE = 24e-9
 # The comparator decides on the reference's falling edge at 15 ns in each cycle, the first after
 # the reset's release at 35 ns, and its latch then holds the reading. A sense run ends 2 ns after
 # the 16th decision instead of running on to the next reference edge.
-SENSE_STOP = 15e-9 + SENSE_CYCLES * session.T_REFERENCE + 2e-9
+SENSE_STOP = 15e-9 + SENSE_CYCLES * decks.T_REFERENCE + 2e-9
 
 
 def sensor_runs(bench, name, skews, vmid, hold, stop):
@@ -435,8 +435,8 @@ def sensor_runs(bench, name, skews, vmid, hold, stop):
         steps.append(Step(f"{name}{index}", stop, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
                           {"inj_en": 1, "cp_en": 1, "cpi_hold": hold}, [f"alter @vfb_edge[pulse] = {edge}"]))
     # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
-    waves = timed_session(bench, "sense" if hold else "pump", name, session.SENSOR, steps,
-                          ic=f".ic v(vi)={vmid:.6f}", tmax=4 * session.TMAX, options=session.EDGE_OPTIONS)
+    waves = timed_session(bench, "sense" if hold else "pump", name, decks.SENSOR, steps,
+                          ic=f".ic v(vi)={vmid:.6f}", tmax=4 * decks.TMAX, options=decks.EDGE_OPTIONS)
     return [waves[step.stem] for step in steps]
 
 
@@ -455,10 +455,10 @@ def sensor_zeros(bench, vmid):
     on the side that has not yet flipped. The sensor's zero lay 4 ps late of the pump's at tt and ss,
     so this finds it in two runs where a first pair at 2 ps either side needed three."""
     skews = np.array([-40e-12, 40e-12])
-    stop = RESET_RELEASE + PUMP_CYCLES * session.T_REFERENCE + 8e-9
+    stop = RESET_RELEASE + PUMP_CYCLES * decks.T_REFERENCE + 8e-9
     waves = sensor_runs(bench, "pump", skews, vmid, 0, stop)
     moves = [wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves]
-    pump = session.pump_zero(skews, moves)
+    pump = preset_runs.pump_zero(skews, moves)
 
     readings = {}
     for attempt in range(2 * len(SENSE_STEPS)):
@@ -476,7 +476,7 @@ def main():
                         help="factor on every maximum time step (0.5 for the half-step check)")
     parser.add_argument("--no-sensor", action="store_true", help="skip the pump and sensor zeros")
     arguments = parser.parse_args()
-    bench = session.open_bench("pulse", step_scale=arguments.step_scale)
+    bench = decks.open_bench("pulse", step_scale=arguments.step_scale)
     marks = {"start": cpu_seconds()}
 
     # Trim delays

@@ -4,12 +4,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from siclo import measure, ngspice, presets, session
+from siclo import core, decks, measure, ngspice, presets
+from siclo.decks import CORE, F_REFERENCE, F_TARGET, Step, T_REFERENCE
 from siclo.presets import CalibrationError
-from siclo.session import CORE, F_REFERENCE, F_TARGET, T_REFERENCE, Step
 
 FITTED = ["ring", "vtoi", "outbuf", "div2", "divn"]
-BEHAVIOURAL = session.ROOT / "benches" / "behavioural"
+BEHAVIOURAL = decks.ROOT / "benches" / "behavioural"
 
 # Fit tolerances against the whole core's pump-off injected run
 BETA_TOLERANCE = 0.02
@@ -20,6 +20,9 @@ FIT_ROUNDS = 6
 PULSE_WEIGHT = 0.18              # ns
 PULL_MOVED = 0.02                # relative change of pull between rounds that a secant may use
 
+SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
+DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
+TAIL_CYCLES = 20
 FIRST_CYCLES = 60              # the slow mode settles within about 60 cycles
 MORE_CYCLES = 15               # each continuation when the first run has not settled
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
@@ -39,7 +42,7 @@ FB_MARGIN = 0.5e-9               # fb window from this before the stage-1 crossi
 FB_LAG = 0.2e-9                  # the kit buffer and the window's edge, beyond the divider line
 
 # The whole core without its clk0 and clk90 buffers, which the fitted outbufs drive as ideal sources
-BODY = CORE.replace(session.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
+BODY = CORE.replace(decks.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
 
 
 @dataclass
@@ -165,7 +168,7 @@ def fitted_bench(bench, parameters, name):
     netlist = bench.folder / f"{name}.spice"
     netlist.write_text(ngspice.compose_netlist(bench.netlist.read_text(), replacements) + "\n"
                        + governor(parameters, bench.step_scale))
-    return session.Bench(bench.folder, bench.header, netlist, bench.vdd, pfd_is_transistors=bench.pfd_is_transistors,
+    return decks.Bench(bench.folder, bench.header, netlist, bench.vdd, pfd_is_transistors=bench.pfd_is_transistors,
                          core=bench.core, step_scale=bench.step_scale)
 
 
@@ -190,7 +193,7 @@ def governor(parameters, step_scale):
 
 def governor_placed():
     """Control lines that open the governor's window around the reference edges placed by the search."""
-    return [f"let governor_delay = reference_delay - {GOVERNOR_LEAD - session.SOURCE_RISE / 2:.6e}",
+    return [f"let governor_delay = reference_delay - {GOVERNOR_LEAD - decks.SOURCE_RISE / 2:.6e}",
             "set governor_delay = $&governor_delay",
             f"alter @vgovern_window[pulse] = [ 0 1 $governor_delay {GOVERNOR_RAMP:.3e} {GOVERNOR_RAMP:.3e} "
             f"{GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]"]
@@ -204,8 +207,8 @@ def ring_ic(angle):
 def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs):
     """One run from the codes on tie cells, fb late by offset at the first comparison, placed by the
     whole core's held-off search. A start that fails the search is retried a quarter turn on."""
-    pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - session.SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
-    search = session.first_edge_step("start", codes, offset, replica, bench)
+    pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - decks.SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    search = core.first_edge_step("start", codes, offset, replica, bench)
     run = Step(name, stop, outputs, codes, changes=[f"alter @vref[pulse] = {pulse}"] + governor_placed())
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     held = f" v(xcore.vp)={vp:.6f}" if vp is not None else ""
@@ -214,29 +217,29 @@ def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs):
         try:
             return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes)[name]
         except ngspice.SimulationError as error:
-            if session.EARLY not in str(error) and session.NOT_IN_CYCLE not in str(error):
+            if core.EARLY not in str(error) and core.NOT_IN_CYCLE not in str(error):
                 raise
     raise CalibrationError("no start of the fitted ring passed the first-edge search")
 
 
 def free_run(bench, fit):
     """Injection and pumps off at vi_free: fb's drift a cycle and the stage-1 crossing to fb."""
-    stop = 25e-9 + session.FREE_CYCLES * T_REFERENCE + 2e-9
+    stop = 25e-9 + core.FREE_CYCLES * T_REFERENCE + 2e-9
     outputs = ["v(fb)", "v(xcore.p1)", "v(xcore.n1)"]
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE)}"
     step = Step("fitfree", stop, outputs, {"band": fit.band, "trim": 8})
     wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
-    return session.drift_and_delay(wave, bench.vdd)
+    return core.drift_and_delay(wave, bench.vdd)
 
 
 def injected_run(bench, fit, replica):
     """The pump-off injected run of the whole core's fit, on the fitted deck: beta and the settled error."""
-    stop = 25e-9 + (session.FIT_CYCLES + 1) * T_REFERENCE
+    stop = 25e-9 + (core.FIT_CYCLES + 1) * T_REFERENCE
     codes = {"band": fit.band, "trim": fit.trim_fit, "inj_en": 1}
-    wave = placed_session(bench, "fitinject", codes, vi_target(fit), None, replica, -session.FIT_OFFSET, stop,
+    wave = placed_session(bench, "fitinject", codes, vi_target(fit), None, replica, -core.FIT_OFFSET, stop,
                           ["v(xcore.ref_pfd)", "v(fb)"])
-    return presets.fit_injection(session.injected_errors(wave, bench.vdd, stop)[1:])
+    return presets.fit_injection(core.injected_errors(wave, bench.vdd, stop)[1:])
 
 
 def fit_within(fit, beta, settled_error):
@@ -274,20 +277,26 @@ def settled(errors, settle_cycle, drift_ps):
     TAIL_CYCLES cycles, and no more than DRIFT_LIMIT a cycle over the last 16."""
     if not math.isfinite(drift_ps):
         raise measure.MeasurementError(f"drift {drift_ps} is not a number")
-    return (settle_cycle is not None and settle_cycle + session.TAIL_CYCLES <= len(errors)
-            and abs(drift_ps) <= session.DRIFT_LIMIT * 1e12)
+    return (settle_cycle is not None and settle_cycle + TAIL_CYCLES <= len(errors)
+            and abs(drift_ps) <= DRIFT_LIMIT * 1e12)
+
+
+def unsettled_note(cycles):
+    return (f"note: unsettled run, so lock_error_ps is not the loop's final figure: the error must stay within "
+            f"{SETTLE_TOLERANCE * 1e12:.0f} ps of its final value for the last {TAIL_CYCLES} of {cycles} cycles "
+            f"and drift by at most {DRIFT_LIMIT * 1e12:.1f} ps a cycle")
 
 
 def judged(errors):
-    """The settling run's figures from its phase errors, as session.loop_figures reads them."""
+    """The settling run's figures from its phase errors, over its last cycles."""
     errors = np.asarray(errors, dtype=float)
     final_error = float(np.mean(errors[-16:]))
     try:
-        settle_cycle = measure.settling_cycle(errors - final_error, session.SETTLE_TOLERANCE)
+        settle_cycle = measure.settling_cycle(errors - final_error, SETTLE_TOLERANCE)
     except measure.MeasurementError:
         settle_cycle = None
     drift_ps = measure.residual_drift_ps(errors, 16)
-    return {"lock_error_ps": measure.lock_error_ps(errors, session.TAIL_CYCLES),
+    return {"lock_error_ps": measure.lock_error_ps(errors, TAIL_CYCLES),
             "residual_drift_ps": drift_ps,
             "settle_cycle": settle_cycle,
             "final_error": final_error,
@@ -308,7 +317,7 @@ def loop_chunk(deck, name, codes, vi, vp, replica, start_error, cycles):
     stop = 25e-9 + cycles * T_REFERENCE + 2e-9
     outputs = ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.vi)", "v(xcore.vp)"]
     wave = placed_session(deck, name, codes, vi, vp, replica, start_error, stop, outputs)
-    errors = session.injected_errors(wave, deck.vdd, stop)
+    errors = core.injected_errors(wave, deck.vdd, stop)
     end = wave["time"] > wave["time"][-1] - T_REFERENCE
     return errors, float(wave["v(xcore.vi)"][-1]), float(np.mean(wave["v(xcore.vp)"][end])), len(wave["time"])
 
@@ -322,11 +331,11 @@ def settling_run(bench, fit, codes, vi_start, replica, start_error, most_cycles=
     here and not in its control script. The restart loses the pumps' internal state and the ring's
     amplitude, and at ss each join stepped the error by 14 to 15 ps, which took about eight cycles
     to decay, so the judgement after a join reads the joins as much as the loop."""
-    if most_cycles < session.TAIL_CYCLES + 16:
+    if most_cycles < TAIL_CYCLES + 16:
         raise ValueError(f"most_cycles {most_cycles} is too few for the settled judgement")
-    before = session.cpu_seconds()
+    before = decks.cpu_seconds()
     deck, parameters, rounds = fit_blocks(bench, fit, replica, log)
-    fitted = session.cpu_seconds()
+    fitted = decks.cpu_seconds()
 
     cycles = min(FIRST_CYCLES, most_cycles)
     errors, vi, vp, points = loop_chunk(deck, "settling", codes, vi_start, None, replica, start_error, cycles)
@@ -342,7 +351,7 @@ def settling_run(bench, fit, codes, vi_start, replica, start_error, most_cycles=
         chunks += 1
         figures = judged(errors)
 
-    done = session.cpu_seconds()
+    done = decks.cpu_seconds()
     figures.update(errors=errors, vi=vi, vp=vp, cycles=len(errors), chunks=chunks, parameters=parameters,
                    fit_rounds=rounds, points=points, cpu_seconds=done - before, fit_cpu_seconds=fitted - before,
                    run_cpu_seconds=done - fitted)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from siclo import presets, session
+from siclo import preset_runs, presets
 from siclo.presets import CalibrationError
 
 # PUMPS
@@ -14,12 +14,12 @@ def pump_results(offsets, up=-6.3e-6, dn=6.1e-6, boost=3.9, rest_vp=-0.007, rp_i
             for flag, scale in ((0, 1.0), (1, boost)):
                 found[f"{state}{flag}_{index}_i"] = current * scale
                 found[f"{state}{flag}_{index}_vp"] = vp
-        found[f"test_{index}_vp"] = rest_vp + r_p * session.TEST_CURRENT
+        found[f"test_{index}_vp"] = rest_vp + r_p * preset_runs.TEST_CURRENT
     return found
 
 
 def test_pump_figures_known_answer():
-    figures, c_i, c_p = session.pump_figures(pump_results([-0.25, 0.03]), [-0.25, 0.03])
+    figures, c_i, c_p = preset_runs.pump_figures(pump_results([-0.25, 0.03]), [-0.25, 0.03])
     figure = figures[1]
     assert figure["offset"] == 0.03
     assert figure["i_int"] == pytest.approx(6.2e-6, rel=1e-9)
@@ -34,32 +34,32 @@ def test_pump_figures_known_answer():
 def test_pump_figures_refuse_a_swapped_pump_or_missing_lines():
     offsets = [0.0]
     with pytest.raises(CalibrationError, match="wrong sign"):
-        session.pump_figures(pump_results(offsets, up=6.3e-6, dn=-6.1e-6), offsets)
+        preset_runs.pump_figures(pump_results(offsets, up=6.3e-6, dn=-6.1e-6), offsets)
     with pytest.raises(CalibrationError, match="wrong sign"):
-        session.pump_figures(pump_results(offsets, rp_ip=-0.39), offsets)
+        preset_runs.pump_figures(pump_results(offsets, rp_ip=-0.39), offsets)
     found = pump_results(offsets)
     del found["dn1_0_i"]
     with pytest.raises(CalibrationError, match="dn1_0_i"):
-        session.pump_figures(found, offsets)
+        preset_runs.pump_figures(found, offsets)
     found = pump_results(offsets)
     del found["c_i"]
     with pytest.raises(CalibrationError, match="c_i"):
-        session.pump_figures(found, offsets)
+        preset_runs.pump_figures(found, offsets)
 
 
 def test_operating_pumps_picks_the_operating_offset():
-    figures, c_i, c_p = session.pump_figures(pump_results([-0.25, 0.03, 0.25], boost=4.2), [-0.25, 0.03, 0.25])
-    chosen = session.operating_pumps(figures, 0.03, c_i, c_p)
+    figures, c_i, c_p = preset_runs.pump_figures(pump_results([-0.25, 0.03, 0.25], boost=4.2), [-0.25, 0.03, 0.25])
+    chosen = preset_runs.operating_pumps(figures, 0.03, c_i, c_p)
     assert chosen["offset"] == 0.03 and chosen["c_i"] == 9.9e-12 and chosen["boost"] == pytest.approx(4.2)
     with pytest.raises(CalibrationError, match="no pump figures"):
-        session.operating_pumps(figures, 0.1, c_i, c_p)
+        preset_runs.operating_pumps(figures, 0.1, c_i, c_p)
 
 
 def test_log_results_read_numbers_and_refuse_garbage():
-    found = session.log_results("result up0_0_i -6.2e-06\nnoise\nresult c_i 9.9e-12\n")
+    found = preset_runs.log_results("result up0_0_i -6.2e-06\nnoise\nresult c_i 9.9e-12\n")
     assert found == {"up0_0_i": -6.2e-6, "c_i": 9.9e-12}
     with pytest.raises(CalibrationError, match="not a number"):
-        session.log_results("result c_i nan,0\n")
+        preset_runs.log_results("result c_i nan,0\n")
 
 
 NETLIST = """.subckt cp_int vdd vss vi sense
@@ -75,28 +75,28 @@ Cprop vp bottom 0.6p
 
 
 def test_capacitors_between_two_nodes():
-    found = session.capacitors(NETLIST, "cp_int", "vi", "vss")
+    found = preset_runs.capacitors(NETLIST, "cp_int", "vi", "vss")
     assert found == [("x", "sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1")] * 2
-    assert session.capacitors(NETLIST, "cp_prop", "vp", "bottom") == [("c", "0.6p")]
-    deck = session.capacitor_deck(NETLIST, "c_i", "cp_int", "vi", "vss").splitlines()
+    assert preset_runs.capacitors(NETLIST, "cp_prop", "vp", "bottom") == [("c", "0.6p")]
+    deck = preset_runs.capacitor_deck(NETLIST, "c_i", "cp_int", "vi", "vss").splitlines()
     assert deck == ["vc_i_measure c_i_node 0 dc 0 ac 1",
                     "xc_i0 c_i_node 0 sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1",
                     "xc_i1 c_i_node 0 sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1"]
     with pytest.raises(CalibrationError, match="no capacitor between vi and sense"):
-        session.capacitors(NETLIST, "cp_int", "vi", "sense")
+        preset_runs.capacitors(NETLIST, "cp_int", "vi", "sense")
     with pytest.raises(CalibrationError, match="no subcircuit cp_x"):
-        session.capacitors(NETLIST, "cp_x", "vi", "vss")
+        preset_runs.capacitors(NETLIST, "cp_x", "vi", "vss")
 
 
 # GAINS
 
 
 def test_vp_gain_known_answer():
-    assert session.vp_gain([800e6, 812e6], [0.893, 0.943]) == pytest.approx(240e6, rel=1e-9)
+    assert preset_runs.vp_gain([800e6, 812e6], [0.893, 0.943]) == pytest.approx(240e6, rel=1e-9)
     with pytest.raises(CalibrationError, match="moved vp by 1.0 mV"):
-        session.vp_gain([800e6, 812e6], [0.893, 0.894])
+        preset_runs.vp_gain([800e6, 812e6], [0.893, 0.894])
     with pytest.raises(CalibrationError, match="does not speed up"):
-        session.vp_gain([812e6, 800e6], [0.893, 0.943])
+        preset_runs.vp_gain([812e6, 800e6], [0.893, 0.943])
 
 
 # TRIM CODES
@@ -169,10 +169,10 @@ def test_codes_that_are_not_neighbours_or_do_not_rise_fail():
 
 def test_print_pumps_names_each_place(capsys):
     offsets = [-0.25, 0.03, 0.25]
-    figures, c_i, c_p = session.pump_figures(pump_results(offsets), offsets)
-    session.print_pumps(figures, c_i, c_p)
+    figures, c_i, c_p = preset_runs.pump_figures(pump_results(offsets), offsets)
+    preset_runs.print_pumps(figures, c_i, c_p)
     printed = capsys.readouterr().out
     assert "i_int_operating_ua = 6.200" in printed and "i_int_boosted_high_ua = 24.180" in printed
     assert "r_p_low_kohm = 19.00" in printed and "c_i_pf = 9.900" in printed
     with pytest.raises(CalibrationError, match="places"):
-        session.print_pumps(figures[:2], c_i, c_p)
+        preset_runs.print_pumps(figures[:2], c_i, c_p)

@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from siclo import settling
+from siclo.decks import F_TARGET, T_REFERENCE
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
-from siclo.session import F_TARGET, T_REFERENCE
 
 
 def make_fit(**changes):
@@ -59,7 +59,7 @@ def driver_of(text, net):
 
 def test_fitted_divider_drives_fb_through_the_divider_cell():
     # The PFD's zero moves with fb's edge, so the fitted divider keeps the transistor one's output cell
-    transistor = (settling.session.ROOT / "circuits" / "divn.spice").read_text()
+    transistor = (settling.decks.ROOT / "circuits" / "divn.spice").read_text()
     fitted = (settling.BEHAVIOURAL / "fitted_divn.spice").read_text()
     assert driver_of(transistor, "fb") == "sky130_fd_sc_hd__buf_2"
     assert driver_of(fitted, "fb") == driver_of(transistor, "fb")
@@ -105,7 +105,7 @@ def test_governor_is_isolated_and_scales_with_the_step():
 
 def test_governor_placed_opens_before_the_reference_edge():
     lines = settling.governor_placed()
-    lead = settling.GOVERNOR_LEAD - settling.session.SOURCE_RISE / 2
+    lead = settling.GOVERNOR_LEAD - settling.decks.SOURCE_RISE / 2
     assert lines[0] == f"let governor_delay = reference_delay - {lead:.6e}"
     assert lines[-1].startswith("alter @vgovern_window[pulse] = [ 0 1 $governor_delay ")
     assert f"{settling.GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]" in lines[-1]
@@ -114,7 +114,7 @@ def test_governor_placed_opens_before_the_reference_edge():
 def test_fitted_deck_carries_the_governor(tmp_path):
     netlist = tmp_path / "blocks.spice"
     netlist.write_text(".subckt ring a\n.ends ring\n")
-    bench = settling.session.Bench(tmp_path, tmp_path / "header.spice", netlist, 1.8)
+    bench = settling.decks.Bench(tmp_path, tmp_path / "header.spice", netlist, 1.8)
     parameters = settling.first_parameters(make_fit(), 1.8)
     deck = settling.fitted_bench(bench, parameters, "deck")
     assert deck.netlist.read_text().rstrip().endswith(settling.governor(parameters, 1.0).rstrip())

@@ -1,10 +1,9 @@
 import numpy as np
 import pytest
 
-from siclo import session
+from siclo import core, decks, transistor
+from siclo.decks import Bench, Step, T_REFERENCE
 from siclo.measure import MeasurementError
-from siclo.presets import CalibrationError
-from siclo.session import Bench, Step, T_REFERENCE
 
 VDD = 1.8
 RING = T_REFERENCE / 16
@@ -33,21 +32,21 @@ def test_step_sources_move_every_edge_from_the_third_on(step):
     delay = 3e-9
     base = pulse(time, bench.reference(delay))
     start = delay + 2 * T_REFERENCE
-    summed = (base - pulse(time, session.step_pulse(VDD, start, step))
-              + pulse(time, session.step_pulse(VDD, start + T_REFERENCE / 2, step)))
+    summed = (base - pulse(time, decks.step_pulse(VDD, start, step))
+              + pulse(time, decks.step_pulse(VDD, start + T_REFERENCE / 2, step)))
     shifted = pulse(time, bench.reference(delay + step))
     moved = time > start
     assert summed[~moved] == pytest.approx(base[~moved], abs=1e-9)
     assert summed[moved] == pytest.approx(shifted[moved], abs=1e-9)
-    rising = session.edges({"time": time, "v": summed}, "v", VDD)
+    rising = decks.edges({"time": time, "v": summed}, "v", VDD)
     assert np.diff(rising) == pytest.approx([T_REFERENCE, T_REFERENCE + step, T_REFERENCE, T_REFERENCE], abs=0.01e-12)
 
 
 def test_step_longer_than_the_edge_or_not_late_fails():
     with pytest.raises(ValueError, match="at most the rise"):
-        session.step_pulse(VDD, 1.0, 150e-12)
+        decks.step_pulse(VDD, 1.0, 150e-12)
     with pytest.raises(ValueError, match="positive"):
-        session.step_pulse(VDD, 1.0, -50e-12)
+        decks.step_pulse(VDD, 1.0, -50e-12)
 
 
 def test_stepped_deck_puts_the_step_sources_in_series(tmp_path):
@@ -78,30 +77,30 @@ def test_primed_deck_puts_one_short_pulse_under_the_reference(tmp_path):
 
 def test_prime_pulse_is_one_pulse_ending_before_prime_end():
     time = np.arange(0.0, 60e-9, 1e-12)
-    wave = {"time": time, "v": pulse(time, session.prime_pulse(VDD))}
-    rising = session.edges(wave, "v", VDD)
-    falling = session.edges(wave, "v", VDD, "fall")
+    wave = {"time": time, "v": pulse(time, decks.prime_pulse(VDD))}
+    rising = decks.edges(wave, "v", VDD)
+    falling = decks.edges(wave, "v", VDD, "fall")
     assert rising == pytest.approx([0.35e-9], abs=1e-15)
     assert falling == pytest.approx([1.25e-9], abs=1e-15)
-    assert falling[0] < session.PRIME_END < 2e-9
+    assert falling[0] < decks.PRIME_END < 2e-9
     with pytest.raises(ValueError, match="can't be built"):
-        session.prime_pulse(VDD, width=0.0)
+        decks.prime_pulse(VDD, width=0.0)
     with pytest.raises(ValueError, match="can't be built"):
-        session.prime_pulse(VDD, start=-1e-9)
+        decks.prime_pulse(VDD, start=-1e-9)
 
 
 def test_first_edge_search_places_no_earlier_than_asked(tmp_path):
     bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
-    plain = session.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench)
+    plain = core.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench)
     assert "if reference_delay < 1.0000e-09" in plain.after
-    late = session.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench, earliest=3.3e-9)
+    late = core.first_edge_step("start0", {"band": 3}, -2e-12, 1.76e-9, bench, earliest=3.3e-9)
     assert "if reference_delay < 3.3000e-09" in late.after
     assert "let reference_delay = first_fb - 1.810000e-09 - -2.000000e-12" in late.after
 
 
 def test_transistor_step_places_the_step_and_the_end_from_the_reference(tmp_path):
     bench = Bench(tmp_path, "header.spice", "blocks.spice", VDD)
-    step = session.transistor_step(bench, {"band": 3}, 16)
+    step = transistor.transistor_step(bench, {"band": 3}, 16)
     assert step.stop == pytest.approx(16 * T_REFERENCE + 3e-9)
     assert step.changes[0] == "let step_start = $reference_delay + 4.000000e-08"
     assert "let stop_time = $reference_delay + 3.230000e-07" in step.changes
@@ -112,18 +111,18 @@ def test_transistor_step_places_the_step_and_the_end_from_the_reference(tmp_path
 def test_check_step_wants_the_step_at_the_third_edge_only():
     edges = 5e-9 + np.arange(6) * T_REFERENCE
     edges[2:] += 50e-12
-    session.check_step(edges)
+    transistor.check_step(edges)
     with pytest.raises(MeasurementError, match="period 1 is"):
-        session.check_step(edges - np.where(np.arange(6) >= 2, 100e-12, 0))
+        transistor.check_step(edges - np.where(np.arange(6) >= 2, 100e-12, 0))
     unmoved = 5e-9 + np.arange(6) * T_REFERENCE
     with pytest.raises(MeasurementError, match="period 1 is"):
-        session.check_step(unmoved)
+        transistor.check_step(unmoved)
     early = unmoved.copy()
     early[1:] += 50e-12
     with pytest.raises(MeasurementError, match="period 0 is"):
-        session.check_step(early)
+        transistor.check_step(early)
     with pytest.raises(MeasurementError, match="too few"):
-        session.check_step(edges[:3])
+        transistor.check_step(edges[:3])
 
 
 # COUNT
@@ -141,33 +140,33 @@ def clock_and_feedback(lag=0.4e-9, periods=16, slips=(), jitter=0.0):
 @pytest.mark.parametrize("lag", [0.4e-9, 1e-12, RING - 1e-12])
 def test_count_of_a_correct_divider_is_zero(lag):
     feedback, clock = clock_and_feedback(lag, jitter=2e-12)
-    wrong, counts = session.count_errors(feedback, clock)
+    wrong, counts = transistor.count_errors(feedback, clock)
     assert wrong == 0 and np.all(counts == 16) and counts.size == 15
 
 
 @pytest.mark.parametrize("change, seen", [(1, 17), (-1, 15), (2, 18)])
 def test_count_sees_a_period_gained_or_lost(change, seen):
     feedback, clock = clock_and_feedback(slips=[(6, change)])
-    wrong, counts = session.count_errors(feedback, clock)
+    wrong, counts = transistor.count_errors(feedback, clock)
     assert wrong == 1 and counts[5] == seen
 
 
 def test_count_sees_two_slips_both_ways():
     feedback, clock = clock_and_feedback(slips=[(3, 2), (9, -2)])
-    wrong, counts = session.count_errors(feedback, clock)
+    wrong, counts = transistor.count_errors(feedback, clock)
     assert wrong == 2 and counts[2] == 18 and counts[8] == 14
 
 
 def test_count_of_a_broken_record_fails():
     feedback, clock = clock_and_feedback()
     with pytest.raises(MeasurementError, match="at least 2"):
-        session.count_errors(feedback[:1], clock)
+        transistor.count_errors(feedback[:1], clock)
     with pytest.raises(MeasurementError, match="do not increase"):
-        session.count_errors(feedback[::-1], clock)
+        transistor.count_errors(feedback[::-1], clock)
     with pytest.raises(MeasurementError, match="before the first ring edge"):
-        session.count_errors(feedback, clock[clock > feedback[0]])
+        transistor.count_errors(feedback, clock[clock > feedback[0]])
     with pytest.raises(MeasurementError, match="do not span"):
-        session.count_errors(feedback, clock[clock < feedback[-1] - 3 * RING])
+        transistor.count_errors(feedback, clock[clock < feedback[-1] - 3 * RING])
 
 
 # FIGURES OF THE TRANSISTOR RUN
@@ -198,10 +197,10 @@ def run_wave(errors, current=-3e-3, step=50e-12, vi=0.95, first_replica=0.7e-9, 
                               for edge, next_edge in zip(feedback, np.append(feedback[1:], feedback[-1] + T_REFERENCE))])
     source_rises, source_falls = source, source + 10e-9
     if prime is not None:
-        source_rises = np.insert(source, 0, session.PRIME_START + 50e-12)
-        source_falls = np.insert(source_falls, 0, session.PRIME_END - 50e-12)
+        source_rises = np.insert(source, 0, decks.PRIME_START + 50e-12)
+        source_falls = np.insert(source_falls, 0, decks.PRIME_END - 50e-12)
         if prime == "answered":
-            reference = np.insert(reference, 0, session.PRIME_START + 1.8e-9)
+            reference = np.insert(reference, 0, decks.PRIME_START + 1.8e-9)
     return {"time": time,
             "v(ref_source)": levels(time, source_rises, source_falls),
             "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
@@ -217,7 +216,7 @@ def test_transistor_figures_take_the_last_eight_of_sixteen():
     errors[2:] -= 45e-12 * 0.6 ** np.arange(14)
     errors[7] = -30e-12             # outside the window
     errors[9] = 11e-12
-    figures = session.transistor_figures(run_wave(errors), VDD, 16)
+    figures = transistor.transistor_figures(run_wave(errors), VDD, 16)
     assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
     assert figures["transistor_error_ps"] == pytest.approx(11.0, abs=0.1)
     assert figures["count_errors"] == 0
@@ -229,14 +228,14 @@ def test_transistor_figures_take_the_last_eight_of_sixteen():
 def test_transistor_error_takes_the_larger_either_way(first, second):
     errors = np.full(16, 1e-12)
     errors[10], errors[13] = first, second
-    figures = session.transistor_figures(run_wave(errors), VDD, 16)
+    figures = transistor.transistor_figures(run_wave(errors), VDD, 16)
     assert figures["transistor_error_ps"] == pytest.approx(14.0, abs=0.1)
 
 
 def test_transistor_figures_skip_the_prime_pulse_and_read_the_first_replica_delay():
     errors = np.full(16, 2e-12)
     errors[0] = -45e-12
-    figures = session.transistor_figures(run_wave(errors, first_replica=0.745e-9, prime="quiet"), VDD, 16)
+    figures = transistor.transistor_figures(run_wave(errors, first_replica=0.745e-9, prime="quiet"), VDD, 16)
     assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
     assert figures["replica_delays"].size == 16
     assert figures["replica_delays"][0] * 1e12 == pytest.approx(745.0, abs=0.1)
@@ -245,15 +244,15 @@ def test_transistor_figures_skip_the_prime_pulse_and_read_the_first_replica_dela
 
 def test_transistor_figures_fail_when_the_prime_pulse_reaches_ref_pfd():
     with pytest.raises(MeasurementError, match="before the first reference edge"):
-        session.transistor_figures(run_wave(np.full(16, 1e-12), prime="answered"), VDD, 16)
+        transistor.transistor_figures(run_wave(np.full(16, 1e-12), prime="answered"), VDD, 16)
 
 
 def test_transistor_figures_of_a_short_or_unstepped_run_fail():
     errors = np.full(12, 1e-12)
     with pytest.raises(MeasurementError, match="compared 12 cycles, not 16"):
-        session.transistor_figures(run_wave(errors), VDD, 16)
+        transistor.transistor_figures(run_wave(errors), VDD, 16)
     with pytest.raises(MeasurementError, match="period 1 is"):
-        session.transistor_figures(run_wave(np.full(16, 1e-12), step=20e-12), VDD, 16)
+        transistor.transistor_figures(run_wave(np.full(16, 1e-12), step=20e-12), VDD, 16)
 
 
 # REPLICA DELAY
@@ -262,25 +261,25 @@ def test_transistor_figures_of_a_short_or_unstepped_run_fail():
 def test_replica_delays_are_read_edge_by_edge():
     source = 5e-9 + np.arange(4) * T_REFERENCE
     delays = np.array([1801e-12, 1754e-12, 1753.5e-12, 1753e-12])
-    found = session.replica_delays(source, source + delays)
+    found = transistor.replica_delays(source, source + delays)
     assert found * 1e12 == pytest.approx(delays * 1e12, abs=1e-6)
     later = delays[::-1]
-    assert session.replica_delays(source, source + later) * 1e12 == pytest.approx(later * 1e12, abs=1e-6)
+    assert transistor.replica_delays(source, source + later) * 1e12 == pytest.approx(later * 1e12, abs=1e-6)
 
 
 def test_replica_delays_of_a_missing_or_stray_edge_fail():
     source = 5e-9 + np.arange(4) * T_REFERENCE
     pfd = source + 1.75e-9
     with pytest.raises(MeasurementError, match="3 ref_pfd edges for 4"):
-        session.replica_delays(source, np.delete(pfd, 2))
+        transistor.replica_delays(source, np.delete(pfd, 2))
     with pytest.raises(MeasurementError, match="before the first reference edge"):
-        session.replica_delays(source, np.concatenate([[2e-9], pfd]))
+        transistor.replica_delays(source, np.concatenate([[2e-9], pfd]))
     with pytest.raises(MeasurementError, match="5 ref_pfd edges for 4"):
-        session.replica_delays(source, np.sort(np.append(pfd, pfd[1] + 1e-9)))
+        transistor.replica_delays(source, np.sort(np.append(pfd, pfd[1] + 1e-9)))
     with pytest.raises(MeasurementError, match="give no replica delay"):
-        session.replica_delays(source, [])
+        transistor.replica_delays(source, [])
     with pytest.raises(MeasurementError, match="give no replica delay"):
-        session.replica_delays([], pfd)
+        transistor.replica_delays([], pfd)
 
 
 # EXIT
@@ -291,13 +290,13 @@ def test_bench_main_exits_non_zero_on_a_failed_measure_or_a_message(capsys):
         raise MeasurementError("no edges")
 
     with pytest.raises(SystemExit) as stopped:
-        session.bench_main("loop", broken)
+        decks.bench_main("loop", broken)
     assert stopped.value.code == 1
     captured = capsys.readouterr()
     assert "cpu_minutes = " in captured.out and "loop: no edges" in captured.err
 
     with pytest.raises(SystemExit) as stopped:
-        session.bench_main("loop", lambda: "the settling run is not built")
+        decks.bench_main("loop", lambda: "the settling run is not built")
     assert stopped.value.code == 2
     assert "loop: the settling run is not built" in capsys.readouterr().err
-    assert session.bench_main("loop", lambda: None) is None
+    assert decks.bench_main("loop", lambda: None) is None

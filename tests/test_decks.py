@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from siclo import session
+from siclo import comparison, core, decks, preset_runs, presets
+from siclo.decks import Bench, Step
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
-from siclo.session import Bench, Step
 
 VDD = 1.8
 EDGE = 50e-12
@@ -28,23 +28,23 @@ def grid(stop, step=1e-12):
 
 
 def test_code_levels_spread_each_field_over_its_pins():
-    levels_of = session.code_levels({"band": 5, "trim": 10, "inj_en": 1})
+    levels_of = decks.code_levels({"band": 5, "trim": 10, "inj_en": 1})
     assert [levels_of[f"band{bit}"] for bit in range(3)] == [1, 0, 1]
     assert [levels_of[f"trim{bit}"] for bit in range(4)] == [0, 1, 0, 1]
     assert levels_of["inj_en"] == 1 and levels_of["cp_en"] == 0 and levels_of["drift_rst"] == 1
-    assert set(levels_of) == set(session.CODE_PINS)
+    assert set(levels_of) == set(decks.CODE_PINS)
 
 
 def test_code_levels_default_to_the_middle_trim_code():
-    levels_of = session.code_levels({})
+    levels_of = decks.code_levels({})
     assert [levels_of[f"trim{bit}"] for bit in range(4)] == [0, 0, 0, 1]
 
 
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError, match="trim code 16"):
-        session.code_levels({"trim": 16})
+        decks.code_levels({"trim": 16})
     with pytest.raises(ValueError, match="band code -1"):
-        session.code_levels({"band": -1})
+        decks.code_levels({"band": -1})
 
 
 def deck_lines(bench, steps, **settings):
@@ -88,7 +88,7 @@ def test_session_without_steps_or_supply_fails(tmp_path):
 
 
 def test_ring_start_puts_the_stages_45_degrees_apart():
-    line = session.ring_start("xcore.", VDD)
+    line = decks.ring_start("xcore.", VDD)
     values = dict(item.split("=") for item in line[4:].split())
     assert float(values["v(xcore.p0)"]) == pytest.approx(VDD * 0.55, abs=1e-3)     # nudged off the crossing
     assert float(values["v(xcore.p2)"]) == pytest.approx(0.0, abs=1e-3)
@@ -107,14 +107,14 @@ def trim_wave(pulse_rise, pulse_fall, extra_rises=(), extra_falls=()):
 
 def test_pulse_timing_reads_the_second_reference_cycle():
     wave = trim_wave(25.75e-9, 26.02e-9, extra_rises=[5.7e-9], extra_falls=[5.9e-9])
-    centre, width = session.pulse_timing(wave, VDD)
+    centre, width = preset_runs.pulse_timing(wave, VDD)
     assert centre == pytest.approx(885e-12, abs=0.2e-12)
     assert width == pytest.approx(270e-12, abs=0.2e-12)
 
 
 def test_pulse_timing_keeps_centre_and_width_apart():
-    narrow = session.pulse_timing(trim_wave(25.8e-9, 25.9e-9), VDD)
-    wide = session.pulse_timing(trim_wave(25.7e-9, 26.0e-9), VDD)
+    narrow = preset_runs.pulse_timing(trim_wave(25.8e-9, 25.9e-9), VDD)
+    wide = preset_runs.pulse_timing(trim_wave(25.7e-9, 26.0e-9), VDD)
     assert narrow[0] == pytest.approx(wide[0], abs=0.2e-12)
     assert wide[1] == pytest.approx(3 * narrow[1], rel=1e-3)
 
@@ -123,16 +123,16 @@ def test_pulse_timing_without_a_pulse_fails():
     wave = trim_wave(25.75e-9, 26.02e-9)
     wave["v(inj)"] = np.zeros_like(wave["time"])
     with pytest.raises(CalibrationError, match="no injection pulse"):
-        session.pulse_timing(wave, VDD)
+        preset_runs.pulse_timing(wave, VDD)
     wave = trim_wave(25.75e-9, 26.02e-9)
     wave["v(ref_source)"] = levels(wave["time"], [5e-9], [15e-9])
     with pytest.raises(CalibrationError, match="fewer than two"):
-        session.pulse_timing(wave, VDD)
+        preset_runs.pulse_timing(wave, VDD)
 
 
 def replica_wave(delays):
     time = grid(110e-9, 2e-12)
-    source = 1.05e-9 + np.arange(5) * session.T_REFERENCE
+    source = 1.05e-9 + np.arange(5) * decks.T_REFERENCE
     pfd = [edge + delay for edge, delay in zip(source, delays) if delay is not None]
     return {"time": time, "v(ref_source)": levels(time, source, source + 10e-9),
             "v(ref_pfd)": levels(time, pfd, [edge + 10e-9 for edge in pfd])}
@@ -140,60 +140,60 @@ def replica_wave(delays):
 
 def test_replica_delay_skips_the_settling_edges():
     wave = replica_wave([2.5e-9, 1.72e-9, 1.74e-9, 1.72e-9, 1.74e-9])
-    assert session.replica_delay(wave, VDD) == pytest.approx(1.73e-9, abs=0.1e-12)
+    assert core.replica_delay(wave, VDD) == pytest.approx(1.73e-9, abs=0.1e-12)
 
 
 def test_replica_delay_fails_when_ref_pfd_stops():
     wave = replica_wave([1.7e-9, 1.7e-9, None, None, 1.7e-9])
     with pytest.raises(CalibrationError, match="followed 2 of 4"):
-        session.replica_delay(wave, VDD)
+        core.replica_delay(wave, VDD)
     wave["v(ref_pfd)"] = np.zeros_like(wave["time"])
     with pytest.raises(CalibrationError, match="no reference or ref_pfd"):
-        session.replica_delay(wave, VDD)
+        core.replica_delay(wave, VDD)
 
 
 # PUMP AND SENSOR ZEROS
 
 
 def test_pump_zero_interpolates_between_the_runs():
-    assert session.pump_zero([-40e-12, 40e-12], [-30e-3, 10e-3]) == pytest.approx(20e-12, abs=1e-18)
-    assert session.pump_zero([-40e-12, 40e-12], [-10e-3, 30e-3]) == pytest.approx(-20e-12, abs=1e-18)
+    assert preset_runs.pump_zero([-40e-12, 40e-12], [-30e-3, 10e-3]) == pytest.approx(20e-12, abs=1e-18)
+    assert preset_runs.pump_zero([-40e-12, 40e-12], [-10e-3, 30e-3]) == pytest.approx(-20e-12, abs=1e-18)
 
 
 def test_pump_zero_refuses_a_falling_charge_or_swapped_skews():
     with pytest.raises(CalibrationError, match="does not rise"):
-        session.pump_zero([-40e-12, 40e-12], [10e-3, -30e-3])
+        preset_runs.pump_zero([-40e-12, 40e-12], [10e-3, -30e-3])
     with pytest.raises(CalibrationError, match="not in order"):
-        session.pump_zero([40e-12, -40e-12], [10e-3, -30e-3])
+        preset_runs.pump_zero([40e-12, -40e-12], [10e-3, -30e-3])
 
 
 def test_sensor_flip_takes_the_midpoint_of_the_first_change():
     tried = np.array([-6, -2, 2, 6]) * 1e-12
-    assert session.sensor_flip(tried, [0, 0, 1, 1]) == pytest.approx(0.0, abs=1e-18)
-    assert session.sensor_flip(tried, [0, 1, 1, 1]) == pytest.approx(-4e-12)
-    assert session.sensor_flip(tried, [0, 0, 0, 1]) == pytest.approx(4e-12)
+    assert preset_runs.sensor_flip(tried, [0, 0, 1, 1]) == pytest.approx(0.0, abs=1e-18)
+    assert preset_runs.sensor_flip(tried, [0, 1, 1, 1]) == pytest.approx(-4e-12)
+    assert preset_runs.sensor_flip(tried, [0, 0, 0, 1]) == pytest.approx(4e-12)
 
 
 def test_sensor_flip_without_a_bracket_is_none():
     tried = np.array([-6, -2, 2, 6]) * 1e-12
-    assert session.sensor_flip(tried, [1, 1, 1, 1]) is None
-    assert session.sensor_flip(tried, [0, 0, 0, 0]) is None
-    assert session.sensor_flip(tried, [1, 1, 0, 0]) is None
+    assert preset_runs.sensor_flip(tried, [1, 1, 1, 1]) is None
+    assert preset_runs.sensor_flip(tried, [0, 0, 0, 0]) is None
+    assert preset_runs.sensor_flip(tried, [1, 1, 0, 0]) is None
 
 
 def test_sensor_flip_refuses_garbled_input():
     with pytest.raises(CalibrationError, match="3 skews and 4 readings"):
-        session.sensor_flip([1e-12, 2e-12, 3e-12], [0, 0, 1, 1])
+        preset_runs.sensor_flip([1e-12, 2e-12, 3e-12], [0, 0, 1, 1])
     with pytest.raises(CalibrationError, match="do not increase"):
-        session.sensor_flip([2e-12, 1e-12], [0, 1])
+        preset_runs.sensor_flip([2e-12, 1e-12], [0, 1])
 
 
 # WHOLE CORE
 
 
 def core_wave(drift, delay, cycles=6, start=25e-9, offset=0.0):
-    time = grid(start + (cycles + 0.5) * session.T_REFERENCE, 2e-12)
-    reference = start + np.arange(cycles) * session.T_REFERENCE
+    time = grid(start + (cycles + 0.5) * decks.T_REFERENCE, 2e-12)
+    reference = start + np.arange(cycles) * decks.T_REFERENCE
     feedback = reference + offset + drift * np.arange(cycles)
     crossings = np.concatenate([feedback - delay, feedback - delay + 1.25e-9])
     difference = levels(time, crossings, crossings + 0.625e-9) - VDD / 2
@@ -205,7 +205,7 @@ def core_wave(drift, delay, cycles=6, start=25e-9, offset=0.0):
 
 @pytest.mark.parametrize("drift", [-4e-12, 9e-12])
 def test_drift_and_delay_known_answer(drift):
-    measured, delay = session.drift_and_delay(core_wave(drift, 800e-12, offset=30e-12), VDD)
+    measured, delay = core.drift_and_delay(core_wave(drift, 800e-12, offset=30e-12), VDD)
     assert measured == pytest.approx(drift, abs=0.05e-12)
     assert delay == pytest.approx(800e-12, abs=0.5e-12)
 
@@ -216,18 +216,18 @@ def test_drift_ignores_a_short_first_count_and_refuses_a_later_one():
     wave = {"time": time, "v(fb)": levels(time, feedback, [edge + 3e-9 for edge in feedback]),
             "v(xcore.p1)": levels(time, [edge - 0.8e-9 for edge in feedback], [edge - 0.2e-9 for edge in feedback]),
             "v(xcore.n1)": np.full_like(time, VDD / 2)}
-    drift, delay = session.drift_and_delay(wave, VDD)
+    drift, delay = core.drift_and_delay(wave, VDD)
     assert drift == pytest.approx(0.0, abs=0.05e-12)
     assert delay == pytest.approx(800e-12, abs=0.5e-12)
     feedback[3] -= 2.5e-9
     wave["v(fb)"] = levels(time, feedback, [edge + 3e-9 for edge in feedback])
     with pytest.raises(CalibrationError, match="did not count"):
-        session.drift_and_delay(wave, VDD)
+        core.drift_and_delay(wave, VDD)
 
 
 def test_injected_errors_give_fb_minus_ref_pfd():
-    stop = 25e-9 + 6 * session.T_REFERENCE
-    errors = session.injected_errors(core_wave(0.0, 800e-12, offset=-70e-12), VDD, stop)
+    stop = 25e-9 + 6 * decks.T_REFERENCE
+    errors = core.injected_errors(core_wave(0.0, 800e-12, offset=-70e-12), VDD, stop)
     assert errors == pytest.approx(np.full(6, -70e-12), abs=0.05e-12)
 
 
@@ -236,17 +236,17 @@ def test_fb_before_the_first_reference_fails():
     time = wave["time"]
     wave["v(fb)"] = levels(time, [5e-9, 25e-9, 45e-9], [15e-9, 35e-9, 55e-9])
     with pytest.raises(CalibrationError, match="before the first reference"):
-        session.injected_errors(wave, VDD, 140e-9)
+        core.injected_errors(wave, VDD, 140e-9)
 
 
 def test_tuning_parabola_root_and_slope():
     offsets = np.array([0.0, 0.05, 0.07])
     found = 780e6 + 400e6 * offsets + 200e6 * offsets ** 2
-    offset, slope = session.vi_for_target(offsets, found, 0.05)
+    offset, slope = preset_runs.vi_for_target(offsets, found, 0.05)
     assert 780e6 + 400e6 * offset + 200e6 * offset ** 2 == pytest.approx(800e6, rel=1e-9)
     assert slope == pytest.approx(400e6 + 400e6 * offset, rel=1e-6)
     with pytest.raises(CalibrationError, match="no vi gives"):
-        session.vi_for_target(offsets, 700e6 - 1e9 * offsets ** 2, 0.05)
+        preset_runs.vi_for_target(offsets, 700e6 - 1e9 * offsets ** 2, 0.05)
 
 
 # COMPARISON WITH THE MODEL
@@ -255,38 +255,38 @@ def test_tuning_parabola_root_and_slope():
 def test_step_error_known_answer():
     transistor = np.array([150, 90, 40, 10, 2, 0]) * 1e-12
     model = np.array([150, 96, 40, 10, 2, 0]) * 1e-12
-    assert session.step_error_pct(transistor, model) == pytest.approx(4.0)
+    assert comparison.step_error_pct(transistor, model) == pytest.approx(4.0)
 
 
 def test_step_error_takes_the_largest_difference_in_either_order():
     transistor = np.array([-100, -50, -20, -5]) * 1e-12
     first = np.array([-100, -42, -20, -8]) * 1e-12
     second = np.array([-100, -53, -12, -5]) * 1e-12
-    assert session.step_error_pct(transistor, first) == pytest.approx(8.0)
-    assert session.step_error_pct(transistor, second) == pytest.approx(8.0)
-    assert session.step_error_pct(first, transistor) == pytest.approx(8.0)
+    assert comparison.step_error_pct(transistor, first) == pytest.approx(8.0)
+    assert comparison.step_error_pct(transistor, second) == pytest.approx(8.0)
+    assert comparison.step_error_pct(first, transistor) == pytest.approx(8.0)
 
 
 def test_step_error_scales_with_the_start_error_and_sees_sign():
     model = np.array([150, 90, 40]) * 1e-12
-    assert session.step_error_pct(model * 2, model * 2 + 6e-12) == pytest.approx(2.0)
-    assert session.step_error_pct(model, -model) == pytest.approx(200.0)
+    assert comparison.step_error_pct(model * 2, model * 2 + 6e-12) == pytest.approx(2.0)
+    assert comparison.step_error_pct(model, -model) == pytest.approx(200.0)
 
 
 def test_step_error_refuses_empty_flat_or_broken_records():
     with pytest.raises(MeasurementError, match="start error is zero"):
-        session.step_error_pct([0.0, 1e-12], [0.0, 1e-12])
+        comparison.step_error_pct([0.0, 1e-12], [0.0, 1e-12])
     with pytest.raises(MeasurementError, match="NaN"):
-        session.step_error_pct([1e-12, np.nan], [1e-12, 0.0])
+        comparison.step_error_pct([1e-12, np.nan], [1e-12, 0.0])
     with pytest.raises(MeasurementError, match="non-empty"):
-        session.step_error_pct([], [1e-12])
+        comparison.step_error_pct([], [1e-12])
 
 
 LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
 
 
 def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
-    parameters = session.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 250e6, 0.9, 2e-12, LOOP,
+    parameters = comparison.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 250e6, 0.9, 2e-12, LOOP,
                                           beta=0.28, trim_step=30e-12, aligning_code=4.3, sensor_offset=3e-12)
     frequencies = parameters.band_frequencies
     assert frequencies[5] == pytest.approx(0.99 * 820e6)
@@ -297,13 +297,13 @@ def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
     assert (parameters.i_int, parameters.boost, parameters.i_prop) == (6.3e-6, 3.9, 20.4e-6)
     assert (parameters.r_p, parameters.c_p, parameters.c_i) == (19.1e3, 0.6e-12, 9.9e-12)
     with pytest.raises(CalibrationError, match="nearest band is 6"):
-        session.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
+        comparison.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
     with pytest.raises(CalibrationError, match="band 3 has no"):
-        session.model_parameters(3, {5: 800e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
+        comparison.model_parameters(3, {5: 800e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
 
 
 def fallback_parameters():
-    return session.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
+    return comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
 
 
 def test_model_step_starts_at_the_step_from_the_state_before_it():
@@ -313,7 +313,7 @@ def test_model_step_starts_at_the_step_from_the_state_before_it():
     start = {"vi_offset": 0.004, "residual": 0.01}
     followed = model.step_from_state(parameters, "fallback", 3e-12, 0.004, 0.01, 50e-12, 12)
     errors = np.concatenate([[9e-12, 3e-12], followed])
-    measured, modelled, step_error = session.model_step(parameters, "fallback", errors, start)
+    measured, modelled, step_error = comparison.model_step(parameters, "fallback", errors, start)
     assert measured == pytest.approx(followed, abs=1e-18)
     assert modelled == pytest.approx(followed, abs=1e-18)
     assert step_error == pytest.approx(0.0, abs=1e-9)
@@ -321,11 +321,11 @@ def test_model_step_starts_at_the_step_from_the_state_before_it():
     # The first error after the step is about -47 ps; the model does not restart from it
     assert errors[2] < 0
     errors[2] += 0.2 * abs(errors[2])
-    _, again, step_error = session.model_step(parameters, "fallback", errors, start)
+    _, again, step_error = comparison.model_step(parameters, "fallback", errors, start)
     assert again == pytest.approx(followed, abs=1e-18)
     assert step_error == pytest.approx(100 * 0.2 / 0.8)
     with pytest.raises(MeasurementError, match="too few"):
-        session.model_step(parameters, "fallback", errors[:3], start)
+        comparison.model_step(parameters, "fallback", errors[:3], start)
 
 
 def test_model_step_reads_the_error_before_the_step_not_the_first():
@@ -335,80 +335,43 @@ def test_model_step_reads_the_error_before_the_step_not_the_first():
     start = {"vi_offset": 0.0, "residual": 0.0}
     followed = model.step_from_state(parameters, "fallback", 3e-12, 0.0, 0.0, 50e-12, 6)
     moved = np.concatenate([[40e-12, 3e-12], followed])
-    assert session.model_step(parameters, "fallback", moved, start)[2] == pytest.approx(0.0, abs=1e-9)
+    assert comparison.model_step(parameters, "fallback", moved, start)[2] == pytest.approx(0.0, abs=1e-9)
     swapped = np.concatenate([[3e-12, 40e-12], followed])
-    assert session.model_step(parameters, "fallback", swapped, start)[2] > 10
+    assert comparison.model_step(parameters, "fallback", swapped, start)[2] > 10
 
 
 def test_model_start_takes_vi_and_vp_from_their_rests():
-    start = session.model_start({"vi": 0.962, "vp": 0.931, "vmid": 0.9}, 0.95, 0.006)
+    start = comparison.model_start({"vi": 0.962, "vp": 0.931, "vmid": 0.9}, 0.95, 0.006)
     assert start["vi_offset"] == pytest.approx(0.012, abs=1e-12)
     assert start["residual"] == pytest.approx(0.025, abs=1e-12)
-    below = session.model_start({"vi": 0.938, "vp": 0.88, "vmid": 0.9}, 0.95, -0.004)
+    below = comparison.model_start({"vi": 0.938, "vp": 0.88, "vmid": 0.9}, 0.95, -0.004)
     assert below["vi_offset"] == pytest.approx(-0.012, abs=1e-12)
     assert below["residual"] == pytest.approx(-0.016, abs=1e-12)
     with pytest.raises(MeasurementError, match="not finite"):
-        session.model_start({"vi": np.nan, "vp": 0.9, "vmid": 0.9}, 0.95, 0.0)
+        comparison.model_start({"vi": np.nan, "vp": 0.9, "vmid": 0.9}, 0.95, 0.0)
     with pytest.raises(KeyError):
-        session.model_start({"vi": 0.9, "vp": 0.9}, 0.95, 0.0)
+        comparison.model_start({"vi": 0.9, "vp": 0.9}, 0.95, 0.0)
 
 
 def test_corrected_vi_moves_the_settled_vi_by_the_difference():
-    assert session.corrected_vi(0.90, 0.95, 0.93) == pytest.approx(0.92, abs=1e-12)
-    assert session.corrected_vi(0.90, 0.93, 0.95) == pytest.approx(0.88, abs=1e-12)
+    assert core.corrected_vi(0.90, 0.95, 0.93) == pytest.approx(0.92, abs=1e-12)
+    assert core.corrected_vi(0.90, 0.93, 0.95) == pytest.approx(0.88, abs=1e-12)
     with pytest.raises(CalibrationError, match="finite"):
-        session.corrected_vi(0.9, np.inf, 0.9)
+        core.corrected_vi(0.9, np.inf, 0.9)
 
 
 def test_drift_cancelling_vi():
-    assert session.drift_cancelling_vi(0.95, 790e6, 400e6) == pytest.approx(0.975, abs=1e-12)
-    assert session.drift_cancelling_vi(0.95, 820e6, 400e6) == pytest.approx(0.90, abs=1e-12)
+    assert core.drift_cancelling_vi(0.95, 790e6, 400e6) == pytest.approx(0.975, abs=1e-12)
+    assert core.drift_cancelling_vi(0.95, 820e6, 400e6) == pytest.approx(0.90, abs=1e-12)
     with pytest.raises(CalibrationError, match="positive"):
-        session.drift_cancelling_vi(0.95, 790e6, -400e6)
-
-
-def loop_wave(errors, current=-3e-3):
-    cycles = len(errors)
-    stop = 25e-9 + cycles * session.T_REFERENCE + 2e-9
-    time = grid(stop, 5e-12)
-    reference = 25e-9 + np.arange(cycles) * session.T_REFERENCE
-    feedback = reference + np.asarray(errors)
-    clock = 1e-9 + np.arange(int((stop - 2e-9) * session.F_TARGET)) / session.F_TARGET
-    return {"time": time,
-            "v(xcore.ref_pfd)": levels(time, reference, reference + 10e-9),
-            "v(fb)": levels(time, feedback, feedback + 10e-9),
-            "v(clk0)": levels(time, clock, clock + 0.5 / session.F_TARGET),
-            "i(vsupply)": np.full_like(time, current)}, stop
-
-
-def test_loop_figures_of_a_decaying_error():
-    errors = 120e-12 * 0.5 ** np.arange(30) - 3e-12
-    waves, stop = loop_wave(errors)
-    figures = session.loop_figures(waves, stop, VDD)
-    assert figures["errors"] == pytest.approx(errors, abs=0.1e-12)
-    assert figures["lock_error_ps"] == pytest.approx(3.0, abs=0.1)
-    assert figures["final_error"] == pytest.approx(-3e-12, abs=0.1e-12)
-    assert figures["settle_cycle"] == 5
-    assert figures["settled"]
-    assert figures["power_mw"] == pytest.approx(5.4, rel=1e-6)
-    assert figures["spur_dbc"] < -80
-
-
-def test_loop_figures_report_a_creeping_loop():
-    errors = 5e-12 + 0.3e-12 * np.arange(30)
-    waves, stop = loop_wave(errors, current=-6e-3)
-    figures = session.loop_figures(waves, stop, VDD)
-    assert figures["residual_drift_ps"] == pytest.approx(0.3, abs=0.01)
-    assert not figures["settled"]
-    assert figures["lock_error_ps"] == pytest.approx(13.7, abs=0.1)
-    assert figures["power_mw"] == pytest.approx(10.8, rel=1e-6)
+        core.drift_cancelling_vi(0.95, 790e6, -400e6)
 
 
 def test_model_parameters_take_the_bench_band_when_two_are_equally_near():
     loop = {"i_int": 6e-6, "boost": 4.0, "i_prop": 20e-6, "r_p": 16e3, "c_p": 0.6e-12, "c_i": 10e-12}
     frequencies = {4: 770.6e6, 5: 829.4e6}
     for band in (4, 5):
-        parameters = session.model_parameters(band, frequencies, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
+        parameters = comparison.model_parameters(band, frequencies, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
         assert parameters.band_frequencies[band] == pytest.approx(frequencies[band])
-    with pytest.raises(session.CalibrationError):
-        session.model_parameters(6, {4: 770.6e6, 5: 829.4e6, 6: 929e6}, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
+    with pytest.raises(presets.CalibrationError):
+        comparison.model_parameters(6, {4: 770.6e6, 5: 829.4e6, 6: 929e6}, 1.0, 4e8, 4e8, 0.9, 0.0, loop)

@@ -1,0 +1,180 @@
+import numpy as np
+
+from siclo import measure, ngspice, presets
+from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
+                         T_REFERENCE, edges, ring_start)
+from siclo.presets import CalibrationError
+
+
+FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
+FIT_CYCLES = 5
+FREE_CYCLES = 5
+
+
+# WHOLE CORE
+
+def injected_errors(waves, vdd, stop):
+    reference = edges(waves, "v(xcore.ref_pfd)", vdd)
+    feedback = edges(waves, "v(fb)", vdd)
+    reference = reference[reference < stop - T_REFERENCE / 2]
+    if feedback.size == 0 or reference.size == 0 or feedback[0] < reference[0] - T_REFERENCE / 2:
+        raise CalibrationError("an fb edge came before the first reference edge")
+    return measure.phase_errors(reference, feedback, T_REFERENCE)
+
+
+EARLY = "first fb edge too early"
+NOT_IN_CYCLE = "dividers not in their counting cycle"
+# The dividers power up in whatever state the operating point gives and enter their counting
+# cycle within a few clocks, so the count that follows the first fb edge can be short: at ss the
+# first two edges came 7.6 ns apart. The held-off run lasts until the second edge and counts the
+# clk0 edges between the two, which the pumps' pull on the ring can't change. divn counts div2's
+# periods, so a wrong count is off by two ring periods or more, and one either way is the margin.
+HELD_OFF = 50e-9
+
+
+def first_edge_step(stem, codes, offset, replica, bench, earliest=1e-9):
+    """A run with the reference held off to find the first fb edge and check that the dividers
+    count RATIO ring periods, within one, to the next one, then the reference placed so that fb
+    is late by offset at the first comparison, and no earlier than earliest. A failed measure
+    keeps the -1."""
+    level = f"{bench.vdd / 2:.4f}"
+    place = ["let first_fb = -1",
+             "let next_fb = -1",
+             f"meas tran first_fb when v(fb)={level} rise=1",
+             f"meas tran next_fb when v(fb)={level} rise=2",
+             "if next_fb < 0",
+             f"  echo error: no second fb edge within {HELD_OFF * 1e9:.0f} ns",
+             "  quit 3",
+             "end",
+             "set first_time = $&first_fb",
+             "let short = -1",
+             "let long = -1",
+             f"meas tran short when v(clk0)={level} rise={RATIO - 1} td=$first_time",
+             f"meas tran long when v(clk0)={level} rise={RATIO + 1} td=$first_time",
+             "print first_fb next_fb short long",
+             "if short < 0 or long < 0 or next_fb < short or next_fb > long",
+             f"  echo error: {NOT_IN_CYCLE}",
+             "  quit 3",
+             "end",
+             f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
+             "print reference_delay",
+             "set reference_delay = $&reference_delay",
+             f"if reference_delay < {earliest:.4e}",
+             f"  echo error: {EARLY}",
+             "  quit 3",
+             "end"]
+    held_off = f"alter @vref[pulse] = [ {bench.reference(1.0)} ]"
+    return Step(stem, HELD_OFF, ["v(fb)", "v(clk0)"], codes, changes=[held_off], after=place)
+
+
+def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False, primed=False):
+    """A session of the whole core whose runs start with the reference placed against the first
+    fb edge. The dividers power up in whatever state the operating point gives, which changes
+    with the codes, so every change of codes gets its own search for the first edge. When that
+    edge comes too early, or the dividers are not yet in their counting cycle, the ring starts
+    from the next phase instead. A primed session has the prime pulse in its search and its runs
+    alike, so the search still finds the edge that the runs meet."""
+    # A variable, unlike a vector, outlives the plot of the run that set it
+    pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
+    runs = []
+    for step in steps:
+        if not runs or step.codes != runs[-1].codes:
+            earliest = PRIME_END + PRIME_CLEARANCE if primed else 1e-9
+            runs.append(first_edge_step(f"start{len(runs)}", step.codes, offset, replica, bench, earliest))
+        step.changes.insert(0, f"alter @vref[pulse] = {pulse}")
+        runs.append(step)
+    for rotation in range(8):
+        # The PFD starts with both flip-flops cleared
+        clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
+        ic = f".ic v(xcore.vi)={vi:.6f}{extra_ic}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
+        try:
+            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
+        except ngspice.SimulationError as error:
+            if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
+                raise
+    raise CalibrationError("the first fb edge came too early, or the dividers were not in their "
+                           "counting cycle, from every starting phase of the ring")
+
+
+REPLICA_SETTLE = 20e-9         # the replica's follower settles from the operating point
+
+
+def replica_delay(wave, vdd):
+    """Mean delay from the reference source to ref_pfd, over the reference edges after REPLICA_SETTLE."""
+    source = edges(wave, "v(ref_source)", vdd)
+    pfd = edges(wave, "v(ref_pfd)", vdd)
+    source = source[source > REPLICA_SETTLE]
+    if source.size == 0 or pfd.size == 0:
+        raise CalibrationError("no reference or ref_pfd edge to read the replica from")
+    delays = []
+    for edge in source:
+        later = pfd[pfd > edge]
+        if later.size and later[0] - edge < T_REFERENCE / 2:
+            delays.append(later[0] - edge)
+    if len(delays) < source.size - 1 or not delays:
+        raise CalibrationError(f"ref_pfd followed {len(delays)} of {source.size} reference edges")
+    return float(np.mean(delays))
+
+
+def drift_and_delay(wave, vdd):
+    """fb's drift against the reference period a cycle, and the median delay from the stage-1
+    crossing to fb."""
+    feedback = edges(wave, "v(fb)", vdd)
+    # The dividers' first count after power-up can be short, so the first fb period is dropped
+    periods = np.diff(feedback)[1:]
+    if periods.size < 2:
+        raise CalibrationError(f"{feedback.size} fb edges are too few for a drift")
+    wrong = np.flatnonzero(abs(periods - T_REFERENCE) > T_REFERENCE / (2 * RATIO))
+    if wrong.size:
+        raise CalibrationError(f"fb period {wrong[0] + 1} is {periods[wrong[0]] * 1e9:.3f} ns, "
+                               "so the dividers did not count the ring's periods")
+    drift = np.polyfit(np.arange(periods.size + 1), feedback[1:], 1)[0] - T_REFERENCE
+    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+    delays = [edge - crossings[crossings < edge][-1] for edge in feedback if np.any(crossings < edge)]
+    if not delays:
+        raise CalibrationError("no stage-1 crossing before any fb edge")
+    return float(drift), float(np.median(delays))
+
+
+def free_drift(bench, band, vi):
+    """The whole core with injection and pumps off at the given vi: fb's drift against the reference
+    a cycle, the delay from the stage-1 crossing to fb, the replica's delay and the ring's virtual
+    supply. The reference runs, so that its paths load the bias as they do in the loop, but nothing
+    is placed against it."""
+    stop = 25e-9 + FREE_CYCLES * T_REFERENCE + 2e-9
+    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)", "v(xcore.vr)"]
+    step = Step("free", stop, outputs, {"band": band, "trim": 8})
+    clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
+    ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
+    wave = bench.session("free", CORE, [step], ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)["free"]
+    drift, divider = drift_and_delay(wave, bench.vdd)
+    replica = replica_delay({"time": wave["time"], "v(ref_source)": wave["v(ref_source)"],
+                             "v(ref_pfd)": wave["v(xcore.ref_pfd)"]}, bench.vdd)
+    return {"drift": drift, "divider_delay": divider, "replica": replica, "vi": vi,
+            "frequency": F_TARGET / (1 + drift / T_REFERENCE),
+            "vr": float(np.mean(wave["v(xcore.vr)"][wave["time"] > REPLICA_SETTLE]))}
+
+
+def corrected_vi(settled_vi, core_vi, fitted_vi):
+    """The settling run's vi moved by the difference between the vi that cancels the whole core's
+    free drift and the vi that cancels the fitted ring's."""
+    values = np.array([settled_vi, core_vi, fitted_vi], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise CalibrationError(f"vi values {values} are not all finite")
+    return float(settled_vi + core_vi - fitted_vi)
+
+
+def drift_cancelling_vi(vi, frequency, kv):
+    """vi that brings a ring running at frequency when at vi onto the target, at gain kv."""
+    if not kv > 0 or not frequency > 0:
+        raise CalibrationError(f"frequency {frequency:.4g} Hz and K_V {kv:.4g} Hz/V must be positive")
+    return float(vi + (F_TARGET - frequency) / kv)
+
+
+def settled_error(bench, band, code, vi, replica):
+    """A pump-off injected run at one code, at the vi that cancels the free drift: beta and the
+    error that the pulses settle to. It starts with fb FIT_OFFSET early."""
+    stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
+    steps = [Step("inject", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})]
+    wave = core_session(bench, "inject", -FIT_OFFSET, replica, steps, vi)["inject"]
+    return presets.fit_injection(injected_errors(wave, bench.vdd, stop)[1:])

@@ -1,0 +1,326 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from siclo import measure, ngspice
+from siclo.decks import (EDGE_OPTIONS, F_TARGET, ICP_I, ICP_P, OSCILLATOR, PULSE, SENSOR, Step, TMAX,
+                         TRIM_CODES, T_REFERENCE, edges, ring_start)
+from siclo.presets import CalibrationError
+
+
+# PRESETS
+
+def frequencies(bench, name, codes, offsets, stop=30e-9, vp_currents=None, with_vp=False):
+    """Free-running frequency at vi = vmid + each offset, injection and pumps off, and vmid. A
+    current into vp for each run moves vp, and with_vp also returns vp's mean in each run."""
+    vp_currents = [0.0] * len(offsets) if vp_currents is None else vp_currents
+    steps = [Step(f"{name}{index}", stop, ["v(clk0)", "v(vmid)", "v(vp)"], codes_for,
+                  [f"alter vvi_offset dc = {offset:.6f}", f"alter ivp_test dc = {current:.4e}"])
+             for index, (codes_for, offset, current) in enumerate(zip(codes, offsets, vp_currents))]
+    waves = bench.session(name, OSCILLATOR, steps, ic=ring_start("", bench.vdd))
+    found, vp = [], []
+    for step in steps:
+        wave = waves[step.stem]
+        rising = edges(wave, "v(clk0)", bench.vdd)
+        found.append(measure.frequency(rising[rising > 10e-9]))
+        vp.append(float(np.mean(wave["v(vp)"][wave["time"] > 10e-9])))
+    vmid = waves[steps[0].stem]["v(vmid)"][-1]
+    if with_vp:
+        return np.array(found), vmid, np.array(vp)
+    return np.array(found), vmid
+
+
+def choose_band(bench):
+    """Band whose frequency at vi = vmid is nearest the target, as band search keeps."""
+    found = {}
+    tried = [2, 3, 4, 5]
+    while tried:
+        values, vmid = frequencies(bench, f"bands{tried[0]}", [{"band": band} for band in tried], [0.0] * len(tried))
+        found.update(zip(tried, values))
+        nearest = min(found, key=lambda band: abs(found[band] - F_TARGET))
+        tried = [band for band in (nearest - 1, nearest + 1) if 0 <= band <= 7 and band not in found]
+    return nearest, vmid, found
+
+
+VP_TEST = 3e-6                 # into vp, about 50 mV across R_P
+
+
+def tune_vi(bench, band, frequency_at_vmid):
+    """Offset of vi from vmid for the target frequency in the oscillator deck, and K_V on vi and
+    on vp there. vp's gain is read from a test current into vp at the first guess of the offset."""
+    guess = (F_TARGET - frequency_at_vmid) / (0.5 * F_TARGET)
+    offsets = np.array([guess - 0.01, guess + 0.01, guess, guess])
+    found, _, vp = frequencies(bench, "tune", [{"band": band}] * 4, offsets, vp_currents=[0, 0, 0, VP_TEST],
+                               with_vp=True)
+    offset, kv_vi = vi_for_target(np.concatenate([[0.0], offsets[:3]]),
+                                  np.concatenate([[frequency_at_vmid], found[:3]]), guess)
+    return offset, kv_vi, vp_gain(found[2:], vp[2:])
+
+
+def vp_gain(found, vp):
+    """K_V on vp from two runs at the same vi, the second with vp moved by the test current."""
+    (before, after), (vp_before, vp_after) = found, vp
+    moved = vp_after - vp_before
+    if not 5e-3 < moved < 0.3:
+        raise CalibrationError(f"the test current moved vp by {moved * 1e3:.1f} mV, not 5 to 300 mV")
+    gain = (after - before) / moved
+    if gain <= 0:
+        raise CalibrationError(f"the ring does not speed up with vp ({gain / 1e6:.1f} MHz/V)")
+    return gain
+
+
+def vi_for_target(offsets, found, guess):
+    """Root of a parabola through three (offset, frequency) points at the target, nearest the guess,
+    and the slope there."""
+    curve = np.polyfit(offsets, found, 2)
+    roots = np.roots(curve - np.array([0, 0, F_TARGET]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise CalibrationError(f"no vi gives {F_TARGET / 1e6:.0f} MHz")
+    offset = roots[np.argmin(abs(roots - guess))]
+    return offset, np.polyval(np.polyder(curve), offset)
+
+
+def pulse_timing(wave, vdd):
+    """Reference to pulse centre and pulse width, after the second reference edge, when the code
+    has settled."""
+    source = edges(wave, "v(ref_source)", vdd)
+    if source.size < 2:
+        raise CalibrationError("the trim run has fewer than two reference edges")
+    source = source[1]
+    rise = edges(wave, "v(inj)", vdd, "rise")
+    fall = edges(wave, "v(inj)", vdd, "fall")
+    rise = rise[rise > source]
+    if rise.size == 0:
+        raise CalibrationError("no injection pulse after the second reference edge")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise CalibrationError("the injection pulse does not end")
+    return 0.5 * (rise[0] + fall[0]) - source, fall[0] - rise[0]
+
+
+def trim_delays(bench, codes=range(TRIM_CODES)):
+    """Reference to pulse centre and pulse width for every code. The ring's mirror is off in this
+    deck, so the replica, which runs from the ring's virtual supply, is read in the whole core."""
+    delay = 5e-9
+    steps = [Step(f"trim{code}", delay + T_REFERENCE + 4e-9, ["v(ref_source)", "v(inj)"],
+                  {"trim": code, "inj_en": 1}) for code in codes]
+    waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=2 * TMAX, options=EDGE_OPTIONS)
+    timing = np.array([pulse_timing(waves[step.stem], bench.vdd) for step in steps])
+    return timing[:, 0], timing[:, 1]
+
+
+def sensor_runs(bench, name, skews, vmid, hold):
+    window = 24e-9 + 16 * T_REFERENCE + 8e-9    # reset released at 24 ns, read after 16 cycles
+    steps = []
+    for index, skew in enumerate(skews):
+        pulse = f"[ 0 {bench.vdd} {5e-9 + skew:.6e} 100p 100p 9.9n 20n ]"
+        steps.append(Step(f"{name}{index}", window, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
+                          {"inj_en": 1, "cp_en": 1, "cpi_hold": hold},
+                          [f"alter @vfb_edge[pulse] = {pulse}"]))
+    # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
+    waves = bench.session(name, SENSOR, steps, ic=f".ic v(vi)={vmid:.6f}", tmax=4 * TMAX, options=EDGE_OPTIONS)
+    return [waves[step.stem] for step in steps]
+
+
+def pump_zero(skews, moves):
+    """fb lateness at which vi would not move, from two runs on either side."""
+    (early, late), (early_move, late_move) = skews, moves
+    if not late > early:
+        raise CalibrationError(f"the pump runs' skews {early:.3g} and {late:.3g} s are not in order")
+    if late_move <= early_move:
+        raise CalibrationError("the integral pump's charge does not rise with fb lateness")
+    return early - early_move * (late - early) / (late_move - early_move)
+
+
+def sensor_flip(tried, readings):
+    """Midpoint of the first two skews whose readings change from 0 to 1, or None when the
+    readings do not start at 0 and end at 1."""
+    tried = np.asarray(tried, dtype=float)
+    readings = np.asarray(readings, dtype=bool)
+    if tried.size != readings.size or tried.size < 2:
+        raise CalibrationError(f"{tried.size} skews and {readings.size} readings")
+    if np.any(np.diff(tried) <= 0):
+        raise CalibrationError("the sensor runs' skews do not increase")
+    if readings[0] or not readings[-1]:
+        return None
+    first = np.flatnonzero(readings)[0]
+    return 0.5 * (tried[first - 1] + tried[first])
+
+
+def integral_zero(bench, vmid):
+    """fb lateness at which the integral pump's net charge is zero."""
+    skews = np.array([-40e-12, 40e-12])
+    waves = sensor_runs(bench, "pump", skews, vmid, 0)
+    moves = [wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves]
+    return pump_zero(skews, moves)
+
+
+def sensor_zeros(bench, vmid):
+    """fb lateness at which the comparator's reading flips, and at which the integral pump's net
+    charge is zero."""
+    pump = integral_zero(bench, vmid)
+
+    offsets = np.array([-6e-12, -2e-12, 2e-12, 6e-12])
+    for attempt in range(2):
+        tried = pump + offsets
+        readings = np.array([wave["v(drift)"][-1] > bench.vdd / 2
+                             for wave in sensor_runs(bench, f"sense{attempt}", tried, vmid, 1)])
+        flip = sensor_flip(tried, readings)
+        if flip is not None:
+            return flip, pump
+        if attempt == 0:
+            offsets = np.sort(np.array([10e-12, 20e-12, 40e-12, 80e-12]) * (1 if not readings[-1] else -1))
+    raise CalibrationError(f"drift readings {readings.astype(int)} at {np.round(tried * 1e12, 1)} ps do not flip")
+
+
+# PUMPS AND LOOP FILTER
+
+PUMPS = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+vup up 0 dc 0
+vupb upb 0 dc {vdd}
+vdn dn 0 dc 0
+vdnb dnb 0 dc {vdd}
+vcp_en cp_en 0 dc {vdd}
+vinj_en inj_en 0 dc 0
+xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en vmid ibn_cpp vp cp_prop
+evi vi_held vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
+vmeasure vi_held vi dc 0
+csense sense 0 0.25p
+itest 0 vp dc 0
+xdiode_pg ibn_pg ibn_pg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "rest": (0, 0)}
+TEST_CURRENT = 10e-6
+MEASURE_FREQUENCY = 1e6
+RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
+
+
+def log_results(text):
+    found = {}
+    for name, value in RESULT.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise CalibrationError(f"result {name} is '{value}', not a number") from None
+    return found
+
+
+def capacitors(netlist, cell, first, second):
+    """Instance lines of the capacitors between two nodes of one subcircuit, kit devices or plain
+    elements, with their nodes left for the caller."""
+    blocks = ngspice.subcircuits(netlist)
+    if cell not in blocks:
+        raise CalibrationError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for line in blocks[cell].splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() not in "xc" or set(map(str.lower, words[1:3])) != {first, second}:
+            continue
+        if words[0][0].lower() == "c" or "cap" in words[3].lower():
+            found.append((words[0][0].lower(), " ".join(words[3:])))
+    if not found:
+        raise CalibrationError(f"{cell} has no capacitor between {first} and {second}")
+    return found
+
+
+def capacitor_deck(netlist, name, cell, first, second):
+    """The capacitors between two nodes of a cell, copied onto a node of their own that an AC source
+    drives, so that the kit's model gives their value."""
+    lines = [f"v{name}_measure {name}_node 0 dc 0 ac 1"]
+    for index, (kind, rest) in enumerate(capacitors(netlist, cell, first, second)):
+        lines.append(f"{kind}{name}{index} {name}_node 0 {rest}")
+    return "\n".join(lines) + "\n"
+
+
+def pump_control(vdd, offsets):
+    control = []
+    for index, offset in enumerate(offsets):
+        control.append(f"alter vvi_offset dc = {offset:.6f}")
+        for state, (up, dn) in PUMP_STATES.items():
+            for boost in (0, 1):
+                levels = {"vup": up, "vupb": 1 - up, "vdn": dn, "vdnb": 1 - dn, "vinj_en": boost}
+                control += [f"alter {source} dc = {vdd * level}" for source, level in levels.items()]
+                control += ["op", "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
+                            f"echo result {state}{boost}_{index}_i $&current",
+                            f"echo result {state}{boost}_{index}_vp $&prop"]
+        control += [f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
+                    f"echo result test_{index}_vp $&tested", "alter itest dc = 0"]
+    control += [f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}"]
+    for name in ("c_i", "c_p"):
+        control += [f"let {name} = abs(imag(i(v{name}_measure))) / (2 * pi * {MEASURE_FREQUENCY})",
+                    f"echo result {name} $&{name}"]
+    return control
+
+
+def pump_figures(found, offsets):
+    """Integral pump current with and without boost, the proportional pump's R_P I_P, R_P and I_P,
+    and vp's rest against vmid, at every vi offset, and C_I and C_P."""
+    figures = []
+    for index, offset in enumerate(offsets):
+        needed = [f"{state}{boost}_{index}_{kind}" for state in PUMP_STATES for boost in (0, 1)
+                  for kind in ("i", "vp")] + [f"test_{index}_vp"]
+        missing = [name for name in needed if name not in found]
+        if missing:
+            raise CalibrationError(f"no pump result for {missing}")
+
+        def current(name):
+            return found[f"{name}_{index}_i"]
+
+        # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
+        i_int = 0.5 * (current("dn0") - current("up0"))
+        boosted = 0.5 * (current("dn1") - current("up1"))
+        rest = found[f"rest0_{index}_vp"]
+        r_p = (found[f"test_{index}_vp"] - rest) / TEST_CURRENT
+        rp_ip = 0.5 * (found[f"up0_{index}_vp"] - found[f"dn0_{index}_vp"])
+        if min(i_int, boosted, r_p, rp_ip) <= 0:
+            raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V give a wrong sign or no current: "
+                                   f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V")
+        figures.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p,
+                        "rp_ip": rp_ip, "i_prop": rp_ip / r_p, "vp_rest": rest})
+    for name in ("c_i", "c_p"):
+        if not found.get(name, 0) > 0:
+            raise CalibrationError(f"no positive {name} was measured")
+    return figures, found["c_i"], found["c_p"]
+
+
+def pumps(bench, offsets):
+    """The pumps at the reset codes with vi held at vmid plus each offset, and the loop filter's
+    capacitors from the kit's model."""
+    netlist = Path(bench.netlist).read_text()
+    icp_i, icp_p = (" ".join("one" if code >> bit & 1 else "zero" for bit in range(3)) for code in (ICP_I, ICP_P))
+    body = (PUMPS.replace("{icp_i}", icp_i).replace("{icp_p}", icp_p)
+            + capacitor_deck(netlist, "c_i", "cp_int", "vi", "vss")
+            + capacitor_deck(netlist, "c_p", "cp_prop", "vp", "bottom"))
+    ngspice.run(bench.control_deck("pumps", body, pump_control(bench.vdd, offsets)), "pumps", bench.folder, {})
+    found = log_results((bench.folder / "pumps.log").read_text(errors="replace"))
+    bench.runs += 1
+    return pump_figures(found, offsets)
+
+
+def operating_pumps(figures, offset, c_i, c_p):
+    """The pump figures at the operating point's vi offset, with the loop filter's capacitors."""
+    found = [figure for figure in figures if abs(figure["offset"] - offset) < 1e-9]
+    if len(found) != 1:
+        raise CalibrationError(f"no pump figures at the vi offset {offset:+.4f} V")
+    return dict(found[0], c_i=c_i, c_p=c_p)
+
+
+# REPORT
+
+def print_pumps(figures, c_i, c_p, places=("low", "operating", "high")):
+    """The pump figures at each vi of the window, named by place."""
+    if len(places) != len(figures):
+        raise CalibrationError(f"{len(figures)} pump figures for the places {places}")
+    for place, figure in zip(places, figures):
+        print(f"note: pumps at vi = vmid {figure['offset']:+.4f} V ({place})")
+        print(f"i_int_{place}_ua = {figure['i_int'] * 1e6:.3f}")
+        print(f"i_int_boosted_{place}_ua = {figure['i_int'] * figure['boost'] * 1e6:.3f}")
+        print(f"rp_ip_{place}_v = {figure['rp_ip']:.4f}")
+        print(f"r_p_{place}_kohm = {figure['r_p'] / 1e3:.2f}")
+    print(f"c_i_pf = {c_i * 1e12:.3f}")
+    print(f"c_p_pf = {c_p * 1e12:.3f}")
