@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import comparison, core, decks, preset_runs, presets, settling, transistor
+from siclo import comparison, core, decks, injection, preset_runs, presets, settling, transistor
 from siclo.decks import F_TARGET, TRIM_CODES, T_REFERENCE
 from siclo.presets import CalibrationError
 
@@ -17,7 +17,6 @@ START_ERROR = 150e-12          # fb late by this much at the settling run's firs
 WINDOW = 0.25
 COARSE_CODES = [4, 8, 12]
 TRANSISTOR_CYCLES = 16
-SETTLING_CYCLES = 90          # 60 cycles, then 15 more at a time until settled (ss read 0.135 ps a cycle at 60)
 
 
 def trim_centres(bench, crossing_of):
@@ -56,9 +55,9 @@ def main():
     vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
     marks["free_run"] = decks.cpu_seconds()
 
-    # The code that calibration reaches: predicted with the pulse centre on the stage-1 crossing
-    # when fb meets ref_pfd, then a pump-off run at the nearest code. The settled error moves with
-    # the pulse centre, so the trim delays give it at the codes around.
+    # The code that calibration reaches. The pulse's phase response is measured at the code predicted
+    # with the pulse centre on the stage-1 crossing, and its neutral point then gives the settled
+    # error at every code. The response is measured again if calibration ends on another code.
     aligned = free["replica"] - free["divider_delay"] + sensor_zero
 
     def crossing_of(centres):
@@ -70,32 +69,49 @@ def main():
 
     centres, predicted = trim_centres(bench, crossing_of)
     nearest_code = min(max(int(round(predicted)), 0), TRIM_CODES - 1)
-    beta, settled_nearest = core.settled_error(bench, band, nearest_code, vi_target, free["replica"])
+    marks["trim"] = decks.cpu_seconds()
+    response = injection.phase_response(bench, band, offset, nearest_code, centres[nearest_code])
+    first_response = response
+
+    # fb against ref_pfd when the pulses hold the ring at the neutral point with the pumps off
+    def settled_at(centres):
+        return {code: centre - response["neutral"] + free["divider_delay"] - free["replica"]
+                for code, centre in centres.items()}
 
     # Calibration can walk past the codes around the prediction, and so can a trim offset
-    def settled_at(centres):
-        return {code: settled_nearest + centre - centres[nearest_code] for code, centre in centres.items()}
+    def calibrate():
+        while True:
+            try:
+                return presets.calibrated_code(presets.drift_from_codes(settled_at(centres), sensor_zero))
+            except presets.UnmeasuredCode as missing:
+                more = presets.codes_to_reach(centres, missing.code)
+                centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
 
-    while True:
-        try:
-            calibrated = presets.calibrated_code(presets.drift_from_codes(settled_at(centres), sensor_zero))
-            break
-        except presets.UnmeasuredCode as missing:
-            more = presets.codes_to_reach(centres, missing.code)
+    def trim_for(calibrated):
+        trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
+        if trim not in centres:
+            more = presets.codes_to_reach(centres, trim)
             centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
-    trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
-    if trim not in centres:
-        more = presets.codes_to_reach(centres, trim)
-        centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
+        return trim
+
+    calibrated = calibrate()
+    trim = trim_for(calibrated)
+    if trim != response["trim"]:
+        response = injection.phase_response(bench, band, offset, trim, centres[trim])
+        calibrated = calibrate()
+        trim = trim_for(calibrated)
+    beta = response["beta"]
     centres = dict(sorted(centres.items()))
     settled = settled_at(centres)
+    nearest_code = response["trim"]
+    settled_nearest = settled[nearest_code]
     vi_preset = presets.equilibrium_vi(vi_target, kv_vi, beta, settled[trim], F_TARGET, T_REFERENCE, pump_zero)
     vi_start = vi_preset + arguments.vi_offset
     steps = np.diff([centres[code] for code in sorted(centres)])
-    marks["injection"] = decks.cpu_seconds()
+    marks["response"] = decks.cpu_seconds()
 
     print("note: the figures below come from the presets (oscillator, pump, sensor and pulse decks, "
-          "the whole-core free run and the pump-off injected run)")
+          "the whole-core free run and the pulse bench's ring deck)")
     print(f"band = {band}")
     print("note: band frequencies at vmid, MHz: "
           + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
@@ -115,8 +131,12 @@ def main():
     print("note: trim codes measured " + ", ".join(str(code) for code in sorted(centres)))
     print(f"trim_step_max_ps = {steps.max() * 1e12:.2f}")
     print(f"trim_step_min_ps = {steps.min() * 1e12:.2f}")
+    if response is not first_response:
+        print(f"note: at code {first_response['trim']} the phase response gave beta {first_response['beta']:.3f} "
+              f"and a neutral point {first_response['neutral'] * 1e12:.1f} ps from the stage-1 crossing")
     print(f"beta = {beta:.3f}")
-    print(f"settled_code = {nearest_code}")
+    print(f"beta_code = {nearest_code}")
+    print(f"neutral_offset_ps = {response['neutral'] * 1e12:.1f}")
     print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
     print(f"calibrated_code = {calibrated}")
     print(f"trim_code = {trim}")
@@ -125,16 +145,34 @@ def main():
         print(f"note: the settling run starts {arguments.vi_offset * 1e3:+.1f} mV off the vi preset")
 
     # SETTLING RUN
+    # The model on this corner's parameters plans the run's length from the same start
+    planning = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp, vmid,
+                                           pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
+                                           aligning_code=nearest_code - settled_nearest / steps.mean(),
+                                           sensor_offset=sensor_zero - pump_zero)
+    cycles, model_settle = settling.planned_cycles(planning, trim, band, START_ERROR, arguments.vi_offset)
+    print(f"model_settle_cycle = {model_settle}")
+    print(f"settling_cycles_planned = {cycles}")
+
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
+    table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
+                                 beta)
     fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp,
-                       beta=beta, settled_error=settled_nearest, trim_fit=nearest_code,
-                       divider_delay=free["divider_delay"], vr=free["vr"])
-    settle = settling.settling_run(bench, fit, codes, vi_start, free["replica"], START_ERROR, SETTLING_CYCLES)
+                       table=table, divider_delay=free["divider_delay"], vr=free["vr"])
+    deck, fitted = settling.fit_blocks(bench, fit)
+    marks["fit"] = decks.cpu_seconds()
+    own = settling.fitted_response(bench, fitted, band, offset, trim, centres[trim])
+    print(f"beta_fitted = {own['beta']:.3f}")
+    print(f"neutral_offset_fitted_ps = {own['neutral'] * 1e12:.1f}")
+    marks["fitted_response"] = decks.cpu_seconds()
+
+    settle = settling.settling_run(deck, codes, vi_start, free["replica"], START_ERROR, cycles)
     marks["settling"] = decks.cpu_seconds()
     print("note: the figures below come from the settling run (ring, outbufs and dividers behavioural, "
           "fitted at this corner, every other block on transistors)")
     print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
     print(f"residual_drift_ps = {settle['residual_drift_ps']:.3f}")
+    print(settling.drift_note(settle["drift_ps"]))
     if settle["settle_cycle"] is not None:
         print(f"settle_cycle = {settle['settle_cycle']}")
     if not settle["settled"]:
@@ -143,6 +181,9 @@ def main():
     print(f"settling_final_error_ps = {settle['final_error'] * 1e12:.2f}")
     np.savetxt(bench.folder / "settling_errors.txt", np.asarray(settle["errors"]) * 1e12, fmt="%.3f",
                header="phase error per reference cycle of the settling run, ps")
+    np.savetxt(bench.folder / "phase_response.txt",
+               np.column_stack([response["positions"] * 1e12, response["steps"] * 1e12]), fmt="%.3f",
+               header=f"pulse position from the stage-1 crossing and phase step, ps, at code {nearest_code}")
     fitted_vi = core.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
     vi_transistor = core.corrected_vi(settle["vi"], vi_target, fitted_vi)
     vp_transistor, start_error = settle["vp"], settle["final_error"]
@@ -180,7 +221,8 @@ def main():
     print(f"time_points = {bench.points}")
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
-    decks.report_cpu(marks, {"presets": ["oscillator", "pumps", "injection"]})
+    decks.report_cpu(marks, {"presets": ["oscillator", "pumps", "free_run", "trim"],
+                             "settling_step": ["response", "fit", "fitted_response", "settling"]})
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from siclo import decks, measure, ngspice, preset_runs, pulse
+from siclo.injection import (OUTPUTS, RING, RING_TMAX, SWEEP_PULSES, SWEEP_START, WALK, fine_step, pulse_steps,
+                             reference_pulse, ring_crossings, sweep_step)
 from siclo.decks import Step, cpu_seconds, edges
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
@@ -33,11 +35,6 @@ SUPPLY_SPREAD = 10e-3          # free runs whose vr lie within this share a sess
 # The last two replica delays of a free run must agree within this. The delay still moved by a third
 # of its last step each 8 ns at ss, so the last one then lies within 0.7 ps of its final value.
 REPLICA_SETTLED = 1.5e-12
-SWEEP_SPACING = 6.4e-9
-SWEEP_PULSES = 17
-SWEEP_START = 10e-9
-SETTLE_PERIODS = 2.0           # ring periods after a pulse before its crossings are read again
-RING_TMAX = 10e-12
 
 # CIRCUITS
 
@@ -50,36 +47,6 @@ xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 """
-
-# Ring with its buffers and dividers, and pulsegen on the ring's vr. vp is held at vmid and the
-# PFD's and clock buffers' inputs are capacitors, so that the deck stays small.
-RING = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
-evi vi vi_offset vmid 0 1
-vvi_offset vi_offset 0 dc 0
-xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi
-xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
-xbuf0 vdd 0 p0 n0 clk0 outbuf
-xbuf1 vdd 0 p1 n1 clk1 outbuf
-xbuf2 vdd 0 p2 n2 clk90 outbuf
-xbuf3 vdd 0 p3 n3 spare outbuf
-xdiv2 vdd 0 clk1 half div2
-xdivn vdd 0 half zero zero fb divn
-xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulsegen
-cw_inj inj 0 20f
-cw_ref_pfd ref_pfd 0 30f
-cw_fb fb 0 30f
-cw_vbp vbp 0 20f
-cw_clk1 clk1 0 10f
-cw_half half 0 10f
-cload0 clk0 0 130f
-cload90 clk90 0 130f
-xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-"""
-
-# RING for the walk, with divn's clock pins and spine as a capacitor. The counter does not reach
-# the ring, whose frequency stays within 1 ppm of the whole deck's, and it costs half the deck's time.
-WALK = RING.replace("xdivn vdd 0 half zero zero fb divn\n", "cw_divn_clk half 0 20f\n").replace("cw_fb fb 0 30f\n", "")
 
 # RING without pulsegen and divn, for the ring's virtual supply only
 SUPPLY = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
@@ -117,11 +84,6 @@ def divider_preset(vdd):
         levels += [f"v(xdivn.{cell}.a_891_413#)={high:.3f}", f"v(xdivn.{cell}.a_1059_315#)={vdd - high:.3f}",
                    f"v(xdivn.{output})={high:.3f}"]
     return ".ic " + " ".join(levels)
-
-
-def reference_pulse(vdd, delay, period):
-    return (f"[ 0 {vdd} {delay:.6e} {SOURCE_RISE:.3e} {SOURCE_RISE:.3e} "
-            f"{period / 2 - SOURCE_RISE:.6e} {period:.6e} ]")
 
 
 # CPU of each step of the bench, by the sessions it ran
@@ -223,12 +185,6 @@ def conditions(found, curve):
     return chosen
 
 
-OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
-
-
-WALK_OUTPUTS = [name for name in OUTPUTS if name != "v(fb)"]
-
-
 def ring_supplies(bench, name, points):
     """Mean of the ring's virtual supply vr at each band and vi offset."""
     steps = [Step(f"supply{index}", SUPPLY_STOP, ["v(vr)"], {"band": band}, [f"alter vvi_offset dc = {offset:.6f}"])
@@ -266,24 +222,6 @@ def free_delays(bench, name, points):
     return found
 
 
-def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES):
-    """Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
-    period in turn. Two strides come back within T/8, more than two pulses can pull, so the ring
-    never locks to them as it did with 5/16 (three strides within T/16). The period must be the
-    ring's own in this deck: at ff a period taken 0.75 % long made two strides come back within
-    T/23, and the ring locked to the pulses."""
-    cycles = max(1, round(SWEEP_SPACING / period))
-    spacing = (cycles + 7 / 16) * period
-    stop = SWEEP_START + pulses * spacing + 3e-9
-    return Step("sweep", stop, OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
-                [f"alter vvi_offset dc = {offset:.6f}",
-                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"])
-
-
-def ring_crossings(wave):
-    return pulse.rising_differential(wave["time"], wave["v(p1)"], wave["v(n1)"])
-
-
 def path_delays(wave, vdd):
     """Replica delay at the last reference edge, divider delay, and the ring's period."""
     source = edges(wave, "v(ref_source)", vdd)
@@ -296,22 +234,6 @@ def path_delays(wave, vdd):
     divider = pulse.divider_delay(running, edges(wave, "v(fb)", vdd), edges(wave, "v(clk1)", vdd))
     steady = crossings[crossings > 8e-9]
     return pulse.settled_delay(replica, REPLICA_SETTLED), divider, 1 / measure.frequency(steady)
-
-
-def pulse_steps(wave, vdd, start):
-    """Positions and phase steps of the pulses of a run whose first reference edge is at start, the
-    ring's period before them, and the clean crossings that period comes from."""
-    crossings = ring_crossings(wave)
-    rise = edges(wave, "v(inj)", vdd, "rise")
-    fall = edges(wave, "v(inj)", vdd, "fall")
-    rise = rise[rise > start]
-    fall = np.array([fall[fall > edge][0] for edge in rise if np.any(fall > edge)])
-    centres = 0.5 * (rise[:fall.size] + fall)
-    clean = crossings[(crossings > 5e-9) & (crossings < start)]
-    period = 1 / measure.frequency(clean)
-    centres = centres[centres < crossings[-1] - (SETTLE_PERIODS + 2) * period]
-    positions, steps = pulse.ring_phase(crossings[crossings > 5e-9], centres, period, SETTLE_PERIODS * period)
-    return positions, steps, period, clean
 
 
 def sweep_figures(wave, vdd, ratio=12):
@@ -327,34 +249,6 @@ def sweep_figures(wave, vdd, ratio=12):
 
 
 # FINE SWEEP
-
-FINE_PULSES = 12
-FINE_START = 12e-9
-
-
-def fine_step(bench, band, offset, clean, period, neutral, centre):
-    """A run whose pulses walk through the neutral point in small steps.
-
-    The run starts as the sweep did, so the ring's crossings before its first pulse follow the
-    sweep's clean crossings. The first pulse lands 1.5 T/32 before the sweep's neutral point and
-    each next one 0.2 T/32 later against the free ring, less the step that the pulse before it
-    caused. Near the neutral point a pulse moves the ring by about beta times its offset, so the
-    offsets settle towards 0.2 T/32 / beta. Walks of a sine and of a clipped line with beta 0.1 to
-    0.4, started up to 30 ps off at 800 MHz, put at least two pulses within T/32 on each side."""
-    reach = period / 32
-    cycles = int(np.ceil(SWEEP_SPACING / period))
-    spacing = cycles * period + 0.2 * reach
-    index = np.arange(clean.size)
-    slope, intercept = np.polyfit(index, clean, 1)
-    turn = int(np.ceil((FINE_START - intercept) / slope))
-    first = intercept + turn * slope + neutral - 1.5 * reach
-    delay = first - centre - SOURCE_RISE / 2
-    stop = delay + FINE_PULSES * spacing + 6e-9
-    step = Step("fine", stop, WALK_OUTPUTS, {"band": band, "trim": 8, "inj_en": 1},
-                [f"alter vvi_offset dc = {offset:.6f}",
-                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, spacing)}"])
-    return step, delay
-
 
 def sweep_point(found, curve, target=16 * F_REFERENCE):
     """Band nearest the target at vmid, as band search keeps, and the vi that runs it there."""

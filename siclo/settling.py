@@ -4,27 +4,19 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from siclo import core, decks, measure, ngspice, presets
+from siclo import core, decks, injection, measure, ngspice
 from siclo.decks import CORE, F_REFERENCE, F_TARGET, Step, T_REFERENCE
 from siclo.presets import CalibrationError
 
 FITTED = ["ring", "vtoi", "outbuf", "div2", "divn"]
 BEHAVIOURAL = decks.ROOT / "benches" / "behavioural"
 
-# Fit tolerances against the whole core's pump-off injected run
-BETA_TOLERANCE = 0.02
-ERROR_TOLERANCE = 2e-12
-FIT_ROUNDS = 6
-# At tt the pump-off rounds gave beta = 1 - exp(-pull w) with w 0.17 to 0.19 ns, well short of
-# the 0.27 ns pulse, because the switch turns on and off through its lag and threshold.
-PULSE_WEIGHT = 0.18              # ns
-PULL_MOVED = 0.02                # relative change of pull between rounds that a secant may use
-
 SETTLE_TOLERANCE = 5e-12       # about the final error, the mean of the last 16 cycles
 DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means vi is still moving
 TAIL_CYCLES = 20
-FIRST_CYCLES = 60              # the slow mode settles within about 60 cycles
-MORE_CYCLES = 15               # each continuation when the first run has not settled
+DRIFT_CYCLES = 16
+MODEL_CYCLES = 400             # the model's horizon when it plans the run
+TABLE_POINTS = 33              # the fitted ring's phase steps, T/32 apart over one period
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
 # STEP CONTROL
 # The transistor pulse generator, PFD, pumps and fb's buffer need the core's 10 ps step around
@@ -52,9 +44,7 @@ class Fit:
     f_free: float              # the whole core's ring frequency there, Hz
     kv_vi: float               # Hz/V at the operating point, oscillator deck
     kv_vp: float               # Hz/V at the operating point, oscillator deck
-    beta: float                # from the whole core's pump-off injected run
-    settled_error: float       # its settled error at trim code trim_fit, s
-    trim_fit: int
+    table: tuple               # phase steps in ring periods, from shape_table
     divider_delay: float       # stage-1 crossing to fb in the whole core, s
     vr: float                  # the ring's virtual supply in the whole core, V
 
@@ -88,19 +78,46 @@ def write_parameters(text, values):
     return written
 
 
-def vi_target(fit):
-    """vi at which the fitted ring runs at the target frequency."""
-    return fit.vi_free + (F_TARGET - fit.f_free) / fit.kv_vi
+def shape_table(positions, steps, period, neutral, beta):
+    """The fitted ring's phase steps, in ring periods, at TABLE_POINTS places T/32 apart from half a
+    period before the neutral point to half a period after it. Within T/32 of the neutral point the
+    steps lie on the measured line through it, so that the fitted ring has the measured beta there.
+    Elsewhere they follow the measured steps, read around the period."""
+    positions = np.asarray(positions, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if positions.ndim != 1 or positions.shape != steps.shape or positions.size < 8:
+        raise measure.MeasurementError(f"{positions.size} positions and {steps.size} phase steps can't make a table")
+    values = np.array([period, neutral, beta], dtype=float)
+    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(steps)) and np.all(np.isfinite(values))):
+        raise measure.MeasurementError("the phase response holds a value that is not finite")
+    if not period > 0 or not 0 < beta < 1 or abs(neutral) >= period / 2:
+        raise measure.MeasurementError(f"period {period:.4g} s, neutral point {neutral:.4g} s and beta {beta:.3f} "
+                                       "do not describe a phase response")
+    reach = period / 32
+    places = neutral + reach * (np.arange(TABLE_POINTS) - (TABLE_POINTS - 1) // 2)
+
+    # Around the period, so that the table's ends read the steps on either side of half a period
+    wrapped = positions % period
+    order = np.argsort(wrapped)
+    x = np.concatenate([wrapped[order] - period, wrapped[order], wrapped[order] + period])
+    y = np.tile(steps[order], 3)
+    if np.max(np.diff(wrapped[order])) > period / 4 or wrapped[order][0] + period - wrapped[order][-1] > period / 4:
+        raise measure.MeasurementError("the measured pulse positions leave a gap of more than a quarter period")
+    table = np.interp(places % period, x, y)
+    near = np.abs(places - neutral) <= reach * (1 + 1e-9)
+    table[near] = beta * (places[near] - neutral)
+    return tuple(float(value) for value in table / period)
 
 
 def first_parameters(fit, vdd):
     """Parameters before any correction from the settling deck's own runs."""
-    if not 0 < fit.beta < 1:
-        raise CalibrationError(f"beta {fit.beta} is outside 0 to 1")
+    if len(fit.table) != TABLE_POINTS or not all(math.isfinite(value) for value in fit.table):
+        raise CalibrationError(f"the fitted ring needs {TABLE_POINTS} finite phase steps")
     if fit.f_free <= 0 or fit.kv_vi <= 0 or fit.divider_delay <= 0 or not 0 < fit.vr <= vdd:
         raise CalibrationError("the fit needs a positive frequency, K_V on vi, divider delay and a vr within vdd")
-    return {"ring": {"pull": -math.log(1 - fit.beta) / PULSE_WEIGHT, "neutral": 0.0, "vr_level": fit.vr,
-                     "inj_level": vdd / 2, "gain": 3, "settle": 2},
+    ring = {"neutral": 0.0, "vr_level": fit.vr, "inj_level": vdd / 2, "gain": 3, "settle": 2}
+    ring.update({f"step{index}": value for index, value in enumerate(fit.table)})
+    return {"ring": ring,
             "vtoi": {"f_zero": fit.f_free / 1e9, "kv_vi": fit.kv_vi / 1e9, "kv_vp": fit.kv_vp / 1e9,
                      "vi_free": fit.vi_free},
             "outbuf": {},
@@ -119,55 +136,16 @@ def corrected(parameters, fit, drift, delay):
     return new
 
 
-def injection_corrected(parameters, fit, rounds):
-    """Pull and neutral angle for the next pump-off run, from the rounds so far as (pull, neutral,
-    beta, settled error), both corrected at once.
-
-    The pull follows log(1 - beta), through the origin after one round and along the secant of the
-    last two once their pulls differ. A neutral angle later by one radian puts the crossing, and so
-    fb, earlier by a radian of the target period. A stronger pull moves the settled error as well
-    (about -14 ps a unit at tt), so when the last two rounds differ in pull that coupling is read
-    from them and taken off the neutral angle's correction. When they differ in the neutral angle
-    only, its slope comes from their secant instead, because the 5-cycle fit extrapolates over a
-    response that is far from linear 100 ps from the neutral point. A secant more than four times
-    off the expected one, or of the other sign, is taken as the step's own scatter and not used."""
-    pull, neutral, beta, settled_error = rounds[-1]
-    if not 0 < beta < 1:
-        raise CalibrationError(f"beta {beta} is outside 0 to 1")
-    new = {block: dict(values) for block, values in parameters.items()}
-    slope = -1 / (2 * math.pi * F_TARGET)     # seconds of settled error a radian
-    decay = math.log(1 - beta) / pull         # log(1 - beta) a unit of pull
-    coupling = 0.0                            # seconds of settled error a unit of pull
-    if len(rounds) >= 2:
-        last_pull, last_neutral, last_beta, last_error = rounds[-2]
-        if abs(pull - last_pull) > PULL_MOVED * pull:
-            secant = (math.log(1 - beta) - math.log(1 - last_beta)) / (pull - last_pull)
-            if 0.25 <= secant / decay <= 4:
-                decay = secant
-            coupling = (settled_error - last_error - slope * (neutral - last_neutral)) / (pull - last_pull)
-        elif last_neutral != neutral:
-            secant = (settled_error - last_error) / (neutral - last_neutral)
-            if 0.25 <= secant / slope <= 4:
-                slope = secant
-
-    next_pull = pull + (math.log(1 - fit.beta) - math.log(1 - beta)) / decay
-    if next_pull <= 0:
-        raise CalibrationError(f"the fit asks for a pull of {next_pull:.3f}")
-    miss = fit.settled_error - settled_error - coupling * (next_pull - pull)
-    new["ring"]["pull"] = next_pull
-    new["ring"]["neutral"] = neutral + miss / slope
-    return new
-
-
 # DECK
 
-def fitted_bench(bench, parameters, name):
-    """A second bench on the whole core's netlist with the fitted blocks swapped in."""
+def fitted_bench(bench, parameters, name, governed=True):
+    """A second bench on the whole core's netlist with the fitted blocks swapped in. The step
+    governor serves the settling deck only."""
     replacements = {block: write_parameters((BEHAVIOURAL / f"fitted_{block}.spice").read_text(), parameters[block])
                     for block in FITTED}
     netlist = bench.folder / f"{name}.spice"
     netlist.write_text(ngspice.compose_netlist(bench.netlist.read_text(), replacements) + "\n"
-                       + governor(parameters, bench.step_scale))
+                       + (governor(parameters, bench.step_scale) if governed else ""))
     return decks.Bench(bench.folder, bench.header, netlist, bench.vdd, pfd_is_transistors=bench.pfd_is_transistors,
                          core=bench.core, step_scale=bench.step_scale)
 
@@ -199,17 +177,24 @@ def governor_placed():
             f"{GOVERNOR_WIDTH:.3e} {T_REFERENCE:.6e} ]"]
 
 
-def ring_ic(angle):
+def ring_ic(angle, prefix="xcore."):
     """The fitted ring's state for a stage phase, which is 16 times the state's angle."""
-    return f"v(xcore.xring.x)={math.cos(angle / 16):.6f} v(xcore.xring.y)={math.sin(angle / 16):.6f}"
+    return f"v({prefix}xring.x)={math.cos(angle / 16):.6f} v({prefix}xring.y)={math.sin(angle / 16):.6f}"
 
 
-def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs):
+def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs, after_reference=None):
     """One run from the codes on tie cells, fb late by offset at the first comparison, placed by the
-    whole core's held-off search. A start that fails the search is retried a quarter turn on."""
+    whole core's held-off search. A start that fails the search is retried a quarter turn on. A run
+    given after_reference ends that long after the placed reference delay, and stop is then the
+    least it can last."""
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - decks.SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
     search = core.first_edge_step("start", codes, offset, replica, bench)
-    run = Step(name, stop, outputs, codes, changes=[f"alter @vref[pulse] = {pulse}"] + governor_placed())
+    changes = [f"alter @vref[pulse] = {pulse}"] + governor_placed()
+    stop_text = None
+    if after_reference is not None:
+        changes += [f"let run_stop = reference_delay + {after_reference:.6e}", "set run_stop = $&run_stop"]
+        stop_text = "$run_stop"
+    run = Step(name, stop, outputs, codes, changes=changes, stop_text=stop_text)
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     held = f" v(xcore.vp)={vp:.6f}" if vp is not None else ""
     for turn in range(4):
@@ -233,48 +218,58 @@ def free_run(bench, fit):
     return core.drift_and_delay(wave, bench.vdd)
 
 
-def injected_run(bench, fit, replica):
-    """The pump-off injected run of the whole core's fit, on the fitted deck: beta and the settled error."""
-    stop = 25e-9 + (core.FIT_CYCLES + 1) * T_REFERENCE
-    codes = {"band": fit.band, "trim": fit.trim_fit, "inj_en": 1}
-    wave = placed_session(bench, "fitinject", codes, vi_target(fit), None, replica, -core.FIT_OFFSET, stop,
-                          ["v(xcore.ref_pfd)", "v(fb)"])
-    return presets.fit_injection(core.injected_errors(wave, bench.vdd, stop)[1:])
-
-
-def fit_within(fit, beta, settled_error):
-    return abs(beta - fit.beta) <= BETA_TOLERANCE and abs(settled_error - fit.settled_error) <= ERROR_TOLERANCE
-
-
-def fit_blocks(bench, fit, replica, log=print):
-    """The fitted deck's parameters, corrected by its own free run and pump-off injected runs until
-    beta and the settled error agree with the whole core's. Returns the bench, the parameters and
-    the fit rounds as (pull, neutral, beta, settled error)."""
+def fit_blocks(bench, fit, log=print):
+    """The fitted deck, its frequency and divider delay corrected by its own free run."""
     parameters = first_parameters(fit, bench.vdd)
     deck = fitted_bench(bench, parameters, "settling_free")
     drift, delay = free_run(deck, fit)
     log(f"note: fitted deck free run: drift {drift * 1e12:.2f} ps a cycle, divider delay {delay * 1e12:.1f} ps")
     parameters = corrected(parameters, fit, drift, delay)
+    return fitted_bench(bench, parameters, "settling"), parameters
 
-    rounds = []
-    for attempt in range(FIT_ROUNDS):
-        deck = fitted_bench(bench, parameters, f"settling_fit{attempt}")
-        beta, settled_error = injected_run(deck, fit, replica)
-        rounds.append((parameters["ring"]["pull"], parameters["ring"]["neutral"], beta, settled_error))
-        log(f"note: fitted deck round {attempt}: pull {parameters['ring']['pull']:.3f}, neutral "
-            f"{parameters['ring']['neutral']:.4f}, beta {beta:.3f}, settled error {settled_error * 1e12:.1f} ps")
-        if fit_within(fit, beta, settled_error):
-            return deck, parameters, rounds
-        parameters = injection_corrected(parameters, fit, rounds)
-    raise CalibrationError(f"the fitted ring gives beta {beta:.3f} and settled error {settled_error * 1e12:.1f} ps "
-                           f"against {fit.beta:.3f} and {fit.settled_error * 1e12:.1f} ps after {FIT_ROUNDS} rounds")
+
+def fitted_response(bench, parameters, band, offset, trim, centre):
+    """The fitted ring's own phase response, measured as the transistor ring's is, in the pulse
+    bench's ring deck with the fitted blocks swapped in."""
+    deck = fitted_bench(bench, parameters, "response_fitted", governed=False)
+    return injection.phase_response(deck, band, offset, trim, centre, "response_fitted",
+                                    ic=".ic " + ring_ic(START_ANGLE, ""))
 
 
 # SETTLING RUN
 
+def model_settle_cycle(errors, limit=DRIFT_LIMIT):
+    """First cycle from which the error moves by less than limit a cycle to the record's end."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("the model's record is too short or not finite")
+    moving = np.flatnonzero(np.abs(np.diff(errors)) >= limit)
+    if moving.size and moving[-1] >= errors.size - 3:
+        raise measure.MeasurementError(f"the model still moves by {abs(errors[-1] - errors[-2]) * 1e12:.3f} ps "
+                                       f"a cycle after {errors.size} cycles")
+    return int(moving[-1] + 2) if moving.size else 1
+
+
+def planned_cycles(parameters, trim, band, start_error, vi_offset=0.0, horizon=MODEL_CYCLES):
+    """The settling run's count of cycles from the model on the bench's own parameters, started as
+    the run is: the cycle at which the drift falls under DRIFT_LIMIT for good, plus TAIL_CYCLES.
+    Returns the count and that cycle, counted from 1 at the first comparison."""
+    from siclo import model
+
+    controls = model.step_controls(parameters, "inject", trim, band)
+    vi = model.equilibrium_vi(parameters, controls) + vi_offset
+    state = model.start_state(parameters, controls, start_error, vi)
+    errors = np.empty(horizon)
+    for cycle in range(horizon):
+        model.advance(parameters, controls, state)
+        errors[cycle] = state.error
+    settle = model_settle_cycle(errors)
+    return max(settle + TAIL_CYCLES, TAIL_CYCLES + DRIFT_CYCLES), settle
+
+
 def settled(errors, settle_cycle, drift_ps):
     """The bench's settled criterion: within the tolerance of the final error for the last
-    TAIL_CYCLES cycles, and no more than DRIFT_LIMIT a cycle over the last 16."""
+    TAIL_CYCLES cycles, and no more than DRIFT_LIMIT a cycle over the last DRIFT_CYCLES."""
     if not math.isfinite(drift_ps):
         raise measure.MeasurementError(f"drift {drift_ps} is not a number")
     return (settle_cycle is not None and settle_cycle + TAIL_CYCLES <= len(errors)
@@ -287,72 +282,48 @@ def unsettled_note(cycles):
             f"and drift by at most {DRIFT_LIMIT * 1e12:.1f} ps a cycle")
 
 
+def drift_note(drift_ps):
+    way = "later" if drift_ps > 0 else "earlier"
+    return (f"note: over the last {DRIFT_CYCLES} cycles fb moved {abs(drift_ps):.3f} ps {way} a cycle "
+            f"(signed drift {drift_ps:+.3f} ps)")
+
+
 def judged(errors):
-    """The settling run's figures from its phase errors, over its last cycles."""
+    """The settling run's figures from its phase errors, over its last cycles. residual_drift_ps is
+    the drift's size, and drift_ps keeps its sign."""
     errors = np.asarray(errors, dtype=float)
-    final_error = float(np.mean(errors[-16:]))
+    final_error = float(np.mean(errors[-DRIFT_CYCLES:]))
     try:
         settle_cycle = measure.settling_cycle(errors - final_error, SETTLE_TOLERANCE)
     except measure.MeasurementError:
         settle_cycle = None
-    drift_ps = measure.residual_drift_ps(errors, 16)
+    drift_ps = measure.residual_drift_ps(errors, DRIFT_CYCLES)
     return {"lock_error_ps": measure.lock_error_ps(errors, TAIL_CYCLES),
-            "residual_drift_ps": drift_ps,
+            "residual_drift_ps": abs(drift_ps),
+            "drift_ps": drift_ps,
             "settle_cycle": settle_cycle,
             "final_error": final_error,
             "settled": settled(errors, settle_cycle, drift_ps)}
 
 
-def joined(first, later):
-    """One error record from a run and its continuation, which starts at the first run's last
-    comparison, so that comparison is counted once."""
-    first = np.asarray(first, dtype=float)
-    later = np.asarray(later, dtype=float)
-    if first.size == 0 or later.size < 2:
-        raise measure.MeasurementError(f"records of {first.size} and {later.size} cycles can't be joined")
-    return np.concatenate([first, later[1:]])
-
-
-def loop_chunk(deck, name, codes, vi, vp, replica, start_error, cycles):
-    stop = 25e-9 + cycles * T_REFERENCE + 2e-9
+def settling_run(deck, codes, vi_start, replica, start_error, cycles):
+    """The loop on the fitted deck from the preset codes, fb late by start_error at the first
+    comparison, for exactly cycles comparisons. The count is fixed before the run starts and the
+    run is never continued, because a restart from vi and vp alone loses the pumps' inner nodes and
+    the ring's amplitude, and stepped the error by 14 to 15 ps at each join."""
+    if cycles < TAIL_CYCLES + DRIFT_CYCLES:
+        raise ValueError(f"{cycles} cycles are too few for the settled judgement")
+    # The run ends a reference period after the last comparison's reference edge
+    length = cycles * T_REFERENCE
     outputs = ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.vi)", "v(xcore.vp)"]
-    wave = placed_session(deck, name, codes, vi, vp, replica, start_error, stop, outputs)
-    errors = core.injected_errors(wave, deck.vdd, stop)
+    wave = placed_session(deck, "settling", codes, vi_start, None, replica, start_error, length, outputs,
+                          after_reference=length)
+    errors = core.injected_errors(wave, deck.vdd, wave["time"][-1])
+    if errors.size < cycles:
+        raise measure.MeasurementError(f"the settling run gave {errors.size} comparisons, not {cycles}")
+    errors = errors[:cycles]
     end = wave["time"] > wave["time"][-1] - T_REFERENCE
-    return errors, float(wave["v(xcore.vi)"][-1]), float(np.mean(wave["v(xcore.vp)"][end])), len(wave["time"])
-
-
-def settling_run(bench, fit, codes, vi_start, replica, start_error, most_cycles=90, log=print):
-    """The loop from the preset codes with the ring, outbufs and dividers fitted at this corner,
-    fb late by start_error at the first comparison, until settled plus TAIL_CYCLES or most_cycles.
-
-    A run that has not settled is continued by a new session from its vi and vp, placed at its
-    last error. ngspice could resume the transient in the same session, but the judgement is made
-    here and not in its control script. The restart loses the pumps' internal state and the ring's
-    amplitude, and at ss each join stepped the error by 14 to 15 ps, which took about eight cycles
-    to decay, so the judgement after a join reads the joins as much as the loop."""
-    if most_cycles < TAIL_CYCLES + 16:
-        raise ValueError(f"most_cycles {most_cycles} is too few for the settled judgement")
-    before = decks.cpu_seconds()
-    deck, parameters, rounds = fit_blocks(bench, fit, replica, log)
-    fitted = decks.cpu_seconds()
-
-    cycles = min(FIRST_CYCLES, most_cycles)
-    errors, vi, vp, points = loop_chunk(deck, "settling", codes, vi_start, None, replica, start_error, cycles)
-    chunks = 1
     figures = judged(errors)
-    while not figures["settled"] and len(errors) < most_cycles:
-        more = min(MORE_CYCLES, most_cycles - len(errors) + 1)
-        if more < 2:
-            break
-        later, vi, vp, count = loop_chunk(deck, f"settling{chunks}", codes, vi, vp, replica, errors[-1], more)
-        errors = joined(errors, later)
-        points += count
-        chunks += 1
-        figures = judged(errors)
-
-    done = decks.cpu_seconds()
-    figures.update(errors=errors, vi=vi, vp=vp, cycles=len(errors), chunks=chunks, parameters=parameters,
-                   fit_rounds=rounds, points=points, cpu_seconds=done - before, fit_cpu_seconds=fitted - before,
-                   run_cpu_seconds=done - fitted)
+    figures.update(errors=errors, vi=float(wave["v(xcore.vi)"][-1]), vp=float(np.mean(wave["v(xcore.vp)"][end])),
+                   points=len(wave["time"]))
     return figures

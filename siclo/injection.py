@@ -1,0 +1,154 @@
+import numpy as np
+
+from siclo import decks, measure, pulse
+from siclo.decks import SOURCE_RISE, Step, edges
+
+SWEEP_SPACING = 6.4e-9
+SWEEP_PULSES = 17
+SWEEP_START = 10e-9
+SETTLE_PERIODS = 2.0           # ring periods after a pulse before its crossings are read again
+RING_TMAX = 10e-12
+
+# CIRCUITS
+
+# Ring with its buffers and dividers, and pulsegen on the ring's vr. vp is held at vmid and the
+# PFD's and clock buffers' inputs are capacitors, so that the deck stays small.
+RING = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+evi vi vi_offset vmid 0 1
+vvi_offset vi_offset 0 dc 0
+xvtoi vdd 0 vi vmid vmid ibn_vtoi vbp vtoi
+xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
+xbuf0 vdd 0 p0 n0 clk0 outbuf
+xbuf1 vdd 0 p1 n1 clk1 outbuf
+xbuf2 vdd 0 p2 n2 clk90 outbuf
+xbuf3 vdd 0 p3 n3 spare outbuf
+xdiv2 vdd 0 clk1 half div2
+xdivn vdd 0 half zero zero fb divn
+xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulsegen
+cw_inj inj 0 20f
+cw_ref_pfd ref_pfd 0 30f
+cw_fb fb 0 30f
+cw_vbp vbp 0 20f
+cw_clk1 clk1 0 10f
+cw_half half 0 10f
+cload0 clk0 0 130f
+cload90 clk90 0 130f
+xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+
+# RING for the walk, with divn's clock pins and spine as a capacitor. The counter does not reach
+# the ring, whose frequency stays within 1 ppm of the whole deck's, and it costs half the deck's time.
+WALK = RING.replace("xdivn vdd 0 half zero zero fb divn\n", "cw_divn_clk half 0 20f\n").replace("cw_fb fb 0 30f\n", "")
+
+OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
+
+
+WALK_OUTPUTS = [name for name in OUTPUTS if name != "v(fb)"]
+
+
+def reference_pulse(vdd, delay, period):
+    return (f"[ 0 {vdd} {delay:.6e} {SOURCE_RISE:.3e} {SOURCE_RISE:.3e} "
+            f"{period / 2 - SOURCE_RISE:.6e} {period:.6e} ]")
+
+
+# SWEEP
+
+def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES, trim=8):
+    """Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
+    period in turn. Two strides come back within T/8, more than two pulses can pull, so the ring
+    never locks to them as it did with 5/16 (three strides within T/16). The period must be the
+    ring's own in this deck: at ff a period taken 0.75 % long made two strides come back within
+    T/23, and the ring locked to the pulses."""
+    cycles = max(1, round(SWEEP_SPACING / period))
+    spacing = (cycles + 7 / 16) * period
+    stop = SWEEP_START + pulses * spacing + 3e-9
+    return Step("sweep", stop, OUTPUTS, {"band": band, "trim": trim, "inj_en": 1},
+                [f"alter vvi_offset dc = {offset:.6f}",
+                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"])
+
+
+def ring_crossings(wave):
+    return pulse.rising_differential(wave["time"], wave["v(p1)"], wave["v(n1)"])
+
+
+def pulse_steps(wave, vdd, start):
+    """Positions and phase steps of the pulses of a run whose first reference edge is at start, the
+    ring's period before them, and the clean crossings that period comes from."""
+    crossings = ring_crossings(wave)
+    rise = edges(wave, "v(inj)", vdd, "rise")
+    fall = edges(wave, "v(inj)", vdd, "fall")
+    rise = rise[rise > start]
+    fall = np.array([fall[fall > edge][0] for edge in rise if np.any(fall > edge)])
+    centres = 0.5 * (rise[:fall.size] + fall)
+    clean = crossings[(crossings > 5e-9) & (crossings < start)]
+    period = 1 / measure.frequency(clean)
+    centres = centres[centres < crossings[-1] - (SETTLE_PERIODS + 2) * period]
+    positions, steps = pulse.ring_phase(crossings[crossings > 5e-9], centres, period, SETTLE_PERIODS * period)
+    return positions, steps, period, clean
+
+
+# FINE SWEEP
+
+FINE_PULSES = 12
+FINE_START = 12e-9
+
+
+def fine_step(bench, band, offset, clean, period, neutral, centre, trim=8):
+    """A run whose pulses walk through the neutral point in small steps.
+
+    The run starts as the sweep did, so the ring's crossings before its first pulse follow the
+    sweep's clean crossings. The first pulse lands 1.5 T/32 before the sweep's neutral point and
+    each next one 0.2 T/32 later against the free ring, less the step that the pulse before it
+    caused. Near the neutral point a pulse moves the ring by about beta times its offset, so the
+    offsets settle towards 0.2 T/32 / beta. Walks of a sine and of a clipped line with beta 0.1 to
+    0.4, started up to 30 ps off at 800 MHz, put at least two pulses within T/32 on each side."""
+    reach = period / 32
+    cycles = int(np.ceil(SWEEP_SPACING / period))
+    spacing = cycles * period + 0.2 * reach
+    index = np.arange(clean.size)
+    slope, intercept = np.polyfit(index, clean, 1)
+    turn = int(np.ceil((FINE_START - intercept) / slope))
+    first = intercept + turn * slope + neutral - 1.5 * reach
+    delay = first - centre - SOURCE_RISE / 2
+    stop = delay + FINE_PULSES * spacing + 6e-9
+    step = Step("fine", stop, WALK_OUTPUTS, {"band": band, "trim": trim, "inj_en": 1},
+                [f"alter vvi_offset dc = {offset:.6f}",
+                 f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, spacing)}"])
+    return step, delay
+
+
+
+
+# PHASE RESPONSE AT ONE CODE
+
+PERIOD_STOP = 16e-9
+PERIOD_SETTLE = 8e-9
+
+
+def phase_response(bench, band, offset, trim, centre, name="response", ic=None):
+    """The pulse's phase step against its position on the ring at one trim code, measured as the
+    pulse bench measures it: the ring's own period in this deck from a free run, then the sweep over
+    one period and the walk through its rising zero. centre is the code's delay from the reference
+    edge to the pulse centre. Returns the positions and steps of every pulse, the period, the
+    neutral point and beta."""
+    ic = ic or decks.ring_start("", bench.vdd)
+    free = Step("period", PERIOD_STOP, ["v(p1)", "v(n1)"], {"band": band, "trim": trim},
+                [f"alter vvi_offset dc = {offset:.6f}"])
+    wave = bench.session(f"{name}_period", RING, [free], ic=ic, tmax=RING_TMAX)["period"]
+    crossings = ring_crossings(wave)
+    free_period = 1 / measure.frequency(crossings[crossings > PERIOD_SETTLE])
+
+    sweep = sweep_step(bench, band, offset, free_period, trim=trim)
+    wave = bench.session(f"{name}_sweep", RING, [sweep], ic=ic, tmax=RING_TMAX)["sweep"]
+    positions, steps, period, clean = pulse_steps(wave, bench.vdd, SWEEP_START)
+    guess = pulse.rising_zero(positions, steps)
+
+    fine, start = fine_step(bench, band, offset, clean, period, guess, centre, trim=trim)
+    wave = bench.session(f"{name}_fine", WALK, [fine], ic=ic, tmax=RING_TMAX)["fine"]
+    fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
+    positions = np.concatenate([positions, fine_positions])
+    steps = np.concatenate([steps, fine_steps])
+    neutral, beta = pulse.neutral_point(positions, steps, period)
+    return {"positions": positions, "steps": steps, "period": period, "neutral": neutral, "beta": beta,
+            "trim": trim}
