@@ -158,7 +158,8 @@ def main():
     table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
                                  beta)
     fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp,
-                       table=table, divider_delay=free["divider_delay"], vr=free["vr"])
+                       table=table, neutral=response["neutral"], period=response["period"],
+                       divider_delay=free["divider_delay"], vr=free["vr"])
     deck, fitted = settling.fit_blocks(bench, fit)
     marks["fit"] = decks.cpu_seconds()
     own = settling.fitted_response(bench, fitted, band, offset, trim, centres[trim])

@@ -45,6 +45,8 @@ class Fit:
     kv_vi: float               # Hz/V at the operating point, oscillator deck
     kv_vp: float               # Hz/V at the operating point, oscillator deck
     table: tuple               # phase steps in ring periods, from shape_table
+    neutral: float             # the measured neutral point, after the stage-1 crossing, s
+    period: float              # the ring's period where the steps were measured, s
     divider_delay: float       # stage-1 crossing to fb in the whole core, s
     vr: float                  # the ring's virtual supply in the whole core, V
 
@@ -113,9 +115,11 @@ def first_parameters(fit, vdd):
     """Parameters before any correction from the settling deck's own runs."""
     if len(fit.table) != TABLE_POINTS or not all(math.isfinite(value) for value in fit.table):
         raise CalibrationError(f"the fitted ring needs {TABLE_POINTS} finite phase steps")
+    if not fit.period > 0 or not abs(fit.neutral) < fit.period / 2:
+        raise CalibrationError(f"a neutral point {fit.neutral:.4g} s in a period of {fit.period:.4g} s")
     if fit.f_free <= 0 or fit.kv_vi <= 0 or fit.divider_delay <= 0 or not 0 < fit.vr <= vdd:
         raise CalibrationError("the fit needs a positive frequency, K_V on vi, divider delay and a vr within vdd")
-    ring = {"neutral": 0.0, "vr_level": fit.vr, "inj_level": vdd / 2, "gain": 3, "settle": 2}
+    ring = {"neutral": 2 * math.pi * fit.neutral / fit.period, "vr_level": fit.vr, "inj_level": vdd / 2, "gain": 3, "settle": 2}
     ring.update({f"step{index}": value for index, value in enumerate(fit.table)})
     return {"ring": ring,
             "vtoi": {"f_zero": fit.f_free / 1e9, "kv_vi": fit.kv_vi / 1e9, "kv_vp": fit.kv_vp / 1e9,
@@ -239,15 +243,18 @@ def fitted_response(bench, parameters, band, offset, trim, centre):
 # SETTLING RUN
 
 def model_settle_cycle(errors, limit=DRIFT_LIMIT):
-    """First cycle from which the error moves by less than limit a cycle to the record's end."""
+    """First cycle, counted from 1 at the first comparison, from which the error moves by less than
+    limit from each cycle to the next up to the record's end."""
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
         raise measure.MeasurementError("the model's record is too short or not finite")
-    moving = np.flatnonzero(np.abs(np.diff(errors)) >= limit)
-    if moving.size and moving[-1] >= errors.size - 3:
-        raise measure.MeasurementError(f"the model still moves by {abs(errors[-1] - errors[-2]) * 1e12:.3f} ps "
-                                       f"a cycle after {errors.size} cycles")
-    return int(moving[-1] + 2) if moving.size else 1
+    drifts = np.abs(np.diff(errors))
+    moving = np.flatnonzero(drifts >= limit)
+    if moving.size and moving[-1] >= drifts.size - 2:
+        raise measure.MeasurementError(f"the model still moves by {drifts[-1] * 1e12:.3f} ps a cycle after "
+                                       f"{errors.size} cycles")
+    # The drift into cycle c is errors[c - 1] - errors[c - 2]
+    return int(moving[-1] + 3) if moving.size else 2
 
 
 def planned_cycles(parameters, trim, band, start_error, vi_offset=0.0, horizon=MODEL_CYCLES):

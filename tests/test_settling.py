@@ -10,9 +10,23 @@ from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
 
 
+PERIOD = 1 / F_TARGET
+PS = 1e-12
+
+
+def sine_steps(beta, neutral, positions):
+    """Phase step of a ring pulled by beta T / 2 pi sin(2 pi (x - x0) / T), slope beta at x0."""
+    return beta * PERIOD / (2 * np.pi) * np.sin(2 * np.pi * (np.asarray(positions) - neutral) / PERIOD)
+
+
+def sine_table(beta=0.25, neutral=-20 * PS):
+    positions = (np.arange(16) - 8) * PERIOD / 16 + 7 * PS
+    return settling.shape_table(positions, sine_steps(beta, neutral, positions), PERIOD, neutral, beta)
+
+
 def make_fit(**changes):
-    values = dict(band=3, vi_free=1.10, f_free=790e6, kv_vi=400e6, kv_vp=250e6, beta=0.28, settled_error=70e-12,
-                  trim_fit=6, divider_delay=890e-12, vr=1.25)
+    values = dict(band=3, vi_free=1.10, f_free=790e6, kv_vi=400e6, kv_vp=250e6, table=sine_table(),
+                  neutral=-20 * PS, period=PERIOD, divider_delay=890e-12, vr=1.25)
     values.update(changes)
     return settling.Fit(**values)
 
@@ -122,25 +136,76 @@ def test_fitted_deck_carries_the_governor(tmp_path):
 
 # FIT ARITHMETIC
 
-def test_vi_target_moves_vi_by_the_frequency_shortfall():
-    assert settling.vi_target(make_fit()) == pytest.approx(1.10 + 10e6 / 400e6)
-    assert settling.vi_target(make_fit(f_free=805e6)) == pytest.approx(1.10 - 5e6 / 400e6)
-
-
 def test_first_parameters_carry_the_fit():
-    parameters = settling.first_parameters(make_fit(), 1.8)
+    fit = make_fit()
+    parameters = settling.first_parameters(fit, 1.8)
     assert parameters["vtoi"] == {"f_zero": 0.79, "kv_vi": 0.4, "kv_vp": 0.25, "vi_free": 1.10}
     assert parameters["ring"]["vr_level"] == 1.25
-    assert 1 - math.exp(-parameters["ring"]["pull"] * 0.18) == pytest.approx(0.28)
+    assert parameters["ring"]["neutral"] == pytest.approx(-2 * math.pi * 20 / 1250)
+    assert [parameters["ring"][f"step{index}"] for index in range(settling.TABLE_POINTS)] == list(fit.table)
 
 
 def test_first_parameters_refuse_a_broken_fit():
-    with pytest.raises(CalibrationError, match="beta"):
-        settling.first_parameters(make_fit(beta=1.2), 1.8)
+    with pytest.raises(CalibrationError, match="phase steps"):
+        settling.first_parameters(make_fit(table=sine_table()[:-1]), 1.8)
+    with pytest.raises(CalibrationError, match="phase steps"):
+        settling.first_parameters(make_fit(table=(math.nan,) + sine_table()[1:]), 1.8)
+    with pytest.raises(CalibrationError, match="neutral point"):
+        settling.first_parameters(make_fit(neutral=700 * PS), 1.8)
     with pytest.raises(CalibrationError, match="positive"):
         settling.first_parameters(make_fit(kv_vi=-1e6), 1.8)
     with pytest.raises(CalibrationError, match="vr"):
         settling.first_parameters(make_fit(vr=2.0), 1.8)
+
+
+# SHAPE TABLE
+
+def test_shape_table_follows_the_line_near_the_neutral_point_and_the_steps_elsewhere():
+    beta, neutral = 0.22, -30 * PS
+    positions = (np.arange(16) - 8) * PERIOD / 16 + 7 * PS
+    positions = np.concatenate([positions, neutral + np.array([-30, -17, -5, 8, 21, 33]) * PS])
+    steps = sine_steps(0.3, neutral, positions)      # steeper than beta, so the line shows
+    table = np.array(settling.shape_table(positions, steps, PERIOD, neutral, beta)) * PERIOD
+    places = neutral + (np.arange(33) - 16) * PERIOD / 32
+    assert table.size == settling.TABLE_POINTS
+    assert table[15:18] == pytest.approx(beta * (places[15:18] - neutral), abs=1e-18)
+    assert table[16] == 0.0
+    # between measured positions the table interpolates the measured steps
+    order = np.argsort(positions % PERIOD)
+    expected = np.interp(places % PERIOD, (positions % PERIOD)[order], steps[order],
+                         period=PERIOD)
+    outside = np.r_[0:15, 18:33]
+    assert table[outside] == pytest.approx(expected[outside], abs=1e-16)
+    assert table[0] == pytest.approx(table[32], abs=1e-18)
+    # a sine that is sampled finely enough comes back within a tenth of a ps
+    assert table[outside] == pytest.approx(sine_steps(0.3, neutral, places[outside]), abs=2.5 * PS)
+
+
+def test_shape_table_is_the_same_for_any_order_of_the_pulses():
+    positions = (np.arange(17) - 8) * PERIOD / 16 + 3 * PS
+    steps = sine_steps(0.25, 10 * PS, positions)
+    forward = settling.shape_table(positions, steps, PERIOD, 10 * PS, 0.25)
+    backward = settling.shape_table(positions[::-1], steps[::-1], PERIOD, 10 * PS, 0.25)
+    assert forward == pytest.approx(backward, abs=1e-15)
+
+
+def test_shape_table_refuses_missing_and_garbled_responses():
+    positions = (np.arange(16) - 8) * PERIOD / 16
+    steps = sine_steps(0.25, 0.0, positions)
+    with pytest.raises(MeasurementError, match="gap"):
+        settling.shape_table(positions[:10], steps[:10], PERIOD, 0.0, 0.25)
+    with pytest.raises(MeasurementError, match="table"):
+        settling.shape_table(positions[:5], steps[:5], PERIOD, 0.0, 0.25)
+    with pytest.raises(MeasurementError, match="table"):
+        settling.shape_table(positions, steps[:-1], PERIOD, 0.0, 0.25)
+    garbled = steps.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        settling.shape_table(positions, garbled, PERIOD, 0.0, 0.25)
+    with pytest.raises(MeasurementError, match="beta"):
+        settling.shape_table(positions, steps, PERIOD, 0.0, 1.3)
+    with pytest.raises(MeasurementError, match="beta"):
+        settling.shape_table(positions, steps, PERIOD, 0.7 * PERIOD, 0.25)
 
 
 def test_free_run_correction_signs():
@@ -159,102 +224,6 @@ def test_free_run_correction_signs():
         settling.corrected(parameters, fit, 0.0, 2e-9)
 
 
-def test_injection_correction_first_round_moves_the_neutral_angle():
-    fit = make_fit()
-    parameters = settling.first_parameters(fit, 1.8)
-    pull = parameters["ring"]["pull"]
-    early = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 20e-12)])
-    late = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.22, 100e-12)])
-    radians = 2 * math.pi * F_TARGET * 1e-12
-    assert early["ring"]["neutral"] == pytest.approx(-50 * radians)
-    assert late["ring"]["neutral"] == pytest.approx(30 * radians)
-    assert early["ring"]["pull"] == late["ring"]["pull"] == pytest.approx(pull * math.log(0.72) / math.log(0.78))
-    assert parameters["ring"]["neutral"] == 0.0
-
-
-def test_injection_correction_scales_pull_in_the_first_round():
-    fit = make_fit()
-    parameters = settling.first_parameters(fit, 1.8)
-    pull = parameters["ring"]["pull"]
-    weak = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.14, 75e-12)])
-    strong = settling.injection_corrected(parameters, fit, [(pull, 0.0, 0.56, 65e-12)])
-    assert weak["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.86))
-    assert strong["ring"]["pull"] / pull == pytest.approx(math.log(0.72) / math.log(0.44))
-    with pytest.raises(CalibrationError, match="outside"):
-        settling.injection_corrected(parameters, fit, [(pull, 0.0, 1.0, 70e-12)])
-
-
-def coupled_round(pull, neutral):
-    """A ring whose log(1 - beta) falls by 0.25 a unit of pull from 0.1, and whose settled error
-    falls by 15 ps a unit of pull and by a radian of the target period a radian of neutral angle."""
-    beta = 1 - math.exp(0.1 - 0.25 * pull)
-    error = 20e-12 - 15e-12 * pull - neutral / (2 * math.pi * F_TARGET)
-    return pull, neutral, beta, error
-
-
-def test_injection_correction_reaches_a_coupled_target_from_two_rounds():
-    fit = make_fit(beta=0.28, settled_error=70e-12)
-    parameters = settling.first_parameters(fit, 1.8)
-    pull = 0.1 / 0.25 - math.log(0.72) / 0.25
-    neutral = (20e-12 - 15e-12 * pull - 70e-12) * 2 * math.pi * F_TARGET
-    rounds = [coupled_round(1.2, 0.0), coupled_round(1.8, -0.05)]
-    for order in (rounds, rounds[::-1]):
-        found = settling.injection_corrected(parameters, fit, order)
-        assert found["ring"]["pull"] == pytest.approx(pull, rel=1e-9)
-        assert found["ring"]["neutral"] == pytest.approx(neutral, rel=1e-9)
-    # without the coupling the neutral angle would miss by 15 ps a unit of the pull's move
-    uncoupled = neutral + 15e-12 * (pull - 1.8) * 2 * math.pi * F_TARGET
-    assert abs(uncoupled - neutral) > 0.005
-
-
-def test_injection_correction_drops_a_pull_secant_of_the_wrong_sign():
-    fit = make_fit(beta=0.28)
-    parameters = settling.first_parameters(fit, 1.8)
-    rounds = [(1.2, 0.0, 0.25, 60e-12), (1.8, 0.0, 0.20, 60e-12)]
-    found = settling.injection_corrected(parameters, fit, rounds)
-    assert found["ring"]["pull"] == pytest.approx(1.8 * math.log(0.72) / math.log(0.80))
-
-
-def test_injection_correction_refuses_a_pull_below_zero():
-    fit = make_fit(beta=0.10)
-    parameters = settling.first_parameters(fit, 1.8)
-    rounds = [(1.0, 0.0, 0.445, 70e-12), (2.0, 0.0, 0.50, 70e-12)]     # a flat secant
-    with pytest.raises(CalibrationError, match="pull"):
-        settling.injection_corrected(parameters, fit, rounds)
-
-
-def test_injection_correction_takes_the_secant_of_two_rounds():
-    fit = make_fit()
-    parameters = settling.first_parameters(fit, 1.8)
-    pull = parameters["ring"]["pull"]
-    # settled error -5 ps at neutral 0 and 85 ps at -0.2: 70 ps lies at -0.1667
-    rounds = [(pull, 0.0, 0.22, -5e-12), (pull, -0.2, 0.18, 85e-12)]
-    assert settling.injection_corrected(parameters, fit, rounds)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
-    swapped = [(pull, -0.2, 0.18, 85e-12), (pull, 0.0, 0.22, -5e-12)]
-    assert settling.injection_corrected(parameters, fit, swapped)["ring"]["neutral"] == pytest.approx(-0.75 * 0.2 / 0.9)
-
-
-def test_injection_correction_drops_a_secant_of_the_wrong_sign_or_size():
-    fit = make_fit()
-    parameters = settling.first_parameters(fit, 1.8)
-    pull = parameters["ring"]["pull"]
-    radians = 2 * math.pi * F_TARGET * 1e-12
-    wrong_sign = [(pull, 0.0, 0.27, 60e-12), (pull, -0.02, 0.27, 59e-12)]
-    too_flat = [(pull, 0.0, 0.27, 60e-12), (pull, -0.02, 0.27, 60.2e-12)]
-    for rounds in (wrong_sign, too_flat):
-        expected = rounds[-1][1] - (70e-12 - rounds[-1][3]) / 1e-12 * radians
-        assert settling.injection_corrected(parameters, fit, rounds)["ring"]["neutral"] == pytest.approx(expected)
-
-
-def test_fit_within_its_tolerances():
-    fit = make_fit()
-    assert settling.fit_within(fit, 0.29, 71.5e-12)
-    assert not settling.fit_within(fit, 0.31, 70e-12)
-    assert not settling.fit_within(fit, 0.25, 70e-12)
-    assert not settling.fit_within(fit, 0.28, 72.5e-12)
-    assert not settling.fit_within(fit, 0.28, 67.5e-12)
-
-
 # SETTLED JUDGEMENT
 
 def decaying(start, final, factor, cycles):
@@ -271,12 +240,20 @@ def test_judged_reads_a_settled_record():
     assert abs(figures["residual_drift_ps"]) < 1e-3
 
 
-def test_judged_sees_a_slow_tail_and_its_sign():
+def test_judged_gives_the_drift_as_a_size_and_keeps_its_sign():
     down = settling.judged(decaying(20e-12, 0.0, 0.97, 60))
     up = settling.judged(decaying(-20e-12, 0.0, 0.97, 60))
     assert not down["settled"] and not up["settled"]
-    assert down["residual_drift_ps"] < -0.1 < 0.1 < up["residual_drift_ps"]
+    # slope of 20 ps 0.97^k over cycles 44 to 59, about 0.13 ps a cycle
+    tail = 20 * 0.97 ** np.arange(44, 60)
+    slope = np.polyfit(np.arange(16), tail, 1)[0]
+    assert down["drift_ps"] == pytest.approx(slope, rel=1e-9) and -0.13 < slope < -0.12
+    assert up["drift_ps"] == pytest.approx(-slope, rel=1e-9)
+    assert down["residual_drift_ps"] == up["residual_drift_ps"] == pytest.approx(-slope, rel=1e-9)
     assert down["lock_error_ps"] == pytest.approx(20 * 0.97 ** 40, rel=1e-6)
+    assert "earlier" in settling.drift_note(down["drift_ps"])
+    assert "later" in settling.drift_note(up["drift_ps"])
+    assert f"{-slope:.3f} ps" in settling.drift_note(down["drift_ps"])
 
 
 def test_settled_needs_twenty_cycles_after_settling():
@@ -299,11 +276,127 @@ def test_judged_refuses_short_and_garbled_records():
         settling.judged(garbled)
 
 
-def test_joined_counts_the_shared_comparison_once():
-    first = np.array([150e-12, 80e-12, 40e-12])
-    later = np.array([40e-12, 20e-12, 10e-12])
-    assert settling.joined(first, later) == pytest.approx([150e-12, 80e-12, 40e-12, 20e-12, 10e-12])
+# PLANNED LENGTH
+
+def test_model_settle_cycle_known_answer():
+    # 150 ps 0.8^(c-1): the drift into cycle c is 30 ps 0.8^(c-2), under 0.1 ps from c = 28 on
+    errors = 150e-12 * 0.8 ** np.arange(200)
+    assert settling.model_settle_cycle(errors) == 28
+    assert settling.model_settle_cycle(-errors) == 28
+    # a ringing record that crosses zero keeps moving until its swing is small
+    ringing = 150e-12 * (-0.8) ** np.arange(200)
+    assert settling.model_settle_cycle(ringing) == 38     # 270 ps 0.8^(c-2) under 0.1 ps from c = 38
+    assert settling.model_settle_cycle(np.full(10, 5e-12)) == 2
+
+
+def test_model_settle_cycle_refuses_a_moving_or_garbled_record():
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling.model_settle_cycle(150e-12 * 0.99 ** np.arange(100))
+    garbled = 150e-12 * 0.8 ** np.arange(100)
+    garbled[50] = np.nan
     with pytest.raises(MeasurementError):
-        settling.joined(first, [40e-12])
+        settling.model_settle_cycle(garbled)
     with pytest.raises(MeasurementError):
-        settling.joined([], later)
+        settling.model_settle_cycle([1e-12, 0.0])
+
+
+def model_parameters(boost):
+    from siclo import model
+    return model.LoopParameters(band_frequencies=tuple(800e6 * 1.12 ** (band - 4) for band in range(8)),
+                                kv_vi=(400e6, 400e6), boost=boost, beta=0.25)
+
+
+@pytest.mark.parametrize("boost", [4.0, 7.5])
+def test_planned_cycles_follow_the_slow_mode(boost):
+    from siclo import model
+
+    parameters = model_parameters(boost)
+    count, settle = settling.planned_cycles(parameters, 8.0, 4, 150e-12)
+    assert count == settle + settling.TAIL_CYCLES
+    errors = model.step_response(parameters, "inject", 150e-12, 400)
+    drifts = np.abs(np.diff(errors))
+    assert drifts[settle - 3] >= settling.DRIFT_LIMIT > np.max(drifts[settle - 2:])
+    # past the settle cycle the drift decays at the slow mode's rate
+    tau = model.slow_time_constant(parameters)
+    assert drifts[settle + 10] / drifts[settle + 30] == pytest.approx(math.exp(20 / tau), rel=0.03)
+
+
+def test_planned_cycles_grow_with_the_slow_mode():
+    from siclo import model
+
+    slow = settling.planned_cycles(model_parameters(4.0), 8.0, 4, 150e-12)[1]
+    fast = settling.planned_cycles(model_parameters(7.5), 8.0, 4, 150e-12)[1]
+    tau_slow = model.slow_time_constant(model_parameters(4.0))
+    tau_fast = model.slow_time_constant(model_parameters(7.5))
+    assert tau_slow > 1.5 * tau_fast
+    assert slow > fast + 5
+
+
+def test_planned_cycles_keep_room_for_the_judgement():
+    # a start already at rest settles at once, and the run still holds the tail and the drift fit
+    from siclo import model
+    parameters = model_parameters(7.5)
+    controls = model.step_controls(parameters, "inject", 8.0, 4)
+    rest = model.equilibrium_vi(parameters, controls)
+    state = model.start_state(parameters, controls, parameters.pump_zero, rest)
+    for _ in range(200):
+        model.advance(parameters, controls, state)
+    count, settle = settling.planned_cycles(parameters, 8.0, 4, state.error)
+    assert count == settling.TAIL_CYCLES + settling.DRIFT_CYCLES
+
+
+# FITTED RING
+
+def ring_deck(parameters, centres, stop, width=270 * PS, vdd=1.8):
+    """The fitted ring alone at 800 MHz, started on a stage phase of 0, with pulses at the centres."""
+    text = settling.write_parameters((settling.BEHAVIOURAL / "fitted_ring.spice").read_text(), parameters)
+    points = ["0 0"]
+    for centre in centres:
+        for time, level in ((-width / 2 - 10 * PS, 0), (-width / 2 + 10 * PS, vdd),
+                            (width / 2 - 10 * PS, vdd), (width / 2 + 10 * PS, 0)):
+            points.append(f"{centre + time:.6e} {level}")
+    return "\n".join([
+        "* fitted ring pulse response", text, "vbp vbp 0 0.8", f"vdd vdd 0 {vdd}",
+        f"vinj inj 0 pwl({' '.join(points)})",
+        "xring vdd 0 vbp 0 0 0 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring",
+        ".ic v(xring.x)=1 v(xring.y)=0", ".options method=trap", ".control", "set num_threads=1",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"tran 10p {stop:.6e} 0 10p",
+        "wrdata ring.txt v(p1) v(n1)", ".endc", ".end", ""])
+
+
+def measured_response(parameters, folder):
+    """Positions and steps of a sweep every sixteenth of the period and of a walk through the
+    neutral point, read from the ring's crossings as the pulse bench reads them."""
+    from siclo import ngspice, pulse
+
+    period = PERIOD
+    neutral = parameters["neutral"] * period / (2 * np.pi)
+    sweep = 10e-9 + np.arange(17) * (5 + 7 / 16) * period
+    # the stage-1 crossing rises at a stage phase of pi/4, an eighth of a period after the start
+    first = 9 * period + period / 8 + neutral - 1.5 * period / 32
+    walk = first + np.arange(12) * (6 * period + 0.2 * period / 32)
+    positions, steps = [], []
+    for name, centres in (("sweep", sweep), ("walk", walk)):
+        stop = centres[-1] + 8 * period
+        deck = ring_deck(parameters, centres, stop)
+        wave = ngspice.run(deck, name, folder, {"ring": (["v(p1)", "v(n1)"], stop)})["ring"]
+        crossings = pulse.rising_differential(wave["time"], wave["v(p1)"], wave["v(n1)"])
+        found, moved = pulse.ring_phase(crossings[crossings > 2e-9], centres, period, 2 * period)
+        positions.append(found)
+        steps.append(moved)
+    return np.concatenate(positions), np.concatenate(steps)
+
+
+@pytest.mark.parametrize("beta, neutral", [(0.25, -20 * PS), (0.18, 35 * PS)])
+def test_fitted_ring_takes_its_steps_from_the_table(tmp_path, beta, neutral):
+    from siclo import pulse
+
+    fit = make_fit(table=sine_table(beta, neutral), neutral=neutral)
+    parameters = settling.first_parameters(fit, 1.8)["ring"]
+    positions, steps = measured_response(parameters, tmp_path)
+    found_neutral, found_beta = pulse.neutral_point(positions, steps, PERIOD)
+    assert found_beta == pytest.approx(beta, abs=0.005)
+    assert found_neutral == pytest.approx(neutral, abs=0.5 * PS)
+    # away from the neutral point each step follows the sine that the table was made from
+    far = np.abs(positions - neutral) > PERIOD / 32
+    assert steps[far] == pytest.approx(sine_steps(beta, neutral, positions[far]), abs=1.5 * PS)
