@@ -124,13 +124,32 @@ def fine_step(bench, band, offset, clean, period, neutral, centre, trim=8):
 
 PERIOD_STOP = 16e-9
 PERIOD_SETTLE = 8e-9
+UNREAD_MARGIN = 20e-12
+
+
+def before_unread_pulse(wave, vdd):
+    """The wave up to the rise of the first pulse too near its end to be read. The reference runs
+    on past the last pulse read, and the crossings that the last one is read from would otherwise
+    include the next pulse's step."""
+    crossings = ring_crossings(wave)
+    rise = edges(wave, "v(inj)", vdd, "rise")
+    fall = edges(wave, "v(inj)", vdd, "fall")
+    if crossings.size < 2 or rise.size == 0:
+        return wave
+    period = float(np.median(np.diff(crossings)))
+    ends = [fall[fall > edge][0] if np.any(fall > edge) else np.inf for edge in rise]
+    unread = rise[0.5 * (rise + np.array(ends)) >= crossings[-1] - (SETTLE_PERIODS + 2) * period]
+    if unread.size == 0:
+        return wave
+    keep = wave["time"] < unread[0] - UNREAD_MARGIN
+    return {name: values[keep] for name, values in wave.items()}
 
 
 def phase_response(bench, band, offset, trim, centre, name="response", ic=None):
     """The pulse's phase step against its position on the ring at one trim code, measured as the
     pulse bench measures it: the ring's own period in this deck from a free run, then the sweep over
     one period and the walk through its rising zero. centre is the code's delay from the reference
-    edge to the pulse centre. Returns the positions and steps of every pulse, the period, the
+    edge to the pulse centre. Unlike the pulse bench, it reads no crossing after an unread pulse. Returns the positions and steps of every pulse, the period, the
     neutral point and beta."""
     ic = ic or decks.ring_start("", bench.vdd)
     free = Step("period", PERIOD_STOP, ["v(p1)", "v(n1)"], {"band": band, "trim": trim},
@@ -141,12 +160,12 @@ def phase_response(bench, band, offset, trim, centre, name="response", ic=None):
 
     sweep = sweep_step(bench, band, offset, free_period, trim=trim)
     wave = bench.session(f"{name}_sweep", RING, [sweep], ic=ic, tmax=RING_TMAX)["sweep"]
-    positions, steps, period, clean = pulse_steps(wave, bench.vdd, SWEEP_START)
+    positions, steps, period, clean = pulse_steps(before_unread_pulse(wave, bench.vdd), bench.vdd, SWEEP_START)
     guess = pulse.rising_zero(positions, steps)
 
     fine, start = fine_step(bench, band, offset, clean, period, guess, centre, trim=trim)
     wave = bench.session(f"{name}_fine", WALK, [fine], ic=ic, tmax=RING_TMAX)["fine"]
-    fine_positions, fine_steps, _, _ = pulse_steps(wave, bench.vdd, start)
+    fine_positions, fine_steps, _, _ = pulse_steps(before_unread_pulse(wave, bench.vdd), bench.vdd, start)
     positions = np.concatenate([positions, fine_positions])
     steps = np.concatenate([steps, fine_steps])
     neutral, beta = pulse.neutral_point(positions, steps, period)

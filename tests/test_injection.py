@@ -1,0 +1,108 @@
+import re
+
+import numpy as np
+import pytest
+
+from siclo import injection
+from siclo.decks import SOURCE_RISE
+from siclo.measure import MeasurementError
+
+PS = 1e-12
+VDD = 1.8
+WIDTH = 270 * PS
+CENTRE = 1900 * PS            # reference edge to pulse centre at the code measured
+PULSE = re.compile(r"alter @vref\[pulse\] = \[ 0 \S+ (\S+) \S+ \S+ \S+ (\S+) \]")
+
+
+def sine(beta, neutral, period):
+    return lambda x: beta * period / (2 * np.pi) * np.sin(2 * np.pi * (x - neutral) / period)
+
+
+def bent(beta, neutral):
+    return lambda x: beta * np.clip(x - neutral, -60 * PS, 60 * PS)
+
+
+class RingBench:
+    """Stands in for a bench: each session returns the waves of a ring of the given period whose
+    crossings move by response(position) a short time after each pulse centre. Pulses follow the
+    reference placed by the step, CENTRE after each edge."""
+
+    def __init__(self, response, period, garble=False, pulses=True):
+        self.response = response
+        self.period = period
+        self.garble = garble
+        self.pulses = pulses
+        self.vdd = VDD
+        self.sessions = []
+
+    def session(self, name, body, steps, **settings):
+        (step,) = steps
+        self.sessions.append((name, body, step))
+        time = np.arange(0.0, step.stop + 2 * PS, 2 * PS)
+        placed = [PULSE.match(change) for change in step.changes if PULSE.match(change)]
+        centres = np.array([])
+        if placed and self.pulses:
+            delay, spacing = (float(value) for value in placed[0].groups())
+            first = delay + SOURCE_RISE / 2 + CENTRE
+            centres = first + spacing * np.arange(int((step.stop - first) / spacing) + 1)
+        lag = np.zeros_like(time)
+        inj = np.zeros_like(time)
+        moved = 0.0
+        for centre in centres:
+            position = (centre - moved + self.period / 2) % self.period - self.period / 2
+            moved += self.response(position)
+            lag[time > centre + 150 * PS] += self.response(position)
+            inj += VDD * np.clip((WIDTH / 2 + 20 * PS - np.abs(time - centre)) / (40 * PS), 0, 1)
+        phase = 2 * np.pi * (time - lag) / self.period
+        wave = {"time": time, "v(p1)": 0.9 + 0.4 * np.sin(phase), "v(n1)": 0.9 - 0.4 * np.sin(phase),
+                "v(inj)": inj}
+        if self.garble:
+            wave["v(p1)"][len(time) // 2] = np.nan
+        return {step.stem: wave}
+
+
+@pytest.mark.parametrize("beta, neutral", [(0.22, -25 * PS), (0.31, 15 * PS)])
+def test_phase_response_reads_the_slope_of_a_sine(beta, neutral):
+    period = 1 / 803e6
+    bench = RingBench(sine(beta, neutral, period), period)
+    found = injection.phase_response(bench, 3, 0.05, 6, CENTRE)
+    assert found["beta"] == pytest.approx(beta, rel=0.01)
+    assert found["neutral"] == pytest.approx(neutral, abs=0.5 * PS)
+    assert found["period"] == pytest.approx(period, rel=1e-5)
+    assert found["trim"] == 6
+    # the walk put pulses either side of the neutral point, and every step was read
+    near = np.abs(found["positions"] - neutral) <= period / 32
+    assert np.count_nonzero(near & (found["positions"] < neutral)) >= 2
+    assert np.count_nonzero(near & (found["positions"] > neutral)) >= 2
+    assert found["steps"] == pytest.approx(sine(beta, neutral, period)(found["positions"]), abs=0.05 * PS)
+
+
+def test_phase_response_runs_at_the_code_asked_for():
+    period = 1 / 800e6
+    bench = RingBench(sine(0.25, 0.0, period), period)
+    injection.phase_response(bench, 5, -0.02, 11, CENTRE)
+    assert [name for name, _, _ in bench.sessions] == ["response_period", "response_sweep", "response_fine"]
+    for _, body, step in bench.sessions:
+        assert step.codes["trim"] == 11 and step.codes["band"] == 5
+        assert "alter vvi_offset dc = -0.020000" in step.changes
+    assert bench.sessions[1][1] == injection.RING and bench.sessions[2][1] == injection.WALK
+
+
+def test_phase_response_takes_the_slope_of_a_bent_response_exactly():
+    period = 1 / 797e6
+    bench = RingBench(bent(0.28, -40 * PS), period)
+    found = injection.phase_response(bench, 3, 0.0, 8, CENTRE)
+    assert found["beta"] == pytest.approx(0.28, rel=1e-3)
+    assert found["neutral"] == pytest.approx(-40 * PS, abs=0.1 * PS)
+
+
+def test_phase_response_fails_on_garbled_missing_or_inverted_waves():
+    period = 1 / 800e6
+    with pytest.raises(MeasurementError):
+        injection.phase_response(RingBench(sine(0.25, 0.0, period), period, garble=True), 3, 0.0, 8, CENTRE)
+    # no pulse reached the ring
+    with pytest.raises(MeasurementError):
+        injection.phase_response(RingBench(sine(0.25, 0.0, period), period, pulses=False), 3, 0.0, 8, CENTRE)
+    # a response of the wrong sign pushes the crossing away from the pulse everywhere near it
+    with pytest.raises(MeasurementError, match="never rises"):
+        injection.phase_response(RingBench(sine(-0.25, 0.0, period), period), 3, 0.0, 8, CENTRE)
