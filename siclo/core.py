@@ -1,13 +1,11 @@
 import numpy as np
 
-from siclo import measure, ngspice, presets
+from siclo import measure, ngspice
 from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
                          T_REFERENCE, edges, ring_start)
 from siclo.presets import CalibrationError
 
 
-FIT_OFFSET = 100e-12           # pump-off runs start this far from alignment
-FIT_CYCLES = 5
 FREE_CYCLES = 5
 
 
@@ -169,12 +167,3 @@ def drift_cancelling_vi(vi, frequency, kv):
     if not kv > 0 or not frequency > 0:
         raise CalibrationError(f"frequency {frequency:.4g} Hz and K_V {kv:.4g} Hz/V must be positive")
     return float(vi + (F_TARGET - frequency) / kv)
-
-
-def settled_error(bench, band, code, vi, replica):
-    """A pump-off injected run at one code, at the vi that cancels the free drift: beta and the
-    error that the pulses settle to. It starts with fb FIT_OFFSET early."""
-    stop = 25e-9 + (FIT_CYCLES + 1) * T_REFERENCE
-    steps = [Step("inject", stop, ["v(xcore.ref_pfd)", "v(fb)"], {"band": band, "trim": code, "inj_en": 1})]
-    wave = core_session(bench, "inject", -FIT_OFFSET, replica, steps, vi)["inject"]
-    return presets.fit_injection(injected_errors(wave, bench.vdd, stop)[1:])
