@@ -7,25 +7,27 @@ The settling run (siclo/settling.py) runs the loop on the whole core's netlist w
 | Block | Model | Fitted from |
 |---|---|---|
 | vtoi | vbp carries the ring frequency, f_zero + K_vi (vi − vi_free) + K_vp (vp − vmid), with the input pair's gate load | the whole core's free-run frequency at vi_free, both gains of the oscillator deck, then f_zero corrected by the deck's own free run |
-| ring | quadrature state at 1/16 of the ring frequency, stage phase 16 times its angle, stage-1 pull during the pulse, vr held at the whole core's level | beta and settled error of the whole core's pump-off injected run, vr of its free run |
+| ring | quadrature state at 1/16 of the ring frequency, stage phase 16 times its angle, a tabulated phase step taken after each pulse, vr held at the whole core's level | the phase response measured as the pulse bench measures it, at the run's trim code, and vr of the whole core's free run |
 | outbuf | stateless soft comparator | none |
 | div2, divn | fb from a window one ring period wide on the ring's state, a lossless line, then the kit buffer of the transistor divn | divider delay of the whole core's free run, corrected by the deck's own free run |
 
 The V-to-I is swapped as well, because the ring's frequency is fitted on vi and vp directly. A transistor V-to-I in front of a behavioural ring would count its gain twice, and with an unloaded vbp its output would sit at a rail. Its input capacitance and the load on its bias line are kept.
 
-The pulse turns the stage phase toward a neutral point at the rate pull/2 sin(2(φ − φ_n)), so that both crossings of stage 1 attract as they do with the switch between p1 and n1. The pull and the neutral angle are corrected in rounds until the deck's own pump-off injected run, at the same code and from the same 100 ps early start as the whole core's, gives beta within 0.02 and the settled error within 2 ps. Both are corrected in every round.
+The fitted ring keeps its free phase while the pulse is high. Two tracking pairs hold the stage phase at the pulse's rise and at its fall, and their sum points at the phase of the pulse's centre. In the 100 ps after the fall the ring then turns by the phase step tabulated for that place. The table holds 33 steps, T/32 apart from half a period before the neutral point to half a period after it.
 
-- The pull follows log(1 − beta), through the origin after the first round and along the secant of the last two rounds once their pulls differ by more than 2 %.
-- A neutral angle later by one radian should put fb earlier by a radian of the target period. A stronger pull moves the settled error too (about −14 ps a unit of pull at tt), so when the last two rounds differ in pull, that coupling is read from them and taken off the neutral angle's correction.
-- When they differ in the neutral angle only, its slope comes from their secant, because the 5-cycle fit extrapolates over a response that is far from linear 100 ps away from the neutral point. A secant of the wrong sign or more than four times off is not used.
-- The first pull assumes that the pulse acts for 0.18 ns. The tt rounds gave 0.17 to 0.19 ns, and the 0.25 ns used before put the first beta at 0.19 against 0.27.
+- Within T/32 of the neutral point the table lies on the measured line, so the fitted ring has the measured beta and neutral point.
+- Elsewhere it follows the measured steps of the sweep and the walk, read around the period, so the flat stretch and the steep rise of the transistor ring's response carry over to the start transient.
+- The table's centre is placed at the measured neutral point after the stage-1 crossing. No round of pump-off runs corrects it, because the deck's pulse generator, replica and divider delay are those of the whole core.
+- The tracking pairs lag the phase by atan(ωτ) at τ = 10 ps, and the place is read back by that angle.
+
+A sine pull (pull/2 sin(2(φ − φ_n)) during the pulse) served before. Its slope at the neutral point and its start transient could not both match the transistor ring's, whose step at tt stays near −17 ps from 140 to 20 ps before the crossing and then rises steeply. It was fitted in rounds of pump-off injected runs to a secant beta that read 0.270, 0.168 and 0.388 at tt, ss and ff where the pulse bench's slope read 0.215, 0.183 and 0.291.
 
 ## Why the blocks look as they do
 
 - The first deck kept the ring's state at 800 MHz and counted ring periods with XSPICE flip-flops. Trapezoidal integration slows an 800 MHz oscillator by 0.02 % at a 10 ps step (4 ps a reference cycle), and the bridges place edges only to a time step. The state now turns at 50 MHz, so that error is 256 times smaller, and fb takes its edge from the state.
 - divn reads the ring's state through global nodes (ring_c1, ring_s1, ring_c16, ring_s16), so the fitted ring, div2 and divn must always be swapped together.
 - Sharp outbuf edges on ideal sources set the step: with 4 ps edges on four clocks the deck took 150 time points a nanosecond and cost about as much as the whole core. Soft stateless clocks cut that to 27 points a nanosecond at a 40 ps step.
-- At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. The switch's turn-on now passes through a 10 ps lag on a 10 pF capacitor, whose charge error forces short steps on the pulse edges. That did not save the 40 ps step (beta 0.145 and a settled error of 119 ps from the parameters that gave 0.282 and 33 ps at 20 ps before the lag).
+- At a 40 ps step the pull missed the edges of the 270 ps pulse. The same parameters gave beta 0.093 and a settled error of 196 ps where a 20 ps step gave 0.271 and 33.6 ps, and the rounds did not converge. At 20 ps two rounds 0.018 rad apart read settled errors 0.2 ps apart in the wrong direction, so the pulse edges still set a scatter of a few ps. A 10 ps lag on a 10 pF capacitor after the switch, whose charge error forces short steps on the pulse edges, did not save the 40 ps step (beta 0.145 and a settled error of 119 ps from the parameters that gave 0.282 and 33 ps at 20 ps before the lag).
 - The 20 ps step is no better in the end. From the same parameters the pump-off injected run read beta 0.291 and a settled error of 39.4 ps at 20 ps, and 0.243 and 55.1 ps at 10 ps, and at 20 ps the fit rounds scattered by 8 ps and 0.05 in beta for steps that should have moved them by 1 ps. The fitted blocks hold their own timing at 40 ps (see the free runs below), so the transistor pulse generator is the likely cause, as it was in the whole core at 25 ps. A tighter charge tolerance (chgtol 1e-16) at 20 ps, which refines the step on every transistor edge, read 0.270 and 42.0 ps from the same parameters, still 13 ps from the 10 ps run. The deck therefore keeps the whole core's 10 ps step wherever the transistor blocks switch (see Time step).
 - Frequency and delay hardly depend on the step: the deck's free run read 45.87, 45.64 and 45.55 ps a cycle of drift and 852.9, 852.7 and 853.3 ps of divider delay at 40, 20 and 10 ps.
 - At half the step (5 ps) the pump-off injected run of the fitted tt deck read beta 0.268 and a settled error of 40.7 ps against 0.263 and 41.7 ps at 10 ps, and its cycles moved by at most 1.4 ps (the first comparison) and 1.1 ps after it. That run was the deck of the last fit round rerun by hand with ngspice at tmax 5 ps.
