@@ -24,8 +24,16 @@ xbuf3 vdd 0 p3 n3 spare outbuf
 xdiv2 vdd 0 clk1 half div2
 
 * LOADS
-xload0 clk0 0 0 vdd vdd clk0_buf sky130_fd_sc_hd__clkbuf_16
-xload90 clk90 0 0 vdd vdd clk90_buf sky130_fd_sc_hd__clkbuf_16
+* Each clock load is the kit's sky130_fd_sc_hd__clkbuf_16 as its netlist draws it, with the
+* 4 input and 16 output fingers merged, so that the two loads cost 8 devices in place of 80.
+.subckt clock_load a vgnd vnb vpb vpwr x
+xinput_p inner a vpwr vpb sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4
+xinput_n inner a vgnd vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4
+xoutput_p x inner vpwr vpb sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16 mult=16
+xoutput_n x inner vgnd vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16
+.ends
+xload0 clk0 0 0 vdd vdd clk0_buf clock_load
+xload90 clk90 0 0 vdd vdd clk90_buf clock_load
 cwire0 clk0 0 100f
 cwire90 clk90 0 100f
 cw_clk1 clk1 0 10f   $ wire estimate, buffer to divider

@@ -37,14 +37,9 @@ xpout_cpp ibn_cpp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 * the same voltage, so the two sources cancel each other's output conductance and the current
 * moves by about 0.02% from 1.71 to 1.89 V.
 xq1 vss vss emitter1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ unit emitter
-xq2a vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, same device as xq1
-xq2b vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2c vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2d vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2e vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2f vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2g vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
-xq2h vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ as xq2a
+* A unit array is written as one instance with m for its current and mult for its mismatch,
+* and is drawn as that many units.
+xq2 vss vss emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8 $ eight units, same device as xq1
 xrptat source2 emitter2 vss sky130_fd_pr__res_high_po w=0.69 l=25 $ R1, about 12 kOhm for 4.4 uA of PTAT current
 xrctat1 emitter1 vss vss sky130_fd_pr__res_high_po w=0.35 l=1250 $ R2, about 1.2 MOhm, CTAT share
 xrctat2 source2 vss vss sky130_fd_pr__res_high_po w=0.35 l=1250 $ as xrctat1

@@ -78,10 +78,9 @@ xlead6 lead5 vss vss vdd vdd lead sky130_fd_sc_hd__inv_1
 xpre ramp td vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharges the ramp while ref is low
 xstart ramp td tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ steers the mirror onto the ramp on the rising edge
 xidle vdd lead1 tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
-xmir1 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 copies of the diode, 40 uA
-xmir2 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
-xmir3 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
-xmir4 tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmir1
+* A unit array is written as one instance with m for its current and mult for its mismatch,
+* and is drawn as that many units.
+xmir tail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 copies of the diode, 40 uA
 xcramp vss ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 8 fF, sets the width with the mirror current
 xpthr trail ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nmos
 xnthr trail ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, threshold near vdd/2
@@ -143,22 +142,7 @@ xleadr1 tdr vss vss vdd vdd leadr1 sky130_fd_sc_hd__inv_1
 xprer rampr tdr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpre
 xstartr rampr tdr tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xstart
 xidler vdd leadr1 tailr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xidle
-xmirr1 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 copies, four times the pulse ramp current
-xmirr2 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr3 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr4 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr5 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr6 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr7 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr8 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr9 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr10 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr11 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr12 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr13 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr14 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr15 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
-xmirr16 tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmirr1
+xmirr tailr ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ 16 copies, four times the pulse ramp current
 xcrampr vss rampr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.95 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xcramp
 xpthrr tripr rampr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xpthr
 xnthrr tripr rampr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xnthr
@@ -170,14 +154,7 @@ ctailr tailr vss 1f  $ wire estimate
 * A follower holds vrr at the ring's own vr, so the stage copy swings as far as
 * the ring does over process, temperature, band and vi. A copy fed from its own
 * mirror would switch only twice a reference cycle and charge towards vdd.
-xbt1 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8 copies of the diode, 80 uA tail, settles vrr within 10 ns
-xbt2 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt3 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt4 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt5 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt6 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt7 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
-xbt8 btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbt1
+xbt btail ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 8 copies of the diode, 80 uA tail, settles vrr within 10 ns
 xbin bx vr btail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for gm, long for matching
 xbfb vrr vrr btail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xbin
 xbpd bx bx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, keeps bx near vr at 1.71 V so xbin stays saturated
