@@ -23,7 +23,9 @@ FROZEN_VI_MOTION = 0.1e-3     # V in 16 cycles, about 1 ps a cycle of drift at 8
 EDGE_BAND = 3
 EDGE_SEEDS = range(1, 7)
 FB_EDGE_SEEDS = range(1, 7)
+SAMPLING_SEEDS = range(1, 13)
 INJECTION_OFF_CYCLES = 2       # from the write to inj_en low: register, then sequencer
+COUNT_DELAY = 3                # an edge in cycle k is first counted at the boundary that ends cycle k + 2
 CTRL_RUN_INJECT = 0x03
 RECAL = 0x10
 MANUAL = 0x20
@@ -32,6 +34,10 @@ STATUS_RESET = 0x40            # band 4, nothing locked
 # REGISTERS
 REGISTER_RESET = {0: registers.CTRL_RESET, 1: registers.MANUAL_RESET, 10: STATUS_RESET, 11: 0x08}
 REGISTER_RESET.update({address: registers.PUMP_RESET for address in range(2, 10)})
+PUMP_I, PUMP_P = registers.pump_codes()
+OUTPUT_RESET = {"rdata": STATUS_RESET, "band": 4, "trim": 8, "icp_i": PUMP_I, "icp_p": PUMP_P,
+                "ratio": registers.ratio_code(), "inj_en": 0, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1,
+                "drift_rst": 1}
 
 
 class BenchError(Exception):
@@ -324,8 +330,12 @@ def in_fallback_settle(entry):
     return entry["lock"] and entry["cp_en"] and not (entry["inj_en"] or entry["cpi_hold"] or entry["vi_rst"])
 
 
-def in_calibration(entry):
-    return entry["cpi_hold"] and entry["inj_en"]
+def in_calibration_wait(entry):
+    return entry["cpi_hold"] and entry["inj_en"] and entry["drift_rst"]
+
+
+def in_calibration_sense(entry):
+    return entry["cpi_hold"] and entry["inj_en"] and not entry["drift_rst"]
 
 
 def in_inject_lock(entry):
@@ -338,8 +348,10 @@ def in_injected(entry):
 
 def judge_inject_cleared(at, state, label):
     def judge(trace):
-        written = first(trace, lambda entry: entry["cycle"] == at)
-        if written is None or not state(written):
+        # The register takes the write at the end of its cycle and the sequencer acts on it a
+        # cycle later, so both cycles must be in the state under test.
+        written = [entry for entry in trace if at <= entry["cycle"] <= at + 1]
+        if len(written) != 2 or not all(state(entry) for entry in written):
             return [f"the write at cycle {at} did not land in {label}"]
         calibrated = first(trace, lambda entry: entry["cpi_hold"], 0)
         if label == "fallback settle" and calibrated is not None and calibrated["cycle"] < at:
@@ -359,17 +371,65 @@ def judge_inject_cleared(at, state, label):
 
 
 def inject_cleared_cases(tt):
-    # Writes placed by the cold start at N = 16, seed 1: fallback settle from cycle 320, calibration
-    # from 448, injected lock from 496, injected from 560. Each judge checks that its write landed.
+    # Writes placed by the cold start at N = 16, seed 1: fallback settle from cycle 226, the first
+    # calibration wait from 354 and its sensing from 362, injected lock from 402, injected from 466.
+    # Each judge checks that its write landed.
     off = registers.CTRL_RESET & ~0x02
     checks = []
-    for name, at, state, label in (("inject_cleared_settle", 380, in_fallback_settle, "fallback settle"),
-                                   ("inject_cleared_calibration", 460, in_calibration, "calibration"),
-                                   ("inject_cleared_inject_lock", 520, in_inject_lock, "injected lock"),
+    for name, at, state, label in (("inject_cleared_settle", 300, in_fallback_settle, "fallback settle"),
+                                   ("inject_cleared_calibration_wait", 356, in_calibration_wait, "calibration wait"),
+                                   ("inject_cleared_calibration", 370, in_calibration_sense, "calibration sense"),
+                                   ("inject_cleared_inject_lock", 430, in_inject_lock, "injected lock"),
                                    ("inject_cleared_injected", 700, in_injected, "injected mode")):
         case = Case(name, tt, cycles=at + 600, events=((at, "write", (0, off)),))
         checks.append(Check(case, judge_inject_cleared(at, state, label)))
     return checks
+
+
+def counting_boundary(cycle, start):
+    """Window boundary, counted from `start` in steps of a window, at which an fb edge of `cycle` is first counted."""
+    return start + WINDOW * -(-(cycle + COUNT_DELAY - start) // WINDOW)
+
+
+def judge_window_restart(moves):
+    """Case edge_across_window_restart. moves holds four (cycle, offset) pairs: an edge early in the
+    last whole fallback window before injected lock restarts the window, back in the partial
+    window, and the same again in two successive windows of injected mode."""
+    def judge(trace):
+        locked = first(trace, lambda entry: entry["lock"], 0)
+        restart = first(trace, in_inject_lock, 0)
+        injected = first(trace, in_injected, 0)
+        if locked is None or restart is None or injected is None:
+            return ["no fallback lock, injected-lock count or injected mode"]
+        last = locked["cycle"] + WINDOW * ((restart["cycle"] - 1 - locked["cycle"]) // WINDOW)
+        (early, _), (back, _), (again, _), (back_again, _) = moves
+        placed = counting_boundary(early, locked["cycle"]) == last and last < counting_boundary(back, last) \
+            and back + COUNT_DELAY <= restart["cycle"] and restart["cycle"] - last < WINDOW \
+            and counting_boundary(again, restart["cycle"]) > injected["cycle"] \
+            and counting_boundary(back_again, restart["cycle"]) == counting_boundary(again, restart["cycle"]) + WINDOW
+        if not placed:
+            return [f"the moved edges do not straddle the restart at cycle {restart['cycle']} "
+                    f"(fallback lock at {locked['cycle']}, injected at {injected['cycle']})"]
+        misses = []
+        for cycle, offset in moves:
+            entry = first(trace, lambda entry: entry["cycle"] == cycle)
+            if entry is None or entry["seen"] - entry["edges"] != offset:
+                misses.append(f"the edge at cycle {cycle} was not moved by {offset}")
+        if lost_lock_cycles(trace, 0):
+            misses.append(f"lock fell at cycles {lost_lock_cycles(trace, 0)}")
+        if not trace[-1]["injected"]:
+            misses.append("injected mode not held to the end")
+        return misses
+    return judge
+
+
+def window_restart_case(tt, moves=((370, 1), (392, -1), (470, 1), (505, -1))):
+    # Cycles placed by the cold start at N = 16, seed 1, as for the cleared-inject cases. A loop on
+    # the count boundary shows its edges this way, and the lock sum must come back to zero.
+    events = []
+    for cycle, offset in moves:
+        events += [(cycle, "count_offset", float(offset)), (cycle + 1, "count_offset", 0.0)]
+    return Check(Case("edge_across_window_restart", tt, cycles=700, events=tuple(events)), judge_window_restart(moves))
 
 
 def frozen_vi_motion(trace, cycles=16):
@@ -469,6 +529,39 @@ def manual_case(tt, at=100, leave=400):
     return Check(Case("manual_mode", tt, cycles=leave + 100, events=events), judge)
 
 
+def differing_outputs(fields, expected):
+    return sorted(name for name, value in expected.items() if fields.get(name) != value)
+
+
+def judge_reset_release(reset):
+    """Case reset_release: outputs at their reset values while rst_n is low, through the
+    synchroniser's cycles after its release, and again at once when it is asserted in mid-cycle.
+    A write of ctrl.ratio at every edge after the release marks the edge at which the logic leaves reset."""
+    try:
+        held, release, asserted = reset["held"], reset["release"], reset["asserted"]
+    except KeyError as missing:
+        raise BenchError(f"the reset test left no {missing} outputs") from None
+    if len(release) != logic_run.RELEASE_CYCLES + 2:
+        raise BenchError(f"the reset test read {len(release)} cycles after the release, "
+                         f"expected {logic_run.RELEASE_CYCLES + 2}")
+    misses = []
+    if differing_outputs(held, OUTPUT_RESET):
+        misses.append(f"{', '.join(differing_outputs(held, OUTPUT_RESET))} off their reset values in reset")
+    reading_ctrl = dict(OUTPUT_RESET, rdata=registers.CTRL_RESET)
+    for edge, fields in enumerate(release[:logic_run.RELEASE_CYCLES], start=1):
+        if differing_outputs(fields, reading_ctrl):
+            misses.append(f"{', '.join(differing_outputs(fields, reading_ctrl))} moved at edge {edge} "
+                          f"after the release, before the synchronised release")
+    landed = release[logic_run.RELEASE_CYCLES]
+    if landed.get("ratio") != logic_run.RELEASE_RATIO:
+        misses.append(f"ratio {landed.get('ratio')} at edge {logic_run.RELEASE_CYCLES + 1} after the release, "
+                      f"expected the written {logic_run.RELEASE_RATIO}")
+    if differing_outputs(asserted, OUTPUT_RESET):
+        misses.append(f"{', '.join(differing_outputs(asserted, OUTPUT_RESET))} off their reset values "
+                      f"just after rst_n fell")
+    return misses
+
+
 def judge_registers(reset):
     misses = []
     for address, value in REGISTER_RESET.items():
@@ -487,10 +580,11 @@ def build_checks():
     checks += cal_fail_cases(tt)
     checks += [frequency_step_case(tt, 0.30, "frequency_step"), frequency_step_case(tt, -0.20, "frequency_step_down")]
     checks += ring_off_cases(tt) + second_loss_cases(tt) + inject_cleared_cases(tt)
+    checks += [window_restart_case(tt)]
     checks += [unsettled_case(ss), ratio_change_case(tt), reset_case(tt), recal_case(tt), manual_case(tt)]
-    # fb where it sits in lock. Held on the falling edge instead, every window would read one
-    # count off at random, which the exact-count lock tests can't tell from a slip.
+    # fb where it sits in lock, and on the sampling edge, where it can sit before lock
     checks += fb_edge_check(tt, "reference", "fb_on_reference_edge")
+    checks += fb_edge_check(tt, "sampling", "fb_on_sampling_edge", SAMPLING_SEEDS)
     return checks, band_edge_cases(tt)
 
 
@@ -514,7 +608,7 @@ def main(arguments=None):
     parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
     parser.add_argument("--fb-edge", choices=sorted(logic_run.FB_MODES),
                         help="run only cold starts at every ratio with fb in this place, one for each seed")
-    parser.add_argument("--seeds", type=int, default=len(FB_EDGE_SEEDS), help="seeds from 1 for --fb-edge")
+    parser.add_argument("--seeds", type=int, default=len(SAMPLING_SEEDS), help="seeds from 1 for --fb-edge")
     options = parser.parse_args(arguments)
     if options.fb_edge and options.only:
         parser.error("--fb-edge and --only do not go together")
@@ -551,11 +645,12 @@ def main(arguments=None):
                 results[check.case.name] = check.judge(outcome["cases"][check.case.name])
         if edge_runs:
             results.update(judge_band_edge({case.name: outcome["cases"][case.name] for case in edge_runs}))
+        reset = outcome["reset"]
+        results["reset_release"] = judge_reset_release(reset)
+        results["register_reset"] = judge_registers(reset)
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    reset = outcome["reset"]
-    results["register_reset"] = judge_registers(reset)
 
     for name, misses in results.items():
         print(f"case {name}: {'pass' if not misses else 'FAIL, ' + '; '.join(misses)}")

@@ -31,8 +31,10 @@ module siclo_ctrl (
   localparam int SENSE_CYCLES     = 16;
   localparam int VI_RESET_CYCLES  = 4;
   localparam logic signed [9:0] LOSS_LIMIT = 10'sd2;   // counts of accumulated error
+  localparam logic signed [9:0] COUNT_SLACK = 10'sd1;  // a sampled count may read one off
   localparam logic [3:0] TRIM_START = 4'd8;
   localparam logic [2:0] BAND_START = 3'd4;
+  localparam logic [2:0] PUMP_START = 3'd3;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -67,21 +69,34 @@ module siclo_ctrl (
   logic [2:0] seq_band, best_band;
   logic [7:0] best_count, first_count;
   logic [3:0] seq_trim;
-  logic       exact_before, count_slow, first_window;
+  logic [2:0] pump_i_out, pump_p_out;
+  logic signed [9:0] previous_error;
+  logic       previous_valid, count_slow, first_window;
   logic       cal_first, cal_last;
   logic       lol_valid, lol_slow;
   logic signed [9:0] lock_error;
   logic [4:0] mode;                    // inj_en cp_en cpi_hold vi_rst drift_rst
+
+  // RESET SYNCHRONISER
+  logic [1:0] rst_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= '0;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = rst_sync[1];
 
   // FB COUNTER
   logic [7:0] fb_count, fb_count_next, fb_gray;
 
   assign fb_count_next = fb_count + 8'd1;
 
-  // Reset is released without regard to fb. The reference domain only takes differences of the
+  // The release is asynchronous to fb. The reference domain only takes differences of the
   // count, so a first increment that lands on either side of the release does no harm.
-  always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       fb_count <= '0;
       fb_gray  <= '0;
     end else begin
@@ -95,13 +110,13 @@ module siclo_ctrl (
   // samples on the falling edge, half a period away, and the count stays exact there.
   logic [7:0] gray_meta, gray_sync, count_now;
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) gray_meta <= '0;
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) gray_meta <= '0;
     else        gray_meta <= fb_gray;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) gray_sync <= '0;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) gray_sync <= '0;
     else        gray_sync <= gray_meta;
   end
 
@@ -119,13 +134,21 @@ module siclo_ctrl (
   assign window_done  = window_cycle == 5'(WINDOW_CYCLES - 1);
 
   // WINDOW ERROR
-  logic signed [9:0] count_error, error_sum, partial_error;
+  logic signed [9:0] count_error, error_sum, partial_error, pair_error, inject_error;
   logic [8:0] distance, best_distance;
-  logic       count_exact, loss;
+  logic       count_exact, pair_close, inject_close, loss;
 
   assign count_error = $signed({2'b00, window_count}) - $signed(10'(TARGET_COUNT));
   assign count_exact = window_count == 8'(TARGET_COUNT);
   assign error_sum   = lock_error + count_error;
+
+  // Before lock fb's edge can sit on the sampling edge, so each window reads one count off at
+  // random. The errors of successive windows telescope, so two windows together still read
+  // within one of the true sum, and that is what fallback and injected lock accept.
+  assign pair_error   = (previous_valid ? previous_error : 10'sd0) + count_error;
+  assign pair_close   = pair_error <= COUNT_SLACK && pair_error >= -COUNT_SLACK;
+  assign inject_error = $signed({2'b00, first_count}) + count_error - $signed(10'(TARGET_COUNT));
+  assign inject_close = inject_error <= COUNT_SLACK && inject_error >= -COUNT_SLACK;
   assign partial_error = $signed({2'b00, window_count}) - $signed({5'b00000, window_cycle}) - 10'sd1;
   assign loss        = status_lock && window_done
                        && (error_sum >= LOSS_LIMIT || error_sum <= -LOSS_LIMIT);
@@ -151,23 +174,28 @@ module siclo_ctrl (
   endfunction
 
   // SEQUENCER
-  // A state's mode bits are registered together with the state, so that every analog
-  // control changes on the same edge and none of them glitches.
-  always_ff @(posedge clk or negedge rst_n) begin : sequencer
+  // The mode bits, band, trim and pump codes are registered on the edge that changes the state,
+  // so every analog control leaves a flip-flop and all of them change together.
+  always_ff @(posedge clk or negedge rst_sync_n) begin : sequencer
     state_t next;
+    logic [2:0] band_next;
 
-    if (!rst_n) begin
+    if (!rst_sync_n) begin
       next = SETTLE;
+      band_next = BAND_START;
       state           <= next;
       mode            <= mode_of(next, 1'b0);
       timer           <= '0;
       trial           <= '0;
-      seq_band        <= BAND_START;
+      seq_band        <= band_next;
+      pump_i_out      <= PUMP_START;
+      pump_p_out      <= PUMP_START;
       best_band       <= BAND_START;
       best_count      <= '0;
       first_count     <= '0;
       seq_trim        <= TRIM_START;
-      exact_before    <= 1'b0;
+      previous_error  <= '0;
+      previous_valid  <= 1'b0;
       count_slow      <= 1'b0;
       first_window    <= 1'b1;
       cal_first       <= 1'b1;
@@ -184,6 +212,7 @@ module siclo_ctrl (
       window_base     <= '0;
     end else begin
       next = state;
+      band_next = seq_band;
       timer <= timer + 9'd1;
 
       if (window_done) begin
@@ -212,7 +241,7 @@ module siclo_ctrl (
         lol_valid       <= !(lol_valid && lol_slow == error_sum[9]);
         lol_slow        <= error_sum[9];
         if (lol_valid && lol_slow == error_sum[9]) begin
-          seq_band <= band_step(seq_band, error_sum[9]);
+          band_next = band_step(seq_band, error_sum[9]);
           next = VI_RESET;
         end else begin
           next = FALLBACK_LOCK;
@@ -231,7 +260,7 @@ module siclo_ctrl (
           SETTLE:
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
               trial    <= '0;
-              seq_band <= BAND_START;
+              band_next = BAND_START;
               next = SEARCH_SETTLE;
             end
 
@@ -245,18 +274,18 @@ module siclo_ctrl (
               trial <= trial + 2'd1;
               next = SEARCH_SETTLE;
               case (trial)
-                2'd0: seq_band <= count_error[9] ? 3'b110 : 3'b010;
-                2'd1: seq_band <= count_error[9] ? seq_band | 3'b001 : seq_band ^ 3'b011;
+                2'd0: band_next = count_error[9] ? 3'b110 : 3'b010;
+                2'd1: band_next = count_error[9] ? seq_band | 3'b001 : seq_band ^ 3'b011;
                 2'd2: begin
                   best_band  <= seq_band;
                   best_count <= window_count;
-                  if (count_error[9]) seq_band <= band_step(seq_band, 1'b1);
-                  else                seq_band <= seq_band - 3'd1;
+                  if (count_error[9]) band_next = band_step(seq_band, 1'b1);
+                  else                band_next = seq_band - 3'd1;
                 end
                 default: begin
                   if (distance > best_distance
                       || (distance == best_distance && best_band < seq_band))
-                    seq_band <= best_band;
+                    band_next = best_band;
                   next = FALLBACK_LOCK;
                 end
               endcase
@@ -268,9 +297,10 @@ module siclo_ctrl (
           // Fallback lock
           FALLBACK_LOCK: begin
             if (window_done) begin
-              exact_before <= count_exact;
-              if (!count_exact) count_slow <= count_error[9];
-              if (count_exact && exact_before) begin
+              previous_error <= count_error;
+              previous_valid <= 1'b1;
+              if (!pair_close) count_slow <= pair_error[9];
+              if (pair_close && previous_valid) begin
                 status_lock <= 1'b1;
                 lock_error  <= '0;
                 if (ctrl_inject && !status_cal_fail) next = FALLBACK_SETTLE;
@@ -278,7 +308,7 @@ module siclo_ctrl (
               end
             end
             if (next == FALLBACK_LOCK && timer == 9'(TIMEOUT_CYCLES - 1)) begin
-              seq_band <= band_step(seq_band, count_slow);
+              band_next = band_step(seq_band, count_slow);
               next = VI_RESET;
             end
           end
@@ -323,7 +353,7 @@ module siclo_ctrl (
             end else if (window_done) begin
               first_window <= 1'b0;
               first_count  <= window_count;
-              if (!first_window && first_count + window_count == 8'(2 * TARGET_COUNT)) begin
+              if (!first_window && inject_close) begin
                 status_injected <= 1'b1;
                 next = INJECTED;
               end
@@ -360,9 +390,9 @@ module siclo_ctrl (
             status_cal_fail <= 1'b0;
             lol_valid       <= 1'b0;
             seq_trim        <= TRIM_START;
-            seq_band        <= BAND_START;
+            band_next       = BAND_START;
           end
-          FALLBACK_LOCK: exact_before <= 1'b0;
+          FALLBACK_LOCK: previous_valid <= 1'b0;
           FALLBACK_SETTLE: status_injected <= 1'b0;
           INJECT_LOCK: first_window <= 1'b1;
           IDLE, MANUAL: begin
@@ -375,14 +405,22 @@ module siclo_ctrl (
 
       if (state == MANUAL && window_done) status_lock <= count_exact;
 
-      state <= next;
-      mode  <= mode_of(next, ctrl_inject);
+      if (next == MANUAL) begin
+        band_next = manual_band;
+        seq_trim <= manual_trim;
+      end
+
+      state      <= next;
+      mode       <= mode_of(next, ctrl_inject);
+      seq_band   <= band_next;
+      pump_i_out <= pump_i[band_next];
+      pump_p_out <= pump_p[band_next];
     end
   end
 
   // REGISTER BLOCK
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       ctrl_run      <= 1'b1;
       ctrl_inject   <= 1'b1;
       ctrl_ratio    <= 2'd2;
@@ -433,10 +471,12 @@ module siclo_ctrl (
   end
 
   // OUTPUTS
-  assign band  = ctrl_manual ? manual_band : seq_band;
-  assign trim  = ctrl_manual ? manual_trim : seq_trim;
-  assign icp_i = pump_i[band];
-  assign icp_p = pump_p[band];
+  // A write to a pump register reaches icp_i and icp_p one cycle after the register, because
+  // the codes are registered with the band that selects them.
+  assign band  = seq_band;
+  assign trim  = seq_trim;
+  assign icp_i = pump_i_out;
+  assign icp_p = pump_p_out;
   assign ratio = ctrl_ratio;
   assign {inj_en, cp_en, cpi_hold, vi_rst, drift_rst} = mode;
 

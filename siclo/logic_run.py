@@ -11,6 +11,9 @@ RTL = ROOT / "rtl" / "siclo_ctrl.sv"
 T_REFERENCE_NS = 20
 SETTLE_NS = 1                  # outputs are read this long after the reference edge
 RESET_CYCLES = 2
+RELEASE_CYCLES = 2             # rst_n's synchroniser: the first write that lands is in cycle 2
+RELEASE_RATIO = 0              # ctrl.ratio written at every edge after the release in the reset test
+ASSERT_NS = 5                  # rst_n falls this long after a reference edge in the reset test
 STATUS_ADDRESS = 10
 CTRL_RUN_INJECT = 0x03
 ACTIONS = ("step_frequency", "count_offset", "write", "reset")
@@ -288,7 +291,29 @@ def _cocotb_tests():
         await align(dut)
         for _ in range(RESET_CYCLES):
             await next_cycle()
-        unknown = set(unknown_fields(decode_outputs(dut.outputs.value)))
+        held = decode_outputs(dut.outputs.value)
+        unknown = set(unknown_fields(held))
+
+        # Release with a ratio write at every edge
+        dut.rst_n.value = 1
+        dut.we.value, dut.addr.value, dut.wdata.value = 1, 0, CTRL_RUN_INJECT | (RELEASE_RATIO << 2)
+        release = []
+        for _ in range(RELEASE_CYCLES + 2):
+            await next_cycle()
+            release.append(decode_outputs(dut.outputs.value))
+            unknown |= set(unknown_fields(release[-1]))
+        dut.we.value, dut.addr.value = 0, STATUS_ADDRESS
+
+        # Assertion in mid-cycle
+        await Timer(ASSERT_NS - SETTLE_NS, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(SETTLE_NS, unit="ns")
+        asserted = decode_outputs(dut.outputs.value)
+        unknown |= set(unknown_fields(asserted))
+        await Timer(T_REFERENCE_NS - ASSERT_NS, unit="ns")
+        for _ in range(RESET_CYCLES):
+            await next_cycle()
+
         dut.rst_n.value = 1
         registers = {}
         for cycle in range(40):
@@ -305,7 +330,8 @@ def _cocotb_tests():
         dut.rst_n.value = 0
         await next_cycle()
         unknown |= set(unknown_fields(decode_outputs(dut.outputs.value)))
-        write_result("reset", {"unknown_outputs": sorted(unknown), "registers": registers})
+        write_result("reset", {"unknown_outputs": sorted(unknown), "registers": registers, "held": held,
+                               "release": release, "asserted": asserted})
 
     @cocotb.test()
     async def closed_loop(dut):
@@ -323,7 +349,7 @@ def _cocotb_tests():
     async def run_case(dut, plant, case):
         events = list(case["events"])
         after = events[-1][0] if events else 0
-        writes = [(0, 0, CTRL_RUN_INJECT | (case["ratio_code"] << 2))] if case["ratio_code"] != 2 else []
+        writes = [(RELEASE_CYCLES, 0, CTRL_RUN_INJECT | (case["ratio_code"] << 2))] if case["ratio_code"] != 2 else []
         reset_until = 0
         count_offset, offset_fraction = 0.0, 0.0
         drift = 0

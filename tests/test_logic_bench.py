@@ -240,20 +240,24 @@ def test_last_calibration_code_refuses_a_run_without_calibration():
 # CLEARED INJECTION
 
 def sequence_trace(cleared=None, off_after=None, end=900):
-    """Fallback lock from 320, settle, calibration at 448, injected lock at 496, injected at 560.
-    With `cleared`, injection stops `off_after` cycles after that cycle and the loop stays in fallback."""
+    """Fallback lock from 320, settle, calibration waits at 448 and 472 and senses at 456 and 480,
+    injected lock at 496, injected at 560. With `cleared`, injection stops `off_after` cycles after
+    that cycle and the loop stays in fallback."""
     trace = []
     for cycle in range(end):
         entry = cycle_entry(cycle, band=3, vi_rst=0, cp_en=1, lock=cycle >= 320)
-        entry.update(cpi_hold=448 <= cycle < 496, inj_en=cycle >= 448, injected=cycle >= 560)
+        waiting = 448 <= cycle < 456 or 472 <= cycle < 480
+        entry.update(cpi_hold=448 <= cycle < 496, inj_en=cycle >= 448, injected=cycle >= 560,
+                     drift_rst=cycle < 448 or waiting)
         if cleared is not None and off_after is not None and cycle >= cleared + off_after:
-            entry.update(cpi_hold=False, inj_en=False, injected=False)
+            entry.update(cpi_hold=False, inj_en=False, injected=False, drift_rst=True)
         trace.append(entry)
     return trace
 
 
 @pytest.mark.parametrize("at, state, label", [(380, logic.in_fallback_settle, "fallback settle"),
-                                              (460, logic.in_calibration, "calibration"),
+                                              (450, logic.in_calibration_wait, "calibration wait"),
+                                              (460, logic.in_calibration_sense, "calibration sense"),
                                               (520, logic.in_inject_lock, "injected lock"),
                                               (700, logic.in_injected, "injected mode")])
 def test_judge_inject_cleared_in_each_state(at, state, label):
@@ -267,8 +271,13 @@ def test_judge_inject_cleared_in_each_state(at, state, label):
 
 def test_judge_inject_cleared_checks_where_the_write_landed():
     trace = sequence_trace(600, 2)
-    assert logic.judge_inject_cleared(600, logic.in_calibration, "calibration")(trace) == [
-        "the write at cycle 600 did not land in calibration"]
+    assert logic.judge_inject_cleared(600, logic.in_calibration_sense, "calibration sense")(trace) == [
+        "the write at cycle 600 did not land in calibration sense"]
+    # The sequencer acts a cycle after the write, which must still be in the same state
+    assert logic.judge_inject_cleared(455, logic.in_calibration_wait, "calibration wait")(trace) == [
+        "the write at cycle 455 did not land in calibration wait"]
+    assert logic.judge_inject_cleared(454, logic.in_calibration_wait, "calibration wait")(trace) != [
+        "the write at cycle 454 did not land in calibration wait"]
     assert logic.judge_inject_cleared(500, logic.in_fallback_settle, "fallback settle")(trace) == [
         "the write at cycle 500 did not land in fallback settle"]
     assert logic.judge_inject_cleared(380, logic.in_injected, "injected mode")(trace) == [
@@ -308,3 +317,104 @@ def test_main_refuses_bad_fb_edge_options(arguments):
     with pytest.raises(SystemExit) as raised:
         logic.main(arguments)
     assert raised.value.code == 2
+
+
+# WINDOW RESTART
+
+def test_counting_boundary_counts_an_edge_three_cycles_on():
+    # Windows from 226 end at 258, 290 and so on, and count the edges of cycles 224 to 255, 256 to 287
+    assert logic.counting_boundary(224, 226) == 258
+    assert logic.counting_boundary(255, 226) == 258
+    assert logic.counting_boundary(256, 226) == 290
+    assert logic.counting_boundary(223, 226) == 226
+
+
+MOVES = ((370, 1), (392, -1), (470, 1), (505, -1))
+
+
+def restart_trace(moves=MOVES, locked=226, restart=402, injected=466, fall=None, end=700):
+    trace = []
+    offsets = dict(moves)
+    for cycle in range(end):
+        on = locked <= cycle and (fall is None or not fall <= cycle < fall + 10)
+        entry = cycle_entry(cycle, band=3, vi_rst=0, cp_en=1, lock=on, injected=on and cycle >= injected)
+        entry.update(cpi_hold=354 <= cycle < restart, inj_en=cycle >= 354, edges=1, seen=1 + offsets.get(cycle, 0))
+        trace.append(entry)
+    return trace
+
+
+def test_judge_window_restart_passes_moves_that_straddle_the_restart():
+    assert logic.judge_window_restart(MOVES)(restart_trace()) == []
+
+
+@pytest.mark.parametrize("moves", [((340, 1), (392, -1), (470, 1), (505, -1)),    # early edge a window too soon
+                                   ((370, 1), (400, -1), (470, 1), (505, -1)),    # back after the restart
+                                   ((370, 1), (392, -1), (450, 1), (505, -1)),    # before injected mode
+                                   ((370, 1), (392, -1), (470, 1), (540, -1))])   # two windows apart
+def test_judge_window_restart_refuses_misplaced_moves(moves):
+    misses = logic.judge_window_restart(moves)(restart_trace(moves))
+    assert len(misses) == 1 and misses[0].startswith("the moved edges do not straddle the restart at cycle 402")
+
+
+def test_judge_window_restart_refuses_a_restart_on_a_boundary():
+    misses = logic.judge_window_restart(MOVES)(restart_trace(restart=386))
+    assert misses[0].startswith("the moved edges do not straddle")
+
+
+def test_judge_window_restart_sees_a_loss_and_an_unmoved_edge():
+    misses = logic.judge_window_restart(MOVES)(restart_trace(fall=530))
+    assert misses == ["lock fell at cycles [530]"]
+    unmoved = restart_trace(moves=MOVES[:3])
+    assert logic.judge_window_restart(MOVES)(unmoved) == ["the edge at cycle 505 was not moved by -1"]
+
+
+def test_window_restart_case_moves_each_edge_for_one_cycle():
+    case = logic.window_restart_case(LoopParameters()).case
+    assert case.events[:4] == ((370, "count_offset", 1.0), (371, "count_offset", 0.0),
+                               (392, "count_offset", -1.0), (393, "count_offset", 0.0))
+    assert len(case.events) == 8 and case.fb_edge == "clear"
+
+
+# RESET RELEASE
+
+def reset_outcome(release_edge=3, asserted_ratio=2, held_band=4):
+    """Reset test outputs with the written ratio (0) first showing after `release_edge` edges."""
+    held = dict(logic.OUTPUT_RESET, band=held_band)
+    reading_ctrl = dict(logic.OUTPUT_RESET, rdata=0x0B)
+    release = [dict(reading_ctrl, ratio=0 if edge >= release_edge else 2, rdata=0x03 if edge >= release_edge else 0x0B)
+               for edge in range(1, 5)]
+    return {"held": held, "release": release, "asserted": dict(logic.OUTPUT_RESET, ratio=asserted_ratio)}
+
+
+def test_output_reset_follows_the_register_resets():
+    assert logic.OUTPUT_RESET["icp_i"] == 3 and logic.OUTPUT_RESET["icp_p"] == 3 and logic.OUTPUT_RESET["ratio"] == 2
+    assert logic.OUTPUT_RESET["rdata"] == logic.STATUS_RESET
+
+
+def test_judge_reset_release_wants_the_write_at_the_third_edge():
+    assert logic.judge_reset_release(reset_outcome()) == []
+    early = logic.judge_reset_release(reset_outcome(release_edge=1))
+    assert early == ["ratio, rdata moved at edge 1 after the release, before the synchronised release",
+                     "ratio, rdata moved at edge 2 after the release, before the synchronised release"]
+    late = logic.judge_reset_release(reset_outcome(release_edge=4))
+    assert late == ["ratio 2 at edge 3 after the release, expected the written 0"]
+
+
+def test_judge_reset_release_sees_outputs_off_reset():
+    assert logic.judge_reset_release(reset_outcome(held_band=3)) == ["band off their reset values in reset"]
+    assert logic.judge_reset_release(reset_outcome(asserted_ratio=0)) == [
+        "ratio off their reset values just after rst_n fell"]
+    unknown = reset_outcome()
+    unknown["asserted"]["trim"] = None
+    assert logic.judge_reset_release(unknown) == ["trim off their reset values just after rst_n fell"]
+
+
+def test_judge_reset_release_refuses_a_missing_or_short_record():
+    outcome = reset_outcome()
+    del outcome["asserted"]
+    with pytest.raises(logic.BenchError, match="no 'asserted'"):
+        logic.judge_reset_release(outcome)
+    short = reset_outcome()
+    short["release"] = short["release"][:2]
+    with pytest.raises(logic.BenchError, match="read 2 cycles"):
+        logic.judge_reset_release(short)

@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -38,3 +39,46 @@ def test_icarus_compiles_the_rtl(tmp_path):
     result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "siclo_ctrl.vvp"), str(RTL)],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
+
+
+# CONTROLS FROM FLIP-FLOPS
+
+ANALOG_CONTROLS = ["band", "trim", "icp_i", "icp_p", "ratio", "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst"]
+
+
+def output_drivers(source, top, folder):
+    """Cell type that drives each bit of each output port of `top` after synthesis."""
+    netlist = folder / f"{top}.json"
+    code, log = yosys_log(f"read_slang {source}; synth -top {top} -flatten; write_json {netlist}")
+    assert code == 0, log[-2000:]
+    module = json.loads(netlist.read_text())["modules"][top]
+    drivers = {}
+    for cell in module["cells"].values():
+        for port, bits in cell["connections"].items():
+            if cell["port_directions"][port] == "output":
+                drivers.update({bit: cell["type"] for bit in bits})
+    return {name: [drivers.get(bit, f"constant {bit}") for bit in port["bits"]]
+            for name, port in module["ports"].items() if port["direction"] == "output"}
+
+
+def not_from_flip_flops(drivers, names):
+    return {name: types for name, types in drivers.items() if name in names
+            and not all(str(kind).startswith("$_DFF") for kind in types)}
+
+
+def test_every_analog_control_leaves_a_flip_flop(tmp_path):
+    drivers = output_drivers(RTL, "siclo_ctrl", tmp_path)
+    assert set(ANALOG_CONTROLS) <= set(drivers)
+    assert not_from_flip_flops(drivers, ANALOG_CONTROLS) == {}
+
+
+def test_flip_flop_check_sees_a_multiplexer_and_a_constant(tmp_path):
+    source = tmp_path / "select.sv"
+    source.write_text("module select(input logic clk, input logic pick, input logic [1:0] a, b,\n"
+                      "              output logic [1:0] y, z, output logic k);\n"
+                      "  logic [1:0] a_q, b_q;\n"
+                      "  always_ff @(posedge clk) begin a_q <= a; b_q <= b; z <= a; end\n"
+                      "  assign y = pick ? a_q : b_q;\n"
+                      "  assign k = 1'b1;\nendmodule\n")
+    drivers = output_drivers(source, "select", tmp_path)
+    assert set(not_from_flip_flops(drivers, ["y", "z", "k"])) == {"y", "k"}
