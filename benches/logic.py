@@ -604,7 +604,7 @@ def cpu_minutes():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="siclo_ctrl in Icarus, its loop closed by the cycle-level plant")
-    parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases")
+    parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases, and the reset cases always run")
     parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
     parser.add_argument("--fb-edge", choices=sorted(logic_run.FB_MODES),
                         help="run only cold starts at every ratio with fb in this place, one for each seed")
@@ -623,7 +623,7 @@ def main(arguments=None):
         edge_runs = []
     if options.only:
         wanted = set(options.only.split(","))
-        unknown = wanted - {check_name(check) for check in checks} - {"band_edge"}
+        unknown = wanted - {check_name(check) for check in checks} - {"band_edge", "reset_release", "register_reset"}
         if unknown:
             print(f"logic: no case named {', '.join(sorted(unknown))}", file=sys.stderr)
             return 2
