@@ -16,6 +16,8 @@ from siclo.model import load_parameters
 CASES = ROOT / "tests" / "cases" / "logic"
 RATIOS = {0: 12, 1: 14, 2: 16}
 SEQUENCE_LIMIT = 768           # cycles from reset release to injected lock
+FALLBACK_LOCK_LIMIT = 200      # cycles from the end of band search to fallback lock
+INJECT_LOCK_CYCLES = 64        # the injected-lock count, which a locked loop passes at once
 WINDOW = 32
 LOSS_WINDOWS = 7               # a 1 % error sums to two counts in 6.25 windows
 LOSS_COUNTS = 2
@@ -148,10 +150,28 @@ def judge_cold(parameters, extra=None):
             misses.append(f"trim {entry['trim']} for an aligning code of {parameters.aligning_code}")
         if lost_lock_cycles(trace, 0):
             misses.append(f"lock fell at cycles {lost_lock_cycles(trace, 0)}")
+        misses += step_misses(trace, locked)
         if extra:
             misses += extra(trace)
         return misses
     return judge
+
+
+def step_misses(trace, locked):
+    """Fallback lock within its limit from the end of band search, and an injected-lock count that
+    passes at its first 64 cycles, in a cold start that reached injected lock at cycle `locked`."""
+    searched = first(trace, lambda entry: entry["cp_en"], 0)
+    fallback = first(trace, lambda entry: entry["lock"], 0)
+    counting = first(trace, in_inject_lock, 0)
+    if searched is None or fallback is None or counting is None:
+        return ["no fallback loop, fallback lock or injected-lock count before injected lock"]
+    misses = []
+    if fallback["cycle"] - searched["cycle"] > FALLBACK_LOCK_LIMIT:
+        misses.append(f"fallback lock after {fallback['cycle'] - searched['cycle']} cycles, limit {FALLBACK_LOCK_LIMIT}")
+    if locked - counting["cycle"] != INJECT_LOCK_CYCLES:
+        misses.append(f"injected lock after {locked - counting['cycle']} cycles of counting, "
+                      f"expected {INJECT_LOCK_CYCLES}")
+    return misses
 
 
 def cold_cases(tt):

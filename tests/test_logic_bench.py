@@ -418,3 +418,28 @@ def test_judge_reset_release_refuses_a_missing_or_short_record():
     short["release"] = short["release"][:2]
     with pytest.raises(logic.BenchError, match="read 2 cycles"):
         logic.judge_reset_release(short)
+
+
+# SEQUENCE STEPS
+
+def cold_trace(searched=162, fallback=226, counting=402, injected=466, end=600):
+    trace = []
+    for cycle in range(end):
+        entry = cycle_entry(cycle, band=3, vi_rst=int(cycle < searched), cp_en=int(cycle >= searched),
+                            lock=cycle >= fallback, injected=cycle >= injected)
+        entry.update(cpi_hold=354 <= cycle < counting, inj_en=cycle >= 354)
+        trace.append(entry)
+    return trace
+
+
+def test_step_misses_reads_fallback_lock_and_the_injected_count():
+    assert logic.step_misses(cold_trace(), 466) == []
+    assert logic.step_misses(cold_trace(fallback=362), 466) == []
+    assert logic.step_misses(cold_trace(fallback=363), 466) == ["fallback lock after 201 cycles, limit 200"]
+    assert logic.step_misses(cold_trace(injected=498), 498) == ["injected lock after 96 cycles of counting, expected 64"]
+    assert logic.step_misses(cold_trace(injected=465), 465) == ["injected lock after 63 cycles of counting, expected 64"]
+
+
+def test_step_misses_needs_every_step():
+    trace = [dict(entry, cpi_hold=entry["inj_en"]) for entry in cold_trace()]
+    assert logic.step_misses(trace, 466) == ["no fallback loop, fallback lock or injected-lock count before injected lock"]
