@@ -112,12 +112,12 @@ module siclo_ctrl (
 
   always_ff @(negedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) gray_meta <= '0;
-    else        gray_meta <= fb_gray;
+    else             gray_meta <= fb_gray;
   end
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) gray_sync <= '0;
-    else        gray_sync <= gray_meta;
+    else             gray_sync <= gray_meta;
   end
 
   always_comb begin
@@ -181,8 +181,8 @@ module siclo_ctrl (
     logic [2:0] band_next;
 
     if (!rst_sync_n) begin
-      next = SETTLE;
-      band_next = BAND_START;
+      next            = SETTLE;
+      band_next       = BAND_START;
       state           <= next;
       mode            <= mode_of(next, 1'b0);
       timer           <= '0;
