@@ -15,4 +15,6 @@ The failures are the same seeds in both cells (2, 7, 9 and 12). Seed 2 at N = 16
 
 The bench's cases fb_on_reference_edge_n12, _n14 and _n16 place fb where it sits in lock, with seeds 1 to 6, and each must lock on a near band within 768 cycles. They fail on the earlier RTL (seed 2 at every ratio).
 
-With fb held on the falling edge every cycle, the new RTL fails exactly as the earlier one did with fb on the rising edge. The exact-count tests of fallback and injected lock can't tell a one-count sampling error from a slip. In the loop the PFD holds fb on the rising edge from fallback lock on, and before that fb's phase sweeps past the falling edge only once in many cycles, so we keep mode "sampling" for checks of this kind but no case that must pass in it. A lock test that tolerates one count would change the plan's lock rule.
+With fb held on the falling edge every cycle, the RTL of bb3ea82 failed exactly as the earlier one did with fb on the rising edge, because its exact-count tests of fallback and injected lock could not tell a one-count sampling error from a slip. The count rules now take one count of slack (design note on the count rules and the sampled count), and the bench's cases fb_on_sampling_edge_n12, _n14 and _n16 must pass with fb on the sampling edge, seeds 1 to 12.
+
+With that slack the mutation that moves the first flop back to the rising edge no longer fails any case at commit cc1def2. We keep the first flop on the falling edge because it keeps the count exact in lock. A sampling error of one count would otherwise take half of the lock sum's two counts, and a single count of real slip would then read as a loss of lock. The bench's plant never slips in lock, so no case shows this.
