@@ -341,10 +341,13 @@ def _cocotb_tests():
         cases = json.loads(Path(os.environ["SICLO_LOGIC_CASES"]).read_text())
         dut.rst_n.value = 0
         await align(dut)
+        # The traces are written once at the end, since rewriting the growing file after every
+        # case cost more than the simulation.
+        traces = {}
         for case in cases:
             plant = Plant(load_parameters(case["parameters"]), seed=case["seed"])
-            trace = await run_case(dut, plant, case)
-            write_result("cases", trace, case["name"])
+            traces[case["name"]] = await run_case(dut, plant, case)
+        write_result("cases", traces)
 
     async def run_case(dut, plant, case):
         events = list(case["events"])
@@ -417,13 +420,10 @@ def _cocotb_tests():
     return reset_outputs, closed_loop
 
 
-def write_result(key, value, name=None):
+def write_result(key, value):
     path = Path(os.environ["SICLO_LOGIC_RESULTS"])
     outcome = json.loads(path.read_text()) if path.exists() else {}
-    if name is None:
-        outcome[key] = value
-    else:
-        outcome.setdefault(key, {})[name] = value
+    outcome[key] = value
     path.write_text(json.dumps(outcome))
 
 
