@@ -1,6 +1,8 @@
 # logic_bench
 
-The bench runs 19 cases (`signoff sim signoff/siclo.toml logic --corner tt`, working tree on top of 0fe5a1a, with siclo/plant.py as of 20:20 UTC). One case fails, frequency_step, so logic.failures reads 1.
+The bench runs 37 cases in 0.81 CPU minutes (`signoff sim signoff/siclo.toml logic --corner tt`, commit e0253ef). One case fails, frequency_step, so logic.failures reads 1, and unknown_outputs reads 0. The case stays in as a listed miss until the vi monitor is built.
+
+The same case failed in the same way when the bench ran 19 cases (working tree on top of 0fe5a1a, with siclo/plant.py as of 20:20 UTC).
 
 ## Attempt 1: frequency_step
 
