@@ -147,6 +147,7 @@ while case < cases
   if case eq 0
     let overlap_ps = 0.5 * (overlaps[0] + overlaps[1]) * 1e12
     let prop_level = prop_charge[0] - skews[0] * (prop_charge[1] - prop_charge[0]) / (skews[1] - skews[0])
+    let prop_gain = (prop_charge[1] - prop_charge[0]) / (skews[1] - skews[0])
   end
   let zero_ps = zeros[case] * 1e12
   let prop_ps = prop_zeros[case] * 1e12
@@ -204,6 +205,68 @@ let s0 = sensed[0] * 1e3
 let s1 = sensed[1] * 1e3
 echo sensor: sense moved $&s0 $&s1 mV over two cycles
 
+* PROPORTIONAL PATH
+* vp is held by vvp, so R_P is read from the current that vvp gives as it moves vp 50 mV either
+* side of bottom, and the pump's own current cancels between the two points.
+let r_levels = vector(2) * 0
+let r_currents = vector(2) * 0
+let side = 0
+while side < 2
+  let level = $bottom_text + 0.05 * (2 * side - 1)
+  alter @vvp[dc] = $&level
+  op
+  let across = v(vp) - v(xcp_prop.bottom)
+  let given = -i(vvp)
+  set across_text = "$&across"
+  set given_text = "$&given"
+  setplot const
+  destroy all
+  let r_levels[side] = $across_text
+  let r_currents[side] = $given_text
+  let side = side + 1
+end
+if r_currents[1] le r_currents[0]
+  echo error: the current into vp does not rise with vp
+  quit 1
+end
+let r_p = (r_levels[1] - r_levels[0]) / (r_currents[1] - r_currents[0])
+
+* I_P with up, then dn, held on: one PFD input rises and the other never does. The vmid buffer's
+* offset current through R_P is taken before the edge and left out.
+alter @vvp[dc] = $bottom_text
+let held = vector(2) * 0
+let run = 0
+while run < 2
+  let ref_level = $supply * (1 - run)
+  let fb_level = $supply * run
+  alter @vref_edge[pulse] = [ 0 $&ref_level 2n 100p 100p 9.9n 20n ]
+  alter @vfb_edge[pulse] = [ 0 $&fb_level 2n 100p 100p 9.9n 20n ]
+  tran 5p 10n 0 50p
+  set tran_plot = $curplot
+  let n = length(time)
+  let ended = time[n-1]
+  let dt = time[1,n-1] - time[0,n-2]
+  let ip = 0.5 * (i(vvp)[1,n-1] + i(vvp)[0,n-2])
+  let before = (time[1,n-1] le 1.9n) * (time[0,n-2] ge 0.5n)
+  let after = time[0,n-2] ge 6n
+  let current = mean(ip * dt * after) / mean(dt * after) - mean(ip * dt * before) / mean(dt * before)
+  set current_text = "$&current"
+  set ended_text = "$&ended"
+  setplot const
+  destroy $tran_plot
+  if $ended_text < 10n - 1p
+    echo error: transient stopped early in the held pump run
+    quit 1
+  end
+  let held[run] = $current_text
+  let run = run + 1
+end
+if held[0] le 0 or held[1] ge 0
+  echo error: the held proportional pump gives the wrong sign
+  quit 1
+end
+let i_prop = 0.5 * (held[0] - held[1])
+
 * FIGURES
 let pump_zero_ps = zeros[0] * 1e12
 let prop_zero_ps = prop_zeros[0] * 1e12
@@ -215,6 +278,15 @@ echo overlap_ps = $&overlap_ps
 * vp's net step each cycle at equal edges, taken on C_P = 0.6 pF
 let vp_step_mv = prop_level / 0.6p * 1e3
 echo vp_step_mv = $&vp_step_mv
+let r_p_kohm = r_p / 1e3
+let i_prop_ua = i_prop * 1e6
+let rp_ip_v = r_p * i_prop
+echo r_p_kohm = $&r_p_kohm
+echo i_prop_ua = $&i_prop_ua
+echo rp_ip_v = $&rp_ip_v
+* Extra charge per second of fb lateness at equal edges, which is not the held current
+let prop_gain_ua = prop_gain * 1e6
+echo prop_gain_ua = $&prop_gain_ua
 let sensor_zero_ps = sensor_zero * 1e12
 let sensor_offset_ps = sensor_zero_ps - pump_zero_ps
 echo sensor_zero_ps = $&sensor_zero_ps

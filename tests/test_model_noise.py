@@ -87,9 +87,27 @@ def edge_level_jitter(beta, ratio, sigma, cycles=60000, seed=7):
     return np.sqrt(squares / (cycles * ratio))
 
 
+def pulsed_walk_jitter(beta, ratio, sigma):
+    """The same rms in closed form.
+
+    The pulsed edge settles at a variance a = (1 - beta)^2 (a + N sigma^2), and the edge k ring
+    periods after it holds a + k sigma^2, so the mean over the cycle is a + (N - 1) sigma^2 / 2."""
+    keep = (1 - beta) ** 2
+    pulsed = keep * ratio / (1 - keep)
+    return sigma * np.sqrt(pulsed + (ratio - 1) / 2)
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.4])
+def test_closed_form_matches_the_edge_walk(beta):
+    expected = pulsed_walk_jitter(beta, PLAN.ratio, 100e-15)
+    assert edge_level_jitter(beta, PLAN.ratio, 100e-15) == pytest.approx(expected, rel=0.01, abs=0)
+
+
 @pytest.mark.parametrize("beta", [0.2, 0.4])
 def test_injected_jitter_counts_every_edge(beta):
-    # White FM of sigma per ring period is a one-sided timing density sigma^2 f_out / (2 pi^2 f^2)
+    # White FM of sigma per ring period is a one-sided timing density sigma^2 f_out / (2 pi^2 f^2).
+    # Keep the tolerance well under 1.4 %, which is what reading every edge one ring period
+    # late adds at beta = 0.2.
     quiet = replace(PLAN, i_int=1e-18, i_prop=1e-18, beta=beta)
     sigma = 100e-15
     f_out = quiet.f_target
@@ -97,8 +115,8 @@ def test_injected_jitter_counts_every_edge(beta):
     timing = sigma ** 2 * f_out / (2 * np.pi ** 2 * frequencies ** 2)
     shaped = noise.output_noise(quiet, "inject", frequencies, {"ring": ("ring", timing)})["ring"]
     found = noise.jitter_rms(frequencies, shaped, f_out, (frequencies[0], frequencies[-1]))
-    expected = edge_level_jitter(beta, quiet.ratio, sigma)
-    assert found == pytest.approx(expected, rel=0.04, abs=0)
+    expected = pulsed_walk_jitter(beta, quiet.ratio, sigma)
+    assert found == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 CONTRIBUTIONS = """ frequency frequency inoise_spectrum onoise.m.x1.m1 onoise.m.x1.m1.1overf onoise.m.x2.m2 onoise_spectrum
