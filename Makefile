@@ -70,11 +70,13 @@ signoff: $(SETUP)
 	done; exit $$status
 
 # PHASE NOISE ESTIMATES
+# Results stay in build/signoff/phase_noise.sim.isf and .sim.jitter, where the jitter table by source
+# is the run's command.log, and make jitter redraws doc/phase_noise.png
 isf: $(SETUP)
-	$(PYTHON) benches/isf.py --corner $(CORNER) --out build/isf/$(CORNER)
+	signoff sim benches/phase_noise.toml isf --corner $(CORNER)
 
 jitter: $(SETUP)
-	$(PYTHON) benches/jitter.py --corner $(CORNER) --mode $(MODE) --out build/jitter/$(CORNER) --plot doc/phase_noise.png
+	signoff sim benches/phase_noise.toml jitter --corner $(CORNER) -D jitter_mode=$(MODE)
 
 # NOT BUILT YET
 layout datasheet:

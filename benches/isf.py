@@ -57,24 +57,28 @@ xcpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 
 
 class Corner:
-    """Kit header and block netlist of one corner, from signoff's environment or built here."""
+    """Kit header, supply and block netlist of one corner, from the sign-off tool's environment."""
 
     def __init__(self, name, folder, blocks=BLOCKS):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+
+        # A header built here would miss the tool's start-up file, which moved the ss band
+        # frequencies by 0.2 to 0.45 MHz, so a run outside the tool stops.
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
-        if header and netlist:
-            self.header = Path(header)
-            self.vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-            leaf = Path(netlist).read_text()
-            self.name = os.environ.get("SIGNOFF_CORNER", name)
-        else:
-            self.header, self.vdd = noise.corner_header(name, self.folder)
-            leaf = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in blocks)
-            self.name = name
+        if not (header and netlist):
+            raise SystemExit("isf: no kit header from signoff; run through make isf, make jitter or signoff sim")
+        self.header = Path(header)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+        self.name = os.environ.get("SIGNOFF_CORNER", name)
         if self.vdd <= 0:
             raise SystemExit("isf: the corner's supply is not known")
+        leaf = Path(netlist).read_text()
+        missing = [block for block in blocks if block.lower() not in ngspice.subcircuits(leaf)]
+        if missing:
+            raise SystemExit(f"isf: the bench's netlist lacks {', '.join(missing)}")
+
         kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not kit.is_file():
             raise SystemExit(f"isf: the kit's cell netlist is missing ({kit})")
@@ -310,12 +314,9 @@ def plot(record, path):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default=None)
-    arguments = parser.parse_args()
-    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "isf" / arguments.corner)
-    record = run(arguments.corner, folder)
+    argparse.ArgumentParser().parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "isf"))
+    record = run(os.environ.get("SIGNOFF_CORNER", "tt"), folder)
     plot(record, folder / "isf.png")
     print(f"gamma_dc = {record['gamma_dc']:.4f}")
     print(f"gamma_rms = {record['gamma_rms']:.4f}")
