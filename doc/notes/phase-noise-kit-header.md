@@ -9,4 +9,4 @@ Both targets now run as command benches of benches/phase_noise.toml, a configura
 | `make isf CORNER=tt` | 3.74 | gamma_dc 0.2308, gamma_rms 0.3832, band 3 at 793.5 MHz |
 | `make jitter CORNER=tt` (MODE=inject) | 12.29 | worst 27.663 ps rms at N 12, window bottom |
 
-Both ran on the working tree on top of 689dbe0. Every deck in the run folders includes the header that signoff wrote there (for example build/signoff/phase_noise.sim.isf/spec/isf/tt/header.spice), and each ngspice log opens with "Compatibility modes selected: hs a", which only the start-up file selects. The figures agree with the model bench at tt to the last printed digit (gamma_dc 0.2308, gamma_rms 0.3832, jitter_inject_ps 27.663). The jitter run redrew doc/phase_noise.png, which was left as committed.
+Both ran on the working tree on top of 689dbe0. Every deck in the run folders includes the header that signoff wrote there (for example build/signoff/phase_noise.sim.isf/spec/isf/tt/header.spice), and each ngspice log opens with "Compatibility modes selected: hs a", which only the start-up file selects. The figures agree to the last printed digit with the model bench at tt as recorded in the note "Model bench: CPU of the ring deck" (gamma_dc 0.2308, gamma_rms 0.3832, jitter_inject_ps 27.663). The jitter run redrew doc/phase_noise.png, which was left as committed.
