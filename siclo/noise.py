@@ -1,5 +1,3 @@
-import os
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -142,36 +140,7 @@ def output_noise(parameters, mode, frequencies, sources, end=0):
     return found
 
 
-# CORNERS AND SPECTRA
-
-def corner_header(name, folder, limits=ROOT / "signoff" / "siclo.limits.toml"):
-    """Kit header of one of the project's corners, for runs made outside the sign-off tool."""
-    corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text()).get("corner", [])}
-    if name not in corners:
-        raise NoiseError(f"corner {name!r} is not one of {sorted(corners)}")
-    corner = corners[name]
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined"
-    if not (kit / "sky130.lib.spice").is_file():
-        raise NoiseError(f"the kit's models are missing ({kit})")
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = {"nom": "typical"}
-    process = corner["process"]
-    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {kit}/continuous/parameters_fet_{process}.spice",
-             f".include {kit}/continuous/parameters_res_{res}.spice",
-             f".include {kit}/continuous/parameters_cap_{cap}.spice"]
-    lines += [f".include {kit}/continuous/models_{part}.spice"
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    pair = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
-    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/{pair}.spice", f".include {kit}/rescap/{pair}__lin.spice",
-              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""]
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join(lines))
-    return path, float(corner["vdd"])
-
+# SPECTRA
 
 def read_table(path):
     """Header, in lower case, and rows of a wrdata file of a .noise run, whose first column is frequency."""

@@ -60,18 +60,6 @@ def test_missing_spectrum_file_fails(tmp_path):
         noise.read_spectrum(tmp_path / "missing.txt", "onoise_spectrum")
 
 
-def test_corner_header(tmp_path, monkeypatch):
-    path, vdd = noise.corner_header("ss", tmp_path)
-    text = path.read_text()
-    assert vdd == 1.71 and ".temp 105" in text
-    assert "parameters_fet_ss.spice" in text and "res_high__cap_high.spice" in text
-    with pytest.raises(noise.NoiseError):
-        noise.corner_header("sf", tmp_path)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(noise.NoiseError):
-        noise.corner_header("tt", tmp_path)
-
-
 def edge_level_jitter(beta, ratio, sigma, cycles=60000, seed=7):
     """rms timing error over every edge of a ring with white FM, corrected by a pulse alone."""
     rng = np.random.default_rng(seed)
