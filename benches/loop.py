@@ -17,6 +17,7 @@ START_ERROR = 150e-12          # fb late by this much at the settling run's firs
 WINDOW = 0.25
 COARSE_CODES = [4, 8, 12]
 TRANSISTOR_CYCLES = 16
+NEUTRAL_GUESS = -15e-12        # the transistor ring's neutral point lay 8 to 20 ps before the crossing
 
 
 def trim_centres(bench, crossing_of):
@@ -55,10 +56,10 @@ def main():
     vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
     marks["free_run"] = decks.cpu_seconds()
 
-    # The code that calibration reaches. The pulse's phase response is measured at the code predicted
-    # with the pulse centre on the stage-1 crossing, and its neutral point then gives the settled
-    # error at every code. The response is measured again if calibration ends on another code.
-    aligned = free["replica"] - free["divider_delay"] + sensor_zero
+    # The code that calibration reaches. The pulse's phase response is measured at the code that a
+    # typical neutral point predicts, and its own neutral point then gives the settled error at every
+    # code. The response is measured again if calibration ends on another code.
+    aligned = free["replica"] - free["divider_delay"] + sensor_zero + NEUTRAL_GUESS
 
     def crossing_of(centres):
         codes = sorted(centres)
@@ -68,41 +69,38 @@ def main():
         return float(np.interp(aligned, values, codes, left=codes[0] - 1, right=codes[-1] + 1))
 
     centres, predicted = trim_centres(bench, crossing_of)
-    nearest_code = min(max(int(round(predicted)), 0), TRIM_CODES - 1)
     marks["trim"] = decks.cpu_seconds()
-    response = injection.phase_response(bench, band, offset, nearest_code, centres[nearest_code])
-    first_response = response
 
     # fb against ref_pfd when the pulses hold the ring at the neutral point with the pumps off
-    def settled_at(centres):
-        return {code: centre - response["neutral"] + free["divider_delay"] - free["replica"]
-                for code, centre in centres.items()}
+    def settled_at(centres, neutral):
+        return {code: centre - neutral + free["divider_delay"] - free["replica"] for code, centre in centres.items()}
 
     # Calibration can walk past the codes around the prediction, and so can a trim offset
-    def calibrate():
+    def trim_for(neutral):
         while True:
             try:
-                return presets.calibrated_code(presets.drift_from_codes(settled_at(centres), sensor_zero))
+                calibrated = presets.calibrated_code(presets.drift_from_codes(settled_at(centres, neutral),
+                                                                              sensor_zero))
+                break
             except presets.UnmeasuredCode as missing:
                 more = presets.codes_to_reach(centres, missing.code)
                 centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
-
-    def trim_for(calibrated):
         trim = min(max(calibrated + arguments.trim_offset, 0), TRIM_CODES - 1)
         if trim not in centres:
             more = presets.codes_to_reach(centres, trim)
             centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
-        return trim
+        return calibrated, trim
 
-    calibrated = calibrate()
-    trim = trim_for(calibrated)
+    calibrated, trim = trim_for(NEUTRAL_GUESS)
+    response = injection.phase_response(bench, band, offset, trim, centres[trim])
+    first_response = response
+    calibrated, trim = trim_for(response["neutral"])
     if trim != response["trim"]:
         response = injection.phase_response(bench, band, offset, trim, centres[trim])
-        calibrated = calibrate()
-        trim = trim_for(calibrated)
+        calibrated, trim = trim_for(response["neutral"])
     beta = response["beta"]
     centres = dict(sorted(centres.items()))
-    settled = settled_at(centres)
+    settled = settled_at(centres, response["neutral"])
     nearest_code = response["trim"]
     settled_nearest = settled[nearest_code]
     vi_preset = presets.equilibrium_vi(vi_target, kv_vi, beta, settled[trim], F_TARGET, T_REFERENCE, pump_zero)
