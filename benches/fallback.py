@@ -13,7 +13,7 @@ from siclo.decks import F_TARGET
 
 WINDOW = 0.25
 MIDDLE_CODE = 8
-STEP_CYCLES = 20               # compared cycles from the step on
+STEP_CYCLES = 16               # compared cycles from the step on
 
 
 def main():
@@ -63,7 +63,8 @@ def main():
                header="phase error per reference cycle of the fallback transistor run, ps")
     print("note: the figures below come from the transistor run in fallback (every block on transistors, "
           f"{transistor.UNMOVED_CYCLES} unmoved cycles, then the reference {decks.STEP * 1e12:.0f} ps late); "
-          f"lock_error_ps, spur_dbc and power_mw cover its last {transistor.TAIL} cycles")
+          f"lock_error_ps covers its last {transistor.ERROR_TAIL} cycles, spur_dbc and power_mw its last "
+          f"{transistor.TAIL}")
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
     delays = figures["replica_delays"]
     print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-transistor.TAIL:])) * 1e12:.2f}")
@@ -74,11 +75,13 @@ def main():
     print(f"transistor_final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
-    print("note: the figure below compares the model with the transistor run from the step on")
+    print("note: the figures below compare the model with the transistor run from the step on, the model "
+          "started from the run's rest fitted over the unmoved cycles after the first")
     parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
                                           vmid, pump_zero, loop_filter)
-    start = comparison.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
-    comparison.report_comparison(bench, parameters, "fallback", errors, start, band=band)
+    starts = {key: comparison.model_start(state, vi_target, loop_filter["vp_rest"])
+              for key, state in figures["states"].items()}
+    comparison.report_comparison(bench, parameters, "fallback", errors, starts, band=band)
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")

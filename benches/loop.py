@@ -166,15 +166,22 @@ def main():
     print(f"transistor_final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
-    print("note: the figure below compares the model with the transistor run from the step on")
+    print("note: the figures below compare the model with the transistor run from the step on, the model "
+          "started from the run's rest fitted over the unmoved cycles after the first")
     # The oscillator deck runs at the target at vmid + offset, where the free run ran
     parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
                                           vmid, pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
                                           aligning_code=nearest_code - settled_nearest / steps.mean(),
                                           sensor_offset=sensor_zero - pump_zero)
-    start = comparison.model_start(figures["state"], vi_transistor, loop_filter["vp_rest"])
-    comparison.report_comparison(bench, parameters, "inject", errors, start, trim, band=band)
+    starts = {key: comparison.model_start(state, vi_transistor, loop_filter["vp_rest"])
+              for key, state in figures["states"].items()}
+    compared = comparison.report_comparison(bench, parameters, "inject", errors, starts, trim, band=band)
     print(f"model_aligning_code = {parameters.aligning_code:.2f}")
+    if compared is not None:
+        print(f"note: beta from the decay over the {comparison.DECAY_CYCLES} cycles after the step, "
+              f"beside the bench's {beta:.3f}")
+        print(f"effective_beta = {compared['effective_beta']:.3f}")
+        print(f"model_effective_beta = {compared['model_effective_beta']:.3f}")
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")

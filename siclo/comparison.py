@@ -1,46 +1,101 @@
 import numpy as np
 
 from siclo import measure
-from siclo.decks import F_REFERENCE, RATIO, STEP
+from siclo.decks import F_REFERENCE, RATIO, STEP, T_REFERENCE
 from siclo.presets import CalibrationError
 from siclo.transistor import UNMOVED_CYCLES
 
 
+DECAY_CYCLES = 4               # cycles after the step that the effective beta is fitted over
+
+
 # COMPARISON WITH THE MODEL
 
-def model_step(parameters, mode, errors, state, step=STEP, unmoved=UNMOVED_CYCLES, trim=None, band=None):
-    """The model from the comparison where the reference moves, started from the transistor run's
-    state there: the error before the step (the last unmoved comparison), vi less the run's own
-    starting vi, which is its equilibrium, and vp's residual. Returns the transistor's errors from
-    that comparison on, the model's, and the step error."""
+def model_step(parameters, mode, errors, starts, step=STEP, unmoved=UNMOVED_CYCLES, trim=None, band=None):
+    """The model beside the transistor run from the comparison where the reference moves.
+
+    The first comparison is disturbed and left out. The unmoved comparisons after it give the
+    run's error and frequency offset through the model's own cycle map, started from vi and vp's
+    residual read before the first of them (starts["fit"]). The model then restarts at the step
+    from the error that the fitted map reads there with the reference unmoved, with vi and vp's
+    residual read before the step (starts["step"]) and the fitted offset. It also runs once with
+    the reference unmoved, the baseline that the first-cycle correction and the effective beta
+    are read against."""
     from siclo import model
 
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < unmoved + 2 or unmoved < 1:
-        raise measure.MeasurementError(f"{errors.size} cycles are too few for a comparison from cycle {unmoved}")
-    measured = errors[unmoved:]
-    modelled = model.step_from_state(parameters, mode, errors[unmoved - 1], state["vi_offset"], state["residual"],
-                                     step, measured.size, trim, band)
-    return measured, modelled, step_error_pct(measured, modelled)
-
-
-def step_error_pct(transistor, model):
-    """100 max |e_transistor(k) - e_model(k)| / |e(0)| over the cycles both records hold, with e(0)
-    the transistor loop's first error."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.ndim != 1 or model.ndim != 1 or transistor.size == 0 or model.size == 0:
-        raise measure.MeasurementError("step_error_pct needs two non-empty one-dimensional records")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+    if errors.ndim != 1 or unmoved < 4 or errors.size < unmoved + DECAY_CYCLES + 1:
+        raise measure.MeasurementError(f"{errors.size} cycles with {unmoved} unmoved are too few for a comparison")
+    if not np.all(np.isfinite(errors)):
         raise measure.MeasurementError("a phase error record contains NaN or inf")
-    if transistor[0] == 0:
-        raise measure.MeasurementError("the start error is zero, so the step error has no scale")
+    fit, moved = starts["fit"], starts["step"]
+
+    # Rest fit over the unmoved cycles after the first
+    first, offset, misfit = model.fit_rest(parameters, mode, errors[1:unmoved], fit["vi_offset"], fit["residual"],
+                                           trim, band)
+    followed = model.step_from_state(parameters, mode, first, fit["vi_offset"], fit["residual"], 0.0, unmoved,
+                                     trim, band, offset)
+    start = followed[-1]
+
+    # Step and baseline from the state before the step
+    measured = errors[unmoved:]
+    run = (parameters, mode, start, moved["vi_offset"], moved["residual"])
+    modelled = model.step_from_state(*run, step, measured.size, trim, band, offset)
+    baseline = model.step_from_state(*run, 0.0, measured.size, trim, band, offset)
+    return {"measured": measured, "modelled": modelled, "baseline": baseline,
+            "step_error_pct": step_error_pct(measured, modelled, step),
+            "start_error": start, "rest_drift": -offset * T_REFERENCE, "rest_misfit": misfit,
+            "first_correction_pct": first_correction_pct(measured, baseline, step),
+            "model_first_correction_pct": first_correction_pct(modelled, baseline, step),
+            "effective_beta": effective_beta(measured, baseline, step),
+            "model_effective_beta": effective_beta(modelled, baseline, step)}
+
+
+def checked_records(*records):
+    arrays = [np.asarray(record, dtype=float) for record in records]
+    if any(array.ndim != 1 or array.size == 0 for array in arrays):
+        raise measure.MeasurementError("the comparison needs non-empty one-dimensional records")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise measure.MeasurementError("a phase error record contains NaN or inf")
+    return arrays
+
+
+def checked_step(step):
+    if not (np.isfinite(step) and step > 0):
+        raise measure.MeasurementError(f"a reference step of {step} s gives no scale")
+    return float(step)
+
+
+def step_error_pct(transistor, model, step=STEP):
+    """100 max |e_transistor(k) - e_model(k)| / step over the cycles both records hold."""
+    transistor, model = checked_records(transistor, model)
     cycles = min(transistor.size, model.size)
-    return float(100 * np.max(np.abs(transistor[:cycles] - model[:cycles])) / abs(transistor[0]))
+    return float(100 * np.max(np.abs(transistor[:cycles] - model[:cycles])) / checked_step(step))
+
+
+def first_correction_pct(errors, baseline, step=STEP):
+    """Share of the step removed one reference cycle after the comparison where it arrived, against
+    the same comparison of the unmoved baseline."""
+    errors, baseline = checked_records(errors, baseline)
+    if min(errors.size, baseline.size) < 2:
+        raise measure.MeasurementError("the first-cycle correction needs two comparisons from the step on")
+    return float(100 * (1 + (errors[1] - baseline[1]) / checked_step(step)))
+
+
+def effective_beta(errors, baseline, step=STEP, cycles=DECAY_CYCLES):
+    """1 - r for the ratio r that best carries each deviation from the unmoved baseline to the next,
+    from the step itself (the reference moved, nothing yet corrected) over the given cycles after it."""
+    errors, baseline = checked_records(errors, baseline)
+    if min(errors.size, baseline.size) < cycles:
+        raise measure.MeasurementError(f"{min(errors.size, baseline.size)} comparisons from the step are too few "
+                                       f"for a decay over {cycles}")
+    deviation = np.concatenate([[-checked_step(step)], errors[:cycles] - baseline[:cycles]])
+    ratio = np.dot(deviation[:-1], deviation[1:]) / np.dot(deviation[:-1], deviation[:-1])
+    return float(1 - ratio)
 
 
 def model_start(state, vi_start, vp_rest):
-    """The model's start from the transistor run's state before the step: vi against the run's
+    """The model's start from the transistor run's state before a comparison: vi against the run's
     starting vi, which is its equilibrium, and vp's residual against vmid and vp's own rest."""
     values = np.array([state["vi"], state["vp"], state["vmid"], vi_start, vp_rest], dtype=float)
     if not np.all(np.isfinite(values)):
@@ -48,13 +103,23 @@ def model_start(state, vi_start, vp_rest):
     return {"vi_offset": float(state["vi"] - vi_start), "residual": float(state["vp"] - state["vmid"] - vp_rest)}
 
 
+def gain_pair(kv):
+    """K_V at both ends of the window, from a pair or from one value taken at both."""
+    pair = tuple(float(value) for value in np.atleast_1d(kv))
+    if len(pair) == 1:
+        return pair * 2
+    if len(pair) != 2:
+        raise CalibrationError(f"K_V {kv} is neither one value nor a pair")
+    return pair
+
+
 def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pump_zero, loop, **injection):
     """LoopParameters from this bench's presets. band_frequencies holds the oscillator deck's
     frequency at vmid for every band it ran, and core_scale turns them into the whole core's.
     Bands that did not run are placed 1.12 times apart from the nearest one that did. K_V on each
-    input is its slope at the operating point, taken at both ends of the window. loop holds the
-    pump currents at the operating point (i_int, boost, i_prop), R_P, C_P and C_I as measured.
-    beta, the trim and the sensor are passed by name when injection takes part."""
+    input is its slope at the operating point, one value or a pair at the window's low and high
+    ends. loop holds the pump currents at the operating point (i_int, boost, i_prop), R_P, C_P
+    and C_I as measured. beta, the trim and the sensor are passed by name when injection takes part."""
     from siclo import model
 
     if band not in band_frequencies:
@@ -65,7 +130,7 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
         nearest = min(measured, key=lambda key: abs(key - other))
         frequencies.append(measured[nearest] * 1.12 ** (other - nearest))
     parameters = model.LoopParameters(f_reference=F_REFERENCE, ratio=RATIO, band_frequencies=tuple(frequencies),
-                                      kv_vi=(kv_vi, kv_vi), kv_vp=(kv_vp, kv_vp), vmid=vmid, pump_zero=pump_zero,
+                                      kv_vi=gain_pair(kv_vi), kv_vp=gain_pair(kv_vp), vmid=vmid, pump_zero=pump_zero,
                                       i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
                                       r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
     # Two bands can lie equally near the target (bands 4 and 5 at ss, 29.4 MHz either side), so the
@@ -77,20 +142,29 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
     return parameters
 
 
-def report_comparison(bench, parameters, mode, errors, state, trim=None, band=None):
-    """Prints step_error_pct and writes the step response, or prints why the figure is missing.
-    Returns whether it was printed."""
+def report_comparison(bench, parameters, mode, errors, starts, trim=None, band=None):
+    """Prints step_error_pct, the first cycle's correction and the effective beta, transistor and
+    model side by side, and writes the step response, or prints why the figures are missing.
+    Returns the comparison, or None."""
     from siclo import model
 
     try:
-        measured, modelled, step_error = model_step(parameters, mode, errors, state, trim=trim, band=band)
+        found = model_step(parameters, mode, errors, starts, trim=trim, band=band)
     except (model.ModelError, measure.MeasurementError) as error:
         print(f"note: no step_error_pct, because the model could not follow the transistor run: {error}")
-        return False
-    cycles = np.arange(UNMOVED_CYCLES, UNMOVED_CYCLES + measured.size)
-    np.savetxt(bench.folder / "step_response.txt", np.column_stack([cycles, measured * 1e12, modelled * 1e12]),
-               fmt=["%d", "%.3f", "%.3f"],
-               header="reference cycle, phase error of the transistor run and of the model, ps")
-    print(f"step_error_pct = {step_error:.1f}")
+        return None
+    cycles = np.arange(UNMOVED_CYCLES, UNMOVED_CYCLES + found["measured"].size)
+    np.savetxt(bench.folder / "step_response.txt",
+               np.column_stack([cycles, found["measured"] * 1e12, found["modelled"] * 1e12,
+                                found["baseline"] * 1e12]),
+               fmt=["%d", "%.3f", "%.3f", "%.3f"],
+               header="reference cycle, phase error of the transistor run, of the model, and of the model "
+                      "with the reference unmoved, ps")
+    print(f"model_start_error_ps = {found['start_error'] * 1e12:.2f}")
+    print(f"rest_drift_ps = {found['rest_drift'] * 1e12:.2f}")
+    print(f"rest_fit_misfit_ps = {found['rest_misfit'] * 1e12:.2f}")
+    print(f"step_error_pct = {found['step_error_pct']:.1f}")
+    print(f"first_correction_pct = {found['first_correction_pct']:.1f}")
+    print(f"model_first_correction_pct = {found['model_first_correction_pct']:.1f}")
     print(f"model_slow_mode_cycles = {model.slow_time_constant(parameters, mode):.1f}")
-    return True
+    return found

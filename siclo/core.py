@@ -24,47 +24,72 @@ def injected_errors(waves, vdd, stop):
 
 EARLY = "first fb edge too early"
 NOT_IN_CYCLE = "dividers not in their counting cycle"
+NO_SECOND_EDGE = "no second fb edge"
 # The dividers power up in whatever state the operating point gives and enter their counting
 # cycle within a few clocks, so the count that follows the first fb edge can be short: at ss the
 # first two edges came 7.6 ns apart. The held-off run lasts until the second edge and counts the
 # clk0 edges between the two, which the pumps' pull on the ring can't change. divn counts div2's
 # periods, so a wrong count is off by two ring periods or more, and one either way is the margin.
-HELD_OFF = 50e-9
+HELD_OFF = 50e-9               # longest held-off run, reached only when the second edge is missing
+PAST_SECOND = 2.5e-9           # two ring periods, so that the count's closing clk0 edge is in the record
+
+
+def held_off_stops(level, limit):
+    """Control lines that pause the held-off run at fb below level, at its first rise, below level
+    again and at its second rise, then run it PAST_SECOND further. A resume after the run has
+    reached its end would start it again, so each one is guarded by the run's last time point."""
+    lines = []
+    for condition in (">", "<", ">"):
+        lines += ["delete all", f"stop when v(fb) {condition} {level}",
+                  f"if vecmax(time) < {limit * (1 - 1e-6):.6e}", "  resume", "end"]
+    lines += ["delete all",
+              f"let held_end = vecmax(time) + {PAST_SECOND:.4e}",
+              "set held_end = $&held_end",
+              "stop when time > $held_end",
+              f"if vecmax(time) < {limit * (1 - 1e-6):.6e}", "  resume", "end",
+              "delete all"]
+    return lines
 
 
 def first_edge_step(stem, codes, offset, replica, bench, earliest=1e-9):
-    """A run with the reference held off to find the first fb edge and check that the dividers
-    count RATIO ring periods, within one, to the next one, then the reference placed so that fb
-    is late by offset at the first comparison, and no earlier than earliest. A failed measure
-    keeps the -1."""
+    """A run with the reference held off that ends just after the second fb edge, to find the first
+    fb edge and check that the dividers count RATIO ring periods, within one, to the next, then the
+    reference placed so that fb is late by offset at the first comparison, and no earlier than
+    earliest. A failed measure keeps the -1, and a run that reaches HELD_OFF without a second fb
+    edge fails."""
     level = f"{bench.vdd / 2:.4f}"
-    place = ["let first_fb = -1",
-             "let next_fb = -1",
-             f"meas tran first_fb when v(fb)={level} rise=1",
-             f"meas tran next_fb when v(fb)={level} rise=2",
-             "if next_fb < 0",
-             f"  echo error: no second fb edge within {HELD_OFF * 1e9:.0f} ns",
-             "  quit 3",
-             "end",
-             "set first_time = $&first_fb",
-             "let short = -1",
-             "let long = -1",
-             f"meas tran short when v(clk0)={level} rise={RATIO - 1} td=$first_time",
-             f"meas tran long when v(clk0)={level} rise={RATIO + 1} td=$first_time",
-             "print first_fb next_fb short long",
-             "if short < 0 or long < 0 or next_fb < short or next_fb > long",
-             f"  echo error: {NOT_IN_CYCLE}",
-             "  quit 3",
-             "end",
-             f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
-             "print reference_delay",
-             "set reference_delay = $&reference_delay",
-             f"if reference_delay < {earliest:.4e}",
-             f"  echo error: {EARLY}",
-             "  quit 3",
-             "end"]
+    outputs = ["v(fb)", "v(clk0)"]
+    place = held_off_stops(level, HELD_OFF) + [
+        f"wrdata {stem}.txt {' '.join(outputs)}",
+        "let first_fb = -1",
+        "let next_fb = -1",
+        f"meas tran first_fb when v(fb)={level} rise=1",
+        f"meas tran next_fb when v(fb)={level} rise=2",
+        "if next_fb < 0",
+        f"  echo error: {NO_SECOND_EDGE} within {HELD_OFF * 1e9:.0f} ns",
+        "  quit 3",
+        "end",
+        "set first_time = $&first_fb",
+        "let short = -1",
+        "let long = -1",
+        f"meas tran short when v(clk0)={level} rise={RATIO - 1} td=$first_time",
+        f"meas tran long when v(clk0)={level} rise={RATIO + 1} td=$first_time",
+        "print first_fb next_fb short long",
+        "if short < 0 or long < 0 or next_fb < short or next_fb > long",
+        f"  echo error: {NOT_IN_CYCLE}",
+        "  quit 3",
+        "end",
+        f"let reference_delay = first_fb - {replica + SOURCE_RISE / 2:.6e} - {offset:.6e}",
+        "print reference_delay",
+        "set reference_delay = $&reference_delay",
+        f"if reference_delay < {earliest:.4e}",
+        f"  echo error: {EARLY}",
+        "  quit 3",
+        "end"]
     held_off = f"alter @vref[pulse] = [ {bench.reference(1.0)} ]"
-    return Step(stem, HELD_OFF, ["v(fb)", "v(clk0)"], codes, changes=[held_off], after=place)
+    # The record only has to reach the first pause; the second edge is checked by its measure
+    return Step(stem, 0.0, outputs, codes, changes=[held_off, f"stop when v(fb) < {level}"], after=place,
+                stop_text=f"{HELD_OFF:.6e}")
 
 
 def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False, primed=False):

@@ -3,7 +3,7 @@ from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from siclo import registers
 
@@ -355,10 +355,10 @@ def rest_residual(parameters, controls):
     return decay * parameters.i_prop * controls.scale_prop * parameters.pump_zero / parameters.c_p / (1 - decay)
 
 
-def start_state(parameters, controls, error, vi, residual=None):
+def start_state(parameters, controls, error, vi, residual=None, frequency_step=0.0):
     rest = rest_residual(parameters, controls) if residual is None else residual
-    state = LoopState(vi=vi, residual=rest)
-    f_fb = ring_frequency(parameters, controls, vi, rest) / controls.ratio
+    state = LoopState(vi=vi, residual=rest, step=frequency_step)
+    f_fb = ring_frequency(parameters, controls, vi, rest, frequency_step) / controls.ratio
     state.theta = -error * f_fb
     if controls.inj_en:
         # Place the ring so that the first pulse leaves exactly the error asked for
@@ -411,19 +411,21 @@ def step_response(parameters, mode, start_error, cycles, vi_offset=0.0, trim=Non
     return errors
 
 
-def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, trim=None, band=None):
+def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, trim=None, band=None,
+                    frequency_step=0.0):
     """Phase errors from the comparison where the reference moves step late on. The loop is placed
     where it would have read error at that comparison with the reference unmoved, vi_offset from the
-    model's own equilibrium and with vp's residual, and the step is then taken out of the ring's lead."""
+    model's own equilibrium, with vp's residual and the ring's frequency off by frequency_step, and
+    the step is then taken out of the ring's lead."""
     if cycles < 1:
         raise ModelError(f"{cycles} cycles asked for")
-    values = np.array([error, vi_offset, residual, step], dtype=float)
+    values = np.array([error, vi_offset, residual, step, frequency_step], dtype=float)
     if not np.all(np.isfinite(values)):
         raise ModelError(f"the start state {values} is not finite")
     controls = step_controls(parameters, mode, trim, band)
     vi = equilibrium_vi(parameters, controls) + vi_offset
-    state = start_state(parameters, controls, error, vi, residual)
-    state.theta += step * ring_frequency(parameters, controls, vi, residual) / controls.ratio
+    state = start_state(parameters, controls, error, vi, residual, frequency_step)
+    state.theta += step * ring_frequency(parameters, controls, vi, residual, frequency_step) / controls.ratio
     errors = np.empty(cycles)
     for k in range(cycles):
         advance(parameters, controls, state)
@@ -431,6 +433,27 @@ def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, 
     if not np.all(np.isfinite(errors)):
         raise ModelError("the model's phase error is not finite")
     return errors
+
+
+def fit_rest(parameters, mode, errors, vi_offset, residual, trim=None, band=None):
+    """The start error and the ring's fractional frequency offset that make the model's own cycle
+    map, with the reference unmoved, read the given errors. Under injection the pulses hold the
+    phase, so the offset shows in where the error heads rather than in its slope."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3:
+        raise ModelError(f"{errors.size} unmoved comparisons are too few to fit a rest error and an offset")
+    if not np.all(np.isfinite(errors)) or not np.isfinite(vi_offset) or not np.isfinite(residual):
+        raise ModelError("the unmoved comparisons or the state before them are not finite")
+
+    def miss(guess):
+        start, offset = guess[0] * 1e-12, guess[1] * 1e-4
+        followed = step_from_state(parameters, mode, start, vi_offset, residual, 0.0, errors.size, trim, band, offset)
+        return (followed - errors) * 1e12
+
+    found = least_squares(miss, [errors[0] * 1e12, 0.0], bounds=([-np.inf, -500.0], [np.inf, 500.0]), xtol=1e-12)
+    if not found.success:
+        raise ModelError(f"the rest fit did not converge: {found.message}")
+    return found.x[0] * 1e-12, found.x[1] * 1e-4, float(np.sqrt(np.mean(found.fun ** 2))) * 1e-12
 
 
 # LOCK SEQUENCE

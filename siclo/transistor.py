@@ -7,12 +7,13 @@ from siclo.core import core_session, injected_errors
 from siclo.decks import F_REFERENCE, PRIME_END, RATIO, STEP, Step, T_REFERENCE, edges, step_pulse
 
 
-UNMOVED_CYCLES = 2
+UNMOVED_CYCLES = 4            # the first is disturbed and not compared
 
 
 # TRANSISTOR RUN
 
-TAIL = 8                       # reference cycles at the transistor run's end that the figures take
+TAIL = 8                       # reference cycles at the run's end for the spur and the power
+ERROR_TAIL = 6                 # and for transistor_error_ps
 
 
 def transistor_step(bench, codes, cycles, unmoved=UNMOVED_CYCLES, step=STEP):
@@ -87,9 +88,10 @@ def replica_delays(source_edges, pfd_edges):
 
 
 def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
-    """Phase errors of the first cycles comparisons, the figures over the last TAIL of them, and
-    the replica's delay at every placed reference edge. The prime pulse's edge is left out, and a
-    ref_pfd edge that answers it fails the run."""
+    """Phase errors of the first cycles comparisons, the largest over the last ERROR_TAIL of them,
+    the spur and the power over the last TAIL, vi, vp and vmid before the first compared comparison
+    and before the step, and the replica's delay at every placed reference edge. The prime pulse's
+    edge is left out, and a ref_pfd edge that answers it fails the run."""
     source = edges(wave, "v(ref_source)", vdd)
     source = source[source > PRIME_END]
     check_step(source, unmoved, step)
@@ -105,9 +107,10 @@ def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
     window_start, window_end = reference[cycles - TAIL], reference[cycles - 1] + T_REFERENCE
     wrong, counts = count_errors(feedback[feedback < window_end], clk0)
     return {"errors": errors,
-            "transistor_error_ps": measure.lock_error_ps(errors, TAIL),
+            "transistor_error_ps": measure.lock_error_ps(errors, ERROR_TAIL),
             "count_errors": wrong, "counts": counts,
             "spur_dbc": measure.spur_dbc(clk0[clk0 <= window_end], F_REFERENCE, TAIL),
             "power_mw": measure.power_mw(wave["time"], wave["i(vsupply)"], vdd, window_start, window_end),
-            "state": state_before(wave, reference, feedback, unmoved),
+            "states": {"fit": state_before(wave, reference, feedback, 1),
+                       "step": state_before(wave, reference, feedback, unmoved)},
             "replica_delays": delays}
