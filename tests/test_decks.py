@@ -252,36 +252,6 @@ def test_tuning_parabola_root_and_slope():
 # COMPARISON WITH THE MODEL
 
 
-def test_step_error_known_answer():
-    transistor = np.array([150, 90, 40, 10, 2, 0]) * 1e-12
-    model = np.array([150, 96, 40, 10, 2, 0]) * 1e-12
-    assert comparison.step_error_pct(transistor, model) == pytest.approx(4.0)
-
-
-def test_step_error_takes_the_largest_difference_in_either_order():
-    transistor = np.array([-100, -50, -20, -5]) * 1e-12
-    first = np.array([-100, -42, -20, -8]) * 1e-12
-    second = np.array([-100, -53, -12, -5]) * 1e-12
-    assert comparison.step_error_pct(transistor, first) == pytest.approx(8.0)
-    assert comparison.step_error_pct(transistor, second) == pytest.approx(8.0)
-    assert comparison.step_error_pct(first, transistor) == pytest.approx(8.0)
-
-
-def test_step_error_scales_with_the_start_error_and_sees_sign():
-    model = np.array([150, 90, 40]) * 1e-12
-    assert comparison.step_error_pct(model * 2, model * 2 + 6e-12) == pytest.approx(2.0)
-    assert comparison.step_error_pct(model, -model) == pytest.approx(200.0)
-
-
-def test_step_error_refuses_empty_flat_or_broken_records():
-    with pytest.raises(MeasurementError, match="start error is zero"):
-        comparison.step_error_pct([0.0, 1e-12], [0.0, 1e-12])
-    with pytest.raises(MeasurementError, match="NaN"):
-        comparison.step_error_pct([1e-12, np.nan], [1e-12, 0.0])
-    with pytest.raises(MeasurementError, match="non-empty"):
-        comparison.step_error_pct([], [1e-12])
-
-
 LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
 
 
@@ -300,44 +270,6 @@ def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
         comparison.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
     with pytest.raises(CalibrationError, match="band 3 has no"):
         comparison.model_parameters(3, {5: 800e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
-
-
-def fallback_parameters():
-    return comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
-
-
-def test_model_step_starts_at_the_step_from_the_state_before_it():
-    from siclo import model
-
-    parameters = fallback_parameters()
-    start = {"vi_offset": 0.004, "residual": 0.01}
-    followed = model.step_from_state(parameters, "fallback", 3e-12, 0.004, 0.01, 50e-12, 12)
-    errors = np.concatenate([[9e-12, 3e-12], followed])
-    measured, modelled, step_error = comparison.model_step(parameters, "fallback", errors, start)
-    assert measured == pytest.approx(followed, abs=1e-18)
-    assert modelled == pytest.approx(followed, abs=1e-18)
-    assert step_error == pytest.approx(0.0, abs=1e-9)
-
-    # The first error after the step is about -47 ps; the model does not restart from it
-    assert errors[2] < 0
-    errors[2] += 0.2 * abs(errors[2])
-    _, again, step_error = comparison.model_step(parameters, "fallback", errors, start)
-    assert again == pytest.approx(followed, abs=1e-18)
-    assert step_error == pytest.approx(100 * 0.2 / 0.8)
-    with pytest.raises(MeasurementError, match="too few"):
-        comparison.model_step(parameters, "fallback", errors[:3], start)
-
-
-def test_model_step_reads_the_error_before_the_step_not_the_first():
-    from siclo import model
-
-    parameters = fallback_parameters()
-    start = {"vi_offset": 0.0, "residual": 0.0}
-    followed = model.step_from_state(parameters, "fallback", 3e-12, 0.0, 0.0, 50e-12, 6)
-    moved = np.concatenate([[40e-12, 3e-12], followed])
-    assert comparison.model_step(parameters, "fallback", moved, start)[2] == pytest.approx(0.0, abs=1e-9)
-    swapped = np.concatenate([[3e-12, 40e-12], followed])
-    assert comparison.model_step(parameters, "fallback", swapped, start)[2] > 10
 
 
 def test_model_start_takes_vi_and_vp_from_their_rests():

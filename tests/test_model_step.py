@@ -62,3 +62,54 @@ def test_the_model_runs_in_the_band_it_is_given():
     assert np.all(np.isfinite(in_four)) and np.all(np.isfinite(in_five))
     with pytest.raises(ModelError):
         model.step_controls(tied, "fallback", band=8)
+
+
+# REST FIT
+
+QUIET = LoopParameters(i_int=1e-12, i_prop=1e-12, beta=0.25, aligning_code=8.0)
+
+
+def drifting(start, drift, cycles, beta=0.25):
+    """Errors of a loop held only by pulses of slope beta about zero, fb drifting late by drift a cycle."""
+    errors = [start]
+    for _ in range(cycles - 1):
+        errors.append((1 - beta) * (errors[-1] + drift))
+    return np.array(errors)
+
+
+def test_a_frequency_step_sets_the_drift_and_its_sign():
+    for offset in (1e-4, -2e-4):
+        errors = model.step_from_state(PLAN, "fallback", 2e-12, 0.0, rest(PLAN, "fallback"), 0.0, 2,
+                                       frequency_step=offset)
+        assert errors[1] - errors[0] == pytest.approx(-offset * PLAN.t_reference, rel=0.02)
+
+
+def test_rest_fit_of_a_held_phase_reads_the_drift_not_the_slope():
+    # 5 ps a cycle from rest: the slope of two cycles reads 2.8 ps, the rest lies at 15 ps
+    errors = drifting(3.75e-12, 5e-12, 3)
+    assert errors[1] - errors[0] == pytest.approx(2.8125e-12)
+    start, offset, misfit = model.fit_rest(QUIET, "inject", errors, 0.0, 0.0, trim=8.0)
+    assert -offset * QUIET.t_reference == pytest.approx(5e-12, abs=0.05e-12)
+    assert start == pytest.approx(errors[0], abs=0.02e-12) and misfit < 0.02e-12
+    rested = model.step_from_state(QUIET, "inject", start, 0.0, 0.0, 0.0, 60, trim=8.0, frequency_step=offset)
+    assert rested[-1] == pytest.approx(15e-12, abs=0.2e-12)
+
+    early = drifting(-1.5e-12, -2e-12, 3)
+    _, offset, _ = model.fit_rest(QUIET, "inject", early, 0.0, 0.0, trim=8.0)
+    assert -offset * QUIET.t_reference == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("offset", [5e-5, -1e-4])
+def test_rest_fit_of_a_fallback_run_finds_its_own_offset(offset):
+    made = model.step_from_state(PLAN, "fallback", 4e-12, 0.003, 0.01, 0.0, 3, frequency_step=offset)
+    start, found, misfit = model.fit_rest(PLAN, "fallback", made, 0.003, 0.01)
+    assert found == pytest.approx(offset, rel=1e-4) and start == pytest.approx(4e-12, abs=1e-16)
+
+
+def test_rest_fit_of_too_few_or_broken_comparisons_fails():
+    with pytest.raises(ModelError, match="too few"):
+        model.fit_rest(PLAN, "fallback", [1e-12, 2e-12], 0.0, 0.0)
+    with pytest.raises(ModelError, match="not finite"):
+        model.fit_rest(PLAN, "fallback", [1e-12, np.nan, 2e-12], 0.0, 0.0)
+    with pytest.raises(ModelError, match="not finite"):
+        model.fit_rest(PLAN, "fallback", [1e-12, 1e-12, 2e-12], np.inf, 0.0)

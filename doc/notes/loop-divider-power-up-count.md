@@ -6,6 +6,6 @@ The cause was in the bench, not in the injection. The held-off run that finds th
 
 First fix, withdrawn: place the reference against the second fb edge. With the reference held off, the PFD sees the first fb edge alone and holds dn for 20 ns, so in the loop run, where the pumps are on, vi fell by 45 mV and vp by 0.33 V before the first comparison. The tt loop then started from the wrong vi and read 959.7 ps (`signoff sim signoff/siclo.toml loop --corner tt`, the bench of commit 750b2ea with this change).
 
-Fix: the reference is again placed against the first fb edge, so no fb edge comes before it. The held-off run lasts 50 ns, to the second fb edge, and counts clk0's rising edges between the two; the pumps' pull on the ring changes their times, not their number. divn counts div2's periods, so a wrong count is off by two ring periods or more, and the check asks for sixteen within one. When the count is wrong the session starts again from the ring's next starting phase, as it does when the first edge comes too early. Which state the dividers power up in follows from the operating point: at ss a trial start run with vi at 1.0606 V instead of 1.060575 V, from the same starting phase, gave a full count. The bench can't predict it, so it checks every session.
+Fix: the reference is again placed against the first fb edge, so no fb edge comes before it. The held-off run lasts until 2.5 ns after the second fb edge, at most 50 ns, and counts clk0's rising edges between the two; the pumps' pull on the ring changes their times, not their number. divn counts div2's periods, so a wrong count is off by two ring periods or more, and the check asks for sixteen within one. When the count is wrong the session starts again from the ring's next starting phase, as it does when the first edge comes too early. Which state the dividers power up in follows from the operating point: at ss a trial start run with vi at 1.0606 V instead of 1.060575 V, from the same starting phase, gave a full count. The bench can't predict it, so it checks every session.
 
 With the check the ss loop locks: lock_error_ps 1.94, spur −39.63 dBc (`signoff sim signoff/siclo.toml loop --corner ss`, commit ad28c98), and tt reads 6.09 ps as before the change.
