@@ -4,6 +4,7 @@ import pytest
 from siclo import comparison, core, decks, ngspice, transistor
 from siclo.decks import Bench, Step, T_REFERENCE
 from siclo.measure import MeasurementError
+from siclo.presets import CalibrationError
 
 VDD = 1.8
 RING = T_REFERENCE / 16
@@ -470,3 +471,12 @@ def test_model_step_of_a_short_or_broken_run_fails():
     errors[2] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         comparison.model_step(parameters, "fallback", errors, starts)
+
+
+def test_model_parameters_take_one_gain_or_a_pair_at_the_window_ends():
+    single = comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
+    assert single.kv_vi == (400e6, 400e6) and single.kv_vp == (300e6, 300e6)
+    paired = comparison.model_parameters(4, {4: 800e6}, 1.0, (440e6, 360e6), (310e6, 280e6), 0.9, 2e-12, LOOP)
+    assert paired.kv_vi == (440e6, 360e6) and paired.kv_vp == (310e6, 280e6)
+    with pytest.raises(CalibrationError, match="neither one value nor a pair"):
+        comparison.model_parameters(4, {4: 800e6}, 1.0, (440e6, 400e6, 360e6), 300e6, 0.9, 2e-12, LOOP)
