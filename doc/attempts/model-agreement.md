@@ -21,6 +21,8 @@ The same scratch script was run again with SPICE_USERINIT_DIR pointing at the st
 
 # model_agreement_fallback
 
+Met at tt and ss in the latest runs: 2.1 % at tt and 4.0 % at ss, against 20 (section "The model started from the run's fitted rest" below). ff has not been run with this comparison.
+
 | Corner | step_error_pct | lock_error_ps | count_errors | spur_dbc | power_mw | CPU minutes | Run |
 |---|---|---|---|---|---|---|---|
 | tt | 19.7 | 8.93 | 0 | −71.29 | 5.849 | 45.27 | `python3 benches/fallback.py`, commit 94de490 |
@@ -69,3 +71,25 @@ The loop bench was run at tt with both changes of this round, the fitted settlin
 | commit 1359b6d, primed | 38.51, −3.53, −34.05, −22.22, −13.77, −8.46, −5.43, −3.74 | 18.1 |
 
 Both runs were placed at the settling run's final error (−3.90 and −4.06 ps). With the prime the second comparison lands 0.5 ps from it, where before it was still 14 ps off, but in injected mode the first comparison now reads 42.6 ps off instead of 25.2. In the fallback runs the prime put the first comparison within 3.7 ps of its target. The cause of the injected first comparison is not measured. The prime reaches the pulse generator with inj_en set, so it also fires an injection pulse before the search, which the fallback runs never see. The model starts at the step from the run's own vi, vp and error, and it now tracks the run less well after the larger kick. This run is not counted as an attempt at the row, which stays met at tt.
+
+## The model started from the run's fitted rest
+
+The transistor run now holds the reference for four cycles and drops the first comparison. The model starts at the step from the error and the ring's frequency offset fitted through its own cycle map over the three unmoved comparisons after the first, with vi and vp's residual read before the step, and step_error_pct is divided by the 50 ps step (design note on the transistor run with a reference step). The circuits are those of the runs above. The fallback bench was run at tt and ss (`signoff sim <scratch copy of signoff/siclo.toml with the fallback time-out raised to 90 minutes> fallback --corner tt --out build/fb-tt`, and `--corner ss --out build/fb-ss`, commit b3c6ed4).
+
+| Corner | step_error_pct | rest_drift_ps | first_correction_pct, transistor and model | lock_error_ps | count_errors | spur_dbc | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 2.1 | 2.00 | 17.5, 17.3 | 8.41 | 0 | −73.99 | 5.849 |
+| ss | 4.0 | 2.52 | 11.6, 10.8 | 13.15 | 0 | −70.97 | 6.072 |
+
+The phase errors of the 20 cycles, in ps, with the reference 50 ps late from cycle 4 on:
+
+| Corner | Cycles 0 to 9 | Cycles 10 to 19 |
+|---|---|---|
+| tt | 1.10, −4.15, −1.70, 0.50, −48.00, −37.68, −27.24, −18.64, −11.99, −6.63 | −2.78, 0.38, 2.76, 4.42, 5.62, 6.51, 7.22, 7.76, 8.15, 8.41 |
+| ss | −1.94, −1.73, 0.90, 3.40, −44.59, −37.06, −28.59, −20.94, −14.43, −8.91 | −4.40, −0.58, 2.53, 5.09, 7.23, 9.05, 10.49, 11.59, 12.47, 13.15 |
+
+The unmoved cycles show fb drifting late by 2.0 ps a cycle at tt and 2.5 ps at ss, which the fit reads with a misfit of 0.12 and 0.11 ps. The vi that cancels the free run's drift therefore leaves the transistor run that much off frequency, and the rise of the error to 8 and 13 ps after the step is the integral path taking that offset out, which the model now does too. The model stays within 1.1 ps of the transistor run at tt and 2.0 ps at ss.
+
+The first cycle's correction of the transistor and of the model agree within 0.2 points at tt and 0.8 at ss. The model's proportional gain is therefore not 1.2 to 1.5 times low. The earlier comparison read 22 against 18 % at tt and 17 against 11 % at ss because the model started at rest while the run drifted, and because that figure was taken against the first error after the step rather than against the unmoved baseline.
+
+The CPU minutes by step were 1.90 and 1.75 for the oscillator decks, 3.00 and 2.88 for the pumps, 7.88 and 7.97 for the whole-core free run and 30.70 and 29.47 for the transistor run, 43.50 and 42.08 in all. The machine ran 11 to 13 jobs on 8 cores at the time, and the transistor run took 43 and 41 ms a time point where 13.7 were measured on a quiet machine, so these minutes do not show whether the bench meets its 15-minute aim.
