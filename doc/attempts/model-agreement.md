@@ -1,6 +1,6 @@
 # model_agreement
 
-The row holds the model to 20 % of the first error after a 50 ps phase step of the reference, over the transistor run, with the model started at that comparison from the run's own state on the corner's measured parameters (design note on the transistor run with a reference step).
+The row holds the model to 20 % of a 50 ps phase step of the reference, over the transistor run from the step on, with the model started at that comparison from the run's own state on the corner's measured parameters (design note on the transistor run with a reference step).
 
 ## First runs of the transistor run from the presets
 
