@@ -7,7 +7,7 @@ from siclo.core import core_session, injected_errors
 from siclo.decks import F_REFERENCE, PRIME_END, RATIO, STEP, Step, T_REFERENCE, edges, step_pulse
 
 
-UNMOVED_CYCLES = 4            # the first is disturbed and not compared
+UNMOVED_CYCLES = 4             # the first is disturbed and not compared
 
 
 # TRANSISTOR RUN
