@@ -27,6 +27,7 @@ def main():
     # PRESETS
     band, vmid, band_frequencies = preset_runs.choose_band(bench)
     offset, kv_vi, kv_vp = preset_runs.tune_vi(bench, band, band_frequencies[band])
+    ends_vi, deck_ends_vp = preset_runs.window_gains(bench, band, WINDOW)
     marks["oscillator"] = decks.cpu_seconds()
 
     pump_figures, c_i, c_p = preset_runs.pumps(bench, [-WINDOW, offset, WINDOW])
@@ -38,12 +39,24 @@ def main():
     vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
     marks["free_run"] = decks.cpu_seconds()
 
+    kv_vp_core, _ = core.vp_gain(bench, band, vi_target)
+    ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
+    marks["core_gain"] = decks.cpu_seconds()
+
     print("note: the figures below come from the presets (oscillator, pump and sensor decks and the "
-          "whole-core free run)")
+          "whole-core free and gain runs)")
     print(f"band = {band}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
+    print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
+    print(f"kv_vi_low_mhz_per_v = {ends_vi[0] / 1e6:.1f}")
+    print(f"kv_vi_high_mhz_per_v = {ends_vi[1] / 1e6:.1f}")
+    print(f"kv_vp_low_mhz_per_v = {ends_vp[0] / 1e6:.1f}")
+    print(f"kv_vp_high_mhz_per_v = {ends_vp[1] / 1e6:.1f}")
+    print(f"note: the model takes K_V at vi = vmid - {WINDOW:.2f} V and vmid + {WINDOW:.2f} V from the oscillator "
+          f"deck, on vp scaled by the whole core's reading over the deck's at the operating point "
+          f"({kv_vp_core / kv_vp:.3f}), from {deck_ends_vp[0] / 1e6:.1f} and {deck_ends_vp[1] / 1e6:.1f} MHz/V")
     preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
@@ -75,7 +88,7 @@ def main():
     print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
     print("note: the figure below compares the model with the transistor run from the step on")
-    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
+    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, ends_vi, ends_vp,
                                           vmid, pump_zero, loop_filter)
     start = comparison.model_start(figures["state"], vi_target, loop_filter["vp_rest"])
     comparison.report_comparison(bench, parameters, "fallback", errors, start, band=band)

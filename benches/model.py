@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import decks, isf, measure, model, ngspice, noise, pulse, registers
+from siclo import core, decks, isf, measure, model, ngspice, noise, pulse, registers
 from siclo.isf import IsfError
 from siclo.measure import MeasurementError
 from siclo.model import LoopParameters, ModelError
@@ -80,15 +80,14 @@ def settling(time, values, rising, start, stop):
     return whole, change, float(mean_of(middle, stop) - mean_of(start, middle))
 
 
-def gains(corner, bands):
-    """K_V on vi and on vp at both ends of the window, in each of the given bands, and the largest
+def gain_runs(corner, name, points):
+    """The ring's frequency at each (band, (vi offset, vp offset)) point, vmid, and the largest
     change of frequency and of vbp between the two halves of any point's read window.
 
     Every point is a transient of its own from its own operating point, so that vbp and the
     V-to-I's filtered gates start settled. Read after a step of vi instead, the frequency still
     moved by 300 to 1000 ppm 20 ns after a 0.5 V step at tt, and at ss a gain read 8 ns after the
     step moved the phase margin by 4 degrees."""
-    points = [(band, offsets) for band in bands for offsets in gain_points()]
     body = isf_bench.RING.replace("xvtoi vdd 0 vmid vmid vmid ibn_vtoi vbp vtoi",
                                   "xvtoi vdd 0 vi vp vmid ibn_vtoi vbp vtoi")
     # vi and vp are driven from ground at the operating point's vmid, so that no source floats on vmid
@@ -104,19 +103,26 @@ def gains(corner, bands):
     for index, (band, (vi_offset, vp_offset)) in enumerate(points):
         control += [f"alter vvi_step dc = {vi_offset}", f"alter vvp_step dc = {vp_offset}"]
         control += [f"alter vband{bit} dc = {corner.vdd * (band >> bit & 1)}" for bit in range(3)]
-        control += [f"tran 10p {GAIN_STOP:.4e} 0 10p", f"wrdata gains{index}.txt {' '.join(outputs)}"]
-        records[f"gains{index}"] = (outputs, GAIN_STOP)
-    waves = ngspice.run(corner.deck("gains", body, control), "gains", corner.folder, records)
+        control += [f"tran 10p {GAIN_STOP:.4e} 0 10p", f"wrdata {name}{index}.txt {' '.join(outputs)}"]
+        records[f"{name}{index}"] = (outputs, GAIN_STOP)
+    waves = ngspice.run(corner.deck(name, body, control), name, corner.folder, records)
     frequencies, drift, vbp_drift = [], [], []
     for index in range(len(points)):
-        wave = waves[f"gains{index}"]
+        wave = waves[f"{name}{index}"]
         rising = measure.crossings(wave["time"], wave["v(p1)"] - wave["v(n1)"], 0.0, "rise")
         whole, change, vbp_change = settling(wave["time"], wave["v(vbp)"], rising, GAIN_STOP - MEASURED, GAIN_STOP)
         frequencies.append(whole)
         drift.append(abs(change))
         vbp_drift.append(abs(vbp_change))
-    vmid = log_results(corner.folder / "gains.log")["vmid"]
+    vmid = log_results(corner.folder / f"{name}.log")["vmid"]
+    return frequencies, vmid, {"frequency": max(drift), "vbp": max(vbp_drift)}
 
+
+def gains(corner, bands):
+    """K_V on vi and on vp at both ends of the window, in each of the given bands, and how far the
+    points had settled."""
+    points = [(band, offsets) for band in bands for offsets in gain_points()]
+    frequencies, vmid, settled = gain_runs(corner, "gains", points)
     found = {}
     size = len(gain_points())
     for position, band in enumerate(bands):
@@ -126,7 +132,26 @@ def gains(corner, bands):
                        "f_low": f[0], "f_high": f[4]}
         if min(found[band]["kv_vi"] + found[band]["kv_vp"]) <= 0:
             raise ModelError(f"band {band}: the ring does not speed up with vi and vp ({f})")
-    return found, vmid, {"frequency": max(drift), "vbp": max(vbp_drift)}
+    return found, vmid, settled
+
+
+def core_vp_gain(corner, band, offset, vmid):
+    """K_V on vp of the whole core at vi = vmid + offset in band, pumps and injection off, and this
+    bench's own deck reading at the same point. The deck drives vp from an ideal source and leaves
+    out the dividers and the pumps, so its gains are scaled by the ratio of the two."""
+    frequencies, _, _ = gain_runs(corner, "operating_gain", [(band, (offset, 0.0)), (band, (offset, GAIN_STEP))])
+    deck = (frequencies[1] - frequencies[0]) / GAIN_STEP
+    whole, _ = core.vp_gain(pulse_bench(corner), band, vmid + offset)
+    if not deck > 0:
+        raise ModelError(f"band {band}: the ring does not speed up with vp at vi offset {offset:+.3f} V")
+    return whole, deck
+
+
+def scaled_vp_gains(band_gains, scale):
+    """Every band's K_V on vp times scale."""
+    if not np.isfinite(scale) or scale <= 0:
+        raise ModelError(f"the whole core's K_V on vp is {scale} times the deck's")
+    return {band: dict(found, kv_vp=tuple(gain * scale for gain in found["kv_vp"])) for band, found in band_gains.items()}
 
 
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
@@ -402,6 +427,13 @@ def main():
     mark("gains")
     pumps_found = pumps(corner)
     mark("pumps")
+
+    # K_V on vp on the whole core at the 800 MHz operating point, which sets every band's scale
+    top_band, top_offset = operating_point(16, bands, band_gains)
+    kv_vp_core, kv_vp_deck = core_vp_gain(corner, top_band, top_offset, vmid)
+    deck_gains = band_gains
+    band_gains = scaled_vp_gains(deck_gains, kv_vp_core / kv_vp_deck)
+    mark("whole-core gain")
     marks["gains"] = isf_bench.cpu_minutes()
     measured = injection(corner, bands, band_gains)
     marks["injection"] = isf_bench.cpu_minutes()
@@ -421,6 +453,16 @@ def main():
         print(f"i_int_{side}_ua = {found['i_int'] * 1e6:.3f}")
         print(f"boost_{side} = {found['boost']:.3f}")
         print(f"rp_ip_{side}_v = {found['rp_ip']:.4f}")
+    print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
+    print(f"kv_vp_mhz_per_v = {kv_vp_deck / 1e6:.1f}")
+    print(f"kv_vp_core_scale = {kv_vp_core / kv_vp_deck:.3f}")
+    print(f"note: K_V on vp at N 16, band {top_band}, vi = vmid {top_offset:+.4f} V, whole core and this bench's "
+          "deck; every band's gain on vp at both window ends is the deck's times the ratio")
+    for band in sorted(band_gains):
+        print(f"note: band {band}, K_V on vi {deck_gains[band]['kv_vi'][0] / 1e6:.0f} and "
+              f"{deck_gains[band]['kv_vi'][1] / 1e6:.0f} MHz/V, on vp {deck_gains[band]['kv_vp'][0] / 1e6:.0f} and "
+              f"{deck_gains[band]['kv_vp'][1] / 1e6:.0f} on the deck, {band_gains[band]['kv_vp'][0] / 1e6:.0f} and "
+              f"{band_gains[band]['kv_vp'][1] / 1e6:.0f} scaled, at the window's low and high ends")
     print(f"beta = {measured['beta']:.3f}")
     print(f"neutral_offset_ps = {measured['neutral'] * 1e12:.1f}")
     print(f"gamma_dc = {inputs['gamma_dc']:.4f}")

@@ -51,21 +51,24 @@ def model_start(state, vi_start, vp_rest):
 def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pump_zero, loop, **injection):
     """LoopParameters from this bench's presets. band_frequencies holds the oscillator deck's
     frequency at vmid for every band it ran, and core_scale turns them into the whole core's.
-    Bands that did not run are placed 1.12 times apart from the nearest one that did. K_V on each
-    input is its slope at the operating point, taken at both ends of the window. loop holds the
+    Bands that did not run are placed 1.12 times apart from the nearest one that did. kv_vi and
+    kv_vp each hold the gain measured at vmid - window and at vmid + window. loop holds the
     pump currents at the operating point (i_int, boost, i_prop), R_P, C_P and C_I as measured.
     beta, the trim and the sensor are passed by name when injection takes part."""
     from siclo import model
 
     if band not in band_frequencies:
         raise CalibrationError(f"band {band} has no measured frequency")
+    for name, pair in (("vi", kv_vi), ("vp", kv_vp)):
+        if np.ndim(pair) != 1 or len(pair) != 2:
+            raise CalibrationError(f"K_V on {name} needs a value at each window end, not {pair}")
     measured = {key: value * core_scale for key, value in band_frequencies.items()}
     frequencies = []
     for other in range(8):
         nearest = min(measured, key=lambda key: abs(key - other))
         frequencies.append(measured[nearest] * 1.12 ** (other - nearest))
     parameters = model.LoopParameters(f_reference=F_REFERENCE, ratio=RATIO, band_frequencies=tuple(frequencies),
-                                      kv_vi=(kv_vi, kv_vi), kv_vp=(kv_vp, kv_vp), vmid=vmid, pump_zero=pump_zero,
+                                      kv_vi=tuple(kv_vi), kv_vp=tuple(kv_vp), vmid=vmid, pump_zero=pump_zero,
                                       i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
                                       r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
     # Two bands can lie equally near the target (bands 4 and 5 at ss, 29.4 MHz either side), so the

@@ -1,6 +1,6 @@
 import numpy as np
 
-from siclo import measure, ngspice, presets
+from siclo import measure, ngspice, preset_runs, presets
 from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
                          T_REFERENCE, edges, ring_start)
 from siclo.presets import CalibrationError
@@ -153,6 +153,53 @@ def free_drift(bench, band, vi):
     return {"drift": drift, "divider_delay": divider, "replica": replica, "vi": vi,
             "frequency": F_TARGET / (1 + drift / T_REFERENCE),
             "vr": float(np.mean(wave["v(xcore.vr)"][wave["time"] > REPLICA_SETTLE]))}
+
+
+# K_V ON VP
+
+GAIN_SETTLE = 6e-9             # vbp settles within about 4 ns at ss
+GAIN_STOP = 16e-9
+
+
+def ring_frequency(wave, start):
+    """The ring's frequency from its stage-1 crossings after start."""
+    missing = [node for node in ("time", "v(xcore.p1)", "v(xcore.n1)") if node not in wave]
+    if missing:
+        raise CalibrationError(f"the gain run wrote no {', '.join(missing)}")
+    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+    return measure.frequency(crossings[crossings > start])
+
+
+def gain_from_runs(waves, start=GAIN_SETTLE):
+    """K_V on vp from two whole-core runs alike but for a test current into vp, read over the same
+    window after start, and the ring's frequency in the first."""
+    if len(waves) != 2:
+        raise CalibrationError(f"{len(waves)} gain runs, not two")
+    found = np.array([ring_frequency(wave, start) for wave in waves])
+    vp = []
+    for wave in waves:
+        if "v(xcore.vp)" not in wave:
+            raise CalibrationError("the gain run wrote no v(xcore.vp)")
+        kept = np.asarray(wave["v(xcore.vp)"])[np.asarray(wave["time"]) > start]
+        if kept.size == 0 or not np.all(np.isfinite(kept)):
+            raise CalibrationError("the gain run has no finite vp after its settling time")
+        vp.append(float(np.mean(kept)))
+    return preset_runs.vp_gain(found, np.array(vp)), float(found[0])
+
+
+def vp_gain(bench, band, vi, current=preset_runs.VP_TEST):
+    """K_V on vp of the whole core at vi, injection and pumps off, and the ring's frequency there.
+    Two short runs differ only by a test current into vp. The ring's own crossings give the
+    frequency, because fb's drift needs a hundred nanoseconds where the ring's period needs ten,
+    and the change between the runs cancels what the start leaves unsettled in both."""
+    outputs = ["v(xcore.p1)", "v(xcore.n1)", "v(xcore.vp)"]
+    steps = [Step(f"vp_gain{index}", GAIN_STOP, outputs, {"band": band, "trim": 8},
+                  [f"alter ivp_test dc = {test:.4e}"]) for index, test in enumerate((0.0, current))]
+    clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
+    ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
+    body = CORE + "ivp_test 0 xcore.vp dc 0\n"
+    waves = bench.session("vp_gain", body, steps, ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)
+    return gain_from_runs([waves[step.stem] for step in steps])
 
 
 def corrected_vi(settled_vi, core_vi, fitted_vi):

@@ -70,6 +70,46 @@ def vp_gain(found, vp):
     return gain
 
 
+GAIN_STEP = 0.05               # vi's gain is the slope over this much inside each end
+
+
+def end_points(window):
+    """(vi offset, test current into vp) of each run for the gains at both window ends."""
+    return [(-window, 0.0), (-window + GAIN_STEP, 0.0), (-window, VP_TEST),
+            (window - GAIN_STEP, 0.0), (window, 0.0), (window, VP_TEST)]
+
+
+def end_gains(found, vp):
+    """K_V on vi and on vp at the low and high window ends from the runs of end_points."""
+    found, vp = np.asarray(found, dtype=float), np.asarray(vp, dtype=float)
+    if found.shape != (6,) or vp.shape != (6,) or not np.all(np.isfinite(np.concatenate([found, vp]))):
+        raise CalibrationError(f"the window end runs gave {found.size} frequencies and {vp.size} vp values, not six finite ones")
+    kv_vi = ((found[1] - found[0]) / GAIN_STEP, (found[4] - found[3]) / GAIN_STEP)
+    if min(kv_vi) <= 0:
+        raise CalibrationError(f"the ring does not speed up with vi at a window end ({kv_vi[0] / 1e6:.1f} and "
+                               f"{kv_vi[1] / 1e6:.1f} MHz/V)")
+    kv_vp = (vp_gain(found[[0, 2]], vp[[0, 2]]), vp_gain(found[[4, 5]], vp[[4, 5]]))
+    return kv_vi, kv_vp
+
+
+def window_gains(bench, band, window):
+    """K_V on vi and on vp at vi = vmid - window and vmid + window in the oscillator deck, in one
+    session, as the model bench reads them."""
+    points = end_points(window)
+    found, _, vp = frequencies(bench, "ends", [{"band": band}] * len(points), [offset for offset, _ in points],
+                               vp_currents=[current for _, current in points], with_vp=True)
+    return end_gains(found, vp)
+
+
+def core_scaled(pair, whole_core, deck):
+    """Gains at both window ends from the oscillator deck, scaled to the whole core by the ratio of
+    the two readings at the operating point."""
+    values = np.array(list(pair) + [whole_core, deck], dtype=float)
+    if values.size != 4 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise CalibrationError(f"gains {values} must be a positive pair and two positive readings")
+    return tuple(float(gain * whole_core / deck) for gain in pair)
+
+
 def vi_for_target(offsets, found, guess):
     """Root of a parabola through three (offset, frequency) points at the target, nearest the guess,
     and the slope there."""

@@ -286,24 +286,25 @@ LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 
 
 
 def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
-    parameters = comparison.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, 360e6, 250e6, 0.9, 2e-12, LOOP,
+    parameters = comparison.model_parameters(5, {4: 760e6, 5: 820e6, 6: 930e6}, 0.99, (380e6, 340e6), (260e6, 250e6), 0.9, 2e-12,
+                                             LOOP,
                                           beta=0.28, trim_step=30e-12, aligning_code=4.3, sensor_offset=3e-12)
     frequencies = parameters.band_frequencies
     assert frequencies[5] == pytest.approx(0.99 * 820e6)
     assert frequencies[7] == pytest.approx(0.99 * 930e6 * 1.12)
     assert frequencies[0] == pytest.approx(0.99 * 760e6 / 1.12 ** 4)
-    assert parameters.kv_vi == (360e6, 360e6) and parameters.kv_vp == (250e6, 250e6)
+    assert parameters.kv_vi == (380e6, 340e6) and parameters.kv_vp == (260e6, 250e6)
     assert parameters.beta == 0.28 and parameters.pump_zero == 2e-12
     assert (parameters.i_int, parameters.boost, parameters.i_prop) == (6.3e-6, 3.9, 20.4e-6)
     assert (parameters.r_p, parameters.c_p, parameters.c_i) == (19.1e3, 0.6e-12, 9.9e-12)
     with pytest.raises(CalibrationError, match="nearest band is 6"):
-        comparison.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
+        comparison.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, (360e6,) * 2, (360e6,) * 2, 0.9, 2e-12, LOOP)
     with pytest.raises(CalibrationError, match="band 3 has no"):
-        comparison.model_parameters(3, {5: 800e6}, 1.0, 360e6, 360e6, 0.9, 2e-12, LOOP)
+        comparison.model_parameters(3, {5: 800e6}, 1.0, (360e6,) * 2, (360e6,) * 2, 0.9, 2e-12, LOOP)
 
 
 def fallback_parameters():
-    return comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
+    return comparison.model_parameters(4, {4: 800e6}, 1.0, (400e6,) * 2, (300e6,) * 2, 0.9, 2e-12, LOOP)
 
 
 def test_model_step_starts_at_the_step_from_the_state_before_it():
@@ -371,7 +372,8 @@ def test_model_parameters_take_the_bench_band_when_two_are_equally_near():
     loop = {"i_int": 6e-6, "boost": 4.0, "i_prop": 20e-6, "r_p": 16e3, "c_p": 0.6e-12, "c_i": 10e-12}
     frequencies = {4: 770.6e6, 5: 829.4e6}
     for band in (4, 5):
-        parameters = comparison.model_parameters(band, frequencies, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
+        parameters = comparison.model_parameters(band, frequencies, 1.0, (4e8,) * 2, (4e8,) * 2, 0.9, 0.0, loop)
         assert parameters.band_frequencies[band] == pytest.approx(frequencies[band])
     with pytest.raises(presets.CalibrationError):
-        comparison.model_parameters(6, {4: 770.6e6, 5: 829.4e6, 6: 929e6}, 1.0, 4e8, 4e8, 0.9, 0.0, loop)
+        comparison.model_parameters(6, {4: 770.6e6, 5: 829.4e6, 6: 929e6}, 1.0, (4e8,) * 2, (4e8,) * 2, 0.9, 0.0,
+                                    loop)
