@@ -157,8 +157,8 @@ def free_drift(bench, band, vi):
 
 # K_V ON VP
 
-GAIN_SETTLE = 6e-9             # vbp settles within about 4 ns at ss
-GAIN_STOP = 16e-9
+GAIN_SETTLE = 4e-9             # vbp settles within about 4 ns at ss
+GAIN_STOP = 12e-9
 
 
 def ring_frequency(wave, start):

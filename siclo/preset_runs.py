@@ -97,7 +97,7 @@ def window_gains(bench, band, window):
     session, as the model bench reads them."""
     points = end_points(window)
     found, _, vp = frequencies(bench, "ends", [{"band": band}] * len(points), [offset for offset, _ in points],
-                               vp_currents=[current for _, current in points], with_vp=True)
+                               stop=20e-9, vp_currents=[current for _, current in points], with_vp=True)
     return end_gains(found, vp)
 
 

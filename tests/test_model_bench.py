@@ -61,3 +61,18 @@ def test_step_minutes_are_the_differences_of_the_marks():
 def test_step_minutes_need_rising_marks(marks):
     with pytest.raises(ModelError):
         bench.step_minutes(marks)
+
+
+def test_scaled_vp_gains_move_only_vp_in_every_band():
+    found = {3: {"kv_vi": (480e6, 370e6), "kv_vp": (500e6, 380e6), "f_low": 700e6, "f_high": 905e6},
+             5: {"kv_vi": (600e6, 450e6), "kv_vp": (380e6, 500e6), "f_low": 880e6, "f_high": 1130e6}}
+    scaled = bench.scaled_vp_gains(found, 1.5)
+    assert scaled[3]["kv_vp"] == pytest.approx((750e6, 570e6), rel=1e-12)
+    assert scaled[5]["kv_vp"] == pytest.approx((570e6, 750e6), rel=1e-12)
+    assert scaled[3]["kv_vi"] == found[3]["kv_vi"] and scaled[5]["f_high"] == 1130e6
+    assert found[3]["kv_vp"] == (500e6, 380e6)
+    halved = bench.scaled_vp_gains(found, 0.5)
+    assert halved[3]["kv_vp"] == pytest.approx((250e6, 190e6), rel=1e-12)
+    for scale in (0.0, -1.2, float("nan")):
+        with pytest.raises(ModelError, match="times the deck"):
+            bench.scaled_vp_gains(found, scale)
