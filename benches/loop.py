@@ -58,7 +58,7 @@ def main():
     marks["free_run"] = decks.cpu_seconds()
 
     # K_V on vp on the whole core at the same vi, which scales the deck's window ends
-    kv_vp_core, _ = core.vp_gain(bench, band, vi_target)
+    kv_vp_core, core_frequency = core.vp_gain(bench, band, vi_target)
     ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
     marks["core_gain"] = decks.cpu_seconds()
 
@@ -116,6 +116,7 @@ def main():
     print(f"note: the model takes K_V at vi = vmid - {WINDOW:.2f} V and vmid + {WINDOW:.2f} V from the oscillator "
           f"deck, on vp scaled by the whole core's reading over the deck's at the operating point "
           f"({kv_vp_core / kv_vp:.3f}), from {deck_ends_vp[0] / 1e6:.1f} and {deck_ends_vp[1] / 1e6:.1f} MHz/V")
+    print(f"note: at vi_target_v the whole core's ring ran at {core_frequency / 1e6:.2f} MHz in the gain run")
     preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")

@@ -1,0 +1,34 @@
+# K_V on vp in the whole core
+
+After the 50 ps step the transistor fallback loop corrected 1.2 to 1.5 times more in its first cycle than the model did, which pointed at K_V on vp being read low. The benches read it on decks that leave out part of the core, while the whole core runs 15 to 30 ps a cycle off the oscillator deck at the same vi. We now read the gain on the whole core as well.
+
+## The reading
+
+- Two runs of the whole core with injection and pumps off, alike except for a 3 µA test current into vp (about 57 mV across R_P). Each lasts 12 ns at the core's 10 ps step.
+- The ring's frequency comes from its stage-1 crossings after 4 ns, and vp's mean over the same window. K_V on vp is the change of frequency over the change of vp. Both runs start from their own operating point, so what the start leaves unsettled cancels in the difference.
+- fb's drift would give the same gain, but it needs about 100 ns a run. The ring's period needs ten.
+
+At tt (circuits of 689dbe0, which 21f1cb6 keeps) the reading moved by less than 0.3% between read windows of 4 to 12 ns and 20 to 40 ns.
+
+## Where it is used
+
+- The loop and fallback benches read the gain at vi_target_v and scale the oscillator deck's gains on vp at vi = vmid − 0.25 V and vmid + 0.25 V by the ratio of the whole core's reading to the deck's at the operating point. The model takes those two ends. K_V on vi at both ends comes from the same oscillator session, unscaled, because we have no whole-core reading of it.
+- The model bench reads the whole core at the 800 MHz operating point and scales every band's gain on vp at both window ends by its ratio to the bench's own deck at the same vi.
+
+## Results
+
+| Run | Corner | K_V on vp, whole core (MHz/V) | Deck at the same point (MHz/V) | Ratio |
+|---|---|---|---|---|
+| model bench, commit 857ded9 | tt | 425.9 | 424.5 | 1.003 |
+| model bench, commit 857ded9 | ss | 317.0 | 317.3 | 0.999 |
+| oscillator deck and the same two runs over 40 ns, at the fallback bench's operating point, on 21f1cb6 | tt | 423.5 | 421.0 | 1.006 |
+
+The whole core's K_V on vp agrees with both decks within 0.6%. The model's proportional gain is therefore not low on K_V on vp, and the bandwidth rows hardly move:
+
+| `signoff sim signoff/siclo.toml model` | fallback_bw_mhz | fallback_pm_deg |
+|---|---|---|
+| tt, 689dbe0 | 3.161 | 67.46 |
+| tt, 857ded9 | 3.174 | 67.45 |
+| ss, 857ded9 | 2.288 | 68.93 |
+
+The tt bandwidth is set by N 12 at the window's low end and stays over its 3.0 MHz limit. The excess correction of the transistor loop has to come from somewhere other than K_V on vp.
