@@ -32,3 +32,21 @@ The whole core's K_V on vp agrees with both decks within 0.6%. The model's propo
 | ss, 857ded9 | 2.288 | 68.93 |
 
 The tt bandwidth is set by N 12 at the window's low end and stays over its 3.0 MHz limit. The excess correction of the transistor loop has to come from somewhere other than K_V on vp.
+
+## The proportional path in the transistor run
+
+The fallback bench at tt on 689dbe0 (`signoff sim signoff/siclo.toml fallback --corner tt`, step_error_pct 17.1) writes vp and vi with the phase errors, so we integrated vp against its mean over the cycle before the step, fb edge to fb edge.
+
+| Cycle after the step | Error change, step taken out (ps) | vp's share at 421 MHz/V (ps) | Rest (ps) |
+|---|---|---|---|
+| 1 | 11.44 | 8.69 | 2.75 |
+| 2 | 11.33 | 8.00 | 3.33 |
+| 3 | 9.16 | 5.88 | 3.28 |
+| 4 | 7.08 | 3.94 | 3.14 |
+| 5 | 5.63 | 2.34 | 3.29 |
+| 6 | 4.04 | 1.07 | 2.97 |
+
+- Over the first cycle vp's integral was 16.5 V·ps. R_P I_P times the 51.7 ps error times (1 − e^(−T/R_P C_P)) gives 16.6 V·ps, so the proportional pump delivers the charge that the model assumes.
+- The rest is a steady 2.7 to 3.3 ps a cycle, about 150 ppm of frequency, which is there in the cycle before the step as well. The integral path adds only about 0.3 ps a cycle per 50 ps of error.
+
+The model starts from vi and vp's residual alone, without that drift. Its distance from the transistor run grows from 2.4 ps at the step to 7.7 ps at cycle 12, so the 17.1% at tt comes mainly from this drift rather than from the proportional gain. A model started from the run's own frequency offset should remove it, and we have not run that.
