@@ -141,9 +141,9 @@ def core_vp_gain(corner, band, offset, vmid):
     out the dividers and the pumps, so its gains are scaled by the ratio of the two."""
     frequencies, _, _ = gain_runs(corner, "operating_gain", [(band, (offset, 0.0)), (band, (offset, GAIN_STEP))])
     deck = (frequencies[1] - frequencies[0]) / GAIN_STEP
-    whole, _ = core.vp_gain(pulse_bench(corner), band, vmid + offset)
     if not deck > 0:
         raise ModelError(f"band {band}: the ring does not speed up with vp at vi offset {offset:+.3f} V")
+    whole, _ = core.vp_gain(pulse_bench(corner), band, vmid + offset)
     return whole, deck
 
 
