@@ -6,9 +6,9 @@ After the 50 ps step the transistor fallback loop corrected 1.2 to 1.5 times mor
 
 - Two runs of the whole core with injection and pumps off, alike except for a 3 µA test current into vp (about 57 mV across R_P). Each lasts 12 ns at the core's 10 ps step.
 - The ring's frequency comes from its stage-1 crossings after 4 ns, and vp's mean over the same window. K_V on vp is the change of frequency over the change of vp. Both runs start from their own operating point, so what the start leaves unsettled cancels in the difference.
-- fb's drift would give the same gain, but it needs about 100 ns a run. The ring's period needs ten.
+- fb's drift would give the same gain, but it needs about 100 ns a run. The ring's period needs ten nanoseconds.
 
-At tt (circuits of 689dbe0, which 21f1cb6 keeps) the reading moved by less than 0.3% between read windows of 4 to 12 ns and 20 to 40 ns.
+In a 40 ns version of the two runs at tt (circuits of 689dbe0, which 21f1cb6 keeps) the reading moved by less than 0.3% between read windows of 4 to 12 ns and 20 to 40 ns. The model bench's 16 ns runs at tt and ss read within 0.1% of their full window over 4 to 12 ns.
 
 ## Where it is used
 
@@ -19,11 +19,12 @@ At tt (circuits of 689dbe0, which 21f1cb6 keeps) the reading moved by less than 
 
 | Run | Corner | K_V on vp, whole core (MHz/V) | Deck at the same point (MHz/V) | Ratio |
 |---|---|---|---|---|
-| model bench, commit 857ded9 | tt | 425.9 | 424.5 | 1.003 |
-| model bench, commit 857ded9 | ss | 317.0 | 317.3 | 0.999 |
-| oscillator deck and the same two runs over 40 ns, at the fallback bench's operating point, on 21f1cb6 | tt | 423.5 | 421.0 | 1.006 |
+| `signoff sim signoff/siclo.toml model`, commit 857ded9 | tt | 425.9 | 424.5 | 1.003 |
+| `signoff sim signoff/siclo.toml model`, commit 857ded9 | ss | 317.0 | 317.3 | 0.999 |
+| `signoff sim signoff/siclo.toml fallback`, commit df11dd0 | tt | 424.3 | 421.0 | 1.008 |
+| `signoff sim signoff/siclo.toml fallback`, commit df11dd0 | ss | 318.1 | 318.3 | 0.999 |
 
-The whole core's K_V on vp agrees with both decks within 0.6%. The model's proportional gain is therefore not low on K_V on vp, and the bandwidth rows hardly move:
+The fallback runs had their time-out raised in a scratch copy of the configuration, and the model bench at 857ded9 still ran its whole-core gain runs over 16 ns. The whole core's K_V on vp agrees with both decks within 0.8%. The model's proportional gain is therefore not low on K_V on vp, and the bandwidth rows hardly move:
 
 | `signoff sim signoff/siclo.toml model` | fallback_bw_mhz | fallback_pm_deg |
 |---|---|---|
