@@ -37,3 +37,13 @@ No circuit was changed. The model bench now reads each gain from a transient of 
 | ff | 4.637 | 2.892 to 4.637 | 64.91 |
 
 The settled gains bring ss inside the row. ff is missed at N 12, low end (K_V 478 and 515 MHz/V, 0.80 and 0.86 f_out per volt), and tt at N 12, low end of the window (K_V 377 MHz/V on vi and 394 on vp, 0.63 and 0.66 f_out per volt), with the V-to-I of this branch. Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.
+
+## K_V on vp read on the whole core
+No circuit was changed. The transistor fallback loop had corrected 1.2 to 1.5 times more in its first cycle than the model, so the model bench now reads K_V on vp on the whole core at the 800 MHz operating point and scales every band's gain on vp by its ratio to the bench's deck (note "K_V on vp in the whole core"). The ratio was 1.003 at tt and 0.999 at ss, so the row did not move.
+
+| Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |
+|---|---|---|---|
+| tt | 3.174 | 2.175 to 3.174 | 67.45 |
+| ss | 2.288 | 1.624 to 2.288 | 68.93 |
+
+tt is still missed at N 12, low end of the window. ff was not run. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, commit 857ded9.
