@@ -32,7 +32,7 @@ The fallback runs had their time-out raised in a scratch copy of the configurati
 | tt, 857ded9 | 3.174 | 67.45 |
 | ss, 857ded9 | 2.288 | 68.93 |
 
-The tt bandwidth is set by N 12 at the window's low end and stays over its 3.0 MHz limit. The excess correction of the transistor loop has to come from somewhere other than K_V on vp.
+The tt bandwidth is set by N 12 at the window's low end and stays over its 3.0 MHz limit. With the gains at both window ends the fallback bench's step_error_pct read 15.9% at tt (17.1% at 689dbe0) and 30.4% at ss (30.6% in the CI run of 689dbe0), at commit df11dd0. The excess correction of the transistor loop has to come from somewhere other than K_V on vp.
 
 ## The proportional path in the transistor run
 
