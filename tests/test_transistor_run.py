@@ -422,7 +422,7 @@ def test_effective_beta_of_a_wrong_sign_or_broken_record():
 
 
 def fallback_parameters():
-    return comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
+    return comparison.model_parameters(4, {4: 800e6}, 1.0, (400e6,) * 2, (300e6,) * 2, 0.9, 2e-12, LOOP)
 
 
 def modelled_run(parameters, mode, offset, trim=None, disturbed=40 * PS):
@@ -454,7 +454,7 @@ def test_model_step_follows_a_run_off_rest_from_its_fitted_state(offset):
 
 
 def test_model_step_of_an_injected_run_reads_its_own_beta():
-    parameters = comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP, beta=0.25,
+    parameters = comparison.model_parameters(4, {4: 800e6}, 1.0, (400e6,) * 2, (300e6,) * 2, 0.9, 2e-12, LOOP, beta=0.25,
                                              trim_step=30e-12, aligning_code=8.0)
     errors, starts, after = modelled_run(parameters, "inject", 0.5e-4, trim=8)
     found = comparison.model_step(parameters, "inject", errors, starts, trim=8)
@@ -473,10 +473,10 @@ def test_model_step_of_a_short_or_broken_run_fails():
         comparison.model_step(parameters, "fallback", errors, starts)
 
 
-def test_model_parameters_take_one_gain_or_a_pair_at_the_window_ends():
-    single = comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, 300e6, 0.9, 2e-12, LOOP)
-    assert single.kv_vi == (400e6, 400e6) and single.kv_vp == (300e6, 300e6)
+def test_model_parameters_take_a_gain_at_each_window_end():
     paired = comparison.model_parameters(4, {4: 800e6}, 1.0, (440e6, 360e6), (310e6, 280e6), 0.9, 2e-12, LOOP)
     assert paired.kv_vi == (440e6, 360e6) and paired.kv_vp == (310e6, 280e6)
-    with pytest.raises(CalibrationError, match="neither one value nor a pair"):
-        comparison.model_parameters(4, {4: 800e6}, 1.0, (440e6, 400e6, 360e6), 300e6, 0.9, 2e-12, LOOP)
+    with pytest.raises(CalibrationError, match="each window end"):
+        comparison.model_parameters(4, {4: 800e6}, 1.0, 400e6, (300e6,) * 2, 0.9, 2e-12, LOOP)
+    with pytest.raises(CalibrationError, match="each window end"):
+        comparison.model_parameters(4, {4: 800e6}, 1.0, (440e6, 400e6, 360e6), (300e6,) * 2, 0.9, 2e-12, LOOP)
