@@ -5,7 +5,7 @@ OPTIONS ?=
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter layout datasheet
+.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter results layout datasheet
 
 all: test
 
@@ -75,6 +75,13 @@ isf: $(SETUP)
 
 jitter: $(SETUP)
 	$(PYTHON) benches/jitter.py --corner $(CORNER) --mode $(MODE) --out build/jitter/$(CORNER) --plot doc/phase_noise.png
+
+# README RESULTS
+# RUN is a whole run of signoff/siclo.toml, and COMMIT the commit it ran on, which the script checks.
+RUN ?= build/signoff/siclo
+COMMIT ?= HEAD
+results:
+	$(PYTHON) doc/results.py $(RUN) --commit $(COMMIT)
 
 # NOT BUILT YET
 layout datasheet:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and hand calculation, and nothing was simulated at that stage. A second review of the plan added four cases (R1 to R4), and reviews of the first transistor loop, of the revised plan and of the loop at three corners added the rest. These tables keep each finding with its fix and the test or run that covers it now. "Not run yet" means that no run of the project covers the finding so far. Figures of a CI run come from `make test` (`signoff run signoff/siclo.toml`) on a clean clone.
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and hand calculation, and nothing was simulated at that stage. A second review of the plan added four cases (R1 to R4), and reviews of the first transistor loop, of the revised plan, of the loop at three corners and of the settled-lock work added the rest. The last review also ran the benches at commit 689dbe0, with a CI run on a clean clone and hand runs of single benches. These tables keep each finding with its fix and the test or run that covers it. "Not yet run" means that no run of the project covers the finding so far. Figures of a CI run come from `make test` (`signoff run signoff/siclo.toml`) on a clean clone, and the attempts at each missed row are in doc/attempts/.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - blocks spur and trim range
      - The pulse went on stage 0 while the divider was clocked from stage 1, so at the middle code it landed an eighth of a period late, and the replica stopped at the pulse's leading edge. At ff and 600 MHz the aligning code fell outside the trim.
      - The pulse is injected on stage 1, which also clocks the divider. The replica adds half the pulse width and the divider path.
-     - Pulse bench (`make pulse CORNER=tt`, and ss, ff): the aligning code at each ratio and both window ends, in the CI run of commit f26f47e: 6.42, 9.04 and 14.48 at tt, ss and ff (worst of each corner); at ff ratio 12 in band 0 at the window bottom (ring 443 MHz) lies 6.48 codes from 8, and the row aligning_code stands on the pending list. It lies within 8 ± 4 at every corner (row aligning_code).
+     - Pulse bench rows aligning_code and trim_cover at every corner, ratio and window end, with the ring at N times the reference (C15). Met in the CI run of commit e70fcc2: the aligning code lies 0.78, 1.30 and 2.17 codes from 8 and the trim margin is 149.0, 195.3 and 82.3 ps at tt, ss and ff. The ff miss of the CI run of commit f26f47e came from a ring read at 443 MHz (doc/attempts/aligning_code.md).
    * - DR2
      - blocks spur
      - An early/late kit flip-flop put the calibration zero 70 to 130 ps away from the integral pump's zero at ss.
@@ -29,7 +29,7 @@ Findings of the first review
      - blocks spur
      - A residual timing offset τ makes the ring drift by βτ/(1 − β) a cycle. Steps of 80 ps with β up to 0.7 gave −17 to −27 dBc.
      - β held at 0.25 to 0.35, trim steps at most 40 ps at ss and at least 10 ps at ff, and the loop run starts from the code that calibration would reach.
-     - Pulse bench trim steps 21.1 to 23.0 ps at tt, 34.0 to 36.6 at ss and 13.0 to 14.4 at ff (rows trim_step and trim_monotonic, CI run of commit f26f47e). The loop bench starts from the code that its calibration walk reaches. The recorded ss run with the trim one code late (`LOOP_TRIM_OFFSET=1 make loop CORNER=ss`, a development run on the working tree before commit da57275) read lock_error_ps 16.8 and spur −59.5 dBc, with beta 0.161. On the two-run form, the ss settling run at code 8, one code above the calibrated code 7, with its vi preset recomputed for code 8, read lock_error_ps 6.95 after 60 cycles against 7.17 at code 7, final error −5.13 ps against −5.31 ps, unsettled at 0.133 ps a cycle. Its continuations to 90 cycles are dominated by a step of 14 to 15 ps at each join (12.12 ps after 90 cycles). No transistor run was made at code 8, so the record has no spur figure (doc/attempts, lock at ss).
+     - Pulse bench trim steps 21.1 to 23.0 ps at tt, 34.0 to 36.6 at ss and 13.0 to 14.4 at ff (rows trim_step and trim_monotonic, CI runs of commits f26f47e and e70fcc2). The loop bench starts from the code that its calibration walk reaches. The recorded ss run with the trim one code late was made on the two-run form and read lock_error_ps 6.95 after 60 cycles, unsettled, with no transistor run and so no spur figure (doc/attempts/review-loop-records.md, pending row review-loop-records).
    * - DR4
      - blocks injected mode
      - "Step toward the sign" read one way is positive feedback, and calibration then stops on the quarter-period point.
@@ -49,17 +49,17 @@ Findings of the first review
      - blocks lock row definition
      - The injected integral path corrects slowly, so a short run measured its vi preset.
      - cp_int pumps four times harder while inj_en is set, vi is preset to the equilibrium within 1 mV, and the loop bench prints its residual drift and settling cycle.
-     - The loop bench presets vi to the model's equilibrium and prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV high (`LOOP_VI_OFFSET=0.01 make loop`, a development run on the working tree before commit da57275) reported itself unsettled, with 3.9 ps a cycle of drift and lock_error_ps 180.4, as the review expects at a boost that leaves a slow mode of about 20 cycles (finding DR14). On the two-run form, the tt settling run started 10 mV above its preset reached −234 ps at cycle 8 and was still moving at −10.7 ps and 0.67 ps a cycle after 60 cycles (doc/attempts, lock at tt).
+     - The loop bench presets vi to the model's equilibrium and prints residual_drift_ps and settle_cycle. The recorded tt run started 10 mV above its preset reports itself unsettled, at −10.7 ps and 0.67 ps a cycle after 60 cycles of the settling run (doc/attempts/review-loop-records.md, pending row review-loop-records).
    * - DR8
      - blocks fallback bandwidth
      - With f_c at 1.5 MHz the closed-loop bandwidth sat at 2.4 MHz, and wide pump steps could not hold bandwidth and phase margin at every corner.
      - f_c near 1.3 MHz, f_z near 0.3 MHz, K_V set by the V-to-I's gm, pump steps of at most 15 %.
-     - Model bench at every corner, worst of ratios and window ends (CI run of commit f26f47e): phase margin 66.4, 60.2 and 64.3 degrees at tt, ss and ff, met. Bandwidth 3.47, 5.60 and 4.76 MHz, over 3.0 MHz, because K_V at the window's low end is high (finding DR16); the row stands on the pending list. The recorded run at the four spread extremes is not run yet.
+     - Model bench at every corner, worst of ratios and window ends (CI run of commit e70fcc2). The phase margin is 67.5, 68.9 and 64.9 degrees at tt, ss and ff, met. The bandwidth is 3.161, 2.290 and 4.637 MHz, missed at tt and ff because K_V on vp is high at the window's low end (finding DR16, pending row fallback_bandwidth, doc/attempts/fallback_bandwidth.md). The recorded run at the four spread extremes is not yet run.
    * - DR9
      - blocks range and power
      - The band plan ignored the extracted ring, which can run at 0.45 to 0.8 of its bare schematic.
      - Layout target of at least 0.7, re-centring from the extracted ring, power carried at 2.0/k mA.
-     - Not run yet (no layout).
+     - Not yet run (no layout).
    * - DR10
      - blocks band overlap or range at ss
      - An NMOS-input V-to-I can't follow vi down to 0.5 V at 1.71 V and 105 °C.
@@ -69,7 +69,7 @@ Findings of the first review
      - cosmetic
      - The lock-time table missed the ninth calibration window.
      - 688 cycles (13.8 µs).
-     - Model bench lock_time_us from the RTL sequence against the plant, aligning codes 4.5 and 11.5: 12.0, 12.6 and 11.4 µs at tt, ss and ff, met (CI run of commit f26f47e).
+     - Model bench lock_time_us runs the RTL sequence against the plant at every ratio: 10.56, 11.20 and 10.40 µs at tt, ss and ff, met (CI run of commit e70fcc2).
 
 Cases of the second review
 --------------------------
@@ -97,7 +97,7 @@ Cases of the second review
      - blocks lock over temperature
      - A band chosen cold has 2 to 3 % of tuning left, and the ring's frequency at fixed current moves several percent up to 105 °C, so vi can leave the window and lock is lost in service.
      - Budget this drift, compensate the bias current for it, and add a ring figure for a band chosen at one temperature and supply extreme and run at the other.
-     - Ring bench row window_margin: the band chosen for 800 MHz at each temperature and supply extreme, run at the opposite one, leaves 79.9, 79.2 and 59.2 mV in the window (CI run of commit f26f47e). The ring bench also ran at the specification's crossings, every row met (a development run on the working tree before commit da57275, design note on the ring at the crossings).
+     - Ring bench row window_margin: the band chosen for 800 MHz at each temperature and supply extreme, run at the opposite one, leaves 79.9, 79.2 and 59.2 mV in the window (CI runs of commits f26f47e and e70fcc2). The ring bench also ran at the specification's crossings, every row met (a development run on the working tree before commit da57275, design note on the ring at the crossings).
    * - R4
      - misstates bandwidth, margin and jitter
      - Pump codes picked per corner by the benches are codes the chip can't pick, because every pump register resets to 0x33.
@@ -120,27 +120,27 @@ Findings on the first transistor loop and the revised plan
      - blocks lock
      - The PFD and integral pump rested with fb 43 ps late at tt and 46 ps at ss, so the injected loop settled 23 to 28 ps from equal edges.
      - cp_int now has a replica branch whose amplifier sets the dn current equal to the up current at the output voltage, a two-stage dump buffer within 0.25 mV of the output, and matched switches.
-     - Pump bench rows pump_zero and pump_zero_window (both window ends, codes 0, 3 and 7, boost on and off): pump_zero_abs_ps 6.3, 7.0 and 4.5 ps at tt, ss and ff, both rows met (CI run of commit f26f47e).
+     - Pump bench rows pump_zero and pump_zero_window (both window ends, codes 0, 3 and 7, boost on and off): pump_zero_abs_ps 6.3, 7.0 and 4.5 ps at tt, ss and ff, both rows met (CI runs of commits f26f47e and e70fcc2).
    * - L2
      - blocks calibration at ff
      - The replica's copy of outbuf was driven rail to rail and ran 160 ps short at ff.
      - The replica's outbuf copy is driven by a sixteenth of a ring stage, powered from a follower on the ring's virtual supply vr.
-     - Pulse bench aligning code within 8 ± 4 at every corner, ratio and window end, trim margin 144.8, 204.1 and 6.8 ps at tt, ss and ff (row trim_cover met), except the ff aligning code at ratio 12 and the window bottom, 6.48 codes from 8 (CI run of commit f26f47e).
+     - Pulse bench aligning code and trim margin at every corner, ratio and window end, met in the CI run of commit e70fcc2 (trim margin 149.0, 195.3 and 82.3 ps at tt, ss and ff). In the CI run of commit f26f47e the ff margin was 6.8 ps and the code at ratio 12 and the window bottom lay 6.48 codes from 8, read with the ring at 443 MHz (C15).
    * - L3
      - degrades spur and jitter
      - β was 0.30 at tt and 0.14 at ss.
-     - Not mended. The injection switch is unchanged.
-     - Pulse bench beta 0.169, 0.172 and 0.284 at tt, ss and ff; the loop bench's pump-off fit reads 0.270, 0.166 and 0.388 (CI run of commit f26f47e). Below 0.25 at tt and ss, so row injection_strength_low stands on the pending list. The sweep's fit moved by 0.036 at half the time step (a development run on the working tree before commit da57275).
+     - The switch conducts more at ss without passing 0.35 at ff. This is a circuit repair and is not built, so the injection switch is unchanged.
+     - Pulse bench beta, the slope at the neutral point: 0.197, 0.183 and 0.292 at tt, ss and ff (CI run of commit e70fcc2), below 0.25 at tt and ss, so the row injection_strength_low stands on the pending list (doc/attempts/injection_strength_low.md). The loop bench's fit reads another β (finding E3).
    * - L4
      - blocks lock
      - A pulse 160 ps from its crossing collapsed stage 1's swing and fb slipped by six ring periods.
-     - No change was needed in this sweep. outbuf has no hysteresis yet.
-     - Pulse bench sweeps the pulse over one ring period in 17 positions at every corner: divider_slips 0 at tt, ss and ff (CI run of commit f26f47e).
+     - The divider must count correctly wherever the pulse lands. The sweep needed no circuit change.
+     - Pulse bench sweeps the pulse over one ring period in 17 positions at every corner and counts the fb periods. The count of commit 2731004 reads 0 at tt, ss and ff from the saved sweeps of the CI run of commit e70fcc2, whose own count read 2 at tt from fb edges 1 to 3 ps from a clk0 edge (doc/attempts/divider_slips.md). outbuf has no hysteresis.
    * - L5
      - blocks CI
      - The loop bench took 32 CPU minutes at tt, 12 of them for presets.
-     - The oscillator, trim and sensor measurements run on decks of their own; the core's free run and pump-off run are sessions of their own, each with a search for the first fb edge; every bench prints its CPU minutes.
-     - CPU minutes by bench and corner in the CI run of commit f26f47e: loop 30.8, 30.9, 31.7; fallback 22.4, 22.1, 21.7; pulse 8.9, 8.7, 9.6; model 3.7, 3.5, 4.1; ring 2.1, 1.9, 2.2; pump 1.0, 1.0, 1.4; logic 0.2, about 225 in all with the faults. The loop, fallback and pulse benches are over the plan's shares (pending row cpu-shares).
+     - The oscillator, trim and sensor measurements run on decks of their own, the core's free run and pump-off run are sessions of their own, each with a search for the first fb edge, and every bench prints its CPU minutes. The CPU table is set by DR14 and E1.
+     - Every bench prints its CPU minutes. The loop bench still stops at its 24-minute time-out in CI (CI runs of commits e70fcc2, c86d82a and 689dbe0), and a hand run at tt of 689dbe0 took 36.4 CPU minutes against its aim of 25 (pending row cpu-shares, doc/attempts/cpu-shares.md).
    * - L6
      - blocks lock and spur figures
      - Edge times read at a 25 or 50 ps step moved the calibrated code between runs and misplaced ref_pfd by 4.7 ps for a cycle.
@@ -155,12 +155,12 @@ Findings on the first transistor loop and the revised plan
      - blocks lock over supply and temperature
      - The bias set its current by vmid = 0.6 vdd across a poly resistor, so band 3 moved by −19 % from −40 to 105 °C and −9 % from 1.89 to 1.71 V.
      - A new V-to-I bias from PNP branches (ΔV_BE over a resistor, with V_BE over a second resistor), held by an amplifier, with its own start-up. Pump and pulse currents stay on the poly branch.
-     - Ring bench row window_margin, 79.9, 79.2 and 59.2 mV (CI run of commit f26f47e). The V-to-I current moves 0.04 to 0.14 % from 1.71 to 1.89 V. At fixed vi − vmid band 3 holds within 1.3 % at tt and 1.8 % at ff from −40 to 105 °C, and 2.6 % at ss (a development run on the working tree before commit da57275; pending row review-dr13).
+     - Ring bench row window_margin, 79.9, 79.2 and 59.2 mV (CI runs of commits f26f47e and e70fcc2). The V-to-I current moves 0.04 to 0.14 % from 1.71 to 1.89 V. At fixed vi − vmid band 3 holds within 1.3 % at tt and 1.8 % at ff from −40 to 105 °C, and 2.6 % at ss (a development run on the working tree before commit da57275; pending row review-dr13).
    * - DR14
      - blocks CI
      - The injected run's slow mode (about 21 cycles a time constant at tt) makes a settled-plus-20 run about 70 cycles long.
-     - The boost is to be chosen with the model so that the slow mode stays within 10 cycles at every corner.
-     - Model bench: at the boost of 3.9 measured in cp_int the slow mode is 20 to 32 cycles, and about 11 would keep it within 10 cycles at every corner (CI run of commit f26f47e, pending row review-dr14).
+     - The boost is chosen with the model so that the slow mode stays within 10 cycles at every corner, and the CPU table is rebuilt for 200 CPU minutes in all, faults included (later set by E1).
+     - Model bench slow_mode_cycles: 18.3, 22.1 and 17.9 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, and boost_needed 6.2, 7.0 and 6.3 (CI run of commit e70fcc2). The boost is not raised (C7, pending row review-dr14, doc/attempts/review-dr14.md). The loop bench prints the settling cycle and its CPU minutes.
    * - DR15
      - blocks trim cover at ff
      - ±100 ps of replica mismatch needs code 16 at ff.
@@ -169,8 +169,8 @@ Findings on the first transistor loop and the revised plan
    * - DR16
      - blocks fallback bandwidth at ff
      - K_V is 17 to 37 % higher where band search leaves fallback locked 0.18 V below vmid.
-     - Not built. The V-to-I's proportional tails are still fixed copies of the bias current.
-     - Ring bench K_V on vp at both window ends: 0.97 and 0.51 of f_out a volt at ff. Model bench bandwidth over 3.0 MHz (pending rows fallback_bandwidth and review-dr16).
+     - The proportional input's gm follows I_v. This is a circuit repair and is not built, so the V-to-I's proportional tails are still fixed copies of the bias current.
+     - Ring bench K_V on vp at both window ends, 0.97 and 0.51 of f_out a volt at ff before the candidate. Model bench bandwidth at both window ends, 4.637 MHz at ff (CI run of commit e70fcc2). Pending rows fallback_bandwidth and review-dr16.
 
 Findings on the loop at three corners
 -------------------------------------
@@ -188,17 +188,17 @@ Findings on the loop at three corners
      - blocks jitter rows
      - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
      - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
-     - Not built and not run yet: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29).
+     - Not built and not yet run: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29).
    * - C2
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
      - The two-run form: a settling run on fitted behavioural ring, outbufs and dividers until settled plus 20 cycles, then 16 transistor cycles from the settled state with a 50 ps reference step.
-     - Loop bench: the settling run (siclo/settling.py) and the transistor run (design notes on the fitted settling deck and on the transistor run with a reference step). With the fitted divider driving fb through the kit buffer (design note on the fitted divider's fb drive) the settling run read lock_error_ps 4.92 at tt (settled, 0.067 ps a cycle) and 7.17 at ss (0.135 ps a cycle after 60 cycles), and the transistor run from the settled state 2.79 and 6.01 ps with no count error (hand runs of the loop bench, doc/attempts, lock at tt and ss). ff did not finish. The bench costs about 110 CPU minutes a corner on this machine, so CI gives no figure yet, and every lock row stands on the pending list.
+     - Loop bench rows lock, lock_typical, lock_settled, lock_transistor and lock_count at every corner. In CI the loop bench stops at its 24-minute time-out, so no CI figure exists (E1). By hand (commit a577827 with the fitted divider of 163975c, time-out raised) the settling run read lock_error_ps 4.92, 7.17 and 3.25 ps and drifted 0.067, 0.135 and 0.021 ps a cycle at tt, ss and ff, so lock_settled is missed at ss, and the transistor run read 2.79, 6.01 and 4.63 ps with no count error. Every lock row stands on the pending list (doc/attempts/, one record a row).
    * - C3
      - blocks model_agreement
      - The model restarted at the second comparison from the transistor's own error, on design values and with K_V on vp equal to K_V on vi.
      - The model starts at the comparison where the reference moves, from the same state, on this corner's measured pump currents, boost, R_P, C_I and both gains.
-     - Loop and fallback step_error_pct, with the model started at the step from the run's own state: 2.4 % at tt and 10.4 % at ss (loop), 19.7 % at tt and 12.7 % at ff (fallback), in hand runs from the presets, then 2.9 % at tt and 12.0 % at ss (loop, from the settled state) and 19.7, 35.7 and 10.5 % at tt, ss and ff (fallback) in hand runs of the benches of commit a577827 (doc/attempts, model agreement). Not yet a CI figure, since neither bench finishes within its limit (pending rows model_agreement and model_agreement_fallback).
+     - Loop and fallback step_error_pct, with the model started at the step from the run's own state. Loop, by hand with the time-out raised: 18.1 % at tt (commit 1359b6d), 12.0 % at ss and 14.2 % at ff (commit a577827), and 26.2 % at ff in a hand run of 689dbe0 (E3), so the row is missed at ff. Fallback, CI run of 689dbe0: 17.1, 30.6 and 10.9 %, missed at ss (E4). Pending rows model_agreement and model_agreement_fallback (doc/attempts/model_agreement.md, doc/attempts/model_agreement_fallback.md).
    * - C4
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
@@ -208,17 +208,17 @@ Findings on the loop at three corners
      - blocks injection_strength_low
      - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
      - One β definition (the slope at the neutral point). The pulse width following a replica switch unit is a circuit repair.
-     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.197, 0.183 and 0.292 at tt, ss and ff in the pulse bench (CI run of commit e70fcc2), and the loop's pump-off fit read 0.270 at tt (commit 51753ad). The crossing runs are not made yet, and injection_strength_low stays pending.
+     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.197, 0.183 and 0.292 at tt, ss and ff in the pulse bench (CI run of commit e70fcc2). The loop bench still fits a secant, which read 0.270, 0.168 and 0.388 in hand runs of 689dbe0 (E3). The crossing runs are not made yet, and injection_strength_low stays pending.
    * - C6
      - blocks quadrature_mismatch
      - outbuf has no tail and a minimum pair near threshold, so 25 mismatch samples reached 28.8°.
      - A tailed low-threshold PMOS pair (circuit repair).
-     - Not built and not run yet: a circuit repair. quadrature_mismatch stays pending.
+     - Not built and not yet run: a circuit repair. quadrature_mismatch stays pending.
    * - C7
      - blocks the slow mode and CI
      - The boost ran in the cascoded pump, which lacks headroom at ss at the window's top, and the slow mode stayed at 20.5, 29 and 14.6 cycles.
      - A separate boost branch, and cp_prop cut to a quarter in injected lock (circuit repair). The model on measured pump currents.
-     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). At that boost the slow mode is 18.4, 22.3 and 17.8 cycles, and the model asks for 6.2 to 7.0 (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29). The boost branch is a circuit repair, not built (pending row review-dr14).
+     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). The slow mode at that boost is given under DR14. The boost branch is a circuit repair and is not built (pending row review-dr14).
    * - C8
      - degrades the injected jitter estimate
      - The injected transfer took only the edge after each pulse, used β = 0.25, left out the band mirror's noise, and two absolute tests could not fail.
@@ -233,7 +233,7 @@ Findings on the loop at three corners
      - degrades lock detection
      - fb's edge sits within a nanosecond of the reference edge in lock, where the first synchroniser flop sampled the Gray count.
      - The first flop samples on the falling reference edge, and the bench gains a mode that puts fb on that edge.
-     - Logic bench cases fb_on_reference_edge_n12, _n14 and _n16 put fb's first edge 10 ps from the rising reference edge, where it sits in lock, with the side drawn at p = 0.5 from seeds 1 to 6, and every run reaches injected lock on a near band (`make logic`, commit 39c7d4d). With the first flop moved back to the rising edge, seed 2 fails at every ratio. The bench's mode that holds fb on the falling edge (`benches/logic.py --fb-edge sampling --seeds 12`) fails 11 of 36 cold starts, as the old design did with fb on the rising edge, so no case must pass there (design note on the synchroniser edge).
+     - Logic bench cases fb_on_reference_edge_n12, _n14 and _n16 put fb's first edge 10 ps from the rising reference edge, where it sits in lock, with the side drawn at p = 0.5 from seeds 1 to 6, and every run reaches injected lock on a near band (`make logic`, commit 39c7d4d). With the first flop moved back to the rising edge, seed 2 fails at every ratio. The case with fb on the falling, sampling edge fails (finding E5).
    * - C11
      - degrades control
      - Writing ctrl.inject = 0 during fallback settle left injection on for 141 cycles.
@@ -253,7 +253,7 @@ Findings on the loop at three corners
      - misstates figures
      - Records called a withdrawn V-to-I change in place, options reached signed-off runs from the environment, the R_P fault's header claimed 3 kΩ, and the sensor deck clocked drift from an ideal source.
      - Withdrawn sections marked, options from the command line only, the header corrected, drift clocked through its inverter, one β definition.
-     - The attempt records and the two V-to-I design notes say the candidate was withdrawn, beside the tree's CI figures. The benches read no option from the environment, and signoff/siclo.toml passes none ([vars] left empty). The R_P fault's header gives the 19.7 Ω of an operating point at tt. The sensor deck takes drift_clk from a kit inverter. β has the one definition of C5.
+     - The attempt records and the two V-to-I design notes say the candidate was withdrawn, beside the tree's CI figures. The benches read no option from the environment, and signoff/siclo.toml passes none ([vars] left empty). The R_P fault's header gives the 19.7 Ω of an operating point at tt. The sensor deck takes drift_clk from a kit inverter. β has the one definition of C5 in the pulse and model benches, and the loop bench's fit is a second one (finding E3).
    * - C15
      - misstates aligning_code
      - At ff the aligning code was read with the ring free-running at 443 MHz in band 0, a frequency the loop never runs at for 600 MHz.
@@ -276,24 +276,132 @@ Findings on the revised plan
      - blocks lock_transistor and model_agreement
      - The transistor run started at a vi where the whole core drifts 15 to 30 ps a cycle, and the model started on a disturbed comparison.
      - A whole-core free run at the transistor run's step sets the starting vi and the fitted ring's frequency, and the model starts at the step.
-     - Loop bench: a whole-core free run at the transistor run's 10 ps step gives the drift-cancelling vi (free drift −32.1 ps a cycle at tt) and the fitted ring's frequency. The transistor run has two unmoved cycles and then the reference 50 ps late, and the model starts at that comparison. The CPU figures are printed by step (design note on the loop's CPU). Hand-run figures only, as for C2 and C3. The transistor run's first comparison still reads 20 to 50 ps off its placed error, because the replica's first edge after the held-off search comes late (design note on the first reference edge of a transistor run).
+     - Loop bench: a whole-core free run at the transistor run's 10 ps step gives the drift-cancelling vi (free drift −32.1 ps a cycle at tt) and the fitted ring's frequency. The transistor run has two unmoved cycles and then the reference 50 ps late, and the model starts at that comparison. The CPU figures are printed by step (design note on the loop's CPU). A prime pulse before the search brings the first comparison of the fallback runs within 3.7 ps of its target, but in injected mode it reads 42.6 ps off (commit 1359b6d, design note on the first reference edge of a transistor run). Hand-run figures only, as for C2 and C3. F2 replaces the two unmoved cycles.
    * - DR18
      - blocks fallback_phase_margin at ff
      - With cp_prop on the V-to-I core and cp_int on the poly branch the zero moves 2.1 times over process.
      - Both pumps from the V-to-I core (circuit repair).
-     - Not built and not run yet: a circuit repair.
+     - Not built and not yet run: a circuit repair.
    * - DR19
      - misstates power after layout
      - The layout budget scaled the ring current as 2.0/k.
      - The power is carried under the I^0.6 law from measured currents.
-     - Not run yet: the ring is not drawn (power row with the extracted ring).
+     - Not yet run: the ring is not drawn (power row with the extracted ring).
    * - DR20
      - degrades spur and trim at ss
      - Cutting cp_prop's current on the edge that freezes vi leaves 14 to 18 ps a cycle of drift.
      - The cut waits for injected lock (circuit repair).
-     - Not built and not run yet: a circuit repair. cp_prop's current is not cut in this tree.
+     - Not built and not yet run: a circuit repair. cp_prop's current is not cut in this tree.
    * - DR21
      - degrades service
      - vimon at vmid ± 0.2 V would hop bands while injected, and the fallback after cal_fail was not watched.
      - vhi and vlo at the window's edges, every fallback state watched (circuit repair).
-     - Not built and not run yet: a circuit repair.
+     - Not built and not yet run: a circuit repair.
+
+Points of the same review that were taken into the plan without an ID of their own:
+
+- The vp tail copy's filter is bypassed with vi_rst like the tails' filter. Not built, since the filters of C1 are not built, and F5 revises it.
+- β is held at both ends of the control window. The pulse bench reads β at 800 MHz in one band, so both ends are not yet run.
+- The boost may need 12 to 14 at ss with β at 0.35. Not yet run, since the boost branch of C7 is not built.
+- The split of the jitter estimate by source is run with the filter in before any further noise change. Not yet run, since the filter is not built.
+
+Findings on the settled-lock work
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - blocks every loop row in CI
+     - In the CI run of 689dbe0 the loop bench stopped at its 24-minute time-out at tt, ss and ff, so the eight loop rows had no CI figure, and the pending list quoted hand runs of a tree never committed (a577827 with the fitted divider of 163975c). The settling deck holds 616 transistors against the whole core's 1011, and it saves mainly by its step governor (45 points a nanosecond against 100), which cannot serve the transistor ring (87 ps of crossing drift in 19 periods at a 50 ps step).
+     - Unit arrays as one instance with m=N mult=N (1011 to 786 transistors, 13.7 to 10.6 ms a time point, crossings within 0.03 ps). Held-off searches end at the second fb edge. Time-outs of at most 40 minutes with a third in hand, so the loop bench aims at 25 CPU minutes a corner, and the whole of .ci/run within 60 minutes on 8 cores. The boost repair of C7 shortens the settling run.
+     - CI prints every loop row at tt, ss and ff, and each bench prints its CPU by step. Not yet run. A hand run of the loop bench at tt of 689dbe0 took 36.4 CPU minutes (doc/attempts/cpu-shares.md).
+   * - E2
+     - misstates lock_settled
+     - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss of 689dbe0 settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.
+     - A fixed count of cycles and no continuation. An unsettled run says so in residual_drift_ps.
+     - Loop bench at ss. Not yet run (doc/attempts/lock_settled.md).
+   * - E3
+     - misstates β, the fit and the step comparison
+     - One circuit has two β. The loop bench's secant of e[n+1] against e[n], from a pump-off run started 100 ps off at the nearest code, reads 0.27 to 0.285 at tt, and the pulse bench's slope within T/32 of the neutral point reads 0.215. Hand runs of 689dbe0 read 0.270, 0.168 and 0.388 in the loop's fit and 0.215, 0.183 and 0.291 in the pulse bench at tt, ss and ff. The secant feeds the model's step, whose equations take the slope, and at ff the model given 0.388 decays faster than the transistors, so step_error_pct read 26.2 %.
+     - The loop bench measures β as the pulse bench does, at the run's own trim code. The fitted ring's phase response follows the measured shape where one pull cannot. The transistor run prints the effective β from its own decay.
+     - Loop bench β beside the pulse bench's at every corner. Not yet run (doc/attempts/model_agreement.md).
+   * - E4
+     - blocks model_agreement_fallback, misstates fallback_bandwidth
+     - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
+     - K_V on vp read on the whole core at the run's operating point. The model starts from the run's own state including its frequency offset. Both print the first cycle's correction, and the bandwidth row follows the gain that the transistors show.
+     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Not yet run (doc/attempts/model_agreement_fallback.md).
+   * - E5
+     - degrades lock detection
+     - The case asked for by C10 was built with fb on the rising edge, not the sampling edge. With fb on the falling edge (`python3 benches/logic.py --fb-edge sampling --check` at 689dbe0) n12 and n14 never reach injected lock, and n16 locks on band 2 at cycle 900 against 768, because a sampled Gray count is uncertain by one, fallback lock never sees two exact windows, and the 400-cycle time-out steps the band the wrong way. The mutation that puts the first flop back on the rising edge is caught by one seed in six.
+     - Fallback lock accepts a count within one over two windows taken together, whose samples telescope. The sampling-edge case runs at every ratio over at least 12 seeds.
+     - Logic bench sampling-edge case. Not yet run.
+   * - E6
+     - costs CI
+     - rp_swapped reruns the model bench at three corners (about 15 CPU minutes on a quiet machine, 43 on a loaded one) to catch a swapped R_P.
+     - A row of the project's own on the pump deck that a swapped R_P breaks, for the fault.
+     - The fault caught in CI. Not yet run.
+   * - E7
+     - degrades control and its tests
+     - Dropping CAL_WAIT from the states where a cleared ctrl.inject drops injection passes the bench, and removing the partial-window term passes all 31 cases. rst_n is released with no synchroniser. band, trim, icp_i and icp_p leave the logic through a multiplexer (pump_i[band]) and can glitch, although the source says none does. The half-cycle path from the falling-edge synchroniser flop is unconstrained.
+     - Cases for both mutations, a reset synchroniser, every analog control from a flip-flop, and the half-cycle path in the flow's constraints.
+     - Logic bench cases, each run once against its mutation, the reset test, and the flow's timing. Not yet run, and the flow is not built.
+   * - E8
+     - misstates results
+     - The README's table came from the CI run of e70fcc2, which ended SIGNOFF FAIL, and from hand runs of trees no longer in the repository. It showed step_error_pct 2.9 at tt where the tree read 18.1, and it left out ten rows of the limits file. The pending list cited records that did not hold its figures (slow mode 18.3, 22.1 and 17.9 cycles against a record's 22, 32 and 15). This table contradicted itself at DR1, L2, DR8, L3, L5, DR14, C2 and C3, and withdrawn V-to-I records read as current in their text. make isf and make jitter build their own kit header without the tool's start-up file, which moved ss ring frequencies by 0.2 to 0.45 MHz.
+     - The README's results table is generated from one CI run by a committed script, with every row of the limits file and each figure with its run. One attempts record a missed row, its current state first. The jitter and ISF targets run on the sign-off tool's header.
+     - doc/results.py writes the README's table between its markers from a whole run's spec/values.csv, spec/table.md and report.json, checks the run's inputs against the commit, and fails on a missing or garbled input (tests/test_results.py). The table itself is not yet generated, since the CI run of the landing commit does not exist yet. The attempts records are one a row and hold the figures that the pending list quotes, and the rows of this table name one latest figure each. make isf and make jitter are not yet changed.
+   * - E9
+     - structure
+     - siclo/session.py holds 1065 lines and 59 definitions (deck texts, the runner, the presets, the transistor run, its figures and the model comparison), and settling.py calls back into it.
+     - Split by job, so that each file has one and each bench main reads as its procedure.
+     - Reading. Not yet done.
+   * - E10
+     - degrades the model's tests and comparison
+     - The all-edges known answer compares within 4 %, so a transfer that reads every edge one ring period late (1.4 % and 3.0 % high at β 0.2 and 0.4) passes, where a Monte Carlo sum lands within 0.4 % of the exact value. The step comparison passes K_V on vi as the same value at both window ends although its docstring says both are measured.
+     - The known answer as a closed-form sum, or a tolerance that catches that shift, and both window ends' gains measured and used.
+     - The test run once against that mutation, and the model bench's gains at both ends. Not yet run.
+
+Findings on the revised plan after the settled-lock work
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - blocks the loop rows in CI
+     - A loaded tt run already takes 36 CPU minutes, and merging the unit arrays saves about a quarter. At ss the settling run drifted 0.135 ps a cycle after 60 cycles, so it needs about 85. A boost that shortens the slow mode also collects more charge, so it shortens the run by about a sixth at tt, not a third. A third in hand covers a slowdown of 1.5 times, not the 2 to 3 seen between machines.
+     - The settling run's count of cycles is fixed before it starts, from the model's slow mode and start at the corner on the bench's own measured parameters. The budget is judged by CI on a clean clone.
+     - CI prints each bench's CPU by step at every corner. Not yet run (doc/attempts/cpu-shares.md).
+   * - F2
+     - can block model_agreement
+     - Two unmoved cycles give one difference, and the first is disturbed (42 ps off at tt). Under injection the phase is held, so a slope is not the offset. At 5 ps a cycle and β 0.25, two cycles from rest read 2.8 ps a cycle, and the model would rest at 8.4 ps while the run heads for 15.
+     - Four unmoved cycles, the first dropped, with the rest error and frequency offset fitted through the model's own cycle map.
+     - Loop and fallback step_error_pct. Not yet run.
+   * - F3
+     - misstates model_agreement by up to 2 times
+     - step_error_pct divides by the first comparison after the step, which moves with the rest error and the first pulse (25 to 75 ps), so one 6 ps mismatch reads 8 % or 24 %. A 17 ps denominator once printed 443 %.
+     - Divide by the 50 ps step, the scale of the response.
+     - Loop and fallback step_error_pct. Not yet run.
+   * - F4
+     - blocks the logic row
+     - Injected lock asks for an exact 64-cycle count, so with fb on the sampling edge half the runs miss it once (832 cycles) or recalibrate (about 1240 cycles, 24.8 µs).
+     - Injected lock accepts a count within one over 64 cycles, as every count rule allows for the sampled count's uncertainty.
+     - Logic bench sampling-edge case at every ratio. Not yet run.
+   * - F5
+     - degrades start-up and the fallback bandwidth
+     - The vp copy's filter bypass ends with vi_rst, but vi then settles up to 0.18 V low (I_v 29 % low), and a 40 µs copy still carries three quarters of that at injected lock. Fallback lock, settle and calibration then run with K_V on vp 1.3 to 1.4 times design at ff, the case that DR16 removed.
+     - The bypass has a control of its own, on from reset and after every band step until fallback settle ends and off in every steady state, or the copy is sized unfiltered.
+     - Start-up runs at ss and ff recorded, and the model bench's bandwidth at both window ends. Not yet run, since the filters of C1 are not built.

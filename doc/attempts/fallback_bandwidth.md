@@ -1,7 +1,16 @@
 # fallback_bandwidth
 
+The row holds the model bench's fallback closed-loop bandwidth between 1.2 and 3.0 MHz at every ratio, taken at its worst over N = 12, 14 and 16 and both ends of the control window.
+
+## Current state
+
+The row is missed at tt and ff. In the CI run of commit e70fcc2 the model bench read 3.161, 2.290 and 4.637 MHz at tt, ss and ff, with the phase margin at 67.46, 68.93 and 64.91 degrees, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read the same 3.161 MHz at tt. Both misses lie at N 12 and the low end of the window, where K_V on vp is highest, because it still comes from the V-to-I's fixed tail (design review C4, DR16). The weak-inversion vp pair on a copy of I_v that the review asks for is a circuit repair and is not in the tree. The candidate of that kind that was tried is withdrawn (below).
+
+The design review (E4) adds that the transistor fallback loop corrects 1.2 to 1.5 times faster in its first cycle than the model. If the transistors are right, the ss bandwidth is near 3.4 MHz and not 2.29, so the row may be missed at ss as well (doc/attempts/model_agreement_fallback.md).
+
 ## First model run
-Nothing was changed in the circuits. The model bench measured K_V on vi and vp at both ends of the window, R_P I_P, R_P and the integral pump current at each corner, and took the worst bandwidth over N = 12, 14 and 16 and both window ends.
+
+Nothing was changed in the circuits. The model bench measured K_V on vi and vp at both ends of the window, R_P I_P, R_P and the integral pump current at each corner, and took the worst bandwidth over the ratios and window ends.
 
 | Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) |
 |---|---|---|
@@ -9,15 +18,19 @@ Nothing was changed in the circuits. The model bench measured K_V on vi and vp a
 | ss | 5.195 | 1.460 to 5.195 |
 | ff | 3.926 | 2.637 to 3.926 |
 
-The row is met at tt and missed at ss and ff, in both cases at the low end of the window, where K_V is highest (see doc/notes/model-kv-window-end.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
+The row was met at tt and missed at ss and ff, in both cases at the low end of the window, where K_V is highest (doc/notes/model-kv-window-end.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
 
 ## Second run at tt
-The V-to-I in the working tree changed between the two runs; the model and the pumps did not. K_V rose by about 10% at both ends of the window (548 and 380 MHz/V on vi at N 16, against 498 and 344), and the worst bandwidth at tt went from 2.954 MHz to 3.473 MHz (N 14, low end), so the row is now missed at tt too. The phase margin is 66.4 degrees. Run: `signoff sim signoff/siclo.toml model --corner tt`, working tree on top of 0fe5a1a.
+
+The V-to-I in the working tree changed between the two runs, and the model and the pumps did not. K_V rose by about 10% at both ends of the window (548 and 380 MHz/V on vi at N 16, against 498 and 344), and the worst bandwidth at tt went from 2.954 MHz to 3.473 MHz (N 14, low end), so the row was then missed at tt too. The phase margin was 66.4 degrees. Run: `signoff sim signoff/siclo.toml model --corner tt`, working tree on top of 0fe5a1a.
+
+The CI run of commit f26f47e, with the fixed-tail V-to-I, read 3.473, 5.599 and 4.763 MHz at tt, ss and ff, with the phase margin at 66.38, 60.22 and 64.34 degrees.
 
 ## vp gain from a copy of I_v (withdrawn)
-This change was withdrawn and is not in the tree. The loop bench read 16.0 ps at tt but 30.5 ps at ss with it, and that bench could not then tell a settled error from the undershoot while the start error was removed, so the change could not be judged and was held back. Its diff is kept in the design note on the V-to-I's gain on vp. The tree's own figures, from the CI run of commit f26f47e, which has the fixed-tail V-to-I: 3.473, 5.599 and 4.763 MHz at tt, ss and ff (model bench).
 
-The vp input of the V-to-I is now a weak-inversion pair whose tail is a copy of I_v, so K_V on vp follows the ring current across the window (see the note "vtoi: K_V on vp did not follow the ring current"). The pumps were not changed.
+This candidate was withdrawn and is not in the tree. It made the vp input of the V-to-I a weak-inversion pair whose tail was a copy of I_v, so that K_V on vp followed the ring current across the window (design note "vtoi: K_V on vp did not follow the ring current", which keeps its diff). The pumps were not changed. The loop bench read 16.0 ps at tt but 30.5 ps at ss with it, and that bench could not then tell a settled error from the undershoot while the start error was removed, so the candidate could not be judged and was held back.
+
+With the candidate in a working tree on top of f26f47e the model bench read:
 
 | Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |
 |---|---|---|---|
@@ -25,10 +38,11 @@ The vp input of the V-to-I is now a weak-inversion pair whose tail is a copy of 
 | ss | 4.514 | 1.239 to 4.514 | 60.0 |
 | ff | 2.770 | 2.397 to 2.770 | 58.9 |
 
-The row is met at tt and ff. At ss it is missed at one point only, N 16, band 4, low end of the window, where the model's 15 ns gain segment ends before vbp has settled from the preceding 0.5 V step of vi. A private copy of the model bench with 40 ns segments gives 1.335 to 1.428 MHz and 55.8 degrees at ss. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.
+The row would have been met at tt and ff. At ss it was missed at one point only, N 16, band 4, low end of the window, where the model's 15 ns gain segment ended before vbp had settled from the preceding 0.5 V step of vi. A private copy of the model bench with 40 ns segments gave 1.335 to 1.428 MHz and 55.8 degrees at ss. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e with the candidate.
 
-## 2026-12-23: gains settled at their own operating points
-No circuit was changed. The model bench now reads each gain from a transient of its own that starts at its operating point (note "Model bench: gains read before the V-to-I had settled"), and takes the pump currents measured with vi at each end of the window for that end.
+## Gains settled at their own operating points
+
+No circuit was changed. The model bench now reads each gain from a transient of its own that starts at its operating point (design note "Model bench: gains read before the V-to-I had settled"), and takes the pump currents measured with vi at each end of the window for that end.
 
 | Corner | Worst bandwidth (MHz) | Range over ratios and ends (MHz) | Worst phase margin (deg) |
 |---|---|---|---|
@@ -36,4 +50,4 @@ No circuit was changed. The model bench now reads each gain from a transient of 
 | ss | 2.290 | 1.625 to 2.290 | 68.93 |
 | ff | 4.637 | 2.892 to 4.637 | 64.91 |
 
-The settled gains bring ss inside the row. ff is missed at N 12, low end (K_V 478 and 515 MHz/V, 0.80 and 0.86 f_out per volt), and tt at N 12, low end of the window (K_V 377 MHz/V on vi and 394 on vp, 0.63 and 0.66 f_out per volt), with the V-to-I of this branch. Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.
+The settled gains bring ss inside the row. ff is missed at N 12, low end (K_V 478 and 515 MHz/V, 0.80 and 0.86 f_out per volt), and tt at N 12, low end of the window (K_V 377 MHz/V on vi and 394 on vp, 0.63 and 0.66 f_out per volt), with the fixed-tail V-to-I. Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff. The CI run of e70fcc2 and the single-bench runs of a577827 and f7305f3 read the same figures.

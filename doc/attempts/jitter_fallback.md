@@ -1,7 +1,14 @@
 # jitter_fallback
 
+The row holds the model bench's estimate of fallback random jitter, 10 kHz to 25 MHz rms, to 14 ps at every ratio. The inputs and convention are those of the injected estimate (doc/attempts/jitter_injected.md), with the pulse off.
+
+## Current state
+
+The row is missed at every corner. In the CI run of commit e70fcc2 the model bench read 48.9, 59.2 and 41.6 ps at tt, ss and ff, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read 48.873 ps at tt. The same bias and V-to-I noise as in injected mode dominates, and the repair (design review C1) is not in the tree.
+
 ## First model run
-Nothing was changed in the circuits. The inputs and convention are those of the injected estimate (doc/attempts/jitter_injected.md), with the pulse off.
+
+Nothing was changed in the circuits.
 
 | Corner | Worst estimate (ps rms) |
 |---|---|
@@ -9,15 +16,15 @@ Nothing was changed in the circuits. The inputs and convention are those of the 
 | ss | 75.1 |
 | ff | 43.5 |
 
-The V-to-I path's noise dominates (see doc/notes/model-bias-noise.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a.
+The V-to-I path's noise dominated (doc/notes/model-bias-noise.md). Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of 0fe5a1a. The CI run of commit f26f47e read 47.6, 64.8 and 38.1 ps at tt, ss and ff.
 
 ## Filtered tail gate in the V-to-I (withdrawn)
-This change was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record. The tree's own figures, from the CI run of commit f26f47e, which has the fixed-tail V-to-I: 47.6, 64.8 and 38.1 ps at tt, ss and ff (model bench, estimate).
 
-The V-to-I's tail gates now take the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and the vp input's gain follows I_v (see the note "vtoi: bias noise reached the ring through the tail gates"). The worst fallback estimates are 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff, so the row is met at tt and ff. At ss the worst point carries a gain inflated by vbp settling, and with 40 ns gain segments the estimate is still 15.57 ps. Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, working tree on top of f26f47e.
+This candidate was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record (doc/attempts/fallback_bandwidth.md). Its tail gates took the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and its vp input's gain followed I_v (design note "vtoi: bias noise reached the ring through the tail gates"). With it, in a working tree on top of f26f47e, the worst fallback estimates were 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff. At ss the worst point carried a gain inflated by vbp settling, and with 40 ns gain segments the estimate was still 15.57 ps.
 
-## 2026-12-23: every edge counted, band mirror counted
-No circuit was changed. The estimate now counts every output edge and the band mirror's devices, with the gains and pump currents read at each window end (see the injected estimate's entry of the same day).
+## Every edge counted, band mirror counted
+
+No circuit was changed. The estimate now counts every output edge and the band mirror's devices, with the gains and pump currents read at each window end.
 
 | Corner | Worst estimate (ps rms) |
 |---|---|
@@ -25,4 +32,4 @@ No circuit was changed. The estimate now counts every output edge and the band m
 | ss | 59.196 |
 | ff | 41.606 |
 
-Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.
+Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff. The CI run of e70fcc2 read the same figures to the digit it gives (48.9, 59.2 and 41.6 ps).

@@ -1,6 +1,14 @@
-# Pump zero across the window
+# pump_zero_window
 
-The row pump_zero_window holds the largest integral pump zero to 10 ps, taken over both ends of the control window (vmid ± 0.25 V), codes 0, 3 and 7, and the boost on and off. The attempts below were made on scratch copies of the pump testbench with the working tree on top of 0fe5a1a, one corner at a time. They are not kept in the project.
+The row holds the largest integral pump zero to 10 ps, taken over both ends of the control window (vmid ± 0.25 V), codes 0, 3 and 7, and the boost on and off (pump bench).
+
+## Current state
+
+The row is met. The CI runs of commits f26f47e and e70fcc2 read 6.31, 6.98 and 4.49 ps at tt, ss and ff, and `signoff sim signoff/siclo.toml pump --corner tt` at commit 689dbe0 read 6.31 ps.
+
+## Attempts
+
+The attempts were made on scratch copies of the pump testbench with the working tree on top of 0fe5a1a, one corner at a time. They are not kept in the project.
 
 | Attempt | Change | Figure (largest zero) | Run |
 |---|---|---|---|
@@ -12,7 +20,7 @@ The row pump_zero_window holds the largest integral pump zero to 10 ps, taken ov
 
 Attempt 1 showed that the old buffer's offset, which grew with vi, had hidden a second error at the bottom of the window. Once dump followed out within 0.25 mV, the channel charge of the low-threshold dn switch moved the zero there by up to 52 ps. Attempts 2 and 3 traded that charge against the switch's strength at the top. Attempt 4 met the row but left 9.7 ps at ss, at the bottom of the window with code 0.
 
-The design that meets the row combines attempts 2 and 4, with regular 1 um dn switches and half-width cascodes. The notes on the dump buffer offset, on the dn current set at the output voltage and on the dn switch charge and cascode junctions describe it. Its figures are below.
+The design that meets the row combines attempts 2 and 4, with regular 1 um dn switches and half-width cascodes. The notes on the dump buffer offset, on the dn current set at the output voltage and on the dn switch charge and cascode junctions describe it.
 
 | Corner | pump_zero_ps | pump_zero_abs_ps | Run |
 |---|---|---|---|

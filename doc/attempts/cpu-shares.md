@@ -1,0 +1,114 @@
+# CPU shares of the benches
+
+CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must stay within 60 minutes of wall time on a clean clone. Each bench's time-out is at most 40 minutes a corner with a third of it in hand, so the loop bench aims at 25 CPU minutes a corner and the fallback bench at 15 (design review E1). The pending row cpu-shares holds the miss.
+
+## Current state
+
+The loop bench does not finish in CI. In the CI run of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores, 179 CPU minutes in all) it stopped at its 24-minute time-out at every corner, and every other bench finished.
+
+| Bench | CI of 689dbe0, tt, ss, ff (CPU minutes) | Aim a corner |
+|---|---|---|
+| ring | 1.9, 1.8, 2.0 | 2.5 |
+| pump | 0.9, 0.9, 1.1 | 1.5 |
+| quad | 0.2, 0.2, 0.3, and 3.8 for the 25 mismatch samples at tt | 0.5, and 4 |
+| pulse | 5.9, 6.2, 7.0 | 8 |
+| model | 5.1, 4.8, 5.5 | 6 |
+| loop | stopped at 24 at every corner | 25 |
+| fallback | 17.9, 16.8, 18.9 | 15 |
+| logic | about 1 | 1 |
+| faults | 11.6 minutes of wall time in all | 8 |
+
+A hand run of the loop bench at tt beside that CI run took 36.4 CPU minutes (presets 9.5, pump-off injected run 5.7, settling fit and run 15.0, transistor run 8.6). The design review (E1, F1) expects merging the unit arrays to save about a quarter of that, which still leaves the bench above its aim. The fallback bench is above its aim too.
+
+Figures taken on a loaded machine run two to three times slower than on a quiet one. The pulse bench read 18.9 to 22.0 minutes a corner in the CI run of c86d82a and 5.9 to 7.0 in that of 689dbe0 with no change that would explain the difference.
+
+## CI runs
+
+| Bench | CI of f26f47e | CI of e70fcc2 | CI of c86d82a |
+|---|---|---|---|
+| ring | 2.09, 1.88, 2.17 | 5.34, 4.94, 4.47 | 5.61, 4.82, 5.16 |
+| pump | 1.01, 1.02, 1.39 | 2.87, 2.90, 3.13 | 3.39, 3.96, 4.09 |
+| quad | not yet a bench | 0.35, 0.34, 0.54, and 11.2 for the mismatch samples | 0.48, 0.33, 0.89, and 11.15 for the mismatch samples |
+| pulse | 8.86, 8.72, 9.59 | 24.11, 24.30, 25.04 | 18.94, 19.78, 22.00 |
+| model | 3.72, 3.48, 4.07 | 18.44, 17.42, 21.78 | 15.16, 13.88, 14.39 |
+| loop | 30.79, 30.92, 31.74 (32-cycle whole-core form) | stopped at 24 at every corner | stopped at 24 at every corner |
+| fallback | 22.39, 22.12, 21.74 | stopped at 24 at every corner | stopped at 24 at every corner |
+| logic | 0.20 | 1.40 | 1.21 |
+
+The CI run of f26f47e took 44 minutes of wall time on 8 cores. Its benches took 207.9 CPU minutes and its three faults about 17 more, against 200. The quad bench, added after that run, took about 3.8 CPU minutes for its 25 mismatch samples at tt on a working tree (`make quad CORNER=tt`).
+
+The CI run of e70fcc2 ran on a machine that ran the ring bench 2.1 to 2.6 times slower than in the CI run of f26f47e.
+
+The CI run of c86d82a took 72.6 minutes of wall time with eight simulations at a time on 8 cores, and about 342 CPU minutes: 145 in the benches that finished, 144 in the six loop and fallback runs stopped at their time-outs, and 53 in the faults.
+
+## Runs of the loop and fallback benches outside CI
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| loop, working tree of commit 719fa8d, presets and transistor run | 80.83 | not finished | not finished |
+| loop, the same, settling fit and 40 cycles | 47.3 | not run | not run |
+| loop, `signoff sim` of a577827 with the fitted divider of 163975c (presets, settling fit and run, transistor run) | 114.2 (22.8, 67.1, 18.3) | 108.7 (24.1, 61.1, 17.4) | 112.6 (24.1, 54.1, 26.7) |
+| loop, `signoff sim` of 1359b6d with the governed settling deck (presets, settling, transistor run) | 54.2 (14.6, 21.2, 13.0) | | |
+| fallback, hand runs of 94de490 (tt) and cceae5f (ss, ff) | 45.27 | 43.96 | 48.92 |
+| fallback, `signoff sim` of a577827 (presets, free run, transistor run) | 37.9 (4.1, 6.2, 27.6) | 41.1 | 41.6 |
+| fallback, `signoff sim` of 2de2574 with the primed replica, a loaded machine | 46.3 | 48.4 | |
+
+The runs of the working tree of 719fa8d were made on a machine that ran the whole core about three times slower than the CI run of f26f47e (42.7 against about 13 ms a time point). Every run from a577827 on used a scratch copy of signoff/siclo.toml with the time-out raised. The fallback bench's 22 whole-core cycles alone take about 28 minutes at 2 to 3 s of CPU a nanosecond.
+
+## Settling step of the loop bench
+
+The loop bench's share was 23 CPU minutes a corner before the design review raised it to 25. At tt the bench of a577827 took 114, and 67 of them went to the settling step, about 28 in the fit of the fitted deck (a free run and five pump-off injected rounds) and 39 in the 60-cycle settling run. The fitted deck ran at a 10 ps step throughout (101 time points a ns), because the transistor pulse generator's timing scattered at 20 to 40 ps. Every change had to keep, from the same parameters, the pump-off injected run within 0.01 of beta and 1.5 ps of settled error, the free run's drift within 0.5 ps a cycle, and the settling run's lock_error_ps and final error within 1 ps of the 10 ps deck (4.93 and −3.91 ps).
+
+The 10 ps deck read beta 0.285 and a settled error of 39.3 ps, a drift of 45.59 ps a cycle and a divider delay of 989.6 ps. We count time points a ns (wave length over stop time, held-off search included) and not wall time, because the machine was loaded.
+
+| Change | Figures | Points a ns | Kept |
+|---|---|---|---|
+| 50 ps maximum step with the edge decks' tolerances (reltol 1e-4, trtol 1), no governor | beta 0.292, settled error 37.9 ps | 100.9 | no, no saving |
+| 50 ps maximum step, a governor of one 13 GHz sine in a 4 ns window from 0.5 ns before each reference edge, search governed throughout | 0.275, 42.8 ps | 53.2 | no, 50 ps steps inside the window |
+| the same with sine and cosine at 14 GHz | 0.285, 40.4 ps | 60.1 | replaced by the next |
+| the same with the search ungoverned | 0.265, 45.6 ps, first fb edge 18 ps late | 36.8 | no |
+| search governed by a window of ±1 ns about fb, read from the ring's state | 0.278, 41.9 ps | 41.0 | no, settled error 2.6 ps high |
+| fb window from 0.5 ns before the stage-1 crossing to 0.5 ns after fb | 0.284, 40.6 ps, free run 46.05 ps a cycle and 989.8 ps | 40.3 | yes |
+| the same with a reference window from 1 ns before the edge, 5 ns long | 0.285, 40.4 ps | 43.6 | no, 8 % more points for 0.2 ps |
+| reference window from 0.3 ns before the edge, 2.8 ns long | 0.275, 43.5 ps | 36.3 | no, settled error 4.2 ps high |
+| the kept deck, settling run of 60 cycles | lock_error_ps 5.08, final error −3.96 ps, settle_cycle 20, residual drift 0.063 ps a cycle | 42.6 | yes |
+| first pull for a pulse acting 0.18 ns instead of 0.25 ns, pull and neutral angle corrected together in every round | fit met in 3 rounds instead of 5 (pull, neutral, beta, settled error: 1.747, 0, 0.280, 22.7 ps; 1.674, −0.091, 0.259, 43.5 ps; 1.712, −0.084, 0.266, 41.4 ps) | | yes |
+| both together, `settling_run` at tt from the first parameters | fit in 3 rounds, lock_error_ps 5.13, final error −4.08 ps, settle_cycle 21, residual drift 0.073 ps a cycle, settled at 60 cycles, 10.1 CPU minutes of fit and 15.8 of run | 43.0 (run) | yes |
+| settling run ended once settled plus 20 cycles, judged at 40 and then every 10 | the governed tt record first meets the criterion at 55 cycles, so it would still run 60 | | not built |
+
+The governed deck takes 82316 time points for the whole settling step at tt against 239872 for the 10 ps deck (fit 27870 against 111052, settling run 54446 against 128820). At equal CPU a point that is about 23 of the 67 minutes. The whole settling step took 26.0 CPU minutes on the loaded machine of these runs (18 to 23 ms a point) against 49.5 for the 10 ps deck's hand run on a quieter one. The whole loop bench at tt then took 54.2 CPU minutes (commit 1359b6d).
+
+Every run was made by a script outside the repository on the tool's tt header and netlist and the tt presets of the design note on the fitted settling deck, at a fixed parameter set (pull 1.8187, neutral −0.0801 rad, f_zero 0.80441 GHz, divider line 757.0 ps, the last fit round of the 10 ps run) except for the fit itself, which started from the first parameters. The trial decks were working trees on top of a3b708b, the kept deck and the fit the working tree of commit d323a3d, and the `settling_run` call that of commit 83d907e. The 10 ps figures are those of the settling run in the design note on the fitted divider's fb drive.
+
+The governor cannot serve the whole core. At a 50 ps maximum step the transistor ring's crossings drifted 87 ps in 19 periods (design review E1). Device bypass and KLU were tried on the whole core and do not help (design note on bypass and KLU).
+
+## Model bench
+
+The model bench's share was 5 CPU minutes a corner, now 6. It took 16.2, 16.2 and 17.4 minutes at tt, ss and ff before the first round below and 12.1, 13.1 and 14.4 after it (design note on the CPU of the model bench). Every change had to keep each printed figure within 1 % (0.5 degree for phase margins, 0.01 for beta, 0.3 cycles for the slow mode).
+
+| Change | Result | Kept |
+|---|---|---|
+| Clock loads as 7.4 fF instead of two clkbuf_16 cells | bands, gain and kick runs 50 to 70 % cheaper at tt, every figure within 0.35 % | yes |
+| Each band its own 12 ns run from its operating point, read after 4 ns | bands run 26 s instead of 31 s with the new loads, but gamma_dc −1.9 % and gamma_rms −2.1 % at tt | withdrawn |
+| 16 kicks instead of 32, read offline as every other kick of the 32-kick runs | gamma_dc −2.1 % at ss (even kicks) and −1.0 % at ff (odd kicks) | no |
+| Gain runs of 12 ns read over their last 6 ns, read offline from the 14 ns runs | K_V within 0.09 % at tt, but at ss and ff one half of the read window holds no whole ring period | no |
+| Sweep of 8 pulses instead of 9, read offline from the 9-pulse sweep | at tt the ninth pulse (−101 ps) is the one that brackets the rising zero, and without it the walk would start from −45.6 ps instead of −20.1 ps | no |
+
+The rebuilt bench of commit 719fa8d had taken 29.78, 22.10 and 25.34 minutes in single-bench runs on a loaded machine. After the first round it took 10.33 at tt (commit ca9c471) and 13.10 and 14.38 at ss and ff (commit f7305f3) in single-bench runs.
+
+The kept change and the baseline were run as `signoff sim signoff/siclo.toml model --corner CORNER --out build/NAME` for tt, ss and ff on clean exports of commits a577827 (before) and f7305f3 (after). The withdrawn band runs used the same command at tt on a working tree on top of a577827 with the new loads and one run per band. The offline readings used the waveforms of the runs on a577827 at each corner.
+
+In a second round the bench took 8.24 CPU minutes at tt on commit a3b708b on a quiet machine (1.37 for bands, gains and pumps, 4.83 for trim, alignment and walk, 1.94 for the ISF and noise, 0.09 for the model and the lock sequence), and 13.75 at ss on a machine that ran eight simulations at a time. A change then had to leave every printed figure the same in its last digit at tt, and it was then checked at ss.
+
+| Change | Result | Kept |
+|---|---|---|
+| Alignment sweep on the walk's deck, with divn replaced by its 20 fF clock load and the divider's slips left unread | The sweep deck took 71 s instead of 110 s of CPU at tt, the two decks run one after the other on the same loaded machine. At tt jitter_inject_ps went from 27.663 to 27.661 and slow_mode_cycles from 18.33 to 18.34, and every other figure was unchanged. At ss the sweep read the ring at 804.0 instead of 804.3 MHz and its rising zero at −8.6 instead of −19.9 ps, so neutral_offset_ps went from −8.3 to −8.8, beta from 0.183 to 0.184, jitter_inject_ps from 32.357 to 32.247, slow_mode_cycles from 22.13 to 22.29 and boost_needed from 6.95 to 7.01 | withdrawn |
+| Ring noise at the six decade points from 10 kHz to 1 GHz instead of 71 points per bias point. The split into white and flicker noise reads only 10 kHz and 1 GHz, so the figures cannot change | The ring noise deck took 6.8 s instead of 7.1 s of CPU, because its cost is the start of ngspice and the 16 operating points | no, not worth a change to the ISF bench |
+
+The baseline of the second round was `signoff sim signoff/siclo.toml model --corner tt --out build/base-tt` on the working tree at a3b708b, and the same command with `--corner ss` on a clean export of a3b708b. The sweep on the walk's deck was the same command at tt on commit b81e6e8. At ss the bench of commit 6aee490 was run again on the stored outputs of the ss baseline, with only the sweep and walk decks simulated anew and every other deck checked to be the same text as in the baseline. The ring noise points used the ring noise deck of the tt baseline, run by ngspice as written and with the points changed.
+
+The bench as left by this round runs the same decks as a3b708b and only adds its CPU by step as a note. At tt (`signoff sim signoff/siclo.toml model --corner tt --out build/final-tt` on commit 4a692cf) every figure and note read as in the baseline, and at ss its decks were the same text as the baseline's. That tt run took 13.24 CPU minutes on a machine with a load of 4 to 8, against 8.24 for the same decks on a quiet one. By step it printed bands 0.98, gains 1.00, pumps 0.20, trim 0.70, alignment 7.36, kicks 2.78, ring noise 0.05, control noise 0.05 and model and lock sequence 0.10 minutes.
+
+## Pulse bench
+
+The pulse bench's share was 6 CPU minutes a corner, now 8. Its two rounds of cuts are in the design note on the pulse bench's CPU. The rebuilt bench of commit 719fa8d had taken 38.28, 27.49 and 36.50 minutes at tt, ss and ff in single-bench runs on a loaded machine, and the first round brought it to 16.74, 17.06 and 14.96 (`signoff sim`, commit cd7d8a1). In single-bench runs of commit fe0536e on a machine running seven other simulations it took 17.48, 22.09 and 12.53 minutes at tt, ss and ff, and about 10.6 at tt at the load of the run before it (11.63).

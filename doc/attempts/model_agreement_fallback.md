@@ -1,0 +1,61 @@
+# model_agreement_fallback
+
+The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The fallback loop runs on transistors for 22 compared cycles with the reference 50 ps late from cycle 2 on, and the model is started at the step from the run's own state on the corner's measured parameters.
+
+## Current state
+
+The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores).
+
+| Corner | step_error_pct | Run |
+|---|---|---|
+| tt | 17.1 | CI run of commit 689dbe0 made for the design review |
+| ss | 30.6 | the same |
+| ff | 10.9 | the same |
+
+In the CI runs of e70fcc2 and c86d82a the bench stopped at its 24-minute time-out, so the run of 689dbe0 is the only CI figure since the comparison of attempt 3.
+
+The transistor loop overshoots further than the model. After the step it removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, where the model removes 18, 11 and 25 %, and it overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps (design review E4). The model's proportional gain reads 1.2 to 1.5 times low. The fix asked for is K_V on vp read on the whole core at the run's operating point, and the model started from the run's own frequency offset. It is not built yet. If the transistors are right, the ss bandwidth is near 3.4 MHz and not 2.29 (doc/attempts/fallback_bandwidth.md).
+
+## Attempts
+
+| Attempt | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | model started at the second comparison from the transistor's own error, on design values | 8.2 | | | `signoff sim signoff/siclo.toml fallback --corner tt --out build/E/run-fb-tt-2`, working tree on top of 0fe5a1a |
+| 2 | the same comparison | 8.2 | 13.0 | 16.3 | CI run of commit f26f47e |
+| 3 | model started at the step from the run's own state on measured parameters, runs started by hand with the tool's header and netlist but without its ngspice start-up file | 19.7 | none | 12.7 | `python3 benches/fallback.py`, commit 94de490 at tt and cceae5f at ss and ff |
+| 4 | the model takes the bench's band when that band is as near the target as its own choice | 19.7 | 35.7 | 10.5 | `signoff sim signoff/siclo.toml fallback --corner C`, commit a577827, fallback time-out raised in a scratch copy of the configuration |
+| 5 | a short prime pulse on the reference before the search | 17.1 | 30.6 | | `signoff sim <scratch copy of signoff/siclo.toml with the fallback time-out raised to 300 minutes> fallback --corner tt --out build/fb-tt`, and `--corner ss --out build/fb-ss`, commit 2de2574 |
+
+The comparison of attempts 1 and 2 was withdrawn by the design review (C3), so their figures do not judge the row.
+
+In attempt 3 the row was met at tt (just) and ff. At tt the transistor loop settled near 8.9 ps and the model near 2.8 ps, so the miss grew toward the end of the 20 cycles. At ss the bench stopped before the comparison. Bands 4 and 5 lay 29.4 MHz from the target at vmid, the bench kept band 5, and the model, on the oscillator deck's frequencies scaled by the free run, found band 4 nearer.
+
+| Attempt 3 | lock_error_ps | count_errors | spur_dbc | power_mw | CPU minutes |
+|---|---|---|---|---|---|
+| tt, commit 94de490 | 8.93 | 0 | −71.29 | 5.849 | 45.27 |
+| ff, commit cceae5f | 6.14 | 0 | −66.99 | 5.804 | 48.92 |
+| ss, commit cceae5f | 11.98 | 0 | −70.85 | 6.091 | 43.96 |
+
+In attempt 4 the row was met at tt and ff and missed at ss. At ss the transistor error rose through zero after the step and was still rising at 15.3 ps after 20 cycles, while the model returned toward the pump's zero. Each run's first comparison read 32 to 57 ps early where the bench placed fb at the pump's zero, because the replica's first edge after the held-off search came late (design note on the first reference edge of a transistor run). The loop removed most of that in its first unmoved cycle, but the run was not at rest when the reference stepped, and its slow mode (the model's 34 cycles at ss) was excited by more than the step.
+
+| Attempt 4 | lock_error_ps | count_errors | spur_dbc | power_mw | model slow mode (cycles) | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 8.99 | 0 | −71.25 | 5.849 | 25.3 | 37.91 |
+| ss | 15.29 | 0 | −70.45 | 6.072 | 34.2 | 41.09 |
+| ff | 5.64 | 0 | −67.51 | 5.800 | 17.9 | 41.61 |
+
+Attempt 5 changed nothing else. The prime sets the replica's floating trim units before the search, without reaching ref_pfd or the pumps.
+
+| Attempt 5 | transistor_start_error_ps | first_replica_excess_ps | lock_error_ps | count_errors | spur_dbc | power_mw | CPU minutes (presets, free run, transistor run) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.10 | −5.03 | 8.92 | 0 | −71.45 | 5.849 | 46.32 (5.20, 7.89, 33.20) |
+| ss | −1.94 | −0.99 | 15.00 | 0 | −70.64 | 6.072 | 48.38 (5.04, 8.15, 35.17) |
+
+The phase errors of the 22 compared cycles of attempt 5, in ps:
+
+| Corner | Cycles 0 to 10 | Cycles 11 to 21 |
+|---|---|---|
+| tt | 1.10, −4.15, −51.71, −40.27, −28.94, −19.78, −12.70, −7.07, −3.03, 0.26, 2.75 | 4.49, 5.75, 6.70, 7.45, 8.02, 8.43, 8.71, 8.87, 8.92, 8.90, 8.81 |
+| ss | −1.94, −1.73, −49.18, −40.76, −31.51, −23.23, −16.16, −10.26, −5.41, −1.35, 2.01 | 4.73, 7.02, 8.97, 10.51, 11.70, 12.65, 13.39, 13.99, 14.45, 14.77, 15.00 |
+
+The kick of about 45 ps at the first comparison is gone, and at ss the two unmoved cycles read within 0.6 ps of the pump's zero. What is left of the miss comes from where the loop rests. The transistor run settles toward 8.9 ps at tt and past 15 ps at ss, while the model, whose rest is the pump's zero of the sensor deck (−2.6 and −2.3 ps), ends at 2.9 and 1.6 ps. The difference peaks in mid-record, at 8.8 ps in cycle 7 at tt and 15.0 ps in cycle 13 at ss, against first errors after the step of 51.7 and 49.2 ps. Both benches ran beside other jobs, so their CPU minutes are above those of attempt 4, although the prime adds no simulated time. The design review's CI run of 689dbe0, whose search also places the reference at least 2 ns after the prime pulse (commit b73fb49), read the same 17.1 and 30.6 % and 10.9 % at ff.
