@@ -64,7 +64,7 @@ Findings of the first review
      - blocks band overlap or range at ss
      - An NMOS-input V-to-I can't follow vi down to 0.5 V at 1.71 V and 105 °C.
      - The control window is what the pumps and the V-to-I both follow, at least 0.5 V wide at ss, vmid at its centre.
-     - Ring bench prints K_V of every band at both ends of the window at tt, ss and ff.
+     - Ring bench prints K_V of every band at both ends of the window at tt, ss and ff. Rows range_low, range_high and band_overlap read 418.9, 390.6 and 442.5 MHz, 1184.4, 1024.3 and 1363.7 MHz, and 10.93, 6.12 and 17.90 % at tt, ss and ff, all met (CI runs of commits f26f47e and e70fcc2).
    * - DR11
      - cosmetic
      - The lock-time table missed the ninth calibration window.

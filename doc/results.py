@@ -19,8 +19,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 STATUS = re.compile(r"^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$", re.S)
 
-# The model and logic benches print figures of the phase-domain model and of the RTL around it,
-# although signoff marks them by the netlists that fed the model's parameters.
+# Figures of the model and logic benches come from the phase-domain model and the RTL around it,
+# whatever netlist signoff names for them.
 BENCH_SOURCE = {"model": "model", "logic": "RTL and model", "flow": "routed logic"}
 
 
@@ -336,7 +336,8 @@ def render(run, config, root, commit, reasons, date, wall_minutes):
         unit = f" {row['unit']}" if row.get("unit") else ""
         limit = row["limit"].replace("-", "\u2212") + unit
         label = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {label} | {row.get('about', '')} | {limit} | " + " | ".join(cells)
+        about = row.get("about", "").replace("|", r"\|")
+        lines.append(f"| {label} | {about} | {limit} | " + " | ".join(cells)
                      + f" | {source_of(row, found) if found else ''} | {status} |")
         reason = pending_for(reasons, config_name, row["name"])
         if status == "not measured" or reason:

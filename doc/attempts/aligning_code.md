@@ -4,7 +4,7 @@ The row holds the largest distance of the aligning trim code from 8 to 4 codes, 
 
 ## Current state
 
-The row is met. In the CI run of commit e70fcc2 the aligning code lay 0.78, 1.30 and 2.17 codes from 8 at tt, ss and ff. It was missed at ff in the CI run of commit f26f47e, and the miss came from the bench, not the circuit.
+The row is met. In the CI run of commit e70fcc2 the aligning code lay 0.78, 1.30 and 2.17 codes from 8 at tt, ss and ff. `signoff sim signoff/siclo.toml pulse --corner tt` at commit 689dbe0 read 0.74 codes and a trim margin of 147.8 ps at tt. The row was missed at ff in the CI run of commit f26f47e, and the miss came from the bench, not the circuit.
 
 ## Attempts
 

@@ -4,7 +4,7 @@ The row holds divider_slips of the pulse bench at 0 at tt, ss and ff. It counts 
 
 ## Current state
 
-The row was met in the CI run of commit f26f47e (0 at every corner) and missed at tt in the CI run of commit e70fcc2, the one failure that ended that run in SIGNOFF FAIL. The count was mended in commit 2731004 and read 0 at every corner from the saved sweeps of that CI run. No CI run of the mended count exists yet.
+The row was met in the CI run of commit f26f47e (0 at every corner) and missed at tt in the CI run of commit e70fcc2, the one failure that ended that run in SIGNOFF FAIL. The count was mended in commit 2731004 and read 0 at every corner from the saved sweeps of that CI run. The bench with the mended count read 0 at tt (`signoff sim signoff/siclo.toml pulse --corner tt`, commit 689dbe0), and no CI run of it exists yet.
 
 ## The miscount at tt
 

@@ -29,4 +29,4 @@ Runs: `signoff sim signoff/siclo.toml quad --corner CORNER -j 1` for tt, ss and 
 | CI run of commit e70fcc2 | up to 28.77 | 22 |
 | `signoff sim signoff/siclo.toml quad --corner tt`, commit 689dbe0 | 1.87 to 28.77, worst in sample 7 | 22 |
 
-No change has been aimed at the row since the first run.
+Without mismatch the row quadrature read 0.407, 0.527 and 0.217 degrees at tt, ss and ff in the CI run of e70fcc2, met. No change has been aimed at the mismatch row since the first run.
