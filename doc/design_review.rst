@@ -198,7 +198,7 @@ Findings on the loop at three corners
      - blocks model_agreement
      - The model restarted at the second comparison from the transistor's own error, on design values and with K_V on vp equal to K_V on vi.
      - The model starts at the comparison where the reference moves, from the same state, on this corner's measured pump currents, boost, R_P, C_I and both gains.
-     - Loop and fallback step_error_pct, with the model started at the step from the run's own state. Loop, by hand with the time-out raised: 18.1 % at tt (commit 1359b6d), 12.0 % at ss and 14.2 % at ff (commit a577827), and 26.2 % at ff in a hand run of 689dbe0 (E3), so the row is missed at ff. Fallback, CI run of 689dbe0: 17.1, 30.6 and 10.9 %, missed at ss (E4). Pending rows model_agreement and model_agreement_fallback (doc/attempts/model_agreement.md, doc/attempts/model_agreement_fallback.md).
+     - Loop and fallback step_error_pct, with the model started at the step from the run's own state. Loop, by hand with the time-out raised: 18.1 % at tt (commit 1359b6d), 12.0 % at ss and 14.2 % at ff (commit a577827), and 26.2 % at ff in the design review's hand run (E3), so the row is missed at ff. Fallback, CI run of 689dbe0: 17.1, 30.6 and 10.9 %, missed at ss (E4). Pending rows model_agreement and model_agreement_fallback (doc/attempts/model_agreement.md, doc/attempts/model_agreement_fallback.md).
    * - C4
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
@@ -208,7 +208,7 @@ Findings on the loop at three corners
      - blocks injection_strength_low
      - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
      - One β definition (the slope at the neutral point). The pulse width following a replica switch unit is a circuit repair.
-     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.197, 0.183 and 0.292 at tt, ss and ff in the pulse bench (CI run of commit e70fcc2). The loop bench still fits a secant, which read 0.270, 0.168 and 0.388 in hand runs of 689dbe0 (E3). The crossing runs are not made yet, and injection_strength_low stays pending.
+     - Pulse and model benches take beta as the slope of the phase step within T/32 of the neutral point, from a walk of small steps through it (siclo/pulse.py): 0.197, 0.183 and 0.292 at tt, ss and ff in the pulse bench (CI run of commit e70fcc2). The loop bench still fits a secant, which read 0.270, 0.168 and 0.388 in the design review's hand runs (E3). The crossing runs are not made yet, and injection_strength_low stays pending.
    * - C6
      - blocks quadrature_mismatch
      - outbuf has no tail and a minimum pair near threshold, so 25 mismatch samples reached 28.8°.
@@ -324,12 +324,12 @@ Findings on the settled-lock work
      - CI prints every loop row at tt, ss and ff, and each bench prints its CPU by step. Not yet run. A hand run of the loop bench at tt of 689dbe0 took 36.4 CPU minutes (doc/attempts/cpu-shares.md).
    * - E2
      - misstates lock_settled
-     - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss of 689dbe0 settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.
+     - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss for the review settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.
      - A fixed count of cycles and no continuation. An unsettled run says so in residual_drift_ps.
      - Loop bench at ss. Not yet run (doc/attempts/lock_settled.md).
    * - E3
      - misstates β, the fit and the step comparison
-     - One circuit has two β. The loop bench's secant of e[n+1] against e[n], from a pump-off run started 100 ps off at the nearest code, reads 0.27 to 0.285 at tt, and the pulse bench's slope within T/32 of the neutral point reads 0.215. Hand runs of 689dbe0 read 0.270, 0.168 and 0.388 in the loop's fit and 0.215, 0.183 and 0.291 in the pulse bench at tt, ss and ff. The secant feeds the model's step, whose equations take the slope, and at ff the model given 0.388 decays faster than the transistors, so step_error_pct read 26.2 %.
+     - One circuit has two β. The loop bench's secant of e[n+1] against e[n], from a pump-off run started 100 ps off at the nearest code, reads 0.27 to 0.285 at tt, and the pulse bench's slope within T/32 of the neutral point reads 0.215. The review's hand runs read 0.270, 0.168 and 0.388 in the loop's fit and 0.215, 0.183 and 0.291 in the pulse bench at tt, ss and ff (the pulse bench at 689dbe0 reads 0.196 at tt). The secant feeds the model's step, whose equations take the slope, and at ff the model given 0.388 decays faster than the transistors, so step_error_pct read 26.2 %.
      - The loop bench measures β as the pulse bench does, at the run's own trim code. The fitted ring's phase response follows the measured shape where one pull cannot. The transistor run prints the effective β from its own decay.
      - Loop bench β beside the pulse bench's at every corner. Not yet run (doc/attempts/model_agreement.md).
    * - E4

@@ -15,7 +15,7 @@ The row has no CI figure, because in CI the loop bench stops at its 24-minute ti
 
 Each run used a scratch copy of signoff/siclo.toml with the loop time-out raised.
 
-Since commit c4d961f the bench continues an unsettled run 15 cycles at a time up to 90. Each continuation restarts the deck from vi and vp alone, and its first comparison jumps by 14 to 15 ps at ss (design note on the settling run's continuation). A hand run of the loop bench at ss at commit 689dbe0, made for the design review with the time-out raised, settled from −17 to −4.45 ps by cycle 59 at 0.136 ps a cycle. Each join then stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff can't judge against the row's lone maximum because it meets it only by its sign. That figure describes the joins and not the loop, so the continuation must go (design review E2).
+Since commit c4d961f the bench continues an unsettled run 15 cycles at a time up to 90. Each continuation restarts the deck from vi and vp alone, and its first comparison jumps by 14 to 15 ps at ss (design note on the settling run's continuation). A hand run of the loop bench at ss made for the design review with the time-out raised settled from −17 to −4.45 ps by cycle 59 at 0.136 ps a cycle. Each join then stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff can't judge against the row's lone maximum because it meets it only by its sign. That figure describes the joins and not the loop, so the continuation must go (design review E2).
 
 ## Attempts
 

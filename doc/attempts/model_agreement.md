@@ -11,7 +11,7 @@ The row has no CI figure, because in CI the loop bench stops at its 24-minute ti
 | tt | 18.1 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
 | ss | 12.0 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ff | 14.2 | the same, commit a577827 with the fitted divider of 163975c |
-| ff | 26.2 | hand run of the loop bench at commit 689dbe0 made for the design review, time-out raised |
+| ff | 26.2 | hand run of the loop bench made for the design review, time-out raised (E3) |
 
 The runs of 1359b6d and a577827 used a scratch copy of signoff/siclo.toml with the loop time-out raised.
 
