@@ -4,7 +4,7 @@ The row holds lock_error_ps, the largest phase error over the last 20 reference 
 
 ## Current state
 
-The row has no CI figure. In CI the loop bench stops at its 24-minute time-out at every corner (CI of c86d82a, and the design review's CI run of 689dbe0), so the row stands on the pending list.
+The row has no CI figure since the two-run form. In CI the loop bench stops at its 24-minute time-out at every corner (CI of c86d82a, and the design review's CI run of 689dbe0), so the row stands on the pending list.
 
 Outside CI the row is met at every corner on the two-run form.
 

@@ -4,7 +4,7 @@ The row holds residual_drift_ps of the loop bench, the drift of the injected loo
 
 ## Current state
 
-The row has no CI figure, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at tt and ff and missed at ss, where the injected loop's slow mode is still moving after 60 cycles. The slow mode itself is recorded under review-dr14 (doc/attempts/review-dr14.md).
+The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at tt and ff and missed at ss, where the injected loop's slow mode is still moving after 60 cycles. The slow mode itself is recorded under review-dr14 (doc/attempts/review-dr14.md).
 
 | Corner | Residual drift (ps a cycle) | Cycles | Run |
 |---|---|---|---|

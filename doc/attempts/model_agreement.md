@@ -4,7 +4,7 @@ The row holds step_error_pct of the loop bench to 20 % at tt, ss and ff. After a
 
 ## Current state
 
-The row has no CI figure, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). The latest runs outside CI miss it at ff.
+The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). The latest runs outside CI miss it at ff.
 
 | Corner | step_error_pct | Run |
 |---|---|---|

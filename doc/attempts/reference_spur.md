@@ -4,7 +4,7 @@ The row holds spur_dbc of the loop bench, the reference spur at 800 MHz in injec
 
 ## Current state
 
-The row has no CI figure, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at every corner, with 12 dB to spare at ss.
+The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at every corner, with 12 dB to spare at ss.
 
 | Corner | spur_dbc | Run |
 |---|---|---|
