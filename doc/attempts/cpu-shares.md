@@ -20,7 +20,7 @@ The loop bench does not finish in CI. In the CI run of commit 689dbe0 made for t
 
 A hand run of the loop bench at tt beside that CI run took 36.4 CPU minutes (presets 9.5, pump-off injected run 5.7, settling fit and run 15.0, transistor run 8.6). The design review (E1, F1) expects merging the unit arrays to save about a quarter of that, which still leaves the bench above its aim. The fallback bench is above its aim too.
 
-Figures taken on a loaded machine run two to three times slower than on a quiet one. The pulse bench read 18.9 to 22.0 minutes a corner in the CI run of c86d82a and 5.9 to 7.0 in that of 689dbe0 with no change that would explain the difference.
+Figures taken on a loaded machine run two to three times slower than on a quiet one. The pulse bench read 18.9 to 22.0 minutes a corner in the CI run of c86d82a and 5.9 to 7.0 in that of 689dbe0, on nearly the same code.
 
 ## CI runs
 
