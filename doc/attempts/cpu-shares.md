@@ -52,6 +52,7 @@ The CI run of c86d82a took 72.6 minutes of wall time with eight simulations at a
 | fallback, hand runs of 94de490 (tt) and cceae5f (ss, ff) | 45.27 | 43.96 | 48.92 |
 | fallback, `signoff sim` of a577827 (presets, free run, transistor run) | 37.9 (4.1, 6.2, 27.6) | 41.1 | 41.6 |
 | fallback, `signoff sim` of 2de2574 with the primed replica, a loaded machine | 46.3 | 48.4 | |
+| fallback, `signoff sim` of 689dbe0 beside seven other simulations (presets, free run, transistor run) | 42.45 (4.37, 6.16, 31.90) | | |
 
 The runs of the working tree of 719fa8d were made on a machine that ran the whole core about three times slower than the CI run of f26f47e (42.7 against about 13 ms a time point). Every run from a577827 on used a scratch copy of signoff/siclo.toml with the time-out raised. The fallback bench's 22 whole-core cycles alone take about 28 minutes at 2 to 3 s of CPU a nanosecond.
 

@@ -12,7 +12,7 @@ The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for
 | ss | 30.6 | the same |
 | ff | 10.9 | the same |
 
-In the CI runs of e70fcc2 and c86d82a the bench stopped at its 24-minute time-out, so the run of 689dbe0 is the only CI figure since the comparison of attempt 3.
+In the CI runs of e70fcc2 and c86d82a the bench stopped at its 24-minute time-out, so the run of 689dbe0 is the only CI figure since the comparison of attempt 3. `signoff sim` of the fallback bench at tt on commit 689dbe0, with the time-out raised to 120 minutes in a scratch copy of signoff/siclo.toml, read 17.1 % again, with the first comparison 1.1 ps from its target, lock_error_ps 8.92, −71.45 dBc and 5.849 mW, in 42.45 CPU minutes (presets 4.37, free run 6.16, transistor run 31.90) on a machine running seven other simulations.
 
 The transistor loop overshoots further than the model. After the step it removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, where the model removes 18, 11 and 25 %, and it overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps (design review E4). The model's proportional gain reads 1.2 to 1.5 times low. The fix asked for is K_V on vp read on the whole core at the run's operating point, and the model started from the run's own frequency offset. It is not built yet. If the transistors are right, the ss bandwidth is near 3.4 MHz and not 2.29 (doc/attempts/fallback_bandwidth.md).
 
