@@ -49,6 +49,7 @@ The CI run of c86d82a took 72.6 minutes of wall time with eight simulations at a
 | loop, the same, settling fit and 40 cycles | 47.3 | not run | not run |
 | loop, `signoff sim` of a577827 with the fitted divider of 163975c (presets, settling fit and run, transistor run) | 114.2 (22.8, 67.1, 18.3) | 108.7 (24.1, 61.1, 17.4) | 112.6 (24.1, 54.1, 26.7) |
 | loop, `signoff sim` of 1359b6d with the governed settling deck (presets, settling, transistor run) | 54.2 (14.6, 21.2, 13.0) | | |
+| loop, `signoff sim` of 689dbe0 beside up to seven other simulations (presets, settling, transistor run) | 88.66 (22.76, 36.11, 23.12) | | |
 | fallback, hand runs of 94de490 (tt) and cceae5f (ss, ff) | 45.27 | 43.96 | 48.92 |
 | fallback, `signoff sim` of a577827 (presets, free run, transistor run) | 37.9 (4.1, 6.2, 27.6) | 41.1 | 41.6 |
 | fallback, `signoff sim` of 2de2574 with the primed replica, a loaded machine | 46.3 | 48.4 | |

@@ -10,6 +10,7 @@ Outside CI the row is met at every corner on the two-run form.
 
 | Corner | lock_error_ps | Run |
 |---|---|---|
+| tt | 5.13 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | 5.13 | `signoff sim` of the loop bench, commit 1359b6d |
 | tt | 4.92 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ss | 7.17 | the same, commit a577827 with the fitted divider of 163975c |

@@ -8,10 +8,11 @@ The row has no CI figure, because in CI the loop bench stops at its 24-minute ti
 
 | Corner | count_errors | Run |
 |---|---|---|
+| tt | 0 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | 0 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
 | tt, ss, ff | 0, 0, 0 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 
-Both used a scratch copy of signoff/siclo.toml with the loop time-out raised.
+Each run used a scratch copy of signoff/siclo.toml with the loop time-out raised.
 
 ## Attempts
 

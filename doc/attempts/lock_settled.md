@@ -8,6 +8,7 @@ The row has no CI figure since the two-run form, because in CI the loop bench st
 
 | Corner | Residual drift (ps a cycle) | Cycles | Run |
 |---|---|---|---|
+| tt | 0.074 | 60 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | 0.074 | 60 | `signoff sim` of the loop bench, commit 1359b6d |
 | tt | 0.067 | 60 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ss | 0.135, unsettled | 60 | the same, commit a577827 with the fitted divider of 163975c |

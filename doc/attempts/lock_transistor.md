@@ -8,6 +8,7 @@ The row has no CI figure, because in CI the loop bench stops at its 24-minute ti
 
 | Corner | transistor_error_ps | Run |
 |---|---|---|
+| tt | 2.76 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | 2.76 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
 | tt | 2.79 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ss | 6.01 | the same, commit a577827 with the fitted divider of 163975c |

@@ -10,10 +10,11 @@ Outside CI the row is met. The best and latest figure is 5.13 ps, settled.
 
 | Run | lock_error_ps | Residual drift (ps a cycle) | Final error (ps) |
 |---|---|---|---|
+| `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes | 5.13 | 0.074 | −4.06 |
 | `signoff sim` of the loop bench at tt, commit 1359b6d, governed settling deck and primed start | 5.13 | 0.074 | −4.06 |
 | `signoff sim` of the loop bench at tt, commit a577827 with the fitted divider of 163975c | 4.92 | 0.067 | −3.90 |
 
-Both runs used a scratch copy of signoff/siclo.toml whose loop time-out was raised so that the bench could finish.
+Each run used a scratch copy of signoff/siclo.toml whose loop time-out was raised so that the bench could finish. The run of 689dbe0 read the same figures as that of 1359b6d, in 88.66 CPU minutes on a machine that ran up to seven other simulations.
 
 ## Whole-core runs of 32 to 64 cycles
 

@@ -8,12 +8,13 @@ The row has no CI figure since the two-run form, because in CI the loop bench st
 
 | Corner | step_error_pct | Run |
 |---|---|---|
+| tt | 18.1 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | 18.1 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
 | ss | 12.0 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ff | 14.2 | the same, commit a577827 with the fitted divider of 163975c |
 | ff | 26.2 | hand run of the loop bench made for the design review, time-out raised (E3) |
 
-The runs of 1359b6d and a577827 used a scratch copy of signoff/siclo.toml with the loop time-out raised.
+The runs of 689dbe0, 1359b6d and a577827 used a scratch copy of signoff/siclo.toml with the loop time-out raised.
 
 The design review (E3) traces the ff miss to β. The loop bench fits β as the secant of e[n+1] against e[n] from a pump-off run started 100 ps off, which read 0.388 at ff, while the pulse bench's slope at the neutral point read 0.291. Given 0.388, the model decays faster than the transistors (−0.8 against −4.8 ps five cycles after the step). The review (F3) also finds that the first error after the step moves with the rest error and the first pulse (25 to 75 ps), so one 6 ps mismatch can read 8 % or 24 %. Both fixes (β read as the pulse bench reads it, and a division by the 50 ps step) are not built yet.
 

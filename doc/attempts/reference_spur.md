@@ -8,6 +8,7 @@ The row has no CI figure since the two-run form, because in CI the loop bench st
 
 | Corner | spur_dbc | Run |
 |---|---|---|
+| tt | −53.02 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
 | tt | −53.02 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
 | tt | −53.05 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
 | ss | −42.34 | the same, commit a577827 with the fitted divider of 163975c |
