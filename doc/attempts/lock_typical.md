@@ -6,7 +6,7 @@ The row holds lock_error_ps of the loop bench, the largest phase error over the 
 
 The row has no CI figure since the two-run form. In CI the loop bench stops at its 24-minute time-out before it prints anything (CI of c86d82a, and the design review's CI run of 689dbe0), so the row stands on the pending list. The cost of the bench is recorded in doc/attempts/cpu-shares.md.
 
-Outside CI the row is met. The best and latest figure is 5.13 ps, settled.
+Outside CI the row is met. The latest figure is 5.13 ps, settled, and the best 4.92 ps.
 
 | Run | lock_error_ps | Residual drift (ps a cycle) | Final error (ps) |
 |---|---|---|---|
