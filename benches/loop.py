@@ -44,6 +44,7 @@ def main():
     # PRESETS
     band, vmid, band_frequencies = preset_runs.choose_band(bench)
     offset, kv_vi, kv_vp = preset_runs.tune_vi(bench, band, band_frequencies[band])
+    ends_vi, deck_ends_vp = preset_runs.window_gains(bench, band, WINDOW)
     marks["oscillator"] = decks.cpu_seconds()
 
     pump_figures, c_i, c_p = preset_runs.pumps(bench, [-WINDOW, offset, WINDOW])
@@ -55,6 +56,11 @@ def main():
     free = core.free_drift(bench, band, vmid + offset)
     vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
     marks["free_run"] = decks.cpu_seconds()
+
+    # K_V on vp on the whole core at the same vi, which scales the deck's window ends
+    kv_vp_core, core_frequency = core.vp_gain(bench, band, vi_target)
+    ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
+    marks["core_gain"] = decks.cpu_seconds()
 
     # The code that calibration reaches. The pulse's phase response is measured at the code that a
     # typical neutral point predicts, and its own neutral point then gives the settled error at every
@@ -109,13 +115,22 @@ def main():
     marks["response"] = decks.cpu_seconds()
 
     print("note: the figures below come from the presets (oscillator, pump, sensor and pulse decks, "
-          "the whole-core free run and the pulse bench's ring deck)")
+          "the whole-core free and gain runs and the pulse bench's ring deck)")
     print(f"band = {band}")
     print("note: band frequencies at vmid, MHz: "
           + ", ".join(f"band {b} {f / 1e6:.1f}" for b, f in sorted(band_frequencies.items())))
     print(f"vmid_v = {vmid:.4f}")
     print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
+    print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
+    print(f"kv_vi_low_mhz_per_v = {ends_vi[0] / 1e6:.1f}")
+    print(f"kv_vi_high_mhz_per_v = {ends_vi[1] / 1e6:.1f}")
+    print(f"kv_vp_low_mhz_per_v = {ends_vp[0] / 1e6:.1f}")
+    print(f"kv_vp_high_mhz_per_v = {ends_vp[1] / 1e6:.1f}")
+    print(f"note: the model takes K_V at vi = vmid - {WINDOW:.2f} V and vmid + {WINDOW:.2f} V from the oscillator "
+          f"deck, on vp scaled by the whole core's reading over the deck's at the operating point "
+          f"({kv_vp_core / kv_vp:.3f}), from {deck_ends_vp[0] / 1e6:.1f} and {deck_ends_vp[1] / 1e6:.1f} MHz/V")
+    print(f"note: at vi_target_v the whole core's ring ran at {core_frequency / 1e6:.2f} MHz in the gain run")
     preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
@@ -143,19 +158,20 @@ def main():
         print(f"note: the settling run starts {arguments.vi_offset * 1e3:+.1f} mV off the vi preset")
 
     # SETTLING RUN
-    # The model on this corner's parameters plans the run's length from the same start
-    planning = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp, vmid,
-                                           pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
-                                           aligning_code=nearest_code - settled_nearest / steps.mean(),
-                                           sensor_offset=sensor_zero - pump_zero)
-    cycles, model_settle = settling.planned_cycles(planning, trim, band, START_ERROR, arguments.vi_offset)
+    # The model on this corner's parameters plans the run's length from the same start. The
+    # oscillator deck runs at the target at vmid + offset, where the free run ran.
+    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, ends_vi, ends_vp,
+                                             vmid, pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
+                                             aligning_code=nearest_code - settled_nearest / steps.mean(),
+                                             sensor_offset=sensor_zero - pump_zero)
+    cycles, model_settle = settling.planned_cycles(parameters, trim, band, START_ERROR, arguments.vi_offset)
     print(f"model_settle_cycle = {model_settle}")
     print(f"settling_cycles_planned = {cycles}")
 
     codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
     table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
                                  beta)
-    fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp,
+    fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp_core,
                        table=table, neutral=response["neutral"], period=response["period"],
                        divider_delay=free["divider_delay"], vr=free["vr"])
     deck, fitted = settling.fit_blocks(bench, fit)
@@ -206,21 +222,23 @@ def main():
     print(f"transistor_final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"transistor_run_ms_per_point = {1e3 * seconds / len(wave['time']):.2f}")
 
-    print("note: the figure below compares the model with the transistor run from the step on")
-    # The oscillator deck runs at the target at vmid + offset, where the free run ran
-    parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, kv_vi, kv_vp,
-                                          vmid, pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
-                                          aligning_code=nearest_code - settled_nearest / steps.mean(),
-                                          sensor_offset=sensor_zero - pump_zero)
-    start = comparison.model_start(figures["state"], vi_transistor, loop_filter["vp_rest"])
-    comparison.report_comparison(bench, parameters, "inject", errors, start, trim, band=band)
+    print("note: the figures below compare the model with the transistor run from the step on, the model "
+          "started from the run's rest fitted over the unmoved cycles after the first")
+    starts = {key: comparison.model_start(state, vi_transistor, loop_filter["vp_rest"])
+              for key, state in figures["states"].items()}
+    compared = comparison.report_comparison(bench, parameters, "inject", errors, starts, trim, band=band)
     print(f"model_aligning_code = {parameters.aligning_code:.2f}")
+    if compared is not None:
+        print(f"note: beta from the decay over the {comparison.DECAY_CYCLES} cycles after the step, "
+              f"beside the bench's {beta:.3f}")
+        print(f"effective_beta = {compared['effective_beta']:.3f}")
+        print(f"model_effective_beta = {compared['model_effective_beta']:.3f}")
 
     print(f"simulations = {bench.runs}")
     print(f"time_points = {bench.points}")
     if arguments.step_scale != 1:
         print(f"note: every maximum time step scaled by {arguments.step_scale:g}")
-    decks.report_cpu(marks, {"presets": ["oscillator", "pumps", "free_run", "trim"],
+    decks.report_cpu(marks, {"presets": ["oscillator", "pumps", "free_run", "core_gain", "trim"],
                              "settling_step": ["response", "fit", "fitted_response", "settling"]})
 
 
