@@ -4,4 +4,4 @@ An unsettled settling run is continued 15 cycles at a time, each continuation a 
 
 The cause is the restart. The .ic sets vi and vp only, so the pumps' internal nodes (the boost and dump buffer, the cascodes) start from their operating point, the replica starts from its first edge, and the fitted ring from unit amplitude.
 
-The fix is to extend the run instead of restarting it. ngspice can stop a transient at a given time and resume it in batch mode (`stop when time > T`, then `resume`), which was checked on the fitted deck, but the settled judgement would then have to run between the stop and the resume in the control script. That is not built, so the bench still restarts, and at ss its continued figures are not yet a measure of settling.
+The fix is to run the count of cycles that the run needs in one session. The settling run's length is now fixed before it starts, from the model on the bench's own parameters (design note on the settling run's length and beta), and the run is never continued. A run still moving at its last cycle says so in residual_drift_ps and its notes.
