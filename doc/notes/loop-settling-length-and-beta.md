@@ -18,39 +18,41 @@ residual_drift_ps is the size of the slope over the last 16 cycles, and a note l
 
 ## Results
 
-Runs of `signoff sim signoff/scratch.toml loop --corner tt` and `--corner ss` at commit 538541c, where scratch.toml is an uncommitted copy of signoff/siclo.toml with the loop's minutes raised to 90. Both ran together on a machine loaded to about 13 on 8 cores, and both were stopped by the 90 minutes during the transistor run, so the bench printed no CPU minutes. The settling figures below had been printed.
+Runs of `signoff sim signoff/scratch.toml loop --corner tt` and `--corner ss` at commit 46cebc8, where scratch.toml is an uncommitted copy of signoff/siclo.toml with the loop's minutes raised to 90. Both ran together on a machine loaded to about 5 on 8 cores.
 
 | Figure | tt | ss |
 |---|---|---|
 | beta, slope within T/32 of the neutral point | 0.216 | 0.186 |
-| code of the phase response | 6 (first 8, which gave 0.199) | 9 |
+| code of the phase response | 6 (first 7, which gave 0.205) | 9 |
 | neutral point after the stage-1 crossing | −16.7 ps | −7.9 ps |
 | beta of the fitted deck, same measurement | 0.216 | 0.184 |
 | neutral point of the fitted deck | −17.6 ps | −6.8 ps |
 | calibrated code | 6 | 9 |
 | model's settle cycle | 51 | 60 |
 | settling cycles planned and run | 71 | 80 |
-| lock_error_ps | 3.40 | 3.46 |
-| residual_drift_ps | 0.042, fb later each cycle | 0.036, fb later each cycle |
+| last cycle that moved by 0.1 ps or more | 52 | 51 |
+| lock_error_ps | 3.42 | 3.51 |
+| residual_drift_ps | 0.017, fb later each cycle | 0.041, fb later each cycle |
 | settle_cycle | 26 | 27 |
-| final error | −2.93 ps | −2.96 ps |
-| first comparison | 101.8 ps | 72.8 ps |
+| final error | −3.04 ps | −2.99 ps |
+| first comparison | 101.3 ps | 72.9 ps |
 
-Both runs settled within the count the model planned. The pulse bench's slope on the same circuits read 0.215 and 0.183 at tt and ss at the review of commit 689dbe0, where the loop bench's secant read 0.270 and 0.168. At tt beta moved from 0.199 to 0.216 between codes 8 and 6, so the code matters.
+Both runs settled within the count the model planned. The pulse bench's slope on the same circuits read 0.215 and 0.183 at tt and ss at the review of commit 689dbe0, where the loop bench's secant read 0.270 and 0.168. At tt beta moved from 0.199 at code 8 and 0.205 at code 7 to 0.216 at code 6, so the code matters.
 
-- The transistor pumps settle more slowly than the model at tt: the error last moved by 0.1 ps a cycle at cycle 62, against 51 in the model. The 16-cycle drift at the run's end was still under half the limit.
-- The first comparison came 48 to 77 ps short of the 150 ps that the held-off search placed, as it did before (77.4 ps in the earlier tt run of the design note on the fitted settling deck). The plan starts the model at 150 ps, so it is slightly long.
+- An earlier pair of runs at commit 538541c, before the whole core's K_V on vp reached the fitted V-to-I, gave the same beta, codes and plan, and lock_error_ps 3.40 and 3.46, residual_drift_ps 0.042 and 0.036. Its tt error last moved by 0.1 ps a cycle at cycle 62.
+- The first comparison came 49 to 77 ps short of the 150 ps that the held-off search placed, as it did before (77.4 ps in the earlier tt run of the design note on the fitted settling deck). The plan starts the model at 150 ps, so it is slightly long.
 
 ## CPU
 
-Wall time of each session, read from the times of its deck and log files. On that machine ngspice had about 92 % of the wall time as CPU.
+CPU minutes printed by the bench in the runs above.
 
-| Step | tt, minutes | ss, minutes |
+| Step | tt | ss |
 |---|---|---|
-| phase response (free run, sweep, walk) | 8.3 and 7.6 (two codes) | 8.9 |
-| fitted deck's free run | 2.2 | 2.3 |
-| fitted deck's phase response | 3.6 | 3.8 |
-| settling run | 29.7 (71 cycles, 61524 points) | 33.1 (80 cycles) |
-| whole settling step | 51.5 | 48.1 |
+| phase response (free run, sweep, walk, and trim delays of codes reached) | 9.53 (two codes) | 4.84 |
+| fitted deck's free run | 1.22 | 1.20 |
+| fitted deck's phase response | 1.72 | 1.91 |
+| settling run | 17.75 (71 cycles, 61619 points) | 18.47 (80 cycles, 69617 points) |
+| settling step | 30.21 | 26.42 |
+| whole bench | 69.49 | 64.39 |
 
-The settling run took 29 ms a time point against 18 ms in the loaded runs of the design note on the fitted settling deck, and about 870 points a cycle as before. At 18 ms a point the step would take about 32 minutes at tt and 30 at ss, well above the 12 and 15 minutes it aims at. The run itself is most of it, and its length is set by the slow mode, since the slope of 0.216 is smaller than the 0.270 that the secant gave.
+The settling step aims at 12 minutes at tt and 15 at ss, and takes more than twice that. The settling run itself is most of it, at about 870 points a cycle and 16 to 17 ms a point. Its length is set by the slow mode, and the measured slope of 0.216 is smaller than the 0.270 that the secant gave, so the model now plans 71 cycles at tt instead of about 60. A second phase response at tt cost 4.7 minutes, because calibration with the first code's neutral point ended one code lower.
