@@ -4,7 +4,7 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
-In runs outside CI of the fitted-rest comparison (below) the row read 2.1 % at tt and 4.0 % at ss against 20. ff has not been run with it, and it has no CI figure yet. The earlier CI figures follow.
+In runs outside CI of the fitted-rest comparison (below) the row read 2.1 % at tt, 4.0 % at ss and 4.8 % at ff against 20. It has no CI figure yet. The earlier CI figures follow.
 
 The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores).
 
@@ -16,7 +16,7 @@ The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for
 
 In the CI runs of e70fcc2 and c86d82a the bench stopped at its 24-minute time-out, so the run of 689dbe0 is the only CI figure since the comparison of attempt 3. `signoff sim` of the fallback bench at tt on commit 689dbe0, with the time-out raised to 120 minutes in a scratch copy of signoff/siclo.toml, read 17.1 % again, with the first comparison 1.1 ps from its target, lock_error_ps 8.92, −71.45 dBc and 5.849 mW, in 42.45 CPU minutes (presets 4.37, free run 6.16, transistor run 31.90) on a machine running seven other simulations.
 
-The transistor loop overshoots further than the model. After the step it removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, where the model removes 18, 11 and 25 %, and it overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps (design review E4). The model's proportional gain reads 1.2 to 1.5 times low. The fix asked for is K_V on vp read on the whole core at the run's operating point, and the model started from the run's own frequency offset. It is not built yet. If the transistors are right, the ss bandwidth is near 3.4 MHz and not 2.29 (doc/attempts/fallback_bandwidth.md).
+The transistor loop overshoots further than the model. After the step it removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, where the model removes 18, 11 and 25 %, and it overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps (design review E4). The model's proportional gain reads 1.2 to 1.5 times low. The fix asked for is K_V on vp read on the whole core at the run's operating point, and the model started from the run's own frequency offset. With the fitted start alone (the last attempt below) the first cycle's corrections agree within 0.2, 0.8 and 1.9 points at tt, ss and ff, so most of that gap came from the start. If the transistors are right, the ss bandwidth is near 3.4 MHz and not 2.29 (doc/attempts/fallback_bandwidth.md).
 
 ## Attempts
 
@@ -64,12 +64,13 @@ The kick of about 45 ps at the first comparison is gone, and at ss the two unmov
 
 ## Attempt: the model started from the run's fitted rest
 
-The transistor run now holds the reference for four cycles and drops the first comparison. The model starts at the step from the error and the ring's frequency offset fitted through its own cycle map over the three unmoved comparisons after the first, with vi and vp's residual read before the step, and step_error_pct is divided by the 50 ps step (design note on the transistor run with a reference step). The circuits are those of the runs above. The fallback bench was run at tt and ss (`signoff sim <scratch copy of signoff/siclo.toml with the fallback time-out raised to 90 minutes> fallback --corner tt --out build/fb-tt`, and `--corner ss --out build/fb-ss`, commit b3c6ed4).
+The transistor run now holds the reference for four cycles and drops the first comparison. The model starts at the step from the error and the ring's frequency offset fitted through its own cycle map over the three unmoved comparisons after the first, with vi and vp's residual read before the step, and step_error_pct is divided by the 50 ps step (design note on the transistor run with a reference step). The circuits are those of the runs above. The fallback bench was run at tt, ss and ff (`signoff sim <scratch copy of signoff/siclo.toml with the fallback time-out raised to 90 minutes> fallback --corner tt --out build/fb-tt`, and `--corner ss` and `--corner ff` likewise, commit b3c6ed4). K_V was still one value at the operating point on each input.
 
 | Corner | step_error_pct | rest_drift_ps | first_correction_pct, transistor and model | lock_error_ps | count_errors | spur_dbc | power_mw |
 |---|---|---|---|---|---|---|---|
 | tt | 2.1 | 2.00 | 17.5, 17.3 | 8.41 | 0 | −73.99 | 5.849 |
 | ss | 4.0 | 2.52 | 11.6, 10.8 | 13.15 | 0 | −70.97 | 6.072 |
+| ff | 4.8 | 0.98 | 26.5, 24.6 | 5.55 | 0 | −68.39 | 5.800 |
 
 The phase errors of the 20 cycles, in ps, with the reference 50 ps late from cycle 4 on:
 
@@ -77,9 +78,16 @@ The phase errors of the 20 cycles, in ps, with the reference 50 ps late from cyc
 |---|---|---|
 | tt | 1.10, −4.15, −1.70, 0.50, −48.00, −37.68, −27.24, −18.64, −11.99, −6.63 | −2.78, 0.38, 2.76, 4.42, 5.62, 6.51, 7.22, 7.76, 8.15, 8.41 |
 | ss | −1.94, −1.73, 0.90, 3.40, −44.59, −37.06, −28.59, −20.94, −14.43, −8.91 | −4.40, −0.58, 2.53, 5.09, 7.23, 9.05, 10.49, 11.59, 12.47, 13.15 |
+| ff | −1.04, −4.62, −2.80, −1.55, −50.73, −36.51, −24.35, −15.26, −8.66, −4.31 | −1.17, 1.28, 3.06, 4.25, 5.00, 5.39, 5.53, 5.55, 5.49, 5.40 |
 
-The unmoved cycles show fb drifting late by 2.0 ps a cycle at tt and 2.5 ps at ss, which the fit reads with a misfit of 0.12 and 0.11 ps. The vi that cancels the free run's drift therefore leaves the transistor run that much off frequency, and the rise of the error to 8 and 13 ps after the step is the integral path taking that offset out, which the model now does too. The model stays within 1.1 ps of the transistor run at tt and 2.0 ps at ss.
+The unmoved cycles show fb drifting late by 2.0 ps a cycle at tt, 2.5 ps at ss and 1.0 ps at ff, which the fit reads with a misfit of 0.12, 0.11 and 0.07 ps. The vi that cancels the free run's drift therefore leaves the transistor run that much off frequency, and the rise of the error to 8 and 13 ps after the step is the integral path taking that offset out, which the model now does too. The model stays within 1.1 ps of the transistor run at tt, 2.0 ps at ss and 2.4 ps at ff.
 
-The first cycle's correction of the transistor and of the model agree within 0.2 points at tt and 0.8 at ss. The model's proportional gain is therefore not 1.2 to 1.5 times low. The earlier comparison read 22 against 18 % at tt and 17 against 11 % at ss because the model started at rest while the run drifted, and because that figure was taken against the first error after the step rather than against the unmoved baseline.
+The first cycle's correction of the transistor and of the model agree within 0.2 points at tt, 0.8 at ss and 1.9 at ff. The model's proportional gain is therefore not 1.2 to 1.5 times low, although at ff the transistor loop still corrects about 8 % more in its first cycle and leads the model by up to 2.4 ps in cycles 6 to 8. The earlier comparison read 22 against 18 % at tt and 17 against 11 % at ss because the model started at rest while the run drifted, and because that figure was taken against the first error after the step rather than against the unmoved baseline.
 
-The CPU minutes by step were 1.90 and 1.75 for the oscillator decks, 3.00 and 2.88 for the pumps, 7.88 and 7.97 for the whole-core free run and 30.70 and 29.47 for the transistor run, 43.50 and 42.08 in all. The machine ran 11 to 13 jobs on 8 cores at the time, and the transistor run took 43 and 41 ms a time point where 13.7 were measured on a quiet machine, so these minutes do not show whether the bench meets its 15-minute aim.
+| Corner | Oscillator decks | Pumps | Whole-core free run | Transistor run | In all (CPU minutes) | ms a time point in the transistor run |
+|---|---|---|---|---|---|---|
+| tt | 1.90 | 3.00 | 7.88 | 30.70 | 43.50 | 43.0 |
+| ss | 1.75 | 2.88 | 7.97 | 29.47 | 42.08 | 41.3 |
+| ff | 3.45 | 3.07 | 8.02 | 26.23 | 40.79 | 36.5 |
+
+The machine ran 9 to 13 jobs on 8 cores at the time, and the transistor run took 37 to 43 ms a time point where 13.7 were measured on a quiet machine, so these minutes do not show whether the bench meets its 15-minute aim.
