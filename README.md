@@ -47,7 +47,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 
 ## Control logic
 
-siclo_ctrl runs on the reference clock. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock.
+siclo_ctrl runs on the reference clock. rst_n clears it at once and is released through a two-flop synchroniser, and every control that leaves it for the analog blocks comes straight from a flip-flop. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback when the fb edges of two successive 32-cycle windows together count within one of 64, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. Injected lock is declared when the fb edges of 64 reference cycles count within one of 64. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock. Before lock fb's edge can sit on the sampling edge, so a window's count is uncertain by one, and every count rule allows for it.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
@@ -100,7 +100,7 @@ Bench options go on the bench's command line, never in the environment. `OPTIONS
 | circuits/ | The analog blocks and siclo_core |
 | rtl/ | siclo_ctrl |
 | benches/ | Block decks, the command benches (pulse, model, loop, fallback, logic, isf, jitter) and the behavioural blocks |
-| siclo/ | Waveform reading, measurements, the session runner, the model, the cycle-level plant, ISF and noise, the logic runner and the register reset table |
+| siclo/ | Waveform reading, measurements, the loop benches' decks and runner (decks), whole-core runs (core), preset measurements (preset_runs), the transistor run (transistor), the model comparison (comparison), the settling run (settling), the phase response (injection), the model, the cycle-level plant, ISF and noise, the logic runner and the register reset table |
 | faults/ | Deliberate test bugs, applied by signoff to a copy |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
