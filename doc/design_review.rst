@@ -233,7 +233,7 @@ Findings on the loop at three corners
      - degrades lock detection
      - fb's edge sits within a nanosecond of the reference edge in lock, where the first synchroniser flop sampled the Gray count.
      - The first flop samples on the falling reference edge, and the bench gains a mode that puts fb on that edge.
-     - Logic bench cases fb_on_reference_edge_n12, _n14 and _n16 put fb's first edge 10 ps from the rising reference edge, where it sits in lock, with the side drawn at p = 0.5 from seeds 1 to 6, and every run reaches injected lock on a near band (`make logic`, commit 39c7d4d). With the first flop moved back to the rising edge, seed 2 fails at every ratio. The case with fb on the falling, sampling edge fails (finding E5).
+     - Logic bench cases fb_on_reference_edge_n12, _n14 and _n16 put fb's first edge 10 ps from the rising reference edge, where it sits in lock, with the side drawn at p = 0.5 from seeds 1 to 6, and every run reaches injected lock on a near band (`make logic`, commit 39c7d4d). With the first flop moved back to the rising edge, seed 2 failed at every ratio. Since every count rule allows a count of one (finding E5), that mutation no longer fails any case, because a count read one early is within the rule (doc/notes/logic-synchroniser-edge.md). The sampling-edge cases of E5 now cover the synchroniser.
    * - C11
      - degrades control
      - Writing ctrl.inject = 0 during fallback settle left injection on for 141 cycles.
@@ -336,37 +336,37 @@ Findings on the settled-lock work
      - blocks model_agreement_fallback, misstates fallback_bandwidth
      - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
      - K_V on vp read on the whole core at the run's operating point. The model starts from the run's own state including its frequency offset. Both print the first cycle's correction, and the bandwidth row follows the gain that the transistors show.
-     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Not yet run (doc/attempts/model_agreement_fallback.md).
+     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Hand runs of the fallback bench with the model started from the run's fitted rest read 2.1, 4.0 and 4.8 % at tt, ss and ff, with first-cycle corrections of 17.5 against 17.3, 11.6 against 10.8 and 26.5 against 24.6 % (commit b3c6ed4, time-out raised in a scratch copy). K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss, so the excess correction came from the run's frequency offset (doc/attempts/model_agreement_fallback.md, fallback_bandwidth.md).
    * - E5
      - degrades lock detection
      - The case asked for by C10 was built with fb on the rising edge, not the sampling edge. With fb on the falling edge (`python3 benches/logic.py --fb-edge sampling --check` at 689dbe0) n12 and n14 never reach injected lock, and n16 locks on band 2 at cycle 900 against 768, because a sampled Gray count is uncertain by one, fallback lock never sees two exact windows, and the 400-cycle time-out steps the band the wrong way. The mutation that puts the first flop back on the rising edge is caught by one seed in six.
      - Fallback lock accepts a count within one over two windows taken together, whose samples telescope. The sampling-edge case runs at every ratio over at least 12 seeds.
-     - Logic bench sampling-edge case. Not yet run.
+     - Logic bench cases fb_on_sampling_edge_n12, _n14 and _n16, 12 seeds each, lock on the right band at cycle 466 or 498 (`signoff sim signoff/siclo.toml logic --corner tt`, commit e0253ef). The exact fallback-lock rule put back fails 3 seeds at every ratio (doc/notes/logic-bench-mutations.md).
    * - E6
      - costs CI
      - rp_swapped reruns the model bench at three corners (about 15 CPU minutes on a quiet machine, 43 on a loaded one) to catch a swapped R_P.
      - A row of the project's own on the pump deck that a swapped R_P breaks, for the fault.
-     - The fault caught in CI. Not yet run.
+     - The pump bench's own row rp_ip (R_P I_P within 0.33 V ± 15 %) reads 0.326, 0.308 and 0.345 V at tt, ss and ff, and 0.4 mV with the patch applied (`signoff sim signoff/siclo.toml pump`, working tree on commit 689dbe0; doc/notes/pump-rp-ip.md). The fault rp_swapped fails that row. In CI: not yet run.
    * - E7
      - degrades control and its tests
      - Dropping CAL_WAIT from the states where a cleared ctrl.inject drops injection passes the bench, and removing the partial-window term passes all 31 cases. rst_n is released with no synchroniser. band, trim, icp_i and icp_p leave the logic through a multiplexer (pump_i[band]) and can glitch, although the source says none does. The half-cycle path from the falling-edge synchroniser flop is unconstrained.
      - Cases for both mutations, a reset synchroniser, every analog control from a flip-flop, and the half-cycle path in the flow's constraints.
-     - Logic bench cases, each run once against its mutation, the reset test, and the flow's timing. Not yet run, and the flow is not built.
+     - Logic bench cases edge_across_window_restart, inject_cleared_calibration_wait and reset_release, each run once against its mutation (doc/notes/logic-bench-mutations.md), and a test that every analog control is a flip-flop output in Yosys (tests/test_logic_rtl.py), which fails on the old RTL. The half-cycle path is not constrained yet, because the flow is not built.
    * - E8
      - misstates results
      - The README's table came from the CI run of e70fcc2, which ended SIGNOFF FAIL, and from hand runs of trees no longer in the repository. It showed step_error_pct 2.9 at tt where the tree read 18.1, and it left out ten rows of the limits file. The pending list cited records that did not hold its figures (slow mode 18.3, 22.1 and 17.9 cycles against a record's 22, 32 and 15). This table contradicted itself at DR1, L2, DR8, L3, L5, DR14, C2 and C3, and withdrawn V-to-I records read as current in their text. make isf and make jitter build their own kit header without the tool's start-up file, which moved ss ring frequencies by 0.2 to 0.45 MHz.
      - The README's results table is generated from one CI run by a committed script, with every row of the limits file and each figure with its run. One attempts record a missed row, its current state first. The jitter and ISF targets run on the sign-off tool's header.
-     - doc/results.py writes the README's table between its markers from a whole run's spec/values.csv, spec/table.md and report.json, checks the run's inputs against the commit, and fails on a missing or garbled input (tests/test_results.py). The table itself is not yet generated, since the CI run of the landing commit does not exist yet. The attempts records are one a row and hold the figures that the pending list quotes, and the rows of this table name one latest figure each. make isf and make jitter are not yet changed.
+     - doc/results.py writes the README's table between its markers from a whole run's spec/values.csv, spec/table.md and report.json, checks the run's inputs against the commit, and fails on a missing or garbled input (tests/test_results.py). The attempts records are one a row and hold the figures that the pending list quotes, and the rows of this table name one latest figure each. make isf and make jitter run as command benches of benches/phase_noise.toml under `signoff sim`, so their decks include the tool's header and start-up file (doc/notes/phase-noise-kit-header.md).
    * - E9
      - structure
      - siclo/session.py holds 1065 lines and 59 definitions (deck texts, the runner, the presets, the transistor run, its figures and the model comparison), and settling.py calls back into it.
      - Split by job, so that each file has one and each bench main reads as its procedure.
-     - Reading. Not yet done.
+     - Reading. siclo/session.py is split into decks (deck texts and the runner), core (whole-core runs), preset_runs (preset measurements), transistor (the transistor run and its figures) and comparison (the model comparison), and settling.py imports from them.
    * - E10
      - degrades the model's tests and comparison
      - The all-edges known answer compares within 4 %, so a transfer that reads every edge one ring period late (1.4 % and 3.0 % high at β 0.2 and 0.4) passes, where a Monte Carlo sum lands within 0.4 % of the exact value. The step comparison passes K_V on vi as the same value at both window ends although its docstring says both are measured.
      - The known answer as a closed-form sum, or a tolerance that catches that shift, and both window ends' gains measured and used.
-     - The test run once against that mutation, and the model bench's gains at both ends. Not yet run.
+     - The all-edges known answer is a closed-form sum held within 0.1 %, and a copy that reads every edge one ring period late fails it at β 0.2 and 0.4 (doc/notes/model-edge-known-answer.md). The loop and fallback benches measure K_V on vi and vp at both window ends and pass both to the model.
 
 Findings on the revised plan after the settled-lock work
 --------------------------------------------------------
@@ -389,17 +389,17 @@ Findings on the revised plan after the settled-lock work
      - can block model_agreement
      - Two unmoved cycles give one difference, and the first is disturbed (42 ps off at tt). Under injection the phase is held, so a slope is not the offset. At 5 ps a cycle and β 0.25, two cycles from rest read 2.8 ps a cycle, and the model would rest at 8.4 ps while the run heads for 15.
      - Four unmoved cycles, the first dropped, with the rest error and frequency offset fitted through the model's own cycle map.
-     - Loop and fallback step_error_pct. Not yet run.
+     - Loop and fallback step_error_pct. The fallback bench's hand runs above fit a drift of 2.0, 2.5 and 1.0 ps a cycle over the unmoved cycles, with a misfit of 0.07 to 0.12 ps (doc/notes/transistor-run-rest-drift.md).
    * - F3
      - misstates model_agreement by up to 2 times
      - step_error_pct divides by the first comparison after the step, which moves with the rest error and the first pulse (25 to 75 ps), so one 6 ps mismatch reads 8 % or 24 %. A 17 ps denominator once printed 443 %.
      - Divide by the 50 ps step, the scale of the response.
-     - Loop and fallback step_error_pct. Not yet run.
+     - Loop and fallback step_error_pct, now divided by the 50 ps step (tests/test_transistor_run.py). The fallback bench's hand runs are under F2.
    * - F4
      - blocks the logic row
      - Injected lock asks for an exact 64-cycle count, so with fb on the sampling edge half the runs miss it once (832 cycles) or recalibrate (about 1240 cycles, 24.8 µs).
      - Injected lock accepts a count within one over 64 cycles, as every count rule allows for the sampled count's uncertainty.
-     - Logic bench sampling-edge case at every ratio. Not yet run.
+     - Logic bench sampling-edge cases at every ratio, 12 seeds each (commit e0253ef). The exact injected-lock rule put back makes 5 or 6 seeds a ratio need 96 to 160 counting cycles (doc/notes/logic-bench-mutations.md).
    * - F5
      - degrades start-up and the fallback bandwidth
      - The vp copy's filter bypass ends with vi_rst, but vi then settles up to 0.18 V low (I_v 29 % low), and a 40 µs copy still carries three quarters of that at injected lock. Fallback lock, settle and calibration then run with K_V on vp 1.3 to 1.4 times design at ff, the case that DR16 removed.
