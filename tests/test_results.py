@@ -18,7 +18,9 @@ DATE = "2026-12-24 01:00 UTC"
 
 
 def git(folder, *words):
-    done = subprocess.run(["git", "-C", str(folder), *words], capture_output=True, text=True, check=True)
+    # CI runs with an empty HOME, so the test repository carries its own identity
+    identity = ["-c", "user.name=siclo test", "-c", "user.email=test@siclo.invalid"]
+    done = subprocess.run(["git", "-C", str(folder), *identity, *words], capture_output=True, text=True, check=True)
     return done.stdout.strip()
 
 
