@@ -114,3 +114,9 @@ The bench as left by this round runs the same decks as a3b708b and only adds its
 ## Pulse bench
 
 The pulse bench's share was 6 CPU minutes a corner, now 8. Its two rounds of cuts are in the design note on the pulse bench's CPU. The rebuilt bench of commit 719fa8d had taken 38.28, 27.49 and 36.50 minutes at tt, ss and ff in single-bench runs on a loaded machine, and the first round brought it to 16.74, 17.06 and 14.96 (`signoff sim`, commit cd7d8a1). In single-bench runs of commit fe0536e on a machine running seven other simulations it took 17.48, 22.09 and 12.53 minutes at tt, ss and ff, and about 10.6 at tt at the load of the run before it (11.63).
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+The loop bench took 69.49 CPU minutes at tt and 64.39 at ss. The settling step (phase response, fit, fitted response and settling run) took 30.21 and 26.42, of which the settling run itself 17.75 and 18.47 for 71 and 80 cycles at about 870 points a cycle and 16 to 17 ms a point. The phase response took 9.53 at tt, because calibration ended on another code than the first reading and the response was read again. These minutes were taken on a loaded machine and are two to three times a quiet machine's, but they show that the bench can't meet its 25-minute aim, nor its 40-minute time-out in CI, without a shorter settling run (the boost repair of design review C7) and cheaper presets.

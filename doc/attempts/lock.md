@@ -71,3 +71,14 @@ The ff run in full:
 | spur, power | −43.83 dBc, 5.975 mW |
 | step_error_pct | 14.2 |
 | CPU | 112.6 minutes (presets 24.1, settling fit and run 54.1, transistor run 26.7) |
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+| Corner | lock_error_ps |
+|---|---|
+| tt | 3.42 |
+| ss | 3.51 |
+
+ff was not run.

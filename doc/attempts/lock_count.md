@@ -24,3 +24,9 @@ Each run used a scratch copy of signoff/siclo.toml with the loop time-out raised
 | 4 | primed start | 0 at tt | `signoff sim` of the loop bench at tt, commit 1359b6d |
 
 Before the transistor run existed, two whole-core runs lost count. The pump-off injected run at ff of commit 5aa0c02 and the one at ss of the sign-off run of commit ad1f4d9 each moved fb by six ring periods after the first pulse. A pulse far from its crossing and the dividers' short first count after power-up are both possible causes, and neither run recorded the fb edges that would tell them apart (doc/attempts/lock.md). The bench now checks the dividers' first count, and the pulse bench sweeps the pulse over a ring period and counts the fb periods (doc/attempts/divider_slips.md).
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+count_errors read 0 at tt and ss. ff was not run.

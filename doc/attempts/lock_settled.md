@@ -35,3 +35,14 @@ At ss in attempt 4 the tail is the injected loop's slow mode, which the model be
 The settling run with the trim one code late at ss, continued to 90 cycles, showed the step at each join (doc/attempts/review-loop-records.md). The tt run started 10 mV off its preset was still moving by 0.67 ps a cycle after 60 cycles (same record).
 
 An early end once settled plus 20 cycles was weighed for the bench's CPU. The governed tt record first meets that criterion at 55 cycles, so it would still run 60, and the change was not built (doc/attempts/cpu-shares.md).
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+| Corner | residual_drift_ps | Planned cycles (model's settle cycle plus 20) | settle_cycle |
+|---|---|---|---|
+| tt | 0.017, fb later | 71 (51) | 26 |
+| ss | 0.041, fb later | 80 (60) | 27 |
+
+The run is no longer continued, so there is no join in either record. ff was not run.

@@ -31,3 +31,9 @@ The design review (DR17, F2) found that the transistor run starts where the whol
 Without the start-up file (SPICE_USERINIT_DIR, which sets ngbehavior=hsa for the kit) the oscillator deck at ss ran 0.2 to 0.45 MHz slower in every band than under the tool. At K_V of 319 MHz/V that is about 1 mV of vi, or about 7 ps a cycle of drift at the preset, so attempt 2 did not judge the circuit.
 
 In attempt 4 the first comparison still read 20 to 50 ps off the settled error, because the replica's first edge after the held-off search came late (design note on the first reference edge of a transistor run). With the prime of attempt 5 the second comparison lands 0.5 ps from the placed error, but the first reads 42.6 ps off in injected mode, a cause not yet measured. The prime reaches the pulse generator with inj_en set, so it also fires an injection pulse before the search.
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+transistor_error_ps, now over the last 6 of 16 cycles, read 1.06 ps at tt and 2.97 ps at ss, with no count error. ff was not run.

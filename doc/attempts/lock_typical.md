@@ -50,3 +50,9 @@ In attempt 4 vi fell steadily, 0.83 mV below its preset by cycle 40, while fb wa
 The settling step of attempt 7 alone, called as `settling_run` from the tt presets on commit 83d907e, read lock_error_ps 5.13, final error −4.08 ps and 0.073 ps a cycle (design note on the fitted settling deck).
 
 The run started 10 mV off its vi preset (design review DR7) is recorded in doc/attempts/review-loop-records.md.
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+lock_error_ps read 3.42 ps at tt, with the error settled from cycle 26 of 71 planned cycles and a final error of −3.04 ps.

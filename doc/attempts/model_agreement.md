@@ -44,3 +44,9 @@ Run 7 changed nothing aimed at this row and is not counted as an attempt at it. 
 | commit 1359b6d, primed | 38.51, −3.53, −34.05, −22.22, −13.77, −8.46, −5.43, −3.74 | 18.1 |
 
 Two recorded runs started the loop off its presets on the form of attempt 1 (working tree on top of 0fe5a1a). With vi 10 mV high at tt the bench printed 443.5 %, because the error at the second comparison was only 17 ps. With the trim one code late at ss it printed 7.0 % (doc/attempts/review-loop-records.md).
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+step_error_pct, now a share of the 50 ps step with the model started from the run's fitted rest, read 20.9 % at tt (missed) and 3.0 % at ss. At tt the effective beta from the run's own decay after the step read 0.423 against the bench's 0.216, so the locked loop removes the error faster than the pulse alone does, and the model, which takes the bench's beta, falls behind. ff was not run. This counts as the row's first attempt on the new comparison.

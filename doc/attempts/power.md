@@ -23,3 +23,9 @@ No attempt has been aimed at the power. The figures below followed the changes m
 | `signoff sim ... loop --corner C`, commit a577827 with the fitted divider of 163975c | 5.985 | 6.176 | 5.975 |
 | whole core beside the ss settling run, working tree of commit a3b708b | | 6.176 | |
 | `signoff sim ... loop --corner tt`, commit 1359b6d | 5.985 | | |
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+power_mw read 5.985 mW at tt and 6.183 mW at ss.

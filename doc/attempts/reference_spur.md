@@ -35,3 +35,9 @@ No attempt has been aimed at the spur itself. It has followed the changes made f
 Two recorded runs moved the trim on purpose. The ss loop one code late, on the 32-cycle form (`LOOP_TRIM_OFFSET=1`, working tree on top of 0fe5a1a before commit da57275), read −59.52 dBc with beta 0.161. The ss settling run one code late on the two-run form had no transistor run, so it has no spur figure (doc/attempts/review-loop-records.md).
 
 The design review (L6) worked the case of a code one step off at tt. The ring then ran 0.6 ps a period fast and each pulse pulled it back 9.1 ps, which gives −41 dBc instead of −60 dBc. The review (DR20) also expects a spur near −30 dBc at ss if cp_prop's current is cut on the edge that freezes vi. The tree does not cut it.
+
+## Hand runs of the planned settling run
+
+`signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
+
+spur_dbc read −51.62 dBc at tt and −45.77 dBc at ss. ff was not run.
