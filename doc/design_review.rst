@@ -326,12 +326,12 @@ Findings on the settled-lock work
      - misstates lock_settled
      - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss for the review settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.
      - A fixed count of cycles and no continuation. An unsettled run says so in residual_drift_ps.
-     - Loop bench at ss. Not yet run (doc/attempts/lock_settled.md).
+     - Loop bench at tt and ss by hand (commit 46cebc8, time-out raised in a scratch copy): the model planned 71 and 80 cycles, and the runs settled from cycle 26 and 27 with residual_drift_ps 0.017 and 0.041 and no continuation. ff and CI: see E1 (doc/attempts/lock_settled.md).
    * - E3
      - misstates β, the fit and the step comparison
      - One circuit has two β. The loop bench's secant of e[n+1] against e[n], from a pump-off run started 100 ps off at the nearest code, reads 0.27 to 0.285 at tt, and the pulse bench's slope within T/32 of the neutral point reads 0.215. The review's hand runs read 0.270, 0.168 and 0.388 in the loop's fit and 0.215, 0.183 and 0.291 in the pulse bench at tt, ss and ff (the pulse bench at 689dbe0 reads 0.196 at tt). The secant feeds the model's step, whose equations take the slope, and at ff the model given 0.388 decays faster than the transistors, so step_error_pct read 26.2 %.
      - The loop bench measures β as the pulse bench does, at the run's own trim code. The fitted ring's phase response follows the measured shape where one pull cannot. The transistor run prints the effective β from its own decay.
-     - Loop bench β beside the pulse bench's at every corner. Not yet run (doc/attempts/model_agreement.md).
+     - Loop bench β by the pulse bench's method at the run's code, 0.216 at tt and 0.186 at ss, and the fitted deck's own 0.216 and 0.184 by the same method (commit 46cebc8 by hand; doc/notes/loop-settling-length-and-beta.md). The transistor run's effective β from its decay read 0.423 at tt, so model_agreement read 20.9 % there and 3.0 % at ss (doc/attempts/model_agreement.md). ff not yet run.
    * - E4
      - blocks model_agreement_fallback, misstates fallback_bandwidth
      - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
