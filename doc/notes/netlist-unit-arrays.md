@@ -111,8 +111,9 @@ No printed figure of the fallback bench moved. We traced every move above to the
 | ring sweep, reltol 1e-5 | kv_b4_lo_mhz_per_v | 536.07 | 536.126 | 539.17 |
 | ring sweep, reltol 1e-5 | largest K_V difference (MHz/V) | | 0.079 | |
 | trim, reltol 1e-6, 10 ps step | largest inj edge difference (ps) | | 0.005 | 0.485 |
+| ISF kicks, reltol 1e-6 | largest stage-1 crossing difference (ps) | | 0.002 | 27.7 |
 
-The bench's own setting moved each of these by far more than the merge did (1.7 ps on the pump zero, 0.75 MHz on a ring frequency, up to 0.49 ps on a trim edge). Reordering the lines of the unmerged netlist, which changes only the order of floating-point sums, moved the pump figures by as much as the merge did (pump_zero_abs_ps 6.49267, sensor_zero_ps -3.60361).
+The last column of the difference rows compares the unmerged deck at the bench's setting with the same deck at the tight one. The bench's own setting moved each of these by far more than the merge did (1.7 ps on the pump zero, 0.75 MHz on a ring frequency, up to 0.49 ps on a trim edge, and 27.7 ps on a free-running crossing after 204 periods). The model bench's kick deck, from which gamma_dc comes, differs between the netlists only in the bias PNP array, since its clock loads are capacitors. At the bench's setting its stage-1 crossings differed between the netlists by up to 0.028 ps. Reordering the lines of the unmerged netlist, which changes only the order of floating-point sums, moved the pump figures by as much as the merge did (pump_zero_abs_ps 6.49267, sensor_zero_ps -3.60361).
 
 Three figures need more than that.
 
@@ -122,7 +123,7 @@ Three figures need more than that.
 
 ## Mismatch samples
 
-A merged array draws one mismatch sample where N units drew N, and every later instance in the deck then draws from another place in the sequence, so each of the 25 quad samples changes. The spread should not. The quad deck's only merged devices are the bias PNPs and the clock loads, which hardly touch the clocks' spacing or duty. We ran a second seed (`--seed 2`) of both netlists to judge the change.
+A merged array draws one mismatch sample where N units drew N, and the draws of the instances after it shift, so each of the 25 quad samples changes. The spread should not. The quad deck's only merged devices are the bias PNPs and the clock loads, and neither should move the clocks' spacing or duty. The bias current is taken up by the band and vi that the bench sets for 800 MHz in every sample, and a load's mismatch barely changes its input capacitance. We ran two more seeds (`--seed 2` and `--seed 3`) of both netlists to judge the change, the unmerged ones on a checkout of 21f1cb6.
 
 | Netlist | Seed | Quadrature mean (deg) | Quadrature sigma (deg) | Quadrature worst (deg) | Duty mean (%) | Duty sigma (%) | Duty range (%) |
 |---|---|---|---|---|---|---|---|
@@ -130,8 +131,12 @@ A merged array draws one mismatch sample where N units drew N, and every later i
 | merged | 1 | 12.55 | 6.90 | 28.55 | 52.08 | 4.71 | 43.59 to 60.54 |
 | unmerged | 2 | 12.66 | 6.94 | 31.03 | 53.76 | 3.76 | 46.79 to 60.89 |
 | merged | 2 | 13.25 | 9.00 | 34.99 | 53.86 | 3.97 | 42.25 to 60.27 |
+| unmerged | 3 | 13.26 | 8.83 | 43.27 | 54.17 | 3.17 | 46.94 to 59.59 |
+| merged | 3 | 13.57 | 5.57 | 29.18 | 53.58 | 3.33 | 47.26 to 59.20 |
 
-Over the 50 samples of each netlist the quadrature sigma reads 6.74 and 7.94 degrees and the duty sigma 3.37 and 4.40 %. An F test puts the chance of ratios this large between equal spreads at 0.25 and 0.06, and the means differ by less than their sampling error. Both rows miss their limits by far with either netlist.
+Over the 75 samples of each netlist the quadrature error reads 12.28 and 13.12 degrees in the mean with a sigma of 7.47 and 7.21, and the duty cycle 53.91 and 53.18 % with a sigma of 3.29 and 4.06. The means differ by less than their sampling error (Welch test, p = 0.48 and 0.23). The duty sigma reads 23 % wider on the merged netlist, mostly from seed 1, which an F test puts at a 7 % chance between equal spreads (Levene's test 20 %). We read the spreads as equal. Both rows miss their limits by far with either netlist.
+
+A fourth seed was started on both netlists and is not counted. On the merged netlist one sample made no progress and was stopped at its 30-minute time-out, and on the unmerged netlist one sample's ngspice was found held stopped by the operating system (state T), so that run was ended by hand.
 
 ## Every printed figure
 
