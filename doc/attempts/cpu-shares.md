@@ -120,3 +120,20 @@ The pulse bench's share was 6 CPU minutes a corner, now 8. Its two rounds of cut
 `signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
 
 The loop bench took 69.49 CPU minutes at tt and 64.39 at ss. The settling step (phase response, fit, fitted response and settling run) took 30.21 and 26.42, of which the settling run itself 17.75 and 18.47 for 71 and 80 cycles at about 870 points a cycle and 16 to 17 ms a point. The phase response took 9.53 at tt, because calibration ended on another code than the first reading and the response was read again. These minutes were taken on a loaded machine and are two to three times a quiet machine's, but they show that the bench can't meet its 25-minute aim, nor its 40-minute time-out in CI, without a shorter settling run (the boost repair of design review C7) and cheaper presets.
+
+## CI run of 8de0131
+
+`.ci/run` on a clean clone of commit 8de0131 with an empty HOME. The machine also ran two to five other simulations during the first half of the run, so every CPU figure of it is high. The spec check took 4724 s of wall time.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 11.95 | 11.56 | 12.56 |
+| pump | 3.31 | 2.99 | 3.02 |
+| quad | 0.46 | 0.45 | 0.74 |
+| pulse | 21.41 | 21.55 | 24.23 |
+| model | 20.70 | 19.37 | 23.03 |
+| loop | stopped at 40 minutes, in the phase response read again at the calibrated code | stopped at 40 minutes, in the fitted deck's phase response | stopped at 40 minutes, in the settling run |
+| fallback | stopped at 40 minutes, in the transistor run | the same | the same |
+| logic | 1.17 | | |
+
+The loop bench's hand runs of the same code took 69 and 64 CPU minutes at tt and ss on a loaded machine (section above), so the loop bench needs a shorter settling run, which the boost repair of design review C7 gives, and cheaper presets before it can finish in CI. The fallback bench's transistor run of 20 cycles took 26 to 31 CPU minutes by hand on a loaded machine.
