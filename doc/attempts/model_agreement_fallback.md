@@ -4,7 +4,7 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
-In runs outside CI of the fitted-rest comparison (below) the row read 2.1 % at tt, 4.0 % at ss and 4.8 % at ff against 20. It has no CI figure yet. The earlier CI figures follow.
+In runs outside CI of the fitted-rest comparison (below) the row read 2.1 % at tt, 4.0 % at ss and 4.8 % at ff against 20. In the CI run of commit 8de0131 the fallback bench stopped at its 40-minute time-out in the transistor run at every corner, so the row has no CI figure (doc/attempts/cpu-shares.md). The earlier CI figures follow.
 
 The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores).
 
