@@ -98,11 +98,11 @@ def main():
         return calibrated, trim
 
     calibrated, trim = trim_for(NEUTRAL_GUESS)
-    response = injection.phase_response(bench, band, offset, trim, centres[trim])
+    response = injection.phase_response(bench, band, offset, trim, centres[trim], far=True)
     first_response = response
     calibrated, trim = trim_for(response["neutral"])
     if trim != response["trim"]:
-        response = injection.phase_response(bench, band, offset, trim, centres[trim])
+        response = injection.phase_response(bench, band, offset, trim, centres[trim], far=True)
         calibrated, trim = trim_for(response["neutral"])
     beta = response["beta"]
     centres = dict(sorted(centres.items()))
@@ -148,6 +148,10 @@ def main():
         print(f"note: at code {first_response['trim']} the phase response gave beta {first_response['beta']:.3f} "
               f"and a neutral point {first_response['neutral'] * 1e12:.1f} ps from the stage-1 crossing")
     print(f"beta = {beta:.3f}")
+    print("note: the model takes the pulse's measured phase steps, the far walk's included, and beta "
+          "serves only the slow mode's figure; far walk (place past the neutral point/step, ps): "
+          + ", ".join(f"{(x - response['neutral']) * 1e12:+.1f}/{y * 1e12:+.1f}"
+                      for x, y in zip(response["far_positions"], response["far_steps"])))
     print(f"beta_code = {nearest_code}")
     print(f"neutral_offset_ps = {response['neutral'] * 1e12:.1f}")
     print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
@@ -163,7 +167,8 @@ def main():
     parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, ends_vi, ends_vp,
                                              vmid, pump_zero, loop_filter, beta=beta, trim_step=steps.mean(),
                                              aligning_code=nearest_code - settled_nearest / steps.mean(),
-                                             sensor_offset=sensor_zero - pump_zero)
+                                             sensor_offset=sensor_zero - pump_zero,
+                                             response=injection.relative_response(response))
     cycles, model_settle = settling.planned_cycles(parameters, trim, band, START_ERROR, arguments.vi_offset)
     print(f"model_settle_cycle = {model_settle}")
     print(f"settling_cycles_planned = {cycles}")
@@ -197,8 +202,10 @@ def main():
     np.savetxt(bench.folder / "settling_errors.txt", np.asarray(settle["errors"]) * 1e12, fmt="%.3f",
                header="phase error per reference cycle of the settling run, ps")
     np.savetxt(bench.folder / "phase_response.txt",
-               np.column_stack([response["positions"] * 1e12, response["steps"] * 1e12]), fmt="%.3f",
-               header=f"pulse position from the stage-1 crossing and phase step, ps, at code {nearest_code}")
+               np.column_stack([np.concatenate([response["positions"], response["far_positions"]]) * 1e12,
+                                np.concatenate([response["steps"], response["far_steps"]]) * 1e12]), fmt="%.3f",
+               header=f"pulse position from the stage-1 crossing and phase step, ps, at code {nearest_code}, "
+                      "the far walk's last")
     fitted_vi = core.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
     vi_transistor = core.corrected_vi(settle["vi"], vi_target, fitted_vi)
     vp_transistor, start_error = settle["vp"], settle["final_error"]

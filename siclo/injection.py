@@ -94,30 +94,57 @@ FINE_PULSES = 12
 FINE_START = 12e-9
 
 
-def fine_step(bench, band, offset, clean, period, neutral, centre, trim=8):
+def fine_step(bench, band, offset, clean, period, neutral, centre, trim=8, first=-1.5, stride=0.2,
+              pulses=FINE_PULSES, stem="fine"):
     """A run whose pulses walk through the neutral point in small steps.
 
     The run starts as the sweep did, so the ring's crossings before its first pulse follow the
-    sweep's clean crossings. The first pulse lands 1.5 T/32 before the sweep's neutral point and
-    each next one 0.2 T/32 later against the free ring, less the step that the pulse before it
+    sweep's clean crossings. The first pulse lands first T/32 from the sweep's neutral point and
+    each next one stride T/32 later against the free ring, less the step that the pulse before it
     caused. Near the neutral point a pulse moves the ring by about beta times its offset, so the
-    offsets settle towards 0.2 T/32 / beta. Walks of a sine and of a clipped line with beta 0.1 to
-    0.4, started up to 30 ps off at 800 MHz, put at least two pulses within T/32 on each side."""
+    offsets settle towards stride T/32 / beta. Walks of a sine and of a clipped line with beta 0.1
+    to 0.4, started 1.5 T/32 before the neutral point with a stride of 0.2 and up to 30 ps off at
+    800 MHz, put at least two pulses within T/32 on each side."""
     reach = period / 32
     cycles = int(np.ceil(SWEEP_SPACING / period))
-    spacing = cycles * period + 0.2 * reach
+    spacing = cycles * period + stride * reach
     index = np.arange(clean.size)
     slope, intercept = np.polyfit(index, clean, 1)
     turn = int(np.ceil((FINE_START - intercept) / slope))
-    first = intercept + turn * slope + neutral - 1.5 * reach
-    delay = first - centre - SOURCE_RISE / 2
-    stop = delay + FINE_PULSES * spacing + 6e-9
-    step = Step("fine", stop, WALK_OUTPUTS, {"band": band, "trim": trim, "inj_en": 1},
+    placed = intercept + turn * slope + neutral + first * reach
+    delay = placed - centre - SOURCE_RISE / 2
+    stop = delay + pulses * spacing + 6e-9
+    step = Step(stem, stop, WALK_OUTPUTS, {"band": band, "trim": trim, "inj_en": 1},
                 [f"alter vvi_offset dc = {offset:.6f}",
                  f"alter @vref[pulse] = {reference_pulse(bench.vdd, delay, spacing)}"])
     return step, delay
 
 
+# FAR WALK
+# A reference 50 ps late puts the pulse about 30 ps past the neutral point, where the step bends
+# up steeply. The fine walk's pulses settle short of there, because the ring follows them, so a
+# second walk with a longer stride carries its pulses through that part. Its steps serve the
+# model's phase response only: beta stays the slope of the sweep and fine walk at the neutral point.
+FAR_PULSES = 8
+FAR_FIRST = 0.5                # first pulse this many T/32 past the neutral point
+FAR_STRIDE = 0.6               # each next one this many T/32 later against the free ring
+
+
+def relative_response(response):
+    """The measured phase steps against the pulse's place past the neutral point, both in seconds,
+    wrapped into one period around it and sorted, as pairs for the model."""
+    positions = np.concatenate([response["positions"], response.get("far_positions", [])])
+    steps = np.concatenate([response["steps"], response.get("far_steps", [])])
+    period = response["period"]
+    if positions.size < 8 or positions.shape != steps.shape:
+        raise measure.MeasurementError(f"{positions.size} positions and {steps.size} steps make no phase response")
+    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(steps)) and np.isfinite(period) and period > 0):
+        raise measure.MeasurementError("the phase response holds a value that is not finite")
+    places = (positions - response["neutral"] + period / 2) % period - period / 2
+    order = np.argsort(places, kind="stable")
+    places, steps = places[order], steps[order]
+    kept = np.concatenate([[True], np.diff(places) > 0])
+    return tuple((float(x), float(y)) for x, y in zip(places[kept], steps[kept]))
 
 
 # PHASE RESPONSE AT ONE CODE
@@ -145,12 +172,12 @@ def before_unread_pulse(wave, vdd):
     return {name: values[keep] for name, values in wave.items()}
 
 
-def phase_response(bench, band, offset, trim, centre, name="response", ic=None):
+def phase_response(bench, band, offset, trim, centre, name="response", ic=None, far=False):
     """The pulse's phase step against its position on the ring at one trim code, measured as the
     pulse bench measures it: the ring's own period in this deck from a free run, then the sweep over
     one period and the walk through its rising zero. centre is the code's delay from the reference
     edge to the pulse centre. Unlike the pulse bench, it reads no crossing after an unread pulse. Returns the positions and steps of every pulse, the period, the
-    neutral point and beta."""
+    neutral point and beta; with far, also the far walk's positions and steps."""
     ic = ic or decks.ring_start("", bench.vdd)
     free = Step("period", PERIOD_STOP, ["v(p1)", "v(n1)"], {"band": band, "trim": trim},
                 [f"alter vvi_offset dc = {offset:.6f}"])
@@ -169,5 +196,12 @@ def phase_response(bench, band, offset, trim, centre, name="response", ic=None):
     positions = np.concatenate([positions, fine_positions])
     steps = np.concatenate([steps, fine_steps])
     neutral, beta = pulse.neutral_point(positions, steps, period)
-    return {"positions": positions, "steps": steps, "period": period, "neutral": neutral, "beta": beta,
-            "trim": trim}
+    found = {"positions": positions, "steps": steps, "period": period, "neutral": neutral, "beta": beta,
+             "trim": trim}
+    if far:
+        step, start = fine_step(bench, band, offset, clean, period, neutral, centre, trim=trim, first=FAR_FIRST,
+                                stride=FAR_STRIDE, pulses=FAR_PULSES, stem="far")
+        wave = bench.session(f"{name}_far", WALK, [step], ic=ic, tmax=RING_TMAX)["far"]
+        found["far_positions"], found["far_steps"], _, _ = pulse_steps(before_unread_pulse(wave, bench.vdd),
+                                                                       bench.vdd, start)
+    return found

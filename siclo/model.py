@@ -41,9 +41,13 @@ class LoopParameters:
     pump_zero: float = 0.0
     sensor_offset: float = 0.0
     c_sense: float = 0.25e-12
+    # The measured phase step, positive later, against the pulse's place past the neutral point, as
+    # (place, step) pairs in seconds with the places rising. Empty: the sine of slope beta.
+    response: tuple = ()
 
     def __post_init__(self):
         self.band_frequencies = tuple(float(value) for value in self.band_frequencies)
+        self.response = tuple((float(place), float(step)) for place, step in self.response)
         self.kv_vi = tuple(float(value) for value in self.kv_vi)
         self.kv_vp = tuple(float(value) for value in self.kv_vp)
         if len(self.band_frequencies) != BANDS:
@@ -61,6 +65,10 @@ class LoopParameters:
             raise ModelError("band frequencies and K_V must be positive")
         if not 0 <= self.beta < 1:
             raise ModelError(f"beta = {self.beta} is outside 0 to 1")
+        if self.response:
+            places = np.array([place for place, _ in self.response])
+            if len(self.response) < 4 or not np.all(np.isfinite(self.response)) or np.any(np.diff(places) <= 0):
+                raise ModelError("the phase response needs at least 4 finite pairs with rising places")
 
     @property
     def t_reference(self):
@@ -294,7 +302,14 @@ def inject(parameters, controls, state):
     f_ring = ring_frequency(parameters, controls, state.vi, state.residual, state.step)
     period = 1 / f_ring
     distance = phase_error(parameters, controls, state) - pulse_offset(parameters, controls.trim)
-    pull = parameters.beta * period / (2 * np.pi) * np.sin(2 * np.pi * distance / period)
+    if parameters.response:
+        # A ring late by distance meets the pulse that far before the neutral point, and its step
+        # there, positive later, adds to the error
+        places, steps = np.array(parameters.response).T
+        place = (-distance + period / 2) % period - period / 2
+        pull = -float(np.interp(place, places, steps))
+    else:
+        pull = parameters.beta * period / (2 * np.pi) * np.sin(2 * np.pi * distance / period)
     state.theta += pull * f_ring / controls.ratio
 
 

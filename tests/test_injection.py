@@ -106,3 +106,44 @@ def test_phase_response_fails_on_garbled_missing_or_inverted_waves():
     # a response of the wrong sign pushes the crossing away from the pulse everywhere near it
     with pytest.raises(MeasurementError, match="never rises"):
         injection.phase_response(RingBench(sine(-0.25, 0.0, period), period), 3, 0.0, 8, CENTRE)
+
+
+def steep(beta, neutral, knee, slope):
+    return lambda x: np.clip(np.where(x - neutral < knee, beta * (x - neutral),
+                                      beta * knee + slope * (x - neutral - knee)), -60 * PS, 60 * PS)
+
+
+def test_the_far_walk_reads_the_steep_part_past_the_neutral_point():
+    period = 1 / 800e6
+    response = steep(0.22, -17 * PS, 20 * PS, 0.8)
+    bench = RingBench(response, period)
+    found = injection.phase_response(bench, 3, 0.0, 6, CENTRE, far=True)
+    assert [name for name, _, _ in bench.sessions][-1] == "response_far"
+    assert bench.sessions[-1][1] == injection.WALK
+    # beta is still the slope at the neutral point from the sweep and fine walk
+    without = injection.phase_response(RingBench(response, period), 3, 0.0, 6, CENTRE)
+    assert found["beta"] == without["beta"] and found["neutral"] == without["neutral"]
+    places = found["far_positions"] - found["neutral"]
+    assert np.count_nonzero((places > 20 * PS) & (places < 60 * PS)) >= 2
+    assert found["far_steps"] == pytest.approx(response(found["far_positions"]), abs=0.05 * PS)
+
+
+def test_the_relative_response_is_wrapped_about_the_neutral_point_and_sorted():
+    period = 1000 * PS
+    found = {"positions": np.array([-490, 480, -10, 10, 30, 200, -300, 100]) * PS,
+             "steps": np.array([1, 2, -3, 4, 5, 6, 7, 8]) * PS, "period": period, "neutral": -20 * PS,
+             "far_positions": np.array([40]) * PS, "far_steps": np.array([9]) * PS}
+    pairs = np.array(injection.relative_response(found)) / PS
+    # -490 ps is 470 ps before the neutral point, 480 ps is 500 ps past it, which wraps to -500
+    assert pairs[:, 0] == pytest.approx([-500, -470, -280, 10, 30, 50, 60, 120, 220])
+    assert pairs[:, 1] == pytest.approx([2, 1, 7, -3, 4, 5, 9, 8, 6])
+
+
+def test_a_garbled_relative_response_fails():
+    found = {"positions": np.arange(8) * PS, "steps": np.arange(8) * PS, "period": 1000 * PS, "neutral": 0.0}
+    with pytest.raises(MeasurementError):
+        injection.relative_response(dict(found, steps=np.arange(7) * PS))
+    with pytest.raises(MeasurementError):
+        injection.relative_response(dict(found, steps=np.where(np.arange(8) == 3, np.nan, 1.0) * PS))
+    with pytest.raises(MeasurementError):
+        injection.relative_response(dict(found, positions=np.arange(5) * PS, steps=np.arange(5) * PS))

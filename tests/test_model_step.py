@@ -113,3 +113,46 @@ def test_rest_fit_of_too_few_or_broken_comparisons_fails():
         model.fit_rest(PLAN, "fallback", [1e-12, np.nan, 2e-12], 0.0, 0.0)
     with pytest.raises(ModelError, match="not finite"):
         model.fit_rest(PLAN, "fallback", [1e-12, 1e-12, 2e-12], np.inf, 0.0)
+
+
+# MEASURED PHASE RESPONSE
+
+def line(slope, reach=600e-12, points=25):
+    places = np.linspace(-reach, reach, points)
+    return tuple(zip(places, slope * places))
+
+
+def test_a_measured_line_pulls_as_the_sine_of_its_slope_for_a_small_step():
+    sine = model.step_from_state(QUIET, "inject", 0.0, 0.0, 0.0, 5e-12, 2, trim=8.0)
+    measured = model.step_from_state(replace(QUIET, response=line(0.25)), "inject", 0.0, 0.0, 0.0, 5e-12, 2,
+                                     trim=8.0)
+    assert measured == pytest.approx(sine, abs=0.01e-12)
+    assert measured[0] == pytest.approx(-5e-12 * 0.75, abs=0.01e-12)
+
+
+def test_a_step_that_bends_up_past_the_neutral_point_pulls_more_on_a_late_reference():
+    # The steps follow the slope 0.25 up to 20 ps past the neutral point, then 0.8: a reference
+    # 50 ps late puts the pulse 50 ps past it, where the step is 5 + 0.8 * 30 = 29 ps
+    places = np.linspace(-600e-12, 600e-12, 241)
+    steps = np.where(places < 20e-12, 0.25 * places, 5e-12 + 0.8 * (places - 20e-12))
+    bent = replace(QUIET, response=tuple(zip(places, steps)))
+    late = model.step_from_state(bent, "inject", 0.0, 0.0, 0.0, 50e-12, 1, trim=8.0)
+    assert late[0] == pytest.approx(-50e-12 + 29e-12, abs=0.05e-12)
+    # early, the pulse lands 50 ps before the neutral point, on the shallow side
+    early = model.step_from_state(bent, "inject", 0.0, 0.0, 0.0, -50e-12, 1, trim=8.0)
+    assert early[0] == pytest.approx(50e-12 - 12.5e-12, abs=0.05e-12)
+
+
+def test_a_garbled_phase_response_fails():
+    with pytest.raises(ModelError, match="phase response"):
+        LoopParameters(response=((0.0, 0.0), (1e-12, 1e-13), (-1e-12, 0.0), (2e-12, 0.0)))
+    with pytest.raises(ModelError, match="phase response"):
+        LoopParameters(response=((0.0, 0.0), (1e-12, np.nan), (2e-12, 0.0), (3e-12, 0.0)))
+    with pytest.raises(ModelError, match="phase response"):
+        LoopParameters(response=((0.0, 0.0), (1e-12, 0.0)))
+
+
+def test_a_measured_response_survives_saving(tmp_path):
+    parameters = replace(QUIET, response=line(0.2, points=5))
+    model.save_parameters(parameters, tmp_path / "model.json")
+    assert model.load_parameters(tmp_path / "model.json").response == parameters.response
