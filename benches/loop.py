@@ -148,10 +148,12 @@ def main():
         print(f"note: at code {first_response['trim']} the phase response gave beta {first_response['beta']:.3f} "
               f"and a neutral point {first_response['neutral'] * 1e12:.1f} ps from the stage-1 crossing")
     print(f"beta = {beta:.3f}")
-    print("note: the model takes the pulse's measured phase steps, the far walk's included, and beta "
-          "serves only the slow mode's figure; far walk (place past the neutral point/step, ps): "
-          + ", ".join(f"{(x - response['neutral']) * 1e12:+.1f}/{y * 1e12:+.1f}"
-                      for x, y in zip(response["far_positions"], response["far_steps"])))
+    print("note: the model takes the pulse's measured phase steps and the steps of the clk1 edge of the "
+          "crossing under it, which fb carries, the far walk's included, and beta serves only the slow mode's "
+          "figure; far walk (place past the neutral point/phase step/clock step, ps): "
+          + ", ".join(f"{(x - response['neutral']) * 1e12:+.1f}/{y * 1e12:+.1f}/{z * 1e12:+.1f}"
+                      for x, y, z in zip(response["far_positions"], response["far_steps"],
+                                         response["far_launches"])))
     print(f"beta_code = {nearest_code}")
     print(f"neutral_offset_ps = {response['neutral'] * 1e12:.1f}")
     print(f"settled_error_ps = {settled_nearest * 1e12:.1f}")
@@ -203,9 +205,10 @@ def main():
                header="phase error per reference cycle of the settling run, ps")
     np.savetxt(bench.folder / "phase_response.txt",
                np.column_stack([np.concatenate([response["positions"], response["far_positions"]]) * 1e12,
-                                np.concatenate([response["steps"], response["far_steps"]]) * 1e12]), fmt="%.3f",
-               header=f"pulse position from the stage-1 crossing and phase step, ps, at code {nearest_code}, "
-                      "the far walk's last")
+                                np.concatenate([response["steps"], response["far_steps"]]) * 1e12,
+                                np.concatenate([response["launches"], response["far_launches"]]) * 1e12]),
+               fmt="%.3f", header=f"pulse position from the stage-1 crossing, phase step and step of the clk1 edge "
+                                  f"of the crossing under the pulse, ps, at code {nearest_code}, the far walk's last")
     fitted_vi = core.drift_cancelling_vi(fit.vi_free, fit.f_free, fit.kv_vi)
     vi_transistor = core.corrected_vi(settle["vi"], vi_target, fitted_vi)
     vp_transistor, start_error = settle["vp"], settle["final_error"]

@@ -72,20 +72,36 @@ def ring_crossings(wave):
     return pulse.rising_differential(wave["time"], wave["v(p1)"], wave["v(n1)"])
 
 
-def pulse_steps(wave, vdd, start):
-    """Positions and phase steps of the pulses of a run whose first reference edge is at start, the
-    ring's period before them, and the clean crossings that period comes from."""
-    crossings = ring_crossings(wave)
+def pulse_centres(wave, vdd, start, crossings, period):
+    """Centres of the pulses after start that leave enough crossings after them to be read."""
     rise = edges(wave, "v(inj)", vdd, "rise")
     fall = edges(wave, "v(inj)", vdd, "fall")
     rise = rise[rise > start]
     fall = np.array([fall[fall > edge][0] for edge in rise if np.any(fall > edge)])
     centres = 0.5 * (rise[:fall.size] + fall)
+    return centres[centres < crossings[-1] - (SETTLE_PERIODS + 2) * period]
+
+
+def pulse_steps(wave, vdd, start):
+    """Positions and phase steps of the pulses of a run whose first reference edge is at start, the
+    ring's period before them, and the clean crossings that period comes from."""
+    crossings = ring_crossings(wave)
     clean = crossings[(crossings > 5e-9) & (crossings < start)]
     period = 1 / measure.frequency(clean)
-    centres = centres[centres < crossings[-1] - (SETTLE_PERIODS + 2) * period]
+    centres = pulse_centres(wave, vdd, start, crossings, period)
     positions, steps = pulse.ring_phase(crossings[crossings > 5e-9], centres, period, SETTLE_PERIODS * period)
     return positions, steps, period, clean
+
+
+def clock_steps(wave, vdd, start, period):
+    """How far each pulse read by pulse_steps moves the clk1 edge of the crossing under it, which
+    div2 and divn carry on to fb."""
+    crossings = ring_crossings(wave)
+    centres = pulse_centres(wave, vdd, start, crossings, period)
+    clock = edges(wave, "v(clk1)", vdd, "rise")
+    steps, _ = pulse.launch_steps(crossings[crossings > 5e-9], clock[clock > 5e-9], centres, period,
+                                  SETTLE_PERIODS * period)
+    return steps
 
 
 # FINE SWEEP
@@ -131,20 +147,24 @@ FAR_STRIDE = 0.6               # each next one this many T/32 later against the 
 
 
 def relative_response(response):
-    """The measured phase steps against the pulse's place past the neutral point, both in seconds,
-    wrapped into one period around it and sorted, as pairs for the model."""
+    """The measured steps against the pulse's place past the neutral point, all in seconds, wrapped
+    into one period around it and sorted, as triples for the model: the place, the ring's phase
+    step, and the step of the clock edge of the crossing under the pulse, which fb carries."""
     positions = np.concatenate([response["positions"], response.get("far_positions", [])])
     steps = np.concatenate([response["steps"], response.get("far_steps", [])])
+    launches = np.concatenate([response["launches"], response.get("far_launches", [])])
     period = response["period"]
-    if positions.size < 8 or positions.shape != steps.shape:
-        raise measure.MeasurementError(f"{positions.size} positions and {steps.size} steps make no phase response")
-    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(steps)) and np.isfinite(period) and period > 0):
+    if positions.size < 8 or positions.shape != steps.shape or positions.shape != launches.shape:
+        raise measure.MeasurementError(f"{positions.size} positions, {steps.size} steps and {launches.size} clock "
+                                       "steps make no phase response")
+    values = np.concatenate([positions, steps, launches, [period, response["neutral"]]])
+    if not np.all(np.isfinite(values)) or not period > 0:
         raise measure.MeasurementError("the phase response holds a value that is not finite")
     places = (positions - response["neutral"] + period / 2) % period - period / 2
     order = np.argsort(places, kind="stable")
-    places, steps = places[order], steps[order]
+    places, steps, launches = places[order], steps[order], launches[order]
     kept = np.concatenate([[True], np.diff(places) > 0])
-    return tuple((float(x), float(y)) for x, y in zip(places[kept], steps[kept]))
+    return tuple((float(x), float(y), float(z)) for x, y, z in zip(places[kept], steps[kept], launches[kept]))
 
 
 # PHASE RESPONSE AT ONE CODE
@@ -177,7 +197,8 @@ def phase_response(bench, band, offset, trim, centre, name="response", ic=None, 
     pulse bench measures it: the ring's own period in this deck from a free run, then the sweep over
     one period and the walk through its rising zero. centre is the code's delay from the reference
     edge to the pulse centre. Unlike the pulse bench, it reads no crossing after an unread pulse. Returns the positions and steps of every pulse, the period, the
-    neutral point and beta; with far, also the far walk's positions and steps."""
+    neutral point and beta; with far, also the far walk's positions and steps, and the step of the
+    clk1 edge of the crossing under each pulse."""
     ic = ic or decks.ring_start("", bench.vdd)
     free = Step("period", PERIOD_STOP, ["v(p1)", "v(n1)"], {"band": band, "trim": trim},
                 [f"alter vvi_offset dc = {offset:.6f}"])
@@ -187,21 +208,28 @@ def phase_response(bench, band, offset, trim, centre, name="response", ic=None, 
 
     sweep = sweep_step(bench, band, offset, free_period, trim=trim)
     wave = bench.session(f"{name}_sweep", RING, [sweep], ic=ic, tmax=RING_TMAX)["sweep"]
-    positions, steps, period, clean = pulse_steps(before_unread_pulse(wave, bench.vdd), bench.vdd, SWEEP_START)
+    read = before_unread_pulse(wave, bench.vdd)
+    positions, steps, period, clean = pulse_steps(read, bench.vdd, SWEEP_START)
+    # The clock steps serve the model, which only the far walk's caller builds
+    launches = clock_steps(read, bench.vdd, SWEEP_START, period) if far else np.array([])
     guess = pulse.rising_zero(positions, steps)
 
     fine, start = fine_step(bench, band, offset, clean, period, guess, centre, trim=trim)
     wave = bench.session(f"{name}_fine", WALK, [fine], ic=ic, tmax=RING_TMAX)["fine"]
-    fine_positions, fine_steps, _, _ = pulse_steps(before_unread_pulse(wave, bench.vdd), bench.vdd, start)
+    read = before_unread_pulse(wave, bench.vdd)
+    fine_positions, fine_steps, _, _ = pulse_steps(read, bench.vdd, start)
     positions = np.concatenate([positions, fine_positions])
     steps = np.concatenate([steps, fine_steps])
+    if far:
+        launches = np.concatenate([launches, clock_steps(read, bench.vdd, start, period)])
     neutral, beta = pulse.neutral_point(positions, steps, period)
-    found = {"positions": positions, "steps": steps, "period": period, "neutral": neutral, "beta": beta,
-             "trim": trim}
+    found = {"positions": positions, "steps": steps, "launches": launches, "period": period, "neutral": neutral,
+             "beta": beta, "trim": trim}
     if far:
         step, start = fine_step(bench, band, offset, clean, period, neutral, centre, trim=trim, first=FAR_FIRST,
                                 stride=FAR_STRIDE, pulses=FAR_PULSES, stem="far")
         wave = bench.session(f"{name}_far", WALK, [step], ic=ic, tmax=RING_TMAX)["far"]
-        found["far_positions"], found["far_steps"], _, _ = pulse_steps(before_unread_pulse(wave, bench.vdd),
-                                                                       bench.vdd, start)
+        read = before_unread_pulse(wave, bench.vdd)
+        found["far_positions"], found["far_steps"], _, _ = pulse_steps(read, bench.vdd, start)
+        found["far_launches"] = clock_steps(read, bench.vdd, start, period)
     return found

@@ -41,13 +41,17 @@ class LoopParameters:
     pump_zero: float = 0.0
     sensor_offset: float = 0.0
     c_sense: float = 0.25e-12
-    # The measured phase step, positive later, against the pulse's place past the neutral point, as
-    # (place, step) pairs in seconds with the places rising. Empty: the sine of slope beta.
+    # The measured response to a pulse against its place past the neutral point, as (place, step,
+    # clock step) triples in seconds with the places rising: the ring's phase step and the step of
+    # the clock edge of the crossing under the pulse, which fb carries, both positive later.
+    # Empty: the sine of slope beta, with fb's edge moved as the phase.
     response: tuple = ()
 
     def __post_init__(self):
         self.band_frequencies = tuple(float(value) for value in self.band_frequencies)
-        self.response = tuple((float(place), float(step)) for place, step in self.response)
+        if any(len(point) != 3 for point in self.response):
+            raise ModelError("the phase response needs (place, step, clock step) triples")
+        self.response = tuple(tuple(float(value) for value in point) for point in self.response)
         self.kv_vi = tuple(float(value) for value in self.kv_vi)
         self.kv_vp = tuple(float(value) for value in self.kv_vp)
         if len(self.band_frequencies) != BANDS:
@@ -66,9 +70,9 @@ class LoopParameters:
         if not 0 <= self.beta < 1:
             raise ModelError(f"beta = {self.beta} is outside 0 to 1")
         if self.response:
-            places = np.array([place for place, _ in self.response])
+            places = np.array([point[0] for point in self.response])
             if len(self.response) < 4 or not np.all(np.isfinite(self.response)) or np.any(np.diff(places) <= 0):
-                raise ModelError("the phase response needs at least 4 finite pairs with rising places")
+                raise ModelError("the phase response needs at least 4 finite triples with rising places")
 
     @property
     def t_reference(self):
@@ -299,24 +303,28 @@ def phase_error(parameters, controls, state):
 
 
 def inject(parameters, controls, state):
+    """Moves the ring's phase by the pulse's step, and returns how much further the pulse moves the
+    clock edge of the crossing under it. That edge launches fb, so the comparison of the pulse's own
+    cycle reads it, while the cycles after it follow the phase."""
     f_ring = ring_frequency(parameters, controls, state.vi, state.residual, state.step)
     period = 1 / f_ring
     distance = phase_error(parameters, controls, state) - pulse_offset(parameters, controls.trim)
     if parameters.response:
-        # A ring late by distance meets the pulse that far before the neutral point, and its step
-        # there, positive later, adds to the error
-        places, steps = np.array(parameters.response).T
+        # A ring late by distance meets the pulse that far before the neutral point, and its steps
+        # there, positive later, add to the error
+        places, steps, clock = np.array(parameters.response).T
         place = (-distance + period / 2) % period - period / 2
-        pull = -float(np.interp(place, places, steps))
+        step = float(np.interp(place, places, steps))
+        pull, edge = -step, float(np.interp(place, places, clock)) - step
     else:
-        pull = parameters.beta * period / (2 * np.pi) * np.sin(2 * np.pi * distance / period)
+        pull, edge = parameters.beta * period / (2 * np.pi) * np.sin(2 * np.pi * distance / period), 0.0
     state.theta += pull * f_ring / controls.ratio
+    return edge
 
 
 def advance(parameters, controls, state, boost=None):
-    if controls.inj_en:
-        inject(parameters, controls, state)
-    error = phase_error(parameters, controls, state)
+    edge = inject(parameters, controls, state) if controls.inj_en else 0.0
+    error = phase_error(parameters, controls, state) + edge
     state.error = error
     period = parameters.t_reference
 
@@ -376,12 +384,12 @@ def start_state(parameters, controls, error, vi, residual=None, frequency_step=0
     f_fb = ring_frequency(parameters, controls, vi, rest, frequency_step) / controls.ratio
     state.theta = -error * f_fb
     if controls.inj_en:
-        # Place the ring so that the first pulse leaves exactly the error asked for
+        # Place the ring so that the first comparison reads exactly the error asked for
         wanted = state.theta
         for _ in range(40):
             trial = LoopState(**asdict(state))
-            inject(parameters, controls, trial)
-            state.theta += wanted - trial.theta
+            edge = inject(parameters, controls, trial)
+            state.theta += wanted + edge * f_fb - trial.theta
     return state
 
 
@@ -391,9 +399,8 @@ def equilibrium_vi(parameters, controls, boost=None):
     def miss(vi):
         state = start_state(parameters, controls, target, vi)
         advance(parameters, controls, state, boost)
-        if controls.inj_en:
-            inject(parameters, controls, state)
-        return phase_error(parameters, controls, state) - target
+        edge = inject(parameters, controls, state) if controls.inj_en else 0.0
+        return phase_error(parameters, controls, state) + edge - target
 
     swing = VI_SWING * parameters.window
     low, high = parameters.vmid - swing, parameters.vmid + swing

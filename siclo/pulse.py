@@ -223,6 +223,51 @@ def ring_phase(ring_crossings, pulses, period, settle):
     return np.array(positions), np.array(steps)
 
 
+def launch_steps(ring_crossings, edges, pulses, period, settle):
+    """How far each pulse moves the clock edge that the crossing under it launches.
+
+    The ring's own crossings (rising, stage 1) and the clock edges that they launch, one a period,
+    lie a fixed lag apart before the first pulse. For each pulse the crossing nearest it is taken
+    on the line of the crossings before it, as in ring_phase, and its edge is expected that lag
+    later. The step is the nearest edge's distance from there (positive later). fb is launched by
+    this edge, so its step is what the comparison of the pulse's own cycle reads, where the
+    crossings of the cycles after it follow ring_phase's step."""
+    ring = _samples(ring_crossings, "ring crossings", 4)
+    edges = _samples(edges, "clock edges", 4)
+    pulses = _samples(pulses, "pulse centres", 1)
+    for values, name in ((ring, "ring crossings"), (edges, "clock edges"), (pulses, "pulse centres")):
+        _increasing(values, name)
+    if not period > 0 or not settle >= 0:
+        raise MeasurementError(f"period {period} and settle {settle} must be positive")
+    clean = ring[ring < pulses[0] - period / 4]
+    if clean.size < 2:
+        raise MeasurementError("fewer than two ring crossings before the first pulse")
+    lags = []
+    for crossing in clean:
+        later = edges[(edges >= crossing) & (edges < crossing + period)]
+        if later.size:
+            lags.append(later[0] - crossing)
+    if len(lags) < 2:
+        raise MeasurementError("fewer than two clock edges follow the ring's crossings before the first pulse")
+    lag = float(np.median(lags))
+    if max(lags) - min(lags) > period / 20:
+        raise MeasurementError(f"the clock edges follow the crossings by {min(lags) * 1e12:.1f} to "
+                               f"{max(lags) * 1e12:.1f} ps before the first pulse")
+    bounds = np.concatenate([[ring[0] - 1e-15], pulses])
+    steps = []
+    for index, pulse in enumerate(pulses):
+        inside = ring[(ring > bounds[index] + (settle if index else 0.0)) & (ring < pulse - period / 4)]
+        if inside.size < 2:
+            raise MeasurementError(f"fewer than two ring crossings before the pulse at {pulse * 1e9:.3f} ns")
+        line = float(np.mean(inside - np.round((inside - inside[0]) / period) * period))
+        expected = line + np.round((pulse - line) / period) * period + lag
+        nearest = edges[np.argmin(np.abs(edges - expected))]
+        if abs(nearest - expected) >= period / 2:
+            raise MeasurementError(f"no clock edge within half a period of {expected * 1e9:.3f} ns")
+        steps.append(nearest - expected)
+    return np.array(steps), lag
+
+
 def rising_zero(positions, steps):
     """Position where the phase step rises through zero, nearest the crossing, interpolated between
     the two pulses either side of it."""

@@ -11,6 +11,7 @@ PS = 1e-12
 VDD = 1.8
 WIDTH = 270 * PS
 CENTRE = 1900 * PS            # reference edge to pulse centre at the code measured
+LAG = 370 * PS                # stage-1 crossing to its clk1 edge
 PULSE = re.compile(r"alter @vref\[pulse\] = \[ 0 \S+ (\S+) \S+ \S+ \S+ (\S+) \]")
 
 
@@ -27,8 +28,9 @@ class RingBench:
     crossings move by response(position) a short time after each pulse centre. Pulses follow the
     reference placed by the step, CENTRE after each edge."""
 
-    def __init__(self, response, period, garble=False, pulses=True):
+    def __init__(self, response, period, garble=False, pulses=True, clock=None):
         self.response = response
+        self.clock = clock or response
         self.period = period
         self.garble = garble
         self.pulses = pulses
@@ -48,14 +50,24 @@ class RingBench:
         lag = np.zeros_like(time)
         inj = np.zeros_like(time)
         moved = 0.0
+        # rising clock edges LAG after each rising crossing of the free ring, the one of the crossing
+        # under each pulse moved by clock(position) and the later ones by the phase step
+        crossings = np.arange(0.0, step.stop + self.period, self.period)
+        clock = crossings + LAG
         for centre in centres:
             position = (centre - moved + self.period / 2) % self.period - self.period / 2
+            under = np.argmin(np.abs(crossings + moved - centre))
+            clock[under] += self.clock(position) - self.response(position)
             moved += self.response(position)
             lag[time > centre + 150 * PS] += self.response(position)
+            clock[under:] += self.response(position)
             inj += VDD * np.clip((WIDTH / 2 + 20 * PS - np.abs(time - centre)) / (40 * PS), 0, 1)
         phase = 2 * np.pi * (time - lag) / self.period
+        clk1 = np.zeros_like(time)
+        for edge in clock:
+            clk1 += VDD * np.clip((time - edge) / (20 * PS) + 0.5, 0, 1) * (time < edge + self.period / 2)
         wave = {"time": time, "v(p1)": 0.9 + 0.4 * np.sin(phase), "v(n1)": 0.9 - 0.4 * np.sin(phase),
-                "v(inj)": inj}
+                "v(inj)": inj, "v(clk1)": clk1}
         if self.garble:
             wave["v(p1)"][len(time) // 2] = np.nan
         return {step.stem: wave}
@@ -126,24 +138,38 @@ def test_the_far_walk_reads_the_steep_part_past_the_neutral_point():
     places = found["far_positions"] - found["neutral"]
     assert np.count_nonzero((places > 20 * PS) & (places < 60 * PS)) >= 2
     assert found["far_steps"] == pytest.approx(response(found["far_positions"]), abs=0.05 * PS)
+    # the clock edge under each pulse moved as the bench moved it, not by the phase step
+    assert found["far_launches"] == pytest.approx(response(found["far_positions"]), abs=0.05 * PS)
+    clocked = RingBench(response, period, clock=lambda x: 1.6 * response(x) + 3 * PS)
+    found = injection.phase_response(clocked, 3, 0.0, 6, CENTRE, far=True)
+    for positions, launches in ((found["positions"], found["launches"]),
+                                (found["far_positions"], found["far_launches"])):
+        assert launches == pytest.approx(1.6 * response(positions) + 3 * PS, abs=0.05 * PS)
 
 
 def test_the_relative_response_is_wrapped_about_the_neutral_point_and_sorted():
     period = 1000 * PS
     found = {"positions": np.array([-490, 480, -10, 10, 30, 200, -300, 100]) * PS,
-             "steps": np.array([1, 2, -3, 4, 5, 6, 7, 8]) * PS, "period": period, "neutral": -20 * PS,
-             "far_positions": np.array([40]) * PS, "far_steps": np.array([9]) * PS}
-    pairs = np.array(injection.relative_response(found)) / PS
+             "steps": np.array([1, 2, -3, 4, 5, 6, 7, 8]) * PS, "launches": np.array([11, 12, 13, 14, 15, 16, 17, 18]) * PS,
+             "period": period, "neutral": -20 * PS,
+             "far_positions": np.array([40]) * PS, "far_steps": np.array([9]) * PS, "far_launches": np.array([19]) * PS}
+    triples = np.array(injection.relative_response(found)) / PS
     # -490 ps is 470 ps before the neutral point, 480 ps is 500 ps past it, which wraps to -500
-    assert pairs[:, 0] == pytest.approx([-500, -470, -280, 10, 30, 50, 60, 120, 220])
-    assert pairs[:, 1] == pytest.approx([2, 1, 7, -3, 4, 5, 9, 8, 6])
+    assert triples[:, 0] == pytest.approx([-500, -470, -280, 10, 30, 50, 60, 120, 220])
+    assert triples[:, 1] == pytest.approx([2, 1, 7, -3, 4, 5, 9, 8, 6])
+    assert triples[:, 2] == pytest.approx([12, 11, 17, 13, 14, 15, 19, 18, 16])
 
 
 def test_a_garbled_relative_response_fails():
-    found = {"positions": np.arange(8) * PS, "steps": np.arange(8) * PS, "period": 1000 * PS, "neutral": 0.0}
+    found = {"positions": np.arange(8) * PS, "steps": np.arange(8) * PS, "launches": np.arange(8) * PS,
+             "period": 1000 * PS, "neutral": 0.0}
     with pytest.raises(MeasurementError):
         injection.relative_response(dict(found, steps=np.arange(7) * PS))
     with pytest.raises(MeasurementError):
         injection.relative_response(dict(found, steps=np.where(np.arange(8) == 3, np.nan, 1.0) * PS))
     with pytest.raises(MeasurementError):
         injection.relative_response(dict(found, positions=np.arange(5) * PS, steps=np.arange(5) * PS))
+    with pytest.raises(MeasurementError):
+        injection.relative_response(dict(found, launches=np.arange(6) * PS))
+    with pytest.raises(KeyError):
+        injection.relative_response({key: value for key, value in found.items() if key != "launches"})

@@ -117,9 +117,10 @@ def test_rest_fit_of_too_few_or_broken_comparisons_fails():
 
 # MEASURED PHASE RESPONSE
 
-def line(slope, reach=600e-12, points=25):
+def line(slope, reach=600e-12, points=25, clock=None):
     places = np.linspace(-reach, reach, points)
-    return tuple(zip(places, slope * places))
+    clock = slope if clock is None else clock
+    return tuple(zip(places, slope * places, clock * places))
 
 
 def test_a_measured_line_pulls_as_the_sine_of_its_slope_for_a_small_step():
@@ -135,7 +136,7 @@ def test_a_step_that_bends_up_past_the_neutral_point_pulls_more_on_a_late_refere
     # 50 ps late puts the pulse 50 ps past it, where the step is 5 + 0.8 * 30 = 29 ps
     places = np.linspace(-600e-12, 600e-12, 241)
     steps = np.where(places < 20e-12, 0.25 * places, 5e-12 + 0.8 * (places - 20e-12))
-    bent = replace(QUIET, response=tuple(zip(places, steps)))
+    bent = replace(QUIET, response=tuple(zip(places, steps, steps)))
     late = model.step_from_state(bent, "inject", 0.0, 0.0, 0.0, 50e-12, 1, trim=8.0)
     assert late[0] == pytest.approx(-50e-12 + 29e-12, abs=0.05e-12)
     # early, the pulse lands 50 ps before the neutral point, on the shallow side
@@ -143,16 +144,39 @@ def test_a_step_that_bends_up_past_the_neutral_point_pulls_more_on_a_late_refere
     assert early[0] == pytest.approx(50e-12 - 12.5e-12, abs=0.05e-12)
 
 
+def test_the_comparison_of_the_pulse_cycle_reads_the_clock_step_and_the_next_the_phase_step():
+    # The clock edge under the pulse moves 0.4 of the pulse's place, the phase 0.25. With the pumps
+    # quiet, a reference 40 ps late reads -40 + 16 ps at its own comparison, and from the phase
+    # -40 + 10 ps the next one reads that less 0.25 of it, plus the clock step's excess there
+    measured = replace(QUIET, response=line(0.25, clock=0.4))
+    errors = model.step_from_state(measured, "inject", 0.0, 0.0, 0.0, 40e-12, 2, trim=8.0)
+    assert errors[0] == pytest.approx(-24e-12, abs=0.02e-12)
+    assert errors[1] == pytest.approx(-30e-12 * 0.6, abs=0.05e-12)
+    # the same edge moved early reads the opposite
+    early = model.step_from_state(measured, "inject", 0.0, 0.0, 0.0, -40e-12, 1, trim=8.0)
+    assert early[0] == pytest.approx(24e-12, abs=0.02e-12)
+
+
+def test_a_start_with_a_clock_step_reads_the_error_asked_for():
+    measured = replace(QUIET, response=line(0.25, clock=0.4))
+    controls = model.step_controls(measured, "inject", 8.0)
+    state = model.start_state(measured, controls, 6e-12, model.equilibrium_vi(measured, controls))
+    edge = model.inject(measured, controls, state)
+    assert model.phase_error(measured, controls, state) + edge == pytest.approx(6e-12, abs=1e-15)
+
+
 def test_a_garbled_phase_response_fails():
     with pytest.raises(ModelError, match="phase response"):
-        LoopParameters(response=((0.0, 0.0), (1e-12, 1e-13), (-1e-12, 0.0), (2e-12, 0.0)))
+        LoopParameters(response=((0.0, 0.0, 0.0), (1e-12, 1e-13, 0.0), (-1e-12, 0.0, 0.0), (2e-12, 0.0, 0.0)))
     with pytest.raises(ModelError, match="phase response"):
-        LoopParameters(response=((0.0, 0.0), (1e-12, np.nan), (2e-12, 0.0), (3e-12, 0.0)))
+        LoopParameters(response=((0.0, 0.0, 0.0), (1e-12, np.nan, 0.0), (2e-12, 0.0, 0.0), (3e-12, 0.0, 0.0)))
     with pytest.raises(ModelError, match="phase response"):
-        LoopParameters(response=((0.0, 0.0), (1e-12, 0.0)))
+        LoopParameters(response=((0.0, 0.0, 0.0), (1e-12, 0.0, 0.0)))
+    with pytest.raises(ModelError, match="triples"):
+        LoopParameters(response=((0.0, 0.0), (1e-12, 0.0), (2e-12, 0.0), (3e-12, 0.0)))
 
 
 def test_a_measured_response_survives_saving(tmp_path):
-    parameters = replace(QUIET, response=line(0.2, points=5))
+    parameters = replace(QUIET, response=line(0.2, points=5, clock=0.3))
     model.save_parameters(parameters, tmp_path / "model.json")
     assert model.load_parameters(tmp_path / "model.json").response == parameters.response

@@ -450,3 +450,49 @@ def test_sensor_search_garbled_input():
         pulse.sensor_search({}, (-2 * PS, 6 * PS))
     with pytest.raises(MeasurementError):
         pulse.sensor_search({}, (2 * PS, float("nan")))
+
+
+# CLOCK EDGE OF THE CROSSING UNDER A PULSE
+
+def clocked_ring(period, lag, pulses, moves, steps, count=40):
+    """Crossings of a ring whose phase steps by steps[i] after pulses[i], and clock edges lag after
+    them, the edge of the crossing nearest each pulse moved by moves[i] instead."""
+    crossings = np.arange(count) * period
+    edges = crossings + lag
+    for pulse, move, step in zip(pulses, moves, steps):
+        under = np.argmin(np.abs(crossings - pulse))
+        edges[under] += move
+        edges[under + 1:] += step
+        crossings[under + 1:] += step
+    return crossings, edges
+
+
+def test_launch_steps_reads_the_edge_under_each_pulse_and_not_the_phase():
+    period = 1250e-12
+    pulses = np.array([10.2, 20.1]) * 1e-9
+    crossings, edges = clocked_ring(period, 370e-12, pulses, [21e-12, -8e-12], [7e-12, -3e-12])
+    steps, lag = pulse.launch_steps(crossings, edges, pulses, period, 2 * period)
+    assert lag == pytest.approx(370e-12, abs=1e-15)
+    assert steps == pytest.approx([21e-12, -8e-12], abs=1e-15)
+    # the opposite moves in the other order
+    crossings, edges = clocked_ring(period, 370e-12, pulses, [-8e-12, 21e-12], [-3e-12, 7e-12])
+    steps, _ = pulse.launch_steps(crossings, edges, pulses, period, 2 * period)
+    assert steps == pytest.approx([-8e-12, 21e-12], abs=1e-15)
+
+
+def test_launch_steps_fails_on_garbled_or_missing_edges():
+    period = 1250e-12
+    pulses = np.array([10.2]) * 1e-9
+    crossings, edges = clocked_ring(period, 370e-12, pulses, [21e-12], [7e-12])
+    with pytest.raises(MeasurementError):
+        pulse.launch_steps(crossings, np.where(np.arange(edges.size) == 3, np.nan, edges), pulses, period, period)
+    with pytest.raises(MeasurementError):
+        pulse.launch_steps(crossings, edges[::-1], pulses, period, period)
+    with pytest.raises(MeasurementError):
+        pulse.launch_steps(crossings, edges[:2], pulses, period, period)
+    # clock edges that do not follow the crossings at one lag
+    wobbly = edges + np.where(np.arange(edges.size) % 2, 200e-12, 0.0)
+    with pytest.raises(MeasurementError, match="follow the crossings"):
+        pulse.launch_steps(crossings, wobbly, pulses, period, period)
+    with pytest.raises(MeasurementError):
+        pulse.launch_steps(crossings, edges, pulses, -period, period)
