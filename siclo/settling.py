@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -263,6 +263,11 @@ def planned_cycles(parameters, trim, band, start_error, vi_offset=0.0, horizon=M
     Returns the count and that cycle, counted from 1 at the first comparison."""
     from siclo import model
 
+    # The fitted ring has the measured phase steps but no clock step of its own, so the plan reads
+    # every comparison from the phase. That is the form whose plans the fitted deck met at tt, ss
+    # and ff at commit 5bfa599; with the clock steps the model planned 140 cycles at tt.
+    if parameters.response:
+        parameters = replace(parameters, response=tuple((place, step, step) for place, step, _ in parameters.response))
     controls = model.step_controls(parameters, "inject", trim, band)
     vi = model.equilibrium_vi(parameters, controls) + vi_offset
     state = model.start_state(parameters, controls, start_error, vi)

@@ -332,6 +332,22 @@ def test_planned_cycles_grow_with_the_slow_mode():
     assert slow > fast + 5
 
 
+def test_planned_cycles_read_the_phase_and_not_the_clock_step():
+    from dataclasses import replace
+
+    places = np.linspace(-600e-12, 600e-12, 61)
+    phase = tuple((x, 0.25 * x, 0.25 * x) for x in places)
+    clocked = tuple((x, 0.25 * x, 0.6 * x) for x in places)
+    parameters = model_parameters(4.0)
+    plain = settling.planned_cycles(replace(parameters, response=phase), 8.0, 4, 150e-12)
+    assert settling.planned_cycles(replace(parameters, response=clocked), 8.0, 4, 150e-12) == plain
+    from siclo import model
+    controls = model.step_controls(parameters, "inject", 8.0, 4)
+    state = model.start_state(replace(parameters, response=clocked), controls, 150e-12,
+                              model.equilibrium_vi(parameters, controls))
+    assert model.inject(replace(parameters, response=clocked), controls, state) != 0
+
+
 def test_planned_cycles_keep_room_for_the_judgement():
     # a start already at rest settles at once, and the run still holds the tail and the drift fit
     from siclo import model
