@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Makes the plots in doc/ from the logs of the ring and loop benches.
+"""Makes the plots in doc/ from the logs of the ring bench and the records of the loop bench.
 
     python3 doc/plots.py tuning RING_LOG_TT RING_LOG_SS RING_LOG_FF
-    python3 doc/plots.py lock LOOP_FOLDER VDD CAPTION
+    python3 doc/plots.py lock LOOP_RUN_FOLDER CAPTION
 """
 import re
 import sys
@@ -13,11 +13,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from siclo.measure import crossings, phase_errors
-from siclo.waveform import read_wrdata
 
 HERE = Path(__file__).resolve().parent
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -53,23 +48,28 @@ def tuning(logs):
     figure.savefig(HERE / "tuning.png")
 
 
-def lock(folder, vdd, caption):
+def lock(folder, caption):
+    """The settling run's phase error a reference cycle, and the transistor run's response to the
+    50 ps step beside the model's, from the records that the loop bench writes in its run folder."""
     folder = Path(folder)
-    waves = read_wrdata(folder / "loop.txt", ["v(xcore.ref_pfd)", "v(fb)", "v(xcore.vi)"])
-    reference = crossings(waves["time"], waves["v(xcore.ref_pfd)"], vdd / 2, "rise")
-    reference = reference[reference < waves["time"][-1] - 10e-9]
-    errors = phase_errors(reference, crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise"), 20e-9)
+    settling = np.loadtxt(folder / "settling_errors.txt", ndmin=1)
+    step = np.loadtxt(folder / "step_response.txt", ndmin=2)
+    if settling.size < 2 or step.shape[1] != 4 or not (np.all(np.isfinite(settling)) and np.all(np.isfinite(step))):
+        raise SystemExit(f"plots: {folder} holds no settling record or step response")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    top.plot(np.arange(errors.size), errors * 1e12, marker=".")
-    top.axhline(25, color="grey", linewidth=0.5, linestyle=":")
-    top.axhline(-25, color="grey", linewidth=0.5, linestyle=":")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100)
+    top.plot(np.arange(1, settling.size + 1), settling, marker=".")
+    for level in (25, -25):
+        top.axhline(level, color="grey", linewidth=0.5, linestyle=":")
     top.set_ylabel("phase error (ps)")
+    top.set_xlabel("reference cycle of the settling run (fitted ring and dividers)")
     top.set_title(caption, fontsize=9)
-    bottom.plot(waves["time"] / 20e-9, waves["v(xcore.vi)"] * 1e3)
-    bottom.set_ylabel("vi (mV)")
-    bottom.ticklabel_format(axis="y", useOffset=False)
-    bottom.set_xlabel("reference cycle")
+    bottom.plot(step[:, 0], step[:, 1], marker=".", label="transistor run")
+    bottom.plot(step[:, 0], step[:, 2], marker="x", label="model")
+    bottom.plot(step[:, 0], step[:, 3], linestyle=":", color="grey", label="model, reference unmoved")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("reference cycle of the transistor run, the reference 50 ps late from the first shown")
+    bottom.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "lock_transient.png")
 
@@ -77,7 +77,7 @@ def lock(folder, vdd, caption):
 if __name__ == "__main__":
     if len(sys.argv) == 5 and sys.argv[1] == "tuning":
         tuning(dict(zip(["tt", "ss", "ff"], sys.argv[2:])))
-    elif len(sys.argv) == 5 and sys.argv[1] == "lock":
-        lock(sys.argv[2], float(sys.argv[3]), sys.argv[4])
+    elif len(sys.argv) == 4 and sys.argv[1] == "lock":
+        lock(sys.argv[2], sys.argv[3])
     else:
         raise SystemExit(__doc__)

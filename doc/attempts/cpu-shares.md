@@ -137,3 +137,15 @@ The loop bench took 69.49 CPU minutes at tt and 64.39 at ss. The settling step (
 | logic | 1.17 | | |
 
 The loop bench's hand runs of the same code took 69 and 64 CPU minutes at tt and ss on a loaded machine (section above), so the loop bench needs a shorter settling run, which the boost repair of design review C7 gives, and cheaper presets before it can finish in CI. The fallback bench's transistor run of 20 cycles took 26 to 31 CPU minutes by hand on a loaded machine.
+
+## Hand runs on a quiet machine
+
+`signoff sim` of the loop and fallback benches at one corner each, in a clone with a scratch copy of signoff/siclo.toml whose time-outs were raised to 120 minutes, on a machine that ran one to four simulations at a time and nothing else, CPU minutes as the benches printed them:
+
+| Bench and commit | tt | ss | ff |
+|---|---|---|---|
+| loop, 301d77e | 19.47 (presets 4.80, settling step 9.79, transistor run 4.87) | | |
+| loop, 5bfa599 (far walk) | 22.57 (5.09, 11.48, 5.97) | 22.70 (5.79, 10.21, 6.67) | 25.39 (6.93, 11.52, 6.92) |
+| fallback, 301d77e | 8.77 (presets 1.23, free run 1.46, gain 0.38, transistor run 5.69) | 11.01 | 11.80 |
+
+The same benches that stopped at their 40-minute time-outs in the CI run of 8de0131 take 19 to 25 and 9 to 12 CPU minutes on a quiet machine. That CI run shared the machine with up to five other simulations of work in progress, and its ring bench took 11.95 CPU minutes at tt against 1.9 in the design review's CI run of 689dbe0, six times as long for the same deck. The loop bench at ff is over its 25-minute aim by 0.4 minutes; the settling run there is planned at 90 cycles.

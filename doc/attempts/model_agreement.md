@@ -4,19 +4,15 @@ The row holds step_error_pct of the loop bench to 20 % at tt, ss and ff. After a
 
 ## Current state
 
-The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). The latest runs outside CI miss it at ff.
+Met at tt, ss and ff in hand runs of commit e32a1b6 (ss on 99911f1, whose runs at ss are the same): 5.9, 2.6 and 4.2 %. The model now reads the comparison of a pulse's own cycle from the step of the clock edge under the pulse, which launches fb, and the cycles after it from the ring's phase (design note on the model's pull after a 50 ps step). The CI figures of the landing commit are in the README's results table.
 
 | Corner | step_error_pct | Run |
 |---|---|---|
-| tt | 18.1 | `signoff sim` of the loop bench, commit 689dbe0, time-out raised to 120 minutes |
-| tt | 18.1 | `signoff sim` of the loop bench, commit 1359b6d, primed start |
-| ss | 12.0 | `signoff sim` of the loop bench, commit a577827 with the fitted divider of 163975c |
-| ff | 14.2 | the same, commit a577827 with the fitted divider of 163975c |
-| ff | 26.2 | hand run of the loop bench made for the design review, time-out raised (E3) |
-
-The runs of 689dbe0, 1359b6d and a577827 used a scratch copy of signoff/siclo.toml with the loop time-out raised.
-
-The design review (E3) traces the ff miss to β. The loop bench fits β as the secant of e[n+1] against e[n] from a pump-off run started 100 ps off, which read 0.388 at ff, while the pulse bench's slope at the neutral point read 0.291. Given 0.388, the model decays faster than the transistors (−0.8 against −4.8 ps five cycles after the step). The review (F3) also finds that the first error after the step moves with the rest error and the first pulse (25 to 75 ps), so one 6 ps mismatch can read 8 % or 24 %. Both fixes (β read as the pulse bench reads it, and a division by the 50 ps step) are not built yet.
+| tt | 5.9 | `signoff sim` of the loop bench, commit e32a1b6, time-out raised in a scratch copy (attempt 3 on the comparison of design review F3) |
+| ss | 2.6 | the same on commit 99911f1 |
+| ff | 4.2 | the same on commit e32a1b6 |
+| tt, ss, ff | 19.3, 8.8, 26.1 | the same on commit 5bfa599 (attempt 2) |
+| tt, ss | 20.9, 3.0 | the same on commit 46cebc8, tt again on 301d77e (attempt 1) |
 
 ## Attempts
 
@@ -50,3 +46,13 @@ Two recorded runs started the loop off its presets on the form of attempt 1 (wor
 `signoff sim` of the loop bench at commit 46cebc8 (the planned, uncontinued settling run, beta by the pulse bench's method at the run's code, the transistor run with four unmoved cycles and the model started from its fitted rest), in an uncommitted copy of signoff/siclo.toml with the loop's time-out raised to 90 minutes, tt and ss side by side on a machine running 9 to 13 jobs on 8 cores.
 
 step_error_pct, now a share of the 50 ps step with the model started from the run's fitted rest, read 20.9 % at tt (missed) and 3.0 % at ss. At tt the effective beta from the run's own decay after the step read 0.423 against the bench's 0.216, so the locked loop removes the error faster than the pulse alone does, and the model, which takes the bench's beta, falls behind. ff was not run. This counts as the row's first attempt on the new comparison.
+
+## Second attempt on the new comparison: the measured phase response in the model
+
+The miss at tt lies at the comparison where the reference moves: the transistor run removed 21.2 ps of the step there and the model's sine of slope β removed 10.8 ps, while from the next comparison on both records shrink by the same share a cycle (design note on the model's pull after a 50 ps step). Commit 5bfa599 adds a far walk past the neutral point to the loop bench's phase response and gives the model the measured steps in place of the sine. At tt (`signoff sim` with the loop time-out raised to 120 minutes in a scratch copy) the first pull of the model rose only from 10.8 to 11.6 ps, because the ring deck reads about 9 ps where the 50 ps step puts the pulse, and step_error_pct read 19.3 % against 20.9 % at commit 301d77e by the same command. The row is met at tt, but the cause of the transistor ring's larger first move is not found, so the margin is small. At ss the same commit read 8.8 % (3.0 % with the sine) and at ff 26.1 %, where the transistor loop removed 30.6 ps at the step comparison and the model 17.6 ps (effective β 0.618 against 0.400).
+
+This is the second attempt on the comparison that design review F3 asked for. The rows of the table above were made on comparisons that were later withdrawn or changed (attempts 1 and 2 by review C3, the division by the first error after the step by F3).
+
+## Third attempt on the new comparison: the clock edge under the pulse
+
+The far walk's run showed that the clk1 edge of the crossing under a pulse moves about twice as far as the ring's phase, and that this edge is the one that launches fb, so the comparison of the pulse's own cycle reads the edge's step. Commit 99911f1 measures that step for every pulse of the phase response and gives it to the model, which moves its phase by the phase step and reads the pulse's own comparison from the clock step; commit e32a1b6 keeps the settling plan on the phase steps alone. The row read 5.9, 2.6 and 4.2 % at tt, ss and ff, and the model followed each transistor run within 3 ps from the step on (design note on the model's pull after a 50 ps step).
