@@ -193,12 +193,12 @@ Findings on the loop at three corners
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
      - The two-run form: a settling run on fitted behavioural ring, outbufs and dividers until settled plus 20 cycles, then 16 transistor cycles from the settled state with a 50 ps reference step.
-     - Loop bench rows lock, lock_typical, lock_settled, lock_transistor and lock_count at every corner. In CI the loop bench stops at its 24-minute time-out, so no CI figure exists (E1). By hand (commit a577827 with the fitted divider of 163975c, time-out raised) the settling run read lock_error_ps 4.92, 7.17 and 3.25 ps and drifted 0.067, 0.135 and 0.021 ps a cycle at tt, ss and ff, so lock_settled is missed at ss, and the transistor run read 2.79, 6.01 and 4.63 ps with no count error. Every lock row stands on the pending list (doc/attempts/, one record a row).
+     - Loop bench rows lock, lock_typical, lock_settled, lock_transistor and lock_count at every corner, all met in the CI run of commit 50a0786: the settling run read lock_error_ps 3.80, 3.51 and 2.70 ps and drifted 0.032, 0.041 and 0.001 ps a cycle at tt, ss and ff, and the transistor run read 1.09, 2.97 and 6.10 ps with no count error (README results table).
    * - C3
      - blocks model_agreement
      - The model restarted at the second comparison from the transistor's own error, on design values and with K_V on vp equal to K_V on vi.
      - The model starts at the comparison where the reference moves, from the same state, on this corner's measured pump currents, boost, R_P, C_I and both gains.
-     - Loop and fallback step_error_pct, with the model started at the step from the run's own state. Loop, by hand with the time-out raised: 18.1 % at tt (commit 1359b6d), 12.0 % at ss and 14.2 % at ff (commit a577827), and 26.2 % at ff in the design review's hand run (E3), so the row is missed at ff. Fallback, CI run of 689dbe0: 17.1, 30.6 and 10.9 %, missed at ss (E4). Pending rows model_agreement and model_agreement_fallback (doc/attempts/model_agreement.md, doc/attempts/model_agreement_fallback.md).
+     - Loop and fallback step_error_pct, with the model started at the step from the run's own state, on the corner's measured values. CI run of commit 50a0786: loop 5.9, 2.6 and 4.2 %, fallback 1.3, 7.2 and 3.0 % at tt, ss and ff, all met (doc/attempts/model_agreement.md, doc/attempts/model_agreement_fallback.md).
    * - C4
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
@@ -321,17 +321,17 @@ Findings on the settled-lock work
      - blocks every loop row in CI
      - In the CI run of 689dbe0 the loop bench stopped at its 24-minute time-out at tt, ss and ff, so the eight loop rows had no CI figure, and the pending list quoted hand runs of a tree never committed (a577827 with the fitted divider of 163975c). The settling deck holds 616 transistors against the whole core's 1011, and it saves mainly by its step governor (45 points a nanosecond against 100), which cannot serve the transistor ring (87 ps of crossing drift in 19 periods at a 50 ps step).
      - Unit arrays as one instance with m=N mult=N (1011 to 786 transistors, 13.7 to 10.6 ms a time point, crossings within 0.03 ps). Held-off searches end at the second fb edge. Time-outs of at most 40 minutes with a third in hand, so the loop bench aims at 25 CPU minutes a corner, and the whole of .ci/run within 60 minutes on 8 cores. The boost repair of C7 shortens the settling run.
-     - CI prints every loop row at tt, ss and ff, and each bench prints its CPU by step. Not yet run. A hand run of the loop bench at tt of 689dbe0 took 36.4 CPU minutes (doc/attempts/cpu-shares.md).
+     - CI run of commit 50a0786 on a clean clone: .ci/run took 43.1 minutes of wall time and the sign-off run 42.5, every bench finished at every corner, and each printed its CPU by step. The loop bench took 29.4, 27.3 and 32.6 CPU minutes at tt, ss and ff and the fallback bench 12.7, 13.5 and 14.5, so the loop bench is over its 25-minute aim and the pending row cpu-shares holds that (doc/attempts/cpu-shares.md). The boost repair of C7 is not built.
    * - E2
      - misstates lock_settled
      - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss for the review settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.
      - A fixed count of cycles and no continuation. An unsettled run says so in residual_drift_ps.
-     - Loop bench at tt and ss by hand (commit 46cebc8, time-out raised in a scratch copy): the model planned 71 and 80 cycles, and the runs settled from cycle 26 and 27 with residual_drift_ps 0.017 and 0.041 and no continuation. ff and CI: see E1 (doc/attempts/lock_settled.md).
+     - CI run of commit 50a0786: the model planned 66, 80 and 90 cycles at tt, ss and ff, and the runs settled from cycle 25, 27 and 20 with residual_drift_ps 0.032, 0.041 and 0.001 and no continuation (doc/attempts/lock_settled.md).
    * - E3
      - misstates β, the fit and the step comparison
      - One circuit has two β. The loop bench's secant of e[n+1] against e[n], from a pump-off run started 100 ps off at the nearest code, reads 0.27 to 0.285 at tt, and the pulse bench's slope within T/32 of the neutral point reads 0.215. The review's hand runs read 0.270, 0.168 and 0.388 in the loop's fit and 0.215, 0.183 and 0.291 in the pulse bench at tt, ss and ff (the pulse bench at 689dbe0 reads 0.196 at tt). The secant feeds the model's step, whose equations take the slope, and at ff the model given 0.388 decays faster than the transistors, so step_error_pct read 26.2 %.
      - The loop bench measures β as the pulse bench does, at the run's own trim code. The fitted ring's phase response follows the measured shape where one pull cannot. The transistor run prints the effective β from its own decay.
-     - Loop bench β by the pulse bench's method at the run's code, 0.216 at tt and 0.186 at ss, and the fitted deck's own 0.216 and 0.184 by the same method (commit 46cebc8 by hand; doc/notes/loop-settling-length-and-beta.md). The transistor run's effective β from its decay read 0.423 at tt, so model_agreement read 20.9 % there and 3.0 % at ss (doc/attempts/model_agreement.md). ff not yet run.
+     - Loop bench β by the pulse bench's method at the run's code, 0.216, 0.186 and 0.284 at tt, ss and ff (CI run of commit 50a0786), and the fitted deck's own 0.216, 0.184 and 0.297 by the same method in the same run (doc/notes/loop-settling-length-and-beta.md). The transistor run's effective β read 0.426, 0.258 and 0.575 against the model's 0.408, 0.249 and 0.606, and model_agreement 5.9, 2.6 and 4.2 %. With a sine of slope β the model missed at tt (20.9 %), because fb is launched by the clock edge of the crossing under the pulse, which moves about twice as far as the ring's phase; the model now reads the pulse's own comparison from that edge's measured step (design note on the model's pull after a 50 ps step, doc/attempts/model_agreement.md).
    * - E4
      - blocks model_agreement_fallback, misstates fallback_bandwidth
      - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
@@ -346,7 +346,7 @@ Findings on the settled-lock work
      - costs CI
      - rp_swapped reruns the model bench at three corners (about 15 CPU minutes on a quiet machine, 43 on a loaded one) to catch a swapped R_P.
      - A row of the project's own on the pump deck that a swapped R_P breaks, for the fault.
-     - The pump bench's own row rp_ip (R_P I_P within 0.33 V ± 15 %) reads 0.326, 0.308 and 0.345 V at tt, ss and ff, and 0.4 mV with the patch applied (`signoff sim signoff/siclo.toml pump`, working tree on commit 689dbe0; doc/notes/pump-rp-ip.md). The fault rp_swapped fails that row. In CI: not yet run.
+     - The pump bench's own row rp_ip (R_P I_P within 0.33 V ± 15 %) reads 0.326, 0.308 and 0.345 V at tt, ss and ff, and 0.4 mV with the patch applied (`signoff sim signoff/siclo.toml pump`, working tree on commit 689dbe0; doc/notes/pump-rp-ip.md). The fault rp_swapped fails that row, and caught it in the CI run of commit 50a0786 (faults 3 of 3).
    * - E7
      - degrades control and its tests
      - Dropping CAL_WAIT from the states where a cleared ctrl.inject drops injection passes the bench, and removing the partial-window term passes all 31 cases. rst_n is released with no synchroniser. band, trim, icp_i and icp_p leave the logic through a multiplexer (pump_i[band]) and can glitch, although the source says none does. The half-cycle path from the falling-edge synchroniser flop is unconstrained.
@@ -384,7 +384,7 @@ Findings on the revised plan after the settled-lock work
      - blocks the loop rows in CI
      - A loaded tt run already takes 36 CPU minutes, and merging the unit arrays saves about a quarter. At ss the settling run drifted 0.135 ps a cycle after 60 cycles, so it needs about 85. A boost that shortens the slow mode also collects more charge, so it shortens the run by about a sixth at tt, not a third. A third in hand covers a slowdown of 1.5 times, not the 2 to 3 seen between machines.
      - The settling run's count of cycles is fixed before it starts, from the model's slow mode and start at the corner on the bench's own measured parameters. The budget is judged by CI on a clean clone.
-     - CI prints each bench's CPU by step at every corner. Not yet run (doc/attempts/cpu-shares.md).
+     - CI run of commit 50a0786: every bench printed its CPU by step at every corner, the settling runs were planned at 66, 80 and 90 cycles, and .ci/run took 43.1 minutes of wall time on 8 cores. The loop bench took 27.3 to 32.6 CPU minutes a corner, over its aim of 25 (doc/attempts/cpu-shares.md).
    * - F2
      - can block model_agreement
      - Two unmoved cycles give one difference, and the first is disturbed (42 ps off at tt). Under injection the phase is held, so a slope is not the offset. At 5 ps a cycle and β 0.25, two cycles from rest read 2.8 ps a cycle, and the model would rest at 8.4 ps while the run heads for 15.

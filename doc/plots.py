@@ -68,7 +68,7 @@ def lock(folder, caption):
     bottom.plot(step[:, 0], step[:, 2], marker="x", label="model")
     bottom.plot(step[:, 0], step[:, 3], linestyle=":", color="grey", label="model, reference unmoved")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("reference cycle of the transistor run, the reference 50 ps late from the first shown")
+    bottom.set_xlabel("cycle of the transistor run, the reference 50 ps late from the first shown")
     bottom.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "lock_transient.png")

@@ -4,6 +4,24 @@ CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must s
 
 ## Current state
 
+Every bench finished at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone with an empty HOME, nothing else running on the machine): .ci/run took 43.1 minutes of wall time on 8 cores, the sign-off run 42.5, and the processes of .ci/run took 185.5 CPU minutes of user time in all. The loop bench is over its aim of 25 CPU minutes at every corner and over the third in hand at ff, and the fallback bench is within its aim of 15. The longest bench, the loop at ff, ran from 05:21 to 05:54, 33 minutes of its 40.
+
+| Bench | CI of 50a0786, tt, ss, ff (CPU minutes) | Aim a corner |
+|---|---|---|
+| ring | 1.58, 1.37, 1.63 | 2.5 |
+| pump | 0.79, 0.73, 0.89 | 1.5 |
+| quad | 0.09, 0.12, 0.18 | 0.5 |
+| pulse | 5.87, 5.89, 7.15 | 8 |
+| model | 6.10, 5.74, 6.79 | 6 |
+| loop | 29.36, 27.29, 32.59 (presets 7.37, 6.92, 7.91; settling step 13.70, 12.69, 14.49; transistor run 8.26, 7.64, 10.16) | 25 |
+| fallback | 12.69, 13.53, 14.46 | 15 |
+| logic | 0.55 | 1 |
+| faults | 205 s of wall time in all | 8 minutes |
+
+The same loop bench took 22.6 to 25.4 CPU minutes a corner on a quiet machine (section below), so about a third of its CI figure is the slowdown of eight simulations at a time. Its settling run, planned from the loop's slow mode, takes 66, 80 and 90 cycles; the boost repair of design review C7, a circuit repair of the next issue, shortens it.
+
+The state before that run:
+
 The loop bench does not finish in CI. In the CI run of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores, 179 CPU minutes in all) it stopped at its 24-minute time-out at every corner, and every other bench finished.
 
 | Bench | CI of 689dbe0, tt, ss, ff (CPU minutes) | Aim a corner |

@@ -4,6 +4,10 @@ The row holds lock_error_ps, the largest phase error over the last 20 reference 
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): lock_error_ps 3.80, 3.51 and 2.70 ps at tt, ss and ff, from settling runs of 66, 80 and 90 cycles planned by the model. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure since the two-run form. In CI the loop bench stops at its 24-minute time-out at every corner (CI of c86d82a, and the design review's CI run of 689dbe0), so the row stands on the pending list.
 
 Outside CI the row is met at every corner on the two-run form.

@@ -4,6 +4,10 @@ The row holds count_errors of the loop bench at 0 at tt, ss and ff. It counts th
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): count_errors 0 at tt, ss and ff over the transistor run. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Every transistor run recorded so far counted 0, so the row misses only for want of a CI run.
 
 | Corner | count_errors | Run |

@@ -4,6 +4,10 @@ The row holds residual_drift_ps of the loop bench, the drift of the injected loo
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): residual_drift_ps 0.032, 0.041 and 0.001 ps a cycle at tt, ss and ff over the last 16 cycles of settling runs of 66, 80 and 90 cycles, with no continuation. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at tt and ff and missed at ss, where the injected loop's slow mode is still moving after 60 cycles. The slow mode itself is recorded under review-dr14 (doc/attempts/review-dr14.md).
 
 | Corner | Residual drift (ps a cycle) | Cycles | Run |

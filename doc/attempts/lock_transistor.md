@@ -4,6 +4,10 @@ The row holds transistor_error_ps of the loop bench to 25 ps at tt, ss and ff. I
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): transistor_error_ps 1.09, 2.97 and 6.10 ps at tt, ss and ff over the last 6 of the transistor run's 16 cycles. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at every corner.
 
 | Corner | transistor_error_ps | Run |

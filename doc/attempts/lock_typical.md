@@ -4,6 +4,10 @@ The row holds lock_error_ps of the loop bench, the largest phase error over the 
 
 ## Current state
 
+Met in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): lock_error_ps 3.80 ps at tt over the last 20 of 66 cycles of the settling run, which settled from cycle 25 with a drift of 0.032 ps a cycle. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure since the two-run form. In CI the loop bench stops at its 24-minute time-out before it prints anything (CI of c86d82a, and the design review's CI run of 689dbe0), so the row stands on the pending list. The cost of the bench is recorded in doc/attempts/cpu-shares.md.
 
 Outside CI the row is met. The latest figure is 5.13 ps, settled, and the best 4.92 ps.

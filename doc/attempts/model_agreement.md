@@ -4,7 +4,7 @@ The row holds step_error_pct of the loop bench to 20 % at tt, ss and ff. After a
 
 ## Current state
 
-Met at tt, ss and ff in hand runs of commit e32a1b6 (ss on 99911f1, whose runs at ss are the same): 5.9, 2.6 and 4.2 %. The model now reads the comparison of a pulse's own cycle from the step of the clock edge under the pulse, which launches fb, and the cycles after it from the ring's phase (design note on the model's pull after a 50 ps step). The CI figures of the landing commit are in the README's results table.
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): step_error_pct 5.9, 2.6 and 4.2 % at tt, ss and ff, the same as the hand runs of commit e32a1b6 (ss on 99911f1) below. The model now reads the comparison of a pulse's own cycle from the step of the clock edge under the pulse, which launches fb, and the cycles after it from the ring's phase (design note on the model's pull after a 50 ps step). The CI figures of the landing commit are in the README's results table.
 
 | Corner | step_error_pct | Run |
 |---|---|---|

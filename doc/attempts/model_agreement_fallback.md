@@ -4,6 +4,10 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): step_error_pct 1.3, 7.2 and 3.0 % at tt, ss and ff, with first-cycle corrections of 17.6 against the model's 17.9, 13.2 against 10.8 and 26.6 against 26.0 %. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 In runs outside CI of the fitted-rest comparison (below) the row read 2.1 % at tt, 4.0 % at ss and 4.8 % at ff against 20. In the CI run of commit 8de0131 the fallback bench stopped at its 40-minute time-out in the transistor run at every corner, so the row has no CI figure (doc/attempts/cpu-shares.md). The earlier CI figures follow.
 
 The row is missed at ss in the latest CI run, the one of commit 689dbe0 made for the design review (42.0 minutes of wall time on 8 cores).

@@ -4,6 +4,10 @@ The row holds power_mw of the loop bench, the power at 800 MHz in injected mode,
 
 ## Current state
 
+Met in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): power_mw 5.985 mW at tt over the transistor run's last 8 cycles. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it reads 5.985 mW at tt in every run since commit 51753ad (`signoff sim` of the loop bench at tt, commits a577827 with the fitted divider of 163975c, 1359b6d and 689dbe0, each with the loop time-out raised in a scratch copy of signoff/siclo.toml).
 
 Every figure is on the schematic with wire estimates. The design review (DR19) carries the power after layout under the ring's I^0.6 law from measured currents, about 9.0 mW for a drawn ring at 0.7 of the schematic's speed and 10.5 mW at 0.6. No ring is drawn yet.

@@ -4,6 +4,10 @@ The row holds spur_dbc of the loop bench, the reference spur at 800 MHz in injec
 
 ## Current state
 
+Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): spur_dbc −51.64, −45.77 and −43.92 dBc at tt, ss and ff over the transistor run's last 8 cycles. The sections below are the history of the row, the figures of earlier trees and hand runs.
+
+The state before that run:
+
 The row has no CI figure since the two-run form, because in CI the loop bench stops at its 24-minute time-out (CI of c86d82a, and the design review's CI run of 689dbe0). Outside CI it is met at every corner, with 12 dB to spare at ss.
 
 | Corner | spur_dbc | Run |
