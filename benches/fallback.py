@@ -47,17 +47,7 @@ def main():
           "whole-core free and gain runs)")
     print(f"band = {band}")
     print(f"vmid_v = {vmid:.4f}")
-    print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
-    print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
-    print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
-    print(f"kv_vi_low_mhz_per_v = {ends_vi[0] / 1e6:.1f}")
-    print(f"kv_vi_high_mhz_per_v = {ends_vi[1] / 1e6:.1f}")
-    print(f"kv_vp_low_mhz_per_v = {ends_vp[0] / 1e6:.1f}")
-    print(f"kv_vp_high_mhz_per_v = {ends_vp[1] / 1e6:.1f}")
-    print(f"note: the model takes K_V at vi = vmid - {WINDOW:.2f} V and vmid + {WINDOW:.2f} V from the oscillator "
-          f"deck, on vp scaled by the whole core's reading over the deck's at the operating point "
-          f"({kv_vp_core / kv_vp:.3f}), from {deck_ends_vp[0] / 1e6:.1f} and {deck_ends_vp[1] / 1e6:.1f} MHz/V")
-    print(f"note: at vi_target_v the whole core's ring ran at {core_frequency / 1e6:.2f} MHz in the gain run")
+    preset_runs.print_gains(kv_vi, kv_vp, kv_vp_core, ends_vi, ends_vp, deck_ends_vp, WINDOW, core_frequency)
     preset_runs.print_pumps(pump_figures, c_i, c_p)
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")

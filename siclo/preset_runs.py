@@ -352,6 +352,21 @@ def operating_pumps(figures, offset, c_i, c_p):
 
 # REPORT
 
+def print_gains(kv_vi, kv_vp, kv_vp_core, ends_vi, ends_vp, deck_ends_vp, window, core_frequency):
+    """Prints K_V on vi and vp at the operating point and at both window ends, as the model takes them."""
+    print(f"kv_vi_mhz_per_v = {kv_vi / 1e6:.1f}")
+    print(f"kv_vp_mhz_per_v = {kv_vp / 1e6:.1f}")
+    print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
+    print(f"kv_vi_low_mhz_per_v = {ends_vi[0] / 1e6:.1f}")
+    print(f"kv_vi_high_mhz_per_v = {ends_vi[1] / 1e6:.1f}")
+    print(f"kv_vp_low_mhz_per_v = {ends_vp[0] / 1e6:.1f}")
+    print(f"kv_vp_high_mhz_per_v = {ends_vp[1] / 1e6:.1f}")
+    print(f"note: the model takes K_V at vi = vmid - {window:.2f} V and vmid + {window:.2f} V from the oscillator "
+          f"deck, on vp scaled by the whole core's reading over the deck's at the operating point "
+          f"({kv_vp_core / kv_vp:.3f}), from {deck_ends_vp[0] / 1e6:.1f} and {deck_ends_vp[1] / 1e6:.1f} MHz/V")
+    print(f"note: at vi_target_v the whole core's ring ran at {core_frequency / 1e6:.2f} MHz in the gain run")
+
+
 def print_pumps(figures, c_i, c_p, places=("low", "operating", "high")):
     """The pump figures at each vi of the window, named by place."""
     if len(places) != len(figures):
