@@ -18,6 +18,8 @@ Every bench finished at every corner in the CI run of commit 50a0786 (`.ci/run` 
 | logic | 0.55 | 1 |
 | faults | 205 s of wall time in all | 8 minutes |
 
+The CI run of commit c849d1e, whose code differs only in where the loop and fallback benches print K_V, took 40.1 minutes for .ci/run and 39.5 for the sign-off run, with the same figures. Its benches took, at tt, ss and ff: ring 1.46, 1.45, 1.58; pump 0.75, 0.69, 0.89; quad 0.12, 0.11, 0.19; pulse 6.05, 6.14, 6.79; model 6.20, 5.74, 6.85; loop 28.21, 26.91, 29.82; fallback 13.75, 12.79, 14.92; logic 0.45; the faults 187 s of wall time.
+
 The same loop bench took 22.6 to 25.4 CPU minutes a corner on a quiet machine (section below), so about a third of its CI figure is the slowdown of eight simulations at a time. Its settling run, planned from the loop's slow mode, takes 66, 80 and 90 cycles; the boost repair of design review C7, a circuit repair of the next issue, shortens it.
 
 The state before that run:
