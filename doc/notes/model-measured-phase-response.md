@@ -70,3 +70,5 @@ In the whole core that edge is the one that launches fb. The loop bench's preset
 The settling runs were planned at 66, 80 and 90 cycles and read lock_error_ps 3.80, 3.51 and 2.70 with residual drift 0.032, 0.041 and 0.001 ps a cycle, as at 5bfa599. The first-cycle correction and the effective β are read against the model's own unmoved baseline, so their transistor figures moved with the model although the transistor runs did not.
 
 The plan of the settling run keeps the phase steps alone (siclo.settling.planned_cycles): the fitted ring has no clock step of its own, and with the clock steps the model planned 140 cycles at tt, 80 at ss and 66 at ff.
+
+The CI runs of commits 50a0786 and c849d1e (`.ci/run` on a clean clone) read the same step_error_pct, 5.9, 2.6 and 4.2 %, and the same effective β at every corner.
