@@ -137,10 +137,11 @@ def fine_step(bench, band, offset, clean, period, neutral, centre, trim=8, first
 
 
 # FAR WALK
-# A reference 50 ps late puts the pulse about 30 ps past the neutral point, where the step bends
-# up steeply. The fine walk's pulses settle short of there, because the ring follows them, so a
-# second walk with a longer stride carries its pulses through that part. Its steps serve the
-# model's phase response only: beta stays the slope of the sweep and fine walk at the neutral point.
+# A reference 50 ps late puts the pulse about 30 to 60 ps past the neutral point. The fine walk's
+# pulses settle short of there, because the ring follows them, so a second walk with a longer
+# stride carries its pulses through that part, where the sweep leaves a gap of up to T/16. Its
+# steps and clock steps serve the model's phase response only: beta stays the slope of the sweep
+# and fine walk at the neutral point.
 FAR_PULSES = 8
 FAR_FIRST = 0.5                # first pulse this many T/32 past the neutral point
 FAR_STRIDE = 0.6               # each next one this many T/32 later against the free ring
