@@ -182,7 +182,7 @@ vdnb dnb 0 dc {vdd}
 vcp_en cp_en 0 dc {vdd}
 vinj_en inj_en 0 dc 0
 xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
-xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en zero vmid ibn_cpp vp cp_prop
 evi vi_held vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 vmeasure vi_held vi dc 0
@@ -259,7 +259,7 @@ def control_noise(corner, band, vmid):
     ring = "\n".join(line for line in ring.splitlines() if not line.startswith("xcpp "))
     body = ring + "\n" + isf_bench.band_levels(band) + "\n" + "\n".join([
         f"vin vi 0 dc {vmid:.6f} ac 1",
-        f"xcp_prop vdd 0 zero one zero one {code_pins(ICP_P)} one vmid ibn_cpp vp cp_prop"])
+        f"xcp_prop vdd 0 zero one zero one {code_pins(ICP_P)} one zero vmid ibn_cpp vp cp_prop"])
     control = ["noise v(vbp) vin dec 10 1e3 1e8", "setplot noise1", "wrdata vtoi_noise.txt inoise_spectrum",
                "noise v(vp) vin dec 10 1e3 1e8", "setplot noise3", "wrdata prop_noise.txt onoise_spectrum",
                "noise v(vr) vin dec 10 1e3 1e8 1", "setplot noise5", "wrdata mirror_noise.txt all"]

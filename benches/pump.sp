@@ -32,7 +32,7 @@ xdrift vdd 0 sense vmid drift_rst drift_clk drift drift
 * The comparator clock is taken before the ref_pfd buffer, because the inverter on ref_pfd
 * would delay up and move every zero by about 20 ps.
 xdrift_clk ref_edge 0 0 vdd vdd drift_clk sky130_fd_sc_hd__inv_2
-xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one zero vmid ibn_cpp vp cp_prop
 
 * The pump outputs sit on sources, which take the net charge of each cycle. The transient starts
 * from the idle operating point, which the pumps also reach at the end of every cycle, so the

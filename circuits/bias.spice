@@ -5,10 +5,10 @@ xrtop vdd vmid vss sky130_fd_pr__res_high_po w=0.69 l=134.5 $ 64 kOhm, sets vmid
 xrbot vmid vss vss sky130_fd_pr__res_high_po w=0.69 l=201.7 $ 96 kOhm, 38 kOhm Thevenin
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pF
 
-* POLY REFERENCE FOR THE PUMPS AND PULSEGEN
-* This branch sets vmid across a poly resistor on purpose, so that the pump currents follow R_P
-* and the pulse width follows poly times gate capacitance. Its supply and temperature drift are
-* not wanted in the V-to-I, which has its own core below.
+* POLY REFERENCE FOR PULSEGEN AND THE PUMPS
+* This branch sets vmid across a poly resistor on purpose, so that the pulse width follows poly
+* times gate capacitance. Its supply and temperature drift are not wanted in the V-to-I, which
+* has its own core below.
 xrref x vss vss sky130_fd_pr__res_high_po w=0.69 l=227 $ 108 kOhm, 10 uA with vmid across it
 xpref x pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, long for output resistance
 xninp oa x tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long pair, offset well under 10 mV
@@ -27,8 +27,6 @@ xnkick pb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * POLY REFERENCE OUTPUTS
 xpout_pg ibn_pg pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 10 uA
-xpout_cpi ibn_cpi pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 10 uA
-xpout_cpp ibn_cpp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 10 uA
 
 * V-TO-I CORE
 * Each branch carries Vt ln 8 / R1 through the emitters plus Veb / R2 through xrctat, a PTAT
@@ -65,13 +63,23 @@ xpweakcore kickcore vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=
 xnsensecore kickcore emitter1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and wide
 xnkickcore core_gate kickcore vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only has to start the loop
 
-* V-TO-I OUTPUT
+* OUTPUTS
 xpout_vtoi ibn_vtoi core_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two core units, 10 uA at 27 C
+
+* PUMP OUTPUTS
+* Each pump takes half its current from the core and half from the poly reference. Both are set
+* by poly like R_P, so R_P I_P holds over process and I_I / I_P stays fixed. The core alone put
+* R_P I_P at 0.385 V at ss and 0.269 V at ff, outside 0.33 V +-15 %, while the poly branch moves
+* the other way with temperature, and the half and half mix keeps part of the core's rise.
+xpout_cpi_core ibn_cpi core_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one core unit, 5 uA at 27 C
+xpout_cpi_poly ibn_cpi pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a poly unit, 5 uA
+xpout_cpp_core ibn_cpp core_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xpout_cpi_core
+xpout_cpp_poly ibn_cpp pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpout_cpi_poly
 
 * WIRE
 cpb pb vss 5f $ wire estimate, pb runs to three outputs
 cx x vss 1f $ wire estimate
-ccoregate core_gate vss 3f $ wire estimate
+ccoregate core_gate vss 5f $ wire estimate, core_gate runs to three outputs
 cemitter1 emitter1 vss 2f $ wire estimate
 csource2 source2 vss 2f $ wire estimate
 .ends

@@ -1,8 +1,10 @@
-.subckt cp_prop vdd vss up upb dn dnb icp_p0 icp_p1 icp_p2 cp_en vmid ibn vp
+.subckt cp_prop vdd vss up upb dn dnb icp_p0 icp_p1 icp_p2 cp_en prop_cut vmid ibn vp
 
-* CONTROL INVERTER
+* CONTROL INVERTERS
 XMen_p enb cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
 XMen_n enb cp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
+XMcut_p cutb prop_cut vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
+XMcut_n cutb prop_cut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
 
 * BIAS INPUT
 * A unit array is written as one instance with m for its current and mult for its mismatch,
@@ -29,8 +31,10 @@ Cgate_p gate_p vss 5f $ wire estimate
 * PMOS MIRROR
 XMref_p ref_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the up source, saves three quarters of the reference current
 XMref_pc gate_p bias_p ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-XMup src_up gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ up source, four copies of the reference device give 4:1
-XMup_c node_up bias_p src_up vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ cascode, four copies
+XMup src_up gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ up source, one copy of the reference device, always on
+XMup_c node_up bias_p src_up vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+XMup_cut src_up_cut gate_p_cut vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ three more copies, off while prop_cut is set
+XMup_cut_c node_up bias_p src_up_cut vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3 $ cascode, three copies
 XMcopy_p src_copy gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feeds the NMOS mirror, 1:1
 XMcopy_pc gate_n bias_p src_copy vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 XMoff_p gate_p cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the PMOS gates high while cp_en is low
@@ -38,10 +42,24 @@ XMoff_p gate_p cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * NMOS MIRROR
 XMref_n ref_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the dn source
 XMref_nc gate_n bias_n ref_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XMdn src_dn gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ dn source, four copies of the reference device give 4:1
-XMdn_c node_dn bias_n src_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ cascode, four copies
+XMdn src_dn gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn source, one copy of the reference device, always on
+XMdn_c node_dn bias_n src_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMdn_cut src_dn_cut gate_n_cut vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 $ three more copies, off while prop_cut is set
+XMdn_cut_c node_dn bias_n src_dn_cut vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 $ cascode, three copies
 XMoff_n gate_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the NMOS gates low while cp_en is low
 Cgate_n gate_n vss 3f $ wire estimate
+
+* CURRENT CUT
+* The three switched copies take their gates through transmission gates, so the copies that stay on
+* see no series drop and the ratio stays 4:1 when prop_cut is low.
+XMgp_n gate_p_cut cutb gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line, carries no dc current
+XMgp_p gate_p_cut prop_cut gate_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate line, carries no dc current
+XMgp_off gate_p_cut cutb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the switched up copies off
+XMgn_n gate_n_cut cutb gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line, carries no dc current
+XMgn_p gate_n_cut prop_cut gate_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate line, carries no dc current
+XMgn_off gate_n_cut prop_cut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the switched dn copies off
+Cgate_p_cut gate_p_cut vss 3f $ wire estimate
+Cgate_n_cut gate_n_cut vss 3f $ wire estimate
 
 * STEERING SWITCHES
 XMup_out node_up upb vp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, because its channel charge is a fixed offset that does not scale with the code

@@ -1,6 +1,6 @@
 .subckt siclo_core vdd vss ref band0 band1 band2 trim0 trim1 trim2 trim3
 + icp_i0 icp_i1 icp_i2 icp_p0 icp_p1 icp_p2 ratio0 ratio1
-+ inj_en cp_en cpi_hold vi_rst drift_rst clk0 clk90 fb drift
++ inj_en cp_en cpi_hold vi_rst drift_rst prop_cut clk0 clk90 fb drift
 
 * BIAS AND REFERENCE PATHS
 xbias vdd vss ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
@@ -9,14 +9,14 @@ xpulsegen vdd vss ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulse
 * PHASE DETECTOR, PUMPS AND DRIFT SENSOR
 xpfd vdd vss ref_pfd fb up upb dn dnb pfd
 xcp_int vdd vss up upb dn dnb icp_i0 icp_i1 icp_i2 cp_en inj_en cpi_hold vi_rst vmid ibn_cpi vi sense cp_int
-xcp_prop vdd vss up upb dn dnb icp_p0 icp_p1 icp_p2 cp_en vmid ibn_cpp vp cp_prop
+xcp_prop vdd vss up upb dn dnb icp_p0 icp_p1 icp_p2 cp_en prop_cut vmid ibn_cpp vp cp_prop
 xdrift vdd vss sense vmid drift_rst drift_clk drift drift
 
 * The comparator decides on the reference's falling edge, half a cycle away from the pump pulses
 xdrift_clk ref vss vss vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 
 * OSCILLATOR
-xvtoi vdd vss vi vp vmid ibn_vtoi vbp vtoi
+xvtoi vdd vss vi vp vmid ibn_vtoi vi_rst vbp vtoi
 xring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd vss p0 n0 clk0 outbuf
 xbuf1 vdd vss p1 n1 clk1 outbuf

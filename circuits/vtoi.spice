@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss vi vp vmid ibn vbp
+.subckt vtoi vdd vss vi vp vmid ibn vi_rst vbp
 
 * TAIL BIAS
 * xndiode is diode-connected through xnfollow, whose gate is on vmid, so its drain sits where

@@ -225,7 +225,7 @@ vdnb dnb 0 dc {vdd}
 vcp_en cp_en 0 dc {vdd}
 vinj_en inj_en 0 dc 0
 xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
-xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en zero vmid ibn_cpp vp cp_prop
 evi vi_held vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 vmeasure vi_held vi dc 0
