@@ -6,6 +6,17 @@ The row holds the model bench's estimate of fallback random jitter, 10 kHz to 25
 
 The row is missed at every corner. In the CI run of commit e70fcc2 the model bench read 48.9, 59.2 and 41.6 ps at tt, ss and ff, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read 48.873 ps at tt. The same bias and V-to-I noise as in injected mode dominates, and the repair (design review C1) is not in the tree.
 
+## Split by source before the repair
+
+Nothing was changed in the circuits. This is the reference split for the repair of design review C1, from `make jitter MODE=fallback CORNER=tt` (run as `signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=fallback` in a clean clone of commit a8e82b1).
+
+| N | Window end | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump | Total (ps rms) |
+|---|---|---|---|---|---|---|
+| 12 | low | 1.027 | 1.349 | 48.622 | 4.641 | 48.873 |
+| 12 | high | 1.131 | 1.216 | 45.893 | 4.056 | 46.102 |
+| 16 | low | 1.047 | 1.318 | 47.946 | 4.534 | 48.190 |
+| 16 | high | 1.161 | 1.182 | 45.017 | 3.938 | 45.220 |
+
 ## First model run
 
 Nothing was changed in the circuits.

@@ -16,6 +16,19 @@ At the worst point (N 12, low end of the window) the shares at each corner are:
 
 Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.
 
+## Split by source before the repair
+
+Nothing was changed in the circuits. This is the reference split for the repair of design review C1, from `make jitter MODE=inject CORNER=tt` (run as `signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=inject` in a clean clone of commit a8e82b1). β was 0.221, measured at the corner.
+
+| N | Window end | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump | Total (ps rms) |
+|---|---|---|---|---|---|---|
+| 12 | low | 0.707 | 0.882 | 27.476 | 3.009 | 27.663 |
+| 12 | high | 0.729 | 0.734 | 23.788 | 2.432 | 23.934 |
+| 16 | low | 0.714 | 0.851 | 26.736 | 2.905 | 26.916 |
+| 16 | high | 0.737 | 0.700 | 22.876 | 2.318 | 23.016 |
+
+Bias and V-to-I carry all but 0.2 ps of the total, and R_P with the proportional pump is the next source, above its injected budget of 2 ps.
+
 ## First model run
 
 Nothing was changed in the circuits. The estimate combined the ring's ISF and its .noise at 16 points of the cycle with the .noise of bias, V-to-I and band mirror referred to vi and the proportional filter's noise at vp. β was taken as 0.25, the low end of its range, because the model bench did not measure it. The pulse, reference buffer and replica paths and the integral pump's own noise are not in the estimate yet (pending row model-inputs).
