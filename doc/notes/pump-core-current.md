@@ -12,4 +12,4 @@ Each pump now takes one core unit (5 µA at 27 °C) and half a poly unit (5 µA)
 | Two core units | 0.324 | 0.385 | 0.269 |
 | One core unit and half a poly unit | 0.343 | 0.365 | 0.325 |
 
-Runs: `signoff sim signoff/siclo.toml pump --corner CORNER` on working trees on top of a8e82b1, before the boost branch. The mix keeps a rise of 6 % from ff to ss in R_P I_P against the 1.6 times fall of a weak-inversion pair's gm over the same span, so the rest of the 1/T stays in the loop gain and shows in the fallback bandwidth at ff.
+Runs: `signoff sim signoff/siclo.toml pump --corner CORNER` on working trees on top of a8e82b1, before the boost branch. The mix keeps a rise of 12 % from ff to ss in R_P I_P against the 1.6 times fall of a weak-inversion pair's gm over the same span, so the rest of the 1/T stays in the loop gain and shows in the fallback bandwidth at ff.
