@@ -22,6 +22,7 @@ vstep2 vi vi3 pulse(0 0.05 60n 200p 200p 9.8n 60n)
 * CORE
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 vprop vp 0 pulse({vmid_op} {vmid_op} 0 200p 200p 1u 2u)
+vzero zero 0 0
 xvtoi vdd 0 vi vp vmid ibn_vtoi zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf

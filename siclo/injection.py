@@ -1,6 +1,6 @@
 import numpy as np
 
-from siclo import decks, measure, pulse
+from siclo import decks, measure, ngspice, pulse
 from siclo.decks import SOURCE_RISE, Step, edges
 
 SWEEP_SPACING = 6.4e-9
@@ -39,7 +39,8 @@ xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 
 # RING for the walk, with divn's clock pins and spine as a capacitor. The counter does not reach
 # the ring, whose frequency stays within 1 ppm of the whole deck's, and it costs half the deck's time.
-WALK = RING.replace("xdivn vdd 0 half zero zero fb divn\n", "cw_divn_clk half 0 20f\n").replace("cw_fb fb 0 30f\n", "")
+WALK = ngspice.substitute(ngspice.substitute(RING, "xdivn vdd 0 half zero zero fb divn\n", "cw_divn_clk half 0 20f\n"),
+                         "cw_fb fb 0 30f\n", "")
 
 OUTPUTS = ["v(ref_source)", "v(inj)", "v(ref_pfd)", "v(fb)", "v(clk0)", "v(clk1)", "v(p1)", "v(n1)"]
 

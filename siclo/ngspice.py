@@ -17,6 +17,14 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|not a 
                         re.IGNORECASE)
 
 
+def substitute(text, old, new):
+    """text with old, which must occur exactly once, replaced by new."""
+    count = text.count(old)
+    if count != 1:
+        raise SimulationError(f"expected one {old!r} in the netlist, found {count}")
+    return text.replace(old, new)
+
+
 def subcircuits(text):
     """Split a netlist into its .subckt blocks, keyed by lower-case name."""
     blocks = {}

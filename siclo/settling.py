@@ -34,7 +34,7 @@ FB_MARGIN = 0.5e-9               # fb window from this before the stage-1 crossi
 FB_LAG = 0.2e-9                  # the kit buffer and the window's edge, beyond the divider line
 
 # The whole core without its clk0 and clk90 buffers, which the fitted outbufs drive as ideal sources
-BODY = CORE.replace(decks.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
+BODY = ngspice.substitute(CORE, decks.LOADS, "cwire0 clk0 0 100f\ncwire90 clk90 0 100f\n")
 
 
 @dataclass

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from siclo.ngspice import SimulationError, compose_netlist, elapsed_minutes, run, subcircuits
+from siclo.ngspice import SimulationError, compose_netlist, elapsed_minutes, run, subcircuits, substitute
 
 CASES = Path(__file__).parent / "cases"
 LEAF = (CASES / "leaf_cells.spice").read_text()
@@ -111,3 +111,15 @@ def test_elapsed_minutes_fails_on_a_garbled_number():
         elapsed_minutes("Total elapsed time (seconds) = 1.2.3\n")
     with pytest.raises(SimulationError, match="negative"):
         elapsed_minutes("Total elapsed time (seconds) = -4\n")
+
+
+def test_substitute_replaces_the_one_occurrence():
+    assert substitute("xa 1 2 ring\nxb 3 4 vtoi\n", "xb 3 4", "xb 5 4") == "xa 1 2 ring\nxb 5 4 vtoi\n"
+
+
+def test_substitute_fails_on_a_missing_or_repeated_line():
+    with pytest.raises(SimulationError, match="found 0"):
+        substitute("xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi\n",
+                           "xvtoi vdd 0 vmid vmid vmid ibn_vtoi vbp vtoi", "")
+    with pytest.raises(SimulationError, match="found 2"):
+        substitute("cw 1 0 1f\ncw 1 0 1f\n", "cw 1 0 1f", "")
