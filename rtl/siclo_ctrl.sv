@@ -17,7 +17,8 @@ module siclo_ctrl (
     output logic       cp_en,
     output logic       cpi_hold,
     output logic       vi_rst,
-    output logic       drift_rst
+    output logic       drift_rst,
+    output logic       prop_cut
 );
 
   // SEQUENCE TIMING
@@ -75,7 +76,7 @@ module siclo_ctrl (
   logic       cal_first, cal_last;
   logic       lol_valid, lol_slow;
   logic signed [9:0] lock_error;
-  logic [4:0] mode;                    // inj_en cp_en cpi_hold vi_rst drift_rst
+  logic [5:0] mode;                    // inj_en cp_en cpi_hold vi_rst drift_rst prop_cut
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
@@ -157,14 +158,17 @@ module siclo_ctrl (
                                                         : 9'(8'(TARGET_COUNT) - best_count);
 
   // MODES
-  function automatic logic [4:0] mode_of(state_t s, logic inject);
+  // prop_cut is set only where vi is free under injection. On the edge that freezes vi for
+  // calibration it would take three quarters of cp_prop's mean output off vp, and calibration
+  // would trim in the drift that follows.
+  function automatic logic [5:0] mode_of(state_t s, logic inject);
     case (s)
-      FALLBACK_LOCK, FALLBACK_SETTLE, FALLBACK_HELD: mode_of = 5'b01001;
-      CAL_WAIT:                                mode_of = 5'b11101;
-      CAL_SENSE:                               mode_of = 5'b11100;
-      INJECT_LOCK, INJECTED:                         mode_of = 5'b11001;
-      MANUAL:                                        mode_of = {inject, 4'b1001};
-      default:                                       mode_of = 5'b00011;
+      FALLBACK_LOCK, FALLBACK_SETTLE, FALLBACK_HELD: mode_of = 6'b010010;
+      CAL_WAIT:                                      mode_of = 6'b111010;
+      CAL_SENSE:                                     mode_of = 6'b111000;
+      INJECT_LOCK, INJECTED:                         mode_of = 6'b110011;
+      MANUAL:                                        mode_of = {inject, 4'b1001, inject};
+      default:                                       mode_of = 6'b000110;
     endcase
   endfunction
 
@@ -478,6 +482,6 @@ module siclo_ctrl (
   assign icp_i = pump_i_out;
   assign icp_p = pump_p_out;
   assign ratio = ctrl_ratio;
-  assign {inj_en, cp_en, cpi_hold, vi_rst, drift_rst} = mode;
+  assign {inj_en, cp_en, cpi_hold, vi_rst, drift_rst, prop_cut} = mode;
 
 endmodule

@@ -32,6 +32,7 @@ class LoopParameters:
     i_int: float = 6.2e-6
     boost: float = 4.0
     i_prop: float = 20e-6
+    prop_cut: float = 0.25              # cp_prop's current with prop_cut set, over its current without
     r_p: float = 16e3
     c_p: float = 0.6e-12
     c_i: float = 10e-12
@@ -67,6 +68,8 @@ class LoopParameters:
                 raise ModelError(f"{name} = {value} must be positive")
         if min(self.band_frequencies + self.kv_vi + self.kv_vp) <= 0:
             raise ModelError("band frequencies and K_V must be positive")
+        if not np.isfinite(self.prop_cut) or not 0 < self.prop_cut <= 1:
+            raise ModelError(f"prop_cut = {self.prop_cut} is outside 0 to 1")
         if not 0 <= self.beta < 1:
             raise ModelError(f"beta = {self.beta} is outside 0 to 1")
         if self.response:
@@ -205,7 +208,7 @@ def cycle_matrix(parameters, mode, end=0, boost=None):
     decay = np.exp(-period / tau)
     f_out = parameters.f_target
     g_i = boost * parameters.i_int / parameters.c_i
-    g_p = parameters.i_prop / parameters.c_p
+    g_p = parameters.i_prop * (parameters.prop_cut if injected else 1.0) / parameters.c_p
     a_i = parameters.kv_vi[end] * period / f_out
     a_p = parameters.kv_vp[end] * tau * (1 - decay) / f_out
 
@@ -276,6 +279,7 @@ class Controls:
     cpi_hold: bool = False
     vi_rst: bool = False
     drift_rst: bool = False
+    prop_cut: bool = False
     scale_int: float = 1.0
     scale_prop: float = 1.0
 
@@ -322,6 +326,11 @@ def inject(parameters, controls, state):
     return edge
 
 
+def proportional_current(parameters, controls):
+    cut = parameters.prop_cut if controls.prop_cut else 1.0
+    return parameters.i_prop * controls.scale_prop * cut
+
+
 def advance(parameters, controls, state, boost=None):
     edge = inject(parameters, controls, state) if controls.inj_en else 0.0
     error = phase_error(parameters, controls, state) + edge
@@ -339,7 +348,7 @@ def advance(parameters, controls, state, boost=None):
                 state.sense += current * (held - parameters.pump_zero - parameters.sensor_offset) / parameters.c_sense
         elif not controls.vi_rst:
             state.vi += current * (held - parameters.pump_zero) / parameters.c_i
-        kick = parameters.i_prop * controls.scale_prop * held / parameters.c_p
+        kick = proportional_current(parameters, controls) * held / parameters.c_p
     if controls.drift_rst:
         state.sense = 0.0
     if controls.vi_rst:
@@ -350,7 +359,7 @@ def advance(parameters, controls, state, boost=None):
     # One period of the ring, vp held within what the proportional pump can drive into R_P
     tau = parameters.r_p * parameters.c_p
     decay = np.exp(-period / tau)
-    reach = parameters.r_p * parameters.i_prop * controls.scale_prop
+    reach = parameters.r_p * proportional_current(parameters, controls)
     start = float(np.clip(state.residual + kick, -reach, reach))
     area = start * tau * (1 - decay)
     base = ring_frequency(parameters, controls, state.vi, 0.0, state.step)
@@ -375,7 +384,7 @@ def advance(parameters, controls, state, boost=None):
 def rest_residual(parameters, controls):
     tau = parameters.r_p * parameters.c_p
     decay = np.exp(-parameters.t_reference / tau)
-    return decay * parameters.i_prop * controls.scale_prop * parameters.pump_zero / parameters.c_p / (1 - decay)
+    return decay * proportional_current(parameters, controls) * parameters.pump_zero / parameters.c_p / (1 - decay)
 
 
 def start_state(parameters, controls, error, vi, residual=None, frequency_step=0.0):
@@ -418,7 +427,7 @@ def step_controls(parameters, mode, trim=None, band=None):
     icp_i, icp_p = registers.pump_codes()
     return Controls(band=nearest_band(parameters) if band is None else band, ratio=parameters.ratio,
                     trim=parameters.aligning_code if trim is None else trim,
-                    inj_en=mode == "inject", cp_en=True,
+                    inj_en=mode == "inject", cp_en=True, prop_cut=mode == "inject",
                     scale_int=pump_scale(icp_i), scale_prop=pump_scale(icp_p))
 
 

@@ -64,9 +64,10 @@ def test_worst_bandwidth_in_both_orders():
 
 
 def test_injected_slow_mode_with_the_first_loops_boost():
-    # A boost of four gave about 21 cycles at tt in the first loop
-    assert 17 < model.slow_time_constant(PLAN, "inject", 0, 4.0) < 26
-    assert model.slow_time_constant(PLAN, "inject", 0, 12.0) < 10
+    # A boost of four gave about 21 cycles at tt in the first loop, which had no current cut
+    uncut = replace(PLAN, prop_cut=1.0)
+    assert 17 < model.slow_time_constant(uncut, "inject", 0, 4.0) < 26
+    assert model.slow_time_constant(uncut, "inject", 0, 12.0) < 10
 
 
 def test_slow_mode_matches_a_simulated_decay():

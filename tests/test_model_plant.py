@@ -11,8 +11,10 @@ RESET = dict(icp_i=3, icp_p=3)
 
 
 def run(plant, cycles, **controls):
+    # prop_cut follows the logic unless given: set in injected lock only
     values = dict(band=4, trim=8, ratio_code=2, inj_en=0, cp_en=0, cpi_hold=0, vi_rst=0, drift_rst=1, **RESET)
     values.update(controls)
+    values.setdefault("prop_cut", int(values["inj_en"] and not values["cpi_hold"]))
     return [plant.cycle(**values) for _ in range(cycles)]
 
 

@@ -300,10 +300,11 @@ def test_model_settle_cycle_refuses_a_moving_or_garbled_record():
         settling.model_settle_cycle([1e-12, 0.0])
 
 
-def model_parameters(boost):
+def model_parameters(boost, prop_cut=1.0, i_prop=20e-6):
+    # Uncut, so that both boosts leave a real slow pole whose decay the drift follows
     from siclo import model
     return model.LoopParameters(band_frequencies=tuple(800e6 * 1.12 ** (band - 4) for band in range(8)),
-                                kv_vi=(400e6, 400e6), boost=boost, beta=0.25)
+                                kv_vi=(400e6, 400e6), boost=boost, beta=0.25, prop_cut=prop_cut, i_prop=i_prop)
 
 
 @pytest.mark.parametrize("boost", [4.0, 7.5])
@@ -416,3 +417,12 @@ def test_fitted_ring_takes_its_steps_from_the_table(tmp_path, beta, neutral):
     # away from the neutral point each step follows the sine that the table was made from
     far = np.abs(positions - neutral) > PERIOD / 32
     assert steps[far] == pytest.approx(sine_steps(beta, neutral, positions[far]), abs=1.5 * PS)
+
+
+def test_planned_cycles_run_the_proportional_pump_cut():
+    # The settling run is in injected lock, so its plan takes cp_prop at the cut ratio's current
+    cut = settling.planned_cycles(model_parameters(7.5, prop_cut=0.25), 8.0, 4, 150e-12)
+    quarter = settling.planned_cycles(model_parameters(7.5, i_prop=5e-6), 8.0, 4, 150e-12)
+    uncut = settling.planned_cycles(model_parameters(7.5), 8.0, 4, 150e-12)
+    assert cut == quarter
+    assert cut == (55, 35) and uncut == (60, 40)

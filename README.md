@@ -24,7 +24,7 @@ ref --->| ref buffer -+-> trim[3:0] -> pulse former -> inj_en gate -----> inj --
  +-----------------------------------------------------------------------------------------------+
  | siclo_ctrl (reference clock): sequencer and band search, timing calibration, lock and         |
  | loss-of-lock detection, register block  ->  band, trim, icp_i, icp_p, ratio, inj_en, cp_en,   |
- |                                             cpi_hold, vi_rst, drift_rst                       |
+ |                                             cpi_hold, vi_rst, drift_rst, prop_cut             |
  +-----------------------------------------------------------------------------------------------+
  bias feeds every analog block with its currents and vmid.
 ```
