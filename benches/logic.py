@@ -39,7 +39,7 @@ REGISTER_RESET.update({address: registers.PUMP_RESET for address in range(2, 10)
 PUMP_I, PUMP_P = registers.pump_codes()
 OUTPUT_RESET = {"rdata": STATUS_RESET, "band": 4, "trim": 8, "icp_i": PUMP_I, "icp_p": PUMP_P,
                 "ratio": registers.ratio_code(), "inj_en": 0, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1,
-                "drift_rst": 1}
+                "drift_rst": 1, "prop_cut": 0}
 
 
 class BenchError(Exception):
@@ -366,6 +366,49 @@ def in_injected(entry):
     return entry["injected"]
 
 
+def cycle_runs(cycles):
+    """Runs of successive cycles as (first, last) pairs."""
+    runs = []
+    for cycle in cycles:
+        if runs and cycle == runs[-1][1] + 1:
+            runs[-1][1] = cycle
+        else:
+            runs.append([cycle, cycle])
+    return [tuple(run) for run in runs]
+
+
+def prop_cut_misses(trace):
+    """Cycles where prop_cut is not exactly injected lock, injection on with vi free."""
+    kinds = {"set while cpi_hold is set": [], "set with injection off": [], "low in injected lock": []}
+    for entry in trace:
+        if entry["prop_cut"] and entry["cpi_hold"]:
+            kinds["set while cpi_hold is set"].append(entry["cycle"])
+        elif entry["prop_cut"] and not entry["inj_en"]:
+            kinds["set with injection off"].append(entry["cycle"])
+        elif not entry["prop_cut"] and entry["inj_en"] and not entry["cpi_hold"]:
+            kinds["low in injected lock"].append(entry["cycle"])
+    misses = []
+    for kind, cycles in kinds.items():
+        if cycles:
+            first_run = cycle_runs(cycles)[0]
+            misses.append(f"prop_cut {kind} at {len(cycles)} cycles, first at cycles {first_run[0]} to {first_run[1]}")
+    return misses
+
+
+def judge_prop_cut(traces):
+    """Case prop_cut_injected_only, over every trace of the run. The traces together must pass
+    through calibration and injected lock, so that both sides of the rule are seen."""
+    misses = []
+    for name, trace in traces.items():
+        misses += [f"{name}: {miss}" for miss in prop_cut_misses(trace)]
+    entries = [entry for trace in traces.values() for entry in trace]
+    if not any(entry["cpi_hold"] for entry in entries):
+        misses.append("no trace reached calibration")
+    if not any(entry["inj_en"] and not entry["cpi_hold"] for entry in entries):
+        misses.append("no trace reached injected lock")
+    return misses
+
+
 def judge_inject_cleared(at, state, label):
     def judge(trace):
         # The register takes the write at the end of its cycle and the sequencer acts on it a
@@ -624,7 +667,9 @@ def cpu_minutes():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="siclo_ctrl in Icarus, its loop closed by the cycle-level plant")
-    parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases, and the reset cases always run")
+    parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases, "
+                                       "the reset cases always run, and prop_cut_injected_only judges every "
+                                       "case that runs")
     parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
     parser.add_argument("--fb-edge", choices=sorted(logic_run.FB_MODES),
                         help="run only cold starts at every ratio with fb in this place, one for each seed")
@@ -665,6 +710,9 @@ def main(arguments=None):
                 results[check.case.name] = check.judge(outcome["cases"][check.case.name])
         if edge_runs:
             results.update(judge_band_edge({case.name: outcome["cases"][case.name] for case in edge_runs}))
+        if cases:
+            results["prop_cut_injected_only"] = judge_prop_cut({case.name: outcome["cases"][case.name]
+                                                                for case in cases})
         reset = outcome["reset"]
         results["reset_release"] = judge_reset_release(reset)
         results["register_reset"] = judge_registers(reset)

@@ -443,3 +443,47 @@ def test_step_misses_reads_fallback_lock_and_the_injected_count():
 def test_step_misses_needs_every_step():
     trace = [dict(entry, cpi_hold=entry["inj_en"]) for entry in cold_trace()]
     assert logic.step_misses(trace, 466) == ["no fallback loop, fallback lock or injected-lock count before injected lock"]
+
+
+# PROP_CUT
+
+def cut_trace(where=None, end=700):
+    """sequence_trace with prop_cut set in injected lock, and also in the cycles that `where` picks."""
+    trace = sequence_trace(end=end)
+    for entry in trace:
+        entry["prop_cut"] = entry["inj_en"] and not entry["cpi_hold"]
+        if where is not None and where(entry):
+            entry["prop_cut"] = True
+    return trace
+
+
+def test_prop_cut_in_injected_lock_only_passes():
+    assert logic.prop_cut_misses(cut_trace()) == []
+    assert logic.judge_prop_cut({"a": cut_trace()}) == []
+
+
+def test_prop_cut_in_calibration_sense_or_wait_is_seen():
+    sense = logic.prop_cut_misses(cut_trace(logic.in_calibration_sense))
+    assert sense == ["prop_cut set while cpi_hold is set at 32 cycles, first at cycles 456 to 471"]
+    wait = logic.prop_cut_misses(cut_trace(logic.in_calibration_wait))
+    assert wait == ["prop_cut set while cpi_hold is set at 16 cycles, first at cycles 448 to 455"]
+
+
+def test_prop_cut_in_fallback_or_missing_in_injected_lock_is_seen():
+    fallback = logic.prop_cut_misses(cut_trace(lambda entry: 400 <= entry["cycle"] < 410))
+    assert fallback == ["prop_cut set with injection off at 10 cycles, first at cycles 400 to 409"]
+    trace = cut_trace()
+    for entry in trace[600:603] + trace[650:651]:
+        entry["prop_cut"] = False
+    assert logic.prop_cut_misses(trace) == ["prop_cut low in injected lock at 4 cycles, first at cycles 600 to 602"]
+
+
+def test_judge_prop_cut_names_the_case_and_needs_both_states():
+    traces = {"good": cut_trace(), "bad": cut_trace(logic.in_calibration_wait)}
+    assert logic.judge_prop_cut(traces) == [
+        "bad: prop_cut set while cpi_hold is set at 16 cycles, first at cycles 448 to 455"]
+    assert logic.judge_prop_cut({"short": cut_trace(end=440)}) == ["no trace reached calibration",
+                                                                   "no trace reached injected lock"]
+    assert logic.judge_prop_cut({"calibrating": cut_trace(end=490)}) == ["no trace reached injected lock"]
+    with pytest.raises(KeyError):
+        logic.judge_prop_cut({"old": sequence_trace(end=600)})
