@@ -57,7 +57,7 @@ def main():
     # TRANSISTOR RUN
     # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero
     cycles = transistor.UNMOVED_CYCLES + STEP_CYCLES
-    codes = {"band": band, "trim": MIDDLE_CODE, "inj_en": 0, "cp_en": 1}
+    codes = {"band": band, "trim": MIDDLE_CODE, "inj_en": 0, "cp_en": 1, "prop_cut": 0}
     wave, seconds = transistor.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["replica"],
                                            pump_zero, cycles)
     marks["transistor"] = decks.cpu_seconds()

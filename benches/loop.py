@@ -20,6 +20,11 @@ TRANSISTOR_CYCLES = 16
 NEUTRAL_GUESS = -15e-12        # the transistor ring's neutral point lay 8 to 20 ps before the crossing
 
 
+def injected_codes(band, trim):
+    """Codes of the settling and transistor runs. Both are in injected lock, so cp_prop runs cut."""
+    return {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1, "prop_cut": 1}
+
+
 def trim_centres(bench, crossing_of):
     """Pulse centres at three spread codes, then at the codes around the crossing that they predict."""
     centres = dict(zip(COARSE_CODES, preset_runs.trim_delays(bench, COARSE_CODES)[0]))
@@ -165,7 +170,7 @@ def main():
     print(f"model_settle_cycle = {model_settle}")
     print(f"settling_cycles_planned = {cycles}")
 
-    codes = {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1}
+    codes = injected_codes(band, trim)
     table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
                                  beta)
     fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp_core,

@@ -108,7 +108,8 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
     frequency at vmid for every band it ran, and core_scale turns them into the whole core's.
     Bands that did not run are placed 1.12 times apart from the nearest one that did. kv_vi and
     kv_vp each hold the gain measured at vmid - window and at vmid + window. loop holds the
-    pump currents at the operating point (i_int, boost, i_prop), R_P, C_P and C_I as measured.
+    pump currents at the operating point (i_int, boost, i_prop), cp_prop's cut ratio (prop_cut),
+    R_P, C_P and C_I as measured.
     beta, the trim and the sensor are passed by name when injection takes part."""
     from siclo import model
 
@@ -125,7 +126,7 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
     parameters = model.LoopParameters(f_reference=F_REFERENCE, ratio=RATIO, band_frequencies=tuple(frequencies),
                                       kv_vi=tuple(kv_vi), kv_vp=tuple(kv_vp), vmid=vmid, pump_zero=pump_zero,
                                       i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
-                                      r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
+                                      prop_cut=loop["prop_cut"], r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
     # Two bands can lie equally near the target (bands 4 and 5 at ss, 29.4 MHz either side), so the
     # bench's own band is accepted when it is as near as the model's choice, and the model runs in it
     nearest = model.nearest_band(parameters)

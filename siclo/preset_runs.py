@@ -224,8 +224,9 @@ vdn dn 0 dc 0
 vdnb dnb 0 dc {vdd}
 vcp_en cp_en 0 dc {vdd}
 vinj_en inj_en 0 dc 0
+vprop_cut prop_cut 0 dc 0
 xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
-xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en zero vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en prop_cut vmid ibn_cpp vp cp_prop
 evi vi_held vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 vmeasure vi_held vi dc 0
@@ -290,6 +291,15 @@ def pump_control(vdd, offsets):
                             f"echo result {state}{boost}_{index}_vp $&prop"]
         control += [f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
                     f"echo result test_{index}_vp $&tested", "alter itest dc = 0"]
+
+        # cp_prop with its current cut, as in injected lock
+        for state in ("up", "dn", "rest"):
+            up, dn = PUMP_STATES[state]
+            cut = int(state != "rest")
+            levels = {"vup": up, "vupb": 1 - up, "vdn": dn, "vdnb": 1 - dn, "vinj_en": cut, "vprop_cut": cut}
+            control += [f"alter {source} dc = {vdd * level}" for source, level in levels.items()]
+            if cut:
+                control += ["op", "let prop = v(vp) - v(vmid)", f"echo result {state}cut_{index}_vp $&prop"]
     control += [f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}"]
     for name in ("c_i", "c_p"):
         control += [f"let {name} = abs(imag(i(v{name}_measure))) / (2 * pi * {MEASURE_FREQUENCY})",
@@ -299,11 +309,12 @@ def pump_control(vdd, offsets):
 
 def pump_figures(found, offsets):
     """Integral pump current with and without boost, the proportional pump's R_P I_P, R_P and I_P,
-    and vp's rest against vmid, at every vi offset, and C_I and C_P."""
+    the ratio of its R_P I_P with prop_cut set to that without, and vp's rest against vmid, at every
+    vi offset, and C_I and C_P."""
     figures = []
     for index, offset in enumerate(offsets):
         needed = [f"{state}{boost}_{index}_{kind}" for state in PUMP_STATES for boost in (0, 1)
-                  for kind in ("i", "vp")] + [f"test_{index}_vp"]
+                  for kind in ("i", "vp")] + [f"test_{index}_vp", f"upcut_{index}_vp", f"dncut_{index}_vp"]
         missing = [name for name in needed if name not in found]
         if missing:
             raise CalibrationError(f"no pump result for {missing}")
@@ -317,11 +328,16 @@ def pump_figures(found, offsets):
         rest = found[f"rest0_{index}_vp"]
         r_p = (found[f"test_{index}_vp"] - rest) / TEST_CURRENT
         rp_ip = 0.5 * (found[f"up0_{index}_vp"] - found[f"dn0_{index}_vp"])
-        if min(i_int, boosted, r_p, rp_ip) <= 0:
+        rp_ip_cut = 0.5 * (found[f"upcut_{index}_vp"] - found[f"dncut_{index}_vp"])
+        if min(i_int, boosted, r_p, rp_ip, rp_ip_cut) <= 0:
             raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V give a wrong sign or no current: "
-                                   f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V")
+                                   f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V, "
+                                   f"cut {rp_ip_cut:.3g} V")
+        if rp_ip_cut > rp_ip:
+            raise CalibrationError(f"prop_cut raises cp_prop's R_P I_P at vi offset {offset:+.3f} V, from "
+                                   f"{rp_ip:.4f} to {rp_ip_cut:.4f} V")
         figures.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p,
-                        "rp_ip": rp_ip, "i_prop": rp_ip / r_p, "vp_rest": rest})
+                        "rp_ip": rp_ip, "i_prop": rp_ip / r_p, "prop_cut": rp_ip_cut / rp_ip, "vp_rest": rest})
     for name in ("c_i", "c_p"):
         if not found.get(name, 0) > 0:
             raise CalibrationError(f"no positive {name} was measured")
@@ -376,6 +392,7 @@ def print_pumps(figures, c_i, c_p, places=("low", "operating", "high")):
         print(f"i_int_{place}_ua = {figure['i_int'] * 1e6:.3f}")
         print(f"i_int_boosted_{place}_ua = {figure['i_int'] * figure['boost'] * 1e6:.3f}")
         print(f"rp_ip_{place}_v = {figure['rp_ip']:.4f}")
+        print(f"prop_cut_ratio_{place} = {figure['prop_cut']:.4f}")
         print(f"r_p_{place}_kohm = {figure['r_p'] / 1e3:.2f}")
     print(f"c_i_pf = {c_i * 1e12:.3f}")
     print(f"c_p_pf = {c_p * 1e12:.3f}")

@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,8 @@ from siclo import comparison, core, decks, preset_runs, presets
 from siclo.decks import Bench, Step
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.8
 EDGE = 50e-12
@@ -38,6 +43,19 @@ def test_code_levels_spread_each_field_over_its_pins():
 def test_code_levels_default_to_the_middle_trim_code():
     levels_of = decks.code_levels({})
     assert [levels_of[f"trim{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+
+
+def test_prop_cut_is_set_in_the_loop_bench_injected_runs_only():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    loop_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop_bench)
+    injected = decks.code_levels(loop_bench.injected_codes(4, 9))
+    assert injected["prop_cut"] == 1 and injected["inj_en"] == 1 and injected["cp_en"] == 1
+    assert injected["cpi_hold"] == 0
+    assert [injected[f"trim{bit}"] for bit in range(4)] == [1, 0, 0, 1]
+    assert decks.code_levels({"band": 4, "inj_en": 0, "cp_en": 1})["prop_cut"] == 0
+    assert decks.code_levels({"inj_en": 1, "cp_en": 1, "cpi_hold": 1})["prop_cut"] == 0
+    assert '"prop_cut": 0' in (ROOT / "benches" / "fallback.py").read_text()
 
 
 def test_code_out_of_range_fails():
@@ -252,7 +270,8 @@ def test_tuning_parabola_root_and_slope():
 # COMPARISON WITH THE MODEL
 
 
-LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
+LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "prop_cut": 0.26, "r_p": 19.1e3, "c_p": 0.6e-12,
+        "c_i": 9.9e-12}
 
 
 def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
@@ -266,7 +285,11 @@ def test_model_parameters_fill_unmeasured_bands_and_keep_the_band():
     assert parameters.kv_vi == (380e6, 340e6) and parameters.kv_vp == (260e6, 250e6)
     assert parameters.beta == 0.28 and parameters.pump_zero == 2e-12
     assert (parameters.i_int, parameters.boost, parameters.i_prop) == (6.3e-6, 3.9, 20.4e-6)
+    assert parameters.prop_cut == 0.26
     assert (parameters.r_p, parameters.c_p, parameters.c_i) == (19.1e3, 0.6e-12, 9.9e-12)
+    with pytest.raises(KeyError, match="prop_cut"):
+        comparison.model_parameters(5, {5: 820e6}, 1.0, (360e6,) * 2, (360e6,) * 2, 0.9, 2e-12,
+                                    {key: value for key, value in LOOP.items() if key != "prop_cut"})
     with pytest.raises(CalibrationError, match="nearest band is 6"):
         comparison.model_parameters(5, {5: 700e6, 6: 790e6}, 1.0, (360e6,) * 2, (360e6,) * 2, 0.9, 2e-12, LOOP)
     with pytest.raises(CalibrationError, match="band 3 has no"):
@@ -301,7 +324,7 @@ def test_drift_cancelling_vi():
 
 
 def test_model_parameters_take_the_bench_band_when_two_are_equally_near():
-    loop = {"i_int": 6e-6, "boost": 4.0, "i_prop": 20e-6, "r_p": 16e3, "c_p": 0.6e-12, "c_i": 10e-12}
+    loop = {"i_int": 6e-6, "boost": 4.0, "i_prop": 20e-6, "prop_cut": 0.25, "r_p": 16e3, "c_p": 0.6e-12, "c_i": 10e-12}
     frequencies = {4: 770.6e6, 5: 829.4e6}
     for band in (4, 5):
         parameters = comparison.model_parameters(band, frequencies, 1.0, (4e8,) * 2, (4e8,) * 2, 0.9, 0.0, loop)

@@ -126,7 +126,8 @@ def test_end_gains_fail_on_a_wrong_sign_or_garbled_input():
 def test_model_parameters_keep_each_window_end():
     from siclo import comparison
 
-    loop = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
+    loop = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "prop_cut": 0.26, "r_p": 19.1e3, "c_p": 0.6e-12,
+           "c_i": 9.9e-12}
     parameters = comparison.model_parameters(3, {3: 800e6}, 1.0, (477e6, 374e6), (497e6, 378e6), 1.08, 0.0, loop)
     assert parameters.kv_vi == (477e6, 374e6) and parameters.kv_vp == (497e6, 378e6)
     with pytest.raises(CalibrationError, match="each window end"):

@@ -7,9 +7,11 @@ from siclo.presets import CalibrationError
 # PUMPS
 
 
-def pump_results(offsets, up=-6.3e-6, dn=6.1e-6, boost=3.9, rest_vp=-0.007, rp_ip=0.39, r_p=19e3):
+def pump_results(offsets, up=-6.3e-6, dn=6.1e-6, boost=3.9, rest_vp=-0.007, rp_ip=0.39, r_p=19e3, cut=0.26):
     found = {"c_i": 9.9e-12, "c_p": 0.6e-12}
     for index, _ in enumerate(offsets):
+        found[f"upcut_{index}_vp"] = rest_vp + cut * rp_ip
+        found[f"dncut_{index}_vp"] = rest_vp - cut * rp_ip
         for state, current, vp in (("up", up, rest_vp + rp_ip), ("dn", dn, rest_vp - rp_ip), ("rest", 1e-9, rest_vp)):
             for flag, scale in ((0, 1.0), (1, boost)):
                 found[f"{state}{flag}_{index}_i"] = current * scale
@@ -27,6 +29,7 @@ def test_pump_figures_known_answer():
     assert figure["r_p"] == pytest.approx(19e3, rel=1e-9)
     assert figure["rp_ip"] == pytest.approx(0.39, rel=1e-9)
     assert figure["i_prop"] == pytest.approx(0.39 / 19e3, rel=1e-9)
+    assert figure["prop_cut"] == pytest.approx(0.26, rel=1e-9)
     assert figure["vp_rest"] == pytest.approx(-0.007, abs=1e-12)
     assert (c_i, c_p) == (9.9e-12, 0.6e-12)
 
@@ -42,9 +45,40 @@ def test_pump_figures_refuse_a_swapped_pump_or_missing_lines():
     with pytest.raises(CalibrationError, match="dn1_0_i"):
         preset_runs.pump_figures(found, offsets)
     found = pump_results(offsets)
+    del found["upcut_0_vp"]
+    with pytest.raises(CalibrationError, match="upcut_0_vp"):
+        preset_runs.pump_figures(found, offsets)
+    found = pump_results(offsets)
     del found["c_i"]
     with pytest.raises(CalibrationError, match="c_i"):
         preset_runs.pump_figures(found, offsets)
+
+
+def test_pump_figures_read_the_cut_at_each_offset_and_refuse_a_cut_that_raises_the_current():
+    offsets = [-0.25, 0.25]
+    found = pump_results(offsets, cut=0.24)
+    found["upcut_1_vp"], found["dncut_1_vp"] = -0.007 + 0.39 * 0.3, -0.007 - 0.39 * 0.3
+    figures, _, _ = preset_runs.pump_figures(found, offsets)
+    assert [figure["prop_cut"] for figure in figures] == [pytest.approx(0.24, rel=1e-9), pytest.approx(0.3, rel=1e-9)]
+    with pytest.raises(CalibrationError, match="raises"):
+        preset_runs.pump_figures(pump_results(offsets, cut=1.2), offsets)
+    with pytest.raises(CalibrationError, match="wrong sign"):
+        preset_runs.pump_figures(pump_results(offsets, cut=-0.25), offsets)
+
+
+def test_pump_control_cuts_only_for_the_cut_readings():
+    control = preset_runs.pump_control(1.8, [0.0, 0.25])
+    cut_high = False
+    for line in control:
+        if line.startswith("alter vprop_cut"):
+            cut_high = not line.endswith("= 0") and not line.endswith("= 0.0")
+        if line.startswith("echo result"):
+            name = line.split()[2]
+            assert cut_high == ("cut" in name), name
+    assert not cut_high
+    assert sum(line.startswith("echo result upcut_") for line in control) == 2
+    assert preset_runs.PUMPS.count("vprop_cut prop_cut 0 dc 0") == 1
+    assert " cp_en prop_cut vmid ibn_cpp vp cp_prop" in preset_runs.PUMPS
 
 
 def test_operating_pumps_picks_the_operating_offset():
@@ -174,5 +208,6 @@ def test_print_pumps_names_each_place(capsys):
     printed = capsys.readouterr().out
     assert "i_int_operating_ua = 6.200" in printed and "i_int_boosted_high_ua = 24.180" in printed
     assert "r_p_low_kohm = 19.00" in printed and "c_i_pf = 9.900" in printed
+    assert "prop_cut_ratio_operating = 0.2600" in printed
     with pytest.raises(CalibrationError, match="places"):
         preset_runs.print_pumps(figures[:2], c_i, c_p)

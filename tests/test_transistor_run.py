@@ -348,7 +348,8 @@ def test_held_off_search_with_a_short_count_fails(tmp_path):
 
 # COMPARISON WITH THE MODEL
 
-LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "r_p": 19.1e3, "c_p": 0.6e-12, "c_i": 9.9e-12}
+LOOP = {"i_int": 6.3e-6, "boost": 3.9, "i_prop": 20.4e-6, "prop_cut": 0.26, "r_p": 19.1e3, "c_p": 0.6e-12,
+        "c_i": 9.9e-12}
 PS = 1e-12
 
 
