@@ -181,8 +181,9 @@ vdn dn 0 dc 0
 vdnb dnb 0 dc {vdd}
 vcp_en cp_en 0 dc {vdd}
 vinj_en inj_en 0 dc 0
+vprop_cut prop_cut 0 dc 0
 xcp_int vdd 0 up upb dn dnb {icp_i} cp_en inj_en zero zero vmid ibn_cpi vi sense cp_int
-xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en zero vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb {icp_p} cp_en prop_cut vmid ibn_cpp vp cp_prop
 evi vi_held vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 vmeasure vi_held vi dc 0
@@ -197,49 +198,71 @@ def code_pins(code):
     return " ".join("one" if code >> bit & 1 else "zero" for bit in range(3))
 
 
-def pumps(corner):
-    """Integral pump current with boost off and on, R_P I_P and R_P, at the reset codes, with vi held
-    at each of PUMP_OFFSETS from vmid."""
-    vdd = corner.vdd
-    body = PUMPS.replace("{icp_i}", code_pins(ICP_I)).replace("{icp_p}", code_pins(ICP_P))
-    states = {"up": {"vup": vdd, "vupb": 0, "vdn": 0, "vdnb": vdd},
-              "dn": {"vup": 0, "vupb": vdd, "vdn": vdd, "vdnb": 0}}
-    rest = {"vup": 0, "vupb": vdd, "vdn": 0, "vdnb": vdd}
-    control = []
-    for point, offset in enumerate(PUMP_OFFSETS):
-        control += [f"alter vvi_offset dc = {offset}", f"alter itest dc = 0"]
-        for name, levels in states.items():
-            for boost in (0, 1):
-                control += [f"alter {source} dc = {level}" for source, level in levels.items()]
-                control += [f"alter vinj_en dc = {vdd * boost}", "op",
-                            "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
-                            f"echo result {name}{boost}_i_{point} $&current",
-                            f"echo result {name}{boost}_vp_{point} $&prop"]
-        control += [f"alter {source} dc = {level}" for source, level in rest.items()]
-        control += ["alter vinj_en dc = 0", "op", "let rest = v(vp) - v(vmid)", f"echo result rest_vp_{point} $&rest",
-                    f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
-                    f"echo result test_vp_{point} $&tested"]
-    ngspice.run(corner.deck("pumps", body, control), "pumps", corner.folder, {})
-    found = log_results(corner.folder / "pumps.log")
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "rest": (0, 0)}
 
+
+def pump_control(vdd):
+    """Control lines for the pump deck: at every vi of PUMP_OFFSETS, cp_int up and down with boost off
+    and on, vp at rest and with the test current, and cp_prop up and down with prop_cut set."""
+    control = []
+
+    def drive(state, inj_en=0, prop_cut=0):
+        up, dn = PUMP_STATES[state]
+        levels = {"vup": up, "vupb": 1 - up, "vdn": dn, "vdnb": 1 - dn, "vinj_en": inj_en, "vprop_cut": prop_cut}
+        return [f"alter {source} dc = {vdd * level}" for source, level in levels.items()]
+
+    for point, offset in enumerate(PUMP_OFFSETS):
+        control += [f"alter vvi_offset dc = {offset}", "alter itest dc = 0"]
+        for state in ("up", "dn"):
+            for boost in (0, 1):
+                control += drive(state, inj_en=boost) + [
+                    "op", "let current = i(vmeasure)", "let prop = v(vp) - v(vmid)",
+                    f"echo result {state}{boost}_i_{point} $&current", f"echo result {state}{boost}_vp_{point} $&prop"]
+
+        # cp_prop cut as in injected lock, where inj_en is high too
+        for state in ("up", "dn"):
+            control += drive(state, inj_en=1, prop_cut=1) + [
+                "op", "let prop = v(vp) - v(vmid)", f"echo result {state}cut_vp_{point} $&prop"]
+        control += drive("rest") + ["op", "let rest = v(vp) - v(vmid)", f"echo result rest_vp_{point} $&rest",
+                                    f"alter itest dc = {TEST_CURRENT}", "op", "let tested = v(vp) - v(vmid)",
+                                    f"echo result test_vp_{point} $&tested"]
+    return control
+
+
+def pump_figures(found):
+    """I_I with boost off, the boost ratio, R_P, R_P I_P, I_P and cp_prop's cut ratio (R_P I_P with
+    prop_cut set over R_P I_P without) at every vi of PUMP_OFFSETS."""
+    names = ("up0_i", "dn0_i", "up1_i", "dn1_i", "up0_vp", "dn0_vp", "upcut_vp", "dncut_vp", "rest_vp", "test_vp")
     measured = []
     for point, offset in enumerate(PUMP_OFFSETS):
-        needed = [f"{state}{boost}_{kind}_{point}" for state in states for boost in (0, 1) for kind in ("i", "vp")]
-        missing = [name for name in needed + [f"rest_vp_{point}", f"test_vp_{point}"] if name not in found]
+        missing = [f"{name}_{point}" for name in names if f"{name}_{point}" not in found]
         if missing:
             raise ModelError(f"pumps: no result for {missing}")
-        value = {name: found[f"{name}_{point}"] for name in ("up0_i", "dn0_i", "up1_i", "dn1_i", "up0_vp", "dn0_vp",
-                                                              "rest_vp", "test_vp")}
+        value = {name: found[f"{name}_{point}"] for name in names}
+        if not all(np.isfinite(list(value.values()))):
+            raise ModelError(f"pumps at vi {offset:+.2f} V: a result is not finite ({value})")
+
         # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
         i_int = 0.5 * (-value["up0_i"] + value["dn0_i"])
         boosted = 0.5 * (-value["up1_i"] + value["dn1_i"])
         r_p = (value["test_vp"] - value["rest_vp"]) / TEST_CURRENT
         rp_ip = 0.5 * (value["up0_vp"] - value["dn0_vp"])
-        if i_int <= 0 or boosted <= 0 or r_p <= 0 or rp_ip <= 0:
+        rp_ip_cut = 0.5 * (value["upcut_vp"] - value["dncut_vp"])
+        if min(i_int, boosted, r_p, rp_ip, rp_ip_cut) <= 0:
             raise ModelError(f"pumps at vi {offset:+.2f} V: wrong sign or no current ({value})")
+        if rp_ip_cut > rp_ip:
+            raise ModelError(f"pumps at vi {offset:+.2f} V: prop_cut raises R_P I_P from {rp_ip:.4f} to "
+                             f"{rp_ip_cut:.4f} V")
         measured.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p, "rp_ip": rp_ip,
-                         "i_prop": rp_ip / r_p})
+                         "i_prop": rp_ip / r_p, "prop_cut": rp_ip_cut / rp_ip})
     return measured
+
+
+def pumps(corner):
+    """The pump figures of pump_figures at the reset codes."""
+    body = PUMPS.replace("{icp_i}", code_pins(ICP_I)).replace("{icp_p}", code_pins(ICP_P))
+    ngspice.run(corner.deck("pumps", body, pump_control(corner.vdd)), "pumps", corner.folder, {})
+    return pump_figures(log_results(corner.folder / "pumps.log"))
 
 
 # CONTROL NOISE
@@ -342,14 +365,14 @@ def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured):
         f_reference=F_REFERENCE, ratio=ratio, band_frequencies=tuple(bands),
         kv_vi=tuple(k * scale for k in gains_found["kv_vi"]), kv_vp=tuple(k * scale for k in gains_found["kv_vp"]),
         vmid=vmid, window=WINDOW, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
-        i_prop=pumps_found["i_prop"], r_p=pumps_found["r_p"], beta=measured["beta"],
-        trim_step=measured["trim_step"], aligning_code=code), band
+        i_prop=pumps_found["i_prop"], prop_cut=pumps_found["prop_cut"], r_p=pumps_found["r_p"],
+        beta=measured["beta"], trim_step=measured["trim_step"], aligning_code=code), band
 
 
 def at_end(parameters, pumps_found):
     """The parameters with the pump currents measured at one end of the window."""
     return replace(parameters, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
-                   i_prop=pumps_found["i_prop"], r_p=pumps_found["r_p"])
+                   i_prop=pumps_found["i_prop"], prop_cut=pumps_found["prop_cut"], r_p=pumps_found["r_p"])
 
 
 def jitter(parameters, mode, end, ring_timing, vtoi_timing, mirror_timing, prop_timing):
@@ -449,10 +472,12 @@ def main():
     print(f"rp_ip_v = {middle['rp_ip']:.4f}")
     print(f"r_p_kohm = {middle['r_p'] / 1e3:.3f}")
     print(f"i_prop_ua = {middle['i_prop'] * 1e6:.3f}")
+    print(f"prop_cut_ratio = {middle['prop_cut']:.4f}")
     for side, found in zip(("low", "high"), ends):
         print(f"i_int_{side}_ua = {found['i_int'] * 1e6:.3f}")
         print(f"boost_{side} = {found['boost']:.3f}")
         print(f"rp_ip_{side}_v = {found['rp_ip']:.4f}")
+        print(f"prop_cut_ratio_{side} = {found['prop_cut']:.4f}")
     print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp_deck / 1e6:.1f}")
     print(f"kv_vp_core_scale = {kv_vp_core / kv_vp_deck:.3f}")

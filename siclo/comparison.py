@@ -126,7 +126,8 @@ def model_parameters(band, band_frequencies, core_scale, kv_vi, kv_vp, vmid, pum
     parameters = model.LoopParameters(f_reference=F_REFERENCE, ratio=RATIO, band_frequencies=tuple(frequencies),
                                       kv_vi=tuple(kv_vi), kv_vp=tuple(kv_vp), vmid=vmid, pump_zero=pump_zero,
                                       i_int=loop["i_int"], boost=loop["boost"], i_prop=loop["i_prop"],
-                                      prop_cut=loop["prop_cut"], r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"], **injection)
+                                      prop_cut=loop["prop_cut"], r_p=loop["r_p"], c_p=loop["c_p"], c_i=loop["c_i"],
+                                      **injection)
     # Two bands can lie equally near the target (bands 4 and 5 at ss, 29.4 MHz either side), so the
     # bench's own band is accepted when it is as near as the model's choice, and the model runs in it
     nearest = model.nearest_band(parameters)

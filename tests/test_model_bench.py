@@ -76,3 +76,88 @@ def test_scaled_vp_gains_move_only_vp_in_every_band():
     for scale in (0.0, -1.2, float("nan")):
         with pytest.raises(ModelError, match="times the deck"):
             bench.scaled_vp_gains(found, scale)
+
+
+# PUMPS
+
+
+def pump_log(cuts=(0.26, 0.26, 0.26), rp_ip=0.39, r_p=19e3, up=-6.3e-6, dn=6.1e-6, boost=3.9, rest=-0.007):
+    found = {}
+    for point, cut in enumerate(cuts):
+        for flag, scale in ((0, 1.0), (1, boost)):
+            found[f"up{flag}_i_{point}"] = up * scale
+            found[f"dn{flag}_i_{point}"] = dn * scale
+            found[f"up{flag}_vp_{point}"] = rest + rp_ip
+            found[f"dn{flag}_vp_{point}"] = rest - rp_ip
+        found[f"upcut_vp_{point}"] = rest + cut * rp_ip
+        found[f"dncut_vp_{point}"] = rest - cut * rp_ip
+        found[f"rest_vp_{point}"] = rest
+        found[f"test_vp_{point}"] = rest + r_p * bench.TEST_CURRENT
+    return found
+
+
+def test_pump_figures_known_answer():
+    figures = bench.pump_figures(pump_log())
+    assert [figure["offset"] for figure in figures] == list(bench.PUMP_OFFSETS)
+    figure = figures[1]
+    assert figure["i_int"] == pytest.approx(6.2e-6, rel=1e-9)
+    assert figure["boost"] == pytest.approx(3.9, rel=1e-9)
+    assert figure["r_p"] == pytest.approx(19e3, rel=1e-9)
+    assert figure["rp_ip"] == pytest.approx(0.39, rel=1e-9)
+    assert figure["i_prop"] == pytest.approx(0.39 / 19e3, rel=1e-9)
+    assert figure["prop_cut"] == pytest.approx(0.26, rel=1e-9)
+
+
+def test_pump_figures_keep_each_offset_cut_in_either_order():
+    for cuts in ((0.22, 0.25, 0.31), (0.31, 0.25, 0.22)):
+        figures = bench.pump_figures(pump_log(cuts=cuts))
+        assert [figure["prop_cut"] for figure in figures] == [pytest.approx(cut, rel=1e-9) for cut in cuts]
+
+
+def test_pump_figures_refuse_a_raised_a_reversed_or_a_missing_cut():
+    with pytest.raises(ModelError, match="raises R_P I_P"):
+        bench.pump_figures(pump_log(cuts=(0.25, 1.3, 0.25)))
+    with pytest.raises(ModelError, match="wrong sign"):
+        bench.pump_figures(pump_log(cuts=(0.25, -0.25, 0.25)))
+    found = pump_log()
+    del found["dncut_vp_2"]
+    with pytest.raises(ModelError, match="dncut_vp_2"):
+        bench.pump_figures(found)
+    found = pump_log()
+    found["upcut_vp_0"] = float("nan")
+    with pytest.raises(ModelError, match="not finite"):
+        bench.pump_figures(found)
+    with pytest.raises(ModelError, match="wrong sign"):
+        bench.pump_figures(pump_log(up=6.3e-6, dn=-6.1e-6))
+
+
+def test_pump_control_sets_prop_cut_for_the_cut_readings_only():
+    control = bench.pump_control(1.8)
+    levels = {}
+    names = []
+    for line in control:
+        if line.startswith("alter v"):
+            source, value = line[len("alter "):].split(" dc = ")
+            levels[source] = float(value)
+        if line.startswith("echo result"):
+            name = line.split()[2]
+            names.append(name)
+            assert (levels["vprop_cut"] == 1.8) == ("cut" in name), name
+            if "cut" in name:
+                assert levels["vinj_en"] == 1.8
+    assert levels["vprop_cut"] == 0.0
+    assert sorted(name for name in names if "cut" in name) == sorted(
+        f"{state}cut_vp_{point}" for state in ("up", "dn") for point in range(len(bench.PUMP_OFFSETS)))
+    assert bench.PUMPS.count("vprop_cut prop_cut 0 dc 0") == 1
+    assert " cp_en prop_cut vmid ibn_cpp vp cp_prop" in bench.PUMPS
+
+
+def test_model_parameters_take_the_measured_cut():
+    figures = bench.pump_figures(pump_log(cuts=(0.22, 0.25, 0.31)))
+    bands = np.array([500e6, 560e6, 630e6, 700e6, 790e6, 880e6, 990e6, 1100e6])
+    gains = {band: {"kv_vi": (400e6, 380e6), "kv_vp": (300e6, 280e6)} for band in range(8)}
+    measured = {"beta": 0.28, "trim_step": 9e-12, "rows": [{"ratio": 16, "code": 7.5}]}
+    parameters, band = bench.parameters_for(16, bands, gains, figures[1], 0.9, measured)
+    assert band == 4 and parameters.prop_cut == pytest.approx(0.25, rel=1e-9)
+    assert bench.at_end(parameters, figures[0]).prop_cut == pytest.approx(0.22, rel=1e-9)
+    assert bench.at_end(parameters, figures[2]).prop_cut == pytest.approx(0.31, rel=1e-9)
