@@ -8,7 +8,7 @@ The injected jitter estimate rises from 26.9 to 34.5 ps at N 12 (window low end)
 
 Note that the proportional pump's own noise is still read with prop_cut low, so its share (3.45 ps) is an upper bound in injected lock.
 
-The cut is kept, because without it the slow mode misses its 10 cycles. A V-to-I noise repair must therefore be judged with the cut in place. At the present noise the cut adds 28 % to that source's share, so a repair that reaches 7.6 ps on a model without the cut can land near 9.7 ps with it.
+The cut is kept, because without it the slow mode misses its 10 cycles. A V-to-I noise repair must therefore be judged with the cut in place. At the present noise the cut adds 28 % to that source's share, so a figure read on a model without the cut must be below about 7 ps to hold 9 ps with it.
 
 | Figure (model bench, tt) | Without the cut (0c3a26d) | With the cut (37595dd) |
 |---|---|---|
