@@ -20,7 +20,7 @@ The cut is kept, because without it the slow mode misses its 10 cycles. A V-to-I
 | fallback_bw_mhz | 3.320 | 3.320 |
 | lock_time_us | 9.32 | 9.32 |
 
-At the other corners the cut reads 0.2588 at ss and 0.2475 at ff. At ss the slow mode is 8.08 cycles with a boost of 3.45 needed. At ff it is still 12.25 cycles, because β is 0.305 there and the boost needed is 4.45 against the 3.84 to 3.89 that cp_int gives, so the slow mode stays missed at ff with the cut alone.
+At the other corners the cut reads 0.2588 at ss and 0.2475 at ff. At ss the slow mode is 8.08 cycles with a boost of 3.45 needed. At ff it is still 12.25 cycles, because β is 0.305 there and the boost needed is 4.45 against the 3.84 to 3.89 that cp_int gives, so at ff the cut alone does not bring the slow mode within 10 cycles.
 
 | Figure (model bench, with the cut) | ss | ff |
 |---|---|---|
