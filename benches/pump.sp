@@ -18,6 +18,7 @@ vdrift_rst drift_rst 0 pulse({vdd} 0 1n 100p 100p 100n 200n)
 vicpp0 icp_p0 0 {vdd}
 vicpp1 icp_p1 0 {vdd}
 vicpp2 icp_p2 0 0
+vcut prop_cut 0 0
 
 * EDGES
 vref_edge ref_edge 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
@@ -32,7 +33,7 @@ xdrift vdd 0 sense vmid drift_rst drift_clk drift drift
 * The comparator clock is taken before the ref_pfd buffer, because the inverter on ref_pfd
 * would delay up and move every zero by about 20 ps.
 xdrift_clk ref_edge 0 0 vdd vdd drift_clk sky130_fd_sc_hd__inv_2
-xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one zero vmid ibn_cpp vp cp_prop
+xcp_prop vdd 0 up upb dn dnb icp_p0 icp_p1 icp_p2 one prop_cut vmid ibn_cpp vp cp_prop
 
 * The pump outputs sit on sources, which take the net charge of each cycle. The transient starts
 * from the idle operating point, which the pumps also reach at the end of every cycle, so the
@@ -64,10 +65,12 @@ destroy all
 setplot const
 
 * CASES
-* Columns: vi at vmid (0), at the bottom (1) or top (2) of the window, integral code, boost.
-compose places values 0 0 1 2 1 2 1 2 1 2
-compose codes values 3 3 0 0 7 7 0 0 7 7
-compose boosts values 1 0 1 1 1 1 0 0 0 0
+* Columns: vi at vmid (0), at the bottom (1) or top (2) of the window, integral code, boost,
+* cp_prop cut to a quarter. The cut case comes last.
+compose places values 0 0 1 2 1 2 1 2 1 2 0
+compose codes values 3 3 0 0 7 7 0 0 7 7 3
+compose boosts values 1 0 1 1 1 1 0 0 0 0 1
+compose cuts values 0 0 0 0 0 0 0 0 0 0 1
 compose skews values -30p 30p
 let cases = length(codes)
 let offsets = 0.25 * ((places eq 2) - (places eq 1))
@@ -94,6 +97,8 @@ while case < cases
   alter @vicp2[dc] = $&bit
   let bit = $supply * boosts[case]
   alter @vinj[dc] = $&bit
+  let bit = $supply * cuts[case]
+  alter @vcut[dc] = $&bit
 
   let run = 0
   while run < 2
@@ -154,7 +159,8 @@ while case < cases
   let q0 = charge[0] * 1e15
   let q1 = charge[1] * 1e15
   let boost = boosts[case]
-  echo case $&case: vi $&vi_level code $&code boost $&boost zero $&zero_ps ps prop $&prop_ps ps charge $&q0 $&q1 fC
+  let cut = cuts[case]
+  echo case $&case: vi $&vi_level code $&code boost $&boost cut $&cut zero $&zero_ps ps prop $&prop_ps ps charge $&q0 $&q1 fC
   let case = case + 1
 end
 
@@ -163,6 +169,7 @@ end
 * comparator clock edges. The sensor's zero is the skew at which sense ends level with the held
 * reference, so the comparator's own offset is left out.
 alter @vhold[dc] = $supply
+alter @vcut[dc] = 0
 alter @vvi[dc] = $vmid_text
 let code = codes[0]
 let bit = $supply * (code - 2 * floor(code / 2))
@@ -234,11 +241,14 @@ let r_p = (r_levels[1] - r_levels[0]) / (r_currents[1] - r_currents[0])
 * I_P with up, then dn, held on: one PFD input rises and the other never does. The vmid buffer's
 * offset current through R_P is taken before the edge and left out.
 alter @vvp[dc] = $bottom_text
-let held = vector(2) * 0
+* The second pair runs with prop_cut set.
+let held = vector(4) * 0
 let run = 0
-while run < 2
-  let ref_level = $supply * (1 - run)
-  let fb_level = $supply * run
+while run < 4
+  let cut_level = $supply * floor(run / 2)
+  alter @vcut[dc] = $&cut_level
+  let ref_level = $supply * (1 - (run - 2 * floor(run / 2)))
+  let fb_level = $supply * (run - 2 * floor(run / 2))
   alter @vref_edge[pulse] = [ 0 $&ref_level 2n 100p 100p 9.9n 20n ]
   alter @vfb_edge[pulse] = [ 0 $&fb_level 2n 100p 100p 9.9n 20n ]
   tran 5p 10n 0 50p
@@ -261,19 +271,23 @@ while run < 2
   let held[run] = $current_text
   let run = run + 1
 end
-if held[0] le 0 or held[1] ge 0
+if held[0] le 0 or held[1] ge 0 or held[2] le 0 or held[3] ge 0
   echo error: the held proportional pump gives the wrong sign
   quit 1
 end
 let i_prop = 0.5 * (held[0] - held[1])
+let cut_up_ratio = held[2] / held[0]
+let cut_dn_ratio = held[3] / held[1]
 
 * FIGURES
 let pump_zero_ps = zeros[0] * 1e12
 let prop_zero_ps = prop_zeros[0] * 1e12
+let prop_cut_zero_ps = prop_zeros[cases - 1] * 1e12
 let pump_zero_abs_ps = vecmax(abs(zeros)) * 1e12
 echo pump_zero_ps = $&pump_zero_ps
 echo pump_zero_abs_ps = $&pump_zero_abs_ps
 echo prop_zero_ps = $&prop_zero_ps
+echo prop_cut_zero_ps = $&prop_cut_zero_ps
 echo overlap_ps = $&overlap_ps
 * vp's net step each cycle at equal edges, taken on C_P = 0.6 pF
 let vp_step_mv = prop_level / 0.6p * 1e3
@@ -284,6 +298,9 @@ let rp_ip_v = r_p * i_prop
 echo r_p_kohm = $&r_p_kohm
 echo i_prop_ua = $&i_prop_ua
 echo rp_ip_v = $&rp_ip_v
+* Held currents with prop_cut set, as fractions of those without
+echo prop_cut_up_ratio = $&cut_up_ratio
+echo prop_cut_dn_ratio = $&cut_dn_ratio
 * Extra charge per second of fb lateness at equal edges, which is not the held current
 let prop_gain_ua = prop_gain * 1e6
 echo prop_gain_ua = $&prop_gain_ua
