@@ -130,15 +130,15 @@ XMbsw_e2 gate_pb boost_on bdac_s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 Cgate_pb gate_pb vss 8f $ wire estimate
 
 * BOOST MIRRORS
-* No cascodes, because the up source has about 0.26 V at ss with vi at the window's top. The 2:15
-* ratio of identical units makes the boost 7.5 times the base current.
+* No cascodes, because the up source has about 0.26 V at ss with vi at the window's top. The 2:26
+* ratio of identical units makes the boost branch 13 times the base current, 14 times in all.
 XMbref_p gate_pb gate_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 units, diode of the boost
-XMbup node_bu gate_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=15 mult=15 $ 15 units, about 5 uA each at code 7 for under 0.15 V of overdrive
+XMbup node_bu gate_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=26 mult=26 $ 26 units, about 4 uA each at code 7 for under 0.15 V of overdrive
 XMbcopy_p gate_nb gate_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 units, feeds the NMOS diode
 XMbrep_p rep_bu gate_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ 2 units, replica of the up source
 XMboff_p gate_pb boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost sources off
 XMbref_n gate_nb gate_nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 2 units, diode of the boost
-XMbdn node_bd gate_nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15 $ 15 units, low threshold for the window's bottom at ss
+XMbdn node_bd gate_nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26 mult=26 $ 26 units, low threshold for the window's bottom at ss
 XMbrep_n rep_bd gate_nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 2 units, replica of the dn source
 XMboff_n gate_nb boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the boost sources off
 Cgate_nb gate_nb vss 5f $ wire estimate
@@ -163,13 +163,15 @@ Cbtr_tail btr_tail vss 1f $ wire estimate
 
 * BOOST SWITCHES
 * Driven by the same up, upb, dn and dnb as the base switches, so both paths start and stop together.
-XMbup_out node_bu upb b_out vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=15 mult=15 $ one unit a source unit, under 20 mV at 75 uA
+* One switch unit a source unit (26) put the zero at ff, code 0 and the window's bottom at -12 ps,
+* against -9 ps with 15, which keep the load on the PFD's outputs as it was.
+XMbup_out node_bu upb b_out vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=15 mult=15 $ 15 units for 26 source units, so the PFD's load stays small, about 30 mV at 110 uA
 XMbup_dump node_bu up b_dump vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=15 mult=15 $ matches the output switch
-XMbdn_out node_bd dn b_out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15 $ low threshold, passes 75 uA with out at the window's top at ss
+XMbdn_out node_bd dn b_out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15 $ low threshold, 15 units pass 110 uA with out at the window's top at ss
 XMbdn_dump node_bd dnb b_dump vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 mult=15 $ matches the output switch
-Cnode_bu node_bu vss 4f $ wire estimate
-Cnode_bd node_bd vss 4f $ wire estimate
-Cb_out b_out vss 3f $ wire estimate
+Cnode_bu node_bu vss 6f $ wire estimate
+Cnode_bd node_bd vss 6f $ wire estimate
+Cb_out b_out vss 4f $ wire estimate
 
 * BOOST DUMP BUFFER
 XMbdb_tail bdb_tail ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.4 uA tail
@@ -180,7 +182,7 @@ XMbdb_lo bdb_o bdb_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 XMbdb_src b_dump bdb_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ eight copies of the load, so bdb_o sits where bdb_d does
 XMbdb_snk b_dump ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four copies of the tail, about 10 uA
 XCbdb_comp bdb_o b_dump sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF Miller capacitor
-XCb_dump b_dump vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF holds b_dump through the switching edges
+XCb_dump b_dump vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF holds b_dump through the switching edges
 Cbdb_d bdb_d vss 2f $ wire estimate
 Cbdb_o bdb_o vss 2f $ wire estimate
 Cbdb_tail bdb_tail vss 1f $ wire estimate
@@ -194,10 +196,10 @@ XMsense_p out holdb sense vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 * BOOST STEERING
 * While the boost is off, b_out is parked on dump instead of vi. The idle switches still toggle
 * with up and dn, and with b_out on vi their channel charge pumped about 1 fC a cycle out of vi.
-XMbvi_sn b_out bvi vi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost to vi, wide for 75 uA
-XMbvi_sp b_out bvib vi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost to vi, wide for 75 uA
-XMbse_sn b_out bse sense vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost to sense
-XMbse_sp b_out bseb sense vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ boost to sense
+XMbvi_sn b_out bvi vi vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ boost to vi, wide for 110 uA
+XMbvi_sp b_out bvib vi vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ boost to vi, wide for 110 uA
+XMbse_sn b_out bse sense vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ boost to sense
+XMbse_sp b_out bseb sense vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ boost to sense
 XMbpark_n b_out boostb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries only the idle switches' charge
 XMbpark_p b_out boost_on dump vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries only the idle switches' charge
 
