@@ -2,7 +2,7 @@
 
 With 26 source units the boost branch carries about 110 µA at code 7. While one switch of a pair is on out and the other on b_dump, the whole of that current goes into b_dump, whose buffer sinks only about 10 µA. The most likely cause of the error below is that step. With 0.5 pF on b_dump (the same as the base pump's dump), 30 ps of skew moves it by several millivolts, and node_bu and node_bd, which carry 26 drain junctions each, take the difference to out when the switches change over. Such a charge does not scale with the code, and the error was indeed largest in picoseconds at code 0.
 
-With 0.5 pF the pump bench read −9.3 ps at ff, code 0 and the window's bottom, close to the 10 ps limit, and 12.5 ps with ss devices at −40 °C, code 0 and the window's top. b_dump now has 2 pF. Every zero with the boost on at tt, ss and ff then lies within 1.7 ps.
+With 0.5 pF the pump bench read −9.3 ps at ff, code 0 and the window's bottom, close to the 10 ps limit, and 12.5 ps with ss devices at −40 °C, code 0 and the window's top. b_dump now has 2 pF. Every zero with the boost on at tt, ss and ff then lies within 1.8 ps.
 
 | Case, boost on | ss, 0.5 pF | ss, 2 pF | ff, 0.5 pF | ff, 2 pF | ss devices at −40 °C, 0.5 pF | ss devices at −40 °C, 2 pF |
 |---|---|---|---|---|---|---|

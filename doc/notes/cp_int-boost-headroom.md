@@ -11,3 +11,5 @@ Each device that restores the up current at the top loads a node that the boost-
 - Wider PMOS sources (60/0.5) alone keep every boost-off zero within 7 ps but leave the top with code 7 and the boost at 101 ps.
 
 None of these variants was kept, and cp_int still has the boost of four. A larger boost needs its own current path whose switches stay idle while inj_en is low, so that the boost-off pump keeps its 1 um switches and small nodes. The boost path would need its own dn copy and replica trim. The figures are in the attempts on the slow mode.
+
+The boost has since been built as a branch of its own beside the base pump (notes on the boost's switches and dump node, and the model note on the boost).
