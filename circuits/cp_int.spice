@@ -144,8 +144,8 @@ XMboff_n gate_nb boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 Cgate_nb gate_nb vss 5f $ wire estimate
 
 * BOOST REPLICA
-XMbrep_up rep_bu vss rep_b vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2 $ 2 units of the up switch
-XMbrep_dn rep_bd vdd rep_b vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ 2 units of the dn switch
+XMbrep_up rep_bu vss rep_b vdd sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96 $ 15/26 of the switch width a source unit, as in the branch
+XMbrep_dn rep_bd vdd rep_b vss sky130_fd_pr__nfet_01v8_lvt w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ 15/26 of the switch width a source unit, as in the branch
 XCrep_b rep_b vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF dominant pole of the trim loop
 XMbtr_tail btr_tail ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 6 uA, above the largest trim
 XMbtr_rep btr_a rep_b btr_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, follows the window's bottom at ss
