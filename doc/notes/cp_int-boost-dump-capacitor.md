@@ -12,4 +12,4 @@ With 0.5 pF the pump bench read −9.3 ps at ff, code 0 and the window's bottom,
 | bottom, code 7 | −1.41 | 0.09 | −4.23 | 0.57 | 4.66 | 5.87 |
 | top, code 7 | 4.10 | 0.76 | 2.21 | 0.32 | 10.14 | 8.58 |
 
-Zeros in ps. Runs: `signoff sim signoff/siclo.toml pump --corner ss` and `--corner ff`, and `signoff sim build/h2/crossings.toml pump --corner ss_cold` (a private configuration with the crossed corners), on working trees on top of 1cf1af7 with 15 switch units. The crossed corner still misses with 2 pF (see the note on the pumps at the crossed corners).
+Zeros in ps. Runs: `signoff sim signoff/siclo.toml pump --corner ss` and `--corner ff`, and `signoff sim build/h2/crossings.toml pump --corner ss_cold` (a private configuration with the crossed corners), on working trees on top of 1cf1af7 with 15 switch units. The crossed corner still missed with 2 pF, by 0.04 ps, until the replica was balanced (notes on the boost replica switches and on the pumps at the crossed corners).

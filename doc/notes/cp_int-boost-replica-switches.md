@@ -2,7 +2,7 @@
 
 The boost's trim loop sets the dn current equal to the up current in a replica of two source units and two units of each switch. Once the branch's switches were kept at 15 units for 26 source units (note on the boost's switches), each branch switch carried 1.7 times the current of a replica switch. The branch's PMOS switch then needs a larger source-gate voltage, node_bu sits higher than the replica's node, and the uncascoded up source of the branch gives less current than the replica's. A DC run of cp_int alone at ss and with ss devices at −40 °C, with up or dn held on, showed dn above up by 1.0 to 2.0 % with the boost on, the most at the window's top with code 7. Held through the PFD's overlap of about 420 ps, 1.7 % would move the pump's zero by about 7 ps.
 
-The replica's switches are now single devices of 15/26 of the switch width for each source unit (0.69 um PMOS, 0.58 um low-threshold NMOS), so they carry the branch's current density. With ss devices at −40 °C the held mismatch fell to 0.3 to 0.4 % at the window's bottom and 0.8 to 1.2 % at its top.
+The replica's switches are now single devices of 15/26 of the switch width for each source unit (0.69 um PMOS, 0.58 um low-threshold NMOS), so they carry the branch's current density. With ss devices at −40 °C the held mismatch fell to 0.3 to 0.4 % at the window's bottom and 0.8 to 1.3 % at its top.
 
 | Case, boost on | tt before | tt after | ss before | ss after | ff before | ff after | ss devices at −40 °C before | after |
 |---|---|---|---|---|---|---|---|---|

@@ -8,12 +8,12 @@ The pump bench holds up and then dn on, with and without prop_cut, and prints ea
 |---|---|---|---|---|
 | tt | 0.2510 | 0.2502 | −5.46 | −15.47 |
 | ss | 0.2511 | 0.2505 | −2.65 | −13.66 |
-| ff | 0.2510 | 0.2498 | −5.14 | −13.93 |
-| ss devices, −40 °C | 0.2510 | 0.2505 | −5.39 | −19.04 |
-| ff devices, 105 °C, 1.71 V | 0.2537 | 0.2515 | −5.11 | −30.99 |
-| ss devices, res and cap low | 0.2518 | 0.2518 | −7.53 | −13.06 |
-| ff devices, res and cap high | 0.2509 | 0.2499 | −2.35 | −14.42 |
+| ff | 0.2510 | 0.2498 | −4.73 | −14.61 |
+| ss devices, −40 °C | 0.2510 | 0.2505 | −5.38 | −19.04 |
+| ff devices, 105 °C, 1.71 V | 0.2537 | 0.2515 | −5.03 | −30.99 |
+| ss devices, res and cap low | 0.2518 | 0.2518 | −7.61 | −13.68 |
+| ff devices, res and cap high | 0.2509 | 0.2499 | −3.74 | −14.10 |
 
 The cut holds within 1.5 % of a quarter everywhere. The proportional pump's own zero moves from about −5 ps to −13 to −31 ps with the cut. Its switches and their channel charge are unchanged while the current falls to a quarter, so a fixed charge weighs four times as much in picoseconds. No row limits this zero. Its net charge each cycle goes through R_P and settles as a small offset of vp, which the integral path takes up.
 
-Runs: `signoff sim signoff/siclo.toml pump --corner CORNER` at commit e2ae2ba, and the crossed corners with `signoff sim build/h2/crossings.toml pump --corner NAME` on the same tree (note on the pumps at the crossed corners).
+Runs: `signoff sim signoff/siclo.toml pump --corner CORNER` on the tree of commit e21595c, and the crossed corners with `signoff sim build/h2/crossings.toml pump --corner NAME` on the same tree (note on the pumps at the crossed corners).

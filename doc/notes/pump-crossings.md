@@ -6,14 +6,16 @@ The pump bench was run outside CI at the four crossings of devices, temperature,
 
 | Corner | Devices | vdd | Temperature | res, cap | pump_zero_ps | pump_zero_abs_ps | Case of the largest zero | rp_ip_v | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 1.71 V | −40 °C | high | −4.31 | 10.04 | top, code 0, boost on | 0.2953 | 1.50 |
-| ff_hot_low | ff | 1.71 V | 105 °C | low | 1.76 | 5.41 | bottom, code 0, boost on | 0.3723 | 1.33 |
-| ss_res_low | ss | 1.71 V | 105 °C | low | −0.49 | 10.68 | top, code 7, boost off | 0.3577 | 1.21 |
-| ff_res_high | ff | 1.89 V | −40 °C | high | 3.35 | 3.35 | vmid, code 3, boost on | 0.3328 | 1.30 |
+| ss_cold | ss | 1.71 V | −40 °C | high | −6.48 | 9.68 | top, code 0, boost on | 0.2953 | 1.51 |
+| ff_hot_low | ff | 1.71 V | 105 °C | low | 1.44 | 4.35 | top, code 7, boost off | 0.3723 | 1.30 |
+| ss_res_low | ss | 1.71 V | 105 °C | low | −1.65 | 10.53 | top, code 7, boost off | 0.3577 | 1.64 |
+| ff_res_high | ff | 1.89 V | −40 °C | high | 1.03 | 3.01 | bottom, code 7, boost off | 0.3328 | 2.18 |
 
-pump_zero and rp_ip hold at every crossing. pump_zero_window misses at two of them:
+pump_zero and rp_ip hold at every crossing, and pump_zero_window misses at one:
 
-- With ss devices at −40 °C every zero at the window's top moves positive, with the boost on (10.04 ps at code 0, 8.58 ps at code 7) and off (7.83 and 4.98 ps). Both pumps lose up current there, and the boost's dump capacitor only brought the boost-on figure down from 12.47 ps (note on the boost's dump node). The cause has not been traced further.
-- With ss devices and low resistors, the base pump without the boost reaches −10.68 ps at the window's top with code 7, against −5.17 ps at ss. The charge at equal edges leans toward up, so the dn current falls short there, and the low poly resistance raises the pump's input current by about a third. The cause has not been traced further. The boost branch is within 2 ps at this corner.
+- With ss devices and low resistors, the base pump without the boost reaches −10.53 ps at the window's top with code 7, against −5.07 ps at ss. The charge at equal edges leans toward up, so the dn current falls short there, and the low poly resistance raises the pump's input current by about a third. The cause has not been traced further, and the miss has not been repaired. The boost branch is within 3 ps at this corner.
+- With ss devices at −40 °C every zero at the window's top moves positive, with the boost on (9.68 ps at code 0, 7.06 ps at code 7) and off (7.83 and 4.98 ps). The row is met with 0.3 ps to spare. The boost's dump capacitor and the balanced replica brought the boost-on figure down from 12.47 ps (notes on the boost's dump node and replica switches). A DC run of cp_int alone with up or dn held on (a private deck on the same configuration) leaves dn at most 1.3 % above up with the boost on and 0.2 % with it off, so most of the error arises while the switches change over. With the boost on, the PMOS up switches carry their current in saturation, with node_bu up to 0.43 V above vi at this corner.
 
-Both misses are outside the CI corners but inside the specification's range of supply and temperature, and neither has been repaired. The runs used the working tree of commit e2ae2ba.
+The replica change, which carries no current with the boost off, also moved the boost-off zero at vmid with code 3 at this corner from −2.01 to −7.87 ps, while the other boost-off cases moved by under 0.01 ps. We have not found why, so the figures at this corner may hold a few ps of an effect that the bench does not control.
+
+Both corners are outside the CI corners but inside the specification's range of supply and temperature. The runs used the tree of commit e21595c.
