@@ -26,4 +26,4 @@ A larger branch did not fit. The uncascoded up source has about 0.26 V at ss wit
 
 ## Runs
 
-`signoff sim signoff/siclo.toml model --corner CORNER` at tt, ss and ff on the tree of commit e21595c. The runs at e2ae2ba, before the boost replica was balanced, gave the same figures within 0.05 in the boost and 0.01 in every other row of the table. The figures at β 0.35 and with the cut come from the parameters in the runs' command logs, fed to siclo.model.boost_range and siclo.model.slow_time_constant.
+`signoff sim signoff/siclo.toml model --corner CORNER` at tt, ss and ff on the tree of commit e21595c. The runs at e2ae2ba, before the boost replica was balanced, gave the same figures within 0.07 in the boost and 0.01 in every other row of the table. The figures at β 0.35 and with the cut come from the parameters in the runs' command logs, fed to siclo.model.boost_range and siclo.model.slow_time_constant.
