@@ -5,20 +5,34 @@
 * the tails' drains sit. The tails then keep their current while vmid follows the supply.
 xndiode tailref ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ takes the 10 uA from bias, L = 4 um as the tails
 xnfollow ibn vmid tailref vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ input density, so tailref follows sia as vmid moves
-xntailia sia ibn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 4.5 times xndiode, 45 uA, long so that I_0 holds while vmid follows the supply
-xntailib sib ibn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xntailia
-xntailpa spa ibn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xntailia
-xntailpb spb ibn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xntailia
+
+* TAIL GATE FILTER
+* The bias core's noise is mirrored up about 200 times into the ring, so the tail gates are
+* filtered near 4 kHz. xnbypass shorts the filter while vi_rst is high, so that band search
+* runs on a settled I_0 rather than waiting out the 40 us time constant.
+xrfilter ibn tailgate vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 MOhm
+xcfilter tailgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, with about 9 pF of tail gates
+xnbypass ibn vi_rst tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 2 MOhm, small so that its charge moves I_0 by little at turn-off
+xntailia sia tailgate vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 4.5 times xndiode, 45 uA, long so that I_0 holds while vmid follows the supply
+xntailib sib tailgate vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xntailia
 
 * VI INPUT
 xnini vbp vi sia vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt and wide, so its tail stays saturated at the window bottom at ss
 xnrefi dump vmid sib vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xnini
 xrdegi sia sib vss sky130_fd_pr__res_high_po w=0.69 l=15 $ 7.2 kOhm, sets gm to about 1.0 I_0 per volt at 27 C
 
+* FIXED SHARE
+xnfixed fixed tailgate vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ 41 uA, the share of I_0 outside the two pairs
+xnfixedcasc vbp vmid fixed vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the sink's drain where the tails' drains sit
+
 * VP INPUT
-xninp vbp vp spa vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xnini
-xnrefp dump vmid spb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xnini
-xrdegp spa spb vss sky130_fd_pr__res_high_po w=0.69 l=15 $ as xrdegi, equal gm on both inputs
+* The vp pair's tail is a copy of I_v, so its gm, and K_V on vp, stay a fixed fraction of the
+* ring current wherever vi sits. The copy closes a positive loop of gain about 0.05 through vbp.
+xpcopy ptail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ 0.097 of xpdiode, about 9 uA
+xnptaildiode ptail ptail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ short, so the tail settles within a nanosecond when vi steps
+xnptail spair ptail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xnptaildiode
+xninp vbp vp spair vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, so gm follows the tail current, gate area kept off the vp filter
+xnrefp dump vmid spair vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xninp
 
 * OUTPUT
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.6 of a ring unit, same L
@@ -29,6 +43,8 @@ cvbp vbp vss 20f $ wire estimate, vbp runs to the ring
 ctailref tailref vss 1f $ wire estimate
 csia sia vss 1f $ wire estimate
 csib sib vss 1f $ wire estimate
-cspa spa vss 1f $ wire estimate
-cspb spb vss 1f $ wire estimate
+cspair spair vss 1f $ wire estimate
+cptail ptail vss 1f $ wire estimate
+cfixed fixed vss 1f $ wire estimate
+ctailgate tailgate vss 5f $ wire estimate, tailgate runs to three sinks
 .ends
