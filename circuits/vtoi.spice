@@ -11,32 +11,32 @@ xnfollow ibn vmid tailref vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2
 * filtered near 4 kHz. xnbypass shorts the filter while vi_rst is high, so that band search
 * runs on a settled I_0 rather than waiting out the 40 us time constant.
 xrfilter ibn tailgate vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 MOhm
-xcfilter tailgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, with about 9 pF of tail gates
+xcfilter tailgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, with about 18 pF of sink gates
 xnbypass ibn vi_rst tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 2 MOhm, small so that its charge moves I_0 by little at turn-off
-xntailia sia tailgate vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 4.5 times xndiode, 45 uA, long so that I_0 holds while vmid follows the supply
-xntailib sib tailgate vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as xntailia
+xntailia sia tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 9 times xndiode, 90 uA, long so that I_0 holds while vmid follows the supply
+xntailib sib tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ as xntailia
 
 * VI INPUT
-xnini vbp vi sia vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt and wide, so its tail stays saturated at the window bottom at ss
-xnrefi dump vmid sib vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xnini
-xrdegi sia sib vss sky130_fd_pr__res_high_po w=0.69 l=15 $ 7.2 kOhm, sets gm to about 1.0 I_0 per volt at 27 C
+xnini vbp vi sia vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt and wide, so its tail stays saturated at the window bottom at ss
+xnrefi dump vmid sib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xnini
+xrdegi sia sib vss sky130_fd_pr__res_high_po w=0.69 l=15 m=2 mult=2 $ two units, 3.6 kOhm, sets gm to about 1.0 I_0 per volt at 27 C
 
 * FIXED SHARE
-xnfixed fixed tailgate vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ 41 uA, the share of I_0 outside the two pairs
-xnfixedcasc vbp vmid fixed vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the sink's drain where the tails' drains sit
+xnfixed fixed tailgate vss vss sky130_fd_pr__nfet_01v8 w=260 l=4 ad=75.4 as=75.4 pd=520.58 ps=520.58 $ 82 uA, the share of I_0 outside the two pairs
+xnfixedcasc vbp vmid fixed vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ holds the sink's drain where the tails' drains sit
 
 * VP INPUT
 * The vp pair's tail is a copy of I_v, so its gm, and K_V on vp, stay a fixed fraction of the
 * ring current wherever vi sits. The copy closes a positive loop of gain about 0.05 through vbp.
-xpcopy ptail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ 0.097 of xpdiode, about 9 uA
-xnptaildiode ptail ptail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ short, so the tail settles within a nanosecond when vi steps
-xnptail spair ptail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xnptaildiode
-xninp vbp vp spair vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, so gm follows the tail current, gate area kept off the vp filter
-xnrefp dump vmid spair vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xninp
+xpcopy ptail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ 0.097 of xpdiode, about 18 uA
+xnptaildiode ptail ptail vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for low flicker noise, its pole still near 40 MHz
+xnptail spair ptail vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xnptaildiode
+xninp vbp vp spair vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, so gm follows the tail current, short to keep gate area off the vp filter
+xnrefp dump vmid spair vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xninp
 
 * OUTPUT
-xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.6 of a ring unit, same L
-xpdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the drain voltage of the vbp side
+xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1.2 ring units, same L
+xpdump dump dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches the drain voltage of the vbp side
 
 * WIRE
 cvbp vbp vss 20f $ wire estimate, vbp runs to the ring
