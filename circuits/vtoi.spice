@@ -8,10 +8,11 @@ xnfollow ibn vmid tailref vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2
 
 * TAIL GATE FILTER
 * The bias core's noise is mirrored up about 200 times into the ring, so the tail gates are
-* filtered near 4 kHz. xnbypass shorts the filter while vi_rst is high, so that band search
-* runs on a settled I_0 rather than waiting out the 40 us time constant.
+* filtered near 4 kHz by xrfilter and the sinks' own 19 pF of gate. xnbypass shorts the filter
+* while vi_rst is high, so that band search runs on a settled I_0 rather than waiting out the
+* 40 us time constant. A MIM capacitor here would slow the bias start-up, since the reference's
+* 10 uA must charge the whole line while the bypass is on.
 xrfilter ibn tailgate vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 MOhm
-xcfilter tailgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, with about 18 pF of sink gates
 xnbypass ibn vi_rst tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 2 MOhm, small so that its charge moves I_0 by little at turn-off
 xntailia sia tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 9 times xndiode, 90 uA, long so that I_0 holds while vmid follows the supply
 xntailib sib tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ as xntailia
