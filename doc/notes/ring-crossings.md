@@ -14,3 +14,20 @@ The window margin does not depend on the corner's own temperature and supply, be
 | ff_res_high | ff | 1.89 V | -40 C | high | 368.7 | 1181.2 | 18.78 | 77.6 | 1.87 |
 
 Every row is met at these crossings: range_low (at most 600 MHz), range_high (at least 800 MHz), band_overlap (at least 5%) and the window margin (at least 0 mV). The overlap is closest to its limit at ff devices and 105 C (5.31%), where gm / I_0 in the V-to-I is lowest. The quad bench is not built, so quadrature and duty cycle were not run at these crossings.
+
+## With the filtered V-to-I
+
+The runs were repeated once the V-to-I took its tail gates through the bias filter, its vp pair in weak inversion on a copy of I_v, at twice its former current (commit d368d7c, whose circuits are those of 3d8bc27), by the same method:
+
+    signoff sim build/h1/crossings.toml ring --corner NAME --out /work/runs/out/h1_cross_NAME
+
+| Corner | f_min_mhz | f_max_mhz | overlap_min_pct | window_margin_mv | CPU minutes |
+|---|---|---|---|---|---|
+| ss_cold | 318.2 | 1096.7 | 23.46 | 83.3 | 1.61 |
+| ff_hot_low | 454.4 | 1206.4 | 6.17 | 90.7 | 1.60 |
+| ss_res_low | 459.9 | 1154.9 | 6.91 | 91.6 | 1.59 |
+| ff_res_high | 369.0 | 1204.0 | 19.99 | 3.4 | 1.70 |
+
+Every row is still met. The window margin at ff devices with high resistors fell from 77.6 to 3.4 mV. Without the filter's MIM capacitor (commit 93ae533) the same corner reads 9.5 mV, with range_high 1211.9 MHz and overlap_min_pct 20.95.
+
+That change moves no operating point, so the difference shows that the bench's own steps of vi move I_0. Each step kicks the filtered tail gate through the sinks' gate-drain capacitance, and the kick stays for the filter's 40 µs, far longer than the bench's 60 ns a band. At the three sign-off corners the same change moved range_high by +0.5 to +0.6 % and the window margin by −23 mV (ss), +6 mV (tt) and −2 mV (ff). Scaling the kick with the line's capacitance, the ring bench's frequencies at the top of the window read about 1 to 2 % high, an offset that a part in lock, where vi moves slowly and the kick leaks away, would not see. The bench has not been changed.
