@@ -13,7 +13,7 @@ xnfollow ibn vmid tailref vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2
 * 40 us time constant. A MIM capacitor here would slow the bias start-up, since the reference's
 * 10 uA must charge the whole line while the bypass is on.
 xrfilter ibn tailgate vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 MOhm
-xnbypass ibn vi_rst tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against 2 MOhm, small so that its charge moves I_0 by little at turn-off
+xnbypass ibn vi_rst tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 kOhm against 2 MOhm, small so that its charge moves I_0 by little at turn-off
 xntailia sia tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ 9 times xndiode, 90 uA, long so that I_0 holds while vmid follows the supply
 xntailib sib tailgate vss vss sky130_fd_pr__nfet_01v8 w=288 l=4 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ as xntailia
 

@@ -4,7 +4,7 @@ The V-to-I's tails took their gate straight from the 10 µA reference of the bia
 
 I_0 is not a tuning input, so its gate line is filtered hard. The vi tails and the fixed sink take their gate through a 2 MOhm high-resistance poly resistor, and their own gates, about 19 pF, hold the line. The corner lies near 4 kHz, below the 10 kHz start of the jitter band. The resistor carries no DC current, so the tail currents do not move (14 µV across it at ss, from leakage). A 10 pF MIM capacitor beside the gates was tried and removed, because the bias must charge the whole line at power-on (note "vtoi: start-up with the tail-gate filter").
 
-The filter's time constant is about 40 µs, far longer than the 16 settle cycles before band search. An NMOS switch on vi_rst (xnbypass, 2/0.15 µm) shorts the resistor while the logic holds vi_rst high, through reset and band search, so the tail gates follow the bias with a time constant of a few nanoseconds there. vi_rst falls at the first fallback state, and the filter then holds the settled voltage.
+The filter's time constant is about 40 µs, far longer than the 16 settle cycles before band search. An NMOS switch on vi_rst (xnbypass, 2/0.15 µm) shorts the resistor while the logic holds vi_rst high, through reset and band search, so the tail gates follow the bias with a time constant of a few tens of nanoseconds there. vi_rst falls at the first fallback state, and the filter then holds the settled voltage.
 
 The vp pair is not on the filtered line. Its tail is a copy of I_v (see the note "vtoi: K_V on vp did not follow the ring current").
 
