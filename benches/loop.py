@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -166,13 +167,16 @@ def main():
                                              aligning_code=nearest_code - settled_nearest / steps.mean(),
                                              sensor_offset=sensor_zero - pump_zero,
                                              response=injection.relative_response(response))
-    cycles, model_settle = settling.planned_cycles(parameters, trim, band, START_ERROR, arguments.vi_offset)
+    # The plan runs on the fitted ring's own table, because the raw steps zigzag by a few ps near the
+    # neutral point and the model then finds limit cycles of about 0.1 ps that the fitted ring cannot have.
+    table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
+                                 beta)
+    planned = replace(parameters, response=settling.table_response(table, response["period"]))
+    cycles, model_settle = settling.planned_cycles(planned, trim, band, START_ERROR, arguments.vi_offset)
     print(f"model_settle_cycle = {model_settle}")
     print(f"settling_cycles_planned = {cycles}")
 
     codes = injected_codes(band, trim)
-    table = settling.shape_table(response["positions"], response["steps"], response["period"], response["neutral"],
-                                 beta)
     fit = settling.Fit(band=band, vi_free=free["vi"], f_free=free["frequency"], kv_vi=kv_vi, kv_vp=kv_vp_core,
                        table=table, neutral=response["neutral"], period=response["period"],
                        divider_delay=free["divider_delay"], vr=free["vr"])

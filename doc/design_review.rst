@@ -160,7 +160,7 @@ Findings on the first transistor loop and the revised plan
      - blocks CI
      - The injected run's slow mode (about 21 cycles a time constant at tt) makes a settled-plus-20 run about 70 cycles long.
      - The boost is chosen with the model so that the slow mode stays within 10 cycles at every corner, and the CPU table is rebuilt for 200 CPU minutes in all, faults included (later set by E1).
-     - Model bench slow_mode_cycles: 18.3, 22.1 and 17.9 cycles at tt, ss and ff at the boost of 3.9 measured in cp_int, and boost_needed 6.2, 7.0 and 6.3 (CI run of commit e70fcc2). The boost is not raised (C7, pending row review-dr14, doc/attempts/review-dr14.md). The loop bench prints the settling cycle and its CPU minutes.
+     - Model bench row slow_mode (at most 10 cycles), a row of the project's own: 6.94, 8.08 and 3.92 cycles at tt, ss and ff with the boost branch of C7 measured at 13.4 to 14.2, where the model asks for 3.33, 3.49 and 5.89 (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). At the old boost of 3.9 it read 18.3, 22.1 and 17.9 cycles (CI run of commit e70fcc2, doc/attempts/review-dr14.md). The loop bench prints the settling cycle and its CPU minutes.
    * - DR15
      - blocks trim cover at ff
      - ±100 ps of replica mismatch needs code 16 at ff.
@@ -169,8 +169,8 @@ Findings on the first transistor loop and the revised plan
    * - DR16
      - blocks fallback bandwidth at ff
      - K_V is 17 to 37 % higher where band search leaves fallback locked 0.18 V below vmid.
-     - The proportional input's gm follows I_v. This is a circuit repair and is not built, so the V-to-I's proportional tails are still fixed copies of the bias current.
-     - Ring bench K_V on vp at both window ends, 0.97 and 0.51 of f_out a volt at ff before the candidate. Model bench bandwidth at both window ends, 4.637 MHz at ff (CI run of commit e70fcc2). Pending rows fallback_bandwidth and review-dr16.
+     - The proportional input's gm follows I_v: the vp pair runs in weak inversion on a copy of I_v.
+     - Model bench bandwidth at both window ends and every ratio: 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz at tt, ss and ff, phase margin 58.26, 56.60 and 58.57 degrees (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). Before the repair the ring bench read K_V on vp of 0.97 and 0.51 of f_out a volt at the two window ends at ff, and the model bench 4.637 MHz at ff (CI run of commit e70fcc2).
 
 Findings on the loop at three corners
 -------------------------------------
@@ -188,7 +188,7 @@ Findings on the loop at three corners
      - blocks jitter rows
      - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
      - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
-     - Not built and not yet run: a circuit repair. Model bench rows jitter_injected and jitter_fallback stay pending. The model bench's split by source at the worst injected point reads bias and V-to-I 27.5, 32.1 and 22.8 ps at tt, ss and ff against ring 0.7, band mirror 0.8 to 1.3 and R_P 2.6 to 3.4 ps (`make model` at each corner on commits bf8fd5b, 0958ea1 and 392ed29).
+     - I_0, the vi tails and a fixed sink take their gate through 2 MOhm of poly, a 4 kHz corner with the sinks' own gate capacitance, shorted while vi_rst is set. The vp tail copy is unfiltered. Model bench rows jitter_injected 5.66, 6.05 and 4.32 ps and jitter_fallback 9.58, 10.43 and 8.89 ps at tt, ss and ff (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). The split by source at tt, worst point, reads bias and V-to-I 4.93 ps injected and 8.90 ps fallback against 27.5 and 48.6 ps before the repair (doc/attempts/jitter_injected.md). The copy's noise is 0.6 to 1.6 times the ring's own, not under a tenth (pending item vtoi-copy-noise).
    * - C2
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
@@ -203,7 +203,7 @@ Findings on the loop at three corners
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
      - A weak-inversion vp pair on a copy of I_v and cp_prop's current from the V-to-I core (circuit repair), and gains read after vbp has settled.
-     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window (at most 151 ppm and 0.033 mV), with pump currents at both window ends. Bandwidth 3.161, 2.290 and 4.637 MHz at tt, ss and ff, phase margin 67.5, 68.9 and 64.9° (CI run of commit e70fcc2). The circuit repair is not built, so fallback_bandwidth stays pending.
+     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window, with pump currents at both window ends. With the weak-inversion vp pair and both pumps half on the V-to-I core the worst bandwidth is 1.999, 1.445 and 2.609 MHz at tt, ss and ff and the phase margin 58.26, 56.60 and 58.57° (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c), against 3.161, 2.290 and 4.637 MHz before (CI run of commit e70fcc2). Pump bench rp_ip 0.343, 0.365 and 0.325 V (`signoff sim signoff/siclo.toml pump --corner CORNER`, commit e21595c).
    * - C5
      - blocks injection_strength_low
      - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
@@ -218,7 +218,7 @@ Findings on the loop at three corners
      - blocks the slow mode and CI
      - The boost ran in the cascoded pump, which lacks headroom at ss at the window's top, and the slow mode stayed at 20.5, 29 and 14.6 cycles.
      - A separate boost branch, and cp_prop cut to a quarter in injected lock (circuit repair). The model on measured pump currents.
-     - The model takes the pump currents measured at both window ends (boost 3.77 to 3.89). The slow mode at that boost is given under DR14. The boost branch is a circuit repair and is not built (pending row review-dr14).
+     - cp_int's boost is a branch of its own, switched by inj_en, with low-threshold sources, no cascode and its own replica, at 13 times the base current. The model bench measures the boost at 13.4 to 14.2 at both window ends and reads the slow mode given under DR14. Pump bench pump_zero_window with the boost on at codes 0 and 7 at both window ends and code 3 at vmid: 6.72, 7.65 and 4.14 ps at tt, ss and ff (`signoff sim signoff/siclo.toml pump --corner CORNER`, commit e21595c). cp_prop's cut reads 0.251 of its current at every corner (design note on cp_prop's cut).
    * - C8
      - degrades the injected jitter estimate
      - The injected transfer took only the edge after each pulse, used β = 0.25, left out the band mirror's noise, and two absolute tests could not fail.
@@ -281,7 +281,7 @@ Findings on the revised plan
      - blocks fallback_phase_margin at ff
      - With cp_prop on the V-to-I core and cp_int on the poly branch the zero moves 2.1 times over process.
      - Both pumps from the V-to-I core (circuit repair).
-     - Not built and not yet run: a circuit repair.
+     - Each pump input takes one V-to-I core unit and half a poly unit. The core alone put R_P I_P at 0.385 V at ss and 0.269 V at ff, outside 0.33 V ± 15 %, and the mix reads 0.343, 0.365 and 0.325 V at tt, ss and ff in the pump bench (commit e21595c, design note on the pumps' current). Phase margin in the model bench under C4.
    * - DR19
      - misstates power after layout
      - The layout budget scaled the ring current as 2.0/k.
@@ -291,7 +291,7 @@ Findings on the revised plan
      - degrades spur and trim at ss
      - Cutting cp_prop's current on the edge that freezes vi leaves 14 to 18 ps a cycle of drift.
      - The cut waits for injected lock (circuit repair).
-     - Not built and not yet run: a circuit repair. cp_prop's current is not cut in this tree.
+     - The logic sets prop_cut only in injected lock, and the logic bench checks in every trace that it follows injected lock (case prop_cut_injected_only). The loop bench cuts cp_prop in its injected settling and transistor runs and not in its pump-off, sensor or fallback runs. Loop bench at ss on commit c2a211c: see the loop figures in doc/attempts/cpu-shares.md.
    * - DR21
      - degrades service
      - vimon at vmid ± 0.2 V would hop bands while injected, and the fallback after cal_fail was not watched.
@@ -300,10 +300,10 @@ Findings on the revised plan
 
 Points of the same review that were taken into the plan without an ID of their own:
 
-- The vp tail copy's filter is bypassed with vi_rst like the tails' filter. Not built, since the filters of C1 are not built, and F5 revises it.
+- The vp tail copy's filter is bypassed with vi_rst like the tails' filter. The copy is unfiltered instead, as F5 allows.
 - β is held at both ends of the control window. The pulse bench reads β at 800 MHz in one band, so both ends are not yet run.
-- The boost may need 12 to 14 at ss with β at 0.35. Not yet run, since the boost branch of C7 is not built.
-- The split of the jitter estimate by source is run with the filter in before any further noise change. Not yet run, since the filter is not built.
+- The boost may need 12 to 14 at ss with β at 0.35. The model's cycle map on the parameters of the model bench's runs, with β set to 0.35, asks for 12.83 at ss with cp_prop at full current and 9.98 with the cut, against the 13.4 measured (design note on the model's boost, commit e21595c).
+- The split of the jitter estimate by source is run with the filter in before any further noise change. Run at tt on commit d368d7c (doc/attempts/jitter_injected.md), and the next change cut the tail sinks' noise against I_v by a factor of 1.4.
 
 Findings on the settled-lock work
 ---------------------------------
@@ -404,4 +404,4 @@ Findings on the revised plan after the settled-lock work
      - degrades start-up and the fallback bandwidth
      - The vp copy's filter bypass ends with vi_rst, but vi then settles up to 0.18 V low (I_v 29 % low), and a 40 µs copy still carries three quarters of that at injected lock. Fallback lock, settle and calibration then run with K_V on vp 1.3 to 1.4 times design at ff, the case that DR16 removed.
      - The bypass has a control of its own, on from reset and after every band step until fallback settle ends and off in every steady state, or the copy is sized unfiltered.
-     - Start-up runs at ss and ff recorded, and the model bench's bandwidth at both window ends. Not yet run, since the filters of C1 are not built.
+     - The copy is sized unfiltered, so it follows vi at once. Start-up runs at ss and ff (design note on the V-to-I filter's start-up, a private command bench, not committed): vbp within 1 mV 2.12 µs and 1.83 µs after the start of the supply ramp, and the ring within 0.1 % at the end of band search. Model bench bandwidth at both window ends under C4.

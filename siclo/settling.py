@@ -111,6 +111,18 @@ def shape_table(positions, steps, period, neutral, beta):
     return tuple(float(value) for value in table / period)
 
 
+def table_response(table, period):
+    """The fitted ring's table as the model's phase response: (place past the neutral point, phase
+    step, clock step) in seconds, with the clock step equal to the phase step as in the fitted ring."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (TABLE_POINTS,) or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError(f"the fitted ring's table needs {TABLE_POINTS} finite steps")
+    if not math.isfinite(period) or not period > 0:
+        raise measure.MeasurementError(f"period {period} is not a period")
+    places = period / 32 * (np.arange(TABLE_POINTS) - (TABLE_POINTS - 1) // 2)
+    return tuple((float(place), float(step * period), float(step * period)) for place, step in zip(places, table))
+
+
 def first_parameters(fit, vdd):
     """Parameters before any correction from the settling deck's own runs."""
     if len(fit.table) != TABLE_POINTS or not all(math.isfinite(value) for value in fit.table):

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -360,6 +361,51 @@ def test_planned_cycles_keep_room_for_the_judgement():
         model.advance(parameters, controls, state)
     count, settle = settling.planned_cycles(parameters, 8.0, 4, state.error)
     assert count == settling.TAIL_CYCLES + settling.DRIFT_CYCLES
+
+
+def test_table_response_places_the_steps_t_over_32_apart_around_the_neutral_point():
+    table = sine_table(beta=0.25, neutral=-20 * PS)
+    response = settling.table_response(table, PERIOD)
+    assert len(response) == settling.TABLE_POINTS
+    places = np.array([place for place, _, _ in response])
+    assert places[(settling.TABLE_POINTS - 1) // 2] == 0.0
+    assert np.diff(places) == pytest.approx(np.full(settling.TABLE_POINTS - 1, PERIOD / 32), rel=1e-12)
+    # within T/32 of the neutral point the step is beta times the place, later positive
+    centre = (settling.TABLE_POINTS - 1) // 2
+    assert response[centre + 1][1] == pytest.approx(0.25 * PERIOD / 32, rel=1e-9)
+    assert response[centre - 1][1] == pytest.approx(-0.25 * PERIOD / 32, rel=1e-9)
+    assert all(phase == clock for _, phase, clock in response)
+
+
+def test_table_response_fails_on_a_short_or_garbled_table():
+    table = list(sine_table())
+    with pytest.raises(MeasurementError):
+        settling.table_response(table[:-1], PERIOD)
+    with pytest.raises(MeasurementError):
+        settling.table_response(table[:-1] + [float("nan")], PERIOD)
+    with pytest.raises(MeasurementError):
+        settling.table_response(table, 0.0)
+
+
+def test_planned_cycles_on_the_table_settle_where_zigzag_steps_do_not():
+    # The loop bench's parameters at tt (commit c2a211c), whose measured steps zigzag by 2 to 4 ps
+    # near the neutral point: on them the model ends in a limit cycle, on the fitted table it settles.
+    import json
+    from dataclasses import replace
+    from siclo import model
+    case = json.loads((Path(__file__).parent / "cases" / "loop_plan_tt.json").read_text())
+    values = case["parameters"]
+    values["response"] = tuple(tuple(point) for point in values["response"])
+    raw = model.LoopParameters(**values)
+    arguments = (case["trim"], case["band"], case["start_error"], case["vi_offset"])
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling.planned_cycles(raw, *arguments)
+    period = 1 / (raw.f_reference * raw.ratio)
+    places = np.array([place for place, _, _ in raw.response])
+    steps = np.array([step for _, step, _ in raw.response])
+    table = settling.shape_table(places, steps, period, 0.0, raw.beta)
+    count, settle = settling.planned_cycles(replace(raw, response=settling.table_response(table, period)), *arguments)
+    assert settle < 100 and count == settle + settling.TAIL_CYCLES
 
 
 # FITTED RING

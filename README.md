@@ -33,13 +33,13 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 
 | Block | Function |
 |---|---|
-| bias | V-to-I current from two PNP branches (ΔV_BE over a poly resistor, plus V_BE over a second one) held by an amplifier, so that it ignores the supply and tracks the ring over temperature. Pump and pulse currents from a poly branch, and vmid at the centre of the control window |
+| bias | V-to-I current from two PNP branches (ΔV_BE over a poly resistor, plus V_BE over a second one) held by an amplifier, so that it ignores the supply and tracks the ring over temperature. Pulse current from a poly branch, pump currents half from that branch and half from the V-to-I core, and vmid at the centre of the control window |
 | pulsegen | Reference buffer, 4-bit switched-load delay trim, pulse former gated by inj_en, and the ref_pfd replica of the pulse and divider paths, whose buffer copy is driven by a sixteenth of a ring stage on a follower of the ring's supply vr |
 | pfd | Tri-state PFD of kit flip-flops with a delayed reset |
-| cp_int | Integral pump into C_I = 10 pF, four times stronger while inj_en is set, with a replica amplifier that matches dn to up at the output, vi_rst, and cpi_hold steering to sense |
+| cp_int | Integral pump into C_I = 10 pF with a replica amplifier that matches dn to up at the output, vi_rst, and cpi_hold steering to sense. While inj_en is set a boost branch of its own (low-threshold sources, no cascode, its own replica) adds 13 times the base current |
 | drift | Sense capacitor and clocked comparator for timing calibration |
-| cp_prop | Proportional pump into R_P = 16 kOhm with C_P = 0.6 pF, R_P driven from a local vmid buffer |
-| vtoi | Two degenerated inputs summed into I_v = I_0 + gm (vi − vmid) + gm (vp − vmid) |
+| cp_prop | Proportional pump into R_P = 16 kOhm with C_P = 0.6 pF, R_P driven from a local vmid buffer, its current cut to a quarter while prop_cut is set |
+| vtoi | I_v = I_0 + gm_i (vi − vmid) + gm_p (vp − vmid). I_0 and the degenerated vi pair's tails take their gate through a 4 kHz poly filter, shorted while vi_rst is set. The vp pair runs in weak inversion on a copy of I_v, so K_V on vp follows the ring current |
 | ring | Band mirror with weights about 1.12x apart, four current-starved stages, an injection switch on every stage (stage 1 driven), virtual supply vr brought out |
 | outbuf | Differential-to-CMOS buffer, one on each stage |
 | div2 | TSPC divide-by-2 |
@@ -47,7 +47,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 
 ## Control logic
 
-siclo_ctrl runs on the reference clock. rst_n clears it at once and is released through a two-flop synchroniser, and every control that leaves it for the analog blocks comes straight from a flip-flop. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback when the fb edges of two successive 32-cycle windows together count within one of 64, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. Injected lock is declared when the fb edges of 64 reference cycles count within one of 64. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock. Before lock fb's edge can sit on the sampling edge, so a window's count is uncertain by one, and every count rule allows for it.
+siclo_ctrl runs on the reference clock. rst_n clears it at once and is released through a two-flop synchroniser, and every control that leaves it for the analog blocks comes straight from a flip-flop. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback when the fb edges of two successive 32-cycle windows together count within one of 64, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. Injected lock is declared when the fb edges of 64 reference cycles count within one of 64. prop_cut, which cuts cp_prop to a quarter, is set only in injected lock, so never on the edge that freezes vi for calibration. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock. Before lock fb's edge can sit on the sampling edge, so a window's count is uncertain by one, and every count rule allows for it.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|

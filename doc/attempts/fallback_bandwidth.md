@@ -4,9 +4,28 @@ The row holds the model bench's fallback closed-loop bandwidth between 1.2 and 3
 
 ## Current state
 
-The row is missed at tt and ff. In the CI run of commit e70fcc2 the model bench read 3.161, 2.290 and 4.637 MHz at tt, ss and ff, with the phase margin at 67.46, 68.93 and 64.91 degrees, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read the same 3.161 MHz at tt. Both misses lie at N 12 and the low end of the window, where K_V on vp is highest, because it still comes from the V-to-I's fixed tail (design review C4, DR16). The weak-inversion vp pair on a copy of I_v that the review asks for is a circuit repair and is not in the tree. The candidate of that kind that was tried is withdrawn (below).
+The row is met at every corner since the vp pair runs in weak inversion on a copy of I_v (design review C4, DR16): the worst bandwidth over ratios and window ends is 1.999, 1.445 and 2.609 MHz at tt, ss and ff (ranges 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz), and the phase margin is 58.26, 56.60 and 58.57 degrees, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The ss margin is 1.6 degrees above its 55-degree limit. The first-cycle agreement of transistors and model that the design review asks for (E4) is in doc/attempts/model_agreement_fallback.md.
 
-The design review (E4) found the transistor fallback loop correcting 1.2 to 1.5 times more in its first cycle than the model. K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss (below), and with the model started from the run's fitted rest the first cycle's correction of transistors and model agree within 0.2 points at tt and 0.8 at ss (doc/attempts/model_agreement_fallback.md). The excess came from the run's own frequency offset, not from the gain, so the row keeps the model's figures.
+
+## Repair of the V-to-I
+
+The tails of I_0 and of the vi pair take their gate through a 2 MOhm poly filter near 4 kHz, shorted while vi_rst is set, and the vp input is a weak-inversion pair on an unfiltered copy of I_v (design notes on the V-to-I's bias noise filter, its gain on vp, its tail sinks' noise and its filter's start-up). Each attempt ran the model bench at each corner (`signoff sim signoff/siclo.toml model --corner CORNER`) with cp_int's old boost of 3.9 and without cp_prop's cut.
+
+| Attempt | Commit | Change | Injected (ps) tt / ss / ff | Fallback (ps) tt / ss / ff | Bandwidth (MHz) tt / ss / ff | Phase margin (deg) tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 1 | 3315908 | the withdrawn candidate with the bypass on vi_rst | 7.585 / 7.941 / 6.462 | 13.036 / 14.337 / 12.013 | 1.876-2.088 / 1.478-1.573 / 2.370-2.798 | 60.46 / 58.23 / 61.30 |
+| 2 | 3d8bc27 | the V-to-I at twice its current and width, the copy's mirror 20/4 um | 5.349 / 5.749 / 4.225 | 9.643 / 10.574 / 8.928 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| 3 | 93ae533 | no MIM capacitor on the filter, for the bias start-up at ss | 5.292 / 5.643 / 4.224 | 9.576 / 10.443 / 8.890 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| in the tree | c2a211c | attempt 3 with the boost branch of 14 and cp_prop cut to a quarter in injected lock | 5.662 / 6.050 / 4.317 | 9.576 / 10.434 / 8.889 | 1.779-1.999 / 1.445-1.546 / 2.186-2.609 | 58.26 / 56.60 / 58.57 |
+
+The split by source at tt on attempt 2 (`signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=inject`, and `fallback`, commit d368d7c), worst point N 12 at the window's low end:
+
+| Mode | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump | Total (ps rms) |
+|---|---|---|---|---|---|
+| injected | 0.748 | 0.935 | 4.932 | 1.689 | 5.349 |
+| fallback | 1.290 | 1.715 | 8.895 | 3.172 | 9.685 |
+
+Within bias and V-to-I the tail sinks lead (51 nV/√Hz at vi at 1 MHz), then the vbp diode (31), the bias and vmid divider (17), the tail copy (12.6), the two input pairs (10 and 8) and the filter resistor (7.6). The jitter bench does not scale K_V on vp by the whole core's reading as the model bench does, so its fallback total is 9.685 ps where the model bench read 9.643.
 
 ## First model run
 
@@ -28,7 +47,7 @@ The CI run of commit f26f47e, with the fixed-tail V-to-I, read 3.473, 5.599 and 
 
 ## vp gain from a copy of I_v (withdrawn)
 
-This candidate was withdrawn and is not in the tree. It made the vp input of the V-to-I a weak-inversion pair whose tail was a copy of I_v, so that K_V on vp followed the ring current across the window (design note "vtoi: K_V on vp did not follow the ring current", which keeps its diff). The pumps were not changed. The loop bench read 16.0 ps at tt but 30.5 ps at ss with it, and that bench could not then tell a settled error from the undershoot while the start error was removed, so the candidate could not be judged and was held back.
+This candidate was withdrawn at the time, and came back with the bypass on vi_rst as attempt 1 of the repair above. It made the vp input of the V-to-I a weak-inversion pair whose tail was a copy of I_v, so that K_V on vp followed the ring current across the window (design note "vtoi: K_V on vp did not follow the ring current", which keeps its diff). The pumps were not changed. The loop bench read 16.0 ps at tt but 30.5 ps at ss with it, and that bench could not then tell a settled error from the undershoot while the start error was removed, so the candidate could not be judged and was held back.
 
 With the candidate in a working tree on top of f26f47e the model bench read:
 

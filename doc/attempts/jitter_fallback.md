@@ -4,7 +4,28 @@ The row holds the model bench's estimate of fallback random jitter, 10 kHz to 25
 
 ## Current state
 
-The row is missed at every corner. In the CI run of commit e70fcc2 the model bench read 48.9, 59.2 and 41.6 ps at tt, ss and ff, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read 48.873 ps at tt. The same bias and V-to-I noise as in injected mode dominates, and the repair (design review C1) is not in the tree.
+The row is met at every corner since the V-to-I's repair (design review C1, C4): 9.58, 10.43 and 8.89 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The attempts are below under "Repair of the V-to-I". The first of them missed at ss (14.34 ps), and the third is the one in the tree.
+
+
+## Repair of the V-to-I
+
+The tails of I_0 and of the vi pair take their gate through a 2 MOhm poly filter near 4 kHz, shorted while vi_rst is set, and the vp input is a weak-inversion pair on an unfiltered copy of I_v (design notes on the V-to-I's bias noise filter, its gain on vp, its tail sinks' noise and its filter's start-up). Each attempt ran the model bench at each corner (`signoff sim signoff/siclo.toml model --corner CORNER`) with cp_int's old boost of 3.9 and without cp_prop's cut.
+
+| Attempt | Commit | Change | Injected (ps) tt / ss / ff | Fallback (ps) tt / ss / ff | Bandwidth (MHz) tt / ss / ff | Phase margin (deg) tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 1 | 3315908 | the withdrawn candidate with the bypass on vi_rst | 7.585 / 7.941 / 6.462 | 13.036 / 14.337 / 12.013 | 1.876-2.088 / 1.478-1.573 / 2.370-2.798 | 60.46 / 58.23 / 61.30 |
+| 2 | 3d8bc27 | the V-to-I at twice its current and width, the copy's mirror 20/4 um | 5.349 / 5.749 / 4.225 | 9.643 / 10.574 / 8.928 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| 3 | 93ae533 | no MIM capacitor on the filter, for the bias start-up at ss | 5.292 / 5.643 / 4.224 | 9.576 / 10.443 / 8.890 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| in the tree | c2a211c | attempt 3 with the boost branch of 14 and cp_prop cut to a quarter in injected lock | 5.662 / 6.050 / 4.317 | 9.576 / 10.434 / 8.889 | 1.779-1.999 / 1.445-1.546 / 2.186-2.609 | 58.26 / 56.60 / 58.57 |
+
+The split by source at tt on attempt 2 (`signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=inject`, and `fallback`, commit d368d7c), worst point N 12 at the window's low end:
+
+| Mode | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump | Total (ps rms) |
+|---|---|---|---|---|---|
+| injected | 0.748 | 0.935 | 4.932 | 1.689 | 5.349 |
+| fallback | 1.290 | 1.715 | 8.895 | 3.172 | 9.685 |
+
+Within bias and V-to-I the tail sinks lead (51 nV/√Hz at vi at 1 MHz), then the vbp diode (31), the bias and vmid divider (17), the tail copy (12.6), the two input pairs (10 and 8) and the filter resistor (7.6). The jitter bench does not scale K_V on vp by the whole core's reading as the model bench does, so its fallback total is 9.685 ps where the model bench read 9.643.
 
 ## Split by source before the repair
 
@@ -31,7 +52,7 @@ The V-to-I path's noise dominated (doc/notes/model-bias-noise.md). Runs: `signof
 
 ## Filtered tail gate in the V-to-I (withdrawn)
 
-This candidate was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record (doc/attempts/fallback_bandwidth.md). Its tail gates took the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and its vp input's gain followed I_v (design note "vtoi: bias noise reached the ring through the tail gates"). With it, in a working tree on top of f26f47e, the worst fallback estimates were 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff. At ss the worst point carried a gain inflated by vbp settling, and with 40 ns gain segments the estimate was still 15.57 ps.
+This candidate was withdrawn at the time, for the reason given in the fallback bandwidth record (doc/attempts/fallback_bandwidth.md). Its tail gates took the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and its vp input's gain followed I_v (design note "vtoi: bias noise reached the ring through the tail gates"). With it, in a working tree on top of f26f47e, the worst fallback estimates were 13.18 ps at tt, 17.13 ps at ss and 11.37 ps at ff. At ss the worst point carried a gain inflated by vbp settling, and with 40 ns gain segments the estimate was still 15.57 ps. It came back, with the bypass on vi_rst, as attempt 1 of the repair above.
 
 ## Every edge counted, band mirror counted
 

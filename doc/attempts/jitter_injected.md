@@ -4,17 +4,28 @@ The row holds the model bench's estimate of injected random jitter, 10 kHz to 25
 
 ## Current state
 
-The row is missed at every corner. In the CI run of commit e70fcc2 the model bench read 27.7, 32.4 and 22.9 ps at tt, ss and ff, and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read 27.663 ps at tt. Noise of the bias core and the V-to-I dominates. The tails' filter below 10 kHz that the design review asks for (C1) is a circuit repair and is not in the tree. The candidate filter that was tried is withdrawn (below).
+The row is met at every corner since the V-to-I's repair (design review C1, C4): 5.66, 6.05 and 4.32 ps at tt, ss and ff with the boost branch and cp_prop's cut in injected lock, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The stretch row (7 ps) is met too. The attempts that led there are below under "Repair of the V-to-I", and the earlier history follows them. The pulse, reference buffer, replica and integral pump noise are still left out of the estimate (pending item model-inputs).
 
-At the worst point (N 12, low end of the window) the shares at each corner are:
 
-| Corner | Worst estimate (ps rms) | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump |
+## Repair of the V-to-I
+
+The tails of I_0 and of the vi pair take their gate through a 2 MOhm poly filter near 4 kHz, shorted while vi_rst is set, and the vp input is a weak-inversion pair on an unfiltered copy of I_v (design notes on the V-to-I's bias noise filter, its gain on vp, its tail sinks' noise and its filter's start-up). Each attempt ran the model bench at each corner (`signoff sim signoff/siclo.toml model --corner CORNER`) with cp_int's old boost of 3.9 and without cp_prop's cut.
+
+| Attempt | Commit | Change | Injected (ps) tt / ss / ff | Fallback (ps) tt / ss / ff | Bandwidth (MHz) tt / ss / ff | Phase margin (deg) tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 1 | 3315908 | the withdrawn candidate with the bypass on vi_rst | 7.585 / 7.941 / 6.462 | 13.036 / 14.337 / 12.013 | 1.876-2.088 / 1.478-1.573 / 2.370-2.798 | 60.46 / 58.23 / 61.30 |
+| 2 | 3d8bc27 | the V-to-I at twice its current and width, the copy's mirror 20/4 um | 5.349 / 5.749 / 4.225 | 9.643 / 10.574 / 8.928 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| 3 | 93ae533 | no MIM capacitor on the filter, for the bias start-up at ss | 5.292 / 5.643 / 4.224 | 9.576 / 10.443 / 8.890 | 1.779-1.999 / 1.442-1.543 / 2.186-2.609 | 58.26 / 56.53 / 58.57 |
+| in the tree | c2a211c | attempt 3 with the boost branch of 14 and cp_prop cut to a quarter in injected lock | 5.662 / 6.050 / 4.317 | 9.576 / 10.434 / 8.889 | 1.779-1.999 / 1.445-1.546 / 2.186-2.609 | 58.26 / 56.60 / 58.57 |
+
+The split by source at tt on attempt 2 (`signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=inject`, and `fallback`, commit d368d7c), worst point N 12 at the window's low end:
+
+| Mode | Ring | Band mirror | Bias and V-to-I | R_P and proportional pump | Total (ps rms) |
 |---|---|---|---|---|---|
-| tt | 27.647 | 0.71 | 0.88 | 27.46 | 3.01 |
-| ss | 32.267 | 0.74 | 1.28 | 32.05 | 3.39 |
-| ff | 22.967 | 0.66 | 0.81 | 22.79 | 2.61 |
+| injected | 0.748 | 0.935 | 4.932 | 1.689 | 5.349 |
+| fallback | 1.290 | 1.715 | 8.895 | 3.172 | 9.685 |
 
-Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out build/model-CORNER`, commit bf8fd5b at tt, and the same bench code as working trees on top of 0958ea1 at ss and 392ed29 at ff.
+Within bias and V-to-I the tail sinks lead (51 nV/√Hz at vi at 1 MHz), then the vbp diode (31), the bias and vmid divider (17), the tail copy (12.6), the two input pairs (10 and 8) and the filter resistor (7.6). The jitter bench does not scale K_V on vp by the whole core's reading as the model bench does, so its fallback total is 9.685 ps where the model bench read 9.643.
 
 ## Split by source before the repair
 
@@ -45,7 +56,7 @@ The CI run of commit f26f47e read 22.6, 34.1 and 20.0 ps at tt, ss and ff.
 
 ## Filtered tail gate in the V-to-I (withdrawn)
 
-This candidate was withdrawn and is not in the tree, for the reason given in the fallback bandwidth record (doc/attempts/fallback_bandwidth.md). Its tail gates took the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and its vp input's gain followed I_v (design note "vtoi: bias noise reached the ring through the tail gates"). With it, in a working tree on top of f26f47e, the worst injected estimates were 6.24 ps at tt, 10.32 ps at ss and 5.72 ps at ff. At ss the worst point, N 16, band 4, low end, carried a gain inflated by vbp settling, and with 40 ns gain segments the ss estimate was 6.43 ps. The filter's 40 µs settling outlasts the 16 settle cycles before band search (design review C1), so the repair must bypass it while vi_rst is set.
+This candidate was withdrawn at the time, for the reason given in the fallback bandwidth record (doc/attempts/fallback_bandwidth.md). Its tail gates took the bias through a 2 MOhm poly resistor and about 19 pF, a corner near 4 kHz, and its vp input's gain followed I_v (design note "vtoi: bias noise reached the ring through the tail gates"). With it, in a working tree on top of f26f47e, the worst injected estimates were 6.24 ps at tt, 10.32 ps at ss and 5.72 ps at ff. At ss the worst point, N 16, band 4, low end, carried a gain inflated by vbp settling, and with 40 ns gain segments the ss estimate was 6.43 ps. The filter's 40 µs settling outlasts the 16 settle cycles before band search (design review C1), so the repair must bypass it while vi_rst is set. It came back, with the bypass on vi_rst, as attempt 1 of the repair above.
 
 ## Every edge counted, beta measured, band mirror counted
 

@@ -1,10 +1,10 @@
 # Slow mode of the injected loop
 
-The injected loop's slow mode must decay with a time constant of at most 10 reference cycles at every corner (design review DR14), so that the settling run is short. The model bench prints it as slow_mode_cycles, with boost_needed, the smallest boost of cp_int that brings it within 10 cycles at both window ends and every ratio. The pending row review-dr14 holds the miss.
+The injected loop's slow mode must decay with a time constant of at most 10 reference cycles at every corner (design review DR14), so that the settling run is short. The model bench prints it as slow_mode_cycles, with boost_needed, the smallest boost of cp_int that brings it within 10 cycles at both window ends and every ratio. The row slow_mode of the model bench holds it to 10 cycles.
 
 ## Current state
 
-At the boost of 3.9 measured in cp_int the slow mode is 18.3, 22.1 and 17.9 cycles at tt, ss and ff, and the model asks for a boost of 6.2, 7.0 and 6.3 (model bench, CI run of e70fcc2), and `signoff sim signoff/siclo.toml model --corner tt` at commit 689dbe0 read the same 18.33 cycles and 6.23 at tt. The single pump path cannot carry a larger boost at ss. The repair that the design review asks for (C7), a separate boost branch switched by inj_en with its own up and dn balance, is not built.
+Met at every corner. cp_int's boost is now a branch of its own at 13 times the base current, 14 times in all (design review C7, design note on the model's boost), and cp_prop runs at a quarter of its current in injected lock. The model bench reads a slow mode of 6.94, 8.08 and 3.92 cycles at tt, ss and ff against 10, with a measured boost of 13.4 to 14.2 where it asks for 3.33, 3.49 and 5.89, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The row slow_mode now holds the figure in CI. The sections below are the history at the old boost of 3.9.
 
 ## Figures by run
 

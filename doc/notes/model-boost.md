@@ -6,7 +6,7 @@ cp_int's boost is now a branch of its own at 13 times the base current, 14 times
 
 ## Choice of the factor
 
-The model bench's boost_needed is taken at the β that it measures (0.22, 0.18 and 0.31 at tt, ss and ff), and it asks for 6.0 to 6.6. β is still to be raised into the 0.25 to 0.35 of the injection strength rows, and a larger β needs a larger boost, so the factor was chosen for β = 0.35. We recomputed the model's boost_needed with the same cycle map (siclo.model.boost_range) on the parameters that each run printed, with only β replaced, and once more with cp_prop's current cut to a quarter, as it is in injected lock. The model bench itself runs cp_prop at full current in both modes.
+The model bench's boost_needed is taken at the β that it measures (0.22, 0.18 and 0.31 at tt, ss and ff), and it asks for 6.0 to 6.6. β is still to be raised into the 0.25 to 0.35 of the injection strength rows, and a larger β needs a larger boost, so the factor was chosen for β = 0.35. We recomputed the model's boost_needed with the same cycle map (siclo.model.boost_range) on the parameters that each run printed, with only β replaced, and once more with cp_prop's current cut to a quarter, as it is in injected lock. The model bench of that time ran cp_prop at full current in both modes. It now takes the cut in injected lock (design note on cp_prop's cut and the jitter estimate), and with the V-to-I's repair it reads a slow mode of 6.94, 8.08 and 3.92 cycles at tt, ss and ff (commit c2a211c).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

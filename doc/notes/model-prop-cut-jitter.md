@@ -8,7 +8,19 @@ The injected jitter estimate rises from 26.9 to 34.5 ps at N 12 (window low end)
 
 Note that the proportional pump's own noise is still read with prop_cut low, so its share (3.45 ps) is an upper bound in injected lock.
 
-The cut is kept, because without it the slow mode misses its 10 cycles. A V-to-I noise repair must therefore be judged with the cut in place. At the present noise the cut adds 28 % to that source's share, so a figure read on a model without the cut must be below about 7 ps to hold 9 ps with it.
+The cut stays, because it waits for injected lock where the boosted integral path absorbs the step, and it lowers the boost that the slow mode needs by about a fifth. A V-to-I noise repair must therefore be judged with the cut in place.
+
+## With the V-to-I's repair and the boost branch
+
+With the filtered V-to-I, its weak-inversion vp pair and the boost branch of 14 (commit c2a211c), the cut costs far less, because the noise that reaches the ring through the control path is now small. The model bench reads:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_inject_ps without the cut (commit 93ae533, boost 3.9) | 5.292 | 5.643 | 4.224 |
+| jitter_inject_ps with the cut and the boost branch | 5.662 | 6.050 | 4.317 |
+| slow_mode_cycles with the cut and the boost branch | 6.94 | 8.08 | 3.92 |
+
+Runs: `signoff sim signoff/siclo.toml model --corner CORNER` on each commit.
 
 | Figure (model bench, tt) | Without the cut (0c3a26d) | With the cut (37595dd) |
 |---|---|---|
