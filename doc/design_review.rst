@@ -336,7 +336,7 @@ Findings on the settled-lock work
      - blocks model_agreement_fallback, misstates fallback_bandwidth
      - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
      - K_V on vp read on the whole core at the run's operating point. The model starts from the run's own state including its frequency offset. Both print the first cycle's correction, and the bandwidth row follows the gain that the transistors show.
-     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Hand runs of the fallback bench with the model started from the run's fitted rest read 2.1, 4.0 and 4.8 % at tt, ss and ff, with first-cycle corrections of 17.5 against 17.3, 11.6 against 10.8 and 26.5 against 24.6 % (commit b3c6ed4, time-out raised in a scratch copy). K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss, so the excess correction came from the run's frequency offset (doc/attempts/model_agreement_fallback.md, fallback_bandwidth.md).
+     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Hand runs of the fallback bench with the model started from the run's fitted rest read 2.1, 4.0 and 4.8 % at tt, ss and ff, with first-cycle corrections of 17.5 against 17.3, 11.6 against 10.8 and 26.5 against 24.6 % (commit b3c6ed4, time-out raised in a scratch copy). K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss, so the excess correction came from the run's frequency offset (doc/attempts/model_agreement_fallback.md, fallback_bandwidth.md). With the V-to-I's repair (`signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`, commit c2a211c) step_error_pct reads 8.8, 4.5 and 5.2 % and the first-cycle corrections 14.4 against 12.7, 8.3 against 8.4 and 16.5 against 17.7 %, within 10 % at ss and ff and 12 % apart at tt (pending item fallback-first-cycle).
    * - E5
      - degrades lock detection
      - The case asked for by C10 was built with fb on the rising edge, not the sampling edge. With fb on the falling edge (`python3 benches/logic.py --fb-edge sampling --check` at 689dbe0) n12 and n14 never reach injected lock, and n16 locks on band 2 at cycle 900 against 768, because a sampled Gray count is uncertain by one, fallback lock never sees two exact windows, and the 400-cycle time-out steps the band the wrong way. The mutation that puts the first flop back on the rising edge is caught by one seed in six.

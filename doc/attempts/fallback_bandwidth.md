@@ -4,7 +4,7 @@ The row holds the model bench's fallback closed-loop bandwidth between 1.2 and 3
 
 ## Current state
 
-The row is met at every corner since the vp pair runs in weak inversion on a copy of I_v (design review C4, DR16): the worst bandwidth over ratios and window ends is 1.999, 1.445 and 2.609 MHz at tt, ss and ff (ranges 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz), and the phase margin is 58.26, 56.60 and 58.57 degrees, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The ss margin is 1.6 degrees above its 55-degree limit. The first-cycle agreement of transistors and model that the design review asks for (E4) is in doc/attempts/model_agreement_fallback.md.
+The row is met at every corner since the vp pair runs in weak inversion on a copy of I_v (design review C4, DR16): the worst bandwidth over ratios and window ends is 1.999, 1.445 and 2.609 MHz at tt, ss and ff (ranges 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz), and the phase margin is 58.26, 56.60 and 58.57 degrees, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The ss margin is 1.6 degrees above its 55-degree limit. The first-cycle correction of transistors and model agrees within 1 % at ss and 7 % at ff but differs by 12 % at tt (14.4 against 12.7 %, fallback bench on commit c2a211c), so at tt the row does not yet stand on gains that the transistors confirm (pending item fallback-first-cycle, doc/attempts/model_agreement_fallback.md).
 
 
 ## Repair of the V-to-I

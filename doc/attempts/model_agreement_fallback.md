@@ -4,6 +4,10 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
+With the V-to-I's repair, the boost branch and cp_prop's cut (commit c2a211c, `signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`), step_error_pct reads 8.8, 4.5 and 5.2 % at tt, ss and ff, met. The first cycle's correction reads 14.4 against the model's 12.7 % at tt, 8.3 against 8.4 % at ss and 16.5 against 17.7 % at ff. The issue's bar of 10 % between transistors and model is met at ss (1 %) and ff (7 %) but missed at tt, where the model corrects 12 % less. At tt the run's first replica delay lies 35.3 ps from its settled value (first_replica_excess_ps), against 1.1 and 3.0 ps at ss and ff, so the start of the tt run is disturbed as it was before the fitted rest (below). The fallback bandwidth and phase margin rows therefore stand on the model's gains at ss and ff but not yet at tt (pending item fallback-first-cycle). The bench took 16.6, 15.9 and 17.7 CPU minutes, over its aim of 15.
+
+The CI run before these changes:
+
 Met at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone, README results table): step_error_pct 1.3, 7.2 and 3.0 % at tt, ss and ff, with first-cycle corrections of 17.6 against the model's 17.9, 13.2 against 10.8 and 26.6 against 26.0 %. The sections below are the history of the row, the figures of earlier trees and hand runs.
 
 The state before that run:
