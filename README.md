@@ -133,7 +133,7 @@ A blank cell is a corner at which the row is not judged.
 
 ![phase noise](doc/phase_noise.png)
 
-`doc/plots.py` makes the tuning plot and the lock transient from the CI run of commit 50a0786, whose figures the run of the table above repeats to the last digit: the ring bench at tt, ss and ff (`python3 doc/plots.py tuning` on its three logs), and the loop bench at tt (`python3 doc/plots.py lock` on its run folder), whose top half is the settling run on the fitted ring and dividers and whose bottom half is the transistor run's response to the 50 ps step beside the model's. The phase-noise plot is the split by source in injected mode at tt (`make jitter MODE=inject CORNER=tt`, commit c2a211c, whose circuits are those of this commit): 5.66 ps rms at the worst point, N 12 at the window's low end, of which 5.21 ps is bias and V-to-I, 1.80 ps R_P and the proportional pump, and under 1 ps each the ring and the band mirror.
+`doc/plots.py` makes the tuning plot and the lock transient from the CI run of commit 50a0786, whose figures the run of the table above repeats to the last digit: the ring bench at tt, ss and ff (`python3 doc/plots.py tuning` on its three logs), and the loop bench at tt (`python3 doc/plots.py lock` on its run folder), whose top half is the settling run on the fitted ring and dividers and whose bottom half is the transistor run's response to the 50 ps step beside the model's. The phase-noise plot is the split by source in injected mode at tt for N 16 (`make jitter MODE=inject CORNER=tt`, commit df38f18). The worst point of that run is N 12 at the window's low end, 5.66 ps rms, of which 5.21 ps is bias and V-to-I, 1.80 ps R_P and the proportional pump, and under 1 ps each the ring and the band mirror.
 
 ## Commands
 
