@@ -19,7 +19,7 @@ Every row is met at these crossings: range_low (at most 600 MHz), range_high (at
 
 The runs were repeated once the V-to-I took its tail gates through the bias filter, its vp pair in weak inversion on a copy of I_v, at twice its former current (commit d368d7c, whose circuits are those of 3d8bc27), by the same method:
 
-    signoff sim build/h1/crossings.toml ring --corner NAME --out /work/runs/out/h1_cross_NAME
+    signoff sim build/h1/crossings.toml ring --corner NAME
 
 | Corner | f_min_mhz | f_max_mhz | overlap_min_pct | window_margin_mv | CPU minutes |
 |---|---|---|---|---|---|

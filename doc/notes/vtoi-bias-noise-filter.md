@@ -16,7 +16,7 @@ The vp pair is not on the filtered line. Its tail is a copy of I_v (see the note
 | ss | 5.643 | 10.443 |
 | ff | 4.224 | 8.890 |
 
-Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out /work/runs/out/h1_model3_CORNER`, commit 93ae533. With the MIM capacitor still in (commit 3d8bc27) the same runs read 5.349, 5.749 and 4.225 ps injected and 9.643, 10.574 and 8.928 ps fallback. The first version of the filter, with the V-to-I at its old current, read 7.585, 7.941 and 6.462 ps injected and 13.036, 14.337 and 12.013 ps fallback at commit 3315908, so the fallback row was missed at ss. The note "vtoi: tail sink noise after the bias filter" gives the cause and the fix.
+Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, commit 93ae533. With the MIM capacitor still in (commit 3d8bc27) the same runs read 5.349, 5.749 and 4.225 ps injected and 9.643, 10.574 and 8.928 ps fallback. The first version of the filter, with the V-to-I at its old current, read 7.585, 7.941 and 6.462 ps injected and 13.036, 14.337 and 12.013 ps fallback at commit 3315908, so the fallback row was missed at ss. The note "vtoi: tail sink noise after the bias filter" gives the cause and the fix.
 
 ## Status
 

@@ -21,7 +21,7 @@ Gain in weak inversion goes as 1/T, so K_V on vp is about 1.7 times higher at ff
 | ss | 1.442 to 1.543 | 56.53 | 207 / 226 (band 4) |
 | ff | 2.186 to 2.609 | 58.57 | 346 / 412 (band 2) |
 
-Runs: `signoff sim signoff/siclo.toml model --corner CORNER --out /work/runs/out/h1_model2_CORNER`, commit 3d8bc27, and the same figures again at commit 93ae533, which only removed the bias filter's MIM capacitor. The version at the old current (commit 3315908) read 1.876 to 2.088, 1.478 to 1.573 and 2.370 to 2.798 MHz, with phase margins of 60.46, 58.23 and 61.30 degrees. The larger vp pair of commit 3d8bc27 costs 1.7 to 2.7 degrees.
+Runs: `signoff sim signoff/siclo.toml model --corner CORNER`, commit 3d8bc27, and the same figures again at commit 93ae533, which only removed the bias filter's MIM capacitor. The version at the old current (commit 3315908) read 1.876 to 2.088, 1.478 to 1.573 and 2.370 to 2.798 MHz, with phase margins of 60.46, 58.23 and 61.30 degrees. The larger vp pair of commit 3d8bc27 costs 1.7 to 2.7 degrees.
 
 ## Status
 
