@@ -291,7 +291,7 @@ Findings on the revised plan
      - degrades spur and trim at ss
      - Cutting cp_prop's current on the edge that freezes vi leaves 14 to 18 ps a cycle of drift.
      - The cut waits for injected lock (circuit repair).
-     - The logic sets prop_cut only in injected lock, and the logic bench checks in every trace that it follows injected lock (case prop_cut_injected_only). The loop bench cuts cp_prop in its injected settling and transistor runs and not in its pump-off, sensor or fallback runs. Loop bench at ss on commit c2a211c: see the loop figures in doc/attempts/cpu-shares.md.
+     - The logic sets prop_cut only in injected lock, and the logic bench checks in every trace that it follows injected lock (case prop_cut_injected_only). The loop bench cuts cp_prop in its injected settling and transistor runs and not in its pump-off, sensor or fallback runs. Loop bench with the cut (`signoff sim signoff/siclo.toml loop --corner tt` and `--corner ss`, commit 3b2909e): reference spur −48.62 and −48.52 dBc, calibrated codes 7 and 9 against predicted codes of 7.82 and 8.66, lock_error_ps 0.63 and 1.91.
    * - DR21
      - degrades service
      - vimon at vmid ± 0.2 V would hop bands while injected, and the fallback after cal_fail was not watched.

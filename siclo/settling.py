@@ -16,6 +16,7 @@ DRIFT_LIMIT = 0.1e-12          # a reference cycle, over the last 16; more means
 TAIL_CYCLES = 20
 DRIFT_CYCLES = 16
 MODEL_CYCLES = 400             # the model's horizon when it plans the run
+OPERATING_POINT_DIVERGED = "out of range for"   # ngspice, when gmin and source stepping run away
 TABLE_POINTS = 33              # the fitted ring's phase steps, T/32 apart over one period
 START_ANGLE = math.pi / 4      # the ring starts on a rising crossing of stage 1
 # STEP CONTROL
@@ -228,10 +229,20 @@ def free_run(bench, fit):
     stop = 25e-9 + core.FREE_CYCLES * T_REFERENCE + 2e-9
     outputs = ["v(fb)", "v(xcore.p1)", "v(xcore.n1)"]
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
-    ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE)}"
     step = Step("fitfree", stop, outputs, {"band": fit.band, "trim": 8})
-    wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
-    return core.drift_and_delay(wave, bench.vdd)
+
+    # At ff (commit 3b2909e) the operating point diverged under the first start. The fitted ring's
+    # state turned a quarter on (8 pi of stage phase) gives the same stage phase and converged there.
+    for turn in range(4):
+        ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE + turn * 8 * math.pi)}"
+        try:
+            wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
+        except ngspice.SimulationError as error:
+            if OPERATING_POINT_DIVERGED not in str(error):
+                raise
+            continue
+        return core.drift_and_delay(wave, bench.vdd)
+    raise CalibrationError("the fitted ring's free run found no operating point from any of four equivalent starts")
 
 
 def fit_blocks(bench, fit, log=print):

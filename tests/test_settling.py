@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siclo import settling
+from siclo import ngspice, settling
 from siclo.decks import F_TARGET, T_REFERENCE
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
@@ -472,3 +472,35 @@ def test_planned_cycles_run_the_proportional_pump_cut():
     uncut = settling.planned_cycles(model_parameters(7.5), 8.0, 4, 150e-12)
     assert cut == quarter
     assert cut == (55, 35) and uncut == (60, 40)
+
+
+# FREE RUN STARTS
+
+class DivergingBench:
+    pfd_is_transistors = True
+
+    def __init__(self, message):
+        self.message = message
+        self.starts = []
+
+    def session(self, name, body, steps, ic, **options):
+        self.starts.append(ic)
+        raise ngspice.SimulationError(f"{name}: ngspice failed: {self.message}")
+
+
+def test_free_run_tries_four_equivalent_starts_when_the_operating_point_diverges():
+    bench = DivergingBench("Error: -1.39495e+177, -1.39495e+177 out of range for *")
+    with pytest.raises(CalibrationError, match="four equivalent starts"):
+        settling.free_run(bench, make_fit())
+    assert len(set(bench.starts)) == 4
+    # each start is the same stage phase, the state turned a quarter on
+    states = [re.findall(r"xring\.x\)=(\S+) v\(xcore\.xring\.y\)=(\S+)", start)[0] for start in bench.starts]
+    angles = [math.atan2(float(y), float(x)) for x, y in states]
+    assert [16 * angle % (2 * math.pi) for angle in angles] == pytest.approx([math.pi / 4] * 4, abs=1e-4)
+
+
+def test_free_run_raises_any_other_failure_at_once():
+    bench = DivergingBench("Error: timestep too small")
+    with pytest.raises(ngspice.SimulationError, match="timestep"):
+        settling.free_run(bench, make_fit())
+    assert len(bench.starts) == 1
