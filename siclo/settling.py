@@ -231,10 +231,12 @@ def free_run(bench, fit):
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     step = Step("fitfree", stop, outputs, {"band": fit.band, "trim": 8})
 
-    # At ff (commit 3b2909e) the operating point diverged under the first start. The fitted ring's
-    # state turned a quarter on (8 pi of stage phase) gives the same stage phase and converged there.
+    # The fitted ring's state turned a quarter on (8 pi of stage phase) gives the same stage phase.
+    # At ff (commit 3b2909e) the operating point from the state at START_ANGLE ran away for 11 CPU
+    # minutes before it failed, while the state half a turn on converged at tt, ss and ff, so the
+    # free run starts there and tries the others after it.
     for turn in range(4):
-        ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE + turn * 8 * math.pi)}"
+        ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE + (turn + 2) * 8 * math.pi)}"
         try:
             wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
         except ngspice.SimulationError as error:

@@ -6,4 +6,6 @@ The fitted ring's state is a point on a circle whose angle is a sixteenth of the
 
 The free run now tries up to four of these equivalent starts, as the settling run already retries its starts, and fails with a CalibrationError if none converges. Any other ngspice failure is raised at once.
 
+The failing operating point is costly. In the CI run of commit e901944 the first start ran away for about 11 minutes at ff before the retry converged, and the loop bench at ff then reached its 40-minute time-out in the transistor run. The free run therefore starts from the state half a turn on, which converged at once at tt, ss and ff when their fitfree decks were run by hand, and keeps the others as retries. At tt the fb edges of the two starts' free runs lie 10 ns apart, half a reference period, with the same period within 0.5 ps, and the free run reads only fb's drift and the delay from the stage-1 crossing to fb.
+
 Runs: `signoff sim signoff/siclo.toml loop --corner ff`, commit 3b2909e, for the failure. The retries were checked by running its fitfree deck with ngspice in batch mode from each of the four states.
