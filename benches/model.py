@@ -11,11 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import core, decks, isf, measure, model, ngspice, noise, pulse, registers
+from siclo import core, decks, isf, measure, model, ngspice, noise, preset_runs, pulse, registers
 from siclo.isf import IsfError
 from siclo.measure import MeasurementError
 from siclo.model import LoopParameters, ModelError
 from siclo.noise import NoiseError
+from siclo.preset_runs import PUMP_STATES, TEST_CURRENT
 from siclo.presets import CalibrationError
 from siclo.waveform import WaveformError
 
@@ -33,7 +34,6 @@ GAIN_STEP = 0.05
 GAIN_STOP = 14e-9
 MEASURED = 8e-9             # the end of each point's run that is read
 ICP_I, ICP_P = registers.pump_codes()
-TEST_CURRENT = 10e-6
 PUMP_OFFSETS = (-WINDOW, 0.0, WINDOW)
 SWEEP_PULSES = 9            # enough to find the neutral point that the small steps then walk through
 TRIM_CODES = (0, 4, 8, 12, 15)   # the pulse bench reads every code; its steps differ by about 10 %
@@ -198,8 +198,6 @@ def code_pins(code):
     return " ".join("one" if code >> bit & 1 else "zero" for bit in range(3))
 
 
-PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "rest": (0, 0)}
-
 
 def pump_control(vdd):
     """Control lines for the pump deck: at every vi of PUMP_OFFSETS, cp_int up and down with boost off
@@ -230,31 +228,17 @@ def pump_control(vdd):
 
 
 def pump_figures(found):
-    """I_I with boost off, the boost ratio, R_P, R_P I_P, I_P and cp_prop's cut ratio (R_P I_P with
-    prop_cut set over R_P I_P without) at every vi of PUMP_OFFSETS."""
+    """The pump figures of preset_runs.pump_point at every vi of PUMP_OFFSETS."""
     names = ("up0_i", "dn0_i", "up1_i", "dn1_i", "up0_vp", "dn0_vp", "upcut_vp", "dncut_vp", "rest_vp", "test_vp")
     measured = []
     for point, offset in enumerate(PUMP_OFFSETS):
         missing = [f"{name}_{point}" for name in names if f"{name}_{point}" not in found]
         if missing:
             raise ModelError(f"pumps: no result for {missing}")
-        value = {name: found[f"{name}_{point}"] for name in names}
-        if not all(np.isfinite(list(value.values()))):
-            raise ModelError(f"pumps at vi {offset:+.2f} V: a result is not finite ({value})")
-
-        # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
-        i_int = 0.5 * (-value["up0_i"] + value["dn0_i"])
-        boosted = 0.5 * (-value["up1_i"] + value["dn1_i"])
-        r_p = (value["test_vp"] - value["rest_vp"]) / TEST_CURRENT
-        rp_ip = 0.5 * (value["up0_vp"] - value["dn0_vp"])
-        rp_ip_cut = 0.5 * (value["upcut_vp"] - value["dncut_vp"])
-        if min(i_int, boosted, r_p, rp_ip, rp_ip_cut) <= 0:
-            raise ModelError(f"pumps at vi {offset:+.2f} V: wrong sign or no current ({value})")
-        if rp_ip_cut > rp_ip:
-            raise ModelError(f"pumps at vi {offset:+.2f} V: prop_cut raises R_P I_P from {rp_ip:.4f} to "
-                             f"{rp_ip_cut:.4f} V")
-        measured.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p, "rp_ip": rp_ip,
-                         "i_prop": rp_ip / r_p, "prop_cut": rp_ip_cut / rp_ip})
+        try:
+            measured.append(preset_runs.pump_point({name: found[f"{name}_{point}"] for name in names}, offset))
+        except CalibrationError as error:
+            raise ModelError(f"pumps: {error}") from None
     return measured
 
 

@@ -307,37 +307,44 @@ def pump_control(vdd, offsets):
     return control
 
 
+def pump_point(value, offset):
+    """I_I with boost off, the boost ratio, R_P, R_P I_P, I_P and the ratio of cp_prop's R_P I_P with
+    prop_cut set to that without, at one vi offset. value holds the currents drawn from the held vi
+    with each pump on (up0_i, dn0_i, and up1_i, dn1_i with the boost), vp against vmid with cp_prop on
+    (up0_vp, dn0_vp, and upcut_vp, dncut_vp cut), at rest (rest_vp) and with the test current (test_vp)."""
+    if not all(np.isfinite(list(value.values()))):
+        raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V: a result is not finite ({value})")
+
+    # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
+    i_int = 0.5 * (value["dn0_i"] - value["up0_i"])
+    boosted = 0.5 * (value["dn1_i"] - value["up1_i"])
+    r_p = (value["test_vp"] - value["rest_vp"]) / TEST_CURRENT
+    rp_ip = 0.5 * (value["up0_vp"] - value["dn0_vp"])
+    rp_ip_cut = 0.5 * (value["upcut_vp"] - value["dncut_vp"])
+    if min(i_int, boosted, r_p, rp_ip, rp_ip_cut) <= 0:
+        raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V give a wrong sign or no current: "
+                               f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V, "
+                               f"cut {rp_ip_cut:.3g} V")
+    if rp_ip_cut > rp_ip:
+        raise CalibrationError(f"prop_cut raises R_P I_P at vi offset {offset:+.3f} V, from {rp_ip:.4f} to "
+                               f"{rp_ip_cut:.4f} V")
+    return {"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p, "rp_ip": rp_ip,
+            "i_prop": rp_ip / r_p, "prop_cut": rp_ip_cut / rp_ip}
+
+
 def pump_figures(found, offsets):
-    """Integral pump current with and without boost, the proportional pump's R_P I_P, R_P and I_P,
-    the ratio of its R_P I_P with prop_cut set to that without, and vp's rest against vmid, at every
-    vi offset, and C_I and C_P."""
+    """The figures of pump_point and vp's rest against vmid at every vi offset, and C_I and C_P."""
     figures = []
     for index, offset in enumerate(offsets):
-        needed = [f"{state}{boost}_{index}_{kind}" for state in PUMP_STATES for boost in (0, 1)
-                  for kind in ("i", "vp")] + [f"test_{index}_vp", f"upcut_{index}_vp", f"dncut_{index}_vp"]
-        missing = [name for name in needed if name not in found]
+        names = {"up0_i": f"up0_{index}_i", "dn0_i": f"dn0_{index}_i", "up1_i": f"up1_{index}_i",
+                 "dn1_i": f"dn1_{index}_i", "up0_vp": f"up0_{index}_vp", "dn0_vp": f"dn0_{index}_vp",
+                 "upcut_vp": f"upcut_{index}_vp", "dncut_vp": f"dncut_{index}_vp",
+                 "rest_vp": f"rest0_{index}_vp", "test_vp": f"test_{index}_vp"}
+        missing = [name for name in names.values() if name not in found]
         if missing:
             raise CalibrationError(f"no pump result for {missing}")
-
-        def current(name):
-            return found[f"{name}_{index}_i"]
-
-        # vmeasure carries the current from the held vi into the pump, so up shows as a negative one
-        i_int = 0.5 * (current("dn0") - current("up0"))
-        boosted = 0.5 * (current("dn1") - current("up1"))
-        rest = found[f"rest0_{index}_vp"]
-        r_p = (found[f"test_{index}_vp"] - rest) / TEST_CURRENT
-        rp_ip = 0.5 * (found[f"up0_{index}_vp"] - found[f"dn0_{index}_vp"])
-        rp_ip_cut = 0.5 * (found[f"upcut_{index}_vp"] - found[f"dncut_{index}_vp"])
-        if min(i_int, boosted, r_p, rp_ip, rp_ip_cut) <= 0:
-            raise CalibrationError(f"the pumps at vi offset {offset:+.3f} V give a wrong sign or no current: "
-                                   f"I_I {i_int:.3g} A, boosted {boosted:.3g} A, R_P {r_p:.3g}, R_P I_P {rp_ip:.3g} V, "
-                                   f"cut {rp_ip_cut:.3g} V")
-        if rp_ip_cut > rp_ip:
-            raise CalibrationError(f"prop_cut raises cp_prop's R_P I_P at vi offset {offset:+.3f} V, from "
-                                   f"{rp_ip:.4f} to {rp_ip_cut:.4f} V")
-        figures.append({"offset": offset, "i_int": i_int, "boost": boosted / i_int, "r_p": r_p,
-                        "rp_ip": rp_ip, "i_prop": rp_ip / r_p, "prop_cut": rp_ip_cut / rp_ip, "vp_rest": rest})
+        figure = pump_point({key: found[name] for key, name in names.items()}, offset)
+        figures.append({**figure, "vp_rest": found[names["rest_vp"]]})
     for name in ("c_i", "c_p"):
         if not found.get(name, 0) > 0:
             raise CalibrationError(f"no positive {name} was measured")

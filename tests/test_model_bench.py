@@ -96,16 +96,16 @@ def pump_log(cuts=(0.26, 0.26, 0.26), rp_ip=0.39, r_p=19e3, up=-6.3e-6, dn=6.1e-
     return found
 
 
-def test_pump_figures_known_answer():
-    figures = bench.pump_figures(pump_log())
+def test_pump_figures_read_each_point_from_its_own_lines():
+    found = pump_log()
+    found["up0_vp_2"], found["dn0_vp_2"] = -0.007 + 0.42, -0.007 - 0.42
+    found["dn1_i_0"] = 6.1e-6 * 5.0
+    figures = bench.pump_figures(found)
     assert [figure["offset"] for figure in figures] == list(bench.PUMP_OFFSETS)
-    figure = figures[1]
-    assert figure["i_int"] == pytest.approx(6.2e-6, rel=1e-9)
-    assert figure["boost"] == pytest.approx(3.9, rel=1e-9)
-    assert figure["r_p"] == pytest.approx(19e3, rel=1e-9)
-    assert figure["rp_ip"] == pytest.approx(0.39, rel=1e-9)
-    assert figure["i_prop"] == pytest.approx(0.39 / 19e3, rel=1e-9)
-    assert figure["prop_cut"] == pytest.approx(0.26, rel=1e-9)
+    assert [figure["rp_ip"] for figure in figures] == [pytest.approx(value, rel=1e-9) for value in (0.39, 0.39, 0.42)]
+    assert figures[0]["boost"] == pytest.approx((6.3 * 3.9 + 6.1 * 5.0) / 12.4, rel=1e-9)
+    assert figures[1]["boost"] == pytest.approx(3.9, rel=1e-9)
+    assert figures[2]["r_p"] == pytest.approx(19e3, rel=1e-9)
 
 
 def test_pump_figures_keep_each_offset_cut_in_either_order():
