@@ -18,6 +18,7 @@ RATIOS = {0: 12, 1: 14, 2: 16}
 SEQUENCE_LIMIT = 768           # cycles from reset release to injected lock
 FALLBACK_LOCK_LIMIT = 200      # cycles from the end of band search to fallback lock
 INJECT_LOCK_CYCLES = 64        # the injected-lock count, which a locked loop passes at once
+SETTLE_CYCLES = 128            # fallback settle
 WINDOW = 32
 LOSS_WINDOWS = 7               # a 1 % error sums to two counts in 6.25 windows
 LOSS_COUNTS = 2
@@ -39,7 +40,7 @@ REGISTER_RESET.update({address: registers.PUMP_RESET for address in range(2, 10)
 PUMP_I, PUMP_P = registers.pump_codes()
 OUTPUT_RESET = {"rdata": STATUS_RESET, "band": 4, "trim": 8, "icp_i": PUMP_I, "icp_p": PUMP_P,
                 "ratio": registers.ratio_code(), "inj_en": 0, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1,
-                "drift_rst": 1, "prop_cut": 0}
+                "drift_rst": 1, "prop_cut": 0, "copy_track": 1}
 
 
 class BenchError(Exception):
@@ -409,6 +410,71 @@ def judge_prop_cut(traces):
     return misses
 
 
+def in_fallback(entry):
+    return entry["cp_en"] and not (entry["inj_en"] or entry["cpi_hold"] or entry["vi_rst"])
+
+
+def copy_track_misses(trace):
+    """Cycles where copy_track breaks its rule: set with vi_rst, through fallback lock and through
+    the fallback settle that leads into calibration, low with injection or calibration on and in
+    fallback held. Fallback held and fallback settle give the same outputs, so a locked fallback
+    stretch that does not end in calibration may only fall once, after at most a settle's length,
+    and must be low where cal_fail is set. Manual mode without injection would read as fallback."""
+    kinds = {"low while vi_rst is set": [], "set with injection or calibration on": [],
+             "low in fallback lock": [], "low in fallback settle": [], "set in fallback held": [],
+             "set after a failed calibration": []}
+    for entry in trace:
+        if entry["vi_rst"] and not entry["copy_track"]:
+            kinds["low while vi_rst is set"].append(entry["cycle"])
+        elif entry["copy_track"] and (entry["inj_en"] or entry["cpi_hold"]):
+            kinds["set with injection or calibration on"].append(entry["cycle"])
+        elif in_fallback(entry) and not entry["lock"] and not entry["copy_track"]:
+            kinds["low in fallback lock"].append(entry["cycle"])
+
+    # Locked fallback stretches
+    locked = [index for index, entry in enumerate(trace) if in_fallback(entry) and entry["lock"]]
+    for first_index, last_index in cycle_runs(locked):
+        stretch = trace[first_index:last_index + 1]
+        following = trace[last_index + 1] if last_index + 1 < len(trace) else None
+        if following is not None and following["cpi_hold"]:
+            settle = stretch[-SETTLE_CYCLES:]
+            kinds["low in fallback settle"] += [entry["cycle"] for entry in settle if not entry["copy_track"]]
+            kinds["set in fallback held"] += [entry["cycle"] for entry in stretch[:-SETTLE_CYCLES]
+                                              if entry["copy_track"]]
+            continue
+        falls = sum(1 for before, after in zip(stretch, stretch[1:]) if before["copy_track"] and not after["copy_track"])
+        rises = [after["cycle"] for before, after in zip(stretch, stretch[1:])
+                 if after["copy_track"] and not before["copy_track"]]
+        tracking = [entry["cycle"] for entry in stretch if entry["copy_track"]]
+        if rises or falls > 1 or len(tracking) > SETTLE_CYCLES:
+            kinds["set in fallback held"] += tracking
+        kinds["set after a failed calibration"] += [entry["cycle"] for entry in stretch
+                                                    if entry["copy_track"] and entry["cal_fail"]]
+    misses = []
+    for kind, cycles in kinds.items():
+        if cycles:
+            first_run = cycle_runs(sorted(cycles))[0]
+            misses.append(f"copy_track {kind} at {len(cycles)} cycles, first at cycles {first_run[0]} to {first_run[1]}")
+    return misses
+
+
+def judge_copy_track(traces):
+    """Case copy_track_until_settle, over every trace of the run. The traces together must pass
+    through fallback lock, a fallback settle that ends in calibration, and injected lock."""
+    misses = []
+    for name, trace in traces.items():
+        misses += [f"{name}: {miss}" for miss in copy_track_misses(trace)]
+    entries = [entry for trace in traces.values() for entry in trace]
+    if not any(in_fallback(entry) and not entry["lock"] for entry in entries):
+        misses.append("no trace reached fallback lock")
+    if not any(in_fallback(before) and before["lock"] and after["cpi_hold"]
+               for trace in traces.values() for before, after in zip(trace, trace[1:])):
+        misses.append("no trace went from fallback settle into calibration")
+    if not any(entry["inj_en"] and not entry["cpi_hold"] for entry in entries):
+        misses.append("no trace reached injected lock")
+    return misses
+
+
 def judge_inject_cleared(at, state, label):
     def judge(trace):
         # The register takes the write at the end of its cycle and the sequencer acts on it a
@@ -668,8 +734,8 @@ def cpu_minutes():
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="siclo_ctrl in Icarus, its loop closed by the cycle-level plant")
     parser.add_argument("--only", help="run the named cases only (comma separated); band_edge runs both phases, "
-                                       "the reset cases always run, and prop_cut_injected_only judges every "
-                                       "case that runs")
+                                       "the reset cases always run, and prop_cut_injected_only and "
+                                       "copy_track_until_settle judge every case that runs")
     parser.add_argument("--check", action="store_true", help="exit 1 when a case fails")
     parser.add_argument("--fb-edge", choices=sorted(logic_run.FB_MODES),
                         help="run only cold starts at every ratio with fb in this place, one for each seed")
@@ -713,6 +779,8 @@ def main(arguments=None):
         if cases:
             results["prop_cut_injected_only"] = judge_prop_cut({case.name: outcome["cases"][case.name]
                                                                 for case in cases})
+            results["copy_track_until_settle"] = judge_copy_track({case.name: outcome["cases"][case.name]
+                                                                   for case in cases})
         reset = outcome["reset"]
         results["reset_release"] = judge_reset_release(reset)
         results["register_reset"] = judge_registers(reset)

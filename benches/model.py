@@ -88,8 +88,8 @@ def gain_runs(corner, name, points):
     V-to-I's filtered gates start settled. Read after a step of vi instead, the frequency still
     moved by 300 to 1000 ppm 20 ns after a 0.5 V step at tt, and at ss a gain read 8 ns after the
     step moved the phase margin by 4 degrees."""
-    body = ngspice.substitute(isf_bench.RING, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi",
-                              "xvtoi vdd 0 vi vp vmid ibn_vtoi zero vbp vtoi")
+    body = ngspice.substitute(isf_bench.RING, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi",
+                              "xvtoi vdd 0 vi vp vmid ibn_vtoi zero zero vbp vtoi")
     # vi and vp are driven from ground at the operating point's vmid, so that no source floats on vmid
     body += "\n".join([".param vmid_op=0.9",
                        "vvi vi_base 0 dc {vmid_op}", "vvi_step vi vi_base dc 0",
@@ -261,8 +261,8 @@ def control_noise(corner, band, vmid):
     The mirror's drain noise and the V-to-I's output both reach the ring as current into vr, through
     the same impedance, so the mirror's devices' share of the noise at vr, divided by the gain from vi
     to vr, is their noise referred to vi whatever the ring's load at its operating point."""
-    ring = ngspice.substitute(isf_bench.RING, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi",
-                              "xvtoi vdd 0 vi vmid vmid ibn_vtoi zero vbp vtoi")
+    ring = ngspice.substitute(isf_bench.RING, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi",
+                              "xvtoi vdd 0 vi vmid vmid ibn_vtoi zero zero vbp vtoi")
     ring = "\n".join(line for line in ring.splitlines() if not line.startswith("xcpp "))
     body = ring + "\n" + isf_bench.band_levels(band) + "\n" + "\n".join([
         f"vin vi 0 dc {vmid:.6f} ac 1",

@@ -23,7 +23,10 @@ vstep2 vi vi3 pulse(0 0.05 60n 200p 200p 9.8n 60n)
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 vprop vp 0 pulse({vmid_op} {vmid_op} 0 200p 200p 1u 2u)
 vzero zero 0 0
-xvtoi vdd 0 vi vp vmid ibn_vtoi zero vbp vtoi
+* copy_track is low as in lock. The vp tail copy then holds the operating point's I_v through
+* the band sweep, so the sweep reads each band's top about 1 % low, and the held-code jobs,
+* which start from their own operating point, read the copy as it settles at DC.
+xvtoi vdd 0 vi vp vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clkdiv outbuf
@@ -233,7 +236,7 @@ while job < jobs
   let level = $vm_text + vp_offset
   alter @vprop[pulse] = [ $&level $&level 0 200p 200p 1u 2u ]
   alter @vstep1[pulse] = [ 0 0 0 200p 200p 1u 2u ]
-  alter @vspan[pulse] = [ 0 0.25 0 200p 200p 1u 2u ]
+  alter @vspan[pulse] = [ 0.25 0.25 0 200p 200p 1u 2u ]
   alter @vstep2[pulse] = [ 0 0 0 200p 200p 1u 2u ]
   if sweep
     alter @vband0[pulse] = [ 0 $supply_text 20n 200p 200p 9.8n 20n ]

@@ -1,6 +1,6 @@
 .subckt siclo_core vdd vss ref band0 band1 band2 trim0 trim1 trim2 trim3
 + icp_i0 icp_i1 icp_i2 icp_p0 icp_p1 icp_p2 ratio0 ratio1
-+ inj_en cp_en cpi_hold vi_rst drift_rst prop_cut clk0 clk90 fb drift
++ inj_en cp_en cpi_hold vi_rst drift_rst prop_cut copy_track clk0 clk90 fb drift
 
 * BIAS AND REFERENCE PATHS
 xbias vdd vss ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
@@ -16,7 +16,7 @@ xdrift vdd vss sense vmid drift_rst drift_clk drift drift
 xdrift_clk ref vss vss vdd vdd drift_clk sky130_fd_sc_hd__inv_2
 
 * OSCILLATOR
-xvtoi vdd vss vi vp vmid ibn_vtoi vi_rst vbp vtoi
+xvtoi vdd vss vi vp vmid ibn_vtoi vi_rst copy_track vbp vtoi
 xring vdd vss vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd vss p0 n0 clk0 outbuf
 xbuf1 vdd vss p1 n1 clk1 outbuf

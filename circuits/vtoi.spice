@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss vi vp vmid ibn vi_rst vbp
+.subckt vtoi vdd vss vi vp vmid ibn vi_rst copy_track vbp
 
 * TAIL BIAS
 * xndiode is diode-connected through xnfollow, whose gate is on vmid, so its drain sits where
@@ -30,10 +30,19 @@ xnfixedcasc vbp vmid fixed vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 a
 * The vp pair's tail is a copy of I_v, so its gm, and K_V on vp, stay a fixed fraction of the
 * ring current wherever vi sits. The copy closes a positive loop of gain about 0.05 through vbp.
 xpcopy ptail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=0.5 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ 0.097 of xpdiode, about 18 uA
-xnptaildiode ptail ptail vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for low flicker noise, its pole still near 40 MHz
-xnptail spair ptail vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xnptaildiode
+xnptaildiode ptail ptail vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for low flicker noise
+xnptail spair copygate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xnptaildiode
 xninp vbp vp spair vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, so gm follows the tail current, short to keep gate area off the vp filter
 xnrefp dump vmid spair vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as xninp
+
+* COPY GATE FILTER
+* The copy's diode and xpcopy are as noisy as the ring, so the tail takes its gate through a
+* corner of 5 to 9 kHz. copy_track shorts the filter from reset until fallback settle ends,
+* because vi can settle 0.18 V from vmid after band search and a held copy would keep that error
+* in K_V on vp. With the bypass on, the diode charges the capacitor with a time constant near 30 ns.
+xrcopy ptail copygate vss sky130_fd_pr__res_high_po w=0.35 l=4200 $ about 4 MOhm
+xccopy copygate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, with xnptail's gate a corner of 5 to 9 kHz over corners, placed over xrcopy
+xncopybypass ptail copy_track copygate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kOhm, small so that its charge moves the copy by 0.2 % at turn-off
 
 * OUTPUT
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1.2 ring units, same L
@@ -46,6 +55,7 @@ csia sia vss 1f $ wire estimate
 csib sib vss 1f $ wire estimate
 cspair spair vss 1f $ wire estimate
 cptail ptail vss 1f $ wire estimate
+ccopygate copygate vss 2f $ wire estimate, filter to xnptail
 cfixed fixed vss 1f $ wire estimate
 ctailgate tailgate vss 5f $ wire estimate, tailgate runs to three sinks
 .ends

@@ -18,7 +18,8 @@ module siclo_ctrl (
     output logic       cpi_hold,
     output logic       vi_rst,
     output logic       drift_rst,
-    output logic       prop_cut
+    output logic       prop_cut,
+    output logic       copy_track
 );
 
   // SEQUENCE TIMING
@@ -76,7 +77,7 @@ module siclo_ctrl (
   logic       cal_first, cal_last;
   logic       lol_valid, lol_slow;
   logic signed [9:0] lock_error;
-  logic [5:0] mode;                    // inj_en cp_en cpi_hold vi_rst drift_rst prop_cut
+  logic [6:0] mode;                    // inj_en cp_en cpi_hold vi_rst drift_rst prop_cut copy_track
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
@@ -161,14 +162,17 @@ module siclo_ctrl (
   // prop_cut is set only where vi is free under injection. On the edge that freezes vi for
   // calibration it would take three quarters of cp_prop's mean output off vp, and calibration
   // would trim in the drift that follows.
-  function automatic logic [5:0] mode_of(state_t s, logic inject);
+  // copy_track stays set after vi_rst falls, until fallback settle ends, because vi can settle
+  // 0.18 V from vmid after band search and the V-to-I's filtered vp tail copy must follow it.
+  function automatic logic [6:0] mode_of(state_t s, logic inject);
     case (s)
-      FALLBACK_LOCK, FALLBACK_SETTLE, FALLBACK_HELD: mode_of = 6'b010010;
-      CAL_WAIT:                                      mode_of = 6'b111010;
-      CAL_SENSE:                                     mode_of = 6'b111000;
-      INJECT_LOCK, INJECTED:                         mode_of = 6'b110011;
-      MANUAL:                                        mode_of = {inject, 4'b1001, inject};
-      default:                                       mode_of = 6'b000110;
+      FALLBACK_LOCK, FALLBACK_SETTLE: mode_of = 7'b0100101;
+      FALLBACK_HELD:                  mode_of = 7'b0100100;
+      CAL_WAIT:                       mode_of = 7'b1110100;
+      CAL_SENSE:                      mode_of = 7'b1110000;
+      INJECT_LOCK, INJECTED:          mode_of = 7'b1100110;
+      MANUAL:                         mode_of = {inject, 4'b1001, inject, 1'b0};
+      default:                        mode_of = 7'b0001101;
     endcase
   endfunction
 
@@ -482,6 +486,6 @@ module siclo_ctrl (
   assign icp_i = pump_i_out;
   assign icp_p = pump_p_out;
   assign ratio = ctrl_ratio;
-  assign {inj_en, cp_en, cpi_hold, vi_rst, drift_rst, prop_cut} = mode;
+  assign {inj_en, cp_en, cpi_hold, vi_rst, drift_rst, prop_cut, copy_track} = mode;
 
 endmodule

@@ -47,7 +47,7 @@ EDGE_OPTIONS = "reltol=1e-4 trtol=1"
 
 CODE_PINS = ["band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
              "icp_i0", "icp_i1", "icp_i2", "icp_p0", "icp_p1", "icp_p2", "ratio0", "ratio1",
-             "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst", "prop_cut"]
+             "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst", "prop_cut", "copy_track"]
 
 LOADS = """* Each clock load is the kit's sky130_fd_sc_hd__clkbuf_16 as its netlist draws it, with the
 * 4 input and 16 output fingers merged, so that the two loads cost 8 devices in place of 80.
@@ -65,7 +65,7 @@ cwire90 clk90 0 100f
 
 CORE = """xcore vdd 0 ref band0 band1 band2 trim0 trim1 trim2 trim3
 + icp_i0 icp_i1 icp_i2 icp_p0 icp_p1 icp_p2 ratio0 ratio1
-+ inj_en cp_en cpi_hold vi_rst drift_rst prop_cut clk0 clk90 fb drift siclo_core
++ inj_en cp_en cpi_hold vi_rst drift_rst prop_cut copy_track clk0 clk90 fb drift siclo_core
 """ + LOADS
 
 # Ring with its V-to-I, buffers, divider load and proportional pump (off, so vp sits at its rest)
@@ -73,7 +73,7 @@ OSCILLATOR = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 evi vi vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
 xcp_prop vdd 0 zero one zero one icp_p0 icp_p1 icp_p2 cp_en zero vmid ibn_cpp vp cp_prop
-xvtoi vdd 0 vi vp vmid ibn_vtoi zero vbp vtoi
+xvtoi vdd 0 vi vp vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clk1 outbuf
@@ -158,8 +158,11 @@ def code_levels(codes):
             raise ValueError(f"{field} code {value} does not fit in {width} bits")
         for bit in range(width):
             levels[f"{field}{bit}"] = (value >> bit) & 1
+    # Every transistor run is a steady state that starts from its operating point, so the vp
+    # tail copy holds there as it does in fallback and injected lock
     levels.update(inj_en=codes.get("inj_en", 0), cp_en=codes.get("cp_en", 0),
-                  cpi_hold=codes.get("cpi_hold", 0), vi_rst=0, drift_rst=1, prop_cut=codes.get("prop_cut", 0))
+                  cpi_hold=codes.get("cpi_hold", 0), vi_rst=0, drift_rst=1, prop_cut=codes.get("prop_cut", 0),
+                  copy_track=0)
     return levels
 
 

@@ -23,6 +23,7 @@ FB_MODES = {"clear": 0, "sampling": 1, "reference": 2}
 OUTPUT_FIELDS = [                 # name, width, from the top bit down
     ("rdata", 8), ("band", 3), ("trim", 4), ("icp_i", 3), ("icp_p", 3), ("ratio", 2),
     ("inj_en", 1), ("cp_en", 1), ("cpi_hold", 1), ("vi_rst", 1), ("drift_rst", 1), ("prop_cut", 1),
+    ("copy_track", 1),
 ]
 OUTPUT_WIDTH = sum(width for _, width in OUTPUT_FIELDS)
 
@@ -43,16 +44,16 @@ module siclo_ctrl_harness;
   wire [2:0] band, icp_i, icp_p;
   wire [3:0] trim;
   wire [1:0] ratio;
-  wire       inj_en, cp_en, cpi_hold, vi_rst, drift_rst, prop_cut;
-  wire [28:0] outputs = {rdata, band, trim, icp_i, icp_p, ratio, inj_en, cp_en, cpi_hold, vi_rst, drift_rst,
-                         prop_cut};
+  wire       inj_en, cp_en, cpi_hold, vi_rst, drift_rst, prop_cut, copy_track;
+  wire [29:0] outputs = {rdata, band, trim, icp_i, icp_p, ratio, inj_en, cp_en, cpi_hold, vi_rst, drift_rst,
+                         prop_cut, copy_track};
   real       gap;
   integer    edge_index, edge_total;
 
   siclo_ctrl dut (.clk(clk), .rst_n(rst_n), .fb(fb), .drift(drift), .addr(addr), .wdata(wdata),
                   .we(we), .rdata(rdata), .band(band), .trim(trim), .icp_i(icp_i), .icp_p(icp_p),
                   .ratio(ratio), .inj_en(inj_en), .cp_en(cp_en), .cpi_hold(cpi_hold),
-                  .vi_rst(vi_rst), .drift_rst(drift_rst), .prop_cut(prop_cut));
+                  .vi_rst(vi_rst), .drift_rst(drift_rst), .prop_cut(prop_cut), .copy_track(copy_track));
 
   always #10 clk = ~clk;
 
@@ -395,7 +396,8 @@ def _cocotb_tests():
                 raise LogicRunError(f"{case['name']}: unknown outputs {unknown_fields(fields)} at cycle {cycle}")
             edges, drift = plant.cycle(fields["band"], fields["trim"], fields["ratio"], fields["inj_en"],
                                        fields["cp_en"], fields["cpi_hold"], fields["vi_rst"],
-                                       fields["drift_rst"], fields["icp_i"], fields["icp_p"], fields["prop_cut"])
+                                       fields["drift_rst"], fields["icp_i"], fields["icp_p"], fields["prop_cut"],
+                                       fields["copy_track"])
             seen = edges
             if offset_fraction:
                 seen, count_offset = offset_edges(edges, offset_fraction, count_offset)

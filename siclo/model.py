@@ -280,6 +280,7 @@ class Controls:
     vi_rst: bool = False
     drift_rst: bool = False
     prop_cut: bool = False
+    copy_track: bool = False          # carried only: K_V on vp follows vi, as the tracking copy does
     scale_int: float = 1.0
     scale_prop: float = 1.0
 

@@ -24,7 +24,8 @@ class Plant:
         self.cycles = 0
         self.generator = generator
 
-    def cycle(self, band, trim, ratio_code, inj_en, cp_en, cpi_hold, vi_rst, drift_rst, icp_i, icp_p, prop_cut):
+    def cycle(self, band, trim, ratio_code, inj_en, cp_en, cpi_hold, vi_rst, drift_rst, icp_i, icp_p, prop_cut,
+              copy_track):
         """One reference cycle with these controls held through it: the fb edges counted
         in it and the drift comparator's decision at its end (1 = the pulse lands late)."""
         if not 0 <= band < model.BANDS:
@@ -34,7 +35,7 @@ class Plant:
         ratio = model.ratio_of(ratio_code)
         self.controls = Controls(band=band, trim=trim, ratio=ratio, inj_en=bool(inj_en), cp_en=bool(cp_en),
                                  cpi_hold=bool(cpi_hold), vi_rst=bool(vi_rst), drift_rst=bool(drift_rst),
-                                 prop_cut=bool(prop_cut),
+                                 prop_cut=bool(prop_cut), copy_track=bool(copy_track),
                                  scale_int=model.pump_scale(icp_i), scale_prop=model.pump_scale(icp_p))
         edges = model.advance(self.parameters, self.controls, self.state)
         self.cycles += 1

@@ -487,3 +487,89 @@ def test_judge_prop_cut_names_the_case_and_needs_both_states():
     assert logic.judge_prop_cut({"calibrating": cut_trace(end=490)}) == ["no trace reached injected lock"]
     with pytest.raises(KeyError):
         logic.judge_prop_cut({"old": sequence_trace(end=600)})
+
+
+# COPY_TRACK
+
+def track_trace(end=700, search=40):
+    """sequence_trace after `search` cycles of band search, with copy_track set through band search,
+    fallback lock and fallback settle, and cal_fail clear."""
+    trace = sequence_trace(end=end)
+    for entry in trace:
+        if entry["cycle"] < search:
+            entry.update(vi_rst=1, cp_en=0)
+        entry["cal_fail"] = False
+        entry["copy_track"] = not (entry["inj_en"] or entry["cpi_hold"])
+    return trace
+
+
+def test_copy_track_until_fallback_settle_ends_passes():
+    assert logic.copy_track_misses(track_trace()) == []
+    assert logic.judge_copy_track({"a": track_trace()}) == []
+
+
+def test_copy_track_that_falls_with_vi_rst_is_seen():
+    trace = track_trace()
+    for entry in trace:
+        entry["copy_track"] = entry["vi_rst"]
+    assert logic.copy_track_misses(trace) == [
+        "copy_track low in fallback lock at 280 cycles, first at cycles 40 to 319",
+        "copy_track low in fallback settle at 128 cycles, first at cycles 320 to 447"]
+
+
+def test_copy_track_low_in_search_or_set_under_injection_is_seen():
+    trace = track_trace()
+    for entry in trace[10:13]:
+        entry["copy_track"] = False
+    for entry in trace[450:452] + trace[500:510]:
+        entry["copy_track"] = True
+    assert logic.copy_track_misses(trace) == [
+        "copy_track low while vi_rst is set at 3 cycles, first at cycles 10 to 12",
+        "copy_track set with injection or calibration on at 12 cycles, first at cycles 450 to 451"]
+
+
+def test_copy_track_in_fallback_held_after_a_cleared_inject():
+    trace = sequence_trace(380, logic.INJECTION_OFF_CYCLES)
+    for entry in trace:
+        entry["cal_fail"] = False
+        entry["copy_track"] = entry["cycle"] < 382
+    assert logic.copy_track_misses(trace) == []
+    for entry in trace:
+        entry["copy_track"] = True
+    assert logic.copy_track_misses(trace) == ["copy_track set in fallback held at 580 cycles, first at cycles 320 to 899"]
+    for entry in trace:
+        entry["copy_track"] = entry["cycle"] < 320 or entry["cycle"] >= 600
+    assert logic.copy_track_misses(trace) == ["copy_track set in fallback held at 300 cycles, first at cycles 600 to 899"]
+
+
+def test_copy_track_in_fallback_held_before_a_settle_or_after_a_failed_calibration():
+    trace = track_trace()
+    for entry in trace[300:320]:
+        entry["lock"] = True
+    assert logic.copy_track_misses(trace) == ["copy_track set in fallback held at 20 cycles, first at cycles 300 to 319"]
+    for entry in trace[300:320]:
+        entry["copy_track"] = False
+    assert logic.copy_track_misses(trace) == []
+    failed = sequence_trace(450, 0, end=600)
+    for entry in failed:
+        entry["cal_fail"] = entry["cycle"] >= 450
+        entry["copy_track"] = entry["cycle"] < 448
+    assert logic.copy_track_misses(failed) == []
+    for entry in failed[450:460]:
+        entry["copy_track"] = True
+    assert logic.copy_track_misses(failed) == [
+        "copy_track set after a failed calibration at 10 cycles, first at cycles 450 to 459"]
+
+
+def test_judge_copy_track_names_the_case_and_needs_every_state():
+    bad = track_trace()
+    bad[500]["copy_track"] = True
+    assert logic.judge_copy_track({"good": track_trace(), "bad": bad}) == [
+        "bad: copy_track set with injection or calibration on at 1 cycles, first at cycles 500 to 500"]
+    assert logic.judge_copy_track({"short": track_trace(end=440)}) == [
+        "no trace went from fallback settle into calibration", "no trace reached injected lock"]
+    assert logic.judge_copy_track({"search": track_trace(end=40)}) == [
+        "no trace reached fallback lock", "no trace went from fallback settle into calibration",
+        "no trace reached injected lock"]
+    with pytest.raises(KeyError):
+        logic.judge_copy_track({"old": sequence_trace(end=600)})

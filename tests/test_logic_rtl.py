@@ -44,7 +44,7 @@ def test_icarus_compiles_the_rtl(tmp_path):
 # CONTROLS FROM FLIP-FLOPS
 
 ANALOG_CONTROLS = ["band", "trim", "icp_i", "icp_p", "ratio", "inj_en", "cp_en", "cpi_hold", "vi_rst", "drift_rst",
-                   "prop_cut"]
+                   "prop_cut", "copy_track"]
 
 
 def output_drivers(source, top, folder):

@@ -11,9 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 
 def vector(rdata=0, band=0, trim=0, icp_i=0, icp_p=0, ratio=0, inj_en=0, cp_en=0, cpi_hold=0, vi_rst=0, drift_rst=0,
-           prop_cut=0):
+           prop_cut=0, copy_track=0):
     return (f"{rdata:08b}{band:03b}{trim:04b}{icp_i:03b}{icp_p:03b}{ratio:02b}"
-            f"{inj_en}{cp_en}{cpi_hold}{vi_rst}{drift_rst}{prop_cut}")
+            f"{inj_en}{cp_en}{cpi_hold}{vi_rst}{drift_rst}{prop_cut}{copy_track}")
 
 
 # DECODING
@@ -21,24 +21,28 @@ def vector(rdata=0, band=0, trim=0, icp_i=0, icp_p=0, ratio=0, inj_en=0, cp_en=0
 def test_decode_outputs_reads_every_field_in_place():
     fields = decode_outputs(vector(rdata=0x4B, band=6, trim=9, icp_i=3, icp_p=5, ratio=1, inj_en=1, vi_rst=1))
     assert fields == {"rdata": 0x4B, "band": 6, "trim": 9, "icp_i": 3, "icp_p": 5, "ratio": 1,
-                      "inj_en": 1, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1, "drift_rst": 0, "prop_cut": 0}
+                      "inj_en": 1, "cp_en": 0, "cpi_hold": 0, "vi_rst": 1, "drift_rst": 0, "prop_cut": 0,
+                      "copy_track": 0}
     assert decode_outputs(vector(drift_rst=1, prop_cut=1))["prop_cut"] == 1
     assert decode_outputs(vector(drift_rst=1))["prop_cut"] == 0
+    assert decode_outputs(vector(prop_cut=1, copy_track=1)) == dict(decode_outputs(vector()), prop_cut=1, copy_track=1)
+    assert decode_outputs(vector(prop_cut=1))["copy_track"] == 0
 
 
 def test_decode_outputs_marks_unknown_fields_only():
     bits = list(vector(band=3, trim=12))
     bits[9] = "x"             # a band bit
-    bits[-2] = "z"            # drift_rst
-    bits[-1] = "x"            # prop_cut
+    bits[-3] = "z"            # drift_rst
+    bits[-2] = "x"            # prop_cut
+    bits[-1] = "z"            # copy_track
     fields = decode_outputs("".join(bits))
     assert fields["band"] is None and fields["drift_rst"] is None and fields["prop_cut"] is None
-    assert fields["trim"] == 12
-    assert logic_run.unknown_fields(fields) == ["band", "drift_rst", "prop_cut"]
+    assert fields["copy_track"] is None and fields["trim"] == 12
+    assert logic_run.unknown_fields(fields) == ["band", "drift_rst", "prop_cut", "copy_track"]
 
 
 def test_decode_outputs_refuses_a_wrong_width():
-    with pytest.raises(LogicRunError, match="28 bits"):
+    with pytest.raises(LogicRunError, match="29 bits"):
         decode_outputs(vector()[1:])
 
 

@@ -104,7 +104,7 @@ def test_fallback_ignores_the_ratio():
 def plant_residual(cpi_hold, prop_cut):
     plant = Plant(STILL, seed=3)
     plant.state.theta = -ERROR * 800e6 / 16
-    plant.cycle(4, 8, 2, 1, 1, cpi_hold, 0, 1, 3, 3, prop_cut)
+    plant.cycle(4, 8, 2, 1, 1, cpi_hold, 0, 1, 3, 3, prop_cut, 0)
     return plant
 
 

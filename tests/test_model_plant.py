@@ -11,10 +11,12 @@ RESET = dict(icp_i=3, icp_p=3)
 
 
 def run(plant, cycles, **controls):
-    # prop_cut follows the logic unless given: set in injected lock only
+    # prop_cut and copy_track follow the logic unless given: prop_cut set in injected lock only,
+    # copy_track through band search and fallback lock
     values = dict(band=4, trim=8, ratio_code=2, inj_en=0, cp_en=0, cpi_hold=0, vi_rst=0, drift_rst=1, **RESET)
     values.update(controls)
     values.setdefault("prop_cut", int(values["inj_en"] and not values["cpi_hold"]))
+    values.setdefault("copy_track", int(values["vi_rst"] or (values["cp_en"] and not values["inj_en"])))
     return [plant.cycle(**values) for _ in range(cycles)]
 
 
@@ -45,6 +47,16 @@ def test_vi_rst_ties_vi_to_vmid_and_cp_en_stops_the_pumps():
     assert plant.vi == PLAN.vmid
     run(plant, 20, cp_en=0)
     assert plant.vi == PLAN.vmid
+
+
+def test_copy_track_is_carried_to_the_controls_and_leaves_the_loop_alone():
+    # The model's K_V on vp follows vi, so the tracking copy changes no edge
+    held, tracking = Plant(PLAN), Plant(PLAN)
+    held.step_frequency(-0.05)
+    tracking.step_frequency(-0.05)
+    assert run(held, 60, cp_en=1, copy_track=0) == run(tracking, 60, cp_en=1, copy_track=1)
+    assert held.vi == tracking.vi and held.vi > PLAN.vmid + 0.05
+    assert not held.controls.copy_track and tracking.controls.copy_track
 
 
 def test_fallback_locks_a_slow_ring():

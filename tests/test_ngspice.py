@@ -119,7 +119,7 @@ def test_substitute_replaces_the_one_occurrence():
 
 def test_substitute_fails_on_a_missing_or_repeated_line():
     with pytest.raises(SimulationError, match="found 0"):
-        substitute("xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi\n",
+        substitute("xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi\n",
                            "xvtoi vdd 0 vmid vmid vmid ibn_vtoi vbp vtoi", "")
     with pytest.raises(SimulationError, match="found 2"):
         substitute("cw 1 0 1f\ncw 1 0 1f\n", "cw 1 0 1f", "")

@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss vi vp vmid ibn vi_rst vbp
+.subckt vtoi vdd vss vi vp vmid ibn vi_rst copy_track vbp
 .param f_zero=0.8 kv_vi=0.4 kv_vp=0.4 vi_free=0.95
 * vbp carries the ring's frequency in GHz, linear in vi and vp about the free run's operating point.
 * vp is read against vmid, and the zero frequency is corrected in the settling deck's own free run,
