@@ -37,6 +37,7 @@ KICK_OPTIONS = "reltol=1e-4 trtol=1"
 RING = """vsupply vdd 0 {vdd}
 xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+* vi_rst and copy_track low, as in lock
 xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
@@ -228,6 +229,7 @@ def bias_points(waves, start, period):
 HELD = """vsupply vdd 0 {vdd}
 xtie 0 0 vdd vdd one zero sky130_fd_sc_hd__conb_1
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
+* vi_rst and copy_track low, as in lock
 xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 zero p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf

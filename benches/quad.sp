@@ -16,6 +16,7 @@ vprop vp 0 1.08
 * CORE
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 vzero zero 0 0
+* vi_rst and copy_track low, as in lock
 xvtoi vdd 0 vi vp vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf

@@ -16,6 +16,7 @@ RING_TMAX = 10e-12
 RING = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 evi vi vi_offset vmid 0 1
 vvi_offset vi_offset 0 dc 0
+* copy_track low as in lock. Every run starts from its own operating point, so the copy is settled
 xvtoi vdd 0 vi vmid vmid ibn_vtoi zero zero vbp vtoi
 xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
