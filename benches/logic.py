@@ -19,6 +19,7 @@ SEQUENCE_LIMIT = 768           # cycles from reset release to injected lock
 FALLBACK_LOCK_LIMIT = 200      # cycles from the end of band search to fallback lock
 INJECT_LOCK_CYCLES = 64        # the injected-lock count, which a locked loop passes at once
 SETTLE_CYCLES = 128            # fallback settle
+VI_RESET_CYCLES = 4            # vi_rst after a band step out of fallback lock
 WINDOW = 32
 LOSS_WINDOWS = 7               # a 1 % error sums to two counts in 6.25 windows
 LOSS_COUNTS = 2
@@ -460,7 +461,8 @@ def copy_track_misses(trace):
 
 def judge_copy_track(traces):
     """Case copy_track_until_settle, over every trace of the run. The traces together must pass
-    through fallback lock, a fallback settle that ends in calibration, and injected lock."""
+    through fallback lock, a fallback settle that ends in calibration, injected lock and a band
+    step after a loss of lock."""
     misses = []
     for name, trace in traces.items():
         misses += [f"{name}: {miss}" for miss in copy_track_misses(trace)]
@@ -472,7 +474,24 @@ def judge_copy_track(traces):
         misses.append("no trace went from fallback settle into calibration")
     if not any(entry["inj_en"] and not entry["cpi_hold"] for entry in entries):
         misses.append("no trace reached injected lock")
+    if not any(band_steps_after_lock(trace) for trace in traces.values()):
+        misses.append("no trace stepped its band after a loss of lock")
     return misses
+
+
+def band_steps_after_lock(trace):
+    """Cycles at which a band step out of fallback lock begins, after the trace has once been locked:
+    vi_rst set for VI_RESET_CYCLES on a new band, then fallback."""
+    steps, locked = [], False
+    for index, entry in enumerate(trace):
+        locked = locked or entry["lock"]
+        if not locked or index == 0 or not entry["vi_rst"] or trace[index - 1]["vi_rst"]:
+            continue
+        run = trace[index:index + VI_RESET_CYCLES + 1]
+        if (len(run) == VI_RESET_CYCLES + 1 and all(step["vi_rst"] for step in run[:-1])
+                and in_fallback(run[-1]) and entry["band"] != trace[index - 1]["band"]):
+            steps.append(entry["cycle"])
+    return steps
 
 
 def judge_inject_cleared(at, state, label):

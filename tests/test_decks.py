@@ -58,6 +58,29 @@ def test_prop_cut_is_set_in_the_loop_bench_injected_runs_only():
     assert '"prop_cut": 0' in (ROOT / "benches" / "fallback.py").read_text()
 
 
+def instance_pins(text, name):
+    for line in text.splitlines():
+        if line.split() and line.split()[0] == name:
+            return line.split()[1:]
+    raise AssertionError(f"no instance {name}")
+
+
+def test_copy_track_is_low_in_every_transistor_run_and_drives_the_copy_bypass_only():
+    # Each transistor run starts from its own operating point, where the filtered copy has settled
+    for codes in ({}, {"inj_en": 1, "cp_en": 1, "prop_cut": 1}, {"cp_en": 1}, {"copy_track": 1}):
+        assert decks.code_levels(codes)["copy_track"] == 0
+    vtoi = (ROOT / "circuits" / "vtoi.spice").read_text()
+    ports = vtoi.splitlines()[0].split()[2:]
+    core_pins = instance_pins((ROOT / "circuits" / "siclo_core.spice").read_text(), "xvtoi")[:-1]
+    assert dict(zip(ports, core_pins))["copy_track"] == "copy_track"
+    assert dict(zip(ports, core_pins))["vi_rst"] == "vi_rst"
+    assert instance_pins(vtoi, "xncopybypass")[:3] == ["ptail", "copy_track", "copygate"]
+    assert instance_pins(vtoi, "xnptail")[:2] == ["spair", "copygate"]
+    assert instance_pins(vtoi, "xnbypass")[1] == "vi_rst"
+    assert [line.split()[0] for line in vtoi.splitlines() if " copy_track " in f" {line} "
+            and not line.startswith((".subckt", "*"))] == ["xncopybypass"]
+
+
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError, match="trim code 16"):
         decks.code_levels({"trim": 16})

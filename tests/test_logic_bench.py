@@ -503,9 +503,54 @@ def track_trace(end=700, search=40):
     return trace
 
 
+def relock_trace(end=1100, loss=700):
+    """track_trace up to a loss of lock at `loss`, then a band step from 3 to 2, fallback lock again
+    from loss + 100, its settle, calibration from loss + 228 and injected lock from loss + 276."""
+    trace = track_trace(end=loss)
+    for cycle in range(loss, end):
+        since = cycle - loss
+        stepping = since < logic.VI_RESET_CYCLES
+        calibrating = 228 <= since < 276
+        entry = cycle_entry(cycle, band=2, vi_rst=int(stepping), cp_en=int(not stepping), lock=since >= 100,
+                            injected=since >= 340)
+        entry.update(cpi_hold=calibrating, inj_en=since >= 228, drift_rst=since < 228, cal_fail=False,
+                     copy_track=since < 228)
+        trace.append(entry)
+    return trace
+
+
 def test_copy_track_until_fallback_settle_ends_passes():
     assert logic.copy_track_misses(track_trace()) == []
-    assert logic.judge_copy_track({"a": track_trace()}) == []
+    assert logic.copy_track_misses(relock_trace()) == []
+    assert logic.judge_copy_track({"a": track_trace(), "b": relock_trace()}) == []
+
+
+def test_copy_track_after_a_band_step_out_of_lock():
+    assert logic.band_steps_after_lock(relock_trace()) == [700]
+    trace = relock_trace()
+    for entry in trace[700:800]:
+        entry["copy_track"] = False
+    assert logic.copy_track_misses(trace) == [
+        "copy_track low while vi_rst is set at 4 cycles, first at cycles 700 to 703",
+        "copy_track low in fallback lock at 96 cycles, first at cycles 704 to 799"]
+    trace = relock_trace()
+    for entry in trace[800:928]:
+        entry["copy_track"] = False
+    assert logic.copy_track_misses(trace) == ["copy_track low in fallback settle at 128 cycles, first at cycles 800 to 927"]
+
+
+def test_band_steps_after_lock_skips_band_search_a_held_band_and_a_restart():
+    # Band search steps the band before any lock
+    assert logic.band_steps_after_lock(track_trace()) == []
+    held = relock_trace()
+    for entry in held[700:]:
+        entry["band"] = 3
+    assert logic.band_steps_after_lock(held) == []
+    restart = relock_trace()
+    for entry in restart[700:716]:
+        entry.update(vi_rst=1, cp_en=0)
+    assert logic.band_steps_after_lock(restart) == []
+    assert logic.band_steps_after_lock(relock_trace(end=703)) == []
 
 
 def test_copy_track_that_falls_with_vi_rst_is_seen():
@@ -564,12 +609,14 @@ def test_copy_track_in_fallback_held_before_a_settle_or_after_a_failed_calibrati
 def test_judge_copy_track_names_the_case_and_needs_every_state():
     bad = track_trace()
     bad[500]["copy_track"] = True
-    assert logic.judge_copy_track({"good": track_trace(), "bad": bad}) == [
+    assert logic.judge_copy_track({"good": relock_trace(), "bad": bad}) == [
         "bad: copy_track set with injection or calibration on at 1 cycles, first at cycles 500 to 500"]
+    assert logic.judge_copy_track({"good": track_trace()}) == ["no trace stepped its band after a loss of lock"]
     assert logic.judge_copy_track({"short": track_trace(end=440)}) == [
-        "no trace went from fallback settle into calibration", "no trace reached injected lock"]
+        "no trace went from fallback settle into calibration", "no trace reached injected lock",
+        "no trace stepped its band after a loss of lock"]
     assert logic.judge_copy_track({"search": track_trace(end=40)}) == [
         "no trace reached fallback lock", "no trace went from fallback settle into calibration",
-        "no trace reached injected lock"]
+        "no trace reached injected lock", "no trace stepped its band after a loss of lock"]
     with pytest.raises(KeyError):
         logic.judge_copy_track({"old": sequence_trace(end=600)})
