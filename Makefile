@@ -5,7 +5,7 @@ OPTIONS ?=
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump test pytest signoff isf jitter results layout datasheet
+.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump startup test pytest signoff isf jitter results layout datasheet
 
 all: test
 
@@ -51,6 +51,11 @@ pulse: $(SETUP)
 
 model: $(SETUP)
 	signoff sim signoff/siclo.toml model --corner $(CORNER)
+
+# START-UP
+# Bias, V-to-I and ring from the supply ramp to band search's end, for example OPTIONS="--band 3"
+startup: $(SETUP)
+	signoff sim benches/startup.toml startup --corner $(CORNER) -D startup_options="$(OPTIONS)"
 
 # CI
 test: pytest signoff
