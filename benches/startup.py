@@ -56,11 +56,15 @@ def rtl_constants(text, names=("SETTLE_CYCLES", "TRIAL_CYCLES", "WINDOW_CYCLES",
 
 
 def search_times(constants, ramp=RAMP, period=T_REFERENCE):
-    """Band search's start and end with reset released as the ramp ends. The reset synchroniser's
-    two cycles are left out, so these are the earliest times."""
+    """Band search's start, the first trial's count window and the search's end, with reset
+    released as the ramp ends. The reset synchroniser's two cycles are left out, so these are
+    the earliest times."""
     start = ramp + constants["SETTLE_CYCLES"] * period
+    count_start = start + constants["TRIAL_CYCLES"] * period
+    count_end = count_start + constants["WINDOW_CYCLES"] * period
     trial = constants["TRIAL_CYCLES"] + constants["WINDOW_CYCLES"]
-    return start, start + SEARCH_TRIALS * trial * period
+    return {"search_start": start, "first_count": (count_start, count_end),
+            "search_end": start + SEARCH_TRIALS * trial * period}
 
 
 # MEASUREMENTS
@@ -99,13 +103,16 @@ def settling_time(time, value, target, tolerance=TOLERANCE):
 
 
 def window_frequency(edges, end, span=WINDOW):
-    """Frequency of the edges in the span that ends at end."""
+    """Mean frequency of the edges in the span that ends at end, from the first to the last, as
+    a counter sees it while the ring is still speeding up."""
     edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the edge times must be finite and increasing")
     inside = edges[(edges > end - span) & (edges <= end)]
     if inside.size < 3:
         raise MeasurementError(f"{inside.size} ring edges in the {span * 1e9:g} ns before "
                                f"{end * 1e6:.3f} us, too few for a frequency")
-    return measure.frequency(inside)
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
 def ring_frequency(time, difference, end, span=WINDOW):
@@ -163,7 +170,9 @@ def main():
         raise SystemExit("startup: no kit header from signoff; run through make startup or signoff sim")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "startup"))
     corner = isf_bench.Corner(os.environ.get("SIGNOFF_CORNER", "tt"), folder)
-    search_start, search_end = search_times(constants)
+    times = search_times(constants)
+    search_start, search_end = times["search_start"], times["search_end"]
+    count_start, count_end = times["first_count"]
     release = search_end + AFTER_RELEASE
     stop = search_end + TAIL
     marks = {"start": decks.cpu_seconds()}
@@ -197,10 +206,12 @@ def main():
     print(f"ring_final_mhz = {final / 1e6:.3f}")
     for name, moment in (("search_start", search_start), ("search_end", search_end), ("after_release", release)):
         print(f"ring_{name}_pct = {(ring_frequency(time, difference, moment) / final - 1) * 100:+.3f}")
+    first = ring_frequency(time, difference, count_end, count_end - count_start)
+    print(f"ring_first_count_pct = {(first / final - 1) * 100:+.3f}")
     print(f"note: band {arguments.band} from a {RAMP * 1e6:g} us supply ramp, reset released as it ends, "
           f"vi_rst falling at band search's end; each voltage within {TOLERANCE * 1e3:g} mV of the operating "
           f"point at the full supply, each ring frequency over the {WINDOW * 1e9:g} ns before its moment "
-          f"against the last {WINDOW * 1e9:g} ns of the run")
+          f"and over the first trial's count window, against the last {WINDOW * 1e9:g} ns of the run")
     decks.report_cpu(marks)
 
 

@@ -25,16 +25,18 @@ def test_the_rtl_gives_the_logic_counts():
 
 
 def test_search_runs_from_1_32_to_4_20_us():
-    start, end = bench.search_times(bench.rtl_constants(bench.RTL.read_text()))
-    assert start == pytest.approx(1.32 * US, abs=1e-12)
-    assert end == pytest.approx(4.20 * US, abs=1e-12)
+    times = bench.search_times(bench.rtl_constants(bench.RTL.read_text()))
+    assert times["search_start"] == pytest.approx(1.32 * US, abs=1e-12)
+    assert times["first_count"] == pytest.approx((1.40 * US, 2.04 * US), abs=1e-12)
+    assert times["search_end"] == pytest.approx(4.20 * US, abs=1e-12)
 
 
 def test_search_length_agrees_with_the_model_sequence():
     constants = bench.rtl_constants(bench.RTL.read_text())
-    start, end = bench.search_times(constants, ramp=0.0, period=1.0)
-    assert start == model.SEQUENCE["settle"]
-    assert end - start == model.SEQUENCE["band_search"]
+    times = bench.search_times(constants, ramp=0.0, period=1.0)
+    assert times["search_start"] == model.SEQUENCE["settle"]
+    assert times["search_end"] - times["search_start"] == model.SEQUENCE["band_search"]
+    assert times["first_count"][1] - times["first_count"][0] == model.SEQUENCE["lock_window"]
 
 
 def test_constants_read_sized_and_plain_values():
@@ -162,6 +164,21 @@ def test_frequency_reads_rising_edges():
     assert bench.ring_frequency(time, value, 19.5 * NS, span=20 * NS) == pytest.approx(1e9, rel=1e-9)
     falling = bench.measure.crossings(time, value, 0.0, "fall")
     assert bench.window_frequency(falling, 19.5 * NS, span=20 * NS) != pytest.approx(1e9, rel=1e-2)
+
+
+def test_frequency_is_the_mean_from_first_to_last_edge():
+    # Periods of 1, 1 and 4 ns: three periods in 6 ns, where a line through the edges reads 0.53 GHz
+    edges = np.array([0.0, 1.0, 2.0, 6.0]) * NS
+    assert bench.window_frequency(edges, 6 * NS, span=10 * NS) == pytest.approx(0.5e9, rel=1e-12)
+    assert bench.window_frequency(edges, 5 * NS, span=10 * NS) == pytest.approx(1e9, rel=1e-12)
+    assert bench.window_frequency(edges, 6 * NS, span=5.5 * NS) == pytest.approx(0.4e9, rel=1e-12)
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(MeasurementError):
+        bench.window_frequency(np.array([0.0, 2.0, 1.0, 3.0]) * NS, 3 * NS)
+    with pytest.raises(MeasurementError):
+        bench.window_frequency(np.array([0.0, 1.0, np.nan, 3.0]) * NS, 3 * NS)
 
 
 def test_frequency_of_a_stopped_ring_fails():
