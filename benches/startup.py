@@ -33,8 +33,8 @@ STEP = 20e-12
 # place of the noise that starts a real ring.
 KICK = "ikick 0 p0 pulse(0 20u 1.1u 0.1n 0.1n 1n 1)"
 
-OUTPUTS = ["v(vbp)", "v(xvtoi.tailgate)", "v(p1)", "v(n1)"]
-SETTLED = {"vbp": "v(vbp)", "tailgate": "v(xvtoi.tailgate)"}
+OUTPUTS = ["v(vbp)", "v(xvtoi.tailgate)", "v(xvtoi.copygate)", "v(p1)", "v(n1)"]
+SETTLED = {"vbp": "v(vbp)", "tailgate": "v(xvtoi.tailgate)", "copygate": "v(xvtoi.copygate)"}
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
 CONSTANT = re.compile(r"^\s*localparam\b[^=;]*?\b(\w+)\s*=\s*([^;]+);", re.MULTILINE)
 
@@ -139,18 +139,23 @@ def operating_point(text, names):
 
 # DECKS
 
+# The logic holds copy_track high from reset until fallback settle ends, so through the whole run
+# it is the tie cell's high output, which follows the supply as a flip-flop in reset would.
+RING_VTOI = "* vi_rst and copy_track low, as in lock\nxvtoi vdd 0 vmid vmid vmid ibn_vtoi zero zero vbp vtoi"
+STARTUP_VTOI = "* vi_rst from the bench, copy_track high\nxvtoi vdd 0 vmid vmid vmid ibn_vtoi vi_rst one vbp vtoi"
+
+
 def held_body(band):
-    """Full supply, vi_rst low and the band's code, for the operating point."""
-    body = ngspice.substitute(isf_bench.RING, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi",
-                              "xvtoi vdd 0 vmid vmid vmid ibn_vtoi vi_rst vbp vtoi")
+    """Full supply, vi_rst low, copy_track high and the band's code, for the operating point."""
+    body = ngspice.substitute(isf_bench.RING, RING_VTOI, STARTUP_VTOI)
     return body + "vrst vi_rst 0 dc 0\n" + isf_bench.band_levels(band) + "\n"
 
 
 def ramp_body(band, search_end):
-    """Supply ramp with vi_rst and the band's code following it, vi_rst falling at search_end."""
+    """Supply ramp with vi_rst, copy_track and the band's code following it, vi_rst falling at
+    search_end."""
     body = ngspice.substitute(isf_bench.RING, "vsupply vdd 0 {vdd}", f"vsupply vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})")
-    body = ngspice.substitute(body, "xvtoi vdd 0 vmid vmid vmid ibn_vtoi zero vbp vtoi",
-                              "xvtoi vdd 0 vmid vmid vmid ibn_vtoi vi_rst vbp vtoi")
+    body = ngspice.substitute(body, RING_VTOI, STARTUP_VTOI)
     lines = [f"vrst vi_rst 0 pwl(0 0 {RAMP:.4e} {{vdd}} {search_end:.6e} {{vdd}} "
              f"{search_end + RELEASE_FALL:.6e} 0)"]
     lines += [f"vband{bit} band{bit} 0 " + (f"pwl(0 0 {RAMP:.4e} {{vdd}})" if band >> bit & 1 else "dc 0")
@@ -209,9 +214,10 @@ def main():
     first = ring_frequency(time, difference, count_end, count_end - count_start)
     print(f"ring_first_count_pct = {(first / final - 1) * 100:+.3f}")
     print(f"note: band {arguments.band} from a {RAMP * 1e6:g} us supply ramp, reset released as it ends, "
-          f"vi_rst falling at band search's end; each voltage within {TOLERANCE * 1e3:g} mV of the operating "
-          f"point at the full supply, each ring frequency over the {WINDOW * 1e9:g} ns before its moment "
-          f"and over the first trial's count window, against the last {WINDOW * 1e9:g} ns of the run")
+          f"vi_rst falling at band search's end, copy_track high throughout; each voltage within "
+          f"{TOLERANCE * 1e3:g} mV of the operating point at the full supply, each ring frequency over "
+          f"the {WINDOW * 1e9:g} ns before its moment and over the first trial's count window, "
+          f"against the last {WINDOW * 1e9:g} ns of the run")
     decks.report_cpu(marks)
 
 

@@ -222,7 +222,7 @@ def sources(text):
 
 def test_ramp_deck_holds_vi_rst_until_search_ends():
     body = sources(bench.ramp_body(4, 4.2 * US))
-    assert "vi_rst vbp vtoi" in body["xvtoi"]
+    assert body["xvtoi"].split()[7:9] == ["vi_rst", "one"]
     assert body["vsupply"] == "vsupply vdd 0 pwl(0 0 1.0000e-06 {vdd})"
     levels = re.search(r"pwl\((.*)\)", body["vrst"]).group(1).split()
     assert [float(value) for value in levels[0::2]] == pytest.approx([0, 1e-6, 4.2e-6, 4.2002e-6])
@@ -241,5 +241,28 @@ def test_held_deck_is_at_the_full_supply_with_vi_rst_low():
     body = sources(bench.held_body(4))
     assert body["vsupply"] == "vsupply vdd 0 {vdd}"
     assert body["vrst"] == "vrst vi_rst 0 dc 0"
-    assert "vi_rst vbp vtoi" in body["xvtoi"]
+    assert body["xvtoi"].split()[7:9] == ["vi_rst", "one"]
     assert body["vband2"].endswith("dc {vdd}") and body["vband0"].endswith("dc 0")
+
+
+def ports(instance, subcircuit):
+    """Node of each port of an instance line, by the port names of its .subckt line."""
+    names = subcircuit.split()[2:]
+    nodes = instance.split()[1:-1]
+    assert len(nodes) == len(names), f"{instance!r} does not fit {subcircuit!r}"
+    return dict(zip(names, nodes))
+
+
+@pytest.mark.parametrize("body", [bench.ramp_body(4, 4.2 * US), bench.held_body(4)], ids=["ramp", "held"])
+def test_vtoi_controls_are_driven_as_the_logic_drives_them(body):
+    definition = next(line for line in (ROOT / "circuits" / "vtoi.spice").read_text().splitlines()
+                      if line.startswith(".subckt vtoi "))
+    lines = sources(body)
+    nodes = ports(lines["xvtoi"], definition)
+    assert nodes["vi_rst"] == "vi_rst" and lines["vrst"].startswith("vrst vi_rst 0 ")
+    # copy_track high through the run, from the tie cell's HI output
+    tie = lines["xtie"].split()
+    assert tie[-1] == "sky130_fd_sc_hd__conb_1" and tie[1:5] == ["0", "0", "vdd", "vdd"]
+    assert nodes["copy_track"] == tie[5] == "one"
+    assert (nodes["vi"], nodes["vp"], nodes["vmid"], nodes["vbp"]) == ("vmid", "vmid", "vmid", "vbp")
+    assert "copy_track low" not in body
