@@ -174,6 +174,19 @@ def test_frequency_is_the_mean_from_first_to_last_edge():
     assert bench.window_frequency(edges, 6 * NS, span=5.5 * NS) == pytest.approx(0.4e9, rel=1e-12)
 
 
+def test_first_count_of_a_ring_speeding_up_reads_its_mean():
+    # 300 to 500 MHz linearly over the first trial's count window: the count sees 400 MHz, where
+    # the window's last 100 ns alone read 484 MHz
+    times = bench.search_times(bench.rtl_constants(bench.RTL.read_text()))
+    start, end = times["first_count"]
+    time = np.linspace(start - 50 * NS, end + 50 * NS, 400001)
+    ramp = np.clip((time - start) / (end - start), 0.0, 1.0)
+    frequency = 300e6 + 200e6 * ramp
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    assert bench.ring_frequency(time, np.sin(phase), end, end - start) == pytest.approx(400e6, rel=5e-3)
+    assert bench.ring_frequency(time, np.sin(phase), end) == pytest.approx(484.4e6, rel=5e-3)
+
+
 def test_garbled_edges_fail():
     with pytest.raises(MeasurementError):
         bench.window_frequency(np.array([0.0, 2.0, 1.0, 3.0]) * NS, 3 * NS)
@@ -198,9 +211,19 @@ def test_frequency_of_a_garbled_record_fails():
 
 # OPERATING POINT
 
+def test_every_settled_node_is_recorded_and_held():
+    assert set(bench.SETTLED) == {"vbp", "tailgate", "copygate"}
+    assert set(bench.SETTLED.values()) <= set(bench.OUTPUTS)
+    assert {"v(p1)", "v(n1)"} <= set(bench.OUTPUTS)
+
+
 def test_operating_point_from_the_log():
-    log = "Circuit: x\nresult vbp 9.922895e-01\nresult tailgate 0.6069522\nNo. of Data Rows : 1\n"
-    assert bench.operating_point(log, ["vbp", "tailgate"]) == {"vbp": 0.9922895, "tailgate": 0.6069522}
+    log = ("Circuit: x\nresult vbp 9.922895e-01\nresult tailgate 0.6069522\nresult copygate 0.704987\n"
+           "No. of Data Rows : 1\n")
+    assert bench.operating_point(log, list(bench.SETTLED)) == {"vbp": 0.9922895, "tailgate": 0.6069522,
+                                                               "copygate": 0.704987}
+    with pytest.raises(MeasurementError, match="copygate"):
+        bench.operating_point(log.replace("copygate", "copy"), list(bench.SETTLED))
 
 
 @pytest.mark.parametrize("log", [
