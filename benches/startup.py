@@ -22,6 +22,7 @@ RTL = ROOT / "rtl" / "siclo_ctrl.sv"
 T_REFERENCE = 20e-9
 RAMP = 1e-6
 SEARCH_TRIALS = 4              # SEARCH_COUNT's trials 0 to 3 in siclo_ctrl
+RATIOS = (12, 14, 16)
 RELEASE_FALL = 0.2e-9
 AFTER_RELEASE = 0.5e-6
 TAIL = 1.5e-6                  # from vi_rst's fall to the end of the run
@@ -41,7 +42,7 @@ CONSTANT = re.compile(r"^\s*localparam\b[^=;]*?\b(\w+)\s*=\s*([^;]+);", re.MULTI
 
 # SEQUENCE
 
-def rtl_constants(text, names=("SETTLE_CYCLES", "TRIAL_CYCLES", "WINDOW_CYCLES", "BAND_START")):
+def rtl_constants(text, names=("SETTLE_CYCLES", "TRIAL_CYCLES", "WINDOW_CYCLES", "TARGET_COUNT", "BAND_START")):
     """Whole-number localparams of the logic, plain or sized decimal (3'd4)."""
     found = {name: value.strip() for name, value in CONSTANT.findall(text)}
     constants = {}
@@ -62,9 +63,10 @@ def search_times(constants, ramp=RAMP, period=T_REFERENCE):
     start = ramp + constants["SETTLE_CYCLES"] * period
     count_start = start + constants["TRIAL_CYCLES"] * period
     count_end = count_start + constants["WINDOW_CYCLES"] * period
-    trial = constants["TRIAL_CYCLES"] + constants["WINDOW_CYCLES"]
+    trial = (constants["TRIAL_CYCLES"] + constants["WINDOW_CYCLES"]) * period
     return {"search_start": start, "first_count": (count_start, count_end),
-            "search_end": start + SEARCH_TRIALS * trial * period}
+            "counts": [(count_start + k * trial, count_end + k * trial) for k in range(SEARCH_TRIALS)],
+            "search_end": start + SEARCH_TRIALS * trial}
 
 
 # MEASUREMENTS
@@ -113,6 +115,20 @@ def window_frequency(edges, end, span=WINDOW):
         raise MeasurementError(f"{inside.size} ring edges in the {span * 1e9:g} ns before "
                                f"{end * 1e6:.3f} us, too few for a frequency")
     return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def divided_counts(edges, start, end, divide):
+    """fb edges in the window from start to end with the ring's edges divided by divide, fewest
+    and most over the divider's phases."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the edge times must be finite and increasing")
+    if not (isinstance(divide, int) and divide >= 1 and end > start):
+        raise MeasurementError(f"divide by {divide} over {start:g} to {end:g} s is not a count window")
+    inside = int(np.count_nonzero((edges > start) & (edges <= end)))
+    if inside == 0:
+        raise MeasurementError(f"no ring edges from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    return inside // divide, -(-inside // divide)
 
 
 def ring_frequency(time, difference, end, span=WINDOW):
@@ -213,11 +229,28 @@ def main():
         print(f"ring_{name}_pct = {(ring_frequency(time, difference, moment) / final - 1) * 100:+.3f}")
     first = ring_frequency(time, difference, count_end, count_end - count_start)
     print(f"ring_first_count_pct = {(first / final - 1) * 100:+.3f}")
+    for trial, (start, end) in enumerate(times["counts"][1:], 1):
+        mean = ring_frequency(time, difference, end, end - start)
+        print(f"ring_trial{trial}_count_pct = {(mean / final - 1) * 100:+.3f}")
+
+    # First trial's decision
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    target = constants["TARGET_COUNT"]
+    same = True
+    for ratio in RATIOS:
+        fewest, most = divided_counts(edges, count_start, count_end, ratio)
+        expected = final * (count_end - count_start) / ratio
+        same = same and (fewest >= target) == (most >= target) == (expected >= target)
+        print(f"first_count_n{ratio}_min = {fewest}")
+        print(f"first_count_n{ratio}_max = {most}")
+        print(f"first_count_n{ratio}_settled = {expected:.2f}")
+    print(f"first_trial_as_settled = {int(same)}")
     print(f"note: band {arguments.band} from a {RAMP * 1e6:g} us supply ramp, reset released as it ends, "
           f"vi_rst falling at band search's end, copy_track high throughout; each voltage within "
           f"{TOLERANCE * 1e3:g} mV of the operating point at the full supply, each ring frequency over "
           f"the {WINDOW * 1e9:g} ns before its moment and over the first trial's count window, "
-          f"against the last {WINDOW * 1e9:g} ns of the run")
+          f"against the last {WINDOW * 1e9:g} ns of the run; first_count_nN over every divider phase against "
+          f"{target} on target")
     decks.report_cpu(marks)
 
 

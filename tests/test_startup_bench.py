@@ -21,7 +21,8 @@ NS = 1e-9
 
 def test_the_rtl_gives_the_logic_counts():
     constants = bench.rtl_constants(bench.RTL.read_text())
-    assert constants == {"SETTLE_CYCLES": 16, "TRIAL_CYCLES": 4, "WINDOW_CYCLES": 32, "BAND_START": 4}
+    assert constants == {"SETTLE_CYCLES": 16, "TRIAL_CYCLES": 4, "WINDOW_CYCLES": 32, "TARGET_COUNT": 32,
+                         "BAND_START": 4}
 
 
 def test_search_runs_from_1_32_to_4_20_us():
@@ -29,6 +30,9 @@ def test_search_runs_from_1_32_to_4_20_us():
     assert times["search_start"] == pytest.approx(1.32 * US, abs=1e-12)
     assert times["first_count"] == pytest.approx((1.40 * US, 2.04 * US), abs=1e-12)
     assert times["search_end"] == pytest.approx(4.20 * US, abs=1e-12)
+    assert times["counts"][0] == times["first_count"]
+    assert [end for start, end in times["counts"]] == pytest.approx([2.04 * US, 2.76 * US, 3.48 * US, 4.20 * US],
+                                                                     abs=1e-12)
 
 
 def test_search_length_agrees_with_the_model_sequence():
@@ -185,6 +189,35 @@ def test_first_count_of_a_ring_speeding_up_reads_its_mean():
     phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
     assert bench.ring_frequency(time, np.sin(phase), end, end - start) == pytest.approx(400e6, rel=5e-3)
     assert bench.ring_frequency(time, np.sin(phase), end) == pytest.approx(484.4e6, rel=5e-3)
+
+
+# FIRST TRIAL'S COUNT
+
+def test_divided_counts_over_divider_phases():
+    # Ring edges every 1 ns: 448 in a 448 ns window give exactly 32 at N = 14, 449 give 32 or 33
+    edges = np.arange(0, 1000) * NS
+    assert bench.divided_counts(edges, 100.5 * NS, 548.5 * NS, 14) == (32, 32)
+    assert bench.divided_counts(edges, 100.5 * NS, 549.5 * NS, 14) == (32, 33)
+    assert bench.divided_counts(edges, 100.5 * NS, 549.5 * NS, 7) == (64, 65)
+
+
+def test_divided_counts_take_edges_after_start_up_to_end():
+    edges = np.arange(0, 100) * NS
+    assert bench.divided_counts(edges, 10 * NS, 20 * NS, 1) == (10, 10)
+    assert bench.divided_counts(edges, 9.99 * NS, 20 * NS, 1) == (11, 11)
+
+
+@pytest.mark.parametrize("edges, start, end, divide", [
+    (np.arange(0, 100) * NS, 20 * NS, 10 * NS, 14),
+    (np.arange(0, 100) * NS, 10 * NS, 20 * NS, 0),
+    (np.arange(0, 100) * NS, 10 * NS, 20 * NS, 14.0),
+    (np.arange(0, 100) * NS, 200 * NS, 300 * NS, 14),
+    (np.array([0.0, 2.0, 1.0, 3.0]) * NS, 0.0, 5 * NS, 1),
+    (np.array([0.0, np.nan, 3.0]) * NS, 0.0, 5 * NS, 1),
+])
+def test_a_bad_count_window_fails(edges, start, end, divide):
+    with pytest.raises(MeasurementError):
+        bench.divided_counts(edges, start, end, divide)
 
 
 def test_garbled_edges_fail():
