@@ -52,14 +52,15 @@ def main():
     print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")
+    print(f"replica_supply_v = {free['vrr']:.4f}")
     print(f"vi_target_v = {vi_target:.4f}")
 
     # TRANSISTOR RUN
     # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero
     cycles = transistor.UNMOVED_CYCLES + STEP_CYCLES
     codes = {"band": band, "trim": MIDDLE_CODE, "inj_en": 0, "cp_en": 1, "prop_cut": 0}
-    wave, seconds = transistor.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["replica"],
-                                           pump_zero, cycles)
+    wave, seconds = transistor.transistor_run(bench, codes, vi_target, vmid + loop_filter["vp_rest"], free["vrr"],
+                                           free["replica"], pump_zero, cycles)
     marks["transistor"] = decks.cpu_seconds()
     figures = transistor.transistor_figures(wave, bench.vdd, cycles)
     errors = figures["errors"]
@@ -72,6 +73,7 @@ def main():
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
     delays = figures["replica_delays"]
     print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-transistor.TAIL:])) * 1e12:.2f}")
+    print(f"first_placed_edge_ns = {figures['first_placed'] * 1e9:.2f}")
     print(f"lock_error_ps = {figures['transistor_error_ps']:.2f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")

@@ -135,6 +135,7 @@ def main():
     print(f"divider_delay_ps = {free['divider_delay'] * 1e12:.1f}")
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")
     print(f"vr_v = {free['vr']:.4f}")
+    print(f"replica_supply_v = {free['vrr']:.4f}")
     print(f"vi_target_v = {vi_target:.4f}")
     print(f"predicted_code = {predicted:.2f}")
     print("note: trim codes measured " + ", ".join(str(code) for code in sorted(centres)))
@@ -213,8 +214,8 @@ def main():
     vp_transistor, start_error = settle["vp"], settle["final_error"]
 
     # TRANSISTOR RUN
-    wave, seconds = transistor.transistor_run(bench, codes, vi_transistor, vp_transistor, free["replica"], start_error,
-                                           TRANSISTOR_CYCLES)
+    wave, seconds = transistor.transistor_run(bench, codes, vi_transistor, vp_transistor, free["vrr"], free["replica"],
+                                           start_error, TRANSISTOR_CYCLES)
     marks["transistor"] = decks.cpu_seconds()
     figures = transistor.transistor_figures(wave, bench.vdd, TRANSISTOR_CYCLES)
     errors = figures["errors"]
@@ -224,6 +225,9 @@ def main():
           f"{transistor.UNMOVED_CYCLES} unmoved cycles, then the reference {decks.STEP * 1e12:.0f} ps late)")
     print(f"transistor_start_vi_v = {vi_transistor:.4f}")
     print(f"transistor_start_error_ps = {errors[0] * 1e12:.2f}")
+    delays = figures["replica_delays"]
+    print(f"first_replica_excess_ps = {(delays[0] - np.mean(delays[-transistor.TAIL:])) * 1e12:.2f}")
+    print(f"first_placed_edge_ns = {figures['first_placed'] * 1e9:.2f}")
     print(f"transistor_error_ps = {figures['transistor_error_ps']:.2f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")

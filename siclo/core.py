@@ -2,7 +2,7 @@ import numpy as np
 
 from siclo import measure, ngspice, preset_runs
 from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
-                         T_REFERENCE, edges, ring_start)
+                         T_REFERENCE, divider_start, edges, ring_start)
 from siclo.presets import CalibrationError
 
 
@@ -96,7 +96,8 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
     with the codes, so every change of codes gets its own search for the first edge. When that
     edge comes too early, or the dividers are not yet in their counting cycle, the ring starts
     from the next phase instead. A primed session has the prime pulse in its search and its runs
-    alike, so the search still finds the edge that the runs meet."""
+    alike, so the search still finds the edge that the runs meet, and starts divn a whole count
+    before its first fb edge, so that the placed reference meets a settled replica."""
     # A variable, unlike a vector, outlives the plot of the run that set it
     pulse = f"[ 0 {bench.vdd} $reference_delay 100p 100p {T_REFERENCE / 2 - SOURCE_RISE:.6e} {T_REFERENCE:.6e} ]"
     runs = []
@@ -110,6 +111,8 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
         # The PFD starts with both flip-flops cleared
         clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
         ic = f".ic v(xcore.vi)={vi:.6f}{extra_ic}{clear}\n" + ring_start("xcore.", bench.vdd, rotation)
+        if primed:
+            ic += "\n" + divider_start("xcore.xdivn.", bench.vdd)
         try:
             return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
         except ngspice.SimulationError as error:
@@ -120,6 +123,11 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
 
 
 REPLICA_SETTLE = 20e-9         # the replica's follower settles from the operating point
+# At the operating point the ring stands still and vr sits 85 to 290 mV above its running value,
+# which the ring reaches within a nanosecond. vrr follows on its own 3 pF and needs some 30 ns,
+# so it is read only before the reference edges of the free run's later cycles.
+SUPPLY_SETTLE = 2 * T_REFERENCE
+SUPPLY_LEAD = 100e-12          # before the reference edge, ahead of the stage copy's draw on vrr
 
 
 def replica_delay(wave, vdd):
@@ -137,6 +145,21 @@ def replica_delay(wave, vdd):
     if len(delays) < source.size - 1 or not delays:
         raise CalibrationError(f"ref_pfd followed {len(delays)} of {source.size} reference edges")
     return float(np.mean(delays))
+
+
+def replica_supply(wave, vdd, settle=SUPPLY_SETTLE):
+    """Mean of vrr, the replica's copy of the ring supply, just before the reference edges after settle."""
+    missing = [node for node in ("time", "v(ref_source)", "v(vrr)") if node not in wave]
+    if missing:
+        raise CalibrationError(f"the free run wrote no {', '.join(missing)}")
+    source = edges(wave, "v(ref_source)", vdd)
+    source = source[source > settle]
+    if source.size == 0:
+        raise CalibrationError(f"no reference edge after {settle * 1e9:.0f} ns to read vrr before")
+    values = np.interp(source - SUPPLY_LEAD, wave["time"], wave["v(vrr)"])
+    if not np.all(np.isfinite(values)):
+        raise CalibrationError("vrr is not finite before the reference edges")
+    return float(np.mean(values))
 
 
 def drift_and_delay(wave, vdd):
@@ -161,11 +184,12 @@ def drift_and_delay(wave, vdd):
 
 def free_drift(bench, band, vi):
     """The whole core with injection and pumps off at the given vi: fb's drift against the reference
-    a cycle, the delay from the stage-1 crossing to fb, the replica's delay and the ring's virtual
-    supply. The reference runs, so that its paths load the bias as they do in the loop, but nothing
-    is placed against it."""
+    a cycle, the delay from the stage-1 crossing to fb, the replica's delay, the ring's virtual
+    supply and the replica's copy of it before a reference edge. The reference runs, so that its
+    paths load the bias as they do in the loop, but nothing is placed against it."""
     stop = 25e-9 + FREE_CYCLES * T_REFERENCE + 2e-9
-    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)", "v(xcore.vr)"]
+    outputs = ["v(ref_source)", "v(xcore.ref_pfd)", "v(fb)", "v(xcore.p1)", "v(xcore.n1)", "v(xcore.vr)",
+               "v(xcore.xpulsegen.vrr)"]
     step = Step("free", stop, outputs, {"band": band, "trim": 8})
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
@@ -173,9 +197,11 @@ def free_drift(bench, band, vi):
     drift, divider = drift_and_delay(wave, bench.vdd)
     replica = replica_delay({"time": wave["time"], "v(ref_source)": wave["v(ref_source)"],
                              "v(ref_pfd)": wave["v(xcore.ref_pfd)"]}, bench.vdd)
+    vrr = replica_supply({"time": wave["time"], "v(ref_source)": wave["v(ref_source)"],
+                          "v(vrr)": wave["v(xcore.xpulsegen.vrr)"]}, bench.vdd)
     return {"drift": drift, "divider_delay": divider, "replica": replica, "vi": vi,
             "frequency": F_TARGET / (1 + drift / T_REFERENCE),
-            "vr": float(np.mean(wave["v(xcore.vr)"][wave["time"] > REPLICA_SETTLE]))}
+            "vr": float(np.mean(wave["v(xcore.vr)"][wave["time"] > REPLICA_SETTLE])), "vrr": vrr}
 
 
 # K_V ON VP

@@ -37,7 +37,7 @@ STEP = 50e-12                  # the transistor run's phase step of the referenc
 PRIME_START = 0.3e-9
 PRIME_WIDTH = 0.8e-9           # flat top; the unit loads need the full swing of tn
 PRIME_END = PRIME_START + PRIME_WIDTH + 2 * SOURCE_RISE
-PRIME_CLEARANCE = 2e-9         # before the first placed edge, for vrr to recover from the prime
+PRIME_CLEARANCE = 15e-9        # before the first placed edge, for vrr to recover from the prime
 
 # At ngspice's default tolerances a 50 ps step misplaced pulse edges by up to 57 ps. These
 # options keep edge times within 1 ps of a 5 ps step run, at about twice the default cost.
@@ -165,6 +165,20 @@ def code_levels(codes):
 
 def edges(waves, node, vdd, edge="rise"):
     return measure.crossings(waves["time"], waves[node], vdd / 2, edge)
+
+
+# Node names inside the kit's sky130_fd_sc_hd__dfxtp_1: master, its inverse, slave, its inverse
+DIVIDER_FLIP_FLOPS = ["xq1", "xq2", "xq3", "xq4", "xq5", "xretime"]
+FLIP_FLOP_ONE = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#": 0}
+
+
+def divider_start(prefix, vdd):
+    """divn's state just after an fb edge, every flip-flop holding a one, so that the first fb edge
+    comes a whole count after the start, the latest that any state in the counting cycle gives."""
+    if vdd <= 0:
+        raise ValueError(f"a divider start at vdd {vdd} can't be set")
+    return ".ic " + " ".join(f"v({prefix}{flip_flop}.{node})={vdd * level:.3f}"
+                             for flip_flop in DIVIDER_FLIP_FLOPS for node, level in FLIP_FLOP_ONE.items())
 
 
 def ring_start(prefix, vdd, rotation=0):

@@ -30,12 +30,13 @@ def transistor_step(bench, codes, cycles, unmoved=UNMOVED_CYCLES, step=STEP):
     return Step("transistor", cycles * T_REFERENCE + 3e-9, outputs, codes, changes=changes, stop_text="$stop_time")
 
 
-def transistor_run(bench, codes, vi, vp, replica, start_error, cycles=16):
-    """Every block on transistors from a given state: vi and vp by .ic, and the reference placed so
-    that fb meets ref_pfd start_error late at the first comparison."""
+def transistor_run(bench, codes, vi, vp, vrr, replica, start_error, cycles=16):
+    """Every block on transistors from a given state: vi, vp and the replica's supply vrr by .ic, and
+    the reference placed so that fb meets ref_pfd start_error late at the first comparison."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    state = f" v(xcore.vp)={vp:.6f} v(xcore.xpulsegen.vrr)={vrr:.6f}"
     waves = core_session(bench, "transistor", start_error, replica, [transistor_step(bench, codes, cycles)], vi,
-                         tied=codes, extra_ic=f" v(xcore.vp)={vp:.6f}", stepped=True, primed=True)
+                         tied=codes, extra_ic=state, stepped=True, primed=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return waves["transistor"], seconds
 
@@ -90,7 +91,8 @@ def replica_delays(source_edges, pfd_edges):
 def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
     """Phase errors of the first cycles comparisons, the largest over the last ERROR_TAIL of them,
     the spur and the power over the last TAIL, vi, vp and vmid before the first compared comparison
-    and before the step, and the replica's delay at every placed reference edge. The prime pulse's
+    and before the step, the first placed reference edge and the replica's delay at every placed
+    one. The prime pulse's
     edge is left out, and a ref_pfd edge that answers it fails the run."""
     source = edges(wave, "v(ref_source)", vdd)
     source = source[source > PRIME_END]
@@ -113,4 +115,4 @@ def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
             "power_mw": measure.power_mw(wave["time"], wave["i(vsupply)"], vdd, window_start, window_end),
             "states": {"fit": state_before(wave, reference, feedback, 1),
                        "step": state_before(wave, reference, feedback, unmoved)},
-            "replica_delays": delays}
+            "first_placed": float(placed[0]), "replica_delays": delays}

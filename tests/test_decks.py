@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siclo import comparison, core, decks, preset_runs, presets
+from siclo import comparison, core, decks, preset_runs, presets, transistor
 from siclo.decks import Bench, Step
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
@@ -113,6 +113,59 @@ def test_ring_start_puts_the_stages_45_degrees_apart():
     assert float(values["v(xcore.n2)"]) == pytest.approx(VDD, abs=1e-3)
 
 
+def test_divider_start_sets_every_flip_flop_of_divn_to_one():
+    line = decks.divider_start("xcore.xdivn.", 1.71)
+    assert line.startswith(".ic ")
+    values = dict(item.split("=") for item in line[4:].split())
+    assert len(values) == 4 * 6
+    for flip_flop in ("xq1", "xq2", "xq3", "xq4", "xq5", "xretime"):
+        node = f"v(xcore.xdivn.{flip_flop}."
+        assert float(values[node + "a_891_413#)"]) == pytest.approx(1.71)     # slave, drives Q
+        assert float(values[node + "a_1059_315#)"]) == pytest.approx(0.0)
+        assert float(values[node + "a_634_159#)"]) == pytest.approx(1.71)     # master, as the slave
+        assert float(values[node + "a_466_413#)"]) == pytest.approx(0.0)
+    with pytest.raises(ValueError, match="can't be set"):
+        decks.divider_start("xcore.xdivn.", 0.0)
+
+
+class SessionRecorder(Bench):
+    """A bench that keeps what a session was asked for instead of running it."""
+
+    def __init__(self):
+        super().__init__("unused", "h", "n", VDD)
+        self.calls = []
+
+    def session(self, name, body, steps, **settings):
+        self.calls.append((steps, settings))
+        return {"run": {}}
+
+
+@pytest.mark.parametrize("primed", [True, False])
+def test_core_session_starts_the_dividers_and_guards_the_prime_only_when_primed(primed):
+    bench = SessionRecorder()
+    core.core_session(bench, "run", 1e-12, 1.76e-9, [Step("run", 1e-9, ["v(fb)"], {"band": 3})], 1.0,
+                      primed=primed)
+    steps, settings = bench.calls[0]
+    assert ("v(xcore.xdivn.xretime.a_891_413#)=1.800" in settings["ic"]) == primed
+    assert settings["ic"].count(".ic ") == (3 if primed else 2)
+    earliest = decks.PRIME_END + decks.PRIME_CLEARANCE if primed else 1e-9
+    assert f"if reference_delay < {earliest:.4e}" in steps[0].after
+
+
+def test_transistor_run_starts_vrr_at_the_given_supply(monkeypatch):
+    asked = {}
+
+    def recorded(bench, name, offset, replica, steps, vi, **settings):
+        asked.update(settings, offset=offset, replica=replica, vi=vi)
+        return {"transistor": {"time": np.zeros(3)}}
+
+    monkeypatch.setattr(transistor, "core_session", recorded)
+    bench = Bench("unused", "h", "n", VDD)
+    transistor.transistor_run(bench, {"band": 3}, 1.09, 1.07, 0.9608, 1.76e-9, 2.7e-12)
+    assert asked["extra_ic"] == " v(xcore.vp)=1.070000 v(xcore.xpulsegen.vrr)=0.960800"
+    assert asked["primed"] and asked["offset"] == 2.7e-12 and asked["replica"] == 1.76e-9 and asked["vi"] == 1.09
+
+
 # PULSE TIMING
 
 
@@ -168,6 +221,42 @@ def test_replica_delay_fails_when_ref_pfd_stops():
     wave["v(ref_pfd)"] = np.zeros_like(wave["time"])
     with pytest.raises(CalibrationError, match="no reference or ref_pfd"):
         core.replica_delay(wave, VDD)
+
+
+def supply_wave(levels_after, dip=0.05):
+    """vrr that takes a new level a nanosecond after every reference edge, and dips by dip for the
+    nanosecond that follows each edge, as the stage copy draws on it."""
+    time = grid(110e-9, 2e-12)
+    source = 1.05e-9 + np.arange(5) * decks.T_REFERENCE
+    vrr = np.full_like(time, 1.16)
+    for edge, level in zip(source, levels_after):
+        vrr[time > edge + 1e-9] = level
+    for edge in source:
+        vrr[(time > edge - 20e-12) & (time < edge + 1e-9)] -= dip
+    return {"time": time, "v(ref_source)": levels(time, source, source + 10e-9), "v(vrr)": vrr}
+
+
+def test_replica_supply_reads_vrr_before_the_edges_after_two_cycles():
+    # Before the edges at 41, 61 and 81 ns vrr holds the levels set after 21, 41 and 61 ns
+    wave = supply_wave([1.02, 0.970, 0.962, 0.958, 0.95])
+    assert core.replica_supply(wave, VDD) == pytest.approx((0.970 + 0.962 + 0.958) / 3, abs=1e-6)
+    rising = supply_wave([1.02, 0.958, 0.962, 0.970, 0.95])
+    assert core.replica_supply(rising, VDD) == pytest.approx((0.958 + 0.962 + 0.970) / 3, abs=1e-6)
+    assert core.replica_supply(wave, VDD, settle=70e-9) == pytest.approx(0.958, abs=1e-6)
+
+
+def test_replica_supply_of_a_missing_or_broken_record_fails():
+    wave = supply_wave([1.02, 0.970, 0.962, 0.958, 0.95])
+    with pytest.raises(CalibrationError, match="no reference edge after 90 ns"):
+        core.replica_supply(wave, VDD, settle=90e-9)
+    flat = dict(wave, **{"v(ref_source)": np.zeros_like(wave["time"])})
+    with pytest.raises(CalibrationError, match="no reference edge"):
+        core.replica_supply(flat, VDD)
+    with pytest.raises(CalibrationError, match="wrote no v\\(vrr\\)"):
+        core.replica_supply({key: value for key, value in wave.items() if key != "v(vrr)"}, VDD)
+    broken = dict(wave, **{"v(vrr)": np.where(wave["time"] > 50e-9, np.nan, wave["v(vrr)"])})
+    with pytest.raises(CalibrationError, match="not finite"):
+        core.replica_supply(broken, VDD)
 
 
 # PUMP AND SENSOR ZEROS
