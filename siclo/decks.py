@@ -173,10 +173,13 @@ FLIP_FLOP_ONE = {"a_466_413#": 0, "a_634_159#": 1, "a_891_413#": 1, "a_1059_315#
 
 
 def divider_start(prefix, vdd):
-    """divn's state just after an fb edge, every flip-flop holding a one, so that the first fb edge
-    comes a whole count after the start, the latest that any state in the counting cycle gives."""
-    if vdd <= 0:
+    """divn with every flip-flop holding a one, a clock ahead of the counting cycle's state after an
+    fb edge. fb starts high and rises first at the ninth clk edge, a count and one clock after the
+    start and later than from any other state."""
+    if not vdd > 0:
         raise ValueError(f"a divider start at vdd {vdd} can't be set")
+    if not prefix.endswith("."):
+        raise ValueError(f"divider prefix {prefix!r} does not end in a dot")
     return ".ic " + " ".join(f"v({prefix}{flip_flop}.{node})={vdd * level:.3f}"
                              for flip_flop in DIVIDER_FLIP_FLOPS for node, level in FLIP_FLOP_ONE.items())
 

@@ -5,6 +5,7 @@ import numpy as np
 from siclo import measure
 from siclo.core import core_session, injected_errors
 from siclo.decks import F_REFERENCE, PRIME_END, RATIO, STEP, Step, T_REFERENCE, edges, step_pulse
+from siclo.presets import CalibrationError
 
 
 UNMOVED_CYCLES = 4             # the first is disturbed and not compared
@@ -33,6 +34,10 @@ def transistor_step(bench, codes, cycles, unmoved=UNMOVED_CYCLES, step=STEP):
 def transistor_run(bench, codes, vi, vp, vrr, replica, start_error, cycles=16):
     """Every block on transistors from a given state: vi, vp and the replica's supply vrr by .ic, and
     the reference placed so that fb meets ref_pfd start_error late at the first comparison."""
+    if not 0 < vrr < bench.vdd:
+        raise CalibrationError(f"a replica supply of {vrr} V can't start the transistor run")
+    if not 0 < replica < T_REFERENCE / 2:
+        raise CalibrationError(f"a replica delay of {replica} s can't place the reference")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     state = f" v(xcore.vp)={vp:.6f} v(xcore.xpulsegen.vrr)={vrr:.6f}"
     waves = core_session(bench, "transistor", start_error, replica, [transistor_step(bench, codes, cycles)], vi,
@@ -92,8 +97,7 @@ def transistor_figures(wave, vdd, cycles=16, unmoved=UNMOVED_CYCLES, step=STEP):
     """Phase errors of the first cycles comparisons, the largest over the last ERROR_TAIL of them,
     the spur and the power over the last TAIL, vi, vp and vmid before the first compared comparison
     and before the step, the first placed reference edge and the replica's delay at every placed
-    one. The prime pulse's
-    edge is left out, and a ref_pfd edge that answers it fails the run."""
+    one. The prime pulse's edge is left out, and a ref_pfd edge that answers it fails the run."""
     source = edges(wave, "v(ref_source)", vdd)
     source = source[source > PRIME_END]
     check_step(source, unmoved, step)

@@ -1,10 +1,12 @@
 import importlib.util
+import itertools
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from siclo import comparison, core, decks, preset_runs, presets, transistor
+from siclo import comparison, core, decks, preset_runs, presets, registers, transistor
 from siclo.decks import Bench, Step
 from siclo.measure import MeasurementError
 from siclo.presets import CalibrationError
@@ -128,6 +130,138 @@ def test_divider_start_sets_every_flip_flop_of_divn_to_one():
         decks.divider_start("xcore.xdivn.", 0.0)
 
 
+@pytest.mark.parametrize("vdd, prefix, message", [(float("nan"), "xcore.xdivn.", "can't be set"),
+                                                  (-1.8, "xcore.xdivn.", "can't be set"),
+                                                  (1.8, "xcore.xdivn", "does not end in a dot")])
+def test_divider_start_of_a_garbled_supply_or_prefix_fails(vdd, prefix, message):
+    with pytest.raises(ValueError, match=message):
+        decks.divider_start(prefix, vdd)
+
+
+# DIVIDER START
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/missing")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_transistors(cell):
+    """(drain, gate, source, model) of every transistor in one of the kit's cells."""
+    if not KIT_CELLS.is_file():
+        raise AssertionError(f"the kit's cell netlist is missing ({KIT_CELLS})")
+    lines = KIT_CELLS.read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {cell} ")))
+    body = lines[start + 1:lines.index(".ends", start)]
+    return [(words[1], words[2], words[3], words[5]) for words in (line.split() for line in body)]
+
+
+def driven_by(transistors, node):
+    """The gate of the static inverter that drives node, or None."""
+    pulls = {}
+    for drain, gate, source, model in transistors:
+        for rail, other in ((drain, source), (source, drain)):
+            if other == node and rail in ("VPWR", "VGND"):
+                pulls.setdefault(gate, set()).add(rail)
+    gates = [gate for gate, rails in pulls.items() if rails == {"VPWR", "VGND"}]
+    return gates[0] if len(gates) == 1 else None
+
+
+def test_divider_start_holds_a_consistent_one_in_the_kits_flip_flop():
+    flip_flop = kit_transistors("sky130_fd_sc_hd__dfxtp_1")
+    one = decks.FLIP_FLOP_ONE
+    assert driven_by(flip_flop, "Q") == "a_1059_315#" and one["a_1059_315#"] == 0
+    assert driven_by(flip_flop, "a_1059_315#") == "a_891_413#" and one["a_891_413#"] == 1
+    assert driven_by(flip_flop, "a_634_159#") == "a_466_413#" and one["a_466_413#"] == 1 - one["a_634_159#"]
+    # Master and slave meet through one transmission gate, so they must agree
+    joins = {model for drain, gate, source, model in flip_flop if {drain, source} == {"a_634_159#", "a_891_413#"}}
+    assert len(joins) == 2 and one["a_634_159#"] == one["a_891_413#"]
+
+
+DIVN = ROOT / "circuits" / "divn.spice"
+GATES = {"sky130_fd_sc_hd__a222oi_1": lambda a1, a2, b1, b2, c1, c2: 1 - ((a1 & a2) | (b1 & b2) | (c1 & c2)),
+         "sky130_fd_sc_hd__and2_1": lambda a, b: a & b,
+         "sky130_fd_sc_hd__or2b_1": lambda a, b_n: a | (1 - b_n),
+         "sky130_fd_sc_hd__nor2_1": lambda a, b: 1 - (a | b),
+         "sky130_fd_sc_hd__buf_2": lambda a: a}
+
+
+def divn_cells():
+    """Flip-flops as (clock, d, q) and gates as (function, inputs, output) of divn's netlist."""
+    flip_flops, gates = {}, []
+    for line in DIVN.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        pins, cell = words[1:-1], words[-1]
+        if cell == "sky130_fd_sc_hd__dfxtp_1":
+            flip_flops[words[0]] = (pins[0], pins[1], pins[-1])
+        elif cell in GATES:
+            gates.append((GATES[cell], pins[:-5], pins[-1]))
+        else:
+            raise AssertionError(f"divn holds a cell the test has no function for: {cell}")
+    return flip_flops, gates
+
+
+def divn_clocks_to_fb_rises(state, ratio, rises=2, limit=40):
+    """Clock edges from the given flip-flop outputs to each of fb's first rises, at a ratio code."""
+    flip_flops, gates = divn_cells()
+    nets = {"vss": 0, "vdd": 1, "ratio0": ratio & 1, "ratio1": ratio >> 1}
+
+    def settle():
+        for _ in gates:
+            for function, inputs, output in gates:
+                nets[output] = function(*(nets[pin] for pin in inputs))
+
+    for name, (_, _, q) in flip_flops.items():
+        nets[q] = state[name]
+    settle()
+    found = []
+    for clock in range(1, limit + 1):
+        before = nets["fb"]
+        captured = {q: nets[d] for _, d, q in flip_flops.values()}
+        nets.update(captured)
+        settle()
+        if nets["fb"] and not before:
+            found.append(clock)
+            if len(found) == rises:
+                return found
+    raise AssertionError(f"fb rose {len(found)} times in {limit} clocks")
+
+
+def divider_start_state():
+    values = dict(item.split("=") for item in decks.divider_start("x.", VDD)[4:].split())
+    return {flip_flop: round(float(values[f"v(x.{flip_flop}.a_891_413#)"]) / VDD)
+            for flip_flop in decks.DIVIDER_FLIP_FLOPS}
+
+
+def test_divider_start_names_every_flip_flop_of_divn():
+    assert sorted(divn_cells()[0]) == sorted(decks.DIVIDER_FLIP_FLOPS)
+
+
+def test_divider_start_gives_the_first_fb_rise_at_the_ninth_clock():
+    ratio = registers.ratio_code()
+    assert divn_clocks_to_fb_rises(divider_start_state(), ratio) == [9, 17]
+    assert decks.RATIO == 2 * 8
+
+
+def test_divider_start_gives_the_latest_first_fb_rise_of_every_state():
+    ratio = registers.ratio_code()
+    flip_flops = sorted(decks.DIVIDER_FLIP_FLOPS)
+    firsts = {}
+    for bits in itertools.product((0, 1), repeat=len(flip_flops)):
+        firsts[bits] = divn_clocks_to_fb_rises(dict(zip(flip_flops, bits)), ratio, rises=1)[0]
+    assert max(firsts.values()) == 9
+    assert firsts[tuple(divider_start_state()[name] for name in flip_flops)] == 9
+    # The state that follows an fb rise in the counting cycle gives a whole count only
+    after_rise = dict(divider_start_state(), xq1=0)
+    assert divn_clocks_to_fb_rises(after_rise, ratio)[0] == 8
+
+
+def test_first_fb_rise_from_the_divider_start_places_the_reference_after_the_prime():
+    # The ninth clk edge comes at least eight div2 periods after the start
+    earliest_fb = 8 * 2 / decks.F_TARGET
+    assert earliest_fb == pytest.approx(20e-9)
+    assert earliest_fb - 3e-9 > decks.PRIME_END + decks.PRIME_CLEARANCE == pytest.approx(16.3e-9)
+
+
 class SessionRecorder(Bench):
     """A bench that keeps what a session was asked for instead of running it."""
 
@@ -164,6 +298,53 @@ def test_transistor_run_starts_vrr_at_the_given_supply(monkeypatch):
     transistor.transistor_run(bench, {"band": 3}, 1.09, 1.07, 0.9608, 1.76e-9, 2.7e-12)
     assert asked["extra_ic"] == " v(xcore.vp)=1.070000 v(xcore.xpulsegen.vrr)=0.960800"
     assert asked["primed"] and asked["offset"] == 2.7e-12 and asked["replica"] == 1.76e-9 and asked["vi"] == 1.09
+
+
+class DeckRecorder(Bench):
+    """A bench that writes each session's deck text instead of running it."""
+
+    def __init__(self, pfd_is_transistors=True):
+        super().__init__("unused", "header.spice", "blocks.spice", VDD, pfd_is_transistors=pfd_is_transistors)
+        self.decks = []
+
+    def session(self, name, body, steps, **settings):
+        self.decks.append(self.deck(name, body, steps, **settings))
+        return {"transistor": {"time": np.zeros(3)}}
+
+
+def test_transistor_deck_starts_vi_vp_vrr_the_pfd_ring_and_divn():
+    bench = DeckRecorder()
+    transistor.transistor_run(bench, {"band": 3}, 1.09, 1.07, 0.9608, 1.76e-9, 2.7e-12)
+    lines = bench.decks[0].splitlines()
+    starts = [line for line in lines if line.startswith(".ic ")]
+    assert starts == [".ic v(xcore.vi)=1.090000 v(xcore.vp)=1.070000 v(xcore.xpulsegen.vrr)=0.960800 "
+                      "v(xcore.xpfd.rstb)=0",
+                      decks.ring_start("xcore.", VDD), decks.divider_start("xcore.xdivn.", VDD)]
+    assert lines.index(starts[-1]) < lines.index(".control")
+    assert "v(xcore.xdivn.xq1.a_891_413#)=1.800 v(xcore.xdivn.xq1.a_1059_315#)=0.000" in starts[2]
+    assert starts[2].count("=1.800") == 12 and starts[2].count("=0.000") == 12
+    assert any(line.startswith("vprime ref_prime 0 pulse(") for line in lines)
+    assert "if reference_delay < 1.6300e-08" in lines
+
+
+def test_transistor_deck_without_a_transistor_pfd_leaves_its_reset_free():
+    bench = DeckRecorder(pfd_is_transistors=False)
+    transistor.transistor_run(bench, {"band": 3}, 1.09, 1.07, 0.9608, 1.76e-9, 2.7e-12)
+    starts = [line for line in bench.decks[0].splitlines() if line.startswith(".ic ")]
+    assert starts[0] == ".ic v(xcore.vi)=1.090000 v(xcore.vp)=1.070000 v(xcore.xpulsegen.vrr)=0.960800"
+    assert starts[2] == decks.divider_start("xcore.xdivn.", VDD)
+
+
+@pytest.mark.parametrize("vrr, replica, message", [(float("nan"), 1.76e-9, "replica supply"),
+                                                   (0.0, 1.76e-9, "replica supply"),
+                                                   (1.9, 1.76e-9, "replica supply"),
+                                                   (1.76e-9, 0.9608, "replica delay"),
+                                                   (0.9608, float("nan"), "replica delay")])
+def test_transistor_run_from_a_garbled_supply_or_delay_fails_before_any_session(vrr, replica, message):
+    bench = DeckRecorder()
+    with pytest.raises(CalibrationError, match=message):
+        transistor.transistor_run(bench, {"band": 3}, 1.09, 1.07, vrr, replica, 2.7e-12)
+    assert bench.decks == []
 
 
 # PULSE TIMING

@@ -244,6 +244,7 @@ def test_transistor_figures_skip_the_prime_pulse_and_read_the_first_replica_dela
     assert figures["replica_delays"].size == 16
     assert figures["replica_delays"][0] * 1e12 == pytest.approx(745.0, abs=0.1)
     assert figures["replica_delays"][1:] * 1e12 == pytest.approx(np.full(15, 700.0), abs=0.1)
+    assert figures["first_placed"] * 1e9 == pytest.approx(19.3, abs=1e-3)
 
 
 def test_transistor_figures_fail_when_the_prime_pulse_reaches_ref_pfd():
@@ -309,11 +310,12 @@ def test_bench_main_exits_non_zero_on_a_failed_measure_or_a_message(capsys):
 # HELD-OFF SEARCH
 
 FEEDBACK = {"low": "pulse(0 1.8 7n 100p 100p 9.9n 20n)", "high": "pulse(1.8 0 3n 100p 100p 9.9n 20n)",
+            "divided": "pulse(1.8 0 10n 100p 100p 9.9n 20n)",
             "single": "pulse(0 1.8 7n 100p 100p 9.9n 60n)", "short": "pulse(0 1.8 7n 100p 100p 4.9n 10n)"}
 CLOCK = "pulse(0 1.8 0.3n 50p 50p 0.575n 1.25n)"
 
 
-def held_off_session(tmp_path, feedback, offset=0.0):
+def held_off_session(tmp_path, feedback, offset=0.0, earliest=1e-9):
     """The held-off search on sources that stand in for fb and clk0, then a run from the placed reference."""
     (tmp_path / "header.spice").write_text("* no models\n")
     (tmp_path / "blocks.spice").write_text(".subckt sky130_fd_sc_hd__conb_1 vgnd vnb vpb vpwr hi lo\n"
@@ -322,7 +324,7 @@ def held_off_session(tmp_path, feedback, offset=0.0):
     bench = Bench(tmp_path, tmp_path / "header.spice", tmp_path / "blocks.spice", VDD, core=tmp_path / "core.spice")
     body = f"vfb fb 0 {FEEDBACK[feedback]}\nvclk clk0 0 {CLOCK}\nrfb fb 0 1k\nrclk clk0 0 1k\n"
     pulse = f"[ 0 {VDD} $reference_delay 100p 100p {T_REFERENCE / 2 - 100e-12:.6e} {T_REFERENCE:.6e} ]"
-    steps = [core.first_edge_step("start0", {}, offset, 1.7e-9, bench),
+    steps = [core.first_edge_step("start0", {}, offset, 1.7e-9, bench, earliest),
              Step("placed", 30e-9, ["v(ref_source)"], changes=[f"alter @vref[pulse] = {pulse}"])]
     return bench.session("held", body, steps, tmax=10e-12)
 
@@ -334,6 +336,18 @@ def test_held_off_search_ends_after_the_second_fb_edge_and_places_the_reference(
     rising = decks.edges(waves["placed"], "v(ref_source)", VDD)
     # The source's crossing comes half its rise after the delay, so the replica and that half cancel
     assert rising[0] == pytest.approx(first - 1.7e-9 + 2e-12, abs=1e-12)
+
+
+def test_held_off_search_after_the_divider_start_places_the_reference_clear_of_the_prime(tmp_path):
+    # fb starts high, as divn does from its start, and first rises at the ninth 2.5 ns clock
+    waves = held_off_session(tmp_path, "divided", offset=-2e-12, earliest=decks.PRIME_END + decks.PRIME_CLEARANCE)
+    rising = decks.edges(waves["placed"], "v(ref_source)", VDD)
+    assert rising[0] == pytest.approx(20.05e-9 - 1.7e-9 + 2e-12, abs=1e-12)
+
+
+def test_held_off_search_with_the_first_fb_rise_inside_the_prime_clearance_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match=core.EARLY):
+        held_off_session(tmp_path, "high", earliest=decks.PRIME_END + decks.PRIME_CLEARANCE)
 
 
 def test_held_off_search_without_a_second_fb_edge_fails(tmp_path):
