@@ -55,7 +55,8 @@ def main():
 
     pump_figures, c_i, c_p = preset_runs.pumps(bench, [-WINDOW, offset, WINDOW])
     loop_filter = preset_runs.operating_pumps(pump_figures, offset, c_i, c_p)
-    sensor_zero, pump_zero = preset_runs.sensor_zeros(bench, vmid)
+    sensor = preset_runs.sensor_zeros(bench, vmid)
+    sensor_zero, pump_zero = sensor["zero"], sensor["pump"]
     marks["pumps"] = decks.cpu_seconds()
 
     # The whole core free-running at the transistor run's step: the vi that cancels its drift
@@ -128,9 +129,7 @@ def main():
     print(f"vmid_v = {vmid:.4f}")
     preset_runs.print_gains(kv_vi, kv_vp, kv_vp_core, ends_vi, ends_vp, deck_ends_vp, WINDOW, core_frequency)
     preset_runs.print_pumps(pump_figures, c_i, c_p)
-    print(f"sensor_zero_ps = {sensor_zero * 1e12:.1f}")
-    print(f"pump_zero_ps = {pump_zero * 1e12:.1f}")
-    print(f"sensor_offset_ps = {(sensor_zero - pump_zero) * 1e12:.1f}")
+    preset_runs.print_sensor(sensor, bench.vdd, WINDOW)
     print(f"free_drift_ps = {free['drift'] * 1e12:.2f}")
     print(f"divider_delay_ps = {free['divider_delay'] * 1e12:.1f}")
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")

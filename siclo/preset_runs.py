@@ -151,12 +151,27 @@ def trim_delays(bench, codes=range(TRIM_CODES)):
     return timing[:, 0], timing[:, 1]
 
 
-def sensor_runs(bench, name, skews, vmid, hold):
-    window = 24e-9 + 16 * T_REFERENCE + 8e-9    # reset released at 24 ns, read after 16 cycles
+RESET_RELEASE = 24e-9
+SENSE_CYCLES = 16              # the sensor reads over calibration's own 16 cycles
+# The comparator decides on the reference's falling edge, 15 ns into each cycle, and its latch then
+# holds the reading, so a sense run ends 2 ns after the 16th decision after the reset's release.
+SENSE_STOP = 15e-9 + SENSE_CYCLES * T_REFERENCE + 2e-9
+PUMP_STOP = RESET_RELEASE + 2 * T_REFERENCE + 8e-9     # the integral pump's charge is the same each cycle
+
+# SENSOR SEARCH
+# Skews late of the pump's zero. At tt, ss and ff sense ended at vmid 10 to 14 ps late of the
+# pump's zero, so the first four skews bracket the flip to 4 ps and one more run halves that.
+SENSE_FIRST = (6e-12, 10e-12, 14e-12, 18e-12)
+SENSE_FAR = (6e-12, 22e-12, 62e-12)    # beyond the first skews, on the side that has not flipped
+SENSE_RESOLUTION = 2e-12
+SENSE_RUNS = 8                 # the most runs of one search
+
+
+def sensor_runs(bench, name, skews, vmid, hold, stop):
     steps = []
     for index, skew in enumerate(skews):
         pulse = f"[ 0 {bench.vdd} {5e-9 + skew:.6e} 100p 100p 9.9n 20n ]"
-        steps.append(Step(f"{name}{index}", window, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
+        steps.append(Step(f"{name}{index}", stop, ["v(drift)", "v(sense)", "v(vmid)", "v(vi)"],
                           {"inj_en": 1, "cp_en": 1, "cpi_hold": hold},
                           [f"alter @vfb_edge[pulse] = {pulse}"]))
     # The sense capacitor is small, so the pump's charge must be integrated to a tighter tolerance
@@ -189,30 +204,109 @@ def sensor_flip(tried, readings):
     return 0.5 * (tried[first - 1] + tried[first])
 
 
+def drift_reading(wave, vdd):
+    """The comparator's reading at the end of a sense run."""
+    if "v(drift)" not in wave or len(wave["v(drift)"]) == 0:
+        raise CalibrationError("a sense run has no drift output")
+    level = float(wave["v(drift)"][-1])
+    if not (level <= 0.1 * vdd or level >= 0.9 * vdd):
+        raise CalibrationError(f"the drift output ends at {level:.3f} V, not at a rail")
+    return level > vdd / 2
+
+
+def shown_readings(readings):
+    return " ".join(f"{int(readings[offset])}@{offset * 1e12:+.1f}" for offset in sorted(readings))
+
+
+def sensor_search(readings, first=SENSE_FIRST, far=SENSE_FAR, resolution=SENSE_RESOLUTION, most=SENSE_RUNS):
+    """Next skews to read, as offsets from the pump's zero, or the flip once it is bracketed to the
+    resolution. readings maps every offset read so far to the comparator's reading. The first skews
+    are read first. A bracket wider than the resolution is split by runs spread evenly inside it, and
+    readings that never flip are followed once to the far skews. Returns (offsets, None) or
+    (None, (flip, half width of its bracket))."""
+    if not readings:
+        return np.array(first, dtype=float), None
+    tried = np.array(sorted(readings), dtype=float)
+    values = [readings[offset] for offset in tried]
+    if any(isinstance(value, float) or value not in (0, 1) for value in values):
+        raise CalibrationError(f"drift readings {values} are not 0 or 1")
+    levels = np.array(values, dtype=bool)
+    if np.any(np.diff(levels.astype(int)) < 0):
+        raise CalibrationError(f"drift readings {shown_readings(readings)} ps fall as fb grows later")
+    flip = sensor_flip(tried, levels)
+
+    if flip is not None:
+        high = int(np.flatnonzero(levels)[0])
+        low_skew, high_skew = tried[high - 1], tried[high]
+        width = high_skew - low_skew
+        left = most - tried.size
+        if width <= resolution * (1 + 1e-6) or left <= 0:
+            return None, (flip, 0.5 * width)
+        count = min(int(np.ceil(width / resolution - 1e-6)) - 1, left)
+        return low_skew + width * np.arange(1, count + 1) / (count + 1), None
+
+    if tried.size > len(first):
+        raise CalibrationError(f"drift readings {shown_readings(readings)} ps from the pump's zero do not flip")
+    if levels[-1]:
+        return np.sort(tried[0] - np.array(far, dtype=float)), None
+    return tried[-1] + np.array(far, dtype=float), None
+
+
 def integral_zero(bench, vmid):
     """fb lateness at which the integral pump's net charge is zero."""
     skews = np.array([-40e-12, 40e-12])
-    waves = sensor_runs(bench, "pump", skews, vmid, 0)
+    waves = sensor_runs(bench, "pump", skews, vmid, 0, PUMP_STOP)
     moves = [wave["v(vi)"][-1] - np.interp(4e-9, wave["time"], wave["v(vi)"]) for wave in waves]
     return pump_zero(skews, moves)
 
 
+def sense_swing(waves, vmid):
+    """Lowest and highest sense voltage over the sense runs, and their distance from vmid."""
+    if not waves or any("v(sense)" not in wave or len(wave["v(sense)"]) == 0 for wave in waves):
+        raise CalibrationError("a sense run has no sense voltage")
+    values = np.concatenate([np.asarray(wave["v(sense)"], dtype=float) for wave in waves])
+    if not np.all(np.isfinite(values)) or not np.isfinite(vmid):
+        raise CalibrationError("the sense voltage is not finite")
+    return {"low": float(values.min()), "high": float(values.max()), "below": float(vmid - values.min()),
+            "above": float(values.max() - vmid)}
+
+
 def sensor_zeros(bench, vmid):
     """fb lateness at which the comparator's reading flips, and at which the integral pump's net
-    charge is zero."""
+    charge is zero, with the readings and the sense node's swing over the sense runs."""
     pump = integral_zero(bench, vmid)
 
-    offsets = np.array([-6e-12, -2e-12, 2e-12, 6e-12])
-    for attempt in range(2):
-        tried = pump + offsets
-        readings = np.array([wave["v(drift)"][-1] > bench.vdd / 2
-                             for wave in sensor_runs(bench, f"sense{attempt}", tried, vmid, 1)])
-        flip = sensor_flip(tried, readings)
-        if flip is not None:
-            return flip, pump
-        if attempt == 0:
-            offsets = np.sort(np.array([10e-12, 20e-12, 40e-12, 80e-12]) * (1 if not readings[-1] else -1))
-    raise CalibrationError(f"drift readings {readings.astype(int)} at {np.round(tried * 1e12, 1)} ps do not flip")
+    readings, waves = {}, []
+    for attempt in range(SENSE_RUNS):
+        offsets, found = sensor_search(readings)
+        if found is not None:
+            flip, reach = found
+            vmid_sensed = float(np.mean([wave["v(vmid)"][-1] for wave in waves]))
+            return {"zero": pump + flip, "pump": pump, "reach": reach, "readings": readings, "runs": len(readings),
+                    "vmid": vmid_sensed, "swing": sense_swing(waves, vmid_sensed)}
+        sensed = sensor_runs(bench, f"sense{attempt}", pump + offsets, vmid, 1, SENSE_STOP)
+        readings.update((float(offset), drift_reading(wave, bench.vdd)) for offset, wave in zip(offsets, sensed))
+        waves += sensed
+    raise CalibrationError(f"the sensor search did not end, drift readings {shown_readings(readings)} ps")
+
+
+def print_sensor(sensor, vdd, window):
+    """The sensor's and pump's zeros, the readings behind them, and the sense node's swing against
+    the control window and the rails."""
+    zero, pump, swing = sensor["zero"], sensor["pump"], sensor["swing"]
+    print(f"sensor_zero_ps = {zero * 1e12:.1f}")
+    print(f"pump_zero_ps = {pump * 1e12:.1f}")
+    print(f"sensor_offset_ps = {(zero - pump) * 1e12:.1f}")
+    print(f"note: drift readings (reading@fb lateness from the pump's zero, ps) {shown_readings(sensor['readings'])} "
+          f"in {sensor['runs']} sense runs, so the flip is read to within {sensor['reach'] * 1e12:.1f} ps")
+    bottom, top = window - swing["below"], window - swing["above"]
+    clipped = [f"{-margin * 1e3:.1f} mV past the window's {end}" for margin, end in ((bottom, "bottom"), (top, "top"))
+               if margin < 0]
+    print(f"note: sense over the sense runs (cpi_hold and inj_en set, boost on) from {swing['low']:.4f} to "
+          f"{swing['high']:.4f} V, {swing['below'] * 1e3:.1f} mV below and {swing['above'] * 1e3:.1f} mV above vmid "
+          f"{sensor['vmid']:.4f} V; headroom {bottom * 1e3:.1f} mV to the control window's bottom (vmid - {window:.2f} V) "
+          f"and {top * 1e3:.1f} mV to its top, {swing['low']:.3f} V to vss and {vdd - swing['high']:.3f} V to vdd"
+          + (f"; it clips, {' and '.join(clipped)}" if clipped else "; it stays inside the window"))
 
 
 # PUMPS AND LOOP FILTER

@@ -206,6 +206,143 @@ def test_sensor_flip_refuses_garbled_input():
         preset_runs.sensor_flip([2e-12, 1e-12], [0, 1])
 
 
+def comparator(flip):
+    """Readings of a comparator that flips at the given lateness, for the offsets asked for."""
+    def read(readings):
+        while True:
+            offsets, found = preset_runs.sensor_search(readings)
+            if found is not None:
+                return found
+            readings.update((float(offset), bool(offset > flip)) for offset in offsets)
+    return read
+
+
+@pytest.mark.parametrize("flip", [6.5e-12, 9.9e-12, 11.3e-12, 13.9e-12, 17.2e-12])
+def test_sensor_search_brackets_a_near_flip_to_2_ps_in_five_runs(flip):
+    readings = {}
+    found, reach = comparator(flip)(readings)
+    assert len(readings) == 5
+    assert reach == pytest.approx(1e-12)
+    assert abs(found - flip) <= reach + 1e-18
+
+
+@pytest.mark.parametrize("flip, reach", [(21.5e-12, 1.5e-12), (50e-12, 10e-12), (2e-12, 1.5e-12), (-3e-12, 4e-12),
+                                         (-30e-12, 10e-12)])
+def test_sensor_search_follows_a_far_flip_either_way_within_eight_runs(flip, reach):
+    readings = {}
+    found, half = comparator(flip)(readings)
+    assert len(readings) == 8
+    assert half == pytest.approx(reach)
+    assert abs(found - flip) <= half + 1e-18
+
+
+def test_sensor_search_fails_when_the_readings_never_flip():
+    for level in (False, True):
+        readings = {}
+        offsets, _ = preset_runs.sensor_search(readings)
+        readings.update((float(offset), level) for offset in offsets)
+        offsets, _ = preset_runs.sensor_search(readings)
+        assert np.all(offsets > 18e-12) if not level else np.all(offsets < 6e-12)
+        readings.update((float(offset), level) for offset in offsets)
+        with pytest.raises(CalibrationError, match="do not flip"):
+            preset_runs.sensor_search(readings)
+
+
+def test_sensor_search_reads_the_same_flip_whatever_the_order_of_the_readings():
+    forward = {6e-12: False, 10e-12: False, 14e-12: True, 18e-12: True, 12e-12: True}
+    backward = dict(reversed(list(forward.items())))
+    assert preset_runs.sensor_search(forward)[1] == pytest.approx((11e-12, 1e-12))
+    assert preset_runs.sensor_search(backward)[1] == pytest.approx((11e-12, 1e-12))
+    later = {6e-12: False, 10e-12: False, 14e-12: False, 18e-12: True, 16e-12: False}
+    assert preset_runs.sensor_search(later)[1] == pytest.approx((17e-12, 1e-12))
+
+
+def test_sensor_search_refuses_falling_or_garbled_readings():
+    with pytest.raises(CalibrationError, match="fall as fb grows later"):
+        preset_runs.sensor_search({6e-12: True, 10e-12: False, 14e-12: True, 18e-12: True})
+    with pytest.raises(CalibrationError, match="fall as fb grows later"):
+        preset_runs.sensor_search({6e-12: True, 10e-12: True, 14e-12: False, 18e-12: False})
+    for garbled in (2, 0.5, None):
+        with pytest.raises(CalibrationError, match="not 0 or 1"):
+            preset_runs.sensor_search({6e-12: False, 10e-12: garbled, 14e-12: True, 18e-12: True})
+
+
+def test_drift_reading_takes_a_rail_and_refuses_a_level_between():
+    assert preset_runs.drift_reading({"v(drift)": np.array([0.0, 1.79])}, VDD) is True
+    assert preset_runs.drift_reading({"v(drift)": np.array([1.8, 0.05])}, VDD) is False
+    with pytest.raises(CalibrationError, match="not at a rail"):
+        preset_runs.drift_reading({"v(drift)": np.array([0.0, 0.9])}, VDD)
+    with pytest.raises(CalibrationError, match="no drift output"):
+        preset_runs.drift_reading({"v(sense)": np.array([0.9])}, VDD)
+
+
+def test_sense_swing_takes_the_extremes_of_every_run_in_either_order():
+    first = {"v(sense)": np.array([1.08, 1.03, 1.07])}
+    second = {"v(sense)": np.array([1.08, 1.10, 1.13])}
+    for waves in ([first, second], [second, first]):
+        swing = preset_runs.sense_swing(waves, 1.08)
+        assert swing["low"] == pytest.approx(1.03) and swing["high"] == pytest.approx(1.13)
+        assert swing["below"] == pytest.approx(0.05) and swing["above"] == pytest.approx(0.05)
+    with pytest.raises(CalibrationError, match="no sense voltage"):
+        preset_runs.sense_swing([first, {"v(drift)": np.array([0.0])}], 1.08)
+    with pytest.raises(CalibrationError, match="no sense voltage"):
+        preset_runs.sense_swing([], 1.08)
+    with pytest.raises(CalibrationError, match="not finite"):
+        preset_runs.sense_swing([{"v(sense)": np.array([1.0, np.nan])}], 1.08)
+
+
+def sensor_bench(monkeypatch, folder, pump, flip, slope=2.8e9):
+    """A bench whose pump runs move vi in proportion to fb's lateness from the pump's zero, and whose
+    comparator reads sense, which moves by slope a second of lateness from the flip."""
+    asked = []
+
+    def runs(bench, name, skews, vmid, hold, stop):
+        asked.append((hold, list(skews), stop))
+        time = grid(stop, 1e-9)
+        waves = []
+        for skew in skews:
+            late = time > 4e-9
+            vi = vmid + 0.1e9 * (skew - pump) * late * time / stop
+            sense = vmid + slope * (skew - flip) * (time > preset_runs.RESET_RELEASE)
+            drift = np.full_like(time, VDD if sense[-1] > vmid else 0.0)
+            waves.append({"time": time, "v(vi)": vi, "v(sense)": sense, "v(vmid)": np.full_like(time, vmid),
+                          "v(drift)": drift})
+        return waves
+
+    monkeypatch.setattr(preset_runs, "sensor_runs", runs)
+    return Bench(folder, "header.spice", "blocks.spice", VDD), asked
+
+
+def test_sensor_zeros_reads_both_zeros_and_the_swing(monkeypatch, capsys, tmp_path):
+    bench, asked = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=13.9e-12)
+    sensor = preset_runs.sensor_zeros(bench, 1.08)
+    assert sensor["pump"] == pytest.approx(2.7e-12, abs=1e-15)
+    assert abs(sensor["zero"] - 13.9e-12) <= 1e-12 and sensor["runs"] == 5
+    assert [hold for hold, _, _ in asked] == [0, 1, 1]
+    assert asked[0][2] == pytest.approx(72e-9) and asked[1][2] == pytest.approx(337e-9)
+    assert sensor["swing"]["below"] == pytest.approx(2.8e9 * (13.9e-12 - 8.7e-12))
+    assert sensor["swing"]["above"] == pytest.approx(2.8e9 * (20.7e-12 - 13.9e-12))
+    preset_runs.print_sensor(sensor, VDD, 0.25)
+    printed = capsys.readouterr().out
+    assert "sensor_offset_ps = 11." in printed and "stays inside the window" in printed
+
+
+def test_sensor_zeros_fails_when_the_comparator_never_flips(monkeypatch, tmp_path):
+    bench, asked = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=500e-12)
+    with pytest.raises(CalibrationError, match="do not flip"):
+        preset_runs.sensor_zeros(bench, 1.08)
+    assert sum(len(skews) for hold, skews, _ in asked if hold) == 7
+
+
+def test_print_sensor_names_the_clipped_side(capsys):
+    swing = {"low": 0.80, "high": 1.35, "below": 0.28, "above": 0.27}
+    sensor = {"zero": 14e-12, "pump": 3e-12, "reach": 1e-12, "runs": 5, "vmid": 1.08, "swing": swing,
+              "readings": {6e-12: False, 10e-12: True}}
+    preset_runs.print_sensor(sensor, VDD, 0.25)
+    printed = capsys.readouterr().out
+    assert "clips, 30.0 mV past the window's bottom and 20.0 mV past the window's top" in printed
+
+
 # WHOLE CORE
 
 
