@@ -184,6 +184,8 @@ def pump_zero(skews, moves):
     (early, late), (early_move, late_move) = skews, moves
     if not late > early:
         raise CalibrationError(f"the pump runs' skews {early:.3g} and {late:.3g} s are not in order")
+    if not (np.isfinite(early_move) and np.isfinite(late_move)):
+        raise CalibrationError(f"the pump runs moved vi by {early_move} and {late_move} V")
     if late_move <= early_move:
         raise CalibrationError("the integral pump's charge does not rise with fb lateness")
     return early - early_move * (late - early) / (late_move - early_move)

@@ -183,6 +183,9 @@ def test_pump_zero_refuses_a_falling_charge_or_swapped_skews():
         preset_runs.pump_zero([-40e-12, 40e-12], [10e-3, -30e-3])
     with pytest.raises(CalibrationError, match="not in order"):
         preset_runs.pump_zero([40e-12, -40e-12], [10e-3, -30e-3])
+    for garbled in ([np.nan, 10e-3], [-30e-3, np.inf]):
+        with pytest.raises(CalibrationError, match="moved vi"):
+            preset_runs.pump_zero([-40e-12, 40e-12], garbled)
 
 
 def test_sensor_flip_takes_the_midpoint_of_the_first_change():
@@ -291,9 +294,10 @@ def test_sense_swing_takes_the_extremes_of_every_run_in_either_order():
         preset_runs.sense_swing([{"v(sense)": np.array([1.0, np.nan])}], 1.08)
 
 
-def sensor_bench(monkeypatch, folder, pump, flip, slope=2.8e9):
+def sensor_bench(monkeypatch, folder, pump, flip, slope=2.8e9, spoil=None):
     """A bench whose pump runs move vi in proportion to fb's lateness from the pump's zero, and whose
-    comparator reads sense, which moves by slope a second of lateness from the flip."""
+    comparator reads sense, which moves by slope a second of lateness from the flip. spoil, when
+    given, rewrites the first sense run's wave."""
     asked = []
 
     def runs(bench, name, skews, vmid, hold, stop):
@@ -307,6 +311,8 @@ def sensor_bench(monkeypatch, folder, pump, flip, slope=2.8e9):
             drift = np.full_like(time, VDD if sense[-1] > vmid else 0.0)
             waves.append({"time": time, "v(vi)": vi, "v(sense)": sense, "v(vmid)": np.full_like(time, vmid),
                           "v(drift)": drift})
+        if spoil and hold:
+            spoil(waves[0])
         return waves
 
     monkeypatch.setattr(preset_runs, "sensor_runs", runs)
@@ -325,6 +331,57 @@ def test_sensor_zeros_reads_both_zeros_and_the_swing(monkeypatch, capsys, tmp_pa
     preset_runs.print_sensor(sensor, VDD, 0.25)
     printed = capsys.readouterr().out
     assert "sensor_offset_ps = 11." in printed and "stays inside the window" in printed
+
+
+@pytest.mark.parametrize("pump, flip, offset, reach", [(-4e-12, -9e-12, "-4.0", 4e-12), (3e-12, 33e-12, "28.0", 4e-12),
+                                                     (-5e-12, 7.3e-12, "13.0", 1e-12)])
+def test_sensor_zeros_reads_an_offset_of_either_sign(monkeypatch, capsys, tmp_path, pump, flip, offset, reach):
+    bench, _ = sensor_bench(monkeypatch, tmp_path, pump=pump, flip=flip)
+    sensor = preset_runs.sensor_zeros(bench, 1.08)
+    assert sensor["pump"] == pytest.approx(pump, abs=1e-15)
+    assert sensor["reach"] == pytest.approx(reach)
+    assert abs(sensor["zero"] - flip) <= sensor["reach"] + 1e-18
+    assert np.sign(sensor["zero"] - sensor["pump"]) == np.sign(flip - pump)
+    preset_runs.print_sensor(sensor, VDD, 0.25)
+    assert f"sensor_offset_ps = {offset}\n" in capsys.readouterr().out
+
+
+def test_sensor_zeros_fails_on_a_garbled_sense_run(monkeypatch, tmp_path):
+    def between(wave):
+        wave["v(drift)"][-1] = 0.9
+
+    def lost(wave):
+        wave["v(drift)"][-1] = np.nan
+
+    def missing(wave):
+        del wave["v(drift)"]
+
+    def cut(wave):
+        wave["v(sense)"] = wave["v(sense)"][:0]
+
+    for spoil, message in ((between, "not at a rail"), (lost, "not at a rail"), (missing, "no drift output"),
+                           (cut, "no sense voltage")):
+        bench, _ = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=13.9e-12, spoil=spoil)
+        with pytest.raises(CalibrationError, match=message):
+            preset_runs.sensor_zeros(bench, 1.08)
+
+
+def test_sensor_zeros_fails_on_a_garbled_pump_run(monkeypatch, tmp_path):
+    def lost(wave):
+        wave["v(vi)"][-1] = np.nan
+
+    bench, _ = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=13.9e-12)
+    runs = preset_runs.sensor_runs
+
+    def garbled(bench, name, skews, vmid, hold, stop):
+        waves = runs(bench, name, skews, vmid, hold, stop)
+        if not hold:
+            lost(waves[1])
+        return waves
+
+    monkeypatch.setattr(preset_runs, "sensor_runs", garbled)
+    with pytest.raises(CalibrationError, match="moved vi"):
+        preset_runs.sensor_zeros(bench, 1.08)
 
 
 def test_sensor_zeros_fails_when_the_comparator_never_flips(monkeypatch, tmp_path):
