@@ -23,10 +23,11 @@ vstep2 vi vi3 pulse(0 0.05 60n 200p 200p 9.8n 60n)
 xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 vprop vp 0 pulse({vmid_op} {vmid_op} 0 200p 200p 1u 2u)
 vzero zero 0 0
-* copy_track is low as in lock. The vp tail copy then holds the operating point's I_v through
-* the band sweep, so the sweep reads each band's top about 1 % low, and the held-code jobs,
-* which start from their own operating point, read the copy as it settles at DC.
-xvtoi vdd 0 vi vp vmid ibn_vtoi zero zero vbp vtoi
+* vi_rst and copy_track are held high, as through band search, so both of the V-to-I's gate
+* filters are bypassed. The bench steps vi in nanoseconds, and through a filter each step would
+* kick the gates for tens of microseconds, where a part in lock moves vi slowly. The filters pass
+* DC, so the frequencies read are those of a settled part.
+xvtoi vdd 0 vi vp vmid ibn_vtoi vdd vdd vbp vtoi
 xring vdd 0 vbp band0 band1 band2 inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xbuf0 vdd 0 p0 n0 clk0 outbuf
 xbuf1 vdd 0 p1 n1 clkdiv outbuf

@@ -31,3 +31,30 @@ The runs were repeated once the V-to-I took its tail gates through the bias filt
 Every row is still met. The window margin at ff devices with high resistors fell from 77.6 to 3.4 mV. Without the filter's MIM capacitor (commit 93ae533) the same corner reads 9.5 mV, with range_high 1211.9 MHz and overlap_min_pct 20.95.
 
 That change moves no operating point, so the difference shows that the bench's own steps of vi move I_0. Each step kicks the filtered tail gate through the sinks' gate-drain capacitance, and the kick stays for the filter's 40 µs, far longer than the bench's 60 ns a band. At the three sign-off corners the same change moved range_high by +0.5 to +0.6 % and the window margin by −23 mV (ss), +6 mV (tt) and −2 mV (ff). Scaling the kick with the line's capacitance, the ring bench's frequencies at the top of the window read about 1 to 2 % high, an offset that a part in lock, where vi moves slowly and the kick leaks away, would not see. The bench has not been changed.
+
+## With the copy-gate filter, and the bench's filters bypassed
+
+The runs were repeated once the vp tail copy took its gate through a filter of its own (commit acac4b1, which merges the copy-gate filter and the start-up bench), by the same method:
+
+    signoff sim build/crossings.toml ring --corner NAME --out FOLDER
+
+| Corner | f_min_mhz | f_max_mhz | overlap_min_pct | window_margin_mv | CPU minutes |
+|---|---|---|---|---|---|
+| ss_cold | 318.2 | 1095.6 | 23.31 | 108.7 | 1.53 |
+| ff_hot_low | 454.4 | 1203.3 | 5.81 | 88.9 | 1.54 |
+| ss_res_low | 459.9 | 1154.1 | 6.77 | 141.5 | 1.18 |
+| ff_res_high | 369.0 | 1197.6 | 19.22 | −2.7 | 1.22 |
+
+The window margin at ff devices with high resistors read −2.7 mV, below its limit of 0 mV. This is the bench's kick of the filtered tail gate described above, not a property of a settled part. The bench now holds vi_rst and copy_track high, as they are through band search, so both gate filters are shorted and each step of vi reaches I_0 and the copy at once. The filters pass DC, so the frequencies read are those of a settled part in lock. The runs on that bench (working tree on top of acac4b1, the same command, and `signoff sim signoff/siclo.toml ring --corner CORNER --out FOLDER` for the sign-off corners):
+
+| Corner | f_min_mhz | f_max_mhz | overlap_min_pct | window_margin_mv | CPU minutes |
+|---|---|---|---|---|---|
+| ss_cold | 318.2 | 1086.5 | 23.32 | 108.4 | 1.17 |
+| ff_hot_low | 454.5 | 1200.0 | 5.79 | 89.1 | 1.22 |
+| ss_res_low | 460.0 | 1148.8 | 6.76 | 141.3 | 1.22 |
+| ff_res_high | 369.0 | 1195.5 | 19.06 | 181.4 | 1.34 |
+| tt | 417.5 | 1193.0 | 11.40 | 127.5 | 1.28 |
+| ss | 388.6 | 1029.1 | 6.71 | 108.4 | 1.19 |
+| ff | 441.7 | 1377.7 | 18.45 | 89.1 | 1.28 |
+
+Every row is met at the crossings and at the sign-off corners. With the kick gone the tops of the window read 0.3 to 1.3 % lower, and the band overlap at ff devices and 105 C (5.79 %) is still the closest to its limit.
