@@ -83,6 +83,14 @@ def test_copy_track_is_low_in_every_transistor_run_and_drives_the_copy_bypass_on
             and not line.startswith((".subckt", "*"))] == ["xncopybypass"]
 
 
+def test_ring_bench_shorts_both_gate_filters_of_the_v_to_i():
+    # Its steps of vi take nanoseconds, and a filtered gate would carry each step's kick for tens of us
+    vtoi = (ROOT / "circuits" / "vtoi.spice").read_text()
+    ports = vtoi.splitlines()[0].split()[2:]
+    pins = dict(zip(ports, instance_pins((ROOT / "benches" / "ring.sp").read_text(), "xvtoi")[:-1]))
+    assert pins["vi_rst"] == pins["copy_track"] == pins["vdd"] == "vdd"
+
+
 def test_code_out_of_range_fails():
     with pytest.raises(ValueError, match="trim code 16"):
         decks.code_levels({"trim": 16})
