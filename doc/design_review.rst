@@ -188,7 +188,7 @@ Findings on the loop at three corners
      - blocks jitter rows
      - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
      - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
-     - I_0, the vi tails and a fixed sink take their gate through 2 MOhm of poly, a 4 kHz corner with the sinks' own gate capacitance, shorted while vi_rst is set. The vp tail copy is unfiltered. Model bench rows jitter_injected 5.66, 6.05 and 4.32 ps and jitter_fallback 9.58, 10.43 and 8.89 ps at tt, ss and ff (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). The split by source at tt, worst point, reads bias and V-to-I 4.93 ps injected and 8.90 ps fallback against 27.5 and 48.6 ps before the repair (doc/attempts/jitter_injected.md). The copy's noise is 0.6 to 1.6 times the ring's own, not under a tenth (pending item vtoi-copy-noise).
+     - I_0, the vi tails and a fixed sink take their gate through 2 MOhm of poly, a 4 kHz corner with the sinks' own gate capacitance, shorted while vi_rst is set. The vp tail copy takes its gate through 4 MOhm and 5 pF, shorted while copy_track is set (design note on the tail copy's filter). Model bench rows jitter_injected 5.66, 6.05 and 4.32 ps and jitter_fallback 9.58, 10.43 and 8.89 ps at tt, ss and ff (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). The split by source at tt, worst point, reads bias and V-to-I 4.93 ps injected and 8.90 ps fallback against 27.5 and 48.6 ps before the repair (doc/attempts/jitter_injected.md). With the copy's filter, `signoff sim benches/phase_noise.toml jitter --corner tt,ss,ff -D jitter_mode=inject` (commit acac4b1) reads 5.61, 5.70 and 4.33 ps, and the copy's noise referred to vi at 1 MHz falls from 12.6 to 8.1 nV/√Hz at tt. What is left is the copy's tail device, still above a tenth of the ring's own (pending item vtoi-copy-noise).
    * - C2
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
@@ -300,7 +300,7 @@ Findings on the revised plan
 
 Points of the same review that were taken into the plan without an ID of their own:
 
-- The vp tail copy's filter is bypassed with vi_rst like the tails' filter. The copy is unfiltered instead, as F5 allows.
+- The vp tail copy's filter is bypassed with vi_rst like the tails' filter. The copy has a filter and a bypass of its own instead, on copy_track, as F5 asks.
 - β is held at both ends of the control window. The pulse bench reads β at 800 MHz in one band, so both ends are not yet run.
 - The boost may need 12 to 14 at ss with β at 0.35. The model's cycle map on the parameters of the model bench's runs, with β set to 0.35, asks for 12.83 at ss with cp_prop at full current and 9.98 with the cut, against the 13.4 measured (design note on the model's boost, commit e21595c).
 - The split of the jitter estimate by source is run with the filter in before any further noise change. Run at tt on commit d368d7c (doc/attempts/jitter_injected.md), and the next change cut the tail sinks' noise against I_v by a factor of 1.4.
@@ -404,4 +404,4 @@ Findings on the revised plan after the settled-lock work
      - degrades start-up and the fallback bandwidth
      - The vp copy's filter bypass ends with vi_rst, but vi then settles up to 0.18 V low (I_v 29 % low), and a 40 µs copy still carries three quarters of that at injected lock. Fallback lock, settle and calibration then run with K_V on vp 1.3 to 1.4 times design at ff, the case that DR16 removed.
      - The bypass has a control of its own, on from reset and after every band step until fallback settle ends and off in every steady state, or the copy is sized unfiltered.
-     - The copy is sized unfiltered, so it follows vi at once. Start-up runs at ss and ff (design note on the V-to-I filter's start-up, a private command bench, not committed): vbp within 1 mV 2.12 µs and 1.83 µs after the start of the supply ramp, and the ring within 0.1 % at the end of band search. Model bench bandwidth at both window ends under C4.
+     - The copy's filter is shorted by copy_track, the logic's seventh mode bit, from reset and after every band step until fallback settle ends. The logic bench checks copy_track in every trace, and a band step out of lock must set it again (commit 4e43f93). The start-up bench (`make startup`, commit 69ea78a) settles bias and both gates of the V-to-I by 2.13 µs at ss, tt and ff, against band search's end at 4.20 µs (design note on the V-to-I filter's start-up). Model bench bandwidth at both window ends under C4.
