@@ -4,7 +4,16 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
-With the V-to-I's repair, the boost branch and cp_prop's cut (commit c2a211c, `signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`), step_error_pct reads 8.8, 4.5 and 5.2 % at tt, ss and ff, met. The first cycle's correction reads 14.4 against the model's 12.7 % at tt, 8.3 against 8.4 % at ss and 16.5 against 17.7 % at ff. The issue's bar of 10 % between transistors and model is met at ss (1 %) and ff (7 %) but missed at tt, where the model corrects 12 % less. At tt the run's first replica delay lies 35.3 ps from its settled value (first_replica_excess_ps), against 1.1 and 3.0 ps at ss and ff, so the start of the tt run is disturbed as it was before the fitted rest (below). The fallback bandwidth and phase margin rows therefore stand on the model's gains at ss and ff but not yet at tt (pending item fallback-first-cycle). The bench took 16.6, 15.9 and 17.7 CPU minutes, over its aim of 15.
+Met at every corner. With the transistor runs starting divn a whole count before its first fb edge and vrr at the free run's value (commit acac4b1, `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER` at tt, ss and ff), step_error_pct reads 4.5, 3.8 and 5.2 %. The start is now clean, with the first comparison 0.3, 1.6 and 0.6 ps from its target and first_replica_excess_ps 1.73, 3.93 and 1.45 ps. The first cycle's correction reads 10.7 against the model's 12.8 % at tt, 7.2 against 8.4 % at ss and 15.8 against 17.7 % at ff, so the transistor loop now corrects 16, 14 and 11 % less than the model at every corner, outside the issue's 10 %. The gap is systematic, where before it changed sign from corner to corner with the disturbed start. The fallback bandwidth and phase margin rows therefore do not yet stand on the transistor run's gains (pending item fallback-first-cycle). The bench took 12.53, 12.40 and 14.04 CPU minutes, within its aim of 15.
+
+| Attempt on the first cycle | Change | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | V-to-I repair, boost branch and cp_prop's cut | 14.4 against 12.7 | 8.3 against 8.4 | 16.5 against 17.7 | `signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`, commit c2a211c |
+| 2 | divn started a whole count before its first fb edge and vrr at the free run's value, so the first placed reference meets a settled replica (design note on the prime's clearance) | 10.7 against 12.8 | 7.2 against 8.4 | 15.8 against 17.7 | `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER`, commit acac4b1 |
+
+The state before attempt 2:
+
+With the V-to-I's repair, the boost branch and cp_prop's cut (commit c2a211c, `signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`), step_error_pct reads 8.8, 4.5 and 5.2 % at tt, ss and ff, met. The first cycle's correction reads 14.4 against the model's 12.7 % at tt, 8.3 against 8.4 % at ss and 16.5 against 17.7 % at ff. At tt the run's first replica delay lay 35.3 ps from its settled value (first_replica_excess_ps), against 1.1 and 3.0 ps at ss and ff, so the start of the tt run was disturbed. The bench took 16.6, 15.9 and 17.7 CPU minutes.
 
 The CI run before these changes:
 
