@@ -3,6 +3,7 @@ from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import brentq, least_squares
 
 from siclo import registers
@@ -42,6 +43,7 @@ class LoopParameters:
     pump_zero: float = 0.0
     sensor_offset: float = 0.0
     c_sense: float = 0.25e-12
+    vtoi_lag: float = 0.0               # s, one pole from vi and vp to the ring's frequency
     # The measured response to a pulse against its place past the neutral point, as (place, step,
     # clock step) triples in seconds with the places rising: the ring's phase step and the step of
     # the clock edge of the crossing under the pulse, which fb carries, both positive later.
@@ -72,6 +74,8 @@ class LoopParameters:
             raise ModelError(f"prop_cut = {self.prop_cut} is outside 0 to 1")
         if not 0 <= self.beta < 1:
             raise ModelError(f"beta = {self.beta} is outside 0 to 1")
+        if not np.isfinite(self.vtoi_lag) or not 0 <= self.vtoi_lag < self.t_reference:
+            raise ModelError(f"vtoi_lag = {self.vtoi_lag} is outside 0 to a reference period")
         if self.response:
             places = np.array([point[0] for point in self.response])
             if len(self.response) < 4 or not np.all(np.isfinite(self.response)) or np.any(np.diff(places) <= 0):
@@ -152,7 +156,7 @@ def open_loop(parameters, s, end=0, boost=1.0):
     kv_i, kv_p = parameters.kv_vi[end], parameters.kv_vp[end]
     pumps = kv_p * parameters.r_p * parameters.i_prop + kv_i * boost * parameters.i_int / (s * parameters.c_i)
     return (pumps * np.exp(-s * parameters.t_reference / 2)
-            / (parameters.ratio * s * (1 + s * parameters.r_p * parameters.c_p)))
+            / (parameters.ratio * s * (1 + s * parameters.r_p * parameters.c_p) * (1 + s * parameters.vtoi_lag)))
 
 
 def closed_loop(parameters, s, end=0):
@@ -166,7 +170,8 @@ def open_loop_phase(parameters, omega, end=0):
     proportional = kv_p * parameters.r_p * parameters.i_prop
     integral = kv_i * parameters.i_int / parameters.c_i
     radians = (np.arctan2(proportional * omega, integral) - np.pi
-               - omega * parameters.t_reference / 2 - np.arctan(omega * parameters.r_p * parameters.c_p))
+               - omega * parameters.t_reference / 2 - np.arctan(omega * parameters.r_p * parameters.c_p)
+               - np.arctan(omega * parameters.vtoi_lag))
     return np.degrees(radians)
 
 
@@ -214,11 +219,25 @@ def cycle_matrix(parameters, mode, end=0, boost=None):
 
     # State (e, vi - vi*, vp residual); the pulse acts before the comparison
     keep = 1 - beta
-    return np.array([
-        [keep * (1 - a_i * g_i - a_p * g_p), -keep * a_i, -keep * a_p],
-        [g_i, 1.0, 0.0],
-        [decay * g_p, 0.0, decay],
-    ])
+    if parameters.vtoi_lag == 0:
+        return np.array([
+            [keep * (1 - a_i * g_i - a_p * g_p), -keep * a_i, -keep * a_p],
+            [g_i, 1.0, 0.0],
+            [decay * g_p, 0.0, decay],
+        ])
+
+    # With the V-to-I's pole the ring sees vi and vp late, two states more
+    lag = parameters.vtoi_lag
+    k_i, k_p = parameters.kv_vi[end] / f_out, parameters.kv_vp[end] / f_out
+    flow = np.zeros((5, 5))
+    flow[0, 3], flow[0, 4] = -k_i, -k_p
+    flow[2, 2] = -1 / tau
+    flow[3, 1], flow[3, 3] = 1 / lag, -1 / lag
+    flow[4, 2], flow[4, 4] = 1 / lag, -1 / lag
+    jump = np.eye(5)
+    jump[1, 0], jump[2, 0] = g_i, g_p
+    settle = np.diag([keep, 1.0, 1.0, 1.0, 1.0])
+    return settle @ expm(flow * period) @ jump
 
 
 def slowest_pole(parameters, mode="inject", end=0, boost=None):
@@ -267,6 +286,8 @@ class LoopState:
     step: float = 0.0           # fractional frequency step of the ring
     error: float = 0.0
     counted: float | None = None  # last whole fb cycle that gave an edge
+    vi_seen: float | None = None  # vi and vp - vmid as the ring sees them through vtoi_lag, None when
+    vp_seen: float | None = None  # they equal vi and the residual
 
 
 @dataclass
@@ -291,6 +312,32 @@ def ring_frequency(parameters, controls, vi, vp_offset=0.0, step=0.0):
     return parameters.band_frequencies[controls.band] * max(1 + fraction, 0.1) * (1 + step)
 
 
+def seen(state):
+    vi = state.vi if state.vi_seen is None else state.vi_seen
+    return vi, state.residual if state.vp_seen is None else state.vp_seen
+
+
+def ring_now(parameters, controls, state):
+    vi, vp_offset = seen(state)
+    return ring_frequency(parameters, controls, vi, vp_offset, state.step)
+
+
+def lagged_period(parameters, state, start):
+    """vi's mean over the period as the ring sees it, the area under vp - vmid as it sees it, and
+    both seen values at the period's end, from vp's start after the kick."""
+    period, tau, lag = parameters.t_reference, parameters.r_p * parameters.c_p, parameters.vtoi_lag
+    vi_seen, vp_seen = seen(state)
+    fade = np.exp(-period / lag)
+    held = lag * -np.expm1(-period / lag)
+    if abs(tau - lag) < 1e-6 * tau:
+        lag = tau * (1 - 1e-6)
+    share = tau / (tau - lag)
+    vi_mean = state.vi + (vi_seen - state.vi) * held / period
+    area = vp_seen * held + start * share * (tau * -np.expm1(-period / tau) - held)
+    vp_end = vp_seen * fade + start * share * (np.exp(-period / tau) - fade)
+    return vi_mean, area, state.vi + (vi_seen - state.vi) * fade, vp_end
+
+
 def proportional_gain(parameters, controls, vi, step=0.0):
     offset = np.clip(vi - parameters.vmid, -VI_SWING * parameters.window, VI_SWING * parameters.window)
     return (parameters.band_frequencies[controls.band] * (1 + step)
@@ -303,7 +350,7 @@ def phase_error(parameters, controls, state):
         state.count -= 1
     while state.count - state.theta < -1:
         state.count += 1
-    f_fb = ring_frequency(parameters, controls, state.vi, state.residual, state.step) / controls.ratio
+    f_fb = ring_now(parameters, controls, state) / controls.ratio
     return (state.count - state.theta) / f_fb
 
 
@@ -311,7 +358,7 @@ def inject(parameters, controls, state):
     """Moves the ring's phase by the pulse's step, and returns how much further the pulse moves the
     clock edge of the crossing under it. That edge launches fb, so the comparison of the pulse's own
     cycle reads it, while the cycles after it follow the phase."""
-    f_ring = ring_frequency(parameters, controls, state.vi, state.residual, state.step)
+    f_ring = ring_now(parameters, controls, state)
     period = 1 / f_ring
     distance = phase_error(parameters, controls, state) - pulse_offset(parameters, controls.trim)
     if parameters.response:
@@ -333,6 +380,8 @@ def proportional_current(parameters, controls):
 
 
 def advance(parameters, controls, state, boost=None):
+    if parameters.vtoi_lag > 0 and state.vi_seen is None:
+        state.vi_seen, state.vp_seen = state.vi, state.residual
     edge = inject(parameters, controls, state) if controls.inj_en else 0.0
     error = phase_error(parameters, controls, state) + edge
     state.error = error
@@ -362,9 +411,12 @@ def advance(parameters, controls, state, boost=None):
     decay = np.exp(-period / tau)
     reach = parameters.r_p * proportional_current(parameters, controls)
     start = float(np.clip(state.residual + kick, -reach, reach))
-    area = start * tau * (1 - decay)
-    base = ring_frequency(parameters, controls, state.vi, 0.0, state.step)
-    cycles = base * period + proportional_gain(parameters, controls, state.vi, state.step) * area
+    if parameters.vtoi_lag > 0:
+        vi_mean, area, state.vi_seen, state.vp_seen = lagged_period(parameters, state, start)
+    else:
+        vi_mean, area = state.vi, start * tau * (1 - decay)
+    base = ring_frequency(parameters, controls, vi_mean, 0.0, state.step)
+    cycles = base * period + proportional_gain(parameters, controls, vi_mean, state.step) * area
     # In lock fb lands COUNT_DELAY after the reference edge, so its edge falls in the next count.
     # A pulse can pull the crossing back over a count just made, but fb gives that edge once, so
     # the count only moves forward.
@@ -391,7 +443,13 @@ def rest_residual(parameters, controls):
 def start_state(parameters, controls, error, vi, residual=None, frequency_step=0.0):
     rest = rest_residual(parameters, controls) if residual is None else residual
     state = LoopState(vi=vi, residual=rest, step=frequency_step)
-    f_fb = ring_frequency(parameters, controls, vi, rest, frequency_step) / controls.ratio
+    if parameters.vtoi_lag > 0:
+        # vp as the ring sees it where the residual repeats each cycle
+        tau, lag = parameters.r_p * parameters.c_p, parameters.vtoi_lag
+        decay, fade = np.exp(-parameters.t_reference / tau), np.exp(-parameters.t_reference / lag)
+        state.vi_seen = vi
+        state.vp_seen = rest / decay * tau / (tau - lag) * (decay - fade) / (1 - fade) if abs(tau - lag) > 1e-6 * tau else rest
+    f_fb = ring_now(parameters, controls, state) / controls.ratio
     state.theta = -error * f_fb
     if controls.inj_en:
         # Place the ring so that the first comparison reads exactly the error asked for
@@ -457,7 +515,7 @@ def step_from_state(parameters, mode, error, vi_offset, residual, step, cycles, 
     controls = step_controls(parameters, mode, trim, band)
     vi = equilibrium_vi(parameters, controls) + vi_offset
     state = start_state(parameters, controls, error, vi, residual, frequency_step)
-    state.theta += step * ring_frequency(parameters, controls, vi, residual, frequency_step) / controls.ratio
+    state.theta += step * ring_now(parameters, controls, state) / controls.ratio
     errors = np.empty(cycles)
     for k in range(cycles):
         advance(parameters, controls, state)

@@ -101,12 +101,14 @@ def transfers(parameters, mode, frequencies, end=0):
     N edges of the cycle. The others hold from one comparison to the next."""
     matrix = model.cycle_matrix(parameters, mode, end)
     keep = 1 - (parameters.beta if mode == "inject" else 0.0)
-    pumps = matrix[:, 0] - np.array([keep, 0.0, 0.0])
-    inputs = np.stack([np.array([keep, 0.0, 0.0]), np.array([1 - keep, 0.0, 0.0]), -pumps], axis=1)
+    error = np.eye(matrix.shape[0])[0]
+    pumps = matrix[:, 0] - keep * error
+    inputs = np.stack([keep * error, (1 - keep) * error, -pumps], axis=1)
     frequencies = np.asarray(frequencies, dtype=float)
     omega = 2 * np.pi * frequencies
     z = np.exp(1j * omega * parameters.t_reference)
-    solved = np.linalg.solve(z[:, None, None] * np.eye(3) - matrix, np.broadcast_to(inputs, (z.size, 3, 3)))
+    states = matrix.shape[0]
+    solved = np.linalg.solve(z[:, None, None] * np.eye(states) - matrix, np.broadcast_to(inputs, (z.size, states, 3)))
     comparison = solved[:, 0, 0] * (z - 1)     # the ring's input is its timing's change over the cycle ahead
     edges = np.arange(parameters.ratio) / parameters.f_target
     every = comparison[:, None] + np.exp(1j * omega[:, None] * edges) - 1

@@ -57,5 +57,4 @@ class Plant:
 
     @property
     def f_out(self):
-        return model.ring_frequency(self.parameters, self.controls, self.state.vi, self.state.residual,
-                                    self.state.step)
+        return model.ring_now(self.parameters, self.controls, self.state)
