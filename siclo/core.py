@@ -1,6 +1,6 @@
 import numpy as np
 
-from siclo import measure, ngspice, preset_runs
+from siclo import lag, measure, ngspice, preset_runs
 from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
                          T_REFERENCE, divider_start, edges, ring_start)
 from siclo.presets import CalibrationError
@@ -210,12 +210,17 @@ GAIN_SETTLE = 4e-9             # vbp settles within about 4 ns at ss
 GAIN_STOP = 12e-9
 
 
-def ring_frequency(wave, start):
-    """The ring's frequency from its stage-1 crossings after start."""
+def ring_crossings(wave):
+    """Rising crossings of stage 1's differential output."""
     missing = [node for node in ("time", "v(xcore.p1)", "v(xcore.n1)") if node not in wave]
     if missing:
-        raise CalibrationError(f"the gain run wrote no {', '.join(missing)}")
-    crossings = measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+        raise CalibrationError(f"the ring's run wrote no {', '.join(missing)}")
+    return measure.crossings(wave["time"], wave["v(xcore.p1)"] - wave["v(xcore.n1)"], 0.0, "rise")
+
+
+def ring_frequency(wave, start):
+    """The ring's frequency from its stage-1 crossings after start."""
+    crossings = ring_crossings(wave)
     return measure.frequency(crossings[crossings > start])
 
 
@@ -249,6 +254,98 @@ def vp_gain(bench, band, vi, current=preset_runs.VP_TEST):
     body = CORE + "ivp_test 0 xcore.vp dc 0\n"
     waves = bench.session("vp_gain", body, steps, ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)
     return gain_from_runs([waves[step.stem] for step in steps])
+
+
+# V-TO-I LAG
+
+# The step comes after the ring's start has settled, as in the gain runs, and the record runs
+# on for some ten time constants of the 1 to 2 ns that the step shows.
+LAG_STEP_TIME = 6e-9
+LAG_STOP = 20e-9
+LAG_STEP = 40e-3               # on vp, inside the V-to-I's linear range
+LAG_RISE = 20e-12
+LAG_MISFIT = 0.01              # of the last edge's shift
+# A pole much longer than the record after the step reads as a lower gain at the fit's bound, so
+# one beyond half of that record fails.
+LAG_LONGEST = (LAG_STOP - LAG_STEP_TIME) / 2
+
+
+def lag_pulse(size):
+    """The vp step source's pulse, the same breakpoints whatever its size."""
+    return f"0 {size:.6e} {LAG_STEP_TIME:.6e} {LAG_RISE:.3e} {LAG_RISE:.3e} 1 2"
+
+
+def lag_from_runs(waves, step=LAG_STEP, step_time=LAG_STEP_TIME + LAG_RISE / 2):
+    """The lag from vp to the ring's frequency, read from two runs alike but for a step on vp at
+    step_time: the pole, the delay, the step's fractional change of frequency, the fit's misfit and
+    K_V on vp that the step gives."""
+    if len(waves) != 2:
+        raise CalibrationError(f"{len(waves)} lag runs, not two")
+    if not (np.isfinite(step) and step != 0):
+        raise CalibrationError(f"a vp step of {step} V moves nothing")
+    base, moved = waves
+    for wave in waves:
+        if "v(xcore.vp)" not in wave:
+            raise CalibrationError("the lag run wrote no v(xcore.vp)")
+
+    # vp as the ring's input saw it
+    held = []
+    for wave in waves:
+        time, vp = np.asarray(wave["time"]), np.asarray(wave["v(xcore.vp)"])
+        kept = vp[time > step_time + 1e-9]
+        if kept.size == 0 or not np.all(np.isfinite(kept)):
+            raise CalibrationError("the lag run has no finite vp after its step")
+        held.append(float(np.mean(kept)))
+    moved_by = held[1] - held[0]
+    if abs(moved_by - step) > 0.05 * abs(step):
+        raise CalibrationError(f"vp moved by {moved_by * 1e3:.2f} mV, not the step's {step * 1e3:.2f} mV")
+
+    # Edge shifts and their fit
+    base_edges, moved_edges = ring_crossings(base), ring_crossings(moved)
+    times, shifts = lag.edge_shift(base_edges, moved_edges, step_time)
+    later = base_edges[base_edges > step_time]
+    if later.size < 2:
+        raise CalibrationError("the baseline has no ring period after the step")
+    period = float(np.median(np.diff(later)))
+    found = lag.fit_edge_lag(times, shifts, step_time, period, delay=True, pole=True)
+    if found["misfit"] > LAG_MISFIT * abs(shifts[-1]):
+        raise CalibrationError(f"the lag fit misses the edges by {found['misfit'] * 1e12:.2f} ps rms, against a "
+                               f"last shift of {shifts[-1] * 1e12:.1f} ps")
+    if not 0 <= found["tau"] <= LAG_LONGEST:
+        raise CalibrationError(f"the V-to-I's pole reads {found['tau'] * 1e9:.2f} ns, outside 0 to "
+                               f"{LAG_LONGEST * 1e9:.0f} ns")
+    gain = found["fraction"] / (period * moved_by)
+    if gain <= 0:
+        raise CalibrationError(f"the ring does not speed up with vp in the lag run ({gain / 1e6:.1f} MHz/V)")
+
+    # vbp's own settling
+    # Each run's vbp is averaged over its own ring periods, which carry the ripple of its own
+    # edges, and the periods are paired by their count from the start.
+    count = min(base_edges.size, moved_edges.size)
+    means = []
+    for wave, crossings in ((base, base_edges), (moved, moved_edges)):
+        if "v(xcore.vbp)" not in wave:
+            raise CalibrationError("the lag run wrote no v(xcore.vbp)")
+        crossings = crossings[:count]
+        means.append(lag.cycle_means(wave["time"], wave["v(xcore.vbp)"], crossings[crossings > GAIN_SETTLE]))
+    starts, ends = means[1][0], means[1][1]
+    vbp = lag.fit_window_settling(starts, ends, means[1][2] - means[0][2], step_time)
+    return {**found, "lag": found["tau"] + found["delay"], "kv": gain, "frequency": 1 / period,
+            "vbp_tau": vbp["tau"], "vbp_step": vbp["size"]}
+
+
+def vtoi_lag(bench, band, vi, vp, step=LAG_STEP):
+    """The lag from the V-to-I's inputs to the ring's frequency on the whole core at vi, injection
+    and pumps off, from a step on vp. A bench source holds vp at vp in both runs, so that the two
+    take the same time steps up to the step and vp's own filter takes no part."""
+    outputs = ["v(xcore.p1)", "v(xcore.n1)", "v(xcore.vp)", "v(xcore.vbp)"]
+    steps = [Step(f"vtoi_lag{index}", LAG_STOP, outputs, {"band": band, "trim": 8},
+                  [f"alter @vlag_step[pulse] = [ {lag_pulse(size)} ]"]) for index, size in enumerate((0.0, step))]
+    clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
+    ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
+    body = CORE + f"vlag_rest lag_rest 0 dc {vp:.6f}\nvlag_step xcore.vp lag_rest pulse({lag_pulse(0.0)})\n"
+    waves = bench.session("vtoi_lag", body, steps, ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)
+    return lag_from_runs([waves[run.stem] for run in steps], step)
 
 
 def corrected_vi(settled_vi, core_vi, fitted_vi):
