@@ -43,6 +43,9 @@ def main():
     ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
     marks["core_gain"] = decks.cpu_seconds()
 
+    lag = core.vtoi_lag(bench, band, vi_target, vmid + loop_filter["vp_rest"])
+    marks["core_lag"] = decks.cpu_seconds()
+
     print("note: the figures below come from the presets (oscillator, pump and sensor decks and the "
           "whole-core free and gain runs)")
     print(f"band = {band}")
@@ -54,6 +57,15 @@ def main():
     print(f"replica_delay_ps = {free['replica'] * 1e12:.1f}")
     print(f"replica_supply_v = {free['vrr']:.4f}")
     print(f"vi_target_v = {vi_target:.4f}")
+    print(f"vtoi_pole_ns = {lag['tau'] * 1e9:.3f}")
+    print(f"vtoi_delay_ns = {lag['delay'] * 1e9:.3f}")
+    print(f"vtoi_lag_ns = {lag['lag'] * 1e9:.3f}")
+    print(f"vtoi_lag_misfit_ps = {lag['misfit'] * 1e12:.3f}")
+    print(f"vtoi_lag_gain_ratio = {lag['kv'] / kv_vp_core:.3f}")
+    print(f"vbp_pole_ns = {lag['vbp_tau'] * 1e9:.3f}")
+    print(f"note: the V-to-I's lag comes from a {core.LAG_STEP * 1e3:.0f} mV step on vp held by a bench source, set "
+          f"against a run without it, and the step moved vbp's mean over a ring period by "
+          f"{lag['vbp_step'] * 1e3:.2f} mV")
 
     # TRANSISTOR RUN
     # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero
@@ -84,7 +96,7 @@ def main():
     print("note: the figures below compare the model with the transistor run from the step on, the model "
           "started from the run's rest fitted over the unmoved cycles after the first")
     parameters = comparison.model_parameters(band, band_frequencies, free["frequency"] / F_TARGET, ends_vi, ends_vp,
-                                          vmid, pump_zero, loop_filter)
+                                          vmid, pump_zero, loop_filter, vtoi_lag=lag["lag"])
     starts = {key: comparison.model_start(state, vi_target, loop_filter["vp_rest"])
               for key, state in figures["states"].items()}
     comparison.report_comparison(bench, parameters, "fallback", errors, starts, band=band)

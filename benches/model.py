@@ -136,15 +136,19 @@ def gains(corner, bands):
 
 
 def core_vp_gain(corner, band, offset, vmid):
-    """K_V on vp of the whole core at vi = vmid + offset in band, pumps and injection off, and this
-    bench's own deck reading at the same point. The deck drives vp from an ideal source and leaves
-    out the dividers and the pumps, so its gains are scaled by the ratio of the two."""
+    """K_V on vp of the whole core at vi = vmid + offset in band, pumps and injection off, this
+    bench's own deck reading at the same point, and the whole core's lag from the V-to-I's inputs
+    to the ring's frequency there. The deck drives vp from an ideal source and leaves out the
+    dividers and the pumps, so its gains are scaled by the ratio of the two."""
     frequencies, _, _ = gain_runs(corner, "operating_gain", [(band, (offset, 0.0)), (band, (offset, GAIN_STEP))])
     deck = (frequencies[1] - frequencies[0]) / GAIN_STEP
     if not deck > 0:
         raise ModelError(f"band {band}: the ring does not speed up with vp at vi offset {offset:+.3f} V")
-    whole, _ = core.vp_gain(pulse_bench(corner), band, vmid + offset)
-    return whole, deck
+    bench = pulse_bench(corner)
+    whole, _ = core.vp_gain(bench, band, vmid + offset)
+    # This bench's pump deck keeps no rest of vp, so the lag run holds vp at vmid
+    lag = core.vtoi_lag(bench, band, vmid + offset, vmid)
+    return whole, deck, lag
 
 
 def scaled_vp_gains(band_gains, scale):
@@ -338,7 +342,7 @@ def injection(corner, bands, band_gains):
 
 # MODEL
 
-def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured):
+def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured, vtoi_lag=0.0):
     """Loop parameters of a ratio with the pumps measured at vmid, and the ratio's band."""
     target = ratio * F_REFERENCE
     band = int(np.argmin(abs(bands - target)))
@@ -350,7 +354,7 @@ def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured):
         kv_vi=tuple(k * scale for k in gains_found["kv_vi"]), kv_vp=tuple(k * scale for k in gains_found["kv_vp"]),
         vmid=vmid, window=WINDOW, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
         i_prop=pumps_found["i_prop"], prop_cut=pumps_found["prop_cut"], r_p=pumps_found["r_p"],
-        beta=measured["beta"], trim_step=measured["trim_step"], aligning_code=code), band
+        beta=measured["beta"], trim_step=measured["trim_step"], aligning_code=code, vtoi_lag=vtoi_lag), band
 
 
 def at_end(parameters, pumps_found):
@@ -437,7 +441,7 @@ def main():
 
     # K_V on vp on the whole core at the 800 MHz operating point, which sets every band's scale
     top_band, top_offset = operating_point(16, bands, band_gains)
-    kv_vp_core, kv_vp_deck = core_vp_gain(corner, top_band, top_offset, vmid)
+    kv_vp_core, kv_vp_deck, lag = core_vp_gain(corner, top_band, top_offset, vmid)
     deck_gains = band_gains
     band_gains = scaled_vp_gains(deck_gains, kv_vp_core / kv_vp_deck)
     mark("whole-core gain")
@@ -465,6 +469,10 @@ def main():
     print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp_deck / 1e6:.1f}")
     print(f"kv_vp_core_scale = {kv_vp_core / kv_vp_deck:.3f}")
+    print(f"vtoi_lag_ns = {lag['lag'] * 1e9:.3f}")
+    print(f"note: the V-to-I's lag on the whole core is a pole of {lag['tau'] * 1e9:.3f} ns and a delay of "
+          f"{lag['delay'] * 1e9:.3f} ns from a step on vp, whose gain is {lag['kv'] / kv_vp_core:.3f} times K_V on vp "
+          "of the gain runs")
     print(f"note: K_V on vp at N 16, band {top_band}, vi = vmid {top_offset:+.4f} V, whole core and this bench's "
           "deck; every band's gain on vp at both window ends is the deck's times the ratio")
     for band in sorted(band_gains):
@@ -493,7 +501,7 @@ def main():
     bandwidths, margins, injected, fallback, slow = [], [], [], [], []
     everything, by_end = [], ([], [])
     for ratio in RATIOS:
-        parameters, band = parameters_for(ratio, bands, band_gains, middle, vmid, measured)
+        parameters, band = parameters_for(ratio, bands, band_gains, middle, vmid, measured, lag["lag"])
         everything.append(parameters)
         for end, side in ((0, "low"), (1, "high")):
             local = at_end(parameters, ends[end])
