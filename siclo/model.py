@@ -37,7 +37,6 @@ class LoopParameters:
     r_p: float = 16e3
     c_p: float = 0.6e-12
     c_i: float = 10e-12
-    vtoi_lag: float = 0.0
     beta: float = 0.3
     trim_step: float = 25e-12
     aligning_code: float = 8.0
