@@ -259,7 +259,7 @@ def vp_gain(bench, band, vi, current=preset_runs.VP_TEST):
 # V-TO-I LAG
 
 # The step comes after the ring's start has settled, as in the gain runs, and the record runs
-# on for some ten time constants of the 1 to 2 ns that the step shows.
+# on for some ten times the lag of 1 to 2 ns read at tt, ss and ff.
 LAG_STEP_TIME = 6e-9
 LAG_STOP = 20e-9
 LAG_STEP = 40e-3               # on vp, inside the V-to-I's linear range
