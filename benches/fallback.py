@@ -39,11 +39,15 @@ def main():
     vi_target = core.drift_cancelling_vi(free["vi"], free["frequency"], kv_vi)
     marks["free_run"] = decks.cpu_seconds()
 
-    kv_vp_core, core_frequency = core.vp_gain(bench, band, vi_target)
-    ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
+    kv_vp_held, core_frequency = core.vp_gain(bench, band, vi_target)
     marks["core_gain"] = decks.cpu_seconds()
 
+    # The gain runs hold their test current from the operating point on, so the vp pair's tail copy
+    # follows it there. In lock the copy's filter holds it for tens of microseconds, so the model
+    # takes K_V on vp from the lag run's step, which the copy does not follow.
     lag = core.vtoi_lag(bench, band, vi_target, vmid + loop_filter["vp_rest"])
+    kv_vp_core = lag["kv"]
+    ends_vp = preset_runs.core_scaled(deck_ends_vp, kv_vp_core, kv_vp)
     marks["core_lag"] = decks.cpu_seconds()
 
     print("note: the figures below come from the presets (oscillator, pump and sensor decks and the "
@@ -61,11 +65,15 @@ def main():
     print(f"vtoi_delay_ns = {lag['delay'] * 1e9:.3f}")
     print(f"vtoi_lag_ns = {lag['lag'] * 1e9:.3f}")
     print(f"vtoi_lag_misfit_ps = {lag['misfit'] * 1e12:.3f}")
-    print(f"vtoi_lag_gain_ratio = {lag['kv'] / kv_vp_core:.3f}")
+    print(f"kv_vp_followed_mhz_per_v = {kv_vp_held / 1e6:.1f}")
+    print(f"vtoi_lag_gain_ratio = {lag['kv'] / kv_vp_held:.3f}")
     print(f"vbp_pole_ns = {lag['vbp_tau'] * 1e9:.3f}")
     print(f"note: the V-to-I's lag comes from a {core.LAG_STEP * 1e3:.0f} mV step on vp held by a bench source, set "
           f"against a run without it, and the step moved vbp's mean over a ring period by "
           f"{lag['vbp_step'] * 1e3:.2f} mV")
+    print("note: kv_vp_core_mhz_per_v is the lag run's step, which the tail copy does not follow, and the model "
+          "takes it; kv_vp_followed_mhz_per_v is the gain runs' reading, with the copy following the test current "
+          "from the operating point on")
 
     # TRANSISTOR RUN
     # Fallback rests where the integral pump's charge is zero, so fb starts at the pump's zero

@@ -441,7 +441,9 @@ def main():
 
     # K_V on vp on the whole core at the 800 MHz operating point, which sets every band's scale
     top_band, top_offset = operating_point(16, bands, band_gains)
-    kv_vp_core, kv_vp_deck, lag = core_vp_gain(corner, top_band, top_offset, vmid)
+    kv_vp_followed, kv_vp_deck, lag = core_vp_gain(corner, top_band, top_offset, vmid)
+    # In lock the tail copy's filter holds the copy, so the loop sees K_V on vp of the lag run's step
+    kv_vp_core = lag["kv"]
     deck_gains = band_gains
     band_gains = scaled_vp_gains(deck_gains, kv_vp_core / kv_vp_deck)
     mark("whole-core gain")
@@ -469,10 +471,12 @@ def main():
     print(f"kv_vp_core_mhz_per_v = {kv_vp_core / 1e6:.1f}")
     print(f"kv_vp_mhz_per_v = {kv_vp_deck / 1e6:.1f}")
     print(f"kv_vp_core_scale = {kv_vp_core / kv_vp_deck:.3f}")
+    print(f"kv_vp_followed_mhz_per_v = {kv_vp_followed / 1e6:.1f}")
     print(f"vtoi_lag_ns = {lag['lag'] * 1e9:.3f}")
     print(f"note: the V-to-I's lag on the whole core is a pole of {lag['tau'] * 1e9:.3f} ns and a delay of "
-          f"{lag['delay'] * 1e9:.3f} ns from a step on vp, whose gain is {lag['kv'] / kv_vp_core:.3f} times K_V on vp "
-          "of the gain runs")
+          f"{lag['delay'] * 1e9:.3f} ns from a step on vp; kv_vp_core_mhz_per_v is that step's gain, which the tail "
+          f"copy does not follow, {kv_vp_core / kv_vp_followed:.3f} times the gain runs' reading with the copy "
+          "following (kv_vp_followed_mhz_per_v)")
     print(f"note: K_V on vp at N 16, band {top_band}, vi = vmid {top_offset:+.4f} V, whole core and this bench's "
           "deck; every band's gain on vp at both window ends is the deck's times the ratio")
     for band in sorted(band_gains):
