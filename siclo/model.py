@@ -257,12 +257,14 @@ def boost_range(parameters_list, cycles=10.0, largest_beta=0.35, ends=(0, 1)):
         for end in ends:
             def excess(boost):
                 return slow_time_constant(parameters, "inject", end, boost) - cycles
-            if excess(1.0) <= 0:
-                needed.append(1.0)
-            elif excess(200.0) > 0:
+            # With the V-to-I's lag a large boost rings and then goes unstable, so the slow mode
+            # does not fall for ever and the first boost that meets it is searched from below
+            grid = np.geomspace(1.0, 200.0, 400)
+            meets = np.flatnonzero([excess(boost) <= 0 for boost in grid])
+            if meets.size == 0:
                 raise ModelError(f"no boost up to 200 brings the slow mode within {cycles} cycles")
-            else:
-                needed.append(brentq(excess, 1.0, 200.0, xtol=1e-4))
+            first = meets[0]
+            needed.append(1.0 if first == 0 else brentq(excess, grid[first - 1], grid[first], xtol=1e-4))
 
             strong = replace(parameters, beta=max(largest_beta, parameters.beta))
             def margin(boost):

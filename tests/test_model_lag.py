@@ -104,3 +104,19 @@ def test_noise_transfers_take_the_lagged_map():
 def test_lag_outside_a_reference_period_is_refused(lag):
     with pytest.raises(ModelError, match="vtoi_lag"):
         lagged(lag)
+
+
+# BOOST
+
+def test_boost_range_finds_the_boost_below_a_lag_that_rings():
+    slow = replace(LoopParameters(), vtoi_lag=5e-9)
+    assert model.slow_time_constant(slow, "inject", 0, 200.0) > 10
+    needed, stable = model.boost_range([slow], ends=(0,))
+    assert model.slow_time_constant(slow, "inject", 0, needed) == pytest.approx(10.0, abs=1e-3)
+    assert model.slow_time_constant(slow, "inject", 0, 0.9 * needed) > 10
+    assert needed < stable
+
+
+def test_boost_range_fails_when_no_boost_meets_the_slow_mode():
+    with pytest.raises(ModelError, match="no boost up to 200"):
+        model.boost_range([replace(LoopParameters(), vtoi_lag=5e-9)], cycles=4.0, ends=(0,))
