@@ -246,11 +246,29 @@ def pump_figures(found):
     return measured
 
 
+def loop_capacitors(found):
+    """C_I and C_P as the kit's model gives them, from the pump deck's results."""
+    values = {name: found.get(name) for name in ("c_i", "c_p")}
+    for name, value in values.items():
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise ModelError(f"pumps: no positive {name} was measured ({value})")
+    return values
+
+
 def pumps(corner):
-    """The pump figures of pump_figures at the reset codes."""
-    body = PUMPS.replace("{icp_i}", code_pins(ICP_I)).replace("{icp_p}", code_pins(ICP_P))
-    ngspice.run(corner.deck("pumps", body, pump_control(corner.vdd)), "pumps", corner.folder, {})
-    return pump_figures(log_results(corner.folder / "pumps.log"))
+    """The pump figures of pump_figures at the reset codes, each with C_I and C_P."""
+    netlist = Path(corner.netlist).read_text()
+    body = (PUMPS.replace("{icp_i}", code_pins(ICP_I)).replace("{icp_p}", code_pins(ICP_P))
+            + preset_runs.capacitor_deck(netlist, "c_i", "cp_int", "vi", "vss")
+            + preset_runs.capacitor_deck(netlist, "c_p", "cp_prop", "vp", "bottom"))
+    control = pump_control(corner.vdd) + [f"ac lin 1 {preset_runs.MEASURE_FREQUENCY} {preset_runs.MEASURE_FREQUENCY}"]
+    for name in ("c_i", "c_p"):
+        control += [f"let {name} = abs(imag(i(v{name}_measure))) / (2 * pi * {preset_runs.MEASURE_FREQUENCY})",
+                    f"echo result {name} $&{name}"]
+    ngspice.run(corner.deck("pumps", body, control), "pumps", corner.folder, {})
+    found = log_results(corner.folder / "pumps.log")
+    capacitors = loop_capacitors(found)
+    return [dict(figure, **capacitors) for figure in pump_figures(found)]
 
 
 # CONTROL NOISE
@@ -354,7 +372,7 @@ def parameters_for(ratio, bands, band_gains, pumps_found, vmid, measured, vtoi_l
         kv_vi=tuple(k * scale for k in gains_found["kv_vi"]), kv_vp=tuple(k * scale for k in gains_found["kv_vp"]),
         vmid=vmid, window=WINDOW, i_int=pumps_found["i_int"], boost=pumps_found["boost"],
         i_prop=pumps_found["i_prop"], prop_cut=pumps_found["prop_cut"], r_p=pumps_found["r_p"],
-        beta=measured["beta"], trim_step=measured["trim_step"], aligning_code=code, vtoi_lag=vtoi_lag), band
+        c_i=pumps_found["c_i"], c_p=pumps_found["c_p"], beta=measured["beta"], trim_step=measured["trim_step"], aligning_code=code, vtoi_lag=vtoi_lag), band
 
 
 def at_end(parameters, pumps_found):
@@ -461,6 +479,8 @@ def main():
     print(f"boost = {middle['boost']:.3f}")
     print(f"rp_ip_v = {middle['rp_ip']:.4f}")
     print(f"r_p_kohm = {middle['r_p'] / 1e3:.3f}")
+    print(f"c_i_pf = {middle['c_i'] * 1e12:.3f}")
+    print(f"c_p_pf = {middle['c_p'] * 1e12:.3f}")
     print(f"i_prop_ua = {middle['i_prop'] * 1e6:.3f}")
     print(f"prop_cut_ratio = {middle['prop_cut']:.4f}")
     for side, found in zip(("low", "high"), ends):

@@ -206,6 +206,6 @@ XMbpark_p b_out boost_on dump vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 * RESET AND CAPACITOR
 XMrst_sw_n vi vi_rst vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties vi to vmid
 XMrst_sw_p vi rstb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties vi to vmid
-XCint vi vss sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1 m=4 mult=4 $ C_I, four quarters of 10 pF
+XCint vi vss sky130_fd_pr__cap_mim_m3_1 w=35.1 l=35.1 m=5 mult=5 $ C_I, five units of 2.5 pF; 12.5 pF keeps the fallback phase margin above 55 deg with K_V on vp as the loop sees it
 
 .ends cp_int

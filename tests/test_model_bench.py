@@ -131,6 +131,23 @@ def test_pump_figures_refuse_a_raised_a_reversed_or_a_missing_cut():
         bench.pump_figures(pump_log(up=6.3e-6, dn=-6.1e-6))
 
 
+def test_loop_capacitors_are_read_as_measured():
+    found = {"c_i": 11.93e-12, "c_p": 0.602e-12}
+    assert bench.loop_capacitors(found) == {"c_i": 11.93e-12, "c_p": 0.602e-12}
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -1e-12, float("nan")])
+def test_loop_capacitors_refuse_a_missing_or_wrong_value(value):
+    for name in ("c_i", "c_p"):
+        found = {"c_i": 11.93e-12, "c_p": 0.602e-12}
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+        with pytest.raises(ModelError, match=f"no positive {name}"):
+            bench.loop_capacitors(found)
+
+
 def test_pump_control_sets_prop_cut_for_the_cut_readings_only():
     control = bench.pump_control(1.8)
     levels = {}
@@ -153,11 +170,13 @@ def test_pump_control_sets_prop_cut_for_the_cut_readings_only():
 
 
 def test_model_parameters_take_the_measured_cut():
-    figures = bench.pump_figures(pump_log(cuts=(0.22, 0.25, 0.31)))
+    capacitors = {"c_i": 11.93e-12, "c_p": 0.58e-12}
+    figures = [dict(figure, **capacitors) for figure in bench.pump_figures(pump_log(cuts=(0.22, 0.25, 0.31)))]
     bands = np.array([500e6, 560e6, 630e6, 700e6, 790e6, 880e6, 990e6, 1100e6])
     gains = {band: {"kv_vi": (400e6, 380e6), "kv_vp": (300e6, 280e6)} for band in range(8)}
     measured = {"beta": 0.28, "trim_step": 9e-12, "rows": [{"ratio": 16, "code": 7.5}]}
     parameters, band = bench.parameters_for(16, bands, gains, figures[1], 0.9, measured)
     assert band == 4 and parameters.prop_cut == pytest.approx(0.25, rel=1e-9)
+    assert (parameters.c_i, parameters.c_p) == (11.93e-12, 0.58e-12)
     assert bench.at_end(parameters, figures[0]).prop_cut == pytest.approx(0.22, rel=1e-9)
     assert bench.at_end(parameters, figures[2]).prop_cut == pytest.approx(0.31, rel=1e-9)
