@@ -160,7 +160,7 @@ Findings on the first transistor loop and the revised plan
      - blocks CI
      - The injected run's slow mode (about 21 cycles a time constant at tt) makes a settled-plus-20 run about 70 cycles long.
      - The boost is chosen with the model so that the slow mode stays within 10 cycles at every corner, and the CPU table is rebuilt for 200 CPU minutes in all, faults included (later set by E1).
-     - Model bench row slow_mode (at most 10 cycles), a row of the project's own: 6.94, 8.08 and 3.92 cycles at tt, ss and ff with the boost branch of C7 measured at 13.4 to 14.2, where the model asks for 3.33, 3.49 and 5.89 (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). At the old boost of 3.9 it read 18.3, 22.1 and 17.9 cycles (CI run of commit e70fcc2, doc/attempts/review-dr14.md). The loop bench prints the settling cycle and its CPU minutes.
+     - Model bench row slow_mode (at most 10 cycles), a row of the project's own: 7.16, 7.47 and 4.16 cycles at tt, ss and ff with the boost branch of C7 measured at 13.86, 13.85 and 13.91, where the model, with the V-to-I's lag and searched from below, asks for 4.05, 5.70 and 6.07 (`signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at tt, ss and ff, commit 96b0cca, hand runs). Before the lag was in the model it read 6.94, 8.08 and 3.92 cycles (commit c2a211c). At the old boost of 3.9 it read 18.3, 22.1 and 17.9 cycles (CI run of commit e70fcc2, doc/attempts/review-dr14.md). The loop bench prints the settling cycle and its CPU minutes.
    * - DR15
      - blocks trim cover at ff
      - ±100 ps of replica mismatch needs code 16 at ff.
@@ -170,7 +170,7 @@ Findings on the first transistor loop and the revised plan
      - blocks fallback bandwidth at ff
      - K_V is 17 to 37 % higher where band search leaves fallback locked 0.18 V below vmid.
      - The proportional input's gm follows I_v: the vp pair runs in weak inversion on a copy of I_v.
-     - Model bench bandwidth at both window ends and every ratio: 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz at tt, ss and ff, phase margin 58.26, 56.60 and 58.57 degrees (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). Before the repair the ring bench read K_V on vp of 0.97 and 0.51 of f_out a volt at the two window ends at ff, and the model bench 4.637 MHz at ff (CI run of commit e70fcc2).
+     - Model bench bandwidth at both window ends and every ratio: 1.595 to 1.792, 1.303 to 1.408 and 1.939 to 2.248 MHz at tt, ss and ff, phase margin 58.95, 59.67 and 56.27 degrees, with K_V on vp from the step on vp, the V-to-I's lag and C_I 12.5 pF (`signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at tt, ss and ff, commit 96b0cca, hand runs). With the gain runs' K_V on vp and C_I 10 pF it read 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz and 58.26, 56.60 and 58.57 degrees (commit c2a211c). Before the repair the ring bench read K_V on vp of 0.97 and 0.51 of f_out a volt at the two window ends at ff, and the model bench 4.637 MHz at ff (CI run of commit e70fcc2).
 
 Findings on the loop at three corners
 -------------------------------------
@@ -188,7 +188,7 @@ Findings on the loop at three corners
      - blocks jitter rows
      - The V-to-I's tails take their gate straight from the 10 µA reference that the band mirror multiplies about 160 times, so the estimates read 22.6, 34.1 and 20.0 ps injected and 47.6, 64.8 and 38.1 ps fallback at tt, ss and ff.
      - I_0 and the vi tails filtered below 10 kHz, with the filter bypassed while vi_rst is set, and the vp tail copy filtered too.
-     - I_0, the vi tails and a fixed sink take their gate through 2 MOhm of poly, a 4 kHz corner with the sinks' own gate capacitance, shorted while vi_rst is set. The vp tail copy takes its gate through 4 MOhm and 5 pF, shorted while copy_track is set (design note on the tail copy's filter). Model bench rows jitter_injected 5.66, 6.05 and 4.32 ps and jitter_fallback 9.58, 10.43 and 8.89 ps at tt, ss and ff (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c). The split by source at tt, worst point, reads bias and V-to-I 4.93 ps injected and 8.90 ps fallback against 27.5 and 48.6 ps before the repair (doc/attempts/jitter_injected.md). With the copy's filter, `signoff sim benches/phase_noise.toml jitter --corner tt,ss,ff -D jitter_mode=inject` (commit acac4b1) reads 5.61, 5.70 and 4.33 ps, and the copy's noise referred to vi at 1 MHz falls from 12.6 to 8.1 nV/√Hz at tt. What is left is the copy's tail device, still above a tenth of the ring's own (pending item vtoi-copy-noise).
+     - I_0, the vi tails and a fixed sink take their gate through 2 MOhm of poly, a 4 kHz corner with the sinks' own gate capacitance, shorted while vi_rst is set. The vp tail copy takes its gate through 4 MOhm and 5 pF, shorted while copy_track is set (design note on the tail copy's filter). Model bench rows jitter_injected 5.64, 5.74 and 4.32 ps and jitter_fallback 9.99, 10.90 and 9.31 ps at tt, ss and ff (`signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at each corner, commit 96b0cca, hand runs; 5.66, 6.05 and 4.32 ps and 9.58, 10.43 and 8.89 ps on commit c2a211c, before K_V on vp was read from the step and C_I raised to 12.5 pF). The split by source at tt, worst point, reads bias and V-to-I 4.93 ps injected and 8.90 ps fallback against 27.5 and 48.6 ps before the repair (doc/attempts/jitter_injected.md). With the copy's filter, `signoff sim benches/phase_noise.toml jitter --corner tt,ss,ff -D jitter_mode=inject` (commit acac4b1) reads 5.61, 5.70 and 4.33 ps, and the copy's noise referred to vi at 1 MHz falls from 12.6 to 8.1 nV/√Hz at tt. What is left is the copy's tail device, still above a tenth of the ring's own (pending item vtoi-copy-noise).
    * - C2
      - blocks the lock rows
      - The lock rows counted the undershoot of 32-cycle whole-core runs that still drifted 0.28 to 0.55 ps a cycle.
@@ -203,7 +203,7 @@ Findings on the loop at three corners
      - blocks fallback bandwidth
      - K_V on vp followed a fixed tail while I_v moved ±40 %, and the model read its gains 8 ns after a 0.5 V step of vi, before vbp settled at ss.
      - A weak-inversion vp pair on a copy of I_v and cp_prop's current from the V-to-I core (circuit repair), and gains read after vbp has settled.
-     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window, with pump currents at both window ends. With the weak-inversion vp pair and both pumps half on the V-to-I core the worst bandwidth is 1.999, 1.445 and 2.609 MHz at tt, ss and ff and the phase margin 58.26, 56.60 and 58.57° (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c), against 3.161, 2.290 and 4.637 MHz before (CI run of commit e70fcc2). Pump bench rp_ip 0.343, 0.365 and 0.325 V (`signoff sim signoff/siclo.toml pump --corner CORNER`, commit e21595c).
+     - Model bench: every gain point is a transient of its own from its own operating point, read over its last 8 ns, and prints the largest change of frequency and vbp between the halves of that window, with pump currents at both window ends. With the weak-inversion vp pair and both pumps half on the V-to-I core the worst bandwidth was 1.999, 1.445 and 2.609 MHz at tt, ss and ff and the phase margin 58.26, 56.60 and 58.57° (`signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c), against 3.161, 2.290 and 4.637 MHz before (CI run of commit e70fcc2). K_V on vp is now read from a step on vp as the loop sees it in lock, with the tail copy's gate unmoved, and the model carries the V-to-I's lag of 1.28, 1.78 and 0.98 ns. The phase margin fell to 54.7, 53.7 and 53.8°, and C_I went from 10 to 12.5 pF, which gives 1.595, 1.303 and 2.248 MHz and 58.95, 59.67 and 56.27° (`signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at tt, ss and ff, commit 96b0cca, hand runs; design note on K_V on vp read with the tail copy following). The model bench reads C_I and C_P from the kit's model: 12.43, 13.93 and 11.00 pF and 0.602, 0.679 and 0.530 pF. Pump bench rp_ip 0.343, 0.365 and 0.325 V (`signoff sim signoff/siclo.toml pump --corner tt,ss,ff --out FOLDER`, commit 96b0cca, hand run).
    * - C5
      - blocks injection_strength_low
      - The switch's on-resistance is no stronger than the stage behind it and spreads 2.8 times, so β read 0.17 at tt and ss. Two β definitions differed by up to 0.1.
@@ -218,7 +218,7 @@ Findings on the loop at three corners
      - blocks the slow mode and CI
      - The boost ran in the cascoded pump, which lacks headroom at ss at the window's top, and the slow mode stayed at 20.5, 29 and 14.6 cycles.
      - A separate boost branch, and cp_prop cut to a quarter in injected lock (circuit repair). The model on measured pump currents.
-     - cp_int's boost is a branch of its own, switched by inj_en, with low-threshold sources, no cascode and its own replica, at 13 times the base current. The model bench measures the boost at 13.4 to 14.2 at both window ends and reads the slow mode given under DR14. Pump bench pump_zero_window with the boost on at codes 0 and 7 at both window ends and code 3 at vmid: 6.72, 7.65 and 4.14 ps at tt, ss and ff (`signoff sim signoff/siclo.toml pump --corner CORNER`, commit e21595c). cp_prop's cut reads 0.251 of its current at every corner (design note on cp_prop's cut).
+     - cp_int's boost is a branch of its own, switched by inj_en, with low-threshold sources, no cascode and its own replica, at 13 times the base current. The model bench measures the boost at 13.4 to 14.2 at both window ends and reads the slow mode given under DR14. Pump bench pump_zero_window with the boost on at codes 0 and 7 at both window ends and code 3 at vmid: 6.72, 7.65 and 4.14 ps at tt, ss and ff (`signoff sim signoff/siclo.toml pump --corner CORNER`, commit e21595c, and the same on commit 96b0cca). cp_prop's cut reads 0.251 of its current at every corner (design note on cp_prop's cut).
    * - C8
      - degrades the injected jitter estimate
      - The injected transfer took only the edge after each pulse, used β = 0.25, left out the band mirror's noise, and two absolute tests could not fail.
@@ -336,7 +336,7 @@ Findings on the settled-lock work
      - blocks model_agreement_fallback, misstates fallback_bandwidth
      - The CI run of 689dbe0 read 17.1, 30.6 and 10.9 %. After the 50 ps step the transistor fallback loop removes 22, 17 and 29 % of the error in the first cycle at tt, ss and ff, the model 18, 11 and 25 %, and the transistor loop overshoots to +8.9, +15.0 and +5.7 ps where the model reaches +2.9, +1.6 and +3.2 ps. The model's proportional gain reads 1.2 to 1.5 times low, and if the transistors are right the ss bandwidth is near 3.4 MHz, not 2.29.
      - K_V on vp read on the whole core at the run's operating point. The model starts from the run's own state including its frequency offset. Both print the first cycle's correction, and the bandwidth row follows the gain that the transistors show.
-     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Hand runs of the fallback bench with the model started from the run's fitted rest read 2.1, 4.0 and 4.8 % at tt, ss and ff, with first-cycle corrections of 17.5 against 17.3, 11.6 against 10.8 and 26.5 against 24.6 % (commit b3c6ed4, time-out raised in a scratch copy). K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss, so the excess correction came from the run's frequency offset (doc/attempts/model_agreement_fallback.md, fallback_bandwidth.md). With the V-to-I's repair (`signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`, commit c2a211c) step_error_pct reads 8.8, 4.5 and 5.2 % and the first-cycle corrections 14.4 against 12.7, 8.3 against 8.4 and 16.5 against 17.7 %, within 10 % at ss and ff and 12 % apart at tt (pending item fallback-first-cycle).
+     - Fallback bench step_error_pct and first-cycle correction at every corner, model bench bandwidth. Hand runs of the fallback bench with the model started from the run's fitted rest read 2.1, 4.0 and 4.8 % at tt, ss and ff, with first-cycle corrections of 17.5 against 17.3, 11.6 against 10.8 and 26.5 against 24.6 % (commit b3c6ed4, time-out raised in a scratch copy). K_V on vp read on the whole core agrees with the deck within 0.8 % at tt and ss, so the excess correction came from the run's frequency offset (doc/attempts/model_agreement_fallback.md, fallback_bandwidth.md). With the V-to-I's repair (`signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`, commit c2a211c) step_error_pct reads 8.8, 4.5 and 5.2 % and the first-cycle corrections 14.4 against 12.7, 8.3 against 8.4 and 16.5 against 17.7 %, within 10 % at ss and ff and 12 % apart at tt. K_V on vp now comes from a step on vp as the loop sees it in lock, which the tail copy does not follow (0.930, 0.953 and 0.902 of the gain runs' reading), and the model carries the V-to-I's lag of a pole and a delay read from the same step; C_I is 12.5 pF. `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER` at tt, ss and ff (commit 96b0cca) reads step_error_pct 4.1, 2.7 and 5.3 % and first-cycle corrections of 10.5 against 11.4, 7.1 against 7.5 and 15.6 against 15.6 %, within 8, 5 and 0 %, so the bandwidth and phase margin rows stand on gains the transistors confirm (design note on K_V on vp read with the tail copy following; doc/attempts/model_agreement_fallback.md).
    * - E5
      - degrades lock detection
      - The case asked for by C10 was built with fb on the rising edge, not the sampling edge. With fb on the falling edge (`python3 benches/logic.py --fb-edge sampling --check` at 689dbe0) n12 and n14 never reach injected lock, and n16 locks on band 2 at cycle 900 against 768, because a sampled Gray count is uncertain by one, fallback lock never sees two exact windows, and the 400-cycle time-out steps the band the wrong way. The mutation that puts the first flop back on the rising edge is caught by one seed in six.

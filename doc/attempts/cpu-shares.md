@@ -4,6 +4,8 @@ CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must s
 
 ## Current state
 
+Hand runs of commit 96b0cca, `signoff sim signoff/siclo.toml BENCH --corner CORNER --out FOLDER`. The fallback bench, which now adds the V-to-I's lag run (0.80, 0.78 and 1.14 CPU minutes), took 14.88, 15.41 and 17.35 CPU minutes at tt, ss and ff with its three corners side by side and nothing else running (presets 1.09, 1.03 and 1.62; oscillator decks 0.76, 0.71 and 1.25; pumps 0.33, 0.32 and 0.37; free run 2.46, 2.54 and 2.73; whole-core gain 0.66, 0.62 and 0.76; transistor run 9.85, 10.43 and 11.08), over its aim of 15 at ss and ff. The model bench, which also runs the lag step, took 19.43, 19.57 and 21.36 beside six other simulations on 8 cores (tt by step: bands 0.68, gains 1.11, pumps 0.24, whole-core gain 4.42, trim 0.82, alignment 7.51, kicks 4.08, noise 0.14, model 0.41), against its aim of 6 and the 5.2 to 6.8 of earlier CI runs; the load inflated earlier runs about three times. The pump bench took 2.44, 2.48 and 2.85 in the same runs. The loop bench took 30.79 and 32.65 at tt and ff in hand runs of commit 0c7664b. The figures that judge the row come from CI of the commit, below.
+
 In the CI run of commit e901944 (`.ci/run` on a clean clone with an empty HOME, 49.0 minutes for the sign-off run, SIGNOFF FAIL) the loop bench at ff reached its 40-minute time-out in the transistor run. Its fitted free run had first spent about 11 minutes on an operating point that diverged before a second start converged (design note on the fitted ring's free run), and commit ded66e5 starts that run where it converges. CPU minutes by bench at tt, ss and ff in that run: ring 1.63, 1.52, 1.70; pump 1.48, 1.35, 1.62; quad 0.16, 0.16, 0.22; pulse 6.87, 6.31, 7.61; model 5.56, 5.17, 6.50; loop 31.11 and 32.60 at tt and ss, none at ff; fallback 18.75, 17.76, 19.47; logic 0.65. The loop bench is over its 25-minute aim and over the third in hand of its time-out at tt and ss, and the fallback bench over its 15. The settling runs are planned at 63, 73 and 56 cycles, so the boost branch did not shorten them, and the presets took about 24 CPU minutes at ff in a hand run. In the CI run of commit ded66e5, which starts the free run where it converges, every bench finished at every corner and the sign-off run ended SIGNOFF OPEN after 45.1 minutes of wall time for .ci/run. The loop bench took 35.39, 35.81 and 34.95 CPU minutes at tt, ss and ff and the fallback bench 19.03, 18.61 and 20.69, both over their aims. The figures below are the state before.
 
 Every bench finished at every corner in the CI run of commit 50a0786 (`.ci/run` on a clean clone with an empty HOME, nothing else running on the machine): .ci/run took 43.1 minutes of wall time on 8 cores, the sign-off run 42.5, and the processes of .ci/run took 185.5 CPU minutes of user time in all. The loop bench is over its aim of 25 CPU minutes at every corner and over the third in hand at ff, and the fallback bench is within its aim of 15. The longest bench, the loop at ff, ran from 05:21 to 05:54, 33 minutes of its 40.

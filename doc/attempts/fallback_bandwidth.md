@@ -4,7 +4,22 @@ The row holds the model bench's fallback closed-loop bandwidth between 1.2 and 3
 
 ## Current state
 
+The row is met at every corner. With K_V on vp taken from the step on vp as the loop sees it in lock, the V-to-I's lag in the model, and C_I at 12.5 pF (design note on K_V on vp read with the tail copy following), the worst bandwidth over ratios and window ends is 1.595, 1.303 and 2.248 MHz at tt, ss and ff (ranges 1.595 to 1.792, 1.303 to 1.408 and 1.939 to 2.248 MHz), and the phase margin is 58.95, 59.67 and 56.27 degrees, on `signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at tt, ss and ff, commit 96b0cca, hand runs on a machine running seven simulations. The model bench read C_I 12.43, 13.93 and 11.00 pF and C_P 0.602, 0.679 and 0.530 pF from the kit's model at those corners.
+
+The state before:
+
 The row is met at every corner since the vp pair runs in weak inversion on a copy of I_v (design review C4, DR16): the worst bandwidth over ratios and window ends is 1.999, 1.445 and 2.609 MHz at tt, ss and ff (ranges 1.779 to 1.999, 1.445 to 1.546 and 2.186 to 2.609 MHz), and the phase margin is 58.26, 56.60 and 58.57 degrees, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The ss margin is 1.6 degrees above its 55-degree limit. The first-cycle correction of transistors and model agrees within 1 % at ss and 7 % at ff but differs by 12 % at tt (14.4 against 12.7 %, fallback bench on commit c2a211c), so at tt the row does not yet stand on gains that the transistors confirm (pending item fallback-first-cycle, doc/attempts/model_agreement_fallback.md).
+
+
+## The step gain, the lag and C_I
+
+| Run | Commit | Change | Bandwidth (MHz) tt / ss / ff | Phase margin (deg) tt / ss / ff |
+|---|---|---|---|---|
+| model bench, hand runs | 6bf543e | K_V on vp from the step on vp and the V-to-I's lag in the model, C_I 10 pF | | 54.7 / 53.7 / 53.82, missed |
+| model bench, hand runs, withdrawn | working tree on top of 5957b36 | R_P I_P 7 % higher through cp_prop's bias units (21 to 19) | | 56.84 / 55.76 / 56.13 |
+| model bench, hand runs | 96b0cca | C_I 12.5 pF | 1.595-1.792 / 1.303-1.408 / 1.939-2.248 | 58.95 / 59.67 / 56.27 |
+
+The cp_prop change was withdrawn and is not in the tree: the pump bench's rp_ip read 0.365 V at ss (commit e21595c), and 7 % more would leave its window of 0.2805 to 0.3795 V. That is a scaling, not a run.
 
 
 ## Repair of the V-to-I

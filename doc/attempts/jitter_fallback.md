@@ -4,7 +4,7 @@ The row holds the model bench's estimate of fallback random jitter, 10 kHz to 25
 
 ## Current state
 
-The row is met at every corner since the V-to-I's repair (design review C1, C4): 9.58, 10.43 and 8.89 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The attempts are below under "Repair of the V-to-I". The first of them missed at ss (14.34 ps), and the third is the one in the tree.
+The row is met at every corner: 9.985, 10.895 and 9.314 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at each corner, commit 96b0cca (hand runs). K_V on vp now comes from the step on vp as the loop sees it in lock, the model carries the V-to-I's lag, and C_I is 12.5 pF, so the fallback bandwidth fell to 1.595, 1.303 and 2.248 MHz and more of the ring's own noise is left (design note on K_V on vp read with the tail copy following). Since the V-to-I's repair (design review C1, C4) it read 9.58, 10.43 and 8.89 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The attempts are below under "Repair of the V-to-I". The first of them missed at ss (14.34 ps), and the third is the one in the tree.
 
 
 ## Repair of the V-to-I

@@ -4,12 +4,21 @@ The row holds step_error_pct of the fallback bench to 20 % at tt, ss and ff. The
 
 ## Current state
 
+Met at every corner, and the first cycle's correction of transistors and model now agrees within 10 % at every corner. With K_V on vp read from a step on vp as the loop sees it in lock (the tail copy's gate unmoved), the V-to-I's lag in the model and C_I at 12.5 pF (design note on K_V on vp read with the tail copy following), `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER` at tt, ss and ff on commit 96b0cca, the three corners side by side with nothing else running, reads step_error_pct 4.1, 2.7 and 5.3 % and first-cycle corrections of 10.5 against the model's 11.4 % at tt (8 % apart), 7.1 against 7.5 % at ss (5 %) and 15.6 against 15.6 % at ff. The runs started 0.52, 1.71 and 0.51 ps from their target, with first_replica_excess_ps 1.73, 3.93 and 1.45 ps; lock_error_ps read 6.39, 6.56 and 7.16, count_errors 0, spur_dbc −76.98, −72.67 and −77.78 and power_mw 6.150, 6.386 and 6.079. The bench took 14.88, 15.41 and 17.35 CPU minutes (transistor run 9.85, 10.43 and 11.08; lag run 0.80, 0.78 and 1.14), over its aim of 15 at ss and ff (pending item cpu-shares). The pending item fallback-first-cycle is closed by these runs.
+
+The state before attempt 3, on commit acac4b1:
+
 Met at every corner. With the transistor runs starting divn a whole count before its first fb edge and vrr at the free run's value (commit acac4b1, `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER` at tt, ss and ff), step_error_pct reads 4.5, 3.8 and 5.2 %. The start is now clean, with the first comparison 0.3, 1.6 and 0.6 ps from its target and first_replica_excess_ps 1.73, 3.93 and 1.45 ps. The first cycle's correction reads 10.7 against the model's 12.8 % at tt, 7.2 against 8.4 % at ss and 15.8 against 17.7 % at ff, so the transistor loop now corrects 16, 14 and 11 % less than the model at every corner, outside the issue's 10 %. The gap is systematic, where before it changed sign from corner to corner with the disturbed start. The fallback bandwidth and phase margin rows therefore do not yet stand on the transistor run's gains (pending item fallback-first-cycle). The bench took 12.53, 12.40 and 14.04 CPU minutes, within its aim of 15.
 
 | Attempt on the first cycle | Change | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | 1 | V-to-I repair, boost branch and cp_prop's cut | 14.4 against 12.7 | 8.3 against 8.4 | 16.5 against 17.7 | `signoff sim signoff/siclo.toml fallback --corner tt,ss,ff`, commit c2a211c |
 | 2 | divn started a whole count before its first fb edge and vrr at the free run's value, so the first placed reference meets a settled replica (design note on the prime's clearance) | 10.7 against 12.8 | 7.2 against 8.4 | 15.8 against 17.7 | `signoff sim signoff/siclo.toml fallback --corner CORNER --out FOLDER`, commit acac4b1 |
+| between 2 and 3 | the V-to-I's lag (a pole and a delay read from a 40 mV step on vp) in the model, K_V on vp still from the gain runs | 10.7 against 12.4 | 7.2 against 7.9 | 15.8 against 17.4 | the same command, commit 14813bb |
+| 3 | K_V on vp taken from the same step, which the tail copy does not follow, as in lock (0.930, 0.953 and 0.902 of the gain runs' reading) | 10.6 against 11.6 | 7.2 against 7.6 | 15.8 against 15.8 | the same command, commit 6bf543e |
+| 3, with C_I 12.5 pF | attempt 3 with C_I raised from 10 to 12.5 pF for the fallback phase margin, which the lower gain and the lag had taken below 55 degrees | 10.5 against 11.4 | 7.1 against 7.5 | 15.6 against 15.6 | the same command, commit 96b0cca |
+
+Attempt 3 read step_error_pct 4.8, 3.3 and 6.7 % and took 18.7, 18.2 and 19.8 CPU minutes on a machine running seven simulations. Between attempt 3 and the C_I run, R_P I_P 7 % higher through cp_prop's bias units (21 to 19) was tried for the phase margin in the model bench only (56.84, 55.76 and 56.13 degrees) and withdrawn: the pump bench's rp_ip read 0.365 V at ss, and 7 % more would leave its window of 0.2805 to 0.3795 V, a scaling and not a run. It is not in the tree.
 
 The state before attempt 2:
 
