@@ -65,7 +65,8 @@ def main():
 
     bands = bench.isf_bench.band_frequencies(corner)
     wanted = sorted({int(np.argmin(abs(bands - ratio * bench.F_REFERENCE))) for ratio in bench.RATIOS})
-    band_gains, vmid, _ = bench.gains(corner, wanted)
+    deck_gains, vmid, _ = bench.gains(corner, wanted)
+    band_gains, read = bench.loop_gains(corner, bands, deck_gains, vmid)
     pumps_found = bench.pumps(corner)
     measured = bench.injection(corner, bands, band_gains)
     top = int(np.argmin(abs(bands - 800e6)))
@@ -80,11 +81,15 @@ def main():
           "ngspice has no periodic noise analysis.")
     print(f"ISF of p1: DC {inputs['gamma_dc']:.4f}, rms {inputs['gamma_rms']:.4f}; beta {measured['beta']:.3f} "
           "measured at this corner; pulse and replica paths not included")
+    print(f"K_V on vp {read['core'] / 1e6:.1f} MHz/V at N 16 from the whole core's step on vp, which the tail copy "
+          f"does not follow, as in lock ({read['followed'] / 1e6:.1f} with the copy following); the V-to-I's lag "
+          f"{read['lag']['lag'] * 1e9:.3f} ns; C_I {middle['c_i'] * 1e12:.2f} pF and C_P {middle['c_p'] * 1e12:.3f} pF "
+          "from the kit's model; the model bench's inputs")
     print("| N | window end | source | jitter (ps rms) |")
     print("|---|---|---|---|")
     worst = 0.0
     for ratio in bench.RATIOS:
-        parameters, band = bench.parameters_for(ratio, bands, band_gains, middle, vmid, measured)
+        parameters, band = bench.parameters_for(ratio, bands, band_gains, middle, vmid, measured, read["lag"]["lag"])
         for end, side in ((0, "low"), (1, "high")):
             local = bench.at_end(parameters, ends[end])
             total, each, shaped = bench.estimates(local, arguments.mode, end, inputs)

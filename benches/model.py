@@ -158,6 +158,20 @@ def scaled_vp_gains(band_gains, scale):
     return {band: dict(found, kv_vp=tuple(gain * scale for gain in found["kv_vp"])) for band, found in band_gains.items()}
 
 
+def loop_gains(corner, bands, deck_gains, vmid):
+    """Every band's gains as the loop sees them in lock. The tail copy's filter holds the copy, so
+    K_V on vp is the whole core's step on vp at N 16's operating point, which the copy does not
+    follow, and every band's deck gain on vp is scaled by its ratio to the deck's own reading there.
+    Also returns what was read: the band and offset, the gain runs' reading with the copy following,
+    the deck's reading, the step's gain and the V-to-I's lag."""
+    top_band, top_offset = operating_point(16, bands, deck_gains)
+    kv_vp_followed, kv_vp_deck, lag = core_vp_gain(corner, top_band, top_offset, vmid)
+    kv_vp_core = lag["kv"]
+    read = {"band": top_band, "offset": top_offset, "followed": kv_vp_followed, "deck": kv_vp_deck,
+            "core": kv_vp_core, "lag": lag}
+    return scaled_vp_gains(deck_gains, kv_vp_core / kv_vp_deck), read
+
+
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
 
 
@@ -458,12 +472,10 @@ def main():
     mark("pumps")
 
     # K_V on vp on the whole core at the 800 MHz operating point, which sets every band's scale
-    top_band, top_offset = operating_point(16, bands, band_gains)
-    kv_vp_followed, kv_vp_deck, lag = core_vp_gain(corner, top_band, top_offset, vmid)
-    # In lock the tail copy's filter holds the copy, so the loop sees K_V on vp of the lag run's step
-    kv_vp_core = lag["kv"]
     deck_gains = band_gains
-    band_gains = scaled_vp_gains(deck_gains, kv_vp_core / kv_vp_deck)
+    band_gains, read = loop_gains(corner, bands, deck_gains, vmid)
+    top_band, top_offset, lag = read["band"], read["offset"], read["lag"]
+    kv_vp_followed, kv_vp_deck, kv_vp_core = read["followed"], read["deck"], read["core"]
     mark("whole-core gain")
     marks["gains"] = isf_bench.cpu_minutes()
     measured = injection(corner, bands, band_gains)
@@ -532,7 +544,7 @@ def main():
             by_end[end].append(local)
             figures = model.fallback_figures(local)[end]
             total_inject, each_inject, _ = estimates(local, "inject", end, inputs)
-            total_fallback, _, _ = estimates(local, "fallback", end, inputs)
+            total_fallback, each_fallback, _ = estimates(local, "fallback", end, inputs)
             tau = model.slow_time_constant(local, "inject", end)
             bandwidths.append(figures["bandwidth"] / 1e6)
             margins.append(figures["phase_margin"])
@@ -540,11 +552,12 @@ def main():
             fallback.append(total_fallback * 1e12)
             slow.append(tau)
             shares = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in each_inject.items())
+            shares_fallback = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in each_fallback.items())
             print(f"note: N {ratio}, band {band}, window {side} end: K_V {local.kv_vi[end] / 1e6:.0f} MHz/V "
                   f"on vi and {local.kv_vp[end] / 1e6:.0f} on vp, I_I {local.i_int * 1e6:.2f} uA, boost "
                   f"{local.boost:.2f}, R_P I_P {local.r_p * local.i_prop:.4f} V, bandwidth {bandwidths[-1]:.3f} MHz, "
                   f"phase margin {margins[-1]:.1f} deg, jitter estimate {injected[-1]:.2f} ps injected "
-                  f"({shares}) and {fallback[-1]:.2f} ps fallback, slow mode {tau:.1f} cycles")
+                  f"({shares}) and {fallback[-1]:.2f} ps fallback ({shares_fallback}), slow mode {tau:.1f} cycles")
 
     needed_low, stable_low = model.boost_range(by_end[0], ends=(0,))
     needed_high, stable_high = model.boost_range(by_end[1], ends=(1,))

@@ -78,6 +78,31 @@ def test_scaled_vp_gains_move_only_vp_in_every_band():
             bench.scaled_vp_gains(found, scale)
 
 
+
+@pytest.mark.parametrize("step, followed", [(270e6, 320e6), (320e6, 270e6)])
+def test_loop_gains_scale_vp_by_the_step_not_the_followed_reading(monkeypatch, step, followed):
+    found = {3: {"kv_vi": (480e6, 370e6), "kv_vp": (500e6, 380e6), "f_low": 700e6, "f_high": 905e6}}
+    lag = {"kv": step, "lag": 1.3e-9, "tau": 0.9e-9, "delay": 0.4e-9}
+    monkeypatch.setattr(bench, "operating_point", lambda ratio, bands, gains: (3, 0.02))
+    asked = []
+    monkeypatch.setattr(bench, "core_vp_gain",
+                        lambda corner, band, offset, vmid: asked.append((band, offset, vmid)) or (followed, 300e6, lag))
+    scaled, read = bench.loop_gains(None, np.array([800e6]), found, 0.9)
+    assert asked == [(3, 0.02, 0.9)]
+    assert scaled[3]["kv_vp"] == pytest.approx((500e6 * step / 300e6, 380e6 * step / 300e6), rel=1e-12)
+    assert scaled[3]["kv_vi"] == found[3]["kv_vi"]
+    assert read["core"] == step and read["followed"] == followed and read["deck"] == 300e6
+    assert read["lag"]["lag"] == 1.3e-9 and (read["band"], read["offset"]) == (3, 0.02)
+
+
+def test_loop_gains_fail_on_a_step_that_does_not_speed_the_ring(monkeypatch):
+    found = {3: {"kv_vi": (480e6, 370e6), "kv_vp": (500e6, 380e6), "f_low": 700e6, "f_high": 905e6}}
+    monkeypatch.setattr(bench, "operating_point", lambda ratio, bands, gains: (3, 0.02))
+    monkeypatch.setattr(bench, "core_vp_gain", lambda corner, band, offset, vmid: (300e6, 300e6, {"kv": -5e6}))
+    with pytest.raises(ModelError, match="times the deck"):
+        bench.loop_gains(None, np.array([800e6]), found, 0.9)
+
+
 # PUMPS
 
 

@@ -16,6 +16,7 @@ A smaller part is the V-to-I's own lag. A 40 mV step on vp, held by a bench sour
 - The lower gain and the lag took 3 to 5 degrees from the fallback phase margin, which fell to 54.7, 53.7 and 53.8 degrees at tt, ss and ff against its 55. C_I goes from 10 to 12.5 pF (five units of 2.5 pF), which moves the zero down by the same factor.
 - The model bench now reads C_I and C_P from the kit's model, as the fallback and loop benches do, where it used the plan's 10 and 0.6 pF.
 - With the lag a large boost makes the injected loop ring, so the boost that meets the slow mode is searched from below.
+- The jitter bench (`make jitter`) read K_V on vp from the oscillator deck alone and left out the lag, so its fallback estimate no longer matched the model bench's. Both benches now take their gains through one function (`loop_gains` in benches/model.py), and the model bench prints each source's share in fallback as well as injected.
 
 We also tried R_P I_P 7 % higher through cp_prop's bias units (21 to 19), which gave 56.84, 55.76 and 56.13 degrees in the model bench. It was withdrawn, because the pump bench's rp_ip read 0.365 V at ss before it, so 7 % more would leave its window of 0.2805 to 0.3795 V. That pump figure is a scaling, not a run.
 
