@@ -459,13 +459,17 @@ def copy_track_misses(trace):
     return misses
 
 
-def judge_copy_track(traces):
-    """Case copy_track_until_settle, over every trace of the run. The traces together must pass
-    through fallback lock, a fallback settle that ends in calibration, injected lock and a band
-    step after a loss of lock."""
+def judge_copy_track(traces, whole=True):
+    """Case copy_track_until_settle, over every trace of the run. Each trace must keep the rule,
+    and where the run holds the whole case set (whole), the traces together must pass through
+    fallback lock, a fallback settle that ends in calibration, injected lock and a band step after
+    a loss of lock. A run of some cases only (--only, --fb-edge) holds no such set, so it judges
+    each trace's rule alone."""
     misses = []
     for name, trace in traces.items():
         misses += [f"{name}: {miss}" for miss in copy_track_misses(trace)]
+    if not whole:
+        return misses
     entries = [entry for trace in traces.values() for entry in trace]
     if not any(in_fallback(entry) and not entry["lock"] for entry in entries):
         misses.append("no trace reached fallback lock")
@@ -798,8 +802,13 @@ def main(arguments=None):
         if cases:
             results["prop_cut_injected_only"] = judge_prop_cut({case.name: outcome["cases"][case.name]
                                                                 for case in cases})
+            whole = not (options.only or options.fb_edge)
             results["copy_track_until_settle"] = judge_copy_track({case.name: outcome["cases"][case.name]
-                                                                   for case in cases})
+                                                                   for case in cases}, whole)
+            if not whole:
+                print("note: copy_track_until_settle judged each trace's rule only; that the traces together "
+                      "reach fallback lock, calibration, injected lock and a band step out of lock is judged "
+                      "on the whole case set, which this run does not hold")
         reset = outcome["reset"]
         results["reset_release"] = judge_reset_release(reset)
         results["register_reset"] = judge_registers(reset)

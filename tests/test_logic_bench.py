@@ -620,3 +620,14 @@ def test_judge_copy_track_names_the_case_and_needs_every_state():
         "no trace reached injected lock", "no trace stepped its band after a loss of lock"]
     with pytest.raises(KeyError):
         logic.judge_copy_track({"old": sequence_trace(end=600)})
+
+
+def test_judge_copy_track_of_some_cases_judges_each_trace_only():
+    assert logic.judge_copy_track({"search": track_trace(end=40)}, whole=False) == []
+    assert logic.judge_copy_track({"good": track_trace()}, whole=False) == []
+    bad = track_trace()
+    bad[500]["copy_track"] = True
+    assert logic.judge_copy_track({"search": track_trace(end=40), "bad": bad}, whole=False) == [
+        "bad: copy_track set with injection or calibration on at 1 cycles, first at cycles 500 to 500"]
+    with pytest.raises(KeyError):
+        logic.judge_copy_track({"old": sequence_trace(end=600)}, whole=False)

@@ -19,3 +19,7 @@ pump_zero and rp_ip hold at every crossing, and pump_zero_window misses at one:
 The replica change, which carries no current with the boost off, also moved the boost-off zero at vmid with code 3 at this corner from −2.01 to −7.87 ps, while the other boost-off cases moved by under 0.01 ps. We have not found why, so the figures at this corner may hold a few ps of an effect that the bench does not control.
 
 Both corners are outside the CI corners but inside the specification's range of supply and temperature. The runs used the tree of commit e21595c.
+
+## Again with C_I at 12.5 pF
+
+cp_int's C_I went from 10 to 12.5 pF (design note on K_V on vp read with the tail copy following), so the pump bench was run again at the four crossings on commit fc765a4, with a private configuration that includes signoff/siclo.toml and adds the same four corners (`signoff sim build/cross/crossings.toml pump --corner NAME --out build/cross/cross-NAME`). Every figure of the table above read the same to its last printed digit: pump_zero_ps −6.48, 1.44, −1.65 and 1.03, pump_zero_abs_ps 9.68, 4.35, 10.53 and 3.01, and rp_ip 0.2953, 0.3723, 0.3577 and 0.3328 V at ss_cold, ff_hot_low, ss_res_low and ff_res_high. The bench holds vi at each point, so C_I does not reach these figures. pump_zero_window still misses at ss_res_low (pending item pump-crossings). The runs took 1.30, 1.16, 1.15 and 1.42 CPU minutes, four at a time beside three other simulations.
