@@ -4,6 +4,23 @@ CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must s
 
 ## Current state
 
+In the CI run of commit fddc7d2 (`.ci/run` on a clean clone with an empty HOME, nothing else running, 40.1 minutes of wall time for .ci/run and 39.5 for the sign-off run, SIGNOFF OPEN, the README's results table) every bench finished at every corner. CPU minutes at tt, ss and ff:
+
+| Bench | tt | ss | ff | Aim a corner |
+|---|---|---|---|---|
+| ring | 1.57 | 1.57 | 1.63 | 2.5 |
+| pump | 1.23 | 1.09 | 1.53 | 1.5 |
+| quad | 0.14 | 0.11 | 0.18 | 0.5 |
+| pulse | 7.21 | 6.66 | 7.86 | 8 |
+| model | 7.20 | 7.11 | 7.77 | 6 |
+| loop | 28.34 | 28.75 | 28.95 | 25 |
+| fallback | 16.14 | 15.44 | 18.06 | 15 |
+| logic | 0.43 | | | |
+
+The loop bench took presets 7.54, 7.27 and 8.75, the settling step 11.96, 12.66 and 11.20 (its settling run of 58, 66 and 53 planned cycles 7.14, 8.13 and 6.90) and the transistor run 8.81, 8.79 and 8.97. It is over its aim of 25 and over the third in hand of its 40-minute time-out (26.7). The fallback bench took its transistor run 10.01, 10.51 and 11.43 and the lag run 1.18, 0.81 and 1.12, over its aim of 15. The model bench's whole-core gain and lag step took 1.95, 2.01 and 2.14 and its alignment sweep 2.42, 2.36 and 2.83, over its aim of 6. The pump bench is over its 1.5 at ff. The pending item cpu-shares holds these misses.
+
+In the CI run of commit bc1a2c1 (`.ci/run` on a clean clone with an empty HOME, nothing else running, 41.9 minutes of wall time, the sign-off run's spec check 38.5 minutes) every bench finished at every corner; the run ended SIGNOFF FAIL in one fault's clean run (design note on copy_track_until_settle in a run of some cases), with the spec check OPEN. CPU minutes at tt, ss and ff: ring 1.44, 1.38, 1.61; pump 1.34, 1.26, 1.39; quad 0.19, 0.12, 0.24; pulse 7.66, 7.21, 8.73; model 7.89, 7.78, 8.97; loop 30.32, 31.29, 30.32; fallback 18.62, 17.28, 19.81; logic 0.49. The loop bench is over its aim of 25 and over the third in hand of its 40-minute time-out, the fallback bench over its 15 (it now adds the V-to-I's lag run), the model bench over its 6 (it now adds the whole core's gain and lag runs) and the pulse bench over its 8 at ff.
+
 Hand runs of commit 96b0cca, `signoff sim signoff/siclo.toml BENCH --corner CORNER --out FOLDER`. The fallback bench, which now adds the V-to-I's lag run (0.80, 0.78 and 1.14 CPU minutes), took 14.88, 15.41 and 17.35 CPU minutes at tt, ss and ff with its three corners side by side and nothing else running (presets 1.09, 1.03 and 1.62; oscillator decks 0.76, 0.71 and 1.25; pumps 0.33, 0.32 and 0.37; free run 2.46, 2.54 and 2.73; whole-core gain 0.66, 0.62 and 0.76; transistor run 9.85, 10.43 and 11.08), over its aim of 15 at ss and ff. The model bench, which also runs the lag step, took 19.43, 19.57 and 21.36 beside six other simulations on 8 cores (tt by step: bands 0.68, gains 1.11, pumps 0.24, whole-core gain 4.42, trim 0.82, alignment 7.51, kicks 4.08, noise 0.14, model 0.41), against its aim of 6 and the 5.2 to 6.8 of earlier CI runs; the load inflated earlier runs about three times. The pump bench took 2.44, 2.48 and 2.85 in the same runs. The loop bench took 30.79 and 32.65 at tt and ff in hand runs of commit 0c7664b. The figures that judge the row come from CI of the commit, below.
 
 In the CI run of commit e901944 (`.ci/run` on a clean clone with an empty HOME, 49.0 minutes for the sign-off run, SIGNOFF FAIL) the loop bench at ff reached its 40-minute time-out in the transistor run. Its fitted free run had first spent about 11 minutes on an operating point that diverged before a second start converged (design note on the fitted ring's free run), and commit ded66e5 starts that run where it converges. CPU minutes by bench at tt, ss and ff in that run: ring 1.63, 1.52, 1.70; pump 1.48, 1.35, 1.62; quad 0.16, 0.16, 0.22; pulse 6.87, 6.31, 7.61; model 5.56, 5.17, 6.50; loop 31.11 and 32.60 at tt and ss, none at ff; fallback 18.75, 17.76, 19.47; logic 0.65. The loop bench is over its 25-minute aim and over the third in hand of its time-out at tt and ss, and the fallback bench over its 15. The settling runs are planned at 63, 73 and 56 cycles, so the boost branch did not shorten them, and the presets took about 24 CPU minutes at ff in a hand run. In the CI run of commit ded66e5, which starts the free run where it converges, every bench finished at every corner and the sign-off run ended SIGNOFF OPEN after 45.1 minutes of wall time for .ci/run. The loop bench took 35.39, 35.81 and 34.95 CPU minutes at tt, ss and ff and the fallback bench 19.03, 18.61 and 20.69, both over their aims. The figures below are the state before.

@@ -4,7 +4,7 @@ The row holds beta of the pulse bench, the fraction of the ring's phase error th
 
 ## Current state
 
-The row is missed at tt and ss. In the CI run of commit e70fcc2 the pulse bench read 0.197, 0.183 and 0.292 at tt, ss and ff. `signoff sim signoff/siclo.toml pulse --corner tt` at commit 689dbe0 read 0.196 at tt. The injection switch and pulse width are unchanged since the first transistor loop. The repair that the review asks for (C5), a pulse width set by a current that follows a replica switch unit's conductance, is not built, and the crossing runs are not made.
+The row is missed at tt and ss. In the CI run of commit fddc7d2 the pulse bench read 0.217, 0.195 and 0.298 at tt, ss and ff; the injection switch and pulse width are still unchanged. In the CI run of commit e70fcc2 the pulse bench read 0.197, 0.183 and 0.292 at tt, ss and ff. `signoff sim signoff/siclo.toml pulse --corner tt` at commit 689dbe0 read 0.196 at tt. The injection switch and pulse width are unchanged since the first transistor loop. The repair that the review asks for (C5), a pulse width set by a current that follows a replica switch unit's conductance, is not built, and the crossing runs are not made.
 
 The design review (E3) quotes 0.215, 0.183 and 0.291 for the pulse bench beside 0.270, 0.168 and 0.388 for the loop bench's fit of the same circuit, a secant from a pump-off run started 100 ps off, so the circuit still has two β. The pulse bench at 689dbe0 read 0.196 at tt, not 0.215, and the review's tt figure equals that of attempt 3 below.
 

@@ -4,7 +4,7 @@ The row holds the model bench's estimate of injected random jitter, 10 kHz to 25
 
 ## Current state
 
-The row is met at every corner: 5.637, 5.741 and 4.324 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at each corner, commit 96b0cca (hand runs), with K_V on vp from the step on vp, the V-to-I's lag and C_I 12.5 pF. Since the V-to-I's repair (design review C1, C4) it read 5.66, 6.05 and 4.32 ps at tt, ss and ff with the boost branch and cp_prop's cut in injected lock, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The stretch row (7 ps) is met too. The attempts that led there are below under "Repair of the V-to-I", and the earlier history follows them. The pulse, reference buffer, replica and integral pump noise are still left out of the estimate (pending item model-inputs).
+The row is met at every corner: 5.637, 5.741 and 4.324 ps at tt, ss and ff on `signoff sim signoff/siclo.toml model --corner CORNER --out FOLDER` at each corner, commit 96b0cca (hand runs), with K_V on vp from the step on vp, the V-to-I's lag and C_I 12.5 pF. The jitter bench now takes the same gains and lag, and `signoff sim benches/phase_noise.toml jitter --corner tt -D jitter_mode=inject` (`make jitter MODE=inject CORNER=tt`, commit fc765a4, 6.39 CPU minutes) reads the same 5.637 ps at its worst point, N 12 at the window's low end, split into ring 0.826, band mirror 1.039, bias and V-to-I 5.217 and R_P and proportional pump 1.674 ps; doc/phase_noise.png is that run's plot at N 16. Since the V-to-I's repair (design review C1, C4) it read 5.66, 6.05 and 4.32 ps at tt, ss and ff with the boost branch and cp_prop's cut in injected lock, on `signoff sim signoff/siclo.toml model --corner tt,ss,ff`, commit c2a211c. The stretch row (7 ps) is met too. The attempts that led there are below under "Repair of the V-to-I", and the earlier history follows them. The pulse, reference buffer, replica and integral pump noise are still left out of the estimate (pending item model-inputs).
 
 
 ## Repair of the V-to-I

@@ -4,7 +4,7 @@ The row holds the quad bench's quadrature spacing error of clk0 to clk90 to 4 de
 
 ## Current state
 
-The row is missed. `signoff sim signoff/siclo.toml quad --corner tt` at commit 689dbe0 read 1.87 to 28.77 degrees over the 25 samples, 22 of them above 4, as the CI runs of df69f67 and e70fcc2 did. The ring's own stage 0 to stage 2 spacing stays within 0.52 degrees in the same samples, so outbuf adds the error. The tailed low-threshold PMOS pair that the design review asks for (C6) is a circuit repair and is not in the tree.
+The row is missed. In the CI run of commit fddc7d2 the quad bench read 3.49 to 29.95 degrees over the 25 samples, 22 of them above 4; outbuf is unchanged. `signoff sim signoff/siclo.toml quad --corner tt` at commit 689dbe0 read 1.87 to 28.77 degrees over the 25 samples, 22 of them above 4, as the CI runs of df69f67 and e70fcc2 did. The ring's own stage 0 to stage 2 spacing stays within 0.52 degrees in the same samples, so outbuf adds the error. The tailed low-threshold PMOS pair that the design review asks for (C6) is a circuit repair and is not in the tree.
 
 ## First mismatch run
 
