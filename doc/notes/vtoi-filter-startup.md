@@ -49,3 +49,7 @@ Before the bench was in the repository, a private command bench ran the same tra
 With the MIM capacitor the line held about 29 pF, and at ss the bias and V-to-I settled only during the third trial of band search, twice as late as without the filter. The capacitor was removed, and the sinks' own 19 pF of gate with the 2 MOhm resistor still put the corner near 4 kHz, below the jitter band. The copy-gate filter and its bypass moved vbp's settling by less than 10 ns at ss and ff.
 
 Runs: `signoff sim build/h1/startup.toml startup --corner CORNER`, one transient of 5.7 µs at a 20 ps step and one operating point, on the commits named.
+
+## Again after C_I went to 12.5 pF
+
+The start-up bench was run again at ss and ff on commit dd9d190 (`signoff sim benches/startup.toml startup --corner CORNER --out FOLDER`), after this issue's last circuit change, C_I from 10 to 12.5 pF in cp_int. The bench simulates bias, V-to-I, ring and outbuf with vi held, so cp_int is not in it, and every figure of the table above read the same at both corners: vbp settled at 2.126 and 1.828 µs, the tail gate at 1.983 and 1.721 µs and the copy gate at 2.126 and 1.781 µs, all before band search ends at 4.20 µs, and the first trial's counts as in the table. lock_time in the CI run of fddc7d2 reads 9.32, 9.80 and 10.28 µs at tt, ss and ff, met. The runs took 6.31 and 7.34 CPU minutes, side by side with nothing else running.
