@@ -5,7 +5,7 @@ OPTIONS ?=
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump startup test pytest signoff isf jitter results layout datasheet
+.PHONY: all setup logic loop loop-behavioural model pulse ring quad pump startup calibration calibration-lock test pytest signoff isf jitter results layout datasheet
 
 all: test
 
@@ -56,6 +56,16 @@ model: $(SETUP)
 # Bias, V-to-I and ring from the supply ramp to band search's end, for example OPTIONS="--band 3"
 startup: $(SETUP)
 	signoff sim benches/startup.toml startup --corner $(CORNER) -D startup_options="$(OPTIONS)"
+
+# TIMING CALIBRATION
+# One step from fallback lock on the whole core, SIDE=low or high of the aligning code, and the
+# same step carried on into injected lock, which takes longer than CI allows
+SIDE ?= low
+calibration: $(SETUP)
+	signoff sim signoff/siclo.toml calibration_$(SIDE) --corner $(CORNER)
+
+calibration-lock: $(SETUP)
+	signoff sim benches/calibration.toml calibration_lock --corner $(CORNER) -D calibration_side=$(SIDE)
 
 # CI
 test: pytest signoff

@@ -16,25 +16,12 @@ from siclo.presets import CalibrationError
 
 START_ERROR = 150e-12          # fb late by this much at the settling run's first comparison
 WINDOW = 0.25
-COARSE_CODES = [4, 8, 12]
 TRANSISTOR_CYCLES = 16
-NEUTRAL_GUESS = -15e-12        # the transistor ring's neutral point lay 8 to 20 ps before the crossing
 
 
 def injected_codes(band, trim):
     """Codes of the settling and transistor runs. Both are in injected lock, so cp_prop runs cut."""
     return {"band": band, "trim": trim, "inj_en": 1, "cp_en": 1, "prop_cut": 1}
-
-
-def trim_centres(bench, crossing_of):
-    """Pulse centres at three spread codes, then at the codes around the crossing that they predict."""
-    centres = dict(zip(COARSE_CODES, preset_runs.trim_delays(bench, COARSE_CODES)[0]))
-    predicted = crossing_of(centres)
-    wanted = presets.codes_around(predicted, reach=2)
-    more = [code for code in wanted if code not in centres]
-    if more:
-        centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
-    return {code: centres[code] for code in wanted}, predicted
 
 
 def main():
@@ -72,16 +59,7 @@ def main():
     # The code that calibration reaches. The pulse's phase response is measured at the code that a
     # typical neutral point predicts, and its own neutral point then gives the settled error at every
     # code. The response is measured again if calibration ends on another code.
-    aligned = free["replica"] - free["divider_delay"] + sensor_zero + NEUTRAL_GUESS
-
-    def crossing_of(centres):
-        codes = sorted(centres)
-        values = [centres[code] for code in codes]
-        if np.any(np.diff(values) <= 0):
-            raise CalibrationError(f"the pulse centres {np.round(np.array(values) * 1e12, 1)} ps do not rise with the code")
-        return float(np.interp(aligned, values, codes, left=codes[0] - 1, right=codes[-1] + 1))
-
-    centres, predicted = trim_centres(bench, crossing_of)
+    centres, predicted = preset_runs.trim_centres(bench, preset_runs.aligned_delay(free, sensor_zero))
     marks["trim"] = decks.cpu_seconds()
 
     # fb against ref_pfd when the pulses hold the ring at the neutral point with the pumps off
@@ -104,7 +82,7 @@ def main():
             centres.update(zip(more, preset_runs.trim_delays(bench, more)[0]))
         return calibrated, trim
 
-    calibrated, trim = trim_for(NEUTRAL_GUESS)
+    calibrated, trim = trim_for(preset_runs.NEUTRAL_GUESS)
     response = injection.phase_response(bench, band, offset, trim, centres[trim], far=True)
     first_response = response
     calibrated, trim = trim_for(response["neutral"])

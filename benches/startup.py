@@ -11,14 +11,14 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from siclo import decks, measure, ngspice
+from siclo import decks, measure, ngspice, rtl
 from siclo.measure import MeasurementError
 
 _spec = importlib.util.spec_from_file_location("isf_bench", ROOT / "benches" / "isf.py")
 isf_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(isf_bench)
 
-RTL = ROOT / "rtl" / "siclo_ctrl.sv"
+RTL = rtl.RTL
 T_REFERENCE = 20e-9
 RAMP = 1e-6
 SEARCH_TRIALS = 4              # SEARCH_COUNT's trials 0 to 3 in siclo_ctrl
@@ -37,23 +37,12 @@ KICK = "ikick 0 p0 pulse(0 20u 1.1u 0.1n 0.1n 1n 1)"
 OUTPUTS = ["v(vbp)", "v(xvtoi.tailgate)", "v(xvtoi.copygate)", "v(p1)", "v(n1)"]
 SETTLED = {"vbp": "v(vbp)", "tailgate": "v(xvtoi.tailgate)", "copygate": "v(xvtoi.copygate)"}
 RESULT = re.compile(r"^result (\S+) (\S+)\s*$", re.MULTILINE)
-CONSTANT = re.compile(r"^\s*localparam\b[^=;]*?\b(\w+)\s*=\s*([^;]+);", re.MULTILINE)
 
 
 # SEQUENCE
 
 def rtl_constants(text, names=("SETTLE_CYCLES", "TRIAL_CYCLES", "WINDOW_CYCLES", "TARGET_COUNT", "BAND_START")):
-    """Whole-number localparams of the logic, plain or sized decimal (3'd4)."""
-    found = {name: value.strip() for name, value in CONSTANT.findall(text)}
-    constants = {}
-    for name in names:
-        if name not in found:
-            raise MeasurementError(f"the logic's RTL has no localparam {name}")
-        value = re.fullmatch(r"(?:\d+'s?d)?(\d+)", found[name])
-        if not value:
-            raise MeasurementError(f"localparam {name} = {found[name]} is not a decimal whole number")
-        constants[name] = int(value.group(1))
-    return constants
+    return rtl.rtl_constants(text, names)
 
 
 def search_times(constants, ramp=RAMP, period=T_REFERENCE):

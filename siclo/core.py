@@ -90,7 +90,8 @@ def first_edge_step(stem, codes, offset, replica, bench, earliest=1e-9):
                 stop_text=f"{HELD_OFF:.6e}")
 
 
-def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False, primed=False):
+def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic="", stepped=False, primed=False,
+                 body=CORE):
     """A session of the whole core whose runs start with the reference placed against the first
     fb edge. The dividers power up in whatever state the operating point gives, which changes
     with the codes, so every change of codes gets its own search for the first edge. When that
@@ -114,7 +115,7 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
         if primed:
             ic += "\n" + divider_start("xcore.xdivn.", bench.vdd)
         try:
-            return bench.session(name, CORE, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
+            return bench.session(name, body, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
         except ngspice.SimulationError as error:
             if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
                 raise

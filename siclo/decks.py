@@ -12,7 +12,7 @@ from siclo.presets import CalibrationError
 ROOT = Path(__file__).resolve().parent.parent
 
 BLOCKS = ["bias", "pulsegen", "pfd", "cp_int", "drift", "cp_prop", "vtoi", "ring", "outbuf", "div2", "divn"]
-KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_2",
+KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1",
              "sky130_fd_sc_hd__buf_2"]
 
 F_REFERENCE = 50e6

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from siclo import measure, ngspice
+from siclo import measure, ngspice, presets
 from siclo.decks import (EDGE_OPTIONS, F_TARGET, ICP_I, ICP_P, OSCILLATOR, PULSE, SENSOR, Step, TMAX,
                          TRIM_CODES, T_REFERENCE, edges, ring_start)
 from siclo.presets import CalibrationError
@@ -149,6 +149,39 @@ def trim_delays(bench, codes=range(TRIM_CODES)):
     waves = bench.session("trim", PULSE, steps, reference_delay=delay, tmax=2 * TMAX, options=EDGE_OPTIONS)
     timing = np.array([pulse_timing(waves[step.stem], bench.vdd) for step in steps])
     return timing[:, 0], timing[:, 1]
+
+
+# ALIGNING CODE
+COARSE_CODES = (4, 8, 12)
+NEUTRAL_GUESS = -15e-12        # the transistor ring's neutral point lay 8 to 20 ps before the crossing
+
+
+def aligned_delay(free, sensor_zero, neutral=NEUTRAL_GUESS):
+    """Reference to pulse centre at which calibration's sensor reads its zero, from the whole core's
+    free run (replica and divider delays) and a neutral point of the pulse against the crossing."""
+    return free["replica"] - free["divider_delay"] + sensor_zero + neutral
+
+
+def aligned_crossing(centres, aligned):
+    """The fractional trim code whose pulse centre is aligned, from the centres of a run of codes,
+    one code past either end when aligned lies beyond them."""
+    codes = sorted(centres)
+    values = [centres[code] for code in codes]
+    if np.any(np.diff(values) <= 0):
+        raise CalibrationError(f"the pulse centres {np.round(np.array(values) * 1e12, 1)} ps do not rise with the code")
+    return float(np.interp(aligned, values, codes, left=codes[0] - 1, right=codes[-1] + 1))
+
+
+def trim_centres(bench, aligned):
+    """Pulse centres at three spread codes, then at the codes around the crossing that they predict,
+    and that prediction."""
+    centres = dict(zip(COARSE_CODES, trim_delays(bench, COARSE_CODES)[0]))
+    predicted = aligned_crossing(centres, aligned)
+    wanted = presets.codes_around(predicted, reach=2)
+    more = [code for code in wanted if code not in centres]
+    if more:
+        centres.update(zip(more, trim_delays(bench, more)[0]))
+    return {code: centres[code] for code in wanted}, predicted
 
 
 RESET_RELEASE = 24e-9

@@ -140,6 +140,8 @@ The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, the SKY130 
 ```
 make loop CORNER=ss MODE=inject   # injected loop on transistors, 800 MHz (MODE=fallback runs the fallback loop)
 make ring | quad | pump | pulse | model CORNER=tt   # block benches and the model at one corner
+make calibration CORNER=ss SIDE=high   # one calibration step from fallback lock on transistors (SIDE=low or high)
+make calibration-lock CORNER=tt SIDE=low   # the same step carried on into injected lock for 40 cycles
 make logic                        # RTL bench around the model, with the reset test
 make isf CORNER=ff                # ISF of the transistor ring from charge kicks
 make jitter MODE=inject CORNER=tt # phase-noise estimate by source, doc/phase_noise.png
@@ -157,8 +159,8 @@ Bench options go on the bench's command line, never in the environment. `OPTIONS
 |---|---|
 | circuits/ | The analog blocks and siclo_core |
 | rtl/ | siclo_ctrl |
-| benches/ | Block decks, the command benches (pulse, model, loop, fallback, logic, isf, jitter) and the behavioural blocks |
-| siclo/ | Waveform reading, measurements, the loop benches' decks and runner (decks), whole-core runs (core), preset measurements (preset_runs), the transistor run (transistor), the model comparison (comparison), the settling run (settling), the phase response (injection), the model, the cycle-level plant, ISF and noise, the logic runner and the register reset table |
+| benches/ | Block decks, the command benches (pulse, model, loop, fallback, calibration, logic, isf, jitter, startup) and the behavioural blocks |
+| siclo/ | Waveform reading, measurements, the loop benches' decks and runner (decks), whole-core runs (core), preset measurements (preset_runs), the transistor run (transistor), the model comparison (comparison), the settling run (settling), the phase response (injection), the calibration step from fallback lock (calibration), the logic's constants and mode words (rtl), the model, the cycle-level plant, ISF and noise, the logic runner and the register reset table |
 | faults/ | Deliberate test bugs, applied by signoff to a copy |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
