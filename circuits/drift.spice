@@ -1,12 +1,32 @@
 .subckt drift vdd vss sense vmid drift_rst clk drift
 
+* RESET REFERENCE
+* The reset ties sense and hold to a follower of vmid, not to vmid. In CAL_WAIT the integral pump,
+* boost included, drives sense through the reset, and vmid is the V-to-I's reference on a 38 kOhm
+* divider, so its charge must go into the follower.
+XMref_tail ref_tail vmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail biased from vmid like the preamplifier's, long for 2 to 6 uA over corners
+XMref_in ref_a vmid ref_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, input at vmid
+XMref_fb ref_b rst_ref ref_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side of the follower
+XMref_la ref_a ref_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load
+XMref_lb ref_b ref_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load
+XMref_src rst_ref ref_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ four units, sources up to four times the tail
+XMref_cp ref_c ref_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ four units into the sink mirror
+XMref_cn ref_c ref_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink mirror diode
+XMref_snk rst_ref ref_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks up to four times the tail
+XCref rst_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF takes the pump's pulses
+Cref_a ref_a vss 2f $ wire estimate
+Cref_b ref_b vss 2f $ wire estimate
+Cref_c ref_c vss 2f $ wire estimate
+Cref_tail ref_tail vss 1f $ wire estimate
+Crst_ref rst_ref vss 2f $ wire estimate, follower to both reset switches
+
 * RESET
 XMrst_inv_p rstb drift_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
 XMrst_inv_n rstb drift_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
-XMrst_sense_n sense drift_rst vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties sense to vmid
-XMrst_sense_p sense rstb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties sense to vmid
-XMrst_hold_n hold drift_rst vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as sense, so its charge injection cancels
-XMrst_hold_p hold rstb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as sense
+XMrst_sense_n sense drift_rst rst_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties sense to the follower
+XMrst_sense_p sense rstb rst_ref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties sense to the follower
+XMrst_hold_n hold drift_rst rst_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as sense, so its charge injection cancels
+XMrst_hold_p hold rstb rst_ref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as sense
 
 * SENSE AND REFERENCE CAPACITORS
 XCsense sense vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 $ 0.25 pF

@@ -405,3 +405,21 @@ Findings on the revised plan after the settled-lock work
      - The vp copy's filter bypass ends with vi_rst, but vi then settles up to 0.18 V low (I_v 29 % low), and a 40 µs copy still carries three quarters of that at injected lock. Fallback lock, settle and calibration then run with K_V on vp 1.3 to 1.4 times design at ff, the case that DR16 removed.
      - The bypass has a control of its own, on from reset and after every band step until fallback settle ends and off in every steady state, or the copy is sized unfiltered.
      - The copy's filter is shorted by copy_track, the logic's seventh mode bit, from reset and after every band step until fallback settle ends. The logic bench checks copy_track in every trace, and a band step out of lock must set it again (commit 4e43f93). The start-up bench (`make startup`, commit 69ea78a) settles bias and both gates of the V-to-I by 2.13 µs at ss, tt and ff, against band search's end at 4.20 µs (design note on the V-to-I filter's start-up). Model bench bandwidth at both window ends under C4.
+
+Findings of the calibration step on transistors
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 34 24 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - blocks calibration
+     - In CAL_WAIT the sensor's reset passed boosted pump charge to vmid, which fell 50 to 76 mV at tt and ss, and drift read 0.
+     - Reset to a follower of vmid.
+     - Rows calibration_low and calibration_high, make calibration-lock.

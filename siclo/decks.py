@@ -95,9 +95,10 @@ PULSE = """xbias vdd 0 ibn_pg ibn_cpi ibn_cpp ibn_vtoi vmid bias
 xpulsegen vdd 0 ref trim0 trim1 trim2 trim3 inj_en ibn_pg vr inj ref_pfd pulsegen
 xring vdd 0 vdd zero zero zero inj p0 n0 p1 n1 p2 n2 p3 n3 vr ring
 xpfd vdd 0 ref_pfd zero up upb dn dnb pfd
-xdrift vdd 0 vmid vmid one ref_pfd drift drift
+xdrift vdd 0 sense vmid one ref_pfd drift drift
 cw_inj inj 0 20f
 cw_ref_pfd ref_pfd 0 20f
+cw_sense sense 0 5f
 xdiode_cpi ibn_cpi ibn_cpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_cpp ibn_cpp ibn_cpp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 xdiode_vtoi ibn_vtoi ibn_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1

@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 | pulsegen | Reference buffer, 4-bit switched-load delay trim, pulse former gated by inj_en, and the ref_pfd replica of the pulse and divider paths, whose buffer copy is driven by a sixteenth of a ring stage on a follower of the ring's supply vr |
 | pfd | Tri-state PFD of kit flip-flops with a delayed reset |
 | cp_int | Integral pump into C_I = 12.5 pF (five MIM units of 2.5 pF) with a replica amplifier that matches dn to up at the output, vi_rst, and cpi_hold steering to sense. While inj_en is set a boost branch of its own (low-threshold sources, no cascode, its own replica) adds 13 times the base current |
-| drift | Sense capacitor and clocked comparator for timing calibration |
+| drift | Sense capacitor and clocked comparator for timing calibration. The reset ties sense and the comparator's hold capacitor to a follower of vmid, which takes the integral pump's charge while the pump is steered onto sense |
 | cp_prop | Proportional pump into R_P = 16 kOhm with C_P = 0.6 pF, R_P driven from a local vmid buffer, its current cut to a quarter while prop_cut is set |
 | vtoi | I_v = I_0 + gm_i (vi − vmid) + gm_p (vp − vmid). I_0 and the degenerated vi pair's tails take their gate through a 4 kHz poly filter, shorted while vi_rst is set. The vp pair runs in weak inversion on a copy of I_v, so K_V on vp follows the ring current |
 | ring | Band mirror with weights about 1.12x apart, four current-starved stages, an injection switch on every stage (stage 1 driven), virtual supply vr brought out |
