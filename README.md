@@ -47,12 +47,12 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, one a file
 
 ## Control logic
 
-siclo_ctrl runs on the reference clock. rst_n clears it at once and is released through a two-flop synchroniser, and every control that leaves it for the analog blocks comes straight from a flip-flop. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback when the fb edges of two successive 32-cycle windows together count within one of 64, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. Injected lock is declared when the fb edges of 64 reference cycles count within one of 64. prop_cut, which cuts cp_prop to a quarter, is set only in injected lock, so never on the edge that freezes vi for calibration. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock. Before lock fb's edge can sit on the sampling edge, so a window's count is uncertain by one, and every count rule allows for it.
+siclo_ctrl runs on the reference clock. rst_n clears it at once and is released through a two-flop synchroniser, and every control that leaves it for the analog blocks comes straight from a flip-flop. After reset it settles, searches the band with vi held at vmid (three binary trials and a fourth on the other band of the bracket), locks in fallback when the fb edges of two successive 32-cycle windows together count within one of 64, waits 128 cycles, and calibrates the pulse timing from code 8. In calibration vi is frozen and the integral pump charges the drift sensor for 16 cycles a step. drift = 1 (the pulse lands late) lowers the code and drift = 0 raises it, and the walk stops at the first code where drift changes. At code 0 or 15 it gives up, sets status.cal_fail and stays in fallback. Lock detection sums the count error of successive 32-cycle windows, and two counts of error is a loss of lock, which drops injection and recalibrates. A second loss in the same direction steps the band. Clearing ctrl.inject drops injection in every state and keeps the loop in fallback lock. Manual mode applies the manual band and trim at once. With ctrl.inject set it holds injected lock only when it is entered from injected lock at the band and trim that calibration found. Entered from fallback lock, it turns the integral pump's boost on together with the pulse, and the injected loop was seen not to settle on transistors. Injected lock is declared when the fb edges of 64 reference cycles count within one of 64. prop_cut, which cuts cp_prop to a quarter, is set only in injected lock, so never on the edge that freezes vi for calibration. fb clocks a Gray counter that the reference domain reads through a two-flop synchroniser, whose first flop samples on the falling reference edge because fb's edge sits on the rising one in lock. Before lock fb's edge can sit on the sampling edge, so a window's count is uncertain by one, and every count rule allows for it.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | ctrl | 0 run, 1 inject, 3:2 ratio, 4 recal (clears itself), 5 manual | 0x0B |
-| 1 | manual | 2:0 band, 7:4 trim, used while ctrl.manual is set | 0x80 |
+| 1 | manual | 2:0 band, 7:4 trim, used while ctrl.manual is set (with ctrl.inject set, enter manual mode from injected lock, as the control logic above says) | 0x80 |
 | 2 to 9 | pump[band] | 2:0 icp_i, 6:4 icp_p | 0x33 |
 | 10 | status | 0 lock, 1 injected, 2 cal_fail, 3 lol_seen (write 1 to clear), 6:4 band | read only |
 | 11 | trim | 3:0 calibrated code | read only |
