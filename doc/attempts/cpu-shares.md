@@ -4,6 +4,21 @@ CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must s
 
 ## Current state
 
+The calibration step benches (calibration_low and calibration_high, one CAL_WAIT and one CAL_SENSE from fallback lock on the whole core, 28 cycles a corner) have no aim of their own yet. In the `.ci/run` of commit 4e4106b on a clean clone with an empty HOME, nothing else running, the machine ran the benches 1.5 to 1.7 times slower than in the CI run of fddc7d2 below (model 10.77, 10.18 and 11.83 CPU minutes at tt, ss and ff against 7.20, 7.11 and 7.77; pulse 11.66, 11.42 and 12.47 against 7.21, 6.66 and 7.86; fallback 26.86, 26.35 and 30.10 against 16.14, 15.44 and 18.06). The loop bench then reached its 40-minute time-out at all three corners in its transistor run, and the run ended SIGNOFF FAIL after 81.6 minutes of wall time for the sign-off run (82.3 for .ci/run). The other figures of that run:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.70 | 1.68 | 1.83 |
+| pump | 1.99 | 1.74 | 2.19 |
+| quad | 0.15 | 0.13 | 0.22 |
+| calibration_low | 31.54 | 31.68 | 33.78 |
+| calibration_high | 32.34 | 32.65 | 35.08 |
+| logic | 0.41 | | |
+
+In the calibration benches the step's own run took 25.4 to 27.4 CPU minutes and the free run 4.4 to 5.2. Scaled by the same factor, a calibration bench would take about 19 to 21 CPU minutes a corner on the machine of the fddc7d2 run. signoff starts the benches in the order of their first row, so the calibration benches start after the loop, fallback, model and pulse benches, and on that machine the sign-off run would end when the last calibration bench does, about ten minutes after the loop bench at ff (an estimate from the figures above, not a run).
+
+## Earlier state
+
 In the CI run of commit fddc7d2 (`.ci/run` on a clean clone with an empty HOME, nothing else running, 40.1 minutes of wall time for .ci/run and 39.5 for the sign-off run, SIGNOFF OPEN, the README's results table) every bench finished at every corner. CPU minutes at tt, ss and ff:
 
 | Bench | tt | ss | ff | Aim a corner |

@@ -28,7 +28,7 @@ Hand runs of `make calibration` and `make calibration-lock` on commit 86427a7 wi
 | ss | 6, 10 | −0.09, +0.11 | −53.8, +41.5 | −30, +174 | 0, 1 |
 | ff | 4, 8 | +0.08, +0.10 | −4.0, +43.7 | −37, +106 | 0, 1 |
 
-The low code at ff sits closest to the pump's zero (fb 4.0 ps early against the zero's 3.1 ps late), because the aligning code there lay about 1.3 codes below the presets' prediction of 5.93.
+The `.ci/run` of commit 4e4106b read the same figures for both rows at every corner. The low code at ff sits closest to the pump's zero (fb 4.0 ps early against the zero's 3.1 ps late), because the aligning code there lay about 1.3 codes below the presets' prediction of 5.93.
 
 Carried on 40 cycles into INJECT_LOCK from the low code (`make calibration-lock`), the loop settled at tt and ff and not at ss:
 
