@@ -11,9 +11,9 @@ import numpy as np
 from siclo import calibration, core, decks, preset_runs, rtl
 from siclo.decks import TRIM_CODES
 
-# The two codes lie this far either side of the code at which the pulse holds fb at the integral
-# pump's zero. The sensor's own zero lay 10 to 14 ps later in the sensor deck, under a code, so
-# each code stays on its own side of the code that calibration reaches.
+# The two codes lie this far either side of the code at which the presets predict that the pulse
+# holds fb at the integral pump's zero. That leaves room for the prediction's own error, 1.3 codes
+# at ff, and for the sensor's zero, which lay 10 to 14 ps later in the sensor deck.
 REACH = 2
 
 

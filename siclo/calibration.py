@@ -114,6 +114,13 @@ def calibration_run(bench, band, phases, vi, vp, vrr, replica, start_error):
 
 # FIGURES
 
+def _finite(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{name} must be finite and one-dimensional")
+    return values
+
+
 def _at(wave, node, moment):
     time = np.asarray(wave["time"], dtype=float)
     if not time[0] <= moment <= time[-1]:
@@ -124,7 +131,7 @@ def _at(wave, node, moment):
 def fallback_lock(errors, error=FALLBACK_ERROR, drift=FALLBACK_DRIFT):
     """The largest |phase error| and the drift a cycle over the fallback cycles after the first,
     which the start disturbs, and whether both lie within fallback lock's bounds."""
-    kept = measure._samples(errors, "fallback phase errors")[1:]
+    kept = _finite(errors, "fallback phase errors")[1:]
     if kept.size < 2:
         raise measure.MeasurementError(f"{kept.size} fallback cycles after the first are too few for a drift")
     largest = float(np.max(np.abs(kept)))
@@ -156,8 +163,8 @@ def excursion(wave, node, start, end):
 
 def cycle_frequencies(clock_edges, reference_edges):
     """The clock's mean frequency inside each reference cycle, from its first to its last edge there."""
-    clock = measure._samples(clock_edges, "clock edges")
-    reference = measure._samples(reference_edges, "reference edges")
+    clock = _finite(clock_edges, "clock edges")
+    reference = _finite(reference_edges, "reference edges")
     found = []
     for start, end in zip(reference[:-1], reference[1:]):
         inside = clock[(clock >= start) & (clock < end)]
