@@ -420,6 +420,6 @@ Findings of the calibration step on transistors
      - Test or run
    * - G1
      - blocks calibration
-     - In CAL_WAIT the sensor's reset passed boosted pump charge to vmid, which fell 50 to 76 mV at tt and ss, and drift read 0.
+     - In CAL_WAIT the sensor's reset passed pump charge to vmid, 50 to 76 mV low at tt and ss (commit 86427a7), so drift read 0.
      - Reset to a follower of vmid.
-     - Rows calibration_low and calibration_high, make calibration-lock.
+     - Rows calibration_low, calibration_high and make calibration-lock.
