@@ -85,13 +85,15 @@ signoff: $(SETUP)
 	done; exit $$status
 
 # PHASE NOISE ESTIMATES
-# Results stay in build/signoff/phase_noise.sim.isf and .sim.jitter, where the jitter table by source
-# is the run's command.log, and make jitter redraws doc/phase_noise.png
+# Results stay in build/signoff/phase_noise.sim.isf and build/signoff/jitter-CORNER, where the jitter
+# table by source is the run's command.log. The bench draws its plot in its own run folder, and make
+# jitter then copies that run's plot to doc/phase_noise.png
 isf: $(SETUP)
 	signoff sim benches/phase_noise.toml isf --corner $(CORNER)
 
 jitter: $(SETUP)
-	signoff sim benches/phase_noise.toml jitter --corner $(CORNER) -D jitter_mode=$(MODE)
+	signoff sim benches/phase_noise.toml jitter --corner $(CORNER) -D jitter_mode=$(MODE) --out build/signoff/jitter-$(CORNER)
+	cp build/signoff/jitter-$(CORNER)/spec/jitter/$(CORNER)/phase_noise.png doc/phase_noise.png
 
 # README RESULTS
 # RUN is a whole run of signoff/siclo.toml, and COMMIT the commit it ran on, which the script checks.
