@@ -1,12 +1,14 @@
 import numpy as np
 
 from siclo import lag, measure, ngspice, preset_runs
-from siclo.decks import (CORE, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE, Step,
-                         T_REFERENCE, divider_start, edges, ring_start)
+from siclo.decks import (CORE, CORE_OPTIONS, CORE_TMAX, F_TARGET, PRIME_CLEARANCE, PRIME_END, RATIO, SOURCE_RISE,
+                         Step, T_REFERENCE, divider_start, edges, ring_start)
 from siclo.presets import CalibrationError
 
 
-FREE_CYCLES = 5
+# Three cycles after the first 25 ns read the drift within 0.15 ps a cycle of five cycles' reading,
+# and the delays and vrr within 0.2 ps and 0.1 mV, at tt, ss and ff
+FREE_CYCLES = 3
 
 
 # WHOLE CORE
@@ -115,7 +117,8 @@ def core_session(bench, name, offset, replica, steps, vi, tied=None, extra_ic=""
         if primed:
             ic += "\n" + divider_start("xcore.xdivn.", bench.vdd)
         try:
-            return bench.session(name, body, runs, ic=ic, tmax=CORE_TMAX, tied=tied, stepped=stepped, primed=primed)
+            return bench.session(name, body, runs, ic=ic, tmax=CORE_TMAX, options=CORE_OPTIONS, tied=tied,
+                                 stepped=stepped, primed=primed)
         except ngspice.SimulationError as error:
             if EARLY not in str(error) and NOT_IN_CYCLE not in str(error):
                 raise
@@ -194,7 +197,8 @@ def free_drift(bench, band, vi):
     step = Step("free", stop, outputs, {"band": band, "trim": 8})
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
-    wave = bench.session("free", CORE, [step], ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)["free"]
+    wave = bench.session("free", CORE, [step], ic=ic, tmax=CORE_TMAX, options=CORE_OPTIONS,
+                         reference_delay=1e-9)["free"]
     drift, divider = drift_and_delay(wave, bench.vdd)
     replica = replica_delay({"time": wave["time"], "v(ref_source)": wave["v(ref_source)"],
                              "v(ref_pfd)": wave["v(xcore.ref_pfd)"]}, bench.vdd)
@@ -253,7 +257,7 @@ def vp_gain(bench, band, vi, current=preset_runs.VP_TEST):
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
     body = CORE + "ivp_test 0 xcore.vp dc 0\n"
-    waves = bench.session("vp_gain", body, steps, ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)
+    waves = bench.session("vp_gain", body, steps, ic=ic, tmax=CORE_TMAX, options=CORE_OPTIONS, reference_delay=1e-9)
     return gain_from_runs([waves[step.stem] for step in steps])
 
 
@@ -345,7 +349,7 @@ def vtoi_lag(bench, band, vi, vp, step=LAG_STEP):
     clear = " v(xcore.xpfd.rstb)=0" if bench.pfd_is_transistors else ""
     ic = f".ic v(xcore.vi)={vi:.6f}{clear}\n" + ring_start("xcore.", bench.vdd)
     body = CORE + f"vlag_rest lag_rest 0 dc {vp:.6f}\nvlag_step xcore.vp lag_rest pulse({lag_pulse(0.0)})\n"
-    waves = bench.session("vtoi_lag", body, steps, ic=ic, tmax=CORE_TMAX, reference_delay=1e-9)
+    waves = bench.session("vtoi_lag", body, steps, ic=ic, tmax=CORE_TMAX, options=CORE_OPTIONS, reference_delay=1e-9)
     return lag_from_runs([waves[run.stem] for run in steps], step)
 
 

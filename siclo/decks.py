@@ -25,6 +25,10 @@ TMAX = 1 / (F_TARGET * STEPS_PER_CYCLE)
 # divider edges set the loop's charge and timing. At 25 ps the injection pulse came out 5 ps
 # narrow and fb 10 to 20 ps a cycle off a 5 ps run, at 10 ps within 1.5 ps.
 CORE_TMAX = 10e-12
+# KLU, ngspice's other matrix solver, ran a 30 ns run of the whole core in 0.75 of the default
+# solver's CPU and the settling deck's first 50 ns in 0.69, but the ring and pulse deck in 3.8
+# times, and it breaks .noise, so only the whole core's transients take it.
+CORE_OPTIONS = "klu"
 ICP_I, ICP_P = registers.pump_codes()   # the chip's reset value, the same at every corner
 RATIO_CODE = registers.ratio_code()
 TRIM_CODES = 16

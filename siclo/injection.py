@@ -56,7 +56,7 @@ def reference_pulse(vdd, delay, period):
 
 # SWEEP
 
-def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES, trim=8):
+def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES, trim=8, outputs=OUTPUTS):
     """Pulses a whole number of ring periods plus 7/16 of one apart land on every sixteenth of the
     period in turn. Two strides come back within T/8, more than two pulses can pull, so the ring
     never locks to them as it did with 5/16 (three strides within T/16). The period must be the
@@ -65,7 +65,7 @@ def sweep_step(bench, band, offset, period, pulses=SWEEP_PULSES, trim=8):
     cycles = max(1, round(SWEEP_SPACING / period))
     spacing = (cycles + 7 / 16) * period
     stop = SWEEP_START + pulses * spacing + 3e-9
-    return Step("sweep", stop, OUTPUTS, {"band": band, "trim": trim, "inj_en": 1},
+    return Step("sweep", stop, outputs, {"band": band, "trim": trim, "inj_en": 1},
                 [f"alter vvi_offset dc = {offset:.6f}",
                  f"alter @vref[pulse] = {reference_pulse(bench.vdd, SWEEP_START, spacing)}"])
 
@@ -202,15 +202,16 @@ def phase_response(bench, band, offset, trim, centre, name="response", ic=None, 
     edge to the pulse centre. Unlike the pulse bench, it reads no crossing after an unread pulse. Returns the positions and steps of every pulse, the period, the
     neutral point and beta; with far, also the far walk's positions and steps, and the step of the
     clk1 edge of the crossing under each pulse."""
+    # Every run is on the walk's deck, since no figure here reads fb
     ic = ic or decks.ring_start("", bench.vdd)
     free = Step("period", PERIOD_STOP, ["v(p1)", "v(n1)"], {"band": band, "trim": trim},
                 [f"alter vvi_offset dc = {offset:.6f}"])
-    wave = bench.session(f"{name}_period", RING, [free], ic=ic, tmax=RING_TMAX)["period"]
+    wave = bench.session(f"{name}_period", WALK, [free], ic=ic, tmax=RING_TMAX)["period"]
     crossings = ring_crossings(wave)
     free_period = 1 / measure.frequency(crossings[crossings > PERIOD_SETTLE])
 
-    sweep = sweep_step(bench, band, offset, free_period, trim=trim)
-    wave = bench.session(f"{name}_sweep", RING, [sweep], ic=ic, tmax=RING_TMAX)["sweep"]
+    sweep = sweep_step(bench, band, offset, free_period, trim=trim, outputs=WALK_OUTPUTS)
+    wave = bench.session(f"{name}_sweep", WALK, [sweep], ic=ic, tmax=RING_TMAX)["sweep"]
     read = before_unread_pulse(wave, bench.vdd)
     positions, steps, period, clean = pulse_steps(read, bench.vdd, SWEEP_START)
     # The clock steps serve the model, which only the far walk's caller builds

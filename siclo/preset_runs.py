@@ -193,8 +193,8 @@ PUMP_STOP = RESET_RELEASE + 2 * T_REFERENCE + 8e-9     # the integral pump's cha
 
 # SENSOR SEARCH
 # Skews late of the pump's zero. At tt, ss and ff sense ended at vmid 10 to 14 ps late of the
-# pump's zero, so the first four skews bracket the flip to 4 ps and one more run halves that.
-SENSE_FIRST = (6e-12, 10e-12, 14e-12, 18e-12)
+# pump's zero, so the first two skews bracket the flip to 4 ps and one more run halves that.
+SENSE_FIRST = (10e-12, 14e-12)
 SENSE_FAR = (6e-12, 22e-12, 62e-12)    # beyond the first skews, on the side that has not flipped
 SENSE_RESOLUTION = 2e-12
 SENSE_RUNS = 8                 # the most runs of one search

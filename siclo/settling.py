@@ -217,7 +217,8 @@ def placed_session(bench, name, codes, vi, vp, replica, offset, stop, outputs, a
     for turn in range(4):
         ic = f".ic v(xcore.vi)={vi:.6f}{held}{clear} {ring_ic(START_ANGLE + turn * math.pi / 2)}"
         try:
-            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, tied=codes)[name]
+            return bench.session(name, BODY, [search, run], ic=ic, tmax=TMAX, options=decks.CORE_OPTIONS,
+                                 tied=codes)[name]
         except ngspice.SimulationError as error:
             if core.EARLY not in str(error) and core.NOT_IN_CYCLE not in str(error):
                 raise
@@ -238,7 +239,8 @@ def free_run(bench, fit):
     for turn in range(4):
         ic = f".ic v(xcore.vi)={fit.vi_free:.6f}{clear} {ring_ic(START_ANGLE + (turn + 2) * 8 * math.pi)}"
         try:
-            wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, reference_delay=1e-9)["fitfree"]
+            wave = bench.session("fitfree", BODY, [step], ic=ic, tmax=TMAX, options=decks.CORE_OPTIONS,
+                                 reference_delay=1e-9)["fitfree"]
         except ngspice.SimulationError as error:
             if OPERATING_POINT_DIVERGED not in str(error):
                 raise

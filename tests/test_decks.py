@@ -521,17 +521,26 @@ def comparator(flip):
     return read
 
 
-@pytest.mark.parametrize("flip", [6.5e-12, 9.9e-12, 11.3e-12, 13.9e-12, 17.2e-12])
-def test_sensor_search_brackets_a_near_flip_to_2_ps_in_five_runs(flip):
+@pytest.mark.parametrize("flip", [10.1e-12, 11.3e-12, 13.9e-12])
+def test_sensor_search_brackets_a_flip_between_the_first_skews_to_2_ps_in_three_runs(flip):
     readings = {}
     found, reach = comparator(flip)(readings)
-    assert len(readings) == 5
+    assert len(readings) == 3
     assert reach == pytest.approx(1e-12)
     assert abs(found - flip) <= reach + 1e-18
 
 
-@pytest.mark.parametrize("flip, reach", [(21.5e-12, 1.5e-12), (50e-12, 10e-12), (2e-12, 1.5e-12), (-3e-12, 4e-12),
-                                         (-30e-12, 10e-12)])
+@pytest.mark.parametrize("flip", [6.5e-12, 9.9e-12, 14.1e-12, 17.2e-12])
+def test_sensor_search_brackets_a_flip_beside_the_first_skews_to_2_ps_in_seven_runs(flip):
+    readings = {}
+    found, reach = comparator(flip)(readings)
+    assert len(readings) == 7
+    assert reach == pytest.approx(1e-12)
+    assert abs(found - flip) <= reach + 1e-18
+
+
+@pytest.mark.parametrize("flip, reach", [(21.5e-12, 2e-12), (50e-12, 5e-12), (2e-12, 2e-12), (-3e-12, 2e-12),
+                                         (-30e-12, 5e-12)])
 def test_sensor_search_follows_a_far_flip_either_way_within_eight_runs(flip, reach):
     readings = {}
     found, half = comparator(flip)(readings)
@@ -546,7 +555,7 @@ def test_sensor_search_fails_when_the_readings_never_flip():
         offsets, _ = preset_runs.sensor_search(readings)
         readings.update((float(offset), level) for offset in offsets)
         offsets, _ = preset_runs.sensor_search(readings)
-        assert np.all(offsets > 18e-12) if not level else np.all(offsets < 6e-12)
+        assert np.all(offsets > 14e-12) if not level else np.all(offsets < 10e-12)
         readings.update((float(offset), level) for offset in offsets)
         with pytest.raises(CalibrationError, match="do not flip"):
             preset_runs.sensor_search(readings)
@@ -624,17 +633,17 @@ def test_sensor_zeros_reads_both_zeros_and_the_swing(monkeypatch, capsys, tmp_pa
     bench, asked = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=13.9e-12)
     sensor = preset_runs.sensor_zeros(bench, 1.08)
     assert sensor["pump"] == pytest.approx(2.7e-12, abs=1e-15)
-    assert abs(sensor["zero"] - 13.9e-12) <= 1e-12 and sensor["runs"] == 5
+    assert abs(sensor["zero"] - 13.9e-12) <= 1e-12 and sensor["runs"] == 3
     assert [hold for hold, _, _ in asked] == [0, 1, 1]
     assert asked[0][2] == pytest.approx(72e-9) and asked[1][2] == pytest.approx(337e-9)
-    assert sensor["swing"]["below"] == pytest.approx(2.8e9 * (13.9e-12 - 8.7e-12))
-    assert sensor["swing"]["above"] == pytest.approx(2.8e9 * (20.7e-12 - 13.9e-12))
+    assert sensor["swing"]["below"] == pytest.approx(2.8e9 * (13.9e-12 - 12.7e-12))
+    assert sensor["swing"]["above"] == pytest.approx(2.8e9 * (16.7e-12 - 13.9e-12))
     preset_runs.print_sensor(sensor, VDD, 0.25)
     printed = capsys.readouterr().out
     assert "sensor_offset_ps = 11." in printed and "stays inside the window" in printed
 
 
-@pytest.mark.parametrize("pump, flip, offset, reach", [(-4e-12, -9e-12, "-4.0", 4e-12), (3e-12, 33e-12, "28.0", 4e-12),
+@pytest.mark.parametrize("pump, flip, offset, reach", [(-4e-12, -9e-12, "-6.0", 2e-12), (3e-12, 33e-12, "30.0", 2e-12),
                                                      (-5e-12, 7.3e-12, "13.0", 1e-12)])
 def test_sensor_zeros_reads_an_offset_of_either_sign(monkeypatch, capsys, tmp_path, pump, flip, offset, reach):
     bench, _ = sensor_bench(monkeypatch, tmp_path, pump=pump, flip=flip)
@@ -689,7 +698,7 @@ def test_sensor_zeros_fails_when_the_comparator_never_flips(monkeypatch, tmp_pat
     bench, asked = sensor_bench(monkeypatch, tmp_path, pump=2.7e-12, flip=500e-12)
     with pytest.raises(CalibrationError, match="do not flip"):
         preset_runs.sensor_zeros(bench, 1.08)
-    assert sum(len(skews) for hold, skews, _ in asked if hold) == 7
+    assert sum(len(skews) for hold, skews, _ in asked if hold) == 5
 
 
 def test_print_sensor_names_the_clipped_side(capsys):

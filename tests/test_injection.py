@@ -97,7 +97,8 @@ def test_phase_response_runs_at_the_code_asked_for():
     for _, body, step in bench.sessions:
         assert step.codes["trim"] == 11 and step.codes["band"] == 5
         assert "alter vvi_offset dc = -0.020000" in step.changes
-    assert bench.sessions[1][1] == injection.RING and bench.sessions[2][1] == injection.WALK
+    assert all(body == injection.WALK for _, body, _ in bench.sessions)
+    assert "v(fb)" not in bench.sessions[1][2].outputs
 
 
 def test_phase_response_takes_the_slope_of_a_bent_response_exactly():
