@@ -521,20 +521,13 @@ def comparator(flip):
     return read
 
 
-@pytest.mark.parametrize("flip", [10.1e-12, 11.3e-12, 13.9e-12])
-def test_sensor_search_brackets_a_flip_between_the_first_skews_to_2_ps_in_three_runs(flip):
+# Three runs between the first skews, seven beside them
+@pytest.mark.parametrize("flip, runs", [(10.1e-12, 3), (11.3e-12, 3), (13.9e-12, 3), (6.5e-12, 7), (9.9e-12, 7),
+                                        (14.1e-12, 7), (17.2e-12, 7)])
+def test_sensor_search_brackets_a_near_flip_to_2_ps(flip, runs):
     readings = {}
     found, reach = comparator(flip)(readings)
-    assert len(readings) == 3
-    assert reach == pytest.approx(1e-12)
-    assert abs(found - flip) <= reach + 1e-18
-
-
-@pytest.mark.parametrize("flip", [6.5e-12, 9.9e-12, 14.1e-12, 17.2e-12])
-def test_sensor_search_brackets_a_flip_beside_the_first_skews_to_2_ps_in_seven_runs(flip):
-    readings = {}
-    found, reach = comparator(flip)(readings)
-    assert len(readings) == 7
+    assert len(readings) == runs
     assert reach == pytest.approx(1e-12)
     assert abs(found - flip) <= reach + 1e-18
 
