@@ -321,7 +321,7 @@ Findings on the settled-lock work
      - blocks every loop row in CI
      - In the CI run of 689dbe0 the loop bench stopped at its 24-minute time-out at tt, ss and ff, so the eight loop rows had no CI figure, and the pending list quoted hand runs of a tree never committed (a577827 with the fitted divider of 163975c). The settling deck holds 616 transistors against the whole core's 1011, and it saves mainly by its step governor (45 points a nanosecond against 100), which cannot serve the transistor ring (87 ps of crossing drift in 19 periods at a 50 ps step).
      - Unit arrays as one instance with m=N mult=N (1011 to 786 transistors, 13.7 to 10.6 ms a time point, crossings within 0.03 ps). Held-off searches end at the second fb edge. Time-outs of at most 40 minutes with a third in hand, so the loop bench aims at 25 CPU minutes a corner, and the whole of .ci/run within 60 minutes on 8 cores. The boost repair of C7 shortens the settling run.
-     - CI run of commit 50a0786 on a clean clone: .ci/run took 43.1 minutes of wall time and the sign-off run 42.5, every bench finished at every corner, and each printed its CPU by step. The loop bench took 29.4, 27.3 and 32.6 CPU minutes at tt, ss and ff and the fallback bench 12.7, 13.5 and 14.5, so the loop bench is over its 25-minute aim and the pending row cpu-shares holds that (doc/attempts/cpu-shares.md). The boost repair of C7 is not built.
+     - CI run of commit a6a9aee on a clean clone: .ci/run took 56.8 minutes of wall time, every bench finished at every corner, and each printed its CPU by step. The loop bench took 32.1, 34.0 and 32.2 CPU minutes at tt, ss and ff and the fallback bench 17.9, 18.5 and 20.0, with the whole core on KLU (design note on bench CPU on a slower machine), so the loop bench is over its 25-minute aim and the pending row cpu-shares holds that (doc/attempts, cpu-shares).
    * - E2
      - misstates lock_settled
      - The settling run continues an unsettled run 15 cycles at a time up to 90, and each continuation restarts the deck from vi and vp alone, which steps the error by 14 to 15 ps at ss. A hand run at ss for the review settled from −17 to −4.45 ps by cycle 59 (0.136 ps a cycle, unsettled), each join stepped it to about +10 ps, and the bench printed a drift of −0.359 ps a cycle, which signoff cannot judge against the row's lone maximum.

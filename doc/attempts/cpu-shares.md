@@ -4,7 +4,26 @@ CI has 120 minutes on 8 cores, and the whole of .ci/run, faults included, must s
 
 ## Current state
 
-The calibration step benches (calibration_low and calibration_high, one CAL_WAIT and one CAL_SENSE from fallback lock on the whole core, 28 cycles a corner) have no aim of their own yet. In the `.ci/run` of commit 4e4106b on a clean clone with an empty HOME, nothing else running, the machine ran the benches 1.5 to 1.7 times slower than in the CI run of fddc7d2 below (model 10.77, 10.18 and 11.83 CPU minutes at tt, ss and ff against 7.20, 7.11 and 7.77; pulse 11.66, 11.42 and 12.47 against 7.21, 6.66 and 7.86; fallback 26.86, 26.35 and 30.10 against 16.14, 15.44 and 18.06). The loop bench then reached its 40-minute time-out at all three corners in its transistor run, and the run ended SIGNOFF FAIL after 81.6 minutes of wall time for the sign-off run (82.3 for .ci/run). The other figures of that run:
+In the CI run of commit a6a9aee (`.ci/run` on a clean clone with an empty HOME, nothing else running) every bench finished at every corner, the three faults were caught and the run ended SIGNOFF OPEN after 56.8 minutes of wall time for .ci/run (56.2 for the sign-off run). It is the README's results table. The whole core's transients and the settling deck run with KLU, the free run is 40 ns shorter, the loop bench's sensor search starts from two skews and its phase response runs on the walk's deck (design note on bench CPU on a slower machine). CPU minutes at tt, ss and ff:
+
+| Bench | tt | ss | ff | Aim a corner |
+|---|---|---|---|---|
+| ring | 1.69 | 1.48 | 1.78 | 2.5 |
+| pump | 1.58 | 1.69 | 1.74 | 1.5 |
+| quad | 0.11 | 0.11 | 0.17 | 0.5 |
+| pulse | 10.81 | 10.09 | 11.77 | 8 |
+| model | 9.66 | 8.89 | 10.27 | 6 |
+| loop | 32.09 | 33.96 | 32.17 | 25 |
+| fallback | 17.93 | 18.52 | 20.00 | 15 |
+| calibration_low | 21.72 | 21.30 | 20.20 | none yet |
+| calibration_high | 18.59 | 17.95 | 19.59 | none yet |
+| logic | 0.40 | | | 1 |
+
+The loop bench took its settling run 9.37, 11.89 and 10.34 and its transistor run 10.74, 10.42 and 10.01, and its presets the rest. It is over its aim of 25 and over the third in hand of its 40-minute time-out (26.7) at every corner. The settling run's length and the transistor run's 16 cycles are set by the architecture, and the presets left are the measurements that the settling deck is fitted to. The pulse bench, which the changes do not touch, took 10.81, 10.09 and 11.77 against 11.66, 11.42 and 12.47 in the run of 4e4106b below, so both runs had about the same machine. The fallback, model, pulse and pump benches are over their aims, and the calibration step benches have no aim of their own yet.
+
+## The run of 4e4106b
+
+The calibration step benches (calibration_low and calibration_high, one CAL_WAIT and one CAL_SENSE from fallback lock on the whole core, 28 cycles a corner) have no aim of their own yet. In the `.ci/run` of commit 4e4106b on a clean clone with an empty HOME, nothing else running, the command benches took 1.5 to 1.7 times the CPU of the CI run of fddc7d2 below (model 10.77, 10.18 and 11.83 CPU minutes at tt, ss and ff against 7.20, 7.11 and 7.77; pulse 11.66, 11.42 and 12.47 against 7.21, 6.66 and 7.86; fallback 26.86, 26.35 and 30.10 against 16.14, 15.44 and 18.06). The loop bench then reached its 40-minute time-out at all three corners in its transistor run, and the run ended SIGNOFF FAIL after 81.6 minutes of wall time for the sign-off run (82.3 for .ci/run). The other figures of that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
