@@ -6,7 +6,7 @@ from siclo.decks import (CORE, CORE_OPTIONS, CORE_TMAX, F_TARGET, PRIME_CLEARANC
 from siclo.presets import CalibrationError
 
 
-# Three cycles after the first 25 ns read the drift within 0.15 ps a cycle of five cycles' reading,
+# Three cycles after the first 25 ns read the drift within 0.16 ps a cycle of five cycles' reading,
 # and the delays and vrr within 0.2 ps and 0.1 mV, at tt, ss and ff
 FREE_CYCLES = 3
 
